@@ -1,0 +1,10 @@
+"""Olta: Open LNA Topology Audit (IHP SG13G2, 2.45 GHz ISM LNAs)."""
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+BLOCKS = ROOT / "blocks"
+
+
+class OltaError(Exception):
+    """A user-facing error: printed as one line, non-zero exit."""
