@@ -1,0 +1,21 @@
+* cs_ld: cascoded common-source LNA, inductive degeneration, LC tank load
+* Method: ../shared/seeds/000_3d0ba0d7138d556a.txt, section IV steps 1-7.
+* Pins: rfin (gate pad: off-chip Lg), src (M1 source pad: bond-wire Ls to ground),
+*       out (to next stage), vdd, vss, iref (bias reference, bench current sink)
+.subckt cs_ld rfin src out vdd vss iref
+Xbias vdd iref ib vss bias_mirror
+* step 7: bias diode MB at 1/5 of M1, Rb isolates, Cb bypasses Rb noise
+XMB ib ib vss vss sg13_lv_nmos w={MB_W} l={M1_L} ng={MB_NG} m={MB_M}
+XRB ib rfin vss rppd w={RB_W} l={RB_L} b={RB_B}
+XCB ib vss cap_cmim w={CB_W} l={CB_W}
+* step 2: C_ex across gate-source sets Rin = gm*Ls/(Cgs+C_ex) = 50 ohm
+XCEX rfin src cap_cmim w={CEX_W} l={CEX_W}
+* M1 transconductor, split with m= so each instance keeps its own gate resistance
+XM1 d1 rfin src vss sg13_lv_nmos w={M1_W} l={M1_L} ng={M1_NG} m={M1_M}
+* step 4: cascode equal to M1, gate at vdd (RF ground through Cdec)
+XM2 out vdd d1 vss sg13_lv_nmos w={M1_W} l={M1_L} ng={M1_NG} m={M1_M}
+* step 5: LC tank, on-chip octagonal inductor (geometry-tied model) and MIM Cd
+XLD vdd out vss inductor w={LD_w} s={LD_s} d={LD_d} nr={LD_nr}
+XCD out vdd cap_cmim w={CD_W} l={CD_W} m={CD_M}
+XCDEC vdd vss cap_cmim w={CDEC_W} l={CDEC_W} m={CDEC_M}
+.ends cs_ld

@@ -1,0 +1,118 @@
+"""One source per block: a SPICE subcircuit template plus a parameter file.
+
+The template `blocks/<b>/<b>.sp` uses kit device subcircuits and `{NAME}` size
+placeholders; `blocks/<b>/params.yaml` holds each size (hand value, value in use,
+reason for any change). Simulation netlists, the LVS CDL and the layout
+generator all come from `devices()` / `render()` here.
+"""
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from . import BLOCKS, OltaError
+
+BLOCK_NAMES = ("bias_mirror", "cs_ld", "cr_lm")
+SUBBLOCKS = {"cs_ld": ["bias_mirror"], "cr_lm": ["bias_mirror"], "bias_mirror": []}
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "inductor")
+
+
+@dataclass
+class Device:
+    """One instance: name (without X), kind (kit device or subcircuit), nodes, numeric params."""
+    name: str
+    kind: str
+    nodes: list[str]
+    params: dict[str, float] = field(default_factory=dict)
+
+
+@dataclass
+class Subckt:
+    name: str
+    pins: list[str]
+    devices: list[Device]
+
+
+def block_dir(block: str) -> Path:
+    if block not in BLOCK_NAMES:
+        raise OltaError(f"unknown block '{block}' (one of {', '.join(BLOCK_NAMES)})")
+    return BLOCKS / block
+
+
+def load_params(block: str, path: Path | None = None) -> dict[str, float]:
+    """Values in use from params.yaml: {NAME: value}."""
+    path = path or block_dir(block) / "params.yaml"
+    if not path.is_file():
+        raise OltaError(f"{path} missing: run 'olta size' first")
+    data = yaml.safe_load(path.read_text()) or {}
+    return {k: float(v["value"] if isinstance(v, dict) else v) for k, v in data.items()}
+
+
+def _subst(text: str, params: dict[str, float], block: str) -> str:
+    def rep(m):
+        key = m.group(1)
+        if key not in params:
+            raise OltaError(f"{block}: parameter {key} not in params.yaml")
+        return f"{params[key]:.6g}"
+    return re.sub(r"\{(\w+)\}", rep, text)
+
+
+def parse(block: str, params: dict[str, float] | None = None,
+          overrides: dict[str, float] | None = None) -> Subckt:
+    """Parse the block template with its sizes substituted."""
+    p = dict(load_params(block) if params is None else params)
+    p.update(overrides or {})
+    text = _subst((block_dir(block) / f"{block}.sp").read_text(), p, block)
+    name, pins, devs = None, [], []
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].lower() == ".subckt":
+            name, pins = tok[1], tok[2:]
+        elif tok[0][0] in "Xx":
+            pos = [t for t in tok[1:] if "=" not in t]
+            kv = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
+            devs.append(Device(tok[0][1:], pos[-1], pos[:-1], {k: float(v) for k, v in kv.items()}))
+    if name != block:
+        raise OltaError(f"{block}.sp: first .subckt must be named {block}")
+    return Subckt(name, pins, devs)
+
+
+def devices(block: str, **kw) -> list[Device]:
+    return parse(block, **kw).devices
+
+
+def _fmt(params: dict[str, float]) -> str:
+    return " ".join(f"{k}={v:.6g}" for k, v in params.items())
+
+
+def sim_subckt(sub: Subckt, rfmode: int = 1) -> str:
+    """Simulation subcircuit: kit devices as X calls, RF devices with rfmode, each
+    inductor replaced by its geometry-tied lumped model (olta.passives)."""
+    from .passives import SpiralGeometry, inductor_subckt
+    lines, models = [f".subckt {sub.name} {' '.join(sub.pins)}"], []
+    for d in sub.devices:
+        if d.kind == "inductor":
+            g = SpiralGeometry(w=d.params["w"], s=d.params["s"], d=d.params["d"], nr=int(d.params["nr"]))
+            mname = f"ind_{sub.name}_{d.name}"
+            models.append(inductor_subckt(mname, g))
+            lines.append(f"X{d.name} {' '.join(d.nodes)} {mname}")
+        elif d.kind.startswith("sg13_lv_"):
+            lines.append(f"X{d.name} {' '.join(d.nodes)} {d.kind} {_fmt(d.params)} rfmode={rfmode}")
+        else:
+            lines.append(f"X{d.name} {' '.join(d.nodes)} {d.kind} {_fmt(d.params)}")
+    lines.append(f".ends {sub.name}")
+    return "\n".join(models + lines) + "\n"
+
+
+def render(block: str, rfmode: int = 1, params: dict[str, dict[str, float]] | None = None,
+           overrides: dict[str, dict[str, float]] | None = None) -> str:
+    """Simulation netlist of a block and its sub-blocks. `params`/`overrides` map
+    block name -> {NAME: value} (used by tuning and the planted faults)."""
+    out = []
+    for b in SUBBLOCKS[block] + [block]:
+        sub = parse(b, params=(params or {}).get(b), overrides=(overrides or {}).get(b))
+        out.append(sim_subckt(sub, rfmode))
+    return "\n".join(out)
