@@ -44,14 +44,22 @@ def tech_json_path() -> Path:
     return klayout_tech() / "drc" / "rule_decks" / "sg13g2_tech_default.json"
 
 
+def tech_mod_json_path() -> Path:
+    """The JSON run_drc.py actually loads (its drc_rules override the default)."""
+    return klayout_tech().parent / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json"
+
+
 @lru_cache(maxsize=1)
 def rules() -> dict[str, float]:
     """All DRC rule values of the kit deck (um, um^2 or %), keyed like 'M1_b'."""
     path = tech_json_path()
     if not path.is_file():
         raise OltaError(f"kit DRC tech JSON not found: {path}")
-    return {k: v for k, v in json.loads(path.read_text())["drc_rules"].items()
-            if isinstance(v, (int, float))}
+    r = dict(json.loads(path.read_text())["drc_rules"])
+    mod = tech_mod_json_path()
+    if mod.is_file():
+        r.update(json.loads(mod.read_text()).get("drc_rules", {}))
+    return {k: float(v) for k, v in r.items() if isinstance(v, (int, float))}
 
 
 def rule(name: str) -> float:
