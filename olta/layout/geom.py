@@ -75,6 +75,11 @@ def min_width(metal: str) -> float:
             "TopMetal2": rule("TM2_a")}.get(metal, rule("Mn_a"))
 
 
+def min_area(metal: str) -> float:
+    """Minimum metal area (um^2); TopMetal levels have none in the deck."""
+    return {"Metal1": rule("M1_d"), "TopMetal1": 0.0, "TopMetal2": 0.0}.get(metal, rule("Mn_d"))
+
+
 def min_space(metal: str) -> float:
     """Conservative space (um): the wide-line value of the metal."""
     return {"Metal1": rule("M1_e"), "TopMetal1": rule("TM1_b"),
@@ -131,7 +136,7 @@ class Canvas:
                 self.rect(via, Box(x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size))
         return nx * ny
 
-    def stack(self, b: Box, lo: str, hi: str) -> Box:
+    def stack(self, b: Box, lo: str, hi: str, grow: str = "x") -> Box:
         """Via stack from metal `lo` up to metal `hi` over box b (each metal >= b,
         grown to the level's minimum width). Returns the top-metal box."""
         i0, i1 = METALS.index(lo), METALS.index(hi)
@@ -139,15 +144,15 @@ class Canvas:
             raise OltaError(f"stack {lo}->{hi}: hi must be above lo")
         for i in range(i0, i1 + 1):
             m = METALS[i]
-            mb = self._min_box(b, m, i0, i1)
+            mb = self._min_box(b, m, i0, i1, grow)
             self.rect(m, mb)
             if i < i1:
-                nxt = self._min_box(b, METALS[i + 1], i0, i1)
+                nxt = self._min_box(b, METALS[i + 1], i0, i1, grow)
                 ov = Box(max(mb.x0, nxt.x0), max(mb.y0, nxt.y0), min(mb.x1, nxt.x1), min(mb.y1, nxt.y1))
                 self.via_array(VIAS[i], ov)
-        return self._min_box(b, hi, i0, i1)
+        return self._min_box(b, hi, i0, i1, grow)
 
-    def _min_box(self, b: Box, metal: str, i0: int, i1: int) -> Box:
+    def _min_box(self, b: Box, metal: str, i0: int, i1: int, grow: str = "x") -> Box:
         """Metal box for a stack level: >= b and big enough for one via below/above."""
         need = min_width(metal)
         for k in (METALS.index(metal) - 1, METALS.index(metal)):
@@ -155,6 +160,12 @@ class Canvas:
                 size, _, e_lo, e_hi = via_rules(VIAS[k])
                 need = max(need, size + 2 * max(e_lo, e_hi))
         w, h = max(b.w, snap_up(need)), max(b.h, snap_up(need))
+        area = min_area(metal)
+        if w * h < area:
+            if grow == "x":
+                w = snap_up(area / h)
+            else:
+                h = snap_up(area / w)
         x0, y0 = snap(b.cx - w / 2), snap(b.cy - h / 2)
         return Box(x0, y0, x0 + w, y0 + h)
 

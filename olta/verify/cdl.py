@@ -69,10 +69,18 @@ def element_line(d: Device) -> str:
     raise OltaError(f"no CDL form for device kind {d.kind}")
 
 
+def is_null_device(d: Device) -> bool:
+    """All terminals on one net (e.g. a tied-off dummy): the kit deck's netlist
+    simplification purges such devices from the layout side, so they are left
+    out of the CDL too (their presence is checked by olta.verify.ringcheck)."""
+    return len(set(d.nodes)) == 1
+
+
 def cdl_text(name: str, pins: list[str], devices: list[Device]) -> str:
     lines = [f"* LVS netlist of {name}, written by olta.verify.cdl from blocks/*/*.sp",
              f".SUBCKT {name} {' '.join(pins)}"]
-    lines += [element_line(d) for d in devices]
+    lines += [element_line(d) for d in devices if not is_null_device(d)]
+    lines += [f"* {d.name}: all terminals on {d.nodes[0]}, omitted" for d in devices if is_null_device(d)]
     lines.append(f".ENDS {name}")
     return "\n".join(lines) + "\n"
 

@@ -1,0 +1,45 @@
+"""Block layouts, one function per block; `build()` is the API the CLI calls.
+
+build(block, out_dir, fault=None) -> Path of build/layout/<block>.gds (top cell
+= block name). Sizes come only from olta.netlist (blocks/<b>/<b>.sp +
+params.yaml). `fault` plants one layout error for the checks' own tests.
+"""
+from pathlib import Path
+
+from .. import BUILD, OltaError
+from ..netlist import parse
+from .geom import Canvas, write_gds
+from .mirror import draw_bias_mirror
+
+FAULTS = {
+    "bias_mirror": ("no_guard_ring", "short_net", "open_net", "spacing", "wrong_width"),
+    "cs_ld": ("open_cascode_gate", "short_net", "open_net", "spacing", "wrong_width"),
+    "cr_lm": ("short_net", "open_net", "spacing", "wrong_width"),
+}
+
+
+def layout_bias_mirror(fault: str | None = None) -> Canvas:
+    sub = parse("bias_mirror")
+    cv = Canvas("bias_mirror")
+    ports = draw_bias_mirror(cv, 0.0, 0.0, sub.devices, fault=fault)
+    for net in ("vdd", "iref", "iout"):
+        cv.pin(net, "Metal4", ports.pins[net])
+    cv.pin("vss", "Metal1", ports.pins["vss"])
+    return cv
+
+
+BUILDERS = {"bias_mirror": layout_bias_mirror}
+
+
+def build(block: str, out_dir: Path | None = None, fault: str | None = None) -> Path:
+    """Generate the layout of `block`; returns the GDS path."""
+    if block not in BUILDERS:
+        raise OltaError(f"no layout generator for block '{block}'")
+    if fault is not None and fault not in FAULTS.get(block, ()):
+        raise OltaError(f"fault '{fault}' not available for {block} (one of {', '.join(FAULTS[block])})")
+    cv = BUILDERS[block](fault=fault)
+    out_dir = Path(out_dir or BUILD / "layout")
+    name = block if fault is None else f"{block}__{fault}"
+    path = out_dir / f"{name}.gds"
+    write_gds(cv, path)
+    return path
