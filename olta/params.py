@@ -45,18 +45,19 @@ def _split(W: float, wf: float, ng_max: int) -> tuple[float, int, int]:
     return snap(ng * wf), ng, m
 
 
-def bias_common(hand: dict, W_B: float, L: float, wf: float, prefix_L: str) -> None:
-    wb, ngb, mb = _split(W_B, wf, 10)
+def bias_common(hand: dict, bias: dict, wf: float) -> None:
+    """Seed step 7: bias diode MB (split like M1), Rb and Cb."""
+    wb, ngb, mb = _split(bias["W_B"], wf, 10)
     hand |= {"MB_W": wb, "MB_NG": ngb, "MB_M": mb,
-             "RB_W": RPPD_W, "RB_L": rppd_length(10e3), "RB_B": 0}
-    hand["CB_W"], _ = mim_side(1e-12)
+             "RB_W": RPPD_W, "RB_L": rppd_length(bias["Rb"]), "RB_B": 0}
+    hand["CB_W"], _ = mim_side(bias["Cb"])
 
 
 def cs_ld_params(r: dict, d: dict) -> dict:
     wf = d.get("wf_um", 2.0) * 1e-6
     w1, ng1, m1 = _split(r["step1"]["W"], wf, d.get("ng_max", 10))
     h = {"M1_W": w1, "M1_L": d.get("L_um", 0.13) * 1e-6, "M1_NG": ng1, "M1_M": m1}
-    bias_common(h, r["step7"]["W_B"], h["M1_L"], wf, "M1_L")
+    bias_common(h, r["step7"], wf)
     h["CEX_W"], _ = mim_side(r["C_pad"])
     h |= {f"LD_{k}": float(v) for k, v in d["LD"].items()}
     h["CD_W"], h["CD_M"] = mim_side(max(r["step5"]["Cd"], 10e-15))
@@ -71,10 +72,16 @@ def cr_lm_params(r: dict, d: dict) -> dict:
     wp, ngp, mp = _split(r["step1_p"]["W"], wf, ng_max)
     h = {"MN_W": wn, "MN_L": d.get("L_um", 0.13) * 1e-6, "MN_NG": ngn, "MN_M": mn,
          "MP_W": wp, "MP_L": d.get("Lp_um", 0.13) * 1e-6, "MP_NG": ngp, "MP_M": mp}
-    bias_common(h, r["bias"]["W_B"], h["MN_L"], wf, "MN_L")
+    bias_common(h, r["bias"], wf)
     h["CSH_W"], _ = mim_side(max(r["lmatch"]["C_sh"], 10e-15))
     h["CC_W"], h["CC_M"] = mim_side(2e-12)   # coupling to Mp gate: >> Cgs_p
     h |= {"RF_W": RPPD_W, "RF_L": rppd_length(r["stage"]["Rf"]), "RF_B": 0}
+    # cascode gates: level shifts set VDS of Mn and VSD of Mp (tracking, not VDD-ratioed)
+    i_b = r["bias"]["I_B"]
+    h |= {"RSN_W": RPPD_W, "RSN_L": rppd_length(d.get("V_shift_n", 0.3) / i_b),
+          "MBS_W": wf, "MBS_NG": 1,                      # one finger: I = I_B * wf / W_B
+          "RSP_W": RPPD_W,
+          "RSP_L": rppd_length(d.get("V_shift_p", 0.25) / (i_b * wf / h["MB_W"] / h["MB_M"]))}
     h["CDEC_W"], h["CDEC_M"] = mim_side(4e-12)
     return h
 

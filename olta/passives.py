@@ -15,9 +15,10 @@ extraction tech (`resist (allm7)/metal7`, mOhm/sq) and the metal stack thickness
 from KLayout's cross-section script `sg13g2_for_EM.xs`. Oxide eps_r = 4.1 (SiO2)
 and substrate rho = 20 Ohm.cm, h_eff = 100 um are stated assumptions.
 
-Bench parts (off-chip, not in a signed-off block): 0402 wire-wound Lg with Q=40 at
+Bench parts (off-chip, not in a signed-off block): 22 pF 0402 DC block (ESR 0.2 ohm,
+ESL 0.4 nH); 0402 wire-wound Lg with Q=40 at
 2.4 GHz and 0.11 pF self-capacitance; gold bond wire 25 um, 1 nH/mm, skin-effect R;
-the drawn 80x80 um TopMetal2 pad, C from Magic's area/perimeter caps with series Rsub.
+an 80x80 um TopMetal2 pad over a Metal1 shield, C from Magic's TM2->M1 caps, 1 ohm shield R.
 """
 import math
 import re
@@ -46,10 +47,12 @@ def tech() -> dict:
     m = re.search(r"resist\s+\(allm7\)/metal7\s+(\d+(?:\.\d+)?)", ext)
     area = re.search(r"defaultareacap\s+allm7\s+metal7\s+([\d.]+)", ext)
     perim = re.search(r"defaultperimeter\s+allm7\s+metal7\s+([\d.]+)", ext)
+    a_m1 = re.search(r"defaultoverlap\s+allm7\s+metal7\s+allm1\s+metal1\s+([\d.]+)", ext)
+    p_m1 = re.search(r"defaultsideoverlap\s+allm7\s+metal7\s+allm1\s+metal1\s+([\d.]+)", ext)
     t = {k: float(v) for k, v in re.findall(r"^(t_\w+)\s*=\s*([\d.]+)\s*$", xs, re.M)}
     need = ["t_activ", "t_cont", "t_metal1", "t_via1", "t_metal2", "t_via2", "t_metal3", "t_via3",
             "t_metal4", "t_via4", "t_metal5", "t_topvia1", "t_tm1", "t_topvia2", "t_tm2"]
-    if not (m and area and perim) or any(k not in t for k in need):
+    if not (m and area and perim and a_m1 and p_m1) or any(k not in t for k in need):
         raise OltaError("kit technology data for TopMetal2 not found (magic extract tech / sg13g2_for_EM.xs)")
     h_tm2 = sum(t[k] for k in need[:-1]) * 1e-6
     return {"rsh_tm2": float(m.group(1)) * 1e-3,             # Ohm/sq
@@ -57,7 +60,9 @@ def tech() -> dict:
             "h_tm2": h_tm2,                                  # m, TM2 bottom above substrate
             "t_tm1_tm2": t["t_topvia2"] * 1e-6,              # m, dielectric TM1 top -> TM2
             "ca_tm2": float(area.group(1)) * 1e-18 / 1e-12,  # F/m^2 (aF/um^2 in the tech)
-            "cp_tm2": float(perim.group(1)) * 1e-18 / 1e-6}  # F/m
+            "cp_tm2": float(perim.group(1)) * 1e-18 / 1e-6,  # F/m
+            "ca_tm2_m1": float(a_m1.group(1)) * 1e-18 / 1e-12,
+            "cp_tm2_m1": float(p_m1.group(1)) * 1e-18 / 1e-6}
 
 
 @dataclass(frozen=True)
@@ -146,6 +151,10 @@ C_0402 = 0.11e-12      # F, self-capacitance giving SRF ~ 4.8 GHz at 10 nH
 BOND_L_PER_M = 1e-6    # H/m (1 nH/mm)
 BOND_DIA = 25e-6       # m
 PAD_SIDE = 80e-6       # m, drawn TopMetal2 pad
+PAD_SHIELD_R = 1.0     # ohm, series R of the patterned Metal1 shield to ground (estimate)
+C_BLOCK = 22e-12       # F, off-chip 0402 C0G DC block at the RF input
+ESR_BLOCK = 0.2        # ohm, its ESR near 2.4 GHz (typical catalogue figure)
+ESL_BLOCK = 0.4e-9     # H, its ESL (0402 body)
 
 
 def offchip_L(L: float, f: float = F_REF) -> dict:
@@ -165,16 +174,19 @@ def bondwire(L: float, f: float = F_REF) -> dict:
 
 
 def pad_model() -> dict:
-    """Drawn TopMetal2 pad: plate + fringe C to substrate in series with Rsub."""
+    """RF pad: 80x80 um TopMetal2 over a grounded Metal1 shield (standard RF pad practice,
+    keeps substrate loss and its noise off the input): plate + fringe C to Metal1 from
+    Magic's topmetal2->metal1 caps, with the shield's series R (PAD_SHIELD_R)."""
     tk = tech()
-    c = tk["ca_tm2"] * PAD_SIDE ** 2 + tk["cp_tm2"] * 4 * PAD_SIDE
-    return {"C": c, "R": RHO_SUB * H_SUB_EFF / PAD_SIDE ** 2}
+    c = tk["ca_tm2_m1"] * PAD_SIDE ** 2 + tk["cp_tm2_m1"] * 4 * PAD_SIDE
+    return {"C": c, "R": PAD_SHIELD_R}
 
 
 def bench_subckts(Lg: float, Ls: float | None) -> str:
-    """Subcircuits of the bench parts: pad, off-chip Lg, and (if Ls) the bond wire."""
+    """Subcircuits of the bench parts: DC block, pad, off-chip Lg, and (if Ls) the bond wire."""
     lg, pad = offchip_L(Lg), pad_model()
-    s = (f".subckt lg_0402 a b\nL1 a n1 {lg['L']:.6g}\nR1 n1 b {lg['R']:.6g}\nC1 a b {lg['C']:.6g}\n.ends lg_0402\n"
+    s = (f".subckt cblock a b\nC1 a n1 {C_BLOCK:.6g}\nR1 n1 n2 {ESR_BLOCK:.6g}\nL1 n2 b {ESL_BLOCK:.6g}\n.ends cblock\n"
+         f".subckt lg_0402 a b\nL1 a n1 {lg['L']:.6g}\nR1 n1 b {lg['R']:.6g}\nC1 a b {lg['C']:.6g}\n.ends lg_0402\n"
          f".subckt pad p\nC1 p n1 {pad['C']:.6g}\nR1 n1 0 {pad['R']:.6g}\n.ends pad\n")
     if Ls:
         bw = bondwire(Ls)

@@ -22,7 +22,8 @@ DEFAULTS = {
     "Q_L": 6.0,               # on-chip tank inductor Q (geometry model gives it when drawn)
     "Q_Lg": 40.0,             # 0402 wire-wound off-chip Lg
     "gamma": 1.0,             # channel noise factor for short channels at moderate inversion
-    "Rb": 10e3, "Cb": 1e-12,  # step 7 (paper's values)
+    "Rb": 40e3, "Cb": 1e-12,  # step 7: seed uses 10 kOhm; 4x cuts its shunt noise current at the
+                              # high-impedance gate node by 4 (sim: 10k cost ~0.3 dB NF)
     "bias_ratio": 5.0,        # MB and its current at 1/5 of M1 (paper step 7)
 }
 CONTRACT_KEYS = ("f0", "Rs", "gm", "Cgs", "Ls", "Ld")

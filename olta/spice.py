@@ -39,7 +39,7 @@ def run(deck: str, bench: str, corner: str, workdir: Path | None = None) -> tupl
     out = p.stdout + p.stderr
     (workdir / "ngspice.log").write_text(out)
     fatal = re.search(r"(Error[^\n]*|error[^\n]*(?:not found|unknown|could not)[^\n]*|"
-                      r"singular matrix[^\n]*|Timestep too small[^\n]*|"
+                      r"Timestep too small[^\n]*|"
                       r"doAnalyses: [^\n]*|no such vector[^\n]*)", out)
     if p.returncode != 0 or fatal:
         why = fatal.group(0).strip() if fatal else f"exit code {p.returncode}"

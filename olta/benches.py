@@ -1,0 +1,237 @@
+"""ngspice benches for the LNAs and the bias mirror: sp, noise, iip3, op.
+
+Each bench builds a deck (corner sections, the block's one-source netlist, the
+stated bench-part models), runs it and returns measured figures. Bench parts (the
+only ideal or off-chip parts allowed): ports/sources, supply, IREF, the 0402 DC
+block and Lg, the bond wire Ls, the pad model, the 100 fF next-stage load.
+"""
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import netlist, passives
+from .pdk import Corner
+from .spice import control_header, read_table, run
+
+K_B = 1.380649e-23
+T0 = 290.0
+F0 = 2.45e9
+BAND = (2.40e9, 2.4835e9)
+IREF = 16e-6             # A, bench reference: mirror 1:5 -> 80 uA into MB -> ~450 uA in M1/Mn (0.65 mW at tt, < 0.8 mW at ff/1.32 V)
+C_NEXT = 100e-15         # F, next-stage input (spec load)
+PINS = {"cs_ld": "rfin src out vdd 0 iref", "cr_lm": "rfin out vdd 0 iref"}
+
+
+@dataclass
+class Setup:
+    """What a bench simulates: block, corner, netlist overrides, short (CI) or full form."""
+    block: str
+    corner: Corner = field(default_factory=Corner)
+    overrides: dict | None = None     # {block: {PARAM: value}} (tuning, planted faults)
+    dut_netlist: str | None = None    # extracted netlist text instead of the schematic
+    short: bool = True
+    tag: str = ""
+
+    @property
+    def name(self) -> str:
+        return f"{self.block}{'_' + self.tag if self.tag else ''}/{self.corner.name}"
+
+
+def _bench_values(s: Setup) -> dict:
+    p = netlist.load_params(s.block)
+    p.update((s.overrides or {}).get(s.block, {}))
+    return p
+
+
+def _deck(s: Setup, source: list[str], load: list[str], control: list[str]) -> str:
+    p = _bench_values(s)
+    dut = s.dut_netlist or netlist.render(s.block, overrides=s.overrides)
+    ls = p.get("LS_BOND") if s.block == "cs_ld" else None
+    lines = [f"* {s.name}", *s.corner.lib_lines(), f".temp {s.corner.temp_c}",
+             ".option gmin=1e-15", dut, passives.bench_subckts(p["LG_OFF"], ls),
+             *source, "Xcb p1 a cblock", "Xlg a rfin lg_0402", "Xpad1 rfin pad",
+             f"Xdut {PINS[s.block]} {s.block}", *load,
+             f"Vdd vdd 0 {s.corner.vdd}", f"Iref iref 0 {IREF}"]
+    if ls:
+        lines += ["Xbw src 0 bondwire", "Xpad2 src pad"]
+    lines += [".control", control_header(), "set wr_vecnames", "set wr_singlescale", *control,
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _band_points(short: bool) -> str:
+    """The ISM band itself, both edges included."""
+    return f"lin {8 if short else 24} {BAND[0]:.6g} {BAND[1]:.6g}"
+
+
+def _wide_points(short: bool) -> str:
+    """Around f0 for gain shape and -3 dB bandwidth."""
+    return "lin 121 1.0g 4.0g" if short else "lin 601 1.0g 4.0g"
+
+
+# --- sp: S-parameters, stability ------------------------------------------------------
+def sp(s: Setup) -> dict:
+    src = ["Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50"]
+    load = [f"Cl out 0 {C_NEXT}", "Xcb2 out p2 cblock", "Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50"]
+    wide = "dec 10 100meg 20g" if s.short else "dec 40 100meg 20g"
+    ctl = []
+    for tag, sweep in (("band", _band_points(s.short)), ("wide", wide), ("plot", _wide_points(True))):
+        ctl += [f"sp {sweep}",
+                f"wrdata sp_{tag}.txt real(s_1_1) imag(s_1_1) real(s_2_1) imag(s_2_1) "
+                "real(s_1_2) imag(s_1_2) real(s_2_2) imag(s_2_2)"]
+    wd, _ = run(_deck(s, src, load, ctl), "sp", s.name.replace("/", "_"))
+    res = {}
+    for tag in ("band", "wide", "plot"):
+        t = read_table(wd / f"sp_{tag}.txt", "sp", s.name)
+        S = {k: t[f"real(s_{k})"] + 1j * t[f"imag(s_{k})"] for k in ("1_1", "2_1", "1_2", "2_2")}
+        res[tag] = {"f": t["frequency"], **S}
+    b, w, pl = res["band"], res["wide"], res["plot"]
+    db = lambda x: 20 * np.log10(np.abs(x))
+    return {"S11_max_dB": float(np.max(db(b["1_1"]))), "S12_max_dB": float(np.max(db(b["1_2"]))),
+            "S22_max_dB": float(np.max(db(b["2_2"]))),
+            "mu_min": float(np.min(mu_factor(w["1_1"], w["2_1"], w["1_2"], w["2_2"]))),
+            "curves": {"f": pl["f"].tolist(), "S11_dB": db(pl["1_1"]).tolist(),
+                       "S21_dB": db(pl["2_1"]).tolist()}}
+
+
+def mu_factor(s11, s21, s12, s22):
+    """Edwards-Sinsky mu: mu > 1 is unconditional stability."""
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+# --- ac gain and noise ----------------------------------------------------------------
+def gain_noise(s: Setup) -> dict:
+    """Gain 20log10(|Vout|/(|Vs|/2)) with a 50 ohm source of EMF Vs into the 100 fF load,
+    and NF referred to 290 K from .noise (inoise includes Rs's noise at the circuit
+    temperature, which is swapped for its 290 K value)."""
+    src = ["Vs vs 0 dc 0 ac 1", "Rs vs p1 50"]
+    load = [f"Cl out 0 {C_NEXT}"]
+    band = _band_points(s.short)
+    ctl = ["op", "wrdata op.txt i(vdd)", f"ac {band}", "wrdata acb.txt vm(out)",
+           f"ac {_wide_points(s.short)}", "wrdata acw.txt vm(out)",
+           f"noise v(out) vs {band} 1", "print all > contrib.txt",   # current plot: integrated
+           "setplot previous", "wrdata noise.txt inoise_spectrum"]
+    wd, _ = run(_deck(s, src, load, ctl), "ac_noise", s.name.replace("/", "_"))
+    acb = read_table(wd / "acb.txt", "ac", s.name)
+    acw = read_table(wd / "acw.txt", "ac", s.name)
+    nz = read_table(wd / "noise.txt", "noise", s.name)
+    fb, gb = acb["frequency"], 20 * np.log10(2 * acb["vm(out)"])
+    f, g = acw["frequency"], 20 * np.log10(2 * acw["vm(out)"])
+    T = s.corner.temp_c + 273.15
+    v2 = nz["inoise_spectrum"] ** 2
+    nf = 10 * np.log10(1 + (v2 - 4 * K_B * T * 50) / (4 * K_B * T0 * 50))
+    ipk = int(np.argmax(g))
+    lo, hi = _3db_edges(g, ipk)
+    edge_ok = lo > 0 and hi < len(g) - 1       # -3 dB points found inside the sweep
+    bw = float(f[hi] - f[lo])
+    idd = -read_table(wd / "op.txt", "op", s.name)["i(vdd)"][0]
+    return {"gain_min_dB": float(gb.min()), "gain_peak_dB": float(g[ipk]),
+            "f_peak_GHz": float(f[ipk] / 1e9), "BW_3dB_MHz": bw / 1e6 if edge_ok else float("nan"),
+            "band_in_3dB": float(bool(edge_ok and f[lo] <= BAND[0] and f[hi] >= BAND[1]
+                                      and gb.min() >= g[ipk] - 3)),
+            "NF_max_dB": float(nf.max()), "NF_f0_dB": float(np.interp(F0, fb, nf)),
+            "I_vdd_uA": float(idd * 1e6), "P_mW": float(idd * s.corner.vdd * 1e3),
+            "curves": {"f": f.tolist(), "gain_dB": g.tolist(), "f_band": fb.tolist(), "NF_dB": nf.tolist()},
+            "contrib": noise_contrib((wd / "contrib.txt").read_text())}
+
+
+def _3db_edges(g: np.ndarray, ipk: int) -> tuple[int, int]:
+    """Indices of the contiguous region around the peak within 3 dB of it."""
+    lo = hi = ipk
+    while lo > 0 and g[lo - 1] >= g[ipk] - 3:
+        lo -= 1
+    while hi < len(g) - 1 and g[hi + 1] >= g[ipk] - 3:
+        hi += 1
+    return lo, hi
+
+
+def noise_contrib(text: str, top: int = 8) -> dict:
+    """Integrated output-noise contribution per device (V^2), largest first; the
+    per-mechanism sub-entries (name_idid, name_rgate, ...) are folded into their device."""
+    vals = {}
+    for line in text.splitlines():
+        if line.startswith("onoise_total_") and "=" in line:
+            name, val = line.rsplit("=", 1)
+            vals[name.strip()[len("onoise_total_"):]] = float(val)
+    devs = {n: v for n, v in vals.items() if n
+            and not any(n != m and (n.startswith(m + "_") or n.startswith(m + " ")) for m in vals)}
+    return dict(sorted(devs.items(), key=lambda kv: -kv[1])[:top])
+
+
+# --- iip3: two tones, exact single-bin DFT -------------------------------------------
+F1, F2 = 2.44e9, 2.46e9
+
+
+def dft_bin(t: np.ndarray, x: np.ndarray, f: float) -> float:
+    """Amplitude at f of x over a window holding whole cycles (uniform t)."""
+    return float(2 * abs(np.mean(x * np.exp(-2j * np.pi * f * t))))
+
+
+def iip3(s: Setup, pins_dBm=(-40.0, -30.0)) -> dict:
+    """IIP3 from the fundamental and IM3 at the output, per tone input level (available
+    power). The slope of IM3 vs Pin between the two levels is checked to be 3 +/- 0.3."""
+    settle, window = 40e-9, 100e-9           # window = 2 periods of |f2 - f1| = 20 MHz
+    tstep = 1 / (F2 * 64)
+    res = []
+    for pin in pins_dBm:
+        a = math.sqrt(8 * 50 * 10 ** (pin / 10) * 1e-3)   # EMF peak for available power pin
+        src = [f"Vs1 vs vm dc 0 sin(0 {a:.6g} {F1})", f"Vs2 vm 0 dc 0 sin(0 {a:.6g} {F2})", "Rs vs p1 50"]
+        ctl = [f"tran {tstep:.4g} {settle + window:.4g} {settle:.4g} {tstep:.4g}",
+               "linearize v(out)", "wrdata tran.txt v(out)"]
+        wd, _ = run(_deck(s, src, [f"Cl out 0 {C_NEXT}"], ctl), "iip3",
+                    s.name.replace("/", "_") + f"_{pin:g}dBm")
+        t = read_table(wd / "tran.txt", "iip3", s.name)
+        tt, v = t["time"], t["v(out)"]
+        n = int(round(window / tstep))
+        tu = np.linspace(settle, settle + window, n, endpoint=False)
+        vu = np.interp(tu, tt, v)
+        fund = 0.5 * (dft_bin(tu, vu, F1) + dft_bin(tu, vu, F2))
+        im3 = 0.5 * (dft_bin(tu, vu, 2 * F1 - F2) + dft_bin(tu, vu, 2 * F2 - F1))
+        res.append((pin, 20 * math.log10(fund), 20 * math.log10(im3)))
+    (p1, f1, i1), (p2, f2, i2) = res
+    slope = (i2 - i1) / (p2 - p1)
+    iip3_dBm = p1 + (f1 - i1) / 2
+    gain_tone = f1 - (10 * math.log10(8 * 50 * 10 ** (p1 / 10) * 1e-3) - 6.0206)   # vs |Vs|/2
+    return {"IIP3_dBm": iip3_dBm, "IM3_slope": slope, "slope_ok": float(abs(slope - 3) <= 0.3),
+            "gain_tone_dB": gain_tone, "levels": res}
+
+
+# --- op: device operating points ------------------------------------------------------
+OP_KEYS = ("ids", "vgs", "vds", "vth", "vdss", "gm")
+
+
+def op(s: Setup) -> dict:
+    """Supply current and each MOS's operating point with its VDS - VDSAT margin."""
+    devs = _mos_instances(s.block)
+    vecs = [f"@n.xdut.{d}.nsg13_lv_{k}[{q}]" for d, k in devs for q in OP_KEYS]
+    ctl = [f"save all {' '.join(vecs)}", "op", "print i(vdd) > idd.txt"]
+    ctl += [f"print {v} > op_{i}.txt" for i, v in enumerate(vecs)]
+    wd, out = run(_deck(s, ["Vs vs 0 dc 0", "Rs vs p1 50"], [f"Cl out 0 {C_NEXT}"], ctl),
+                  "op", s.name.replace("/", "_"))
+    def val(fname):
+        txt = (wd / fname).read_text()
+        return float(txt.split("=")[-1].split()[0])
+    table = {}
+    for j, (d, k) in enumerate(devs):
+        r = {q: abs(val(f"op_{j * len(OP_KEYS) + i}.txt")) for i, q in enumerate(OP_KEYS)}
+        r["margin_V"] = r["vds"] - r["vdss"]
+        r["region"] = ("off" if r["ids"] < 1e-9 else "sat" if r["margin_V"] > 0 else "triode") \
+            + (" (weak inv.)" if r["vgs"] < r["vth"] else "")
+        table[d] = r
+    idd = -val("idd.txt")
+    active = [r["margin_V"] for d, r in table.items() if not d.endswith("xmd") and r["ids"] > 1e-9]
+    return {"I_vdd_uA": idd * 1e6, "P_mW": idd * s.corner.vdd * 1e3,
+            "sat_margin_min_V": float(min(active)), "devices": table}
+
+
+def _mos_instances(block: str) -> list[tuple[str, str]]:
+    """(hierarchical instance, nmos/pmos) of every MOS in the block, sub-blocks included."""
+    out = []
+    for d in netlist.devices(block):
+        if d.kind.startswith("sg13_lv_"):
+            out.append((f"x{d.name.lower()}", d.kind.split("_")[-1]))
+        elif d.kind in netlist.BLOCK_NAMES:
+            out += [(f"x{d.name.lower()}.{n}", k) for n, k in _mos_instances(d.kind)]
+    return out

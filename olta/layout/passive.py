@@ -1,0 +1,178 @@
+"""MIM capacitor, p+ poly resistor and octagonal spiral inductor (own geometry).
+
+cap_cmim: MIM of w x l on a Metal5 bottom plate (enclosure MIM.c), Vmim cuts
+  (MIM.d enclosure), TopMetal1 top plate over the cuts; the top plate is taken
+  to TopMetal2 by TopVia2, the bottom plate leaves on a Metal5 tab.
+rppd: vertical GatPoly strip; body w x l exactly under PolyRes, covered by
+  SalBlock (Rppd.c contact distance), pSD and EXTBlock; contact heads at both ends.
+inductor: nr concentric octagonal TopMetal2 rings of width w and pitch w+s,
+  each cut once on its bottom side; ring k's left end and ring k+1's right end
+  are joined by a short radial TopMetal1 jumper, so the trace is one spiral and
+  TopMetal2 forms nr pieces (the deck's turn count nr_r). The outer ring's lead
+  and the inner ring's TopMetal1 underpass leave through the bottom edge of the
+  IND marker, where the IND pins sit. The deck measures d as the inner
+  "distance in the centre" = outer diameter - 2*nr*w - 2*(nr-1)*s.
+"""
+import math
+from dataclasses import dataclass
+
+import gdstk
+
+from .. import OltaError
+from .geom import Box, Canvas
+from .layers import LABEL_DT, PIN_DT, layer, rule, snap, snap_up
+
+
+# ------------------------------------------------------------------ MIM
+@dataclass
+class CapPorts:
+    top: Box        # TopMetal2 over the top plate
+    bottom: Box     # Metal5 tab of the bottom plate
+    bbox: Box
+
+
+def draw_cap_cmim(cv: Canvas, x: float, y: float, w_um: float, l_um: float, tab: str = "s") -> CapPorts:
+    """MIM w x l (um) with lower-left corner at (x, y); bottom-plate tab on side
+    `tab` ('s' south or 'n' north)."""
+    w, l = snap(w_um), snap(l_um)
+    if w * l > rule("Mim_g"):
+        raise OltaError(f"MIM {w}x{l} um exceeds the per-device area limit MIM.g")
+    mim = cv.rect("MIM", Box(x, y, x + w, y + l))
+    bot = cv.rect("Metal5", mim.grow(rule("Mim_c")))
+    enc = max(rule("Mim_d"), rule("TV1_d"))
+    _vmim_array(cv, mim.grow(-enc))
+    top1 = cv.rect("TopMetal1", mim)
+    top2 = cv.rect("TopMetal2", mim)
+    cv.via_array("TopVia2", top1)
+    tab_len = snap_up(rule("MIM_e") if "MIM_e" in () else 2.0)
+    if tab == "s":
+        t = cv.rect("Metal5", Box(bot.x0, bot.y0 - tab_len, bot.x1, bot.y0))
+    else:
+        t = cv.rect("Metal5", Box(bot.x0, bot.y1, bot.x1, bot.y1 + tab_len))
+    return CapPorts(top2, t, bot.union(t))
+
+
+def _vmim_array(cv: Canvas, b: Box) -> None:
+    size, space = rule("TV1_a"), 2 * rule("TV1_b")
+    nx = int((b.w + space) // (size + space))
+    ny = int((b.h + space) // (size + space))
+    if nx < 1 or ny < 1:
+        raise OltaError("MIM too small for one Vmim cut")
+    p = size + space
+    x0, y0 = snap(b.cx - (nx * p - space) / 2), snap(b.cy - (ny * p - space) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            cv.rect("Vmim", Box(x0 + i * p, y0 + j * p, x0 + i * p + size, y0 + j * p + size))
+
+
+# ------------------------------------------------------------------ rppd
+@dataclass
+class ResPorts:
+    a: Box          # Metal1 of the bottom head (netlist node 1)
+    b: Box          # Metal1 of the top head (node 2)
+    bbox: Box
+
+
+def draw_rppd(cv: Canvas, x: float, y: float, w_um: float, l_um: float, bends: int = 0) -> ResPorts:
+    """Straight rppd, body w x l (um), body lower-left corner at (x, y)."""
+    if bends:
+        raise OltaError("rppd with bends is not drawn by this generator (b must be 0)")
+    w, l = snap(w_um), snap(l_um)
+    if w < rule("Rppd_a"):
+        raise OltaError(f"rppd width {w} um below Rppd.a")
+    body = Box(x, y, x + w, y + l)
+    c, sal = rule("Cnt_a"), rule("Rppd_c")
+    head = snap_up(sal + c + rule("Cnt_d"))
+    poly = cv.rect("GatPoly", Box(x, y - head, x + w, y + l + head))
+    cv.rect("PolyRes", body)
+    cv.rect("SalBlock", Box(x - rule("Sal_c"), y, x + w + rule("Sal_c"), y + l))
+    imp = poly.grow(rule("Rppd_b"))
+    cv.rect("pSD", imp)
+    cv.rect("EXTBlock", imp)
+    ports = []
+    for cy0 in (y - sal - c, y + l + sal):
+        cb = Box(x + rule("Cnt_d"), cy0, x + w - rule("Cnt_d"), cy0 + c)
+        cv.via_array("Cont", cb, enc=0.0)
+        e = rule("M1_c1")
+        ports.append(cv.rect("Metal1", Box(x, cy0 - e, x + w, cy0 + c + e)))
+    return ResPorts(ports[0], ports[1], imp)
+
+
+# ------------------------------------------------------------------ inductor
+@dataclass
+class IndPorts:
+    left: Box       # TopMetal2 landing of the left port (inner end, underpass)
+    right: Box      # TopMetal2 landing of the right port (outer end)
+    ind: Box        # IND marker
+    bbox: Box
+
+
+def _octagon(a: float) -> list[tuple[float, float]]:
+    """Regular octagon of apothem a (um) about the origin, vertices on the grid."""
+    b = snap(a * math.sqrt(2)) - a       # half side length; a + b on grid
+    b = snap(b)
+    return [(-b, -a), (b, -a), (a, -b), (a, b), (b, a), (-b, a), (-a, b), (-a, -b)]
+
+
+def _ring(cx: float, cy: float, r: float, w: float):
+    out = gdstk.Polygon(_octagon(r + w / 2)).translate(cx, cy)
+    inn = gdstk.Polygon(_octagon(r - w / 2)).translate(cx, cy)
+    return gdstk.boolean(out, inn, "not", precision=1e-3)
+
+
+def inductor_layout_params(w_um: float, s_um: float, d_um: float, nr: int) -> tuple[float, float, float]:
+    """(w, s, d) as drawn: snapped to 10 nm so every ring edge lands on the grid."""
+    q = 2 * 0.005
+    return round(round(w_um / q) * q, 4), round(round(s_um / q) * q, 4), round(round(d_um / q) * q, 4)
+
+
+def draw_inductor(cv: Canvas, cx: float, cy: float, w_um: float, s_um: float, d_um: float,
+                  nr: int, lead: float = 10.0) -> IndPorts:
+    """Spiral of outer diameter d centred at (cx, cy); ports below it."""
+    w, s, d = inductor_layout_params(w_um, s_um, d_um, nr)
+    nr = int(nr)
+    if nr < 1:
+        raise OltaError("inductor needs nr >= 1")
+    if s < max(rule("TM2_b"), rule("TM1_b")) or w < rule("TM2_a"):
+        raise OltaError(f"inductor w={w} s={s} um below TopMetal width/space rules")
+    p = w + s
+    radii = [d / 2 - w / 2 - k * p for k in range(nr)]
+    g = snap_up(max(s, rule("TM1_b"), rule("TM2_b")))
+    c = snap_up(max(rule("TV2_a") + 2 * max(rule("TV2_c"), rule("TV2_d")), w / 2))
+    span = nr * (g + c) + w
+    x_left = snap(cx - span / 2)
+    xj = [snap(x_left + (nr - 1 - k) * (g + c)) for k in range(nr)]   # jumper k at [xj, xj+c]
+    r_out = xj[0] + c + g                                            # ring 0 right end
+    inner_half = (radii[-1] - w / 2) * math.tan(math.pi / 8)
+    if span / 2 > inner_half - 1.0:
+        raise OltaError(f"inductor too small for its {nr} jumpers (d_in too small)")
+    ln2, _ = layer("TopMetal2")
+    for k, r in enumerate(radii):
+        gap = Box(xj[k] + c, cy - r - w, (xj[k - 1] if k else r_out), cy - r + w)
+        ring = gdstk.boolean(_ring(cx, cy, r, w), gdstk.rectangle((gap.x0, gap.y0), (gap.x1, gap.y1)),
+                             "not", precision=1e-3)
+        for poly in ring:
+            cv.poly("TopMetal2", [tuple(pt) for pt in poly.points])
+    for k in range(nr - 1):   # TopMetal1 jumpers ring k -> ring k+1
+        band_k = Box(xj[k], cy - radii[k] - w / 2, xj[k] + c, cy - radii[k] + w / 2)
+        band_n = Box(xj[k], cy - radii[k + 1] - w / 2, xj[k] + c, cy - radii[k + 1] + w / 2)
+        cv.rect("TopMetal1", band_k.union(band_n))
+        cv.via_array("TopVia2", band_k)
+        cv.via_array("TopVia2", band_n)
+    y_ind = snap(cy - d / 2 - lead)
+    y_end = snap(y_ind - lead)
+    # inner end: TopMetal1 underpass down through the IND edge, then up to TopMetal2
+    ub = Box(xj[-1], cy - radii[-1] - w / 2, xj[-1] + c, cy - radii[-1] + w / 2)
+    cv.via_array("TopVia2", ub)
+    cv.rect("TopMetal1", Box(ub.x0, y_end - w, ub.x1, ub.y1))
+    left = cv.rect("TopMetal2", Box(ub.x0, y_end - w, ub.x1, y_end))
+    cv.via_array("TopVia2", left)
+    # outer end: TopMetal2 lead
+    right = cv.rect("TopMetal2", Box(r_out, y_end - w, r_out + w, cy - radii[0]))
+    right = Box(right.x0, right.y0, right.x1, y_end)
+    ind = cv.rect("IND", Box(cx - d / 2 - s, y_ind, cx + d / 2 + s, cy + d / 2 + s))
+    for name, b in (("LA", Box(ub.x0, y_ind - 1, ub.x1, y_ind + 1)), ("LB", Box(r_out, y_ind - 1, r_out + w, y_ind + 1))):
+        cv.rect("IND", b, datatype=PIN_DT)
+        cv.text("IND", name, b.cx, y_ind + 0.5, datatype=LABEL_DT)
+    cv.text("TEXT", "inductor2", cx, cy)
+    return IndPorts(left, right, ind, Box(ind.x0, y_end - w, ind.x1, ind.y1))
