@@ -44,7 +44,7 @@ def draw_cap_cmim(cv: Canvas, x: float, y: float, w_um: float, l_um: float, tab:
     top1 = cv.rect("TopMetal1", mim)
     top2 = cv.rect("TopMetal2", mim)
     cv.via_array("TopVia2", top1)
-    tab_len = snap_up(rule("MIM_e") if "MIM_e" in () else 2.0)
+    tab_len = 2.0                        # um, bottom-plate tab beyond the Metal5 plate
     if tab == "s":
         t = cv.rect("Metal5", Box(bot.x0, bot.y0 - tab_len, bot.x1, bot.y0))
     else:
