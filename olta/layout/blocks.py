@@ -9,10 +9,11 @@ from pathlib import Path
 from .. import BUILD, OltaError
 from ..netlist import parse
 from .geom import Canvas, write_gds
+from .lna import draw_lna
 from .mirror import draw_bias_mirror
 
 FAULTS = {
-    "bias_mirror": ("no_guard_ring", "short_net", "open_net", "spacing", "wrong_width"),
+    "bias_mirror": ("no_guard_ring",),
     "cs_ld": ("open_cascode_gate", "short_net", "open_net", "spacing", "wrong_width"),
     "cr_lm": ("short_net", "open_net", "spacing", "wrong_width"),
 }
@@ -28,7 +29,15 @@ def layout_bias_mirror(fault: str | None = None) -> Canvas:
     return cv
 
 
-BUILDERS = {"bias_mirror": layout_bias_mirror}
+def layout_cs_ld(fault: str | None = None) -> Canvas:
+    return draw_lna("cs_ld", fault)
+
+
+def layout_cr_lm(fault: str | None = None) -> Canvas:
+    return draw_lna("cr_lm", fault)
+
+
+BUILDERS = {"bias_mirror": layout_bias_mirror, "cs_ld": layout_cs_ld, "cr_lm": layout_cr_lm}
 
 
 def build(block: str, out_dir: Path | None = None, fault: str | None = None) -> Path:

@@ -65,7 +65,7 @@ def draw_bias_mirror(cv: Canvas, x: float, y: float, devs: list[Device], fault: 
         ports = _draw_row(cv, x, y_row, pattern, w, l, ng)
         row_ports.append((pattern, ports))
         y_row = snap(max(p.bbox.y1 for p in ports) + ROW_GAP + (ports[0].activ.y0 - ports[0].source.y0))
-    return _wire_mirror(cv, row_ports)
+    return _wire_mirror(cv, row_ports, fault)
 
 
 def _draw_row(cv: Canvas, x: float, y: float, pattern: str, w: float, l: float, ng: int) -> list[MosPorts]:
@@ -86,7 +86,7 @@ def _tracks(p: MosPorts) -> dict[str, float]:
     return {net: snap(d.y0 + (k + 0.5) * pitch) for k, net in enumerate(("vdd", "iout", "iref"))}
 
 
-def _wire_mirror(cv: Canvas, row_ports) -> MirrorPorts:
+def _wire_mirror(cv: Canvas, row_ports, fault: str | None = None) -> MirrorPorts:
     x_first = min(p.activ.x0 for _, ps in row_ports for p in ps)
     x_last = max(p.activ.x1 for _, ps in row_ports for p in ps)
     strap_l, strap_r = snap(x_first - 0.6), snap(x_last + 0.6)
@@ -98,9 +98,11 @@ def _wire_mirror(cv: Canvas, row_ports) -> MirrorPorts:
                spine_x["iout"] + SPINE_W, max(p.gate.y1 for _, ps in row_ports for p in ps))
     ntap_outer = draw_tap_ring(cv, core.grow(RING_MARGIN), "n")
     nwell = cv.rect("NWell", ntap_outer.grow(max(rule("NW_e"), rule("NW_c"))))
-    guard_outer = draw_tap_ring(cv, nwell.grow(rule("NW_f") + RING_MARGIN), "p")
+    guard_outer = nwell.grow(rule("NW_f") + RING_MARGIN).grow(0.3)
+    if fault != "no_guard_ring":
+        guard_outer = draw_tap_ring(cv, nwell.grow(rule("NW_f") + RING_MARGIN), "p")
     pins = _spines(cv, spine_x, ys, core, ntap_outer, guard_outer)
-    pins["vss"] = Box(guard_outer.x0, guard_outer.y0, guard_outer.x1, snap(guard_outer.y0 + 0.3))
+    pins["vss"] = Box(guard_outer.x0, snap(guard_outer.y1 - 0.3), guard_outer.x1, guard_outer.y1)
     return MirrorPorts(pins, nwell, guard_outer, [p for p, _ in row_ports])
 
 
@@ -144,17 +146,17 @@ def _gate_and_source_taps(cv: Canvas, p: MosPorts, tr: dict[str, float]) -> None
 
 
 def _spines(cv, spine_x, ys, core, ntap_outer, guard_outer) -> dict[str, Box]:
-    """M4 spines joining the rows' tracks, running out below the guard ring to
-    M4 pins; the vdd spine also ties the n-well ring."""
+    """M4 spines joining the rows' tracks, running out above the guard ring to
+    M4 pins; the vdd spine also ties the n-well ring (top side)."""
     pins = {}
-    y_pin0 = snap(guard_outer.y0 - 2.0)
+    y_pin1 = snap(guard_outer.y1 + 2.0)
     for net, x in spine_x.items():
-        ytop = max(y for n, y in ys if n == net) + TRACK_W / 2
-        cv.rect("Metal4", Box(x - SPINE_W / 2, y_pin0, x + SPINE_W / 2, ytop))
+        ybot = min(y for n, y in ys if n == net) - TRACK_W / 2
+        cv.rect("Metal4", Box(x - SPINE_W / 2, ybot, x + SPINE_W / 2, y_pin1))
         for n, y in ys:
             if n == net:
                 cv.stack(Box(x - SPINE_W / 2, y - TRACK_W / 2, x + SPINE_W / 2, y + TRACK_W / 2), "Metal3", "Metal4")
-        pins[net] = Box(x - SPINE_W / 2, y_pin0, x + SPINE_W / 2, snap(y_pin0 + 1.0))
+        pins[net] = Box(x - SPINE_W / 2, snap(y_pin1 - 1.0), x + SPINE_W / 2, y_pin1)
     x = spine_x["vdd"]
-    cv.stack(Box(x - SPINE_W / 2, ntap_outer.y0, x + SPINE_W / 2, snap(ntap_outer.y0 + 0.3)), "Metal1", "Metal4")
+    cv.stack(Box(x - SPINE_W / 2, snap(ntap_outer.y1 - 0.3), x + SPINE_W / 2, ntap_outer.y1), "Metal1", "Metal4")
     return pins

@@ -1,0 +1,241 @@
+"""Whole-LNA layout from the one-source netlist: device row + routing channel.
+
+Floorplan (um, y up):
+  * a row of devices left to right: the bias mirror, then every netlist device
+    (each m instance drawn separately: transistors each inside its own tap ring,
+    MIM caps, rppd), all with their terminals brought up to Metal4 pads;
+  * above the row a channel with one horizontal Metal3 track per net; every
+    terminal reaches its net's track by a vertical Metal4 stub and a Via3;
+  * above the channel the TopMetal2 pin pads (left) and the tank inductor
+    (right), whose ports drop to the channel the same way.
+Vertical stubs never share an x position, tracks never share a y, so the only
+contacts are the intended Via3 at stub/track crossings.
+"""
+from dataclasses import dataclass, field
+
+from .. import OltaError
+from ..netlist import Device, parse
+from .geom import Box, Canvas
+from .layers import rule, snap
+from .mirror import draw_bias_mirror
+from .mos import draw_mos, draw_tap_ring
+from .passive import draw_cap_cmim, draw_inductor, draw_rppd
+
+STUB_W = 0.6          # Metal4 stub width (um)
+TRACK_W = 1.0         # Metal3 channel track width (um)
+TRACK_PITCH = 2.0     # um
+DEV_GAP = 3.0         # gap between row items (um)
+PAD_UM = 10.0         # TopMetal2 pin pad (um)
+PAD_PITCH = 20.0      # um
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "inductor")
+
+
+@dataclass
+class Term:
+    net: str
+    pad: Box          # Metal4 pad (stack top) the stub starts from
+
+
+@dataclass
+class Row:
+    x: float = 0.0
+    terms: list[Term] = field(default_factory=list)
+    y_top: float = 0.0
+
+
+def _stack_to_m4(cv: Canvas, b: Box, lo: str) -> Box:
+    if lo == "Metal4":
+        return cv.rect("Metal4", b)
+    if lo in ("Metal5", "TopMetal1", "TopMetal2"):
+        cv.stack(b, "Metal4", lo)
+        return b
+    return cv.stack(b, lo, "Metal4")
+
+
+# ---------------------------------------------------------------- devices
+def place_mos(cv: Canvas, row: Row, d: Device, kind: str, fault: str | None) -> None:
+    w = d.params["w"] * 1e6 * (0.8 if fault == "wrong_width" else 1.0)
+    p = draw_mos(cv, kind, row.x + 2.0, 2.0, w, d.params["l"] * 1e6, int(d.params["ng"]))
+    a = p.activ
+    gext = cv.rect("Metal1", Box(a.x0 - 1.2, p.gate.y0, p.gate.x1, p.gate.y1))
+    sext = cv.rect("Metal1", Box(p.source.x0, p.source.y0, a.x1 + 1.2, p.source.y1))
+    dbar = cv.rect("Metal3", Box(p.drains[0].x0, a.cy - 0.15, p.drains[-1].x1, a.cy + 0.15))
+    for s in p.drains:
+        cv.via_array("Via2", Box(s.x0, dbar.y0, s.x1, dbar.y1))
+    dn, gn, sn, bn = d.nodes
+    terms = [(gn, _stack_to_m4(cv, Box(gext.x0, gext.y0, gext.x0 + 0.6, gext.y1), "Metal1")),
+             (sn, _stack_to_m4(cv, Box(sext.x1 - 0.6, sext.y0, sext.x1, sext.y1), "Metal1")),
+             (dn, _stack_to_m4(cv, Box(a.cx - 0.3, dbar.y0, a.cx + 0.3, dbar.y1), "Metal3"))]
+    if fault == "open_gate":
+        terms = terms[1:]
+    inner = Box(gext.x0, p.bbox.y0, sext.x1, p.bbox.y1).grow(1.5)
+    ring = draw_tap_ring(cv, inner, "p" if kind == "n" else "n")
+    if kind == "p":
+        nw = cv.rect("NWell", ring.grow(max(rule("NW_e"), rule("NW_c"))))
+        ring_box = nw
+    else:
+        ring_box = ring.grow(rule("pSD_c1"))
+    tie = Box(ring.x1 - 0.9, ring.y1 - 0.3, ring.x1 - 0.3, ring.y1)
+    terms.append((bn, _stack_to_m4(cv, tie, "Metal1")))
+    row.terms += [Term(n, b) for n, b in terms]
+    row.x = snap(ring_box.x1 + DEV_GAP)
+    row.y_top = max(row.y_top, ring_box.y1)
+
+
+def place_cap(cv: Canvas, row: Row, d: Device) -> None:
+    w, l = d.params["w"] * 1e6, d.params["l"] * 1e6
+    p = draw_cap_cmim(cv, row.x + 1.0, 5.0, w, l, tab="s")
+    top = p.top
+    tab = cv.rect("TopMetal2", Box(top.x1 - 3.0, top.y1, top.x1, top.y1 + rule("Mim_c") + 6.0))
+    pad_t = Box(tab.x0, tab.y1 - 3.0, tab.x1, tab.y1)
+    _stack_to_m4(cv, pad_t, "TopMetal2")
+    pad_b = Box(p.bottom.x0 + 0.5, p.bottom.y0, p.bottom.x0 + 3.5, p.bottom.y1)
+    _stack_to_m4(cv, pad_b, "Metal5")
+    row.terms += [Term(d.nodes[0], pad_t), Term(d.nodes[1], pad_b)]
+    row.x = snap(max(p.bbox.x1, tab.x1) + DEV_GAP)
+    row.y_top = max(row.y_top, tab.y1)
+
+
+def place_rppd(cv: Canvas, row: Row, d: Device, fault: str | None) -> None:
+    x = row.x + 2.0
+    p = draw_rppd(cv, x, 3.0, d.params["w"] * 1e6, d.params["l"] * 1e6, int(d.params.get("b", 0)))
+    a_ext = cv.rect("Metal1", Box(p.a.x0 - 1.2, p.a.y0, p.a.x1, p.a.y1))
+    pad_a = _stack_to_m4(cv, Box(a_ext.x0, a_ext.y0, a_ext.x0 + 0.6, a_ext.y1), "Metal1")
+    b_ext = cv.rect("Metal1", Box(p.b.x0, p.b.y0, p.b.x1 + 1.2, p.b.y1))
+    pad_b = _stack_to_m4(cv, Box(b_ext.x1 - 0.6, b_ext.y0, b_ext.x1, b_ext.y1), "Metal1")
+    row.terms.append(Term(d.nodes[0], pad_a))
+    if fault != "open_net":
+        row.terms.append(Term(d.nodes[1], pad_b))
+    row.x = snap(max(p.bbox.x1, b_ext.x1) + DEV_GAP + 1.0)
+    row.y_top = max(row.y_top, p.bbox.y1)
+
+
+def place_mirror(cv: Canvas, row: Row, bias: Device) -> None:
+    sub = parse("bias_mirror")
+    ports = draw_bias_mirror(cv, row.x + 4.0, 6.0, sub.devices)
+    netmap = dict(zip(sub.pins, bias.nodes))
+    for pin in ("vdd", "iref", "iout"):
+        row.terms.append(Term(netmap[pin], ports.pins[pin]))
+    g = ports.guard_outer
+    tie = Box(g.x1 - 1.0, g.y1 - 0.3, g.x1 - 0.4, g.y1)
+    row.terms.append(Term(netmap["vss"], _stack_to_m4(cv, tie, "Metal1")))
+    row.x = snap(g.x1 + DEV_GAP)
+    row.y_top = max(row.y_top, max(b.y1 for b in ports.pins.values()))
+
+
+# ---------------------------------------------------------------- routing
+def _instances(d: Device) -> list[Device]:
+    m = int(d.params.get("m", 1))
+    return [Device(f"{d.name}_{i}", d.kind, d.nodes, {k: v for k, v in d.params.items() if k != "m"})
+            for i in range(m)]
+
+
+def draw_lna(block: str, fault: str | None = None) -> Canvas:
+    sub = parse(block)
+    cv = Canvas(block)
+    row = Row()
+    inductors = []
+    for d in sub.devices:
+        if d.kind == "bias_mirror":
+            place_mirror(cv, row, d)
+    for d in sub.devices:
+        for k, inst in enumerate(_instances(d)):
+            f = _device_fault(block, d, k, fault)
+            if d.kind in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                place_mos(cv, row, inst, "n" if d.kind.endswith("nmos") else "p", f)
+            elif d.kind == "cap_cmim":
+                place_cap(cv, row, inst)
+            elif d.kind == "rppd":
+                place_rppd(cv, row, inst, f)
+            elif d.kind == "inductor":
+                inductors.append(inst)
+            elif d.kind != "bias_mirror":
+                raise OltaError(f"{block}: no layout for device kind {d.kind}")
+    _route(cv, sub, row, inductors, fault)
+    return cv
+
+
+def _device_fault(block: str, d: Device, k: int, fault: str | None) -> str | None:
+    """Which drawn instance carries the planted fault."""
+    if fault == "open_cascode_gate" and block == "cs_ld" and d.name == "M2":
+        return "open_gate"
+    if fault == "wrong_width" and d.kind.startswith("sg13") and d.name in ("M1", "MN") and k == 0:
+        return "wrong_width"
+    if fault == "open_net" and d.kind == "rppd" and d.name == "RB":
+        return "open_net"
+    return None
+
+
+def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None) -> None:
+    nets = sorted({t.net for t in row.terms} | {n for d in inductors for n in d.nodes[:2]} | set(sub.pins))
+    y0 = snap(row.y_top + 4.0)
+    track_y = {n: snap(y0 + i * TRACK_PITCH) for i, n in enumerate(nets)}
+    y_above = snap(y0 + len(nets) * TRACK_PITCH + 4.0)
+    below_x = [t.pad.cx for t in row.terms]
+    upper = _pads(cv, sub.pins, y_above) + _inductors(cv, inductors, y_above, row.x, below_x)
+    stubs = [(t.net, t.pad.cx, t.pad.y0, True) for t in row.terms] + [(n, x, y, False) for n, x, y in upper]
+    for side in (True, False, None):
+        xs = sorted(x for _, x, _, below in stubs if below == side or side is None)
+        close = [(a, b) for a, b in zip(xs, xs[1:]) if b - a < STUB_W + rule("Mn_e")]
+        if close:
+            raise OltaError(f"routing: Metal4 stubs too close at x={close[:3]} um")
+    span = {}
+    for net, x, y, below in stubs:
+        ty = track_y[net]
+        y_lo, y_hi = (y, ty + TRACK_W / 2) if below else (ty - TRACK_W / 2, y)
+        cv.rect("Metal4", Box(x - STUB_W / 2, y_lo, x + STUB_W / 2, y_hi))
+        cv.stack(Box(x - STUB_W / 2, ty - TRACK_W / 2, x + STUB_W / 2, ty + TRACK_W / 2), "Metal3", "Metal4")
+        lo, hi = span.get(net, (x, x))
+        span[net] = (min(lo, x), max(hi, x))
+    for net, (lo, hi) in span.items():
+        cv.hwire("Metal3", lo - STUB_W / 2, hi + STUB_W / 2, track_y[net], TRACK_W)
+    _route_faults(cv, fault, track_y, span)
+
+
+def _route_faults(cv: Canvas, fault: str | None, track_y: dict, span: dict) -> None:
+    if fault == "short_net":          # Metal3 bridge between the out and vdd tracks
+        a, b = track_y["out"], track_y["vdd"]
+        x = span["out"][0]
+        cv.rect("Metal3", Box(x - 0.3, min(a, b), x + 0.3, max(a, b)))
+    if fault == "spacing":            # floating Metal3 piece below the M3 space rule
+        y = track_y["vss"] + TRACK_W / 2 + snap(rule("Mn_b") / 2)
+        x = span["vss"][0]
+        cv.rect("Metal3", Box(x, y, x + 2.0, y + 0.5))
+
+
+def _pads(cv: Canvas, pins: list[str], y: float) -> list[tuple[str, float, float]]:
+    """TopMetal2 pin pads in a row; each returns its Metal4 stub start."""
+    out = []
+    for i, net in enumerate(pins):
+        x = snap((i - len(pins)) * PAD_PITCH)
+        pad = Box(x - PAD_UM / 2, y, x + PAD_UM / 2, y + PAD_UM)
+        cv.pin(net, "TopMetal2", pad)
+        via = Box(x - 1.5, y, x + 1.5, y + 3.0)
+        cv.stack(via, "Metal4", "TopMetal2")
+        out.append((net, x, y))
+    return out
+
+
+def _inductors(cv: Canvas, inductors: list[Device], y: float, x_min: float,
+               below_x: list[float]) -> list[tuple[str, float, float]]:
+    """Tank inductors above the channel; each is shifted right until its two
+    port stubs clear every stub coming up from the device row."""
+    out, x = [], snap(max(x_min * 0.5, 200.0))
+    clear = STUB_W + rule("Mn_e") + 0.5
+    for d in inductors:
+        w, s, dd, nr = d.params["w"] * 1e6, d.params["s"] * 1e6, d.params["d"] * 1e6, int(d.params["nr"])
+        cy = snap(y + 2 * 10.0 + w + dd / 2 + 10.0)
+        probe = Canvas("probe")
+        for _ in range(400):
+            p = draw_inductor(probe, snap(x + dd / 2 + s), cy, w, s, dd, nr)
+            if all(abs(port.cx - bx) >= clear for port in (p.left, p.right) for bx in below_x):
+                break
+            x = snap(x + 0.5)
+        p = draw_inductor(cv, snap(x + dd / 2 + s), cy, w, s, dd, nr)
+        for net, port in ((d.nodes[0], p.left), (d.nodes[1], p.right)):
+            b = Box(port.cx - 1.5, port.y0 - 5.5, port.cx + 1.5, port.y0 - 2.5)
+            cv.rect("TopMetal2", Box(b.x0, b.y0, b.x1, port.y0 + 0.5))
+            cv.stack(b, "Metal4", "TopMetal2")
+            out.append((net, b.cx, b.y0))
+        x = snap(p.bbox.x1 + DEV_GAP)
+    return out
