@@ -1,0 +1,166 @@
+"""Our own layout checks on the pmos bias mirror (standalone or inside an LNA).
+
+A small independent extraction (klayout.db.LayoutToNetlist, pmos fingers only,
+Activ..Metal4 connectivity, no device combination) finds the mirror's units by
+their connections, not by names:
+  reference  = diode-connected (gate net == drain net),
+  output     = gate on the reference gate net, drain elsewhere,
+  dummy      = gate, drain and source all on one net.
+Checks:
+  * a closed p+ substrate guard ring (pSD Activ outside NWell, with a hole)
+    and a closed n-well tie ring (n+ Activ in NWell) enclose every mirror finger;
+  * the W-weighted centroids of reference and output fingers coincide within
+    CENTROID_TOL_UM;
+  * every row of units has a dummy at both ends.
+"""
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import OltaError
+from ..layout.layers import LAYERS
+
+CENTROID_TOL_UM = 0.01     # 2 grid steps
+DUMMY_REACH_UM = 6.0       # a row-end dummy lies within this distance of the row's active units
+
+
+@dataclass
+class RingResult:
+    ok: bool = True
+    problems: list[str] = field(default_factory=list)
+    centroid_ref: tuple[float, float] | None = None
+    centroid_out: tuple[float, float] | None = None
+    n_ref: int = 0
+    n_out: int = 0
+    n_dummy: int = 0
+
+    def fail(self, msg: str) -> None:
+        self.ok = False
+        self.problems.append(msg)
+
+    @property
+    def summary(self) -> str:
+        head = "ring/centroid/dummy checks pass" if self.ok else "ring check FAILED: " + "; ".join(self.problems)
+        return (f"{head} (ref {self.n_ref}, out {self.n_out}, dummy {self.n_dummy} fingers; "
+                f"centroids ref {self.centroid_ref} out {self.centroid_out} um)")
+
+
+def _extract(gds: Path, top: str):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise OltaError(f"{gds}: no cell {top}")
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, cell, []))
+    lay = {n: l2n.make_polygon_layer(ly.layer(*LAYERS[n]), n) for n in
+           ("Activ", "pSD", "NWell", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")}
+    pact = lay["Activ"] & lay["pSD"]
+    pgate = pact & lay["GatPoly"] & lay["NWell"]
+    psd = (pact & lay["NWell"]) - pgate
+    for name, reg in (("pgate", pgate), ("psd", psd)):
+        l2n.register(reg, name)
+    l2n.extract_devices(kdb.DeviceExtractorMOS4Transistor("PMOS"),
+                        {"SD": psd, "G": pgate, "P": lay["GatPoly"], "W": lay["NWell"]})
+    chain = [psd, lay["Cont"], lay["Metal1"], lay["Via1"], lay["Metal2"], lay["Via2"],
+             lay["Metal3"], lay["Via3"], lay["Metal4"]]
+    for a, b in zip(chain, chain[1:]):
+        l2n.connect(a, b)
+    l2n.connect(lay["GatPoly"], lay["Cont"])
+    l2n.connect(lay["NWell"])
+    for r in chain + [lay["GatPoly"]]:
+        l2n.connect(r)
+    l2n.extract_netlist()
+    rings = {"ptap": (lay["Activ"] & lay["pSD"]) - lay["NWell"],
+             "ntap": (lay["Activ"] - lay["pSD"]) & lay["NWell"]}
+    return l2n, rings, ly.dbu
+
+
+def _fingers(l2n):
+    """(kind, x, y, W) of the mirror's pmos fingers; kind in ref/out/dummy."""
+    nl = l2n.netlist()
+    top = next(nl.each_circuit_top_down())
+    out = []
+    for d in top.each_device():
+        nid = {t: d.net_for_terminal(t).cluster_id for t in ("S", "G", "D")}
+        t = d.trans.disp
+        out.append((nid, t.x, t.y, d.parameter("W")))
+    diode = lambda n: n["G"] in (n["S"], n["D"]) and n["S"] != n["D"]
+    groups: dict[int, int] = {}
+    for n, *_ in out:
+        if diode(n):
+            groups[n["G"]] = sum(1 for m, *_ in out if m["G"] == n["G"])
+    if not groups:
+        return []
+    # the mirror is the diode-gate group with row-end dummies (then: the most fingers)
+    gate = max(groups, key=lambda g: (len(_group(out, g, diode)[1]), groups[g]))
+    core, dummies = _group(out, gate, diode)
+    return core + dummies
+
+
+def _group(out, gate, diode):
+    """(units on gate net `gate`, tied-off dummies in the same rows next to them)."""
+    core = [(("ref" if diode(n) else "out"), x, y, w) for n, x, y, w in out if n["G"] == gate]
+    x0, x1 = min(f[1] for f in core) - DUMMY_REACH_UM, max(f[1] for f in core) + DUMMY_REACH_UM
+    rows = {round(f[2], 2) for f in core}
+    dummies = [("dummy", x, y, w) for n, x, y, w in out
+               if n["G"] == n["D"] == n["S"] and x0 <= x <= x1 and round(y, 2) in rows]
+    return core, dummies
+
+
+def _enclosed(ring_region, points_region) -> bool:
+    """True if some ring polygon's hole contains all points."""
+    for poly in ring_region.merged().each():
+        if poly.holes() == 0:
+            continue
+        import klayout.db as kdb
+        hole = kdb.Region(poly).holes()
+        if (points_region - hole).is_empty():
+            return True
+    return False
+
+
+def check(gds: Path, top: str) -> RingResult:
+    import klayout.db as kdb
+    l2n, rings, dbu = _extract(Path(gds), top)
+    res = RingResult()
+    fingers = _fingers(l2n)
+    if not fingers:
+        res.fail("no mirror devices found")
+        return res
+    pts = kdb.Region()
+    for _, x, y, _ in fingers:
+        ix, iy = int(round(x / dbu)), int(round(y / dbu))
+        pts.insert(kdb.Box(ix - 1, iy - 1, ix + 1, iy + 1))
+    for name, label in (("ptap", "p+ guard ring"), ("ntap", "n-well tie ring")):
+        if not _enclosed(rings[name], pts):
+            res.fail(f"no closed {label} around all {len(fingers)} mirror fingers")
+    _centroids(res, fingers)
+    _dummies(res, fingers)
+    return res
+
+
+def _centroids(res: RingResult, fingers) -> None:
+    for kind in ("ref", "out"):
+        sel = [(x, y, w) for k, x, y, w in fingers if k == kind]
+        if not sel:
+            res.fail(f"no {kind} devices")
+            return
+        wt = sum(w for *_, w in sel)
+        c = (round(sum(x * w for x, _, w in sel) / wt, 4), round(sum(y * w for _, y, w in sel) / wt, 4))
+        setattr(res, f"centroid_{kind}", c)
+        setattr(res, f"n_{kind}", len(sel))
+    dx = res.centroid_ref[0] - res.centroid_out[0]
+    dy = res.centroid_ref[1] - res.centroid_out[1]
+    if (dx * dx + dy * dy) ** 0.5 > CENTROID_TOL_UM:
+        res.fail(f"reference/output centroids differ by ({dx:.3f}, {dy:.3f}) um > {CENTROID_TOL_UM} um")
+
+
+def _dummies(res: RingResult, fingers) -> None:
+    res.n_dummy = sum(1 for k, *_ in fingers if k == "dummy")
+    rows: dict[float, list] = {}
+    for k, x, y, _ in fingers:
+        rows.setdefault(round(y, 2), []).append((x, k))
+    for y, row in rows.items():
+        row.sort()
+        if row[0][1] != "dummy" or row[-1][1] != "dummy":
+            res.fail(f"row at y={y} um lacks a dummy at {'left' if row[0][1] != 'dummy' else 'right'} end")
