@@ -67,7 +67,7 @@ def _band_points(short: bool) -> str:
 
 def _wide_points(short: bool) -> str:
     """Around f0 for gain shape and -3 dB bandwidth."""
-    return "lin 121 1.0g 4.0g" if short else "lin 601 1.0g 4.0g"
+    return "lin 246 0.1g 5.0g" if short else "lin 981 0.1g 5.0g"
 
 
 # --- sp: S-parameters, stability ------------------------------------------------------
@@ -169,7 +169,7 @@ def dft_bin(t: np.ndarray, x: np.ndarray, f: float) -> float:
     return float(2 * abs(np.mean(x * np.exp(-2j * np.pi * f * t))))
 
 
-def iip3(s: Setup, pins_dBm=(-40.0, -30.0)) -> dict:
+def iip3(s: Setup, pins_dBm=(-45.0, -35.0)) -> dict:
     """IIP3 from the fundamental and IM3 at the output, per tone input level (available
     power). The slope of IM3 vs Pin between the two levels is checked to be 3 +/- 0.3."""
     settle, window = 40e-9, 100e-9           # window = 2 periods of |f2 - f1| = 20 MHz
@@ -235,3 +235,33 @@ def _mos_instances(block: str) -> list[tuple[str, str]]:
         elif d.kind in netlist.BLOCK_NAMES:
             out += [(f"x{d.name.lower()}.{n}", k) for n, k in _mos_instances(d.kind)]
     return out
+
+
+# --- bias mirror: ratio and compliance -------------------------------------------------
+V_OUT_NOM = 0.5          # V, the load it sees: the MB diode of the LNAs (~0.47-0.55 V)
+RATIO_TOL = 0.05         # compliance: the ratio within 5 % of its value at V_OUT_NOM
+
+
+def mirror(s: Setup) -> dict:
+    """Output/input ratio at V_OUT_NOM and the output compliance range (Vout sweep)."""
+    dut = s.dut_netlist or netlist.render("bias_mirror", overrides=s.overrides)
+    lines = [f"* {s.name}", *s.corner.lib_lines(), f".temp {s.corner.temp_c}", dut,
+             "Xm vdd iref iout 0 bias_mirror", f"Vdd vdd 0 {s.corner.vdd}", f"Iref iref 0 {IREF}",
+             f"Vout iout 0 {V_OUT_NOM}", ".control", control_header(), "set wr_vecnames",
+             "set wr_singlescale", f"dc vout 0 {s.corner.vdd} 0.01", "wrdata dc.txt i(vout)",
+             ".endc", ".end"]
+    wd, _ = run("\n".join(lines) + "\n", "mirror", s.name.replace("/", "_"))
+    t = read_table(wd / "dc.txt", "mirror", s.name)
+    v, ratio = t["v-sweep"], t["i(vout)"] / IREF      # mirror current flows into Vout
+    r0 = float(np.interp(V_OUT_NOM, v, ratio))
+    ok = np.abs(ratio / r0 - 1) <= RATIO_TOL
+    i0 = int(np.argmin(np.abs(v - V_OUT_NOM)))
+    lo = hi = i0
+    while lo > 0 and ok[lo - 1]:
+        lo -= 1
+    while hi < len(v) - 1 and ok[hi + 1]:
+        hi += 1
+    return {"ratio": r0, "ratio_err_pct": 100 * (r0 / 5 - 1), "V_comp_min": float(v[lo]),
+            "V_comp_max": float(v[hi]), "V_headroom": float(s.corner.vdd - v[hi]),
+            "I_vdd_uA": float(IREF * (1 + r0) * 1e6),
+            "curves": {"v": v.tolist(), "ratio": ratio.tolist()}}

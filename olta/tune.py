@@ -23,7 +23,8 @@ F_CENTRE_GHZ = 2.442
 
 def figures(block: str, over: dict, corner) -> dict:
     s = Setup(block, corner, overrides={block: over}, tag="tune")
-    return gain_noise(s) | sp(s)
+    g, q = gain_noise(s), sp(s)
+    return g | q | {"curves": g["curves"] | {"sp": q["curves"]}}
 
 
 def cost_of(r: dict) -> float:
