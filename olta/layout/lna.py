@@ -86,10 +86,11 @@ def place_cap(cv: Canvas, row: Row, d: Device) -> None:
     w, l = d.params["w"] * 1e6, d.params["l"] * 1e6
     p = draw_cap_cmim(cv, row.x + 1.0, 5.0, w, l, tab="s")
     top = p.top
-    tab = cv.rect("TopMetal2", Box(top.x1 - 3.0, top.y1, top.x1, top.y1 + rule("Mim_c") + 6.0))
-    pad_t = Box(tab.x0, tab.y1 - 3.0, tab.x1, tab.y1)
-    _stack_to_m4(cv, pad_t, "TopMetal2")
     pad_b = Box(p.bottom.x0 + 0.5, p.bottom.y0, p.bottom.x0 + 3.5, p.bottom.y1)
+    px0 = max(top.x1 - 3.0, pad_b.x1 + 1.0)          # keep the two stubs apart on small caps
+    tab = cv.rect("TopMetal2", Box(top.x1 - 3.0, top.y1, px0 + 3.0, top.y1 + rule("Mim_c") + 6.0))
+    pad_t = Box(px0, tab.y1 - 3.0, px0 + 3.0, tab.y1)
+    _stack_to_m4(cv, pad_t, "TopMetal2")
     _stack_to_m4(cv, pad_b, "Metal5")
     row.terms += [Term(d.nodes[0], pad_t), Term(d.nodes[1], pad_b)]
     row.x = snap(max(p.bbox.x1, tab.x1) + DEV_GAP)
@@ -174,11 +175,12 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
     below_x = [t.pad.cx for t in row.terms]
     upper = _pads(cv, sub.pins, y_above) + _inductors(cv, inductors, y_above, row.x, below_x)
     stubs = [(t.net, t.pad.cx, t.pad.y0, True) for t in row.terms] + [(n, x, y, False) for n, x, y in upper]
-    for side in (True, False, None):
-        xs = sorted(x for _, x, _, below in stubs if below == side or side is None)
-        close = [(a, b) for a, b in zip(xs, xs[1:]) if b - a < STUB_W + rule("Mn_e")]
-        if close:
-            raise OltaError(f"routing: Metal4 stubs too close at x={close[:3]} um")
+    spans = sorted((min(t.pad.x0, t.pad.cx - STUB_W / 2), max(t.pad.x1, t.pad.cx + STUB_W / 2)) for t in row.terms)
+    spans += [(x - STUB_W / 2, x + STUB_W / 2) for _, x, _ in upper]
+    spans = sorted((snap(a), snap(b)) for a, b in spans)
+    close = [(a, b) for a, b in zip(spans, spans[1:]) if b[0] - a[1] < rule("Mn_e")]
+    if close:
+        raise OltaError(f"routing: Metal4 stubs/pads too close at {close[:3]} um")
     span = {}
     for net, x, y, below in stubs:
         ty = track_y[net]

@@ -1,0 +1,33 @@
+"""Kit DRC (full deck, no density) and LVS on every block, and the planted
+layout faults: each must make the real check fail."""
+import os
+
+import pytest
+
+from olta.layout.blocks import build
+from olta.verify import drc, lvs
+
+JOBS = os.cpu_count() or 2
+BLOCKS = ("bias_mirror", "cs_ld", "cr_lm")
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_block_drc_clean_and_lvs_match(block, tmp_path):
+    gds = build(block, tmp_path)
+    r = lvs.run(gds, block, run_dir=tmp_path / "lvs")
+    assert r.match, r.summary
+    d = drc.run(gds, block, JOBS, run_dir=tmp_path / "drc")
+    assert d.clean, d.summary
+
+
+@pytest.mark.parametrize("fault", ["open_cascode_gate", "short_net", "open_net", "wrong_width"])
+def test_lvs_catches_planted_fault(fault, tmp_path):
+    gds = build("cs_ld", tmp_path, fault=fault)
+    r = lvs.run(gds, "cs_ld", run_dir=tmp_path / "lvs")
+    assert not r.match, f"LVS missed fault {fault}"
+
+
+def test_drc_catches_spacing_fault(tmp_path):
+    gds = build("cs_ld", tmp_path, fault="spacing")
+    d = drc.run(gds, "cs_ld", JOBS, run_dir=tmp_path / "drc")
+    assert not d.clean and any(k.startswith("M3.") for k in d.violations), d.summary
