@@ -32,6 +32,7 @@ class Setup:
     dut_netlist: str | None = None    # extracted netlist text instead of the schematic
     short: bool = True
     tag: str = ""
+    seed: int | None = None           # Monte Carlo sample: setseed, then reset before the run
 
     @property
     def name(self) -> str:
@@ -55,9 +56,14 @@ def _deck(s: Setup, source: list[str], load: list[str], control: list[str]) -> s
              f"Vdd vdd 0 {s.corner.vdd}", f"Iref iref 0 {IREF}"]
     if ls:
         lines += ["Xbw src 0 bondwire", "Xpad2 src pad"]
-    lines += [".control", control_header(), "set wr_vecnames", "set wr_singlescale", *control,
-              ".endc", ".end"]
+    lines += [".control", control_header(), *_mc_lines(s), "set wr_vecnames", "set wr_singlescale",
+              *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def _mc_lines(s: Setup) -> list[str]:
+    """setseed then reset, so that even the first run draws from the given seed."""
+    return [f"setseed {s.seed}", "reset"] if s.seed is not None else []
 
 
 def _band_points(short: bool) -> str:
@@ -247,7 +253,7 @@ def mirror(s: Setup) -> dict:
     dut = s.dut_netlist or netlist.render("bias_mirror", overrides=s.overrides)
     lines = [f"* {s.name}", *s.corner.lib_lines(), f".temp {s.corner.temp_c}", dut,
              "Xm vdd iref iout 0 bias_mirror", f"Vdd vdd 0 {s.corner.vdd}", f"Iref iref 0 {IREF}",
-             f"Vout iout 0 {V_OUT_NOM}", ".control", control_header(), "set wr_vecnames",
+             f"Vout iout 0 {V_OUT_NOM}", ".control", control_header(), *_mc_lines(s), "set wr_vecnames",
              "set wr_singlescale", f"dc vout 0 {s.corner.vdd} 0.01", "wrdata dc.txt i(vout)",
              ".endc", ".end"]
     wd, _ = run("\n".join(lines) + "\n", "mirror", s.name.replace("/", "_"))

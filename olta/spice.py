@@ -7,6 +7,7 @@ Any failure raises OltaError naming the bench and corner.
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -69,6 +70,7 @@ def parallel(fn, items, jobs: int | None = None, label: str = "", progress: bool
     items = list(items)
     jobs = jobs or os.cpu_count() or 2
     results = [None] * len(items)
+    tty = sys.stdout.isatty()
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         futs = {ex.submit(fn, it): i for i, it in enumerate(items)}
         done = 0
@@ -76,7 +78,7 @@ def parallel(fn, items, jobs: int | None = None, label: str = "", progress: bool
         for f in as_completed(futs):
             results[futs[f]] = f.result()
             done += 1
-            if progress and label:
+            if progress and label and (tty or done == len(items)):
                 bar = "#" * int(30 * done / len(items))
                 print(f"\r{label} [{bar:<30}] {done}/{len(items)}", end="", flush=True)
     if progress and label:

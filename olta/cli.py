@@ -1,0 +1,249 @@
+"""olta: the designer's verbs (mirrored by the Makefile)."""
+import argparse
+import json
+import os
+import sys
+import time
+
+from . import BUILD, OltaError
+
+STAGE_TIMES: dict[str, float] = {}
+
+
+def _timed(name, fn, *a, **kw):
+    t = time.time()
+    r = fn(*a, **kw)
+    STAGE_TIMES[name] = STAGE_TIMES.get(name, 0) + time.time() - t
+    return r
+
+
+def cmd_char(a):
+    from . import char, plots
+    from .pdk import ngspice
+    ngspice()
+    t = char.table(jobs=a.jobs)
+    print("gm/ID table:", len(t.d["vgs"]), "points;", plots.gmid(t))
+
+
+def _size_one(topology: str, inp: str | None, as_json: bool, table=None):
+    from . import sizing
+    from .netlist import block_dir
+    block = topology.replace("-", "_")
+    if topology not in sizing.SIZERS:
+        raise OltaError(f"unknown topology '{topology}' (cs-ld or cr-lm)")
+    d = sizing.load_input(inp or block_dir(block) / "design.yaml")
+    needs_table = not ("gm" in d and "Cgs" in d)
+    if needs_table and table is None:
+        from . import char
+        table = char.table(progress=not as_json)
+    r = sizing.size(topology, d, table)
+    out = BUILD / "sizing" / f"{block}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(r, indent=1, default=str))
+    if as_json:
+        print(json.dumps(r, indent=1, default=str))
+    else:
+        for step, v in r.items():
+            print(f"{block} {step}: {v}")
+    return d, r
+
+
+def cmd_size(a):
+    from . import params
+    if a.topology == "all" or a.write:
+        from . import char
+        t = char.table()
+        for top, fn in (("cs-ld", params.cs_ld_params), ("cr-lm", params.cr_lm_params)):
+            d, r = _size_one(top, None, False, t)
+            h = fn(r, d) | {"LG_OFF": r["Lg"]}
+            if top == "cs-ld":
+                h["LS_BOND"] = d["Ls"]
+            print("wrote", params.write(top.replace("-", "_"), h))
+        return
+    _size_one(a.topology, a.input, a.json)
+
+
+def cmd_tune(a):
+    from . import tune
+    for b in a.blocks:
+        r = tune.tune(b, jobs=a.jobs)
+        print(b, r)
+        if a.write:
+            tune.record(b, r["values"], a.reason)
+
+
+def _corners(full: bool):
+    from .pdk import CI_CORNERS, full_corners
+    return full_corners() if full else list(CI_CORNERS)
+
+
+def cmd_sim(a):
+    from . import flow
+    from .pdk import TT
+    r = _timed("sim", flow.run_corners, a.blocks, [TT], a.jobs, short=not a.full)
+    print(f"sim: {r['items']} runs in {r['wall_s']:.1f} s")
+
+
+def cmd_corners(a):
+    from . import flow
+    r = _timed("corners", flow.run_corners, a.blocks, _corners(a.full), a.jobs, short=not a.full)
+    print(f"corners: {r['items']} block-corners in {r['wall_s']:.1f} s")
+
+
+def cmd_mc(a):
+    from . import flow
+    _timed("mc", flow.run_mc, a.blocks, a.runs, a.jobs, a.seed)
+    if a.stat:
+        _timed("mc", flow.run_mc, a.blocks, a.runs, a.jobs, a.seed, stat=True)
+
+
+def cmd_check(a):
+    from . import flow, spec
+    fails = 0
+    for b in a.blocks:
+        res = flow.load_all(b)
+        if not res:
+            raise OltaError(f"check: no results for {b} (run 'olta corners' / 'olta mc' first)")
+        checks = spec.check(b, res)
+        spec.write(b, checks)
+        print(spec.table(checks))
+        print()
+        fails += sum(not c.passed for c in checks)
+    print(f"check: {'all rows pass' if not fails else f'{fails} row(s) FAIL'}")
+    return 1 if fails else 0
+
+
+def cmd_rank(a):
+    from . import rank
+    print(rank.ranking())
+
+
+def cmd_report(a):
+    from . import report
+    for p in report.write_all():
+        print("wrote", p)
+
+
+def cmd_layout(a):
+    from .layout import blocks as L
+    for b in a.blocks:
+        print("wrote", _timed("layout", L.build, b, BUILD / "layout"))
+
+
+def cmd_drc(a):
+    from .layout import blocks as L
+    from .verify import drc
+    bad = 0
+    for b in a.blocks:
+        gds = BUILD / "layout" / f"{b}.gds"
+        if not gds.is_file():
+            L.build(b, BUILD / "layout")
+        r = _timed("drc", drc.run, gds, b, a.jobs)
+        print(f"DRC {b}: {'clean' if r.clean else 'VIOLATIONS'} {r.violations}")
+        bad += not r.clean
+    return 1 if bad else 0
+
+
+def cmd_lvs(a):
+    from .layout import blocks as L
+    from .verify import lvs
+    bad = 0
+    for b in a.blocks:
+        gds = BUILD / "layout" / f"{b}.gds"
+        if not gds.is_file():
+            L.build(b, BUILD / "layout")
+        r = _timed("lvs", lvs.run, gds, b)
+        print(f"LVS {b}: {'match' if r.match else 'MISMATCH'} {r.summary}")
+        bad += not r.match
+    return 1 if bad else 0
+
+
+def cmd_pex(a):
+    from .verify import pex
+    for b in a.blocks:
+        print("extracted", _timed("pex", pex.run, b))
+
+
+def cmd_signoff(a):
+    rc = 0
+    for f in (cmd_layout, cmd_drc, cmd_lvs, cmd_pex):
+        rc |= f(a) or 0
+    from . import flow
+    from .verify import pex
+    _timed("post-layout", flow.run_corners, a.blocks, _corners(a.full), a.jobs, not a.full,
+           "extracted", pex.netlist_for)
+    return rc | cmd_check(a)
+
+
+def cmd_all(a):
+    t0 = time.time()
+    cmd_char(a)
+    cmd_corners(a)
+    cmd_mc(a)
+    rc = cmd_check(a)
+    cmd_rank(a)
+    cmd_report(a)
+    print(f"flow wall time {time.time() - t0:.0f} s; stages:",
+          ", ".join(f"{k} {v:.0f} s" for k, v in STAGE_TIMES.items()))
+    return rc
+
+
+ALL = ["bias_mirror", "cs_ld", "cr_lm"]
+
+
+def parser():
+    p = argparse.ArgumentParser(prog="olta", description=__doc__)
+    sub = p.add_subparsers(dest="cmd", required=True)
+    jobs = os.cpu_count() or 2
+
+    def add(name, fn, blocks=True):
+        s = sub.add_parser(name)
+        s.set_defaults(fn=fn)
+        s.add_argument("--jobs", type=int, default=jobs)
+        if blocks:
+            s.add_argument("--blocks", nargs="+", default=ALL, choices=ALL)
+        return s
+
+    add("char", cmd_char, False)
+    s = add("size", cmd_size, False)
+    s.add_argument("topology", help="cs-ld, cr-lm or all (all writes params.yaml)")
+    s.add_argument("--input", help="design YAML (default blocks/<b>/design.yaml)")
+    s.add_argument("--json", action="store_true", help="print the sizing as JSON on stdout")
+    s.add_argument("--write", action="store_true", help="write both blocks' params.yaml")
+    s = add("tune", cmd_tune)
+    s.add_argument("--write", action="store_true")
+    s.add_argument("--reason", default="tuned by `olta tune` at the CI corners")
+    for name, fn in (("sim", cmd_sim), ("corners", cmd_corners), ("signoff", cmd_signoff),
+                     ("all", cmd_all)):
+        s = add(name, fn)
+        s.add_argument("--full", action="store_true", help="full corner set / full sweeps")
+        s.add_argument("--runs", type=int, default=20)
+        s.add_argument("--seed", type=int, default=1)
+        s.add_argument("--stat", action="store_true")
+    s = add("mc", cmd_mc)
+    s.add_argument("--runs", type=int, default=20)
+    s.add_argument("--seed", type=int, default=1)
+    s.add_argument("--stat", action="store_true", help="also process variation (mos_tt_stat)")
+    add("check", cmd_check)
+    add("rank", cmd_rank, False)
+    add("report", cmd_report, False)
+    for name, fn in (("layout", cmd_layout), ("drc", cmd_drc), ("lvs", cmd_lvs), ("pex", cmd_pex)):
+        add(name, fn)
+    return p
+
+
+def main(argv=None):
+    a = parser().parse_args(argv)
+    a.blocks = [b for b in getattr(a, "blocks", ALL)]
+    if a.cmd in ("tune",):
+        a.blocks = [b for b in a.blocks if b != "bias_mirror"]
+    try:
+        rc = a.fn(a) or 0
+    except OltaError as e:
+        print(f"olta: error: {e}", file=sys.stderr)
+        return 2
+    return rc
+
+
+if __name__ == "__main__":
+    sys.exit(main())

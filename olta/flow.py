@@ -1,0 +1,98 @@
+"""The flow: measure blocks at corners (in parallel), Monte Carlo, results on disk."""
+import json
+import math
+import time
+
+import numpy as np
+
+from . import BUILD, OltaError
+from . import benches as B
+from .pdk import CI_CORNERS, TT, Corner, full_corners
+from .spice import parallel
+
+LNAS = ("cs_ld", "cr_lm")
+RAW = BUILD / "results" / "raw"
+
+
+def fom(fig: dict) -> float:
+    """FOM = OIP3[mW] f0[GHz] / ((F-1) P[mW]), OIP3 = IIP3 + gain (seed 001)."""
+    oip3_mw = 10 ** ((fig["IIP3_dBm"] + fig["gain_tone_dB"]) / 10)
+    F = 10 ** (fig["NF_f0_dB"] / 10)
+    return oip3_mw * 2.45 / ((F - 1) * fig["P_mW"])
+
+
+def measure(block: str, corner: Corner, short: bool = True, dut: str | None = None,
+            overrides: dict | None = None, tag: str = "") -> dict:
+    """Every bench of a block at one corner -> flat figures (+ curves, op table)."""
+    s = B.Setup(block, corner, overrides=overrides, dut_netlist=dut, short=short, tag=tag)
+    if block == "bias_mirror":
+        return B.mirror(s)
+    g, q, i, o = B.gain_noise(s), B.sp(s), B.iip3(s), B.op(s)
+    fig = g | q | i | {"sat_margin_min_V": o["sat_margin_min_V"], "op": o["devices"],
+                       "curves": g["curves"] | {"sp": q["curves"]}}
+    fig["FOM"] = fom(fig)
+    return fig
+
+
+def save(block: str, view: str, corner: str, fig: dict) -> None:
+    p = RAW / block / view / f"{corner}.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(fig))
+
+
+def load_all(block: str) -> dict[tuple[str, str], dict]:
+    out = {}
+    for p in sorted((RAW / block).glob("*/*.json")):
+        out[(p.parent.name, p.stem)] = json.loads(p.read_text())
+    return out
+
+
+def run_corners(blocks, corners, jobs: int, short: bool = True, view: str = "schematic",
+                dut_for=None) -> dict:
+    """All blocks x corners in parallel; results saved under build/results/raw."""
+    items = [(b, c) for b in blocks for c in corners]
+    t0 = time.time()
+    res = parallel(lambda bc: measure(bc[0], bc[1], short, dut=dut_for(bc[0]) if dut_for else None,
+                                      tag=view if view != "schematic" else ""),
+                   items, jobs, f"{view} corners")
+    for (b, c), fig in zip(items, res):
+        save(b, view, c.name, fig)
+    return {"items": len(items), "wall_s": time.time() - t0}
+
+
+def mc_figures(block: str, seed: int, stat: bool = False, dut: str | None = None) -> dict:
+    c = Corner(mismatch=not stat, stat=stat)
+    s = B.Setup(block, c, dut_netlist=dut, tag=f"mc{seed}", seed=seed)
+    if block == "bias_mirror":
+        return {"ratio": B.mirror(s)["ratio"]}
+    g, q = B.gain_noise(s), B.sp(s)
+    return {"gain_min_dB": g["gain_min_dB"], "S11_max_dB": q["S11_max_dB"], "NF_max_dB": g["NF_max_dB"],
+            "f_peak_GHz": g["f_peak_GHz"], "P_mW": g["P_mW"]}
+
+
+def run_mc(blocks, runs: int, jobs: int, seed0: int = 1, stat: bool = False,
+           view: str = "schematic", dut_for=None) -> dict:
+    """Fixed-seed Monte Carlo: sample i uses setseed seed0+i then reset, so each sample is
+    repeatable on its own and the set is identical run to run, whatever the parallelism."""
+    out = {}
+    kind = "stat" if stat else "mm"
+    for b in blocks:
+        samples = parallel(lambda i: mc_figures(b, seed0 + i, stat, dut_for(b) if dut_for else None),
+                           range(runs), jobs, f"MC {kind} {b}")
+        keys = samples[0].keys()
+        summary = {}
+        for k in keys:
+            x = np.array([sm[k] for sm in samples])
+            summary[k] = {"mean": float(x.mean()), "sigma": float(x.std(ddof=1)), "min": float(x.min()),
+                          "max": float(x.max()), "samples": x.tolist()}
+        fig = {f"{k}_{q}": v[q] for k, v in summary.items() for q in ("mean", "sigma", "min", "max")}
+        if b == "bias_mirror":
+            fig["ratio_sigma_pct"] = 100 * summary["ratio"]["sigma"] / summary["ratio"]["mean"]
+        else:
+            # mismatch rows: the worst sample held against the same limits
+            fig |= {"gain_min_dB": summary["gain_min_dB"]["min"], "S11_max_dB": summary["S11_max_dB"]["max"]}
+        fig["runs"] = runs
+        fig["samples"] = {k: v["samples"] for k, v in summary.items()}
+        save(b, f"{view}-{kind}mc" if view != "schematic" else f"{kind}mc", f"tt_{runs}runs", fig)
+        out[b] = fig
+    return out

@@ -1,0 +1,102 @@
+"""Plots a designer would rather look at than read (PNG, small, into docs/img)."""
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import ROOT  # noqa: E402
+
+IMG = ROOT / "docs" / "img"
+
+
+def _save(fig, name: str) -> str:
+    IMG.mkdir(parents=True, exist_ok=True)
+    p = IMG / name
+    fig.tight_layout()
+    fig.savefig(p, dpi=80)
+    plt.close(fig)
+    return str(p.relative_to(ROOT))
+
+
+def gmid(t) -> list[str]:
+    """Seed step 1: gm/ID vs ID/W, fT vs gm/ID, gm vs ID at fixed W, gm vs W at fixed ID."""
+    out = []
+    fig, ax = plt.subplots(1, 2, figsize=(10, 4))
+    for dev in ("nmos", "pmos"):
+        for L in (0.13, 0.2, 0.5):
+            c = t.curve(dev=dev, L_um=L, wf_um=2.0, vds=0.6)
+            on = c["vgs"] > 0.1
+            ax[0].semilogx(c["id_w"][on], c["gm_id"][on], label=f"{dev} L={L}")
+            ax[1].plot(c["gm_id"][on], c["fT"][on] / 1e9, label=f"{dev} L={L}")
+    ax[0].set(xlabel="ID/W (A/m = uA/um)", ylabel="gm/ID (1/V)", title="gm/ID vs ID/W (tt, VDS 0.6 V)")
+    ax[1].set(xlabel="gm/ID (1/V)", ylabel="fT (GHz), Cgg incl. overlap", title="fT vs gm/ID", yscale="log")
+    for a in ax:
+        a.grid(True, which="both", alpha=0.3)
+        a.legend(fontsize=7)
+    out.append(_save(fig, "gmid_curves.png"))
+    fig, ax = plt.subplots(1, 2, figsize=(10, 4))
+    for corner in ("tt", "ss", "ff", "sf", "fs"):
+        c = t.curve(dev="nmos", corner=corner, L_um=0.13, wf_um=2.0, vds=0.6)
+        W = 140e-6                                  # the CS-LD M1 scale
+        ax[0].plot(c["ids"] / c["W"] * W * 1e3, c["gm"] / c["W"] * W * 1e3, label=corner)
+    ax[0].axvline(0.75 * 1e-3 / 1.2 * 1e3, ls="--", c="k", lw=0.8, label="3/4 budget")
+    ax[0].set(xlabel="ID (mA)", ylabel="gm (mS)", xlim=(0, 1.5), ylim=(0, 25), title="step b: gm vs ID, nmos W=140 um L=0.13")
+    c = t.curve(dev="nmos", L_um=0.13, wf_um=2.0, vds=0.6)
+    on = c["vgs"] > 0.15
+    for I in (300e-6, 450e-6, 600e-6):
+        W = np.geomspace(I / c["id_w"][on].max(), 300e-6, 100)
+        ax[1].plot(W * 1e6, I * np.interp(I / W, c["id_w"][on], c["gm_id"][on]) * 1e3, label=f"ID={I*1e6:.0f} uA")
+    ax[1].set(xlabel="W (um)", ylabel="gm (mS)", xscale="log", title="step c: gm vs W at constant ID")
+    for a in ax:
+        a.grid(True, alpha=0.3)
+        a.legend(fontsize=7)
+    out.append(_save(fig, "gmid_steps.png"))
+    return out
+
+
+def rf_curves(results: dict, name: str, title: str) -> str:
+    """S11 / gain / NF vs frequency: results {label: figures with curves}."""
+    fig, ax = plt.subplots(1, 3, figsize=(13, 3.8))
+    for label, fig_ in results.items():
+        c = fig_["curves"]
+        ax[0].plot(np.array(c["sp"]["f"]) / 1e9, c["sp"]["S11_dB"], label=label)
+        ax[1].plot(np.array(c["f"]) / 1e9, c["gain_dB"], label=label)
+        ax[2].plot(np.array(c["f_band"]) / 1e9, c["NF_dB"], "o-", ms=3, label=label)
+    for a, yl in zip(ax, ("S11 (dB)", "gain Vout/(Vs/2) (dB)", "NF at 290 K (dB)")):
+        a.axvspan(2.40, 2.4835, color="g", alpha=0.1)
+        a.set(xlabel="f (GHz)", ylabel=yl)
+        a.grid(True, alpha=0.3)
+    ax[0].set_xlim(1, 4)
+    ax[1].set_xlim(0.1, 5)
+    ax[0].axhline(-10, c="r", lw=0.8)
+    ax[1].axhline(15, c="r", lw=0.8)
+    ax[2].axhline(4, c="r", lw=0.8)
+    ax[1].legend(fontsize=6)
+    fig.suptitle(title)
+    return _save(fig, name)
+
+
+def histograms(samples: dict, name: str, title: str) -> str:
+    keys = list(samples)
+    fig, ax = plt.subplots(1, len(keys), figsize=(3.2 * len(keys), 3))
+    ax = np.atleast_1d(ax)
+    for a, k in zip(ax, keys):
+        a.hist(samples[k], bins=15)
+        a.set(xlabel=k, ylabel="runs")
+        a.grid(True, alpha=0.3)
+    fig.suptitle(title)
+    return _save(fig, name)
+
+
+def corner_spread(rows: dict, params: list[str], name: str, title: str) -> str:
+    """One panel per figure, one dot per corner."""
+    fig, ax = plt.subplots(1, len(params), figsize=(3.2 * len(params), 3.2))
+    ax = np.atleast_1d(ax)
+    names = sorted(rows)
+    for a, p in zip(ax, params):
+        a.plot(range(len(names)), [rows[n].get(p, np.nan) for n in names], "o")
+        a.set(title=p, xticks=[])
+        a.grid(True, alpha=0.3)
+    fig.suptitle(title)
+    return _save(fig, name)
