@@ -86,7 +86,7 @@ def sp(s: Setup) -> dict:
         ctl += [f"sp {sweep}",
                 f"wrdata sp_{tag}.txt real(s_1_1) imag(s_1_1) real(s_2_1) imag(s_2_1) "
                 "real(s_1_2) imag(s_1_2) real(s_2_2) imag(s_2_2)"]
-    wd, _ = run(_deck(s, src, load, ctl), "sp", s.name.replace("/", "_"))
+    wd, _ = run(_deck(s, src, load, ctl), "sp", s.name)
     res = {}
     for tag in ("band", "wide", "plot"):
         t = read_table(wd / f"sp_{tag}.txt", "sp", s.name)
@@ -119,7 +119,7 @@ def gain_noise(s: Setup) -> dict:
            f"ac {_wide_points(s.short)}", "wrdata acw.txt vm(out)",
            f"noise v(out) vs {band} 1", "print all > contrib.txt",   # current plot: integrated
            "setplot previous", "wrdata noise.txt inoise_spectrum"]
-    wd, _ = run(_deck(s, src, load, ctl), "ac_noise", s.name.replace("/", "_"))
+    wd, _ = run(_deck(s, src, load, ctl), "ac_noise", s.name)
     acb = read_table(wd / "acb.txt", "ac", s.name)
     acw = read_table(wd / "acw.txt", "ac", s.name)
     nz = read_table(wd / "noise.txt", "noise", s.name)
@@ -187,7 +187,7 @@ def iip3(s: Setup, pins_dBm=(-45.0, -35.0)) -> dict:
         ctl = [f"tran {tstep:.4g} {settle + window:.4g} {settle:.4g} {tstep:.4g}",
                "linearize v(out)", "wrdata tran.txt v(out)"]
         wd, _ = run(_deck(s, src, [f"Cl out 0 {C_NEXT}"], ctl), "iip3",
-                    s.name.replace("/", "_") + f"_{pin:g}dBm")
+                    s.name + f"_{pin:g}dBm")
         t = read_table(wd / "tran.txt", "iip3", s.name)
         tt, v = t["time"], t["v(out)"]
         n = int(round(window / tstep))
@@ -215,7 +215,7 @@ def op(s: Setup) -> dict:
     ctl = [f"save all {' '.join(vecs)}", "op", "print i(vdd) > idd.txt"]
     ctl += [f"print {v} > op_{i}.txt" for i, v in enumerate(vecs)]
     wd, out = run(_deck(s, ["Vs vs 0 dc 0", "Rs vs p1 50"], [f"Cl out 0 {C_NEXT}"], ctl),
-                  "op", s.name.replace("/", "_"))
+                  "op", s.name)
     def val(fname):
         txt = (wd / fname).read_text()
         return float(txt.split("=")[-1].split()[0])
@@ -256,7 +256,7 @@ def mirror(s: Setup) -> dict:
              f"Vout iout 0 {V_OUT_NOM}", ".control", control_header(), *_mc_lines(s), "set wr_vecnames",
              "set wr_singlescale", f"dc vout 0 {s.corner.vdd} 0.01", "wrdata dc.txt i(vout)",
              ".endc", ".end"]
-    wd, _ = run("\n".join(lines) + "\n", "mirror", s.name.replace("/", "_"))
+    wd, _ = run("\n".join(lines) + "\n", "mirror", s.name)
     t = read_table(wd / "dc.txt", "mirror", s.name)
     v, ratio = t["v-sweep"], t["i(vout)"] / IREF      # mirror current flows into Vout
     r0 = float(np.interp(V_OUT_NOM, v, ratio))

@@ -122,3 +122,27 @@ class Table:
         for k in ("gm", "gds", "cgg_tot", "cdd_tot", "cgdol"):
             out[k + "_w"] = float(np.interp(gm_id, x, (c[k] / c["W"])[on][::-1]))
         return out
+
+
+def ft_h21(dev: str = "nmos", L_um: float = 0.13, wf_um: float = 2.0, ng: int = 4,
+           vgs: float = 0.6, vds: float = 0.6, corner: str = "tt") -> dict:
+    """Cross-check of fT: |h21| = |y21/y11| = 1 from an AC run with the drain AC-shorted,
+    against gm/(2 pi Cgg_total) from the operating point of the same device (rfmode=0)."""
+    sign = 1 if dev == "nmos" else -1
+    inst = f"@n.xm1.nsg13_lv_{dev}"
+    deck = "\n".join([f"* fT {dev}", Corner(corner).lib_lines()[0], f"vd d 0 {sign * vds}",
+                      f"vg g 0 dc {sign * vgs} ac 1",
+                      f"XM1 d g 0 0 sg13_lv_{dev} w={wf_um * ng}u l={L_um}u ng={ng} m=1",
+                      ".control", control_header(), "set wr_vecnames", "set wr_singlescale",
+                      "op", f"wrdata op.txt {inst}[gm] {inst}[cgg] {inst}[cgsol] {inst}[cgdol]",
+                      "ac dec 50 1e8 1e12", "wrdata ac.txt mag(i(vd)/i(vg))", ".endc", ".end"]) + "\n"
+    wd, _ = run(deck, "ft_h21", f"{dev}_{corner}")
+    o = read_table(wd / "op.txt", "ft_h21", corner)
+    ac = read_table(wd / "ac.txt", "ft_h21", corner)
+    gm = abs(o[f"{inst}[gm]"][0])
+    cgg = sum(abs(o[f"{inst}[{k}]"][0]) for k in ("cgg", "cgsol", "cgdol"))
+    f, h21 = ac["frequency"], ac[[k for k in ac if k != "frequency"][0]]
+    i = int(np.argmax(h21 < 1))
+    ft_ac = float(np.exp(np.interp(0, np.log(h21[i - 1:i + 1][::-1]), np.log(f[i - 1:i + 1][::-1]))))
+    return {"fT_op": gm / (2 * np.pi * cgg), "fT_h21": ft_ac, "cgg_intrinsic": abs(o[f"{inst}[cgg]"][0]),
+            "cgg_total": cgg}

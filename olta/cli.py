@@ -141,6 +141,11 @@ def cmd_drc(a):
         r = _timed("drc", drc.run, gds, b, a.jobs)
         print(f"DRC {b}: {'clean' if r.clean else 'VIOLATIONS'} {r.violations}")
         bad += not r.clean
+        if b == "bias_mirror":
+            from .verify import ringcheck
+            rc = ringcheck.check(gds, b)
+            print(f"ring/centroid/dummy check {b}: {'pass' if rc.ok else 'FAIL'} {rc.summary}")
+            bad += not rc.ok
     return 1 if bad else 0
 
 
@@ -178,9 +183,13 @@ def cmd_signoff(a):
 def cmd_all(a):
     t0 = time.time()
     cmd_char(a)
+    a.topology, a.write = "all", True
+    _timed("size", cmd_size, a)
     cmd_corners(a)
     cmd_mc(a)
     rc = cmd_check(a)
+    cmd_layout(a)
+    rc |= cmd_drc(a) | cmd_lvs(a)
     cmd_rank(a)
     cmd_report(a)
     print(f"flow wall time {time.time() - t0:.0f} s; stages:",

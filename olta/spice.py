@@ -28,7 +28,7 @@ def run(deck: str, bench: str, corner: str, workdir: Path | None = None) -> tupl
 
     The deck's .control block may write `wrdata` files into the workdir.
     """
-    workdir = Path(workdir or BUILD / "sim" / bench / corner)
+    workdir = Path(workdir or BUILD / "sim" / bench / corner.replace("/", "_"))
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "deck.sp").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -62,7 +62,10 @@ def read_table(path: Path, bench: str = "", corner: str = "") -> dict[str, np.nd
         raise OltaError(f"{bench} @ {corner}: result {path.name} empty or malformed")
     if not np.all(np.isfinite(data)):
         raise OltaError(f"{bench} @ {corner}: non-finite values in {path.name}")
-    return {n: data[:, i] for i, n in enumerate(names)}
+    out = {}
+    for i, n in enumerate(names):          # a complex vector comes as two columns, one name
+        out[n + "#im" if n in out else n] = data[:, i]
+    return out
 
 
 def parallel(fn, items, jobs: int | None = None, label: str = "", progress: bool = True):

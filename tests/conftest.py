@@ -1,0 +1,30 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+JOBS = os.cpu_count() or 2
+
+
+def olta(*args, env=None):
+    """Run the olta command line; returns (rc, stdout, stderr)."""
+    e = dict(os.environ, **(env or {}))
+    p = subprocess.run([sys.executable, "-m", "olta.cli", *args], capture_output=True, text=True,
+                       cwd=ROOT, env=e)
+    return p.returncode, p.stdout, p.stderr
+
+
+@pytest.fixture(scope="session")
+def ci_results():
+    """The CI set: every block at tt and the two extreme corners (short benches), plus the
+    short fixed-seed mismatch MC (20 runs). Run once per session, results under build/."""
+    from olta import flow
+    from olta.pdk import CI_CORNERS
+    import shutil
+    shutil.rmtree(flow.RAW, ignore_errors=True)
+    flow.run_corners(["bias_mirror", "cs_ld", "cr_lm"], list(CI_CORNERS), JOBS)
+    mc = flow.run_mc(["bias_mirror", "cs_ld", "cr_lm"], 20, JOBS, seed0=1)
+    return {b: flow.load_all(b) for b in ("bias_mirror", "cs_ld", "cr_lm")} | {"mc": mc}

@@ -1,0 +1,109 @@
+"""Schematic sign-off at the CI corners, Monte Carlo, checker, planted faults."""
+import math
+
+import pytest
+
+from olta import OltaError, flow, rank, spec
+from olta.benches import Setup, gain_noise, iip3, sp
+from olta.pdk import TT, Corner
+
+BRIEF_ROWS = ("gain", "NF", "S11", "IIP3", "power", "mu")
+
+
+def rows(block, results, view=None):
+    res = {k: v for k, v in results.items() if view is None or k[0] == view}
+    return spec.check(block, res)
+
+
+def test_cs_ld_and_mirror_meet_every_row_at_ci_corners(ci_results):
+    for b in ("cs_ld", "bias_mirror"):
+        checks = rows(b, ci_results[b])
+        assert checks, b
+        bad = [(c.corner, c.parameter, c.value) for c in checks if not c.passed]
+        assert not bad, bad
+        corners = {c.corner for c in checks if c.view == "schematic"}
+        assert len(corners) == 3
+
+
+def test_cr_lm_brief_rows(ci_results):
+    """CR-LM meets the brief's gain, NF, S11, IIP3, power rows and mu at the CI corners; its
+    failing rows (centre frequency / bandwidth: gain peaks below 0.5 GHz; S12 about -29.5 dB)
+    are reported by the checker, not hidden."""
+    checks = rows("cr_lm", ci_results["cr_lm"], "schematic")
+    for c in checks:
+        if c.parameter in BRIEF_ROWS:
+            assert c.passed, (c.corner, c.parameter, c.value)
+    assert any(not c.passed for c in checks if c.parameter == "f0")
+
+
+def test_verdict_from_numbers(ci_results):
+    s = rank.summary()
+    assert set(s) == {"cs_ld", "cr_lm"}
+    v = rank.verdict(s)
+    best = min(s, key=lambda b: (len(s[b]["fails"]), -s[b]["worst"]["FOM"]))
+    assert v.startswith(f"Start from {best.upper().replace('_', '-')}")
+    for b in s:
+        f = s[b]["tt"]
+        want = 10 ** ((f["IIP3_dBm"] + f["gain_tone_dB"]) / 10) * 2.45 / ((10 ** (f["NF_f0_dB"] / 10) - 1) * f["P_mW"])
+        assert f["FOM"] == pytest.approx(want)
+
+
+def test_mc_short_fixed_seed_repeatable(ci_results):
+    again = flow.run_mc(["bias_mirror", "cs_ld"], 20, 2, seed0=1, view="repeat")
+    for b in ("bias_mirror", "cs_ld"):
+        assert again[b]["samples"] == ci_results["mc"][b]["samples"]
+        assert again[b]["runs"] == 20
+    s = ci_results["mc"]["cs_ld"]["samples"]["gain_min_dB"]
+    assert len(set(s)) > 10                      # mismatch really varies the samples
+    assert ci_results["mc"]["bias_mirror"]["ratio_sigma_pct"] > 0.05
+
+
+def test_nf_noise_vs_sp_cross_check():
+    """NF from .noise at f0 against the NF vector of the .sp noise analysis (port 2 differs:
+    the .sp output is a 50 ohm port, .noise a 100 fF load) -> agree within 0.5 dB."""
+    from olta import benches as B
+    s = Setup("cs_ld", TT, tag="nfx")
+    nf_noise = gain_noise(s)["NF_f0_dB"]
+    src = ["Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50"]
+    load = [f"Cl out 0 {B.C_NEXT}", "Xcb2 out p2 cblock", "Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50"]
+    wd, _ = B.run(B._deck(s, src, load, ["sp lin 3 2.449g 2.451g 1", "wrdata nf.txt real(NF)"]), "spnf", "tt")
+    nf_sp = float(B.read_table(wd / "nf.txt")["real(NF)"][1])
+    assert nf_sp == pytest.approx(nf_noise, abs=0.5)
+
+
+def test_unmeasured_figure_fails():
+    row = {"name": "gain", "measure": "gain_min_dB", "min": 15, "unit": "dB", "brief": ">= 15 dB"}
+    assert not spec.check_one("cs_ld", "schematic", "tt", row, {"gain_min_dB": math.nan}).passed
+    assert not spec.check_one("cs_ld", "schematic", "tt", row, {}).passed
+    assert spec.check_one("cs_ld", "schematic", "tt", row, {"gain_min_dB": 15.5}).passed
+
+
+def test_broken_netlist_names_bench_and_corner():
+    s = Setup("cs_ld", Corner("ss", 85, 1.08), dut_netlist=".subckt cs_ld a b\nXbad a b nosuchmodel\n.ends\n")
+    with pytest.raises(OltaError, match=r"ac_noise @ cs_ld/ss_85C_1.08V"):
+        gain_noise(s)
+
+
+def test_planted_fault_cs_ld_m1_half_width_fails_s11():
+    from olta.netlist import load_params
+    w = load_params("cs_ld")["M1_W"]
+    fig = flow.measure("cs_ld", TT, overrides={"cs_ld": {"M1_W": w / 2}}, tag="fault_m1")
+    checks = spec.check("cs_ld", {("schematic", "tt"): fig})
+    s11 = next(c for c in checks if c.parameter == "S11")
+    assert not s11.passed, s11
+
+
+def test_planted_fault_cr_lm_missized_mp_is_caught():
+    """Mp at a quarter of its width: the current-reuse pair loses half its gm."""
+    from olta.netlist import load_params
+    w = load_params("cr_lm")["MP_W"]
+    fig = flow.measure("cr_lm", TT, overrides={"cr_lm": {"MP_W": w / 4}}, tag="fault_mp")
+    checks = spec.check("cr_lm", {("schematic", "tt"): fig})
+    failed = {c.parameter for c in checks if not c.passed}
+    assert failed & {"S11", "gain", "NF"}, failed
+
+
+def test_iip3_slope_checked():
+    r = iip3(Setup("cs_ld", TT, tag="slope"))
+    assert 2.7 <= r["IM3_slope"] <= 3.3
+    assert r["IIP3_dBm"] > -15

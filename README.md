@@ -1,0 +1,73 @@
+# Olta — Open LNA Topology Audit
+
+Which low-power LNA should a 2.45 GHz ISM receiver on **IHP SG13G2** start from? Olta sizes,
+simulates, lays out and signs off two rivals on one specification, and ranks them:
+
+- **CS-LD** (`blocks/cs_ld`): cascoded common-source LNA, inductive degeneration, LC tank load;
+- **CR-LM** (`blocks/cr_lm`): complementary current-reuse common-source stage (cascoded) with an L-match;
+- **bias mirror** (`blocks/bias_mirror`): 1:5 pmos mirror, common centroid, dummies, guard ring.
+
+Only the 1.2 V `sg13_lv` nmos/pmos, the kit's MIM caps and rppd resistors. The current
+verdict and every figure: [`docs/report.md`](docs/report.md); the hand analysis against the
+brief: [`docs/milestone1.md`](docs/milestone1.md); one datasheet per block in `blocks/<b>/datasheet.md`.
+
+## Set up, run, test
+
+```sh
+make          # creates .venv, installs the project, runs the flow, writes the report
+make test     # same set-up, then pytest (what CI runs: .ci/run)
+```
+
+Designer's verbs (each mirrors an `olta` sub-command, `.venv/bin/olta --help`):
+
+| make | olta | what |
+|---|---|---|
+| `make char` | `olta char` | gm/ID sweeps (nmos/pmos, L 0.13/0.2/0.5 um, 3 finger widths, 5 corners), cached in `build/char` |
+| `make size` | `olta size all` | seed 000 steps 1-7 as code; writes `blocks/*/params.yaml` (hand values; tuned values keep theirs and their reason) |
+| | `olta size cs-ld --input F.yaml --json` | the sizing contract (keys `f0 Rs gm Cgs Ls Ld` suffice) |
+| | `olta tune --write` | Nelder-Mead trim of a few sizes at the CI corners, recorded with its reason |
+| `make sim` / `make corners` | `olta sim` / `olta corners --full` | benches at tt / all 45 PVT corners, in parallel |
+| `make mc` | `olta mc --runs 200` | fixed-seed mismatch Monte Carlo (`--stat`: process) |
+| `make check` | `olta check` | every figure against the datasheet, table + `build/results/<block>.json` |
+| `make rank` | `olta rank` | FOM table and the generated verdict |
+| `make layout drc lvs` | `olta layout/drc/lvs` | own gdstk layouts; kit KLayout DRC (full deck) and LVS |
+| `make pex` / `make signoff` | `olta pex` / `olta signoff` | extraction and post-layout benches |
+| `make report` | `olta report` | `docs/milestone1.md`, datasheets, `docs/report.md`, plots in `docs/img` |
+
+## Layout of the code
+
+`olta/pdk.py` (kit paths, corners), `char.py` (gm/ID), `sizing.py` + `params.py` (hand sizing
+to sizes), `passives.py` (geometry-tied spiral model, bench-part models), `netlist.py` (one
+source per block), `spice.py` + `benches.py` (ngspice benches), `flow.py` (corners, MC),
+`spec.py` (datasheet checker), `rank.py`, `report.py`, `plots.py`, `layout/` (generators),
+`verify/` (DRC, LVS, ring check, extraction), `cli.py`.
+
+Each block folder holds its topology (`<b>.sp`), design inputs (`design.yaml`), sizes
+(`params.yaml`), datasheet spec (`spec.yaml`) and generated `datasheet.md`.
+
+## Results on disk
+
+`build/` (git-ignored) holds every build product. `olta check` writes
+`build/results/<block>.json`: a list of rows `{block, view, corner, parameter, value, min,
+max, unit, brief, margin, pass}`; `view` is `schematic`, `extracted`, `mmmc` (mismatch Monte
+Carlo) or `statmc`. Raw figures per bench run are under `build/results/raw/<block>/<view>/`.
+
+## Where the tools come from
+
+- ngspice 45 with the IHP OSDI models (`psp103.osdi`, `psp103_nqs.osdi`, `r3_cmc.osdi`,
+  `mosvar.osdi`): on the machine; models under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice`.
+- KLayout 0.30 and the kit's `run_drc.py` / `run_lvs.py` under
+  `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech`, run with `/opt/eda/bin/python`: on the machine.
+- `PDK_ROOT` defaults to `/opt/pdk`; `$PDK` (sky130A here) is never used.
+- Python 3.11 packages from PyPI, installed by `make`: numpy, scipy, matplotlib, pyyaml,
+  gdstk, klayout, scikit-rf, pytest. klayout-pex (extraction) goes into its own Python 3.12
+  venv `.venv-kpex`. Every package named in the brief is served; none was replaced.
+
+## Bench parts (the only ideal or off-chip elements)
+
+Ports and sources, the 1.2 V supply, IREF (16 uA), the 100 fF next-stage load, and lumped
+models with loss of: a 22 pF 0402 DC block (ESR 0.2 ohm, ESL 0.4 nH), the 0402 wire-wound
+off-chip Lg (Q = 40 at 2.4 GHz, 0.11 pF self-capacitance), the gold bond wire Ls (1 nH/mm,
+skin-effect R), and the RF pad (80 um TopMetal2 over a Metal1 shield). The on-chip spiral is a
+pi model computed from its drawn geometry (`olta/passives.py` states formulas, sources and
+expected errors).
