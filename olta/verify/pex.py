@@ -1,0 +1,212 @@
+"""Parasitic extraction with klayout-pex (kpex), 2.5D engine, RC mode.
+
+API
+  setup() -> Path               the kpex executable in /work/main/.venv-kpex (Python 3.12)
+  run(block) -> Path            extract build/layout/<block>.gds into build/pex/<block>/;
+                                returns the converted netlist build/pex/<block>/<block>_ext.sp
+  netlist_for(block) -> str     that netlist, for olta.benches.Setup(dut_netlist=...)
+  extract(gds, block, run_dir) -> Extraction   the same for any GDS (planted faults)
+
+The inductor: kpex 0.6.12 cannot extract it (olta.verify.pexcut), so the layout is
+cut at the IND marker; the rest is extracted with the lead ends as ports ind<k>_LA/LB,
+the inductor cell alone goes through the kit LVS deck for its W/S/D/NR_R, and the
+geometry-tied pi model (olta.passives) is stitched in between the two lead-end nodes.
+The kit deck's D is the inner diameter; the model takes the outer one:
+d_out = D + 2 nr w + 2 (nr-1) s.
+
+Kept from kpex: every MOS finger (sg13_lv_nmos/pmos, w/l/as/ad/ps/pd, rfmode=1 added),
+MIM caps and rppd as kit devices (--blackbox true), all Cext_*/Rext_*. Substrate:
+caps to the substrate land on vss (the p-substrate is tied to vss by the ptap rings;
+its own resistance is not modelled). The nwells are ideal (kpex has no sheet
+resistance for them).
+"""
+import hashlib
+import json
+import os
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import BUILD, ROOT, OltaError
+from ..netlist import Device, parse
+from ..passives import SpiralGeometry, inductor_subckt
+from . import pexcut
+from .cdl import element_line
+from .pexnet import convert, KpexNetlist
+
+KPEX_VENV = ROOT / ".venv-kpex"
+PY312 = Path("/root/.pyenv/versions/3.12.1/bin/python")
+KPEX_PKG = "klayout-pex==0.6.12"       # the version whose limits this module is built around
+KPEX_ARGS = ["--pdk", "ihp-sg13g2", "--2.5D", "--mode", "RC", "--blackbox", "true",
+             "--log-level", "warning", "--cache-lvs", "false"]
+
+
+def kpex_exe() -> Path:
+    return KPEX_VENV / "bin" / "kpex"
+
+
+def setup() -> Path:
+    """Create the Python 3.12 venv with klayout-pex (idempotent)."""
+    exe = kpex_exe()
+    if exe.is_file():
+        return exe
+    if not PY312.is_file():
+        raise OltaError(f"Python 3.12 for klayout-pex not found at {PY312}")
+    py = KPEX_VENV / "bin" / "python"
+    for cmd in ([str(PY312), "-m", "venv", str(KPEX_VENV)],
+                [str(py), "-m", "pip", "install", "-q", "uv"],
+                [str(KPEX_VENV / "bin" / "uv"), "pip", "install", "-q", "--python", str(py), KPEX_PKG]):
+        r = subprocess.run(cmd, capture_output=True, text=True)
+        if r.returncode:
+            raise OltaError(f"kpex setup failed: {' '.join(cmd)}\n{r.stderr[-2000:]}")
+    return exe
+
+
+@dataclass
+class Inductor:
+    """One inductor: schematic device, extracted kit parameters, model geometry (m)."""
+    device: Device
+    ports: tuple[str, str]                 # lead-end node labels (LA, LB) in the cut layout
+    extracted: dict[str, float]            # kit LVS: w, s, d (inner), nr_r in um / turns
+    geometry: SpiralGeometry               # outer-diameter form for olta.passives
+    lvs_match: bool
+
+
+@dataclass
+class Extraction:
+    block: str
+    gds: Path
+    run_dir: Path
+    netlist: Path                          # converted, bench-ready
+    raw: Path                              # kpex SPICE output
+    inductors: list[Inductor] = field(default_factory=list)
+    seconds: dict[str, float] = field(default_factory=dict)
+    stats: dict = field(default_factory=dict)
+
+
+# ---------------------------------------------------------------- inductors
+def _inductor_geometry(p: dict[str, float]) -> SpiralGeometry:
+    """Kit-extracted W/S/D(inner)/NR_R (um) -> SpiralGeometry with the outer diameter (m)."""
+    w, s, nr = p["w"], p["s"], int(round(p["nr_r"]))
+    return SpiralGeometry(w=w * 1e-6, s=s * 1e-6, d=(p["d"] + 2 * nr * w + 2 * (nr - 1) * s) * 1e-6, nr=nr)
+
+
+def _lvs_inductor_cell(gds: Path, cell: str, dev: Device, run_dir: Path) -> tuple[dict, bool]:
+    """Kit LVS of the lone inductor cell: (extracted parameters, match with the schematic device)."""
+    import klayout.db as kdb
+    from . import lvs
+    cdl = run_dir / f"{cell}.cdl"
+    cdl.write_text(f".SUBCKT {cell} LA LB\n"
+                   f"{element_line(Device('1', 'inductor', ['LA', 'LB', 'sub'], dev.params))}\n.ENDS {cell}\n")
+    res = lvs.run_with_cdl(gds, cell, cdl, run_dir)
+    dbs = sorted(run_dir.glob("*.lvsdb"))
+    if not dbs:
+        raise OltaError(f"inductor LVS wrote no lvsdb: {res.summary}")
+    l2n = kdb.LayoutVsSchematic()
+    l2n.read(str(dbs[0]))
+    devs = [d for c in l2n.netlist().each_circuit() for d in c.each_device()
+            if d.device_class().name.lower().startswith("inductor")]
+    if len(devs) != 1:
+        raise OltaError(f"{cell}: kit LVS extracted {len(devs)} inductors, expected 1")
+    d = devs[0]
+    return {p.name.lower(): d.parameter(p.name) for p in d.device_class().parameter_definitions()}, res.match
+
+
+def _inductors(gds: Path, block: str, cuts: list, run_dir: Path) -> list[Inductor]:
+    sch = [d for d in parse(block).devices if d.kind == "inductor"]
+    if len(sch) != len(cuts):
+        raise OltaError(f"{block}: {len(cuts)} IND markers in the layout, {len(sch)} inductors in the schematic")
+    out = []
+    for cut, dev in zip(cuts, sch):          # both left to right / in netlist order (olta.layout.lna)
+        cell = f"{block}_ind{cut.index}"
+        sub = run_dir / f"ind{cut.index}"
+        sub.mkdir(parents=True, exist_ok=True)
+        g = pexcut.write_cell(gds, block, cut, sub / f"{cell}.gds", cell)
+        params, match = _lvs_inductor_cell(g, cell, dev, sub)
+        ports = {p.pin: p.label for p in cut.ports}
+        out.append(Inductor(dev, (ports["LA"], ports["LB"]), params, _inductor_geometry(params), match))
+    return out
+
+
+# ---------------------------------------------------------------- kpex
+def _kpex(gds: Path, block: str, out_dir: Path) -> Path:
+    env = dict(os.environ, PDK="ihp-sg13g2")   # $PDK names sky130A on this machine
+    cmd = [str(setup()), "extract", *KPEX_ARGS, "--gds", str(gds), "--cell", block,
+           "--threads", str(len(os.sched_getaffinity(0))), "--out-dir", str(out_dir)]
+    r = subprocess.run(cmd, capture_output=True, text=True, env=env)
+    (out_dir / "kpex.out").write_text(r.stdout + r.stderr)
+    raw = sorted(out_dir.glob(f"*/{block}_k25d_pex_netlist.spice"))
+    if r.returncode or not raw:
+        tail = (r.stdout + r.stderr)[-1500:]
+        raise OltaError(f"kpex failed on {gds} (exit {r.returncode}); see {out_dir}/kpex.out\n{tail}")
+    return raw[0]
+
+
+def extract(gds: Path, block: str, run_dir: Path) -> Extraction:
+    """Cut, extract, stitch: the bench-ready netlist of any layout of `block`."""
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    t = {}
+    t0 = time.time()
+    rest, cuts = pexcut.write_rest(gds, block, run_dir / f"{block}_rest.gds")
+    inds = _inductors(gds, block, cuts, run_dir)
+    t["cut_and_inductor_lvs"] = time.time() - t0
+    t0 = time.time()
+    raw = _kpex(rest, block, run_dir / "kpex")
+    t["kpex"] = time.time() - t0
+    kn = KpexNetlist.read(raw)
+    text = convert(kn, block, [(f"X{i.device.name}", (*i.ports, i.device.nodes[2]), _model(block, i)) for i in inds])
+    out = run_dir / f"{block}_ext.sp"
+    out.write_text(text)
+    return Extraction(block, gds, run_dir, out, raw, inds, t, kn.stats())
+
+
+def _model(block: str, ind: Inductor) -> tuple[str, str]:
+    name = f"ind_{block}_{ind.device.name}_ext"
+    return name, inductor_subckt(name, ind.geometry)
+
+
+# ---------------------------------------------------------------- cached block API
+def _stamp(gds: Path) -> str:
+    h = hashlib.sha256(gds.read_bytes())
+    for f in ("pex.py", "pexcut.py", "pexnet.py"):
+        h.update((Path(__file__).parent / f).read_bytes())
+    h.update(KPEX_PKG.encode())
+    return h.hexdigest()
+
+
+def run(block: str, gds: Path | None = None, force: bool = False) -> Path:
+    """Extract build/layout/<block>.gds (built if missing) into build/pex/<block>/;
+    reused while the GDS and this code are unchanged. Returns the converted netlist."""
+    from ..layout.blocks import build
+    gds = Path(gds) if gds else BUILD / "layout" / f"{block}.gds"
+    if not gds.is_file():
+        gds = build(block)
+    run_dir = BUILD / "pex" / block
+    stamp_file, stamp = run_dir / "stamp.json", _stamp(gds)
+    net = run_dir / f"{block}_ext.sp"
+    if not force and net.is_file() and stamp_file.is_file() \
+            and json.loads(stamp_file.read_text()).get("stamp") == stamp:
+        return net
+    ex = extract(gds, block, run_dir)
+    stamp_file.write_text(json.dumps({"stamp": stamp, "seconds": ex.seconds, "stats": ex.stats,
+                                      "inductors": [_ind_info(i) for i in ex.inductors]}, indent=1))
+    return ex.netlist
+
+
+def _ind_info(i: Inductor) -> dict:
+    g = i.geometry
+    return {"device": i.device.name, "ports": i.ports, "kit_extracted_um": i.extracted,
+            "model_m": {"w": g.w, "s": g.s, "d_outer": g.d, "nr": g.nr}, "lvs_match": i.lvs_match}
+
+
+def info(block: str) -> dict:
+    """Timings, parasitic counts and inductor data of the last run(block)."""
+    return json.loads((BUILD / "pex" / block / "stamp.json").read_text())
+
+
+def netlist_for(block: str) -> str:
+    """Extracted netlist of a block for the benches: .subckt <block> <schematic pins>.
+    The LNA layouts are flat, so their bias mirror is extracted inside them."""
+    return run(block).read_text()
