@@ -33,7 +33,7 @@ check: $(STAMP)
 rank: $(STAMP)
 	$(OLTA) rank
 signoff-sch: $(STAMP)
-	$(OLTA) corners --full --jobs $(JOBS) && $(OLTA) mc --runs 200 --jobs $(JOBS) && $(OLTA) check
+	$(OLTA) corners --full --jobs $(JOBS) && $(OLTA) mc --runs 200 --stat --jobs $(JOBS) && $(OLTA) check
 layout: $(STAMP)
 	$(OLTA) layout
 drc: $(STAMP)
@@ -49,6 +49,6 @@ report: $(STAMP)
 bench: $(STAMP)
 	$(OLTA) bench --jobs $(JOBS)
 test: $(STAMP)
-	$(VENV)/bin/pytest -q
+	$(VENV)/bin/pytest -q $(PYTEST_ARGS)
 clean:
 	rm -rf build

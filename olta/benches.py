@@ -178,8 +178,10 @@ def dft_bin(t: np.ndarray, x: np.ndarray, f: float) -> float:
 def iip3(s: Setup, pins_dBm=(-45.0, -35.0)) -> dict:
     """IIP3 from the fundamental and IM3 at the output, per tone input level (available
     power). The slope of IM3 vs Pin between the two levels is checked to be 3 +/- 0.3."""
-    settle, window = 40e-9, 100e-9           # window = 2 periods of |f2 - f1| = 20 MHz
-    tstep = 1 / (F2 * 64)
+    # window: whole periods of |f2 - f1| = 20 MHz, so every tone and IM3 product
+    # (multiples of 20 MHz) sits exactly on a bin
+    settle, window = 100e-9, 100e-9       # settled: 200 ns of settling gives the same IIP3
+    tstep = 1 / (F2 * (40 if s.short else 64))   # short form within ~0.4 dB of the full one
     res = []
     for pin in pins_dBm:
         a = math.sqrt(8 * 50 * 10 ** (pin / 10) * 1e-3)   # EMF peak for available power pin

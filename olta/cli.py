@@ -197,13 +197,39 @@ def cmd_all(a):
     return rc
 
 
+def cmd_bench(a):
+    """Time the flow's stages (CI forms unless --full) and write docs/bench.md."""
+    import platform
+    from . import ROOT
+    t0 = time.time()
+    STAGE_TIMES.clear()
+    _timed("char", cmd_char, a)
+    cmd_corners(a)
+    cmd_mc(a)
+    cmd_layout(a)
+    cmd_drc(a)
+    cmd_lvs(a)
+    try:
+        from .verify import pex  # noqa: F401
+        cmd_pex(a)
+    except ImportError:
+        pass
+    total = time.time() - t0
+    rows = "\n".join(f"| {k} | {v:.1f} |" for k, v in STAGE_TIMES.items())
+    text = (f"# Flow wall time\n\n`olta bench{' --full' if a.full else ''}` on {a.jobs} jobs, "
+            f"{platform.machine()}, {len(os.sched_getaffinity(0))} cores available.\n\n"
+            f"| stage | wall s |\n|---|---|\n{rows}\n| **total** | {total:.1f} |\n")
+    (ROOT / "docs" / "bench.md").write_text(text)
+    print(text)
+
+
 ALL = ["bias_mirror", "cs_ld", "cr_lm"]
 
 
 def parser():
     p = argparse.ArgumentParser(prog="olta", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
-    jobs = os.cpu_count() or 2
+    jobs = len(os.sched_getaffinity(0)) or 2
 
     def add(name, fn, blocks=True):
         s = sub.add_parser(name)
@@ -223,7 +249,7 @@ def parser():
     s.add_argument("--write", action="store_true")
     s.add_argument("--reason", default="tuned by `olta tune` at the CI corners")
     for name, fn in (("sim", cmd_sim), ("corners", cmd_corners), ("signoff", cmd_signoff),
-                     ("all", cmd_all)):
+                     ("all", cmd_all), ("bench", cmd_bench)):
         s = add(name, fn)
         s.add_argument("--full", action="store_true", help="full corner set / full sweeps")
         s.add_argument("--runs", type=int, default=20)

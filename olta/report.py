@@ -72,6 +72,19 @@ def datasheet(block: str) -> str:
             out.append(f"| {name} | {tt.brief} | {lim} {w.unit} | {f(tt)} | {f(w)} | {w.corner} | "
                        f"{'-' if w.margin is None else f'{w.margin:.3g}'} | {'pass' if all(c.passed for c in rows) else 'FAIL'} |")
         out.append("")
+    tt = res.get(("schematic", "tt_27C_1.2V"))
+    if tt and "contrib" in tt:
+        tot = sum(tt["contrib"].values())
+        out += ["## Noise contributors (tt, integrated over the band, share of the listed total)", "",
+                "| device | share |", "|---|---|"]
+        out += [f"| {k} | {100 * v / tot:.1f} % |" for k, v in tt["contrib"].items()]
+        out.append("")
+    if tt and "op" in tt:
+        out += ["## Operating points (tt)", "", "| device | ID (uA) | VGS (V) | VDS (V) | VDSAT (V) | VDS-VDSAT (V) | region |",
+                "|---|---|---|---|---|---|---|"]
+        out += [f"| {k} | {v['ids'] * 1e6:.1f} | {v['vgs']:.3f} | {v['vds']:.3f} | {v['vdss']:.3f} | "
+                f"{v['margin_V']:.3f} | {v['region']} |" for k, v in tt["op"].items()]
+        out.append("")
     imgs = sorted((ROOT / "docs" / "img").glob(f"{block}_*.png"))
     out += [f"![{p.stem}](../../docs/img/{p.name})" for p in imgs]
     return "\n".join(out) + "\n"

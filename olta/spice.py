@@ -71,7 +71,7 @@ def read_table(path: Path, bench: str = "", corner: str = "") -> dict[str, np.nd
 def parallel(fn, items, jobs: int | None = None, label: str = "", progress: bool = True):
     """Map fn over items on `jobs` threads (each call runs its own ngspice), in order."""
     items = list(items)
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or len(os.sched_getaffinity(0)) or 2
     results = [None] * len(items)
     tty = sys.stdout.isatty()
     with ThreadPoolExecutor(max_workers=jobs) as ex:

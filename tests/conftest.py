@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-JOBS = os.cpu_count() or 2
+JOBS = len(os.sched_getaffinity(0)) or 2
 
 
 def olta(*args, env=None):

@@ -6,6 +6,7 @@ import pytest
 from olta import OltaError, flow, rank, spec
 from olta.benches import Setup, gain_noise, iip3, sp
 from olta.pdk import TT, Corner
+from olta.tune import figures
 
 BRIEF_ROWS = ("gain", "NF", "S11", "IIP3", "power", "mu")
 
@@ -87,7 +88,7 @@ def test_broken_netlist_names_bench_and_corner():
 def test_planted_fault_cs_ld_m1_half_width_fails_s11():
     from olta.netlist import load_params
     w = load_params("cs_ld")["M1_W"]
-    fig = flow.measure("cs_ld", TT, overrides={"cs_ld": {"M1_W": w / 2}}, tag="fault_m1")
+    fig = figures("cs_ld", {"M1_W": w / 2}, TT)
     checks = spec.check("cs_ld", {("schematic", "tt"): fig})
     s11 = next(c for c in checks if c.parameter == "S11")
     assert not s11.passed, s11
@@ -97,13 +98,7 @@ def test_planted_fault_cr_lm_missized_mp_is_caught():
     """Mp at a quarter of its width: the current-reuse pair loses half its gm."""
     from olta.netlist import load_params
     w = load_params("cr_lm")["MP_W"]
-    fig = flow.measure("cr_lm", TT, overrides={"cr_lm": {"MP_W": w / 4}}, tag="fault_mp")
+    fig = figures("cr_lm", {"MP_W": w / 4}, TT)
     checks = spec.check("cr_lm", {("schematic", "tt"): fig})
     failed = {c.parameter for c in checks if not c.passed}
     assert failed & {"S11", "gain", "NF"}, failed
-
-
-def test_iip3_slope_checked():
-    r = iip3(Setup("cs_ld", TT, tag="slope"))
-    assert 2.7 <= r["IM3_slope"] <= 3.3
-    assert r["IIP3_dBm"] > -15

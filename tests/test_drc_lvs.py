@@ -7,7 +7,7 @@ import pytest
 from olta.layout.blocks import build
 from olta.verify import drc, lvs
 
-JOBS = os.cpu_count() or 2
+JOBS = len(os.sched_getaffinity(0)) or 2
 BLOCKS = ("bias_mirror", "cs_ld", "cr_lm")
 
 
