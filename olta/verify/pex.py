@@ -38,6 +38,7 @@ from .pexnet import convert, KpexNetlist
 KPEX_VENV = ROOT / ".venv-kpex"
 PY312 = Path("/root/.pyenv/versions/3.12.1/bin/python")
 KPEX_PKG = "klayout-pex==0.6.12"       # the version whose limits this module is built around
+TICER_TAU = "0.1p"
 KPEX_ARGS = ["--pdk", "ihp-sg13g2", "--2.5D", "--mode", "RC", "--blackbox", "true",
              "--log-level", "warning", "--cache-lvs", "false"]
 
@@ -79,7 +80,8 @@ class Extraction:
     gds: Path
     run_dir: Path
     netlist: Path                          # converted, bench-ready
-    raw: Path                              # kpex SPICE output
+    raw: Path                              # kpex SPICE output (full RC network)
+    reduced: Path                          # the same after kpex's reduction (what the benches get)
     inductors: list[Inductor] = field(default_factory=list)
     seconds: dict[str, float] = field(default_factory=dict)
     stats: dict = field(default_factory=dict)
@@ -143,6 +145,21 @@ def _kpex(gds: Path, block: str, out_dir: Path) -> Path:
     return raw[0]
 
 
+def _reduce(raw: Path, keep: list[str]) -> Path:
+    """kpex's own reduction (floating islands, capacitor-only nodes, TICER at tau = 0.1 ps:
+    below ~1 % per node up to 16 GHz); exact at DC, total C conserved. The full netlist
+    stays next to it."""
+    out = raw.with_name(raw.stem + "_reduced.spice")
+    cmd = [str(KPEX_VENV / "bin" / "python"), "-m", "klayout_pex.netlist", "--log-level", "warning",
+           "reduce", str(raw), "-o", str(out), "--ticer-tau", TICER_TAU]
+    for k in keep:
+        cmd += ["--keep", k]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    if r.returncode or not out.is_file():
+        raise OltaError(f"kpex netlist reduce failed on {raw}:\n{(r.stdout + r.stderr)[-1500:]}")
+    return out
+
+
 def extract(gds: Path, block: str, run_dir: Path) -> Extraction:
     """Cut, extract, stitch: the bench-ready netlist of any layout of `block`."""
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
@@ -155,11 +172,15 @@ def extract(gds: Path, block: str, run_dir: Path) -> Extraction:
     t0 = time.time()
     raw = _kpex(rest, block, run_dir / "kpex")
     t["kpex"] = time.time() - t0
-    kn = KpexNetlist.read(raw)
+    t0 = time.time()
+    reduced = _reduce(raw, [p for i in inds for p in i.ports])
+    t["reduce"] = time.time() - t0
+    kn = KpexNetlist.read(reduced)
     text = convert(kn, block, [(f"X{i.device.name}", (*i.ports, i.device.nodes[2]), _model(block, i)) for i in inds])
     out = run_dir / f"{block}_ext.sp"
     out.write_text(text)
-    return Extraction(block, gds, run_dir, out, raw, inds, t, kn.stats())
+    stats = {"full": KpexNetlist.read(raw).stats(), "reduced": kn.stats()}
+    return Extraction(block, gds, run_dir, out, raw, reduced, inds, t, stats)
 
 
 def _model(block: str, ind: Inductor) -> tuple[str, str]:
@@ -168,8 +189,21 @@ def _model(block: str, ind: Inductor) -> tuple[str, str]:
 
 
 # ---------------------------------------------------------------- cached block API
+def gds_digest(gds: Path) -> str:
+    """sha256 of a GDS without its BGNLIB/BGNSTR dates, so rebuilding the same layout
+    gives the same digest."""
+    data, h, i = gds.read_bytes(), hashlib.sha256(), 0
+    while i + 4 <= len(data):
+        n, rtype = int.from_bytes(data[i:i + 2], "big"), data[i + 2:i + 4]
+        if n < 4:
+            break
+        h.update(data[i:i + 4] if rtype in (b"\x01\x02", b"\x05\x02") else data[i:i + n])
+        i += n
+    return h.hexdigest()
+
+
 def _stamp(gds: Path) -> str:
-    h = hashlib.sha256(gds.read_bytes())
+    h = hashlib.sha256(gds_digest(gds).encode())
     for f in ("pex.py", "pexcut.py", "pexnet.py"):
         h.update((Path(__file__).parent / f).read_bytes())
     h.update(KPEX_PKG.encode())
@@ -177,20 +211,21 @@ def _stamp(gds: Path) -> str:
 
 
 def run(block: str, gds: Path | None = None, force: bool = False) -> Path:
-    """Extract build/layout/<block>.gds (built if missing) into build/pex/<block>/;
+    """Extract build/layout/<block>.gds (built if missing), or `gds`, into build/pex/<gds stem>/;
     reused while the GDS and this code are unchanged. Returns the converted netlist."""
     from ..layout.blocks import build
     gds = Path(gds) if gds else BUILD / "layout" / f"{block}.gds"
     if not gds.is_file():
         gds = build(block)
-    run_dir = BUILD / "pex" / block
+    run_dir = BUILD / "pex" / gds.stem
     stamp_file, stamp = run_dir / "stamp.json", _stamp(gds)
     net = run_dir / f"{block}_ext.sp"
     if not force and net.is_file() and stamp_file.is_file() \
             and json.loads(stamp_file.read_text()).get("stamp") == stamp:
         return net
     ex = extract(gds, block, run_dir)
-    stamp_file.write_text(json.dumps({"stamp": stamp, "seconds": ex.seconds, "stats": ex.stats,
+    stamp_file.write_text(json.dumps({"stamp": stamp, "gds": str(gds), "raw": str(ex.raw),
+                                      "reduced": str(ex.reduced), "seconds": ex.seconds, "stats": ex.stats,
                                       "inductors": [_ind_info(i) for i in ex.inductors]}, indent=1))
     return ex.netlist
 
@@ -201,9 +236,9 @@ def _ind_info(i: Inductor) -> dict:
             "model_m": {"w": g.w, "s": g.s, "d_outer": g.d, "nr": g.nr}, "lvs_match": i.lvs_match}
 
 
-def info(block: str) -> dict:
-    """Timings, parasitic counts and inductor data of the last run(block)."""
-    return json.loads((BUILD / "pex" / block / "stamp.json").read_text())
+def info(name: str) -> dict:
+    """Timings, parasitic counts and inductor data of the last run() of build/layout/<name>.gds."""
+    return json.loads((BUILD / "pex" / name / "stamp.json").read_text())
 
 
 def netlist_for(block: str) -> str:

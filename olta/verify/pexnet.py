@@ -176,7 +176,8 @@ def _fits(f: Element, m: SchMos) -> bool:
     return f.kind == m.kind and abs(_num(p["w"]) / m.w_finger - 1) < 0.01 and abs(_num(p["l"]) / m.l - 1) < 0.01
 
 
-def assign_fingers(fingers: list[Element], sch: list[SchMos], pins: list[str]) -> dict[str, SchMos]:
+def assign_fingers(fingers: list[Element], sch: list[SchMos],
+                   pins: list[str]) -> tuple[dict[str, SchMos], dict[str, str]]:
     """Each kpex MOS finger -> its schematic device, by terminal nets (sources and
     drains interchangeable), starting from the pin nets and propagating; a finger is
     assigned only when exactly one device fits it. Unassigned fingers are left out."""
@@ -201,30 +202,79 @@ def assign_fingers(fingers: list[Element], sch: list[SchMos], pins: list[str]) -
                 rbind = {v: k for k, v in bind.items()}
             out[f.name] = fits[0][0]
             changed = True
-    return out
+    return out, bind
 
 
-def finger_names(fingers: list[Element], sch: list[SchMos], pins: list[str]) -> dict[str, str]:
-    """kpex finger name -> instance token ('Xbias.xmr', 'Xbias.xmr_f1', ... ; 'Xext_<n>' if unassigned)."""
-    owner = assign_fingers(fingers, sch, pins)
-    seen: dict[str, int] = defaultdict(int)
-    out = {}
+@dataclass
+class Merged:
+    """One drawn MOS instance (ng fingers sharing diffusion) as one kit device."""
+    name: str
+    sch: SchMos
+    nodes: list[str]                        # d g s b: one kpex node per terminal
+    ng: int
+
+
+def _instances(fingers: list[Element]) -> list[list[Element]]:
+    """Fingers joined by shared source/drain nodes (one drawn multi-finger instance)."""
+    parent = {f.name: f.name for f in fingers}
+    find = lambda x: x if parent[x] == x else find(parent[x])
+    by_node: dict[str, str] = {}
     for f in fingers:
-        m = owner.get(f.name)
-        if m is None:
-            out[f.name] = "Xext_" + san(f.name[1:])
+        for n in (f.nodes[0], f.nodes[2]):
+            if n in by_node:
+                parent[find(f.name)] = find(by_node[n])
+            by_node[n] = f.name
+    groups: dict[str, list[Element]] = defaultdict(list)
+    for f in fingers:
+        groups[find(f.name)].append(f)
+    return list(groups.values())
+
+
+def _roles(f: Element, m: SchMos, bind: dict[str, str]) -> list[str]:
+    """Finger nodes in the schematic terminal order d g s b (drain/source by the net binding)."""
+    d, g, s, b = f.nodes
+    return [s, g, d, b] if bind.get(net_of(d)) != m.nodes[0] and bind.get(net_of(s)) == m.nodes[0] else [d, g, s, b]
+
+
+def merge_fingers(fingers: list[Element], sch: list[SchMos],
+                  pins: list[str]) -> tuple[list[Merged], dict[str, str], list[Element]]:
+    """Merge each drawn instance's fingers into one device with ng fingers (the kit model is
+    not split-invariant in rfmode: 70 single-finger devices do not simulate as 7 x ng=10).
+    Returns the devices, the node collapse map (finger node -> the instance's node per
+    terminal; it drops only the resistance between fingers of one instance), and the
+    fingers that fit no schematic device (a layout that differs from the schematic, e.g. a
+    planted fault), which stay single devices."""
+    owner, bind = assign_fingers(fingers, sch, pins)
+    out, collapse = [], {}
+    left = [f for f in fingers if f.name not in owner]
+    for m in sch:
+        insts = _instances([f for f in fingers if owner.get(f.name) is m])
+        ng = round(m.count / len(insts)) if insts else 0
+        if not insts or any(len(i) != ng for i in insts) or ng * len(insts) != m.count:
+            left += [f for i in insts for f in i]
             continue
-        k = seen[m.token]
-        seen[m.token] += 1
-        out[f.name] = "X" + m.token + (f"_f{k}" if k else "")
-    return out
+        for k, inst in enumerate(sorted(insts, key=lambda i: min(f.name for f in i))):
+            roles = [_roles(f, m, bind) for f in inst]
+            rep = [min(r[t] for r in roles) for t in range(4)]
+            for r in roles:
+                for t in range(4):
+                    if r[t] not in pins:
+                        collapse[r[t]] = rep[t]
+            out.append(Merged(m.token + (f"_m{k}" if k else ""), m, rep, ng))
+    return out, collapse, left
 
 
 # ---------------------------------------------------------------- conversion
-def _dev_line(e: Element, name: str) -> str:
+def _dev_line(e: Element, name: str, node) -> str:
     kv = " ".join(f"{k}={e.params[k]}" for k in KEEP[e.kind] if k in e.params)
     rf = " rfmode=1" if e.kind in MOS else ""
-    return f"{name} {' '.join(san(n) for n in e.nodes)} {e.kind} {kv}{rf}"
+    return f"{name} {' '.join(node(n) for n in e.nodes)} {e.kind} {kv}{rf}"
+
+
+def _mos_line(m: Merged, node) -> str:
+    """Merged instance: total width, ng; junction areas from the kit's ng formula (as the schematic)."""
+    return (f"{m.name} {' '.join(node(n) for n in m.nodes)} {m.sch.kind} "
+            f"w={m.sch.w_finger * m.ng:.6g} l={m.sch.l:.6g} ng={m.ng} rfmode=1")
 
 
 def check_names(kn: KpexNetlist) -> None:
@@ -245,44 +295,80 @@ def convert(kn: KpexNetlist, block: str, inductors: list[tuple]) -> str:
     if kn.name != block or missing:
         raise OltaError(f"kpex netlist {kn.name}: schematic pins {missing} not among its pins {kn.pins}")
     check_names(kn)
-    mos = [e for e in kn.elements if e.kind in MOS]
-    names = finger_names(mos, schematic_mos(block), pins)
+    merged, collapse, left = merge_fingers([e for e in kn.elements if e.kind in MOS], schematic_mos(block), pins)
+    single = {f.name for f in left}
+    node = lambda n: san(collapse.get(n, n))
     lines = [f"* {block}: extracted by klayout-pex (2.5D, RC), converted by olta.verify.pexnet",
-             f"* unassigned MOS fingers: {sum(v.startswith('Xext_') for v in names.values())}"]
+             f"* MOS fingers merged into {len(merged)} drawn instances",
+             f"* unassigned MOS fingers: {len(left)}"]
     lines += [m[1] for _, _, m in inductors]
     lines.append(f".subckt {block} {' '.join(pins)}")
     for inst, nodes, (mname, _) in inductors:
-        lines.append(f"{inst} {' '.join(san(n) for n in nodes)} {mname}")
+        lines.append(f"{inst} {' '.join(node(n) for n in nodes)} {mname}")
+    lines += [_mos_line(m, node) for m in merged]
+    dropped = defaultdict(int)
     for i, e in enumerate(kn.elements):
         if e.kind in ("C", "R"):
-            lines.append(f"{e.name} {san(e.nodes[0])} {san(e.nodes[1])} {e.value}")
-        else:
-            lines.append(_dev_line(e, names.get(e.name, f"Xd{i}")))
+            a, b = node(e.nodes[0]), node(e.nodes[1])
+            if a != b:                      # an element inside a merged terminal is dropped
+                lines.append(f"{e.name} {a} {b} {e.value}")
+            else:
+                dropped[e.kind] += 1
+        elif e.kind not in MOS or e.name in single:
+            lines.append(_dev_line(e, f"Xd{i}", node))
     lines.append(f".ends {block}")
+    lines.insert(3, f"* dropped inside merged terminals: {dropped['R']} R, {dropped['C']} C")
     return "\n".join(lines) + "\n"
 
 
 # ---------------------------------------------------------------- checks on the result
+def components(kn: KpexNetlist) -> dict[str, str]:
+    """node -> its net, by the Rext connections (a pin node such as `ind0_LA` is joined to
+    its network `ind0_LA|vdd.*`); each net named by its longest kpex net name."""
+    parent: dict[str, str] = {}
+
+    def find(n):
+        parent.setdefault(n, n)
+        while parent[n] != n:
+            parent[n] = parent[parent[n]]
+            n = parent[n]
+        return n
+    for e in kn.elements:
+        for n in e.nodes:
+            find(n)
+        if e.kind == "R":
+            parent[find(e.nodes[0])] = find(e.nodes[1])
+    for n in list(parent):           # same kpex net name: same net, joined or not by R
+        parent[find(n)] = find(net_of(n))
+    names: dict[str, str] = {}
+    for n in parent:
+        r, cand = find(n), net_of(n)
+        if len(cand) > len(names.get(r, "")):
+            names[r] = cand
+    return {n: names[find(n)] for n in parent}
+
+
 def net_parasitics(kn: KpexNetlist, node: str) -> dict:
-    """R and C of the kpex net holding `node`: element counts, total C to other nets (fF)."""
-    net = net_of(node)
-    on = lambda n: net_of(n) == net
-    rs = [e for e in kn.elements if e.kind == "R" and on(e.nodes[0]) and on(e.nodes[1])]
-    cs = [e for e in kn.elements if e.kind == "C" and (on(e.nodes[0]) or on(e.nodes[1]))]
+    """R and C of the net holding `node`: element counts and total C to other nets (fF)."""
+    comp = components(kn)
+    net = comp[node]
+    on = lambda n: comp[n] == net
+    rs = [e for e in kn.elements if e.kind == "R" and on(e.nodes[0])]
+    cs = [e for e in kn.elements if e.kind == "C" and on(e.nodes[0]) != on(e.nodes[1])]
     return {"net": net, "n_R": len(rs), "n_C": len(cs),
             "C_fF": sum(_num(e.value) for e in cs) * 1e15}
 
 
 def resistance(kn: KpexNetlist, a: str, b: str) -> float:
-    """Effective DC resistance (ohm) between two nodes through the Rext network."""
-    net = net_of(a)
-    rs = [e for e in kn.elements if e.kind == "R" and net_of(e.nodes[0]) == net]
+    """Effective DC resistance (ohm) between two nodes of one net through its Rext network."""
+    comp = components(kn)
+    if comp[a] != comp[b]:
+        raise OltaError(f"{a} and {b} are on different nets ({comp[a]}, {comp[b]})")
+    rs = [e for e in kn.elements if e.kind == "R" and comp[e.nodes[0]] == comp[a]]
     idx: dict[str, int] = {}
     for e in rs:
         for n in e.nodes:
             idx.setdefault(n, len(idx))
-    if a not in idx or b not in idx:
-        raise OltaError(f"no resistor touches {a if a not in idx else b}")
     g = np.zeros((len(idx), len(idx)))
     for e in rs:
         i, j = idx[e.nodes[0]], idx[e.nodes[1]]
@@ -290,5 +376,5 @@ def resistance(kn: KpexNetlist, a: str, b: str) -> float:
         g[i, i] += y; g[j, j] += y; g[i, j] -= y; g[j, i] -= y
     keep = [k for k in range(len(idx)) if k != idx[b]]
     rhs = np.zeros(len(idx)); rhs[idx[a]] = 1.0
-    v = np.linalg.lstsq(g[np.ix_(keep, keep)], rhs[keep], rcond=None)[0]
+    v = np.linalg.solve(g[np.ix_(keep, keep)], rhs[keep])
     return float(v[keep.index(idx[a])])

@@ -1,0 +1,97 @@
+"""Parasitic extraction (klayout-pex 2.5D RC) of every block, the inductor stitched back in,
+the extracted netlists simulated, and the open cascode gate caught by the extracted gain.
+
+Extractions are cached in build/pex by layout digest (olta.verify.pex.run), so a flow
+that already extracted the same layouts makes these tests cheap; cold, they take about
+5 min on 2 cores (bias_mirror ~25 s, cr_lm ~60 s, cs_ld ~70 s, the faulted cs_ld ~70 s)."""
+import math
+from pathlib import Path
+
+import pytest
+
+from olta import benches as B
+from olta import flow, pdk, spec
+from olta.layout.blocks import build
+from olta.netlist import parse
+from olta.verify import pex
+from olta.verify.pexnet import KpexNetlist, components, net_parasitics, resistance
+
+BLOCKS = ("bias_mirror", "cs_ld", "cr_lm")
+
+
+@pytest.fixture(scope="module")
+def extracted() -> dict[str, tuple[str, dict]]:
+    """block -> (bench netlist, run info); layouts rebuilt from the one source."""
+    pex.setup()
+    out = {}
+    for b in BLOCKS:
+        pex.run(b, build(b))
+        out[b] = (pex.netlist_for(b), pex.info(b))
+    return out
+
+
+def _subckt_line(text: str, block: str) -> list[str]:
+    return [ln.split()[2:] for ln in text.splitlines() if ln.startswith(f".subckt {block} ")][0]
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_extraction_has_parasitics_and_schematic_pins(block, extracted):
+    text, info = extracted[block]
+    for view in ("full", "reduced"):
+        assert info["stats"][view]["Cext"] > 0 and info["stats"][view]["Rext"] > 0, info["stats"]
+    assert _subckt_line(text, block) == parse(block).pins
+    assert "* unassigned MOS fingers: 0" in text, "a MOS finger fits no schematic device"
+
+
+def test_inductor_geometry_from_the_kit_extraction(extracted):
+    ind = extracted["cs_ld"][1]["inductors"]
+    assert len(ind) == 1 and ind[0]["lvs_match"], ind
+    sch = [d for d in parse("cs_ld").devices if d.kind == "inductor"][0].params
+    m = ind[0]["model_m"]
+    assert m["nr"] == int(sch["nr"])
+    for k, ref in (("w", sch["w"]), ("s", sch["s"]), ("d_outer", sch["d"])):
+        assert abs(m[k] / ref - 1) < 2e-3, (k, m[k], ref)
+
+
+def test_inductor_leads_carry_r_and_c(extracted):
+    """The lead ends (the cut) are nodes of the vdd / out RC networks: R from them to the
+    block pin and to the tank capacitor CD, and C on their nets, nothing shorted."""
+    info = extracted["cs_ld"][1]
+    kn = KpexNetlist.read(Path(info["raw"]))
+    comp = components(kn)
+    la, lb = info["inductors"][0]["ports"]
+    ld = [d for d in parse("cs_ld").devices if d.name == "LD"][0]
+    cd = [e for e in kn.elements if e.kind == "cap_cmim" and {comp[n] for n in e.nodes} == {comp[la], comp[lb]}]
+    assert len(cd) == 1, "tank capacitor CD not found between the two inductor nets"
+    for port, pin in ((la, ld.nodes[0]), (lb, ld.nodes[1])):
+        p = net_parasitics(kn, port)
+        assert pin in p["net"].split("|") and p["n_R"] > 0 and p["C_fF"] > 0, p
+        assert resistance(kn, port, pin) > 0.1
+        plate = [n for n in cd[0].nodes if comp[n] == comp[port]][0]
+        assert resistance(kn, port, plate) > 0.1
+    text = extracted["cs_ld"][0]
+    assert any(ln.split()[:3] == ["XLD", la, lb] for ln in text.splitlines()), "inductor model not stitched"
+
+
+@pytest.mark.parametrize("block", ("cs_ld", "cr_lm"))
+def test_extracted_lna_simulates(block, extracted):
+    fig = flow.measure(block, pdk.TT, dut=extracted[block][0], tag="extracted")
+    for k in ("gain_min_dB", "S11_max_dB", "NF_max_dB", "f_peak_GHz", "IIP3_dBm", "sat_margin_min_V"):
+        assert math.isfinite(fig[k]), (k, fig[k])
+
+
+def test_extracted_mirror_simulates(extracted):
+    r = B.mirror(B.Setup("bias_mirror", pdk.TT, dut_netlist=extracted["bias_mirror"][0], tag="extracted"))
+    assert abs(r["ratio"] / 5 - 1) < 0.05, r["ratio"]
+
+
+def test_open_cascode_gate_fails_extracted_gain(tmp_path):
+    """Planted fault end to end: layout with M2's gate stub missing -> extraction -> benches ->
+    checker: the gain row fails on a measured value."""
+    gds = build("cs_ld", tmp_path, fault="open_cascode_gate")
+    ex = pex.extract(gds, "cs_ld", tmp_path / "pex")
+    s = B.Setup("cs_ld", pdk.TT, dut_netlist=ex.netlist.read_text(), tag="fault_open_cascode_gate")
+    fig = B.gain_noise(s) | B.sp(s)
+    rows = {c.parameter: c for c in spec.check("cs_ld", {("extracted", "tt"): fig})}
+    gain = rows["gain"]
+    assert gain.value is not None and not gain.passed, gain
