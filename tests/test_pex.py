@@ -85,9 +85,12 @@ def test_extracted_mirror_simulates(extracted):
     assert abs(r["ratio"] / 5 - 1) < 0.05, r["ratio"]
 
 
-def test_open_cascode_gate_fails_extracted_gain(tmp_path):
+def test_open_cascode_gate_fails_extracted_gain(tmp_path, extracted):
     """Planted fault end to end: layout with M2's gate stub missing -> extraction -> benches ->
-    checker: the gain row fails on a measured value."""
+    checker: the gain row fails on a measured value, and the gain is well below the good
+    layout's extracted gain (so the test tells the fault apart even while the good layout's
+    extracted gain itself is short of the limit)."""
+    good = B.gain_noise(B.Setup("cs_ld", pdk.TT, dut_netlist=extracted["cs_ld"][0], tag="extracted"))
     gds = build("cs_ld", tmp_path, fault="open_cascode_gate")
     ex = pex.extract(gds, "cs_ld", tmp_path / "pex")
     s = B.Setup("cs_ld", pdk.TT, dut_netlist=ex.netlist.read_text(), tag="fault_open_cascode_gate")
@@ -95,3 +98,4 @@ def test_open_cascode_gate_fails_extracted_gain(tmp_path):
     rows = {c.parameter: c for c in spec.check("cs_ld", {("extracted", "tt"): fig})}
     gain = rows["gain"]
     assert gain.value is not None and not gain.passed, gain
+    assert gain.value < good["gain_min_dB"] - 3.0, (gain.value, good["gain_min_dB"])
