@@ -3,15 +3,21 @@ PY      ?= python3.11
 VENV    := .venv
 OLTA    := $(VENV)/bin/olta
 STAMP   := $(VENV)/.installed
+KPEX_STAMP := .venv-kpex/.installed
 JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup char size sim corners mc check rank signoff-sch layout drc lvs pex signoff report bench test clean
+.PHONY: kpex all setup char size sim corners mc check rank signoff-sch layout drc lvs pex signoff report bench test clean
 
-all: $(STAMP)
+all: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) all --jobs $(JOBS)
 
-setup: $(STAMP)
+setup: $(STAMP) $(KPEX_STAMP)
+# klayout-pex lives in its own Python 3.12 venv (it needs 3.12; the project runs on 3.11)
+kpex: $(KPEX_STAMP)
+$(KPEX_STAMP): $(STAMP)
+	$(VENV)/bin/python -c "from olta.verify import pex; pex.setup()"
+	touch $@
 $(STAMP): pyproject.toml
 	$(PY) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
@@ -40,15 +46,15 @@ drc: $(STAMP)
 	$(OLTA) drc --jobs $(JOBS)
 lvs: $(STAMP)
 	$(OLTA) lvs --jobs $(JOBS)
-pex: $(STAMP)
+pex: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) pex
-signoff: $(STAMP)
+signoff: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) signoff --jobs $(JOBS)
 report: $(STAMP)
 	$(OLTA) report
-bench: $(STAMP)
+bench: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) bench --jobs $(JOBS)
-test: $(STAMP)
+test: $(STAMP) $(KPEX_STAMP)
 	$(VENV)/bin/pytest -q $(PYTEST_ARGS)
 clean:
 	rm -rf build

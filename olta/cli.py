@@ -130,14 +130,18 @@ def cmd_layout(a):
         print("wrote", _timed("layout", L.build, b, BUILD / "layout"))
 
 
-def cmd_drc(a):
+def _gds(block: str):
+    """The block's layout, generated if it is not there yet."""
     from .layout import blocks as L
+    gds = BUILD / "layout" / f"{block}.gds"
+    return gds if gds.is_file() else L.build(block, BUILD / "layout")
+
+
+def cmd_drc(a):
     from .verify import drc
     bad = 0
     for b in a.blocks:
-        gds = BUILD / "layout" / f"{b}.gds"
-        if not gds.is_file():
-            L.build(b, BUILD / "layout")
+        gds = _gds(b)
         r = _timed("drc", drc.run, gds, b, a.jobs)
         print(f"DRC {b}: {'clean' if r.clean else 'VIOLATIONS'} {r.violations}")
         bad += not r.clean
@@ -150,13 +154,10 @@ def cmd_drc(a):
 
 
 def cmd_lvs(a):
-    from .layout import blocks as L
     from .verify import lvs
     bad = 0
     for b in a.blocks:
-        gds = BUILD / "layout" / f"{b}.gds"
-        if not gds.is_file():
-            L.build(b, BUILD / "layout")
+        gds = _gds(b)
         r = _timed("lvs", lvs.run, gds, b)
         print(f"LVS {b}: {'match' if r.match else 'MISMATCH'} {r.summary}")
         bad += not r.match

@@ -1,7 +1,8 @@
 """The flow: measure blocks at corners (in parallel), Monte Carlo, results on disk."""
 import json
-import math
+import os
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -11,7 +12,8 @@ from .pdk import CI_CORNERS, TT, Corner, full_corners
 from .spice import parallel
 
 LNAS = ("cs_ld", "cr_lm")
-RAW = BUILD / "results" / "raw"
+# raw figures per run; tests point this elsewhere (OLTA_RESULTS) so they never wipe a flow's results
+RAW = Path(os.environ.get("OLTA_RESULTS", BUILD / "results" / "raw"))
 
 
 def fom(fig: dict) -> float:

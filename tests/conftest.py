@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+os.environ.setdefault("OLTA_RESULTS", str(ROOT / "build" / "test-results"))
 JOBS = len(os.sched_getaffinity(0)) or 2
 
 
