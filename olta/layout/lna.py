@@ -11,6 +11,7 @@ Floorplan (um, y up):
 Vertical stubs never share an x position, tracks never share a y, so the only
 contacts are the intended Via3 at stub/track crossings.
 """
+import math
 from dataclasses import dataclass, field
 
 from .. import OltaError
@@ -57,15 +58,22 @@ def place_mos(cv: Canvas, row: Row, d: Device, kind: str, fault: str | None) -> 
     w = d.params["w"] * 1e6 * (0.8 if fault == "wrong_width" else 1.0)
     p = draw_mos(cv, kind, row.x + 2.0, 2.0, w, d.params["l"] * 1e6, int(d.params["ng"]))
     a = p.activ
-    gext = cv.rect("Metal1", Box(a.x0 - 1.2, p.gate.y0, p.gate.x1, p.gate.y1))
-    sext = cv.rect("Metal1", Box(p.source.x0, p.source.y0, a.x1 + 1.2, p.source.y1))
-    dbar = cv.rect("Metal3", Box(p.drains[0].x0, a.cy - 0.15, p.drains[-1].x1, a.cy + 0.15))
+    # terminal pads wide enough for via arrays (1.2 um: 2 x 2 cuts per level),
+    # clear of the S/D strips (0.4 um from Activ, gate pad above, source pad below)
+    gext = cv.rect("Metal1", Box(a.x0 - 1.6, p.gate.y0, p.gate.x1, p.gate.y1))
+    sext = cv.rect("Metal1", Box(p.source.x0, p.source.y0, a.x1 + 1.6, p.source.y1))
+    gpad = cv.rect("Metal1", Box(gext.x0, gext.y0, gext.x0 + 1.2, gext.y0 + 1.2))
+    spad = cv.rect("Metal1", Box(sext.x1 - 1.2, sext.y1 - 1.2, sext.x1, sext.y1))
+    # drain bar on Metal3 over the full drain strip height, Via2 array on every strip
+    d0 = p.drains[0]
+    dbar = cv.rect("Metal3", Box(d0.x0, d0.y0, p.drains[-1].x1, d0.y1))
     for s in p.drains:
-        cv.via_array("Via2", Box(s.x0, dbar.y0, s.x1, dbar.y1))
+        cv.via_array("Via2", s)
     dn, gn, sn, bn = d.nodes
-    terms = [(gn, _stack_to_m4(cv, Box(gext.x0, gext.y0, gext.x0 + 0.6, gext.y1), "Metal1")),
-             (sn, _stack_to_m4(cv, Box(sext.x1 - 0.6, sext.y0, sext.x1, sext.y1), "Metal1")),
-             (dn, _stack_to_m4(cv, Box(a.cx - 0.3, dbar.y0, a.cx + 0.3, dbar.y1), "Metal3"))]
+    dh = max(0.3, min(0.6, snap(a.w / 2 + 0.4 - rule("Mn_e") - 0.05)))   # narrow devices: narrower drain pad
+    terms = [(gn, _stack_to_m4(cv, gpad, "Metal1")),
+             (sn, _stack_to_m4(cv, spad, "Metal1")),
+             (dn, _stack_to_m4(cv, Box(a.cx - dh, dbar.y0, a.cx + dh, dbar.y1), "Metal3"))]
     if fault == "open_gate":
         terms = terms[1:]
     inner = Box(gext.x0, p.bbox.y0, sext.x1, p.bbox.y1).grow(1.5)
@@ -167,30 +175,110 @@ def _device_fault(block: str, d: Device, k: int, fault: str | None) -> str | Non
     return None
 
 
+# Nets that carry the signal/bias current or the RF signal are routed heavy:
+# wide TopMetal1+TopMetal2 tracks (TopVia2 all along) over the Metal3 track, fed
+# by wide Metal4+Metal5 stubs (Via4 all along, TopVia1 array at the crossing).
+# Bias/reference nets stay on the thin Metal3/Metal4 channel.
+LIGHT_NETS = frozenset({"iref", "ib", "vcn", "vcp", "gp"})
+HEAVY_W = 4.8         # TopMetal1/2 track width (um): below the 5 um wide-TM2 space rule
+HEAVY_STUB_W = 1.6    # Metal4+Metal5 stub width of a heavy net (um)
+HEAVY_GAP = 2.5       # track-to-track space next to a heavy track (um, >= TM1.b/TM2.b)
+
+
+def heavy(net: str) -> bool:
+    return net not in LIGHT_NETS
+
+
+MIN_HEAVY_STUB_W = 0.65   # narrowest Metal5 stub that still takes a TopVia1 (0.42 + 2 x 0.1)
+
+
+def _stub_widths(stubs: list) -> list[float]:
+    """Stub width per stub: heavy nets get HEAVY_STUB_W, narrowed (about the
+    stub's centre) where a neighbouring stub or pad is closer than Mn.e; thin
+    stubs and heavy ones that cannot keep MIN_HEAVY_STUB_W get STUB_W."""
+    space = rule("Mn_e")
+    w = [HEAVY_STUB_W if heavy(n) else STUB_W for n, *_ in stubs]
+
+    def extent(i: int, wi: float) -> tuple[float, float]:
+        _, x, _, _, pad = stubs[i]
+        a, b = x - wi / 2, x + wi / 2
+        if pad is not None:
+            a, b = min(a, pad.x0), max(b, pad.x1)
+        return snap(a), snap(b)
+
+    for _ in range(4):
+        for i, (n, x, *_r) in enumerate(stubs):
+            if w[i] == STUB_W:
+                continue
+            room = HEAVY_STUB_W / 2
+            for j in range(len(stubs)):
+                if j == i:
+                    continue
+                a, b = extent(j, w[j])
+                if b <= x:
+                    room = min(room, x - b - space)
+                elif a >= x:
+                    room = min(room, a - x - space)
+                else:
+                    room = -1.0
+            wi = math.floor(2 * room / 0.01) * 0.01
+            w[i] = round(min(w[i], wi), 3) if wi >= MIN_HEAVY_STUB_W else STUB_W
+    spans = sorted(extent(i, wi) for i, wi in enumerate(w))
+    close = [(a, b) for a, b in zip(spans, spans[1:]) if b[0] - a[1] < space - 1e-6]
+    if close:
+        raise OltaError(f"routing: Metal4/Metal5 stubs/pads too close at {close[:3]} um")
+    return w
+
+
+def _track_layout(nets: list[str], y0: float) -> tuple[dict, dict, float]:
+    """y centre and TopMetal width (0 = thin only) of every net's track; returns the top."""
+    ys, ws, y = {}, {}, y0
+    prev = None
+    for n in nets:
+        w = HEAVY_W if heavy(n) else TRACK_W
+        if prev is None:
+            y = y0 + w / 2
+        else:
+            gap = HEAVY_GAP if (heavy(n) or heavy(prev)) else TRACK_PITCH - TRACK_W
+            y = y + ws_prev / 2 + gap + w / 2
+        ys[n], ws[n] = snap(y), w
+        prev, ws_prev = n, w
+    return ys, ws, snap(y + ws_prev / 2)
+
+
 def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None) -> None:
     nets = sorted({t.net for t in row.terms} | {n for d in inductors for n in d.nodes[:2]} | set(sub.pins))
     y0 = snap(row.y_top + 4.0)
-    track_y = {n: snap(y0 + i * TRACK_PITCH) for i, n in enumerate(nets)}
-    y_above = snap(y0 + len(nets) * TRACK_PITCH + 4.0)
+    track_y, track_w, y_top = _track_layout(nets, y0)
+    y_above = snap(y_top + 4.0)
     below_x = [t.pad.cx for t in row.terms]
     upper = _pads(cv, sub.pins, y_above) + _inductors(cv, inductors, y_above, row.x, below_x)
-    stubs = [(t.net, t.pad.cx, t.pad.y0, True) for t in row.terms] + [(n, x, y, False) for n, x, y in upper]
-    spans = sorted((min(t.pad.x0, t.pad.cx - STUB_W / 2), max(t.pad.x1, t.pad.cx + STUB_W / 2)) for t in row.terms)
-    spans += [(x - STUB_W / 2, x + STUB_W / 2) for _, x, _ in upper]
-    spans = sorted((snap(a), snap(b)) for a, b in spans)
-    close = [(a, b) for a, b in zip(spans, spans[1:]) if b[0] - a[1] < rule("Mn_e")]
-    if close:
-        raise OltaError(f"routing: Metal4 stubs/pads too close at {close[:3]} um")
+    stubs = [(t.net, t.pad.cx, t.pad.y0, True, t.pad) for t in row.terms]
+    stubs += [(n, x, y, False, None) for n, x, y in upper]
+    widths = _stub_widths(stubs)
     span = {}
-    for net, x, y, below in stubs:
-        ty = track_y[net]
-        y_lo, y_hi = (y, ty + TRACK_W / 2) if below else (ty - TRACK_W / 2, y)
-        cv.rect("Metal4", Box(x - STUB_W / 2, y_lo, x + STUB_W / 2, y_hi))
-        cv.stack(Box(x - STUB_W / 2, ty - TRACK_W / 2, x + STUB_W / 2, ty + TRACK_W / 2), "Metal3", "Metal4")
+    for (net, x, y, below, pad), sw in zip(stubs, widths):
+        ty, hw = track_y[net], max(track_w[net], TRACK_W) / 2
+        y_lo, y_hi = (y, ty + hw) if below else (ty - hw, y)
+        stub = cv.rect("Metal4", Box(x - sw / 2, y_lo, x + sw / 2, y_hi))
+        cv.stack(Box(x - sw / 2, ty - TRACK_W / 2, x + sw / 2, ty + TRACK_W / 2), "Metal3", "Metal4")
+        if heavy(net) and sw >= MIN_HEAVY_STUB_W:
+            cv.rect("Metal5", stub)
+            # Via4 along the stub, kept 0.3 um off the end stacks' own Via4 arrays
+            v = Box(stub.x0, pad.y1 + 0.3, stub.x1, stub.y1) if below else Box(stub.x0, stub.y0, stub.x1, y - 0.3)
+            if v.h > 1.0:
+                cv.via_array("Via4", v)
+            e = rule("TV1_d") - rule("TV1_c")      # TopMetal1 enclosure beyond the Metal5 one
+            cv.via_array("TopVia1", Box(stub.x0, ty - hw + e, stub.x1, ty + hw - e), enc=rule("TV1_c"))
         lo, hi = span.get(net, (x, x))
         span[net] = (min(lo, x), max(hi, x))
     for net, (lo, hi) in span.items():
         cv.hwire("Metal3", lo - STUB_W / 2, hi + STUB_W / 2, track_y[net], TRACK_W)
+        if heavy(net):
+            ext = HEAVY_STUB_W / 2 + 0.5
+            t1 = cv.hwire("TopMetal1", lo - ext, hi + ext, track_y[net], HEAVY_W)
+            cv.hwire("TopMetal2", lo - ext, hi + ext, track_y[net], HEAVY_W)
+            cv.via_array("TopVia2", t1)
     _route_faults(cv, fault, track_y, span)
 
 
