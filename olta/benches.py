@@ -6,6 +6,7 @@ only ideal or off-chip parts allowed): ports/sources, supply, IREF, the 0402 DC
 block and Lg, the bond wire Ls, the pad model, the 100 fF next-stage load.
 """
 import math
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -211,13 +212,16 @@ OP_KEYS = ("ids", "vgs", "vds", "vth", "vdss", "gm")
 
 
 def op(s: Setup) -> dict:
-    """Supply current and each MOS's operating point with its VDS - VDSAT margin."""
-    devs = _mos_instances(s.block)
+    """Supply current and each MOS's operating point with its VDS - VDSAT margin. In an
+    extracted netlist a device drawn as m instances comes back as name, name_m1, ...: their
+    currents and gm are summed, the worst margin kept."""
+    devs = _dut_mos(s.dut_netlist) if s.dut_netlist else _mos_instances(s.block)
     vecs = [f"@n.xdut.{d}.nsg13_lv_{k}[{q}]" for d, k in devs for q in OP_KEYS]
     ctl = [f"save all {' '.join(vecs)}", "op", "print i(vdd) > idd.txt"]
     ctl += [f"print {v} > op_{i}.txt" for i, v in enumerate(vecs)]
     wd, out = run(_deck(s, ["Vs vs 0 dc 0", "Rs vs p1 50"], [f"Cl out 0 {C_NEXT}"], ctl),
                   "op", s.name)
+
     def val(fname):
         txt = (wd / fname).read_text()
         return float(txt.split("=")[-1].split()[0])
@@ -225,13 +229,32 @@ def op(s: Setup) -> dict:
     for j, (d, k) in enumerate(devs):
         r = {q: abs(val(f"op_{j * len(OP_KEYS) + i}.txt")) for i, q in enumerate(OP_KEYS)}
         r["margin_V"] = r["vds"] - r["vdss"]
+        base = re.sub(r"_m\d+$", "", d)
+        if base in table:
+            t = table[base]
+            t["ids"] += r["ids"]
+            t["gm"] += r["gm"]
+            t["margin_V"] = min(t["margin_V"], r["margin_V"])
+        else:
+            table[base] = r
+    for r in table.values():
         r["region"] = ("off" if r["ids"] < 1e-9 else "sat" if r["margin_V"] > 0 else "triode") \
             + (" (weak inv.)" if r["vgs"] < r["vth"] else "")
-        table[d] = r
     idd = -val("idd.txt")
     active = [r["margin_V"] for d, r in table.items() if not d.endswith("xmd") and r["ids"] > 1e-9]
     return {"I_vdd_uA": idd * 1e6, "P_mW": idd * s.corner.vdd * 1e3,
             "sat_margin_min_V": float(min(active)), "devices": table}
+
+
+def _dut_mos(text: str) -> list[tuple[str, str]]:
+    """(instance, nmos/pmos) of every MOS X line in a DUT netlist text (extracted view)."""
+    out = []
+    for ln in text.splitlines():
+        tok = ln.split()
+        kind = next((t for t in tok[1:] if t.startswith("sg13_lv_")), None)
+        if tok and tok[0][0] in "xX" and kind:
+            out.append((tok[0].lower(), kind.split("_")[-1]))
+    return out
 
 
 def _mos_instances(block: str) -> list[tuple[str, str]]:

@@ -16,7 +16,7 @@ import numpy as np
 from . import BUILD, OltaError
 from .pdk import ngspice, osdi_files
 
-TIMEOUT_S = 600
+TIMEOUT_S = 1800       # s: a hung run, not a slow one (2 shared cores can take minutes per transient)
 
 
 def control_header() -> str:
