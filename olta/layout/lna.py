@@ -246,6 +246,15 @@ def _track_layout(nets: list[str], y0: float) -> tuple[dict, dict, float]:
     return ys, ws, snap(y + ws_prev / 2)
 
 
+def _ends(b: Box, h: float) -> list[Box]:
+    """The two end pieces (height h) of a vertical box, or the box itself if short."""
+    if b.h < 1.0:
+        return []
+    if b.h <= 2 * h + 1.0:
+        return [b]
+    return [Box(b.x0, b.y0, b.x1, b.y0 + h), Box(b.x0, b.y1 - h, b.x1, b.y1)]
+
+
 def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None) -> None:
     nets = sorted({t.net for t in row.terms} | {n for d in inductors for n in d.nodes[:2]} | set(sub.pins))
     y0 = snap(row.y_top + 4.0)
@@ -256,7 +265,7 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
     stubs = [(t.net, t.pad.cx, t.pad.y0, True, t.pad) for t in row.terms]
     stubs += [(n, x, y, False, None) for n, x, y in upper]
     widths = _stub_widths(stubs)
-    span = {}
+    span, xs = {}, {}
     for (net, x, y, below, pad), sw in zip(stubs, widths):
         ty, hw = track_y[net], max(track_w[net], TRACK_W) / 2
         y_lo, y_hi = (y, ty + hw) if below else (ty - hw, y)
@@ -266,10 +275,11 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
             cv.rect("Metal5", stub)
             # Via4 along the stub, kept 0.3 um off the end stacks' own Via4 arrays
             v = Box(stub.x0, pad.y1 + 0.3, stub.x1, stub.y1) if below else Box(stub.x0, stub.y0, stub.x1, y - 0.3)
-            if v.h > 1.0:
-                cv.via_array("Via4", v)
+            for vb in _ends(v, 3.0):      # M4 || M5 joined at both ends only (via count)
+                cv.via_array("Via4", vb)
             e = rule("TV1_d") - rule("TV1_c")      # TopMetal1 enclosure beyond the Metal5 one
             cv.via_array("TopVia1", Box(stub.x0, ty - hw + e, stub.x1, ty + hw - e), enc=rule("TV1_c"))
+        xs.setdefault(net, set()).add(x)
         lo, hi = span.get(net, (x, x))
         span[net] = (min(lo, x), max(hi, x))
     for net, (lo, hi) in span.items():
@@ -278,7 +288,15 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
             ext = HEAVY_STUB_W / 2 + 0.5
             t1 = cv.hwire("TopMetal1", lo - ext, hi + ext, track_y[net], HEAVY_W)
             cv.hwire("TopMetal2", lo - ext, hi + ext, track_y[net], HEAVY_W)
-            cv.via_array("TopVia2", t1)
+            runs = []                       # TM1 || TM2 joined at every stub crossing
+            for x in sorted(xs[net]):
+                a, b = max(t1.x0, x - 2.5), min(t1.x1, x + 2.5)
+                if runs and a <= runs[-1][1] + 2.0:
+                    runs[-1][1] = b
+                else:
+                    runs.append([a, b])
+            for a, b in runs:
+                cv.via_array("TopVia2", Box(a, t1.y0, b, t1.y1))
     _route_faults(cv, fault, track_y, span)
 
 
