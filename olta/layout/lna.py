@@ -35,6 +35,7 @@ KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "inductor")
 class Term:
     net: str
     pad: Box          # Metal4 pad (stack top) the stub starts from
+    heavy: bool | None = None   # None: by net (heavy()); False: carries no current (tap ties)
 
 
 @dataclass
@@ -84,8 +85,8 @@ def place_mos(cv: Canvas, row: Row, d: Device, kind: str, fault: str | None) -> 
     else:
         ring_box = ring.grow(rule("pSD_c1"))
     tie = Box(ring.x1 - 0.9, ring.y1 - 0.3, ring.x1 - 0.3, ring.y1)
-    terms.append((bn, _stack_to_m4(cv, tie, "Metal1")))
     row.terms += [Term(n, b) for n, b in terms]
+    row.terms.append(Term(bn, _stack_to_m4(cv, tie, "Metal1"), heavy=False))
     row.x = snap(ring_box.x1 + DEV_GAP)
     row.y_top = max(row.y_top, ring_box.y1)
 
@@ -141,6 +142,8 @@ def _instances(d: Device) -> list[Device]:
 
 def draw_lna(block: str, fault: str | None = None) -> Canvas:
     sub = parse(block)
+    _light.clear()
+    _light.update(LIGHT_NETS | BLOCK_LIGHT.get(block, frozenset()))
     cv = Canvas(block)
     row = Row()
     inductors = []
@@ -176,17 +179,29 @@ def _device_fault(block: str, d: Device, k: int, fault: str | None) -> str | Non
 
 
 # Nets that carry the signal/bias current or the RF signal are routed heavy:
-# wide TopMetal1+TopMetal2 tracks (TopVia2 all along) over the Metal3 track, fed
-# by wide Metal4+Metal5 stubs (Via4 all along, TopVia1 array at the crossing).
-# Bias/reference nets stay on the thin Metal3/Metal4 channel.
+# a wide TopMetal2 track (far above the stubs that cross it: little C) over the
+# Metal3 track, fed by wide Metal4+Metal5 stubs (Via4 at both ends) through a
+# TopMetal1 landing with TopVia1/TopVia2 arrays at each crossing.
+# Bias/reference nets and tap ties stay on the thin Metal3/Metal4 channel; so
+# does vss in cs_ld (bias current only: M1's current leaves through src).
 LIGHT_NETS = frozenset({"iref", "ib", "vcn", "vcp", "gp"})
-HEAVY_W = 4.8         # TopMetal1/2 track width (um): below the 5 um wide-TM2 space rule
+BLOCK_LIGHT = {"cs_ld": frozenset({"vss"})}
+HEAVY_W = 4.8         # TopMetal2 track width (um): below the 5 um wide-TM2 space rule
 HEAVY_STUB_W = 1.6    # Metal4+Metal5 stub width of a heavy net (um)
-HEAVY_GAP = 2.5       # track-to-track space next to a heavy track (um, >= TM1.b/TM2.b)
+HEAVY_GAP = 5.0       # track-to-track space next to a heavy track (um): sidewall coupling
+STUB_GAP = 1.0        # wanted space from a heavy stub to its neighbours (um): coupling
+_light = set(LIGHT_NETS)   # set per block by draw_lna
 
 
 def heavy(net: str) -> bool:
-    return net not in LIGHT_NETS
+    return net not in _light
+
+
+def _order(nets: set[str]) -> list[str]:
+    """Track order: rfin first and out last, the others in between, so the RF
+    input and output tracks are never neighbours (Miller feedback)."""
+    mid = sorted(n for n in nets if n not in ("rfin", "out"))
+    return [n for n in ("rfin",) if n in nets] + mid + [n for n in ("out",) if n in nets]
 
 
 MIN_HEAVY_STUB_W = 0.65   # narrowest Metal5 stub that still takes a TopVia1 (0.42 + 2 x 0.1)
@@ -197,10 +212,10 @@ def _stub_widths(stubs: list) -> list[float]:
     stub's centre) where a neighbouring stub or pad is closer than Mn.e; thin
     stubs and heavy ones that cannot keep MIN_HEAVY_STUB_W get STUB_W."""
     space = rule("Mn_e")
-    w = [HEAVY_STUB_W if heavy(n) else STUB_W for n, *_ in stubs]
+    w = [HEAVY_STUB_W if st[5] else STUB_W for st in stubs]
 
     def extent(i: int, wi: float) -> tuple[float, float]:
-        _, x, _, _, pad = stubs[i]
+        _, x, _, _, pad, _ = stubs[i]
         a, b = x - wi / 2, x + wi / 2
         if pad is not None:
             a, b = min(a, pad.x0), max(b, pad.x1)
@@ -216,9 +231,9 @@ def _stub_widths(stubs: list) -> list[float]:
                     continue
                 a, b = extent(j, w[j])
                 if b <= x:
-                    room = min(room, x - b - space)
+                    room = min(room, x - b - max(space, STUB_GAP))
                 elif a >= x:
-                    room = min(room, a - x - space)
+                    room = min(room, a - x - max(space, STUB_GAP))
                 else:
                     room = -1.0
             wi = math.floor(2 * room / 0.01) * 0.01
@@ -256,17 +271,18 @@ def _ends(b: Box, h: float) -> list[Box]:
 
 
 def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None) -> None:
-    nets = sorted({t.net for t in row.terms} | {n for d in inductors for n in d.nodes[:2]} | set(sub.pins))
+    nets = _order({t.net for t in row.terms} | {n for d in inductors for n in d.nodes[:2]} | set(sub.pins))
     y0 = snap(row.y_top + 4.0)
     track_y, track_w, y_top = _track_layout(nets, y0)
     y_above = snap(y_top + 4.0)
     below_x = [t.pad.cx for t in row.terms]
     upper = _pads(cv, sub.pins, y_above) + _inductors(cv, inductors, y_above, row.x, below_x)
-    stubs = [(t.net, t.pad.cx, t.pad.y0, True, t.pad) for t in row.terms]
-    stubs += [(n, x, y, False, None) for n, x, y in upper]
+    stubs = [(t.net, t.pad.cx, t.pad.y0, True, t.pad, heavy(t.net) if t.heavy is None else t.heavy)
+             for t in row.terms]
+    stubs += [(n, x, y, False, None, heavy(n)) for n, x, y in upper]
     widths = _stub_widths(stubs)
     span, xs = {}, {}
-    for (net, x, y, below, pad), sw in zip(stubs, widths):
+    for (net, x, y, below, pad, _), sw in zip(stubs, widths):
         ty, hw = track_y[net], max(track_w[net], TRACK_W) / 2
         y_lo, y_hi = (y, ty + hw) if below else (ty - hw, y)
         stub = cv.rect("Metal4", Box(x - sw / 2, y_lo, x + sw / 2, y_hi))
@@ -279,16 +295,15 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
                 cv.via_array("Via4", vb)
             e = rule("TV1_d") - rule("TV1_c")      # TopMetal1 enclosure beyond the Metal5 one
             cv.via_array("TopVia1", Box(stub.x0, ty - hw + e, stub.x1, ty + hw - e), enc=rule("TV1_c"))
-        xs.setdefault(net, set()).add(x)
+            xs.setdefault(net, set()).add(x)
         lo, hi = span.get(net, (x, x))
         span[net] = (min(lo, x), max(hi, x))
     for net, (lo, hi) in span.items():
         cv.hwire("Metal3", lo - STUB_W / 2, hi + STUB_W / 2, track_y[net], TRACK_W)
-        if heavy(net):
+        if heavy(net) and xs.get(net):
             ext = HEAVY_STUB_W / 2 + 0.5
-            t1 = cv.hwire("TopMetal1", lo - ext, hi + ext, track_y[net], HEAVY_W)
-            cv.hwire("TopMetal2", lo - ext, hi + ext, track_y[net], HEAVY_W)
-            runs = []                       # TM1 || TM2 joined at every stub crossing
+            t1 = cv.hwire("TopMetal2", lo - ext, hi + ext, track_y[net], HEAVY_W)
+            runs = []                       # TopMetal1 landings (TopVia1 below, TopVia2 above)
             for x in sorted(xs[net]):
                 a, b = max(t1.x0, x - 2.5), min(t1.x1, x + 2.5)
                 if runs and a <= runs[-1][1] + 2.0:
@@ -296,7 +311,7 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
                 else:
                     runs.append([a, b])
             for a, b in runs:
-                cv.via_array("TopVia2", Box(a, t1.y0, b, t1.y1))
+                cv.via_array("TopVia2", cv.rect("TopMetal1", Box(a, t1.y0, b, t1.y1)))
     _route_faults(cv, fault, track_y, span)
 
 
