@@ -31,6 +31,10 @@ def run(deck: str, bench: str, corner: str, workdir: Path | None = None) -> tupl
     workdir = Path(workdir or BUILD / "sim" / bench / corner.replace("/", "_"))
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "deck.sp").write_text(deck)
+    # ngspice's OpenMP device evaluation defaults to 2 threads that spin-wait: with several
+    # runs in parallel on few cores they thrash (a 6 s transient took > 10 min on 2 cores).
+    # One thread per run; parallelism comes from running corners side by side.
+    (workdir / ".spiceinit").write_text("set num_threads=1\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         p = subprocess.run([ngspice(), "-b", "deck.sp"], cwd=workdir, capture_output=True,
