@@ -43,6 +43,17 @@ class Row:
     x: float = 0.0
     terms: list[Term] = field(default_factory=list)
     y_top: float = 0.0
+    # tops aligned: pass 1 records each item's top, pass 2 lifts every item by
+    # dys[k] so that all tops meet the channel (short stubs: less R and C)
+    tops: list[float] = field(default_factory=list)
+    dys: list[float] | None = None
+
+    def dy(self) -> float:
+        return self.dys[len(self.tops)] if self.dys is not None else 0.0
+
+    def done(self, top: float) -> None:
+        self.tops.append(top)
+        self.y_top = max(self.y_top, top)
 
 
 def _stack_to_m4(cv: Canvas, b: Box, lo: str) -> Box:
@@ -57,7 +68,7 @@ def _stack_to_m4(cv: Canvas, b: Box, lo: str) -> Box:
 # ---------------------------------------------------------------- devices
 def place_mos(cv: Canvas, row: Row, d: Device, kind: str, fault: str | None) -> None:
     w = d.params["w"] * 1e6 * (0.8 if fault == "wrong_width" else 1.0)
-    p = draw_mos(cv, kind, row.x + 2.0, 2.0, w, d.params["l"] * 1e6, int(d.params["ng"]))
+    p = draw_mos(cv, kind, row.x + 2.0, 2.0 + row.dy(), w, d.params["l"] * 1e6, int(d.params["ng"]))
     a = p.activ
     # terminal pads wide enough for via arrays (1.2 um: 2 x 2 cuts per level),
     # clear of the S/D strips (0.4 um from Activ, gate pad above, source pad below)
@@ -88,12 +99,12 @@ def place_mos(cv: Canvas, row: Row, d: Device, kind: str, fault: str | None) -> 
     row.terms += [Term(n, b) for n, b in terms]
     row.terms.append(Term(bn, _stack_to_m4(cv, tie, "Metal1"), heavy=False))
     row.x = snap(ring_box.x1 + DEV_GAP)
-    row.y_top = max(row.y_top, ring_box.y1)
+    row.done(ring_box.y1)
 
 
 def place_cap(cv: Canvas, row: Row, d: Device) -> None:
     w, l = d.params["w"] * 1e6, d.params["l"] * 1e6
-    p = draw_cap_cmim(cv, row.x + 1.0, 5.0, w, l, tab="s")
+    p = draw_cap_cmim(cv, row.x + 1.0, 5.0 + row.dy(), w, l, tab="s")
     top = p.top
     pad_b = Box(p.bottom.x0 + 0.5, p.bottom.y0, p.bottom.x0 + 3.5, p.bottom.y1)
     px0 = max(top.x1 - 3.0, pad_b.x1 + 1.0)          # keep the two stubs apart on small caps
@@ -103,12 +114,12 @@ def place_cap(cv: Canvas, row: Row, d: Device) -> None:
     _stack_to_m4(cv, pad_b, "Metal5")
     row.terms += [Term(d.nodes[0], pad_t), Term(d.nodes[1], pad_b)]
     row.x = snap(max(p.bbox.x1, tab.x1) + DEV_GAP)
-    row.y_top = max(row.y_top, tab.y1)
+    row.done(tab.y1)
 
 
 def place_rppd(cv: Canvas, row: Row, d: Device, fault: str | None) -> None:
     x = row.x + 2.0
-    p = draw_rppd(cv, x, 3.0, d.params["w"] * 1e6, d.params["l"] * 1e6, int(d.params.get("b", 0)))
+    p = draw_rppd(cv, x, 3.0 + row.dy(), d.params["w"] * 1e6, d.params["l"] * 1e6, int(d.params.get("b", 0)))
     a_ext = cv.rect("Metal1", Box(p.a.x0 - 1.2, p.a.y0, p.a.x1, p.a.y1))
     pad_a = _stack_to_m4(cv, Box(a_ext.x0, a_ext.y0, a_ext.x0 + 0.6, a_ext.y1), "Metal1")
     b_ext = cv.rect("Metal1", Box(p.b.x0, p.b.y0, p.b.x1 + 1.2, p.b.y1))
@@ -117,12 +128,12 @@ def place_rppd(cv: Canvas, row: Row, d: Device, fault: str | None) -> None:
     if fault != "open_net":
         row.terms.append(Term(d.nodes[1], pad_b))
     row.x = snap(max(p.bbox.x1, b_ext.x1) + DEV_GAP + 1.0)
-    row.y_top = max(row.y_top, p.bbox.y1)
+    row.done(p.bbox.y1)
 
 
 def place_mirror(cv: Canvas, row: Row, bias: Device) -> None:
     sub = parse("bias_mirror")
-    ports = draw_bias_mirror(cv, row.x + 4.0, 6.0, sub.devices)
+    ports = draw_bias_mirror(cv, row.x + 4.0, 6.0 + row.dy(), sub.devices)
     netmap = dict(zip(sub.pins, bias.nodes))
     for pin in ("vdd", "iref", "iout"):
         row.terms.append(Term(netmap[pin], ports.pins[pin]))
@@ -130,7 +141,7 @@ def place_mirror(cv: Canvas, row: Row, bias: Device) -> None:
     tie = Box(g.x1 - 1.0, g.y1 - 0.3, g.x1 - 0.4, g.y1)
     row.terms.append(Term(netmap["vss"], _stack_to_m4(cv, tie, "Metal1")))
     row.x = snap(g.x1 + DEV_GAP)
-    row.y_top = max(row.y_top, max(b.y1 for b in ports.pins.values()))
+    row.done(max(b.y1 for b in ports.pins.values()))
 
 
 # ---------------------------------------------------------------- routing
@@ -144,8 +155,16 @@ def draw_lna(block: str, fault: str | None = None) -> Canvas:
     sub = parse(block)
     _light.clear()
     _light.update(LIGHT_NETS | BLOCK_LIGHT.get(block, frozenset()))
+    probe = Row()
+    _place_row(Canvas(block), probe, sub, block, fault)
     cv = Canvas(block)
-    row = Row()
+    row = Row(dys=[snap(probe.y_top - t) for t in probe.tops])
+    inductors = _place_row(cv, row, sub, block, fault)
+    _route(cv, sub, row, inductors, fault)
+    return cv
+
+
+def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list[Device]:
     inductors = []
     for d in sub.devices:
         if d.kind == "bias_mirror":
@@ -163,8 +182,7 @@ def draw_lna(block: str, fault: str | None = None) -> Canvas:
                 inductors.append(inst)
             elif d.kind != "bias_mirror":
                 raise OltaError(f"{block}: no layout for device kind {d.kind}")
-    _route(cv, sub, row, inductors, fault)
-    return cv
+    return inductors
 
 
 def _device_fault(block: str, d: Device, k: int, fault: str | None) -> str | None:
