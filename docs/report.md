@@ -20,7 +20,6 @@
 
 ![bias_mirror_layout](img/bias_mirror_layout.png)
 ![bias_mirror_mmmc_hist](img/bias_mirror_mmmc_hist.png)
-![bias_mirror_repeat-mmmc_hist](img/bias_mirror_repeat-mmmc_hist.png)
 ![bias_mirror_statmc_hist](img/bias_mirror_statmc_hist.png)
 ![cr_lm_corner_spread](img/cr_lm_corner_spread.png)
 ![cr_lm_layout](img/cr_lm_layout.png)
@@ -30,7 +29,6 @@
 ![cs_ld_corner_spread](img/cs_ld_corner_spread.png)
 ![cs_ld_layout](img/cs_ld_layout.png)
 ![cs_ld_mmmc_hist](img/cs_ld_mmmc_hist.png)
-![cs_ld_repeat-mmmc_hist](img/cs_ld_repeat-mmmc_hist.png)
 ![cs_ld_rf_corners](img/cs_ld_rf_corners.png)
 ![cs_ld_statmc_hist](img/cs_ld_statmc_hist.png)
 ![gmid_curves](img/gmid_curves.png)
