@@ -336,7 +336,7 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
 def _route_faults(cv: Canvas, fault: str | None, track_y: dict, span: dict) -> None:
     if fault == "short_net":          # Metal3 bridge between the out and vdd tracks
         a, b = track_y["out"], track_y["vdd"]
-        x = span["out"][0]
+        x = max(span["out"][0], span["vdd"][0])    # a point both tracks reach
         cv.rect("Metal3", Box(x - 0.3, min(a, b), x + 0.3, max(a, b)))
     if fault == "spacing":            # floating Metal3 piece below the M3 space rule
         y = track_y["vss"] + TRACK_W / 2 + snap(rule("Mn_b") / 2)
