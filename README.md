@@ -11,6 +11,17 @@ Only the 1.2 V `sg13_lv` nmos/pmos, the kit's MIM caps and rppd resistors. The c
 verdict and every figure: [`docs/report.md`](docs/report.md); the hand analysis against the
 brief: [`docs/milestone1.md`](docs/milestone1.md); one datasheet per block in `blocks/<b>/datasheet.md`.
 
+## Status (first release, in progress)
+
+- Schematic level, CI corners (tt, ss/85 C/1.08 V, ff/-40 C/1.32 V) and 20-run fixed-seed
+  mismatch MC: **CS-LD and the bias mirror meet every datasheet row**; **CR-LM fails** its
+  centre-frequency, bandwidth and S12 rows (its cascoded high-impedance output gives more gain
+  below 0.5 GHz than in band, and S12 is about -29.5 dB). Verdict: start from CS-LD.
+- Layout: all three blocks DRC clean (full deck) and LVS matched; planted faults caught.
+- Extraction (klayout-pex, inductor cut and re-stitched) runs, but the extracted LNAs do not
+  yet meet their datasheets: routing R and C cost gain and NF; the layout is being re-tuned.
+  No post-layout figure is claimed as passing.
+
 ## Set up, run, test
 
 ```sh
