@@ -43,6 +43,14 @@ def klayout_tech() -> Path:
     return pdk_root() / "libs.tech" / "klayout" / "tech"
 
 
+def kit_runner(kind: str) -> Path:
+    """The kit's KLayout runner script: kind 'drc' or 'lvs' (run_drc.py / run_lvs.py)."""
+    path = klayout_tech() / kind / f"run_{kind}.py"
+    if not path.is_file():
+        raise OltaError(f"kit {kind.upper()} runner not found: {path}")
+    return path
+
+
 def ngspice() -> str:
     exe = shutil.which("ngspice")
     if not exe:

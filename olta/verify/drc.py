@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import BUILD, OltaError
-from ..pdk import klayout_tech
+from ..pdk import kit_runner
 
 
 @dataclass
@@ -32,10 +32,7 @@ class DrcResult:
 
 
 def run_drc_script() -> Path:
-    path = klayout_tech() / "drc" / "run_drc.py"
-    if not path.is_file():
-        raise OltaError(f"kit DRC runner not found: {path}")
-    return path
+    return kit_runner("drc")
 
 
 def count_markers(lyrdb: Path) -> dict[str, int]:

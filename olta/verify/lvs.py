@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import BUILD, OltaError
-from ..pdk import klayout_tech
+from ..pdk import kit_runner
 from .cdl import write_cdl
 
 
@@ -34,10 +34,7 @@ class LvsResult:
 
 
 def run_lvs_script() -> Path:
-    path = klayout_tech() / "lvs" / "run_lvs.py"
-    if not path.is_file():
-        raise OltaError(f"kit LVS runner not found: {path}")
-    return path
+    return kit_runner("lvs")
 
 
 def _status_ok(status) -> bool:
