@@ -110,14 +110,6 @@ def step1_device(table, I_d: float, dev: str, L_um: float, wf_um: float, vds: fl
             "W_sweep": W.tolist(), "gm_sweep": gm.tolist()}
 
 
-def split(W: float, wf: float, ng_max: int) -> dict:
-    """Split a wide RF device into m instances of ng fingers of width wf (gate R per instance)."""
-    fingers = max(1, round(W / wf))
-    m = math.ceil(fingers / ng_max)
-    ng = math.ceil(fingers / m)
-    return {"ng": ng, "m": m, "W_inst": ng * wf, "W_drawn": ng * wf * m}
-
-
 # --- whole-topology drivers ----------------------------------------------------------
 def load_input(path: Path) -> dict:
     try:
