@@ -97,14 +97,17 @@ def cmd_mc(a):
         _timed("mc", flow.run_mc, a.blocks, a.runs, a.jobs, a.seed, stat=True)
 
 
-def cmd_check(a):
+def cmd_check(a, required=()):
+    """Every result on disk against the datasheet; `required` views (or --require) that have
+    no result fail as 'not measured'."""
     from . import flow, spec
+    required = tuple(required) or tuple(getattr(a, "require", None) or ())
     fails = 0
     for b in a.blocks:
         res = flow.load_all(b)
         if not res:
             raise OltaError(f"check: no results for {b} (run 'olta corners' / 'olta mc' first)")
-        checks = spec.check(b, res)
+        checks = spec.check(b, res, required)
         spec.write(b, checks)
         print(spec.table(checks))
         print()
@@ -137,6 +140,16 @@ def _gds(block: str):
     return gds if gds.is_file() else L.build(block, BUILD / "layout")
 
 
+def _record(block: str, key: str, ok: bool, **extra) -> None:
+    """Layout verification outcome for the report: build/results/layout_checks.json."""
+    p = BUILD / "results" / "layout_checks.json"
+    d = json.loads(p.read_text()) if p.is_file() else {}
+    d.setdefault(block, {})[key] = bool(ok)
+    d[block].update({f"{key.split('_')[0]}_{k}": v for k, v in extra.items()})
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(d, indent=1, default=str))
+
+
 def cmd_drc(a):
     from .verify import drc
     bad = 0
@@ -144,11 +157,13 @@ def cmd_drc(a):
         gds = _gds(b)
         r = _timed("drc", drc.run, gds, b, a.jobs)
         print(f"DRC {b}: {'clean' if r.clean else 'VIOLATIONS'} {r.violations}")
+        _record(b, "drc_clean", r.clean, violations=r.violations)
         bad += not r.clean
         if b == "bias_mirror":
             from .verify import ringcheck
             rc = ringcheck.check(gds, b)
             print(f"ring/centroid/dummy check {b}: {'pass' if rc.ok else 'FAIL'} {rc.summary}")
+            _record(b, "ring_ok", rc.ok)
             bad += not rc.ok
     return 1 if bad else 0
 
@@ -160,6 +175,7 @@ def cmd_lvs(a):
         gds = _gds(b)
         r = _timed("lvs", lvs.run, gds, b)
         print(f"LVS {b}: {'match' if r.match else 'MISMATCH'} {r.summary}")
+        _record(b, "lvs_match", r.match)
         bad += not r.match
     return 1 if bad else 0
 
@@ -170,36 +186,50 @@ def cmd_pex(a):
         print("extracted", _timed("pex", pex.run, b))
 
 
-def cmd_signoff(a):
-    rc = 0
-    for f in (cmd_layout, cmd_drc, cmd_lvs, cmd_pex):
-        rc |= f(a) or 0
+def _post_layout(a) -> None:
+    """Extraction, extracted-view benches at the corners and the extracted mismatch MC."""
     from . import flow
-    from .verify import pex
-    _timed("post-layout", flow.run_corners, a.blocks, _corners(a.full), a.jobs, not a.full,
-           "extracted", pex.netlist_for)
-    return rc | cmd_check(a)
+    t = flow.run_signoff(a.blocks, _corners(a.full), a.runs, a.jobs, a.seed, short=not a.full)
+    for k in ("pex_s", "post-layout corners_s", "post-layout mc_s"):
+        STAGE_TIMES[k[:-2]] = STAGE_TIMES.get(k[:-2], 0) + t[k]
+    return len(t["errors"])
+
+
+def cmd_signoff(a, required=None):
+    """Layout, DRC, LVS, extraction, post-layout corners + MC, then the checker (which fails
+    if an extracted view is missing)."""
+    from . import flow
+    rc = 0
+    for f in (cmd_layout, cmd_drc, cmd_lvs):
+        rc |= f(a) or 0
+    rc |= 1 if _post_layout(a) else 0
+    return rc | cmd_check(a, required or flow.SIGNOFF_VIEWS)
+
+
+def _stage_line(t0: float) -> str:
+    return (f"flow wall time {time.time() - t0:.0f} s; stages: "
+            + ", ".join(f"{k} {v:.0f} s" for k, v in STAGE_TIMES.items()))
 
 
 def cmd_all(a):
+    """Schematic flow, then the post-layout sign-off, then ranking and the full report."""
+    from . import flow
     t0 = time.time()
     cmd_char(a)
     a.topology, a.write = "all", True
     _timed("size", cmd_size, a)
     cmd_corners(a)
     cmd_mc(a)
-    rc = cmd_check(a)
-    cmd_layout(a)
-    rc |= cmd_drc(a) | cmd_lvs(a)
+    rc = cmd_signoff(a, ("schematic", flow.mc_view(), *flow.SIGNOFF_VIEWS))
     cmd_rank(a)
     cmd_report(a)
-    print(f"flow wall time {time.time() - t0:.0f} s; stages:",
-          ", ".join(f"{k} {v:.0f} s" for k, v in STAGE_TIMES.items()))
+    print(_stage_line(t0))
     return rc
 
 
 def cmd_bench(a):
-    """Time the flow's stages (CI forms unless --full) and write docs/bench.md."""
+    """Time the flow's stages (CI forms unless --full), extraction and post-layout benches
+    included, and write docs/bench.md."""
     import platform
     from . import ROOT
     t0 = time.time()
@@ -210,15 +240,12 @@ def cmd_bench(a):
     cmd_layout(a)
     cmd_drc(a)
     cmd_lvs(a)
-    try:
-        from .verify import pex  # noqa: F401
-        cmd_pex(a)
-    except ImportError:
-        pass
+    _post_layout(a)
     total = time.time() - t0
     rows = "\n".join(f"| {k} | {v:.1f} |" for k, v in STAGE_TIMES.items())
     text = (f"# Flow wall time\n\n`olta bench{' --full' if a.full else ''}` on {a.jobs} jobs, "
-            f"{platform.machine()}, {len(os.sched_getaffinity(0))} cores available.\n\n"
+            f"{platform.machine()}, {len(os.sched_getaffinity(0))} cores available; "
+            f"{a.runs}-run MC per view; extraction cached by layout digest (a warm cache shows ~0 s).\n\n"
             f"| stage | wall s |\n|---|---|\n{rows}\n| **total** | {total:.1f} |\n")
     (ROOT / "docs" / "bench.md").write_text(text)
     print(text)
@@ -260,7 +287,9 @@ def parser():
     s.add_argument("--runs", type=int, default=20)
     s.add_argument("--seed", type=int, default=1)
     s.add_argument("--stat", action="store_true", help="also process variation (mos_tt_stat)")
-    add("check", cmd_check)
+    s = add("check", cmd_check)
+    s.add_argument("--require", nargs="*", default=[],
+                   help="views that must have results (e.g. extracted extracted-mmmc)")
     add("rank", cmd_rank, False)
     add("report", cmd_report, False)
     for name, fn in (("layout", cmd_layout), ("drc", cmd_drc), ("lvs", cmd_lvs), ("pex", cmd_pex)):

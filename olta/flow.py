@@ -1,4 +1,5 @@
 """The flow: measure blocks at corners (in parallel), Monte Carlo, results on disk."""
+import hashlib
 import json
 import os
 import time
@@ -36,6 +37,14 @@ def measure(block: str, corner: Corner, short: bool = True, dut: str | None = No
     return fig
 
 
+def sim_tag(view: str, dut: str | None) -> str:
+    """ngspice workdir tag: the view plus a digest of a given netlist, so runs of different
+    extracted layouts (another flow in the same tree, a rebuilt layout) never share a workdir."""
+    if view == "schematic":
+        return ""
+    return view + (f"_{hashlib.sha1(dut.encode()).hexdigest()[:8]}" if dut else "")
+
+
 def save(block: str, view: str, corner: str, fig: dict) -> None:
     p = RAW / block / view / f"{corner}.json"
     p.parent.mkdir(parents=True, exist_ok=True)
@@ -54,22 +63,39 @@ def run_corners(blocks, corners, jobs: int, short: bool = True, view: str = "sch
     """All blocks x corners in parallel; results saved under build/results/raw."""
     items = [(b, c) for b in blocks for c in corners]
     t0 = time.time()
-    res = parallel(lambda bc: measure(bc[0], bc[1], short, dut=dut_for(bc[0]) if dut_for else None,
-                                      tag=view if view != "schematic" else ""),
+    # one netlist per block, resolved before the threads start (an uncached extraction runs once)
+    duts = {b: dut_for(b) if dut_for else None for b in blocks}
+    res = parallel(lambda bc: measure(bc[0], bc[1], short, dut=duts[bc[0]],
+                                      tag=sim_tag(view, duts[bc[0]])),
                    items, jobs, f"{view} corners")
     for (b, c), fig in zip(items, res):
         save(b, view, c.name, fig)
     return {"items": len(items), "wall_s": time.time() - t0}
 
 
-def mc_figures(block: str, seed: int, stat: bool = False, dut: str | None = None) -> dict:
+def mc_figures(block: str, seed: int, stat: bool = False, dut: str | None = None,
+               view: str = "schematic") -> dict:
     c = Corner(mismatch=not stat, stat=stat)
-    s = B.Setup(block, c, dut_netlist=dut, tag=f"mc{seed}", seed=seed)
+    tag = f"mc{seed}" if view == "schematic" else f"{sim_tag(view, dut)}_mc{seed}"
+    s = B.Setup(block, c, dut_netlist=dut, tag=tag, seed=seed)
     if block == "bias_mirror":
         return {"ratio": B.mirror(s)["ratio"]}
     g, q = B.gain_noise(s), B.sp(s)
     return {"gain_min_dB": g["gain_min_dB"], "S11_max_dB": q["S11_max_dB"], "NF_max_dB": g["NF_max_dB"],
             "f_peak_GHz": g["f_peak_GHz"], "P_mW": g["P_mW"]}
+
+
+def mc_view(view: str = "schematic", stat: bool = False) -> str:
+    """Result view of a Monte Carlo: mmmc / statmc on the schematic, extracted-mmmc etc."""
+    kind = f"{'stat' if stat else 'mm'}mc"
+    return kind if view == "schematic" else f"{view}-{kind}"
+
+
+def base_view(view: str) -> str:
+    """The netlist view a result view was measured on: extracted-mmmc -> extracted, mmmc -> schematic."""
+    if view.endswith("mc"):
+        return view.rsplit("-", 1)[0] if "-" in view else "schematic"
+    return view
 
 
 def run_mc(blocks, runs: int, jobs: int, seed0: int = 1, stat: bool = False,
@@ -79,8 +105,9 @@ def run_mc(blocks, runs: int, jobs: int, seed0: int = 1, stat: bool = False,
     out = {}
     kind = "stat" if stat else "mm"
     for b in blocks:
-        samples = parallel(lambda i: mc_figures(b, seed0 + i, stat, dut_for(b) if dut_for else None),
-                           range(runs), jobs, f"MC {kind} {b}")
+        dut = dut_for(b) if dut_for else None
+        samples = parallel(lambda i: mc_figures(b, seed0 + i, stat, dut, view),
+                           range(runs), jobs, f"MC {kind} {view} {b}")
         keys = samples[0].keys()
         summary = {}
         for k in keys:
@@ -95,6 +122,35 @@ def run_mc(blocks, runs: int, jobs: int, seed0: int = 1, stat: bool = False,
             fig |= {"gain_min_dB": summary["gain_min_dB"]["min"], "S11_max_dB": summary["S11_max_dB"]["max"]}
         fig["runs"] = runs
         fig["samples"] = {k: v["samples"] for k, v in summary.items()}
-        save(b, f"{view}-{kind}mc" if view != "schematic" else f"{kind}mc", f"tt_{runs}runs", fig)
+        save(b, mc_view(view, stat), f"tt_{runs}runs", fig)
         out[b] = fig
     return out
+
+
+SIGNOFF_VIEWS = ("extracted", mc_view("extracted"))     # what `olta signoff` must leave behind
+
+
+def run_signoff(blocks, corners, runs: int, jobs: int, seed0: int = 1, short: bool = True) -> dict:
+    """Post-layout: benches on the extracted netlists at `corners` plus a fixed-seed mismatch
+    MC of `runs` samples on the same netlists (views 'extracted', 'extracted-mmmc').
+    A block whose extraction fails is reported and skipped: its stale extracted results are
+    removed, so the checker's required views mark it 'not measured' (FAIL), never passed.
+    Returns wall seconds per stage and the extraction errors."""
+    from .verify import pex
+    t0, nets, errors = time.time(), {}, {}
+    for b in blocks:                                    # extraction, cached by layout digest
+        for v in SIGNOFF_VIEWS:
+            for old in (RAW / b / v).glob("*.json"):
+                old.unlink()
+        try:
+            nets[b] = pex.netlist_for(b)
+        except OltaError as e:
+            errors[b] = str(e)
+            print(f"signoff: extraction of {b} failed: {e}")
+    t1 = time.time()
+    ok = [b for b in blocks if b in nets]
+    run_corners(ok, corners, jobs, short, "extracted", nets.get)
+    t2 = time.time()
+    run_mc(ok, runs, jobs, seed0, view="extracted", dut_for=nets.get)
+    return {"pex_s": t1 - t0, "post-layout corners_s": t2 - t1, "post-layout mc_s": time.time() - t2,
+            "errors": errors}

@@ -100,3 +100,43 @@ def corner_spread(rows: dict, params: list[str], name: str, title: str) -> str:
         a.grid(True, alpha=0.3)
     fig.suptitle(title)
     return _save(fig, name)
+
+
+def sch_vs_ext(sch: dict, ext: dict, name: str, title: str) -> str:
+    """S11 / gain / NF vs frequency, schematic (solid) vs extracted (dashed), one colour per
+    corner: the layout parasitics' shift at a glance. sch, ext: {corner: figures with curves}."""
+    fig, ax = plt.subplots(1, 3, figsize=(13, 3.8))
+    for i, corner in enumerate(sorted(set(sch) | set(ext))):
+        for view, res, ls in (("sch", sch, "-"), ("ext", ext, "--")):
+            if corner not in res:
+                continue
+            c, kw = res[corner]["curves"], {"color": f"C{i}", "ls": ls, "label": f"{view} {corner}"}
+            ax[0].plot(np.array(c["sp"]["f"]) / 1e9, c["sp"]["S11_dB"], **kw)
+            ax[1].plot(np.array(c["f"]) / 1e9, c["gain_dB"], **kw)
+            ax[2].plot(np.array(c["f_band"]) / 1e9, c["NF_dB"], marker="o", ms=3, **kw)
+    for a, yl, lim in zip(ax, ("S11 (dB)", "gain Vout/(Vs/2) (dB)", "NF at 290 K (dB)"), (-10, 15, 4)):
+        a.axvspan(2.40, 2.4835, color="g", alpha=0.1)
+        a.axhline(lim, c="r", lw=0.8)
+        a.set(xlabel="f (GHz)", ylabel=yl)
+        a.grid(True, alpha=0.3)
+    ax[0].set_xlim(1, 4)
+    ax[1].set_xlim(0.1, 5)
+    ax[1].legend(fontsize=6)
+    fig.suptitle(title)
+    return _save(fig, name)
+
+
+def mirror_sch_vs_ext(sch: dict, ext: dict, name: str, title: str) -> str:
+    """Mirror ratio vs output voltage, schematic (solid) vs extracted (dashed), per corner."""
+    fig, ax = plt.subplots(figsize=(6, 3.8))
+    for i, corner in enumerate(sorted(set(sch) | set(ext))):
+        for view, res, ls in (("sch", sch, "-"), ("ext", ext, "--")):
+            if corner in res:
+                c = res[corner]["curves"]
+                ax.plot(c["v"], c["ratio"], color=f"C{i}", ls=ls, label=f"{view} {corner}")
+    ax.axhspan(4.75, 5.25, color="g", alpha=0.1)
+    ax.set(xlabel="Vout (V)", ylabel="I(iout)/IREF", ylim=(0, 6))
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=6)
+    fig.suptitle(title)
+    return _save(fig, name)

@@ -1,24 +1,33 @@
-"""FOM ranking of the two LNAs and the verdict, generated from the measured figures."""
+"""FOM ranking of the two LNAs and the verdict, generated from the measured figures.
+Post-layout (extracted) figures are used when every LNA has them, else the schematic ones."""
 from . import flow, spec
 
 ROWS = ("gain_min_dB", "NF_max_dB", "S11_max_dB", "IIP3_dBm", "P_mW", "BW_3dB_MHz", "f_peak_GHz",
         "S12_max_dB", "mu_min", "FOM")
 
 
-def summary(view: str = "schematic") -> dict:
-    """Per LNA: figures at tt, worst FOM over corners, and pass/fail of the datasheet."""
+def best_view() -> str:
+    """'extracted' when both LNAs have extracted corner results, else 'schematic'."""
+    have = [any(v == "extracted" for v, _ in flow.load_all(b)) for b in flow.LNAS]
+    return "extracted" if all(have) else "schematic"
+
+
+def summary(view: str | None = None) -> dict:
+    """Per LNA: figures at tt, worst FOM over corners, and the datasheet rows failing in this
+    view (its corners and its own MC: the extracted view is judged with extracted-mmmc)."""
+    view = view or best_view()
     out = {}
     for b in flow.LNAS:
-        res = {k: v for k, v in flow.load_all(b).items() if k[0] == view}
+        allres = flow.load_all(b)
+        res = {k: v for k, v in allres.items() if k[0] == view}
         if not res:
             continue
         tt = next((v for (vw, c), v in res.items() if c.startswith("tt_27C_1.2V")), None)
         worst_c, worst = min(((c, v) for (vw, c), v in res.items()), key=lambda cv: cv[1]["FOM"])
-        checks = spec.check(b, {k: v for k, v in flow.load_all(b).items() if k[0].startswith(view)
-                                or k[0].endswith("mc")})
-        fails = sorted({c.parameter for c in checks if not c.passed})
+        mine = {k: v for k, v in allres.items() if flow.base_view(k[0]) == view}
+        fails = sorted({c.parameter for c in spec.check(b, mine) if not c.passed})
         out[b] = {"tt": tt, "worst_corner": worst_c, "worst": worst, "fails": fails,
-                  "corners": len(res)}
+                  "corners": len(res), "view": view}
     return out
 
 
@@ -40,12 +49,22 @@ def verdict(s: dict) -> str:
         va, vb = A["worst"][k], Bb["worst"][k]
         if better(va, vb) == va and va != vb:
             why.append(f"{va:.2f} vs {vb:.2f} {unit} at the worst corner")
-    return f"Start from {a.upper().replace('_', '-')} because " + "; ".join(why) + "."
+    return (f"Start from {a.upper().replace('_', '-')} because " + "; ".join(why)
+            + f" ({_view_words(A['view'])}).")
 
 
-def ranking(view: str = "schematic") -> str:
+def _view_words(view: str) -> str:
+    return ("post-layout figures: extracted netlists, layout parasitics included" if view == "extracted"
+            else "schematic figures: no extracted results yet")
+
+
+def ranking(view: str | None = None) -> str:
     s = summary(view)
-    lines = [f"| figure | " + " | ".join(f"{b} tt | {b} worst ({s[b]['worst_corner']})" for b in s) + " |",
+    if not s:
+        return "no ranking: no LNA results"
+    vw = next(iter(s.values()))["view"]
+    lines = [f"Figures from the **{vw}** view ({_view_words(vw)}).", "",
+             f"| figure | " + " | ".join(f"{b} tt | {b} worst ({s[b]['worst_corner']})" for b in s) + " |",
              "|---|" + "---|---|" * len(s)]
     for r in ROWS:
         cells = []
@@ -54,7 +73,7 @@ def ranking(view: str = "schematic") -> str:
         lines.append(f"| {r} | " + " | ".join(cells) + " |")
     lines.append("")
     for b in s:
-        lines.append(f"- {b}: {s[b]['corners']} corners; datasheet rows failing: "
+        lines.append(f"- {b}: {s[b]['corners']} corners ({vw}); datasheet rows failing: "
                      f"{', '.join(s[b]['fails']) or 'none'}")
     lines += ["", "**Verdict:** " + verdict(s)]
     return "\n".join(lines)

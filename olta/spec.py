@@ -2,6 +2,7 @@
 import json
 import math
 from dataclasses import dataclass, asdict
+from pathlib import Path
 
 import yaml
 
@@ -53,15 +54,29 @@ def check_one(block: str, view: str, corner: str, row: dict, figures: dict) -> C
                  row.get("unit", ""), str(row.get("brief", "")), margin, bool(ok))
 
 
-def check(block: str, results: dict[tuple[str, str], dict]) -> list[Check]:
-    """results: {(view, corner): figures}. Rows tagged `view: mc` are checked only on MC results."""
+def is_mc(view: str) -> bool:
+    """Monte Carlo result views: mmmc, statmc, extracted-mmmc, ... (schematic or extracted)."""
+    return view.endswith("mc")
+
+
+def applies(row: dict, view: str) -> bool:
+    """A `view: mc` row applies to every MC view (schematic or extracted), the others to every
+    corner view (schematic or extracted): the extracted view is held to the same datasheet."""
+    return (row.get("view") == "mc") == is_mc(view)
+
+
+def check(block: str, results: dict[tuple[str, str], dict], required=()) -> list[Check]:
+    """results: {(view, corner): figures}. A view in `required` with no result at all gets one
+    failing 'not measured' row per applicable datasheet row (corner '-'), so a sign-off whose
+    extracted run is missing cannot pass."""
     spec = load(block)
     out = []
-    for (view, corner), fig in sorted(results.items()):
+    have = {v for v, _ in results}
+    todo = sorted(results.items()) + [((v, "-"), {}) for v in required if v not in have]
+    for (view, corner), fig in todo:
         for row in spec["parameters"]:
-            if (row.get("view") == "mc") != (view.endswith("mc")):
-                continue
-            out.append(check_one(block, view, corner, row, fig))
+            if applies(row, view):
+                out.append(check_one(block, view, corner, row, fig))
     return out
 
 
@@ -70,17 +85,17 @@ def fmt(x, nd=3) -> str:
 
 
 def table(checks: list[Check]) -> str:
-    head = f"{'block':<12}{'view':<11}{'corner':<18}{'parameter':<15}{'value':>10}{'limit':>16}  {'brief':<28}{'margin':>9}  result"
+    head = f"{'block':<12}{'view':<16}{'corner':<18}{'parameter':<15}{'value':>10}{'limit':>16}  {'brief':<28}{'margin':>9}  result"
     lines = [head, "-" * len(head)]
     for c in checks:
         lim = f"{fmt(c.min)}..{fmt(c.max)}"
-        lines.append(f"{c.block:<12}{c.view:<11}{c.corner:<18}{c.parameter:<15}{fmt(c.value, 4):>10}"
+        lines.append(f"{c.block:<12}{c.view:<16}{c.corner:<18}{c.parameter:<15}{fmt(c.value, 4):>10}"
                      f"{lim:>16}  {c.brief[:28]:<28}{fmt(c.margin):>9}  {'pass' if c.passed else 'FAIL'}")
     return "\n".join(lines)
 
 
-def write(block: str, checks: list[Check]) -> None:
-    """build/results/<block>.json: one row per block, view, corner, parameter."""
-    path = BUILD / "results" / f"{block}.json"
+def write(block: str, checks: list[Check], out_dir=None) -> None:
+    """<out_dir or build/results>/<block>.json: one row per block, view, corner, parameter."""
+    path = Path(out_dir or BUILD / "results") / f"{block}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps([asdict(c) | {"pass": c.passed} for c in checks], indent=1))
