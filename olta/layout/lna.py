@@ -21,13 +21,13 @@ from .layers import rule, snap
 from .mirror import draw_bias_mirror
 from .mos import draw_mos, draw_tap_ring
 from .passive import draw_cap_cmim, draw_inductor, draw_rppd
+from .stack import draw_stack
 
 STUB_W = 0.6          # Metal4 stub width (um)
 TRACK_W = 1.0         # Metal3 channel track width (um)
 TRACK_PITCH = 2.0     # um
 DEV_GAP = 3.0         # gap between row items (um)
 PAD_UM = 10.0         # TopMetal2 pin pad (um)
-PAD_PITCH = 20.0      # um
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "inductor")
 
 
@@ -102,6 +102,14 @@ def place_mos(cv: Canvas, row: Row, d: Device, kind: str, fault: str | None) -> 
     row.done(ring_box.y1)
 
 
+def place_stack(cv: Canvas, row: Row, a: Device, b: Device, kind: str, fault: str | None) -> None:
+    """Cascode pair as one compact item (olta.layout.stack)."""
+    st = draw_stack(cv, kind, row.x + 6.5, 2.0 + row.dy(), a, b, int(a.params.get("m", 1)), fault)
+    row.terms += [Term(n, bx, h) for n, bx, h in st.terms]
+    row.x = snap(st.outer.x1 + DEV_GAP)
+    row.done(st.outer.y1)
+
+
 def place_cap(cv: Canvas, row: Row, d: Device) -> None:
     w, l = d.params["w"] * 1e6, d.params["l"] * 1e6
     p = draw_cap_cmim(cv, row.x + 1.0, 5.0 + row.dy(), w, l, tab="s")
@@ -165,11 +173,21 @@ def draw_lna(block: str, fault: str | None = None) -> Canvas:
 
 
 def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list[Device]:
+    """Bias mirror, then bias-only devices, then the RF devices (netlist order, so
+    RB, CEX, the cascode stack and the tank cap sit side by side: short RF
+    tracks), then the supply decoupling (its nets are AC grounds)."""
     inductors = []
     for d in sub.devices:
         if d.kind == "bias_mirror":
             place_mirror(cv, row, d)
-    for d in sub.devices:
+    tops, bottoms = _stacks(sub)
+    for d in sorted((d for d in sub.devices if d.name not in bottoms), key=lambda d: _rank(d, sub.pins)):
+        if d.name in tops:
+            b = tops[d.name]
+            kind = "n" if d.kind.endswith("nmos") else "p"
+            f = _device_fault(block, b, 0, fault) or _device_fault(block, d, 0, fault)
+            place_stack(cv, row, d, b, kind, f)
+            continue
         for k, inst in enumerate(_instances(d)):
             f = _device_fault(block, d, k, fault)
             if d.kind in ("sg13_lv_nmos", "sg13_lv_pmos"):
@@ -185,9 +203,38 @@ def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list
     return inductors
 
 
+SUPPLIES = frozenset({"vdd", "vss"})
+
+
+def _rank(d: Device, pins: list[str]) -> int:
+    """0: bias only (light nets and supplies), 1: touches an RF net, 2: supplies only."""
+    nets = set(d.nodes[:2] if d.kind in ("cap_cmim", "rppd", "inductor") else d.nodes)
+    if nets <= SUPPLIES:
+        return 2
+    return 1 if nets - SUPPLIES - _light else 0
+
+
+def _stacks(sub) -> tuple[dict[str, Device], set[str]]:
+    """Cascode pairs A -> B: same kind and size, A's drain is B's source and that
+    node is internal (no other device, not a pin). Returns ({A name: B}, B names)."""
+    mos = [d for d in sub.devices if d.kind in ("sg13_lv_nmos", "sg13_lv_pmos")]
+    use: dict[str, int] = {}
+    for d in sub.devices:
+        for n in set(d.nodes):
+            use[n] = use.get(n, 0) + 1
+    tops = {}
+    for a in mos:
+        for b in mos:
+            same = a.kind == b.kind and all(a.params.get(k) == b.params.get(k) for k in ("w", "l", "ng", "m"))
+            n = a.nodes[0]
+            if a is not b and same and n == b.nodes[2] and use[n] == 2 and n not in sub.pins:
+                tops[a.name] = b
+    return tops, {b.name for b in tops.values()}
+
+
 def _device_fault(block: str, d: Device, k: int, fault: str | None) -> str | None:
     """Which drawn instance carries the planted fault."""
-    if fault == "open_cascode_gate" and block == "cs_ld" and d.name == "M2":
+    if fault == "open_cascode_gate" and block == "cs_ld" and d.name == "M2" and k == 0:
         return "open_gate"
     if fault == "wrong_width" and d.kind.startswith("sg13") and d.name in ("M1", "MN") and k == 0:
         return "wrong_width"
@@ -293,22 +340,26 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
     y0 = snap(row.y_top + 4.0)
     track_y, track_w, y_top = _track_layout(nets, y0)
     y_above = snap(y_top + 4.0)
-    below_x = [t.pad.cx for t in row.terms]
-    upper = _pads(cv, sub.pins, y_above) + _inductors(cv, inductors, y_above, row.x, below_x)
+    below = [(t.net, t.pad.cx) for t in row.terms]
+    upper, leads = _inductors(cv, inductors, y_above, below)
+    upper += _pads(cv, sub.pins, y_above, below, upper, leads)
     stubs = [(t.net, t.pad.cx, t.pad.y0, True, t.pad, heavy(t.net) if t.heavy is None else t.heavy)
              for t in row.terms]
     stubs += [(n, x, y, False, None, heavy(n)) for n, x, y in upper]
     widths = _stub_widths(stubs)
+    # a Metal3 track only for nets with a thin stub: under a TopMetal2 track it adds C, not conductance
+    thin = {st[0] for st, sw in zip(stubs, widths) if not (heavy(st[0]) and sw >= MIN_HEAVY_STUB_W)}
     span, xs = {}, {}
-    for (net, x, y, below, pad, _), sw in zip(stubs, widths):
+    for (net, x, y, below_, pad, _), sw in zip(stubs, widths):
         ty, hw = track_y[net], max(track_w[net], TRACK_W) / 2
-        y_lo, y_hi = (y, ty + hw) if below else (ty - hw, y)
+        y_lo, y_hi = (y, ty + hw) if below_ else (ty - hw, y)
         stub = cv.rect("Metal4", Box(x - sw / 2, y_lo, x + sw / 2, y_hi))
-        cv.stack(Box(x - sw / 2, ty - TRACK_W / 2, x + sw / 2, ty + TRACK_W / 2), "Metal3", "Metal4")
+        if net in thin:
+            cv.stack(Box(x - sw / 2, ty - TRACK_W / 2, x + sw / 2, ty + TRACK_W / 2), "Metal3", "Metal4")
         if heavy(net) and sw >= MIN_HEAVY_STUB_W:
             cv.rect("Metal5", stub)
             # Via4 along the stub, kept 0.3 um off the end stacks' own Via4 arrays
-            v = Box(stub.x0, pad.y1 + 0.3, stub.x1, stub.y1) if below else Box(stub.x0, stub.y0, stub.x1, y - 0.3)
+            v = Box(stub.x0, pad.y1 + 0.3, stub.x1, stub.y1) if below_ else Box(stub.x0, stub.y0, stub.x1, y - 0.3)
             for vb in _ends(v, 3.0):      # M4 || M5 joined at both ends only (via count)
                 cv.via_array("Via4", vb)
             e = rule("TV1_d") - rule("TV1_c")      # TopMetal1 enclosure beyond the Metal5 one
@@ -317,7 +368,8 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
         lo, hi = span.get(net, (x, x))
         span[net] = (min(lo, x), max(hi, x))
     for net, (lo, hi) in span.items():
-        cv.hwire("Metal3", lo - STUB_W / 2, hi + STUB_W / 2, track_y[net], TRACK_W)
+        if net in thin:
+            cv.hwire("Metal3", lo - STUB_W / 2, hi + STUB_W / 2, track_y[net], TRACK_W)
         if heavy(net) and xs.get(net):
             ext = HEAVY_STUB_W / 2 + 0.5
             t1 = cv.hwire("TopMetal2", lo - ext, hi + ext, track_y[net], HEAVY_W)
@@ -334,49 +386,82 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
 
 
 def _route_faults(cv: Canvas, fault: str | None, track_y: dict, span: dict) -> None:
-    if fault == "short_net":          # Metal3 bridge between the out and vdd tracks
+    if fault == "short_net":          # TopMetal2 bridge between the out and vdd tracks
         a, b = track_y["out"], track_y["vdd"]
         x = max(span["out"][0], span["vdd"][0])    # a point both tracks reach
-        cv.rect("Metal3", Box(x - 0.3, min(a, b), x + 0.3, max(a, b)))
-    if fault == "spacing":            # floating Metal3 piece below the M3 space rule
-        y = track_y["vss"] + TRACK_W / 2 + snap(rule("Mn_b") / 2)
+        cv.rect("TopMetal2", Box(x - 1.0, min(a, b), x + 1.0, max(a, b)))
+    if fault == "spacing":            # two floating Metal3 pieces closer than the M3 space rule
+        y = track_y["vss"] + HEAVY_W / 2 + 2.0
         x = span["vss"][0]
+        gap = snap(rule("Mn_b") / 2)
         cv.rect("Metal3", Box(x, y, x + 2.0, y + 0.5))
+        cv.rect("Metal3", Box(x + 2.0 + gap, y, x + 4.0 + gap, y + 0.5))
 
 
-def _pads(cv: Canvas, pins: list[str], y: float) -> list[tuple[str, float, float]]:
-    """TopMetal2 pin pads in a row; each returns its Metal4 stub start."""
-    out = []
-    for i, net in enumerate(pins):
-        x = snap((i - len(pins)) * PAD_PITCH)
+CLEAR = HEAVY_STUB_W + STUB_GAP + 0.1   # stub centre to stub centre (um): heavy stubs keep their width
+
+
+def _free(x: float, taken: list[float]) -> bool:
+    return all(abs(x - t) >= CLEAR for t in taken)
+
+
+def _near(target: float, ok) -> float:
+    """Grid point nearest `target` (0.5 um steps, either side) for which ok(x)."""
+    for k in range(4000):
+        x = snap(target + (k + 1) // 2 * 0.5 * (1 if k % 2 else -1))
+        if ok(x):
+            return x
+    raise OltaError(f"no free position near x = {target} um")
+
+
+def _target(net: str, stubs: list[tuple[str, float]], default: float) -> float:
+    xs = [x for n, x in stubs if n == net]
+    return sum(xs) / len(xs) if xs else default
+
+
+def _pads(cv: Canvas, pins: list[str], y: float, below: list, upper: list,
+          leads: list[tuple[float, float]]) -> list[tuple[str, float, float]]:
+    """TopMetal2 pin pads above the channel, each over its net's stubs (short
+    track) where its own stub clears every other stub and pad."""
+    out, boxes = [], list(leads)
+    taken = [x for _, x in below] + [x for _, x, _ in upper]
+    gap = rule("TM2_b") + 1.0
+    allx = [x for _, x in below]
+    for net in pins:
+        t = _target(net, below + [(n, x) for n, x, _ in upper], sum(allx) / len(allx))
+        x = _near(t, lambda x: _free(x, taken) and all(
+            x + PAD_UM / 2 + gap <= a or x - PAD_UM / 2 - gap >= b for a, b in boxes))
         pad = Box(x - PAD_UM / 2, y, x + PAD_UM / 2, y + PAD_UM)
         cv.pin(net, "TopMetal2", pad)
-        via = Box(x - 1.5, y, x + 1.5, y + 3.0)
-        cv.stack(via, "Metal4", "TopMetal2")
+        cv.stack(Box(x - 1.5, y, x + 1.5, y + 3.0), "Metal4", "TopMetal2")
         out.append((net, x, y))
+        taken.append(x)
+        boxes.append((pad.x0, pad.x1))
     return out
 
 
-def _inductors(cv: Canvas, inductors: list[Device], y: float, x_min: float,
-               below_x: list[float]) -> list[tuple[str, float, float]]:
-    """Tank inductors above the channel; each is shifted right until its two
-    port stubs clear every stub coming up from the device row."""
-    out, x = [], snap(max(x_min * 0.5, 200.0))
-    clear = STUB_W + rule("Mn_e") + 0.5
+def _inductors(cv: Canvas, inductors: list[Device], y: float,
+               below: list[tuple[str, float]]) -> tuple[list[tuple[str, float, float]], list]:
+    """Tank inductors above the channel, each placed so that its signal port lands
+    over that net's stubs (short lead and track) with both port stubs clear of the
+    stubs coming up from the device row. Returns port stubs and lead x spans."""
+    out, leads, x_min = [], [], -1e9
     for d in inductors:
         w, s, dd, nr = d.params["w"] * 1e6, d.params["s"] * 1e6, d.params["d"] * 1e6, int(d.params["nr"])
         cy = snap(y + 2 * 10.0 + w + dd / 2 + 10.0)
-        probe = Canvas("probe")
-        for _ in range(400):
-            p = draw_inductor(probe, snap(x + dd / 2 + s), cy, w, s, dd, nr)
-            if all(abs(port.cx - bx) >= clear for port in (p.left, p.right) for bx in below_x):
-                break
-            x = snap(x + 0.5)
-        p = draw_inductor(cv, snap(x + dd / 2 + s), cy, w, s, dd, nr)
+        p0 = draw_inductor(Canvas("probe"), 0.0, cy, w, s, dd, nr)
+        offs = [(d.nodes[0], p0.left.cx), (d.nodes[1], p0.right.cx)]
+        sig = [(n, o) for n, o in offs if n not in SUPPLIES] or offs
+        t = sum(_target(n, below, 0.0) - o for n, o in sig) / len(sig)
+        taken = [x for _, x in below]
+        cx = _near(max(t, x_min - p0.bbox.x0), lambda c: c + p0.bbox.x0 >= x_min
+                   and all(_free(c + o, taken) for _, o in offs))
+        p = draw_inductor(cv, cx, cy, w, s, dd, nr)
         for net, port in ((d.nodes[0], p.left), (d.nodes[1], p.right)):
             b = Box(port.cx - 1.5, port.y0 - 5.5, port.cx + 1.5, port.y0 - 2.5)
             cv.rect("TopMetal2", Box(b.x0, b.y0, b.x1, port.y0 + 0.5))
             cv.stack(b, "Metal4", "TopMetal2")
             out.append((net, b.cx, b.y0))
-        x = snap(p.bbox.x1 + DEV_GAP)
-    return out
+            leads.append((min(b.x0, port.x0), max(b.x1, port.x1)))
+        x_min = snap(p.bbox.x1 + DEV_GAP)
+    return out, leads
