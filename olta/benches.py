@@ -95,11 +95,31 @@ def sp(s: Setup) -> dict:
         res[tag] = {"f": t["frequency"], **S}
     b, w, pl = res["band"], res["wide"], res["plot"]
     db = lambda x: 20 * np.log10(np.abs(x))
-    return {"S11_max_dB": float(np.max(db(b["1_1"]))), "S12_max_dB": float(np.max(db(b["1_2"]))),
+    s11 = s11_in_use(s)
+    return {"S11_max_dB": float(np.max(db(s11["band"]))), "S11_2port_max_dB": float(np.max(db(b["1_1"]))),
+            "S12_max_dB": float(np.max(db(b["1_2"]))),
             "S22_max_dB": float(np.max(db(b["2_2"]))),
             "mu_min": float(np.min(mu_factor(w["1_1"], w["2_1"], w["1_2"], w["2_2"]))),
-            "curves": {"f": pl["f"].tolist(), "S11_dB": db(pl["1_1"]).tolist(),
+            "curves": {"f": pl["f"].tolist(), "S11_dB": db(s11["plot"]).tolist(),
                        "S21_dB": db(pl["2_1"]).tolist()}}
+
+
+def s11_in_use(s: Setup) -> dict:
+    """S11 as the receiver sees it: the output loaded by the spec's 100 fF next-stage input
+    and nothing else. The 2-port bench's 50 ohm on the output is right for S12/S22/mu but
+    not for S11 of a feedback stage, whose input resistance Rf/(1+A) follows the output load
+    through A. From an ac run with a 50 ohm source of EMF 1: V(p1) = Zin/(Zin+50), so
+    Gamma = 2 V(p1) - 1 (ngspice's sp needs two ports)."""
+    src = ["Vs vs 0 dc 0 ac 1", "Rs vs p1 50"]
+    ctl = []
+    for tag, sweep in (("band", _band_points(s.short)), ("plot", _wide_points(True))):
+        ctl += [f"ac {sweep}", f"wrdata s11_{tag}.txt real(v(p1)) imag(v(p1))"]
+    wd, _ = run(_deck(s, src, [f"Cl out 0 {C_NEXT}"], ctl), "s11", s.name)
+    out = {}
+    for tag in ("band", "plot"):
+        t = read_table(wd / f"s11_{tag}.txt", "s11", s.name)
+        out[tag] = 2 * (t["real(v(p1))"] + 1j * t["imag(v(p1))"]) - 1
+    return out
 
 
 def mu_factor(s11, s21, s12, s22):
@@ -176,35 +196,56 @@ def dft_bin(t: np.ndarray, x: np.ndarray, f: float) -> float:
     return float(2 * abs(np.mean(x * np.exp(-2j * np.pi * f * t))))
 
 
-def iip3(s: Setup, pins_dBm=(-45.0, -35.0)) -> dict:
+# two-tone level pairs (dBm per tone, 5 dB apart), tried in order: IM3 sinks into the short transient's
+# numerical floor (~-120 dBV) below about -45 dBm, and a complementary pair's partly
+# cancelled 3rd-order term lets 5th order show early, so one fixed pair is not valid everywhere
+IIP3_PAIRS = ((-40.0, -35.0), (-35.0, -30.0), (-45.0, -40.0), (-30.0, -25.0))
+
+
+def iip3(s: Setup, pairs=IIP3_PAIRS) -> dict:
     """IIP3 from the fundamental and IM3 at the output, per tone input level (available
-    power). The slope of IM3 vs Pin between the two levels is checked to be 3 +/- 0.3."""
+    power), extrapolated from the first level pair whose IM3 slope is 3 +/- 0.3; if none is,
+    the first pair is reported and the IM3_slope row fails."""
+    levels, first = {}, None
+    for lo, hi in pairs:
+        for pin in (lo, hi):
+            if pin not in levels:
+                levels[pin] = _two_tone(s, pin)
+        r = _iip3_from(levels[lo], levels[hi])
+        first = first or r
+        if r["slope_ok"]:
+            return r
+    return first
+
+
+def _two_tone(s: Setup, pin: float) -> tuple[float, float, float]:
+    """(Pin dBm, fundamental dBV, IM3 dBV) at the output for two tones of pin each."""
     # window: whole periods of |f2 - f1| = 20 MHz, so every tone and IM3 product
     # (multiples of 20 MHz) sits exactly on a bin
     settle, window = 100e-9, 100e-9       # settled: 200 ns of settling gives the same IIP3
     tstep = 1 / (F2 * (40 if s.short else 64))   # short form within ~0.4 dB of the full one
-    res = []
-    for pin in pins_dBm:
-        a = math.sqrt(8 * 50 * 10 ** (pin / 10) * 1e-3)   # EMF peak for available power pin
-        src = [f"Vs1 vs vm dc 0 sin(0 {a:.6g} {F1})", f"Vs2 vm 0 dc 0 sin(0 {a:.6g} {F2})", "Rs vs p1 50"]
-        ctl = [f"tran {tstep:.4g} {settle + window:.4g} {settle:.4g} {tstep:.4g}",
-               "linearize v(out)", "wrdata tran.txt v(out)"]
-        wd, _ = run(_deck(s, src, [f"Cl out 0 {C_NEXT}"], ctl), "iip3",
-                    s.name + f"_{pin:g}dBm")
-        t = read_table(wd / "tran.txt", "iip3", s.name)
-        tt, v = t["time"], t["v(out)"]
-        n = int(round(window / tstep))
-        tu = np.linspace(settle, settle + window, n, endpoint=False)
-        vu = np.interp(tu, tt, v)
-        fund = 0.5 * (dft_bin(tu, vu, F1) + dft_bin(tu, vu, F2))
-        im3 = 0.5 * (dft_bin(tu, vu, 2 * F1 - F2) + dft_bin(tu, vu, 2 * F2 - F1))
-        res.append((pin, 20 * math.log10(fund), 20 * math.log10(im3)))
-    (p1, f1, i1), (p2, f2, i2) = res
+    a = math.sqrt(8 * 50 * 10 ** (pin / 10) * 1e-3)   # EMF peak for available power pin
+    src = [f"Vs1 vs vm dc 0 sin(0 {a:.6g} {F1})", f"Vs2 vm 0 dc 0 sin(0 {a:.6g} {F2})", "Rs vs p1 50"]
+    ctl = [f"tran {tstep:.4g} {settle + window:.4g} {settle:.4g} {tstep:.4g}",
+           "linearize v(out)", "wrdata tran.txt v(out)"]
+    wd, _ = run(_deck(s, src, [f"Cl out 0 {C_NEXT}"], ctl), "iip3", s.name + f"_{pin:g}dBm")
+    t = read_table(wd / "tran.txt", "iip3", s.name)
+    tt, v = t["time"], t["v(out)"]
+    n = int(round(window / tstep))
+    tu = np.linspace(settle, settle + window, n, endpoint=False)
+    vu = np.interp(tu, tt, v)
+    fund = 0.5 * (dft_bin(tu, vu, F1) + dft_bin(tu, vu, F2))
+    im3 = 0.5 * (dft_bin(tu, vu, 2 * F1 - F2) + dft_bin(tu, vu, 2 * F2 - F1))
+    return pin, 20 * math.log10(fund), 20 * math.log10(im3)
+
+
+def _iip3_from(a: tuple, b: tuple) -> dict:
+    (p1, f1, i1), (p2, f2, i2) = a, b
     slope = (i2 - i1) / (p2 - p1)
     iip3_dBm = p1 + (f1 - i1) / 2
     gain_tone = f1 - (10 * math.log10(8 * 50 * 10 ** (p1 / 10) * 1e-3) - 6.0206)   # vs |Vs|/2
     return {"IIP3_dBm": iip3_dBm, "IM3_slope": slope, "slope_ok": float(abs(slope - 3) <= 0.3),
-            "gain_tone_dB": gain_tone, "levels": res}
+            "gain_tone_dB": gain_tone, "levels": [a, b]}
 
 
 # --- op: device operating points ------------------------------------------------------

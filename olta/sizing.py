@@ -196,6 +196,17 @@ def cr_lm_stage(gmn, gmp, gds, C_out, Rf, f0) -> dict:
     return {"gm_tot": gm, "R_out": 1 / (gds + 1 / Rf), "Zout_mag": 1 / abs(y_out), "A_stage": A}
 
 
+def cr_lm_tank(geom: dict, f0: float, C_out: float, series_ratio: float = 3.0) -> dict:
+    """Output tank, seed step 5 applied to CR-LM: spiral LO resonated at f0 by CO across it.
+    LO returns to an RF ground CX (the output keeps its self-biased DC level); the series
+    resonance LO-CX sits at f0/series_ratio, so CX = series_ratio^2 * (C_out + CO), and below
+    it CX's reactance keeps the gain under the in-band gain."""
+    ind = tank_inductor(geom, f0)
+    t = step5_tank(f0, ind["Ld"], C_out + ind["C_par_L"])
+    return {"Lo": ind["Ld"], "Q_L": ind["Q_L"], "Co_total": t["Cd_total"], "Co": t["Cd"],
+            "Cx": series_ratio ** 2 * t["Cd_total"], "f_series": f0 / series_ratio}
+
+
 def cr_lm_feedback_rin(Rf: float, A: float) -> float:
     """Real input resistance of the shunt-feedback stage: R_high ~ Rf / (1 + A) (Miller)."""
     return Rf / (1 + A)
@@ -255,6 +266,8 @@ def size_cr_lm(d: dict, table=None) -> dict:
         st = cr_lm_stage(n["gm"], pm["gm"], n["gds"] + pm["gds"], C_out, Rf, f0)
         Rf = R_high * (1 + st["A_stage"])
     st["Rf"] = Rf
+    if "LO" in p:
+        out["tank"] = cr_lm_tank(p["LO"], f0, C_out)
     lm = cr_lm_lmatch(f0, Rs, R_high)
     lm["C_in_devices"] = C_in
     lm["C_sh"] = lm["C_total"] - C_in

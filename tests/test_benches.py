@@ -16,30 +16,29 @@ def rows(block, results, view=None):
     return spec.check(block, res)
 
 
-def test_cs_ld_and_mirror_meet_every_row_at_ci_corners(ci_results):
-    for b in ("cs_ld", "bias_mirror"):
-        checks = rows(b, ci_results[b])
+def test_every_block_meets_every_row_at_ci_corners(ci_results):
+    for b in ("cs_ld", "cr_lm", "bias_mirror"):
+        checks = rows(b, ci_results[b], "schematic") + rows(b, ci_results[b], "mmmc")
         assert checks, b
         bad = [(c.corner, c.parameter, c.value) for c in checks if not c.passed]
-        assert not bad, bad
+        assert not bad, (b, bad)
         corners = {c.corner for c in checks if c.view == "schematic"}
         assert len(corners) == 3
 
 
-def test_cr_lm_brief_rows(ci_results):
-    """CR-LM meets the brief's gain, NF, S11, IIP3, power rows and mu at the CI corners; its
-    failing rows (centre frequency / bandwidth: gain peaks below 0.5 GHz; S12 about -29.5 dB)
-    are reported by the checker, not hidden."""
-    checks = rows("cr_lm", ci_results["cr_lm"], "schematic")
-    for c in checks:
-        if c.parameter in BRIEF_ROWS:
-            assert c.passed, (c.corner, c.parameter, c.value)
-    assert any(not c.passed for c in checks if c.parameter == "f0")
+def test_cr_lm_gain_peaks_in_band_not_below(ci_results):
+    """The output tank puts CR-LM's gain peak in the ISM band: without it the cascoded
+    high-impedance output peaked below 0.5 GHz (the f0 row failed at every corner)."""
+    for (view, corner), fig in ci_results["cr_lm"].items():
+        if view == "schematic":
+            f, g = fig["curves"]["f"], fig["curves"]["gain_dB"]
+            low = max(gi for fi, gi in zip(f, g) if fi <= 1.0e9)
+            assert fig["gain_peak_dB"] - low > 3, (corner, low, fig["gain_peak_dB"])
 
 
 def test_verdict_from_numbers(ci_results):
-    s = rank.summary()
-    assert set(s) == {"cs_ld", "cr_lm"}
+    s = rank.summary("schematic")
+    assert set(s) == {"cs_ld", "cr_lm"} and all(s[b]["view"] == "schematic" for b in s)
     v = rank.verdict(s)
     best = min(s, key=lambda b: (len(s[b]["fails"]), -s[b]["worst"]["FOM"]))
     assert v.startswith(f"Start from {best.upper().replace('_', '-')}")

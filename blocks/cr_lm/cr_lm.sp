@@ -7,6 +7,11 @@
 * through Rsn above the MB diode); Vcp = V(out) - I(MBS)*Rsp, and since V(out) = VDD - VSG(Mp),
 * Mp keeps VSD = I(MBS)*Rsp at every corner. Both gates bypassed by MIM caps.
 * Off-chip series Lg (bench) and on-chip shunt Csh form the L-match to 50 ohm.
+* Output LC tank (as CS-LD's step 5): spiral LO with MIM CO across it resonates the output
+* node at f0; LO returns to xo, an RF ground through the big MIM CX, so out keeps the
+* self-biased DC level (no DC path but through the devices) while the gain below the band
+* falls with the tank's impedance (without it the cascoded output gave ~34 dB at 0.2 GHz,
+* more than in band). The series resonance LO-CX sits well below the band.
 * Pins: rfin (pad: off-chip Lg), out, vdd, vss, iref
 .subckt cr_lm rfin out vdd vss iref
 Xbias vdd iref vcn vss bias_mirror
@@ -22,8 +27,11 @@ XMP dp gp vdd vdd sg13_lv_pmos w={MP_W} l={MP_L} ng={MP_NG} m={MP_M}
 XCC rfin gp cap_cmim w={CC_W} l={CC_W} m={CC_M}
 XRF out gp vss rppd w={RF_W} l={RF_L} b={RF_B}
 XMBS vcp ib vss vss sg13_lv_nmos w={MBS_W} l={MN_L} ng={MBS_NG} m=1
-XRSP out vcp vss rppd w={RSP_W} l={RSP_L} b=0
+XRSP xo vcp vss rppd w={RSP_W} l={RSP_L} b=0
 XCCN vcn vss cap_cmim w={CB_W} l={CB_W}
 XCCP vcp vss cap_cmim w={CB_W} l={CB_W}
+XLO out xo vss inductor w={LO_w} s={LO_s} d={LO_d} nr={LO_nr}
+XCO out xo cap_cmim w={CO_W} l={CO_W} m={CO_M}
+XCX xo vss cap_cmim w={CX_W} l={CX_W} m={CX_M}
 XCDEC vdd vss cap_cmim w={CDEC_W} l={CDEC_W} m={CDEC_M}
 .ends cr_lm
