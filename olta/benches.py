@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import netlist, passives
+from . import OltaError, netlist, passives
 from .pdk import Corner
 from .spice import control_header, read_table, run
 
@@ -57,7 +57,10 @@ def _deck(s: Setup, source: list[str], load: list[str], control: list[str]) -> s
              f"Vdd vdd 0 {s.corner.vdd}", f"Iref iref 0 {IREF}"]
     if ls:
         lines += ["Xbw src 0 bondwire", "Xpad2 src pad"]
-    lines += [".control", control_header(), *_mc_lines(s), "set wr_vecnames", "set wr_singlescale",
+    # noopiter: start the operating point from gmin stepping, not a bare Newton solve, which
+    # on some mismatch samples converged to a non-physical point (VDS ~ 70 V, 0.3 A from 1.2 V)
+    lines += [".control", control_header(), *_mc_lines(s), "set noopiter", "set wr_vecnames",
+              "set wr_singlescale",
               *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -153,7 +156,7 @@ def gain_noise(s: Setup) -> dict:
     lo, hi = _3db_edges(g, ipk)
     edge_ok = lo > 0 and hi < len(g) - 1       # -3 dB points found inside the sweep
     bw = float(f[hi] - f[lo])
-    idd = -read_table(wd / "op.txt", "op", s.name)["i(vdd)"][0]
+    idd = _plausible_idd(-read_table(wd / "op.txt", "op", s.name)["i(vdd)"][0], s)
     return {"gain_min_dB": float(gb.min()), "gain_peak_dB": float(g[ipk]),
             "f_peak_GHz": float(f[ipk] / 1e9), "BW_3dB_MHz": bw / 1e6 if edge_ok else float("nan"),
             "band_in_3dB": float(bool(edge_ok and f[lo] <= BAND[0] and f[hi] >= BAND[1]
@@ -162,6 +165,16 @@ def gain_noise(s: Setup) -> dict:
             "I_vdd_uA": float(idd * 1e6), "P_mW": float(idd * s.corner.vdd * 1e3),
             "curves": {"f": f.tolist(), "gain_dB": g.tolist(), "f_band": fb.tolist(), "NF_dB": nf.tolist()},
             "contrib": noise_contrib((wd / "contrib.txt").read_text())}
+
+
+I_VDD_MAX = 10e-3      # A: ten times the 1 mW/1.2 V budget; beyond it the simulator found a non-physical point
+
+
+def _plausible_idd(idd: float, s: Setup) -> float:
+    """Supply current, or a clear error naming bench and corner when it is not physical."""
+    if not -1e-6 < idd < I_VDD_MAX:
+        raise OltaError(f"{s.name}: non-physical operating point (I(vdd) = {idd*1e3:.3g} mA)")
+    return idd
 
 
 def _3db_edges(g: np.ndarray, ipk: int) -> tuple[int, int]:
@@ -281,7 +294,7 @@ def op(s: Setup) -> dict:
     for r in table.values():
         r["region"] = ("off" if r["ids"] < 1e-9 else "sat" if r["margin_V"] > 0 else "triode") \
             + (" (weak inv.)" if r["vgs"] < r["vth"] else "")
-    idd = -val("idd.txt")
+    idd = _plausible_idd(-val("idd.txt"), s)
     active = [r["margin_V"] for d, r in table.items() if not d.endswith("xmd") and r["ids"] > 1e-9]
     return {"I_vdd_uA": idd * 1e6, "P_mW": idd * s.corner.vdd * 1e3,
             "sat_margin_min_V": float(min(active)), "devices": table}
@@ -319,7 +332,7 @@ def mirror(s: Setup) -> dict:
     dut = s.dut_netlist or netlist.render("bias_mirror", overrides=s.overrides)
     lines = [f"* {s.name}", *s.corner.lib_lines(), f".temp {s.corner.temp_c}", dut,
              "Xm vdd iref iout 0 bias_mirror", f"Vdd vdd 0 {s.corner.vdd}", f"Iref iref 0 {IREF}",
-             f"Vout iout 0 {V_OUT_NOM}", ".control", control_header(), *_mc_lines(s), "set wr_vecnames",
+             f"Vout iout 0 {V_OUT_NOM}", ".control", control_header(), *_mc_lines(s), "set noopiter", "set wr_vecnames",
              "set wr_singlescale", f"dc vout 0 {s.corner.vdd} 0.01", "wrdata dc.txt i(vout)",
              ".endc", ".end"]
     wd, _ = run("\n".join(lines) + "\n", "mirror", s.name)

@@ -82,6 +82,9 @@ def cr_lm_params(r: dict, d: dict) -> dict:
           "MBS_W": wf, "MBS_NG": 1,                      # one finger: I = I_B * wf / W_B
           "RSP_W": RPPD_W,
           "RSP_L": rppd_length(d.get("V_shift_p", 0.25) / (i_b * wf / h["MB_W"] / h["MB_M"]))}
+    # cascode gate bypass: 16 ohm at f0 against the cascodes' Cgd (~15 fF), or the gate node
+    # carries the output back towards the input (S12 rose to -29 dB at ff/85 C with 1 pF)
+    h["CG_W"], h["CG_M"] = mim_side(4e-12)
     if "tank" in r:
         h |= {f"LO_{k}": float(v) for k, v in d["LO"].items()}
         h["CO_W"], h["CO_M"] = mim_side(max(r["tank"]["Co"], 10e-15))

@@ -12,7 +12,7 @@ from scipy.optimize import minimize
 from . import params as P
 from .benches import Setup, gain_noise, sp
 from .netlist import load_params
-from .pdk import CI_CORNERS
+from .pdk import CI_CORNERS, Corner
 from .spice import parallel
 
 KNOBS = {"cs_ld": ("LG_OFF", "CEX_W", "CD_W"),
@@ -21,8 +21,11 @@ TARGETS = {"S11_max_dB": -14.0, "gain_min_dB": 18.0, "NF_max_dB": 3.3, "S12_max_
 # CR-LM: Rf sets both the input match (R_high = Rf/(1+A), hence the L-match Q and its
 # bandwidth) and the reverse path out->Rf->gp->Cc->rfin, so S11 and S12 trade against each
 # other; the targets ask the same margin (~1.5 dB) of both instead of 4 dB of one
-BLOCK_TARGETS = {"cr_lm": TARGETS | {"S11_max_dB": -13.0, "S12_max_dB": -32.0, "NF_max_dB": 3.5}}
+BLOCK_TARGETS = {"cr_lm": TARGETS | {"S11_max_dB": -13.0, "S12_max_dB": -32.5, "NF_max_dB": 3.5}}
 F_CENTRE_GHZ = 2.442
+# CR-LM's reverse isolation is worst hot and fast (ff/85 C/1.32 V, outside the CI set), so
+# that corner joins its tuning set
+TUNE_EXTRA = {"cr_lm": (Corner("ff", 85.0, 1.32),)}
 
 
 def figures(block: str, over: dict, corner) -> dict:
@@ -42,7 +45,8 @@ def cost_of(r: dict, block: str = "cs_ld") -> float:
     return c
 
 
-def tune(block: str, jobs: int = 3, maxiter: int = 80, corners=CI_CORNERS) -> dict:
+def tune(block: str, jobs: int = 3, maxiter: int = 80, corners=None) -> dict:
+    corners = corners or (*CI_CORNERS, *TUNE_EXTRA.get(block, ()))
     knobs = KNOBS[block]
     base = load_params(block)
     x0 = np.log([base[k] for k in knobs])

@@ -5,7 +5,8 @@
 * input: without them S12 is about -14 dB and mu < 1 from 0.5 to 4 GHz.
 * Cascode gates track the devices instead of VDD: Vcn = VGS(MB) + I*Rsn (the mirror current
 * through Rsn above the MB diode); Vcp = V(out) - I(MBS)*Rsp, and since V(out) = VDD - VSG(Mp),
-* Mp keeps VSD = I(MBS)*Rsp at every corner. Both gates bypassed by MIM caps.
+* Mp keeps VSD = I(MBS)*Rsp at every corner. Both gates bypassed by 4 pF MIMs (16 ohm at f0:
+* through the cascodes' Cgd the gate nodes would carry the output back to the input, S12).
 * Off-chip series Lg (bench) and on-chip shunt Csh form the L-match to 50 ohm.
 * Output LC tank (as CS-LD's step 5): spiral LO with MIM CO across it resonates the output
 * node at f0; LO returns to xo, an RF ground through the big MIM CX, so out keeps the
@@ -28,8 +29,8 @@ XCC rfin gp cap_cmim w={CC_W} l={CC_W} m={CC_M}
 XRF out gp vss rppd w={RF_W} l={RF_L} b={RF_B}
 XMBS vcp ib vss vss sg13_lv_nmos w={MBS_W} l={MN_L} ng={MBS_NG} m=1
 XRSP xo vcp vss rppd w={RSP_W} l={RSP_L} b=0
-XCCN vcn vss cap_cmim w={CB_W} l={CB_W}
-XCCP vcp vss cap_cmim w={CB_W} l={CB_W}
+XCCN vcn vss cap_cmim w={CG_W} l={CG_W} m={CG_M}
+XCCP vcp vss cap_cmim w={CG_W} l={CG_W} m={CG_M}
 XLO out xo vss inductor w={LO_w} s={LO_s} d={LO_d} nr={LO_nr}
 XCO out xo cap_cmim w={CO_W} l={CO_W} m={CO_M}
 XCX xo vss cap_cmim w={CX_W} l={CX_W} m={CX_M}
