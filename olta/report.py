@@ -45,7 +45,7 @@ def milestone1() -> str:
             status = f"revised: {' '.join(rev['reason'].split())}" if rev else "confirmed"
             out.append(f"| {row['name']} | {row['brief']} | {_lim(row)} {row.get('unit', '')} | {val} | {status} |")
         if h:
-            keys = ("Rin_fet", "C_pad", "Cg_total", "Lg", "Cd_total") if b == "cs_ld" else ("R_high", "Lg", "gain_hand_dB")
+            keys = ("Rin_fet", "C_pad", "Cg_total", "Lg", "Cd_total") if b == "cs_ld" else ("R_high", "Lg", "Lo", "Co_total", "gain_hand_dB")
             out += ["", "Key hand figures: " + ", ".join(f"{k} = {h[k]:.4g}" for k in keys if k in h), ""]
         out.append("")
     return "\n".join(out)

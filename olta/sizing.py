@@ -268,6 +268,7 @@ def size_cr_lm(d: dict, table=None) -> dict:
     st["Rf"] = Rf
     if "LO" in p:
         out["tank"] = cr_lm_tank(p["LO"], f0, C_out)
+        out |= {"Lo": out["tank"]["Lo"], "Co_total": out["tank"]["Co_total"]}
     lm = cr_lm_lmatch(f0, Rs, R_high)
     lm["C_in_devices"] = C_in
     lm["C_sh"] = lm["C_total"] - C_in
