@@ -188,9 +188,11 @@ def size_cs_ld(d: dict, table=None) -> dict:
     return out
 
 
-def cr_lm_stage(gmn, gmp, gds, C_out, Rf, f0) -> dict:
-    """Complementary stage: Gm = gmn + gmp into Zout = (1/(gds + 1/Rf)) || C_out."""
+def cr_lm_stage(gmn, gmp, gds, C_out, Rf, f0, G_tank: float = 0.0) -> dict:
+    """Complementary stage: Gm = gmn + gmp into Zout = (1/(gds + 1/Rf + G_tank)) || C_out.
+    With the output tank resonated at f0, C_out is cancelled (pass 0) and G_tank = 1/Rp."""
     gm = gmn + gmp
+    gds = gds + G_tank
     y_out = gds + 1 / Rf + 1j * w0(f0) * C_out
     A = gm / abs(y_out)
     return {"gm_tot": gm, "R_out": 1 / (gds + 1 / Rf), "Zout_mag": 1 / abs(y_out), "A_stage": A}
@@ -261,14 +263,16 @@ def size_cr_lm(d: dict, table=None) -> dict:
     C_in = n["Cgs"] + pm["Cgs"]
     R_high = cr_lm_r_high(f0, Rs, C_in * (1 + p.get("C_sh_ratio", 1.0)))
     C_out = p["C_next"] + n["Cdd"] + pm["Cdd"] + n.get("Cgd", 0) + pm.get("Cgd", 0)
+    G_tank, C_load = 0.0, C_out
+    if "LO" in p:
+        out["tank"] = t = cr_lm_tank(p["LO"], f0, C_out)
+        out |= {"Lo": t["Lo"], "Co_total": t["Co_total"]}
+        G_tank, C_load = 1 / (t["Q_L"] * w0(f0) * t["Lo"]), 0.0    # resonated: Rp = Q w0 Lo
     Rf = R_high
     for _ in range(50):          # Rf = R_high (1 + A), with A loaded by Rf itself
-        st = cr_lm_stage(n["gm"], pm["gm"], n["gds"] + pm["gds"], C_out, Rf, f0)
+        st = cr_lm_stage(n["gm"], pm["gm"], n["gds"] + pm["gds"], C_load, Rf, f0, G_tank)
         Rf = R_high * (1 + st["A_stage"])
     st["Rf"] = Rf
-    if "LO" in p:
-        out["tank"] = cr_lm_tank(p["LO"], f0, C_out)
-        out |= {"Lo": out["tank"]["Lo"], "Co_total": out["tank"]["Co_total"]}
     lm = cr_lm_lmatch(f0, Rs, R_high)
     lm["C_in_devices"] = C_in
     lm["C_sh"] = lm["C_total"] - C_in
