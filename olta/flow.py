@@ -3,6 +3,7 @@ import hashlib
 import json
 import os
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -24,13 +25,21 @@ def fom(fig: dict) -> float:
     return oip3_mw * 2.45 / ((F - 1) * fig["P_mW"])
 
 
+# ngspice 45 here defaults to SPARSE 1.3; on an extracted LNA (~3k nodes, 13k C) KLU runs the
+# 200 ns two-tone transient ~2.8x faster (250 s -> 88 s CPU, cs_ld tt -40 dBm) with the same
+# fundamental and IM3 to 1e-4 dB.
+# Transient only: ngspice 45 refuses .noise under KLU.
+KLU = ".option klu\n"
+
+
 def measure(block: str, corner: Corner, short: bool = True, dut: str | None = None,
             overrides: dict | None = None, tag: str = "") -> dict:
     """Every bench of a block at one corner -> flat figures (+ curves, op table)."""
     s = B.Setup(block, corner, overrides=overrides, dut_netlist=dut, short=short, tag=tag)
     if block == "bias_mirror":
         return B.mirror(s)
-    g, q, i, o = B.gain_noise(s), B.sp(s), B.iip3(s), B.op(s)
+    s_tran = replace(s, dut_netlist=KLU + dut) if dut else s
+    g, q, i, o = B.gain_noise(s), B.sp(s), B.iip3(s_tran), B.op(s)
     fig = g | q | i | {"sat_margin_min_V": o["sat_margin_min_V"], "op": o["devices"],
                        "curves": g["curves"] | {"sp": q["curves"]}}
     fig["FOM"] = fom(fig)
@@ -130,20 +139,25 @@ def run_mc(blocks, runs: int, jobs: int, seed0: int = 1, stat: bool = False,
 SIGNOFF_VIEWS = ("extracted", mc_view("extracted"))     # what `olta signoff` must leave behind
 
 
+def extracted_netlist(block: str) -> str:
+    """The block's extracted netlist for the benches (klayout-pex, cached by layout digest)."""
+    from .verify import pex
+    return pex.netlist_for(block)
+
+
 def run_signoff(blocks, corners, runs: int, jobs: int, seed0: int = 1, short: bool = True) -> dict:
     """Post-layout: benches on the extracted netlists at `corners` plus a fixed-seed mismatch
     MC of `runs` samples on the same netlists (views 'extracted', 'extracted-mmmc').
     A block whose extraction fails is reported and skipped: its stale extracted results are
     removed, so the checker's required views mark it 'not measured' (FAIL), never passed.
     Returns wall seconds per stage and the extraction errors."""
-    from .verify import pex
     t0, nets, errors = time.time(), {}, {}
     for b in blocks:                                    # extraction, cached by layout digest
         for v in SIGNOFF_VIEWS:
             for old in (RAW / b / v).glob("*.json"):
                 old.unlink()
         try:
-            nets[b] = pex.netlist_for(b)
+            nets[b] = extracted_netlist(b)
         except OltaError as e:
             errors[b] = str(e)
             print(f"signoff: extraction of {b} failed: {e}")

@@ -29,3 +29,23 @@ def ci_results():
     flow.run_corners(["bias_mirror", "cs_ld", "cr_lm"], list(CI_CORNERS), JOBS)
     mc = flow.run_mc(["bias_mirror", "cs_ld", "cr_lm"], 20, JOBS, seed0=1)
     return {b: flow.load_all(b) for b in ("bias_mirror", "cs_ld", "cr_lm")} | {"mc": mc}
+
+
+# --- CI stage wall times: per test module (setup + call + teardown, session fixtures
+# counted in the module that first needs them), printed at the end of the session.
+_MODULE_S: dict[str, float] = {}
+
+
+def pytest_runtest_logreport(report):
+    mod = report.nodeid.split("::")[0]
+    _MODULE_S[mod] = _MODULE_S.get(mod, 0.0) + report.duration
+
+
+def pytest_terminal_summary(terminalreporter):
+    if not _MODULE_S:
+        return
+    tr = terminalreporter
+    tr.section("CI stage wall time per test module")
+    for mod, s in sorted(_MODULE_S.items(), key=lambda kv: -kv[1]):
+        tr.write_line(f"{s:8.1f} s  {mod}")
+    tr.write_line(f"{sum(_MODULE_S.values()):8.1f} s  total in tests ({len(os.sched_getaffinity(0))} cores)")

@@ -60,8 +60,32 @@ Each block folder holds its topology (`<b>.sp`), design inputs (`design.yaml`), 
 
 `build/` (git-ignored) holds every build product. `olta check` writes
 `build/results/<block>.json`: a list of rows `{block, view, corner, parameter, value, min,
-max, unit, brief, margin, pass}`; `view` is `schematic`, `extracted`, `mmmc` (mismatch Monte
-Carlo) or `statmc`. Raw figures per bench run are under `build/results/raw/<block>/<view>/`.
+max, unit, brief, margin, pass}`; `view` is `schematic`, `mmmc` (mismatch Monte Carlo),
+`statmc` (process MC), `extracted` (the klayout-pex netlist) or `extracted-mmmc` (mismatch MC on
+the extracted netlist). Every datasheet row is checked on both netlists; the `view: mc` rows
+apply to every MC view. Raw figures per bench run are under `build/results/raw/<block>/<view>/`;
+`build/results/layout_checks.json` holds the last DRC / LVS / ring-check outcome per block.
+
+## Post-layout sign-off
+
+`olta signoff` (`make signoff`): layout, DRC (full deck), LVS, extraction (cached by layout
+digest), every bench on the extracted netlist at tt, ss/85 C/1.08 V and ff/-40 C/1.32 V
+(`--full`: all 45 corners, full sweeps), a fixed-seed mismatch MC on the extracted netlist
+(`--runs`, default 20), then `olta check --require extracted extracted-mmmc`: a block whose
+extraction failed has no extracted rows and fails as "not measured". `make` (`olta all`) runs the
+schematic flow, then the sign-off, then the ranking and `docs/report.md`. The datasheets show
+schematic and extracted side by side with the shift the parasitics cause; the ranking and the
+verdict use the extracted figures when both LNAs have them (the report names the view used).
+
+## CI
+
+`.ci/run` = `make test` on a clean clone: hand sizing, gm/ID, passives, layout, DRC (full deck)
+and LVS per block, planted layout faults (LVS/DRC), extraction and its planted open-gate fault,
+short benches at tt + the two extreme CI corners and a 20-run mismatch MC on the schematic
+(`tests/test_benches.py`), the same corners and a 10-run mismatch MC on the extracted netlists
+with a planted routing-C fault (`tests/test_signoff.py`), and the checker. pytest ends with the
+wall time per test module ("CI stage wall time"); `make bench` times the whole flow (extraction
+and post-layout benches included) into `docs/bench.md`.
 
 ## Where the tools come from
 
