@@ -23,7 +23,7 @@ INST_GAP = 0.6        # Activ gap between abutted instances (um): M1 strips >= M
 SRC_H = 2.0           # A source bus height (um)
 GATE_H = 1.2          # gate bus height (um): M1+M2, ~3 ohm end to end for 50 um
 LAND_H = 0.8          # d1 landing below B's source bar (um)
-BUS_GAP = 0.6         # A gate bus -> d1 landing (um): > M1.e, Mn.b
+BUS_GAP = 1.5         # A gate bus -> d1 landing (um): sidewall C rfin-d1 (Miller) over the stack width
 STRAP_W = 1.5         # d1 Metal3 strap width per instance (um): narrow over the rfin bus (Miller C)
 PAD = 1.2             # Metal1 pad for a Metal4 stack (um): 2 x 2 cuts per level
 
@@ -95,11 +95,11 @@ def draw_stack(cv: Canvas, kind: str, x: float, y: float, a: Device, b: Device, 
     # B above: its source bar sits LAND_H + BUS_GAP above A's gate bus
     yb = snap(ga.y1 + BUS_GAP + LAND_H + src_off)
     pb = _row(cv, kind, x, yb, b, m, False)
-    land = Box(ax0, snap(ga.y1 + BUS_GAP), ax1, min(p.source.y0 for p in pb))
-    cv.stack(land, "Metal1", "Metal3")
-    for p, d in zip(pa, _dbars(cv, pa)):
-        cx = p.activ.cx
-        cv.rect("Metal3", Box(snap(cx - STRAP_W / 2), d.y0, snap(cx + STRAP_W / 2), land.y1))
+    land = cv.rect("Metal1", Box(ax0, snap(ga.y1 + BUS_GAP), ax1, min(p.source.y0 for p in pb)))
+    for p, d in zip(pa, _dbars(cv, pa)):       # Metal2/3 only at the straps: little C to the gate bus
+        sx0, sx1 = snap(p.activ.cx - STRAP_W / 2), snap(p.activ.cx + STRAP_W / 2)
+        cv.stack(Box(sx0, land.y0, sx1, land.y1), "Metal1", "Metal3")
+        cv.rect("Metal3", Box(sx0, d.y0, sx1, land.y1))
     # B drain bus Metal3+Metal4, B gate bus with its pad at the right end
     db = _dbars(cv, pb)
     dbus = Box(db[0].x0, max(d.y0 for d in db), db[-1].x1, min(d.y1 for d in db))
