@@ -181,6 +181,7 @@ def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list
         if d.kind == "bias_mirror":
             place_mirror(cv, row, d)
     tops, bottoms = _stacks(sub)
+    tanks = _tank_caps(sub)
     for d in sorted((d for d in sub.devices if d.name not in bottoms), key=lambda d: _rank(d, sub.pins)):
         if d.name in tops:
             b = tops[d.name]
@@ -192,6 +193,8 @@ def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list
             f = _device_fault(block, d, k, fault)
             if d.kind in ("sg13_lv_nmos", "sg13_lv_pmos"):
                 place_mos(cv, row, inst, "n" if d.kind.endswith("nmos") else "p", f)
+            elif d.kind == "cap_cmim" and d.name in tanks:
+                continue                      # drawn with its inductor (_tank)
             elif d.kind == "cap_cmim":
                 place_cap(cv, row, inst)
             elif d.kind == "rppd":
@@ -204,6 +207,19 @@ def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list
 
 
 SUPPLIES = frozenset({"vdd", "vss"})
+
+
+def _tank_caps(sub) -> dict[str, Device]:
+    """MIM cap (m = 1) across an inductor's two nets -> drawn under that inductor,
+    its plates joined straight to the leads (tank loop R: gain and Q)."""
+    out = {}
+    for ind in (d for d in sub.devices if d.kind == "inductor"):
+        for c in sub.devices:
+            if c.kind == "cap_cmim" and set(c.nodes[:2]) == set(ind.nodes[:2]) \
+                    and int(c.params.get("m", 1)) == 1 and c.name not in out:
+                out[c.name] = ind
+                break
+    return out
 
 
 def _rank(d: Device, pins: list[str]) -> int:
@@ -252,7 +268,7 @@ def _device_fault(block: str, d: Device, k: int, fault: str | None) -> str | Non
 LIGHT_NETS = frozenset({"iref", "ib", "vcn", "vcp", "gp"})
 BLOCK_LIGHT = {"cs_ld": frozenset({"vss"})}
 HEAVY_W = 4.8         # TopMetal2 track width (um): below the 5 um wide-TM2 space rule
-HEAVY_STUB_W = 1.6    # Metal4+Metal5 stub width of a heavy net (um)
+HEAVY_STUB_W = 2.4    # Metal4+Metal5 stub width of a heavy net (um): TopVia1 columns at the track
 HEAVY_GAP = 5.0       # track-to-track space next to a heavy track (um): sidewall coupling
 STUB_GAP = 1.0        # wanted space from a heavy stub to its neighbours (um): coupling
 _light = set(LIGHT_NETS)   # set per block by draw_lna
@@ -341,12 +357,15 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
     track_y, track_w, y_top = _track_layout(nets, y0)
     y_above = snap(y_top + 4.0)
     below = [(t.net, t.pad.cx) for t in row.terms]
-    upper, leads = _inductors(cv, inductors, y_above, below)
+    by_name = {d.name: d for d in sub.devices}
+    caps = {ind.name: by_name[c] for c, ind in _tank_caps(sub).items()}
+    upper, leads = _inductors(cv, inductors, y_above, below, caps)
     upper += _pads(cv, sub.pins, y_above, below, upper, leads)
     stubs = [(t.net, t.pad.cx, t.pad.y0, True, t.pad, heavy(t.net) if t.heavy is None else t.heavy)
              for t in row.terms]
-    stubs += [(n, x, y, False, None, heavy(n)) for n, x, y in upper]
+    stubs += [(n, x, y, False, None, heavy(n)) for n, x, y, top in upper if not (top and heavy(n))]
     widths = _stub_widths(stubs)
+    risers = [(n, x, y) for n, x, y, top in upper if top and heavy(n)]
     # a Metal3 track only for nets with a thin stub: under a TopMetal2 track it adds C, not conductance
     thin = {st[0] for st, sw in zip(stubs, widths) if not (heavy(st[0]) and sw >= MIN_HEAVY_STUB_W)}
     span, xs = {}, {}
@@ -365,6 +384,11 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
             e = rule("TV1_d") - rule("TV1_c")      # TopMetal1 enclosure beyond the Metal5 one
             cv.via_array("TopVia1", Box(stub.x0, ty - hw + e, stub.x1, ty + hw - e), enc=rule("TV1_c"))
             xs.setdefault(net, set()).add(x)
+        lo, hi = span.get(net, (x, x))
+        span[net] = (min(lo, x), max(hi, x))
+    for net, x, y in risers:            # TopMetal1 riser from the track up to its owner's TopMetal1
+        cv.rect("TopMetal1", Box(x - RISER_W / 2, track_y[net] - HEAVY_W / 2, x + RISER_W / 2, y))
+        xs.setdefault(net, set()).add(x)
         lo, hi = span.get(net, (x, x))
         span[net] = (min(lo, x), max(hi, x))
     for net, (lo, hi) in span.items():
@@ -399,10 +423,19 @@ def _route_faults(cv: Canvas, fault: str | None, track_y: dict, span: dict) -> N
 
 
 CLEAR = HEAVY_STUB_W + STUB_GAP + 0.1   # stub centre to stub centre (um): heavy stubs keep their width
+RISER_W = 3.0          # TopMetal1 riser of a TopMetal-level terminal (pad, tank) to its track (um)
+JOIN_H = 3.0           # riser's TopMetal1 landing on its owner (um), with TopVia2 or TopVia1
+# a riser clears other nets' stubs and their TopMetal1 track landings (+-2.5 um) by TM1.b
+RISER_CLEAR = RISER_W / 2 + 2.5 + 1.7
 
 
-def _free(x: float, taken: list[float]) -> bool:
-    return all(abs(x - t) >= CLEAR for t in taken)
+def _free(x: float, taken: list[float], clear: float = CLEAR) -> bool:
+    return all(abs(x - t) >= clear for t in taken)
+
+
+def _riser_join(cv: Canvas, x: float, y: float, via: str) -> None:
+    """TopMetal1 landing (RISER_W x JOIN_H, lower edge y) with a `via` array to its owner."""
+    cv.via_array(via, cv.rect("TopMetal1", Box(x - RISER_W / 2, y, x + RISER_W / 2, y + JOIN_H)))
 
 
 def _near(target: float, ok) -> float:
@@ -420,48 +453,104 @@ def _target(net: str, stubs: list[tuple[str, float]], default: float) -> float:
 
 
 def _pads(cv: Canvas, pins: list[str], y: float, below: list, upper: list,
-          leads: list[tuple[float, float]]) -> list[tuple[str, float, float]]:
+          leads: list[tuple[float, float]]) -> list[tuple[str, float, float, bool]]:
     """TopMetal2 pin pads above the channel, each over its net's stubs (short
-    track) where its own stub clears every other stub and pad."""
+    track) where its own stub (a TopMetal1 riser for heavy nets, else Metal4)
+    clears every other net's stub and every pad."""
     out, boxes = [], list(leads)
-    taken = [x for _, x in below] + [x for _, x, _ in upper]
+    stubs = list(below) + [(n, x) for n, x, _, _ in upper]
     gap = rule("TM2_b") + 1.0
     allx = [x for _, x in below]
     for net in pins:
-        t = _target(net, below + [(n, x) for n, x, _ in upper], sum(allx) / len(allx))
-        x = _near(t, lambda x: _free(x, taken) and all(
+        t = _target(net, stubs, sum(allx) / len(allx))
+        others = [x for n, x in stubs if n != net or not heavy(net)]
+        clear = RISER_CLEAR if heavy(net) else CLEAR
+        x = _near(t, lambda x: _free(x, others, clear) and all(
             x + PAD_UM / 2 + gap <= a or x - PAD_UM / 2 - gap >= b for a, b in boxes))
         pad = Box(x - PAD_UM / 2, y, x + PAD_UM / 2, y + PAD_UM)
         cv.pin(net, "TopMetal2", pad)
-        cv.stack(Box(x - 1.5, y, x + 1.5, y + 3.0), "Metal4", "TopMetal2")
-        out.append((net, x, y))
-        taken.append(x)
+        if heavy(net):
+            _riser_join(cv, x, y, "TopVia2")
+        else:
+            cv.stack(Box(x - 1.5, y, x + 1.5, y + 3.0), "Metal4", "TopMetal2")
+        out.append((net, x, y, heavy(net)))
+        stubs.append((net, x))
         boxes.append((pad.x0, pad.x1))
     return out
 
 
-def _inductors(cv: Canvas, inductors: list[Device], y: float,
-               below: list[tuple[str, float]]) -> tuple[list[tuple[str, float, float]], list]:
-    """Tank inductors above the channel, each placed so that its signal port lands
-    over that net's stubs (short lead and track) with both port stubs clear of the
-    stubs coming up from the device row. Returns port stubs and lead x spans."""
-    out, leads, x_min = [], [], -1e9
+def _inductors(cv: Canvas, inductors: list[Device], y: float, below: list[tuple[str, float]],
+               caps: dict[str, Device]) -> tuple[list[tuple[str, float, float]], list]:
+    """Tank inductors above the channel, each with its tank cap (if any) right under
+    its leads, placed so that the signal stub lands over that net's stubs (short
+    track) with every stub clear of the stubs from the device row. Returns the
+    stubs (net, x, y) and the blocked x spans (leads, caps) for the pin pads."""
+    out, blocked, x_min = [], [], -1e9
     for d in inductors:
-        w, s, dd, nr = d.params["w"] * 1e6, d.params["s"] * 1e6, d.params["d"] * 1e6, int(d.params["nr"])
-        cy = snap(y + 2 * 10.0 + w + dd / 2 + 10.0)
-        p0 = draw_inductor(Canvas("probe"), 0.0, cy, w, s, dd, nr)
-        offs = [(d.nodes[0], p0.left.cx), (d.nodes[1], p0.right.cx)]
-        sig = [(n, o) for n, o in offs if n not in SUPPLIES] or offs
-        t = sum(_target(n, below, 0.0) - o for n, o in sig) / len(sig)
+        name = d.name.rsplit("_", 1)[0]            # instance name M_k -> device name
+        draw = lambda c, x: _tank(c, d, caps.get(name), x, y)
+        stubs0, box0 = draw(Canvas("probe"), 0.0)
+        sig = [(n, x) for n, x, _, _ in stubs0 if n not in SUPPLIES] or [(n, x) for n, x, _, _ in stubs0]
+        t = sum(_target(n, below, 0.0) - x for n, x in sig) / len(sig)
         taken = [x for _, x in below]
-        cx = _near(max(t, x_min - p0.bbox.x0), lambda c: c + p0.bbox.x0 >= x_min
-                   and all(_free(c + o, taken) for _, o in offs))
-        p = draw_inductor(cv, cx, cy, w, s, dd, nr)
+        half = d.params["d"] * 1e6 / 2 + d.params["s"] * 1e6      # IND marker half width
+        cx = _near(max(t, x_min + half), lambda c: c - half >= x_min
+                   and all(_free(c + x, taken, RISER_CLEAR if top else CLEAR) for _, x, _, top in stubs0))
+        stubs, box = draw(cv, cx)
+        out += stubs
+        blocked.append(box)
+        x_min = snap(max(box[1], cx + d.params["d"] * 1e6 / 2 + d.params["s"] * 1e6) + DEV_GAP)
+    return out, blocked
+
+
+def _tank(cv: Canvas, d: Device, cap: Device | None, cx: float, y: float):
+    """Inductor centred at cx; without a cap its two ports drop to Metal4 stubs.
+    With a cap (MIM top plate on one inductor net, bottom on the other): the
+    MIM sits under the leads, the lead of the top-plate net runs on TopMetal2
+    straight onto the top plate, the other lead's TopMetal1 underpass lands on a
+    Metal5 extension of the bottom plate through a TopVia1 array; each net then
+    leaves by one Metal4 stub below the cap. Returns stubs and the x span (um)."""
+    w, s, dd, nr = d.params["w"] * 1e6, d.params["s"] * 1e6, d.params["d"] * 1e6, int(d.params["nr"])
+    lead = 10.0
+    if cap is None:
+        cy = snap(y + 2 * lead + w + dd / 2 + 10.0)
+        p = draw_inductor(cv, cx, cy, w, s, dd, nr, lead)
+        stubs = []
         for net, port in ((d.nodes[0], p.left), (d.nodes[1], p.right)):
             b = Box(port.cx - 1.5, port.y0 - 5.5, port.cx + 1.5, port.y0 - 2.5)
             cv.rect("TopMetal2", Box(b.x0, b.y0, b.x1, port.y0 + 0.5))
             cv.stack(b, "Metal4", "TopMetal2")
-            out.append((net, b.cx, b.y0))
-            leads.append((min(b.x0, port.x0), max(b.x1, port.x1)))
-        x_min = snap(p.bbox.x1 + DEV_GAP)
-    return out, leads
+            stubs.append((net, b.cx, b.y0, False))
+        return stubs, (min(p.left.x0, p.right.x0) - 1.5, max(p.left.x1, p.right.x1) + 1.5)
+    wc = snap(cap.params["w"] * 1e6)
+    m5 = rule("Mim_c")
+    tab_h = m5 + 6.0                          # top-plate tab below the Metal5 plate
+    y_mim = snap(y + tab_h + 3.0)
+    y_port = snap(y_mim + wc + 3.0)           # port bottoms (um)
+    cy = snap(y_port + w + 2 * lead + dd / 2)
+    p = draw_inductor(cv, cx, cy, w, s, dd, nr, lead)
+    # the cap's top-plate net on the outer (TopMetal2) lead when possible
+    top_net, bot_net = cap.nodes[0], cap.nodes[1]
+    ports = {d.nodes[0]: p.left, d.nodes[1]: p.right}
+    tp, bp = ports[top_net], ports[bot_net]
+    # MIM: right edge under the right port if the top net is there, else left edge
+    mx0 = snap(tp.x1 - wc) if tp is p.right else snap(tp.x0)
+    c = draw_cap_cmim(cv, mx0, y_mim, wc, wc, tab="s")
+    cv.rect("TopMetal2", Box(tp.x0, snap(y_mim + wc - 3.0), tp.x1, tp.y1))     # lead onto the top plate
+    # bottom plate: Metal5 extension under the other port, TopVia1 to its TopMetal1 riser
+    if not (bp.x1 + rule("TM1_b") <= mx0 or bp.x0 >= mx0 + wc + rule("TM1_b")):
+        raise OltaError(f"{d.name}: tank cap {cap.name} too wide for the lead spacing")
+    ext = cv.rect("Metal5", Box(min(bp.x0 - 0.5, mx0 - m5), c.bottom.y0,
+                                max(bp.x1 + 0.5, mx0 + wc + m5), snap(y_mim + 6.0)))
+    riser = cv.rect("TopMetal1", Box(bp.x0, ext.y0, bp.x1, bp.y1))
+    cv.via_array("TopVia1", Box(riser.x0, ext.y0, riser.x1, ext.y1), enc=rule("TV1_d"))
+    if bp is p.right:                         # outer lead is TopMetal2 only: join the riser
+        cv.via_array("TopVia2", bp)
+    # exits: TopMetal1 risers down to the tracks, from the top-plate tab (TopVia2)
+    # and from the bottom-plate riser (already on TopVia1)
+    tx = snap(tp.cx)
+    tab = cv.rect("TopMetal2", Box(tx - RISER_W / 2, snap(y_mim - tab_h), tx + RISER_W / 2, y_mim + 1.0))
+    _riser_join(cv, tx, tab.y0, "TopVia2")
+    stubs = [(top_net, tx, tab.y0, True), (bot_net, snap(bp.cx), riser.y0, True)]
+    low = [c.bbox, ext, riser, tab, tp, bp]          # what reaches down to the pad row
+    return stubs, (min(b.x0 for b in low), max(b.x1 for b in low))

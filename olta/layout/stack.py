@@ -21,11 +21,11 @@ from .mos import MosPorts, draw_mos, draw_tap_ring, mos_size
 
 INST_GAP = 0.6        # Activ gap between abutted instances (um): M1 strips >= M1.e apart
 SRC_H = 2.0           # A source bus height (um)
-GATE_H = 1.2          # gate bus height (um): M1+M2, ~3 ohm end to end for 50 um
+GATE_H = 2.0          # gate bus height (um): M1+M2, ~2 ohm end to end for 50 um
 LAND_H = 0.8          # d1 landing below B's source bar (um)
 BUS_GAP = 1.5         # A gate bus -> d1 landing (um): sidewall C rfin-d1 (Miller) over the stack width
 STRAP_W = 1.5         # d1 Metal3 strap width per instance (um): narrow over the rfin bus (Miller C)
-PAD = 1.2             # Metal1 pad for a Metal4 stack (um): 2 x 2 cuts per level
+PAD = 3.0             # pad width for a Metal4 stack (um): many cuts per level (kpex: ~9 ohm per cut)
 
 
 @dataclass
@@ -84,11 +84,11 @@ def draw_stack(cv: Canvas, kind: str, x: float, y: float, a: Device, b: Device, 
     ax0, ax1 = pa[0].activ.x0, pa[-1].activ.x1
     # A source bus: plate below the joined source bars, pad on its left end
     sb = min(p.source.y0 for p in pa)
-    bus = Box(snap(ax0 - 2 * PAD - 2.2), snap(y), ax1, sb)   # stub centres 3 um apart
+    bus = Box(snap(ax0 - 2 * PAD - 1.6), snap(y), ax1, sb)   # pads 1.2 um apart
     cv.stack(bus, "Metal1", "Metal3")
     for p in pa:
         cv.rect("Metal1", Box(p.source.x0, bus.y1 - 0.1, p.source.x1, p.source.y1))
-    src_pad = cv.stack(Box(bus.x0, bus.y0, bus.x0 + PAD, bus.y0 + PAD), "Metal3", "Metal4")
+    src_pad = cv.stack(Box(bus.x0, bus.y0, bus.x0 + PAD, bus.y1 - 0.3), "Metal3", "Metal4")
     # A gate bus, pad on its left end (right of the source stub)
     ga = _gate_bus(cv, pa, snap(ax0 - PAD - 0.4), ax1)
     g_pad = cv.stack(Box(ga.x0, ga.y0, ga.x0 + PAD, ga.y1), "Metal2", "Metal4")
