@@ -83,8 +83,9 @@ def _pair_table(checks: list, sch: str, ext: str | None) -> list[str]:
         out = [head, "", "| parameter | brief | limit | typical | worst | worst corner | margin | result |",
                "|---|---|---|---|---|---|---|---|"]
     else:
-        out = [head, "", "| parameter | brief | limit | schematic tt | schematic worst | extracted tt | "
-               "extracted worst (corner) | shift at tt | extracted margin | schematic | extracted |",
+        typ = "MC figure" if spec.is_mc(sch) else "tt"      # an MC view has one 'corner': the run set
+        out = [head, "", f"| parameter | brief | limit | schematic {typ} | schematic worst | extracted {typ} | "
+               f"extracted worst (corner) | shift at {typ} | extracted margin | schematic | extracted |",
                "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name in dict.fromkeys(c.parameter for c in cs + ce):
         st, sw, sok = _tt_worst([c for c in cs if c.parameter == name])
@@ -197,7 +198,7 @@ def signoff_table() -> str:
             bad = sorted({c.parameter for c in checks if not c.passed})
             n_c = len({c.corner for c in checks if not spec.is_mc(c.view)})
             cells.append(f"{n_c} corners + MC: " + (f"**FAIL** {', '.join(bad)}" if bad else "all rows pass"))
-        lines.append(f"| {b} | {_layout_line(b).removeprefix('Layout checks: ')} | {cells[0]} | {cells[1]} |")
+        lines.append(f"| {b} | {_layout_line(b).removeprefix('Layout checks: ').rstrip('.')} | {cells[0]} | {cells[1]} |")
     return "\n".join(lines)
 
 
