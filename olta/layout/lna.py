@@ -1,15 +1,19 @@
-"""Whole-LNA layout from the one-source netlist: device row + routing channel.
+"""Whole-LNA layout from the one-source netlist: compact device row + short channel.
 
 Floorplan (um, y up):
-  * a row of devices left to right: the bias mirror, then every netlist device
-    (each m instance drawn separately: transistors each inside its own tap ring,
-    MIM caps, rppd), all with their terminals brought up to Metal4 pads;
-  * above the row a channel with one horizontal Metal3 track per net; every
-    terminal reaches its net's track by a vertical Metal4 stub and a Via3;
-  * above the channel the TopMetal2 pin pads (left) and the tank inductor
-    (right), whose ports drop to the channel the same way.
+  * a row of devices left to right: the bias mirror, bias-only devices, then the
+    RF devices in netlist order (each cascode pair as one stack, olta.layout.stack:
+    abutted instances, internal node never leaves it), then supply decoupling
+    (AC grounds: where their length does not matter); terminals on Metal4 pads;
+  * above the row a channel with one horizontal track per net (TopMetal2 for
+    heavy nets, Metal3 for light ones); every row terminal reaches its track by
+    a vertical Metal4(+Metal5) stub;
+  * above the channel the pin pads, each placed over its net's stubs, and the
+    tank inductor with its tank cap right under its leads (direct TopMetal
+    joins: the tank loop carries no routing); pads and tank drop to heavy
+    tracks on TopMetal1 risers (no via stack down to Metal4).
 Vertical stubs never share an x position, tracks never share a y, so the only
-contacts are the intended Via3 at stub/track crossings.
+contacts are the intended vias at stub/track crossings.
 """
 import math
 from dataclasses import dataclass, field
