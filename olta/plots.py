@@ -72,8 +72,9 @@ def rf_curves(results: dict, name: str, title: str) -> str:
     ax[0].axhline(-10, c="r", lw=0.8)
     ax[1].axhline(15, c="r", lw=0.8)
     ax[2].axhline(4, c="r", lw=0.8)
-    ax[1].legend(fontsize=6)
-    fig.suptitle(title)
+    if len(results) <= 12:      # a 45-corner legend would not fit the figure
+        ax[1].legend(fontsize=6)
+    fig.suptitle(title + ("" if len(results) <= 12 else f" ({len(results)} curves)"))
     return _save(fig, name)
 
 

@@ -55,7 +55,7 @@ def verdict(s: dict) -> str:
 
 def _view_words(view: str) -> str:
     return ("post-layout figures: extracted netlists, layout parasitics included" if view == "extracted"
-            else "schematic figures: no extracted results yet")
+            else "schematic figures, without layout parasitics")
 
 
 def ranking(view: str | None = None) -> str:

@@ -169,13 +169,13 @@ def make_plots() -> None:
             plots.rf_curves(sch, f"{b}_rf_corners.png", f"{b}: S11 / gain / NF, schematic, corners")
             plots.corner_spread(sch, ["gain_min_dB", "NF_max_dB", "S11_max_dB", "IIP3_dBm", "P_mW"],
                                 f"{b}_corner_spread.png", f"{b}: corner spread")
-        if ext:
-            plots.sch_vs_ext(sch, ext, f"{b}_rf_sch_vs_ext.png",
+        if ext:   # the extracted corners only, each against its own schematic twin
+            plots.sch_vs_ext({c: v for c, v in sch.items() if c in ext}, ext, f"{b}_rf_sch_vs_ext.png",
                              f"{b}: S11 / gain / NF, schematic (solid) vs extracted (dashed)")
     res = flow.load_all("bias_mirror")
     sch, ext = _by_corner(res, "schematic"), _by_corner(res, "extracted")
     if ext:
-        plots.mirror_sch_vs_ext(sch, ext, "bias_mirror_ratio_sch_vs_ext.png",
+        plots.mirror_sch_vs_ext({c: v for c, v in sch.items() if c in ext}, ext, "bias_mirror_ratio_sch_vs_ext.png",
                                 "bias_mirror: ratio vs Vout, schematic (solid) vs extracted (dashed)")
     for b in ("bias_mirror", *flow.LNAS):
         for (vw, c), v in flow.load_all(b).items():
