@@ -53,7 +53,7 @@ signoff: $(STAMP) $(KPEX_STAMP)
 report: $(STAMP)
 	$(OLTA) report
 bench: $(STAMP) $(KPEX_STAMP)
-	$(OLTA) bench --jobs $(JOBS)
+	$(OLTA) bench --cold --jobs $(JOBS)
 test: $(STAMP) $(KPEX_STAMP)
 	$(VENV)/bin/pytest -q $(PYTEST_ARGS)
 clean:

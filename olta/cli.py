@@ -189,7 +189,8 @@ def cmd_pex(a):
 def _post_layout(a) -> None:
     """Extraction, extracted-view benches at the corners and the extracted mismatch MC."""
     from . import flow
-    t = flow.run_signoff(a.blocks, _corners(a.full), a.runs, a.jobs, a.seed, short=not a.full)
+    t = flow.run_signoff(a.blocks, _corners(a.full), a.runs, a.jobs, a.seed, short=not a.full,
+                         cold=a.cold)
     for k in ("pex_s", "post-layout corners_s", "post-layout mc_s"):
         STAGE_TIMES[k[:-2]] = STAGE_TIMES.get(k[:-2], 0) + t[k]
     return len(t["errors"])
@@ -245,7 +246,7 @@ def cmd_bench(a):
     rows = "\n".join(f"| {k} | {v:.1f} |" for k, v in STAGE_TIMES.items())
     text = (f"# Flow wall time\n\n`olta bench{' --full' if a.full else ''}` on {a.jobs} jobs, "
             f"{platform.machine()}, {len(os.sched_getaffinity(0))} cores available; "
-            f"{a.runs}-run MC per view; extraction cached by layout digest (a warm cache shows ~0 s).\n\n"
+            f"{a.runs}-run MC per view; extraction {'forced (--cold)' if a.cold else 'cached by layout digest (warm: ~0 s; --cold to time it)'}.\n\n"
             f"| stage | wall s |\n|---|---|\n{rows}\n| **total** | {total:.1f} |\n")
     (ROOT / "docs" / "bench.md").write_text(text)
     print(text)
@@ -283,6 +284,7 @@ def parser():
         s.add_argument("--runs", type=int, default=20)
         s.add_argument("--seed", type=int, default=1)
         s.add_argument("--stat", action="store_true")
+        s.add_argument("--cold", action="store_true", help="extract again even if cached (timing)")
     s = add("mc", cmd_mc)
     s.add_argument("--runs", type=int, default=20)
     s.add_argument("--seed", type=int, default=1)

@@ -139,13 +139,15 @@ def run_mc(blocks, runs: int, jobs: int, seed0: int = 1, stat: bool = False,
 SIGNOFF_VIEWS = ("extracted", mc_view("extracted"))     # what `olta signoff` must leave behind
 
 
-def extracted_netlist(block: str) -> str:
-    """The block's extracted netlist for the benches (klayout-pex, cached by layout digest)."""
+def extracted_netlist(block: str, cold: bool = False) -> str:
+    """The block's extracted netlist for the benches (klayout-pex, cached by layout digest;
+    cold: extract again even if cached, to time it)."""
     from .verify import pex
-    return pex.netlist_for(block)
+    return pex.run(block, force=True).read_text() if cold else pex.netlist_for(block)
 
 
-def run_signoff(blocks, corners, runs: int, jobs: int, seed0: int = 1, short: bool = True) -> dict:
+def run_signoff(blocks, corners, runs: int, jobs: int, seed0: int = 1, short: bool = True,
+                cold: bool = False) -> dict:
     """Post-layout: benches on the extracted netlists at `corners` plus a fixed-seed mismatch
     MC of `runs` samples on the same netlists (views 'extracted', 'extracted-mmmc').
     A block whose extraction fails is reported and skipped: its stale extracted results are
@@ -157,7 +159,7 @@ def run_signoff(blocks, corners, runs: int, jobs: int, seed0: int = 1, short: bo
             for old in (RAW / b / v).glob("*.json"):
                 old.unlink()
         try:
-            nets[b] = extracted_netlist(b)
+            nets[b] = extracted_netlist(b, cold)
         except OltaError as e:
             errors[b] = str(e)
             print(f"signoff: extraction of {b} failed: {e}")
