@@ -13,14 +13,25 @@ brief: [`docs/milestone1.md`](docs/milestone1.md); one datasheet per block in `b
 
 ## Status (first release, in progress)
 
-- Schematic level, CI corners (tt, ss/85 C/1.08 V, ff/-40 C/1.32 V) and 20-run fixed-seed
-  mismatch MC: **CS-LD and the bias mirror meet every datasheet row**; **CR-LM fails** its
-  centre-frequency, bandwidth and S12 rows (its cascoded high-impedance output gives more gain
-  below 0.5 GHz than in band, and S12 is about -29.5 dB). Verdict: start from CS-LD.
+- **Schematic sign-off: every block meets every datasheet row** over the full 45-corner PVT
+  set (`make corners`) and 200-run fixed-seed mismatch and process Monte Carlo
+  (`make signoff-sch`, about 10 min + 10 min on 5 jobs here). Thinnest margins: CS-LD NF 0.73 dB,
+  S11 1.2 dB, IIP3 1.4 dB; CR-LM IIP3 0.26 dB (ss/-40 C/1.08 V), S12 0.64 dB (ff/85 C/1.32 V),
+  NF 0.62 dB, S11 1.1 dB. mu stays just above 1 for both (lossless ports at the sweep ends).
+- CR-LM got an output LC tank (spiral LO to an RF-ground MIM CX, CO across; sized like seed
+  step 5): without it the cascoded output peaked below 0.5 GHz. Its Rf sets both the input
+  match and the reverse path, so S11 and S12 are traded against each other (see
+  `blocks/cr_lm/params.yaml` reasons). S11 is measured as in use: output loaded by the 100 fF
+  next stage only (the 50 ohm of the 2-port bench stays for S12/S22/mu).
 - Layout: all three blocks DRC clean (full deck) and LVS matched; planted faults caught.
-- Extraction (klayout-pex, inductor cut and re-stitched) runs, but the extracted LNAs do not
-  yet meet their datasheets: routing R and C cost gain and NF; the layout is being re-tuned.
-  No post-layout figure is claimed as passing.
+  The LNA layouts were made compact (cascode stack, tank cap under the inductor, TopMetal
+  risers): extracted CS-LD went from 10.9 to 18.5 dB gain and 4.9 to 3.3 dB NF at tt.
+- **Post-layout sign-off is not reached (issue 5 open)**: the extracted LNAs still miss rows
+  (CS-LD: S11 about -8 dB at every CI corner, f0 2.30 GHz and NF 4.25 dB at ss; CR-LM: S11,
+  f0, gain, NF). Next: tune one set of sizes on the worst of both views (CD_W, CEX_W, LG_OFF),
+  check whether kpex's gate poly R doubles the model's rfmode gate R. The test that demands
+  the full extracted pass is a strict xfail until then; the checker prints every failing row.
+- Verdict (schematic and, provisionally, extracted): start from CS-LD.
 
 ## Set up, run, test
 
@@ -84,8 +95,15 @@ and LVS per block, planted layout faults (LVS/DRC), extraction and its planted o
 short benches at tt + the two extreme CI corners and a 20-run mismatch MC on the schematic
 (`tests/test_benches.py`), the same corners and a 10-run mismatch MC on the extracted netlists
 with a planted routing-C fault (`tests/test_signoff.py`), and the checker. pytest ends with the
-wall time per test module ("CI stage wall time"); `make bench` times the whole flow (extraction
-and post-layout benches included) into `docs/bench.md`.
+wall time per test module ("CI stage wall time"); `make bench` times the whole flow (a cold
+extraction and the post-layout benches included) into `docs/bench.md`.
+
+Measured with `taskset -c 0,1 .ci/run` (2 cores, on a shared, loaded 8-core machine): 39 min
+in all; test_signoff 1306 s (extracted corners ~870 s, 10-run extracted MC ~390 s: the two-tone
+transient on an extracted LNA costs ~90 s CPU per level even on KLU), test_pex 737 s (cold
+extractions included), test_drc_lvs 228 s, test_benches 77 s, the rest under 5 s.
+`tests/test_signoff.py::test_extracted_view_meets_every_row[cs_ld|cr_lm]` fail until the
+extracted LNAs meet their datasheets: that is the sign-off gate, not a test bug.
 
 ## Where the tools come from
 
