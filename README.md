@@ -102,8 +102,9 @@ Measured with `taskset -c 0,1 .ci/run` (2 cores, on a shared, loaded 8-core mach
 in all; test_signoff 1306 s (extracted corners ~870 s, 10-run extracted MC ~390 s: the two-tone
 transient on an extracted LNA costs ~90 s CPU per level even on KLU), test_pex 737 s (cold
 extractions included), test_drc_lvs 228 s, test_benches 77 s, the rest under 5 s.
-`tests/test_signoff.py::test_extracted_view_meets_every_row[cs_ld|cr_lm]` fail until the
-extracted LNAs meet their datasheets: that is the sign-off gate, not a test bug.
+`tests/test_signoff.py::test_extracted_view_meets_every_row[cs_ld|cr_lm]` is the sign-off gate:
+it fails while an extracted LNA misses a datasheet row (it is currently marked strict xfail for
+issue 5, so CI stays green while the gap is open and turns red the day that mark is stale).
 
 ## Where the tools come from
 
