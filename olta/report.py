@@ -215,8 +215,16 @@ def report() -> str:
     return "\n".join(out) + "\n"
 
 
+def layout_views() -> list:
+    """docs/img/<b>_layout.png from each block's current build/layout GDS (skipped if not built)."""
+    from .layout.render import render_png
+    return [render_png(g, ROOT / "docs" / "img" / f"{b}_layout.png")
+            for b in ("bias_mirror", *flow.LNAS) if (g := BUILD / "layout" / f"{b}.gds").is_file()]
+
+
 def write_all() -> list[str]:
     make_plots()
+    layout_views()
     paths = []
     p = ROOT / "docs" / "milestone1.md"
     p.write_text(milestone1())
