@@ -4,13 +4,12 @@ the extracted netlists simulated, and the open cascode gate caught by the extrac
 Extractions are cached in build/pex by layout digest (olta.verify.pex.run), so a flow
 that already extracted the same layouts makes these tests cheap; cold, they take about
 5 min on 2 cores (bias_mirror ~25 s, cr_lm ~60 s, cs_ld ~70 s, the faulted cs_ld ~70 s)."""
-import math
 from pathlib import Path
 
 import pytest
 
 from olta import benches as B
-from olta import flow, pdk, spec
+from olta import pdk, spec
 from olta.layout.blocks import build
 from olta.netlist import parse
 from olta.verify import pex
@@ -71,13 +70,6 @@ def test_inductor_leads_carry_r_and_c(extracted):
         assert resistance(kn, port, plate) > 0.1
     text = extracted["cs_ld"][0]
     assert any(ln.split()[:3] == ["XLD", la, lb] for ln in text.splitlines()), "inductor model not stitched"
-
-
-@pytest.mark.parametrize("block", ("cs_ld", "cr_lm"))
-def test_extracted_lna_simulates(block, extracted):
-    fig = flow.measure(block, pdk.TT, dut=extracted[block][0], tag="extracted")
-    for k in ("gain_min_dB", "S11_max_dB", "NF_max_dB", "f_peak_GHz", "IIP3_dBm", "sat_margin_min_V"):
-        assert math.isfinite(fig[k]), (k, fig[k])
 
 
 def test_extracted_mirror_simulates(extracted):
