@@ -57,12 +57,16 @@ def _deck(s: Setup, source: list[str], load: list[str], control: list[str]) -> s
              f"Vdd vdd 0 {s.corner.vdd}", f"Iref iref 0 {IREF}"]
     if ls:
         lines += ["Xbw src 0 bondwire", "Xpad2 src pad"]
-    # noopiter: start the operating point from gmin stepping, not a bare Newton solve, which
-    # on some mismatch samples converged to a non-physical point (VDS ~ 70 V, 0.3 A from 1.2 V)
-    lines += [".control", control_header(), *_mc_lines(s), "set noopiter", "set wr_vecnames",
-              "set wr_singlescale",
-              *control, ".endc", ".end"]
+    lines += [*_control_head(s), *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def _control_head(s: Setup) -> list[str]:
+    """Start of every bench's .control block. noopiter: the operating point starts from gmin
+    stepping, not a bare Newton solve, which on some mismatch samples converged to a
+    non-physical point (VDS ~ 70 V, 0.3 A from 1.2 V)."""
+    return [".control", control_header(), *_mc_lines(s), "set noopiter", "set wr_vecnames",
+            "set wr_singlescale"]
 
 
 def _mc_lines(s: Setup) -> list[str]:
@@ -332,8 +336,7 @@ def mirror(s: Setup) -> dict:
     dut = s.dut_netlist or netlist.render("bias_mirror", overrides=s.overrides)
     lines = [f"* {s.name}", *s.corner.lib_lines(), f".temp {s.corner.temp_c}", dut,
              "Xm vdd iref iout 0 bias_mirror", f"Vdd vdd 0 {s.corner.vdd}", f"Iref iref 0 {IREF}",
-             f"Vout iout 0 {V_OUT_NOM}", ".control", control_header(), *_mc_lines(s), "set noopiter", "set wr_vecnames",
-             "set wr_singlescale", f"dc vout 0 {s.corner.vdd} 0.01", "wrdata dc.txt i(vout)",
+             f"Vout iout 0 {V_OUT_NOM}", *_control_head(s), f"dc vout 0 {s.corner.vdd} 0.01", "wrdata dc.txt i(vout)",
              ".endc", ".end"]
     wd, _ = run("\n".join(lines) + "\n", "mirror", s.name)
     t = read_table(wd / "dc.txt", "mirror", s.name)

@@ -20,7 +20,7 @@ KNOBS = {"cs_ld": ("LG_OFF", "CEX_W", "CD_W"),
 TARGETS = {"S11_max_dB": -14.0, "gain_min_dB": 18.0, "NF_max_dB": 3.3, "S12_max_dB": -33.0}
 # CR-LM: Rf sets both the input match (R_high = Rf/(1+A), hence the L-match Q and its
 # bandwidth) and the reverse path out->Rf->gp->Cc->rfin, so S11 and S12 trade against each
-# other; the targets ask the same margin (~1.5 dB) of both instead of 4 dB of one
+# other; the targets ask 3 dB (S11) and 2.5 dB (S12) beyond the limits instead of 4 and 3 dB
 BLOCK_TARGETS = {"cr_lm": TARGETS | {"S11_max_dB": -13.0, "S12_max_dB": -32.5, "NF_max_dB": 3.5}}
 F_CENTRE_GHZ = 2.442
 # CR-LM's reverse isolation is worst hot and fast (ff/85 C/1.32 V, outside the CI set), so
