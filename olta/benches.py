@@ -102,31 +102,20 @@ def sp(s: Setup) -> dict:
         res[tag] = {"f": t["frequency"], **S}
     b, w, pl = res["band"], res["wide"], res["plot"]
     db = lambda x: 20 * np.log10(np.abs(x))
-    s11 = s11_in_use(s)
-    return {"S11_max_dB": float(np.max(db(s11["band"]))), "S11_2port_max_dB": float(np.max(db(b["1_1"]))),
+    return {"S11_2port_max_dB": float(np.max(db(b["1_1"]))),
             "S12_max_dB": float(np.max(db(b["1_2"]))),
             "S22_max_dB": float(np.max(db(b["2_2"]))),
             "mu_min": float(np.min(mu_factor(w["1_1"], w["2_1"], w["1_2"], w["2_2"]))),
-            "curves": {"f": pl["f"].tolist(), "S11_dB": db(s11["plot"]).tolist(),
-                       "S21_dB": db(pl["2_1"]).tolist()}}
+            "curves": {"f": pl["f"].tolist(), "S21_dB": db(pl["2_1"]).tolist()}}
 
 
-def s11_in_use(s: Setup) -> dict:
-    """S11 as the receiver sees it: the output loaded by the spec's 100 fF next-stage input
-    and nothing else. The 2-port bench's 50 ohm on the output is right for S12/S22/mu but
-    not for S11 of a feedback stage, whose input resistance Rf/(1+A) follows the output load
-    through A. From an ac run with a 50 ohm source of EMF 1: V(p1) = Zin/(Zin+50), so
-    Gamma = 2 V(p1) - 1 (ngspice's sp needs two ports)."""
-    src = ["Vs vs 0 dc 0 ac 1", "Rs vs p1 50"]
-    ctl = []
-    for tag, sweep in (("band", _band_points(s.short)), ("plot", _wide_points(True))):
-        ctl += [f"ac {sweep}", f"wrdata s11_{tag}.txt real(v(p1)) imag(v(p1))"]
-    wd, _ = run(_deck(s, src, [f"Cl out 0 {C_NEXT}"], ctl), "s11", s.name)
-    out = {}
-    for tag in ("band", "plot"):
-        t = read_table(wd / f"s11_{tag}.txt", "s11", s.name)
-        out[tag] = 2 * (t["real(v(p1))"] + 1j * t["imag(v(p1))"]) - 1
-    return out
+def gamma_in(v_p1: np.ndarray) -> np.ndarray:
+    """Input reflection as the receiver sees it, from the ac bench with a 50 ohm source of
+    EMF 1 and the output loaded by the spec's 100 fF next-stage input only:
+    V(p1) = Zin/(Zin+50), so Gamma = 2 V(p1) - 1. The 2-port bench's 50 ohm on the output is
+    right for S12/S22/mu but not for S11 of a feedback stage, whose input resistance
+    Rf/(1+A) follows the output load through A (ngspice's sp needs two ports)."""
+    return 2 * v_p1 - 1
 
 
 def mu_factor(s11, s21, s12, s22):
@@ -136,15 +125,16 @@ def mu_factor(s11, s21, s12, s22):
 
 
 # --- ac gain and noise ----------------------------------------------------------------
+VP1 = "real(v(p1)) imag(v(p1))"
 def gain_noise(s: Setup) -> dict:
     """Gain 20log10(|Vout|/(|Vs|/2)) with a 50 ohm source of EMF Vs into the 100 fF load,
-    and NF referred to 290 K from .noise (inoise includes Rs's noise at the circuit
+    S11 in use from the same runs (gamma_in), and NF referred to 290 K from .noise (inoise includes Rs's noise at the circuit
     temperature, which is swapped for its 290 K value)."""
     src = ["Vs vs 0 dc 0 ac 1", "Rs vs p1 50"]
     load = [f"Cl out 0 {C_NEXT}"]
     band = _band_points(s.short)
-    ctl = ["op", "wrdata op.txt i(vdd)", f"ac {band}", "wrdata acb.txt vm(out)",
-           f"ac {_wide_points(s.short)}", "wrdata acw.txt vm(out)",
+    ctl = ["op", "wrdata op.txt i(vdd)", f"ac {band}", f"wrdata acb.txt vm(out) {VP1}",
+           f"ac {_wide_points(s.short)}", f"wrdata acw.txt vm(out) {VP1}",
            f"noise v(out) vs {band} 1", "print all > contrib.txt",   # current plot: integrated
            "setplot previous", "wrdata noise.txt inoise_spectrum"]
     wd, _ = run(_deck(s, src, load, ctl), "ac_noise", s.name)
@@ -153,6 +143,7 @@ def gain_noise(s: Setup) -> dict:
     nz = read_table(wd / "noise.txt", "noise", s.name)
     fb, gb = acb["frequency"], 20 * np.log10(2 * acb["vm(out)"])
     f, g = acw["frequency"], 20 * np.log10(2 * acw["vm(out)"])
+    s11b, s11w = (20 * np.log10(np.abs(gamma_in(t["real(v(p1))"] + 1j * t["imag(v(p1))"]))) for t in (acb, acw))
     T = s.corner.temp_c + 273.15
     v2 = nz["inoise_spectrum"] ** 2
     nf = 10 * np.log10(1 + (v2 - 4 * K_B * T * 50) / (4 * K_B * T0 * 50))
@@ -161,13 +152,13 @@ def gain_noise(s: Setup) -> dict:
     edge_ok = lo > 0 and hi < len(g) - 1       # -3 dB points found inside the sweep
     bw = float(f[hi] - f[lo])
     idd = _plausible_idd(-read_table(wd / "op.txt", "op", s.name)["i(vdd)"][0], s)
-    return {"gain_min_dB": float(gb.min()), "gain_peak_dB": float(g[ipk]),
+    return {"gain_min_dB": float(gb.min()), "gain_peak_dB": float(g[ipk]), "S11_max_dB": float(s11b.max()),
             "f_peak_GHz": float(f[ipk] / 1e9), "BW_3dB_MHz": bw / 1e6 if edge_ok else float("nan"),
             "band_in_3dB": float(bool(edge_ok and f[lo] <= BAND[0] and f[hi] >= BAND[1]
                                       and gb.min() >= g[ipk] - 3)),
             "NF_max_dB": float(nf.max()), "NF_f0_dB": float(np.interp(F0, fb, nf)),
             "I_vdd_uA": float(idd * 1e6), "P_mW": float(idd * s.corner.vdd * 1e3),
-            "curves": {"f": f.tolist(), "gain_dB": g.tolist(), "f_band": fb.tolist(), "NF_dB": nf.tolist()},
+            "curves": {"f": f.tolist(), "gain_dB": g.tolist(), "S11_dB": s11w.tolist(), "f_band": fb.tolist(), "NF_dB": nf.tolist()},
             "contrib": noise_contrib((wd / "contrib.txt").read_text())}
 
 

@@ -66,7 +66,8 @@ def cmd_size(a):
 def cmd_tune(a):
     from . import tune
     for b in a.blocks:
-        r = tune.tune(b, jobs=a.jobs)
+        r = tune.tune(b, jobs=a.jobs, views=tuple(a.view), maxiter=a.maxiter,
+                      start={k: float(v) for k, v in (kv.split("=") for kv in a.start)})
         print(b, r)
         if a.write:
             tune.record(b, r["values"], a.reason)
@@ -277,6 +278,11 @@ def parser():
     s = add("tune", cmd_tune)
     s.add_argument("--write", action="store_true")
     s.add_argument("--reason", default="tuned by `olta tune` at the CI corners")
+    s.add_argument("--view", nargs="+", default=["schematic"], choices=["schematic", "extracted"],
+                   help="tune on the worst of these views (extracted: the current layout's parasitics)")
+    s.add_argument("--maxiter", type=int, default=80)
+    s.add_argument("--start", nargs="*", default=[], metavar="KNOB=VALUE",
+                   help="start the search here instead of at params.yaml")
     for name, fn in (("sim", cmd_sim), ("corners", cmd_corners), ("signoff", cmd_signoff),
                      ("all", cmd_all), ("bench", cmd_bench)):
         s = add(name, fn)

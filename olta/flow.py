@@ -89,8 +89,8 @@ def mc_figures(block: str, seed: int, stat: bool = False, dut: str | None = None
     s = B.Setup(block, c, dut_netlist=dut, tag=tag, seed=seed)
     if block == "bias_mirror":
         return {"ratio": B.mirror(s)["ratio"]}
-    g, q = B.gain_noise(s), B.sp(s)
-    return {"gain_min_dB": g["gain_min_dB"], "S11_max_dB": q["S11_max_dB"], "NF_max_dB": g["NF_max_dB"],
+    g = B.gain_noise(s)
+    return {"gain_min_dB": g["gain_min_dB"], "S11_max_dB": g["S11_max_dB"], "NF_max_dB": g["NF_max_dB"],
             "f_peak_GHz": g["f_peak_GHz"], "P_mW": g["P_mW"]}
 
 

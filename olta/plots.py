@@ -60,7 +60,7 @@ def rf_curves(results: dict, name: str, title: str) -> str:
     fig, ax = plt.subplots(1, 3, figsize=(13, 3.8))
     for label, fig_ in results.items():
         c = fig_["curves"]
-        ax[0].plot(np.array(c["sp"]["f"]) / 1e9, c["sp"]["S11_dB"], label=label)
+        ax[0].plot(np.array(c["f"]) / 1e9, c["S11_dB"], label=label)
         ax[1].plot(np.array(c["f"]) / 1e9, c["gain_dB"], label=label)
         ax[2].plot(np.array(c["f_band"]) / 1e9, c["NF_dB"], "o-", ms=3, label=label)
     for a, yl in zip(ax, ("S11 (dB)", "gain Vout/(Vs/2) (dB)", "NF at 290 K (dB)")):
@@ -112,7 +112,7 @@ def sch_vs_ext(sch: dict, ext: dict, name: str, title: str) -> str:
             if corner not in res:
                 continue
             c, kw = res[corner]["curves"], {"color": f"C{i}", "ls": ls, "label": f"{view} {corner}"}
-            ax[0].plot(np.array(c["sp"]["f"]) / 1e9, c["sp"]["S11_dB"], **kw)
+            ax[0].plot(np.array(c["f"]) / 1e9, c["S11_dB"], **kw)
             ax[1].plot(np.array(c["f"]) / 1e9, c["gain_dB"], **kw)
             ax[2].plot(np.array(c["f_band"]) / 1e9, c["NF_dB"], marker="o", ms=3, **kw)
     for a, yl, lim in zip(ax, ("S11 (dB)", "gain Vout/(Vs/2) (dB)", "NF at 290 K (dB)"), (-10, 15, 4)):

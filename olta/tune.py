@@ -14,6 +14,7 @@ from .benches import Setup, gain_noise, sp
 from .netlist import load_params
 from .pdk import CI_CORNERS, Corner
 from .spice import parallel
+from .verify.pexnet import resize
 
 KNOBS = {"cs_ld": ("LG_OFF", "CEX_W", "CD_W"),
          "cr_lm": ("LG_OFF", "CSH_W", "RF_L", "CO_W")}
@@ -23,14 +24,23 @@ TARGETS = {"S11_max_dB": -14.0, "gain_min_dB": 18.0, "NF_max_dB": 3.3, "S12_max_
 # other; the targets ask 3 dB (S11) and 2.5 dB (S12) beyond the limits instead of 4 and 3 dB
 BLOCK_TARGETS = {"cr_lm": TARGETS | {"S11_max_dB": -13.0, "S12_max_dB": -32.5, "NF_max_dB": 3.5}}
 F_CENTRE_GHZ = 2.442
+# the 2-port sp run only where S12 is near its limit: CR-LM (Rf and the cascodes' Cgd);
+# CS-LD's S12 sits ~7 dB inside it at every corner and view (-37 dB vs -30 dB)
+SP_IN_TUNE = {"cr_lm"}
 # CR-LM's reverse isolation is worst hot and fast (ff/85 C/1.32 V, outside the CI set), so
 # that corner joins its tuning set
 TUNE_EXTRA = {"cr_lm": (Corner("ff", 85.0, 1.32),)}
 
 
-def figures(block: str, over: dict, corner) -> dict:
-    s = Setup(block, corner, overrides={block: over}, tag="tune")
-    g, q = gain_noise(s), sp(s)
+def figures(block: str, over: dict, corner, ext: str | None = None, tag: str = "tune") -> dict:
+    """Gain/noise and sp figures at one corner; `ext`: the drawn extracted netlist, resized
+    to `over` (olta.verify.pexnet.resize), else the schematic."""
+    dut = resize(ext, block, over) if ext else None
+    s = Setup(block, corner, overrides={block: over}, dut_netlist=dut, tag=f"{tag}_ext" if ext else tag)
+    g = gain_noise(s)
+    if block not in SP_IN_TUNE:
+        return g
+    q = sp(s)
     return g | q | {"curves": g["curves"] | {"sp": q["curves"]}}
 
 
@@ -39,29 +49,56 @@ def cost_of(r: dict, block: str = "cs_ld") -> float:
     c = max(0, r["S11_max_dB"] - T["S11_max_dB"]) ** 2
     c += max(0, T["gain_min_dB"] - r["gain_min_dB"]) ** 2
     c += 4 * max(0, r["NF_max_dB"] - T["NF_max_dB"]) ** 2
-    c += max(0, r["S12_max_dB"] - T["S12_max_dB"]) ** 2
+    if "S12_max_dB" in r:
+        c += max(0, r["S12_max_dB"] - T["S12_max_dB"]) ** 2
     c += 100 * (r["f_peak_GHz"] - F_CENTRE_GHZ) ** 2
     c += 0.01 * max(0, r["gain_peak_dB"] - 24) ** 2     # no gain beyond need: linearity
     return c
 
 
-def tune(block: str, jobs: int = 3, maxiter: int = 80, corners=None) -> dict:
+def tune(block: str, jobs: int = 3, maxiter: int = 80, corners=None,
+         views: tuple[str, ...] = ("schematic",), start: dict | None = None) -> dict:
+    """views: 'schematic' and/or 'extracted' (the current layout's extraction, passives
+    resized per step); the cost is the worst over views x corners, so one size set is
+    chosen for the schematic and the layout together. start: knob values to start from
+    (default: params.yaml, which is also what the extracted layout was drawn with)."""
     corners = corners or (*CI_CORNERS, *TUNE_EXTRA.get(block, ()))
+    ext = extracted_netlist(block) if "extracted" in views else None
+    cases = [(c, ext if v == "extracted" else None) for v in views for c in corners]
     knobs = KNOBS[block]
     base = load_params(block)
-    x0 = np.log([base[k] for k in knobs])
+    x0 = np.log([(start or {}).get(k, base[k]) for k in knobs])
+
+    n = [0]
 
     def cost(x):
-        over = {k: P.snap(float(math.exp(v)), 1e-12 if k.startswith("LG") else P.GRID)
-                for k, v in zip(knobs, x)}
-        rs = parallel(lambda c: figures(block, over, c), corners, jobs, progress=False)
-        return max(cost_of(r, block) for r in rs)
+        over = {k: bounded(k, float(math.exp(v))) for k, v in zip(knobs, x)}
+        rs = parallel(lambda ce: figures(block, over, *ce), cases, jobs, progress=False)
+        c = max(cost_of(r, block) for r in rs)
+        n[0] += 1
+        print(f"tune {block} #{n[0]}: cost {c:.3f} " + " ".join(f"{k}={v:.4g}" for k, v in over.items()), flush=True)
+        return c
 
     res = minimize(cost, x0, method="Nelder-Mead",
                    options={"maxiter": maxiter, "xatol": 0.01, "fatol": 1e-3, "initial_simplex":
                             np.vstack([x0] + [x0 + 0.25 * np.eye(len(x0))[i] for i in range(len(x0))])})
-    best = {k: float(math.exp(v)) for k, v in zip(knobs, res.x)}
-    return {"values": best, "cost": float(res.fun), "evals": int(res.nfev)}
+    best = {k: bounded(k, float(math.exp(v))) for k, v in zip(knobs, res.x)}
+    return {"values": best, "cost": float(res.fun), "evals": int(res.nfev), "views": list(views)}
+
+
+def extracted_netlist(block: str) -> str:
+    from .flow import extracted_netlist as ext
+    return ext(block)
+
+
+def bounded(knob: str, v: float) -> float:
+    """Snapped to the grid (Lg to 1 pH); a MIM side kept at or above the kit's minimum (MIM.a)."""
+    if knob.startswith("LG"):
+        return P.snap(v, 1e-12)
+    if knob.startswith("C") and knob.endswith("_W"):
+        from .layout.layers import rule
+        v = max(v, rule("Mim_a") * 1e-6)
+    return P.snap(v, P.GRID)
 
 
 def record(block: str, values: dict, reason: str) -> None:

@@ -91,3 +91,22 @@ def test_open_cascode_gate_fails_extracted_gain(tmp_path, extracted):
     gain = rows["gain"]
     assert gain.value is not None and not gain.passed, gain
     assert gain.value < good["gain_min_dB"] - 3.0, (gain.value, good["gain_min_dB"])
+
+
+def test_resize_changes_only_the_named_passive(extracted):
+    """Back-annotated tuning: CD_W resized on the extracted cs_ld netlist changes the one
+    drawn MIM of Cd and nothing else; an ambiguous or non-passive knob is refused."""
+    from olta.netlist import load_params
+    from olta.verify.pexnet import resize
+    from olta import OltaError
+    text = extracted["cs_ld"][0]
+    p = load_params("cs_ld")
+    new = resize(text, "cs_ld", {"CD_W": p["CD_W"] * 0.9})
+    diff = [(a, b) for a, b in zip(text.splitlines(), new.splitlines()) if a != b]
+    assert len(diff) == 1 and "cap_cmim" in diff[0][1], diff
+    assert f"w={p['CD_W'] * 0.9:.6g}" in diff[0][1] and f"w={p['CD_W']:.6g}" not in diff[0][1]
+    assert resize(text, "cs_ld", {"LG_OFF": 1e-9}) == text.rstrip("\n") + "\n"   # bench part only
+    with pytest.raises(OltaError, match="cannot be resized"):
+        resize(text, "cs_ld", {"M1_W": p["M1_W"] * 0.5})
+    with pytest.raises(OltaError, match="ambiguous"):      # CG and CDEC are drawn the same size
+        resize(extracted["cr_lm"][0], "cr_lm", {"CG_W": 20e-6})

@@ -378,3 +378,45 @@ def resistance(kn: KpexNetlist, a: str, b: str) -> float:
     rhs = np.zeros(len(idx)); rhs[idx[a]] = 1.0
     v = np.linalg.solve(g[np.ix_(keep, keep)], rhs[keep])
     return float(v[keep.index(idx[a])])
+
+
+# ---------------------------------------------------------------- back-annotated resizing
+RESIZABLE = ("cap_cmim", "rppd")
+
+
+def _wl(params: dict) -> tuple[float, float]:
+    return params["w"], params["l"]
+
+
+def resize(text: str, block: str, overrides: dict[str, float]) -> str:
+    """The converted extracted netlist with passive sizes changed by `overrides` (params.yaml
+    names) in place of the drawn ones: tuning against the layout's parasitics without a new
+    layout per step. Only MIM and rppd sizes (w, l) may change, and only where the drawn
+    (w, l) of that kind identifies one schematic device; the wiring around a resized part
+    is the drawn one, so a tuned result is confirmed by layout and extraction afterwards."""
+    drawn, new = parse(block).devices, parse(block, overrides=overrides).devices
+    lines = text.splitlines()
+    for d0, d1 in zip(drawn, new):
+        if d0.params == d1.params:
+            continue
+        if d0.kind not in RESIZABLE or {k for k in d0.params if d0.params[k] != d1.params[k]} - {"w", "l"}:
+            raise OltaError(f"{block}: {d0.name} ({d0.kind}) cannot be resized on the extracted "
+                            f"netlist (only w/l of {', '.join(RESIZABLE)}): draw and extract it")
+        sig = _wl(d0.params)
+        twins = [d.name for d in drawn if d is not d0 and d.kind == d0.kind and _wl(d.params) == sig]
+        if twins:
+            raise OltaError(f"{block}: {d0.name} has the same drawn size as {twins}: ambiguous in the extracted netlist")
+        hit = 0
+        for i, ln in enumerate(lines):
+            tok = ln.split()
+            if len(tok) < 3 or tok[0][0] != "X" or d0.kind not in tok:
+                continue
+            kv = dict(t.split("=", 1) for t in tok if "=" in t)
+            if all(abs(_num(kv[k]) / v - 1) < 1e-4 for k, v in zip(("w", "l"), sig)):
+                kv["w"], kv["l"] = f"{d1.params['w']:.6g}", f"{d1.params['l']:.6g}"
+                lines[i] = " ".join([t for t in tok if "=" not in t] + [f"{k}={v}" for k, v in kv.items()])
+                hit += 1
+        if not hit:
+            raise OltaError(f"{block}: no {d0.kind} of w={sig[0]:.6g} l={sig[1]:.6g} ({d0.name}) in the "
+                            "extracted netlist: the layout is not of the sizes in params.yaml")
+    return "\n".join(lines) + "\n"
