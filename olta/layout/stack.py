@@ -17,7 +17,7 @@ from dataclasses import dataclass
 from ..netlist import Device
 from .geom import Box, Canvas
 from .layers import rule, snap
-from .mos import MosPorts, draw_mos, draw_tap_ring, mos_size
+from .mos import MosPorts, draw_mos, draw_tap_ring, mos_size, via_column
 
 INST_GAP = 0.6        # Activ gap between abutted instances (um): M1 strips >= M1.e apart
 SRC_H = 2.0           # A source bus height (um)
@@ -42,7 +42,7 @@ def _row(cv: Canvas, kind: str, x: float, y: float, d: Device, m: int, wrong: bo
     for i in range(m):
         wi = w * (0.8 if wrong and i == 0 else 1.0)
         hi = mos_size(wi, l, ng)[1]
-        out.append(draw_mos(cv, kind, snap(x + i * (aw + INST_GAP)), snap(y + ah - hi), wi, l, ng))
+        out.append(draw_mos(cv, kind, snap(x + i * (aw + INST_GAP)), snap(y + ah - hi), wi, l, ng, slim=True))
     return out
 
 
@@ -53,7 +53,7 @@ def _dbars(cv: Canvas, ps: list[MosPorts]) -> list[Box]:
         d0 = p.drains[0]
         out.append(cv.rect("Metal3", Box(d0.x0, d0.y0, p.drains[-1].x1, d0.y1)))
         for s in p.drains:
-            cv.via_array("Via2", s)
+            via_column(cv, "Via2", s)
     return out
 
 
