@@ -190,9 +190,14 @@ def noise_contrib(text: str, top: int = 8) -> dict:
         if line.startswith("onoise_total_") and "=" in line:
             name, val = line.rsplit("=", 1)
             vals[name.strip()[len("onoise_total_"):]] = float(val)
-    devs = {n: v for n, v in vals.items() if n
-            and not any(n != m and (n.startswith(m + "_") or n.startswith(m + " ")) for m in vals)}
+    devs = {n: v for n, v in vals.items() if n and not _is_sub_entry(n, vals)}
     return dict(sorted(devs.items(), key=lambda kv: -kv[1])[:top])
+
+
+def _is_sub_entry(name: str, names) -> bool:
+    """name is `<other name>_...` or `<other name> ...` for another entry: a prefix lookup
+    per separator (an extracted netlist gives ~10^4 entries: pairwise is minutes)."""
+    return any(name[:i] in names for i, ch in enumerate(name) if ch in "_ " and i)
 
 
 # --- iip3: two tones, exact single-bin DFT -------------------------------------------
