@@ -19,6 +19,11 @@ MIM caps and rppd as kit devices (--blackbox true), all Cext_*/Rext_*. Substrate
 caps to the substrate land on vss (the p-substrate is tied to vss by the ptap rings;
 its own resistance is not modelled). The nwells are ideal (kpex has no sheet
 resistance for them).
+
+Gate resistance: kpex gives the GatPoly network from the contacts to each finger's gate
+terminal, and the kit's rfmode=1 PSP model adds its own RG (ngcon=2), so the two partly
+overlap. Bound, measured on cs_ld at tt: shorting every extracted resistor of the rfin net
+lowers the NF by 0.2 dB (the src net: 0.12 dB). The overlap is kept: it errs pessimistic.
 """
 import hashlib
 import json
