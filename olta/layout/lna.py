@@ -40,6 +40,7 @@ class Term:
     net: str
     pad: Box          # Metal4 pad (stack top) the stub starts from
     heavy: bool | None = None   # None: by net (heavy()); False: carries no current (tap ties)
+    rf: bool = False            # a transistor's own terminal: where a heavy net's pin goes
 
 
 @dataclass
@@ -109,7 +110,7 @@ def place_mos(cv: Canvas, row: Row, d: Device, kind: str, fault: str | None) -> 
 def place_stack(cv: Canvas, row: Row, a: Device, b: Device, kind: str, fault: str | None) -> None:
     """Cascode pair as one compact item (olta.layout.stack)."""
     st = draw_stack(cv, kind, row.x + 6.5, 2.0 + row.dy(), a, b, int(a.params.get("m", 1)), fault)
-    row.terms += [Term(n, bx, h) for n, bx, h in st.terms]
+    row.terms += [Term(n, bx, h, rf=h is None) for n, bx, h in st.terms]
     row.x = snap(st.outer.x1 + DEV_GAP)
     row.done(st.outer.y1)
 
@@ -290,6 +291,9 @@ def _order(nets: set[str]) -> list[str]:
 
 
 MIN_HEAVY_STUB_W = 0.65   # narrowest Metal5 stub that still takes a TopVia1 (0.42 + 2 x 0.1)
+# high-impedance RF nets (the tank node): stubs at MIN_HEAVY_STUB_W, since a few
+# ohms in series with the cascode drain cost nothing while every fF detunes the tank
+HIGH_Z = frozenset({"out"})
 
 
 def _stub_widths(stubs: list) -> list[float]:
@@ -297,7 +301,7 @@ def _stub_widths(stubs: list) -> list[float]:
     stub's centre) where a neighbouring stub or pad is closer than Mn.e; thin
     stubs and heavy ones that cannot keep MIN_HEAVY_STUB_W get STUB_W."""
     space = rule("Mn_e")
-    w = [HEAVY_STUB_W if st[5] else STUB_W for st in stubs]
+    w = [(MIN_HEAVY_STUB_W if st[0] in HIGH_Z else HEAVY_STUB_W) if st[5] else STUB_W for st in stubs]
 
     def extent(i: int, wi: float) -> tuple[float, float]:
         _, x, _, _, pad, _ = stubs[i]
@@ -364,7 +368,7 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
     by_name = {d.name: d for d in sub.devices}
     caps = {ind.name: by_name[c] for c, ind in _tank_caps(sub).items()}
     upper, leads = _inductors(cv, inductors, y_above, below, caps)
-    upper += _pads(cv, sub.pins, y_above, below, upper, leads)
+    upper += _pads(cv, [p for p in sub.pins if not heavy(p)], y_above, below, upper, leads)
     stubs = [(t.net, t.pad.cx, t.pad.y0, True, t.pad, heavy(t.net) if t.heavy is None else t.heavy)
              for t in row.terms]
     stubs += [(n, x, y, False, None, heavy(n)) for n, x, y, top in upper if not (top and heavy(n))]
@@ -410,7 +414,20 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
                     runs.append([a, b])
             for a, b in runs:
                 cv.via_array("TopVia2", cv.rect("TopMetal1", Box(a, t1.y0, b, t1.y1)))
+    _track_pins(cv, [p for p in sub.pins if heavy(p)], row.terms, track_y, span)
     _route_faults(cv, fault, track_y, span)
+
+
+def _track_pins(cv: Canvas, pins: list[str], terms: list[Term], track_y: dict, span: dict) -> None:
+    """Pin of a heavy net: a HEAVY_W square on its own TopMetal2 track, over the
+    transistor's terminal stub if it has one (shortest path from the pin to the
+    device), else over the track's middle. No pad and no riser: the bench models
+    the bond pad itself, and a drawn pad only added C (rfin, out)."""
+    for net in pins:
+        xs = [t.pad.cx for t in terms if t.net == net and t.rf]
+        x = xs[0] if xs else snap(sum(span[net]) / 2)
+        h = HEAVY_W / 2
+        cv.pin(net, "TopMetal2", Box(x - h, track_y[net] - h, x + h, track_y[net] + h))
 
 
 def _route_faults(cv: Canvas, fault: str | None, track_y: dict, span: dict) -> None:
@@ -458,9 +475,9 @@ def _target(net: str, stubs: list[tuple[str, float]], default: float) -> float:
 
 def _pads(cv: Canvas, pins: list[str], y: float, below: list, upper: list,
           leads: list[tuple[float, float]]) -> list[tuple[str, float, float, bool]]:
-    """TopMetal2 pin pads above the channel, each over its net's stubs (short
-    track) where its own stub (a TopMetal1 riser for heavy nets, else Metal4)
-    clears every other net's stub and every pad."""
+    """TopMetal2 pin pads above the channel for light nets (heavy ones: _track_pins),
+    each over its net's stubs (short track) where its own stub (a TopMetal1 riser
+    for heavy nets, else Metal4) clears every other net's stub and every pad."""
     out, boxes = [], list(leads)
     stubs = list(below) + [(n, x) for n, x, _, _ in upper]
     gap = rule("TM2_b") + 1.0
