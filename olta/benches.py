@@ -153,7 +153,7 @@ def gain_noise(s: Setup) -> dict:
     bw = float(f[hi] - f[lo])
     idd = _plausible_idd(-read_table(wd / "op.txt", "op", s.name)["i(vdd)"][0], s)
     return {"gain_min_dB": float(gb.min()), "gain_peak_dB": float(g[ipk]), "S11_max_dB": float(s11b.max()),
-            "f_peak_GHz": float(f[ipk] / 1e9), "BW_3dB_MHz": bw / 1e6 if edge_ok else float("nan"),
+            "f_peak_GHz": peak_frequency(f, g, ipk) / 1e9, "BW_3dB_MHz": bw / 1e6 if edge_ok else float("nan"),
             "band_in_3dB": float(bool(edge_ok and f[lo] <= BAND[0] and f[hi] >= BAND[1]
                                       and gb.min() >= g[ipk] - 3)),
             "NF_max_dB": float(nf.max()), "NF_f0_dB": float(np.interp(F0, fb, nf)),
@@ -170,6 +170,17 @@ def _plausible_idd(idd: float, s: Setup) -> float:
     if not -1e-6 < idd < I_VDD_MAX:
         raise OltaError(f"{s.name}: non-physical operating point (I(vdd) = {idd*1e3:.3g} mA)")
     return idd
+
+
+def peak_frequency(f: np.ndarray, g_db: np.ndarray, ipk: int) -> float:
+    """Frequency (Hz) of the gain peak: vertex of the parabola through the sample at ipk and
+    its two neighbours (the short sweep steps by 20 MHz, coarse against a 10 MHz margin)."""
+    if ipk in (0, len(g_db) - 1):
+        return float(f[ipk])
+    y0, y1, y2 = g_db[ipk - 1:ipk + 2]
+    den = y0 - 2 * y1 + y2
+    step = f[ipk + 1] - f[ipk]
+    return float(f[ipk] + (0.5 * (y0 - y2) / den * step if den < 0 else 0.0))
 
 
 def _3db_edges(g: np.ndarray, ipk: int) -> tuple[int, int]:

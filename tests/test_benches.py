@@ -112,3 +112,16 @@ def test_mismatch_sample_35_converges_to_the_physical_point():
     from olta.benches import _plausible_idd
     with pytest.raises(OltaError, match="non-physical"):
         _plausible_idd(0.3, Setup("cs_ld", TT))
+
+
+def test_peak_frequency_interpolates_between_samples():
+    """f0 from the 20 MHz short sweep is refined by the parabola through the peak sample and
+    its neighbours: a resonance between two samples is found to well under a step."""
+    import numpy as np
+    from olta.benches import peak_frequency
+    f = np.linspace(0.1e9, 5e9, 246)
+    for f0 in (2.4537e9, 2.561e9):
+        g = 20 - 30 * np.log10(1 + ((f - f0) / 0.4e9) ** 2)     # a tank-like peak, not a parabola
+        assert abs(peak_frequency(f, g, int(np.argmax(g))) - f0) < 2e6
+    g = -f                                                       # peak at the sweep edge: the edge
+    assert peak_frequency(f, g, 0) == f[0]

@@ -128,6 +128,7 @@ class SchMos:
     w_finger: float                         # m
     l: float                                # m
     count: int                              # ng * m fingers
+    ng: int = 1                             # fingers per instance in the schematic
 
     @property
     def token(self) -> str:
@@ -144,7 +145,7 @@ def schematic_mos(block: str, path: tuple = (), netmap: dict | None = None) -> l
         if d.kind in MOS:
             ng, m = int(d.params.get("ng", 1)), int(d.params.get("m", 1))
             out.append(SchMos(path + (d.name,), d.kind, nodes,
-                              finger_width(d.params["w"] * 1e6, ng) * 1e-6, d.params["l"], ng * m))
+                              finger_width(d.params["w"] * 1e6, ng) * 1e-6, d.params["l"], ng * m, ng))
         elif d.kind in BLOCK_NAMES:
             child = parse(d.kind)
             out += schematic_mos(d.kind, path + (d.name,), dict(zip(child.pins, nodes)))
@@ -243,16 +244,22 @@ def merge_fingers(fingers: list[Element], sch: list[SchMos],
     Returns the devices, the node collapse map (finger node -> the instance's node per
     terminal; it drops only the resistance between fingers of one instance), and the
     fingers that fit no schematic device (a layout that differs from the schematic, e.g. a
-    planted fault), which stay single devices."""
+    planted fault), which stay single devices.
+    A layout whose diffusion sharing does not group the fingers as the schematic's m x ng
+    (e.g. dual-gate cascode fingers, paired by their shared source) is merged into the
+    schematic's m instances of ng fingers, taken in extraction order: the model structure
+    stays the schematic's, the layout adds its parasitics."""
     owner, bind = assign_fingers(fingers, sch, pins)
     out, collapse = [], {}
     left = [f for f in fingers if f.name not in owner]
     for m in sch:
-        insts = _instances([f for f in fingers if owner.get(f.name) is m])
-        ng = round(m.count / len(insts)) if insts else 0
-        if not insts or any(len(i) != ng for i in insts) or ng * len(insts) != m.count:
-            left += [f for i in insts for f in i]
+        mine = [f for f in fingers if owner.get(f.name) is m]
+        if len(mine) != m.count:
+            left += mine
             continue
+        insts, ng = _instances(mine), m.ng
+        if any(len(i) != ng for i in insts):
+            insts = [mine[k:k + ng] for k in range(0, len(mine), ng)]
         for k, inst in enumerate(sorted(insts, key=lambda i: min(f.name for f in i))):
             roles = [_roles(f, m, bind) for f in inst]
             rep = [min(r[t] for r in roles) for t in range(4)]
