@@ -187,7 +187,8 @@ def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list
             place_mirror(cv, row, d)
     tops, bottoms = _stacks(sub)
     tanks = _tank_caps(sub)
-    for d in sorted((d for d in sub.devices if d.name not in bottoms), key=lambda d: _rank(d, sub.pins)):
+    flow = _flow(sub)
+    for d in sorted((d for d in sub.devices if d.name not in bottoms), key=lambda d: (_rank(d, sub.pins), flow(d))):
         if d.name in tops:
             b = tops[d.name]
             kind = "n" if d.kind.endswith("nmos") else "p"
@@ -225,6 +226,34 @@ def _tank_caps(sub) -> dict[str, Device]:
                 out[c.name] = ind
                 break
     return out
+
+
+def _flow(sub):
+    """Signal-flow position of a device: the mean over its RF nets of their
+    distance (device hops) from rfin, a cascode stack counted as one device
+    (its internal node left out). Sorting the RF devices by it puts each device
+    next to the ones it shares nets with (CR-LM: Mn, then Cc, then Mp: short
+    rfin and gp tracks); ties keep netlist order."""
+    tops, bottoms = _stacks(sub)
+    nets = {}
+    for d in sub.devices:
+        if d.name in bottoms:
+            continue
+        ns = set(d.nodes[:2] if d.kind in ("cap_cmim", "rppd", "inductor") else d.nodes)
+        if d.name in tops:
+            ns = (ns | set(tops[d.name].nodes)) - {d.nodes[0]}
+        nets[d.name] = ns - SUPPLIES - _light
+    level, front = {"rfin": 0}, {"rfin"}
+    while front:
+        nxt = {n for ns in nets.values() if ns & front for n in ns} - set(level)
+        level.update({n: level[next(iter(front))] + 1 for n in nxt})
+        front = nxt
+    far = max(level.values()) + 1
+
+    def key(d: Device) -> float:
+        ns = nets.get(d.name, set())
+        return sum(level.get(n, far) for n in ns) / len(ns) if ns else far
+    return key
 
 
 def _rank(d: Device, pins: list[str]) -> int:
@@ -270,7 +299,7 @@ def _device_fault(block: str, d: Device, k: int, fault: str | None) -> str | Non
 # TopMetal1 landing with TopVia1/TopVia2 arrays at each crossing.
 # Bias/reference nets and tap ties stay on the thin Metal3/Metal4 channel; so
 # does vss in cs_ld (bias current only: M1's current leaves through src).
-LIGHT_NETS = frozenset({"iref", "ib", "vcn", "vcp", "gp"})
+LIGHT_NETS = frozenset({"iref", "ib", "vcn", "vcp"})
 BLOCK_LIGHT = {"cs_ld": frozenset({"vss"})}
 HEAVY_W = 4.8         # TopMetal2 track width (um): below the 5 um wide-TM2 space rule
 HEAVY_STUB_W = 2.4    # Metal4+Metal5 stub width of a heavy net (um): TopVia1 columns at the track
@@ -367,7 +396,7 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
     below = [(t.net, t.pad.cx) for t in row.terms]
     by_name = {d.name: d for d in sub.devices}
     caps = {ind.name: by_name[c] for c, ind in _tank_caps(sub).items()}
-    upper, leads = _inductors(cv, inductors, y_above, below, caps)
+    upper, leads = _inductors(cv, inductors, y_above, below, caps, nets)
     upper += _pads(cv, [p for p in sub.pins if not heavy(p)], y_above, below, upper, leads)
     stubs = [(t.net, t.pad.cx, t.pad.y0, True, t.pad, heavy(t.net) if t.heavy is None else t.heavy)
              for t in row.terms]
@@ -501,7 +530,7 @@ def _pads(cv: Canvas, pins: list[str], y: float, below: list, upper: list,
 
 
 def _inductors(cv: Canvas, inductors: list[Device], y: float, below: list[tuple[str, float]],
-               caps: dict[str, Device]) -> tuple[list[tuple[str, float, float]], list]:
+               caps: dict[str, Device], order: list[str]) -> tuple[list[tuple[str, float, float]], list]:
     """Tank inductors above the channel, each with its tank cap (if any) right under
     its leads, placed so that the signal stub lands over that net's stubs (short
     track) with every stub clear of the stubs from the device row. Returns the
@@ -511,17 +540,28 @@ def _inductors(cv: Canvas, inductors: list[Device], y: float, below: list[tuple[
         name = d.name.rsplit("_", 1)[0]            # instance name M_k -> device name
         draw = lambda c, x: _tank(c, d, caps.get(name), x, y)
         stubs0, box0 = draw(Canvas("probe"), 0.0)
-        sig = [(n, x) for n, x, _, _ in stubs0 if n not in SUPPLIES] or [(n, x) for n, x, _, _ in stubs0]
+        sig = [(n, x) for n, x, _, _ in stubs0 if n in HIGH_Z] or \
+            [(n, x) for n, x, _, _ in stubs0 if n not in SUPPLIES] or [(n, x) for n, x, _, _ in stubs0]
         t = sum(_target(n, below, 0.0) - x for n, x in sig) / len(sig)
-        taken = [x for _, x in below]
         half = d.params["d"] * 1e6 / 2 + d.params["s"] * 1e6      # IND marker half width
         cx = _near(max(t, x_min + half), lambda c: c - half >= x_min
-                   and all(_free(c + x, taken, RISER_CLEAR if top else CLEAR) for _, x, _, top in stubs0))
+                   and all(_free(c + x, _taken(below, n, top, order), RISER_CLEAR if top else CLEAR)
+                           for n, x, _, top in stubs0))
         stubs, box = draw(cv, cx)
         out += stubs
         blocked.append(box)
         x_min = snap(max(box[1], cx + d.params["d"] * 1e6 / 2 + d.params["s"] * 1e6) + DEV_GAP)
     return out, blocked
+
+
+def _taken(below: list[tuple[str, float]], net: str, riser: bool, order: list[str]) -> list[float]:
+    """Row stub x positions a tank exit of `net` must clear. A heavy net's
+    TopMetal1 riser starts at its own track, so it only crosses the landings of
+    the tracks above (`order`: tracks bottom to top): it may drop straight over
+    its own net's stubs and over those of the tracks below (no track run: no C, no R)."""
+    if not (riser and heavy(net)):
+        return [x for _, x in below]
+    return [x for n, x in below if order.index(n) > order.index(net)]
 
 
 def _tank(cv: Canvas, d: Device, cap: Device | None, cx: float, y: float):

@@ -20,6 +20,10 @@ from .geom import Box, Canvas, via_rules
 from .layers import rule, snap, snap_up
 
 STRIP_W = 0.29    # S/D M1 strip: Via1 0.19 + 2 x 0.05 endcap enclosure (um)
+# slim strips (RF devices): enclosure only at the strip ends (endcap rules M1.c1,
+# V1.c1, Vn.c1), so the strips narrow and the S/D sidewall C (d1-src, d1-out) falls
+SLIM_SRC_W = 0.16   # source strip: Cont 0.16, M1.c = 0 at its sides (um)
+SLIM_DRN_W = 0.21   # drain strip: Via1/Via2 0.19 + 2 x 0.01 (V1.c) at its sides (um)
 BAR_W = 0.30      # M1 gate / source bar height (um)
 
 
@@ -55,9 +59,11 @@ def mos_size(w_um: float, l_um: float, ng: int) -> tuple[float, float]:
     return snap(2 * sd_outer_width() + ng * l_um + (ng - 1) * sd_inner_width(l_um)), finger_width(w_um, ng)
 
 
-def draw_mos(cv: Canvas, kind: str, x: float, y: float, w_um: float, l_um: float, ng: int) -> MosPorts:
+def draw_mos(cv: Canvas, kind: str, x: float, y: float, w_um: float, l_um: float, ng: int,
+             slim: bool = False) -> MosPorts:
     """Draw one transistor of total width w_um (ng fingers) with Activ's
-    lower-left corner at (x, y). kind: 'n' or 'p'."""
+    lower-left corner at (x, y). kind: 'n' or 'p'. slim: narrow S/D strips
+    (SLIM_SRC_W / SLIM_DRN_W); their drain strips take Via2 only through via_column."""
     if kind not in ("n", "p"):
         raise OltaError(f"mos kind must be 'n' or 'p', not {kind}")
     ng = int(ng)
@@ -72,7 +78,8 @@ def draw_mos(cv: Canvas, kind: str, x: float, y: float, w_um: float, l_um: float
     gate_bar = _gate_bar(cv, gx, l_um, act)
     centers = [x + sdo / 2 + 0.5 * (rule("Cnt_c") - rule("Cnt_f"))] + [g + l_um + sdi / 2 for g in gx[:-1]]
     centers.append(gx[-1] + l_um + sdo - sdo / 2 - 0.5 * (rule("Cnt_c") - rule("Cnt_f")))
-    strips = [_sd_strip(cv, snap(c), act) for c in centers]
+    widths = [(SLIM_DRN_W if k % 2 else SLIM_SRC_W) if slim else STRIP_W for k in range(len(centers))]
+    strips = [_sd_strip(cv, snap(c), act, sw) for c, sw in zip(centers, widths)]
     src_bar = _source_bar(cv, strips[0::2], act)
     drains = [_drain_m2(cv, s) for s in strips[1::2]]
     bbox = Box(act.x0, src_bar.y0, act.x1, gate_bar.y1)
@@ -109,12 +116,12 @@ def _gate_bar(cv: Canvas, gx: list[float], l_um: float, act: Box) -> Box:
     return cv.rect("Metal1", m1)
 
 
-def _sd_strip(cv: Canvas, cx: float, act: Box) -> Box:
+def _sd_strip(cv: Canvas, cx: float, act: Box, sw: float = STRIP_W) -> Box:
     c = rule("Cnt_c")
     cbox = Box(cx - rule("Cnt_a") / 2, act.y0 + c, cx + rule("Cnt_a") / 2, act.y1 - c)
     cv.via_array("Cont", cbox.grow(0, 0), enc=0.0)
     e = rule("M1_c1")
-    return cv.rect("Metal1", Box(snap(cx - STRIP_W / 2), act.y0 + c - e, snap(cx - STRIP_W / 2) + STRIP_W, act.y1 - c + e))
+    return cv.rect("Metal1", Box(snap(cx - sw / 2), act.y0 + c - e, snap(cx - sw / 2) + sw, act.y1 - c + e))
 
 
 def _source_bar(cv: Canvas, strips: list[Box], act: Box) -> Box:
