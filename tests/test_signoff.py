@@ -45,13 +45,15 @@ def test_every_extraction_ran(signoff):
     assert not signoff["times"]["errors"], signoff["times"]["errors"]
 
 
-# Issue 5 is open: the extracted LNAs still miss rows (CS-LD: S11 at every CI corner, f0 and
-# NF at ss; CR-LM: S11, f0, gain, NF), because one set of sizes has not yet been re-tuned
-# for both views. strict: the day an extracted LNA passes, this marker fails and must go.
-OPEN_EXTRACTED = pytest.mark.xfail(strict=True, reason="issue 5 open: extracted LNA misses datasheet rows")
+# Issue 5 is open for CR-LM only: its L-match sees Rin = Rf/(1+A), so the ~37 fF of pad and
+# routing on rfin and gp and the output tank's shift move its input match, and no one set of
+# (Lg, Csh, Rf, Co) holds S11 < -10 dB in both the schematic and the extracted view (best
+# found: -5 to -7 dB in each). CS-LD and the mirror must pass. strict: the day CR-LM passes,
+# this marker fails and must go.
+OPEN_EXTRACTED = pytest.mark.xfail(strict=True, reason="issue 5 open: extracted CR-LM misses S11/f0 rows")
 
 
-@pytest.mark.parametrize("block", [pytest.param(b, marks=OPEN_EXTRACTED) if b != "bias_mirror" else b
+@pytest.mark.parametrize("block", [pytest.param(b, marks=OPEN_EXTRACTED) if b == "cr_lm" else b
                                    for b in BLOCKS])
 def test_extracted_view_meets_every_row(block, signoff):
     """The sign-off gate: every datasheet row at every CI corner and the MC rows on the

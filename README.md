@@ -26,11 +26,22 @@ brief: [`docs/milestone1.md`](docs/milestone1.md); one datasheet per block in `b
 - Layout: all three blocks DRC clean (full deck) and LVS matched; planted faults caught.
   The LNA layouts were made compact (cascode stack, tank cap under the inductor, TopMetal
   risers): extracted CS-LD went from 10.9 to 18.5 dB gain and 4.9 to 3.3 dB NF at tt.
-- **Post-layout sign-off is not reached (issue 5 open)**: the extracted LNAs still miss rows
-  (CS-LD: S11 about -8 dB at every CI corner, f0 2.30 GHz and NF 4.25 dB at ss; CR-LM: S11,
-  f0, gain, NF). Next: tune one set of sizes on the worst of both views (CD_W, CEX_W, LG_OFF),
-  check whether kpex's gate poly R doubles the model's rfmode gate R. The test that demands
-  the full extracted pass is a strict xfail until then; the checker prints every failing row.
+- **Post-layout: CS-LD and the bias mirror meet every row after extraction** at the CI
+  corners (tt, ss/85 C/1.08 V, ff/-40 C/1.32 V), and CS-LD still meets them in the schematic
+  view with the same sizes. CS-LD's Lg, Cex and Cd were tuned on the worst of both views
+  (`olta tune --view schematic extracted`: the extracted netlist is re-sized in place,
+  `olta.verify.pexnet.resize`, then the layout is redrawn and re-extracted to confirm).
+  Thinnest: f0 (schematic ff 2.555 GHz, extracted ss 2.347 GHz, window 2.33-2.57), NF
+  extracted ss 3.80 dB (limit 4). The layout's ~45 fF on the tank node moves f0 by about
+  -0.06 GHz; the MIM corner spread (+/-10 %) takes ~0.15 GHz of the window.
+- **CR-LM does not meet S11 (and f0) after extraction (issue 5 open)**: its L-match transforms
+  Rin = Rf/(1+A), so the ~37 fF of pad and routing on rfin and gp and the output tank's
+  shift move the match; no one set of Lg, Csh, Rf, Co gives S11 < -10 dB in both views (best
+  found: -5 to -7 dB each). Its S12, NF and gain do hold after extraction. The sign-off test
+  for it is a strict xfail.
+- Gate resistance: kpex's poly R and the kit's rfmode RG (ngcon=2) overlap in part; shorting
+  all extracted rfin resistors lowers CS-LD's NF by 0.2 dB, which bounds the double count
+  (kept: pessimistic).
 - Verdict (schematic and, provisionally, extracted): start from CS-LD.
 
 ## Set up, run, test
@@ -47,7 +58,7 @@ Designer's verbs (each mirrors an `olta` sub-command, `.venv/bin/olta --help`):
 | `make char` | `olta char` | gm/ID sweeps (nmos/pmos, L 0.13/0.2/0.5 um, 3 finger widths, 5 corners), cached in `build/char` |
 | `make size` | `olta size all` | seed 000 steps 1-7 as code; writes `blocks/*/params.yaml` (hand values; tuned values keep theirs and their reason) |
 | | `olta size cs-ld --input F.yaml --json` | the sizing contract (keys `f0 Rs gm Cgs Ls Ld` suffice) |
-| | `olta tune --write` | Nelder-Mead trim of a few sizes at the CI corners, recorded with its reason |
+| | `olta tune --write [--view schematic extracted]` | Nelder-Mead trim of a few sizes at the CI corners (on the worst of the given views), recorded with its reason |
 | `make sim` / `make corners` | `olta sim` / `olta corners --full` | benches at tt / all 45 PVT corners, in parallel |
 | `make mc` | `olta mc --runs 200` | fixed-seed mismatch Monte Carlo (`--stat`: process) |
 | `make check` | `olta check` | every figure against the datasheet, table + `build/results/<block>.json` |
