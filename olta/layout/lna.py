@@ -25,7 +25,6 @@ from .layers import rule, snap
 from .mirror import draw_bias_mirror
 from .mos import draw_mos, draw_tap_ring
 from .passive import draw_cap_cmim, draw_inductor, draw_rppd
-from .dualstack import draw_dual_stack
 from .stack import draw_stack
 
 STUB_W = 0.6          # Metal4 stub width (um)
@@ -109,10 +108,8 @@ def place_mos(cv: Canvas, row: Row, d: Device, kind: str, fault: str | None) -> 
 
 
 def place_stack(cv: Canvas, row: Row, a: Device, b: Device, kind: str, fault: str | None) -> None:
-    """Cascode pair as one compact item: dual-gate fingers if A's source is an RF
-    node (olta.layout.dualstack), else two abutted devices (olta.layout.stack)."""
-    draw = draw_stack if a.nodes[2] in SUPPLIES else draw_dual_stack
-    st = draw(cv, kind, row.x + 6.5, 2.0 + row.dy(), a, b, int(a.params.get("m", 1)), fault)
+    """Cascode pair as one compact item (olta.layout.stack)."""
+    st = draw_stack(cv, kind, row.x + 6.5, 2.0 + row.dy(), a, b, int(a.params.get("m", 1)), fault)
     row.terms += [Term(n, bx, h, rf=h is None) for n, bx, h in st.terms]
     row.x = snap(st.outer.x1 + DEV_GAP)
     row.done(st.outer.y1)
