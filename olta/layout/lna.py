@@ -298,8 +298,11 @@ def _device_fault(block: str, d: Device, k: int, fault: str | None) -> str | Non
 # Metal3 track, fed by wide Metal4+Metal5 stubs (Via4 at both ends) through a
 # TopMetal1 landing with TopVia1/TopVia2 arrays at each crossing.
 # Bias/reference nets and tap ties stay on the thin Metal3/Metal4 channel; so
-# does vss in cs_ld (bias current only: M1's current leaves through src).
-LIGHT_NETS = frozenset({"iref", "ib", "vcn", "vcp"})
+# does vss in cs_ld (bias current only: M1's current leaves through src), and
+# CR-LM's gp: heavy, its wider stubs and TopMetal2 track added ~6 fF to an input
+# node whose C the L-match cannot absorb (CSH already at its minimum; retuned at
+# tt: S11 -10 dB heavy vs -13 dB thin, for 0.36 dB more NF).
+LIGHT_NETS = frozenset({"iref", "ib", "vcn", "vcp", "gp"})
 BLOCK_LIGHT = {"cs_ld": frozenset({"vss"})}
 HEAVY_W = 4.8         # TopMetal2 track width (um): below the 5 um wide-TM2 space rule
 HEAVY_STUB_W = 2.4    # Metal4+Metal5 stub width of a heavy net (um): TopVia1 columns at the track
