@@ -10,24 +10,24 @@ Layout checks: DRC (full deck) clean, LVS match.
 
 | parameter | brief | limit | schematic tt | schematic worst | extracted tt | extracted worst (corner) | shift at tt | extracted margin | schematic | extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| f0 | 2.45 GHz | >= 2.33 <= 2.57 GHz | 2.44 | 2.365 | 2.26 | 2.22 (ss_85C_1.08V) | -0.18 | -0.11 | pass | FAIL |
-| bandwidth | >= 100 MHz | >= 100 MHz | 340 | 340 | 400 | 360 (ss_85C_1.08V) | +60 | 260 | pass | pass |
+| f0 | 2.45 GHz | >= 2.33 <= 2.57 GHz | 2.431 | 2.365 | 2.276 | 2.231 (ss_85C_1.08V) | -0.155 | -0.0986 | pass | FAIL |
+| bandwidth | >= 100 MHz | >= 100 MHz | 355 | 355 | 380 | 340 (ss_85C_1.08V) | +25 | 240 | pass | pass |
 | band_in_3dB | containing 2.40-2.4835 GHz | >= 1 | 1 | 1 | 0 | 0 (ss_85C_1.08V) | -1 | -1 | pass | FAIL |
-| S11 | < -10 dB across the band | <= -10 dB | -16.18 | -11.14 | -3.201 | -2.637 (ff_-40C_1.32V) | +13 | -7.36 | pass | FAIL |
-| gain | >= 15 dB | >= 15 dB | 23.15 | 20.96 | 15.78 | 13.51 (ss_85C_1.08V) | -7.36 | -1.49 | pass | FAIL |
-| NF | <= 4 dB across the band | <= 4 dB | 2.778 | 3.382 | 3.938 | 4.576 (ss_85C_1.08V) | +1.16 | -0.576 | pass | FAIL |
-| IIP3 | >= -15 dBm | >= -15 dBm | -12.88 | -14.74 | -5.737 | -7.075 (ss_85C_1.08V) | +7.14 | 7.92 | pass | pass |
-| IM3_slope | (designer row: measurement validity) | >= 2.7 <= 3.3 dB/dB | 3.101 | 3.247 | 3.22 | 3.266 (ff_-40C_1.32V) | +0.118 | 0.0335 | pass | pass |
-| power | <= 1 mW from 1.2 V | <= 1 mW | 0.6292 | 0.7478 | 0.6358 | 0.7325 (ff_-40C_1.32V) | +0.00657 | 0.268 | pass | pass |
-| mu | (designer row) mu > 1, 0.1-20 GHz | >= 1 | 1.008 | 1.008 | 1.036 | 1.033 (ff_-40C_1.32V) | +0.0276 | 0.0333 | pass | pass |
-| S12 | (designer row) <= -30 dB | <= -30 dB | -33.13 | -30.64 | -30.91 | -30.6 (ss_85C_1.08V) | +2.23 | 0.603 | pass | pass |
+| S11 | < -10 dB across the band | <= -10 dB | -16.18 | -11.14 | -2.977 | -2.492 (ff_-40C_1.32V) | +13.2 | -7.51 | pass | FAIL |
+| gain | >= 15 dB | >= 15 dB | 23.15 | 20.96 | 16.92 | 14.56 (ss_85C_1.08V) | -6.22 | -0.443 | pass | FAIL |
+| NF | <= 4 dB across the band | <= 4 dB | 2.778 | 3.382 | 3.588 | 4.194 (ss_85C_1.08V) | +0.81 | -0.194 | pass | FAIL |
+| IIP3 | >= -15 dBm | >= -15 dBm | -12.92 | -14.74 | -7.204 | -8.205 (ss_85C_1.08V) | +5.72 | 6.79 | pass | pass |
+| IM3_slope | (designer row: measurement validity) | >= 2.7 <= 3.3 dB/dB | 3.097 | 3.208 | 3.204 | 3.224 (ff_-40C_1.32V) | +0.107 | 0.0761 | pass | pass |
+| power | <= 1 mW from 1.2 V | <= 1 mW | 0.6292 | 0.7478 | 0.6362 | 0.733 (ff_-40C_1.32V) | +0.00702 | 0.267 | pass | pass |
+| mu | (designer row) mu > 1, 0.1-20 GHz | >= 1 | 1.008 | 1.008 | 1.031 | 1.03 (ff_-40C_1.32V) | +0.0233 | 0.0298 | pass | pass |
+| S12 | (designer row) <= -30 dB | <= -30 dB | -33.13 | -30.64 | -34.48 | -34.2 (ss_85C_1.08V) | -1.35 | 4.2 | pass | pass |
 
 ## mmmc vs extracted-mmmc
 
 | parameter | brief | limit | schematic MC figure | schematic worst | extracted MC figure | extracted worst (corner) | shift at MC figure | extracted margin | schematic | extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 22.18 | 22.18 | 15.37 | 15.37 (tt_20runs) | -6.82 | 0.365 | pass | pass |
-| S11_mc | < -10 dB (under mismatch) | <= -10 dB | -14.35 | -14.35 | -3.153 | -3.153 (tt_20runs) | +11.2 | -6.85 | pass | FAIL |
+| gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 22.18 | 22.18 | 16.47 | 16.47 (tt_20runs) | -5.71 | 1.47 | pass | pass |
+| S11_mc | < -10 dB (under mismatch) | <= -10 dB | -14.35 | -14.35 | -2.929 | -2.929 (tt_20runs) | +11.4 | -7.07 | pass | FAIL |
 
 ## statmc
 
@@ -68,14 +68,14 @@ Layout checks: DRC (full deck) clean, LVS match.
 | device | ID (uA) | VGS (V) | VDS (V) | VDSAT (V) | VDS-VDSAT (V) | region |
 |---|---|---|---|---|---|---|
 | xbias.xmr | 16.0 | 0.561 | 0.561 | 0.207 | 0.353 | sat |
-| xbias.xmo | 78.7 | 0.561 | 0.392 | 0.207 | 0.185 | sat |
+| xbias.xmo | 78.7 | 0.561 | 0.393 | 0.207 | 0.186 | sat |
 | xbias.xmd | 0.0 | 0.000 | 0.000 | 0.103 | -0.103 | off (weak inv.) |
-| xmb | 78.7 | 0.559 | 0.558 | 0.167 | 0.391 | sat |
-| xmn | 412.3 | 0.560 | 0.227 | 0.167 | 0.060 | sat |
-| xmnc | 412.3 | 0.570 | 0.416 | 0.161 | 0.255 | sat |
-| xmpc | 435.1 | 0.583 | 0.303 | 0.180 | 0.122 | sat |
-| xmp | 435.1 | 0.551 | 0.246 | 0.181 | 0.065 | sat |
-| xmbs | 22.8 | 0.560 | 0.365 | 0.168 | 0.198 | sat |
+| xmb | 78.7 | 0.559 | 0.558 | 0.168 | 0.390 | sat |
+| xmn | 412.6 | 0.560 | 0.227 | 0.167 | 0.060 | sat |
+| xmnc | 412.6 | 0.570 | 0.416 | 0.161 | 0.254 | sat |
+| xmpc | 435.5 | 0.583 | 0.301 | 0.180 | 0.120 | sat |
+| xmp | 435.5 | 0.551 | 0.247 | 0.181 | 0.066 | sat |
+| xmbs | 22.9 | 0.560 | 0.366 | 0.168 | 0.199 | sat |
 
 ![cr_lm_corner_spread](../../docs/img/cr_lm_corner_spread.png)
 ![cr_lm_extracted-mmmc_hist](../../docs/img/cr_lm_extracted-mmmc_hist.png)

@@ -10,43 +10,43 @@ Layout checks: DRC (full deck) clean, LVS match.
 
 | parameter | brief | limit | schematic tt | schematic worst | extracted tt | extracted worst (corner) | shift at tt | extracted margin | schematic | extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| f0 | 2.45 GHz | >= 2.33 <= 2.57 GHz | 2.44 | 2.37 | 2.36 | 2.3 (ss_85C_1.08V) | -0.08 | -0.03 | pass | FAIL |
-| bandwidth | >= 100 MHz | >= 100 MHz | 380 | 340 | 380 | 360 (ss_85C_1.08V) | +0 | 260 | pass | pass |
-| band_in_3dB | containing 2.40-2.4835 GHz | >= 1 | 1 | 1 | 1 | 0 (ss_85C_1.08V) | +0 | -1 | pass | FAIL |
-| S11 | < -10 dB across the band | <= -10 dB | -13.08 | -11.22 | -8.117 | -7.446 (ff_-40C_1.32V) | +4.96 | -2.55 | pass | FAIL |
-| gain | >= 15 dB | >= 15 dB | 21.35 | 18.96 | 18.45 | 15.53 (ss_85C_1.08V) | -2.89 | 0.532 | pass | pass |
-| NF | <= 4 dB across the band | <= 4 dB | 2.555 | 3.273 | 3.33 | 4.247 (ss_85C_1.08V) | +0.775 | -0.247 | pass | FAIL |
-| IIP3 | >= -15 dBm | >= -15 dBm | -9.628 | -13.63 | -7.233 | -9.147 (ff_-40C_1.32V) | +2.39 | 5.85 | pass | pass |
-| IM3_slope | (designer row: measurement validity) | >= 2.7 <= 3.3 dB/dB | 3.032 | 2.857 | 3.095 | 3.11 (ss_85C_1.08V) | +0.0631 | 0.19 | pass | pass |
-| power | <= 1 mW from 1.2 V | <= 1 mW | 0.6598 | 0.9177 | 0.6571 | 0.7965 (ff_-40C_1.32V) | -0.00275 | 0.204 | pass | pass |
-| mu | (designer row) mu > 1, 0.1-20 GHz | >= 1 | 1.01 | 1.009 | 1.099 | 1.098 (ff_-40C_1.32V) | +0.0889 | 0.0979 | pass | pass |
-| S12 | (designer row) <= -30 dB | <= -30 dB | -39.24 | -37.32 | -37.17 | -37.17 (tt_27C_1.2V) | +2.08 | 7.17 | pass | pass |
+| f0 | 2.45 GHz | >= 2.33 <= 2.57 GHz | 2.473 | 2.557 | 2.415 | 2.347 (ss_85C_1.08V) | -0.0576 | 0.0172 | pass | pass |
+| bandwidth | >= 100 MHz | >= 100 MHz | 385 | 365 | 380 | 380 (ss_85C_1.08V) | -5 | 280 | pass | pass |
+| band_in_3dB | containing 2.40-2.4835 GHz | >= 1 | 1 | 1 | 1 | 1 (ff_-40C_1.32V) | +0 | 0 | pass | pass |
+| S11 | < -10 dB across the band | <= -10 dB | -14.46 | -12.17 | -15.86 | -15.12 (ff_-40C_1.32V) | -1.4 | 5.12 | pass | pass |
+| gain | >= 15 dB | >= 15 dB | 20.92 | 19.15 | 19.74 | 16.97 (ss_85C_1.08V) | -1.18 | 1.97 | pass | pass |
+| NF | <= 4 dB across the band | <= 4 dB | 2.63 | 3.379 | 2.937 | 3.804 (ss_85C_1.08V) | +0.306 | 0.196 | pass | pass |
+| IIP3 | >= -15 dBm | >= -15 dBm | -9.242 | -13.26 | -8.259 | -9.976 (ff_-40C_1.32V) | +0.983 | 5.02 | pass | pass |
+| IM3_slope | (designer row: measurement validity) | >= 2.7 <= 3.3 dB/dB | 2.98 | 2.846 | 3.059 | 3.089 (ss_85C_1.08V) | +0.0786 | 0.211 | pass | pass |
+| power | <= 1 mW from 1.2 V | <= 1 mW | 0.6598 | 0.9177 | 0.6649 | 0.8075 (ff_-40C_1.32V) | +0.00507 | 0.192 | pass | pass |
+| mu | (designer row) mu > 1, 0.1-20 GHz | >= 1 | 1.011 | 1.009 | 1.056 | 1.056 (ff_-40C_1.32V) | +0.0459 | 0.0561 | pass | pass |
+| S12 | (designer row) <= -30 dB | <= -30 dB | -39.66 | -37.74 | -37.66 | -37.66 (tt_27C_1.2V) | +1.99 | 7.66 | pass | pass |
 
 ## mmmc vs extracted-mmmc
 
 | parameter | brief | limit | schematic MC figure | schematic worst | extracted MC figure | extracted worst (corner) | shift at MC figure | extracted margin | schematic | extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 20.59 | 20.59 | 18.26 | 18.26 (tt_20runs) | -2.33 | 3.26 | pass | pass |
-| S11_mc | < -10 dB (under mismatch) | <= -10 dB | -11.93 | -11.93 | -7.965 | -7.965 (tt_20runs) | +3.97 | -2.03 | pass | FAIL |
+| gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 20.08 | 20.08 | 19.53 | 19.53 (tt_20runs) | -0.549 | 4.53 | pass | pass |
+| S11_mc | < -10 dB (under mismatch) | <= -10 dB | -13.22 | -13.22 | -15.57 | -15.57 (tt_20runs) | -2.35 | 5.57 | pass | pass |
 
 ## statmc
 
 | parameter | brief | limit | typical | worst | worst corner | margin | result |
 |---|---|---|---|---|---|---|---|
-| gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 19.5 | 19.5 | tt_200runs | 4.5 | pass |
-| S11_mc | < -10 dB (under mismatch) | <= -10 dB | -12.02 | -12.02 | tt_200runs | 2.02 | pass |
+| gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 19.13 | 19.13 | tt_200runs | 4.13 | pass |
+| S11_mc | < -10 dB (under mismatch) | <= -10 dB | -12.06 | -12.06 | tt_200runs | 2.06 | pass |
 
 ## Noise contributors (schematic, tt, integrated over the band, share of the listed total)
 
 | device | share |
 |---|---|
 | rs | 32.7 % |
-| n.xdut.xm2.nsg13_lv_nmos | 15.1 % |
-| n.xdut.xm1.nsg13_lv_nmos | 14.8 % |
-| r.xdut.xld.r1 | 13.4 % |
-| r.xlg.r1 | 11.3 % |
-| r.xdut.xld.rsib | 6.0 % |
-| n.xdut.xrb.nr1 | 4.6 % |
+| n.xdut.xm1.nsg13_lv_nmos | 17.1 % |
+| n.xdut.xm2.nsg13_lv_nmos | 14.4 % |
+| r.xdut.xld.r1 | 13.9 % |
+| r.xlg.r1 | 9.8 % |
+| r.xdut.xld.rsib | 6.2 % |
+| n.xdut.xrb.nr1 | 3.7 % |
 | r.xcb.r1 | 2.1 % |
 
 ## Operating points (schematic, tt)
@@ -65,11 +65,11 @@ Layout checks: DRC (full deck) clean, LVS match.
 | device | ID (uA) | VGS (V) | VDS (V) | VDSAT (V) | VDS-VDSAT (V) | region |
 |---|---|---|---|---|---|---|
 | xbias.xmr | 16.0 | 0.560 | 0.560 | 0.207 | 0.353 | sat |
-| xbias.xmo | 80.9 | 0.560 | 0.739 | 0.207 | 0.532 | sat |
+| xbias.xmo | 80.9 | 0.560 | 0.740 | 0.207 | 0.532 | sat |
 | xbias.xmd | 0.0 | 0.000 | 0.000 | 0.103 | -0.103 | off (weak inv.) |
 | xmb | 80.9 | 0.454 | 0.454 | 0.134 | 0.320 | sat |
-| xm1 | 450.6 | 0.454 | 0.669 | 0.134 | 0.535 | sat |
-| xm2 | 450.6 | 0.528 | 0.522 | 0.134 | 0.387 | sat |
+| xm1 | 457.2 | 0.455 | 0.670 | 0.134 | 0.536 | sat |
+| xm2 | 457.2 | 0.528 | 0.521 | 0.134 | 0.387 | sat |
 
 ![cs_ld_corner_spread](../../docs/img/cs_ld_corner_spread.png)
 ![cs_ld_extracted-mmmc_hist](../../docs/img/cs_ld_extracted-mmmc_hist.png)
