@@ -412,17 +412,26 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
     for (net, x, y, below_, pad, _), sw in zip(stubs, widths):
         ty, hw = track_y[net], max(track_w[net], TRACK_W) / 2
         y_lo, y_hi = (y, ty + hw) if below_ else (ty - hw, y)
-        stub = cv.rect("Metal4", Box(x - sw / 2, y_lo, x + sw / 2, y_hi))
+        stub = Box(x - sw / 2, y_lo, x + sw / 2, y_hi)
+        wide = heavy(net) and sw >= MIN_HEAVY_STUB_W
         if net in thin:
             cv.stack(Box(x - sw / 2, ty - TRACK_W / 2, x + sw / 2, ty + TRACK_W / 2), "Metal3", "Metal4")
-        if heavy(net) and sw >= MIN_HEAVY_STUB_W:
+        if wide:
             cv.rect("Metal5", stub)
             # Via4 along the stub, kept 0.3 um off the end stacks' own Via4 arrays
             v = Box(stub.x0, pad.y1 + 0.3, stub.x1, stub.y1) if below_ else Box(stub.x0, stub.y0, stub.x1, y - 0.3)
-            for vb in _ends(v, 3.0):      # M4 || M5 joined at both ends only (via count)
+            ends = _ends(v, 3.0)          # M4 || M5 joined at both ends only (via count)
+            if net in HIGH_Z and below_ and ends:
+                # Metal5 alone carries the run (farther from the substrate: less C; the
+                # R costs nothing here), Metal4 only where it meets the pad
+                ends = ends[:1]
+                stub = Box(stub.x0, stub.y0, stub.x1, ends[0].y1)
+            for vb in ends:
                 cv.via_array("Via4", vb)
+        cv.rect("Metal4", stub)
+        if wide:
             e = rule("TV1_d") - rule("TV1_c")      # TopMetal1 enclosure beyond the Metal5 one
-            cv.via_array("TopVia1", Box(stub.x0, ty - hw + e, stub.x1, ty + hw - e), enc=rule("TV1_c"))
+            cv.via_array("TopVia1", Box(x - sw / 2, ty - hw + e, x + sw / 2, ty + hw - e), enc=rule("TV1_c"))
             xs.setdefault(net, set()).add(x)
         lo, hi = span.get(net, (x, x))
         span[net] = (min(lo, x), max(hi, x))
