@@ -115,19 +115,36 @@ def place_stack(cv: Canvas, row: Row, a: Device, b: Device, kind: str, fault: st
     row.done(st.outer.y1)
 
 
-def place_cap(cv: Canvas, row: Row, d: Device) -> None:
+def place_cap(cv: Canvas, row: Row, d: Device, mirror: bool = False) -> None:
+    """MIM with its exits on Metal4 pads: bottom plate (second net) on the left,
+    top plate on the right, or the other way round if `mirror`."""
     w, l = d.params["w"] * 1e6, d.params["l"] * 1e6
     p = draw_cap_cmim(cv, row.x + 1.0, 5.0 + row.dy(), w, l, tab="s")
     top = p.top
-    pad_b = Box(p.bottom.x0 + 0.5, p.bottom.y0, p.bottom.x0 + 3.5, p.bottom.y1)
-    px0 = max(top.x1 - 3.0, pad_b.x1 + 1.0)          # keep the two stubs apart on small caps
-    tab = cv.rect("TopMetal2", Box(top.x1 - 3.0, top.y1, px0 + 3.0, top.y1 + rule("Mim_c") + 6.0))
+    if mirror and top.w >= MIRROR_MIN_W:
+        pad_b = Box(p.bottom.x1 - 3.5, p.bottom.y0, p.bottom.x1 - 0.5, p.bottom.y1)
+        tab = cv.rect("TopMetal2", Box(top.x0, top.y1, top.x0 + 3.0, top.y1 + rule("Mim_c") + 6.0))
+        px0 = top.x0
+    else:
+        pad_b = Box(p.bottom.x0 + 0.5, p.bottom.y0, p.bottom.x0 + 3.5, p.bottom.y1)
+        px0 = max(top.x1 - 3.0, pad_b.x1 + 1.0)          # keep the two stubs apart on small caps
+        tab = cv.rect("TopMetal2", Box(top.x1 - 3.0, top.y1, px0 + 3.0, top.y1 + rule("Mim_c") + 6.0))
     pad_t = Box(px0, tab.y1 - 3.0, px0 + 3.0, tab.y1)
     _stack_to_m4(cv, pad_t, "TopMetal2")
     _stack_to_m4(cv, pad_b, "Metal5")
     row.terms += [Term(d.nodes[0], pad_t), Term(d.nodes[1], pad_b)]
     row.x = snap(max(p.bbox.x1, tab.x1) + DEV_GAP)
     row.done(tab.y1)
+
+
+MIRROR_MIN_W = 10.0    # narrower MIMs keep their exits apart only in the plain orientation (um)
+
+
+def _cap_mirror(row: Row, d: Device) -> bool:
+    """Top-plate net already placed (to the left), bottom net still to come: the
+    exits go towards their other terminals (CR-LM's Cc: rfin left, gp right)."""
+    seen = {t.net for t in row.terms}
+    return d.nodes[0] in seen and d.nodes[1] not in seen
 
 
 def place_rppd(cv: Canvas, row: Row, d: Device, fault: str | None) -> None:
@@ -195,6 +212,7 @@ def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list
             f = _device_fault(block, b, 0, fault) or _device_fault(block, d, 0, fault)
             place_stack(cv, row, d, b, kind, f)
             continue
+        mirror = _cap_mirror(row, d)
         for k, inst in enumerate(_instances(d)):
             f = _device_fault(block, d, k, fault)
             if d.kind in ("sg13_lv_nmos", "sg13_lv_pmos"):
@@ -202,7 +220,7 @@ def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list
             elif d.kind == "cap_cmim" and d.name in tanks:
                 continue                      # drawn with its inductor (_tank)
             elif d.kind == "cap_cmim":
-                place_cap(cv, row, inst)
+                place_cap(cv, row, inst, mirror)
             elif d.kind == "rppd":
                 place_rppd(cv, row, inst, f)
             elif d.kind == "inductor":
@@ -242,7 +260,7 @@ def _flow(sub):
         ns = set(d.nodes[:2] if d.kind in ("cap_cmim", "rppd", "inductor") else d.nodes)
         if d.name in tops:
             ns = (ns | set(tops[d.name].nodes)) - {d.nodes[0]}
-        nets[d.name] = ns - SUPPLIES - _light
+        nets[d.name] = ns - SUPPLIES - BIAS_NETS
     level, front = {"rfin": 0}, {"rfin"}
     while front:
         nxt = {n for ns in nets.values() if ns & front for n in ns} - set(level)
@@ -302,7 +320,8 @@ def _device_fault(block: str, d: Device, k: int, fault: str | None) -> str | Non
 # CR-LM's gp: heavy, its wider stubs and TopMetal2 track added ~6 fF to an input
 # node whose C the L-match cannot absorb (CSH already at its minimum; retuned at
 # tt: S11 -10 dB heavy vs -13 dB thin, for 0.36 dB more NF).
-LIGHT_NETS = frozenset({"iref", "ib", "vcn", "vcp", "gp"})
+BIAS_NETS = frozenset({"iref", "ib", "vcn", "vcp"})
+LIGHT_NETS = BIAS_NETS | {"gp"}
 BLOCK_LIGHT = {"cs_ld": frozenset({"vss"})}
 HEAVY_W = 4.8         # TopMetal2 track width (um): below the 5 um wide-TM2 space rule
 HEAVY_STUB_W = 2.4    # Metal4+Metal5 stub width of a heavy net (um): TopVia1 columns at the track
