@@ -115,19 +115,36 @@ def place_stack(cv: Canvas, row: Row, a: Device, b: Device, kind: str, fault: st
     row.done(st.outer.y1)
 
 
-def place_cap(cv: Canvas, row: Row, d: Device) -> None:
+def place_cap(cv: Canvas, row: Row, d: Device, mirror: bool = False) -> None:
+    """MIM with its exits on Metal4 pads: bottom plate (second net) on the left,
+    top plate on the right, or the other way round if `mirror`."""
     w, l = d.params["w"] * 1e6, d.params["l"] * 1e6
     p = draw_cap_cmim(cv, row.x + 1.0, 5.0 + row.dy(), w, l, tab="s")
     top = p.top
-    pad_b = Box(p.bottom.x0 + 0.5, p.bottom.y0, p.bottom.x0 + 3.5, p.bottom.y1)
-    px0 = max(top.x1 - 3.0, pad_b.x1 + 1.0)          # keep the two stubs apart on small caps
-    tab = cv.rect("TopMetal2", Box(top.x1 - 3.0, top.y1, px0 + 3.0, top.y1 + rule("Mim_c") + 6.0))
+    if mirror and top.w >= MIRROR_MIN_W:
+        pad_b = Box(p.bottom.x1 - 3.5, p.bottom.y0, p.bottom.x1 - 0.5, p.bottom.y1)
+        tab = cv.rect("TopMetal2", Box(top.x0, top.y1, top.x0 + 3.0, top.y1 + rule("Mim_c") + 6.0))
+        px0 = top.x0
+    else:
+        pad_b = Box(p.bottom.x0 + 0.5, p.bottom.y0, p.bottom.x0 + 3.5, p.bottom.y1)
+        px0 = max(top.x1 - 3.0, pad_b.x1 + 1.0)          # keep the two stubs apart on small caps
+        tab = cv.rect("TopMetal2", Box(top.x1 - 3.0, top.y1, px0 + 3.0, top.y1 + rule("Mim_c") + 6.0))
     pad_t = Box(px0, tab.y1 - 3.0, px0 + 3.0, tab.y1)
     _stack_to_m4(cv, pad_t, "TopMetal2")
     _stack_to_m4(cv, pad_b, "Metal5")
     row.terms += [Term(d.nodes[0], pad_t), Term(d.nodes[1], pad_b)]
     row.x = snap(max(p.bbox.x1, tab.x1) + DEV_GAP)
     row.done(tab.y1)
+
+
+MIRROR_MIN_W = 10.0    # narrower MIMs keep their exits apart only in the plain orientation (um)
+
+
+def _cap_mirror(row: Row, d: Device) -> bool:
+    """Top-plate net already placed (to the left), bottom net still to come: the
+    exits go towards their other terminals (CR-LM's Cc: rfin left, gp right)."""
+    seen = {t.net for t in row.terms}
+    return d.nodes[0] in seen and d.nodes[1] not in seen
 
 
 def place_rppd(cv: Canvas, row: Row, d: Device, fault: str | None) -> None:
@@ -195,6 +212,7 @@ def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list
             f = _device_fault(block, b, 0, fault) or _device_fault(block, d, 0, fault)
             place_stack(cv, row, d, b, kind, f)
             continue
+        mirror = _cap_mirror(row, d)
         for k, inst in enumerate(_instances(d)):
             f = _device_fault(block, d, k, fault)
             if d.kind in ("sg13_lv_nmos", "sg13_lv_pmos"):
@@ -202,7 +220,7 @@ def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list
             elif d.kind == "cap_cmim" and d.name in tanks:
                 continue                      # drawn with its inductor (_tank)
             elif d.kind == "cap_cmim":
-                place_cap(cv, row, inst)
+                place_cap(cv, row, inst, mirror)
             elif d.kind == "rppd":
                 place_rppd(cv, row, inst, f)
             elif d.kind == "inductor":
@@ -242,7 +260,7 @@ def _flow(sub):
         ns = set(d.nodes[:2] if d.kind in ("cap_cmim", "rppd", "inductor") else d.nodes)
         if d.name in tops:
             ns = (ns | set(tops[d.name].nodes)) - {d.nodes[0]}
-        nets[d.name] = ns - SUPPLIES - _light
+        nets[d.name] = ns - SUPPLIES - BIAS_NETS
     level, front = {"rfin": 0}, {"rfin"}
     while front:
         nxt = {n for ns in nets.values() if ns & front for n in ns} - set(level)
@@ -298,10 +316,15 @@ def _device_fault(block: str, d: Device, k: int, fault: str | None) -> str | Non
 # Metal3 track, fed by wide Metal4+Metal5 stubs (Via4 at both ends) through a
 # TopMetal1 landing with TopVia1/TopVia2 arrays at each crossing.
 # Bias/reference nets and tap ties stay on the thin Metal3/Metal4 channel; so
-# does vss in cs_ld (bias current only: M1's current leaves through src).
-LIGHT_NETS = frozenset({"iref", "ib", "vcn", "vcp"})
+# does vss in cs_ld (bias current only: M1's current leaves through src), and
+# CR-LM's gp: heavy, its wider stubs and TopMetal2 track added ~6 fF to an input
+# node whose C the L-match cannot absorb (CSH already at its minimum; retuned at
+# tt: S11 -10 dB heavy vs -13 dB thin, for 0.36 dB more NF).
+BIAS_NETS = frozenset({"iref", "ib", "vcn", "vcp"})
+LIGHT_NETS = BIAS_NETS | {"gp"}
 BLOCK_LIGHT = {"cs_ld": frozenset({"vss"})}
 HEAVY_W = 4.8         # TopMetal2 track width (um): below the 5 um wide-TM2 space rule
+HIGH_Z_W = 2.0        # TopMetal2 track width of a high-impedance net (um): TM2.a, one TopVia2 row
 HEAVY_STUB_W = 2.4    # Metal4+Metal5 stub width of a heavy net (um): TopVia1 columns at the track
 HEAVY_GAP = 5.0       # track-to-track space next to a heavy track (um): sidewall coupling
 STUB_GAP = 1.0        # wanted space from a heavy stub to its neighbours (um): coupling
@@ -363,12 +386,16 @@ def _stub_widths(stubs: list) -> list[float]:
     return w
 
 
+def _track_w(net: str) -> float:
+    return (HIGH_Z_W if net in HIGH_Z else HEAVY_W) if heavy(net) else TRACK_W
+
+
 def _track_layout(nets: list[str], y0: float) -> tuple[dict, dict, float]:
     """y centre and TopMetal width (0 = thin only) of every net's track; returns the top."""
     ys, ws, y = {}, {}, y0
     prev = None
     for n in nets:
-        w = HEAVY_W if heavy(n) else TRACK_W
+        w = _track_w(n)
         if prev is None:
             y = y0 + w / 2
         else:
@@ -409,22 +436,31 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
     for (net, x, y, below_, pad, _), sw in zip(stubs, widths):
         ty, hw = track_y[net], max(track_w[net], TRACK_W) / 2
         y_lo, y_hi = (y, ty + hw) if below_ else (ty - hw, y)
-        stub = cv.rect("Metal4", Box(x - sw / 2, y_lo, x + sw / 2, y_hi))
+        stub = Box(x - sw / 2, y_lo, x + sw / 2, y_hi)
+        wide = heavy(net) and sw >= MIN_HEAVY_STUB_W
         if net in thin:
             cv.stack(Box(x - sw / 2, ty - TRACK_W / 2, x + sw / 2, ty + TRACK_W / 2), "Metal3", "Metal4")
-        if heavy(net) and sw >= MIN_HEAVY_STUB_W:
+        if wide:
             cv.rect("Metal5", stub)
             # Via4 along the stub, kept 0.3 um off the end stacks' own Via4 arrays
             v = Box(stub.x0, pad.y1 + 0.3, stub.x1, stub.y1) if below_ else Box(stub.x0, stub.y0, stub.x1, y - 0.3)
-            for vb in _ends(v, 3.0):      # M4 || M5 joined at both ends only (via count)
+            ends = _ends(v, 3.0)          # M4 || M5 joined at both ends only (via count)
+            if net in HIGH_Z and below_ and ends:
+                # Metal5 alone carries the run (farther from the substrate: less C; the
+                # R costs nothing here), Metal4 only where it meets the pad
+                ends = ends[:1]
+                stub = Box(stub.x0, stub.y0, stub.x1, ends[0].y1)
+            for vb in ends:
                 cv.via_array("Via4", vb)
+        cv.rect("Metal4", stub)
+        if wide:
             e = rule("TV1_d") - rule("TV1_c")      # TopMetal1 enclosure beyond the Metal5 one
-            cv.via_array("TopVia1", Box(stub.x0, ty - hw + e, stub.x1, ty + hw - e), enc=rule("TV1_c"))
+            cv.via_array("TopVia1", Box(x - sw / 2, ty - hw + e, x + sw / 2, ty + hw - e), enc=rule("TV1_c"))
             xs.setdefault(net, set()).add(x)
         lo, hi = span.get(net, (x, x))
         span[net] = (min(lo, x), max(hi, x))
     for net, x, y in risers:            # TopMetal1 riser from the track up to its owner's TopMetal1
-        cv.rect("TopMetal1", Box(x - RISER_W / 2, track_y[net] - HEAVY_W / 2, x + RISER_W / 2, y))
+        cv.rect("TopMetal1", Box(x - RISER_W / 2, track_y[net] - track_w[net] / 2, x + RISER_W / 2, y))
         xs.setdefault(net, set()).add(x)
         lo, hi = span.get(net, (x, x))
         span[net] = (min(lo, x), max(hi, x))
@@ -433,7 +469,7 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
             cv.hwire("Metal3", lo - STUB_W / 2, hi + STUB_W / 2, track_y[net], TRACK_W)
         if heavy(net) and xs.get(net):
             ext = HEAVY_STUB_W / 2 + 0.5
-            t1 = cv.hwire("TopMetal2", lo - ext, hi + ext, track_y[net], HEAVY_W)
+            t1 = cv.hwire("TopMetal2", lo - ext, hi + ext, track_y[net], track_w[net])
             runs = []                       # TopMetal1 landings (TopVia1 below, TopVia2 above)
             for x in sorted(xs[net]):
                 a, b = max(t1.x0, x - 2.5), min(t1.x1, x + 2.5)
@@ -443,19 +479,20 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
                     runs.append([a, b])
             for a, b in runs:
                 cv.via_array("TopVia2", cv.rect("TopMetal1", Box(a, t1.y0, b, t1.y1)))
-    _track_pins(cv, [p for p in sub.pins if heavy(p)], row.terms, track_y, span)
+    _track_pins(cv, [p for p in sub.pins if heavy(p)], row.terms, track_y, track_w, span)
     _route_faults(cv, fault, track_y, span)
 
 
-def _track_pins(cv: Canvas, pins: list[str], terms: list[Term], track_y: dict, span: dict) -> None:
-    """Pin of a heavy net: a HEAVY_W square on its own TopMetal2 track, over the
+def _track_pins(cv: Canvas, pins: list[str], terms: list[Term], track_y: dict, track_w: dict,
+                span: dict) -> None:
+    """Pin of a heavy net: a square of its track width on its own TopMetal2 track, over the
     transistor's terminal stub if it has one (shortest path from the pin to the
     device), else over the track's middle. No pad and no riser: the bench models
     the bond pad itself, and a drawn pad only added C (rfin, out)."""
     for net in pins:
         xs = [t.pad.cx for t in terms if t.net == net and t.rf]
         x = xs[0] if xs else snap(sum(span[net]) / 2)
-        h = HEAVY_W / 2
+        h = track_w[net] / 2
         cv.pin(net, "TopMetal2", Box(x - h, track_y[net] - h, x + h, track_y[net] + h))
 
 
