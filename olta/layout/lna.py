@@ -41,6 +41,7 @@ class Term:
     pad: Box          # Metal4 pad (stack top) the stub starts from
     heavy: bool | None = None   # None: by net (heavy()); False: carries no current (tap ties)
     rf: bool = False            # a transistor's own terminal: where a heavy net's pin goes
+    strap: bool = False         # pad is TopMetal2 under the first track: joined by a TopMetal2 strap
 
 
 @dataclass
@@ -130,11 +131,20 @@ def place_cap(cv: Canvas, row: Row, d: Device, mirror: bool = False) -> None:
         px0 = max(top.x1 - 3.0, pad_b.x1 + 1.0)          # keep the two stubs apart on small caps
         tab = cv.rect("TopMetal2", Box(top.x1 - 3.0, top.y1, px0 + 3.0, top.y1 + rule("Mim_c") + 6.0))
     pad_t = Box(px0, tab.y1 - 3.0, px0 + 3.0, tab.y1)
-    _stack_to_m4(cv, pad_t, "TopMetal2")
+    strap = _first_track(d.nodes[0])
+    if not strap:
+        _stack_to_m4(cv, pad_t, "TopMetal2")
     _stack_to_m4(cv, pad_b, "Metal5")
-    row.terms += [Term(d.nodes[0], pad_t), Term(d.nodes[1], pad_b)]
+    row.terms += [Term(d.nodes[0], pad_t, strap=strap), Term(d.nodes[1], pad_b)]
     row.x = snap(max(p.bbox.x1, tab.x1) + DEV_GAP)
     row.done(tab.y1)
+
+
+def _first_track(net: str) -> bool:
+    """The net's TopMetal2 track is the channel's first (_order: rfin): a top plate
+    on that net reaches it by a TopMetal2 strap, no via stack and Metal4/Metal5
+    stub (less C on the input, less R)."""
+    return net == "rfin" and heavy(net)
 
 
 MIRROR_MIN_W = 10.0    # narrower MIMs keep their exits apart only in the plain orientation (um)
@@ -426,7 +436,7 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
     upper, leads = _inductors(cv, inductors, y_above, below, caps, nets)
     upper += _pads(cv, [p for p in sub.pins if not heavy(p)], y_above, below, upper, leads)
     stubs = [(t.net, t.pad.cx, t.pad.y0, True, t.pad, heavy(t.net) if t.heavy is None else t.heavy)
-             for t in row.terms]
+             for t in row.terms if not t.strap]
     stubs += [(n, x, y, False, None, heavy(n)) for n, x, y, top in upper if not (top and heavy(n))]
     widths = _stub_widths(stubs)
     risers = [(n, x, y) for n, x, y, top in upper if top and heavy(n)]
@@ -459,6 +469,11 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
             xs.setdefault(net, set()).add(x)
         lo, hi = span.get(net, (x, x))
         span[net] = (min(lo, x), max(hi, x))
+    for t in (t for t in row.terms if t.strap):
+        p = t.pad
+        cv.rect("TopMetal2", Box(p.x0, p.y0, p.x1, track_y[t.net]))
+        lo, hi = span.get(t.net, (p.cx, p.cx))
+        span[t.net] = (min(lo, p.cx), max(hi, p.cx))
     for net, x, y in risers:            # TopMetal1 riser from the track up to its owner's TopMetal1
         cv.rect("TopMetal1", Box(x - RISER_W / 2, track_y[net] - track_w[net] / 2, x + RISER_W / 2, y))
         xs.setdefault(net, set()).add(x)
