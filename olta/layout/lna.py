@@ -2,16 +2,17 @@
 
 Floorplan (um, y up):
   * a row of devices left to right: the bias mirror, bias-only devices, then the
-    RF devices in netlist order (each cascode pair as one stack, olta.layout.stack:
+    RF devices in signal-flow order (each cascode pair as one stack, olta.layout.stack:
     abutted instances, internal node never leaves it), then supply decoupling
     (AC grounds: where their length does not matter); terminals on Metal4 pads;
   * above the row a channel with one horizontal track per net (TopMetal2 for
     heavy nets, Metal3 for light ones); every row terminal reaches its track by
-    a vertical Metal4(+Metal5) stub;
-  * above the channel the pin pads, each placed over its net's stubs, and the
-    tank inductor with its tank cap right under its leads (direct TopMetal
-    joins: the tank loop carries no routing); pads and tank drop to heavy
-    tracks on TopMetal1 risers (no via stack down to Metal4).
+    a vertical Metal4(+Metal5) stub (the high-impedance out net: Metal5 alone;
+    MIM top plates on rfin, the first track: a TopMetal2 strap);
+  * heavy nets' pins sit on their own tracks; above the channel the light nets'
+    pin pads, each placed over its net's stubs, and the tank inductor with its
+    tank cap right under its leads (direct TopMetal joins: the tank loop carries
+    no routing); light pads drop on Metal4, the tank on TopMetal1 risers.
 Vertical stubs never share an x position, tracks never share a y, so the only
 contacts are the intended vias at stub/track crossings.
 """
