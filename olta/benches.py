@@ -53,7 +53,9 @@ def _deck(s: Setup, source: list[str], load: list[str], control: list[str]) -> s
     lines = [f"* {s.name}", *s.corner.lib_lines(), f".temp {s.corner.temp_c}",
              ".option gmin=1e-15", dut, passives.bench_subckts(p["LG_OFF"], ls),
              *source, "Xcb p1 a cblock", "Xlg a rfin lg_0402", "Xpad1 rfin pad",
-             f"Xdut {PINS[s.block]} {s.block}", *load,
+             # 0 V probe: the current into the block's own input pin (input_network)
+             "Vpin rfin rfin_dut 0",
+             f"Xdut {PINS[s.block].replace('rfin', 'rfin_dut', 1)} {s.block}", *load,
              f"Vdd vdd 0 {s.corner.vdd}", f"Iref iref 0 {IREF}"]
     if ls:
         lines += ["Xbw src 0 bondwire", "Xpad2 src pad"]
@@ -124,8 +126,28 @@ def mu_factor(s11, s21, s12, s22):
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
+def view_distance(y1: complex, y2: complex) -> float:
+    """Pseudo-hyperbolic distance |(y1 - y2) / (conj(y1) + y2)| of two passive admittances: the
+    |S11| that load y2 shows on a lossless match made for y1. Lossless two-ports (the off-chip
+    Lg, an on-chip shunt C) leave it unchanged, so no such match can bring both loads below
+    shared_match_gamma(rho) at once: the layout-robustness limit of an input match."""
+    return abs((y1 - y2) / (y1.conjugate() + y2))
+
+
+def shared_match_gamma(rho: float) -> float:
+    """Best |S11| a single lossless match gives two loads at distance rho: the match aimed at
+    their hyperbolic midpoint, |Gamma| = tanh(artanh(rho)/2)."""
+    return math.tanh(math.atanh(min(rho, 1 - 1e-12)) / 2)
+
+
+def input_admittance(fig: dict) -> complex:
+    """Y of the block's input at f0 (S) from the input_network figures."""
+    return 1 / fig["Rin_par_ohm"] + 2j * math.pi * F0 * fig["Cin_par_fF"] * 1e-15
+
+
 # --- ac gain and noise ----------------------------------------------------------------
 VP1 = "real(v(p1)) imag(v(p1))"
+PIN = "real(v(rfin_dut)) imag(v(rfin_dut)) real(i(vpin)) imag(i(vpin)) real(v(out)) imag(v(out))"
 def gain_noise(s: Setup) -> dict:
     """Gain 20log10(|Vout|/(|Vs|/2)) with a 50 ohm source of EMF Vs into the 100 fF load,
     S11 in use from the same runs (gamma_in), and NF referred to 290 K from .noise (inoise includes Rs's noise at the circuit
@@ -133,7 +155,7 @@ def gain_noise(s: Setup) -> dict:
     src = ["Vs vs 0 dc 0 ac 1", "Rs vs p1 50"]
     load = [f"Cl out 0 {C_NEXT}"]
     band = _band_points(s.short)
-    ctl = ["op", "wrdata op.txt i(vdd)", f"ac {band}", f"wrdata acb.txt vm(out) {VP1}",
+    ctl = ["op", "wrdata op.txt i(vdd)", f"ac {band}", f"wrdata acb.txt vm(out) {VP1}", f"wrdata pin.txt {PIN}",
            f"ac {_wide_points(s.short)}", f"wrdata acw.txt vm(out) {VP1}",
            f"noise v(out) vs {band} 1", "print all > contrib.txt",   # current plot: integrated
            "setplot previous", "wrdata noise.txt inoise_spectrum"]
@@ -159,7 +181,23 @@ def gain_noise(s: Setup) -> dict:
             "NF_max_dB": float(nf.max()), "NF_f0_dB": float(np.interp(F0, fb, nf)),
             "I_vdd_uA": float(idd * 1e6), "P_mW": float(idd * s.corner.vdd * 1e3),
             "curves": {"f": f.tolist(), "gain_dB": g.tolist(), "S11_dB": s11w.tolist(), "f_band": fb.tolist(), "NF_dB": nf.tolist()},
-            "contrib": noise_contrib((wd / "contrib.txt").read_text())}
+            "contrib": noise_contrib((wd / "contrib.txt").read_text()),
+            **input_network(read_table(wd / "pin.txt", "ac", s.name))}
+
+
+def input_network(t: dict) -> dict:
+    """The block's own input at f0, as the off-chip match sees it past the pad: the parallel
+    equivalent Rin || Cin of Y = i(Vpin)/v(rfin_dut), and the stage's own voltage gain
+    A = |v(out)/v(rfin_dut)|. For an L-match onto Rin the match's Q is sqrt(Rin/50 - 1):
+    a fraction dC/C of extra input C detunes it by about Q*dC/C in normalised susceptance."""
+    v = t["real(v(rfin_dut))"] + 1j * t["imag(v(rfin_dut))"]
+    y = (t["real(i(vpin))"] + 1j * t["imag(i(vpin))"]) / v
+    a = np.abs((t["real(v(out))"] + 1j * t["imag(v(out))"]) / v)
+    f = t["frequency"]
+    g, b = np.interp(F0, f, y.real), np.interp(F0, f, y.imag)
+    return {"Rin_par_ohm": float(1 / g) if g > 0 else float("inf"),
+            "Cin_par_fF": float(b / (2 * math.pi * F0) * 1e15),
+            "A_stage": float(np.interp(F0, f, a))}
 
 
 I_VDD_MAX = 10e-3      # A: ten times the 1 mW/1.2 V budget; beyond it the simulator found a non-physical point

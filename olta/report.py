@@ -3,6 +3,7 @@ import json
 import math
 
 from . import BUILD, ROOT, flow, plots, rank, spec
+from . import benches as B
 from .netlist import block_dir
 
 HAND_KEYS = {  # spec measure -> hand-analysis figure (sizing JSON path) where the hand analysis has one
@@ -130,6 +131,35 @@ def _op_table(fig: dict, title: str) -> list[str]:
     return out + [""]
 
 
+def _match_rows(block: str, res: dict) -> list[str] | None:
+    """Input at f0 (tt) per view and what the layout does to the match (benches.view_distance)."""
+    figs = {v: res.get((v, "tt_27C_1.2V")) for v in ("schematic", "extracted")}
+    if not all(f and "Rin_par_ohm" in f for f in figs.values()):
+        return None
+    y = {v: B.input_admittance(f) for v, f in figs.items()}
+    rho = B.view_distance(y["schematic"], y["extracted"])
+    db = lambda g: 20 * math.log10(max(g, 1e-12))
+    return [f"| {block} | " + " | ".join(f"{figs[v]['Rin_par_ohm']:.0f} / {figs[v]['Cin_par_fF']:.0f} / "
+                                         f"{figs[v]['A_stage']:.2f}" for v in figs)
+            + f" | {db(rho):.1f} | {db(B.shared_match_gamma(rho)):.1f} |"]
+
+
+MATCH_HEAD = ["| block | schematic Rin (ohm) / Cin (fF) / A | extracted Rin / Cin / A | "
+              "S11 of the drawn die on the schematic's match (dB) | best S11 one lossless match "
+              "gives both views (dB) |", "|---|---|---|---|---|"]
+MATCH_NOTE = ("Input of the block itself at 2.45 GHz, tt (past the pad: parallel Rin || Cin, and the "
+              "stage's own gain A = v(out)/v(in)). The last two columns are exact for lossless "
+              "matching at f0 (off-chip Lg, on-chip shunt C: neither changes them, "
+              "`olta.benches.view_distance`): when the last one is above -10 dB no set of Lg and Csh "
+              "can meet the S11 row in both views, and only Rin (Rf, the stage gain) or less layout "
+              "C on the input can.")
+
+
+def match_table() -> list[str]:
+    rows = [r for b in flow.LNAS if (r := _match_rows(b, flow.load_all(b)))]
+    return [MATCH_NOTE, "", *MATCH_HEAD, *(x for r in rows for x in r), ""] if rows else []
+
+
 def datasheet(block: str) -> str:
     res = flow.load_all(block)
     checks = spec.check(block, res) if res else []
@@ -141,6 +171,8 @@ def datasheet(block: str) -> str:
            "minus schematic, the cost of the layout parasitics.", "", _layout_line(block), ""]
     for sch, ext in PAIRS:
         out += _pair_table(checks, sch, ext)
+    if block in flow.LNAS and (m := _match_rows(block, res)):
+        out += ["## Input match and the layout (tt, 2.45 GHz)", "", MATCH_NOTE, "", *MATCH_HEAD, *m, ""]
     tt = res.get(("schematic", "tt_27C_1.2V"))
     if tt and "contrib" in tt:
         tot = sum(tt["contrib"].values())
@@ -209,6 +241,8 @@ def report() -> str:
            "DRC, LVS, extraction, post-layout corners and MC, the checker). Per-row detail: "
            "`blocks/<b>/datasheet.md`.", "", "## Sign-off status", "", signoff_table(), "",
            f"## Ranking ({view})", "", rank.ranking(view), ""]
+    if m := match_table():
+        out += ["## Input match and the layout", "", *m]
     if view == "extracted":
         out += ["## Ranking on the schematic (for comparison)", "", rank.ranking("schematic"), ""]
     out += [f"![{q.stem}](img/{q.name})" for q in sorted((ROOT / "docs" / "img").glob("*.png"))]

@@ -125,3 +125,40 @@ def test_peak_frequency_interpolates_between_samples():
         assert abs(peak_frequency(f, g, int(np.argmax(g))) - f0) < 2e6
     g = -f                                                       # peak at the sweep edge: the edge
     assert peak_frequency(f, g, 0) == f[0]
+
+
+def _l_match_gamma(y_aim: complex, y_load: complex) -> float:
+    """|S11| from 50 ohm of y_load behind the shunt-B / series-X L-match that matches y_aim."""
+    g, b0 = y_aim.real, y_aim.imag
+    b = -b0 + math.sqrt(g / 50 - g * g)            # Re(1 / (y_aim + jB)) = 50 ohm
+    x = -(1 / (y_aim + 1j * b)).imag
+    z = 1 / (y_load + 1j * b) + 1j * x
+    return abs((z - 50) / (z + 50))
+
+
+def test_view_distance_is_the_s11_on_the_other_views_match():
+    """A die (y2) on the L-match made for another (y1) shows |S11| = view_distance(y1, y2), and a
+    common on-chip shunt C added to both leaves it unchanged (Csh cannot absorb layout C)."""
+    from olta.benches import F0, view_distance
+    w = 2 * math.pi * F0
+    y1, y2 = 1 / 1837 + 1j * w * 219e-15, 1 / 1180 + 1j * w * 308e-15
+    assert _l_match_gamma(y1, y1) < 1e-9
+    rho = view_distance(y1, y2)
+    assert _l_match_gamma(y1, y2) == pytest.approx(rho, rel=1e-9)
+    dc = 1j * w * 150e-15
+    assert view_distance(y1 + dc, y2 + dc) == pytest.approx(rho, rel=1e-12)
+    assert view_distance(y1, y1 * 1.3) > 0.1      # a real change is seen
+
+
+def test_shared_match_gamma_is_the_best_any_l_match_does_for_two_dies():
+    """Over a grid of match targets, the best worst-of-two |S11| meets the closed form and never
+    beats it (the bound the report uses against CR-LM)."""
+    import numpy as np
+    from olta.benches import F0, shared_match_gamma, view_distance
+    w = 2 * math.pi * F0
+    y1, y2 = 1 / 1837 + 1j * w * 219e-15, 1 / 1180 + 1j * w * 308e-15
+    bound = shared_match_gamma(view_distance(y1, y2))
+    best = min(max(_l_match_gamma(complex(g, b), y1), _l_match_gamma(complex(g, b), y2))
+               for g in np.geomspace(1 / 3000, 1 / 600, 120) for b in np.linspace(2e-3, 6e-3, 120))
+    assert bound <= best + 1e-9
+    assert best == pytest.approx(bound, abs=0.01)
