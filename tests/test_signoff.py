@@ -45,11 +45,10 @@ def test_every_extraction_ran(signoff):
     assert not signoff["times"]["errors"], signoff["times"]["errors"]
 
 
-# Issue 5 is open for CR-LM only: its L-match sees Rin = Rf/(1+A), so the ~37 fF of pad and
-# routing on rfin and gp and the output tank's shift move its input match, and no one set of
-# (Lg, Csh, Rf, Co) holds S11 < -10 dB in both the schematic and the extracted view (best
-# found: -5 to -7 dB in each). CS-LD and the mirror must pass. strict: the day CR-LM passes,
-# this marker fails and must go.
+# Issue 5 is open for CR-LM only: its L-match works onto Rin = Rf/(1+A) ~ 1.8 kohm (match Q ~6)
+# and the layout adds ~80 fF to its ~220 fF input, so the best S11 any one lossless match (Lg,
+# Csh) gives both views is about -7.6 dB at tt (benches.view_distance; the report's table).
+# CS-LD and the mirror must pass. strict: the day CR-LM passes, this marker fails and must go.
 OPEN_EXTRACTED = pytest.mark.xfail(strict=True, reason="issue 5 open: extracted CR-LM misses S11/f0 rows")
 
 

@@ -34,11 +34,20 @@ brief: [`docs/milestone1.md`](docs/milestone1.md); one datasheet per block in `b
   Thinnest: f0 (schematic ff 2.555 GHz, extracted ss 2.347 GHz, window 2.33-2.57), NF
   extracted ss 3.80 dB (limit 4). The layout's ~45 fF on the tank node moves f0 by about
   -0.06 GHz; the MIM corner spread (+/-10 %) takes ~0.15 GHz of the window.
-- **CR-LM does not meet S11 (and f0) after extraction (issue 5 open)**: its L-match transforms
-  Rin = Rf/(1+A), so the ~37 fF of pad and routing on rfin and gp and the output tank's
-  shift move the match; no one set of Lg, Csh, Rf, Co gives S11 < -10 dB in both views (best
-  found: -5 to -7 dB each). Its S12, NF and gain do hold after extraction. The sign-off test
-  for it is a strict xfail.
+- **CR-LM does not meet S11 (and f0) after extraction (issue 5 open), and no Lg/Csh can fix
+  it**: its L-match works onto R_in = Rf/(1+A) ~ 1.8 kohm (A = v(out)/v(in) ~ 2.7 at tt), a match
+  Q of ~6, and the layout adds ~80 fF to the ~220 fF input (the two Cc bottom plates alone ~24 fF).
+  `benches.input_network` measures the block's own input at f0 in every view, and
+  `benches.view_distance` turns the two views into exact limits for lossless matching: the
+  drawn die shows -3.0 dB S11 on the schematic's match, and the best one match can give both
+  views is -7.6 dB (CS-LD: -14.3 and -20.2 dB). The off-chip Lg and an on-chip shunt C leave
+  these unchanged, so only R_in or the input's layout C can move them. Lowering R_in needs a
+  smaller Rf, which breaks S12 (<= -30 dB: S12 follows Rf/A; Rf = 4.7 kohm gives -26 dB) or a
+  larger stage gain, which the on-chip tank (Q ~6) and the 1 mW budget hold near 3-4 (5 and 6
+  turn tanks, wider devices and more current were tried in simulation: S12 then sits at
+  -29.5 to -30.5 dB with S11 -10 to -13 on a layout proxy; no margin). Holding the match in both
+  views at tt needs the layout to add <= ~30 fF on rfin and gp. The sign-off test for CR-LM is a
+  strict xfail.
 - Gate resistance: kpex's poly R and the kit's rfmode RG (ngcon=2) overlap in part; shorting
   all extracted rfin resistors lowers CS-LD's NF by 0.2 dB, which bounds the double count
   (kept: pessimistic).
