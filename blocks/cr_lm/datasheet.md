@@ -10,24 +10,24 @@ Layout checks: DRC (full deck) clean, LVS match.
 
 | parameter | brief | limit | schematic tt | schematic worst | extracted tt | extracted worst (corner) | shift at tt | extracted margin | schematic | extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| f0 | 2.45 GHz | >= 2.33 <= 2.57 GHz | 2.431 | 2.365 | 2.276 | 2.231 (ss_85C_1.08V) | -0.155 | -0.0986 | pass | FAIL |
+| f0 | 2.45 GHz | >= 2.33 <= 2.57 GHz | 2.431 | 2.365 | 2.309 | 2.261 (ss_85C_1.08V) | -0.122 | -0.0685 | pass | FAIL |
 | bandwidth | >= 100 MHz | >= 100 MHz | 355 | 355 | 380 | 340 (ss_85C_1.08V) | +25 | 240 | pass | pass |
-| band_in_3dB | containing 2.40-2.4835 GHz | >= 1 | 1 | 1 | 0 | 0 (ss_85C_1.08V) | -1 | -1 | pass | FAIL |
-| S11 | < -10 dB across the band | <= -10 dB | -16.18 | -11.14 | -2.977 | -2.492 (ff_-40C_1.32V) | +13.2 | -7.51 | pass | FAIL |
-| gain | >= 15 dB | >= 15 dB | 23.15 | 20.96 | 16.92 | 14.56 (ss_85C_1.08V) | -6.22 | -0.443 | pass | FAIL |
-| NF | <= 4 dB across the band | <= 4 dB | 2.778 | 3.382 | 3.588 | 4.194 (ss_85C_1.08V) | +0.81 | -0.194 | pass | FAIL |
-| IIP3 | >= -15 dBm | >= -15 dBm | -12.92 | -14.74 | -7.204 | -8.205 (ss_85C_1.08V) | +5.72 | 6.79 | pass | pass |
-| IM3_slope | (designer row: measurement validity) | >= 2.7 <= 3.3 dB/dB | 3.097 | 3.208 | 3.204 | 3.224 (ff_-40C_1.32V) | +0.107 | 0.0761 | pass | pass |
-| power | <= 1 mW from 1.2 V | <= 1 mW | 0.6292 | 0.7478 | 0.6362 | 0.733 (ff_-40C_1.32V) | +0.00702 | 0.267 | pass | pass |
-| mu | (designer row) mu > 1, 0.1-20 GHz | >= 1 | 1.008 | 1.008 | 1.031 | 1.03 (ff_-40C_1.32V) | +0.0233 | 0.0298 | pass | pass |
-| S12 | (designer row) <= -30 dB | <= -30 dB | -33.13 | -30.64 | -34.48 | -34.2 (ss_85C_1.08V) | -1.35 | 4.2 | pass | pass |
+| band_in_3dB | containing 2.40-2.4835 GHz | >= 1 | 1 | 1 | 1 | 0 (ss_85C_1.08V) | +0 | -1 | pass | FAIL |
+| S11 | < -10 dB across the band | <= -10 dB | -16.18 | -11.14 | -3.907 | -3.189 (ff_-40C_1.32V) | +12.3 | -6.81 | pass | FAIL |
+| gain | >= 15 dB | >= 15 dB | 23.15 | 20.96 | 18.02 | 15.74 (ss_85C_1.08V) | -5.12 | 0.738 | pass | pass |
+| NF | <= 4 dB across the band | <= 4 dB | 2.778 | 3.382 | 3.453 | 4.027 (ss_85C_1.08V) | +0.675 | -0.0269 | pass | FAIL |
+| IIP3 | >= -15 dBm | >= -15 dBm | -12.92 | -14.74 | -8.317 | -9.297 (ss_85C_1.08V) | +4.6 | 5.7 | pass | pass |
+| IM3_slope | (designer row: measurement validity) | >= 2.7 <= 3.3 dB/dB | 3.097 | 3.208 | 3.194 | 3.21 (ff_-40C_1.32V) | +0.0963 | 0.0897 | pass | pass |
+| power | <= 1 mW from 1.2 V | <= 1 mW | 0.6292 | 0.7478 | 0.6359 | 0.7325 (ff_-40C_1.32V) | +0.00663 | 0.267 | pass | pass |
+| mu | (designer row) mu > 1, 0.1-20 GHz | >= 1 | 1.008 | 1.008 | 1.033 | 1.031 (ff_-40C_1.32V) | +0.0247 | 0.031 | pass | pass |
+| S12 | (designer row) <= -30 dB | <= -30 dB | -33.13 | -30.64 | -34.84 | -34.6 (ss_85C_1.08V) | -1.7 | 4.6 | pass | pass |
 
 ## mmmc vs extracted-mmmc
 
 | parameter | brief | limit | schematic MC figure | schematic worst | extracted MC figure | extracted worst (corner) | shift at MC figure | extracted margin | schematic | extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 22.18 | 22.18 | 16.47 | 16.47 (tt_20runs) | -5.71 | 1.47 | pass | pass |
-| S11_mc | < -10 dB (under mismatch) | <= -10 dB | -14.35 | -14.35 | -2.929 | -2.929 (tt_20runs) | +11.4 | -7.07 | pass | FAIL |
+| gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 22.18 | 22.18 | 17.58 | 17.58 (tt_20runs) | -4.6 | 2.58 | pass | pass |
+| S11_mc | < -10 dB (under mismatch) | <= -10 dB | -14.35 | -14.35 | -3.834 | -3.834 (tt_20runs) | +10.5 | -6.17 | pass | FAIL |
 
 ## statmc
 
@@ -35,6 +35,14 @@ Layout checks: DRC (full deck) clean, LVS match.
 |---|---|---|---|---|---|---|---|
 | gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 21.61 | 21.61 | tt_200runs | 6.61 | pass |
 | S11_mc | < -10 dB (under mismatch) | <= -10 dB | -13.42 | -13.42 | tt_200runs | 3.42 | pass |
+
+## Input match and the layout (tt, 2.45 GHz)
+
+Input of the block itself at 2.45 GHz, tt (past the pad: parallel Rin || Cin, and the stage's own gain A = v(out)/v(in)). The last two columns are exact for lossless matching at f0 (off-chip Lg, on-chip shunt C: neither changes them, `olta.benches.view_distance`): when the last one is above -10 dB no set of Lg and Csh can meet the S11 row in both views, and only Rin (Rf, the stage gain) or less layout C on the input can.
+
+| block | schematic Rin (ohm) / Cin (fF) / A | extracted Rin / Cin / A | S11 of the drawn die on the schematic's match (dB) | best S11 one lossless match gives both views (dB) |
+|---|---|---|---|---|
+| cr_lm | 1837 / 219 / 2.73 | 1473 / 298 / 2.33 | -3.0 | -7.6 |
 
 ## Noise contributors (schematic, tt, integrated over the band, share of the listed total)
 
@@ -68,14 +76,14 @@ Layout checks: DRC (full deck) clean, LVS match.
 | device | ID (uA) | VGS (V) | VDS (V) | VDSAT (V) | VDS-VDSAT (V) | region |
 |---|---|---|---|---|---|---|
 | xbias.xmr | 16.0 | 0.561 | 0.561 | 0.207 | 0.353 | sat |
-| xbias.xmo | 78.7 | 0.561 | 0.393 | 0.207 | 0.186 | sat |
+| xbias.xmo | 78.7 | 0.561 | 0.394 | 0.207 | 0.186 | sat |
 | xbias.xmd | 0.0 | 0.000 | 0.000 | 0.103 | -0.103 | off (weak inv.) |
 | xmb | 78.7 | 0.559 | 0.558 | 0.168 | 0.390 | sat |
-| xmn | 412.6 | 0.560 | 0.227 | 0.167 | 0.060 | sat |
-| xmnc | 412.6 | 0.570 | 0.416 | 0.161 | 0.254 | sat |
-| xmpc | 435.5 | 0.583 | 0.301 | 0.180 | 0.120 | sat |
-| xmp | 435.5 | 0.551 | 0.247 | 0.181 | 0.066 | sat |
-| xmbs | 22.9 | 0.560 | 0.366 | 0.168 | 0.199 | sat |
+| xmn | 412.3 | 0.560 | 0.227 | 0.167 | 0.060 | sat |
+| xmnc | 412.3 | 0.571 | 0.414 | 0.161 | 0.252 | sat |
+| xmpc | 435.1 | 0.583 | 0.298 | 0.180 | 0.117 | sat |
+| xmp | 435.1 | 0.551 | 0.246 | 0.181 | 0.065 | sat |
+| xmbs | 22.9 | 0.560 | 0.367 | 0.168 | 0.199 | sat |
 
 ![cr_lm_corner_spread](../../docs/img/cr_lm_corner_spread.png)
 ![cr_lm_extracted-mmmc_hist](../../docs/img/cr_lm_extracted-mmmc_hist.png)

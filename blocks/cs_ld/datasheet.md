@@ -10,24 +10,24 @@ Layout checks: DRC (full deck) clean, LVS match.
 
 | parameter | brief | limit | schematic tt | schematic worst | extracted tt | extracted worst (corner) | shift at tt | extracted margin | schematic | extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| f0 | 2.45 GHz | >= 2.33 <= 2.57 GHz | 2.473 | 2.557 | 2.415 | 2.347 (ss_85C_1.08V) | -0.0576 | 0.0172 | pass | pass |
+| f0 | 2.45 GHz | >= 2.33 <= 2.57 GHz | 2.473 | 2.557 | 2.42 | 2.352 (ss_85C_1.08V) | -0.0526 | 0.0221 | pass | pass |
 | bandwidth | >= 100 MHz | >= 100 MHz | 385 | 365 | 380 | 380 (ss_85C_1.08V) | -5 | 280 | pass | pass |
 | band_in_3dB | containing 2.40-2.4835 GHz | >= 1 | 1 | 1 | 1 | 1 (ff_-40C_1.32V) | +0 | 0 | pass | pass |
-| S11 | < -10 dB across the band | <= -10 dB | -14.46 | -12.17 | -15.86 | -15.12 (ff_-40C_1.32V) | -1.4 | 5.12 | pass | pass |
-| gain | >= 15 dB | >= 15 dB | 20.92 | 19.15 | 19.74 | 16.97 (ss_85C_1.08V) | -1.18 | 1.97 | pass | pass |
-| NF | <= 4 dB across the band | <= 4 dB | 2.63 | 3.379 | 2.937 | 3.804 (ss_85C_1.08V) | +0.306 | 0.196 | pass | pass |
-| IIP3 | >= -15 dBm | >= -15 dBm | -9.242 | -13.26 | -8.259 | -9.976 (ff_-40C_1.32V) | +0.983 | 5.02 | pass | pass |
-| IM3_slope | (designer row: measurement validity) | >= 2.7 <= 3.3 dB/dB | 2.98 | 2.846 | 3.059 | 3.089 (ss_85C_1.08V) | +0.0786 | 0.211 | pass | pass |
-| power | <= 1 mW from 1.2 V | <= 1 mW | 0.6598 | 0.9177 | 0.6649 | 0.8075 (ff_-40C_1.32V) | +0.00507 | 0.192 | pass | pass |
-| mu | (designer row) mu > 1, 0.1-20 GHz | >= 1 | 1.011 | 1.009 | 1.056 | 1.056 (ff_-40C_1.32V) | +0.0459 | 0.0561 | pass | pass |
-| S12 | (designer row) <= -30 dB | <= -30 dB | -39.66 | -37.74 | -37.66 | -37.66 (tt_27C_1.2V) | +1.99 | 7.66 | pass | pass |
+| S11 | < -10 dB across the band | <= -10 dB | -14.46 | -12.17 | -16.14 | -15.42 (ff_-40C_1.32V) | -1.68 | 5.42 | pass | pass |
+| gain | >= 15 dB | >= 15 dB | 20.92 | 19.15 | 19.75 | 17.05 (ss_85C_1.08V) | -1.17 | 2.05 | pass | pass |
+| NF | <= 4 dB across the band | <= 4 dB | 2.63 | 3.379 | 2.926 | 3.788 (ss_85C_1.08V) | +0.296 | 0.212 | pass | pass |
+| IIP3 | >= -15 dBm | >= -15 dBm | -9.242 | -13.26 | -8.316 | -9.988 (ff_-40C_1.32V) | +0.926 | 5.01 | pass | pass |
+| IM3_slope | (designer row: measurement validity) | >= 2.7 <= 3.3 dB/dB | 2.98 | 2.846 | 3.056 | 3.088 (ss_85C_1.08V) | +0.0763 | 0.212 | pass | pass |
+| power | <= 1 mW from 1.2 V | <= 1 mW | 0.6598 | 0.9177 | 0.6644 | 0.807 (ff_-40C_1.32V) | +0.00464 | 0.193 | pass | pass |
+| mu | (designer row) mu > 1, 0.1-20 GHz | >= 1 | 1.011 | 1.009 | 1.07 | 1.07 (ss_85C_1.08V) | +0.0595 | 0.07 | pass | pass |
+| S12 | (designer row) <= -30 dB | <= -30 dB | -39.66 | -37.74 | -37.64 | -37.64 (tt_27C_1.2V) | +2.01 | 7.64 | pass | pass |
 
 ## mmmc vs extracted-mmmc
 
 | parameter | brief | limit | schematic MC figure | schematic worst | extracted MC figure | extracted worst (corner) | shift at MC figure | extracted margin | schematic | extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 20.08 | 20.08 | 19.53 | 19.53 (tt_20runs) | -0.549 | 4.53 | pass | pass |
-| S11_mc | < -10 dB (under mismatch) | <= -10 dB | -13.22 | -13.22 | -15.57 | -15.57 (tt_20runs) | -2.35 | 5.57 | pass | pass |
+| gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 20.08 | 20.08 | 19.54 | 19.54 (tt_20runs) | -0.544 | 4.54 | pass | pass |
+| S11_mc | < -10 dB (under mismatch) | <= -10 dB | -13.22 | -13.22 | -15.84 | -15.84 (tt_20runs) | -2.62 | 5.84 | pass | pass |
 
 ## statmc
 
@@ -35,6 +35,14 @@ Layout checks: DRC (full deck) clean, LVS match.
 |---|---|---|---|---|---|---|---|
 | gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 19.13 | 19.13 | tt_200runs | 4.13 | pass |
 | S11_mc | < -10 dB (under mismatch) | <= -10 dB | -12.06 | -12.06 | tt_200runs | 2.06 | pass |
+
+## Input match and the layout (tt, 2.45 GHz)
+
+Input of the block itself at 2.45 GHz, tt (past the pad: parallel Rin || Cin, and the stage's own gain A = v(out)/v(in)). The last two columns are exact for lossless matching at f0 (off-chip Lg, on-chip shunt C: neither changes them, `olta.benches.view_distance`): when the last one is above -10 dB no set of Lg and Csh can meet the S11 row in both views, and only Rin (Rf, the stage gain) or less layout C on the input can.
+
+| block | schematic Rin (ohm) / Cin (fF) / A | extracted Rin / Cin / A | S11 of the drawn die on the schematic's match (dB) | best S11 one lossless match gives both views (dB) |
+|---|---|---|---|---|
+| cs_ld | 658 / 363 / 3.45 | 568 / 402 / 3.19 | -14.3 | -20.2 |
 
 ## Noise contributors (schematic, tt, integrated over the band, share of the listed total)
 
@@ -68,8 +76,8 @@ Layout checks: DRC (full deck) clean, LVS match.
 | xbias.xmo | 80.9 | 0.560 | 0.740 | 0.207 | 0.532 | sat |
 | xbias.xmd | 0.0 | 0.000 | 0.000 | 0.103 | -0.103 | off (weak inv.) |
 | xmb | 80.9 | 0.454 | 0.454 | 0.134 | 0.320 | sat |
-| xm1 | 457.2 | 0.455 | 0.670 | 0.134 | 0.536 | sat |
-| xm2 | 457.2 | 0.528 | 0.521 | 0.134 | 0.387 | sat |
+| xm1 | 456.8 | 0.455 | 0.670 | 0.134 | 0.535 | sat |
+| xm2 | 456.8 | 0.529 | 0.519 | 0.134 | 0.384 | sat |
 
 ![cs_ld_corner_spread](../../docs/img/cs_ld_corner_spread.png)
 ![cs_ld_extracted-mmmc_hist](../../docs/img/cs_ld_extracted-mmmc_hist.png)
