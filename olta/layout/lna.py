@@ -121,7 +121,8 @@ def place_cap(cv: Canvas, row: Row, d: Device, mirror: bool = False) -> None:
     """MIM with its exits on Metal4 pads: bottom plate (second net) on the left,
     top plate on the right, or the other way round if `mirror`."""
     w, l = d.params["w"] * 1e6, d.params["l"] * 1e6
-    p = draw_cap_cmim(cv, row.x + 1.0, 5.0 + row.dy(), w, l, tab="s")
+    local = d.nodes[1] in _local
+    p = draw_cap_cmim(cv, row.x + 1.0, 5.0 + row.dy(), w, l, tab=None if local else "s")
     top = p.top
     if mirror and top.w >= MIRROR_MIN_W:
         pad_b = Box(p.bottom.x1 - 3.5, p.bottom.y0, p.bottom.x1 - 0.5, p.bottom.y1)
@@ -135,7 +136,10 @@ def place_cap(cv: Canvas, row: Row, d: Device, mirror: bool = False) -> None:
     strap = _first_track(d.nodes[0])
     if not strap:
         _stack_to_m4(cv, pad_t, "TopMetal2")
-    _stack_to_m4(cv, pad_b, "Metal5")
+    if local:
+        pad_b = p.bottom           # the whole Metal5 plate: _route_gp joins it at its edge
+    else:
+        _stack_to_m4(cv, pad_b, "Metal5")
     row.terms += [Term(d.nodes[0], pad_t, strap=strap), Term(d.nodes[1], pad_b)]
     row.x = snap(max(p.bbox.x1, tab.x1) + DEV_GAP)
     row.done(tab.y1)
@@ -196,6 +200,10 @@ def draw_lna(block: str, fault: str | None = None) -> Canvas:
     sub = parse(block)
     _light.clear()
     _light.update(LIGHT_NETS | BLOCK_LIGHT.get(block, frozenset()))
+    _narrow.clear()
+    _narrow.update(BLOCK_NARROW.get(block, frozenset()))
+    _local.clear()
+    _local.update(BLOCK_LOCAL.get(block, frozenset()))
     probe = Row()
     _place_row(Canvas(block), probe, sub, block, fault)
     cv = Canvas(block)
@@ -340,6 +348,10 @@ HEAVY_STUB_W = 2.4    # Metal4+Metal5 stub width of a heavy net (um): TopVia1 co
 HEAVY_GAP = 5.0       # track-to-track space next to a heavy track (um): sidewall coupling
 STUB_GAP = 1.0        # wanted space from a heavy stub to its neighbours (um): coupling
 _light = set(LIGHT_NETS)   # set per block by draw_lna
+# nets joined locally in the row (no channel track or stubs): CR-LM's gp, whose every
+# fF to ground loads the input through Cc (see _route_gp)
+BLOCK_LOCAL = {"cr_lm": frozenset({"gp"})}
+_local: set[str] = set()
 
 
 def heavy(net: str) -> bool:
@@ -357,6 +369,15 @@ MIN_HEAVY_STUB_W = 0.65   # narrowest Metal5 stub that still takes a TopVia1 (0.
 # high-impedance RF nets (the tank node): stubs at MIN_HEAVY_STUB_W, since a few
 # ohms in series with the cascode drain cost nothing while every fF detunes the tank
 HIGH_Z = frozenset({"out"})
+# per block, nets drawn like HIGH_Z (narrow TopMetal2 track, narrow Metal5 stubs): CR-LM's
+# rfin carries only the input's RF current (gate, MIM plates) while its every fF adds
+# to the input C the L-match has to absorb
+BLOCK_NARROW = {"cr_lm": frozenset({"rfin"})}
+_narrow: set[str] = set()
+
+
+def _hz(net: str) -> bool:
+    return net in HIGH_Z or net in _narrow
 
 
 def _stub_widths(stubs: list) -> list[float]:
@@ -364,7 +385,7 @@ def _stub_widths(stubs: list) -> list[float]:
     stub's centre) where a neighbouring stub or pad is closer than Mn.e; thin
     stubs and heavy ones that cannot keep MIN_HEAVY_STUB_W get STUB_W."""
     space = rule("Mn_e")
-    w = [(MIN_HEAVY_STUB_W if st[0] in HIGH_Z else HEAVY_STUB_W) if st[5] else STUB_W for st in stubs]
+    w = [(MIN_HEAVY_STUB_W if _hz(st[0]) else HEAVY_STUB_W) if st[5] else STUB_W for st in stubs]
 
     def extent(i: int, wi: float) -> tuple[float, float]:
         _, x, _, _, pad, _ = stubs[i]
@@ -398,7 +419,7 @@ def _stub_widths(stubs: list) -> list[float]:
 
 
 def _track_w(net: str) -> float:
-    return (HIGH_Z_W if net in HIGH_Z else HEAVY_W) if heavy(net) else TRACK_W
+    return (HIGH_Z_W if _hz(net) else HEAVY_W) if heavy(net) else TRACK_W
 
 
 def _track_layout(nets: list[str], y0: float) -> tuple[dict, dict, float]:
@@ -427,7 +448,7 @@ def _ends(b: Box, h: float) -> list[Box]:
 
 
 def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None) -> None:
-    nets = _order({t.net for t in row.terms} | {n for d in inductors for n in d.nodes[:2]} | set(sub.pins))
+    nets = _order({t.net for t in row.terms if t.net not in _local} | {n for d in inductors for n in d.nodes[:2]} | set(sub.pins))
     y0 = snap(row.y_top + 4.0)
     track_y, track_w, y_top = _track_layout(nets, y0)
     y_above = snap(y_top + 4.0)
@@ -437,7 +458,7 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
     upper, leads = _inductors(cv, inductors, y_above, below, caps, nets)
     upper += _pads(cv, [p for p in sub.pins if not heavy(p)], y_above, below, upper, leads)
     stubs = [(t.net, t.pad.cx, t.pad.y0, True, t.pad, heavy(t.net) if t.heavy is None else t.heavy)
-             for t in row.terms if not t.strap]
+             for t in row.terms if not t.strap and t.net not in _local]
     stubs += [(n, x, y, False, None, heavy(n)) for n, x, y, top in upper if not (top and heavy(n))]
     widths = _stub_widths(stubs)
     risers = [(n, x, y) for n, x, y, top in upper if top and heavy(n)]
@@ -456,7 +477,7 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
             # Via4 along the stub, kept 0.3 um off the end stacks' own Via4 arrays
             v = Box(stub.x0, pad.y1 + 0.3, stub.x1, stub.y1) if below_ else Box(stub.x0, stub.y0, stub.x1, y - 0.3)
             ends = _ends(v, 3.0)          # M4 || M5 joined at both ends only (via count)
-            if net in HIGH_Z and below_ and ends:
+            if _hz(net) and below_ and ends:
                 # Metal5 alone carries the run (farther from the substrate: less C; the
                 # R costs nothing here), Metal4 only where it meets the pad
                 ends = ends[:1]
@@ -496,7 +517,50 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
             for a, b in runs:
                 cv.via_array("TopVia2", cv.rect("TopMetal1", Box(a, t1.y0, b, t1.y1)))
     _track_pins(cv, [p for p in sub.pins if heavy(p)], row.terms, track_y, track_w, span)
+    for net in sorted(_local):
+        _route_gp(cv, [t for t in row.terms if t.net == net], [t for t in row.terms if t.net != net], y0)
     _route_faults(cv, fault, track_y, span)
+
+
+GP_M5_W = 1.0          # Metal5 width of the local gp route (um)
+
+
+def _route_gp(cv: Canvas, terms: list[Term], others: list[Term], y_channel: float) -> None:
+    """CR-LM's gp without a channel track or tabs: the Cc bottom plates (Metal5,
+    drawn without tab) joined edge to edge by a Metal5 bridge, which runs on east
+    just below the pads of the next item (the Mp stack) to under the Mp gate
+    pad and straight up over it (Via4 onto the pad); from there up to a
+    TopMetal1 run just below the channel (above every row item, under no track)
+    east to the Rf end, met through a Metal5/Metal4 landing (TopVia1, Via4) on
+    the Rf pad's Metal4 riser."""
+    caps = sorted((t for t in terms if not t.rf and t.pad.h > 3.0 and t.pad.w > 3.0), key=lambda t: t.pad.cx)
+    gate = [t for t in terms if t.rf]
+    res = [t for t in terms if t not in caps and t not in gate]
+    if len(gate) != 1 or not caps or len(res) != 1:
+        raise OltaError(f"gp local route: unexpected terminals {[(t.net, t.pad) for t in terms]}")
+    g, r = gate[0].pad, res[0].pad
+    c0, c1 = caps[0].pad, caps[-1].pad
+    hw = GP_M5_W / 2
+    if not c1.x1 < g.cx < r.cx:
+        raise OltaError("gp local route: caps not west of the Mp gate and Rf")
+    block = [t.pad for t in others if t.pad.x1 > c1.x1 - 1e-6 and t.pad.x0 < g.x1 + 1.0]
+    yb1 = snap(min([o.y0 for o in block] + [c1.y1]) - 0.5)
+    yb0 = snap(yb1 - GP_M5_W)
+    if any(yb0 < c.pad.y0 or yb1 > c.pad.y1 for c in caps):
+        raise OltaError("gp local route: bridge outside the cap plates")
+    cv.rect("Metal5", Box(c0.x1 - 0.5, yb0, snap(g.cx + hw), yb1))      # plate to plate, on east
+    ty0 = snap(y_channel - rule("TM1_b") - 0.1 - rule("TM1_a") - 0.06)  # TopMetal1 run, clear of the track landings
+    ty1 = snap(y_channel - rule("TM1_b") - 0.1)
+    lw = snap(rule("TV1_a") + 2 * rule("TV1_d") + 0.4)                  # Metal5 landing for TopVia1
+    cv.rect("Metal5", Box(snap(g.cx - hw), yb0, snap(g.cx + hw), ty1))     # up over the gate pad
+    cv.rect("Metal5", g)
+    cv.via_array("Via4", g)
+    cv.rect("TopMetal1", Box(snap(g.cx - lw / 2), ty0, snap(r.cx + lw / 2), ty1))
+    for x in (g.cx, r.cx):
+        land = cv.rect("Metal5", Box(snap(x - lw / 2), ty0, snap(x + lw / 2), ty1))
+        cv.via_array("TopVia1", land, enc=rule("TV1_d"))
+    cv.rect("Metal4", Box(r.x0, r.y0, r.x1, ty1))                       # Rf pad riser
+    cv.via_array("Via4", cv.rect("Metal4", Box(snap(r.cx - lw / 2), ty0, snap(r.cx + lw / 2), ty1)))
 
 
 def _track_pins(cv: Canvas, pins: list[str], terms: list[Term], track_y: dict, track_w: dict,
@@ -614,7 +678,7 @@ def _taken(below: list[tuple[str, float]], net: str, riser: bool, order: list[st
     its own net's stubs and over those of the tracks below (no track run: no C, no R)."""
     if not (riser and heavy(net)):
         return [x for _, x in below]
-    return [x for n, x in below if order.index(n) > order.index(net)]
+    return [x for n, x in below if n in order and order.index(n) > order.index(net)]
 
 
 def _tank(cv: Canvas, d: Device, cap: Device | None, cx: float, y: float):

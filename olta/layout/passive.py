@@ -33,7 +33,8 @@ class CapPorts:
 
 def draw_cap_cmim(cv: Canvas, x: float, y: float, w_um: float, l_um: float, tab: str = "s") -> CapPorts:
     """MIM w x l (um) with lower-left corner at (x, y); bottom-plate tab on side
-    `tab` ('s' south or 'n' north)."""
+    `tab` ('s' south or 'n' north), or none (tab=None: the plate itself is the port,
+    for a net joined on Metal5 straight at the plate's edge)."""
     w, l = snap(w_um), snap(l_um)
     if w * l > rule("Mim_g"):
         raise OltaError(f"MIM {w}x{l} um exceeds the per-device area limit MIM.g")
@@ -45,6 +46,8 @@ def draw_cap_cmim(cv: Canvas, x: float, y: float, w_um: float, l_um: float, tab:
     top2 = cv.rect("TopMetal2", mim)
     cv.via_array("TopVia2", top1)
     tab_len = 2.0                        # um, bottom-plate tab beyond the Metal5 plate
+    if tab is None:
+        return CapPorts(top2, bot, bot)
     if tab == "s":
         t = cv.rect("Metal5", Box(bot.x0, bot.y0 - tab_len, bot.x1, bot.y0))
     else:
