@@ -54,6 +54,7 @@ class Row:
     # dys[k] so that all tops meet the channel (short stubs: less R and C)
     tops: list[float] = field(default_factory=list)
     dys: list[float] | None = None
+    plates: dict = field(default_factory=dict)   # device name -> last instance's top plate (chained Cc)
 
     def dy(self) -> float:
         return self.dys[len(self.tops)] if self.dys is not None else 0.0
@@ -122,8 +123,21 @@ def place_cap(cv: Canvas, row: Row, d: Device, mirror: bool = False) -> None:
     top plate on the right, or the other way round if `mirror`."""
     w, l = d.params["w"] * 1e6, d.params["l"] * 1e6
     local = d.nodes[1] in _local
-    p = draw_cap_cmim(cv, row.x + 1.0, 5.0 + row.dy(), w, l, tab=None if local else "s")
+    bare = d.nodes[0] in _narrow          # TopMetal1 top plate only: no TopMetal2 over it (fringe C)
+    p = draw_cap_cmim(cv, row.x + 1.0, 5.0 + row.dy(), w, l, tab=None if local else "s", top2=not bare)
     top = p.top
+    base = d.name.rsplit("_", 1)[0]
+    prev = row.plates.get(base)
+    if bare and local and prev is not None and abs(prev.y0 - top.y0) < 1e-6:
+        # next instance of a chained Cc: its TopMetal1 plate joins the previous one's
+        # edge to edge (no tab, strap or track run of its own)
+        cv.rect("TopMetal1", Box(prev.x1, snap(top.cy - 2.0), top.x0, snap(top.cy + 2.0)))
+        row.plates[base] = top
+        row.terms.append(Term(d.nodes[1], p.bottom))
+        row.x = snap(p.bbox.x1 + DEV_GAP)
+        row.done(snap(top.y1 + rule("Mim_c") + 6.0))
+        return
+    row.plates[base] = top
     if mirror and top.w >= MIRROR_MIN_W:
         pad_b = Box(p.bottom.x1 - 3.5, p.bottom.y0, p.bottom.x1 - 0.5, p.bottom.y1)
         tab = cv.rect("TopMetal2", Box(top.x0, top.y1, top.x0 + 3.0, top.y1 + rule("Mim_c") + 6.0))
@@ -133,6 +147,9 @@ def place_cap(cv: Canvas, row: Row, d: Device, mirror: bool = False) -> None:
         px0 = max(top.x1 - 3.0, pad_b.x1 + 1.0)          # keep the two stubs apart on small caps
         tab = cv.rect("TopMetal2", Box(top.x1 - 3.0, top.y1, px0 + 3.0, top.y1 + rule("Mim_c") + 6.0))
     pad_t = Box(px0, tab.y1 - 3.0, px0 + 3.0, tab.y1)
+    if bare:                              # the tab reaches onto the TopMetal1 plate: TopVia2 there
+        cv.rect("TopMetal2", Box(tab.x0, max(top.y0, top.y1 - 3.0), tab.x1, top.y1))
+        cv.via_array("TopVia2", Box(max(tab.x0, top.x0), max(top.y0, top.y1 - 3.0), min(tab.x1, top.x1), top.y1))
     strap = _first_track(d.nodes[0])
     if not strap:
         _stack_to_m4(cv, pad_t, "TopMetal2")

@@ -31,7 +31,8 @@ class CapPorts:
     bbox: Box
 
 
-def draw_cap_cmim(cv: Canvas, x: float, y: float, w_um: float, l_um: float, tab: str = "s") -> CapPorts:
+def draw_cap_cmim(cv: Canvas, x: float, y: float, w_um: float, l_um: float, tab: str | None = "s",
+                  top2: bool = True) -> CapPorts:
     """MIM w x l (um) with lower-left corner at (x, y); bottom-plate tab on side
     `tab` ('s' south or 'n' north), or none (tab=None: the plate itself is the port,
     for a net joined on Metal5 straight at the plate's edge)."""
@@ -43,16 +44,22 @@ def draw_cap_cmim(cv: Canvas, x: float, y: float, w_um: float, l_um: float, tab:
     enc = max(rule("Mim_d"), rule("TV1_d"))
     _vmim_array(cv, mim.grow(-enc))
     top1 = cv.rect("TopMetal1", mim)
+    if not top2:            # TopMetal1 plate only (less fringe C); the caller joins it by TopVia2
+        return CapPorts(top1, bot, bot) if tab is None else CapPorts(top1, *_tab(cv, bot, tab))
     top2 = cv.rect("TopMetal2", mim)
     cv.via_array("TopVia2", top1)
-    tab_len = 2.0                        # um, bottom-plate tab beyond the Metal5 plate
     if tab is None:
         return CapPorts(top2, bot, bot)
+    return CapPorts(top2, *_tab(cv, bot, tab))
+
+
+def _tab(cv: Canvas, bot: Box, tab: str) -> tuple[Box, Box]:
+    tab_len = 2.0                        # um, bottom-plate tab beyond the Metal5 plate
     if tab == "s":
         t = cv.rect("Metal5", Box(bot.x0, bot.y0 - tab_len, bot.x1, bot.y0))
     else:
         t = cv.rect("Metal5", Box(bot.x0, bot.y1, bot.x1, bot.y1 + tab_len))
-    return CapPorts(top2, t, bot.union(t))
+    return t, bot.union(t)
 
 
 def _vmim_array(cv: Canvas, b: Box) -> None:
