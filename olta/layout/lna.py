@@ -186,9 +186,12 @@ def place_rppd(cv: Canvas, row: Row, d: Device, fault: str | None) -> None:
     pad_a = _stack_to_m4(cv, Box(a_ext.x0, a_ext.y0, a_ext.x0 + 0.6, a_ext.y1), "Metal1")
     b_ext = cv.rect("Metal1", Box(p.b.x0, p.b.y0, p.b.x1 + 1.2, p.b.y1))
     pad_b = _stack_to_m4(cv, Box(b_ext.x1 - 0.6, b_ext.y0, b_ext.x1, b_ext.y1), "Metal1")
-    row.terms.append(Term(d.nodes[0], pad_a))
+    na, nb = d.nodes[0], d.nodes[1]
+    if nb in _local:          # local net at the bottom head (next to the row's local route), other net on top
+        na, nb = nb, na
+    row.terms.append(Term(na, pad_a))
     if fault != "open_net":
-        row.terms.append(Term(d.nodes[1], pad_b))
+        row.terms.append(Term(nb, pad_b))
     row.x = snap(max(p.bbox.x1, b_ext.x1) + DEV_GAP + 1.0)
     row.done(p.bbox.y1)
 
@@ -241,7 +244,7 @@ def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list
     tops, bottoms = _stacks(sub)
     tanks = _tank_caps(sub)
     flow = _flow(sub)
-    for d in sorted((d for d in sub.devices if d.name not in bottoms), key=lambda d: (_rank(d, sub.pins), flow(d))):
+    for d in sorted((d for d in sub.devices if d.name not in bottoms), key=lambda d: (_rank(d, sub.pins), flow(d), _local_first(d))):
         if d.name in tops:
             b = tops[d.name]
             kind = "n" if d.kind.endswith("nmos") else "p"
@@ -308,6 +311,12 @@ def _flow(sub):
         ns = nets.get(d.name, set())
         return sum(level.get(n, far) for n in ns) / len(ns) if ns else far
     return key
+
+
+def _local_first(d: Device) -> int:
+    """Tie-break: a resistor on a local net (CR-LM's Rf on gp) before the transistors of
+    equal flow, so it sits between the Cc plates and the Mp stack (_route_gp)."""
+    return 0 if d.kind == "rppd" and set(d.nodes[:2]) & _local else 1
 
 
 def _rank(d: Device, pins: list[str]) -> int:
@@ -535,21 +544,20 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
                 cv.via_array("TopVia2", cv.rect("TopMetal1", Box(a, t1.y0, b, t1.y1)))
     _track_pins(cv, [p for p in sub.pins if heavy(p)], row.terms, track_y, track_w, span)
     for net in sorted(_local):
-        _route_gp(cv, [t for t in row.terms if t.net == net], [t for t in row.terms if t.net != net], y0)
+        _route_gp(cv, [t for t in row.terms if t.net == net], [t for t in row.terms if t.net != net])
     _route_faults(cv, fault, track_y, span)
 
 
 GP_M5_W = 1.0          # Metal5 width of the local gp route (um)
 
 
-def _route_gp(cv: Canvas, terms: list[Term], others: list[Term], y_channel: float) -> None:
-    """CR-LM's gp without a channel track or tabs: the Cc bottom plates (Metal5,
-    drawn without tab) joined edge to edge by a Metal5 bridge, which runs on east
-    just below the pads of the next item (the Mp stack) to under the Mp gate
-    pad and straight up over it (Via4 onto the pad); from there up to a
-    TopMetal1 run just below the channel (above every row item, under no track)
-    east to the Rf end, met through a Metal5/Metal4 landing (TopVia1, Via4) on
-    the Rf pad's Metal4 riser."""
+def _route_gp(cv: Canvas, terms: list[Term], others: list[Term]) -> None:
+    """CR-LM's gp without a channel track or tabs, all on Metal5 in the row: the Cc
+    bottom plates (drawn without tab) joined edge to edge by a Metal5 bridge, which
+    runs on east (over Rf, placed next) just below the pads of the Mp stack to
+    under the Mp gate pad and straight up over it (Via4 onto the pad); Rf's gp
+    end (its bottom head: place_rppd) joins the last plate's corner by a short
+    Metal5 L from a Via4 landing on its Metal4 pad riser."""
     caps = sorted((t for t in terms if not t.rf and t.pad.h > 3.0 and t.pad.w > 3.0), key=lambda t: t.pad.cx)
     gate = [t for t in terms if t.rf]
     res = [t for t in terms if t not in caps and t not in gate]
@@ -558,26 +566,25 @@ def _route_gp(cv: Canvas, terms: list[Term], others: list[Term], y_channel: floa
     g, r = gate[0].pad, res[0].pad
     c0, c1 = caps[0].pad, caps[-1].pad
     hw = GP_M5_W / 2
-    if not c1.x1 < g.cx < r.cx:
-        raise OltaError("gp local route: caps not west of the Mp gate and Rf")
+    if not c1.x1 < r.cx < g.cx or r.y1 > c1.y0:
+        raise OltaError("gp local route: expected caps, Rf (gp end below the plates), Mp gate west to east")
     block = [t.pad for t in others if t.pad.x1 > c1.x1 - 1e-6 and t.pad.x0 < g.x1 + 1.0]
     yb1 = snap(min([o.y0 for o in block] + [c1.y1]) - 0.5)
     yb0 = snap(yb1 - GP_M5_W)
     if any(yb0 < c.pad.y0 or yb1 > c.pad.y1 for c in caps):
         raise OltaError("gp local route: bridge outside the cap plates")
     cv.rect("Metal5", Box(c0.x1 - 0.5, yb0, snap(g.cx + hw), yb1))      # plate to plate, on east
-    ty0 = snap(y_channel - rule("TM1_b") - 0.1 - rule("TM1_a") - 0.06)  # TopMetal1 run, clear of the track landings
-    ty1 = snap(y_channel - rule("TM1_b") - 0.1)
-    lw = snap(rule("TV1_a") + 2 * rule("TV1_d") + 0.4)                  # Metal5 landing for TopVia1
-    cv.rect("Metal5", Box(snap(g.cx - hw), yb0, snap(g.cx + hw), ty1))     # up over the gate pad
+    cv.rect("Metal5", Box(snap(g.cx - hw), yb0, snap(g.cx + hw), g.y1))    # up over the gate pad
     cv.rect("Metal5", g)
     cv.via_array("Via4", g)
-    cv.rect("TopMetal1", Box(snap(g.cx - lw / 2), ty0, snap(r.cx + lw / 2), ty1))
-    for x in (g.cx, r.cx):
-        land = cv.rect("Metal5", Box(snap(x - lw / 2), ty0, snap(x + lw / 2), ty1))
-        cv.via_array("TopVia1", land, enc=rule("TV1_d"))
-    cv.rect("Metal4", Box(r.x0, r.y0, r.x1, ty1))                       # Rf pad riser
-    cv.via_array("Via4", cv.rect("Metal4", Box(snap(r.cx - lw / 2), ty0, snap(r.cx + lw / 2), ty1)))
+    lw = snap(rule("TV1_a") + 2 * rule("TV1_d") + 0.4)                  # Via4 landing (um)
+    land = Box(snap(r.cx - lw / 2), r.y0, snap(r.cx + lw / 2), snap(r.y0 + lw))
+    cv.rect("Metal4", Box(r.x0, r.y0, r.x1, land.y1))
+    cv.rect("Metal4", land)
+    cv.rect("Metal5", land)
+    cv.via_array("Via4", land)
+    cv.rect("Metal5", Box(snap(c1.x1 - 1.0), land.y0, land.x1, land.y1))          # west under the plate corner
+    cv.rect("Metal5", Box(snap(c1.x1 - 1.0), land.y0, c1.x1, snap(c1.y0 + 1.0)))  # up into the plate
 
 
 def _track_pins(cv: Canvas, pins: list[str], terms: list[Term], track_y: dict, track_w: dict,
