@@ -395,6 +395,7 @@ MIN_HEAVY_STUB_W = 0.65   # narrowest Metal5 stub that still takes a TopVia1 (0.
 # high-impedance RF nets (the tank node): stubs at MIN_HEAVY_STUB_W, since a few
 # ohms in series with the cascode drain cost nothing while every fF detunes the tank
 HIGH_Z = frozenset({"out"})
+NARROW_FIRST_GAP = 2.0   # row top to a narrow first track (um): TM2.b to the strap tabs
 # per block, nets drawn like HIGH_Z (narrow TopMetal2 track, narrow Metal5 stubs): CR-LM's
 # rfin carries only the input's RF current (gate, MIM plates) while its every fF adds
 # to the input C the L-match has to absorb
@@ -475,7 +476,8 @@ def _ends(b: Box, h: float) -> list[Box]:
 
 def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None) -> None:
     nets = _order({t.net for t in row.terms if t.net not in _local} | {n for d in inductors for n in d.nodes[:2]} | set(sub.pins))
-    y0 = snap(row.y_top + 4.0)
+    # a narrow first track (CR-LM's rfin) right above the row: its straps and stubs shrink
+    y0 = snap(row.y_top + (NARROW_FIRST_GAP if nets and nets[0] in _narrow else 4.0))
     track_y, track_w, y_top = _track_layout(nets, y0)
     y_above = snap(y_top + 4.0)
     below = [(t.net, t.pad.cx) for t in row.terms]
