@@ -13,6 +13,10 @@ Floorplan (um, y up):
     pin pads, each placed over its net's stubs, and the tank inductor with its
     tank cap right under its leads (direct TopMetal joins: the tank loop carries
     no routing); light pads drop on Metal4, the tank on TopMetal1 risers.
+  * CR-LM's input side: gp has no track (BLOCK_LOCAL, _route_gp: Cc plates, Rf's
+    bottom head and the Mp gate joined on Metal5 inside the row), rfin is a narrow
+    (2 um) TopMetal2 track 2 um above the row (BLOCK_NARROW), its MIM top plates
+    TopMetal1 only, the Cc instances chained plate to plate.
 Vertical stubs never share an x position, tracks never share a y, so the only
 contacts are the intended vias at stub/track crossings.
 """
