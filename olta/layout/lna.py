@@ -13,6 +13,10 @@ Floorplan (um, y up):
     pin pads, each placed over its net's stubs, and the tank inductor with its
     tank cap right under its leads (direct TopMetal joins: the tank loop carries
     no routing); light pads drop on Metal4, the tank on TopMetal1 risers.
+  * CR-LM's input side: gp has no track (BLOCK_LOCAL, _route_gp: Cc plates, Rf's
+    bottom head and the Mp gate joined on Metal5 inside the row), rfin is a narrow
+    (2 um) TopMetal2 track 2 um above the row (BLOCK_NARROW), its MIM top plates
+    TopMetal1 only, the Cc instances chained plate to plate.
 Vertical stubs never share an x position, tracks never share a y, so the only
 contacts are the intended vias at stub/track crossings.
 """
@@ -54,6 +58,7 @@ class Row:
     # dys[k] so that all tops meet the channel (short stubs: less R and C)
     tops: list[float] = field(default_factory=list)
     dys: list[float] | None = None
+    plates: dict = field(default_factory=dict)   # device name -> last instance's top plate (chained Cc)
 
     def dy(self) -> float:
         return self.dys[len(self.tops)] if self.dys is not None else 0.0
@@ -121,8 +126,22 @@ def place_cap(cv: Canvas, row: Row, d: Device, mirror: bool = False) -> None:
     """MIM with its exits on Metal4 pads: bottom plate (second net) on the left,
     top plate on the right, or the other way round if `mirror`."""
     w, l = d.params["w"] * 1e6, d.params["l"] * 1e6
-    p = draw_cap_cmim(cv, row.x + 1.0, 5.0 + row.dy(), w, l, tab="s")
+    local = d.nodes[1] in _local
+    bare = d.nodes[0] in _narrow          # TopMetal1 top plate only: no TopMetal2 over it (fringe C)
+    p = draw_cap_cmim(cv, row.x + 1.0, 5.0 + row.dy(), w, l, tab=None if local else "s", top2=not bare)
     top = p.top
+    base = d.name.rsplit("_", 1)[0]
+    prev = row.plates.get(base)
+    if bare and local and prev is not None and abs(prev.y0 - top.y0) < 1e-6:
+        # next instance of a chained Cc: its TopMetal1 plate joins the previous one's
+        # edge to edge (no tab, strap or track run of its own)
+        cv.rect("TopMetal1", Box(prev.x1, snap(top.cy - 2.0), top.x0, snap(top.cy + 2.0)))
+        row.plates[base] = top
+        row.terms.append(Term(d.nodes[1], p.bottom))
+        row.x = snap(p.bbox.x1 + DEV_GAP)
+        row.done(snap(top.y1 + rule("Mim_c") + 6.0))
+        return
+    row.plates[base] = top
     if mirror and top.w >= MIRROR_MIN_W:
         pad_b = Box(p.bottom.x1 - 3.5, p.bottom.y0, p.bottom.x1 - 0.5, p.bottom.y1)
         tab = cv.rect("TopMetal2", Box(top.x0, top.y1, top.x0 + 3.0, top.y1 + rule("Mim_c") + 6.0))
@@ -132,10 +151,16 @@ def place_cap(cv: Canvas, row: Row, d: Device, mirror: bool = False) -> None:
         px0 = max(top.x1 - 3.0, pad_b.x1 + 1.0)          # keep the two stubs apart on small caps
         tab = cv.rect("TopMetal2", Box(top.x1 - 3.0, top.y1, px0 + 3.0, top.y1 + rule("Mim_c") + 6.0))
     pad_t = Box(px0, tab.y1 - 3.0, px0 + 3.0, tab.y1)
+    if bare:                              # the tab reaches onto the TopMetal1 plate: TopVia2 there
+        cv.rect("TopMetal2", Box(tab.x0, max(top.y0, top.y1 - 3.0), tab.x1, top.y1))
+        cv.via_array("TopVia2", Box(max(tab.x0, top.x0), max(top.y0, top.y1 - 3.0), min(tab.x1, top.x1), top.y1))
     strap = _first_track(d.nodes[0])
     if not strap:
         _stack_to_m4(cv, pad_t, "TopMetal2")
-    _stack_to_m4(cv, pad_b, "Metal5")
+    if local:
+        pad_b = p.bottom           # the whole Metal5 plate: _route_gp joins it at its edge
+    else:
+        _stack_to_m4(cv, pad_b, "Metal5")
     row.terms += [Term(d.nodes[0], pad_t, strap=strap), Term(d.nodes[1], pad_b)]
     row.x = snap(max(p.bbox.x1, tab.x1) + DEV_GAP)
     row.done(tab.y1)
@@ -165,9 +190,12 @@ def place_rppd(cv: Canvas, row: Row, d: Device, fault: str | None) -> None:
     pad_a = _stack_to_m4(cv, Box(a_ext.x0, a_ext.y0, a_ext.x0 + 0.6, a_ext.y1), "Metal1")
     b_ext = cv.rect("Metal1", Box(p.b.x0, p.b.y0, p.b.x1 + 1.2, p.b.y1))
     pad_b = _stack_to_m4(cv, Box(b_ext.x1 - 0.6, b_ext.y0, b_ext.x1, b_ext.y1), "Metal1")
-    row.terms.append(Term(d.nodes[0], pad_a))
+    na, nb = d.nodes[0], d.nodes[1]
+    if nb in _local:          # local net at the bottom head (next to the row's local route), other net on top
+        na, nb = nb, na
+    row.terms.append(Term(na, pad_a))
     if fault != "open_net":
-        row.terms.append(Term(d.nodes[1], pad_b))
+        row.terms.append(Term(nb, pad_b))
     row.x = snap(max(p.bbox.x1, b_ext.x1) + DEV_GAP + 1.0)
     row.done(p.bbox.y1)
 
@@ -196,6 +224,10 @@ def draw_lna(block: str, fault: str | None = None) -> Canvas:
     sub = parse(block)
     _light.clear()
     _light.update(LIGHT_NETS | BLOCK_LIGHT.get(block, frozenset()))
+    _narrow.clear()
+    _narrow.update(BLOCK_NARROW.get(block, frozenset()))
+    _local.clear()
+    _local.update(BLOCK_LOCAL.get(block, frozenset()))
     probe = Row()
     _place_row(Canvas(block), probe, sub, block, fault)
     cv = Canvas(block)
@@ -216,7 +248,7 @@ def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list
     tops, bottoms = _stacks(sub)
     tanks = _tank_caps(sub)
     flow = _flow(sub)
-    for d in sorted((d for d in sub.devices if d.name not in bottoms), key=lambda d: (_rank(d, sub.pins), flow(d))):
+    for d in sorted((d for d in sub.devices if d.name not in bottoms), key=lambda d: (_rank(d, sub.pins), flow(d), _local_first(d))):
         if d.name in tops:
             b = tops[d.name]
             kind = "n" if d.kind.endswith("nmos") else "p"
@@ -285,6 +317,12 @@ def _flow(sub):
     return key
 
 
+def _local_first(d: Device) -> int:
+    """Tie-break: a resistor on a local net (CR-LM's Rf on gp) before the transistors of
+    equal flow, so it sits between the Cc plates and the Mp stack (_route_gp)."""
+    return 0 if d.kind == "rppd" and set(d.nodes[:2]) & _local else 1
+
+
 def _rank(d: Device, pins: list[str]) -> int:
     """0: bias only (light nets and supplies), 1: touches an RF net, 2: supplies only."""
     nets = set(d.nodes[:2] if d.kind in ("cap_cmim", "rppd", "inductor") else d.nodes)
@@ -340,6 +378,10 @@ HEAVY_STUB_W = 2.4    # Metal4+Metal5 stub width of a heavy net (um): TopVia1 co
 HEAVY_GAP = 5.0       # track-to-track space next to a heavy track (um): sidewall coupling
 STUB_GAP = 1.0        # wanted space from a heavy stub to its neighbours (um): coupling
 _light = set(LIGHT_NETS)   # set per block by draw_lna
+# nets joined locally in the row (no channel track or stubs): CR-LM's gp, whose every
+# fF to ground loads the input through Cc (see _route_gp)
+BLOCK_LOCAL = {"cr_lm": frozenset({"gp"})}
+_local: set[str] = set()
 
 
 def heavy(net: str) -> bool:
@@ -357,6 +399,16 @@ MIN_HEAVY_STUB_W = 0.65   # narrowest Metal5 stub that still takes a TopVia1 (0.
 # high-impedance RF nets (the tank node): stubs at MIN_HEAVY_STUB_W, since a few
 # ohms in series with the cascode drain cost nothing while every fF detunes the tank
 HIGH_Z = frozenset({"out"})
+NARROW_FIRST_GAP = 2.0   # row top to a narrow first track (um): TM2.b to the strap tabs
+# per block, nets drawn like HIGH_Z (narrow TopMetal2 track, narrow Metal5 stubs): CR-LM's
+# rfin carries only the input's RF current (gate, MIM plates) while its every fF adds
+# to the input C the L-match has to absorb
+BLOCK_NARROW = {"cr_lm": frozenset({"rfin"})}
+_narrow: set[str] = set()
+
+
+def _hz(net: str) -> bool:
+    return net in HIGH_Z or net in _narrow
 
 
 def _stub_widths(stubs: list) -> list[float]:
@@ -364,7 +416,7 @@ def _stub_widths(stubs: list) -> list[float]:
     stub's centre) where a neighbouring stub or pad is closer than Mn.e; thin
     stubs and heavy ones that cannot keep MIN_HEAVY_STUB_W get STUB_W."""
     space = rule("Mn_e")
-    w = [(MIN_HEAVY_STUB_W if st[0] in HIGH_Z else HEAVY_STUB_W) if st[5] else STUB_W for st in stubs]
+    w = [(MIN_HEAVY_STUB_W if _hz(st[0]) else HEAVY_STUB_W) if st[5] else STUB_W for st in stubs]
 
     def extent(i: int, wi: float) -> tuple[float, float]:
         _, x, _, _, pad, _ = stubs[i]
@@ -398,7 +450,7 @@ def _stub_widths(stubs: list) -> list[float]:
 
 
 def _track_w(net: str) -> float:
-    return (HIGH_Z_W if net in HIGH_Z else HEAVY_W) if heavy(net) else TRACK_W
+    return (HIGH_Z_W if _hz(net) else HEAVY_W) if heavy(net) else TRACK_W
 
 
 def _track_layout(nets: list[str], y0: float) -> tuple[dict, dict, float]:
@@ -427,8 +479,9 @@ def _ends(b: Box, h: float) -> list[Box]:
 
 
 def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None) -> None:
-    nets = _order({t.net for t in row.terms} | {n for d in inductors for n in d.nodes[:2]} | set(sub.pins))
-    y0 = snap(row.y_top + 4.0)
+    nets = _order({t.net for t in row.terms if t.net not in _local} | {n for d in inductors for n in d.nodes[:2]} | set(sub.pins))
+    # a narrow first track (CR-LM's rfin) right above the row: its straps and stubs shrink
+    y0 = snap(row.y_top + (NARROW_FIRST_GAP if nets and nets[0] in _narrow else 4.0))
     track_y, track_w, y_top = _track_layout(nets, y0)
     y_above = snap(y_top + 4.0)
     below = [(t.net, t.pad.cx) for t in row.terms]
@@ -437,7 +490,7 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
     upper, leads = _inductors(cv, inductors, y_above, below, caps, nets)
     upper += _pads(cv, [p for p in sub.pins if not heavy(p)], y_above, below, upper, leads)
     stubs = [(t.net, t.pad.cx, t.pad.y0, True, t.pad, heavy(t.net) if t.heavy is None else t.heavy)
-             for t in row.terms if not t.strap]
+             for t in row.terms if not t.strap and t.net not in _local]
     stubs += [(n, x, y, False, None, heavy(n)) for n, x, y, top in upper if not (top and heavy(n))]
     widths = _stub_widths(stubs)
     risers = [(n, x, y) for n, x, y, top in upper if top and heavy(n)]
@@ -456,7 +509,7 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
             # Via4 along the stub, kept 0.3 um off the end stacks' own Via4 arrays
             v = Box(stub.x0, pad.y1 + 0.3, stub.x1, stub.y1) if below_ else Box(stub.x0, stub.y0, stub.x1, y - 0.3)
             ends = _ends(v, 3.0)          # M4 || M5 joined at both ends only (via count)
-            if net in HIGH_Z and below_ and ends:
+            if _hz(net) and below_ and ends:
                 # Metal5 alone carries the run (farther from the substrate: less C; the
                 # R costs nothing here), Metal4 only where it meets the pad
                 ends = ends[:1]
@@ -496,7 +549,48 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
             for a, b in runs:
                 cv.via_array("TopVia2", cv.rect("TopMetal1", Box(a, t1.y0, b, t1.y1)))
     _track_pins(cv, [p for p in sub.pins if heavy(p)], row.terms, track_y, track_w, span)
+    for net in sorted(_local):
+        _route_gp(cv, [t for t in row.terms if t.net == net], [t for t in row.terms if t.net != net])
     _route_faults(cv, fault, track_y, span)
+
+
+GP_M5_W = 1.0          # Metal5 width of the local gp route (um)
+
+
+def _route_gp(cv: Canvas, terms: list[Term], others: list[Term]) -> None:
+    """CR-LM's gp without a channel track or tabs, all on Metal5 in the row: the Cc
+    bottom plates (drawn without tab) joined edge to edge by a Metal5 bridge, which
+    runs on east (over Rf, placed next) just below the pads of the Mp stack to
+    under the Mp gate pad and straight up over it (Via4 onto the pad); Rf's gp
+    end (its bottom head: place_rppd) joins the last plate's corner by a short
+    Metal5 L from a Via4 landing on its Metal4 pad riser."""
+    caps = sorted((t for t in terms if not t.rf and t.pad.h > 3.0 and t.pad.w > 3.0), key=lambda t: t.pad.cx)
+    gate = [t for t in terms if t.rf]
+    res = [t for t in terms if t not in caps and t not in gate]
+    if len(gate) != 1 or not caps or len(res) != 1:
+        raise OltaError(f"gp local route: unexpected terminals {[(t.net, t.pad) for t in terms]}")
+    g, r = gate[0].pad, res[0].pad
+    c0, c1 = caps[0].pad, caps[-1].pad
+    hw = GP_M5_W / 2
+    if not c1.x1 < r.cx < g.cx or r.y1 > c1.y0:
+        raise OltaError("gp local route: expected caps, Rf (gp end below the plates), Mp gate west to east")
+    block = [t.pad for t in others if t.pad.x1 > c1.x1 - 1e-6 and t.pad.x0 < g.x1 + 1.0]
+    yb1 = snap(min([o.y0 for o in block] + [c1.y1]) - 0.5)
+    yb0 = snap(yb1 - GP_M5_W)
+    if any(yb0 < c.pad.y0 or yb1 > c.pad.y1 for c in caps):
+        raise OltaError("gp local route: bridge outside the cap plates")
+    cv.rect("Metal5", Box(c0.x1 - 0.5, yb0, snap(g.cx + hw), yb1))      # plate to plate, on east
+    cv.rect("Metal5", Box(snap(g.cx - hw), yb0, snap(g.cx + hw), g.y1))    # up over the gate pad
+    cv.rect("Metal5", g)
+    cv.via_array("Via4", g)
+    lw = snap(rule("TV1_a") + 2 * rule("TV1_d") + 0.4)                  # Via4 landing (um)
+    land = Box(snap(r.cx - lw / 2), r.y0, snap(r.cx + lw / 2), snap(r.y0 + lw))
+    cv.rect("Metal4", Box(r.x0, r.y0, r.x1, land.y1))
+    cv.rect("Metal4", land)
+    cv.rect("Metal5", land)
+    cv.via_array("Via4", land)
+    cv.rect("Metal5", Box(snap(c1.x1 - 1.0), land.y0, land.x1, land.y1))          # west under the plate corner
+    cv.rect("Metal5", Box(snap(c1.x1 - 1.0), land.y0, c1.x1, snap(c1.y0 + 1.0)))  # up into the plate
 
 
 def _track_pins(cv: Canvas, pins: list[str], terms: list[Term], track_y: dict, track_w: dict,
@@ -614,7 +708,7 @@ def _taken(below: list[tuple[str, float]], net: str, riser: bool, order: list[st
     its own net's stubs and over those of the tracks below (no track run: no C, no R)."""
     if not (riser and heavy(net)):
         return [x for _, x in below]
-    return [x for n, x in below if order.index(n) > order.index(net)]
+    return [x for n, x in below if n in order and order.index(n) > order.index(net)]
 
 
 def _tank(cv: Canvas, d: Device, cap: Device | None, cx: float, y: float):
