@@ -46,8 +46,8 @@ def test_every_extraction_ran(signoff):
 
 
 # Issue 5 is open for CR-LM only: its L-match works onto Rin = Rf/(1+A) ~ 1.8 kohm (match Q ~6)
-# and the layout adds ~80 fF to its ~220 fF input, so the best S11 any one lossless match (Lg,
-# Csh) gives both views is about -7.6 dB at tt (benches.view_distance; the report's table).
+# and the layout adds ~57 fF to its ~220 fF input, so the best S11 any one lossless match (Lg,
+# Csh) gives both views is about -9.5 dB at tt (benches.view_distance; the report's table).
 # CS-LD and the mirror must pass. strict: the day CR-LM passes, this marker fails and must go.
 OPEN_EXTRACTED = pytest.mark.xfail(strict=True, reason="issue 5 open: extracted CR-LM misses S11/f0 rows")
 

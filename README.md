@@ -36,18 +36,22 @@ brief: [`docs/milestone1.md`](docs/milestone1.md); one datasheet per block in `b
   -0.06 GHz; the MIM corner spread (+/-10 %) takes ~0.15 GHz of the window.
 - **CR-LM does not meet S11 (and f0) after extraction (issue 5 open), and no Lg/Csh can fix
   it**: its L-match works onto R_in = Rf/(1+A) ~ 1.8 kohm (A = v(out)/v(in) ~ 2.7 at tt), a match
-  Q of ~6, and the layout adds ~80 fF to the ~220 fF input (the two Cc bottom plates alone ~24 fF).
+  Q of ~6, and the layout adds capacitance to the ~220 fF input: 79 fF with the channel routing,
+  57 fF after the input cluster was redrawn (gp joined locally on Metal5, Rf beside the Cc
+  plates, rfin on a narrow track, no TopMetal2 over the MIM top plates). What is left: the two
+  Cc bottom plates (~16 fF), the Mn/Mp gate buses with their dn/dp coupling (~20 fF,
+  `olta/layout/stack.py`, shared with CS-LD), the top-plate fringe (~8 fF).
   `benches.input_network` measures the block's own input at f0 in every view, and
   `benches.view_distance` turns the two views into exact limits for lossless matching: the
-  drawn die shows -3.0 dB S11 on the schematic's match, and the best one match can give both
-  views is -7.6 dB (CS-LD: -14.3 and -20.2 dB). The off-chip Lg and an on-chip shunt C leave
+  drawn die shows -4.4 dB S11 on the schematic's match, and the best one match can give both
+  views is -9.5 dB (CS-LD: -14.3 and -20.2 dB). The off-chip Lg and an on-chip shunt C leave
   these unchanged, so only R_in or the input's layout C can move them. Lowering R_in needs a
   smaller Rf, which breaks S12 (<= -30 dB: S12 follows Rf/A; Rf = 4.7 kohm gives -26 dB) or a
   larger stage gain, which the on-chip tank (Q ~6) and the 1 mW budget hold near 3-4 (5 and 6
   turn tanks, wider devices and more current were tried in simulation: S12 then sits at
   -29.5 to -30.5 dB with S11 -10 to -13 on a layout proxy; no margin). Holding the match in both
-  views at tt needs the layout to add <= ~30 fF on rfin and gp. The sign-off test for CR-LM is a
-  strict xfail.
+  views with corner margin needs the layout to add <= ~30 fF on rfin and gp. The sign-off test
+  for CR-LM is a strict xfail.
 - Gate resistance: kpex's poly R and the kit's rfmode RG (ngcon=2) overlap in part; shorting
   all extracted rfin resistors lowers CS-LD's NF by 0.2 dB, which bounds the double count
   (kept: pessimistic).

@@ -10,24 +10,24 @@ Layout checks: DRC (full deck) clean, LVS match.
 
 | parameter | brief | limit | schematic tt | schematic worst | extracted tt | extracted worst (corner) | shift at tt | extracted margin | schematic | extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| f0 | 2.45 GHz | >= 2.33 <= 2.57 GHz | 2.431 | 2.365 | 2.309 | 2.261 (ss_85C_1.08V) | -0.122 | -0.0685 | pass | FAIL |
-| bandwidth | >= 100 MHz | >= 100 MHz | 355 | 355 | 380 | 340 (ss_85C_1.08V) | +25 | 240 | pass | pass |
+| f0 | 2.45 GHz | >= 2.33 <= 2.57 GHz | 2.431 | 2.365 | 2.332 | 2.284 (ss_85C_1.08V) | -0.0993 | -0.0456 | pass | FAIL |
+| bandwidth | >= 100 MHz | >= 100 MHz | 355 | 355 | 360 | 340 (ss_85C_1.08V) | +5 | 240 | pass | pass |
 | band_in_3dB | containing 2.40-2.4835 GHz | >= 1 | 1 | 1 | 1 | 0 (ss_85C_1.08V) | +0 | -1 | pass | FAIL |
-| S11 | < -10 dB across the band | <= -10 dB | -16.18 | -11.14 | -3.907 | -3.189 (ff_-40C_1.32V) | +12.3 | -6.81 | pass | FAIL |
-| gain | >= 15 dB | >= 15 dB | 23.15 | 20.96 | 18.02 | 15.74 (ss_85C_1.08V) | -5.12 | 0.738 | pass | pass |
-| NF | <= 4 dB across the band | <= 4 dB | 2.778 | 3.382 | 3.453 | 4.027 (ss_85C_1.08V) | +0.675 | -0.0269 | pass | FAIL |
-| IIP3 | >= -15 dBm | >= -15 dBm | -12.92 | -14.74 | -8.317 | -9.297 (ss_85C_1.08V) | +4.6 | 5.7 | pass | pass |
-| IM3_slope | (designer row: measurement validity) | >= 2.7 <= 3.3 dB/dB | 3.097 | 3.208 | 3.194 | 3.21 (ff_-40C_1.32V) | +0.0963 | 0.0897 | pass | pass |
-| power | <= 1 mW from 1.2 V | <= 1 mW | 0.6292 | 0.7478 | 0.6359 | 0.7325 (ff_-40C_1.32V) | +0.00663 | 0.267 | pass | pass |
-| mu | (designer row) mu > 1, 0.1-20 GHz | >= 1 | 1.008 | 1.008 | 1.033 | 1.031 (ff_-40C_1.32V) | +0.0247 | 0.031 | pass | pass |
-| S12 | (designer row) <= -30 dB | <= -30 dB | -33.13 | -30.64 | -34.84 | -34.6 (ss_85C_1.08V) | -1.7 | 4.6 | pass | pass |
+| S11 | < -10 dB across the band | <= -10 dB | -16.18 | -11.14 | -5.247 | -4.099 (ff_-40C_1.32V) | +10.9 | -5.9 | pass | FAIL |
+| gain | >= 15 dB | >= 15 dB | 23.15 | 20.96 | 19.27 | 17.03 (ss_85C_1.08V) | -3.88 | 2.03 | pass | pass |
+| NF | <= 4 dB across the band | <= 4 dB | 2.778 | 3.382 | 3.111 | 3.64 (ss_85C_1.08V) | +0.333 | 0.36 | pass | pass |
+| IIP3 | >= -15 dBm | >= -15 dBm | -12.92 | -14.74 | -9.769 | -10.75 (ss_85C_1.08V) | +3.15 | 4.25 | pass | pass |
+| IM3_slope | (designer row: measurement validity) | >= 2.7 <= 3.3 dB/dB | 3.097 | 3.208 | 3.171 | 3.215 (ff_-40C_1.32V) | +0.0741 | 0.0847 | pass | pass |
+| power | <= 1 mW from 1.2 V | <= 1 mW | 0.6292 | 0.7478 | 0.6356 | 0.7322 (ff_-40C_1.32V) | +0.00638 | 0.268 | pass | pass |
+| mu | (designer row) mu > 1, 0.1-20 GHz | >= 1 | 1.008 | 1.008 | 1.033 | 1.031 (ff_-40C_1.32V) | +0.0246 | 0.0309 | pass | pass |
+| S12 | (designer row) <= -30 dB | <= -30 dB | -33.13 | -30.64 | -34.25 | -34.08 (ss_85C_1.08V) | -1.11 | 4.08 | pass | pass |
 
 ## mmmc vs extracted-mmmc
 
 | parameter | brief | limit | schematic MC figure | schematic worst | extracted MC figure | extracted worst (corner) | shift at MC figure | extracted margin | schematic | extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 22.18 | 22.18 | 17.58 | 17.58 (tt_20runs) | -4.6 | 2.58 | pass | pass |
-| S11_mc | < -10 dB (under mismatch) | <= -10 dB | -14.35 | -14.35 | -3.834 | -3.834 (tt_20runs) | +10.5 | -6.17 | pass | FAIL |
+| gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 22.18 | 22.18 | 18.83 | 18.83 (tt_20runs) | -3.35 | 3.83 | pass | pass |
+| S11_mc | < -10 dB (under mismatch) | <= -10 dB | -14.35 | -14.35 | -5.121 | -5.121 (tt_20runs) | +9.22 | -4.88 | pass | FAIL |
 
 ## statmc
 
@@ -42,7 +42,7 @@ Input of the block itself at 2.45 GHz, tt (past the pad: parallel Rin || Cin, an
 
 | block | schematic Rin (ohm) / Cin (fF) / A | extracted Rin / Cin / A | S11 of the drawn die on the schematic's match (dB) | best S11 one lossless match gives both views (dB) |
 |---|---|---|---|---|
-| cr_lm | 1837 / 219 / 2.73 | 1473 / 298 / 2.33 | -3.0 | -7.6 |
+| cr_lm | 1837 / 219 / 2.73 | 1582 / 276 / 2.37 | -4.4 | -9.5 |
 
 ## Noise contributors (schematic, tt, integrated over the band, share of the listed total)
 
@@ -76,13 +76,13 @@ Input of the block itself at 2.45 GHz, tt (past the pad: parallel Rin || Cin, an
 | device | ID (uA) | VGS (V) | VDS (V) | VDSAT (V) | VDS-VDSAT (V) | region |
 |---|---|---|---|---|---|---|
 | xbias.xmr | 16.0 | 0.561 | 0.561 | 0.207 | 0.353 | sat |
-| xbias.xmo | 78.7 | 0.561 | 0.394 | 0.207 | 0.186 | sat |
+| xbias.xmo | 78.8 | 0.561 | 0.394 | 0.207 | 0.187 | sat |
 | xbias.xmd | 0.0 | 0.000 | 0.000 | 0.103 | -0.103 | off (weak inv.) |
-| xmb | 78.7 | 0.559 | 0.558 | 0.168 | 0.390 | sat |
-| xmn | 412.3 | 0.560 | 0.227 | 0.167 | 0.060 | sat |
-| xmnc | 412.3 | 0.571 | 0.414 | 0.161 | 0.252 | sat |
-| xmpc | 435.1 | 0.583 | 0.298 | 0.180 | 0.117 | sat |
-| xmp | 435.1 | 0.551 | 0.246 | 0.181 | 0.065 | sat |
+| xmb | 78.8 | 0.559 | 0.558 | 0.168 | 0.390 | sat |
+| xmn | 412.1 | 0.560 | 0.227 | 0.167 | 0.060 | sat |
+| xmnc | 412.1 | 0.570 | 0.414 | 0.161 | 0.253 | sat |
+| xmpc | 434.9 | 0.583 | 0.298 | 0.180 | 0.118 | sat |
+| xmp | 434.9 | 0.551 | 0.246 | 0.181 | 0.065 | sat |
 | xmbs | 22.9 | 0.560 | 0.367 | 0.168 | 0.199 | sat |
 
 ![cr_lm_corner_spread](../../docs/img/cr_lm_corner_spread.png)
