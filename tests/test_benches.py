@@ -162,3 +162,15 @@ def test_shared_match_gamma_is_the_best_any_l_match_does_for_two_dies():
                for g in np.geomspace(1 / 3000, 1 / 600, 120) for b in np.linspace(2e-3, 6e-3, 120))
     assert bound <= best + 1e-9
     assert best == pytest.approx(bound, abs=0.01)
+
+
+def test_input_network_sees_a_planted_input_capacitor():
+    """The 0 V probe reads the block's own input: 50 fF planted on CR-LM's rfin inside the block
+    shows as +50 fF of Cin (parallel equivalent at f0) with Rin and A unchanged."""
+    from olta import netlist
+    base = gain_noise(Setup("cr_lm", tag="pin_base"))
+    txt = netlist.render("cr_lm").replace(".ends cr_lm", "Cplant rfin vss 50f\n.ends cr_lm")
+    planted = gain_noise(Setup("cr_lm", dut_netlist=txt, tag="pin_plant"))
+    assert planted["Cin_par_fF"] - base["Cin_par_fF"] == pytest.approx(50.0, abs=1.0)
+    assert planted["Rin_par_ohm"] == pytest.approx(base["Rin_par_ohm"], rel=0.02)
+    assert planted["A_stage"] == pytest.approx(base["A_stage"], rel=0.02)
