@@ -7,7 +7,7 @@ KPEX_STAMP := .venv-kpex/.installed
 JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: kpex all setup char size sim corners mc check rank signoff-sch layout drc lvs pex signoff report bench test clean
+.PHONY: kpex all setup char size sim corners mc check rank signoff-sch layout drc lvs pex signoff frontier report bench test clean
 
 all: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) all --jobs $(JOBS)
@@ -50,6 +50,8 @@ pex: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) pex
 signoff: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) signoff --jobs $(JOBS)
+frontier: $(STAMP) $(KPEX_STAMP)
+	$(OLTA) frontier --jobs $(JOBS)
 report: $(STAMP)
 	$(OLTA) report
 bench: $(STAMP) $(KPEX_STAMP)

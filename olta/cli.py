@@ -208,6 +208,15 @@ def cmd_signoff(a, required=None):
     return rc | cmd_check(a, required or flow.SIGNOFF_VIEWS)
 
 
+def cmd_frontier(a):
+    """CR-LM: Rf swept on the schematic and the drawn layout's extraction; the best S11 one
+    match gives both views against the worst S12 (olta.frontier), table and plot."""
+    from . import frontier as F
+    pts = _timed("frontier", F.sweep, jobs=a.jobs)
+    print("\n".join(F.table(pts)))
+    print("wrote", F.OUT, "(plot and table: olta report)")
+
+
 def _stage_line(t0: float) -> str:
     return (f"flow wall time {time.time() - t0:.0f} s; stages: "
             + ", ".join(f"{k} {v:.0f} s" for k, v in STAGE_TIMES.items()))
@@ -223,6 +232,7 @@ def cmd_all(a):
     cmd_corners(a)
     cmd_mc(a)
     rc = cmd_signoff(a, ("schematic", flow.mc_view(), *flow.SIGNOFF_VIEWS))
+    cmd_frontier(a)
     cmd_rank(a)
     cmd_report(a)
     print(_stage_line(t0))
@@ -298,6 +308,7 @@ def parser():
     s = add("check", cmd_check)
     s.add_argument("--require", nargs="*", default=[],
                    help="views that must have results (e.g. extracted extracted-mmmc)")
+    add("frontier", cmd_frontier, False)
     add("rank", cmd_rank, False)
     add("report", cmd_report, False)
     for name, fn in (("layout", cmd_layout), ("drc", cmd_drc), ("lvs", cmd_lvs), ("pex", cmd_pex)):

@@ -141,3 +141,23 @@ def mirror_sch_vs_ext(sch: dict, ext: dict, name: str, title: str) -> str:
     ax.legend(fontsize=6)
     fig.suptitle(title)
     return _save(fig, name)
+
+
+def frontier(pts: list[dict], s11_max: float, s12_max: float, name: str, title: str) -> str:
+    """Best shared-match S11 (tt) against worst S12, one point per Rf; the corner of the plot
+    where both datasheet rows hold is shaded."""
+    fig, ax = plt.subplots(figsize=(5.5, 4.2))
+    x = [p["S12_worst_dB"] for p in pts]
+    y = [p["S11_shared_dB"] for p in pts]
+    ax.plot(x, y, "o-")
+    for p, xi, yi in zip(pts, x, y):
+        ax.annotate(f"{p['RF_L_m'] * 1e6:.0f} um", (xi, yi), fontsize=7, xytext=(3, 3), textcoords="offset points")
+    lo_x, lo_y = min(x + [s12_max]) - 2, min(y + [s11_max]) - 2
+    ax.fill_between([lo_x, s12_max], lo_y, s11_max, color="g", alpha=0.15, label="both rows hold")
+    ax.axvline(s12_max, color="g", ls=":")
+    ax.axhline(s11_max, color="g", ls=":")
+    ax.set(xlabel="worst S12 over views and corners (dB)", ylabel="best S11 one match gives both views, tt (dB)",
+           title=title)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    return _save(fig, name)

@@ -2,7 +2,7 @@
 import json
 import math
 
-from . import BUILD, ROOT, flow, plots, rank, spec
+from . import BUILD, ROOT, flow, frontier, plots, rank, spec
 from . import benches as B
 from .netlist import block_dir
 
@@ -155,6 +155,15 @@ MATCH_NOTE = ("Input of the block itself at 2.45 GHz, tt (past the pad: parallel
               "C on the input can.")
 
 
+FRONTIER_NOTE = ("Rf is CR-LM's one knob on both rows: it sets the real part its L-match works onto "
+                 "(Rin) and the reverse path out -> Rf -> gp -> Cc -> rfin. Each row: Rf resized on the "
+                 "schematic and, in place, on the drawn layout's extracted netlist (its routing as drawn); "
+                 "the best S11 one lossless match gives both views at tt (exact at f0, "
+                 "`olta.benches.view_distance`), and S12 at its worst over both views at tt and "
+                 "ff/85 C/1.32 V. 'both rows' = S11 and S12 within the datasheet limits at once, a "
+                 "necessary condition only: the other corners and the MC spread come on top.")
+
+
 def match_table() -> list[str]:
     rows = [r for b in flow.LNAS if (r := _match_rows(b, flow.load_all(b)))]
     return [MATCH_NOTE, "", *MATCH_HEAD, *(x for r in rows for x in r), ""] if rows else []
@@ -204,6 +213,8 @@ def make_plots() -> None:
         if ext:   # the extracted corners only, each against its own schematic twin
             plots.sch_vs_ext({c: v for c, v in sch.items() if c in ext}, ext, f"{b}_rf_sch_vs_ext.png",
                              f"{b}: S11 / gain / NF, schematic (solid) vs extracted (dashed)")
+    if pts := frontier.load():
+        frontier.plot(pts)
     res = flow.load_all("bias_mirror")
     sch, ext = _by_corner(res, "schematic"), _by_corner(res, "extracted")
     if ext:
@@ -243,6 +254,9 @@ def report() -> str:
            f"## Ranking ({view})", "", rank.ranking(view), ""]
     if m := match_table():
         out += ["## Input match and the layout", "", *m]
+    if pts := frontier.load():
+        out += ["## CR-LM: what Rf buys in both views (`olta frontier`)", "", FRONTIER_NOTE, "",
+                *frontier.table(pts), ""]
     if view == "extracted":
         out += ["## Ranking on the schematic (for comparison)", "", rank.ranking("schematic"), ""]
     out += [f"![{q.stem}](img/{q.name})" for q in sorted((ROOT / "docs" / "img").glob("*.png"))]
