@@ -34,24 +34,24 @@ brief: [`docs/milestone1.md`](docs/milestone1.md); one datasheet per block in `b
   Thinnest: f0 (schematic ff 2.555 GHz, extracted ss 2.347 GHz, window 2.33-2.57), NF
   extracted ss 3.80 dB (limit 4). The layout's ~45 fF on the tank node moves f0 by about
   -0.06 GHz; the MIM corner spread (+/-10 %) takes ~0.15 GHz of the window.
-- **CR-LM does not meet S11 (and f0) after extraction (issue 5 open), and no Lg/Csh can fix
-  it**: its L-match works onto R_in = Rf/(1+A) ~ 1.8 kohm (A = v(out)/v(in) ~ 2.7 at tt), a match
-  Q of ~6, and the layout adds capacitance to the ~220 fF input: 79 fF with the channel routing,
-  57 fF after the input cluster was redrawn (gp joined locally on Metal5, Rf beside the Cc
-  plates, rfin on a narrow track, no TopMetal2 over the MIM top plates). What is left: the two
-  Cc bottom plates (~16 fF), the Mn/Mp gate buses with their dn/dp coupling (~20 fF,
-  `olta/layout/stack.py`, shared with CS-LD), the top-plate fringe (~8 fF).
-  `benches.input_network` measures the block's own input at f0 in every view, and
-  `benches.view_distance` turns the two views into exact limits for lossless matching: the
-  drawn die shows -4.4 dB S11 on the schematic's match, and the best one match can give both
-  views is -9.5 dB (CS-LD: -14.3 and -20.2 dB). The off-chip Lg and an on-chip shunt C leave
-  these unchanged, so only R_in or the input's layout C can move them. Lowering R_in needs a
-  smaller Rf, which breaks S12 (<= -30 dB: S12 follows Rf/A; Rf = 4.7 kohm gives -26 dB) or a
-  larger stage gain, which the on-chip tank (Q ~6) and the 1 mW budget hold near 3-4 (5 and 6
-  turn tanks, wider devices and more current were tried in simulation: S12 then sits at
-  -29.5 to -30.5 dB with S11 -10 to -13 on a layout proxy; no margin). Holding the match in both
-  views with corner margin needs the layout to add <= ~30 fF on rfin and gp. The sign-off test
-  for CR-LM is a strict xfail.
+- **CR-LM does not meet S11 (and f0) after extraction (issue 5 open), and no size set of this
+  topology within its datasheet can**: its L-match works onto R_in ~ Rf/(1+A) || the stage's
+  other input losses (~1.8 kohm at tt, A = v(out)/v(in) ~ 2.7, match Q ~6), and the layout adds
+  57 fF to its ~220 fF input (Cc bottom plates on gp ~17 fF, MIM top plates and the rfin track
+  ~12 fF, the Mp gate's coupling to vdd/dp ~15 fF, the rest gate buses). For a lossless match
+  the S11 a die shows on another view's match is fixed by the two input admittances alone
+  (`benches.view_distance`): the drawn die shows -4.4 dB on the schematic's match, and the best
+  one match gives both views is -9.5 dB (CS-LD: -14.3 and -20.2 dB). **`olta frontier`** (`make
+  frontier`) measures what Rf, CR-LM's one knob on both rows, can buy: Rf swept on the schematic
+  and on the drawn extraction (resized in place), the shared-match S11 at tt against the worst
+  S12 (tt and ff/85 C/1.32 V, both views). The points lie on one line: each dB of shared S11 gained costs
+  about 1.2 dB of S12 (`docs/report.md`, `docs/img/cr_lm_frontier.png`): at S12 = -30 dB the line gives
+  about -10 dB of shared S11 at tt, before the ~5 dB the schematic S11 spreads over the corners.
+  Two layout/size variants measured the same way in this session moved the line by ~1 dB only
+  (Cc 2 -> 0.5 pF: -10.8 dB at S12 -31.0 dB; plus a 5-turn LO: A 2.5 -> 3.1 but S12 worse with
+  it, -10.3 dB at -30.7 dB). Closing it takes a decision outside the sizes: a different CR-LM
+  (an output stage that isolates the feedback node from port 2, or a much higher-gm input) or
+  the S12 designer row (not the brief's). The sign-off test for CR-LM is a strict xfail.
 - Gate resistance: kpex's poly R and the kit's rfmode RG (ngcon=2) overlap in part; shorting
   all extracted rfin resistors lowers CS-LD's NF by 0.2 dB, which bounds the double count
   (kept: pessimistic).
@@ -76,6 +76,7 @@ Designer's verbs (each mirrors an `olta` sub-command, `.venv/bin/olta --help`):
 | `make mc` | `olta mc --runs 200` | fixed-seed mismatch Monte Carlo (`--stat`: process) |
 | `make check` | `olta check` | every figure against the datasheet, table + `build/results/<block>.json` |
 | `make rank` | `olta rank` | FOM table and the generated verdict |
+| `make frontier` | `olta frontier` | CR-LM: Rf swept on schematic and extraction, shared-match S11 vs worst S12 (`build/results/frontier_cr_lm.json`) |
 | `make layout drc lvs` | `olta layout/drc/lvs` | own gdstk layouts; kit KLayout DRC (full deck) and LVS |
 | `make pex` / `make signoff` | `olta pex` / `olta signoff` | extraction and post-layout benches |
 | `make report` | `olta report` | `docs/milestone1.md`, datasheets, `docs/report.md`, plots in `docs/img` |
@@ -85,7 +86,7 @@ Designer's verbs (each mirrors an `olta` sub-command, `.venv/bin/olta --help`):
 `olta/pdk.py` (kit paths, corners), `char.py` (gm/ID), `sizing.py` + `params.py` (hand sizing
 to sizes), `passives.py` (geometry-tied spiral model, bench-part models), `netlist.py` (one
 source per block), `spice.py` + `benches.py` (ngspice benches), `flow.py` (corners, MC),
-`spec.py` (datasheet checker), `rank.py`, `report.py`, `plots.py`, `layout/` (generators),
+`spec.py` (datasheet checker), `frontier.py` (CR-LM's Rf trade in both views), `rank.py`, `report.py`, `plots.py`, `layout/` (generators),
 `verify/` (DRC, LVS, ring check, extraction), `cli.py`.
 
 Each block folder holds its topology (`<b>.sp`), design inputs (`design.yaml`), sizes
