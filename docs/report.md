@@ -41,6 +41,20 @@ Input of the block itself at 2.45 GHz, tt (past the pad: parallel Rin || Cin, an
 | cs_ld | 658 / 363 / 3.45 | 568 / 402 / 3.19 | -14.3 | -20.2 |
 | cr_lm | 1837 / 219 / 2.73 | 1582 / 276 / 2.37 | -4.4 | -9.5 |
 
+## CR-LM: what Rf buys in both views (`olta frontier`)
+
+Rf is CR-LM's one knob on both rows: it sets the real part its L-match works onto (Rin) and the reverse path out -> Rf -> gp -> Cc -> rfin. Each row: Rf resized on the schematic and, in place, on the drawn layout's extracted netlist (its routing as drawn); the best S11 one lossless match gives both views at tt (exact at f0, `olta.benches.view_distance`), and S12 at its worst over both views at tt and ff/85 C/1.32 V. 'both rows' = S11 and S12 within the datasheet limits at once, a necessary condition only: the other corners and the MC spread come on top.
+
+| Rf length (um) | Rin sch / ext (ohm) | A sch / ext | S11, die on the schematic's match (dB) | best S11 one match gives both (dB) | worst S12 (dB) | NF tt sch / ext (dB) | both rows |
+|---|---|---|---|---|---|---|---|
+| 10 | 1048 / 1064 | 2.60 / 2.27 | -7.9 | -13.5 | -25.6 | 3.42 / 3.72 | no |
+| 15 | 1297 / 1247 | 2.66 / 2.31 | -6.4 | -11.9 | -27.6 | 3.13 / 3.45 | no |
+| 20 | 1480 / 1369 | 2.69 / 2.34 | -5.6 | -10.9 | -28.8 | 2.99 / 3.31 | no |
+| 27 | 1667 / 1484 | 2.72 / 2.35 | -4.9 | -10.1 | -29.9 | 2.87 / 3.19 | no |
+| 36 | 1835 / 1581 | 2.73 / 2.37 | -4.4 | -9.5 | -30.6 | 2.78 / 3.11 | no |
+| 50 | 2006 / 1673 | 2.75 / 2.37 | -4.0 | -9.0 | -31.2 | 2.70 / 3.05 | no |
+| 70 | 2154 / 1748 | 2.76 / 2.38 | -3.7 | -8.5 | -31.6 | 2.64 / 3.00 | no |
+
 ## Ranking on the schematic (for comparison)
 
 Figures from the **schematic** view (schematic figures, without layout parasitics).
@@ -70,6 +84,7 @@ Figures from the **schematic** view (schematic figures, without layout parasitic
 ![bias_mirror_statmc_hist](img/bias_mirror_statmc_hist.png)
 ![cr_lm_corner_spread](img/cr_lm_corner_spread.png)
 ![cr_lm_extracted-mmmc_hist](img/cr_lm_extracted-mmmc_hist.png)
+![cr_lm_frontier](img/cr_lm_frontier.png)
 ![cr_lm_layout](img/cr_lm_layout.png)
 ![cr_lm_mmmc_hist](img/cr_lm_mmmc_hist.png)
 ![cr_lm_rf_corners](img/cr_lm_rf_corners.png)

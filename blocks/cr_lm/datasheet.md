@@ -27,7 +27,7 @@ Layout checks: DRC (full deck) clean, LVS match.
 | parameter | brief | limit | schematic MC figure | schematic worst | extracted MC figure | extracted worst (corner) | shift at MC figure | extracted margin | schematic | extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
 | gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 22.18 | 22.18 | 18.83 | 18.83 (tt_20runs) | -3.35 | 3.83 | pass | pass |
-| S11_mc | < -10 dB (under mismatch) | <= -10 dB | -14.35 | -14.35 | -5.121 | -5.121 (tt_20runs) | +9.22 | -4.88 | pass | FAIL |
+| S11_mc | < -10 dB (under mismatch) | <= -10 dB | -14.35 | -14.35 | -5.123 | -5.123 (tt_20runs) | +9.22 | -4.88 | pass | FAIL |
 
 ## statmc
 
@@ -87,6 +87,7 @@ Input of the block itself at 2.45 GHz, tt (past the pad: parallel Rin || Cin, an
 
 ![cr_lm_corner_spread](../../docs/img/cr_lm_corner_spread.png)
 ![cr_lm_extracted-mmmc_hist](../../docs/img/cr_lm_extracted-mmmc_hist.png)
+![cr_lm_frontier](../../docs/img/cr_lm_frontier.png)
 ![cr_lm_layout](../../docs/img/cr_lm_layout.png)
 ![cr_lm_mmmc_hist](../../docs/img/cr_lm_mmmc_hist.png)
 ![cr_lm_rf_corners](../../docs/img/cr_lm_rf_corners.png)
