@@ -253,6 +253,7 @@ def cmd_bench(a):
     cmd_drc(a)
     cmd_lvs(a)
     _post_layout(a)
+    cmd_frontier(a)
     total = time.time() - t0
     rows = "\n".join(f"| {k} | {v:.1f} |" for k, v in STAGE_TIMES.items())
     text = (f"# Flow wall time\n\n`olta bench{' --full' if a.full else ''}` on {a.jobs} jobs, "

@@ -10,7 +10,9 @@ both views and holds each pair against the datasheet's S11 and S12 limits (spec.
 Both views at each Rf: the schematic, and the drawn layout's extracted netlist with the Rf
 rppd resized in place (olta.verify.pexnet.resize; its routing parasitics stay as drawn).
 Corners: tt for the input (the match is set there) and for S12 also the corner where it is
-worst (tune.TUNE_EXTRA: ff/85 C/1.32 V). Everything else stays at params.yaml.
+worst (tune.TUNE_EXTRA: ff/85 C/1.32 V). Everything else stays at params.yaml, the off-chip Lg
+and Csh too: S12 is read through that match, so at an Rf where it is off S12 reads optimistic
+(the line is a bound in CR-LM's favour).
 
 API
   sweep(rf_l_m, jobs) -> list[dict]   one point per Rf length (m)

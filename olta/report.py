@@ -161,7 +161,9 @@ FRONTIER_NOTE = ("Rf is CR-LM's one knob on both rows: it sets the real part its
                  "the best S11 one lossless match gives both views at tt (exact at f0, "
                  "`olta.benches.view_distance`), and S12 at its worst over both views at tt and "
                  "ff/85 C/1.32 V. 'both rows' = S11 and S12 within the datasheet limits at once, a "
-                 "necessary condition only: the other corners and the MC spread come on top.")
+                 "necessary condition only: the other corners and the MC spread come on top, and S12 "
+                 "is read with the drawn Lg and Csh, so where that match is off it reads optimistic "
+                 "(a re-matched input measured up to ~3 dB worse on a wider-device variant).")
 
 
 def match_table() -> list[str]:

@@ -47,9 +47,12 @@ brief: [`docs/milestone1.md`](docs/milestone1.md); one datasheet per block in `b
   S12 (tt and ff/85 C/1.32 V, both views). The points lie on one line: each dB of shared S11 gained costs
   about 1.2 dB of S12 (`docs/report.md`, `docs/img/cr_lm_frontier.png`): at S12 = -30 dB the line gives
   about -10 dB of shared S11 at tt, before the ~5 dB the schematic S11 spreads over the corners.
-  Two layout/size variants measured the same way in this session moved the line by ~1 dB only
-  (Cc 2 -> 0.5 pF: -10.8 dB at S12 -31.0 dB; plus a 5-turn LO: A 2.5 -> 3.1 but S12 worse with
-  it, -10.3 dB at -30.7 dB). Closing it takes a decision outside the sizes: a different CR-LM
+  Variants drawn, DRC/LVS-checked, extracted and swept the same way this session moved the line
+  by 1-3 dB only: Cc 2 -> 0.5 pF -10.8 dB at S12 -31.0 dB; a 5-turn LO (A 2.5 -> 3.1, S12 worse
+  with it) -10.3 at -30.7; Mn/Mp 5/3 wider at the same current ~0.3 dB; plus 20 % current
+  (0.90 mW at ff/85 C) ~1.5 dB; plus Cc 0.5 pF ~2.5-3 dB (-14.5 dB at -27.8, -13.7 at -28.3;
+  the layout C on the input 57 -> ~45 fF). S12 at ff/85 C scales as about 1/(1+A), and A only
+  reaches ~3.5 within 1 mW. Closing it takes a decision outside the sizes: a different CR-LM
   (an output stage that isolates the feedback node from port 2, or a much higher-gm input) or
   the S12 designer row (not the brief's). The sign-off test for CR-LM is a strict xfail.
 - Gate resistance: kpex's poly R and the kit's rfmode RG (ngcon=2) overlap in part; shorting
