@@ -126,10 +126,12 @@ with a planted routing-C fault (`tests/test_signoff.py`), and the checker. pytes
 wall time per test module ("CI stage wall time"); `make bench` times the whole flow (a cold
 extraction and the post-layout benches included) into `docs/bench.md`.
 
-Measured with `taskset -c 0,1 .ci/run` (2 cores, on a shared, loaded 8-core machine): 39 min
-in all; test_signoff 1306 s (extracted corners ~870 s, 10-run extracted MC ~390 s: the two-tone
-transient on an extracted LNA costs ~90 s CPU per level even on KLU), test_pex 737 s (cold
-extractions included), test_drc_lvs 228 s, test_benches 77 s, the rest under 5 s.
+Measured with `taskset -c 0,1 .ci/run` on a clean clone of this tree (2 cores, the other 6
+busy with a flow run): 69 passed, 1 strict xfail, 22.6 min in all (set-up 31 s); test_signoff
+713 s, test_pex 213 s, test_drc_lvs 186 s, test_frontier 162 s (the cr_lm extraction, then
+shared by test_pex and test_signoff through the layout-digest cache), test_benches 45 s, the
+rest under 5 s. `make bench` on 2 jobs (cold extraction, CI forms): 1249 s, per stage in
+[`docs/bench.md`](docs/bench.md).
 `tests/test_signoff.py::test_extracted_view_meets_every_row[cs_ld|cr_lm]` is the sign-off gate:
 it fails while an extracted LNA misses a datasheet row (it is currently marked strict xfail for
 issue 5, so CI stays green while the gap is open and turns red the day that mark is stale).

@@ -43,7 +43,7 @@ Input of the block itself at 2.45 GHz, tt (past the pad: parallel Rin || Cin, an
 
 ## CR-LM: what Rf buys in both views (`olta frontier`)
 
-Rf is CR-LM's one knob on both rows: it sets the real part its L-match works onto (Rin) and the reverse path out -> Rf -> gp -> Cc -> rfin. Each row: Rf resized on the schematic and, in place, on the drawn layout's extracted netlist (its routing as drawn); the best S11 one lossless match gives both views at tt (exact at f0, `olta.benches.view_distance`), and S12 at its worst over both views at tt and ff/85 C/1.32 V. 'both rows' = S11 and S12 within the datasheet limits at once, a necessary condition only: the other corners and the MC spread come on top.
+Rf is CR-LM's one knob on both rows: it sets the real part its L-match works onto (Rin) and the reverse path out -> Rf -> gp -> Cc -> rfin. Each row: Rf resized on the schematic and, in place, on the drawn layout's extracted netlist (its routing as drawn); the best S11 one lossless match gives both views at tt (exact at f0, `olta.benches.view_distance`), and S12 at its worst over both views at tt and ff/85 C/1.32 V. 'both rows' = S11 and S12 within the datasheet limits at once, a necessary condition only: the other corners and the MC spread come on top, and S12 is read with the drawn Lg and Csh, so where that match is off it reads optimistic (a re-matched input measured up to ~3 dB worse on a wider-device variant).
 
 | Rf length (um) | Rin sch / ext (ohm) | A sch / ext | S11, die on the schematic's match (dB) | best S11 one match gives both (dB) | worst S12 (dB) | NF tt sch / ext (dB) | both rows |
 |---|---|---|---|---|---|---|---|

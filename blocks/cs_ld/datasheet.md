@@ -26,8 +26,8 @@ Layout checks: DRC (full deck) clean, LVS match.
 
 | parameter | brief | limit | schematic MC figure | schematic worst | extracted MC figure | extracted worst (corner) | shift at MC figure | extracted margin | schematic | extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 20.08 | 20.08 | 19.54 | 19.54 (tt_20runs) | -0.544 | 4.54 | pass | pass |
-| S11_mc | < -10 dB (under mismatch) | <= -10 dB | -13.22 | -13.22 | -15.84 | -15.84 (tt_20runs) | -2.62 | 5.84 | pass | pass |
+| gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 20.08 | 20.08 | 19.53 | 19.53 (tt_20runs) | -0.551 | 4.53 | pass | pass |
+| S11_mc | < -10 dB (under mismatch) | <= -10 dB | -13.22 | -13.22 | -15.83 | -15.83 (tt_20runs) | -2.61 | 5.83 | pass | pass |
 
 ## statmc
 
