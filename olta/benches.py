@@ -140,6 +140,14 @@ def shared_match_gamma(rho: float) -> float:
     return math.tanh(math.atanh(min(rho, 1 - 1e-12)) / 2)
 
 
+def view_match_db(fig_a: dict, fig_b: dict) -> tuple[float, float]:
+    """From two views' input_network figures: the S11 (dB) die b shows on a lossless match
+    made for die a, and the best S11 (dB) one lossless match gives both."""
+    rho = view_distance(input_admittance(fig_a), input_admittance(fig_b))
+    db = lambda g: 20 * math.log10(max(g, 1e-12))
+    return db(rho), db(shared_match_gamma(rho))
+
+
 def input_admittance(fig: dict) -> complex:
     """Y of the block's input at f0 (S) from the input_network figures."""
     return 1 / fig["Rin_par_ohm"] + 2j * math.pi * F0 * fig["Cin_par_fF"] * 1e-15

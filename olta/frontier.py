@@ -19,23 +19,20 @@ API
   feasible(point) -> bool            S11 (shared match, tt) and S12 (worst) within the limits
 """
 import json
-import math
 
 from . import BUILD
 from . import benches as B
 from . import spec
+from .flow import extracted_netlist
 from .pdk import TT
 from .spice import parallel
+from .tune import TUNE_EXTRA, figures
 
 BLOCK, KNOB = "cr_lm", "RF_L"
 RF_L_SWEEP = (10e-6, 15e-6, 20e-6, 27e-6, 36e-6, 50e-6, 70e-6)    # m, rppd w = 0.5 um
 KEYS = ("S11_max_dB", "S12_max_dB", "gain_min_dB", "NF_max_dB", "f_peak_GHz", "Rin_par_ohm",
         "Cin_par_fF", "A_stage")
 OUT = BUILD / "results" / "frontier_cr_lm.json"
-
-
-def _db(x: float) -> float:
-    return 20 * math.log10(max(x, 1e-12))
 
 
 def _limit(measure: str) -> float:
@@ -45,13 +42,11 @@ def _limit(measure: str) -> float:
 
 
 def _cases(rf_l: tuple) -> list[tuple]:
-    from .tune import TUNE_EXTRA
     corners = (TT, *TUNE_EXTRA[BLOCK])
     return [(r, view, c) for r in rf_l for view in ("schematic", "extracted") for c in corners]
 
 
 def _run(case, ext: str) -> dict:
-    from .tune import figures
     r, view, c = case
     f = figures(BLOCK, {KNOB: r}, c, ext if view == "extracted" else None, tag=f"frontier{r * 1e6:.1f}")
     return {k: f[k] for k in KEYS}
@@ -60,16 +55,13 @@ def _run(case, ext: str) -> dict:
 def point(rf_l: float, figs: dict) -> dict:
     """One Rf: per-view input at tt, the shared-match S11 (tt) and the worst S12 over views
     and corners. figs: {(view, corner name): figures}."""
-    y = {v: B.input_admittance(figs[(v, TT.name)]) for v in ("schematic", "extracted")}
-    rho = B.view_distance(y["schematic"], y["extracted"])
-    return {"RF_L_m": rf_l,
-            "S11_shared_dB": _db(B.shared_match_gamma(rho)), "S11_die_on_sch_match_dB": _db(rho),
+    on_sch, shared = B.view_match_db(figs[("schematic", TT.name)], figs[("extracted", TT.name)])
+    return {"RF_L_m": rf_l, "S11_shared_dB": shared, "S11_die_on_sch_match_dB": on_sch,
             "S12_worst_dB": max(f["S12_max_dB"] for f in figs.values()),
             "views": {f"{v}/{c}": f for (v, c), f in figs.items()}}
 
 
 def sweep(rf_l=RF_L_SWEEP, jobs: int = 4, write: bool = True) -> list[dict]:
-    from .flow import extracted_netlist
     cases, ext = _cases(tuple(rf_l)), extracted_netlist(BLOCK)
     res = parallel(lambda c: _run(c, ext), cases, jobs, progress=True)
     by_rf: dict[float, dict] = {}

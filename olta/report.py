@@ -136,12 +136,10 @@ def _match_rows(block: str, res: dict) -> list[str] | None:
     figs = {v: res.get((v, "tt_27C_1.2V")) for v in ("schematic", "extracted")}
     if not all(f and "Rin_par_ohm" in f for f in figs.values()):
         return None
-    y = {v: B.input_admittance(f) for v, f in figs.items()}
-    rho = B.view_distance(y["schematic"], y["extracted"])
-    db = lambda g: 20 * math.log10(max(g, 1e-12))
+    on_sch, shared = B.view_match_db(figs["schematic"], figs["extracted"])
     return [f"| {block} | " + " | ".join(f"{figs[v]['Rin_par_ohm']:.0f} / {figs[v]['Cin_par_fF']:.0f} / "
                                          f"{figs[v]['A_stage']:.2f}" for v in figs)
-            + f" | {db(rho):.1f} | {db(B.shared_match_gamma(rho)):.1f} |"]
+            + f" | {on_sch:.1f} | {shared:.1f} |"]
 
 
 MATCH_HEAD = ["| block | schematic Rin (ohm) / Cin (fF) / A | extracted Rin / Cin / A | "
