@@ -28,7 +28,10 @@ brief: [`docs/milestone1.md`](docs/milestone1.md); one datasheet per block in `b
   risers): extracted CS-LD went from 10.9 to 18.5 dB gain and 4.9 to 3.3 dB NF at tt.
 - **Post-layout: CS-LD and the bias mirror meet every row after extraction** at the CI
   corners (tt, ss/85 C/1.08 V, ff/-40 C/1.32 V), and CS-LD still meets them in the schematic
-  view with the same sizes. CS-LD's Lg, Cex and Cd were tuned on the worst of both views
+  view with the same sizes. Extracted CS-LD was also run at all 45 PVT corners (short sweeps,
+  1172 s on 8 jobs; `olta signoff --full --blocks cs_ld` does the same with full sweeps): all
+  495 rows pass; thinnest f0 2.349 GHz (ss/85 C/1.32 V), NF 3.79 dB (ss/85 C/1.08 V), power
+  0.92 mW (ff/85 C/1.32 V), mu 1.07. CS-LD's Lg, Cex and Cd were tuned on the worst of both views
   (`olta tune --view schematic extracted`: the extracted netlist is re-sized in place,
   `olta.verify.pexnet.resize`, then the layout is redrawn and re-extracted to confirm).
   Thinnest: f0 (schematic ff 2.555 GHz, extracted ss 2.347 GHz, window 2.33-2.57), NF
