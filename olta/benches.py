@@ -87,27 +87,44 @@ def _wide_points(short: bool) -> str:
 
 
 # --- sp: S-parameters, stability ------------------------------------------------------
+STABILITY_POINTS_PER_DEC = {True: 20, False: 80}     # short (CI) / full form
+WIDE_SP = "dec 10 100meg 20g"                        # mu beyond the models' validity: information only
+
+
+def _stability_sweep(short: bool) -> str:
+    """mu, K and |Delta| are held over the band where the bench parts' lumped models hold."""
+    lo, hi = passives.validity_band()
+    return f"dec {STABILITY_POINTS_PER_DEC[short]} {lo!r} {hi!r}"
+
+
 def sp(s: Setup) -> dict:
     src = ["Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50"]
     load = [f"Cl out 0 {C_NEXT}", "Xcb2 out p2 cblock", "Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50"]
-    wide = "dec 10 100meg 20g" if s.short else "dec 40 100meg 20g"
     ctl = []
-    for tag, sweep in (("band", _band_points(s.short)), ("wide", wide), ("plot", _wide_points(True))):
+    sweeps = (("band", _band_points(s.short)), ("stab", _stability_sweep(s.short)), ("wide", WIDE_SP),
+              ("plot", _wide_points(True)))
+    for tag, sweep in sweeps:
         ctl += [f"sp {sweep}",
                 f"wrdata sp_{tag}.txt real(s_1_1) imag(s_1_1) real(s_2_1) imag(s_2_1) "
                 "real(s_1_2) imag(s_1_2) real(s_2_2) imag(s_2_2)"]
     wd, _ = run(_deck(s, src, load, ctl), "sp", s.name)
     res = {}
-    for tag in ("band", "wide", "plot"):
+    for tag, _ in sweeps:
         t = read_table(wd / f"sp_{tag}.txt", "sp", s.name)
         S = {k: t[f"real(s_{k})"] + 1j * t[f"imag(s_{k})"] for k in ("1_1", "2_1", "1_2", "2_2")}
         res[tag] = {"f": t["frequency"], **S}
-    b, w, pl = res["band"], res["wide"], res["plot"]
+    b, st, w, pl = res["band"], res["stab"], res["wide"], res["plot"]
     db = lambda x: 20 * np.log10(np.abs(x))
+    sm = [st[k] for k in ("1_1", "2_1", "1_2", "2_2")]
+    lo, hi = passives.validity_band()
     return {"S11_2port_max_dB": float(np.max(db(b["1_1"]))),
             "S12_max_dB": float(np.max(db(b["1_2"]))),
             "S22_max_dB": float(np.max(db(b["2_2"]))),
-            "mu_min": float(np.min(mu_factor(w["1_1"], w["2_1"], w["1_2"], w["2_2"]))),
+            "S21_f0_dB": float(np.interp(F0, b["f"], db(b["2_1"]))),
+            "mu_min": float(np.min(mu_factor(*sm))), "K_min": float(np.min(rollett_k(*sm))),
+            "delta_max": float(np.max(np.abs(sm[0] * sm[3] - sm[2] * sm[1]))),
+            "stability_band_GHz": [lo / 1e9, hi / 1e9],
+            "mu_min_0p1_20GHz": float(np.min(mu_factor(w["1_1"], w["2_1"], w["1_2"], w["2_2"]))),
             "curves": {"f": pl["f"].tolist(), "S21_dB": db(pl["2_1"]).tolist()}}
 
 
@@ -124,6 +141,12 @@ def mu_factor(s11, s21, s12, s22):
     """Edwards-Sinsky mu: mu > 1 is unconditional stability."""
     delta = s11 * s22 - s12 * s21
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def rollett_k(s11, s21, s12, s22):
+    """Rollett K: K > 1 together with |Delta| < 1 is unconditional stability (as mu > 1)."""
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * np.abs(s12 * s21))
 
 
 def view_distance(y1: complex, y2: complex) -> float:
@@ -177,19 +200,20 @@ def gain_noise(s: Setup) -> dict:
     T = s.corner.temp_c + 273.15
     v2 = nz["inoise_spectrum"] ** 2
     nf = 10 * np.log10(1 + (v2 - 4 * K_B * T * 50) / (4 * K_B * T0 * 50))
+    f_lo, f_hi = band_edges(f, g)
+    edge_ok = math.isfinite(f_lo) and math.isfinite(f_hi)      # -3 dB points inside the sweep
     ipk = int(np.argmax(g))
-    lo, hi = _3db_edges(g, ipk)
-    edge_ok = lo > 0 and hi < len(g) - 1       # -3 dB points found inside the sweep
-    bw = float(f[hi] - f[lo])
     idd = _plausible_idd(-read_table(wd / "op.txt", "op", s.name)["i(vdd)"][0], s)
     return {"gain_min_dB": float(gb.min()), "gain_peak_dB": float(g[ipk]), "S11_max_dB": float(s11b.max()),
-            "f_peak_GHz": peak_frequency(f, g, ipk) / 1e9, "BW_3dB_MHz": bw / 1e6 if edge_ok else float("nan"),
-            "band_in_3dB": float(bool(edge_ok and f[lo] <= BAND[0] and f[hi] >= BAND[1]
-                                      and gb.min() >= g[ipk] - 3)),
+            "f_peak_GHz": peak_frequency(f, g, ipk) / 1e9,
+            "BW_3dB_MHz": (f_hi - f_lo) / 1e6 if edge_ok else float("nan"),
+            "f_3dB_lo_GHz": f_lo / 1e9, "f_3dB_hi_GHz": f_hi / 1e9,
+            "band_in_3dB": float(bool(edge_ok and f_lo <= BAND[0] and f_hi >= BAND[1]
+                                      and gb.min() >= _peak_db(g, ipk) - 3)),
             "NF_max_dB": float(nf.max()), "NF_f0_dB": float(np.interp(F0, fb, nf)),
             "I_vdd_uA": float(idd * 1e6), "P_mW": float(idd * s.corner.vdd * 1e3),
             "curves": {"f": f.tolist(), "gain_dB": g.tolist(), "S11_dB": s11w.tolist(), "f_band": fb.tolist(), "NF_dB": nf.tolist()},
-            "contrib": noise_contrib((wd / "contrib.txt").read_text()),
+            "noise": noise_shares((wd / "contrib.txt").read_text()),
             **input_network(read_table(wd / "pin.txt", "ac", s.name))}
 
 
@@ -229,26 +253,56 @@ def peak_frequency(f: np.ndarray, g_db: np.ndarray, ipk: int) -> float:
     return float(f[ipk] + (0.5 * (y0 - y2) / den * step if den < 0 else 0.0))
 
 
-def _3db_edges(g: np.ndarray, ipk: int) -> tuple[int, int]:
-    """Indices of the contiguous region around the peak within 3 dB of it."""
-    lo = hi = ipk
-    while lo > 0 and g[lo - 1] >= g[ipk] - 3:
-        lo -= 1
-    while hi < len(g) - 1 and g[hi + 1] >= g[ipk] - 3:
-        hi += 1
-    return lo, hi
+def _peak_db(g_db: np.ndarray, ipk: int) -> float:
+    """Peak gain (dB): vertex value of the parabola through the peak sample and its neighbours."""
+    if ipk in (0, len(g_db) - 1):
+        return float(g_db[ipk])
+    y0, y1, y2 = g_db[ipk - 1:ipk + 2]
+    den = y0 - 2 * y1 + y2
+    return float(y1 - (y0 - y2) ** 2 / (8 * den)) if den < 0 else float(y1)
 
 
-def noise_contrib(text: str, top: int = 8) -> dict:
-    """Integrated output-noise contribution per device (V^2), largest first; the
-    per-mechanism sub-entries (name_idid, name_rgate, ...) are folded into their device."""
-    vals = {}
+def band_edges(f: np.ndarray, g_db: np.ndarray, drop_db: float = 3.0) -> tuple[float, float]:
+    """Frequencies (Hz) where the gain first falls drop_db below its (interpolated) peak on
+    either side of it, each interpolated linearly in dB between the last sample inside and
+    the first outside; nan on a side where the sweep ends first."""
+    ipk = int(np.argmax(g_db))
+    level = _peak_db(g_db, ipk) - drop_db
+    out = []
+    for step in (-1, 1):
+        i = ipk
+        while 0 <= i + step < len(g_db) and g_db[i + step] >= level:
+            i += step
+        j = i + step
+        if not 0 <= j < len(g_db):
+            out.append(float("nan"))
+            continue
+        out.append(float(np.interp(level, [g_db[j], g_db[i]], [f[j], f[i]])))
+    return out[0], out[1]
+
+
+def noise_shares(text: str, top: int = 8) -> dict:
+    """Each device's share of the total output noise power integrated over the band, largest
+    first, the rest summed as '(rest)'. ngspice's integrated onoise_total_<dev> are rms volts,
+    so the shares are their squares over the square of onoise_total (uncorrelated sources add
+    in power); the per-mechanism sub-entries (name_idid, name_rgate, ...) are folded into
+    their device. 'sum_all' is the sum over every device: 1 when nothing is missed."""
+    vals, total = {}, None
     for line in text.splitlines():
-        if line.startswith("onoise_total_") and "=" in line:
-            name, val = line.rsplit("=", 1)
-            vals[name.strip()[len("onoise_total_"):]] = float(val)
-    devs = {n: v for n, v in vals.items() if n and not _is_sub_entry(n, vals)}
-    return dict(sorted(devs.items(), key=lambda kv: -kv[1])[:top])
+        if "=" not in line:
+            continue
+        name, val = (x.strip() for x in line.rsplit("=", 1))
+        if name == "onoise_total":
+            total = float(val)
+        elif name.startswith("onoise_total_"):
+            vals[name[len("onoise_total_"):]] = float(val)
+    if not total:
+        raise OltaError("noise: no integrated onoise_total in the noise analysis output")
+    share = {n: (v / total) ** 2 for n, v in vals.items() if n and not _is_sub_entry(n, vals)}
+    ranked = sorted(share.items(), key=lambda kv: -kv[1])
+    out = dict(ranked[:top])
+    out["(rest)"] = sum(v for _, v in ranked[top:])
+    return {"shares": out, "sum_all": sum(share.values()), "onoise_total_V": total}
 
 
 def _is_sub_entry(name: str, names) -> bool:
@@ -257,64 +311,103 @@ def _is_sub_entry(name: str, names) -> bool:
     return any(name[:i] in names for i, ch in enumerate(name) if ch in "_ " and i)
 
 
-# --- iip3: two tones, exact single-bin DFT -------------------------------------------
+# --- iip3: two tones, exact Fourier integral over whole periods ----------------------
 F1, F2 = 2.44e9, 2.46e9
-
-
-def dft_bin(t: np.ndarray, x: np.ndarray, f: float) -> float:
-    """Amplitude at f of x over a window holding whole cycles (uniform t)."""
-    return float(2 * abs(np.mean(x * np.exp(-2j * np.pi * f * t))))
-
-
-# two-tone level pairs (dBm per tone, 5 dB apart), tried in order: IM3 sinks into the short transient's
-# numerical floor (~-120 dBV) below about -45 dBm, and a complementary pair's partly
-# cancelled 3rd-order term lets 5th order show early, so one fixed pair is not valid everywhere
+SETTLE_S = 100e-9        # s: 200 ns of settling gives the same IIP3
+WINDOW_S = 100e-9        # s: two periods of |F2 - F1| = 20 MHz, so every tone and IM3 product sits on a bin
+EDGE_S = 1e-9            # s: saved beyond each end of the window, so the raw time points cover it
+STEPS_PER_PERIOD = {True: 40, False: 64}     # of F2, short (CI) / full form: within ~0.4 dB
+# two-tone level pairs (dBm per tone, 5 dB apart), tried in order: IM3 sinks into the transient's
+# numerical floor below about -45 dBm, and a complementary pair's partly cancelled 3rd-order
+# term lets 5th order show early, so one fixed pair is not valid everywhere
 IIP3_PAIRS = ((-40.0, -35.0), (-35.0, -30.0), (-45.0, -40.0), (-30.0, -25.0))
+IM3_SIDES = {"lo": (2, -1), "hi": (-1, 2)}     # IM3 at 2*F1 - F2 (lower side) and 2*F2 - F1 (upper)
+
+
+def fourier_pwl(t: np.ndarray, x: np.ndarray, f: float, t0: float, t1: float) -> complex:
+    """Complex amplitude (2/T) * integral over [t0, t1] of x(t) exp(-j 2 pi f t), x taken as the
+    piecewise-linear waveform through the simulator's own time points: integrated exactly,
+    segment by segment, with no resampling (a resampling grid that slips against the tones'
+    periods puts spurs into the IM3 bins). [t0, t1] must hold whole periods of f."""
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    xx = np.concatenate(([np.interp(t0, t, x)], x[inside], [np.interp(t1, t, x)]))
+    w = 2 * math.pi * f
+    e = np.exp(-1j * w * tt)
+    slope = np.diff(xx) / np.diff(tt)
+    # per segment: [x e j/w] + m [e/w^2]; the first term telescopes to its two ends
+    integral = (xx[-1] * e[-1] - xx[0] * e[0]) * 1j / w + np.sum(slope * np.diff(e)) / w ** 2
+    return 2 * integral / (t1 - t0)
+
+
+def two_tone_control(short: bool) -> list[str]:
+    """The transient of every two-tone run: raw time points (no linearize) printed to 16
+    digits, step bounded to 1/STEPS_PER_PERIOD of F2, saved around the window only."""
+    tmax = 1 / (F2 * STEPS_PER_PERIOD[short])
+    t_save, t_stop = SETTLE_S - EDGE_S, SETTLE_S + WINDOW_S + EDGE_S
+    return ["set numdgt=16", f"tran {tmax!r} {t_stop!r} {t_save!r} {tmax!r}", "wrdata tran.txt v(out)"]
+
+
+def tone_levels(t: np.ndarray, v: np.ndarray) -> dict:
+    """Output amplitudes (dBV) of both tones and both IM3 products over the window."""
+    t0, t1 = SETTLE_S, SETTLE_S + WINDOW_S
+    amp = lambda f: 20 * math.log10(abs(fourier_pwl(t, v, f, t0, t1)))
+    out = {"fund_lo": amp(F1), "fund_hi": amp(F2)}
+    for side, (k1, k2) in IM3_SIDES.items():
+        out[f"im3_{side}"] = amp(k1 * F1 + k2 * F2)
+    return out
+
+
+def available_emf(pin_dbm: float, r_source: float = 50.0) -> float:
+    """Peak EMF (V) of a source of resistance r_source with available power pin_dbm."""
+    return math.sqrt(8 * r_source * 10 ** (pin_dbm / 10) * 1e-3)
+
+
+def two_tone_source(pin_dbm: float) -> list[str]:
+    """Two tones F1, F2 of pin_dbm available power each from one 50 ohm source into node p1."""
+    a = available_emf(pin_dbm)
+    return [f"Vs1 vs vm dc 0 sin(0 {a!r} {F1!r})", f"Vs2 vm 0 dc 0 sin(0 {a!r} {F2!r})", "Rs vs p1 50"]
 
 
 def iip3(s: Setup, pairs=IIP3_PAIRS) -> dict:
-    """IIP3 from the fundamental and IM3 at the output, per tone input level (available
-    power), extrapolated from the first level pair whose IM3 slope is 3 +/- 0.3; if none is,
-    the first pair is reported and the IM3_slope row fails."""
+    """IIP3 from the fundamental and the worse IM3 product at the output, per tone input
+    level (available power), extrapolated from the first level pair whose IM3 slope is
+    3 +/- 0.3; if none is, the first pair is reported and the IM3_slope row fails."""
     levels, first = {}, None
     for lo, hi in pairs:
         for pin in (lo, hi):
             if pin not in levels:
                 levels[pin] = _two_tone(s, pin)
-        r = _iip3_from(levels[lo], levels[hi])
+        r = iip3_from(levels[lo], levels[hi])
         first = first or r
         if r["slope_ok"]:
             return r
     return first
 
 
-def _two_tone(s: Setup, pin: float) -> tuple[float, float, float]:
-    """(Pin dBm, fundamental dBV, IM3 dBV) at the output for two tones of pin each."""
-    # window: whole periods of |f2 - f1| = 20 MHz, so every tone and IM3 product
-    # (multiples of 20 MHz) sits exactly on a bin
-    settle, window = 100e-9, 100e-9       # settled: 200 ns of settling gives the same IIP3
-    tstep = 1 / (F2 * (40 if s.short else 64))   # short form within ~0.4 dB of the full one
-    a = math.sqrt(8 * 50 * 10 ** (pin / 10) * 1e-3)   # EMF peak for available power pin
-    src = [f"Vs1 vs vm dc 0 sin(0 {a:.6g} {F1})", f"Vs2 vm 0 dc 0 sin(0 {a:.6g} {F2})", "Rs vs p1 50"]
-    ctl = [f"tran {tstep:.4g} {settle + window:.4g} {settle:.4g} {tstep:.4g}",
-           "linearize v(out)", "wrdata tran.txt v(out)"]
-    wd, _ = run(_deck(s, src, [f"Cl out 0 {C_NEXT}"], ctl), "iip3", s.name + f"_{pin:g}dBm")
+def _two_tone(s: Setup, pin: float) -> dict:
+    """Tone and IM3 levels (dBV) at the output for two tones of pin (dBm available) each."""
+    wd, _ = run(_deck(s, two_tone_source(pin), [f"Cl out 0 {C_NEXT}"], two_tone_control(s.short)), "iip3",
+                s.name + f"_{pin:g}dBm")
     t = read_table(wd / "tran.txt", "iip3", s.name)
-    tt, v = t["time"], t["v(out)"]
-    n = int(round(window / tstep))
-    tu = np.linspace(settle, settle + window, n, endpoint=False)
-    vu = np.interp(tu, tt, v)
-    fund = 0.5 * (dft_bin(tu, vu, F1) + dft_bin(tu, vu, F2))
-    im3 = 0.5 * (dft_bin(tu, vu, 2 * F1 - F2) + dft_bin(tu, vu, 2 * F2 - F1))
-    return pin, 20 * math.log10(fund), 20 * math.log10(im3)
+    return {"pin_dBm": pin, **tone_levels(t["time"], t["v(out)"])}
 
 
-def _iip3_from(a: tuple, b: tuple) -> dict:
-    (p1, f1, i1), (p2, f2, i2) = a, b
-    slope = (i2 - i1) / (p2 - p1)
-    iip3_dBm = p1 + (f1 - i1) / 2
-    gain_tone = f1 - (10 * math.log10(8 * 50 * 10 ** (p1 / 10) * 1e-3) - 6.0206)   # vs |Vs|/2
-    return {"IIP3_dBm": iip3_dBm, "IM3_slope": slope, "slope_ok": float(abs(slope - 3) <= 0.3),
+def iip3_from(a: dict, b: dict) -> dict:
+    """IIP3 (dBm, available input power) per IM3 side from two tone levels a < b: the side's
+    IM3 against the mean fundamental at the lower level; the worse (lower) side is reported,
+    with that side's IM3 slope, both sides kept."""
+    fund = lambda lv: 10 * math.log10(0.5 * (10 ** (lv["fund_lo"] / 10) + 10 ** (lv["fund_hi"] / 10)))
+    dp = b["pin_dBm"] - a["pin_dBm"]
+    sides = {side: {"IIP3_dBm": a["pin_dBm"] + (fund(a) - a[f"im3_{side}"]) / 2,
+                    "IM3_slope": (b[f"im3_{side}"] - a[f"im3_{side}"]) / dp} for side in IM3_SIDES}
+    worse = min(sides, key=lambda k: sides[k]["IIP3_dBm"])
+    gain_tone = fund(a) - (20 * math.log10(available_emf(a["pin_dBm"])) - 6.0206)   # vs |Vs|/2
+    r = sides[worse]
+    return {"IIP3_dBm": r["IIP3_dBm"], "IM3_slope": r["IM3_slope"],
+            "slope_ok": float(abs(r["IM3_slope"] - 3) <= 0.3), "IM3_worse_side": worse,
+            **{f"IIP3_{k}_dBm": v["IIP3_dBm"] for k, v in sides.items()},
+            **{f"IM3_slope_{k}": v["IM3_slope"] for k, v in sides.items()},
             "gain_tone_dB": gain_tone, "levels": [a, b]}
 
 
@@ -379,30 +472,72 @@ def _mos_instances(block: str) -> list[tuple[str, str]]:
     return out
 
 
-# --- bias mirror: ratio and compliance -------------------------------------------------
-V_OUT_NOM = 0.5          # V, the load it sees: the MB diode of the LNAs (~0.47-0.55 V)
+# --- bias mirror: ratio and compliance, at the nominal load and where each LNA uses it ----
+V_OUT_NOM = 0.5          # V, the nominal load: an LNA's MB diode (~0.47-0.55 V)
 RATIO_TOL = 0.05         # compliance: the ratio within 5 % of its value at V_OUT_NOM
+V_STEP = 0.01            # V, output sweep step
+MIRROR = "bias_mirror"
+MIRROR_OUT_PIN = "iout"  # the mirror's output pin: the net it drives in a block that uses it
 
 
-def mirror(s: Setup) -> dict:
-    """Output/input ratio at V_OUT_NOM and the output compliance range (Vout sweep)."""
-    dut = s.dut_netlist or netlist.render("bias_mirror", overrides=s.overrides)
+def mirror_users() -> dict[str, str]:
+    """{block: net} for every block that instantiates the mirror: the net its output drives."""
+    pins = netlist.parse(MIRROR).pins
+    out = {}
+    for b in netlist.BLOCK_NAMES:
+        for d in netlist.devices(b):
+            if d.kind == MIRROR:
+                out[b] = d.nodes[pins.index(MIRROR_OUT_PIN)]
+    return out
+
+
+def use_voltage(block: str, net: str, corner: Corner) -> float:
+    """DC voltage (V) of `net` inside `block` (schematic, its own bench) at `corner`: where the
+    mirror's output sits in use."""
+    s = Setup(block, corner, tag="mirror_use")
+    ctl = ["op", f"print v(xdut.{net}) > vuse.txt"]
+    wd, _ = run(_deck(s, ["Vs vs 0 dc 0", "Rs vs p1 50"], [f"Cl out 0 {C_NEXT}"], ctl), "op", s.name)
+    return float((wd / "vuse.txt").read_text().split("=")[-1].split()[0])
+
+
+def mirror(s: Setup, in_use: bool = True) -> dict:
+    """Output/input ratio at V_OUT_NOM and at each user's own output voltage at this corner,
+    and the output compliance range (Vout sweep, edges interpolated)."""
+    dut = s.dut_netlist or netlist.render(MIRROR, overrides=s.overrides)
     lines = [f"* {s.name}", *s.corner.lib_lines(), f".temp {s.corner.temp_c}", dut,
-             "Xm vdd iref iout 0 bias_mirror", f"Vdd vdd 0 {s.corner.vdd}", f"Iref iref 0 {IREF}",
-             f"Vout iout 0 {V_OUT_NOM}", *_control_head(s), f"dc vout 0 {s.corner.vdd} 0.01", "wrdata dc.txt i(vout)",
-             ".endc", ".end"]
+             f"Xm vdd iref iout 0 {MIRROR}", f"Vdd vdd 0 {s.corner.vdd}", f"Iref iref 0 {IREF}",
+             f"Vout iout 0 {V_OUT_NOM}", *_control_head(s), f"dc vout 0 {s.corner.vdd} {V_STEP}",
+             "wrdata dc.txt i(vout)", ".endc", ".end"]
     wd, _ = run("\n".join(lines) + "\n", "mirror", s.name)
     t = read_table(wd / "dc.txt", "mirror", s.name)
     v, ratio = t["v-sweep"], t["i(vout)"] / IREF      # mirror current flows into Vout
     r0 = float(np.interp(V_OUT_NOM, v, ratio))
-    ok = np.abs(ratio / r0 - 1) <= RATIO_TOL
+    v_lo, v_hi = compliance_edges(v, ratio, r0)
+    fig = {"ratio": r0, "ratio_err_pct": 100 * (r0 / 5 - 1), "V_comp_min": v_lo,
+           "V_comp_max": v_hi, "V_headroom": float(s.corner.vdd - v_hi),
+           "I_vdd_uA": float(IREF * (1 + r0) * 1e6),
+           "curves": {"v": v.tolist(), "ratio": ratio.tolist()}}
+    if in_use:
+        for user, net in mirror_users().items():
+            vu = use_voltage(user, net, s.corner)
+            fig[f"V_use_{user}"] = vu
+            fig[f"ratio_in_{user}"] = float(np.interp(vu, v, ratio))
+            fig[f"comp_margin_in_{user}_V"] = min(vu - v_lo, v_hi - vu)
+    return fig
+
+
+def compliance_edges(v: np.ndarray, ratio: np.ndarray, r0: float) -> tuple[float, float]:
+    """Lowest and highest Vout (V) of the contiguous range around V_OUT_NOM where the ratio
+    stays within RATIO_TOL of r0, each edge interpolated between the sweep points; a range
+    that reaches the end of the sweep ends there."""
+    dev = np.abs(ratio / r0 - 1)
     i0 = int(np.argmin(np.abs(v - V_OUT_NOM)))
-    lo = hi = i0
-    while lo > 0 and ok[lo - 1]:
-        lo -= 1
-    while hi < len(v) - 1 and ok[hi + 1]:
-        hi += 1
-    return {"ratio": r0, "ratio_err_pct": 100 * (r0 / 5 - 1), "V_comp_min": float(v[lo]),
-            "V_comp_max": float(v[hi]), "V_headroom": float(s.corner.vdd - v[hi]),
-            "I_vdd_uA": float(IREF * (1 + r0) * 1e6),
-            "curves": {"v": v.tolist(), "ratio": ratio.tolist()}}
+    out = []
+    for step in (-1, 1):
+        i = i0
+        while 0 <= i + step < len(v) and dev[i + step] <= RATIO_TOL:
+            i += step
+        j = i + step
+        out.append(float(v[i]) if not 0 <= j < len(v) else
+                   float(np.interp(RATIO_TOL, [dev[i], dev[j]], [v[i], v[j]])))
+    return out[0], out[1]

@@ -18,11 +18,16 @@ LNAS = ("cs_ld", "cr_lm")
 RAW = Path(os.environ.get("OLTA_RESULTS", BUILD / "results" / "raw"))
 
 
-def fom(fig: dict) -> float:
-    """FOM = OIP3[mW] f0[GHz] / ((F-1) P[mW]), OIP3 = IIP3 + gain (seed 001)."""
-    oip3_mw = 10 ** ((fig["IIP3_dBm"] + fig["gain_tone_dB"]) / 10)
+def fom(fig: dict, gain_key: str = "gain_tone_dB") -> float:
+    """FOM = OIP3[mW] f0[GHz] / ((F-1) P[mW]) (seed 001), OIP3 = IIP3 + G:
+    - FOM (gain_key gain_tone_dB): G = the in-use voltage gain |Vout|/(|Vs|/2) into the
+      100 fF next stage at the two tones (a voltage ratio used as if it were a power gain);
+    - FOM_50 (gain_key S21_f0_dB): G = |S21|^2 into 50 ohm at the band centre, as published
+      LNAs quote it (IIP3 still from the in-use bench).
+    f0 is the measured gain peak, F the noise factor at the band centre (2.45 GHz)."""
+    oip3_mw = 10 ** ((fig["IIP3_dBm"] + fig[gain_key]) / 10)
     F = 10 ** (fig["NF_f0_dB"] / 10)
-    return oip3_mw * 2.45 / ((F - 1) * fig["P_mW"])
+    return oip3_mw * fig["f_peak_GHz"] / ((F - 1) * fig["P_mW"])
 
 
 # ngspice 45 here defaults to SPARSE 1.3; on an extracted LNA (~3k nodes, 13k C) KLU runs the
@@ -42,7 +47,7 @@ def measure(block: str, corner: Corner, short: bool = True, dut: str | None = No
     g, q, i, o = B.gain_noise(s), B.sp(s), B.iip3(s_tran), B.op(s)
     fig = g | q | i | {"sat_margin_min_V": o["sat_margin_min_V"], "op": o["devices"],
                        "curves": g["curves"] | {"sp": q["curves"]}}
-    fig["FOM"] = fom(fig)
+    fig["FOM"], fig["FOM_50"] = fom(fig), fom(fig, "S21_f0_dB")
     return fig
 
 
@@ -88,7 +93,7 @@ def mc_figures(block: str, seed: int, stat: bool = False, dut: str | None = None
     tag = f"mc{seed}" if view == "schematic" else f"{sim_tag(view, dut)}_mc{seed}"
     s = B.Setup(block, c, dut_netlist=dut, tag=tag, seed=seed)
     if block == "bias_mirror":
-        return {"ratio": B.mirror(s)["ratio"]}
+        return {"ratio": B.mirror(s, in_use=False)["ratio"]}
     g = B.gain_noise(s)
     return {"gain_min_dB": g["gain_min_dB"], "S11_max_dB": g["S11_max_dB"], "NF_max_dB": g["NF_max_dB"],
             "f_peak_GHz": g["f_peak_GHz"], "P_mW": g["P_mW"]}

@@ -36,6 +36,17 @@ RHO_SUB = 0.20               # Ohm.m, 20 Ohm.cm p- substrate (assumed)
 H_SUB_EFF = 100e-6           # m, effective substrate depth for Csi/Rsi (assumed)
 RHO_AU = 2.44e-8             # Ohm.m, gold bond wire
 F_REF = 2.45e9               # Hz, frequency at which skin-effect R is evaluated
+# The loss of every lumped model here is fixed at F_REF: the skin-effect R of the spiral and
+# bond wire goes as sqrt(f), the 0402's R is set from its Q at 2.4 GHz. Within a factor
+# R_VALID_FACTOR of the true R, i.e. f in F_REF / R_VALID_FACTOR^2 ... F_REF * R_VALID_FACTOR^2,
+# the models are taken as valid; stability (mu, K, |Delta|) is judged over that range.
+R_VALID_FACTOR = 2.0
+
+
+def validity_band() -> tuple[float, float]:
+    """Frequency range (Hz) over which the fixed-frequency loss models stay within
+    R_VALID_FACTOR of the sqrt(f) skin-effect loss: about 0.61-9.8 GHz."""
+    return F_REF / R_VALID_FACTOR ** 2, F_REF * R_VALID_FACTOR ** 2
 
 
 @lru_cache

@@ -3,7 +3,7 @@ Post-layout (extracted) figures are used when every LNA has them, else the schem
 from . import flow, spec
 
 ROWS = ("gain_min_dB", "NF_max_dB", "S11_max_dB", "IIP3_dBm", "P_mW", "BW_3dB_MHz", "f_peak_GHz",
-        "S12_max_dB", "mu_min", "FOM")
+        "S12_max_dB", "S21_f0_dB", "mu_min", "K_min", "delta_max", "FOM", "FOM_50")
 
 
 def best_view() -> str:

@@ -52,6 +52,7 @@ def milestone1() -> str:
     return "\n".join(out)
 
 
+TT_NAME = "tt_27C_1.2V"
 PAIRS = (("schematic", "extracted"), ("mmmc", "extracted-mmmc"), ("statmc", None))
 
 
@@ -63,7 +64,7 @@ def _tt_worst(rows: list) -> tuple:
     """(tt row, worst-margin row, all pass) of one parameter in one view; (None,)*2 if not run."""
     if not rows:
         return None, None, None
-    tt = next((c for c in rows if c.corner.startswith("tt_27C_1.2V")), rows[0])
+    tt = next((c for c in rows if c.corner.startswith(TT_NAME)), rows[0])
     w = min(rows, key=lambda c: -math.inf if c.margin is None else c.margin)
     return tt, w, all(c.passed for c in rows)
 
@@ -133,7 +134,7 @@ def _op_table(fig: dict, title: str) -> list[str]:
 
 def _match_rows(block: str, res: dict) -> list[str] | None:
     """Input at f0 (tt) per view and what the layout does to the match (benches.view_distance)."""
-    figs = {v: res.get((v, "tt_27C_1.2V")) for v in ("schematic", "extracted")}
+    figs = {v: res.get((v, TT_NAME)) for v in ("schematic", "extracted")}
     if not all(f and "Rin_par_ohm" in f for f in figs.values()):
         return None
     on_sch, shared = B.view_match_db(figs["schematic"], figs["extracted"])
@@ -151,6 +152,17 @@ MATCH_NOTE = ("Input of the block itself at 2.45 GHz, tt (past the pad: parallel
               "`olta.benches.view_distance`): when the last one is above -10 dB no set of Lg and Csh "
               "can meet the S11 row in both views, and only Rin (Rf, the stage gain) or less layout "
               "C on the input can.")
+
+
+FOM_NOTE = [
+    "FOM = OIP3 f0 / ((F - 1) P) (seed `001_cf1599f7441f856d.txt`), OIP3 in mW, f0 in GHz, P in mW:",
+    "- **FOM** (ranked): OIP3 = IIP3 + G with G the in-use voltage gain 20log10(|Vout|/(|Vs|/2)) into the "
+    "100 fF next-stage input at the two tones: a voltage ratio taken as if it were a power gain, since the "
+    "LNA drives a capacitive input, not a 50 ohm load;",
+    "- **FOM_50** (for comparison with published LNAs): G = |S21|^2 into 50 ohm at 2.45 GHz (the 2-port "
+    "bench), IIP3 still from the in-use two-tone bench;",
+    "- in both: f0 the measured gain peak (`f_peak_GHz`), F the noise factor at 2.45 GHz (`NF_f0_dB`), "
+    "P the supply power of the LNA with its bias mirror, IIP3 from the worse IM3 side."]
 
 
 FRONTIER_NOTE = ("Rf is CR-LM's one knob on both rows: it sets the real part its L-match works onto "
@@ -182,20 +194,67 @@ def datasheet(block: str) -> str:
         out += _pair_table(checks, sch, ext)
     if block in flow.LNAS and (m := _match_rows(block, res)):
         out += ["## Input match and the layout (tt, 2.45 GHz)", "", MATCH_NOTE, "", *MATCH_HEAD, *m, ""]
-    tt = res.get(("schematic", "tt_27C_1.2V"))
-    if tt and "contrib" in tt:
-        tot = sum(tt["contrib"].values())
-        out += ["## Noise contributors (schematic, tt, integrated over the band, share of the listed total)", "",
-                "| device | share |", "|---|---|"]
-        out += [f"| {k} | {100 * v / tot:.1f} % |" for k, v in tt["contrib"].items()]
-        out.append("")
+    out += _noise_table(res.get(("schematic", TT_NAME)))
+    out += _iip3_table(res)
+    out += _use_table(res)
     for view in ("schematic", "extracted"):
-        fig = res.get((view, "tt_27C_1.2V"))
+        fig = res.get((view, TT_NAME))
         if fig and "op" in fig:
             out += _op_table(fig, f"{view}, tt")
     imgs = sorted((ROOT / "docs" / "img").glob(f"{block}_*.png"))
     out += [f"![{p.stem}](../../docs/img/{p.name})" for p in imgs]
     return "\n".join(out) + "\n"
+
+
+def _noise_table(tt: dict | None) -> list[str]:
+    """Each device's share of the output noise power (band-integrated, schematic tt)."""
+    if not tt or "noise" not in tt:
+        return []
+    nz = tt["noise"]
+    return ["## Noise contributors (schematic, tt, integrated over the band)", "",
+            f"Each device's share of the total output noise power ({nz['onoise_total_V'] * 1e6:.1f} uV rms "
+            f"over the band): the squares of ngspice's rms contributions over the square of the total; "
+            f"the shares of all devices add to {nz['sum_all']:.3f}. At 290 K the source resistor's share "
+            "would be 1/F over the band (the bench runs at 27 C).", "",
+            "| device | share of output noise power |", "|---|---|",
+            *(f"| {k} | {100 * v:.1f} % |" for k, v in nz["shares"].items()), ""]
+
+
+def _iip3_table(res: dict) -> list[str]:
+    """Both IM3 sides at tt and at the corner of the lowest reported IIP3 (schematic)."""
+    sch = {c: v for (vw, c), v in res.items() if vw == "schematic" and "IIP3_lo_dBm" in v}
+    if not sch:
+        return []
+    worst = min(sch, key=lambda c: sch[c]["IIP3_dBm"])
+    rows = [c for c in dict.fromkeys((TT_NAME, worst)) if c in sch]
+    out = ["## IIP3 per IM3 side (schematic)", "",
+           "IIP3 from each IM3 product against the mean fundamental; the datasheet row holds the worse side.", "",
+           "| corner | IIP3 2f1-f2 (dBm) | IIP3 2f2-f1 (dBm) | reported (worse side) | IM3 slope of that side |",
+           "|---|---|---|---|---|"]
+    for c in rows:
+        v = sch[c]
+        out.append(f"| {c} | {v['IIP3_lo_dBm']:.2f} | {v['IIP3_hi_dBm']:.2f} | {v['IIP3_dBm']:.2f} "
+                   f"({v['IM3_worse_side']}) | {v['IM3_slope']:.2f} |")
+    return out + [""]
+
+
+def _use_table(res: dict) -> list[str]:
+    """The mirror where each LNA uses it: its output voltage and the ratio there (schematic)."""
+    sch = {c: v for (vw, c), v in res.items() if vw == "schematic"}
+    users = sorted({k[len("V_use_"):] for v in sch.values() for k in v if k.startswith("V_use_")})
+    if not users:
+        return []
+    out = ["## The mirror in use (schematic corners)", "",
+           "Output voltage each LNA gives the mirror (from its operating point at the same corner) and "
+           "the ratio there.", "", "| LNA | V_use min / max (V) | ratio min (corner) | ratio max (corner) |",
+           "|---|---|---|---|"]
+    for u in users:
+        vu = {c: v[f"V_use_{u}"] for c, v in sch.items()}
+        r = {c: v[f"ratio_in_{u}"] for c, v in sch.items()}
+        lo, hi = min(r, key=r.get), max(r, key=r.get)
+        out.append(f"| {u} | {min(vu.values()):.3f} / {max(vu.values()):.3f} | {r[lo]:.3f} ({lo}) | "
+                   f"{r[hi]:.3f} ({hi}) |")
+    return out + [""]
 
 
 def _by_corner(res: dict, view: str) -> dict:
@@ -251,7 +310,7 @@ def report() -> str:
            "Generated by `olta report` (`make` runs the whole flow: schematic corners and MC, layout, "
            "DRC, LVS, extraction, post-layout corners and MC, the checker). Per-row detail: "
            "`blocks/<b>/datasheet.md`.", "", "## Sign-off status", "", signoff_table(), "",
-           f"## Ranking ({view})", "", rank.ranking(view), ""]
+           f"## Ranking ({view})", "", rank.ranking(view), "", "### FOM definitions", "", *FOM_NOTE, ""]
     if m := match_table():
         out += ["## Input match and the layout", "", *m]
     if pts := frontier.load():

@@ -44,7 +44,7 @@ def test_verdict_from_numbers(ci_results):
     assert v.startswith(f"Start from {best.upper().replace('_', '-')}")
     for b in s:
         f = s[b]["tt"]
-        want = 10 ** ((f["IIP3_dBm"] + f["gain_tone_dB"]) / 10) * 2.45 / ((10 ** (f["NF_f0_dB"] / 10) - 1) * f["P_mW"])
+        want = 10 ** ((f["IIP3_dBm"] + f["gain_tone_dB"]) / 10) * f["f_peak_GHz"] / ((10 ** (f["NF_f0_dB"] / 10) - 1) * f["P_mW"])
         assert f["FOM"] == pytest.approx(want)
 
 

@@ -98,7 +98,8 @@ def test_extracted_mc_samples_the_extracted_netlist(signoff):
 def test_missing_extracted_view_fails():
     """A sign-off whose extraction produced nothing cannot pass: required views that have no
     result give failing 'not measured' rows."""
-    fig = {"ratio": 5.0, "V_comp_min": 0.05, "V_headroom": 0.2}
+    fig = {"ratio": 5.0, "V_comp_min": 0.05, "V_headroom": 0.2} | \
+        {k: v for u in ("cs_ld", "cr_lm") for k, v in ((f"ratio_in_{u}", 5.0), (f"comp_margin_in_{u}_V", 0.1))}
     checks = spec.check("bias_mirror", {("schematic", "tt_27C_1.2V"): fig}, flow.SIGNOFF_VIEWS)
     assert all(c.passed for c in checks if c.view == "schematic")
     missing = [c for c in checks if c.view in flow.SIGNOFF_VIEWS]
