@@ -87,14 +87,15 @@ def _wide_points(short: bool) -> str:
 
 
 # --- sp: S-parameters, stability ------------------------------------------------------
-STABILITY_POINTS_PER_DEC = {True: 20, False: 80}     # short (CI) / full form
+STABILITY_POINTS_PER_OCT = {True: 6, False: 24}      # short (CI) / full form
 WIDE_SP = "dec 10 100meg 20g"                        # mu beyond the models' validity: information only
 
 
 def _stability_sweep(short: bool) -> str:
-    """mu, K and |Delta| are held over the band where the bench parts' lumped models hold."""
+    """mu, K and |Delta| are held over the band where the bench parts' lumped models hold: a
+    whole number of octaves (R_VALID_FACTOR^4), so the sweep ends on its upper edge."""
     lo, hi = passives.validity_band()
-    return f"dec {STABILITY_POINTS_PER_DEC[short]} {lo!r} {hi!r}"
+    return f"oct {STABILITY_POINTS_PER_OCT[short]} {lo!r} {hi!r}"
 
 
 def sp(s: Setup) -> dict:
@@ -121,7 +122,8 @@ def sp(s: Setup) -> dict:
             "S12_max_dB": float(np.max(db(b["1_2"]))),
             "S22_max_dB": float(np.max(db(b["2_2"]))),
             "S21_f0_dB": float(np.interp(F0, b["f"], db(b["2_1"]))),
-            "mu_min": float(np.min(mu_factor(*sm))), "K_min": float(np.min(rollett_k(*sm))),
+            "mu_min": float(np.min(mu_factor(*sm))), "mu_min_f_GHz": float(st["f"][np.argmin(mu_factor(*sm))] / 1e9),
+            "K_min": float(np.min(rollett_k(*sm))),
             "delta_max": float(np.max(np.abs(sm[0] * sm[3] - sm[2] * sm[1]))),
             "stability_band_GHz": [lo / 1e9, hi / 1e9],
             "mu_min_0p1_20GHz": float(np.min(mu_factor(w["1_1"], w["2_1"], w["1_2"], w["2_2"]))),
@@ -209,7 +211,7 @@ def gain_noise(s: Setup) -> dict:
             "BW_3dB_MHz": (f_hi - f_lo) / 1e6 if edge_ok else float("nan"),
             "f_3dB_lo_GHz": f_lo / 1e9, "f_3dB_hi_GHz": f_hi / 1e9,
             "band_in_3dB": float(bool(edge_ok and f_lo <= BAND[0] and f_hi >= BAND[1]
-                                      and gb.min() >= _peak_db(g, ipk) - 3)),
+                                      and gb.min() >= _vertex(f, g, ipk)[1] - 3)),
             "NF_max_dB": float(nf.max()), "NF_f0_dB": float(np.interp(F0, fb, nf)),
             "I_vdd_uA": float(idd * 1e6), "P_mW": float(idd * s.corner.vdd * 1e3),
             "curves": {"f": f.tolist(), "gain_dB": g.tolist(), "S11_dB": s11w.tolist(), "f_band": fb.tolist(), "NF_dB": nf.tolist()},
@@ -242,43 +244,47 @@ def _plausible_idd(idd: float, s: Setup) -> float:
     return idd
 
 
-def peak_frequency(f: np.ndarray, g_db: np.ndarray, ipk: int) -> float:
-    """Frequency (Hz) of the gain peak: vertex of the parabola through the sample at ipk and
-    its two neighbours (the short sweep steps by 20 MHz, coarse against a 10 MHz margin)."""
+def _vertex(f: np.ndarray, g_db: np.ndarray, ipk: int) -> tuple[float, float]:
+    """(frequency, value) of the parabola through the sample at ipk and its two neighbours
+    (the sample itself at a sweep end or where the three are not a maximum)."""
     if ipk in (0, len(g_db) - 1):
-        return float(f[ipk])
+        return float(f[ipk]), float(g_db[ipk])
     y0, y1, y2 = g_db[ipk - 1:ipk + 2]
     den = y0 - 2 * y1 + y2
+    if den >= 0:
+        return float(f[ipk]), float(y1)
     step = f[ipk + 1] - f[ipk]
-    return float(f[ipk] + (0.5 * (y0 - y2) / den * step if den < 0 else 0.0))
+    return float(f[ipk] + 0.5 * (y0 - y2) / den * step), float(y1 - (y0 - y2) ** 2 / (8 * den))
 
 
-def _peak_db(g_db: np.ndarray, ipk: int) -> float:
-    """Peak gain (dB): vertex value of the parabola through the peak sample and its neighbours."""
-    if ipk in (0, len(g_db) - 1):
-        return float(g_db[ipk])
-    y0, y1, y2 = g_db[ipk - 1:ipk + 2]
-    den = y0 - 2 * y1 + y2
-    return float(y1 - (y0 - y2) ** 2 / (8 * den)) if den < 0 else float(y1)
+def peak_frequency(f: np.ndarray, g_db: np.ndarray, ipk: int) -> float:
+    """Frequency (Hz) of the gain peak: the parabola's vertex (the short sweep steps by
+    20 MHz, coarse against a 10 MHz margin)."""
+    return _vertex(f, g_db, ipk)[0]
+
+
+def crossings(x: np.ndarray, y: np.ndarray, i0: int, level: float, end_value: bool = False) -> tuple[float, float]:
+    """Where y first falls below `level` walking out from index i0 on each side: x
+    interpolated linearly between the last sample at or above and the first below; where the
+    sweep ends first, its last x (end_value) or nan."""
+    out = []
+    for step in (-1, 1):
+        i = i0
+        while 0 <= i + step < len(y) and y[i + step] >= level:
+            i += step
+        j = i + step
+        if not 0 <= j < len(y):
+            out.append(float(x[i]) if end_value else float("nan"))
+        else:
+            out.append(float(np.interp(level, [y[j], y[i]], [x[j], x[i]])))
+    return out[0], out[1]
 
 
 def band_edges(f: np.ndarray, g_db: np.ndarray, drop_db: float = 3.0) -> tuple[float, float]:
     """Frequencies (Hz) where the gain first falls drop_db below its (interpolated) peak on
-    either side of it, each interpolated linearly in dB between the last sample inside and
-    the first outside; nan on a side where the sweep ends first."""
+    either side of it; nan on a side where the sweep ends first."""
     ipk = int(np.argmax(g_db))
-    level = _peak_db(g_db, ipk) - drop_db
-    out = []
-    for step in (-1, 1):
-        i = ipk
-        while 0 <= i + step < len(g_db) and g_db[i + step] >= level:
-            i += step
-        j = i + step
-        if not 0 <= j < len(g_db):
-            out.append(float("nan"))
-            continue
-        out.append(float(np.interp(level, [g_db[j], g_db[i]], [f[j], f[i]])))
-    return out[0], out[1]
+    return crossings(f, g_db, ipk, _vertex(f, g_db, ipk)[1] - drop_db)
 
 
 def noise_shares(text: str, top: int = 8) -> dict:
@@ -316,7 +322,7 @@ F1, F2 = 2.44e9, 2.46e9
 SETTLE_S = 100e-9        # s: 200 ns of settling gives the same IIP3
 WINDOW_S = 100e-9        # s: two periods of |F2 - F1| = 20 MHz, so every tone and IM3 product sits on a bin
 EDGE_S = 1e-9            # s: saved beyond each end of the window, so the raw time points cover it
-STEPS_PER_PERIOD = {True: 40, False: 64}     # of F2, short (CI) / full form: within ~0.4 dB
+STEPS_PER_PERIOD = {True: 40, False: 64}     # of F2, short (CI) / full form: IIP3 within 0.1 dB
 # two-tone level pairs (dBm per tone, 5 dB apart), tried in order: IM3 sinks into the transient's
 # numerical floor below about -45 dBm, and a complementary pair's partly cancelled 3rd-order
 # term lets 5th order show early, so one fixed pair is not valid everywhere
@@ -530,14 +536,5 @@ def compliance_edges(v: np.ndarray, ratio: np.ndarray, r0: float) -> tuple[float
     """Lowest and highest Vout (V) of the contiguous range around V_OUT_NOM where the ratio
     stays within RATIO_TOL of r0, each edge interpolated between the sweep points; a range
     that reaches the end of the sweep ends there."""
-    dev = np.abs(ratio / r0 - 1)
     i0 = int(np.argmin(np.abs(v - V_OUT_NOM)))
-    out = []
-    for step in (-1, 1):
-        i = i0
-        while 0 <= i + step < len(v) and dev[i + step] <= RATIO_TOL:
-            i += step
-        j = i + step
-        out.append(float(v[i]) if not 0 <= j < len(v) else
-                   float(np.interp(RATIO_TOL, [dev[i], dev[j]], [v[i], v[j]])))
-    return out[0], out[1]
+    return crossings(v, -np.abs(ratio / r0 - 1), i0, -RATIO_TOL, end_value=True)

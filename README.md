@@ -63,6 +63,42 @@ brief: [`docs/milestone1.md`](docs/milestone1.md); one datasheet per block in `b
   (kept: pessimistic).
 - Verdict (schematic and, provisionally, extracted): start from CS-LD.
 
+## How each figure is measured
+
+Benches in `olta/benches.py`, one deck per analysis, the block's one-source netlist and the
+stated bench parts; every row's sense is the datasheet's (worst in-band S11 and NF, band-minimum
+gain, maximum S12).
+
+- **IIP3** (`iip3`): two tones at 2.44/2.46 GHz, 100 ns of settling, then a window of two
+  periods of the 20 MHz beat. Tones and IM3 products are the exact Fourier integral of the
+  piecewise-linear waveform through ngspice's own time points (printed to 16 digits; no
+  `linearize`, no resampling), so a linear circuit through the whole path shows IM3 at about
+  -143 dBc. IIP3 is taken from the **worse** IM3 product (2f1-f2 or 2f2-f1, which differ by up to
+  3 dB through the stage's memory at the 20 MHz beat) against the mean fundamental, from the
+  first 5 dB level pair whose slope on that side is 3 +/- 0.3; both sides are kept in the raw
+  results (`IIP3_lo_dBm`, `IIP3_hi_dBm`, `IM3_slope_lo/hi`). Short (CI) and full time steps
+  agree within 0.1 dB. Tests: a linear stand-in (`tests/cases/linear_lna.sp`) and a memoryless
+  cubic with a closed-form IIP3 (`tests/cases/cubic_amp.sp`, within 0.1 dB).
+- **Bandwidth**: the -3 dB edges (`f_3dB_lo_GHz`, `f_3dB_hi_GHz`) interpolated linearly in dB
+  between the sweep points around the interpolated peak; within 1 % of a 1 MHz sweep (test).
+- **Noise shares** (datasheets): each device's share of the band-integrated output noise
+  *power*: ngspice's per-device `onoise_total_*` are rms volts, so shares are their squares over
+  the square of the total; all shares add to 1 (`sum_all`), and at 290 K the source's share is
+  1/F within 1 % (test).
+- **The mirror in use**: besides its ratio at the nominal 0.5 V, the mirror's ratio and
+  compliance are held at the output voltage each LNA gives it at the same corner (CS-LD: the MB
+  diode, 0.36-0.55 V over the 45 corners; CR-LM: its cascode-gate node vcn, 0.69-0.90 V), read from that LNA's
+  operating point (rows `ratio_in_<lna>`, `compliance_in_<lna>`); the users and their nets come
+  from the netlists.
+- **Stability**: mu, Rollett K and |Delta| over 0.61-9.8 GHz, the range over which the bench
+  parts' and spirals' loss, fixed at 2.45 GHz, stays within a factor 2 of its sqrt(f) skin-effect
+  value (`olta.passives.validity_band`); the minimum of mu over 0.1-20 GHz stays in the raw
+  results (`mu_min_0p1_20GHz`) for information.
+- **FOM** = OIP3 f0 / ((F-1) P) (seed `001_cf1599f7441f856d.txt`) with the measured f0 (gain
+  peak) and F at 2.45 GHz. `FOM` (ranked) takes OIP3 = IIP3 + the in-use voltage gain into the
+  100 fF next stage (a voltage ratio used as a power gain: the LNA drives a capacitive input);
+  `FOM_50` takes OIP3 = IIP3 + |S21|^2 into 50 ohm, for comparison with published LNAs.
+
 ## Set up, run, test
 
 ```sh

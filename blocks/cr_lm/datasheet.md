@@ -11,15 +11,17 @@ Layout checks: DRC (full deck) clean, LVS match.
 | parameter | brief | limit | schematic tt | schematic worst | extracted tt | extracted worst (corner) | shift at tt | extracted margin | schematic | extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
 | f0 | 2.45 GHz | >= 2.33 <= 2.57 GHz | 2.431 | 2.365 | 2.332 | 2.284 (ss_85C_1.08V) | -0.0993 | -0.0456 | pass | FAIL |
-| bandwidth | >= 100 MHz | >= 100 MHz | 355 | 355 | 360 | 340 (ss_85C_1.08V) | +5 | 240 | pass | pass |
+| bandwidth | >= 100 MHz | >= 100 MHz | 361.6 | 360.5 | 377.2 | 352.8 (ss_85C_1.08V) | +15.6 | 253 | pass | pass |
 | band_in_3dB | containing 2.40-2.4835 GHz | >= 1 | 1 | 1 | 1 | 0 (ss_85C_1.08V) | +0 | -1 | pass | FAIL |
 | S11 | < -10 dB across the band | <= -10 dB | -16.18 | -11.14 | -5.247 | -4.099 (ff_-40C_1.32V) | +10.9 | -5.9 | pass | FAIL |
 | gain | >= 15 dB | >= 15 dB | 23.15 | 20.96 | 19.27 | 17.03 (ss_85C_1.08V) | -3.88 | 2.03 | pass | pass |
 | NF | <= 4 dB across the band | <= 4 dB | 2.778 | 3.382 | 3.111 | 3.64 (ss_85C_1.08V) | +0.333 | 0.36 | pass | pass |
-| IIP3 | >= -15 dBm | >= -15 dBm | -12.92 | -14.74 | -9.769 | -10.75 (ss_85C_1.08V) | +3.15 | 4.25 | pass | pass |
-| IM3_slope | (designer row: measurement validity) | >= 2.7 <= 3.3 dB/dB | 3.097 | 3.208 | 3.171 | 3.215 (ff_-40C_1.32V) | +0.0741 | 0.0847 | pass | pass |
+| IIP3 | >= -15 dBm | >= -15 dBm | -13.75 | -15.02 | -11.18 | -11.5 (ss_85C_1.08V) | +2.57 | 3.5 | FAIL | pass |
+| IM3_slope | (designer row: measurement validity) | >= 2.7 <= 3.3 dB/dB | 3.043 | 3.295 | 3.042 | 3.289 (ff_-40C_1.32V) | -0.000921 | 0.0111 | pass | pass |
 | power | <= 1 mW from 1.2 V | <= 1 mW | 0.6292 | 0.7478 | 0.6356 | 0.7322 (ff_-40C_1.32V) | +0.00638 | 0.268 | pass | pass |
-| mu | (designer row) mu > 1, 0.1-20 GHz | >= 1 | 1.008 | 1.008 | 1.033 | 1.031 (ff_-40C_1.32V) | +0.0246 | 0.0309 | pass | pass |
+| mu | (designer row) mu > 1, 0.61-9.8 GHz | >= 1 | 1.022 | 1.02 | 1.132 | 1.13 (ff_-40C_1.32V) | +0.11 | 0.13 | pass | pass |
+| K | (designer row) K > 1, 0.61-9.8 GHz | >= 1 | 4.978 | 4.086 | 6.283 | 5.702 (ff_-40C_1.32V) | +1.3 | 4.7 | pass | pass |
+| Delta | (designer row) |Delta| < 1, 0.61-9.8 GHz | <= 1 | 0.9584 | 0.9621 | 0.8615 | 0.8625 (ff_-40C_1.32V) | -0.0969 | 0.137 | pass | pass |
 | S12 | (designer row) <= -30 dB | <= -30 dB | -33.13 | -30.64 | -34.25 | -34.08 (ss_85C_1.08V) | -1.11 | 4.08 | pass | pass |
 
 ## mmmc vs extracted-mmmc
@@ -44,18 +46,30 @@ Input of the block itself at 2.45 GHz, tt (past the pad: parallel Rin || Cin, an
 |---|---|---|---|---|
 | cr_lm | 1837 / 219 / 2.73 | 1582 / 276 / 2.37 | -4.4 | -9.5 |
 
-## Noise contributors (schematic, tt, integrated over the band, share of the listed total)
+## Noise contributors (schematic, tt, integrated over the band)
 
-| device | share |
+Each device's share of the total output noise power (83.1 uV rms over the band): the squares of ngspice's rms contributions over the square of the total; the shares of all devices add to 1.004. At 290 K the source resistor's share would be 1/F over the band (the bench runs at 27 C).
+
+| device | share of output noise power |
 |---|---|
-| rs | 30.2 % |
-| n.xdut.xmp.nsg13_lv_pmos | 13.2 % |
-| r.xlg.r1 | 12.7 % |
-| n.xdut.xmpc.nsg13_lv_pmos | 11.2 % |
-| n.xdut.xmn.nsg13_lv_nmos | 10.3 % |
-| n.xdut.xrf.nr1 | 8.7 % |
-| r.xdut.xlo.r1 | 7.9 % |
-| n.xdut.xmnc.nsg13_lv_nmos | 5.8 % |
+| rs | 54.2 % |
+| n.xdut.xmp.nsg13_lv_pmos | 10.2 % |
+| r.xlg.r1 | 9.5 % |
+| n.xdut.xmpc.nsg13_lv_pmos | 7.4 % |
+| n.xdut.xmn.nsg13_lv_nmos | 6.3 % |
+| n.xdut.xrf.nr1 | 4.5 % |
+| r.xdut.xlo.r1 | 3.7 % |
+| n.xdut.xmnc.nsg13_lv_nmos | 2.0 % |
+| (rest) | 2.6 % |
+
+## IIP3 per IM3 side (schematic)
+
+IIP3 from each IM3 product against the mean fundamental; the datasheet row holds the worse side.
+
+| corner | IIP3 2f1-f2 (dBm) | IIP3 2f2-f1 (dBm) | reported (worse side) | IM3 slope of that side |
+|---|---|---|---|---|
+| tt_27C_1.2V | -13.75 | -12.14 | -13.75 (lo) | 3.04 |
+| ss_-40C_1.08V | -15.02 | -14.65 | -15.02 (lo) | 3.08 |
 
 ## Operating points (schematic, tt)
 

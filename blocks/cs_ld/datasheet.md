@@ -11,23 +11,25 @@ Layout checks: DRC (full deck) clean, LVS match.
 | parameter | brief | limit | schematic tt | schematic worst | extracted tt | extracted worst (corner) | shift at tt | extracted margin | schematic | extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
 | f0 | 2.45 GHz | >= 2.33 <= 2.57 GHz | 2.473 | 2.557 | 2.42 | 2.352 (ss_85C_1.08V) | -0.0526 | 0.0221 | pass | pass |
-| bandwidth | >= 100 MHz | >= 100 MHz | 385 | 365 | 380 | 380 (ss_85C_1.08V) | -5 | 280 | pass | pass |
+| bandwidth | >= 100 MHz | >= 100 MHz | 387.6 | 369.3 | 402.7 | 387.9 (ss_85C_1.08V) | +15.1 | 288 | pass | pass |
 | band_in_3dB | containing 2.40-2.4835 GHz | >= 1 | 1 | 1 | 1 | 1 (ff_-40C_1.32V) | +0 | 0 | pass | pass |
 | S11 | < -10 dB across the band | <= -10 dB | -14.46 | -12.17 | -16.14 | -15.42 (ff_-40C_1.32V) | -1.68 | 5.42 | pass | pass |
 | gain | >= 15 dB | >= 15 dB | 20.92 | 19.15 | 19.75 | 17.05 (ss_85C_1.08V) | -1.17 | 2.05 | pass | pass |
 | NF | <= 4 dB across the band | <= 4 dB | 2.63 | 3.379 | 2.926 | 3.788 (ss_85C_1.08V) | +0.296 | 0.212 | pass | pass |
-| IIP3 | >= -15 dBm | >= -15 dBm | -9.242 | -13.26 | -8.316 | -9.988 (ff_-40C_1.32V) | +0.926 | 5.01 | pass | pass |
-| IM3_slope | (designer row: measurement validity) | >= 2.7 <= 3.3 dB/dB | 2.98 | 2.846 | 3.056 | 3.088 (ss_85C_1.08V) | +0.0763 | 0.212 | pass | pass |
+| IIP3 | >= -15 dBm | >= -15 dBm | -9.289 | -13.23 | -8.415 | -10.26 (ff_-40C_1.32V) | +0.874 | 4.74 | pass | pass |
+| IM3_slope | (designer row: measurement validity) | >= 2.7 <= 3.3 dB/dB | 3.015 | 2.875 | 3.048 | 2.922 (ff_-40C_1.32V) | +0.0329 | 0.222 | pass | pass |
 | power | <= 1 mW from 1.2 V | <= 1 mW | 0.6598 | 0.9177 | 0.6644 | 0.807 (ff_-40C_1.32V) | +0.00464 | 0.193 | pass | pass |
-| mu | (designer row) mu > 1, 0.1-20 GHz | >= 1 | 1.011 | 1.009 | 1.07 | 1.07 (ss_85C_1.08V) | +0.0595 | 0.07 | pass | pass |
+| mu | (designer row) mu > 1, 0.61-9.8 GHz | >= 1 | 1.033 | 1.028 | 1.131 | 1.13 (ss_85C_1.08V) | +0.0975 | 0.13 | pass | pass |
+| K | (designer row) K > 1, 0.61-9.8 GHz | >= 1 | 14.41 | 10.16 | 13.13 | 12.22 (ff_-40C_1.32V) | -1.28 | 11.2 | pass | pass |
+| Delta | (designer row) |Delta| < 1, 0.61-9.8 GHz | <= 1 | 0.9337 | 0.942 | 0.863 | 0.8638 (ss_85C_1.08V) | -0.0707 | 0.136 | pass | pass |
 | S12 | (designer row) <= -30 dB | <= -30 dB | -39.66 | -37.74 | -37.64 | -37.64 (tt_27C_1.2V) | +2.01 | 7.64 | pass | pass |
 
 ## mmmc vs extracted-mmmc
 
 | parameter | brief | limit | schematic MC figure | schematic worst | extracted MC figure | extracted worst (corner) | shift at MC figure | extracted margin | schematic | extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 20.08 | 20.08 | 19.53 | 19.53 (tt_20runs) | -0.551 | 4.53 | pass | pass |
-| S11_mc | < -10 dB (under mismatch) | <= -10 dB | -13.22 | -13.22 | -15.83 | -15.83 (tt_20runs) | -2.61 | 5.83 | pass | pass |
+| gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 20.08 | 20.08 | 19.54 | 19.54 (tt_20runs) | -0.544 | 4.54 | pass | pass |
+| S11_mc | < -10 dB (under mismatch) | <= -10 dB | -13.22 | -13.22 | -15.84 | -15.84 (tt_20runs) | -2.62 | 5.84 | pass | pass |
 
 ## statmc
 
@@ -44,18 +46,30 @@ Input of the block itself at 2.45 GHz, tt (past the pad: parallel Rin || Cin, an
 |---|---|---|---|---|
 | cs_ld | 658 / 363 / 3.45 | 568 / 402 / 3.19 | -14.3 | -20.2 |
 
-## Noise contributors (schematic, tt, integrated over the band, share of the listed total)
+## Noise contributors (schematic, tt, integrated over the band)
 
-| device | share |
+Each device's share of the total output noise power (64.5 uV rms over the band): the squares of ngspice's rms contributions over the square of the total; the shares of all devices add to 1.005. At 290 K the source resistor's share would be 1/F over the band (the bench runs at 27 C).
+
+| device | share of output noise power |
 |---|---|
-| rs | 32.7 % |
-| n.xdut.xm1.nsg13_lv_nmos | 17.1 % |
-| n.xdut.xm2.nsg13_lv_nmos | 14.4 % |
-| r.xdut.xld.r1 | 13.9 % |
-| r.xlg.r1 | 9.8 % |
-| r.xdut.xld.rsib | 6.2 % |
-| n.xdut.xrb.nr1 | 3.7 % |
-| r.xcb.r1 | 2.1 % |
+| rs | 56.0 % |
+| n.xdut.xm1.nsg13_lv_nmos | 15.3 % |
+| n.xdut.xm2.nsg13_lv_nmos | 10.9 % |
+| r.xdut.xld.r1 | 10.2 % |
+| r.xlg.r1 | 5.0 % |
+| r.xdut.xld.rsib | 2.0 % |
+| n.xdut.xrb.nr1 | 0.7 % |
+| r.xcb.r1 | 0.2 % |
+| (rest) | 0.2 % |
+
+## IIP3 per IM3 side (schematic)
+
+IIP3 from each IM3 product against the mean fundamental; the datasheet row holds the worse side.
+
+| corner | IIP3 2f1-f2 (dBm) | IIP3 2f2-f1 (dBm) | reported (worse side) | IM3 slope of that side |
+|---|---|---|---|---|
+| tt_27C_1.2V | -8.82 | -9.29 | -9.29 (hi) | 3.02 |
+| ss_-40C_1.08V | -13.23 | -13.10 | -13.23 (lo) | 2.98 |
 
 ## Operating points (schematic, tt)
 
