@@ -13,11 +13,17 @@ brief: [`docs/milestone1.md`](docs/milestone1.md); one datasheet per block in `b
 
 ## Status (first release, in progress)
 
-- **Schematic sign-off: every block meets every datasheet row** over the full 45-corner PVT
-  set (`make corners`) and 200-run fixed-seed mismatch and process Monte Carlo
-  (`make signoff-sch`, about 10 min + 10 min on 5 jobs here). Thinnest margins: CS-LD NF 0.73 dB,
-  S11 1.2 dB, IIP3 1.4 dB; CR-LM IIP3 0.26 dB (ss/-40 C/1.08 V), S12 0.64 dB (ff/85 C/1.32 V),
-  NF 0.62 dB, S11 1.1 dB. mu stays just above 1 for both (lossless ports at the sweep ends).
+- **Schematic sign-off over the full 45-corner PVT set** (`make corners`) and 200-run
+  fixed-seed mismatch and process Monte Carlo (`make signoff-sch`): CS-LD meets every row; with
+  the corrected measurements (worse IM3 side, the mirror held where each LNA uses it) **CR-LM
+  misses IIP3 at ss/-40 C/1.08 V (-15.02 dBm)** and **the mirror misses its ratio and compliance
+  where CR-LM uses it at ss/-40 C and ss/27 C, 1.08 V** (4.66 and 4.73 against 4.75: CR-LM's
+  cascode-gate node vcn sits 0.20-0.23 V below a 1.08 V supply). All are in
+  [`unmet.yaml`](unmet.yaml), the one list of figures not yet met. Thinnest passing margins
+  (schematic): CS-LD f0 13 MHz (ff/-40 C/1.08 V), power 0.08 mW (ff/85 C/1.32 V), NF 0.62 dB
+  (ss/85 C/1.08 V), IIP3 1.8 dB; CR-LM f0 35 MHz, IM3 slope 0.005 (validity row, ff/-40 C/1.2 V),
+  power 0.25 mW, NF 0.62 dB; mu over 0.61-9.8 GHz 1.028 (CS-LD) and 1.019 (CR-LM), at the upper
+  edge, where it falls towards 1 at every corner.
 - CR-LM got an output LC tank (spiral LO to an RF-ground MIM CX, CO across; sized like seed
   step 5): without it the cascoded output peaked below 0.5 GHz. Its Rf sets both the input
   match and the reverse path, so S11 and S12 are traded against each other (see

@@ -26,7 +26,7 @@ Figures from the **extracted** view (post-layout figures: extracted netlists, la
 | S12_max_dB | -37.6 | -37.9 | -34.2 | -34.1 |
 | S21_f0_dB | 1.13 | -0.295 | 4.86 | 4.18 |
 | mu_min | 1.13 | 1.13 | 1.13 | 1.13 |
-| K_min | 13.1 | 15.7 | 6.28 | 6.88 |
+| K_min | 13.1 | 15.7 | 6.28 | 6.87 |
 | delta_max | 0.863 | 0.864 | 0.861 | 0.861 |
 | FOM | 54.9 | 21.3 | 27.4 | 14.6 |
 | FOM_50 | 0.713 | 0.347 | 0.859 | 0.629 |

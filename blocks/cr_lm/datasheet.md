@@ -19,9 +19,9 @@ Layout checks: DRC (full deck) clean, LVS match.
 | IIP3 | >= -15 dBm | >= -15 dBm | -13.75 | -15.02 | -11.18 | -11.5 (ss_85C_1.08V) | +2.57 | 3.5 | FAIL | pass |
 | IM3_slope | (designer row: measurement validity) | >= 2.7 <= 3.3 dB/dB | 3.043 | 3.295 | 3.042 | 3.289 (ff_-40C_1.32V) | -0.000921 | 0.0111 | pass | pass |
 | power | <= 1 mW from 1.2 V | <= 1 mW | 0.6292 | 0.7478 | 0.6356 | 0.7322 (ff_-40C_1.32V) | +0.00638 | 0.268 | pass | pass |
-| mu | (designer row) mu > 1, 0.61-9.8 GHz | >= 1 | 1.022 | 1.02 | 1.132 | 1.13 (ff_-40C_1.32V) | +0.11 | 0.13 | pass | pass |
-| K | (designer row) K > 1, 0.61-9.8 GHz | >= 1 | 4.978 | 4.086 | 6.283 | 5.702 (ff_-40C_1.32V) | +1.3 | 4.7 | pass | pass |
-| Delta | (designer row) |Delta| < 1, 0.61-9.8 GHz | <= 1 | 0.9584 | 0.9621 | 0.8615 | 0.8625 (ff_-40C_1.32V) | -0.0969 | 0.137 | pass | pass |
+| mu | (designer row) mu > 1, 0.61-9.8 GHz | >= 1 | 1.022 | 1.019 | 1.132 | 1.13 (ff_-40C_1.32V) | +0.11 | 0.13 | pass | pass |
+| K | (designer row) K > 1, 0.61-9.8 GHz | >= 1 | 4.978 | 4.086 | 6.275 | 5.71 (ff_-40C_1.32V) | +1.3 | 4.71 | pass | pass |
+| Delta | (designer row) abs(Delta) < 1, 0.61-9.8 GHz | <= 1 | 0.9584 | 0.9621 | 0.8615 | 0.8625 (ff_-40C_1.32V) | -0.0969 | 0.137 | pass | pass |
 | S12 | (designer row) <= -30 dB | <= -30 dB | -33.13 | -30.64 | -34.25 | -34.08 (ss_85C_1.08V) | -1.11 | 4.08 | pass | pass |
 
 ## mmmc vs extracted-mmmc

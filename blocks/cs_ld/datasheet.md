@@ -19,9 +19,9 @@ Layout checks: DRC (full deck) clean, LVS match.
 | IIP3 | >= -15 dBm | >= -15 dBm | -9.289 | -13.23 | -8.415 | -10.26 (ff_-40C_1.32V) | +0.874 | 4.74 | pass | pass |
 | IM3_slope | (designer row: measurement validity) | >= 2.7 <= 3.3 dB/dB | 3.015 | 2.875 | 3.048 | 2.922 (ff_-40C_1.32V) | +0.0329 | 0.222 | pass | pass |
 | power | <= 1 mW from 1.2 V | <= 1 mW | 0.6598 | 0.9177 | 0.6644 | 0.807 (ff_-40C_1.32V) | +0.00464 | 0.193 | pass | pass |
-| mu | (designer row) mu > 1, 0.61-9.8 GHz | >= 1 | 1.033 | 1.028 | 1.131 | 1.13 (ss_85C_1.08V) | +0.0975 | 0.13 | pass | pass |
-| K | (designer row) K > 1, 0.61-9.8 GHz | >= 1 | 14.41 | 10.16 | 13.13 | 12.22 (ff_-40C_1.32V) | -1.28 | 11.2 | pass | pass |
-| Delta | (designer row) |Delta| < 1, 0.61-9.8 GHz | <= 1 | 0.9337 | 0.942 | 0.863 | 0.8638 (ss_85C_1.08V) | -0.0707 | 0.136 | pass | pass |
+| mu | (designer row) mu > 1, 0.61-9.8 GHz | >= 1 | 1.033 | 1.028 | 1.13 | 1.13 (ss_85C_1.08V) | +0.0974 | 0.13 | pass | pass |
+| K | (designer row) K > 1, 0.61-9.8 GHz | >= 1 | 14.41 | 10.16 | 13.15 | 12.22 (ff_-40C_1.32V) | -1.26 | 11.2 | pass | pass |
+| Delta | (designer row) abs(Delta) < 1, 0.61-9.8 GHz | <= 1 | 0.9337 | 0.9419 | 0.8628 | 0.8636 (ss_85C_1.08V) | -0.0709 | 0.136 | pass | pass |
 | S12 | (designer row) <= -30 dB | <= -30 dB | -39.66 | -37.74 | -37.64 | -37.64 (tt_27C_1.2V) | +2.01 | 7.64 | pass | pass |
 
 ## mmmc vs extracted-mmmc
