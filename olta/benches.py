@@ -323,9 +323,10 @@ SETTLE_S = 100e-9        # s: 200 ns of settling gives the same IIP3
 WINDOW_S = 100e-9        # s: two periods of |F2 - F1| = 20 MHz, so every tone and IM3 product sits on a bin
 EDGE_S = 1e-9            # s: saved beyond each end of the window, so the raw time points cover it
 STEPS_PER_PERIOD = {True: 40, False: 64}     # of F2, short (CI) / full form: IIP3 within 0.1 dB
-# two-tone level pairs (dBm per tone, 5 dB apart), tried in order: IM3 sinks into the transient's
-# numerical floor below about -45 dBm, and a complementary pair's partly cancelled 3rd-order
-# term lets 5th order show early, so one fixed pair is not valid everywhere
+# two-tone level pairs (dBm per tone, 5 dB apart), tried in order, 25-30 dB below IIP3: a
+# complementary pair's partly cancelled 3rd-order term lets 5th order show early, so one fixed
+# pair is not valid everywhere. (IM3 keeps its slope of 3 down to -60 dBm, -150 dBV, on CS-LD at
+# tt: the ~-120 dBV floor once seen here came from resampling, not from the transient.)
 IIP3_PAIRS = ((-40.0, -35.0), (-35.0, -30.0), (-45.0, -40.0), (-30.0, -25.0))
 IM3_SIDES = {"lo": (2, -1), "hi": (-1, 2)}     # IM3 at 2*F1 - F2 (lower side) and 2*F2 - F1 (upper)
 
@@ -479,7 +480,7 @@ def _mos_instances(block: str) -> list[tuple[str, str]]:
 
 
 # --- bias mirror: ratio and compliance, at the nominal load and where each LNA uses it ----
-V_OUT_NOM = 0.5          # V, the nominal load: an LNA's MB diode (~0.47-0.55 V)
+V_OUT_NOM = 0.5          # V, the nominal load: CS-LD's MB diode (0.36-0.55 V over the 45 corners)
 RATIO_TOL = 0.05         # compliance: the ratio within 5 % of its value at V_OUT_NOM
 V_STEP = 0.01            # V, output sweep step
 MIRROR = "bias_mirror"
@@ -497,10 +498,10 @@ def mirror_users() -> dict[str, str]:
     return out
 
 
-def use_voltage(block: str, net: str, corner: Corner) -> float:
-    """DC voltage (V) of `net` inside `block` (schematic, its own bench) at `corner`: where the
-    mirror's output sits in use."""
-    s = Setup(block, corner, tag="mirror_use")
+def use_voltage(block: str, net: str, corner: Corner, overrides: dict | None = None, tag: str = "") -> float:
+    """DC voltage (V) of `net` inside `block` (schematic, its own bench, the same overrides) at
+    `corner`: where the mirror's output sits in use."""
+    s = Setup(block, corner, overrides=overrides, tag=f"mirror_use{'_' + tag if tag else ''}")
     ctl = ["op", f"print v(xdut.{net}) > vuse.txt"]
     wd, _ = run(_deck(s, ["Vs vs 0 dc 0", "Rs vs p1 50"], [f"Cl out 0 {C_NEXT}"], ctl), "op", s.name)
     return float((wd / "vuse.txt").read_text().split("=")[-1].split()[0])
@@ -525,7 +526,7 @@ def mirror(s: Setup, in_use: bool = True) -> dict:
            "curves": {"v": v.tolist(), "ratio": ratio.tolist()}}
     if in_use:
         for user, net in mirror_users().items():
-            vu = use_voltage(user, net, s.corner)
+            vu = use_voltage(user, net, s.corner, s.overrides, s.tag)
             fig[f"V_use_{user}"] = vu
             fig[f"ratio_in_{user}"] = float(np.interp(vu, v, ratio))
             fig[f"comp_margin_in_{user}_V"] = min(vu - v_lo, v_hi - vu)

@@ -43,7 +43,7 @@ brief: [`docs/milestone1.md`](docs/milestone1.md); one datasheet per block in `b
   Thinnest: f0 (schematic ff 2.555 GHz, extracted ss 2.347 GHz, window 2.33-2.57), NF
   extracted ss 3.80 dB (limit 4). The layout's ~45 fF on the tank node moves f0 by about
   -0.06 GHz; the MIM corner spread (+/-10 %) takes ~0.15 GHz of the window.
-- **CR-LM does not meet S11 (and f0) after extraction (issue 5 open), and no size set of this
+- **CR-LM does not meet S11 (and f0) after extraction (issue 12 open), and no size set of this
   topology within its datasheet can**: its L-match works onto R_in ~ Rf/(1+A) || the stage's
   other input losses (~1.8 kohm at tt, A = v(out)/v(in) ~ 2.7, match Q ~6), and the layout adds
   57 fF to its ~220 fF input (Cc bottom plates on gp ~17 fF, MIM top plates and the rfin track
@@ -147,7 +147,9 @@ Each block folder holds its topology (`<b>.sp`), design inputs (`design.yaml`), 
 max, unit, brief, margin, pass}`; `view` is `schematic`, `mmmc` (mismatch Monte Carlo),
 `statmc` (process MC), `extracted` (the klayout-pex netlist) or `extracted-mmmc` (mismatch MC on
 the extracted netlist). Every datasheet row is checked on both netlists; the `view: mc` rows
-apply to every MC view. Raw figures per bench run are under `build/results/raw/<block>/<view>/`;
+apply to every MC view. Raw figures per bench run are under `build/results/raw/<block>/<view>/` (besides the rows: both IM3 sides and
+their slopes, the two tone levels, the -3 dB edges, where mu is lowest, the noise shares, K and |Delta|, both
+FOMs, and for the mirror each LNA's `V_use_<lna>`);
 `build/results/layout_checks.json` holds the last DRC / LVS / ring-check outcome per block.
 
 ## Post-layout sign-off
@@ -179,7 +181,7 @@ rest under 5 s. `make bench` on 2 jobs (cold extraction, CI forms): 1249 s, per 
 [`docs/bench.md`](docs/bench.md).
 `tests/test_signoff.py::test_extracted_view_meets_every_row[cs_ld|cr_lm]` is the sign-off gate:
 it fails while an extracted LNA misses a datasheet row (it is currently marked strict xfail for
-issue 5, so CI stays green while the gap is open and turns red the day that mark is stale).
+issue 12, so CI stays green while the gap is open and turns red the day that mark is stale; its rows are in `unmet.yaml`).
 
 ## Where the tools come from
 
