@@ -35,9 +35,10 @@ brief: [`docs/milestone1.md`](docs/milestone1.md); one datasheet per block in `b
 - **Post-layout: CS-LD and the bias mirror meet every row after extraction** at the CI
   corners (tt, ss/85 C/1.08 V, ff/-40 C/1.32 V), and CS-LD still meets them in the schematic
   view with the same sizes. Extracted CS-LD was also run at all 45 PVT corners (short sweeps,
-  1172 s on 8 jobs; `olta signoff --full --blocks cs_ld` does the same with full sweeps): all
-  495 rows pass; thinnest f0 2.349 GHz (ss/85 C/1.32 V), NF 3.79 dB (ss/85 C/1.08 V), power
-  0.92 mW (ff/85 C/1.32 V), mu 1.07. CS-LD's Lg, Cex and Cd were tuned on the worst of both views
+  2183 s on 6 jobs, re-run on the corrected measurements; `olta signoff --full --blocks cs_ld`
+  does the same with full sweeps): all 585 rows pass; thinnest f0 2.349 GHz (ss/85 C/1.32 V),
+  NF 3.79 dB (ss/85 C/1.08 V), power 0.92 mW (ff/85 C/1.32 V), IIP3 -12.39 dBm (ss/-40 C/1.08 V),
+  mu 1.128 over 0.61-9.8 GHz. CS-LD's Lg, Cex and Cd were tuned on the worst of both views
   (`olta tune --view schematic extracted`: the extracted netlist is re-sized in place,
   `olta.verify.pexnet.resize`, then the layout is redrawn and re-extracted to confirm).
   Thinnest: f0 (schematic ff 2.555 GHz, extracted ss 2.347 GHz, window 2.33-2.57), NF
@@ -174,11 +175,14 @@ wall time per test module ("CI stage wall time"); `make bench` times the whole f
 extraction and the post-layout benches included) into `docs/bench.md`.
 
 Measured with `taskset -c 0,1 .ci/run` on a clean clone of this tree (2 cores, the other 6
-busy with a flow run): 69 passed, 1 strict xfail, 22.6 min in all (set-up 31 s); test_signoff
-713 s, test_pex 213 s, test_drc_lvs 186 s, test_frontier 162 s (the cr_lm extraction, then
-shared by test_pex and test_signoff through the layout-digest cache), test_benches 45 s, the
-rest under 5 s. `make bench` on 2 jobs (cold extraction, CI forms): 1249 s, per stage in
-[`docs/bench.md`](docs/bench.md).
+busy with an extracted 45-corner run): 85 passed, 1 strict xfail, 30.2 min in all (set-up 54 s);
+test_signoff 914 s, test_drc_lvs 315 s, test_pex 257 s, test_frontier 187 s (the cr_lm
+extraction, then shared by test_pex and test_signoff through the layout-digest cache),
+test_benches 69 s, the rest under 8 s (test_measurements 3 s on top of the shared CI results).
+`.ci/run` ends by printing [`unmet.yaml`](unmet.yaml), the one list of figures not yet met.
+`make bench` on 2 jobs (cold extraction, CI forms): 1249 s, per stage in
+[`docs/bench.md`](docs/bench.md) (measured before the measurement corrections; the benches' cost
+is unchanged).
 `tests/test_signoff.py::test_extracted_view_meets_every_row[cs_ld|cr_lm]` is the sign-off gate:
 it fails while an extracted LNA misses a datasheet row (it is currently marked strict xfail for
 issue 12, so CI stays green while the gap is open and turns red the day that mark is stale; its rows are in `unmet.yaml`).
