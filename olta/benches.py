@@ -117,14 +117,14 @@ def sp(s: Setup) -> dict:
     b, st, w, pl = res["band"], res["stab"], res["wide"], res["plot"]
     db = lambda x: 20 * np.log10(np.abs(x))
     sm = [st[k] for k in ("1_1", "2_1", "1_2", "2_2")]
+    mu = mu_factor(*sm)
     lo, hi = passives.validity_band()
     return {"S11_2port_max_dB": float(np.max(db(b["1_1"]))),
             "S12_max_dB": float(np.max(db(b["1_2"]))),
             "S22_max_dB": float(np.max(db(b["2_2"]))),
             "S21_f0_dB": float(np.interp(F0, b["f"], db(b["2_1"]))),
-            "mu_min": float(np.min(mu_factor(*sm))), "mu_min_f_GHz": float(st["f"][np.argmin(mu_factor(*sm))] / 1e9),
-            "K_min": float(np.min(rollett_k(*sm))),
-            "delta_max": float(np.max(np.abs(sm[0] * sm[3] - sm[2] * sm[1]))),
+            "mu_min": float(mu.min()), "mu_min_f_GHz": float(st["f"][np.argmin(mu)] / 1e9),
+            "K_min": float(np.min(rollett_k(*sm))), "delta_max": float(np.max(np.abs(s_delta(*sm)))),
             "stability_band_GHz": [lo / 1e9, hi / 1e9],
             "mu_min_0p1_20GHz": float(np.min(mu_factor(w["1_1"], w["2_1"], w["1_2"], w["2_2"]))),
             "curves": {"f": pl["f"].tolist(), "S21_dB": db(pl["2_1"]).tolist()}}
@@ -139,15 +139,20 @@ def gamma_in(v_p1: np.ndarray) -> np.ndarray:
     return 2 * v_p1 - 1
 
 
+def s_delta(s11, s21, s12, s22):
+    """Delta = S11 S22 - S12 S21 of a two-port."""
+    return s11 * s22 - s12 * s21
+
+
 def mu_factor(s11, s21, s12, s22):
     """Edwards-Sinsky mu: mu > 1 is unconditional stability."""
-    delta = s11 * s22 - s12 * s21
+    delta = s_delta(s11, s21, s12, s22)
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
 def rollett_k(s11, s21, s12, s22):
     """Rollett K: K > 1 together with |Delta| < 1 is unconditional stability (as mu > 1)."""
-    delta = s11 * s22 - s12 * s21
+    delta = s_delta(s11, s21, s12, s22)
     return (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * np.abs(s12 * s21))
 
 
@@ -430,8 +435,7 @@ def op(s: Setup) -> dict:
     vecs = [f"@n.xdut.{d}.nsg13_lv_{k}[{q}]" for d, k in devs for q in OP_KEYS]
     ctl = [f"save all {' '.join(vecs)}", "op", "print i(vdd) > idd.txt"]
     ctl += [f"print {v} > op_{i}.txt" for i, v in enumerate(vecs)]
-    wd, out = run(_deck(s, ["Vs vs 0 dc 0", "Rs vs p1 50"], [f"Cl out 0 {C_NEXT}"], ctl),
-                  "op", s.name)
+    wd, out = _run_op(s, ctl)
 
     def val(fname):
         txt = (wd / fname).read_text()
@@ -455,6 +459,11 @@ def op(s: Setup) -> dict:
     active = [r["margin_V"] for d, r in table.items() if not d.endswith("xmd") and r["ids"] > 1e-9]
     return {"I_vdd_uA": idd * 1e6, "P_mW": idd * s.corner.vdd * 1e3,
             "sat_margin_min_V": float(min(active)), "devices": table}
+
+
+def _run_op(s: Setup, control: list[str]):
+    """The operating-point bench: source at 0 V through 50 ohm, the 100 fF load; returns (workdir, log)."""
+    return run(_deck(s, ["Vs vs 0 dc 0", "Rs vs p1 50"], [f"Cl out 0 {C_NEXT}"], control), "op", s.name)
 
 
 def _dut_mos(text: str) -> list[tuple[str, str]]:
@@ -503,7 +512,7 @@ def use_voltage(block: str, net: str, corner: Corner, overrides: dict | None = N
     `corner`: where the mirror's output sits in use."""
     s = Setup(block, corner, overrides=overrides, tag=f"mirror_use{'_' + tag if tag else ''}")
     ctl = ["op", f"print v(xdut.{net}) > vuse.txt"]
-    wd, _ = run(_deck(s, ["Vs vs 0 dc 0", "Rs vs p1 50"], [f"Cl out 0 {C_NEXT}"], ctl), "op", s.name)
+    wd, _ = _run_op(s, ctl)
     return float((wd / "vuse.txt").read_text().split("=")[-1].split()[0])
 
 

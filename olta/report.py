@@ -222,7 +222,7 @@ def _noise_table(tt: dict | None) -> list[str]:
 
 def _iip3_table(res: dict) -> list[str]:
     """Both IM3 sides at tt and at the corner of the lowest reported IIP3 (schematic)."""
-    sch = {c: v for (vw, c), v in res.items() if vw == "schematic" and "IIP3_lo_dBm" in v}
+    sch = {c: v for c, v in _by_corner(res, "schematic").items() if "IIP3_lo_dBm" in v}
     if not sch:
         return []
     worst = min(sch, key=lambda c: sch[c]["IIP3_dBm"])
@@ -240,7 +240,7 @@ def _iip3_table(res: dict) -> list[str]:
 
 def _use_table(res: dict) -> list[str]:
     """The mirror where each LNA uses it: its output voltage and the ratio there (schematic)."""
-    sch = {c: v for (vw, c), v in res.items() if vw == "schematic"}
+    sch = _by_corner(res, "schematic")
     users = sorted({k[len("V_use_"):] for v in sch.values() for k in v if k.startswith("V_use_")})
     if not users:
         return []
