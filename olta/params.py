@@ -76,9 +76,15 @@ def cr_lm_params(r: dict, d: dict) -> dict:
     h["CSH_W"], _ = mim_side(max(r["lmatch"]["C_sh"], 10e-15))
     h["CC_W"], h["CC_M"] = mim_side(2e-12)   # coupling to Mp gate: >> Cgs_p
     h |= {"RF_W": RPPD_W, "RF_L": rppd_length(r["stage"]["Rf"]), "RF_B": 0}
-    # cascode gates: level shifts set VDS of Mn and VSD of Mp (tracking, not VDD-ratioed)
+    if "LS" in d:                            # source-degeneration spiral
+        h |= {f"LS_{k}": float(v) for k, v in d["LS"].items()}
+    # cascode gates: level shifts set VDS of Mn and VSD of Mp (tracking, not VDD-ratioed).
+    # Vcn = V(ib) + I_cas*Rsn, I_cas from MPT, one unit of the bias mirror's reference (so
+    # the 1:5 mirror itself drives the MB diode, ~0.5 V, inside its compliance at every corner)
     i_b = r["bias"]["I_B"]
-    h |= {"RSN_W": RPPD_W, "RSN_L": rppd_length(d.get("V_shift_n", 0.3) / i_b),
+    mu = load_mirror_unit()
+    h |= {"MPT_W": mu["MU_W"], "MPT_L": mu["MU_L"], "MPT_NG": int(mu["MU_NG"]),
+          "RSN_W": RPPD_W, "RSN_L": rppd_length(d.get("V_shift_n", 0.3) / d["I_cas"]),
           "MBS_W": wf, "MBS_NG": 1,                      # one finger: I = I_B * wf / W_B
           "RSP_W": RPPD_W,
           "RSP_L": rppd_length(d.get("V_shift_p", 0.25) / (i_b * wf / h["MB_W"] / h["MB_M"]))}
@@ -91,6 +97,12 @@ def cr_lm_params(r: dict, d: dict) -> dict:
         h["CX_W"], h["CX_M"] = mim_side(r["tank"]["Cx"])
     h["CDEC_W"], h["CDEC_M"] = mim_side(4e-12)
     return h
+
+
+def load_mirror_unit() -> dict:
+    """The bias mirror's unit pmos sizes (MU_W, MU_L, MU_NG) in use."""
+    from .netlist import load_params
+    return load_params("bias_mirror")
 
 
 def write(block: str, hand: dict, path: Path | None = None) -> Path:

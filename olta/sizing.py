@@ -188,10 +188,11 @@ def size_cs_ld(d: dict, table=None) -> dict:
     return out
 
 
-def cr_lm_stage(gmn, gmp, gds, C_out, Rf, f0, G_tank: float = 0.0) -> dict:
-    """Complementary stage: Gm = gmn + gmp into Zout = (1/(gds + 1/Rf + G_tank)) || C_out.
-    With the output tank resonated at f0, C_out is cancelled (pass 0) and G_tank = 1/Rp."""
-    gm = gmn + gmp
+def cr_lm_stage(gmn, gmp, gds, C_out, Rf, f0, G_tank: float = 0.0, vgs_ratio: float = 1.0) -> dict:
+    """Complementary stage: Gm = gmn*vgs_ratio + gmp into Zout = (1/(gds + 1/Rf + G_tank)) || C_out.
+    vgs_ratio = |v_gs/v_in| of the degenerated nmos (1 without Ls). With the output tank
+    resonated at f0, C_out is cancelled (pass 0) and G_tank = 1/Rp."""
+    gm = gmn * vgs_ratio + gmp
     gds = gds + G_tank
     y_out = gds + 1 / Rf + 1j * w0(f0) * C_out
     A = gm / abs(y_out)
@@ -207,6 +208,28 @@ def cr_lm_tank(geom: dict, f0: float, C_out: float, series_ratio: float = 3.0) -
     t = step5_tank(f0, ind["Ld"], C_out + ind["C_par_L"])
     return {"Lo": ind["Ld"], "Q_L": ind["Q_L"], "Co_total": t["Cd_total"], "Co": t["Cd"],
             "Cx": series_ratio ** 2 * t["Cd_total"], "f_series": f0 / series_ratio}
+
+
+def cr_lm_degenerated_gate(gm: float, Cgs: float, Ls: float, R_Ls: float, f0: float) -> dict:
+    """The input nmos with inductive source degeneration, seen at its gate (seed step 2's
+    Rin = wT*Ls, here without a 50 ohm target): Z = 1/(jw Cgs) + jw Ls + R_Ls + gm Ls/Cgs.
+    Its real part gm*Ls/Cgs is made without noise and without a path from the output (unlike
+    the feedback term (1+A)/Rf). Returns the admittance's parallel form (G in S, C in F) and
+    |v_gs/v_in|, by which the degeneration lowers the nmos's effective gm."""
+    w = w0(f0)
+    z = 1 / (1j * w * Cgs) + 1j * w * Ls + R_Ls + gm * Ls / Cgs
+    y = 1 / z
+    return {"Z_gate": z, "G": y.real, "C": y.imag / w, "R_series": z.real,
+            "vgs_ratio": abs(1 / (1j * w * Cgs)) / abs(z)}
+
+
+def cr_lm_ls_best(gm: float, Cgs: float, f0: float) -> dict:
+    """Ls that gives the degenerated gate its largest real admittance: the real part of Z
+    equal to its reactance, wT*Ls = 1/(w Cgs) - w Ls, so Ls = 1/(w Cgs (wT + w)); there
+    G = 1/(2 wT Ls) ~ w Cgs/2. More G from this branch needs a wider device (more Cgs)."""
+    w, wT = w0(f0), gm / Cgs
+    ls = 1 / (w * Cgs * (wT + w))
+    return {"Ls_best": ls, "G_max": 1 / (2 * wT * ls)}
 
 
 def cr_lm_feedback_rin(Rf: float, A: float) -> float:
@@ -241,41 +264,60 @@ def cr_lm_noise(Rs, R_high, Rf, gm_tot, A, R_Lg, gamma) -> dict:
     return {"F_hand": F, "NF_hand_dB": 10 * math.log10(F)}
 
 
+def _cr_lm_devices(p: dict, table) -> tuple[dict, dict]:
+    """Step 1 for both devices: from the gm/ID table, or the pair's gm and Cgs given directly
+    (split equally between nmos and pmos)."""
+    if "gm" in p and "Cgs" in p:
+        n = {"gm": p["gm"] / 2, "Cgs": p["Cgs"] / 2, "Cdd": p.get("Cdd", 0.0) / 2, "gds": p.get("gds", 0.0) / 2}
+        return n, dict(n)
+    if "I_d" not in p or table is None:
+        raise OltaError("cr-lm input misses I_d (or gm and Cgs), or no gm/ID table")
+    n = step1_device(table, p["I_d"], "nmos", p.get("L_um", 0.13), p.get("wf_um", 2.0),
+                     p.get("VDS", 0.6), p.get("W_max", 200e-6))
+    pm = step1_device(table, p["I_d"], "pmos", p.get("Lp_um", 0.13), p.get("wf_um", 2.0),
+                      p.get("VDS", 0.6), p.get("Wp_max", 300e-6))
+    return n, pm
+
+
 def size_cr_lm(d: dict, table=None) -> dict:
-    """CR-LM from first principles: shared current, Rf sets R_high, the L-match brings it to Rs."""
+    """CR-LM from first principles. Without source degeneration (no LS geometry or Ls_n in
+    the input) Rf alone sets R_high = Rf/(1+A). With it, the input's real part is the
+    degenerated nmos's G (noiseless, no reverse path) plus the feedback's (1+A)/Rf, and Rf
+    supplies only what the degeneration does not reach of the target R_in; the L-match
+    (off-chip Lg, on-chip Csh) then brings R_in to Rs."""
     p, defaulted = _with_defaults(d)
     out = {"topology": "cr_lm", "defaults_used": {k: DEFAULTS[k] for k in defaulted}}
-    if "gm" in p and "Cgs" in p:
-        # direct figures: gm and Cgs of the pair (n+p), gds optional
-        n = {"gm": p["gm"] / 2, "Cgs": p["Cgs"] / 2, "Cdd": p.get("Cdd", 0.0) / 2, "gds": p.get("gds", 0.0) / 2}
-        pm = dict(n)
-    else:
-        missing = [k for k in ("I_d",) if k not in p]
-        if missing or table is None:
-            raise OltaError("cr-lm input misses I_d (or gm and Cgs), or no gm/ID table")
-        n = step1_device(table, p["I_d"], "nmos", p.get("L_um", 0.13), p.get("wf_um", 2.0),
-                         p.get("VDS", 0.6), p.get("W_max", 200e-6))
-        pm = step1_device(table, p["I_d"], "pmos", p.get("Lp_um", 0.13), p.get("wf_um", 2.0),
-                          p.get("VDS", 0.6), p.get("Wp_max", 300e-6))
+    n, pm = _cr_lm_devices(p, table)
     out["step1_n"] = {k: v for k, v in n.items() if not k.endswith("_sweep")}
     out["step1_p"] = {k: v for k, v in pm.items() if not k.endswith("_sweep")}
     f0, Rs = p["f0"], p["Rs"]
-    C_in = n["Cgs"] + pm["Cgs"]
-    R_high = cr_lm_r_high(f0, Rs, C_in * (1 + p.get("C_sh_ratio", 1.0)))
     C_out = p["C_next"] + n["Cdd"] + pm["Cdd"] + n.get("Cgd", 0) + pm.get("Cgd", 0)
     G_tank, C_load = 0.0, C_out
     if "LO" in p:
         out["tank"] = t = cr_lm_tank(p["LO"], f0, C_out)
         out |= {"Lo": t["Lo"], "Co_total": t["Co_total"]}
         G_tank, C_load = 1 / (t["Q_L"] * w0(f0) * t["Lo"]), 0.0    # resonated: Rp = Q w0 Lo
-    Rf = R_high
-    for _ in range(50):          # Rf = R_high (1 + A), with A loaded by Rf itself
-        st = cr_lm_stage(n["gm"], pm["gm"], n["gds"] + pm["gds"], C_load, Rf, f0, G_tank)
-        Rf = R_high * (1 + st["A_stage"])
+    gate = {"G": 0.0, "C": n["Cgs"], "vgs_ratio": 1.0}
+    if "LS" in p or "Ls_n" in p:
+        ls = tank_inductor(p["LS"], f0) if "LS" in p else {"Ld": p["Ls_n"], "Rs_L": 0.0}
+        gate = cr_lm_degenerated_gate(n["gm"], n["Cgs"], ls["Ld"], ls["Rs_L"], f0)
+        out["degeneration"] = {"Ls": ls["Ld"], "R_Ls": ls["Rs_L"], **cr_lm_ls_best(n["gm"], n["Cgs"], f0),
+                               **{k: v for k, v in gate.items() if k != "Z_gate"},
+                               "Rp_gate": 1 / gate["G"] if gate["G"] > 0 else float("inf")}
+    C_in = gate["C"] + pm["Cgs"]                  # Mp's gate through Cc (>> Cgs_p)
+    R_high = p.get("R_in") or cr_lm_r_high(f0, Rs, C_in * (1 + p.get("C_sh_ratio", 1.0)))
+    G_f = 1 / R_high - gate["G"]                  # what the feedback must add
+    if G_f <= 0:
+        raise OltaError(f"the degeneration alone gives R_in = {1 / gate['G']:.0f} ohm < target {R_high:.0f} ohm: "
+                        "less Ls or a narrower input device")
+    Rf = (1 + 2.0) / G_f
+    for _ in range(50):          # Rf = (1 + A)/G_f, with A loaded by Rf itself
+        st = cr_lm_stage(n["gm"], pm["gm"], n["gds"] + pm["gds"], C_load, Rf, f0, G_tank, gate["vgs_ratio"])
+        Rf = (1 + st["A_stage"]) / G_f
     st["Rf"] = Rf
     lm = cr_lm_lmatch(f0, Rs, R_high)
-    lm["C_in_devices"] = C_in
-    lm["C_sh"] = lm["C_total"] - C_in
+    c_pad = _pad_c() if "LS" in p else 0.0
+    lm |= {"C_in_devices": C_in, "C_pad": c_pad, "C_sh": lm["C_total"] - C_in - c_pad}
     gain = lm["boost"] * st["A_stage"]
     r_lg = w0(f0) * lm["Lg"] / p["Q_Lg"]
     out |= {"stage": st, "R_high": R_high, "lmatch": lm, "Lg": lm["Lg"],
@@ -283,9 +325,15 @@ def size_cr_lm(d: dict, table=None) -> dict:
             "noise": cr_lm_noise(Rs, R_high, st["Rf"], st["gm_tot"], st["A_stage"], r_lg, p["gamma"])}
     if "W" in n:
         out["bias"] = step7_bias(n["W"], n["I_d"], p["bias_ratio"], p["Rb"], p["Cb"])
-        i_tot = n["I_d"] * (1 + 1 / p["bias_ratio"] * (1 + 1 / p["bias_ratio"]))
+        i_tot = n["I_d"] * (1 + 1 / p["bias_ratio"] * (1 + 1 / p["bias_ratio"])) + p.get("I_cas", 0.0)
         out["power"] = {"I_total": i_tot, "P": p["VDD"] * i_tot}
     return out
+
+
+def _pad_c() -> float:
+    """The bench's RF pad capacitance (olta.passives.pad_model): part of the shunt C at the gate."""
+    from .passives import pad_model
+    return pad_model()["C"]
 
 
 SIZERS = {"cs-ld": size_cs_ld, "cs_ld": size_cs_ld, "cr-lm": size_cr_lm, "cr_lm": size_cr_lm}

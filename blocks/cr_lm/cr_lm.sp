@@ -15,13 +15,14 @@
 * more than in band). The series resonance LO-CX sits well below the band.
 * Pins: rfin (pad: off-chip Lg), out, vdd, vss, iref
 .subckt cr_lm rfin out vdd vss iref
-Xbias vdd iref vcn vss bias_mirror
+Xbias vdd iref ib vss bias_mirror
 XRSN vcn ib vss rppd w={RSN_W} l={RSN_L} b=0
+XMPT vcn iref vdd vdd sg13_lv_pmos w={MPT_W} l={MPT_L} ng={MPT_NG} m=1
 XMB ib ib vss vss sg13_lv_nmos w={MB_W} l={MN_L} ng={MB_NG} m={MB_M}
 XRB ib rfin vss rppd w={RB_W} l={RB_L} b={RB_B}
 XCB ib vss cap_cmim w={CB_W} l={CB_W}
 XCSH rfin vss cap_cmim w={CSH_W} l={CSH_W}
-XMN dn rfin vss vss sg13_lv_nmos w={MN_W} l={MN_L} ng={MN_NG} m={MN_M}
+XMN dn rfin sn vss sg13_lv_nmos w={MN_W} l={MN_L} ng={MN_NG} m={MN_M}
 XMNC out vcn dn vss sg13_lv_nmos w={MN_W} l={MN_L} ng={MN_NG} m={MN_M}
 XMPC out vcp dp vdd sg13_lv_pmos w={MP_W} l={MP_L} ng={MP_NG} m={MP_M}
 XMP dp gp vdd vdd sg13_lv_pmos w={MP_W} l={MP_L} ng={MP_NG} m={MP_M}
@@ -32,6 +33,7 @@ XRSP xo vcp vss rppd w={RSP_W} l={RSP_L} b=0
 XCCN vcn vss cap_cmim w={CG_W} l={CG_W} m={CG_M}
 XCCP vcp vss cap_cmim w={CG_W} l={CG_W} m={CG_M}
 XLO out xo vss inductor w={LO_w} s={LO_s} d={LO_d} nr={LO_nr}
+XLS sn vss vss inductor w={LS_w} s={LS_s} d={LS_d} nr={LS_nr}
 XCO out xo cap_cmim w={CO_W} l={CO_W} m={CO_M}
 XCX xo vss cap_cmim w={CX_W} l={CX_W} m={CX_M}
 XCDEC vdd vss cap_cmim w={CDEC_W} l={CDEC_W} m={CDEC_M}
