@@ -224,12 +224,14 @@ def cr_lm_degenerated_gate(gm: float, Cgs: float, Ls: float, R_Ls: float, f0: fl
 
 
 def cr_lm_ls_best(gm: float, Cgs: float, f0: float) -> dict:
-    """Ls that gives the degenerated gate its largest real admittance: the real part of Z
-    equal to its reactance, wT*Ls = 1/(w Cgs) - w Ls, so Ls = 1/(w Cgs (wT + w)); there
-    G = 1/(2 wT Ls) ~ w Cgs/2. More G from this branch needs a wider device (more Cgs)."""
+    """Ls that gives the degenerated gate its largest real admittance. With R = wT Ls and
+    X = 1/(w Cgs) - w Ls, dG/dLs = 0 at Ls = 1/(w Cgs sqrt(wT^2 + w^2)), where
+    G = wT Ls / (2 X0 (X0 - w Ls)), X0 = 1/(w Cgs): about w Cgs/2 when wT >> w. More G from
+    this branch needs a wider device (more Cgs), not more Ls."""
     w, wT = w0(f0), gm / Cgs
-    ls = 1 / (w * Cgs * (wT + w))
-    return {"Ls_best": ls, "G_max": 1 / (2 * wT * ls)}
+    x0 = 1 / (w * Cgs)
+    ls = x0 / math.hypot(wT, w)
+    return {"Ls_best": ls, "G_max": wT * ls / (2 * x0 * (x0 - w * ls))}
 
 
 def cr_lm_feedback_rin(Rf: float, A: float) -> float:

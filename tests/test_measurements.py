@@ -142,13 +142,13 @@ def test_mirror_users_and_their_rows():
 
 def test_mirror_in_use_voltage_and_ratio(tmp_path):
     """The output voltage the mirror bench reads in each LNA is the node its op table implies
-    (cs_ld: the MB diode's VGS; cr_lm: vcn = VGS(Mnc) + VDS(Mn)), and the ratio read off the
+    (both LNAs: their MB diode's VGS), and the ratio read off the
     sweep there matches a separate .op with the output held at that voltage."""
     c = Corner("ss", 85.0, 1.08)
     fig = B.mirror(B.Setup(B.MIRROR, c, tag="use"))
     ops = {b: B.op(B.Setup(b, c, tag="use"))["devices"] for b in ("cs_ld", "cr_lm")}
     assert fig["V_use_cs_ld"] == pytest.approx(ops["cs_ld"]["xmb"]["vgs"], abs=2e-3)
-    assert fig["V_use_cr_lm"] == pytest.approx(ops["cr_lm"]["xmnc"]["vgs"] + ops["cr_lm"]["xmn"]["vds"], abs=2e-3)
+    assert fig["V_use_cr_lm"] == pytest.approx(ops["cr_lm"]["xmb"]["vgs"], abs=2e-3)
     for u in ("cs_ld", "cr_lm"):
         v = fig[f"V_use_{u}"]
         deck = [f"* ratio at {v}", *c.lib_lines(), f".temp {c.temp_c}", netlist.render(B.MIRROR),

@@ -79,3 +79,44 @@ def test_no_kit_found():
 def test_negative_rin_is_refused():
     with pytest.raises(OltaError):
         sizing.step2_c_pad(gm=1e-3, Cgs=100e-15, Ls=1e-9, Rs=50.0)   # Rin_fet = 10 ohm < 50
+
+
+CR_DEG = ROOT / "tests" / "cases" / "cr_lm_degenerated.yaml"
+
+
+def test_degenerated_gate_by_hand():
+    """Z = 1/(jw Cgs) + jw Ls + wT Ls: 10 mS, 100 fF, 1 nH at 2.45 GHz -> 100 - j634.2 ohm."""
+    g = sizing.cr_lm_degenerated_gate(10e-3, 100e-15, 1e-9, 0.0, 2.45e9)
+    assert g["Z_gate"].real == pytest.approx(100.0, rel=1e-9)
+    assert g["Z_gate"].imag == pytest.approx(-634.2, abs=0.1)
+    assert g["G"] == pytest.approx(100 / (100 ** 2 + 634.2 ** 2), rel=1e-3)
+    # R_Ls adds to the real part in series
+    assert sizing.cr_lm_degenerated_gate(10e-3, 100e-15, 1e-9, 7.0, 2.45e9)["R_series"] == pytest.approx(107.0)
+
+
+def test_best_ls_maximises_the_gate_conductance():
+    """Ls_best = 1/(w Cgs sqrt(wT^2 + w^2)) = 6.42 nH here, where G = G_max ~ w Cgs/2; less or
+    more Ls gives less G (the bound that asks for a wider device, not more Ls)."""
+    gm, cgs, f0 = 10e-3, 100e-15, 2.45e9
+    b = sizing.cr_lm_ls_best(gm, cgs, f0)
+    assert b["Ls_best"] == pytest.approx(6.42e-9, rel=2e-3)
+    g = lambda ls: sizing.cr_lm_degenerated_gate(gm, cgs, ls, 0.0, f0)["G"]
+    assert g(b["Ls_best"]) == pytest.approx(b["G_max"], rel=1e-9)
+    assert g(0.8 * b["Ls_best"]) < b["G_max"] and g(1.25 * b["Ls_best"]) < b["G_max"]
+    w = 2 * math.pi * f0
+    assert b["G_max"] == pytest.approx(w * cgs / 2 * (1 + w * cgs / gm), rel=0.02)   # w Cgs/2, first order in w/wT
+
+
+def test_cr_lm_input_target_split_between_degeneration_and_rf():
+    """With Ls the degenerated gate gives G and Rf only the rest: (1 + A)/Rf + G = 1/R_in;
+    the L-match then works onto R_in."""
+    r = sizing.size("cr-lm", sizing.load_input(CR_DEG))
+    deg, st = r["degeneration"], r["stage"]
+    assert deg["G"] == pytest.approx(100 / (100 ** 2 + 634.2 ** 2), rel=1e-3)
+    assert (1 + st["A_stage"]) / st["Rf"] + deg["G"] == pytest.approx(1 / 700.0, rel=1e-6)
+    assert r["R_high"] == 700.0
+    assert r["lmatch"]["Q_match"] == pytest.approx(math.sqrt(700 / 50 - 1))
+    no_ls = sizing.size("cr-lm", {k: v for k, v in sizing.load_input(CR_DEG).items() if k != "Ls_n"})
+    assert "degeneration" not in no_ls and no_ls["stage"]["Rf"] < st["Rf"]     # feedback does it all
+    with pytest.raises(OltaError, match="degeneration alone"):
+        sizing.size("cr-lm", sizing.load_input(CR_DEG) | {"R_in": 5000.0})
