@@ -58,6 +58,14 @@ def _view_words(view: str) -> str:
             else "schematic figures, without layout parasitics")
 
 
+def die_area(block: str) -> float | None:
+    """um^2 of the block's drawn layout (build/layout/<block>.gds bounding box), None if not drawn."""
+    from . import BUILD
+    from .layout.blocks import die_area_um2
+    gds = BUILD / "layout" / f"{block}.gds"
+    return die_area_um2(gds, block) if gds.is_file() else None
+
+
 def ranking(view: str | None = None) -> str:
     s = summary(view)
     if not s:
@@ -71,6 +79,9 @@ def ranking(view: str | None = None) -> str:
         for b in s:
             cells += [f"{s[b]['tt'][r]:.3g}" if s[b]["tt"] else "-", f"{s[b]['worst'][r]:.3g}"]
         lines.append(f"| {r} | " + " | ".join(cells) + " |")
+    area = {b: die_area(b) for b in s}
+    cells = ["-" if area[b] is None else f"{area[b]:.4g}" for b in s for _ in ("tt", "worst")]
+    lines.append("| die area (um^2, GDS bounding box) | " + " | ".join(cells) + " |")
     lines.append("")
     for b in s:
         lines.append(f"- {b}: {s[b]['corners']} corners ({vw}); datasheet rows failing: "

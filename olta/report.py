@@ -13,6 +13,10 @@ HAND_KEYS = {  # spec measure -> hand-analysis figure (sizing JSON path) where t
               "BW_3dB_MHz": ("lmatch", "BW_match"), "P_mW": ("power", "P")},
 }
 SCALE = {"BW_3dB_MHz": 1e-6, "P_mW": 1e3}
+KEY_HAND = {"cs_ld": ("Rin_fet", "C_pad", "Cg_total", "Lg", "Cd_total"),
+            # CR-LM: the degenerated gate's share of the input (G, its best Ls), then Rf for the rest
+            "cr_lm": ("R_high", "degeneration.Ls", "degeneration.Ls_best", "degeneration.Rp_gate",
+                      "stage.Rf", "stage.A_stage", "Lg", "Lo", "Co_total", "gain_hand_dB")}
 
 
 def _hand(block: str) -> dict:
@@ -46,8 +50,8 @@ def milestone1() -> str:
             status = f"revised: {' '.join(rev['reason'].split())}" if rev else "confirmed"
             out.append(f"| {row['name']} | {row['brief']} | {_lim(row)} {row.get('unit', '')} | {val} | {status} |")
         if h:
-            keys = ("Rin_fet", "C_pad", "Cg_total", "Lg", "Cd_total") if b == "cs_ld" else ("R_high", "Lg", "Lo", "Co_total", "gain_hand_dB")
-            out += ["", "Key hand figures: " + ", ".join(f"{k} = {h[k]:.4g}" for k in keys if k in h), ""]
+            flat = h | {f"{sec}.{k}": v for sec in ("degeneration", "stage") for k, v in h.get(sec, {}).items()}
+            out += ["", "Key hand figures: " + ", ".join(f"{k} = {flat[k]:.4g}" for k in KEY_HAND[b] if k in flat), ""]
         out.append("")
     return "\n".join(out)
 
@@ -174,6 +178,52 @@ FRONTIER_NOTE = ("Rf is CR-LM's one knob on both rows: it sets the real part its
                  "necessary condition only: the other corners and the MC spread come on top, and S12 "
                  "is read with the drawn Lg and Csh, so where that match is off it reads optimistic "
                  "(a re-matched input measured up to ~3 dB worse on a wider-device variant).")
+
+
+DEGEN_ROWS = ("S11_max_dB", "S12_max_dB", "NF_max_dB", "gain_min_dB")
+
+
+def _tt_and_worst(res: dict, view: str, measure: str, worse) -> tuple[float, float] | None:
+    by = {c: v for c, v in _by_corner(res, view).items() if measure in v}
+    if TT_NAME not in by:
+        return None
+    return by[TT_NAME][measure], worse(v[measure] for v in by.values())
+
+
+def degeneration_table() -> list[str]:
+    """CR-LM before the source spiral (recorded, blocks/cr_lm/before_degeneration.yaml) against
+    now (measured): S11, S12, NF and gain at tt and at the worst corner, schematic and
+    extracted, and the shared-match S11 that the input admittances of the two views allow."""
+    import yaml
+    path = block_dir("cr_lm") / "before_degeneration.yaml"
+    res = flow.load_all("cr_lm")
+    if not path.is_file() or not res:
+        return []
+    old = yaml.safe_load(path.read_text())
+    rows = {r["measure"]: r for r in spec.load("cr_lm")["parameters"] if not r.get("view")}
+    out = [f"Before: the flow's figures at commit {old['commit']} (no source spiral, feedback-only input; "
+           "`blocks/cr_lm/before_degeneration.yaml`). After: this run. Each cell tt / worst corner "
+           "(schematic: the corners run; extracted: the CI corners).", "",
+           "| figure | limit | schematic before | schematic after | extracted before | extracted after |",
+           "|---|---|---|---|---|---|"]
+    fmt = lambda p: "-" if p is None else f"{p[0]:.2f} / {p[1]:.2f}"
+    for m in DEGEN_ROWS:
+        lo, hi = spec.limits(rows[m])
+        worse = max if hi is not None else min
+        lim = f"<= {hi:g}" if hi is not None else f">= {lo:g}"
+        cells = []
+        for v in ("schematic", "extracted"):
+            o = old["figures"][m][v]
+            cells += [fmt((o["tt"], o["worst"])), fmt(_tt_and_worst(res, v, m, worse))]
+        out.append(f"| {m} | {lim} {rows[m].get('unit', '')} | " + " | ".join(cells) + " |")
+    figs = {v: res.get((v, TT_NAME)) for v in ("schematic", "extracted")}
+    if all(f and "Rin_par_ohm" in f for f in figs.values()):
+        before = B.view_match_db(old["input"]["schematic"], old["input"]["extracted"])[1]
+        after = B.view_match_db(figs["schematic"], figs["extracted"])[1]
+        rin = lambda d: f"{d['schematic']['Rin_par_ohm']:.0f} / {d['extracted']['Rin_par_ohm']:.0f}"
+        out.append(f"| Rin sch / ext (ohm), tt | - | {rin(old['input'])} | {rin(figs)} | | |")
+        out.append(f"| best S11 one match gives both views (dB), tt | <= -10 | {before:.1f} | {after:.1f} | | |")
+    return out + [""]
 
 
 def match_table() -> list[str]:
@@ -316,6 +366,8 @@ def report() -> str:
     if pts := frontier.load():
         out += ["## CR-LM: what Rf buys in both views (`olta frontier`)", "", FRONTIER_NOTE, "",
                 *frontier.table(pts), ""]
+    if d := degeneration_table():
+        out += ["## CR-LM: what the source degeneration bought", "", *d]
     if view == "extracted":
         out += ["## Ranking on the schematic (for comparison)", "", rank.ranking("schematic"), ""]
     out += [f"![{q.stem}](img/{q.name})" for q in sorted((ROOT / "docs" / "img").glob("*.png"))]

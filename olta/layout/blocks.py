@@ -40,6 +40,17 @@ def layout_cr_lm(fault: str | None = None) -> Canvas:
 BUILDERS = {"bias_mirror": layout_bias_mirror, "cs_ld": layout_cs_ld, "cr_lm": layout_cr_lm}
 
 
+def die_area_um2(gds: Path, cell: str) -> float:
+    """Area (um^2) of the bounding box of `cell` in `gds`: the die the block occupies."""
+    import gdstk
+    lib = gdstk.read_gds(str(gds))
+    top = next((c for c in lib.cells if c.name == cell), None)
+    if top is None:
+        raise OltaError(f"{gds}: no cell '{cell}'")
+    (x0, y0), (x1, y1) = top.bounding_box()
+    return (x1 - x0) * (y1 - y0) * (lib.unit / 1e-6) ** 2
+
+
 def build(block: str, out_dir: Path | None = None, fault: str | None = None) -> Path:
     """Generate the layout of `block`; returns the GDS path."""
     if block not in BUILDERS:
