@@ -1,7 +1,9 @@
 """CR-LM's match/isolation frontier: what one feedback resistor can buy in both views.
 
-CR-LM's Rf sets the real part its L-match works onto (R_in ~ Rf/(1+A) in parallel with the
-stage's other input losses) and, out -> Rf -> gp -> Cc -> rfin, its reverse path. The layout
+CR-LM's Rf adds to the real part its L-match works onto ((1+A)/Rf, beside the degenerated
+Mn's gm Ls/Cgs and the stage's other input losses) and, out -> Rf -> gp -> Cc -> rfin, opens
+its reverse path. (Before the source spiral, issue 12, Rf made all of that real part, and this
+sweep showed that no Rf met S11 and S12 at once with the layout's input C.) The layout
 adds input capacitance, and for a lossless match the S11 that a die shows on a match made for
 another view is fixed by the two input admittances alone (benches.view_distance). So each Rf
 gives one pair (best S11 one match gives both views, worst S12): this module sweeps Rf on

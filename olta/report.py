@@ -169,18 +169,19 @@ FOM_NOTE = [
     "P the supply power of the LNA with its bias mirror, IIP3 from the worse IM3 side."]
 
 
-FRONTIER_NOTE = ("Rf is CR-LM's one knob on both rows: it sets the real part its L-match works onto "
-                 "(Rin) and the reverse path out -> Rf -> gp -> Cc -> rfin. Each row: Rf resized on the "
+FRONTIER_NOTE = ("Why CR-LM got a source spiral (issue 12): with the feedback resistor Rf as the only real "
+                 "part of its input, Rf set both the real part the L-match works onto (Rin ~ Rf/(1+A), "
+                 "~1.8 kohm) and the reverse path out -> Rf -> gp -> Cc -> rfin, so the shared-match S11 "
+                 "and S12 traded on one line (about 1.2 dB of S12 per dB of S11) and no Rf met both rows "
+                 "with the layout's input C (the 'before' column below). With the degenerated Mn most of "
+                 "the real part is gm Ls/Cgs, which costs no reverse path; the same sweep on the current "
+                 "design shows what Rf still moves. Each row: Rf resized on the "
                  "schematic and, in place, on the drawn layout's extracted netlist (its routing as drawn); "
                  "the best S11 one lossless match gives both views at tt (exact at f0, "
                  "`olta.benches.view_distance`), and S12 at its worst over both views at tt and "
                  "ff/85 C/1.32 V. 'both rows' = S11 and S12 within the datasheet limits at once, a "
                  "necessary condition only: the other corners and the MC spread come on top, and S12 "
-                 "is read with the drawn Lg and Csh, so where that match is off it reads optimistic "
-                 "(a re-matched input measured up to ~3 dB worse on a wider-device variant).")
-
-
-DEGEN_ROWS = ("S11_max_dB", "S12_max_dB", "NF_max_dB", "gain_min_dB")
+                 "is read with the drawn Lg and Csh, so where that match is off it reads optimistic.")
 
 
 def _tt_and_worst(res: dict, view: str, measure: str, worse) -> tuple[float, float] | None:
