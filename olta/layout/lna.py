@@ -17,6 +17,13 @@ Floorplan (um, y up):
     bottom head and the Mp gate joined on Metal5 inside the row), rfin is a narrow
     (2 um) TopMetal2 track 2 um above the row (BLOCK_NARROW), its MIM top plates
     TopMetal1 only, the Cc instances chained plate to plate.
+  * a source-degeneration spiral (CR-LM's LS: between a cascode stack's common-source
+    device's source and a supply) sits under the row, leads up, its source lead
+    straight under the stack's source bus (Metal3 down through the tap ring onto a
+    via-stack landing, one TopMetal2 strap: the source node has no track); its
+    supply lead jogs to a free slot left in the row and rises on TopMetal2 + TopMetal1
+    onto its own track, where that net's pin sits. Both spirals' leads thus meet their
+    own transistor terminals, and the row and channel keep them >= IND_GAP_UM apart.
 Vertical stubs never share an x position, tracks never share a y, so the only
 contacts are the intended vias at stub/track crossings.
 """
@@ -26,7 +33,7 @@ from dataclasses import dataclass, field
 from .. import OltaError
 from ..netlist import Device, parse
 from .geom import Box, Canvas
-from .layers import rule, snap
+from .layers import layer, rule, snap
 from .mirror import draw_bias_mirror
 from .mos import draw_mos, draw_tap_ring
 from .passive import draw_cap_cmim, draw_inductor, draw_rppd
@@ -59,6 +66,8 @@ class Row:
     tops: list[float] = field(default_factory=list)
     dys: list[float] | None = None
     plates: dict = field(default_factory=dict)   # device name -> last instance's top plate (chained Cc)
+    buses: dict = field(default_factory=dict)    # source net -> (source bus, outline) of its cascode stack
+    slot_x: float | None = None                  # centre of the free slot the degeneration return rises in
 
     def dy(self) -> float:
         return self.dys[len(self.tops)] if self.dys is not None else 0.0
@@ -118,6 +127,7 @@ def place_stack(cv: Canvas, row: Row, a: Device, b: Device, kind: str, fault: st
     """Cascode pair as one compact item (olta.layout.stack)."""
     st = draw_stack(cv, kind, row.x + 6.5, 2.0 + row.dy(), a, b, int(a.params.get("m", 1)), fault)
     row.terms += [Term(n, bx, h, rf=h is None) for n, bx, h in st.terms]
+    row.buses[a.nodes[2]] = (st.src_bus, st.outer)
     row.x = snap(st.outer.x1 + DEV_GAP)
     row.done(st.outer.y1)
 
@@ -248,12 +258,16 @@ def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list
     tops, bottoms = _stacks(sub)
     tanks = _tank_caps(sub)
     flow = _flow(sub)
-    for d in sorted((d for d in sub.devices if d.name not in bottoms), key=lambda d: (_rank(d, sub.pins), flow(d), _local_first(d))):
+    seq = sorted((d for d in sub.devices if d.name not in bottoms),
+                 key=lambda d: (_rank(d, sub.pins), flow(d), _local_first(d)))
+    slot = _slot_after(seq, sub)
+    for d in seq:
         if d.name in tops:
             b = tops[d.name]
             kind = "n" if d.kind.endswith("nmos") else "p"
             f = _device_fault(block, b, 0, fault) or _device_fault(block, d, 0, fault)
             place_stack(cv, row, d, b, kind, f)
+            _slot(row, slot, d)
             continue
         mirror = _cap_mirror(row, d)
         for k, inst in enumerate(_instances(d)):
@@ -270,7 +284,15 @@ def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list
                 inductors.append(inst)
             elif d.kind != "bias_mirror":
                 raise OltaError(f"{block}: no layout for device kind {d.kind}")
+        _slot(row, slot, d)
     return inductors
+
+
+def _slot(row: Row, slot: tuple[str, float] | None, d: Device) -> None:
+    """After the slot's anchor device: leave the return riser's slot free in the row."""
+    if slot is not None and d.name == slot[0]:
+        row.slot_x = snap(row.x + slot[1] / 2)
+        row.x = snap(row.x + slot[1])
 
 
 SUPPLIES = frozenset({"vdd", "vss"})
@@ -479,18 +501,25 @@ def _ends(b: Box, h: float) -> list[Box]:
 
 
 def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None) -> None:
-    nets = _order({t.net for t in row.terms if t.net not in _local} | {n for d in inductors for n in d.nodes[:2]} | set(sub.pins))
+    degen = _degenerations(sub)           # source net -> spiral drawn under the row (no track)
+    under = {d.name for d in degen.values()}
+    low = [d for d in inductors if d.name.rsplit("_", 1)[0] in under]
+    inductors = [d for d in inductors if d not in low]
+    returns = {n: row.slot_x for d in low for n in d.nodes[:2] if n not in degen}
+    y_floor = snap(cv.cell.bounding_box()[0][1]) if low else 0.0    # the row's lowest shape
+    nets = _order({t.net for t in row.terms if t.net not in _local and t.net not in degen}
+                  | {n for d in inductors for n in d.nodes[:2]} | set(sub.pins) | set(returns))
     # a narrow first track (CR-LM's rfin) right above the row: its straps and stubs shrink
     y0 = snap(row.y_top + (NARROW_FIRST_GAP if nets and nets[0] in _narrow else 4.0))
     track_y, track_w, y_top = _track_layout(nets, y0)
     y_above = snap(y_top + 4.0)
-    below = [(t.net, t.pad.cx) for t in row.terms]
+    below = [(t.net, t.pad.cx) for t in row.terms if t.net not in degen] + list(returns.items())
     by_name = {d.name: d for d in sub.devices}
     caps = {ind.name: by_name[c] for c, ind in _tank_caps(sub).items()}
     upper, leads = _inductors(cv, inductors, y_above, below, caps, nets)
     upper += _pads(cv, [p for p in sub.pins if not heavy(p)], y_above, below, upper, leads)
     stubs = [(t.net, t.pad.cx, t.pad.y0, True, t.pad, heavy(t.net) if t.heavy is None else t.heavy)
-             for t in row.terms if not t.strap and t.net not in _local]
+             for t in row.terms if not t.strap and t.net not in _local and t.net not in degen]
     stubs += [(n, x, y, False, None, heavy(n)) for n, x, y, top in upper if not (top and heavy(n))]
     widths = _stub_widths(stubs)
     risers = [(n, x, y) for n, x, y, top in upper if top and heavy(n)]
@@ -548,9 +577,12 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
                     runs.append([a, b])
             for a, b in runs:
                 cv.via_array("TopVia2", cv.rect("TopMetal1", Box(a, t1.y0, b, t1.y1)))
-    _track_pins(cv, [p for p in sub.pins if heavy(p)], row.terms, track_y, track_w, span)
+    _track_pins(cv, [p for p in sub.pins if heavy(p)], row.terms, track_y, track_w, span, returns)
     for net in sorted(_local):
         _route_gp(cv, [t for t in row.terms if t.net == net], [t for t in row.terms if t.net != net])
+    channel = min(track_y[n] - max(track_w[n], TRACK_W) / 2 for n in nets)     # lowest track's bottom
+    for d in low:
+        _degeneration(cv, d, row, set(degen), (track_y, track_w), channel, y_floor)
     _route_faults(cv, fault, track_y, span)
 
 
@@ -563,7 +595,8 @@ def _route_gp(cv: Canvas, terms: list[Term], others: list[Term]) -> None:
     runs on east (over Rf, placed next) just below the pads of the Mp stack to
     under the Mp gate pad and straight up over it (Via4 onto the pad); Rf's gp
     end (its bottom head: place_rppd) joins the last plate's corner by a short
-    Metal5 L from a Via4 landing on its Metal4 pad riser."""
+    Metal5 L from a Via4 landing on its Metal4 pad riser; a short Rf, whose gp end
+    lies above the plates' bottom, joins the bridge straight over or under that landing."""
     caps = sorted((t for t in terms if not t.rf and t.pad.h > 3.0 and t.pad.w > 3.0), key=lambda t: t.pad.cx)
     gate = [t for t in terms if t.rf]
     res = [t for t in terms if t not in caps and t not in gate]
@@ -572,8 +605,8 @@ def _route_gp(cv: Canvas, terms: list[Term], others: list[Term]) -> None:
     g, r = gate[0].pad, res[0].pad
     c0, c1 = caps[0].pad, caps[-1].pad
     hw = GP_M5_W / 2
-    if not c1.x1 < r.cx < g.cx or r.y1 > c1.y0:
-        raise OltaError("gp local route: expected caps, Rf (gp end below the plates), Mp gate west to east")
+    if not c1.x1 < r.cx < g.cx:
+        raise OltaError("gp local route: expected caps, Rf, Mp gate west to east")
     block = [t.pad for t in others if t.pad.x1 > c1.x1 - 1e-6 and t.pad.x0 < g.x1 + 1.0]
     yb1 = snap(min([o.y0 for o in block] + [c1.y1]) - 0.5)
     yb0 = snap(yb1 - GP_M5_W)
@@ -589,19 +622,24 @@ def _route_gp(cv: Canvas, terms: list[Term], others: list[Term]) -> None:
     cv.rect("Metal4", land)
     cv.rect("Metal5", land)
     cv.via_array("Via4", land)
+    if r.y1 > c1.y0:                                                    # short Rf: onto the bridge
+        cv.rect("Metal5", Box(land.x0, min(yb0, land.y0), land.x1, max(yb1, land.y1)))
+        return
     cv.rect("Metal5", Box(snap(c1.x1 - 1.0), land.y0, land.x1, land.y1))          # west under the plate corner
     cv.rect("Metal5", Box(snap(c1.x1 - 1.0), land.y0, c1.x1, snap(c1.y0 + 1.0)))  # up into the plate
 
 
 def _track_pins(cv: Canvas, pins: list[str], terms: list[Term], track_y: dict, track_w: dict,
-                span: dict) -> None:
+                span: dict, at: dict[str, float] | None = None) -> None:
     """Pin of a heavy net: a square of its track width on its own TopMetal2 track, over the
     transistor's terminal stub if it has one (shortest path from the pin to the
-    device), else over the track's middle. No pad and no riser: the bench models
-    the bond pad itself, and a drawn pad only added C (rfin, out)."""
+    device), else over the track's middle; `at` (net -> x, um) overrides both (the
+    degeneration return: the pin where the source spiral's current reaches the track).
+    No pad and no riser: the bench models the bond pad itself, and a drawn pad only
+    added C (rfin, out)."""
     for net in pins:
         xs = [t.pad.cx for t in terms if t.net == net and t.rf]
-        x = xs[0] if xs else snap(sum(span[net]) / 2)
+        x = (at or {}).get(net, xs[0] if xs else snap(sum(span[net]) / 2))
         h = track_w[net] / 2
         cv.pin(net, "TopMetal2", Box(x - h, track_y[net] - h, x + h, track_y[net] + h))
 
@@ -741,8 +779,11 @@ def _tank(cv: Canvas, d: Device, cap: Device | None, cx: float, y: float):
     top_net, bot_net = cap.nodes[0], cap.nodes[1]
     ports = {d.nodes[0]: p.left, d.nodes[1]: p.right}
     tp, bp = ports[top_net], ports[bot_net]
-    # MIM: right edge under the right port if the top net is there, else left edge
-    mx0 = snap(tp.x1 - wc) if tp is p.right else snap(tp.x0)
+    # MIM: right edge under the right port if the top net is there, else left edge; a MIM
+    # wider than the lead spacing reaches out past its own port instead (the other lead's
+    # TopMetal1 riser passes beside it)
+    gap = rule("TM1_b")
+    mx0 = snap(max(tp.x1 - wc, bp.x1 + gap)) if tp is p.right else snap(min(tp.x0, bp.x0 - gap - wc))
     c = draw_cap_cmim(cv, mx0, y_mim, wc, wc, tab="s")
     cv.rect("TopMetal2", Box(tp.x0, snap(y_mim + wc - 3.0), tp.x1, tp.y1))     # lead onto the top plate
     # bottom plate: Metal5 extension under the other port, TopVia1 to its TopMetal1 riser
@@ -762,3 +803,185 @@ def _tank(cv: Canvas, d: Device, cap: Device | None, cx: float, y: float):
     stubs = [(top_net, tx, tab.y0, True), (bot_net, snap(bp.cx), riser.y0, True)]
     low = [c.bbox, ext, riser, tab, tp, bp]          # what reaches down to the pad row
     return stubs, (min(b.x0 for b in low), max(b.x1 for b in low))
+
+
+# ---------------------------------------------------------------- source degeneration
+# The degeneration spiral (CR-LM's LS) sits under the device row, its source lead straight
+# below the common-source device's source bus, which runs along the cascode stack's bottom:
+# the source node is a few um of Metal2/Metal3 and one TopMetal2 lead, with no channel
+# track. The tank spiral keeps its place above the channel over the output stubs, so both
+# spirals' leads meet their own transistor terminals; side by side above the channel one of
+# the two nets would need a track of about a spiral's width plus the gap (~400 um): unmodelled
+# L in series with a spiral and C on the tank node or the source.
+IND_GAP_UM = 100.0      # minimum edge-to-edge distance between IND markers (um): the magnetic
+#                         coupling between the tank spiral and the source spiral is not modelled
+SPIRAL_LEAD_UM = 10.0   # lead length from the IND marker edge to the port (um), as the tank's
+PORT_CLEAR = 3.0        # the source spiral's ports below the row's lowest shape (um): > TM2.b
+LAND_H = 6.0            # source landing height (um): three rows of TopVia2 (the via stack is
+#                         most of the source route's R)
+STRAP_W_MAX = 2.0       # source strap width at most this many spiral trace widths (more: C, little R)
+LAND_CLEAR = 2.0        # landing to any other metal below the stack (um): >= TM2.b, every level
+
+
+def _degenerations(sub) -> dict[str, Device]:
+    """Source-degeneration inductors: between the source of a cascode stack's common-source
+    device and a supply. Source net -> inductor device."""
+    tops, _ = _stacks(sub)
+    srcs = {d.nodes[2] for d in sub.devices if d.name in tops}
+    out = {}
+    for d in (d for d in sub.devices if d.kind == "inductor"):
+        a, b = d.nodes[:2]
+        for src, sup in ((a, b), (b, a)):
+            if src in srcs and sup in SUPPLIES:
+                out[src] = d
+    return out
+
+
+def _slot_after(seq: list[Device], sub) -> tuple[str, float] | None:
+    """(anchor device, slot width um) of the row slot the degeneration return rises in: right
+    after the degenerated stack, or after the last device on an in-row local net to its east
+    (CR-LM's gp: the riser must not cross the Metal5 gp route), so the slot is empty
+    from the row's bottom to the channel. Its width keeps the riser (the spiral's trace width)
+    clear of other nets' stubs and their track landings (RISER_CLEAR)."""
+    degen = _degenerations(sub)
+    if not degen:
+        return None
+    if len(degen) > 1:
+        raise OltaError(f"{sub.name}: {len(degen)} source-degeneration spirals; the row has one return slot")
+    src, ind = next(iter(degen.items()))
+    tops, _ = _stacks(sub)
+    at = next(i for i, d in enumerate(seq) if d.name in tops and d.nodes[2] == src)
+    local = [i for i, d in enumerate(seq) if i > at and set(d.nodes) & BLOCK_LOCAL.get(sub.name, frozenset())]
+    anchor = seq[max(local, default=at)]
+    return anchor.name, snap(_return_w(ind) + 2 * (RISER_CLEAR - RISER_W / 2))
+
+
+def _return_w(ind: Device) -> float:
+    """Width of the degeneration return (um): the spiral's own trace width."""
+    return snap(ind.params["w"] * 1e6)
+
+
+def _ind_boxes(cv: Canvas) -> list[Box]:
+    """IND markers already drawn (um)."""
+    ln, dt = layer("IND")
+    return [Box(*p.bounding_box()[0], *p.bounding_box()[1]) for p in cv.cell.polygons
+            if p.layer == ln and p.datatype == dt]
+
+
+def _gap(a: Box, b: Box) -> float:
+    """Edge-to-edge distance of two boxes (um)."""
+    dx = max(0.0, a.x0 - b.x1, b.x0 - a.x1)
+    dy = max(0.0, a.y0 - b.y1, b.y0 - a.y1)
+    return math.hypot(dx, dy)
+
+
+def _inside(a: Box, b: Box) -> bool:
+    """a lies within b (1 nm tolerance)."""
+    g = b.grow(1e-3)
+    return g.x0 <= a.x0 and g.y0 <= a.y0 and a.x1 <= g.x1 and a.y1 <= g.y1
+
+
+def _obstacles(cv: Canvas, side: dict[str, float], x0: float, x1: float, below: float) -> list[Box]:
+    """Shapes on the layers of `side` (layer -> lateral clearance, um) that come within that
+    clearance of the x span [x0, x1] and whose bottom lies below y = `below`."""
+    nums = {layer(n): c for n, c in side.items()}
+    out = []
+    for p in cv.cell.polygons:
+        c = nums.get((p.layer, p.datatype))
+        (a, b), (e, f) = p.bounding_box()
+        if c is not None and b < below - 1e-6 and e > x0 - c and a < x1 + c:
+            out.append(Box(a, b, e, f))
+    return out
+
+
+def _side_clear() -> dict[str, float]:
+    """Lateral clearance per landing level (um): the space rule, at least 0.5 um."""
+    side = {m: max(0.5, rule("Mn_e")) for m in ("Metal2", "Metal3", "Metal4", "Metal5")}
+    return side | {"TopMetal1": rule("TM1_b"), "TopMetal2": rule("TM2_b")}
+
+
+def _source_landing(cv: Canvas, bus: Box, outer: Box) -> Box:
+    """The source bus carried down out of the stack: Metal3 over the full bus width through
+    the tap ring (Metal3, not Metal2: less C to the ring) and under any Metal5 route along
+    the stack's bottom, onto a Metal3..TopMetal2 landing LAND_CLEAR below everything else
+    there. Returns the landing (um)."""
+    x0, x1, side = bus.x0, bus.x1, _side_clear()
+    obst = _obstacles(cv, side, x0, x1, bus.y0)
+    top = snap(outer.y0 - LAND_CLEAR)
+    moved = True
+    while moved:
+        moved = False
+        for o in obst:
+            if o.y1 > top - LAND_H - LAND_CLEAR and o.y0 < top + LAND_CLEAR:
+                top, moved = snap(o.y0 - LAND_CLEAR), True
+    land = Box(x0, snap(top - LAND_H), x1, top)
+    thin = [o for o in _obstacles(cv, {"Metal3": side["Metal3"]}, x0, x1, bus.y0)
+            if o.y1 > land.y0 - side["Metal3"]]
+    if thin:
+        raise OltaError(f"source landing: Metal3 in the way under the stack at {thin[:2]}")
+    cv.rect("Metal3", Box(x0, land.y0, x1, bus.y1))
+    cv.stack(land, "Metal3", "TopMetal2")
+    return land
+
+
+def _source_spiral(cv: Canvas, ind: Device, src: str, land: Box, y_floor: float) -> tuple[Box, Box]:
+    """Degeneration spiral below the row with its leads up (draw_inductor up=True), centred
+    so that its source lead rises straight into the landing by a TopMetal2 strap (up to
+    STRAP_W_MAX trace widths wide); ports PORT_CLEAR below the row, and the IND marker at least IND_GAP_UM from
+    every other one. Returns (return port, source strap, IND marker) in um."""
+    w, s, dd = (ind.params[k] * 1e6 for k in ("w", "s", "d"))
+    nr = int(ind.params["nr"])
+    left = ind.nodes[0] == src
+    if not left and ind.nodes[1] != src:
+        raise OltaError(f"{ind.name}: no lead on the source net {src}")
+    probe = draw_inductor(Canvas("probe"), 0.0, 0.0, w, s, dd, nr, SPIRAL_LEAD_UM, up=True)
+    sp = probe.left if left else probe.right
+    cx = snap(land.cx - sp.cx)
+    cy = snap(y_floor - PORT_CLEAR - max(probe.left.y1, probe.right.y1))
+    for other in _ind_boxes(cv):
+        if _gap(probe.ind.move(cx, cy), other) < IND_GAP_UM:
+            cy = snap(min(cy, other.y0 - IND_GAP_UM - probe.ind.y1))
+    p = draw_inductor(cv, cx, cy, w, s, dd, nr, SPIRAL_LEAD_UM, up=True)
+    sp, rp = (p.left, p.right) if left else (p.right, p.left)
+    ws = min(snap(STRAP_W_MAX * w), land.w)
+    strap = Box(snap(sp.cx - ws / 2), sp.y0, snap(sp.cx - ws / 2) + ws, land.y1)
+    side = {m: rule(r) for m, r in (("TopMetal1", "TM1_b"), ("TopMetal2", "TM2_b"))}
+    near = [o for o in _obstacles(cv, side, strap.x0, strap.x1, land.y0)       # the spiral's own excepted
+            if o.y1 > strap.y0 - rule("TM2_b") and o.y0 > p.ind.y1 and not _inside(o, sp)]
+    if near:
+        raise OltaError(f"{ind.name}: TopMetal in the source strap's way at {near[:2]}")
+    # TopMetal1 too: the source lead leaves the spiral on its TopMetal1 underpass, which so
+    # runs on unbroken into the landing's TopMetal1 (no TopVia2 array in series)
+    cv.rect("TopMetal1", strap)
+    return rp, cv.rect("TopMetal2", strap), p.ind
+
+
+def _degeneration(cv: Canvas, d: Device, row: Row, sources: set[str], tracks: tuple[dict, dict],
+                  channel: float, y_floor: float) -> None:
+    """The source spiral `d` under the row: landing under its stack's source bus, the spiral
+    and its source strap, the return up the row slot onto its channel track (um)."""
+    track_y, track_w = tracks
+    src = next(n for n in d.nodes[:2] if n in sources)
+    ret = next(n for n in d.nodes[:2] if n != src)
+    land = _source_landing(cv, *row.buses[src])
+    port, strap, _ = _source_spiral(cv, d, src, land, y_floor)
+    hw = track_w[ret] / 2
+    track = Box(row.slot_x - hw, track_y[ret] - hw, row.slot_x + hw, track_y[ret] + hw)
+    _return_riser(cv, port, row.slot_x, _return_w(d), snap(channel - rule("TM2_b") - 1.0), track, strap)
+
+
+def _return_riser(cv: Canvas, port: Box, x: float, wr: float, tm2_top: float, track: Box, keep: Box) -> None:
+    """The degeneration return: a TopMetal2 jog from the return port to the row slot at x,
+    then up the slot on TopMetal2 + TopMetal1 (joined by TopVia2 at both ends) to just
+    under the first channel track, and on TopMetal1 alone under the tracks up onto its own
+    (TopVia2 there). `keep`: the source strap, which the jog must not cross."""
+    r = Box(snap(x - wr / 2), port.y0, snap(x - wr / 2) + wr, track.y1)
+    jog = Box(min(port.x0, r.x0), port.y0, max(port.x1, r.x1), port.y1)
+    if jog.x0 < keep.x1 + rule("TM2_b") and jog.x1 > keep.x0 - rule("TM2_b"):
+        raise OltaError("degeneration return: the jog to the slot would cross the source strap")
+    cv.rect("TopMetal2", jog)
+    cv.rect("TopMetal2", Box(r.x0, r.y0, r.x1, tm2_top))
+    cv.rect("TopMetal1", r)
+    for b in (Box(r.x0, port.y0, r.x1, port.y1), Box(r.x0, snap(tm2_top - JOIN_H), r.x1, tm2_top),
+              Box(r.x0, track.y0, r.x1, track.y1)):
+        cv.via_array("TopVia2", b)

@@ -20,7 +20,7 @@ import gdstk
 
 from .. import OltaError
 from .geom import Box, Canvas
-from .layers import LABEL_DT, PIN_DT, layer, rule, snap, snap_up
+from .layers import GRID_UM, LABEL_DT, PIN_DT, layer, rule, snap, snap_up
 
 
 # ------------------------------------------------------------------ MIM
@@ -117,16 +117,30 @@ class IndPorts:
     bbox: Box
 
 
-def _octagon(a: float) -> list[tuple[float, float]]:
-    """Regular octagon of apothem a (um) about the origin, vertices on the grid."""
-    b = snap(a * math.sqrt(2)) - a       # half side length; a + b on grid
-    b = snap(b)
+def _octagon(a: float, c: float | None = None) -> list[tuple[float, float]]:
+    """Regular octagon of apothem a (um) about the origin, vertices on the grid; its 45-degree
+    edges lie on |x| + |y| = c (default: a sqrt 2 on the grid)."""
+    c = snap(a * math.sqrt(2)) if c is None else c
+    b = snap(c - a)                      # half side length; a + b on grid
     return [(-b, -a), (b, -a), (a, -b), (a, b), (b, a), (-b, a), (-a, b), (-a, -b)]
 
 
-def _ring(cx: float, cy: float, r: float, w: float):
-    out = gdstk.Polygon(_octagon(r + w / 2)).translate(cx, cy)
-    inn = gdstk.Polygon(_octagon(r - w / 2)).translate(cx, cy)
+def _diagonals(radii: list[float], w: float, s: float) -> list[list[float]]:
+    """Per ring the 45-degree edge constants c (|x| + |y| = c, um) of its outer and inner
+    octagon, each the grid point nearest the ideal a sqrt 2; where that rounding would bring
+    two rings' diagonal edges closer than s (their distance is the difference of the c over
+    sqrt 2), the inner ring's outer edge moves in by grid steps."""
+    c = [[snap((r + w / 2) * math.sqrt(2)), snap((r - w / 2) * math.sqrt(2))] for r in radii]
+    need = s * math.sqrt(2) - 1e-9
+    for k in range(1, len(c)):
+        while c[k - 1][1] - c[k][0] < need:
+            c[k][0] = snap(c[k][0] - GRID_UM)
+    return c
+
+
+def _ring(cx: float, cy: float, r: float, w: float, diag: list[float]):
+    out = gdstk.Polygon(_octagon(r + w / 2, diag[0])).translate(cx, cy)
+    inn = gdstk.Polygon(_octagon(r - w / 2, diag[1])).translate(cx, cy)
     return gdstk.boolean(out, inn, "not", precision=1e-3)
 
 
@@ -137,8 +151,13 @@ def inductor_layout_params(w_um: float, s_um: float, d_um: float, nr: int) -> tu
 
 
 def draw_inductor(cv: Canvas, cx: float, cy: float, w_um: float, s_um: float, d_um: float,
-                  nr: int, lead: float = 10.0) -> IndPorts:
-    """Spiral of outer diameter d centred at (cx, cy); ports below it."""
+                  nr: int, lead: float = 10.0, up: bool = False) -> IndPorts:
+    """Spiral of outer diameter d centred at (cx, cy); ports below it, or above it if
+    `up` (the same spiral mirrored about y = cy: leads, IND pins and their left/right
+    order as drawn, so LA stays the left port)."""
+    if up:
+        scratch = Canvas("flip")
+        return _mirrored(cv, cy, draw_inductor(scratch, cx, cy, w_um, s_um, d_um, nr, lead), scratch)
     w, s, d = inductor_layout_params(w_um, s_um, d_um, nr)
     nr = int(nr)
     if nr < 1:
@@ -157,9 +176,10 @@ def draw_inductor(cv: Canvas, cx: float, cy: float, w_um: float, s_um: float, d_
     if span / 2 > inner_half - 1.0:
         raise OltaError(f"inductor too small for its {nr} jumpers (d_in too small)")
     ln2, _ = layer("TopMetal2")
+    diag = _diagonals(radii, w, s)
     for k, r in enumerate(radii):
         gap = Box(xj[k] + c, cy - r - w, (xj[k - 1] if k else r_out), cy - r + w)
-        ring = gdstk.boolean(_ring(cx, cy, r, w), gdstk.rectangle((gap.x0, gap.y0), (gap.x1, gap.y1)),
+        ring = gdstk.boolean(_ring(cx, cy, r, w, diag[k]), gdstk.rectangle((gap.x0, gap.y0), (gap.x1, gap.y1)),
                              "not", precision=1e-3)
         for poly in ring:
             cv.poly("TopMetal2", [tuple(pt) for pt in poly.points])
@@ -186,3 +206,20 @@ def draw_inductor(cv: Canvas, cx: float, cy: float, w_um: float, s_um: float, d_
         cv.text("IND", name, b.cx, y_ind + 0.5, datatype=LABEL_DT)
     cv.text("TEXT", "inductor2", cx, cy)
     return IndPorts(left, right, ind, Box(ind.x0, y_end - w, ind.x1, ind.y1))
+
+
+def _flip(b: Box, cy: float) -> Box:
+    return Box(b.x0, snap(2 * cy - b.y1), b.x1, snap(2 * cy - b.y0))
+
+
+def _mirrored(cv: Canvas, cy: float, p: IndPorts, scratch: Canvas) -> IndPorts:
+    """Copy the scratch cell's shapes and labels into cv mirrored about y = cy (on the grid:
+    cy is a grid point, so every mirrored vertex is one too)."""
+    for poly in scratch.cell.polygons:
+        pts = [(snap(x), snap(2 * cy - y)) for x, y in poly.points]
+        cv.cell.add(gdstk.Polygon(pts, layer=poly.layer, datatype=poly.datatype))
+    for lab in scratch.cell.labels:
+        x, y = lab.origin
+        lab.origin = (x, snap(2 * cy - y))
+        cv.cell.add(lab)
+    return IndPorts(*(_flip(b, cy) for b in (p.left, p.right, p.ind, p.bbox)))

@@ -32,6 +32,7 @@ PAD = 3.0             # pad width for a Metal4 stack (um): many cuts per level (
 class StackTerms:
     terms: list[tuple[str, Box, bool | None]]   # (net, Metal4 pad, heavy override)
     outer: Box                                  # ring / well outline (um)
+    src_bus: Box | None = None                  # A source bus (Metal1..Metal3 plate, um)
 
 
 def _row(cv: Canvas, kind: str, x: float, y: float, d: Device, m: int, wrong: bool) -> list[MosPorts]:
@@ -120,4 +121,4 @@ def draw_stack(cv: Canvas, kind: str, x: float, y: float, a: Device, b: Device, 
     tx = snap(ax0 + 3.0)                 # tie stub clear of the left and centre stubs
     tie = cv.stack(Box(tx - 0.3, ring.y1 - 0.3, tx + 0.3, ring.y1), "Metal1", "Metal4")
     terms.append((bn, tie, False))
-    return StackTerms(terms, outer)
+    return StackTerms(terms, outer, bus)

@@ -4,7 +4,10 @@ A small independent extraction (klayout.db.LayoutToNetlist, pmos fingers only,
 Activ..Metal4 connectivity, no device combination) finds the mirror's units by
 their connections, not by names:
   reference  = diode-connected (gate net == drain net),
-  output     = gate on the reference gate net, drain elsewhere,
+  output     = gate on the reference gate net, drain on the mirror's output net (the one
+               most such fingers drain into),
+  tap        = gate on the reference gate net, drain on another net: a further output of
+               the circuit drawn outside the array (CR-LM's MPT), reported, not checked,
   dummy      = gate, drain and source all on one net.
 Checks:
   * a closed p+ substrate guard ring (pSD Activ outside NWell, with a hole)
@@ -13,6 +16,7 @@ Checks:
     CENTROID_TOL_UM;
   * every row of units has a dummy at both ends.
 """
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -32,6 +36,7 @@ class RingResult:
     n_ref: int = 0
     n_out: int = 0
     n_dummy: int = 0
+    n_tap: int = 0
 
     def fail(self, msg: str) -> None:
         self.ok = False
@@ -40,7 +45,8 @@ class RingResult:
     @property
     def summary(self) -> str:
         head = "ring/centroid/dummy checks pass" if self.ok else "ring check FAILED: " + "; ".join(self.problems)
-        return (f"{head} (ref {self.n_ref}, out {self.n_out}, dummy {self.n_dummy} fingers; "
+        return (f"{head} (ref {self.n_ref}, out {self.n_out}, dummy {self.n_dummy} fingers, "
+                f"{self.n_tap} tap fingers outside the array; "
                 f"centroids ref {self.centroid_ref} out {self.centroid_out} um)")
 
 
@@ -53,21 +59,23 @@ def _extract(gds: Path, top: str):
         raise OltaError(f"{gds}: no cell {top}")
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, cell, []))
     lay = {n: l2n.make_polygon_layer(ly.layer(*LAYERS[n]), n) for n in
-           ("Activ", "pSD", "NWell", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")}
+           ("Activ", "pSD", "NWell", "GatPoly", "PolyRes", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
+            "Via3", "Metal4")}
     pact = lay["Activ"] & lay["pSD"]
+    poly = lay["GatPoly"] - lay["PolyRes"]       # an rppd body is a resistor, not a wire
     pgate = pact & lay["GatPoly"] & lay["NWell"]
     psd = (pact & lay["NWell"]) - pgate
-    for name, reg in (("pgate", pgate), ("psd", psd)):
+    for name, reg in (("pgate", pgate), ("psd", psd), ("poly", poly)):
         l2n.register(reg, name)
     l2n.extract_devices(kdb.DeviceExtractorMOS4Transistor("PMOS"),
-                        {"SD": psd, "G": pgate, "P": lay["GatPoly"], "W": lay["NWell"]})
+                        {"SD": psd, "G": pgate, "P": poly, "W": lay["NWell"]})
     chain = [psd, lay["Cont"], lay["Metal1"], lay["Via1"], lay["Metal2"], lay["Via2"],
              lay["Metal3"], lay["Via3"], lay["Metal4"]]
     for a, b in zip(chain, chain[1:]):
         l2n.connect(a, b)
-    l2n.connect(lay["GatPoly"], lay["Cont"])
+    l2n.connect(poly, lay["Cont"])
     l2n.connect(lay["NWell"])
-    for r in chain + [lay["GatPoly"]]:
+    for r in chain + [poly]:
         l2n.connect(r)
     l2n.extract_netlist()
     rings = {"ptap": (lay["Activ"] & lay["pSD"]) - lay["NWell"],
@@ -76,7 +84,8 @@ def _extract(gds: Path, top: str):
 
 
 def _fingers(l2n):
-    """(kind, x, y, W) of the mirror's pmos fingers; kind in ref/out/dummy."""
+    """(kind, x, y, W) of the mirror's pmos fingers (kind in ref/out/dummy) and the number
+    of tap fingers."""
     nl = l2n.netlist()
     top = next(nl.each_circuit_top_down())
     out = []
@@ -90,21 +99,33 @@ def _fingers(l2n):
         if diode(n):
             groups[n["G"]] = sum(1 for m, *_ in out if m["G"] == n["G"])
     if not groups:
-        return []
+        return [], 0
     # the mirror is the diode-gate group with row-end dummies (then: the most fingers)
     gate = max(groups, key=lambda g: (len(_group(out, g, diode)[1]), groups[g]))
-    core, dummies = _group(out, gate, diode)
-    return core + dummies
+    core, dummies, taps = _group(out, gate, diode)
+    return core + dummies, taps
+
+
+def _output_net(n: dict, supply: set) -> int:
+    """A finger's terminal net other than the reference's source (its drain)."""
+    return n["S"] if n["D"] in supply else n["D"]
 
 
 def _group(out, gate, diode):
-    """(units on gate net `gate`, tied-off dummies in the same rows next to them)."""
-    core = [(("ref" if diode(n) else "out"), x, y, w) for n, x, y, w in out if n["G"] == gate]
+    """(units on gate net `gate`, tied-off dummies in the same rows next to them, number of
+    tap fingers: on that gate but draining into another net than the mirror's output)."""
+    on = [(n, x, y, w) for n, x, y, w in out if n["G"] == gate]
+    supply = {n["S"] if n["D"] == gate else n["D"] for n, *_ in on if diode(n)}
+    drains = Counter(_output_net(n, supply) for n, *_ in on if not diode(n))
+    main = drains.most_common(1)[0][0] if drains else None
+    core = [(("ref" if diode(n) else "out"), x, y, w) for n, x, y, w in on
+            if diode(n) or _output_net(n, supply) == main]
+    taps = len(on) - len(core)
     x0, x1 = min(f[1] for f in core) - DUMMY_REACH_UM, max(f[1] for f in core) + DUMMY_REACH_UM
     rows = {round(f[2], 2) for f in core}
     dummies = [("dummy", x, y, w) for n, x, y, w in out
                if n["G"] == n["D"] == n["S"] and x0 <= x <= x1 and round(y, 2) in rows]
-    return core, dummies
+    return core, dummies, taps
 
 
 def _enclosed(ring_region, points_region) -> bool:
@@ -123,7 +144,7 @@ def check(gds: Path, top: str) -> RingResult:
     import klayout.db as kdb
     l2n, rings, dbu = _extract(Path(gds), top)
     res = RingResult()
-    fingers = _fingers(l2n)
+    fingers, res.n_tap = _fingers(l2n)
     if not fingers:
         res.fail("no mirror devices found")
         return res
