@@ -11,11 +11,59 @@ import pytest
 from olta import benches as B
 from olta import pdk, spec
 from olta.layout.blocks import build
-from olta.netlist import parse
+from olta.netlist import Device, parse
 from olta.verify import pex
-from olta.verify.pexnet import KpexNetlist, components, net_parasitics, resistance
+from olta.verify.pexnet import MOS, KpexNetlist, components, net_parasitics, resistance
 
 BLOCKS = ("bias_mirror", "cs_ld", "cr_lm")
+
+
+def _cut(k: int):
+    from olta.verify.pexcut import IndCut, IndPort
+    return IndCut(k, None, [IndPort(pin, f"ind{k}_{pin}", "TopMetal2", None) for pin in ("LA", "LB")])
+
+
+def _spiral(name: str, a: str, b: str, nr: int) -> Device:
+    return Device(name, "inductor", [a, b, "vss"], {"w": 10e-6, "s": 2e-6, "d": 300e-6, "nr": nr})
+
+
+TANK, SOURCE = _spiral("LO", "out", "xo", 4), _spiral("LS", "sn", "vss", 5)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_inductor_cuts_matched_by_port_nets(order):
+    """Cuts matched to their schematic inductors by the nets their ports land on, whatever
+    the cuts' order in the layout; a port on a passive-only net (xo) is left open."""
+    cuts = [_cut(k) for k in order]
+    nets = {"ind0_LA": "out", "ind0_LB": None, "ind1_LA": "sn", "ind1_LB": "vss"}
+    got = pex.match_inductors(cuts, [TANK, SOURCE], nets, lambda c, d: pytest.fail("nets suffice"))
+    assert {c.index: (d.name, o) for c, d, o in got} == {0: ("LO", (0, 1)), 1: ("LS", (0, 1))}
+
+
+def test_inductor_cut_drawn_the_other_way_round():
+    nets = {"ind0_LA": "vss", "ind0_LB": "sn"}
+    (_, d, o), = pex.match_inductors([_cut(0)], [SOURCE], nets, lambda c, d: True)
+    assert d is SOURCE and o == (1, 0)
+
+
+def test_inductor_cuts_on_unknown_nets_told_apart_by_geometry():
+    """Ports on nets no pin or transistor names: the kit LVS of each cut against each
+    candidate (here: cut k fits the spiral of nr = 4 + k) decides."""
+    nets = {f"ind{k}_{p}": None for k in (0, 1) for p in ("LA", "LB")}
+    fits = lambda c, d: int(d.params["nr"]) == 4 + c.index
+    got = pex.match_inductors([_cut(1), _cut(0)], [TANK, SOURCE], nets, fits)
+    assert {c.index: d.name for c, d, _ in got} == {0: "LO", 1: "LS"}
+
+
+def test_inductor_cuts_ambiguous_or_unmatched_fail():
+    from olta import OltaError
+    nets = {f"ind{k}_{p}": None for k in (0, 1) for p in ("LA", "LB")}
+    twin = _spiral("LS", "sn", "vss", 4)                  # the tank's geometry: nothing tells them apart
+    with pytest.raises(OltaError, match="2 assignments"):
+        pex.match_inductors([_cut(0), _cut(1)], [TANK, twin], nets, lambda c, d: True)
+    wrong = {"ind0_LA": "rfin", "ind0_LB": "vss"}          # a lead on a net no spiral has
+    with pytest.raises(OltaError, match="0 assignments"):
+        pex.match_inductors([_cut(0)], [SOURCE], wrong, lambda c, d: True)
 
 
 @pytest.fixture(scope="module")
@@ -42,34 +90,70 @@ def test_extraction_has_parasitics_and_schematic_pins(block, extracted):
     assert "* unassigned MOS fingers: 0" in text, "a MOS finger fits no schematic device"
 
 
-def test_inductor_geometry_from_the_kit_extraction(extracted):
-    ind = extracted["cs_ld"][1]["inductors"]
-    assert len(ind) == 1 and ind[0]["lvs_match"], ind
-    sch = [d for d in parse("cs_ld").devices if d.kind == "inductor"][0].params
-    m = ind[0]["model_m"]
-    assert m["nr"] == int(sch["nr"])
-    for k, ref in (("w", sch["w"]), ("s", sch["s"]), ("d_outer", sch["d"])):
-        assert abs(m[k] / ref - 1) < 2e-3, (k, m[k], ref)
+@pytest.mark.parametrize("block", ("cs_ld", "cr_lm"))
+def test_inductor_geometry_from_the_kit_extraction(block, extracted):
+    """Every spiral's model takes the geometry the kit LVS extracts from its own cut, and that
+    is its schematic inductor's."""
+    ind = extracted[block][1]["inductors"]
+    sch = {d.name: d.params for d in parse(block).devices if d.kind == "inductor"}
+    assert sorted(i["device"] for i in ind) == sorted(sch) and all(i["lvs_match"] for i in ind), ind
+    for i in ind:
+        m, ref = i["model_m"], sch[i["device"]]
+        assert m["nr"] == int(ref["nr"])
+        for k, r in (("w", ref["w"]), ("s", ref["s"]), ("d_outer", ref["d"])):
+            assert abs(m[k] / r - 1) < 2e-3, (i["device"], k, m[k], r)
 
 
-def test_inductor_leads_carry_r_and_c(extracted):
-    """The lead ends (the cut) are nodes of the vdd / out RC networks: R from them to the
-    block pin and to the tank capacitor CD, and C on their nets, nothing shorted."""
-    info = extracted["cs_ld"][1]
+NOT_SHORTED_OHM = 0.1     # a lead end joined to its net's far node by less than this is taken as shorted
+
+
+def _tank_caps(block: str, ind: Device) -> int:
+    """Drawn MIMs of the schematic capacitors across the spiral's two nets (CS-LD's CD, CR-LM's CO)."""
+    return sum(int(d.params.get("m", 1)) for d in parse(block).devices
+               if d.kind == "cap_cmim" and set(d.nodes[:2]) == set(ind.nodes[:2]))
+
+
+def _lead_ends(kn: KpexNetlist, comp: dict, port: str, net: str, tank: list) -> dict[str, str | set[str]]:
+    """Where a spiral's lead current goes, on its schematic net: the block pin, the tank MIM's
+    plate across the spiral, and, on a net with neither (a degenerated source), the source
+    terminals of the transistor on it. name -> node (or node set)."""
+    ends: dict[str, str | set[str]] = {}
+    if net in parse(kn.name).pins:
+        ends[f"pin {net}"] = net
+    for cap in tank:
+        ends[f"{cap.name} plate"] = [n for n in cap.nodes[:2] if comp[n] == comp[port]][0]
+    if not ends:
+        ends["transistor terminals"] = {n for e in kn.elements if e.kind in MOS
+                                        for n in (e.nodes[0], e.nodes[2]) if comp.get(n) == comp[port]}
+    return ends
+
+
+@pytest.mark.parametrize("block", ("cs_ld", "cr_lm"))
+def test_inductor_leads_carry_r_and_c(block, extracted):
+    """Every spiral's lead ends (the cut) are nodes of their nets' RC networks: R from each to
+    its net's far end (the block pin, the tank MIM's plate across the spiral; CR-LM's LS: sn
+    to the Mn source terminals, vss to the vss pin) and C on each lead's net, nothing
+    shorted; the geometry-tied model stitched between the two lead ends."""
+    text, info = extracted[block]
     kn = KpexNetlist.read(Path(info["raw"]))
     comp = components(kn)
-    la, lb = info["inductors"][0]["ports"]
-    ld = [d for d in parse("cs_ld").devices if d.name == "LD"][0]
-    cd = [e for e in kn.elements if e.kind == "cap_cmim" and {comp[n] for n in e.nodes} == {comp[la], comp[lb]}]
-    assert len(cd) == 1, "tank capacitor CD not found between the two inductor nets"
-    for port, pin in ((la, ld.nodes[0]), (lb, ld.nodes[1])):
-        p = net_parasitics(kn, port)
-        assert pin in p["net"].split("|") and p["n_R"] > 0 and p["C_fF"] > 0, p
-        assert resistance(kn, port, pin) > 0.1
-        plate = [n for n in cd[0].nodes if comp[n] == comp[port]][0]
-        assert resistance(kn, port, plate) > 0.1
-    text = extracted["cs_ld"][0]
-    assert any(ln.split()[:3] == ["XLD", la, lb] for ln in text.splitlines()), "inductor model not stitched"
+    sch = {d.name: d for d in parse(block).devices if d.kind == "inductor"}
+    assert sorted(i["device"] for i in info["inductors"]) == sorted(sch) and all(i["lvs_match"] for i in info["inductors"])
+    for ind in info["inductors"]:
+        dev, ports = sch[ind["device"]], ind["ports"]
+        tank = [e for e in kn.elements if e.kind == "cap_cmim" and {comp[n] for n in e.nodes[:2]} == {comp[p] for p in ports}]
+        assert len(tank) == _tank_caps(block, dev), f"{dev.name}: tank capacitor not found across its leads"
+        assert comp[ports[0]] != comp[ports[1]], f"{dev.name}: its two leads on one net"
+        for port, net in zip(ports, dev.nodes[:2]):
+            p = net_parasitics(kn, port)
+            assert p["n_R"] > 0 and p["C_fF"] > 0, p
+            ends = _lead_ends(kn, comp, port, net, tank)
+            assert ends and all(ends.values()), (dev.name, net, ends)
+            for what, node in ends.items():
+                r = resistance(kn, port, node)
+                print(f"{block} {dev.name} {net}: R lead end -> {what} {r:.3f} ohm, C on the net {p['C_fF']:.1f} fF")
+                assert r > NOT_SHORTED_OHM, (dev.name, net, what, r)
+        assert any(ln.split()[:3] == [f"X{dev.name}", *ports] for ln in text.splitlines()), "inductor model not stitched"
 
 
 def test_extracted_mirror_simulates(extracted):

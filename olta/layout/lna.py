@@ -808,8 +808,8 @@ def _tank(cv: Canvas, d: Device, cap: Device | None, cx: float, y: float):
 # ---------------------------------------------------------------- source degeneration
 # The degeneration spiral (CR-LM's LS) sits under the device row, its source lead straight
 # below the common-source device's source bus, which runs along the cascode stack's bottom:
-# the source node is a few um of Metal2/Metal3 and one TopMetal2 lead, with no channel
-# track. The tank spiral keeps its place above the channel over the output stubs, so both
+# the source node is a few um of Metal3, a via-stack landing and one TopMetal2 (+TopMetal1)
+# strap, with no channel track. The tank spiral keeps its place above the channel over the output stubs, so both
 # spirals' leads meet their own transistor terminals; side by side above the channel one of
 # the two nets would need a track of about a spiral's width plus the gap (~400 um): unmodelled
 # L in series with a spiral and C on the tank node or the source.
@@ -924,11 +924,11 @@ def _source_landing(cv: Canvas, bus: Box, outer: Box) -> Box:
     return land
 
 
-def _source_spiral(cv: Canvas, ind: Device, src: str, land: Box, y_floor: float) -> tuple[Box, Box]:
+def _source_spiral(cv: Canvas, ind: Device, src: str, land: Box, y_floor: float) -> tuple[Box, Box, Box]:
     """Degeneration spiral below the row with its leads up (draw_inductor up=True), centred
-    so that its source lead rises straight into the landing by a TopMetal2 strap (up to
-    STRAP_W_MAX trace widths wide); ports PORT_CLEAR below the row, and the IND marker at least IND_GAP_UM from
-    every other one. Returns (return port, source strap, IND marker) in um."""
+    so that its source lead rises straight into the landing (_source_strap); ports
+    PORT_CLEAR below the row, and the IND marker at least IND_GAP_UM from every other one.
+    Returns (return port, source strap, IND marker) in um."""
     w, s, dd = (ind.params[k] * 1e6 for k in ("w", "s", "d"))
     nr = int(ind.params["nr"])
     left = ind.nodes[0] == src
@@ -943,17 +943,28 @@ def _source_spiral(cv: Canvas, ind: Device, src: str, land: Box, y_floor: float)
             cy = snap(min(cy, other.y0 - IND_GAP_UM - probe.ind.y1))
     p = draw_inductor(cv, cx, cy, w, s, dd, nr, SPIRAL_LEAD_UM, up=True)
     sp, rp = (p.left, p.right) if left else (p.right, p.left)
-    ws = min(snap(STRAP_W_MAX * w), land.w)
-    strap = Box(snap(sp.cx - ws / 2), sp.y0, snap(sp.cx - ws / 2) + ws, land.y1)
+    return rp, _source_strap(cv, sp, land, min(snap(STRAP_W_MAX * w), land.w), p.ind.y1), p.ind
+
+
+def _source_strap(cv: Canvas, port: Box, land: Box, ws: float, ind_top: float) -> Box:
+    """TopMetal2 strap (width ws) from the source port up into the landing, TopMetal1 under
+    it: the source lead leaves the spiral on its TopMetal1 underpass, which so runs on
+    without a TopVia2 array in series. The TopMetal1 stops LAND_CLEAR short of other nets'
+    Metal5 on the way (CR-LM's gp route under the Mn stack: TopMetal1 right over it would
+    couple the two), where a TopVia2 array hands over to the TopMetal2 alone. Returns the strap."""
+    strap = Box(snap(port.cx - ws / 2), port.y0, snap(port.cx - ws / 2) + ws, land.y1)
     side = {m: rule(r) for m, r in (("TopMetal1", "TM1_b"), ("TopMetal2", "TM2_b"))}
     near = [o for o in _obstacles(cv, side, strap.x0, strap.x1, land.y0)       # the spiral's own excepted
-            if o.y1 > strap.y0 - rule("TM2_b") and o.y0 > p.ind.y1 and not _inside(o, sp)]
+            if o.y1 > strap.y0 - rule("TM2_b") and o.y0 > ind_top and not _inside(o, port)]
     if near:
-        raise OltaError(f"{ind.name}: TopMetal in the source strap's way at {near[:2]}")
-    # TopMetal1 too: the source lead leaves the spiral on its TopMetal1 underpass, which so
-    # runs on unbroken into the landing's TopMetal1 (no TopVia2 array in series)
-    cv.rect("TopMetal1", strap)
-    return rp, cv.rect("TopMetal2", strap), p.ind
+        raise OltaError(f"TopMetal in the source strap's way at {near[:2]}")
+    m5 = [o for o in _obstacles(cv, {"Metal5": 0.0}, strap.x0, strap.x1, land.y0) if o.y1 > strap.y0]
+    top = snap(min([o.y0 - LAND_CLEAR for o in m5] + [land.y1]))
+    if top >= port.y1 + JOIN_H:
+        cv.rect("TopMetal1", Box(strap.x0, port.y0, strap.x1, top))
+        if top < land.y0:                   # short of the landing: hand over to the TopMetal2
+            cv.via_array("TopVia2", Box(strap.x0, snap(top - JOIN_H), strap.x1, top))
+    return cv.rect("TopMetal2", strap)
 
 
 def _degeneration(cv: Canvas, d: Device, row: Row, sources: set[str], tracks: tuple[dict, dict],

@@ -8,9 +8,13 @@ API
   extract(gds, block, run_dir) -> Extraction   the same for any GDS (planted faults)
 
 The inductor: kpex 0.6.12 cannot extract it (olta.verify.pexcut), so the layout is
-cut at the IND marker; the rest is extracted with the lead ends as ports ind<k>_LA/LB,
-the inductor cell alone goes through the kit LVS deck for its W/S/D/NR_R, and the
-geometry-tied pi model (olta.passives) is stitched in between the two lead-end nodes.
+cut at each IND marker; the rest is extracted with the lead ends as ports ind<k>_LA/LB,
+each cut is matched to its schematic inductor by the nets its ports land on in the
+extracted netlist (a pin, or a transistor terminal through the finger assignment; the
+kit LVS of the cut against each candidate decides where nets leave a choice; anything
+but one one-to-one assignment fails), the inductor cell alone goes through the kit LVS
+deck for its W/S/D/NR_R, and the geometry-tied pi model (olta.passives) is stitched in
+between the two lead-end nodes.
 The kit deck's D is the inner diameter; the model takes the outer one:
 d_out = D + 2 nr w + 2 (nr-1) s.
 
@@ -26,10 +30,12 @@ overlap. Bound, measured on cs_ld at tt: shorting every extracted resistor of th
 lowers the NF by 0.2 dB (the src net: 0.12 dB). The overlap is kept: it errs pessimistic.
 """
 import hashlib
+import itertools
 import json
 import os
 import subprocess
 import time
+from collections.abc import Callable
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -38,7 +44,7 @@ from ..netlist import Device, parse
 from ..passives import SpiralGeometry, inductor_subckt
 from . import pexcut
 from .cdl import element_line
-from .pexnet import convert, KpexNetlist
+from .pexnet import MOS, KpexNetlist, assign_fingers, components, convert, net_names, schematic_mos
 
 KPEX_VENV = ROOT / ".venv-kpex"
 PY312 = Path("/root/.pyenv/versions/3.12.1/bin/python")
@@ -73,7 +79,7 @@ def setup() -> Path:
 class Inductor:
     """One inductor: schematic device, extracted kit parameters, model geometry (m)."""
     device: Device
-    ports: tuple[str, str]                 # lead-end node labels (LA, LB) in the cut layout
+    ports: tuple[str, str]                 # lead-end node labels (ind<k>_LA/LB) on the device's first, second node
     extracted: dict[str, float]            # kit LVS: w, s, d (inner), nr_r in um / turns
     geometry: SpiralGeometry               # outer-diameter form for olta.passives
     lvs_match: bool
@@ -120,19 +126,85 @@ def _lvs_inductor_cell(gds: Path, cell: str, dev: Device, run_dir: Path) -> tupl
     return {p.name.lower(): d.parameter(p.name) for p in d.device_class().parameter_definitions()}, res.match
 
 
-def _inductors(gds: Path, block: str, cuts: list, run_dir: Path) -> list[Inductor]:
+def port_nets(kn: KpexNetlist, block: str, labels: list[str]) -> dict[str, str | None]:
+    """Schematic net each cut port (`ind<k>_LA`...) lands on in the extracted netlist: a block
+    pin that labels the same net, else the net the MOS finger assignment binds it to (a
+    transistor terminal, e.g. CR-LM's sn), else None (a net of passives only, e.g. xo)."""
+    pins = parse(block).pins
+    comp = components(kn)
+    _, bind = assign_fingers([e for e in kn.elements if e.kind in MOS], schematic_mos(block), pins)
+    out = {}
+    for lab in labels:
+        if lab not in comp:
+            raise OltaError(f"{block}: inductor port {lab} is not a node of the extracted netlist")
+        net = comp[lab]
+        named = net_names(net) & set(pins)
+        if len(named) > 1:
+            raise OltaError(f"{block}: inductor port {lab} lands on pins {sorted(named)} at once (short)")
+        out[lab] = named.pop() if named else bind.get(net)
+    return out
+
+
+def _orientation(at: tuple[str | None, str | None], nodes: list[str]) -> tuple[int, int] | None:
+    """Which schematic node each port (LA, LB) takes: (0, 1) or (1, 0), as far as the
+    known port nets allow (LA on the first node when both do); None if neither fits."""
+    for o in ((0, 1), (1, 0)):
+        if all(n is None or n == nodes[k] for n, k in zip(at, o)):
+            return o
+    return None
+
+
+def match_inductors(cuts: list, sch: list[Device], nets: dict[str, str | None],
+                    fits: Callable[[object, Device], bool]) -> list[tuple[object, Device, tuple[int, int]]]:
+    """Each IND cut to its schematic inductor: by the nets its lead ports land on, and where
+    those leave more than one candidate, by `fits(cut, device)` (the kit LVS of the cut
+    against the device: its geometry). Fails unless exactly one one-to-one assignment remains.
+    Returns (cut, device, orientation) per cut."""
+    cand = {}
+    for c in cuts:
+        at = tuple(nets[{p.pin: p.label for p in c.ports}[pin]] for pin in ("LA", "LB"))
+        opts = {d.name: (d, o) for d in sch if (o := _orientation(at, d.nodes)) is not None}
+        if len(opts) > 1:
+            opts = {k: v for k, v in opts.items() if fits(c, v[0])} or opts
+        cand[c.index] = opts
+    ways = [perm for perm in itertools.permutations([d.name for d in sch], len(cuts))
+            if all(name in cand[c.index] for c, name in zip(cuts, perm))]
+    if len(ways) != 1:
+        show = {c.index: sorted(cand[c.index]) for c in cuts}
+        raise OltaError(f"inductor cuts to schematic inductors: {len(ways)} assignments fit "
+                        f"(candidates per cut {show}, port nets {nets}): cannot tell the spirals apart")
+    return [(c, *cand[c.index][name]) for c, name in zip(cuts, ways[0])]
+
+
+def _inductors(gds: Path, block: str, cuts: list, kn: KpexNetlist, run_dir: Path) -> list[Inductor]:
+    """Match each cut to its schematic inductor (match_inductors), then the kit LVS of the
+    cut alone against it gives the geometry the model is built from."""
     sch = [d for d in parse(block).devices if d.kind == "inductor"]
     if len(sch) != len(cuts):
         raise OltaError(f"{block}: {len(cuts)} IND markers in the layout, {len(sch)} inductors in the schematic")
+    cells, lvs_runs = {}, {}
+
+    def cell_lvs(cut, dev: Device) -> tuple[dict, bool]:
+        if cut.index not in cells:
+            sub = run_dir / f"ind{cut.index}"
+            sub.mkdir(parents=True, exist_ok=True)
+            cells[cut.index] = pexcut.write_cell(gds, block, cut, sub / f"{block}_ind{cut.index}.gds",
+                                                 f"{block}_ind{cut.index}")
+        key = (cut.index, dev.name)
+        if key not in lvs_runs:
+            sub = run_dir / f"ind{cut.index}" / dev.name
+            sub.mkdir(parents=True, exist_ok=True)
+            lvs_runs[key] = _lvs_inductor_cell(cells[cut.index], f"{block}_ind{cut.index}", dev, sub)
+        return lvs_runs[key]
+
+    nets = port_nets(kn, block, [p.label for c in cuts for p in c.ports])
     out = []
-    for cut, dev in zip(cuts, sch):          # both left to right / in netlist order (olta.layout.lna)
-        cell = f"{block}_ind{cut.index}"
-        sub = run_dir / f"ind{cut.index}"
-        sub.mkdir(parents=True, exist_ok=True)
-        g = pexcut.write_cell(gds, block, cut, sub / f"{cell}.gds", cell)
-        params, match = _lvs_inductor_cell(g, cell, dev, sub)
-        ports = {p.pin: p.label for p in cut.ports}
-        out.append(Inductor(dev, (ports["LA"], ports["LB"]), params, _inductor_geometry(params), match))
+    for cut, dev, o in match_inductors(cuts, sch, nets, lambda c, d: cell_lvs(c, d)[1]):
+        params, match = cell_lvs(cut, dev)
+        by_pin = {p.pin: p.label for p in cut.ports}
+        la_lb = (by_pin["LA"], by_pin["LB"])
+        ports = (la_lb[o.index(0)], la_lb[o.index(1)])       # port on the device's first node, then second
+        out.append(Inductor(dev, ports, params, _inductor_geometry(params), match))
     return out
 
 
@@ -172,15 +244,17 @@ def extract(gds: Path, block: str, run_dir: Path) -> Extraction:
     t = {}
     t0 = time.time()
     rest, cuts = pexcut.write_rest(gds, block, run_dir / f"{block}_rest.gds")
-    inds = _inductors(gds, block, cuts, run_dir)
-    t["cut_and_inductor_lvs"] = time.time() - t0
+    t["cut"] = time.time() - t0
     t0 = time.time()
     raw = _kpex(rest, block, run_dir / "kpex")
     t["kpex"] = time.time() - t0
     t0 = time.time()
-    reduced = _reduce(raw, [p for i in inds for p in i.ports])
+    reduced = _reduce(raw, [p.label for c in cuts for p in c.ports])
     t["reduce"] = time.time() - t0
     kn = KpexNetlist.read(reduced)
+    t0 = time.time()
+    inds = _inductors(gds, block, cuts, kn, run_dir)
+    t["inductor_match_and_lvs"] = time.time() - t0
     text = convert(kn, block, [(f"X{i.device.name}", (*i.ports, i.device.nodes[2]), _model(block, i)) for i in inds])
     out = run_dir / f"{block}_ext.sp"
     out.write_text(text)

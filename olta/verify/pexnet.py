@@ -366,11 +366,13 @@ def net_parasitics(kn: KpexNetlist, node: str) -> dict:
             "C_fF": sum(_num(e.value) for e in cs) * 1e15}
 
 
-def resistance(kn: KpexNetlist, a: str, b: str) -> float:
-    """Effective DC resistance (ohm) between two nodes of one net through its Rext network."""
+def resistance(kn: KpexNetlist, a: str, b: str | set[str]) -> float:
+    """Effective DC resistance (ohm) between two nodes of one net through its Rext network;
+    `b` may be a set of nodes taken together (e.g. every source terminal of a transistor)."""
     comp = components(kn)
-    if comp[a] != comp[b]:
-        raise OltaError(f"{a} and {b} are on different nets ({comp[a]}, {comp[b]})")
+    bs = {b} if isinstance(b, str) else set(b)
+    if not bs or any(comp[a] != comp[n] for n in bs) or a in bs:
+        raise OltaError(f"{a} and {sorted(bs)[:3]} are not distinct nodes of one net")
     rs = [e for e in kn.elements if e.kind == "R" and comp[e.nodes[0]] == comp[a]]
     idx: dict[str, int] = {}
     for e in rs:
@@ -381,7 +383,7 @@ def resistance(kn: KpexNetlist, a: str, b: str) -> float:
         i, j = idx[e.nodes[0]], idx[e.nodes[1]]
         y = 1.0 / max(_num(e.value), 1e-6)
         g[i, i] += y; g[j, j] += y; g[i, j] -= y; g[j, i] -= y
-    keep = [k for k in range(len(idx)) if k != idx[b]]
+    keep = [k for k in range(len(idx)) if k not in {idx[n] for n in bs}]
     rhs = np.zeros(len(idx)); rhs[idx[a]] = 1.0
     v = np.linalg.solve(g[np.ix_(keep, keep)], rhs[keep])
     return float(v[keep.index(idx[a])])
