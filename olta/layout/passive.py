@@ -167,14 +167,18 @@ def draw_inductor(cv: Canvas, cx: float, cy: float, w_um: float, s_um: float, d_
     p = w + s
     radii = [d / 2 - w / 2 - k * p for k in range(nr)]
     g = snap_up(max(s, rule("TM1_b"), rule("TM2_b")))
-    c = snap_up(max(rule("TV2_a") + 2 * max(rule("TV2_c"), rule("TV2_d")), w / 2))
+    c_min = snap_up(rule("TV2_a") + 2 * max(rule("TV2_c"), rule("TV2_d")))   # one TopVia2 column
+    # jumper (and underpass) width: half the trace, or what the inner opening's bottom side
+    # takes for all nr side by side (1 um clear of its corners)
+    inner_half = (radii[-1] - w / 2) * math.tan(math.pi / 8)
+    room = math.floor((((inner_half - 1.0) * 2 - w) / nr - g) / GRID_UM + 1e-6) * GRID_UM
+    c = min(snap_up(max(c_min, w / 2)), snap(room))
+    if c < c_min:
+        raise OltaError(f"inductor too small for its {nr} jumpers (d_in too small)")
     span = nr * (g + c) + w
     x_left = snap(cx - span / 2)
     xj = [snap(x_left + (nr - 1 - k) * (g + c)) for k in range(nr)]   # jumper k at [xj, xj+c]
     r_out = xj[0] + c + g                                            # ring 0 right end
-    inner_half = (radii[-1] - w / 2) * math.tan(math.pi / 8)
-    if span / 2 > inner_half - 1.0:
-        raise OltaError(f"inductor too small for its {nr} jumpers (d_in too small)")
     ln2, _ = layer("TopMetal2")
     diag = _diagonals(radii, w, s)
     for k, r in enumerate(radii):
