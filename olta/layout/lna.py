@@ -14,9 +14,15 @@ Floorplan (um, y up):
     tank cap right under its leads (direct TopMetal joins: the tank loop carries
     no routing); light pads drop on Metal4, the tank on TopMetal1 risers.
   * CR-LM's input side: gp has no track (BLOCK_LOCAL, _route_gp: Cc plates, Rf's
-    bottom head and the Mp gate joined on Metal5 inside the row), rfin is a narrow
-    (2 um) TopMetal2 track 2 um above the row (BLOCK_NARROW), its MIM top plates
-    TopMetal1 only, the Cc instances chained plate to plate.
+    bottom head and the Mp gate joined on Metal5 inside the row, the bridge along the
+    plates' bottom edge), rfin is a narrow (2 um) TopMetal2 track 2 um above the row
+    (BLOCK_NARROW) that stops at the MIMs, its MIM top plates TopMetal1 only, the Cc
+    instances chained plate to plate and the last plate joined to the Mn gate pad by a
+    TopMetal1 jumper (_jumper).
+  * CR-LM's output side: out's track is the second (BLOCK_LOW), right above the row, so its
+    three row stubs stay short and the tank's one Metal5 stub crosses the channel;
+    out is lean (BLOCK_LEAN: Metal3-only stack drain bus, Metal1-only cascode gate bus,
+    one-column track landings).
   * a source-degeneration spiral (CR-LM's LS: between a cascode stack's common-source
     device's source and a supply) sits under the row, leads up, its source lead
     straight under the stack's source bus (Metal3 down through the tap ring onto a
@@ -54,6 +60,7 @@ class Term:
     heavy: bool | None = None   # None: by net (heavy()); False: carries no current (tap ties)
     rf: bool = False            # a transistor's own terminal: where a heavy net's pin goes
     strap: bool = False         # pad is TopMetal2 under the first track: joined by a TopMetal2 strap
+    joined: bool = False        # joined in the row (TopMetal1 jumper from a MIM plate): no stub
 
 
 @dataclass
@@ -66,6 +73,7 @@ class Row:
     tops: list[float] = field(default_factory=list)
     dys: list[float] | None = None
     plates: dict = field(default_factory=dict)   # device name -> last instance's top plate (chained Cc)
+    bare: dict = field(default_factory=dict)     # net -> last bare (TopMetal1) top plate on that net
     buses: dict = field(default_factory=dict)    # source net -> (source bus, outline) of its cascode stack
     slot_x: float | None = None                  # centre of the free slot the degeneration return rises in
 
@@ -125,11 +133,28 @@ def place_mos(cv: Canvas, row: Row, d: Device, kind: str, fault: str | None) -> 
 
 def place_stack(cv: Canvas, row: Row, a: Device, b: Device, kind: str, fault: str | None) -> None:
     """Cascode pair as one compact item (olta.layout.stack)."""
-    st = draw_stack(cv, kind, row.x + 6.5, 2.0 + row.dy(), a, b, int(a.params.get("m", 1)), fault)
-    row.terms += [Term(n, bx, h, rf=h is None) for n, bx, h in st.terms]
+    st = draw_stack(cv, kind, row.x + 6.5, 2.0 + row.dy(), a, b, int(a.params.get("m", 1)), fault,
+                    lean=b.nodes[0] in _lean)
+    gate = a.nodes[1]
+    plate = row.bare.get(gate) if gate in _narrow else None
+    row.terms += [Term(n, bx, h, rf=h is None, joined=plate is not None and n == gate and bx.x0 >= plate.x1)
+                  for n, bx, h in st.terms]
+    for t in (t for t in row.terms[-len(st.terms):] if t.joined):
+        _jumper(cv, plate, t.pad)
     row.buses[a.nodes[2]] = (st.src_bus, st.outer)
     row.x = snap(st.outer.x1 + DEV_GAP)
     row.done(st.outer.y1)
+
+
+def _jumper(cv: Canvas, plate: Box, pad: Box) -> None:
+    """A narrow net's common-source gate pad joined to the bare TopMetal1 top plate of the MIM
+    just west of it (CR-LM: the last chained Cc plate on rfin) by a TopMetal1 run at the pad's
+    height, TopVia1 down onto the pad: the first track then stops at the MIMs (its run on to
+    the gate and the gate's stub up to it were ~4 fF of the input's C, kpex)."""
+    if not (plate.y0 <= pad.y0 and pad.y1 <= plate.y1):
+        raise OltaError(f"jumper: gate pad {pad} outside the plate's height {plate}")
+    cv.stack(pad, "Metal4", "TopMetal1")
+    cv.rect("TopMetal1", Box(plate.x1 - 1.0, pad.y0, pad.x1, pad.y1))
 
 
 def place_cap(cv: Canvas, row: Row, d: Device, mirror: bool = False) -> None:
@@ -147,6 +172,7 @@ def place_cap(cv: Canvas, row: Row, d: Device, mirror: bool = False) -> None:
         # edge to edge (no tab, strap or track run of its own)
         cv.rect("TopMetal1", Box(prev.x1, snap(top.cy - 2.0), top.x0, snap(top.cy + 2.0)))
         row.plates[base] = top
+        row.bare[d.nodes[0]] = top
         row.terms.append(Term(d.nodes[1], p.bottom))
         row.x = snap(p.bbox.x1 + DEV_GAP)
         row.done(snap(top.y1 + rule("Mim_c") + 6.0))
@@ -238,6 +264,10 @@ def draw_lna(block: str, fault: str | None = None) -> Canvas:
     _narrow.update(BLOCK_NARROW.get(block, frozenset()))
     _local.clear()
     _local.update(BLOCK_LOCAL.get(block, frozenset()))
+    _low.clear()
+    _low.update(BLOCK_LOW.get(block, frozenset()))
+    _lean.clear()
+    _lean.update(BLOCK_LEAN.get(block, frozenset()))
     probe = Row()
     _place_row(Canvas(block), probe, sub, block, fault)
     cv = Canvas(block)
@@ -412,9 +442,33 @@ def heavy(net: str) -> bool:
 
 def _order(nets: set[str]) -> list[str]:
     """Track order: rfin first and out last, the others in between, so the RF
-    input and output tracks are never neighbours (Miller feedback)."""
+    input and output tracks are never neighbours (Miller feedback); a _low net
+    (CR-LM's out) comes right after rfin instead (_check_low keeps them apart in x)."""
+    low = [n for n in ("out",) if n in nets and n in _low]
     mid = sorted(n for n in nets if n not in ("rfin", "out"))
-    return [n for n in ("rfin",) if n in nets] + mid + [n for n in ("out",) if n in nets]
+    return [n for n in ("rfin",) if n in nets] + low + mid + [n for n in ("out",) if n in nets and n not in low]
+
+
+# per block, nets whose track runs right above the first one: CR-LM's out, whose three row
+# terminals (the two stack drains and Rf's head) sit side by side, so its row stubs stay a
+# few um long and only the tank's one stub crosses the channel (the three stubs up to a top
+# track were ~9 fF of Metal5 on the tank node, kpex); the first track (rfin) must not share
+# its x span (_check_low: Miller C)
+BLOCK_LOW = {"cr_lm": frozenset({"out"})}
+_low: set[str] = set()
+# per block, lean nets: cascode drain bus on Metal3 alone and cascode gate bus on Metal1 alone
+# (stack._drain_bus), track landings one TopVia2 column wide (kpex: each fF on CR-LM's tank)
+BLOCK_LEAN = {"cr_lm": frozenset({"out"})}
+_lean: set[str] = set()
+
+
+def _check_low(span: dict[str, tuple[float, float]], first: str) -> None:
+    """A _low track and the first track must not overlap in x (they are neighbours in y)."""
+    a = span.get(first)
+    for net in (n for n in _low if n in span and a is not None):
+        lo, hi = span[net]
+        if lo - CLEAR < a[1] and a[0] < hi + CLEAR:
+            raise OltaError(f"track of {net} overlaps the first track ({first}) in x: {span[net]} vs {a} um")
 
 
 MIN_HEAVY_STUB_W = 0.65   # narrowest Metal5 stub that still takes a TopVia1 (0.42 + 2 x 0.1)
@@ -433,12 +487,21 @@ def _hz(net: str) -> bool:
     return net in HIGH_Z or net in _narrow
 
 
+def _stub_w0(net: str, below: bool) -> float:
+    """Wanted width of a heavy stub (um): high-impedance nets narrow, except a lean net's
+    stub down from above (CR-LM's tank exit, ~50 um across the channel on Metal5 alone:
+    at MIN_HEAVY_STUB_W it put ~10 ohm between the tank and the drains, kpex)."""
+    if _hz(net) and not (net in _lean and not below):
+        return MIN_HEAVY_STUB_W
+    return HEAVY_STUB_W
+
+
 def _stub_widths(stubs: list) -> list[float]:
     """Stub width per stub: heavy nets get HEAVY_STUB_W, narrowed (about the
     stub's centre) where a neighbouring stub or pad is closer than Mn.e; thin
     stubs and heavy ones that cannot keep MIN_HEAVY_STUB_W get STUB_W."""
     space = rule("Mn_e")
-    w = [(MIN_HEAVY_STUB_W if _hz(st[0]) else HEAVY_STUB_W) if st[5] else STUB_W for st in stubs]
+    w = [_stub_w0(st[0], st[3]) if st[5] else STUB_W for st in stubs]
 
     def extent(i: int, wi: float) -> tuple[float, float]:
         _, x, _, _, pad, _ = stubs[i]
@@ -519,13 +582,13 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
     upper, leads = _inductors(cv, inductors, y_above, below, caps, nets)
     upper += _pads(cv, [p for p in sub.pins if not heavy(p)], y_above, below, upper, leads)
     stubs = [(t.net, t.pad.cx, t.pad.y0, True, t.pad, heavy(t.net) if t.heavy is None else t.heavy)
-             for t in row.terms if not t.strap and t.net not in _local and t.net not in degen]
+             for t in row.terms if not t.strap and not t.joined and t.net not in _local and t.net not in degen]
     stubs += [(n, x, y, False, None, heavy(n)) for n, x, y, top in upper if not (top and heavy(n))]
     widths = _stub_widths(stubs)
     risers = [(n, x, y) for n, x, y, top in upper if top and heavy(n)]
     # a Metal3 track only for nets with a thin stub: under a TopMetal2 track it adds C, not conductance
     thin = {st[0] for st, sw in zip(stubs, widths) if not (heavy(st[0]) and sw >= MIN_HEAVY_STUB_W)}
-    span, xs = {}, {}
+    span, xs, land = {}, {}, {}     # land: (net, x) -> TopMetal1 landing half width (um)
     for (net, x, y, below_, pad, _), sw in zip(stubs, widths):
         ty, hw = track_y[net], max(track_w[net], TRACK_W) / 2
         y_lo, y_hi = (y, ty + hw) if below_ else (ty - hw, y)
@@ -543,13 +606,17 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
                 # R costs nothing here), Metal4 only where it meets the pad
                 ends = ends[:1]
                 stub = Box(stub.x0, stub.y0, stub.x1, ends[0].y1)
+            elif _hz(net) and not below_:
+                ends, stub = [], None     # Metal5 alone, abutting its owner's via stack
             for vb in ends:
                 cv.via_array("Via4", vb)
-        cv.rect("Metal4", stub)
+        if stub is not None:
+            cv.rect("Metal4", stub)
         if wide:
             e = rule("TV1_d") - rule("TV1_c")      # TopMetal1 enclosure beyond the Metal5 one
             cv.via_array("TopVia1", Box(x - sw / 2, ty - hw + e, x + sw / 2, ty + hw - e), enc=rule("TV1_c"))
             xs.setdefault(net, set()).add(x)
+            land[net, x] = max(LEAN_LAND_HALF, sw / 2 + e) if net in _lean else LAND_HALF
         lo, hi = span.get(net, (x, x))
         span[net] = (min(lo, x), max(hi, x))
     for t in (t for t in row.terms if t.strap):
@@ -570,13 +637,15 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
             t1 = cv.hwire("TopMetal2", lo - ext, hi + ext, track_y[net], track_w[net])
             runs = []                       # TopMetal1 landings (TopVia1 below, TopVia2 above)
             for x in sorted(xs[net]):
-                a, b = max(t1.x0, x - 2.5), min(t1.x1, x + 2.5)
+                half = land.get((net, x), LAND_HALF)
+                a, b = max(t1.x0, x - half), min(t1.x1, x + half)
                 if runs and a <= runs[-1][1] + 2.0:
                     runs[-1][1] = b
                 else:
                     runs.append([a, b])
             for a, b in runs:
                 cv.via_array("TopVia2", cv.rect("TopMetal1", Box(a, t1.y0, b, t1.y1)))
+    _check_low(span, nets[0])
     _track_pins(cv, [p for p in sub.pins if heavy(p)], row.terms, track_y, track_w, span, returns)
     for net in sorted(_local):
         _route_gp(cv, [t for t in row.terms if t.net == net], [t for t in row.terms if t.net != net])
@@ -587,16 +656,17 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
 
 
 GP_M5_W = 1.0          # Metal5 width of the local gp route (um)
+GP_EDGE = 0.5          # bridge to the Cc plates' bottom edge, and to pads above it (um)
 
 
 def _route_gp(cv: Canvas, terms: list[Term], others: list[Term]) -> None:
     """CR-LM's gp without a channel track or tabs, all on Metal5 in the row: the Cc
-    bottom plates (drawn without tab) joined edge to edge by a Metal5 bridge, which
-    runs on east (over Rf, placed next) just below the pads of the Mp stack to
-    under the Mp gate pad and straight up over it (Via4 onto the pad); Rf's gp
-    end (its bottom head: place_rppd) joins the last plate's corner by a short
-    Metal5 L from a Via4 landing on its Metal4 pad riser; a short Rf, whose gp end
-    lies above the plates' bottom, joins the bridge straight over or under that landing."""
+    bottom plates (drawn without tab) joined edge to edge by a Metal5 bridge along the
+    plates' bottom edge, which runs on east (under the Mn stack's source landing, not over
+    its source bus: gp-sn C) to under the Mp gate pad and straight up over it (Via4 onto
+    the pad); Rf's gp
+    end (its bottom head: place_rppd) joins the bridge straight over or under it, by a
+    Metal5 run from a Via4 landing on its Metal4 pad riser."""
     caps = sorted((t for t in terms if not t.rf and t.pad.h > 3.0 and t.pad.w > 3.0), key=lambda t: t.pad.cx)
     gate = [t for t in terms if t.rf]
     res = [t for t in terms if t not in caps and t not in gate]
@@ -608,8 +678,10 @@ def _route_gp(cv: Canvas, terms: list[Term], others: list[Term]) -> None:
     if not c1.x1 < r.cx < g.cx:
         raise OltaError("gp local route: expected caps, Rf, Mp gate west to east")
     block = [t.pad for t in others if t.pad.x1 > c1.x1 - 1e-6 and t.pad.x0 < g.x1 + 1.0]
-    yb1 = snap(min([o.y0 for o in block] + [c1.y1]) - 0.5)
-    yb0 = snap(yb1 - GP_M5_W)
+    yb0 = snap(max(c.pad.y0 for c in caps) + GP_EDGE)
+    yb1 = snap(yb0 + GP_M5_W)
+    if yb1 > min([o.y0 for o in block] + [c1.y1]) - GP_EDGE:
+        raise OltaError("gp local route: no room for the bridge under the row's pads")
     if any(yb0 < c.pad.y0 or yb1 > c.pad.y1 for c in caps):
         raise OltaError("gp local route: bridge outside the cap plates")
     cv.rect("Metal5", Box(c0.x1 - 0.5, yb0, snap(g.cx + hw), yb1))      # plate to plate, on east
@@ -622,11 +694,10 @@ def _route_gp(cv: Canvas, terms: list[Term], others: list[Term]) -> None:
     cv.rect("Metal4", land)
     cv.rect("Metal5", land)
     cv.via_array("Via4", land)
-    if r.y1 > c1.y0:                                                    # short Rf: onto the bridge
-        cv.rect("Metal5", Box(land.x0, min(yb0, land.y0), land.x1, max(yb1, land.y1)))
-        return
-    cv.rect("Metal5", Box(snap(c1.x1 - 1.0), land.y0, land.x1, land.y1))          # west under the plate corner
-    cv.rect("Metal5", Box(snap(c1.x1 - 1.0), land.y0, c1.x1, snap(c1.y0 + 1.0)))  # up into the plate
+    # Rf's gp end straight onto the bridge (over or under it): shorter than an L back west to the
+    # last plate's corner (~50 um of Metal5 on gp, ~3.6 fF kpex, for the long Rf)
+    x0, x1 = snap(r.cx - hw), snap(r.cx + hw)
+    cv.rect("Metal5", Box(x0, min(yb0, land.y0), x1, max(yb1, land.y1)))
 
 
 def _track_pins(cv: Canvas, pins: list[str], terms: list[Term], track_y: dict, track_w: dict,
@@ -638,7 +709,7 @@ def _track_pins(cv: Canvas, pins: list[str], terms: list[Term], track_y: dict, t
     No pad and no riser: the bench models the bond pad itself, and a drawn pad only
     added C (rfin, out)."""
     for net in pins:
-        xs = [t.pad.cx for t in terms if t.net == net and t.rf]
+        xs = [t.pad.cx for t in terms if t.net == net and t.rf and not t.joined]
         x = (at or {}).get(net, xs[0] if xs else snap(sum(span[net]) / 2))
         h = track_w[net] / 2
         cv.pin(net, "TopMetal2", Box(x - h, track_y[net] - h, x + h, track_y[net] + h))
@@ -657,6 +728,8 @@ def _route_faults(cv: Canvas, fault: str | None, track_y: dict, span: dict) -> N
         cv.rect("Metal3", Box(x + 2.0 + gap, y, x + 4.0 + gap, y + 0.5))
 
 
+LAND_HALF = 2.5        # TopMetal1 landing half width about a heavy stub on its track (um)
+LEAN_LAND_HALF = 1.0   # the same for a lean net: one TopVia2 column (0.9 + 2 x 0.5 enclosure)
 CLEAR = HEAVY_STUB_W + STUB_GAP + 0.1   # stub centre to stub centre (um): heavy stubs keep their width
 RISER_W = 3.0          # TopMetal1 riser of a TopMetal-level terminal (pad, tank) to its track (um)
 JOIN_H = 3.0           # riser's TopMetal1 landing on its owner (um), with TopVia2 or TopVia1
@@ -799,8 +872,15 @@ def _tank(cv: Canvas, d: Device, cap: Device | None, cx: float, y: float):
     # and from the bottom-plate riser (already on TopVia1)
     tx = snap(tp.cx)
     tab = cv.rect("TopMetal2", Box(tx - RISER_W / 2, snap(y_mim - tab_h), tx + RISER_W / 2, y_mim + 1.0))
-    _riser_join(cv, tx, tab.y0, "TopVia2")
-    stubs = [(top_net, tx, tab.y0, True), (bot_net, snap(bp.cx), riser.y0, True)]
+    if top_net in _low and _hz(top_net):
+        # its track lies low (BLOCK_LOW): down to Metal4 here, a Metal5 stub (_stub_w0) crosses
+        # the channel (a 3 um TopMetal1 riser there: ~0.13 fF/um on the tank node, kpex)
+        cv.stack(Box(tab.x0, tab.y0, tab.x1, snap(tab.y0 + JOIN_H)), "Metal4", "TopMetal2")
+        top_exit = (top_net, tx, tab.y0, False)
+    else:
+        _riser_join(cv, tx, tab.y0, "TopVia2")
+        top_exit = (top_net, tx, tab.y0, True)
+    stubs = [top_exit, (bot_net, snap(bp.cx), riser.y0, True)]
     low = [c.bbox, ext, riser, tab, tp, bp]          # what reaches down to the pad row
     return stubs, (min(b.x0 for b in low), max(b.x1 for b in low))
 

@@ -8,7 +8,8 @@ Stack (y up), every bus running the whole width of its row of instances:
   * d1 straps: per instance a Metal3 strap from A's drain bar up to a
     Metal1..Metal3 landing under B's source bar (a few um: little C, no track);
   * B gate bus: Metal1+Metal2 above B;
-  * B drain bus: Metal3+Metal4 over B's drain strips.
+  * B drain bus: Metal3+Metal4 over B's drain strips (lean: Metal3 alone, Metal4 only
+    at the centre pad, for a high-impedance drain: less C to B's gate bus and source strips).
 Pads brought to Metal4 for the channel stubs: A source (lower left, outermost),
 A gate (left), B gate (right), B drain (centre, straight up).
 """
@@ -58,15 +59,30 @@ def _dbars(cv: Canvas, ps: list[MosPorts]) -> list[Box]:
     return out
 
 
-def _gate_bus(cv: Canvas, ps: list[MosPorts], x0: float, x1: float) -> Box:
+def _gate_bus(cv: Canvas, ps: list[MosPorts], x0: float, x1: float, m2: bool = True) -> Box:
+    """Gate bus over the joined gate bars: Metal1+Metal2, or Metal1 alone if not `m2`."""
     y0 = max(p.gate.y0 for p in ps)
     b = Box(x0, y0, x1, y0 + GATE_H)
     cv.rect("Metal1", b)
-    cv.rect("Metal2", b)
-    cv.via_array("Via1", Box(max(x0, ps[0].activ.x0), y0, min(x1, ps[-1].activ.x1), y0 + GATE_H))
+    if m2:
+        cv.rect("Metal2", b)
+        cv.via_array("Via1", Box(max(x0, ps[0].activ.x0), y0, min(x1, ps[-1].activ.x1), y0 + GATE_H))
     for p in ps:                                   # join each gate bar (lower if narrowed)
         cv.rect("Metal1", Box(p.gate.x0, p.gate.y0, p.gate.x1, y0 + 0.3))
     return b
+
+
+def _drain_bus(cv: Canvas, db: list[Box], lean: bool) -> tuple[Box, Box]:
+    """B drain bus over the drain bars and its centre pad (PAD wide, um). Metal3+Metal4 over
+    the whole bus, or if `lean` Metal3 alone with Metal4 (Via3) only at the pad: Metal3's
+    ~0.1 ohm/sq over half a stack width adds well under an ohm, while the Metal4 plate added
+    C to the B gate bus and to the substrate (kpex: ~1.5 fF per stack on CR-LM's out)."""
+    dbus = cv.rect("Metal3", Box(db[0].x0, max(d.y0 for d in db), db[-1].x1, min(d.y1 for d in db)))
+    pad = Box(snap(dbus.cx - PAD / 2), dbus.y0, snap(dbus.cx + PAD / 2), dbus.y1)
+    top = pad if lean else dbus
+    cv.rect("Metal4", top)
+    cv.via_array("Via3", top)
+    return dbus, pad
 
 
 def _src_offset(kind: str, d: Device) -> float:
@@ -76,9 +92,10 @@ def _src_offset(kind: str, d: Device) -> float:
 
 
 def draw_stack(cv: Canvas, kind: str, x: float, y: float, a: Device, b: Device, m: int,
-               fault: str | None) -> StackTerms:
+               fault: str | None, lean: bool = False) -> StackTerms:
     """A (bottom) and B (top) with m instances each; (x, y) = lower-left of the
-    A source bus. fault: 'wrong_width' (A instance 0 at 0.8 w), 'open_gate' (no B gate pad)."""
+    A source bus. fault: 'wrong_width' (A instance 0 at 0.8 w), 'open_gate' (no B gate pad).
+    lean: B drain bus on Metal3 only (_drain_bus), B gate bus on Metal1 only."""
     src_off = _src_offset(kind, a)
     ya = snap(y + SRC_H + src_off)
     pa = _row(cv, kind, x, ya, a, m, fault == "wrong_width")
@@ -102,14 +119,11 @@ def draw_stack(cv: Canvas, kind: str, x: float, y: float, a: Device, b: Device, 
         cv.stack(Box(sx0, land.y0, sx1, land.y1), "Metal1", "Metal3")
         cv.rect("Metal3", Box(sx0, d.y0, sx1, land.y1))
     # B drain bus Metal3+Metal4, B gate bus with its pad at the right end
-    db = _dbars(cv, pb)
-    dbus = Box(db[0].x0, max(d.y0 for d in db), db[-1].x1, min(d.y1 for d in db))
-    cv.rect("Metal3", dbus)
-    cv.rect("Metal4", dbus)
-    cv.via_array("Via3", dbus)
-    gb = _gate_bus(cv, pb, pb[0].activ.x0, snap(ax1 + PAD + 0.4))
-    gb_pad = cv.stack(Box(gb.x1 - PAD, gb.y0, gb.x1, gb.y1), "Metal2", "Metal4")
-    d_pad = Box(snap(dbus.cx - 1.5), dbus.y0, snap(dbus.cx + 1.5), dbus.y1)
+    dbus, d_pad = _drain_bus(cv, _dbars(cv, pb), lean)
+    # lean: B's gate bus on Metal1 alone (an AC-grounded cascode gate: a few ohms more cost
+    # nothing, its Metal2 sat next to the Metal3 drain bus)
+    gb = _gate_bus(cv, pb, pb[0].activ.x0, snap(ax1 + PAD + 0.4), m2=not lean)
+    gb_pad = cv.stack(Box(gb.x1 - PAD, gb.y0, gb.x1, gb.y1), "Metal2" if not lean else "Metal1", "Metal4")
     dn, gn, sn, bn = a.nodes
     terms = [(sn, src_pad, None), (gn, g_pad, None), (b.nodes[0], d_pad, None)]
     if fault != "open_gate":
