@@ -12,7 +12,7 @@ both views and holds each pair against the datasheet's S11 and S12 limits (spec.
 Both views at each Rf: the schematic, and the drawn layout's extracted netlist with the Rf
 rppd resized in place (olta.verify.pexnet.resize; its routing parasitics stay as drawn).
 Corners: tt for the input (the match is set there) and for S12 also the corner where it is
-worst (tune.TUNE_EXTRA: ff/85 C/1.32 V). Everything else stays at params.yaml, the off-chip Lg
+worst (S12_WORST: ff/85 C/1.32 V). Everything else stays at params.yaml, the off-chip Lg
 and Csh too: S12 is read through that match, so at an Rf where it is off S12 reads optimistic
 (the line is a bound in CR-LM's favour).
 
@@ -26,11 +26,12 @@ from . import BUILD
 from . import benches as B
 from . import spec
 from .flow import extracted_netlist
-from .pdk import TT
+from .pdk import TT, Corner
 from .spice import parallel
-from .tune import TUNE_EXTRA, figures
+from .tune import figures
 
 BLOCK, KNOB = "cr_lm", "RF_L"
+S12_WORST = Corner("ff", 85.0, 1.32)     # where CR-LM's reverse isolation is worst
 RF_L_SWEEP = (10e-6, 15e-6, 20e-6, 27e-6, 36e-6, 50e-6, 70e-6)    # m, rppd w = 0.5 um
 KEYS = ("S11_max_dB", "S12_max_dB", "gain_min_dB", "NF_max_dB", "f_peak_GHz", "Rin_par_ohm",
         "Cin_par_fF", "A_stage")
@@ -44,7 +45,7 @@ def _limit(measure: str) -> float:
 
 
 def _cases(rf_l: tuple) -> list[tuple]:
-    corners = (TT, *TUNE_EXTRA[BLOCK])
+    corners = (TT, S12_WORST)
     return [(r, view, c) for r in rf_l for view in ("schematic", "extracted") for c in corners]
 
 

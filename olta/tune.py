@@ -32,9 +32,10 @@ BLOCK_F_WINDOW = {"cr_lm": (2.45, 0.11)}
 # the 2-port sp run only where S12 is near its limit: CR-LM (Rf and the cascodes' Cgd);
 # CS-LD's S12 sits ~7 dB inside it at every corner and view (-37 dB vs -30 dB)
 SP_IN_TUNE = {"cr_lm"}
-# CR-LM's reverse isolation is worst hot and fast (ff/85 C/1.32 V, outside the CI set), so
-# that corner joins its tuning set
-TUNE_EXTRA = {"cr_lm": (Corner("ff", 85.0, 1.32),)}
+# CR-LM's reverse isolation is worst hot and fast (ff/85 C/1.32 V, outside the CI set), and its
+# f0 is lowest (and IIP3 worst) slow, cold and at low supply (ss/-40 C/1.08 V): both corners join
+# its tuning set
+TUNE_EXTRA = {"cr_lm": (Corner("ff", 85.0, 1.32), Corner("ss", -40.0, 1.08))}
 
 
 def figures(block: str, over: dict, corner, ext: str | None = None, tag: str = "tune") -> dict:
