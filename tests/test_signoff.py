@@ -45,17 +45,7 @@ def test_every_extraction_ran(signoff):
     assert not signoff["times"]["errors"], signoff["times"]["errors"]
 
 
-# Issue 12 is open for CR-LM only: its L-match works onto Rin = Rf/(1+A) ~ 1.8 kohm (match Q ~6)
-# and the layout adds ~57 fF to its ~220 fF input, so the best S11 any one lossless match (Lg,
-# Csh) gives both views is about -9.5 dB at tt (benches.view_distance; the report's table), and
-# olta.frontier shows that Rf, its one knob on both rows, trades that S11 against S12 on one line
-# which crosses the S12 row near -10 dB (test_frontier measures the trade).
-# CS-LD and the mirror must pass. strict: the day CR-LM passes, this marker fails and must go.
-OPEN_EXTRACTED = pytest.mark.xfail(strict=True, reason="issue 12 open: extracted CR-LM misses S11, S11_mc, f0 and band_in_3dB (unmet.yaml)")
-
-
-@pytest.mark.parametrize("block", [pytest.param(b, marks=OPEN_EXTRACTED) if b == "cr_lm" else b
-                                   for b in BLOCKS])
+@pytest.mark.parametrize("block", BLOCKS)
 def test_extracted_view_meets_every_row(block, signoff):
     """The sign-off gate: every datasheet row at every CI corner and the MC rows on the
     extracted MC. Fails (by design) while an extracted layout misses a figure."""
