@@ -184,6 +184,9 @@ FRONTIER_NOTE = ("Why CR-LM got a source spiral (issue 12): with the feedback re
                  "is read with the drawn Lg and Csh, so where that match is off it reads optimistic.")
 
 
+DEGEN_ROWS = ("S11_max_dB", "S12_max_dB", "NF_max_dB", "gain_min_dB")
+
+
 def _tt_and_worst(res: dict, view: str, measure: str, worse) -> tuple[float, float] | None:
     by = {c: v for c, v in _by_corner(res, view).items() if measure in v}
     if TT_NAME not in by:

@@ -12,7 +12,7 @@ from olta import frontier as F
 from olta import spec
 from olta.pdk import TT
 
-RF_SHORT = (15e-6, 50e-6)      # m: a third of the drawn Rf and beyond it
+RF_SHORT = (15e-6, 50e-6)      # m: under a third of the drawn Rf (51 um) and about it
 
 
 def _fig(rin: float, cin_ff: float, s12: float) -> dict:
@@ -59,11 +59,16 @@ def short_sweep():
 def test_rf_trades_match_against_isolation(short_sweep):
     """Measured on both views: a smaller Rf lowers Rin (schematic and extracted), so the
     layout's input C detunes the match less (better shared S11), and opens the reverse path
-    (worse S12). The sweep holds every point against both rows."""
+    (worse S12). With the source-degenerated Mn most of the input's real part is gm Ls/Cgs, so
+    Rf moves Rin by far less than the feedback-only design's >15 % over the same range, and
+    near the drawn Rf both rows hold at once (the frontier no longer blocks the match). The
+    sweep holds every point against both rows."""
     lo, hi = sorted(short_sweep, key=lambda p: p["RF_L_m"])
     for v in ("schematic", "extracted"):
-        assert lo["views"][f"{v}/{TT.name}"]["Rin_par_ohm"] < 0.85 * hi["views"][f"{v}/{TT.name}"]["Rin_par_ohm"]
-    assert lo["S11_shared_dB"] < hi["S11_shared_dB"] - 1.0
+        r_lo, r_hi = (p["views"][f"{v}/{TT.name}"]["Rin_par_ohm"] for p in (lo, hi))
+        assert 0.75 * r_hi < r_lo < 0.97 * r_hi, (v, r_lo, r_hi)
+    assert lo["S11_shared_dB"] < hi["S11_shared_dB"] - 0.5
     assert lo["S12_worst_dB"] > hi["S12_worst_dB"] + 1.0
+    assert hi["feasible"], hi
     assert all(p["feasible"] == F.feasible(p) for p in short_sweep)
     assert len(F.table(short_sweep)) == 2 + len(RF_SHORT)
