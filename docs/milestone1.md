@@ -30,20 +30,20 @@ Key hand figures: Rin_fet = 80.69, C_pad = 9.806e-14, Cg_total = 2.578e-13, Lg =
 | row | brief | limit in use | hand analysis | status |
 |---|---|---|---|---|
 | f0 | 2.45 GHz | >= 2.33 <= 2.57 GHz | - | revised: The brief gives f0 without a tolerance. cap_cmim moves +/-10 % between its corners (cornerCAP.lib cap_bcs/cap_wcs) and the tank/match capacitance is mostly MIM (hand analysis: Cd is about two thirds of Cd_total), so f0 moves by up to ~5 % at the process corners: 2.45 GHz +/- 5 %. What the receiver needs across 2.40-2.4835 GHz stays held at every corner by the band_in_3dB, gain, S11 and NF rows. |
-| bandwidth | >= 100 MHz | >= 100 MHz | 1.07e+03 MHz | confirmed |
+| bandwidth | >= 100 MHz | >= 100 MHz | 1.36e+03 MHz | confirmed |
 | band_in_3dB | containing 2.40-2.4835 GHz | >= 1  | - | confirmed |
 | S11 | < -10 dB across the band | <= -10 dB | - | confirmed |
-| gain | >= 15 dB | >= 15 dB | 22.8 dB | confirmed |
-| NF | <= 4 dB across the band | <= 4 dB | 2.28 dB | confirmed |
+| gain | >= 15 dB | >= 15 dB | 21.9 dB | confirmed |
+| NF | <= 4 dB across the band | <= 4 dB | 1.48 dB | confirmed |
 | IIP3 | >= -15 dBm | >= -15 dBm | - | confirmed |
 | IM3_slope | (designer row: measurement validity) | >= 2.7 <= 3.3 dB/dB | - | confirmed |
-| power | <= 1 mW from 1.2 V | <= 1 mW | 0.744 mW | confirmed |
+| power | <= 1 mW from 1.2 V | <= 1 mW | 0.754 mW | confirmed |
 | mu | (designer row) mu > 1, 0.61-9.8 GHz | >= 1  | - | confirmed |
 | K | (designer row) K > 1, 0.61-9.8 GHz | >= 1  | - | confirmed |
 | Delta | (designer row) abs(Delta) < 1, 0.61-9.8 GHz | <= 1  | - | confirmed |
 | S12 | (designer row) <= -30 dB | <= -30 dB | - | confirmed |
-| gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 22.8 dB | confirmed |
+| gain_mc | >= 15 dB (under mismatch) | >= 15 dB | 21.9 dB | confirmed |
 | S11_mc | < -10 dB (under mismatch) | <= -10 dB | - | confirmed |
 
-Key hand figures: R_high = 1092, Lg = 1.483e-08, Lo = 3.424e-09, Co_total = 1.232e-12, gain_hand_dB = 22.76
+Key hand figures: R_high = 700, degeneration.Ls = 3.424e-09, degeneration.Ls_best = 8.185e-09, degeneration.Rp_gate = 1334, stage.Rf = 6380, stage.A_stage = 3.331, Lg = 1.171e-08, Lo = 3.424e-09, Co_total = 1.232e-12, gain_hand_dB = 21.91
 

@@ -12,9 +12,9 @@ Layout checks: DRC (full deck) clean, LVS match, ring/centroid/dummy check pass.
 |---|---|---|---|---|---|---|---|---|---|---|
 | ratio | 1:5 | >= 4.75 <= 5.25 | 5.046 | 5.108 | 5.045 | 5.108 (ff_-40C_1.32V) | -0.000192 | 0.142 | pass | pass |
 | ratio_in_cs_ld | 1:5 (in use) | >= 4.75 <= 5.25 | 5.058 | 5.124 | 5.058 | 5.123 (ff_-40C_1.32V) | -0.000163 | 0.127 | pass | pass |
-| ratio_in_cr_lm | 1:5 (in use) | >= 4.75 <= 5.25 | 4.931 | 4.663 | 4.931 | 4.767 (ss_85C_1.08V) | -0.000612 | 0.0169 | FAIL | pass |
+| ratio_in_cr_lm | 1:5 (in use) | >= 4.75 <= 5.25 | 5.044 | 5.113 | 5.044 | 5.11 (ff_-40C_1.32V) | -0.000196 | 0.14 | pass | pass |
 | compliance_in_cs_ld | (designer row) output compliance, in use | >= 0 V | 0.454 | 0.2944 | 0.454 | 0.3639 (ss_85C_1.08V) | +0 | 0.364 | pass | pass |
-| compliance_in_cr_lm | (designer row) output compliance, in use | >= 0 V | 0.1553 | -0.03628 | 0.1541 | 0.009043 (ss_85C_1.08V) | -0.0012 | 0.00904 | FAIL | pass |
+| compliance_in_cr_lm | (designer row) output compliance, in use | >= 0 V | 0.4395 | 0.2477 | 0.4383 | 0.3097 (ss_85C_1.08V) | -0.0012 | 0.31 | pass | pass |
 | compliance_low | (designer row) output compliance range | <= 0.1 V | 0 | 0 | 0 | 0 (ff_-40C_1.32V) | +0 | 0.1 | pass | pass |
 | headroom | (designer row) output compliance range | <= 0.35 V | 0.2545 | 0.2978 | 0.2557 | 0.2989 (ff_-40C_1.32V) | +0.0012 | 0.0511 | pass | pass |
 
@@ -36,7 +36,7 @@ Output voltage each LNA gives the mirror (from its operating point at the same c
 
 | LNA | V_use min / max (V) | ratio min (corner) | ratio max (corner) |
 |---|---|---|---|
-| cr_lm | 0.685 / 0.895 | 4.663 (ss_-40C_1.08V) | 5.048 (ff_85C_1.32V) |
+| cr_lm | 0.417 / 0.596 | 4.944 (ss_-40C_1.08V) | 5.113 (ff_85C_1.32V) |
 | cs_ld | 0.362 / 0.549 | 4.966 (ss_-40C_1.08V) | 5.124 (ff_85C_1.32V) |
 
 ![bias_mirror_extracted-mmmc_hist](../../docs/img/bias_mirror_extracted-mmmc_hist.png)
