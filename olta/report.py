@@ -187,13 +187,6 @@ FRONTIER_NOTE = ("Why CR-LM got a source spiral (issue 12): with the feedback re
 DEGEN_ROWS = ("S11_max_dB", "S12_max_dB", "NF_max_dB", "gain_min_dB")
 
 
-def _tt_and_worst(res: dict, view: str, measure: str, worse) -> tuple[float, float] | None:
-    by = {c: v for c, v in _by_corner(res, view).items() if measure in v}
-    if TT_NAME not in by:
-        return None
-    return by[TT_NAME][measure], worse(v[measure] for v in by.values())
-
-
 def degeneration_table() -> list[str]:
     """CR-LM before the source spiral (recorded, blocks/cr_lm/before_degeneration.yaml) against
     now (measured): S11, S12, NF and gain at tt and at the worst corner, schematic and
@@ -205,20 +198,21 @@ def degeneration_table() -> list[str]:
         return []
     old = yaml.safe_load(path.read_text())
     rows = {r["measure"]: r for r in spec.load("cr_lm")["parameters"] if not r.get("view")}
+    checks = spec.check("cr_lm", res)
     out = [f"Before: the flow's figures at commit {old['commit']} (no source spiral, feedback-only input; "
            "`blocks/cr_lm/before_degeneration.yaml`). After: this run. Each cell tt / worst corner "
            "(schematic: the corners run; extracted: the CI corners).", "",
            "| figure | limit | schematic before | schematic after | extracted before | extracted after |",
            "|---|---|---|---|---|---|"]
-    fmt = lambda p: "-" if p is None else f"{p[0]:.2f} / {p[1]:.2f}"
+    fmt = lambda tt, worst: "-" if tt is None else f"{tt:.2f} / {worst:.2f}"
     for m in DEGEN_ROWS:
         lo, hi = spec.limits(rows[m])
-        worse = max if hi is not None else min
         lim = f"<= {hi:g}" if hi is not None else f">= {lo:g}"
         cells = []
         for v in ("schematic", "extracted"):
             o = old["figures"][m][v]
-            cells += [fmt((o["tt"], o["worst"])), fmt(_tt_and_worst(res, v, m, worse))]
+            tt, worst, _ = _tt_worst([c for c in checks if c.view == v and c.parameter == rows[m]["name"]])
+            cells += [fmt(o["tt"], o["worst"]), fmt(tt and tt.value, worst and worst.value)]
         out.append(f"| {m} | {lim} {rows[m].get('unit', '')} | " + " | ".join(cells) + " |")
     figs = {v: res.get((v, TT_NAME)) for v in ("schematic", "extracted")}
     if all(f and "Rin_par_ohm" in f for f in figs.values()):

@@ -312,8 +312,8 @@ def size_cr_lm(d: dict, table=None) -> dict:
     if G_f <= 0:
         raise OltaError(f"the degeneration alone gives R_in = {1 / gate['G']:.0f} ohm < target {R_high:.0f} ohm: "
                         "less Ls or a narrower input device")
-    Rf = (1 + 2.0) / G_f
-    for _ in range(50):          # Rf = (1 + A)/G_f, with A loaded by Rf itself
+    Rf = 1 / G_f
+    for _ in range(50):          # Rf = (1 + A)/G_f, with A loaded by Rf itself (from A = 0)
         st = cr_lm_stage(n["gm"], pm["gm"], n["gds"] + pm["gds"], C_load, Rf, f0, G_tank, gate["vgs_ratio"])
         Rf = (1 + st["A_stage"]) / G_f
     st["Rf"] = Rf
