@@ -8,3 +8,9 @@ BLOCKS = ROOT / "blocks"
 
 class OltaError(Exception):
     """A user-facing error: printed as one line, non-zero exit."""
+
+
+class NotMeasured(OltaError):
+    """The simulator ran but reached no trustworthy solution (singular matrix, failed gmin or
+    source stepping, iteration or time-step limit): the bench's figures are left absent, so
+    the checker reports them 'not measured', which fails."""

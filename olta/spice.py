@@ -1,22 +1,54 @@
 """Run ngspice in batch mode and read its results.
 
-Every run gets its own folder under build/, its OSDI models loaded with
+Every run gets its own folder under build/, emptied before the run (a result file the deck
+did not write this time is missing, never an old one), its OSDI models loaded with
 `pre_osdi`, and reports vectors through `wrdata` tables that Python reads back.
-Any failure raises OltaError naming the bench and corner.
+A run that did not converge raises NotMeasured; any other failure OltaError, both naming
+the bench and corner. No wall-clock limit decides anything: a run is bounded by ngspice's
+own iteration limits (LIMITS_CARD, in every deck) and, in a transient, its step limits.
 """
 import os
 import re
+import shutil
 import subprocess
 import sys
+import threading
+from contextlib import contextmanager
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import BUILD, OltaError
+from . import BUILD, NotMeasured, OltaError
 from .pdk import ngspice, osdi_files
 
-TIMEOUT_S = 1800       # s: a hung run, not a slow one (2 shared cores can take minutes per transient)
+# Newton iteration limits, by count. ngspice 45 raises any limit below 100 to 100 inside
+# NIiter ("some convergence issues that get resolved by increasing max iter"; an op with
+# itl1=1 still takes 6 iterations, tests/test_runs.py), so 100 is what is in effect for all
+# three: ITL1 = its default, ITL2 and ITL4 the floor above their nominal 50 and 10. Written
+# out so that a run's bound is stated in the deck, not taken from whatever ngspice defaults.
+ITL1 = 100    # DC operating point: the plain solve (skipped under the benches' noopiter) and
+              # the final solve at the end of gmin stepping, so it bounds every bench's op
+ITL2 = 100    # each gmin / source step and each DC-sweep point
+ITL4 = 100    # each transient time point; a point over it cuts the step, down to "Timestep too small"
+LIMITS_CARD = f".option itl1={ITL1} itl2={ITL2} itl4={ITL4}"
+
+# What ngspice 45 prints when it found no trustworthy solution: any of these makes the run
+# "not measured". Gmin stepping is the benches' only path to the operating point (noopiter,
+# olta.benches._control_head: it lands on the physical point where a bare solve did not);
+# once it fails, source stepping and then a pseudo-transient ("Transient op") produce a
+# point anyway, and a floating node gets ~kV or 0 V from it with exit code 0 and every
+# result file written. None of these lines occurs in a converged run of the benches (their
+# logs print only "Starting dynamic gmin stepping" / "Dynamic gmin stepping completed").
+NOT_CONVERGED = re.compile(
+    r"^.*(?:singular matrix|gmin stepping failed|source stepping failed|transient op (?:started|failed)"
+    r"|timestep too small|iteration limit reached|too many iterations without convergence"
+    r"|no convergence|operating point failed|dc solution failed).*$", re.I | re.M)
+FATAL = re.compile(r"(Error[^\n]*|error[^\n]*(?:not found|unknown|could not)[^\n]*|"
+                   r"doAnalyses: [^\n]*|no such vector[^\n]*)")
+
+_BUSY: set[Path] = set()          # run folders in use by a thread of this process
+_BUSY_LOCK = threading.Lock()
 
 
 def control_header() -> str:
@@ -24,32 +56,57 @@ def control_header() -> str:
 
 
 def run(deck: str, bench: str, corner: str, workdir: Path | None = None) -> tuple[Path, str]:
-    """Write `deck` to workdir/deck.sp, run ngspice, return (workdir, stdout).
-
-    The deck's .control block may write `wrdata` files into the workdir.
-    """
-    workdir = Path(workdir or BUILD / "sim" / bench / corner.replace("/", "_"))
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "deck.sp").write_text(deck)
-    # ngspice's OpenMP device evaluation defaults to 2 threads that spin-wait: with several
-    # runs in parallel on few cores they thrash (a 6 s transient took > 10 min on 2 cores).
-    # One thread per run; parallelism comes from running corners side by side.
-    (workdir / ".spiceinit").write_text("set num_threads=1\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
+    """Write `deck` (LIMITS_CARD added after its title line) to workdir/deck.sp in an emptied
+    workdir, run ngspice, return (workdir, log). The deck's .control block may write `wrdata`
+    files into the workdir. Raises NotMeasured when ngspice did not converge (NOT_CONVERGED),
+    OltaError on any other failure."""
+    workdir = Path(workdir or BUILD / "sim" / bench / corner.replace("/", "_")).resolve()
+    where = f"{bench} @ {corner}"
+    with _claim(workdir, where):
+        _empty(workdir)
+        title, _, body = deck.partition("\n")
+        (workdir / "deck.sp").write_text(f"{title}\n{LIMITS_CARD}\n{body}")
+        # ngspice's OpenMP device evaluation defaults to 2 threads that spin-wait: with several
+        # runs in parallel on few cores they thrash (a 6 s transient took > 10 min on 2 cores).
+        # One thread per run; parallelism comes from running corners side by side.
+        (workdir / ".spiceinit").write_text("set num_threads=1\n")
+        env = dict(os.environ, OMP_NUM_THREADS="1")
         p = subprocess.run([ngspice(), "-b", "deck.sp"], cwd=workdir, capture_output=True,
-                           text=True, timeout=TIMEOUT_S, env=env)
-    except subprocess.TimeoutExpired:
-        raise OltaError(f"{bench} @ {corner}: ngspice timed out after {TIMEOUT_S} s ({workdir})")
-    out = p.stdout + p.stderr
-    (workdir / "ngspice.log").write_text(out)
-    fatal = re.search(r"(Error[^\n]*|error[^\n]*(?:not found|unknown|could not)[^\n]*|"
-                      r"Timestep too small[^\n]*|"
-                      r"doAnalyses: [^\n]*|no such vector[^\n]*)", out)
+                           text=True, env=env)
+        out = p.stdout + p.stderr
+        (workdir / "ngspice.log").write_text(out)
+    # the reason: ngspice's first warning (stderr, in order: "singular matrix: check node ..."
+    # comes before the failures it causes), else the first line on stdout
+    bad = NOT_CONVERGED.search(p.stderr) or NOT_CONVERGED.search(p.stdout)
+    if bad:
+        raise NotMeasured(f"{where}: not converged: {bad.group(0).strip()} (log: {workdir / 'ngspice.log'})")
+    fatal = FATAL.search(out)
     if p.returncode != 0 or fatal:
         why = fatal.group(0).strip() if fatal else f"exit code {p.returncode}"
-        raise OltaError(f"{bench} @ {corner}: ngspice failed: {why} (log: {workdir/'ngspice.log'})")
+        raise OltaError(f"{where}: ngspice failed: {why} (log: {workdir / 'ngspice.log'})")
     return workdir, out
+
+
+@contextmanager
+def _claim(workdir: Path, where: str):
+    """Hold a run folder for one run: two runs sharing a folder would empty or overwrite each
+    other's results, so a second claim while the first runs is an error."""
+    with _BUSY_LOCK:
+        if workdir in _BUSY:
+            raise OltaError(f"{where}: run folder {workdir} is in use by another run")
+        _BUSY.add(workdir)
+    try:
+        yield
+    finally:
+        with _BUSY_LOCK:
+            _BUSY.discard(workdir)
+
+
+def _empty(workdir: Path) -> None:
+    """An empty run folder: whatever an earlier run left there is removed."""
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True)
 
 
 def read_table(path: Path, bench: str = "", corner: str = "") -> dict[str, np.ndarray]:

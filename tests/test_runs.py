@@ -1,0 +1,120 @@
+"""Simulation runs that never pass silently: emptied run folders, non-converged runs are
+'not measured' (per bench, per MC sample), iteration limits in every deck, and a one-source
+parser that refuses every line it cannot use."""
+import re
+from pathlib import Path
+
+import pytest
+
+from olta import NotMeasured, OltaError, flow, netlist, spec, spice
+from olta import benches as B
+from olta.pdk import TT
+
+CASES = Path(__file__).parent / "cases"
+
+# --- non-converged runs: small decks around tests/cases/<circuit>.sp (subckt dut in out) ---
+ANALYSES = {
+    "op": ["op", "wrdata r.txt v(out)"],
+    "dc": ["dc vin 0 1 0.25", "wrdata r.txt v(out)"],
+    "ac": ["ac lin 3 1meg 2meg", "wrdata r.txt vm(out)"],
+    "noise": ["noise v(out) vin lin 3 1meg 2meg 1", "setplot previous", "wrdata r.txt onoise_spectrum"],
+    "sp": ["sp lin 3 1meg 2meg", "wrdata r.txt real(s_2_1)"],
+    "tran": ["tran 1n 20n", "wrdata r.txt v(out)"],
+}
+SOURCE = ["Vin s 0 dc 0 ac 1 sin(0 1 100meg)", "Rs s in 50"]
+PORTS = ["Vp1 in 0 dc 0 ac 1 portnum 1 z0 50", "Vp2 out2 0 dc 0 ac 0 portnum 2 z0 50", "Rc out out2 1k"]
+SINGULAR = ("floating_node", "vsource_loop", "current_into_cap")
+# (circuit, analysis) -> what ngspice 45 prints first among the NOT_CONVERGED lines; "silent":
+# the run exits 0 with its result file written, so only the log tells the failure
+FAILING = {**{(c, a): ("singular matrix", c != "vsource_loop") for c in SINGULAR for a in ANALYSES},
+           **{("no_dc_root", a): ("gmin stepping failed", False) for a in ANALYSES},
+           ("root_lost_above_1mV", "dc"): ("gmin stepping failed", True),
+           ("root_lost_above_1mV", "tran"): ("timestep too small", False)}
+CONVERGING = [("root_lost_above_1mV", a) for a in ("op", "ac", "noise", "sp")]
+
+
+def case_deck(circuit: str, analysis: str) -> str:
+    bench = PORTS if analysis == "sp" else SOURCE
+    return "\n".join([f"* {circuit} {analysis}", (CASES / f"{circuit}.sp").read_text(), "Xd in out dut",
+                      *bench, ".control", "set noopiter", "set wr_vecnames", "set wr_singlescale",
+                      *ANALYSES[analysis], ".endc", ".end"]) + "\n"
+
+
+@pytest.mark.parametrize("circuit,analysis", sorted(FAILING), ids=[f"{c}-{a}" for c, a in sorted(FAILING)])
+def test_non_converged_run_is_not_measured(tmp_path, circuit, analysis):
+    """Singular matrices and DC problems without a solution, through every analysis the
+    benches use: NotMeasured naming the line, even where ngspice exits 0 with its result
+    file written (a pseudo-transient 'Transient op' supplied the operating point)."""
+    line, silent = FAILING[(circuit, analysis)]
+    with pytest.raises(NotMeasured, match=f"(?i){circuit} @ {analysis}: not converged: .*{line}") as e:
+        spice.run(case_deck(circuit, analysis), circuit, analysis, tmp_path)
+    assert "\n" not in str(e.value)
+    log = (tmp_path / "ngspice.log").read_text()
+    assert ((tmp_path / "r.txt").is_file() and not spice.FATAL.search(log)) == silent, log
+
+
+@pytest.mark.parametrize("circuit,analysis", CONVERGING, ids=[f"{c}-{a}" for c, a in CONVERGING])
+def test_converged_run_of_the_same_circuit_is_measured(tmp_path, circuit, analysis):
+    """The same B-source circuit at V(in) = 0 converges through gmin stepping ('Starting
+    dynamic gmin stepping' in its log): a result, not 'not measured'."""
+    wd, log = spice.run(case_deck(circuit, analysis), circuit, analysis, tmp_path)
+    assert "Dynamic gmin stepping completed" in log
+    assert len(spice.read_table(wd / "r.txt")) == 2
+
+
+@pytest.mark.parametrize("block", ["cs_ld", "cr_lm", B.MIRROR])
+def test_real_bench_logs_hold_no_failure_line(block):
+    """A converged run of the real benches at tt prints notes around the failure words
+    (gmin stepping, ...) but none of the NOT_CONVERGED lines."""
+    s = B.Setup(block, TT, tag="runs")
+    fig, sub = (B.mirror(s, in_use=False), "mirror") if block == B.MIRROR else (B.op(s), "op")
+    log = (spice.BUILD / "sim" / sub / s.name.replace("/", "_") / "ngspice.log").read_text()
+    assert "Dynamic gmin stepping completed" in log and not spice.NOT_CONVERGED.search(log)
+    assert fig["I_vdd_uA"] > 0
+
+
+# --- run folders ------------------------------------------------------------------------------
+def test_result_file_of_an_earlier_run_is_not_read(tmp_path):
+    """A deck that writes nothing leaves no result file, even in a folder an earlier run wrote
+    one into: reading it is an error, not the earlier run's table."""
+    wd, _ = spice.run(case_deck("root_lost_above_1mV", "op"), "first", "tt", tmp_path)
+    assert spice.read_table(wd / "r.txt")["v(out)"].size == 1
+    silent = case_deck("root_lost_above_1mV", "op").replace("wrdata r.txt v(out)", "print v(out)")
+    wd, _ = spice.run(silent, "second", "tt", tmp_path)
+    with pytest.raises(OltaError, match="r.txt not written"):
+        spice.read_table(wd / "r.txt", "second", "tt")
+
+
+def test_run_folder_in_use_is_refused(tmp_path):
+    """Two runs in one folder would empty or overwrite each other's results."""
+    with spice._claim(tmp_path.resolve(), "first @ tt"):
+        with pytest.raises(OltaError, match="in use by another run"):
+            spice.run(case_deck("root_lost_above_1mV", "op"), "second", "tt", tmp_path)
+    spice.run(case_deck("root_lost_above_1mV", "op"), "second", "tt", tmp_path)    # free again
+
+
+# --- iteration limits ---------------------------------------------------------------------------
+def _options_shown(log: str) -> dict[str, int]:
+    return {k: int(v) for k, v in re.findall(r"^(itl\d) \([^)]*\) = (\d+)", log, re.M)}
+
+
+def test_every_deck_states_its_iteration_limits(tmp_path):
+    """run() puts LIMITS_CARD after the title of every deck, and ngspice uses it: itl2 and itl4
+    are 100, not their defaults 50 and 10."""
+    deck = case_deck("root_lost_above_1mV", "op").replace("\nop\n", "\nop\noption\n")
+    wd, log = spice.run(deck, "limits", "tt", tmp_path)
+    assert (wd / "deck.sp").read_text().splitlines()[1] == spice.LIMITS_CARD
+    assert _options_shown(log) == {"itl1": spice.ITL1, "itl2": spice.ITL2, "itl4": spice.ITL4}
+
+
+def test_ngspice_raises_iteration_limits_below_100_to_100(tmp_path):
+    """Why the limits are 100: a diode driven at 4 A needs 6 Newton iterations, and with
+    itl1=1 (no gmin or source stepping) ngspice 45 still converges it: NIiter raises any limit
+    under 100 to 100, so a smaller ITL would state a bound that is not in effect."""
+    deck = ["* floor", "V1 a 0 5", "R1 a k 1", "D1 k 0 dd", ".model dd d is=1e-30 n=0.5",
+            ".option itl1=1 gminsteps=0 srcsteps=0", ".control", "op", "option", "rusage totiter",
+            "print v(k)", ".endc", ".end"]
+    _, log = spice.run("\n".join(deck) + "\n", "floor", "tt", tmp_path)
+    assert _options_shown(log)["itl1"] == 1
+    assert int(re.search(r"Total iterations = (\d+)", log).group(1)) > 1
+    assert float(re.search(r"v\(k\) = (\S+)", log).group(1)) == pytest.approx(0.852, abs=0.01)
