@@ -535,11 +535,17 @@ def mirror(s: Setup, in_use: bool = True) -> dict:
            "curves": {"v": v.tolist(), "ratio": ratio.tolist()}}
     if in_use:
         for user, net in mirror_users().items():
-            vu = use_voltage(user, net, s.corner, s.overrides, s.tag)
-            fig[f"V_use_{user}"] = vu
-            fig[f"ratio_in_{user}"] = float(np.interp(vu, v, ratio))
-            fig[f"comp_margin_in_{user}_V"] = min(vu - v_lo, v_hi - vu)
+            fig |= mirror_in_use(s, fig, user, net)
     return fig
+
+
+def mirror_in_use(s: Setup, fig: dict, user: str, net: str) -> dict:
+    """The mirror's ratio and compliance margin where `user` sets its output (net, V), read
+    off the output sweep in `fig` (mirror's figures at the same corner)."""
+    vu = use_voltage(user, net, s.corner, s.overrides, s.tag)
+    c = fig["curves"]
+    return {f"V_use_{user}": vu, f"ratio_in_{user}": float(np.interp(vu, c["v"], c["ratio"])),
+            f"comp_margin_in_{user}_V": min(vu - fig["V_comp_min"], fig["V_comp_max"] - vu)}
 
 
 def compliance_edges(v: np.ndarray, ratio: np.ndarray, r0: float) -> tuple[float, float]:

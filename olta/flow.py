@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import BUILD, OltaError
+from . import BUILD, NotMeasured, OltaError
 from . import benches as B
 from .pdk import CI_CORNERS, TT, Corner, full_corners
 from .spice import parallel
@@ -39,15 +39,54 @@ KLU = ".option klu\n"
 
 def measure(block: str, corner: Corner, short: bool = True, dut: str | None = None,
             overrides: dict | None = None, tag: str = "") -> dict:
-    """Every bench of a block at one corner -> flat figures (+ curves, op table)."""
+    """Every bench of a block at one corner -> flat figures (+ curves, op table). A bench whose
+    run did not converge leaves its figures out (the checker reports each as 'not measured')
+    and its reason, one line, under fig["not_measured"][bench]; the other benches' figures
+    are kept."""
     s = B.Setup(block, corner, overrides=overrides, dut_netlist=dut, short=short, tag=tag)
-    if block == "bias_mirror":
-        return B.mirror(s)
+    missing: dict[str, str] = {}
+    fig = _mirror_figures(s, missing) if block == "bias_mirror" else _lna_figures(s, dut, missing)
+    if missing:
+        fig["not_measured"] = missing
+    return fig
+
+
+def _bench(name: str, fn, missing: dict):
+    """fn(), or None with the reason under missing[name] when its run did not converge."""
+    try:
+        return fn()
+    except NotMeasured as e:
+        missing[name] = str(e)
+        return None
+
+
+FOM_KEYS = ("IIP3_dBm", "NF_f0_dB", "f_peak_GHz", "P_mW")     # besides the gain each FOM uses
+
+
+def _lna_figures(s: B.Setup, dut: str | None, missing: dict) -> dict:
     s_tran = replace(s, dut_netlist=KLU + dut) if dut else s
-    g, q, i, o = B.gain_noise(s), B.sp(s), B.iip3(s_tran), B.op(s)
-    fig = g | q | i | {"sat_margin_min_V": o["sat_margin_min_V"], "op": o["devices"],
-                       "curves": g["curves"] | {"sp": q["curves"]}}
-    fig["FOM"], fig["FOM_50"] = fom(fig), fom(fig, "S21_f0_dB")
+    g = _bench("gain_noise", lambda: B.gain_noise(s), missing) or {}
+    q = _bench("sp", lambda: B.sp(s), missing) or {}
+    i = _bench("iip3", lambda: B.iip3(s_tran), missing) or {}
+    o = _bench("op", lambda: B.op(s), missing)
+    fig = g | q | i
+    if o:
+        fig |= {"sat_margin_min_V": o["sat_margin_min_V"], "op": o["devices"]}
+    fig["curves"] = g.get("curves", {}) | ({"sp": q["curves"]} if q else {})
+    for name, gain_key in (("FOM", "gain_tone_dB"), ("FOM_50", "S21_f0_dB")):
+        if all(k in fig for k in FOM_KEYS + (gain_key,)):
+            fig[name] = fom(fig, gain_key)
+    return fig
+
+
+def _mirror_figures(s: B.Setup, missing: dict) -> dict:
+    """The mirror's own sweep, then its ratio and compliance where each user sets its output
+    (one op run per user, each measured or not on its own)."""
+    fig = _bench("mirror", lambda: B.mirror(s, in_use=False), missing)
+    if fig is None:
+        return {}
+    for user, net in B.mirror_users().items():
+        fig |= _bench(f"mirror_use_{user}", lambda: B.mirror_in_use(s, fig, user, net), missing) or {}
     return fig
 
 
@@ -89,14 +128,51 @@ def run_corners(blocks, corners, jobs: int, short: bool = True, view: str = "sch
 
 def mc_figures(block: str, seed: int, stat: bool = False, dut: str | None = None,
                view: str = "schematic") -> dict:
+    """One Monte Carlo sample's figures, or {"not_measured": {bench: reason}} when its run
+    did not converge."""
     c = Corner(mismatch=not stat, stat=stat)
     tag = f"mc{seed}" if view == "schematic" else f"{sim_tag(view, dut)}_mc{seed}"
     s = B.Setup(block, c, dut_netlist=dut, tag=tag, seed=seed)
+    missing: dict[str, str] = {}
     if block == "bias_mirror":
-        return {"ratio": B.mirror(s, in_use=False)["ratio"]}
-    g = B.gain_noise(s)
-    return {"gain_min_dB": g["gain_min_dB"], "S11_max_dB": g["S11_max_dB"], "NF_max_dB": g["NF_max_dB"],
-            "f_peak_GHz": g["f_peak_GHz"], "P_mW": g["P_mW"]}
+        m = _bench("mirror", lambda: B.mirror(s, in_use=False), missing)
+        return {"ratio": m["ratio"]} if m else {"not_measured": missing}
+    g = _bench("gain_noise", lambda: B.gain_noise(s), missing)
+    if g is None:
+        return {"not_measured": missing}
+    return {k: g[k] for k in ("gain_min_dB", "S11_max_dB", "NF_max_dB", "f_peak_GHz", "P_mW")}
+
+
+def mc_summary(block: str, samples: list[dict]) -> dict:
+    """Statistics of the samples (mean, sigma, min, max per figure) and the rows held on them.
+    A sample that was not measured is never dropped: it is counted in runs_not_measured, its
+    reason kept under not_measured, it stays in each `samples` list as None, and every figure
+    it lacks gets no statistics and no row at all (not measured, so the checker fails it):
+    a statistic over the samples that happened to converge would hide the one that did not."""
+    runs = len(samples)
+    failed = [sm["not_measured"] for sm in samples if "not_measured" in sm]
+    keys = list(dict.fromkeys(k for sm in samples for k in sm if k != "not_measured"))
+    cols = {k: [sm.get(k) for sm in samples] for k in keys}
+    fig = {}
+    for k, col in cols.items():
+        if None in col:
+            continue
+        x = np.array(col)
+        fig |= {f"{k}_mean": float(x.mean()), f"{k}_sigma": float(x.std(ddof=1)),
+                f"{k}_min": float(x.min()), f"{k}_max": float(x.max())}
+    if block == "bias_mirror":
+        if "ratio_mean" in fig:
+            fig["ratio_sigma_pct"] = 100 * fig["ratio_sigma"] / fig["ratio_mean"]
+    else:
+        # mismatch rows: the worst sample held against the same limits
+        fig |= {k: fig[f"{k}_{q}"] for k, q in (("gain_min_dB", "min"), ("S11_max_dB", "max"))
+                if f"{k}_{q}" in fig}
+    fig |= {"runs": runs, "runs_not_measured": len(failed), "samples": cols}
+    if failed:
+        benches = dict.fromkeys(b for f in failed for b in f)
+        fig["not_measured"] = {b: f"{sum(b in f for f in failed)} of {runs} samples not measured, "
+                                  f"first: {next(f[b] for f in failed if b in f)}" for b in benches}
+    return fig
 
 
 def mc_view(view: str = "schematic", stat: bool = False) -> str:
@@ -122,20 +198,7 @@ def run_mc(blocks, runs: int, jobs: int, seed0: int = 1, stat: bool = False,
         dut = dut_for(b) if dut_for else None
         samples = parallel(lambda i: mc_figures(b, seed0 + i, stat, dut, view),
                            range(runs), jobs, f"MC {kind} {view} {b}")
-        keys = samples[0].keys()
-        summary = {}
-        for k in keys:
-            x = np.array([sm[k] for sm in samples])
-            summary[k] = {"mean": float(x.mean()), "sigma": float(x.std(ddof=1)), "min": float(x.min()),
-                          "max": float(x.max()), "samples": x.tolist()}
-        fig = {f"{k}_{q}": v[q] for k, v in summary.items() for q in ("mean", "sigma", "min", "max")}
-        if b == "bias_mirror":
-            fig["ratio_sigma_pct"] = 100 * summary["ratio"]["sigma"] / summary["ratio"]["mean"]
-        else:
-            # mismatch rows: the worst sample held against the same limits
-            fig |= {"gain_min_dB": summary["gain_min_dB"]["min"], "S11_max_dB": summary["S11_max_dB"]["max"]}
-        fig["runs"] = runs
-        fig["samples"] = {k: v["samples"] for k, v in summary.items()}
+        fig = mc_summary(b, samples)
         save(b, mc_view(view, stat), f"tt_{runs}runs", fig)
         out[b] = fig
     return out

@@ -118,3 +118,38 @@ def test_ngspice_raises_iteration_limits_below_100_to_100(tmp_path):
     assert _options_shown(log)["itl1"] == 1
     assert int(re.search(r"Total iterations = (\d+)", log).group(1)) > 1
     assert float(re.search(r"v\(k\) = (\S+)", log).group(1)) == pytest.approx(0.852, abs=0.01)
+
+
+# --- the flow: a bench not measured leaves its figures out, keeps the others ------------------
+def test_bench_not_measured_keeps_the_other_benches():
+    """CR-LM with its bias diode MB at m=0: its operating point is singular (MB's drain node),
+    so where the mirror sits in CR-LM is not measured; before, ngspice's pseudo-transient op
+    gave V_use_cr_lm = 1.2 V silently. The mirror's own sweep and its use in CS-LD stay."""
+    fig = flow.measure(B.MIRROR, TT, overrides={"cr_lm": {"MB_M": 0}}, tag="runs")
+    assert set(fig["not_measured"]) == {"mirror_use_cr_lm"}
+    assert "singular matrix" in fig["not_measured"]["mirror_use_cr_lm"]
+    assert not {"V_use_cr_lm", "ratio_in_cr_lm", "comp_margin_in_cr_lm_V"} & set(fig)
+    checks = {c.parameter: c for c in spec.check(B.MIRROR, {("schematic", "tt"): fig})}
+    for row in ("ratio_in_cr_lm", "compliance_in_cr_lm"):
+        assert checks[row].value is None and not checks[row].passed
+    for row in ("ratio", "ratio_in_cs_ld", "compliance_in_cs_ld"):
+        assert checks[row].passed, checks[row]
+
+
+def test_mc_sample_not_measured_is_counted_not_dropped():
+    """A mirror whose reference diode is wired off iref (singular at MO's gate) as one sample of
+    three: the ratio's statistics and the ratio_sigma row are absent (not measured, fails), the
+    sample keeps its place as None, and runs_not_measured counts it. The two good samples
+    alone would give a ratio_sigma that passes."""
+    bad = netlist.render(B.MIRROR).replace("XMR iref iref vdd vdd", "XMR nc nc vdd vdd", 1)
+    samples = [flow.mc_figures(B.MIRROR, 1), flow.mc_figures(B.MIRROR, 2, dut=bad), flow.mc_figures(B.MIRROR, 3)]
+    assert set(samples[1]) == {"not_measured"}
+    fig = flow.mc_summary(B.MIRROR, samples)
+    assert fig["runs"] == 3 and fig["runs_not_measured"] == 1
+    assert fig["samples"]["ratio"][1] is None and None not in fig["samples"]["ratio"][::2]
+    assert not {"ratio_mean", "ratio_sigma", "ratio_sigma_pct"} & set(fig)
+    assert fig["not_measured"]["mirror"].startswith("1 of 3 samples not measured, first: mirror @ ")
+    row = next(c for c in spec.check(B.MIRROR, {("mmmc", "tt_3runs"): fig}) if c.parameter == "ratio_sigma")
+    assert row.value is None and not row.passed
+    good = flow.mc_summary(B.MIRROR, samples[::2])
+    assert good["runs_not_measured"] == 0 and good["ratio_sigma_pct"] < 1.0
