@@ -59,25 +59,66 @@ def _subst(text: str, params: dict[str, float], block: str) -> str:
 
 
 def parse(block: str, params: dict[str, float] | None = None,
-          overrides: dict[str, float] | None = None) -> Subckt:
-    """Parse the block template with its sizes substituted."""
+          overrides: dict[str, float] | None = None, path: Path | None = None) -> Subckt:
+    """Parse the block template (or `path`, a copy of it) with its sizes substituted.
+
+    Every line is used or refused: comments (*), blank lines, one `.subckt <block> pins`,
+    its `.ends`, and between them X lines whose kind is a kit device (KIT_DEVICES) or one of
+    the block's sub-blocks (SUBBLOCKS). Anything else (an R/C/V/B/... element, another dot
+    card, a `+` continuation, a line outside the subcircuit) would be left out of simulation,
+    CDL and layout alike, so it raises OltaError naming the file, line number and line."""
+    path = path or block_dir(block) / f"{block}.sp"
     p = dict(load_params(block) if params is None else params)
     p.update(overrides or {})
-    text = _subst((block_dir(block) / f"{block}.sp").read_text(), p, block)
-    name, pins, devs = None, [], []
-    for line in text.splitlines():
-        tok = line.split()
+    sub, done = None, False
+    for n, raw in enumerate(path.read_text().splitlines(), 1):
+        tok = raw.split()
         if not tok or tok[0].startswith("*"):
             continue
-        if tok[0].lower() == ".subckt":
-            name, pins = tok[1], tok[2:]
-        elif tok[0][0] in "Xx":
-            pos = [t for t in tok[1:] if "=" not in t]
-            kv = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
-            devs.append(Device(tok[0][1:], pos[-1], pos[:-1], {k: float(v) for k, v in kv.items()}))
-    if name != block:
-        raise OltaError(f"{block}.sp: first .subckt must be named {block}")
-    return Subckt(name, pins, devs)
+        at, word = (path, n, raw), tok[0].lower()
+        if word == ".subckt" and sub is None and len(tok) > 1:
+            sub = Subckt(tok[1], tok[2:], [])
+        elif word == ".ends" and sub is not None and not done and tok[1:] in ([], [sub.name]):
+            done = True
+        elif word[0] == "x" and sub is not None and not done:
+            sub.devices.append(_device(_subst(raw, p, block).split(), block, at))
+        else:
+            raise _refused(at, _refusal(word, sub, done))
+    if sub is None or sub.name != block:
+        raise OltaError(f"{path}: first .subckt must be named {block}")
+    if not done:
+        raise OltaError(f"{path}: .subckt {block} has no .ends")
+    return sub
+
+
+def _refusal(word: str, sub: Subckt | None, done: bool) -> str:
+    """Why parse() cannot use a line starting with `word`."""
+    if word in (".subckt", ".ends") or sub is None or done:
+        return "one .subckt ... .ends per block file, nothing outside it"
+    if word.startswith("+"):
+        return "continuation lines are not supported (one element per line)"
+    if word.startswith("."):
+        return "dot card not used by the one-source netlist"
+    return "element not allowed (only X lines of kit devices and sub-blocks)"
+
+
+def _refused(at: tuple, why: str) -> OltaError:
+    """One-line error naming file, line number and the line itself."""
+    path, n, raw = at
+    return OltaError(f"{path}:{n}: {why}: {raw.strip()}")
+
+
+def _device(tok: list[str], block: str, at: tuple) -> Device:
+    """One X line: X<name> nodes... kind name=value..."""
+    pos = [t for t in tok[1:] if "=" not in t]
+    kinds = KIT_DEVICES + tuple(SUBBLOCKS[block])
+    if not pos or pos[-1] not in kinds:
+        raise _refused(at, f"kind must be one of {', '.join(kinds)}")
+    try:
+        kv = {k: float(v) for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t)}
+    except ValueError:
+        raise _refused(at, "parameter value is not a number")
+    return Device(tok[0][1:], pos[-1], pos[:-1], kv)
 
 
 def devices(block: str, **kw) -> list[Device]:

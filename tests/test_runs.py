@@ -153,3 +153,34 @@ def test_mc_sample_not_measured_is_counted_not_dropped():
     assert row.value is None and not row.passed
     good = flow.mc_summary(B.MIRROR, samples[::2])
     assert good["runs_not_measured"] == 0 and good["ratio_sigma_pct"] < 1.0
+
+
+# --- the one-source parser refuses what it cannot use ------------------------------------------
+REFUSED = {"r": "element not allowed", "c": "element not allowed", "v": "element not allowed",
+           "b": "element not allowed", "param": "dot card not used", "continuation": "continuation lines",
+           "rhigh": "kind must be one of", "cs_ld": "kind must be one of",
+           "after_ends": "one .subckt ... .ends per block file"}
+
+
+@pytest.mark.parametrize("case", sorted(REFUSED))
+def test_parser_refuses_a_line_it_cannot_use(case):
+    """bias_mirror.sp with one line added (an R, C, V, B element, a dot card, a continuation,
+    an X line of a kit device the project does not use or of a block that is not a sub-block,
+    a device after .ends): OltaError naming the file, line number and line, on one line."""
+    path = CASES / f"bias_mirror_plus_{case}.sp"
+    n, line = next((i, ln) for i, ln in enumerate(path.read_text().splitlines(), 1)
+                   if ln.strip() and not ln.startswith("*")
+                   and ln not in (CASES.parent.parent / "blocks/bias_mirror/bias_mirror.sp").read_text().splitlines())
+    with pytest.raises(OltaError) as e:
+        netlist.parse(B.MIRROR, path=path)
+    msg = str(e.value)
+    assert msg.startswith(f"{path}:{n}: {REFUSED[case]}") and msg.endswith(f": {line.strip()}")
+    assert "\n" not in msg
+
+
+@pytest.mark.parametrize("block", netlist.BLOCK_NAMES)
+def test_real_blocks_parse_every_device_line(block):
+    """Every X line of the real block files becomes a device, nothing else is in them."""
+    text = (netlist.block_dir(block) / f"{block}.sp").read_text().splitlines()
+    names = [ln.split()[0][1:] for ln in text if ln[:1] in "Xx"]
+    assert [d.name for d in netlist.parse(block).devices] == names and names
