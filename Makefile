@@ -7,7 +7,7 @@ KPEX_STAMP := .venv-kpex/.installed
 JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: kpex all setup char size sim corners mc check rank signoff-sch layout drc lvs pex signoff frontier report bench test clean
+.PHONY: kpex all setup char size sim corners mc check rank signoff-sch layout drc lvs pex signoff frontier report release bench test clean
 
 all: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) all --jobs $(JOBS)
@@ -54,6 +54,9 @@ frontier: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) frontier --jobs $(JOBS)
 report: $(STAMP)
 	$(OLTA) report
+# refuses while unmet.yaml holds a row or any block fails a row in any sign-off view
+release: $(STAMP)
+	$(OLTA) release
 bench: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) bench --cold --jobs $(JOBS)
 test: $(STAMP) $(KPEX_STAMP)

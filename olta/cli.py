@@ -99,22 +99,48 @@ def cmd_mc(a):
 
 
 def cmd_check(a, required=()):
-    """Every result on disk against the datasheet; `required` views (or --require) that have
-    no result fail as 'not measured'."""
+    """Every result on disk against the datasheet, then against the one list of figures not
+    yet met (unmet.yaml): exit 0 when every failing row is listed, 1 on a failing row the list
+    does not hold or a listed row that now passes (stale). `required` views (or --require)
+    that have no result fail as 'not measured'; stale results are refused (exit 2)."""
     from . import flow, spec
     required = tuple(required) or tuple(getattr(a, "require", None) or ())
-    fails = 0
+    rows, checks = spec.load_unmet(), []
     for b in a.blocks:
         res = flow.load_all(b)
         if not res:
             raise OltaError(f"check: no results for {b} (run 'olta corners' / 'olta mc' first)")
-        checks = spec.check(b, res, required)
-        spec.write(b, checks)
-        print(spec.table(checks))
+        mine = spec.check(b, res, required)
+        spec.write(b, mine)
+        print(spec.table(mine))
         print()
-        fails += sum(not c.passed for c in checks)
-    print(f"check: {'all rows pass' if not fails else f'{fails} row(s) FAIL'}")
-    return 1 if fails else 0
+        checks += mine
+    fails = sum(not c.passed for c in checks)
+    print(f"check: {'all rows pass' if not fails else f'{fails} row(s) FAIL or NOT MEASURED'}")
+    print(spec.unmet_text(rows))
+    problems = spec.gate(checks, rows)
+    for line in problems:
+        print("check:", line)
+    return 1 if problems else 0
+
+
+def cmd_release(a):
+    """Refuses while unmet.yaml holds a row, or while any block misses a sign-off view or
+    fails a row; else writes build/release/olta-<version>.tar.gz from git HEAD."""
+    import subprocess
+    from importlib.metadata import version
+    from . import ROOT, flow, spec
+    if rows := spec.load_unmet():
+        print(spec.unmet_text(rows))
+        raise OltaError(f"release refused: unmet.yaml holds {len(rows)} figure(s) not yet met")
+    if cmd_check(a, ("schematic", flow.mc_view(), *flow.SIGNOFF_VIEWS)):
+        raise OltaError("release refused: the check does not pass")
+    tag = f"olta-{version('olta')}"
+    out = BUILD / "release" / f"{tag}.tar.gz"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    subprocess.run(["git", "archive", "--format=tar.gz", f"--prefix={tag}/", "-o", str(out), "HEAD"],
+                   cwd=ROOT, check=True)
+    print("release:", out)
 
 
 def cmd_rank(a):
@@ -309,6 +335,7 @@ def parser():
     s = add("check", cmd_check)
     s.add_argument("--require", nargs="*", default=[],
                    help="views that must have results (e.g. extracted extracted-mmmc)")
+    add("release", cmd_release, False)
     add("frontier", cmd_frontier, False)
     add("rank", cmd_rank, False)
     add("report", cmd_report, False)

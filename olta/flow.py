@@ -4,6 +4,7 @@ import json
 import os
 import time
 from dataclasses import replace
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -59,16 +60,79 @@ def sim_tag(view: str, dut: str | None) -> str:
     return view + (f"_{hashlib.sha1(dut.encode()).hexdigest()[:8]}" if dut else "")
 
 
+def kit_digest() -> str:
+    """sha256 of what the kit and the simulator bring to a result: every ngspice model library
+    and OSDI object of the kit, and the simulator's version line. A missing kit or ngspice is an
+    OltaError, so no result is accepted without them."""
+    from .pdk import models_dir, ngspice, osdi_files
+    import subprocess
+    h = hashlib.sha256()
+    for f in sorted(models_dir().glob("*")) + osdi_files():
+        h.update(f.name.encode() + f.read_bytes())
+    version = subprocess.run([ngspice(), "-v"], capture_output=True, text=True).stdout
+    h.update(next((ln for ln in version.splitlines() if "ngspice-" in ln), version).encode())
+    return h.hexdigest()
+
+
+_KIT_DIGEST: list[str] = []        # computed once per process
+
+
+def sources_digest(block: str) -> str:
+    """sha256 of the sources a block's results come from: the simulation netlists (one source
+    and sizes) of the block and of every block that uses it (the mirror is held where each LNA
+    uses it), the block's datasheet, the kit and the simulator."""
+    from . import netlist, spec
+    if not _KIT_DIGEST:
+        _KIT_DIGEST.append(kit_digest())
+    h = hashlib.sha256(_KIT_DIGEST[0].encode())
+    for b in (block, *netlist.users(block)):
+        h.update(netlist.render(b).encode())
+    spec.load(block)                                # a malformed datasheet is an error, not a digest
+    h.update((netlist.block_dir(block) / "spec.yaml").read_bytes())
+    return h.hexdigest()
+
+
+@lru_cache
+def _layout_digest(block: str, sources: str) -> str:
+    """Digest of the layout the current sources generate (built afresh, dates left out)."""
+    import tempfile
+    from .layout.blocks import build
+    from .verify.pex import gds_digest
+    with tempfile.TemporaryDirectory() as d:
+        return gds_digest(build(block, Path(d)))
+
+
+def provenance(block: str, view: str) -> dict:
+    """What a result of this view was measured on: the sources' digest, and for an extracted
+    view also the digest of the layout it was extracted from."""
+    src = sources_digest(block)
+    out = {"sources": src}
+    if base_view(view) != "schematic":
+        out["layout"] = _layout_digest(block, src)
+    return out
+
+
 def save(block: str, view: str, corner: str, fig: dict) -> None:
     p = RAW / block / view / f"{corner}.json"
     p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(json.dumps(fig))
+    p.write_text(json.dumps(fig | {"provenance": provenance(block, view)}))
 
 
 def load_all(block: str) -> dict[tuple[str, str], dict]:
-    out = {}
+    """Every result of a block on disk, {(view, corner): figures}. A result measured on other
+    sources (netlist, sizes, datasheet, kit, simulator; layout for an extracted view) than the
+    current ones is refused: OltaError naming them, so nothing is checked, ranked or reported
+    from a stale run."""
+    out, stale = {}, []
     for p in sorted((RAW / block).glob("*/*.json")):
-        out[(p.parent.name, p.stem)] = json.loads(p.read_text())
+        view, fig = p.parent.name, json.loads(p.read_text())
+        if fig.get("provenance") != provenance(block, view):
+            stale.append(f"{view}/{p.stem}")
+        out[(view, p.stem)] = fig
+    if stale:
+        raise OltaError(f"{block}: {len(stale)} stale result(s) in {RAW / block} ({', '.join(stale[:3])}"
+                        f"{' ...' if len(stale) > 3 else ''}): measured on other sources than the current "
+                        "netlist, sizes, datasheet, kit or layout; run them again (olta corners / mc / signoff)")
     return out
 
 

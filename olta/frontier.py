@@ -22,10 +22,10 @@ API
 """
 import json
 
-from . import BUILD
+from . import BUILD, OltaError
 from . import benches as B
 from . import spec
-from .flow import extracted_netlist
+from .flow import extracted_netlist, provenance
 from .pdk import TT, Corner
 from .spice import parallel
 from .tune import figures
@@ -75,7 +75,7 @@ def sweep(rf_l=RF_L_SWEEP, jobs: int = 4, write: bool = True) -> list[dict]:
         p["feasible"] = feasible(p)
     if write:
         OUT.parent.mkdir(parents=True, exist_ok=True)
-        OUT.write_text(json.dumps(pts, indent=1))
+        OUT.write_text(json.dumps({"provenance": provenance(BLOCK, "extracted"), "points": pts}, indent=1))
     return pts
 
 
@@ -92,7 +92,15 @@ def plot(pts: list[dict]) -> str:
 
 
 def load() -> list[dict]:
-    return json.loads(OUT.read_text()) if OUT.is_file() else []
+    """The last sweep's points ([] if none); a sweep of other sources than the current ones
+    (netlist, sizes, datasheet, kit, layout) is refused, as every result is (flow.load_all)."""
+    if not OUT.is_file():
+        return []
+    d = json.loads(OUT.read_text())
+    if not isinstance(d, dict) or d.get("provenance") != provenance(BLOCK, "extracted"):
+        raise OltaError(f"{OUT}: stale frontier sweep (other sources than the current ones): "
+                        "run 'olta frontier' again")
+    return d["points"]
 
 
 def table(pts: list[dict]) -> list[str]:

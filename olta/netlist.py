@@ -5,13 +5,13 @@ placeholders; `blocks/<b>/params.yaml` holds each size (hand value, value in use
 reason for any change). Simulation netlists, the LVS CDL and the layout
 generator all come from `devices()` / `render()` here.
 """
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
 
-from . import BLOCKS, OltaError
+from . import BLOCKS, OltaError, load_yaml
 
 BLOCK_NAMES = ("bias_mirror", "cs_ld", "cr_lm")
 SUBBLOCKS = {"cs_ld": ["bias_mirror"], "cr_lm": ["bias_mirror"], "bias_mirror": []}
@@ -40,13 +40,36 @@ def block_dir(block: str) -> Path:
     return BLOCKS / block
 
 
+PARAM_KEYS = {"hand", "value", "reason", "unit", "note"}
+
+
 def load_params(block: str, path: Path | None = None) -> dict[str, float]:
-    """Values in use from params.yaml: {NAME: value}."""
+    """Values in use from params.yaml: {NAME: value}. Each entry holds its hand value and the
+    value in use (numbers); a value that differs from its hand value carries its reason. Any
+    other form is one OltaError line naming the file and the entry."""
     path = path or block_dir(block) / "params.yaml"
     if not path.is_file():
         raise OltaError(f"{path} missing: run 'olta size' first")
-    data = yaml.safe_load(path.read_text()) or {}
-    return {k: float(v["value"] if isinstance(v, dict) else v) for k, v in data.items()}
+    data = load_yaml(path)
+    if not isinstance(data, dict) or not data:
+        raise OltaError(f"{path}: expected a mapping NAME: {{hand, value, reason}}")
+    return {k: _param_value(path, k, v) for k, v in data.items()}
+
+
+def _param_value(path: Path, name: str, e) -> float:
+    def bad(msg):
+        raise OltaError(f"{path}: {name}: {msg}")
+    if not isinstance(e, dict):
+        bad("expected {hand: <number>, value: <number>, reason: <text>}")
+    if unknown := set(e) - PARAM_KEYS:
+        bad(f"unknown key '{sorted(unknown)[0]}' (known: {', '.join(sorted(PARAM_KEYS))})")
+    for k in ("hand", "value"):
+        v = e.get(k)
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            bad(f"{k} must be a number, got {v!r}")
+    if e["value"] != e["hand"] and not str(e.get("reason") or "").strip():
+        bad(f"value {e['value']} differs from the hand value {e['hand']} without a reason")
+    return float(e["value"])
 
 
 def _subst(text: str, params: dict[str, float], block: str) -> str:
@@ -82,6 +105,11 @@ def parse(block: str, params: dict[str, float] | None = None,
 
 def devices(block: str, **kw) -> list[Device]:
     return parse(block, **kw).devices
+
+
+def users(block: str) -> list[str]:
+    """The blocks that instantiate `block` as a sub-block."""
+    return [b for b in BLOCK_NAMES if block in SUBBLOCKS[b]]
 
 
 def _fmt(params: dict[str, float]) -> str:

@@ -2,7 +2,7 @@
 import json
 import math
 
-from . import BUILD, ROOT, flow, frontier, plots, rank, spec
+from . import BUILD, ROOT, OltaError, flow, frontier, plots, rank, spec
 from . import benches as B
 from .netlist import block_dir
 
@@ -65,16 +65,19 @@ def _val(c) -> str:
 
 
 def _tt_worst(rows: list) -> tuple:
-    """(tt row, worst-margin row, all pass) of one parameter in one view; (None,)*2 if not run."""
+    """(tt row, worst-margin row, verdict) of one parameter in one view; (None,)*3 if not run.
+    The verdict: 'pass', 'FAIL' (a row measured past its limit) or 'NOT MEASURED'."""
     if not rows:
         return None, None, None
     tt = next((c for c in rows if c.corner.startswith(TT_NAME)), rows[0])
     w = min(rows, key=lambda c: -math.inf if c.margin is None else c.margin)
-    return tt, w, all(c.passed for c in rows)
+    status = {c.status for c in rows}
+    ok = "FAIL" if "fail" in status else ("NOT MEASURED" if "not measured" in status else "pass")
+    return tt, w, ok
 
 
 def _verdict(ok) -> str:
-    return "not run" if ok is None else ("pass" if ok else "FAIL")
+    return "not run" if ok is None else ok
 
 
 def _pair_table(checks: list, sch: str, ext: str | None) -> list[str]:
@@ -238,6 +241,7 @@ def datasheet(block: str) -> str:
            "corners and Monte Carlo) on the schematic and on the extracted layout (klayout-pex RC, "
            "`olta signoff`). Limits in use beside the brief's figures; 'shift at tt' is extracted "
            "minus schematic, the cost of the layout parasitics.", "", _layout_line(block), ""]
+    out += _conditions(sp)
     for sch, ext in PAIRS:
         out += _pair_table(checks, sch, ext)
     if block in flow.LNAS and (m := _match_rows(block, res)):
@@ -252,6 +256,17 @@ def datasheet(block: str) -> str:
     imgs = sorted((ROOT / "docs" / "img").glob(f"{block}_*.png"))
     out += [f"![{p.stem}](../../docs/img/{p.name})" for p in imgs]
     return "\n".join(out) + "\n"
+
+
+def _conditions(sp: dict) -> list[str]:
+    """The datasheet's bench conditions and its limit convention, as the benches use them."""
+    c = sp["conditions"]
+    fmt = lambda v: ", ".join(f"{k} {fmt(x)}" for k, x in v.items()) if isinstance(v, dict) else (
+        " / ".join(fmt(x) for x in v) if isinstance(v, list) else f"{v:g}" if isinstance(v, (int, float)) else str(v))
+    out = ["## Conditions", ""]
+    out += [f"- {k}: {fmt(v)}" for k, v in c.items() if k != "notes"]
+    out += [f"- {k}: {' '.join(v.split())}" for k, v in c.get("notes", {}).items()]
+    return out + ["", f"Limits: {' '.join(sp['limits']['convention'].split())}", ""]
 
 
 def _noise_table(tt: dict | None) -> list[str]:
@@ -379,7 +394,21 @@ def layout_views() -> list:
             for b in ("bias_mirror", *flow.LNAS) if (g := BUILD / "layout" / f"{b}.gds").is_file()]
 
 
+REPORT_VIEWS = ("schematic", flow.mc_view(), *flow.SIGNOFF_VIEWS)   # what the committed docs show
+
+
+def _ready() -> None:
+    """The committed docs are only rewritten from a whole, current run: every block with fresh
+    results (flow.load_all refuses stale ones) in every view the report shows."""
+    for b in ("bias_mirror", *flow.LNAS):
+        missing = [v for v in REPORT_VIEWS if v not in {vw for vw, _ in flow.load_all(b)}]
+        if missing:
+            raise OltaError(f"report: {b} has no results in {', '.join(missing)}: the docs are left as "
+                            "they are (run 'make' or the missing stages first)")
+
+
 def write_all() -> list[str]:
+    _ready()
     make_plots()
     layout_views()
     paths = []

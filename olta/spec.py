@@ -1,26 +1,146 @@
-"""The specification as data, and the one checker that holds every figure against it."""
+"""The specification as data, and the one checker that holds every figure against it.
+
+A datasheet (`blocks/<b>/spec.yaml`) is validated on every load: known keys only, numeric limits
+(min < max), a resolution for every row's unit, structured bench conditions. Any error is one
+line naming the file and the row. Each checked row has a status: 'pass', 'fail' (measured, past
+a limit) or 'not measured' (no finite figure), which also fails.
+"""
 import json
 import math
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
-import yaml
-
-from . import BUILD, OltaError
+from . import BUILD, ROOT, OltaError, load_yaml
 from .netlist import block_dir
+
+TOP_KEYS = {"block", "description", "limits", "conditions", "parameters"}
+ROW_KEYS = {"name", "description", "measure", "unit", "min", "max", "brief", "revision", "view", "note"}
+ROW_REQUIRED = {"name", "measure", "unit", "brief"}
+REVISION_KEYS = {"min", "max", "reason"}
+LIMITS_KEYS = {"convention", "resolution"}
+ROW_VIEWS = {"mc"}              # a row's `view`: absent (every corner view) or mc (every MC view)
+# bench conditions: key -> kind ('num', 'pair' of increasing numbers, 'map' of numbers or names,
+# 'corners' list, 'text' map); the first set is what every bench needs
+CONDITIONS = {"vdd_V": "num", "iref_uA": "num", "pvt": "pvt", "passive_corner": "map",
+              "ci_corners": "corners", "source_ohm": "num", "load_fF": "num", "band_GHz": "pair",
+              "stability_GHz": "pair", "bench_parts": "parts", "output": "map", "notes": "text"}
+CONDITIONS_REQUIRED = {"vdd_V", "iref_uA", "pvt", "passive_corner", "ci_corners"}
+CORNER_KEYS = ("mos", "temp_C", "vdd_V")
+STATUS = ("pass", "fail", "not measured")
+
+
+def _num(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+class _Schema:
+    """Collects nothing: the first error raises, one line naming the file and where."""
+
+    def __init__(self, path: Path):
+        self.path = path
+
+    def fail(self, where: str, msg: str):
+        raise OltaError(f"{self.path}: {where}: {msg}")
+
+    def keys(self, where: str, d, known: set, required: set = frozenset()):
+        if not isinstance(d, dict):
+            self.fail(where, f"expected a mapping, got {type(d).__name__}")
+        for k in d:
+            if k not in known:
+                self.fail(where, f"unknown key '{k}' (known: {', '.join(sorted(known))})")
+        for k in sorted(required - set(d)):
+            self.fail(where, f"missing key '{k}'")
+
+    def limits(self, where: str, d: dict, need_one: bool = True):
+        for side in ("min", "max"):
+            if side in d and not _num(d[side]):
+                self.fail(where, f"{side} must be a number, got {d[side]!r}")
+        if need_one and "min" not in d and "max" not in d:
+            self.fail(where, "no limit: give min and/or max")
+        if "min" in d and "max" in d and not d["min"] < d["max"]:
+            self.fail(where, f"min {d['min']} must be below max {d['max']}")
+
+
+def validate(data, path: Path) -> dict:
+    """The datasheet's data if it is well formed, else OltaError (one line)."""
+    s = _Schema(path)
+    s.keys("top level", data, TOP_KEYS, TOP_KEYS)
+    if data["block"] != path.parent.name:
+        s.fail("block", f"'{data['block']}' is not the folder's block '{path.parent.name}'")
+    s.keys("limits", data["limits"], LIMITS_KEYS, LIMITS_KEYS)
+    res = data["limits"]["resolution"]
+    if not isinstance(res, dict) or not all(_num(v) and v > 0 for v in res.values()):
+        s.fail("limits.resolution", "expected {unit: positive step}")
+    _conditions(s, data["conditions"])
+    rows = data["parameters"]
+    if not isinstance(rows, list) or not rows:
+        s.fail("parameters", "expected a non-empty list of rows")
+    seen = set()
+    for i, row in enumerate(rows):
+        where = f"row {row.get('name', i + 1) if isinstance(row, dict) else i + 1}"
+        s.keys(where, row, ROW_KEYS, ROW_REQUIRED)
+        if row["name"] in seen:
+            s.fail(where, "duplicate row name")
+        seen.add(row["name"])
+        s.limits(where, row)
+        if "revision" in row:
+            rev = row["revision"]
+            s.keys(f"{where} revision", rev, REVISION_KEYS, {"reason"})
+            s.limits(f"{where} revision", rev)
+            if not str(rev["reason"]).strip():
+                s.fail(f"{where} revision", "a revised limit needs its engineering reason")
+            lo, hi = rev.get("min", row.get("min")), rev.get("max", row.get("max"))
+            if lo is not None and hi is not None and not lo < hi:
+                s.fail(f"{where} revision", f"min {lo} must be below max {hi}")
+        if row.get("view", None) is not None and row["view"] not in ROW_VIEWS:
+            s.fail(where, f"view '{row['view']}' unknown (omit it, or one of {', '.join(ROW_VIEWS)})")
+        if row["unit"] not in res:
+            s.fail(where, f"unit '{row['unit']}' has no resolution in limits.resolution")
+    return data
+
+
+def _conditions(s: _Schema, c) -> None:
+    s.keys("conditions", c, set(CONDITIONS), CONDITIONS_REQUIRED)
+    for k, v in c.items():
+        where, kind = f"conditions.{k}", CONDITIONS[k]
+        if kind == "num" and not _num(v):
+            s.fail(where, f"expected a number, got {v!r}")
+        elif kind == "pair" and not (isinstance(v, list) and len(v) == 2 and all(map(_num, v)) and v[0] < v[1]):
+            s.fail(where, f"expected [low, high] numbers, low < high, got {v!r}")
+        elif kind == "pvt":
+            s.keys(where, v, set(CORNER_KEYS), set(CORNER_KEYS))
+            if not all(isinstance(x, list) and x for x in v.values()):
+                s.fail(where, "expected a non-empty list per key")
+        elif kind == "corners":
+            if not isinstance(v, list) or not v:
+                s.fail(where, "expected a non-empty list of corners")
+            for i, corner in enumerate(v):
+                s.keys(f"{where}[{i}]", corner, set(CORNER_KEYS), set(CORNER_KEYS))
+        elif kind == "map":
+            s.keys(where, v, set(v) if isinstance(v, dict) else set())
+        elif kind == "parts":
+            s.keys(where, v, set(v) if isinstance(v, dict) else set())
+            for part, vals in v.items():
+                if not isinstance(vals, dict) or not all(map(_num, vals.values())):
+                    s.fail(f"{where}.{part}", "expected {quantity_unit: number}")
+        elif kind == "text" and not (isinstance(v, dict) and all(isinstance(x, str) for x in v.values())):
+            s.fail(where, "expected {topic: text}")
 
 
 def load(block: str) -> dict:
     path = block_dir(block) / "spec.yaml"
-    if not path.is_file():
-        raise OltaError(f"{path} missing")
-    return yaml.safe_load(path.read_text())
+    return validate(load_yaml(path), path)
 
 
 def limits(row: dict) -> tuple[float | None, float | None]:
     """Limit in use: a revision replaces the brief-derived limit, never silently."""
     rev = row.get("revision") or {}
     return rev.get("min", row.get("min")), rev.get("max", row.get("max"))
+
+
+def resolution(block: str, row: dict) -> float:
+    """The datasheet's resolution step for this row's unit (the convention in its header)."""
+    return load(block)["limits"]["resolution"][row["unit"]]
 
 
 @dataclass
@@ -35,23 +155,28 @@ class Check:
     unit: str
     brief: str
     margin: float | None
-    passed: bool
+    status: str
+
+    @property
+    def passed(self) -> bool:
+        return self.status == "pass"
 
 
 def check_one(block: str, view: str, corner: str, row: dict, figures: dict) -> Check:
-    """A figure that was not measured (missing or NaN) fails: nothing passes unmeasured."""
+    """Inclusive limits (the datasheet header's convention). A figure that was not measured
+    (missing or not finite) is 'not measured', which fails: nothing passes unmeasured."""
     lo, hi = limits(row)
     v = figures.get(row["measure"])
-    measured = isinstance(v, (int, float)) and math.isfinite(v)
+    measured = _num(v)
     margins = []
     if measured and lo is not None:
         margins.append(v - lo)
     if measured and hi is not None:
         margins.append(hi - v)
     margin = min(margins) if margins else None
-    ok = measured and (margin is None or margin >= 0)
+    status = "not measured" if not measured else ("pass" if margin >= 0 else "fail")
     return Check(block, view, corner, row["name"], float(v) if measured else None, lo, hi,
-                 row.get("unit", ""), str(row.get("brief", "")), margin, bool(ok))
+                 row["unit"], str(row["brief"]), margin, status)
 
 
 def is_mc(view: str) -> bool:
@@ -84,13 +209,16 @@ def fmt(x, nd=3) -> str:
     return "-" if x is None else f"{x:.{nd}g}"
 
 
+RESULT_WORD = {"pass": "pass", "fail": "FAIL", "not measured": "NOT MEASURED"}
+
+
 def table(checks: list[Check]) -> str:
     head = f"{'block':<12}{'view':<16}{'corner':<18}{'parameter':<15}{'value':>10}{'limit':>16}  {'brief':<28}{'margin':>9}  result"
     lines = [head, "-" * len(head)]
     for c in checks:
         lim = f"{fmt(c.min)}..{fmt(c.max)}"
         lines.append(f"{c.block:<12}{c.view:<16}{c.corner:<18}{c.parameter:<15}{fmt(c.value, 4):>10}"
-                     f"{lim:>16}  {c.brief[:28]:<28}{fmt(c.margin):>9}  {'pass' if c.passed else 'FAIL'}")
+                     f"{lim:>16}  {c.brief[:28]:<28}{fmt(c.margin):>9}  {RESULT_WORD[c.status]}")
     return "\n".join(lines)
 
 
@@ -99,3 +227,59 @@ def write(block: str, checks: list[Check], out_dir=None) -> None:
     path = Path(out_dir or BUILD / "results") / f"{block}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps([asdict(c) | {"pass": c.passed} for c in checks], indent=1))
+
+
+# --- the one list of figures not yet met (unmet.yaml) ----------------------------------
+UNMET = ROOT / "unmet.yaml"
+UNMET_KEYS = {"block", "view", "corner", "figure", "value", "limit", "reason"}
+ANY_CORNER = "*"                # a listed row for every corner of its view
+
+
+def load_unmet(path: Path | None = None) -> list[dict]:
+    """The rows of the one list: block, view, corner (or '*'), figure (a datasheet row name),
+    value, limit, reason. A malformed row is one OltaError line."""
+    path = path or UNMET
+    rows = load_yaml(path) or []
+    if not isinstance(rows, list):
+        raise OltaError(f"{path}: expected a list of rows")
+    for i, r in enumerate(rows, 1):
+        if not isinstance(r, dict) or set(r) != UNMET_KEYS:
+            raise OltaError(f"{path}: row {i}: expected exactly the keys {', '.join(sorted(UNMET_KEYS))}")
+        if not str(r["reason"]).strip():
+            raise OltaError(f"{path}: row {i}: a figure not yet met needs its reason")
+    return rows
+
+
+def _listed(row: dict, c: Check) -> bool:
+    return (row["block"], row["view"], row["figure"]) == (c.block, c.view, c.parameter) \
+        and row["corner"] in (c.corner, ANY_CORNER)
+
+
+def reconcile(checks: list[Check], rows: list[dict]) -> tuple[list[Check], list[dict]]:
+    """(failing checks the list does not hold, listed rows that were checked here and now pass
+    at every corner they name: stale). Listed rows this run did not check are neither."""
+    unlisted = [c for c in checks if not c.passed and not any(_listed(r, c) for r in rows)]
+    stale = []
+    for r in rows:
+        hits = [c for c in checks if _listed(r, c)]
+        if hits and all(c.passed for c in hits):
+            stale.append(r)
+    return unlisted, stale
+
+
+def gate(checks: list[Check], rows: list[dict] | None = None) -> list[str]:
+    """What fails the gate, one line each: a failing row the one list does not hold, a listed
+    row that now passes (stale). Empty when every failure is listed and every listing true."""
+    unlisted, stale = reconcile(checks, load_unmet() if rows is None else rows)
+    return ([f"{c.block} {c.view} {c.corner} {c.parameter}: {c.status} ({fmt(c.value, 4)}, limit "
+             f"{fmt(c.min)}..{fmt(c.max)}) is not in unmet.yaml" for c in unlisted]
+            + [f"unmet.yaml lists {r['block']} {r['view']} {r['corner']} {r['figure']}, which now passes "
+               "(stale row)" for r in stale])
+
+
+def unmet_text(rows: list[dict]) -> str:
+    if not rows:
+        return "Figures not yet met (unmet.yaml): none"
+    return "Figures not yet met (unmet.yaml):\n" + "\n".join(
+        f"  {r['block']} {r['view']} {r['corner']} {r['figure']}: {r['value']} (limit {r['limit']}): {r['reason']}"
+        for r in rows)

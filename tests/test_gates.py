@@ -1,0 +1,292 @@
+"""Gates that bite: every datasheet limit pinned on each side (generated from the datasheets,
+so a new row or block gets its cases with no new test code), the datasheet and params schema,
+the one list of figures not yet met, and no pass on stale or missing inputs."""
+import math
+import shutil
+import subprocess
+import sys
+
+import pytest
+import yaml
+
+from conftest import ROOT
+from olta import OltaError, flow, load_yaml, netlist, spec
+
+SIDES = ("min", "max")
+CORNER_VIEWS = ("schematic", "extracted")          # every corner row holds in both views
+MC_VIEWS = (flow.mc_view(), flow.mc_view("extracted"))
+
+
+def _row_sides():
+    for b in netlist.BLOCK_NAMES:
+        for r in spec.load(b)["parameters"]:
+            for side, lim in zip(SIDES, spec.limits(r)):
+                if lim is not None:
+                    for view in (MC_VIEWS if r.get("view") == "mc" else CORNER_VIEWS):
+                        yield pytest.param(b, r["name"], side, view, id=f"{b}-{r['name']}-{side}-{view}")
+
+
+def _passing(rows: list[dict], view: str) -> dict:
+    """Every applicable row's figure on one of its own limits (inclusive: a pass)."""
+    return {r["measure"]: next(x for x in spec.limits(r) if x is not None)
+            for r in rows if spec.applies(r, view)}
+
+
+@pytest.mark.parametrize("block,name,side,view", list(_row_sides()))
+def test_limit_edge(block, name, side, view):
+    """On the limit passes with zero margin; one resolution step past it fails, measured (not
+    'not measured'), with a margin of minus one step; no other row moves."""
+    rows = spec.load(block)["parameters"]
+    row = next(r for r in rows if r["name"] == name)
+    lim = spec.limits(row)[SIDES.index(side)]
+    step = spec.resolution(block, row)
+    past = lim - step if side == "min" else lim + step
+
+    def checked(value):
+        figs = _passing(rows, view) | {row["measure"]: value}
+        return {c.parameter: c for c in spec.check(block, {(view, "c0"): figs})}
+    at, beyond = checked(lim), checked(past)
+    assert at[name].status == "pass" and at[name].margin == pytest.approx(0, abs=1e-12), at[name]
+    assert beyond[name].status == "fail" and beyond[name].value == past, beyond[name]
+    assert beyond[name].margin == pytest.approx(-step, rel=1e-6), beyond[name]
+    assert all(c.passed for n, c in at.items()) and all(c.passed for n, c in beyond.items() if n != name)
+
+
+@pytest.mark.parametrize("block", netlist.BLOCK_NAMES)
+def test_unmeasured_is_told_from_failed(block):
+    """A missing or non-finite figure is 'not measured' (which fails), never a pass; the table
+    says so in its own words."""
+    for r in spec.load(block)["parameters"]:
+        view = MC_VIEWS[0] if r.get("view") == "mc" else CORNER_VIEWS[0]
+        for figs in ({}, {r["measure"]: math.nan}, {r["measure"]: math.inf}, {r["measure"]: "12"}):
+            c = spec.check_one(block, view, "c0", r, figs)
+            assert c.status == "not measured" and not c.passed and c.value is None, (r["name"], figs)
+    assert "NOT MEASURED" in spec.table([c])
+
+
+# --- datasheet and params schema -------------------------------------------------------------
+def _spec_copy(tmp_path, block="cs_ld"):
+    d = tmp_path / block
+    d.mkdir()
+    return d / "spec.yaml", yaml.safe_load((netlist.block_dir(block) / "spec.yaml").read_text())
+
+
+def _row(data, name):
+    return next(r for r in data["parameters"] if r["name"] == name)
+
+
+SPEC_FAULTS = {   # mutation of cs_ld's datasheet -> words the one-line error must hold
+    "limit line deleted": (lambda d: _row(d, "S11").pop("max"), "row S11: no limit"),
+    "max misspelt Max": (lambda d: _row(d, "S11").update(Max=_row(d, "S11").pop("max")), "row S11: unknown key 'Max'"),
+    "min above max": (lambda d: _row(d, "IM3_slope").update(min=3.4), "row IM3_slope: min 3.4 must be below max"),
+    "min equal max": (lambda d: _row(d, "IM3_slope").update(min=3.3), "row IM3_slope: min 3.3 must be below max"),
+    "limit as text": (lambda d: _row(d, "gain").update(min="15 dB"), "row gain: min must be a number"),
+    "unknown row key": (lambda d: _row(d, "NF").update(tol=0.1), "row NF: unknown key 'tol'"),
+    "row without unit": (lambda d: _row(d, "NF").pop("unit"), "row NF: missing key 'unit'"),
+    "unit without resolution": (lambda d: _row(d, "NF").update(unit="dBx"), "row NF: unit 'dBx' has no resolution"),
+    "duplicate row": (lambda d: d["parameters"].append(dict(_row(d, "NF"))), "row NF: duplicate row name"),
+    "revision without reason": (lambda d: _row(d, "f0")["revision"].pop("reason"), "row f0 revision: missing key 'reason'"),
+    "revision reversed": (lambda d: _row(d, "f0")["revision"].update(min=2.6), "row f0 revision: min 2.6 must be below max"),
+    "unknown view": (lambda d: _row(d, "NF").update(view="corners"), "row NF: view 'corners' unknown"),
+    "unknown top key": (lambda d: d.update(limit={}), "top level: unknown key 'limit'"),
+    "no conditions pvt": (lambda d: d["conditions"].pop("pvt"), "conditions: missing key 'pvt'"),
+    "band reversed": (lambda d: d["conditions"].update(band_GHz=[2.4835, 2.40]), "conditions.band_GHz: expected [low, high]"),
+    "free-text condition": (lambda d: d["conditions"].update(corners="mos tt/ss/ff"), "conditions: unknown key 'corners'"),
+    "corner without supply": (lambda d: d["conditions"]["ci_corners"][0].pop("vdd_V"), "conditions.ci_corners[0]: missing key 'vdd_V'"),
+    "wrong block name": (lambda d: d.update(block="cr_lm"), "block: 'cr_lm' is not the folder's block"),
+}
+
+
+@pytest.mark.parametrize("fault", SPEC_FAULTS)
+def test_datasheet_schema_rejects(fault, tmp_path):
+    path, data = _spec_copy(tmp_path)
+    spec.validate(data, path)                      # the datasheet as committed is valid
+    mutate, words = SPEC_FAULTS[fault]
+    mutate(data)
+    with pytest.raises(OltaError) as e:
+        spec.validate(data, path)
+    msg = str(e.value)
+    assert words in msg and str(path) in msg and "\n" not in msg, msg
+
+
+def test_yaml_syntax_error_is_one_line_naming_the_file(tmp_path):
+    path = tmp_path / "spec.yaml"
+    path.write_text("block: cs_ld\nparameters:\n  - name: S11\n   max: -10\n")
+    with pytest.raises(OltaError) as e:
+        load_yaml(path)
+    assert str(e.value).startswith(f"{path}:4: YAML syntax error") and "\n" not in str(e.value), e.value
+
+
+PARAM_FAULTS = {   # mutation of one params.yaml entry -> words the one-line error must hold
+    "value as text": (lambda e: e.update(value="2u"), "value must be a number"),
+    "no value": (lambda e: e.pop("value"), "value must be a number"),
+    "unknown key": (lambda e: e.update(Value=1.0), "unknown key 'Value'"),
+    "changed without reason": (lambda e: (e.pop("reason", None), e.update(value=e["hand"] * 2)), "without a reason"),
+    "bare number": (None, "expected {hand"),
+}
+
+
+@pytest.mark.parametrize("fault", PARAM_FAULTS)
+def test_params_schema_rejects(fault, tmp_path):
+    data = yaml.safe_load((netlist.block_dir("cs_ld") / "params.yaml").read_text())
+    mutate, words = PARAM_FAULTS[fault]
+    if mutate:
+        mutate(data["M1_W"])
+    else:
+        data["M1_W"] = 2e-5
+    path = tmp_path / "params.yaml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(OltaError) as e:
+        netlist.load_params("cs_ld", path)
+    assert f"{path}: M1_W: " in str(e.value) and words in str(e.value) and "\n" not in str(e.value), e.value
+
+
+# --- the one list of figures not yet met -------------------------------------------------------
+def _mirror_check(value: float, corner="c0") -> spec.Check:
+    row = _row(spec.load("bias_mirror"), "ratio")
+    return spec.check_one("bias_mirror", "schematic", corner, row, {"ratio": value})
+
+
+def _listing(corner="c0", figure="ratio"):
+    return {"block": "bias_mirror", "view": "schematic", "corner": corner, "figure": figure,
+            "value": 4.6, "limit": ">= 4.75", "reason": "planted"}
+
+
+def test_unlisted_failure_and_stale_listing_fail_the_gate():
+    bad, good = _mirror_check(4.6), _mirror_check(5.0)
+    assert spec.gate([bad], []) and "not in unmet.yaml" in spec.gate([bad], [])[0]
+    assert spec.gate([bad], [_listing()]) == []                       # listed failure: the gate holds
+    assert spec.gate([bad], [_listing(spec.ANY_CORNER)]) == []
+    assert "stale" in spec.gate([good], [_listing()])[0]              # listed, now passes
+    assert spec.gate([good], [_listing("other")]) == []               # listed, not run here
+    assert spec.gate([bad], [_listing(figure="headroom")])            # another row's listing
+
+
+def test_unmet_list_rows_are_validated(tmp_path):
+    path = tmp_path / "unmet.yaml"
+    path.write_text(yaml.safe_dump([_listing() | {"reason": " "}]))
+    with pytest.raises(OltaError, match="needs its reason"):
+        spec.load_unmet(path)
+    path.write_text(yaml.safe_dump([{k: v for k, v in _listing().items() if k != "limit"}]))
+    with pytest.raises(OltaError, match="expected exactly the keys"):
+        spec.load_unmet(path)
+
+
+def test_check_exit_code_follows_the_list(tmp_path, monkeypatch, capsys):
+    """olta check: exit 1 on an unlisted failure, 0 when the failure is listed (printing the
+    list), 1 when a listed row passes."""
+    from olta import cli
+    blocks = _fresh_mirror(tmp_path, monkeypatch, ratio=4.6)
+    unmet = tmp_path / "unmet.yaml"
+    monkeypatch.setattr(spec, "UNMET", unmet)
+    args = cli.parser().parse_args(["check", "--blocks", "bias_mirror"])
+    unmet.write_text("[]\n")
+    assert cli.cmd_check(args) == 1
+    unmet.write_text(yaml.safe_dump([_listing(flow.TT.name)]))
+    assert cli.cmd_check(args) == 0
+    assert "bias_mirror schematic tt_27C_1.2V ratio: 4.6" in capsys.readouterr().out
+    flow.save("bias_mirror", "schematic", flow.TT.name, _mirror_figs(5.0))
+    assert cli.cmd_check(args) == 1 and "stale row" in capsys.readouterr().out
+    assert blocks
+
+
+# --- no stale or silent result -----------------------------------------------------------------
+def _mirror_figs(ratio: float) -> dict:
+    rows = spec.load("bias_mirror")["parameters"]
+    return _passing(rows, "schematic") | {"ratio": ratio}
+
+
+def _fresh_mirror(tmp_path, monkeypatch, ratio=5.0):
+    """A copy of the block folders and one fresh mirror result on it (computed, not simulated:
+    these tests are about provenance, not figures)."""
+    blocks, raw = tmp_path / "blocks", tmp_path / "raw"
+    shutil.copytree(netlist.block_dir("bias_mirror").parent, blocks)
+    monkeypatch.setattr(netlist, "BLOCKS", blocks)
+    monkeypatch.setattr(flow, "RAW", raw)
+    monkeypatch.setenv("OLTA_BLOCKS", str(blocks))
+    monkeypatch.setenv("OLTA_RESULTS", str(raw))
+    flow.save("bias_mirror", "schematic", flow.TT.name, _mirror_figs(ratio))
+    return blocks
+
+
+def _olta(*args, env=None):
+    p = subprocess.run([sys.executable, "-m", "olta.cli", *args], capture_output=True, text=True,
+                       cwd=ROOT, env=env)
+    return p.returncode, p.stdout, p.stderr
+
+
+def _env(**kw):
+    import os
+    return dict(os.environ, **kw)
+
+
+def test_check_passes_on_fresh_results(tmp_path, monkeypatch):
+    """The baseline the probes below break: the same fresh result, checked by the CLI, passes."""
+    _fresh_mirror(tmp_path, monkeypatch)
+    rc, out, err = _olta("check", "--blocks", "bias_mirror", env=_env())
+    assert rc == 0 and "all rows pass" in out, (out, err)
+
+
+def _break_params(blocks):
+    (blocks / "bias_mirror" / "params.yaml").write_text("MU_W: {value: 4.0e-6, hand: 4.0e-6\n")
+
+
+def _resize(blocks):
+    p = blocks / "bias_mirror" / "params.yaml"
+    p.write_text(p.read_text().replace("MU_W: {value: 4.0e-6, hand: 4.0e-6", "MU_W: {value: 4.5e-6, hand: 4.5e-6"))
+
+
+def _loosen_datasheet(blocks):
+    p = blocks / "bias_mirror" / "spec.yaml"
+    p.write_text(p.read_text().replace("min: 4.75", "min: 4.7", 1))
+
+
+def _misspell_datasheet(blocks):
+    p = blocks / "bias_mirror" / "spec.yaml"
+    p.write_text(p.read_text().replace("    max: 5.25", "    Max: 5.25", 1))
+
+
+PROBES = {   # what is broken -> (how, env changes, words of the one-line error)
+    "params.yaml broken": (_break_params, {}, "params.yaml:"),
+    "sizes changed since the run": (_resize, {}, "stale result"),
+    "datasheet changed since the run": (_loosen_datasheet, {}, "stale result"),
+    "datasheet limit misspelt": (_misspell_datasheet, {}, "unknown key 'Max'"),
+    "kit missing": (None, {"PDK_ROOT": "/tmp/nokit"}, "kit not found"),
+    "ngspice missing": (None, {"PATH": "/nonexistent"}, "ngspice not found"),
+}
+
+
+@pytest.mark.parametrize("probe", PROBES)
+def test_check_and_rank_refuse(probe, tmp_path, monkeypatch):
+    """olta check and olta rank never pass on results they cannot trust: a broken or changed
+    source, a missing kit or simulator is an error (exit 2, one line on stderr)."""
+    blocks = _fresh_mirror(tmp_path, monkeypatch)
+    flow.save("cs_ld", "schematic", flow.TT.name, {"FOM": 1.0})
+    how, env, words = PROBES[probe]
+    if how:
+        how(blocks)
+    for cmd in (["check", "--blocks", "bias_mirror"], ["rank"]):
+        if cmd == ["rank"] and probe in ("datasheet changed since the run", "datasheet limit misspelt"):
+            continue          # the mirror's datasheet: rank reads the LNAs only
+        rc, out, err = _olta(*cmd, env=_env(**env))
+        assert rc == 2 and words in err and len(err.strip().splitlines()) == 1, (cmd, rc, out, err)
+
+
+def test_report_never_overwrites_docs_with_an_empty_run(tmp_path, monkeypatch):
+    from olta import report
+    monkeypatch.setattr(flow, "RAW", tmp_path / "raw")
+    monkeypatch.setattr(report, "ROOT", tmp_path)
+    with pytest.raises(OltaError, match="docs are left as they are"):
+        report.write_all()
+    assert not (tmp_path / "docs").exists()
+
+
+def test_stale_extracted_result_is_refused_when_the_layout_changes(tmp_path, monkeypatch):
+    """An extracted result is held to the layout too: the same sources but another layout
+    digest (a generator edit) make it stale."""
+    _fresh_mirror(tmp_path, monkeypatch)
+    flow.save("bias_mirror", "extracted", flow.TT.name, _mirror_figs(5.0))
+    assert set(flow.load_all("bias_mirror")) == {("schematic", flow.TT.name), ("extracted", flow.TT.name)}
+    monkeypatch.setattr(flow, "_layout_digest", lambda block, src: "another layout")
+    with pytest.raises(OltaError, match=r"stale result.*extracted/tt_27C_1.2V"):
+        flow.load_all("bias_mirror")

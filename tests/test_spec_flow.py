@@ -1,0 +1,147 @@
+"""Spec vs flow: the decks the benches write, the corner sets the flow runs and the bench parts
+it simulates are held against each datasheet's own conditions (blocks/<b>/spec.yaml), so that a
+change in code alone (a cut corner list, passives left at typical, another band, load, IREF,
+supply or bench part) fails here. The decks are captured as the benches build them; nothing
+is simulated."""
+import itertools
+import math
+import re
+
+import pytest
+
+from olta import benches, cli, netlist, passives, spec
+from olta.pdk import TT, Corner
+
+
+class _Captured(Exception):
+    pass
+
+
+def decks(bench, setup, monkeypatch) -> str:
+    """The deck `bench(setup)` hands to ngspice first (captured, not run)."""
+    seen = []
+
+    def capture(deck, name, corner, *a, **kw):
+        seen.append(deck)
+        raise _Captured
+    monkeypatch.setattr(benches, "run", capture)
+    with pytest.raises(_Captured):
+        bench(setup)
+    return seen[0]
+
+
+def one(pattern: str, deck: str) -> list[str]:
+    m = re.search(pattern, deck, re.M)
+    assert m, f"no line /{pattern}/ in the deck"
+    return list(m.groups())
+
+
+def num(x: str) -> float:
+    """A SPICE number as the decks write them (plain or with a scale suffix)."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "meg": 1e6}
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", x.lower())
+    return float(m.group(1)) * scale.get(m.group(2), 1.0)
+
+
+def close(got, want, rel: float = 1e-5) -> bool:
+    """Equal within a relative tolerance and no absolute one (pytest.approx's default 1e-12
+    absolute tolerance would pass any femtofarad or picofarad value)."""
+    got, want = (list(x) if isinstance(x, (list, tuple)) else [x] for x in (got, want))
+    return len(got) == len(want) and all(math.isclose(g, w, rel_tol=rel, abs_tol=0) for g, w in zip(got, want))
+
+
+def corner_of(c: dict) -> tuple:
+    return (c["mos"], float(c["temp_C"]), float(c["vdd_V"]))
+
+
+LNAS = [b for b in netlist.BLOCK_NAMES if "band_GHz" in spec.load(b)["conditions"]]
+BLOCKS = netlist.BLOCK_NAMES
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_corner_sets_are_the_datasheets(block):
+    cond = spec.load(block)["conditions"]
+    pvt = cond["pvt"]
+    want = set(itertools.product(pvt["mos"], map(float, pvt["temp_C"]), map(float, pvt["vdd_V"])))
+    full = [(c.mos, c.temp_c, c.vdd) for c in cli._corners(True)]
+    assert len(full) == len(set(full)) and set(full) == want, set(full) ^ want
+    ci = [(c.mos, c.temp_c, c.vdd) for c in cli._corners(False)]
+    assert ci == [corner_of(c) for c in cond["ci_corners"]]
+    assert (TT.mos, TT.temp_c, TT.vdd) == corner_of(cond["ci_corners"][0]) and TT.vdd == cond["vdd_V"]
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_every_corner_deck_uses_the_datasheets_pvt_and_passive_pairing(block, monkeypatch):
+    """At each corner of the full set: the MOS section, the MIM and resistor sections paired
+    with it, the temperature, the supply and IREF in the deck the block's first bench writes."""
+    cond = spec.load(block)["conditions"]
+    bench = benches.mirror if block == benches.MIRROR else benches.gain_noise
+    for c in cli._corners(True):
+        deck = decks(bench, benches.Setup(block, c), monkeypatch)
+        pair = cond["passive_corner"][c.mos]
+        assert one(r"^\.lib \S+/cornerMOSlv\.lib (\S+)$", deck) == [f"mos_{c.mos}"], c.name
+        assert one(r"^\.lib \S+/cornerCAP\.lib (\S+)$", deck) == [f"cap_{pair}"], c.name
+        assert one(r"^\.lib \S+/cornerRES\.lib (\S+)$", deck) == [f"res_{pair}"], c.name
+        assert num(one(r"^\.temp (\S+)$", deck)[0]) == c.temp_c
+        assert num(one(r"^Vdd vdd 0 (\S+)$", deck)[0]) == c.vdd
+        assert close(num(one(r"^Iref iref 0 (\S+)$", deck)[0]), cond["iref_uA"] * 1e-6, 1e-9)
+
+
+@pytest.mark.parametrize("block", LNAS)
+def test_lna_decks_use_the_datasheets_band_load_and_source(block, monkeypatch):
+    cond = spec.load(block)["conditions"]
+    band = [f * 1e9 for f in cond["band_GHz"]]
+    s = benches.Setup(block, TT)
+    ac = decks(benches.gain_noise, s, monkeypatch)
+    lo, hi = one(r"^ac lin \d+ (\S+) (\S+)$", ac)                    # the first ac sweep: the band
+    assert close([num(lo), num(hi)], band, 1e-9)
+    lo, hi = one(r"^noise v\(out\) vs lin \d+ (\S+) (\S+) 1$", ac)
+    assert close([num(lo), num(hi)], band, 1e-9)
+    assert num(one(r"^Rs vs p1 (\S+)$", ac)[0]) == cond["source_ohm"]
+    sp = decks(benches.sp, s, monkeypatch)
+    lo, hi = one(r"^sp lin \d+ (\S+) (\S+)$", sp)
+    assert close([num(lo), num(hi)], band, 1e-9)
+    lo, hi = one(r"^sp oct \d+ (\S+) (\S+)$", sp)
+    assert close([num(lo), num(hi)], [f * 1e9 for f in cond["stability_GHz"]], 1e-3)
+    assert {num(z) for z in re.findall(r"portnum \d z0 (\S+)", sp)} == {cond["source_ohm"]}
+    tran = decks(lambda x: benches.iip3(x, pairs=((-40.0, -35.0),)), s, monkeypatch)
+    for deck in (ac, sp, tran):
+        assert close(num(one(r"^Cl out 0 (\S+)$", deck)[0]), cond["load_fF"] * 1e-15, 1e-9)
+    assert num(one(r"^Rs vs p1 (\S+)$", tran)[0]) == cond["source_ohm"]
+    assert close(benches.BAND, tuple(band), 1e-9)          # the band the figures are read over
+
+
+def _subckt(deck: str, name: str) -> dict[str, float]:
+    body = re.search(rf"^\.subckt {name} .*?\n(.*?)^\.ends {name}", deck, re.M | re.S).group(1)
+    return {ln.split()[0]: num(ln.split()[-1]) for ln in body.splitlines() if ln.strip()}
+
+
+@pytest.mark.parametrize("block", LNAS)
+def test_bench_parts_are_the_datasheets(block, monkeypatch):
+    """DC block, off-chip Lg (Q at its frequency, self-C), bond wire (inductance per length,
+    diameter: its skin-effect R), RF pad (side, shield R), as written into the deck."""
+    parts = spec.load(block)["conditions"]["bench_parts"]
+    deck = decks(benches.gain_noise, benches.Setup(block, TT), monkeypatch)
+    cb, p = _subckt(deck, "cblock"), parts["dc_block"]
+    assert close((cb["C1"], cb["R1"], cb["L1"]), (p["C_pF"] * 1e-12, p["ESR_ohm"], p["ESL_nH"] * 1e-9))
+    lg, p = _subckt(deck, "lg_0402"), parts["lg_0402"]
+    assert close(2 * math.pi * p["Q_at_GHz"] * 1e9 * lg["L1"] / lg["R1"], p["Q"], 1e-4)
+    assert close(lg["C1"], p["C_self_fF"] * 1e-15)
+    pad, p = _subckt(deck, "pad"), parts["rf_pad"]
+    tk, side = passives.tech(), p["side_um"] * 1e-6
+    assert close(pad["C1"], tk["ca_tm2_m1"] * side ** 2 + tk["cp_tm2_m1"] * 4 * side, 1e-4)
+    assert close(pad["R1"], p["shield_ohm"])
+    if "Xbw src 0 bondwire" in deck:
+        bw, p = _subckt(deck, "bondwire"), parts["bond_wire"]
+        length = bw["L1"] / (p["nH_per_mm"] * 1e-6)
+        delta = math.sqrt(passives.RHO_AU / (math.pi * p["R_at_GHz"] * 1e9 * passives.MU0))
+        r = passives.RHO_AU * length / (math.pi * p["diameter_um"] * 1e-6 * delta)
+        assert close(bw["R1"], r, 1e-4)
+
+
+def test_mirror_deck_uses_the_datasheets_output_condition(monkeypatch):
+    cond = spec.load(benches.MIRROR)["conditions"]
+    deck = decks(benches.mirror, benches.Setup(benches.MIRROR, Corner("ss", 85.0, 1.08)), monkeypatch)
+    assert num(one(r"^Vout iout 0 (\S+)$", deck)[0]) == cond["output"]["V_nom_V"]
+    stop, step = one(r"^dc vout 0 (\S+) (\S+)$", deck)
+    assert (num(stop), num(step)) == (1.08, cond["output"]["sweep_step_V"])
