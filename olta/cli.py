@@ -111,7 +111,7 @@ def cmd_check(a, required=()):
         if not res:
             raise OltaError(f"check: no results for {b} (run 'olta corners' / 'olta mc' first)")
         mine = spec.check(b, res, required)
-        spec.write(b, mine)
+        spec.write(b, mine, flow.RAW.parent)          # beside the raw results it was checked on
         print(spec.table(mine))
         print()
         checks += mine

@@ -290,3 +290,33 @@ def test_stale_extracted_result_is_refused_when_the_layout_changes(tmp_path, mon
     monkeypatch.setattr(flow, "_layout_digest", lambda block, src: "another layout")
     with pytest.raises(OltaError, match=r"stale result.*extracted/tt_27C_1.2V"):
         flow.load_all("bias_mirror")
+
+
+def _fresh_all(tmp_path, monkeypatch):
+    """Every block with passing (computed) figures in every sign-off view, on a copy of the
+    block folders."""
+    _fresh_mirror(tmp_path, monkeypatch)
+    for b in netlist.BLOCK_NAMES:
+        rows = spec.load(b)["parameters"]
+        for view in ("schematic", "extracted", *MC_VIEWS):
+            flow.save(b, view, flow.TT.name, _passing(rows, view))
+
+
+def test_release_refuses_while_the_list_holds_a_row(tmp_path, monkeypatch):
+    from olta import cli
+    _fresh_all(tmp_path, monkeypatch)
+    unmet = tmp_path / "unmet.yaml"
+    monkeypatch.setattr(spec, "UNMET", unmet)
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    args = cli.parser().parse_args(["release"])
+    args.blocks = list(netlist.BLOCK_NAMES)
+    unmet.write_text(yaml.safe_dump([_listing(flow.TT.name)]))
+    with pytest.raises(OltaError, match="release refused: unmet.yaml holds 1"):
+        cli.cmd_release(args)
+    unmet.write_text("[]\n")
+    flow.save("bias_mirror", "schematic", flow.TT.name, _mirror_figs(4.6))      # an unlisted failure
+    with pytest.raises(OltaError, match="release refused: the check does not pass"):
+        cli.cmd_release(args)
+    flow.save("bias_mirror", "schematic", flow.TT.name, _mirror_figs(5.0))
+    cli.cmd_release(args)
+    assert list((tmp_path / "build" / "release").glob("olta-*.tar.gz"))
