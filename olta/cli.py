@@ -250,8 +250,11 @@ def _stage_line(t0: float) -> str:
 
 def cmd_all(a):
     """Schematic flow, then the post-layout sign-off, then ranking and the full report."""
+    import shutil
     from . import flow
     t0 = time.time()
+    for b in a.blocks:          # a whole run: no result of earlier sources is left to refuse
+        shutil.rmtree(flow.RAW / b, ignore_errors=True)
     cmd_char(a)
     a.topology, a.write = "all", True
     _timed("size", cmd_size, a)
