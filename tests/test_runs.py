@@ -131,7 +131,7 @@ def test_bench_not_measured_keeps_the_other_benches():
     assert not {"V_use_cr_lm", "ratio_in_cr_lm", "comp_margin_in_cr_lm_V"} & set(fig)
     checks = {c.parameter: c for c in spec.check(B.MIRROR, {("schematic", "tt"): fig})}
     for row in ("ratio_in_cr_lm", "compliance_in_cr_lm"):
-        assert checks[row].value is None and not checks[row].passed
+        assert checks[row].value is None and checks[row].status == "not measured" and not checks[row].passed
     for row in ("ratio", "ratio_in_cs_ld", "compliance_in_cs_ld"):
         assert checks[row].passed, checks[row]
 
@@ -150,7 +150,7 @@ def test_mc_sample_not_measured_is_counted_not_dropped():
     assert not {"ratio_mean", "ratio_sigma", "ratio_sigma_pct"} & set(fig)
     assert fig["not_measured"]["mirror"].startswith("1 of 3 samples not measured, first: mirror @ ")
     row = next(c for c in spec.check(B.MIRROR, {("mmmc", "tt_3runs"): fig}) if c.parameter == "ratio_sigma")
-    assert row.value is None and not row.passed
+    assert row.value is None and row.status == "not measured" and not row.passed
     good = flow.mc_summary(B.MIRROR, samples[::2])
     assert good["runs_not_measured"] == 0 and good["ratio_sigma_pct"] < 1.0
 
