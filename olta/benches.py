@@ -540,8 +540,9 @@ def mirror(s: Setup, in_use: bool = True) -> dict:
 
 
 def mirror_in_use(s: Setup, fig: dict, user: str, net: str) -> dict:
-    """The mirror's ratio and compliance margin where `user` sets its output (net, V), read
-    off the output sweep in `fig` (mirror's figures at the same corner)."""
+    """The mirror's ratio and compliance margin at the voltage `user` holds its output net
+    `net` at (its own op run), read off the output sweep in `fig` (the mirror's figures at
+    the same corner)."""
     vu = use_voltage(user, net, s.corner, s.overrides, s.tag)
     c = fig["curves"]
     return {f"V_use_{user}": vu, f"ratio_in_{user}": float(np.interp(vu, c["v"], c["ratio"])),
