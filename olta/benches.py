@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import OltaError, netlist, passives
+from . import NotMeasured, OltaError, netlist, passives
 from .pdk import Corner
 from .spice import control_header, read_table, run
 
@@ -243,9 +243,10 @@ I_VDD_MAX = 10e-3      # A: ten times the 1 mW/1.2 V budget; beyond it the simul
 
 
 def _plausible_idd(idd: float, s: Setup) -> float:
-    """Supply current, or a clear error naming bench and corner when it is not physical."""
+    """Supply current; a non-physical one is a solution the simulator should not have found:
+    NotMeasured naming bench and corner (the bench's figures are 'not measured')."""
     if not -1e-6 < idd < I_VDD_MAX:
-        raise OltaError(f"{s.name}: non-physical operating point (I(vdd) = {idd*1e3:.3g} mA)")
+        raise NotMeasured(f"{s.name}: non-physical operating point (I(vdd) = {idd*1e3:.3g} mA)")
     return idd
 
 

@@ -83,8 +83,10 @@ def histograms(samples: dict, name: str, title: str) -> str:
     fig, ax = plt.subplots(1, len(keys), figsize=(3.2 * len(keys), 3))
     ax = np.atleast_1d(ax)
     for a, k in zip(ax, keys):
-        a.hist(samples[k], bins=15)
-        a.set(xlabel=k, ylabel="runs")
+        x = [v for v in samples[k] if v is not None]        # a sample not measured has no bar
+        a.hist(x, bins=15)
+        a.set(xlabel=k + (f" ({len(samples[k]) - len(x)} not measured)" if len(x) < len(samples[k]) else ""),
+              ylabel="runs")
         a.grid(True, alpha=0.3)
     fig.suptitle(title)
     return _save(fig, name)

@@ -1,5 +1,7 @@
 """FOM ranking of the two LNAs and the verdict, generated from the measured figures.
 Post-layout (extracted) figures are used when every LNA has them, else the schematic ones."""
+import math
+
 from . import flow, spec
 
 ROWS = ("gain_min_dB", "NF_max_dB", "S11_max_dB", "IIP3_dBm", "P_mW", "BW_3dB_MHz", "f_peak_GHz",
@@ -23,7 +25,8 @@ def summary(view: str | None = None) -> dict:
         if not res:
             continue
         tt = next((v for (vw, c), v in res.items() if c.startswith("tt_27C_1.2V")), None)
-        worst_c, worst = min(((c, v) for (vw, c), v in res.items()), key=lambda cv: cv[1]["FOM"])
+        # a corner whose FOM was not measured is the worst: nothing ranks on a missing figure
+        worst_c, worst = min(((c, v) for (vw, c), v in res.items()), key=lambda cv: cv[1].get("FOM", -math.inf))
         mine = {k: v for k, v in allres.items() if flow.base_view(k[0]) == view}
         fails = sorted({c.parameter for c in spec.check(b, mine) if not c.passed})
         out[b] = {"tt": tt, "worst_corner": worst_c, "worst": worst, "fails": fails,
@@ -31,23 +34,29 @@ def summary(view: str | None = None) -> dict:
     return out
 
 
+def _f(fig: dict | None, key: str, nd: str = ".3g") -> str:
+    """A figure for the tables, 'not measured' where the bench gave none."""
+    v = (fig or {}).get(key)
+    return "not measured" if v is None else f"{v:{nd}}"
+
+
 def verdict(s: dict) -> str:
     """'Start from X because ...' from the numbers: a block that fails its datasheet loses to
     one that passes; between equals the worst-corner FOM decides."""
     if len(s) < 2:
         return "no verdict: both LNAs need results"
-    a, b = sorted(s, key=lambda k: (len(s[k]["fails"]), -s[k]["worst"]["FOM"]))
+    a, b = sorted(s, key=lambda k: (len(s[k]["fails"]), -s[k]["worst"].get("FOM", -math.inf)))
     A, Bb = s[a], s[b]
     why = []
     if len(A["fails"]) < len(Bb["fails"]):
         why.append(f"{a} fails {', '.join(A['fails']) or 'no row'} of its datasheet while {b} fails "
                    f"{', '.join(Bb['fails'])}")
-    why.append(f"worst-corner FOM {A['worst']['FOM']:.2f} vs {Bb['worst']['FOM']:.2f} "
-               f"(typical {A['tt']['FOM']:.2f} vs {Bb['tt']['FOM']:.2f})")
+    why.append(f"worst-corner FOM {_f(A['worst'], 'FOM', '.2f')} vs {_f(Bb['worst'], 'FOM', '.2f')} "
+               f"(typical {_f(A['tt'], 'FOM', '.2f')} vs {_f(Bb['tt'], 'FOM', '.2f')})")
     for k, better, unit in (("NF_max_dB", min, "dB NF"), ("gain_min_dB", max, "dB gain"),
                             ("IIP3_dBm", max, "dBm IIP3"), ("P_mW", min, "mW")):
-        va, vb = A["worst"][k], Bb["worst"][k]
-        if better(va, vb) == va and va != vb:
+        va, vb = A["worst"].get(k), Bb["worst"].get(k)
+        if None not in (va, vb) and better(va, vb) == va and va != vb:
             why.append(f"{va:.2f} vs {vb:.2f} {unit} at the worst corner")
     return (f"Start from {a.upper().replace('_', '-')} because " + "; ".join(why)
             + f" ({_view_words(A['view'])}).")
@@ -77,7 +86,7 @@ def ranking(view: str | None = None) -> str:
     for r in ROWS:
         cells = []
         for b in s:
-            cells += [f"{s[b]['tt'][r]:.3g}" if s[b]["tt"] else "-", f"{s[b]['worst'][r]:.3g}"]
+            cells += [_f(s[b]["tt"], r) if s[b]["tt"] else "-", _f(s[b]["worst"], r)]
         lines.append(f"| {r} | " + " | ".join(cells) + " |")
     area = {b: die_area(b) for b in s}
     cells = ["-" if area[b] is None else f"{area[b]:.4g}" for b in s for _ in ("tt", "worst")]

@@ -105,11 +105,12 @@ def test_planted_fault_cr_lm_missized_mp_is_caught():
 def test_mismatch_sample_35_converges_to_the_physical_point():
     """cs_ld mismatch seed 35: a bare Newton operating point landed on a non-physical
     solution (0.3 A from 1.2 V, VDS ~ 70 V) and gave 8.6 dB gain in the 200-run MC; the
-    benches start from gmin stepping, and a non-physical supply current is an error."""
+    benches start from gmin stepping, and a non-physical supply current is 'not measured'."""
     fig = flow.mc_figures("cs_ld", 35)
     assert 0.3 < fig["P_mW"] < 1.0 and fig["gain_min_dB"] > 15, fig
     from olta.benches import _plausible_idd
-    with pytest.raises(OltaError, match="non-physical"):
+    from olta import NotMeasured
+    with pytest.raises(NotMeasured, match="non-physical"):
         _plausible_idd(0.3, Setup("cs_ld", TT))
 
 
