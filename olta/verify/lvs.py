@@ -1,10 +1,30 @@
 """LVS with the kit's KLayout deck against a CDL written from the one source.
 
 run_lvs.py exits 0 even when the netlists differ, so the verdict is taken from
-the .lvsdb cross-reference (klayout.db.LayoutVsSchematic): every circuit,
-net, device and pin pair must be a match. The deck runs in strict port mode
-(flag_missing_ports), so a missing or misplaced top-level pin label fails too.
+the .lvsdb (klayout.db.LayoutVsSchematic), each finding with its kind (LvsResult.kinds):
+  xref  a circuit, net, device, pin or subcircuit pair that is not a match;
+  pin   a schematic pin with no layout pin: a missing pin label leaves the pin pair
+        "Match" with its layout side empty, so the status alone misses it;
+  size  a MOS whose drawn W or L is so large that the kit's compare tolerance would let a
+        one-grid-step error pass (never for the present sizes; see below).
+A layout pin with no schematic pin is not a finding: the kit's inductor port labels
+(LA/LB on IND, which its inductor recognition needs) make one where a spiral lead sits on
+an internal net (CR-LM's xo, sn), and KLayout pairs it with nothing.
+The deck's strict port mode (flag_missing_ports) also writes errors into the
+comparison's log, which the Python API does not expose: they are read from the .lvsdb
+text into LvsResult.port_errors and reported beside the verdict, not in it. In the flat
+LNA layouts the spirals' LA/LB labels also name the nets of their leads, so the kit logs
+"Port mismatch 'LA,vdd' vs. 'VDD'" for every pin a spiral lead lands on, though every
+net, device and pin pair matches; a missing pin label shows there too ("Port mismatch
+'$3' vs. 'IOUT'") and is caught as a pin finding.
+MOS sizes: the kit deck compares W and L with KLayout's default relative tolerance (no
+tolerance of its own for MOS; custom_devices.lvs sets 5 % for inductors, 1 % for diodes).
+Measured on bias_mirror (MO's W or L in the CDL scaled by 1 + r): r = 1e-6 still matches,
+r = 3e-6 does not. One grid step is thus caught while it is more than KIT_MOS_REL_TOL of
+the device's (combined) W and of its L, i.e. for W and L below GRID_UM / KIT_MOS_REL_TOL
+(1.7 mm), which mos_resolution checks for every device of the CDL.
 """
+import re
 import subprocess
 import sys
 import time
@@ -12,8 +32,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import BUILD, OltaError
+from ..layout.layers import GRID_UM
+from ..netlist import Device, parse
 from ..pdk import kit_runner
-from .cdl import write_cdl
+from .cdl import MOS_MODELS, drawn_mos_width_m, flatten, is_null_device, write_cdl
+
+KIT_MOS_REL_TOL = 3e-6     # measured: a relative W or L error this large fails the kit LVS
+LOG_ERROR = re.compile(r"M\(E B\('((?:[^'\\]|\\.)*)'\)\)")    # short-form .lvsdb error entry
 
 
 @dataclass
@@ -23,12 +48,15 @@ class LvsResult:
     run_dir: Path
     match: bool = False
     problems: list[str] = field(default_factory=list)
+    kinds: set[str] = field(default_factory=set)      # xref, pin, size
+    port_errors: list[str] = field(default_factory=list)   # the kit's strict-port log errors
     seconds: float = 0.0
 
     @property
     def summary(self) -> str:
+        ports = f"; kit port log: {'; '.join(self.port_errors)}" if self.port_errors else ""
         if self.match:
-            return f"{self.block}: LVS match ({self.seconds:.0f} s)"
+            return f"{self.block}: LVS match ({self.seconds:.0f} s{ports})"
         shown = "; ".join(self.problems[:8]) + (" ..." if len(self.problems) > 8 else "")
         return f"{self.block}: LVS MISMATCH ({len(self.problems)} issues: {shown}) ({self.seconds:.0f} s)"
 
@@ -55,28 +83,58 @@ def _name(obj) -> str:
     return "?"
 
 
-def read_verdict(lvsdb: Path) -> tuple[bool, list[str]]:
-    """(match, problems) from a KLayout LVS database."""
+def read_findings(lvsdb: Path) -> list[tuple[str, str]]:
+    """(kind, message) of every finding in a KLayout LVS database; none = a match."""
     import klayout.db as kdb
     lvs = kdb.LayoutVsSchematic()
     lvs.read(str(lvsdb))
     xref = lvs.xref()
     if xref is None:
-        return False, ["no cross-reference in lvsdb (comparison did not run)"]
-    problems: list[str] = []
+        return [("xref", "no cross-reference in lvsdb (comparison did not run)")]
+    out: list[tuple[str, str]] = []
     pairs = list(xref.each_circuit_pair())
     if not pairs:
-        problems.append("no circuit pairs")
+        out.append(("xref", "no circuit pairs"))
     for cp in pairs:
         cname = f"{_name(cp.first())}/{_name(cp.second())}"
         if not _status_ok(cp.status()):
-            problems.append(f"circuit {cname}: {cp.status()}")
+            out.append(("xref", f"circuit {cname}: {cp.status()}"))
         for kind, it in (("net", xref.each_net_pair), ("device", xref.each_device_pair),
                          ("pin", xref.each_pin_pair), ("subcircuit", xref.each_subcircuit_pair)):
             for p in it(cp):
                 if not _status_ok(p.status()):
-                    problems.append(f"{kind} {_name(p.first())}<>{_name(p.second())}: {p.status()}")
-    return not problems, problems
+                    out.append(("xref", f"{kind} {_name(p.first())}<>{_name(p.second())}: {p.status()}"))
+                elif kind == "pin" and p.first() is None:
+                    out.append(("pin", f"schematic pin {_name(p.second())} has no layout pin (label)"))
+    return out
+
+
+def log_errors(lvsdb: Path) -> list[str]:
+    """Error messages of the .lvsdb's logs (the kit writes the short form, 'J(' at the top)."""
+    text = lvsdb.read_text()
+    if not re.search(r"^J\(", text, re.M):
+        raise OltaError(f"{lvsdb}: not a short-form lvsdb; its log errors cannot be read")
+    return [m.replace("\\'", "'") for m in LOG_ERROR.findall(text)]
+
+
+def read_verdict(lvsdb: Path) -> tuple[bool, list[str]]:
+    """(match, problems) from a KLayout LVS database."""
+    found = read_findings(lvsdb)
+    return not found, [m for _, m in found]
+
+
+def mos_resolution(devices: list[Device]) -> list[str]:
+    """MOS whose W (summed over the instances the kit combines: same model, L and nets) or
+    L is so large that one grid step is within the kit's compare tolerance."""
+    total: dict[tuple, float] = {}
+    for d in devices:
+        if d.kind in MOS_MODELS and not is_null_device(d):
+            dn, g, sn, b = d.nodes
+            key = (d.kind, round(d.params["l"], 12), g, b, frozenset((dn, sn)))
+            total[key] = total.get(key, 0.0) + drawn_mos_width_m(d) * int(d.params.get("m", 1))
+    limit_m = GRID_UM / KIT_MOS_REL_TOL * 1e-6
+    return [f"{k[0]} on {k[2]}: W {w * 1e6:.1f} um or L {k[1] * 1e6:.3f} um >= {limit_m * 1e6:.0f} um, "
+            f"a one-grid-step error would pass the kit LVS" for k, w in total.items() if max(w, k[1]) >= limit_m]
 
 
 def run(gds: Path, block: str, run_dir: Path | None = None, params: dict | None = None) -> LvsResult:
@@ -89,7 +147,13 @@ def run(gds: Path, block: str, run_dir: Path | None = None, params: dict | None 
     for f in run_dir.glob("*.lvsdb"):
         f.unlink()
     cdl = write_cdl(block, run_dir / f"{block}.cdl", params)
-    return run_with_cdl(gds, block, cdl, run_dir)
+    res = run_with_cdl(gds, block, cdl, run_dir)
+    sub = parse(block, params=(params or {}).get(block))
+    for msg in mos_resolution(flatten(sub, params)):
+        res.match = False
+        res.kinds.add("size")
+        res.problems.append(msg)
+    return res
 
 
 def run_with_cdl(gds: Path, block: str, cdl: Path, run_dir: Path) -> LvsResult:
@@ -103,5 +167,7 @@ def run_with_cdl(gds: Path, block: str, cdl: Path, run_dir: Path) -> LvsResult:
     if not dbs:
         res.problems = [f"LVS wrote no .lvsdb (exit {proc.returncode}); see {run_dir}/run_lvs.out"]
         return res
-    res.match, res.problems = read_verdict(dbs[0])
+    found = read_findings(dbs[0])
+    res.match, res.problems, res.kinds = not found, [m for _, m in found], {k for k, _ in found}
+    res.port_errors = log_errors(dbs[0])
     return res
