@@ -1,11 +1,16 @@
-"""Kit DRC (full deck, no density) and LVS on every block, and the planted
-layout faults: each must make the real check fail."""
+"""Kit DRC (full deck, no density) and LVS on every block, the planted layout faults (each
+must make the real check fail; generated from olta.layout.blocks.FAULTS), and the cases
+just past each limit: one DRC marker, one grid step of W or L, a missing pin label."""
 import os
 
 import pytest
 
-from olta.layout.blocks import FAULTS, build
+from olta.layout.blocks import BUILDERS, build, faults
+from olta.layout.geom import Box, Canvas, write_gds
+from olta.layout.layers import GRID_UM, rule
+from olta.netlist import Device, parse
 from olta.verify import drc, lvs
+from olta.verify.cdl import MOS_MODELS, flatten
 
 JOBS = len(os.sched_getaffinity(0)) or 2
 BLOCKS = ("bias_mirror", "cs_ld", "cr_lm")
@@ -20,18 +25,41 @@ def test_block_drc_clean_and_lvs_match(block, tmp_path):
     assert d.clean, d.summary
 
 
-LVS_FAULTS = [(b, f) for b in ("cs_ld", "cr_lm") for f in FAULTS[b] if f != "spacing"]
+@pytest.mark.parametrize("block,fault,finding", faults("lvs"))
+def test_lvs_catches_planted_fault(block, fault, finding, tmp_path):
+    """Every LVS fault of every block (the mirror's open drain, W and L one grid step off and
+    missing pin label; both LNAs' open cascode gate, short, open net, wrong width)."""
+    r = lvs.run(build(block, tmp_path, fault=fault), block, run_dir=tmp_path / "lvs")
+    assert not r.match and finding in r.kinds, f"LVS missed fault {fault} in {block}: {r.summary}"
 
 
-@pytest.mark.parametrize("block,fault", LVS_FAULTS)
-def test_lvs_catches_planted_fault(block, fault, tmp_path):
-    gds = build(block, tmp_path, fault=fault)
-    r = lvs.run(gds, block, run_dir=tmp_path / "lvs")
-    assert not r.match, f"LVS missed fault {fault} in {block}"
+@pytest.mark.parametrize("block,fault,rule_prefix", faults("drc"))
+def test_drc_catches_planted_fault(block, fault, rule_prefix, tmp_path):
+    d = drc.run(build(block, tmp_path, fault=fault), block, JOBS, run_dir=tmp_path / "drc")
+    assert not d.clean and any(k.startswith(rule_prefix) for k in d.violations), d.summary
 
 
-@pytest.mark.parametrize("block", ("cs_ld", "cr_lm"))
-def test_drc_catches_spacing_fault(block, tmp_path):
-    gds = build(block, tmp_path, fault="spacing")
-    d = drc.run(gds, block, JOBS, run_dir=tmp_path / "drc")
-    assert not d.clean and any(k.startswith("M3.") for k in d.violations), d.summary
+def test_drc_one_marker_is_not_clean(tmp_path):
+    """Clean means zero markers: two Metal3 squares one grid step closer than M3.b give
+    exactly one marker, and that fails."""
+    cv = Canvas("one_space")
+    gap = round(rule("Mn_b") - GRID_UM, 4)
+    cv.rect("Metal3", Box(0.0, 0.0, 1.0, 1.0))
+    cv.rect("Metal3", Box(1.0 + gap, 0.0, 2.0 + gap, 1.0))
+    write_gds(cv, tmp_path / "one_space.gds")
+    d = drc.run(tmp_path / "one_space.gds", "one_space", JOBS, run_dir=tmp_path / "drc")
+    assert d.violations == {"M3.b": 1} and not d.clean, d.summary
+
+
+def test_kit_tolerance_below_one_grid_step_for_every_device():
+    """The kit compares MOS W/L with a relative tolerance (measured < lvs.KIT_MOS_REL_TOL):
+    one grid step is caught on all drawn devices, and a device so big that it would not be
+    is flagged (size) rather than passed."""
+    for block in BUILDERS:
+        assert lvs.mos_resolution(flatten(parse(block))) == [], block
+    limit_m = GRID_UM * 1e-6 / lvs.KIT_MOS_REL_TOL
+    def mos(w_m: float, m: int = 1) -> Device:
+        return Device("MX", MOS_MODELS[0], ["d", "g", "s", "b"], {"w": w_m, "l": 1e-6, "ng": 1, "m": m})
+    assert lvs.mos_resolution([mos(0.99 * limit_m)]) == []
+    assert len(lvs.mos_resolution([mos(1.01 * limit_m)])) == 1
+    assert len(lvs.mos_resolution([mos(0.6 * limit_m), mos(0.6 * limit_m)])) == 1   # combined by the kit

@@ -5,7 +5,8 @@ import math
 import gdstk
 import pytest
 
-from olta.layout.blocks import build
+from olta.layout import mirror
+from olta.layout.blocks import BUILDERS, CHECKS, FAULTS, build, faults
 from olta.layout.geom import Canvas
 from olta.layout.layers import DBU_UM, GRID_UM, LAYERS, rule
 from olta.layout.lna import IND_GAP_UM
@@ -14,6 +15,7 @@ from olta.layout.passive import draw_inductor
 from olta.netlist import parse
 from olta.verify import ringcheck
 from olta.verify.cdl import flatten, write_cdl
+from olta.verify.pex import gds_digest
 
 BLOCKS = ("bias_mirror", "cs_ld", "cr_lm")
 
@@ -68,10 +70,63 @@ def test_one_ind_marker_per_spiral_and_apart(block, tmp_path):
         assert gap >= IND_GAP_UM, (a, b, gap)
 
 
-def test_fault_no_guard_ring_fails_ringcheck(tmp_path):
-    gds = build("bias_mirror", tmp_path, fault="no_guard_ring")
-    res = ringcheck.check(gds, "bias_mirror")
-    assert not res.ok and "guard ring" in res.summary
+def test_fault_table_is_complete():
+    """Every block has planted faults for our ring check and the kit LVS, each naming a
+    check and a finding that check reports (so the generated tests below hold it to it)."""
+    findings = {"ring": set(ringcheck.KINDS), "lvs": {"xref", "pin", "size"}}
+    assert set(FAULTS) == set(BUILDERS)
+    for block, table in FAULTS.items():
+        assert {"ring", "lvs"} <= {c for c, _ in table.values()}, block
+        assert {f for c, f in table.values() if c == "ring"} >= {"guard_ring", "nwell_ring", "centroid", "dummy"}
+        for fault, (check, finding) in table.items():
+            assert check in CHECKS and finding in findings.get(check, {finding}), (block, fault)
+
+
+@pytest.mark.parametrize("block,fault,finding", faults("ring"))
+def test_ringcheck_catches_planted_fault(block, fault, finding, tmp_path):
+    """Each planted ring/centroid/dummy fault fails our check on exactly its own finding."""
+    res = ringcheck.check(build(block, tmp_path, fault=fault), block)
+    assert not res.ok and res.failed == {finding}, res.summary
+
+
+@pytest.mark.parametrize("fault", ("guard_ring_gap", "nwell_ring_gap"))
+def test_ring_gap_of_one_grid_step_fails(fault, tmp_path, monkeypatch):
+    """The narrowest gap there is (one grid step, below what DRC allows) opens the ring too."""
+    monkeypatch.setattr(mirror, "ring_gap_um", lambda: GRID_UM)
+    res = ringcheck.check(build("bias_mirror", tmp_path, fault=fault), "bias_mirror")
+    assert res.failed == {FAULTS["bias_mirror"][fault][1]}, res.summary
+
+
+@pytest.fixture(scope="module")
+def mirror_fingers(tmp_path_factory):
+    gds = build("bias_mirror", tmp_path_factory.mktemp("mirror"))
+    return ringcheck.mirror_fingers(gds, "bias_mirror")
+
+
+@pytest.mark.parametrize("axis", (0, 1))
+@pytest.mark.parametrize("steps,passes", ((-1, True), (1, False)))
+def test_centroid_tolerance_edges(mirror_fingers, axis, steps, passes):
+    """One reference finger of the drawn mirror moved so the reference/output centroid
+    offset is CENTROID_TOL_UM -/+ one grid step, along x and along y: inside passes, past fails."""
+    assert ringcheck.centroid_offset_um(mirror_fingers) == 0.0
+    refs = [k for k, f in enumerate(mirror_fingers) if f[0] == "ref"]
+    w_ref = sum(mirror_fingers[k][3] for k in refs)
+    k = refs[0]
+    kind, x, y, w = mirror_fingers[k]
+    shift = (ringcheck.CENTROID_TOL_UM + steps * GRID_UM) * w_ref / w
+    moved = list(mirror_fingers)
+    moved[k] = (kind, x + shift * (axis == 0), y + shift * (axis == 1), w)
+    res = ringcheck.RingResult()
+    ringcheck.check_centroids(res, moved)
+    assert ringcheck.centroid_offset_um(moved) == pytest.approx(ringcheck.CENTROID_TOL_UM + steps * GRID_UM, abs=1e-4)
+    assert res.ok is passes and res.failed == (set() if passes else {"centroid"}), res.problems
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_layout_is_deterministic(block, tmp_path):
+    """Drawn twice, the same GDS (by the extraction cache's digest): rebuilding before every
+    check costs no re-extraction."""
+    assert gds_digest(build(block, tmp_path / "a")) == gds_digest(build(block, tmp_path / "b"))
 
 
 @pytest.mark.parametrize("block", ("cs_ld", "cr_lm"))

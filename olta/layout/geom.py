@@ -4,6 +4,7 @@ All coordinates are micrometres on the 5 nm project grid. A `Box` is
 (x0, y0, x1, y1) in um. Rule values come from `layers.rule`.
 """
 import math
+import os
 from dataclasses import dataclass
 
 import gdstk
@@ -112,11 +113,13 @@ class Canvas:
         ln, _ = layer(lay)
         self.cell.add(gdstk.Label(s, (snap(x), snap(y)), layer=ln, texttype=datatype))
 
-    def pin(self, net: str, lay: str, b: Box) -> None:
-        """Pin shape (metal/2) with the LVS label (metal/25) at its centre."""
+    def pin(self, net: str, lay: str, b: Box, label: bool = True) -> None:
+        """Pin shape (metal/2) with the LVS label (metal/25) at its centre (label=False:
+        the label left out, a planted fault)."""
         self.rect(lay, b)
         self.rect(lay, b, datatype=PIN_DT)
-        self.text(lay, net, b.cx, b.cy, datatype=LABEL_DT)
+        if label:
+            self.text(lay, net, b.cx, b.cy, datatype=LABEL_DT)
         self.ports.setdefault(net, []).append((lay, b))
 
     # -- vias -----------------------------------------------------------
@@ -178,7 +181,12 @@ class Canvas:
 
 
 def write_gds(canvas: Canvas, path) -> None:
+    """Write the cell as a GDS library (um units, 1 nm precision). Written beside `path`
+    and renamed onto it, so a check reading `path` while another run redraws it never
+    sees half a file."""
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(canvas.cell)
     path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(path))
+    tmp = path.with_name(f".{path.name}.{os.getpid()}")
+    lib.write_gds(str(tmp))
+    os.replace(tmp, path)

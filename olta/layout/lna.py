@@ -40,7 +40,7 @@ from .. import OltaError
 from ..netlist import Device, parse
 from .geom import Box, Canvas
 from .layers import layer, rule, snap
-from .mirror import draw_bias_mirror
+from .mirror import MIRROR_FAULTS, draw_bias_mirror
 from .mos import draw_mos, draw_tap_ring
 from .passive import draw_cap_cmim, draw_inductor, draw_rppd
 from .stack import draw_stack
@@ -236,9 +236,11 @@ def place_rppd(cv: Canvas, row: Row, d: Device, fault: str | None) -> None:
     row.done(p.bbox.y1)
 
 
-def place_mirror(cv: Canvas, row: Row, bias: Device) -> None:
+def place_mirror(cv: Canvas, row: Row, bias: Device, fault: str | None = None) -> None:
+    """The bias mirror's own layout (olta.layout.mirror), with a mirror fault if one is planted."""
     sub = parse("bias_mirror")
-    ports = draw_bias_mirror(cv, row.x + 4.0, 6.0 + row.dy(), sub.devices)
+    ports = draw_bias_mirror(cv, row.x + 4.0, 6.0 + row.dy(), sub.devices,
+                             fault=fault if fault in MIRROR_FAULTS else None)
     netmap = dict(zip(sub.pins, bias.nodes))
     for pin in ("vdd", "iref", "iout"):
         row.terms.append(Term(netmap[pin], ports.pins[pin]))
@@ -284,7 +286,8 @@ def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list
     inductors = []
     for d in sub.devices:
         if d.kind == "bias_mirror":
-            place_mirror(cv, row, d)
+            place_mirror(cv, row, d, fault)
+    targets = _fault_targets(sub)
     tops, bottoms = _stacks(sub)
     tanks = _tank_caps(sub)
     flow = _flow(sub)
@@ -295,13 +298,13 @@ def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list
         if d.name in tops:
             b = tops[d.name]
             kind = "n" if d.kind.endswith("nmos") else "p"
-            f = _device_fault(block, b, 0, fault) or _device_fault(block, d, 0, fault)
+            f = _device_fault(targets, b, 0, fault) or _device_fault(targets, d, 0, fault)
             place_stack(cv, row, d, b, kind, f)
             _slot(row, slot, d)
             continue
         mirror = _cap_mirror(row, d)
         for k, inst in enumerate(_instances(d)):
-            f = _device_fault(block, d, k, fault)
+            f = _device_fault(targets, d, k, fault)
             if d.kind in ("sg13_lv_nmos", "sg13_lv_pmos"):
                 place_mos(cv, row, inst, "n" if d.kind.endswith("nmos") else "p", f)
             elif d.kind == "cap_cmim" and d.name in tanks:
@@ -401,14 +404,31 @@ def _stacks(sub) -> tuple[dict[str, Device], set[str]]:
     return tops, {b.name for b in tops.values()}
 
 
-def _device_fault(block: str, d: Device, k: int, fault: str | None) -> str | None:
-    """Which drawn instance carries the planted fault."""
-    if fault == "open_cascode_gate" and block == "cs_ld" and d.name == "M2" and k == 0:
-        return "open_gate"
-    if fault == "wrong_width" and d.kind.startswith("sg13") and d.name in ("M1", "MN") and k == 0:
-        return "wrong_width"
-    if fault == "open_net" and d.kind == "rppd" and d.name == "RB":
-        return "open_net"
+INPUT = "rfin"          # the RF input pin of both LNAs
+DEVICE_FAULTS = {"open_cascode_gate": "open_gate", "wrong_width": "wrong_width", "open_net": "open_net"}
+
+
+def _fault_targets(sub) -> dict[str, str]:
+    """Device fault -> the device that carries it, found by role: wrong_width the input
+    transistor (gate on INPUT), open_cascode_gate that transistor's cascode, open_net the
+    resistor on INPUT (the bias feed)."""
+    mos = [d for d in sub.devices if d.kind in ("sg13_lv_nmos", "sg13_lv_pmos") and d.nodes[1] == INPUT]
+    res = [d for d in sub.devices if d.kind == "rppd" and INPUT in d.nodes[:2]]
+    tops, _ = _stacks(sub)
+    out = {}
+    if len(mos) == 1:
+        out["wrong_width"] = mos[0].name
+        if mos[0].name in tops:
+            out["open_cascode_gate"] = tops[mos[0].name].name
+    if len(res) == 1:
+        out["open_net"] = res[0].name
+    return out
+
+
+def _device_fault(targets: dict[str, str], d: Device, k: int, fault: str | None) -> str | None:
+    """The planted fault instance k of device d carries (the first instance of its target)."""
+    if fault in DEVICE_FAULTS and k == 0 and targets.get(fault) == d.name:
+        return DEVICE_FAULTS[fault]
     return None
 
 

@@ -15,6 +15,8 @@ Checks:
   * the W-weighted centroids of reference and output fingers coincide within
     CENTROID_TOL_UM;
   * every row of units has a dummy at both ends.
+Each failure is recorded with its kind (RingResult.failed: devices, guard_ring,
+nwell_ring, centroid, dummy), so a planted fault can be held to the one check it breaks.
 """
 from collections import Counter
 from dataclasses import dataclass, field
@@ -24,6 +26,7 @@ from .. import OltaError
 from ..layout.layers import LAYERS
 
 CENTROID_TOL_UM = 0.01     # 2 grid steps
+KINDS = ("devices", "guard_ring", "nwell_ring", "centroid", "dummy")
 DUMMY_REACH_UM = 6.0       # a row-end dummy lies within this distance of the row's active units
 
 
@@ -31,6 +34,7 @@ DUMMY_REACH_UM = 6.0       # a row-end dummy lies within this distance of the ro
 class RingResult:
     ok: bool = True
     problems: list[str] = field(default_factory=list)
+    failed: set[str] = field(default_factory=set)     # kinds of the failed checks (KINDS)
     centroid_ref: tuple[float, float] | None = None
     centroid_out: tuple[float, float] | None = None
     n_ref: int = 0
@@ -38,8 +42,11 @@ class RingResult:
     n_dummy: int = 0
     n_tap: int = 0
 
-    def fail(self, msg: str) -> None:
+    def fail(self, kind: str, msg: str) -> None:
+        if kind not in KINDS:
+            raise OltaError(f"unknown ring check kind '{kind}'")
         self.ok = False
+        self.failed.add(kind)
         self.problems.append(msg)
 
     @property
@@ -140,40 +147,60 @@ def _enclosed(ring_region, points_region) -> bool:
     return False
 
 
+def mirror_fingers(gds: Path, top: str) -> list[tuple[str, float, float, float]]:
+    """The mirror's fingers in `top` as (kind, x, y, W), um, kind in ref/out/dummy."""
+    return _fingers(_extract(Path(gds), top)[0])[0]
+
+
 def check(gds: Path, top: str) -> RingResult:
     import klayout.db as kdb
-    l2n, rings, dbu = _extract(Path(gds), top)
     res = RingResult()
+    l2n, rings, dbu = _extract(Path(gds), top)     # l2n owns the ring regions: keep it alive
     fingers, res.n_tap = _fingers(l2n)
     if not fingers:
-        res.fail("no mirror devices found")
+        res.fail("devices", "no mirror devices found")
         return res
     pts = kdb.Region()
     for _, x, y, _ in fingers:
         ix, iy = int(round(x / dbu)), int(round(y / dbu))
         pts.insert(kdb.Box(ix - 1, iy - 1, ix + 1, iy + 1))
-    for name, label in (("ptap", "p+ guard ring"), ("ntap", "n-well tie ring")):
+    for name, kind, label in (("ptap", "guard_ring", "p+ guard ring"), ("ntap", "nwell_ring", "n-well tie ring")):
         if not _enclosed(rings[name], pts):
-            res.fail(f"no closed {label} around all {len(fingers)} mirror fingers")
-    _centroids(res, fingers)
+            res.fail(kind, f"no closed {label} around all {len(fingers)} mirror fingers")
+    check_centroids(res, fingers)
     _dummies(res, fingers)
     return res
 
 
-def _centroids(res: RingResult, fingers) -> None:
+def centroid(fingers, kind: str) -> tuple[float, float] | None:
+    """W-weighted centroid (um, to 0.1 nm) of the fingers of `kind`; None if there are none."""
+    sel = [(x, y, w) for k, x, y, w in fingers if k == kind]
+    if not sel:
+        return None
+    wt = sum(w for *_, w in sel)
+    return round(sum(x * w for x, _, w in sel) / wt, 4), round(sum(y * w for _, y, w in sel) / wt, 4)
+
+
+def centroid_offset_um(fingers) -> float:
+    """Distance (um) between the reference and output centroids."""
+    (xr, yr), (xo, yo) = centroid(fingers, "ref"), centroid(fingers, "out")
+    return ((xr - xo) ** 2 + (yr - yo) ** 2) ** 0.5
+
+
+def check_centroids(res: RingResult, fingers) -> None:
+    """Centroids of reference and output fingers; fails 'centroid' if they lie more than
+    CENTROID_TOL_UM apart."""
     for kind in ("ref", "out"):
-        sel = [(x, y, w) for k, x, y, w in fingers if k == kind]
-        if not sel:
-            res.fail(f"no {kind} devices")
+        c = centroid(fingers, kind)
+        if c is None:
+            res.fail("devices", f"no {kind} devices")
             return
-        wt = sum(w for *_, w in sel)
-        c = (round(sum(x * w for x, _, w in sel) / wt, 4), round(sum(y * w for _, y, w in sel) / wt, 4))
         setattr(res, f"centroid_{kind}", c)
-        setattr(res, f"n_{kind}", len(sel))
+        setattr(res, f"n_{kind}", sum(1 for k, *_ in fingers if k == kind))
     dx = res.centroid_ref[0] - res.centroid_out[0]
     dy = res.centroid_ref[1] - res.centroid_out[1]
-    if (dx * dx + dy * dy) ** 0.5 > CENTROID_TOL_UM:
-        res.fail(f"reference/output centroids differ by ({dx:.3f}, {dy:.3f}) um > {CENTROID_TOL_UM} um")
+    if centroid_offset_um(fingers) > CENTROID_TOL_UM:
+        res.fail("centroid", f"reference/output centroids differ by ({dx:.3f}, {dy:.3f}) um > {CENTROID_TOL_UM} um")
 
 
 def _dummies(res: RingResult, fingers) -> None:
@@ -184,4 +211,4 @@ def _dummies(res: RingResult, fingers) -> None:
     for y, row in rows.items():
         row.sort()
         if row[0][1] != "dummy" or row[-1][1] != "dummy":
-            res.fail(f"row at y={y} um lacks a dummy at {'left' if row[0][1] != 'dummy' else 'right'} end")
+            res.fail("dummy", f"row at y={y} um lacks a dummy at {'left' if row[0][1] != 'dummy' else 'right'} end")
