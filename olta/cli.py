@@ -129,16 +129,15 @@ def cmd_report(a):
 
 
 def cmd_layout(a):
-    from .layout import blocks as L
     for b in a.blocks:
-        print("wrote", _timed("layout", L.build, b, BUILD / "layout"))
+        print("wrote", _timed("layout", _gds, b))
 
 
 def _gds(block: str):
-    """The block's layout, generated if it is not there yet."""
+    """The block's layout drawn now from the one source (olta.layout.blocks.current):
+    a GDS an earlier run left in build/layout is never what gets checked."""
     from .layout import blocks as L
-    gds = BUILD / "layout" / f"{block}.gds"
-    return gds if gds.is_file() else L.build(block, BUILD / "layout")
+    return L.current(block)
 
 
 def _record(block: str, key: str, ok: bool, **extra) -> None:
@@ -152,7 +151,9 @@ def _record(block: str, key: str, ok: bool, **extra) -> None:
 
 
 def cmd_drc(a):
-    from .verify import drc
+    """Kit DRC and our ring/centroid/dummy check (the mirror, alone or inside an LNA) on
+    every block."""
+    from .verify import drc, ringcheck
     bad = 0
     for b in a.blocks:
         gds = _gds(b)
@@ -160,12 +161,10 @@ def cmd_drc(a):
         print(f"DRC {b}: {'clean' if r.clean else 'VIOLATIONS'} {r.violations}")
         _record(b, "drc_clean", r.clean, violations=r.violations)
         bad += not r.clean
-        if b == "bias_mirror":
-            from .verify import ringcheck
-            rc = ringcheck.check(gds, b)
-            print(f"ring/centroid/dummy check {b}: {'pass' if rc.ok else 'FAIL'} {rc.summary}")
-            _record(b, "ring_ok", rc.ok)
-            bad += not rc.ok
+        rc = _timed("drc", ringcheck.check, gds, b)
+        print(f"ring/centroid/dummy check {b}: {'pass' if rc.ok else 'FAIL'} {rc.summary}")
+        _record(b, "ring_ok", rc.ok, problems=rc.problems)
+        bad += not rc.ok
     return 1 if bad else 0
 
 
@@ -176,7 +175,7 @@ def cmd_lvs(a):
         gds = _gds(b)
         r = _timed("lvs", lvs.run, gds, b)
         print(f"LVS {b}: {'match' if r.match else 'MISMATCH'} {r.summary}")
-        _record(b, "lvs_match", r.match)
+        _record(b, "lvs_match", r.match, problems=r.problems, port_errors=r.port_errors)
         bad += not r.match
     return 1 if bad else 0
 

@@ -1,19 +1,27 @@
 """Kit DRC (full deck, no density) and LVS on every block, the planted layout faults (each
 must make the real check fail; generated from olta.layout.blocks.FAULTS), and the cases
-just past each limit: one DRC marker, one grid step of W or L, a missing pin label."""
+just past each limit: one DRC marker, one grid step of W or L, a missing pin label, a
+stale GDS on disk."""
+import argparse
 import os
+import shutil
 
 import pytest
 
-from olta.layout.blocks import BUILDERS, build, faults
+from olta import BUILD, cli
+from olta.layout.blocks import BUILDERS, build, current, faults
 from olta.layout.geom import Box, Canvas, write_gds
 from olta.layout.layers import GRID_UM, rule
 from olta.netlist import Device, parse
-from olta.verify import drc, lvs
+from olta.verify import drc, lvs, pex
 from olta.verify.cdl import MOS_MODELS, flatten
+from olta.verify.pex import gds_digest
+
+from conftest import olta
 
 JOBS = len(os.sched_getaffinity(0)) or 2
 BLOCKS = ("bias_mirror", "cs_ld", "cr_lm")
+LAYOUT = BUILD / "layout"
 
 
 @pytest.mark.parametrize("block", BLOCKS)
@@ -63,3 +71,62 @@ def test_kit_tolerance_below_one_grid_step_for_every_device():
     assert lvs.mos_resolution([mos(0.99 * limit_m)]) == []
     assert len(lvs.mos_resolution([mos(1.01 * limit_m)])) == 1
     assert len(lvs.mos_resolution([mos(0.6 * limit_m), mos(0.6 * limit_m)])) == 1   # combined by the kit
+
+
+STALE = {"bias_mirror": "no_guard_ring", "cs_ld": "guard_ring_gap", "cr_lm": "guard_ring_gap"}
+
+
+def _leave_stale(block: str, fault: str) -> str:
+    """Put the block's layout with `fault` where an earlier run leaves build/layout/<block>.gds;
+    returns the digest of what the generator draws now."""
+    fresh = gds_digest(build(block, LAYOUT / "fresh"))
+    shutil.copyfile(build(block, LAYOUT / "stale", fault=fault), LAYOUT / f"{block}.gds")
+    assert gds_digest(LAYOUT / f"{block}.gds") != fresh
+    return fresh
+
+
+@pytest.fixture
+def redraw():
+    """Leaves every block's build/layout/<block>.gds as the generator draws it."""
+    yield
+    for b in BLOCKS:
+        current(b)
+
+
+def test_olta_lvs_checks_the_layout_drawn_now(redraw):
+    """`olta lvs` with a build/layout/bias_mirror.gds left with an open output drain: the
+    LVS runs on the layout drawn now, which matches."""
+    fresh = _leave_stale("bias_mirror", "open_drain")
+    rc, out, err = olta("lvs", "--blocks", "bias_mirror", "--jobs", str(JOBS))
+    assert rc == 0 and "LVS bias_mirror: match" in out, out + err
+    assert gds_digest(LAYOUT / "bias_mirror.gds") == fresh
+
+
+def test_olta_drc_and_pex_check_the_layout_drawn_now(redraw, monkeypatch):
+    """`olta drc` hands the kit DRC and the ring check, and the extraction hands kpex, the
+    layout drawn now, not the faulty GDS on disk (ring check: it would fail on it); the ring
+    check runs on every block. The kit DRC and kpex are stood in for by recorders."""
+    seen, recorded = {}, {}
+
+    def fake_drc(gds, block, jobs, run_dir=None):
+        seen[("drc", block)] = gds_digest(gds)
+        return drc.DrcResult(block, gds, gds.parent)
+
+    class Seen(Exception):
+        pass
+
+    def fake_extract(gds, block, run_dir):
+        seen[("pex", block)] = gds_digest(gds)
+        raise Seen
+
+    monkeypatch.setattr(drc, "run", fake_drc)
+    monkeypatch.setattr(pex, "extract", fake_extract)
+    monkeypatch.setattr(cli, "_record", lambda b, key, ok, **kw: recorded.setdefault(b, {}).update({key: ok}))
+    fresh = {b: _leave_stale(b, f) for b, f in STALE.items()}
+    assert cli.cmd_drc(argparse.Namespace(blocks=list(BLOCKS), jobs=JOBS)) == 0
+    assert {b: recorded[b]["ring_ok"] for b in BLOCKS} == {b: True for b in BLOCKS}
+    for b, f in STALE.items():
+        _leave_stale(b, f)
+        with pytest.raises(Seen):
+            pex.run(b, force=True)
+    assert seen == {(k, b): fresh[b] for k in ("drc", "pex") for b in BLOCKS}

@@ -2,8 +2,9 @@
 
 API
   setup() -> Path               the kpex executable in /work/main/.venv-kpex (Python 3.12)
-  run(block) -> Path            extract build/layout/<block>.gds into build/pex/<block>/;
-                                returns the converted netlist build/pex/<block>/<block>_ext.sp
+  run(block) -> Path            extract the block's layout, drawn now into build/layout/<block>.gds
+                                (never a stale file), into build/pex/<block>/; returns the
+                                converted netlist build/pex/<block>/<block>_ext.sp
   netlist_for(block) -> str     that netlist, for olta.benches.Setup(dut_netlist=...)
   extract(gds, block, run_dir) -> Extraction   the same for any GDS (planted faults)
 
@@ -290,12 +291,12 @@ def _stamp(gds: Path) -> str:
 
 
 def run(block: str, gds: Path | None = None, force: bool = False) -> Path:
-    """Extract build/layout/<block>.gds (built if missing), or `gds`, into build/pex/<gds stem>/;
-    reused while the GDS and this code are unchanged. Returns the converted netlist."""
-    from ..layout.blocks import build
-    gds = Path(gds) if gds else BUILD / "layout" / f"{block}.gds"
-    if not gds.is_file():
-        gds = build(block)
+    """Extract the block's layout drawn now (olta.layout.blocks.current: build/layout/<block>.gds,
+    never a file left there by an earlier run), or `gds`, into build/pex/<gds stem>/;
+    reused while the GDS (by gds_digest) and this code are unchanged. Returns the converted
+    netlist."""
+    from ..layout.blocks import current
+    gds = Path(gds) if gds else current(block)
     run_dir = BUILD / "pex" / gds.stem
     stamp_file, stamp = run_dir / "stamp.json", _stamp(gds)
     net = run_dir / f"{block}_ext.sp"
