@@ -106,6 +106,56 @@ gain, maximum S12).
   100 fF next stage (a voltage ratio used as a power gain: the LNA drives a capacitive input);
   `FOM_50` takes OIP3 = IIP3 + |S21|^2 into 50 ohm, for comparison with published LNAs.
 
+## Gates
+
+Every gate fails just past its limit, on each side, and CI holds each one with a case that must
+fail (issue 13):
+
+- **Datasheets** (`blocks/<b>/spec.yaml`) are validated on every load (`olta.spec.validate`):
+  known keys only, numeric limits with min < max, a revision only with its reason, a resolution
+  for every row's unit, and the bench conditions as data (supply, IREF, PVT set, the MIM and
+  resistor corner paired with each MOS corner, the CI corners, and for the LNAs band,
+  stability band, source, load and every bench part's values). `params.yaml` entries hold a
+  hand value and a value (numbers), and a value that differs from its hand value carries its
+  reason. Any error, YAML syntax included, is one line naming the file and the row or entry
+  (`olta: error: ...`, exit 2).
+- **Limit convention** (each datasheet's header): limits are inclusive; a figure on its limit
+  passes, one resolution step past it fails; the brief's strict "<" is held as "<=" at that
+  resolution. `tests/test_gates.py` generates, for every row, side and view (schematic and
+  extracted, or both MC views), the case on the limit (passes, zero margin) and one step past
+  it (fails as measured): a new row or block gets its cases with no new test code.
+- **Not measured** is told apart from failed: a missing or non-finite figure is `not measured`
+  and fails. A run that does not converge is not measured, never read: ngspice's singular
+  matrix, failed gmin or source stepping, its fall-back "transient op", a time step too small
+  or an iteration limit (`olta.spice.NOT_CONVERGED`; none occurs in 1785 logs of good runs);
+  a non-physical operating point too. The bench's figures are left out with the reason under
+  `not_measured`, the other benches' figures kept; an MC sample not measured is counted
+  (`runs_not_measured`) and the figure it lacks gets no statistics and no row. Every deck
+  states its Newton limits (`.option itl1=100 itl2=100 itl4=100`, what ngspice 45 puts in
+  effect); there is no wall-clock timeout. Each run folder is emptied before its run.
+- **One source, nothing dropped:** a line of a block's `.sp` the parser cannot use (any element
+  but an X line of a kit device or sub-block, a dot card, a continuation) is an error naming
+  file, line number and line.
+- **No stale result:** every result carries the digest of what it was measured on (the
+  simulation netlists of the block and of the blocks that use it, its datasheet, the kit's
+  model files and OSDI objects, the ngspice version; for an extracted view the layout's GDS
+  digest too). `olta check`, `rank` and `report` refuse a result whose digest does not match
+  the current sources (exit 2), and refuse to run without the kit or ngspice. `olta report`
+  never rewrites the committed docs from an incomplete run; `olta all` starts from an empty
+  results folder.
+- **Spec vs flow** (`tests/test_spec_flow.py`): the decks the benches write at every corner of
+  the full set (MOS, MIM and resistor sections, temperature, supply, IREF), the band of the ac,
+  noise and sp sweeps, the stability sweep, source, load and every bench part, and the CI and
+  full corner sets, are held against each datasheet's conditions, so a change in code alone
+  fails.
+LAYOUT_GATES
+- **The one list of figures not yet met** ([`unmet.yaml`](unmet.yaml): block, view, corner or
+  `*`, figure, value, limit, reason). The CI gates (`test_benches`, schematic CI corners and MC;
+  `test_signoff`, extracted) fail on a failing row the list does not hold and on a listed row
+  that now passes (stale); no test is skipped or xfailed. `olta check` and `make` exit 0 only
+  when every failing row is listed (printing the list); `make release` refuses while the list
+  holds a row. `.ci/run` prints the list at the end of every run.
+
 ## Set up, run, test
 
 ```sh
@@ -123,12 +173,13 @@ Designer's verbs (each mirrors an `olta` sub-command, `.venv/bin/olta --help`):
 | | `olta tune --write [--view schematic extracted]` | Nelder-Mead trim of a few sizes at the CI corners (on the worst of the given views), recorded with its reason |
 | `make sim` / `make corners` | `olta sim` / `olta corners --full` | benches at tt / all 45 PVT corners, in parallel |
 | `make mc` | `olta mc --runs 200` | fixed-seed mismatch Monte Carlo (`--stat`: process) |
-| `make check` | `olta check` | every figure against the datasheet, table + `build/results/<block>.json` |
+| `make check` | `olta check` | every figure against the datasheet, table + `build/results/<block>.json`, then against [`unmet.yaml`](unmet.yaml): exit 0 when every failing row is listed, 1 on an unlisted failure or a stale listing, 2 on a stale result or a broken input |
 | `make rank` | `olta rank` | FOM table and the generated verdict |
 | `make frontier` | `olta frontier` | CR-LM: Rf swept on schematic and extraction, shared-match S11 vs worst S12 (`build/results/frontier_cr_lm.json`) |
 | `make layout drc lvs` | `olta layout/drc/lvs` | own gdstk layouts; kit KLayout DRC (full deck) and LVS |
 | `make pex` / `make signoff` | `olta pex` / `olta signoff` | extraction and post-layout benches |
-| `make report` | `olta report` | `docs/milestone1.md`, datasheets, `docs/report.md`, plots in `docs/img` |
+| `make report` | `olta report` | `docs/milestone1.md`, datasheets, `docs/report.md`, plots in `docs/img` (refused unless every block has current results in every view it shows) |
+| `make release` | `olta release` | refused while `unmet.yaml` holds a row or any block fails a row in any sign-off view; else `build/release/olta-<version>.tar.gz` from git HEAD |
 
 ## Layout of the code
 
@@ -145,7 +196,8 @@ Each block folder holds its topology (`<b>.sp`), design inputs (`design.yaml`), 
 
 `build/` (git-ignored) holds every build product. `olta check` writes
 `build/results/<block>.json`: a list of rows `{block, view, corner, parameter, value, min,
-max, unit, brief, margin, pass}`; `view` is `schematic`, `mmmc` (mismatch Monte Carlo),
+max, unit, brief, margin, status, pass}` (`status`: `pass`, `fail`, or `not measured`, which
+fails too); `view` is `schematic`, `mmmc` (mismatch Monte Carlo),
 `statmc` (process MC), `extracted` (the klayout-pex netlist) or `extracted-mmmc` (mismatch MC on
 the extracted netlist). Every datasheet row is checked on both netlists; the `view: mc` rows
 apply to every MC view. Raw figures per bench run are under `build/results/raw/<block>/<view>/` (besides the rows: both IM3 sides and
