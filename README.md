@@ -148,7 +148,21 @@ fail (issue 13):
   noise and sp sweeps, the stability sweep, source, load and every bench part, and the CI and
   full corner sets, are held against each datasheet's conditions, so a change in code alone
   fails.
-LAYOUT_GATES
+- **Layout gates:** `olta drc` runs the kit DRC (full deck; clean = 0 markers, a layout with
+  exactly one marker fails) and our ring/centroid/dummy check on every block (the mirror alone
+  and inside each LNA), `olta lvs` the kit LVS (a circuit, net, device or pin pair not matched,
+  a schematic pin with no layout pin, or the kit's own strict-port failure fails); both, and
+  the extraction, read the layout drawn now from the one source (`layout.blocks.current`),
+  never a GDS left on disk. Planted faults are data (`layout.blocks.FAULTS[block][fault] =
+  (check, finding)`) and the tests are generated from it: the p+ guard ring or the n-well tie
+  ring with one gap of the minimum Activ width, a reference unit swapped with an output unit
+  (centroid), one dummy missing, an open drain, one unit one grid step (5 nm) off in W or in L,
+  a missing pin label (mirror); an open cascode gate, a short, an open, a wrong width, a
+  spacing violation and the mirror's ring, centroid and dummy faults inside each LNA. The
+  centroid check passes at its tolerance minus one grid step and fails at plus one, along x
+  and y. The kit LVS compares MOS W and L with KLayout's default relative tolerance (1e-6
+  passes, 3e-6 fails, measured), so one grid step is caught on every device
+  (`verify.lvs.mos_resolution`).
 - **The one list of figures not yet met** ([`unmet.yaml`](unmet.yaml): block, view, corner or
   `*`, figure, value, limit, reason). The CI gates (`test_benches`, schematic CI corners and MC;
   `test_signoff`, extracted) fail on a failing row the list does not hold and on a listed row
