@@ -11,7 +11,7 @@ from dataclasses import dataclass, asdict
 from pathlib import Path
 
 from . import BUILD, ROOT, OltaError, load_yaml
-from .netlist import block_dir
+from .netlist import BLOCK_NAMES, block_dir
 
 TOP_KEYS = {"block", "description", "limits", "conditions", "parameters"}
 ROW_KEYS = {"name", "description", "measure", "unit", "min", "max", "brief", "revision", "view", "note"}
@@ -233,6 +233,7 @@ def write(block: str, checks: list[Check], out_dir=None) -> None:
 UNMET = ROOT / "unmet.yaml"
 UNMET_KEYS = {"block", "view", "corner", "figure", "value", "limit", "reason"}
 ANY_CORNER = "*"                # a listed row for every corner of its view
+RESULT_VIEWS = ("schematic", "mmmc", "statmc", "extracted", "extracted-mmmc")   # olta.flow's views
 
 
 def load_unmet(path: Path | None = None) -> list[dict]:
@@ -247,6 +248,14 @@ def load_unmet(path: Path | None = None) -> list[dict]:
             raise OltaError(f"{path}: row {i}: expected exactly the keys {', '.join(sorted(UNMET_KEYS))}")
         if not str(r["reason"]).strip():
             raise OltaError(f"{path}: row {i}: a figure not yet met needs its reason")
+        if r["block"] not in BLOCK_NAMES:
+            raise OltaError(f"{path}: row {i}: block '{r['block']}' unknown (one of {', '.join(BLOCK_NAMES)})")
+        if r["view"] not in RESULT_VIEWS:
+            raise OltaError(f"{path}: row {i}: view '{r['view']}' unknown (one of {', '.join(RESULT_VIEWS)})")
+        row = next((p for p in load(r["block"])["parameters"] if p["name"] == r["figure"]), None)
+        if row is None or not applies(row, r["view"]):
+            raise OltaError(f"{path}: row {i}: {r['block']} has no datasheet row '{r['figure']}' "
+                            f"in view {r['view']}")
     return rows
 
 
