@@ -41,9 +41,38 @@ LIMITS_CARD = f".option itl1={ITL1} itl2={ITL2} itl4={ITL4}"
 # result file written. None of these lines occurs in a converged run of the benches (their
 # logs print only "Starting dynamic gmin stepping" / "Dynamic gmin stepping completed").
 NOT_CONVERGED = re.compile(
-    r"^.*(?:singular matrix|gmin stepping failed|source stepping failed|transient op (?:started|failed)"
+    r"^.*(?:gmin stepping failed|source stepping failed|transient op (?:started|failed)"
     r"|timestep too small|iteration limit reached|too many iterations without convergence"
     r"|no convergence|operating point failed|dc solution failed).*$", re.I | re.M)
+# A singular matrix is a failure, but at one step of a gmin or source stepping that then
+# completes it is a step the stepping recovered from: "stepping completed" means its last solve,
+# at the circuit's own gmin, converged (an extracted CR-LM's IIP3 transient shows one at the
+# NOI node of a PSP device, depending only on the extractor's element order).
+SINGULAR = re.compile(r"singular matrix", re.I)
+STEPPING_START = re.compile(r"starting (?:dynamic gmin|true gmin|source) stepping", re.I)
+STEPPING_DONE = re.compile(r"stepping completed", re.I)
+
+
+def not_converged(log: str) -> str | None:
+    """The first line of an ngspice log (its warnings and notes in order) that shows the run
+    reached no trustworthy solution, or None: a NOT_CONVERGED line, or a singular-matrix
+    warning outside a stepping or in one that did not complete (then the warning, which names
+    the node, is the reason)."""
+    pending, stepping = None, False
+    for line in log.splitlines():
+        if STEPPING_START.search(line):
+            stepping = True
+        elif STEPPING_DONE.search(line):
+            stepping, pending = False, None
+        elif SINGULAR.search(line):
+            if not stepping:
+                return line.strip()
+            pending = pending or line.strip()
+        elif NOT_CONVERGED.search(line):
+            return pending or line.strip()
+    return pending
+
+
 FATAL = re.compile(r"(Error[^\n]*|error[^\n]*(?:not found|unknown|could not)[^\n]*|"
                    r"doAnalyses: [^\n]*|no such vector[^\n]*)")
 
@@ -75,11 +104,11 @@ def run(deck: str, bench: str, corner: str, workdir: Path | None = None) -> tupl
                            text=True, env=env)
         out = p.stdout + p.stderr
         (workdir / "ngspice.log").write_text(out)
-    # the reason: ngspice's first warning (stderr, in order: "singular matrix: check node ..."
-    # comes before the failures it causes), else the first line on stdout
-    bad = NOT_CONVERGED.search(p.stderr) or NOT_CONVERGED.search(p.stdout)
+    # ngspice writes its warnings and notes, in order, to stderr ("singular matrix: check node
+    # ..." comes before the failures it causes); some failure lines to stdout
+    bad = not_converged(p.stderr) or not_converged(p.stdout)
     if bad:
-        raise NotMeasured(f"{where}: not converged: {bad.group(0).strip()} (log: {workdir / 'ngspice.log'})")
+        raise NotMeasured(f"{where}: not converged: {bad} (log: {workdir / 'ngspice.log'})")
     fatal = FATAL.search(out)
     if p.returncode != 0 or fatal:
         why = fatal.group(0).strip() if fatal else f"exit code {p.returncode}"

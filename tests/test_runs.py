@@ -69,8 +69,34 @@ def test_real_bench_logs_hold_no_failure_line(block):
     s = B.Setup(block, TT, tag="runs")
     fig, sub = (B.mirror(s, in_use=False), "mirror") if block == B.MIRROR else (B.op(s), "op")
     log = (spice.BUILD / "sim" / sub / s.name.replace("/", "_") / "ngspice.log").read_text()
-    assert "Dynamic gmin stepping completed" in log and not spice.NOT_CONVERGED.search(log)
+    assert "Dynamic gmin stepping completed" in log and spice.not_converged(log) is None
     assert fig["I_vdd_uA"] > 0
+
+
+NOI = "Warning: singular matrix:  check node n.xdut.xmpt.nsg13_lv_pmos#NOI"
+STEPPING_LOGS = {   # log (as ngspice 45 writes it) -> the line that makes it 'not measured', or None
+    "singular step, stepping completed": (
+        ["Note: Starting dynamic gmin stepping", NOI, "Note: Dynamic gmin stepping completed"], None),
+    "singular, stepping failed": (
+        ["Note: Starting dynamic gmin stepping", NOI, "Warning: Dynamic gmin stepping failed"], NOI),
+    "singular after a completed stepping": (
+        ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed", NOI], NOI),
+    "singular, no stepping": ([NOI, "Note: Dynamic gmin stepping completed"], NOI),
+    "stepping never ends": (["Note: Starting source stepping", NOI], NOI),
+    "completed, then timestep too small": (
+        ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
+         "doAnalyses: TRAN:  Timestep too small"], "doAnalyses: TRAN:  Timestep too small"),
+}
+
+
+@pytest.mark.parametrize("case", STEPPING_LOGS)
+def test_singular_step_recovered_by_its_stepping_is_measured(case):
+    """A singular-matrix warning at one step of a gmin stepping that then completes is a
+    recovered step (an extracted CR-LM's IIP3 transient shows one, depending only on the
+    extractor's element order); anywhere else, or when the stepping fails, the run is not
+    measured."""
+    lines, bad = STEPPING_LOGS[case]
+    assert spice.not_converged("\n".join(lines)) == bad
 
 
 # --- run folders ------------------------------------------------------------------------------
