@@ -201,7 +201,7 @@ def cmd_lvs(a):
         gds = _gds(b)
         r = _timed("lvs", lvs.run, gds, b)
         print(f"LVS {b}: {'match' if r.match else 'MISMATCH'} {r.summary}")
-        _record(b, "lvs_match", r.match, problems=r.problems, port_errors=r.port_errors)
+        _record(b, "lvs_match", r.match, problems=r.problems, port_errors=r.port_errors, kit_status=r.kit_status)
         bad += not r.match
     return 1 if bad else 0
 

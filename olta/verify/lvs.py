@@ -1,22 +1,25 @@
 """LVS with the kit's KLayout deck against a CDL written from the one source.
 
 run_lvs.py exits 0 even when the netlists differ, so the verdict is taken from
-the .lvsdb (klayout.db.LayoutVsSchematic), each finding with its kind (LvsResult.kinds):
+the .lvsdb (klayout.db.LayoutVsSchematic), the comparison's log in it and the kit's own
+verdict, each finding with its kind (LvsResult.kinds); any finding fails:
   xref  a circuit, net, device, pin or subcircuit pair that is not a match;
   pin   a schematic pin with no layout pin: a missing pin label leaves the pin pair
         "Match" with its layout side empty, so the status alone misses it;
+  port  an error the deck's strict port mode (flag_missing_ports: success = compare &&
+        flag_missing_ports) writes into the comparison's log, which the Python API does not
+        expose: read from the .lvsdb text (LvsResult.port_errors). E.g. "Port mismatch
+        'LA,vdd' vs. 'VDD'": a spiral's LA/LB labels drawn in the top cell also name the
+        block net its lead lands on (so the spirals are cells of their own,
+        olta.layout.passive.place_inductor); a missing pin label shows here too
+        ("Port mismatch '$3' vs. 'IOUT'") besides its pin finding;
+  kit   the kit's own verdict (run_lvs.py's, from the same log signatures: "Congratulations!
+        Netlists match." / "ERROR : Netlists don't match") is not a match, whatever else
+        was read: the kit saying FAIL is never a pass here;
   size  a MOS whose drawn W or L is so large that the kit's compare tolerance would let a
         one-grid-step error pass (never for the present sizes; see below).
-A layout pin with no schematic pin is not a finding: the kit's inductor port labels
-(LA/LB on IND, which its inductor recognition needs) make one where a spiral lead sits on
-an internal net (CR-LM's xo, sn), and KLayout pairs it with nothing.
-The deck's strict port mode (flag_missing_ports) also writes errors into the
-comparison's log, which the Python API does not expose: they are read from the .lvsdb
-text into LvsResult.port_errors and reported beside the verdict, not in it. In the flat
-LNA layouts the spirals' LA/LB labels also name the nets of their leads, so the kit logs
-"Port mismatch 'LA,vdd' vs. 'VDD'" for every pin a spiral lead lands on, though every
-net, device and pin pair matches; a missing pin label shows there too ("Port mismatch
-'$3' vs. 'IOUT'") and is caught as a pin finding.
+A layout pin with no schematic pin is not a finding in itself (KLayout pairs it with
+nothing, and the kit's port check passes it).
 MOS sizes: the kit deck compares W and L with KLayout's default relative tolerance (no
 tolerance of its own for MOS; custom_devices.lvs sets 5 % for inductors, 1 % for diodes).
 Measured on bias_mirror (MO's W or L in the CDL scaled by 1 + r): r = 1e-6 still matches,
@@ -37,8 +40,11 @@ from ..netlist import Device, parse
 from ..pdk import kit_runner
 from .cdl import MOS_MODELS, drawn_mos_width_m, flatten, is_null_device, write_cdl
 
+KINDS = ("xref", "pin", "port", "kit", "size")     # LvsResult.kinds, each a failing finding
 KIT_MOS_REL_TOL = 3e-6     # measured: a relative W or L error this large fails the kit LVS
 LOG_ERROR = re.compile(r"M\(E B\('((?:[^'\\]|\\.)*)'\)\)")    # short-form .lvsdb error entry
+KIT_PASS = "Congratulations! Netlists match."     # the kit's run_lvs.py reads its verdict from these
+KIT_FAIL = "ERROR : Netlists don't match"
 
 
 @dataclass
@@ -48,15 +54,15 @@ class LvsResult:
     run_dir: Path
     match: bool = False
     problems: list[str] = field(default_factory=list)
-    kinds: set[str] = field(default_factory=set)      # xref, pin, size
-    port_errors: list[str] = field(default_factory=list)   # the kit's strict-port log errors
+    kinds: set[str] = field(default_factory=set)      # xref, pin, port, kit, size
+    port_errors: list[str] = field(default_factory=list)   # the kit's strict-port log errors (port findings)
+    kit_status: str = "UNKNOWN"                        # the kit's own verdict: PASS, FAIL or UNKNOWN
     seconds: float = 0.0
 
     @property
     def summary(self) -> str:
-        ports = f"; kit port log: {'; '.join(self.port_errors)}" if self.port_errors else ""
         if self.match:
-            return f"{self.block}: LVS match ({self.seconds:.0f} s{ports})"
+            return f"{self.block}: LVS match (kit {self.kit_status}, {self.seconds:.0f} s)"
         shown = "; ".join(self.problems[:8]) + (" ..." if len(self.problems) > 8 else "")
         return f"{self.block}: LVS MISMATCH ({len(self.problems)} issues: {shown}) ({self.seconds:.0f} s)"
 
@@ -117,6 +123,14 @@ def log_errors(lvsdb: Path) -> list[str]:
     return [m.replace("\\'", "'") for m in LOG_ERROR.findall(text)]
 
 
+def kit_status(log: str) -> str:
+    """The kit's verdict from its LVS log text, as its run_lvs.py takes it: PASS, FAIL or
+    UNKNOWN (neither signature: the comparison did not finish)."""
+    if KIT_FAIL in log:
+        return "FAIL"
+    return "PASS" if KIT_PASS in log else "UNKNOWN"
+
+
 def read_verdict(lvsdb: Path) -> tuple[bool, list[str]]:
     """(match, problems) from a KLayout LVS database."""
     found = read_findings(lvsdb)
@@ -161,13 +175,17 @@ def run_with_cdl(gds: Path, block: str, cdl: Path, run_dir: Path) -> LvsResult:
            f"--run_dir={run_dir}", f"--topcell={block}", "--run_mode=deep"]
     t0 = time.time()
     proc = subprocess.run(cmd, capture_output=True, text=True)
-    (run_dir / "run_lvs.out").write_text(proc.stdout + proc.stderr)
-    res = LvsResult(block, Path(gds), run_dir, seconds=time.time() - t0)
+    log = proc.stdout + proc.stderr
+    (run_dir / "run_lvs.out").write_text(log)
+    res = LvsResult(block, Path(gds), run_dir, seconds=time.time() - t0, kit_status=kit_status(log))
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
+        res.kinds = {"kit"}
         res.problems = [f"LVS wrote no .lvsdb (exit {proc.returncode}); see {run_dir}/run_lvs.out"]
         return res
-    found = read_findings(dbs[0])
-    res.match, res.problems, res.kinds = not found, [m for _, m in found], {k for k, _ in found}
     res.port_errors = log_errors(dbs[0])
+    found = read_findings(dbs[0]) + [("port", f"kit port log: {e}") for e in res.port_errors]
+    if res.kit_status != "PASS":
+        found.append(("kit", f"the kit's LVS verdict is {res.kit_status} (see {run_dir}/run_lvs.out)"))
+    res.match, res.problems, res.kinds = not found, [m for _, m in found], {k for k, _ in found}
     return res
