@@ -28,7 +28,7 @@ LAYOUT = BUILD / "layout"
 def test_block_drc_clean_and_lvs_match(block, tmp_path):
     gds = build(block, tmp_path)
     r = lvs.run(gds, block, run_dir=tmp_path / "lvs")
-    assert r.match, r.summary
+    assert r.match and r.kit_status == "PASS" and not r.port_errors, r.summary
     d = drc.run(gds, block, JOBS, run_dir=tmp_path / "drc")
     assert d.clean, d.summary
 
@@ -39,6 +39,25 @@ def test_lvs_catches_planted_fault(block, fault, finding, tmp_path):
     missing pin label; both LNAs' open cascode gate, short, open net, wrong width)."""
     r = lvs.run(build(block, tmp_path, fault=fault), block, run_dir=tmp_path / "lvs")
     assert not r.match and finding in r.kinds, f"LVS missed fault {fault} in {block}: {r.summary}"
+
+
+@pytest.mark.parametrize("block", ("cs_ld", "cr_lm"))
+def test_kit_strict_port_fail_is_an_lvs_fail(block, tmp_path):
+    """The spirals drawn flat (flat_spiral: their LA/LB labels in the top cell, the LNAs as
+    they were before issue 13): every net, device and pin pair matches, but the kit's strict
+    port mode logs a port mismatch for each block pin a spiral lead lands on and the kit says
+    FAIL: so does olta, on the port and kit findings alone."""
+    r = lvs.run(build(block, tmp_path, fault="flat_spiral"), block, run_dir=tmp_path / "lvs")
+    assert not r.match and r.kinds == {"port", "kit"} and r.kit_status == "FAIL", r.summary
+    assert r.port_errors and all(e.startswith("Port mismatch 'L") for e in r.port_errors), r.port_errors
+
+
+def test_kit_status_read_as_the_kit_reads_it():
+    """The kit's verdict from its log signatures (those of its run_lvs.py); neither is not a pass."""
+    assert lvs.kit_status(f"x\n... INFO : {lvs.KIT_PASS}\n") == "PASS"
+    assert lvs.kit_status(f"... {lvs.KIT_FAIL}\n") == "FAIL"
+    assert lvs.kit_status(f"{lvs.KIT_PASS}\n{lvs.KIT_FAIL}\n") == "FAIL"
+    assert lvs.kit_status("LVS Total Run time 1.3 seconds\n") == "UNKNOWN"
 
 
 @pytest.mark.parametrize("block,fault,rule_prefix", faults("drc"))

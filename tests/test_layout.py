@@ -6,14 +6,14 @@ import gdstk
 import pytest
 
 from olta.layout import mirror
-from olta.layout.blocks import BUILDERS, CHECKS, FAULTS, build, faults
+from olta.layout.blocks import BUILDERS, CHECKS, FAULTS, build, die_area_um2, faults
 from olta.layout.geom import Canvas
 from olta.layout.layers import DBU_UM, GRID_UM, LAYERS, rule
 from olta.layout.lna import IND_GAP_UM
 from olta.layout.mirror import mirror_rows
 from olta.layout.passive import draw_inductor
 from olta.netlist import parse
-from olta.verify import ringcheck
+from olta.verify import lvs, ringcheck
 from olta.verify.cdl import flatten, write_cdl
 from olta.verify.pex import gds_digest
 
@@ -54,9 +54,32 @@ def test_ring_centroid_dummies_pass(block, tmp_path):
 
 
 def _ind_markers(gds) -> list[tuple[float, float, float, float]]:
+    """IND markers of the top cell and the cells under it (um)."""
     cell = gdstk.read_gds(str(gds)).top_level()[0]
-    return [(*p.bounding_box()[0], *p.bounding_box()[1]) for p in cell.polygons
-            if (p.layer, p.datatype) == LAYERS["IND"]]
+    return [(*p.bounding_box()[0], *p.bounding_box()[1]) for p in cell.get_polygons(layer=LAYERS["IND"][0],
+                                                                                    datatype=LAYERS["IND"][1])]
+
+
+@pytest.mark.parametrize("block", ("cs_ld", "cr_lm"))
+def test_spirals_are_cells_of_their_own(block, tmp_path):
+    """Each spiral is a cell of its own under the top cell, as the kit's inductor is: the
+    top cell holds no IND shape, pin or label, each spiral cell one IND marker, its two IND
+    pins, the labels LA and LB and the inductor2 text (so LA/LB name only the spiral's
+    nets, and the kit's strict-port LVS sees the block pins by their own names). The die
+    (top cell bounding box) takes them in: the same as drawn flat."""
+    lib = gdstk.read_gds(str(build(block, tmp_path)))
+    top = next(c for c in lib.cells if c.name == block)
+    ind = LAYERS["IND"][0]
+    assert not [p for p in top.polygons if p.layer == ind] and not [t for t in top.labels if t.layer == ind]
+    spirals = [r.cell for r in top.references]
+    assert len(spirals) == sum(d.kind == "inductor" for d in parse(block).devices)
+    for c in spirals:
+        assert sorted((p.layer, p.datatype) for p in c.polygons if p.layer == ind) == \
+            [LAYERS["IND"], (ind, 2), (ind, 2)], c.name
+        assert sorted(t.text for t in c.labels) == ["LA", "LB", "inductor2"], c.name
+        assert not c.references
+    flat = build(block, tmp_path / "flat", fault="flat_spiral")
+    assert die_area_um2(build(block, tmp_path), block) == pytest.approx(die_area_um2(flat, block), abs=1e-6)
 
 
 @pytest.mark.parametrize("block", ("cs_ld", "cr_lm"))
@@ -73,7 +96,7 @@ def test_one_ind_marker_per_spiral_and_apart(block, tmp_path):
 def test_fault_table_is_complete():
     """Every block has planted faults for our ring check and the kit LVS, each naming a
     check and a finding that check reports (so the generated tests below hold it to it)."""
-    findings = {"ring": set(ringcheck.KINDS), "lvs": {"xref", "pin", "size"}}
+    findings = {"ring": set(ringcheck.KINDS), "lvs": set(lvs.KINDS)}
     assert set(FAULTS) == set(BUILDERS)
     for block, table in FAULTS.items():
         assert {"ring", "lvs"} <= {c for c, _ in table.values()}, block

@@ -24,8 +24,10 @@ from .mirror import draw_bias_mirror
 MIRROR_RING_FAULTS = {"guard_ring_gap": ("ring", "guard_ring"), "nwell_ring_gap": ("ring", "nwell_ring"),
                       "centroid": ("ring", "centroid"), "missing_dummy": ("ring", "dummy")}
 # LNA faults sit on devices found by role (olta.layout.lna._fault_targets) or on tracks
+# flat_spiral: the spirals drawn in the top cell (as before issue 13), so their LA/LB labels
+# also name the block pins their leads land on: the kit's strict-port log fails it
 LNA_FAULTS = {"open_cascode_gate": ("lvs", "xref"), "short_net": ("lvs", "xref"), "open_net": ("lvs", "xref"),
-              "spacing": ("drc", "M3."), "wrong_width": ("lvs", "xref")}
+              "spacing": ("drc", "M3."), "wrong_width": ("lvs", "xref"), "flat_spiral": ("lvs", "port")}
 FAULTS = {
     "bias_mirror": {"no_guard_ring": ("ring", "guard_ring"), **MIRROR_RING_FAULTS,
                     "open_drain": ("lvs", "xref"), "w_grid": ("lvs", "xref"), "l_grid": ("lvs", "xref"),

@@ -2,6 +2,9 @@
 
 All coordinates are micrometres on the 5 nm project grid. A `Box` is
 (x0, y0, x1, y1) in um. Rule values come from `layers.rule`.
+A canvas may hold child cells (Canvas.child: a device drawn as its own cell, as the
+kit's spiral inductor is, so that its port labels name only that cell's nets);
+write_gds writes them with it, in the order they were made.
 """
 import math
 import os
@@ -93,6 +96,47 @@ class Canvas:
     def __init__(self, name: str):
         self.cell = gdstk.Cell(name)
         self.ports: dict[str, list[tuple[str, Box]]] = {}
+        self.children: list["Canvas"] = []
+
+    # -- hierarchy ------------------------------------------------------
+    def child(self, name: str, draw, x: float, y: float):
+        """Draw a child cell `name` and place it at (x, y) (a grid point): `draw(canvas)`
+        draws into a scratch canvas in this canvas's coordinates; its shapes and labels are
+        moved by (-x, -y) into the child cell, whose instance at (x, y) puts them back where
+        they were drawn (grid points stay grid points: flattened, the same geometry).
+        Returns what `draw` returns."""
+        if name in self.names():
+            raise OltaError(f"cell name '{name}' used twice in {self.cell.name}")
+        kid = Canvas(name)
+        out = draw(kid)
+        x, y = snap(x), snap(y)
+        for poly in kid.cell.polygons:
+            poly.translate(-x, -y)
+        for lab in kid.cell.labels:
+            lx, ly = lab.origin
+            lab.origin = (lx - x, ly - y)
+        if kid.cell.references:
+            raise OltaError(f"child cell '{name}': nested cells are not moved")
+        self.children.append(kid)
+        self.cell.add(gdstk.Reference(kid.cell, (x, y)))
+        return out
+
+    def names(self) -> list[str]:
+        """This cell's name and every descendant's, children in the order they were made."""
+        return [self.cell.name] + [n for k in self.children for n in k.names()]
+
+    def cells(self) -> list[gdstk.Cell]:
+        """This cell and every descendant (children in the order they were made)."""
+        return [self.cell] + [c for k in self.children for c in k.cells()]
+
+    def polygons(self) -> list[gdstk.Polygon]:
+        """Every polygon of the cell and its children, flattened (copies, um)."""
+        return self.cell.get_polygons() if self.children else list(self.cell.polygons)
+
+    def flatten(self) -> None:
+        """Bring every child's shapes and labels into this cell, dropping the children."""
+        self.cell.flatten()
+        self.children = []
 
     # -- raw shapes -----------------------------------------------------
     def rect(self, lay: str, b: Box, datatype: int | None = None) -> Box:
@@ -181,11 +225,12 @@ class Canvas:
 
 
 def write_gds(canvas: Canvas, path) -> None:
-    """Write the cell as a GDS library (um units, 1 nm precision). Written beside `path`
+    """Write the cell and its children as a GDS library (um units, 1 nm precision; cells
+    in a fixed order, so the same layout gives the same file). Written beside `path`
     and renamed onto it, so a check reading `path` while another run redraws it never
     sees half a file."""
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    lib.add(canvas.cell)
+    lib.add(*canvas.cells())
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(f".{path.name}.{os.getpid()}")
     lib.write_gds(str(tmp))

@@ -32,6 +32,9 @@ Floorplan (um, y up):
     own transistor terminals, and the row and channel keep them >= IND_GAP_UM apart.
 Vertical stubs never share an x position, tracks never share a y, so the only
 contacts are the intended vias at stub/track crossings.
+Hierarchy: everything is drawn in the top cell but the spirals, each a cell of its own
+(<block>_<instance>, olta.layout.passive.place_inductor), as the kit's inductor is: its
+LA/LB labels must not name the block nets its leads land on (the kit's strict-port LVS).
 """
 import math
 from dataclasses import dataclass, field
@@ -42,7 +45,7 @@ from .geom import Box, Canvas
 from .layers import layer, rule, snap
 from .mirror import MIRROR_FAULTS, draw_bias_mirror
 from .mos import draw_mos, draw_tap_ring
-from .passive import draw_cap_cmim, draw_inductor, draw_rppd
+from .passive import draw_cap_cmim, draw_inductor, draw_rppd, place_inductor
 from .stack import draw_stack
 
 STUB_W = 0.6          # Metal4 stub width (um)
@@ -276,7 +279,14 @@ def draw_lna(block: str, fault: str | None = None) -> Canvas:
     row = Row(dys=[snap(probe.y_top - t) for t in probe.tops])
     inductors = _place_row(cv, row, sub, block, fault)
     _route(cv, sub, row, inductors, fault)
+    if fault == "flat_spiral":      # the spirals' cells drawn flat: their LA/LB labels in the top cell
+        cv.flatten()
     return cv
+
+
+def _spiral_cell(cv: Canvas, d: Device) -> str:
+    """Name of the child cell of spiral instance `d` (e.g. cs_ld_LD_0)."""
+    return f"{cv.cell.name}_{d.name}"
 
 
 def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list[Device]:
@@ -853,7 +863,7 @@ def _tank(cv: Canvas, d: Device, cap: Device | None, cx: float, y: float):
     lead = 10.0
     if cap is None:
         cy = snap(y + 2 * lead + w + dd / 2 + 10.0)
-        p = draw_inductor(cv, cx, cy, w, s, dd, nr, lead)
+        p = place_inductor(cv, _spiral_cell(cv, d), cx, cy, w, s, dd, nr, lead)
         stubs = []
         for net, port in ((d.nodes[0], p.left), (d.nodes[1], p.right)):
             b = Box(port.cx - 1.5, port.y0 - 5.5, port.cx + 1.5, port.y0 - 2.5)
@@ -867,7 +877,7 @@ def _tank(cv: Canvas, d: Device, cap: Device | None, cx: float, y: float):
     y_mim = snap(y + tab_h + 3.0)
     y_port = snap(y_mim + wc + 3.0)           # port bottoms (um)
     cy = snap(y_port + w + 2 * lead + dd / 2)
-    p = draw_inductor(cv, cx, cy, w, s, dd, nr, lead)
+    p = place_inductor(cv, _spiral_cell(cv, d), cx, cy, w, s, dd, nr, lead)
     # the cap's top-plate net on the outer (TopMetal2) lead when possible
     top_net, bot_net = cap.nodes[0], cap.nodes[1]
     ports = {d.nodes[0]: p.left, d.nodes[1]: p.right}
@@ -962,9 +972,9 @@ def _return_w(ind: Device) -> float:
 
 
 def _ind_boxes(cv: Canvas) -> list[Box]:
-    """IND markers already drawn (um)."""
+    """IND markers already drawn (um), the spiral cells' included."""
     ln, dt = layer("IND")
-    return [Box(*p.bounding_box()[0], *p.bounding_box()[1]) for p in cv.cell.polygons
+    return [Box(*p.bounding_box()[0], *p.bounding_box()[1]) for p in cv.polygons()
             if p.layer == ln and p.datatype == dt]
 
 
@@ -983,10 +993,11 @@ def _inside(a: Box, b: Box) -> bool:
 
 def _obstacles(cv: Canvas, side: dict[str, float], x0: float, x1: float, below: float) -> list[Box]:
     """Shapes on the layers of `side` (layer -> lateral clearance, um) that come within that
-    clearance of the x span [x0, x1] and whose bottom lies below y = `below`."""
+    clearance of the x span [x0, x1] and whose bottom lies below y = `below` (the spiral
+    cells' shapes included)."""
     nums = {layer(n): c for n, c in side.items()}
     out = []
-    for p in cv.cell.polygons:
+    for p in cv.polygons():
         c = nums.get((p.layer, p.datatype))
         (a, b), (e, f) = p.bounding_box()
         if c is not None and b < below - 1e-6 and e > x0 - c and a < x1 + c:
@@ -1041,7 +1052,7 @@ def _source_spiral(cv: Canvas, ind: Device, src: str, land: Box, y_floor: float)
     for other in _ind_boxes(cv):
         if _gap(probe.ind.move(cx, cy), other) < IND_GAP_UM:
             cy = snap(min(cy, other.y0 - IND_GAP_UM - probe.ind.y1))
-    p = draw_inductor(cv, cx, cy, w, s, dd, nr, SPIRAL_LEAD_UM, up=True)
+    p = place_inductor(cv, _spiral_cell(cv, ind), cx, cy, w, s, dd, nr, SPIRAL_LEAD_UM, up=True)
     sp, rp = (p.left, p.right) if left else (p.right, p.left)
     return rp, _source_strap(cv, sp, land, min(snap(STRAP_W_MAX * w), land.w), p.ind.y1), p.ind
 

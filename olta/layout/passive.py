@@ -12,6 +12,11 @@ inductor: nr concentric octagonal TopMetal2 rings of width w and pitch w+s,
   and the inner ring's TopMetal1 underpass leave through the bottom edge of the
   IND marker, where the IND pins sit. The deck measures d as the inner
   "distance in the centre" = outer diameter - 2*nr*w - 2*(nr-1)*s.
+  place_inductor draws it as its own cell (spiral, leads, IND marker, IND pins and their
+  LA/LB labels, the inductor2 text), instanced at the spiral's centre, as the kit's
+  inductor is a cell of its own: its LA/LB labels then name that cell's nets only, not
+  the block's nets the leads land on (flat, the kit's strict-port LVS sees 'LA,vdd' as the
+  layout name of the block pin vdd and fails).
 """
 import math
 from dataclasses import dataclass
@@ -210,6 +215,13 @@ def draw_inductor(cv: Canvas, cx: float, cy: float, w_um: float, s_um: float, d_
         cv.text("IND", name, b.cx, y_ind + 0.5, datatype=LABEL_DT)
     cv.text("TEXT", "inductor2", cx, cy)
     return IndPorts(left, right, ind, Box(ind.x0, y_end - w, ind.x1, ind.y1))
+
+
+def place_inductor(cv: Canvas, name: str, cx: float, cy: float, w_um: float, s_um: float, d_um: float,
+                   nr: int, lead: float = 10.0, up: bool = False) -> IndPorts:
+    """draw_inductor as child cell `name` of cv, instanced at the spiral's centre (cx, cy);
+    ports in cv's coordinates (um)."""
+    return cv.child(name, lambda kid: draw_inductor(kid, cx, cy, w_um, s_um, d_um, nr, lead, up), cx, cy)
 
 
 def _flip(b: Box, cy: float) -> Box:

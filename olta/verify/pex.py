@@ -323,5 +323,6 @@ def info(name: str) -> dict:
 
 def netlist_for(block: str) -> str:
     """Extracted netlist of a block for the benches: .subckt <block> <schematic pins>.
-    The LNA layouts are flat, so their bias mirror is extracted inside them."""
+    The LNA layouts are flat but for their spirals (cells of their own, which the cut flattens),
+    so their bias mirror is extracted inside them."""
     return run(block).read_text()

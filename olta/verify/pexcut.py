@@ -11,6 +11,8 @@ device:
            of the extracted RC network, distinct from the block pins.
   * cell:  the shapes inside the marker plus those lead stubs, with pins LA/LB,
            for the kit LVS deck to extract the device's W/S/D/NR_R.
+Both start from the block's top cell flattened (the LNAs' spirals are cells of their own,
+olta.layout.passive.place_inductor), so the cut is the same as of a flat layout.
 All geometry is in database units of the source GDS (1 nm).
 """
 from dataclasses import dataclass, field

@@ -90,11 +90,13 @@ def _extract(gds: Path, top: str):
     return l2n, rings, ly.dbu
 
 
-def _fingers(l2n):
+def _fingers(l2n, top_name: str):
     """(kind, x, y, W) of the mirror's pmos fingers (kind in ref/out/dummy) and the number
-    of tap fingers."""
-    nl = l2n.netlist()
-    top = next(nl.each_circuit_top_down())
+    of tap fingers, read from the top cell's circuit (by name: a child cell with no net on
+    these layers, e.g. an LNA's spiral cell, is a top circuit of the netlist too)."""
+    top = l2n.netlist().circuit_by_name(top_name)
+    if top is None:
+        raise OltaError(f"ring check: no circuit {top_name} extracted")
     out = []
     for d in top.each_device():
         nid = {t: d.net_for_terminal(t).cluster_id for t in ("S", "G", "D")}
@@ -149,14 +151,14 @@ def _enclosed(ring_region, points_region) -> bool:
 
 def mirror_fingers(gds: Path, top: str) -> list[tuple[str, float, float, float]]:
     """The mirror's fingers in `top` as (kind, x, y, W), um, kind in ref/out/dummy."""
-    return _fingers(_extract(Path(gds), top)[0])[0]
+    return _fingers(_extract(Path(gds), top)[0], top)[0]
 
 
 def check(gds: Path, top: str) -> RingResult:
     import klayout.db as kdb
     res = RingResult()
     l2n, rings, dbu = _extract(Path(gds), top)     # l2n owns the ring regions: keep it alive
-    fingers, res.n_tap = _fingers(l2n)
+    fingers, res.n_tap = _fingers(l2n, top)
     if not fingers:
         res.fail("devices", "no mirror devices found")
         return res
