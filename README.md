@@ -34,8 +34,11 @@ brief: [`docs/milestone1.md`](docs/milestone1.md); one datasheet per block in `b
   gate vcn = V(ib) + I(MPT)*Rsn with MPT one unit of the mirror's reference (IREF/2). The
   mirror's ratio and compliance where CR-LM uses it pass at every corner (compliance margin
   0.25 V at ss/-40 C/1.08 V, was -0.036 V).
-- **Layout:** all three blocks DRC clean (full deck) and LVS matched; planted faults caught
-  (CR-LM's too). CR-LM's source spiral sits under the device row, its lead straight under Mn's
+- **Layout:** all three blocks DRC clean (full deck) and LVS matched in the kit's strict port
+  mode (its port-log errors and its own FAIL are findings of the verdict, `olta.verify.lvs`);
+  each spiral is a cell of its own, as the kit's inductor is, so its LA/LB labels do not name
+  the block pins its leads land on (drawn flat, the kit logs "Port mismatch 'LA,vdd' vs. 'VDD'":
+  planted fault `flat_spiral`); planted faults caught (CR-LM's too). CR-LM's source spiral sits under the device row, its lead straight under Mn's
   source bus (0.41 ohm lead end to the 30 Mn sources), >= 100 um from the tank spiral
   (`IND_GAP_UM`: their coupling is not modelled); the extraction cuts both spirals and matches
   each to its schematic inductor by the nets its leads land on. Die area (GDS bounding box):
