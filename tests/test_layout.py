@@ -11,7 +11,7 @@ from olta.layout.geom import Canvas
 from olta.layout.layers import DBU_UM, GRID_UM, LAYERS, rule
 from olta.layout.lna import IND_GAP_UM
 from olta.layout.mirror import mirror_rows
-from olta.layout.passive import draw_inductor
+from olta.layout.passive import draw_inductor, place_inductor
 from olta.netlist import parse
 from olta.verify import lvs, ringcheck
 from olta.verify.cdl import flatten, write_cdl
@@ -180,3 +180,29 @@ def test_spiral_turns_keep_their_spacing(w_um, d_um, nr):
                 region.insert(kdb.Polygon([kdb.Point(round(x / DBU_UM), round(y / DBU_UM)) for x, y in p.points]))
         close = region.merged().space_check(round(space / DBU_UM))
         assert region.count() and close.count() == 0, (metal, [str(e) for e in close.each()][:3])
+
+
+def _shapes_nm(cell: gdstk.Cell) -> tuple[list, list]:
+    """Polygons (layer, datatype, vertices in nm) and labels (layer, texttype, text, nm) of a
+    cell flattened, sorted."""
+    nm = lambda v: round(v / 1e-3)
+    polys = sorted((p.layer, p.datatype, tuple((nm(x), nm(y)) for x, y in p.points)) for p in cell.get_polygons())
+    flat = cell.copy(cell.name + "_flat").flatten()
+    labels = sorted((t.layer, t.texttype, t.text, nm(t.origin[0]), nm(t.origin[1])) for t in flat.labels)
+    return polys, labels
+
+
+@pytest.mark.parametrize("up", (False, True))
+def test_spiral_cell_flattens_to_the_spiral_drawn_flat(up):
+    """place_inductor (the spiral as a child cell instanced at its centre) gives, flattened,
+    every vertex and label where draw_inductor puts them drawn straight into the block (nm),
+    and the same ports."""
+    args = (123.455, -67.89, 9.998, SPIRAL_S_UM, 300.0, 4)
+    flat, kid = Canvas("flat"), Canvas("top")
+    p_flat = draw_inductor(flat, *args, up=up)
+    p_kid = place_inductor(kid, "top_L1", *args, up=up)
+    assert p_kid == p_flat
+    assert [c.name for c in kid.cells()] == ["top", "top_L1"] and not kid.cell.polygons
+    ref = kid.cell.references[0]
+    assert (round(ref.origin[0], 6), round(ref.origin[1], 6)) == (123.455, -67.89)
+    assert _shapes_nm(kid.cell) == _shapes_nm(flat.cell)
