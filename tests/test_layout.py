@@ -6,14 +6,14 @@ import gdstk
 import pytest
 
 from olta.layout import mirror
-from olta.layout.blocks import BUILDERS, CHECKS, FAULTS, build, faults
+from olta.layout.blocks import BUILDERS, CHECKS, FAULTS, build, die_area_um2, faults
 from olta.layout.geom import Canvas
 from olta.layout.layers import DBU_UM, GRID_UM, LAYERS, rule
 from olta.layout.lna import IND_GAP_UM
 from olta.layout.mirror import mirror_rows
-from olta.layout.passive import draw_inductor
+from olta.layout.passive import draw_inductor, place_inductor
 from olta.netlist import parse
-from olta.verify import ringcheck
+from olta.verify import lvs, ringcheck
 from olta.verify.cdl import flatten, write_cdl
 from olta.verify.pex import gds_digest
 
@@ -54,9 +54,32 @@ def test_ring_centroid_dummies_pass(block, tmp_path):
 
 
 def _ind_markers(gds) -> list[tuple[float, float, float, float]]:
+    """IND markers of the top cell and the cells under it (um)."""
     cell = gdstk.read_gds(str(gds)).top_level()[0]
-    return [(*p.bounding_box()[0], *p.bounding_box()[1]) for p in cell.polygons
-            if (p.layer, p.datatype) == LAYERS["IND"]]
+    return [(*p.bounding_box()[0], *p.bounding_box()[1]) for p in cell.get_polygons(layer=LAYERS["IND"][0],
+                                                                                    datatype=LAYERS["IND"][1])]
+
+
+@pytest.mark.parametrize("block", ("cs_ld", "cr_lm"))
+def test_spirals_are_cells_of_their_own(block, tmp_path):
+    """Each spiral is a cell of its own under the top cell, as the kit's inductor is: the
+    top cell holds no IND shape, pin or label, each spiral cell one IND marker, its two IND
+    pins, the labels LA and LB and the inductor2 text (so LA/LB name only the spiral's
+    nets, and the kit's strict-port LVS sees the block pins by their own names). The die
+    (top cell bounding box) takes them in: the same as drawn flat."""
+    lib = gdstk.read_gds(str(build(block, tmp_path)))
+    top = next(c for c in lib.cells if c.name == block)
+    ind = LAYERS["IND"][0]
+    assert not [p for p in top.polygons if p.layer == ind] and not [t for t in top.labels if t.layer == ind]
+    spirals = [r.cell for r in top.references]
+    assert len(spirals) == sum(d.kind == "inductor" for d in parse(block).devices)
+    for c in spirals:
+        assert sorted((p.layer, p.datatype) for p in c.polygons if p.layer == ind) == \
+            [LAYERS["IND"], (ind, 2), (ind, 2)], c.name
+        assert sorted(t.text for t in c.labels) == ["LA", "LB", "inductor2"], c.name
+        assert not c.references
+    flat = build(block, tmp_path / "flat", fault="flat_spiral")
+    assert die_area_um2(build(block, tmp_path), block) == pytest.approx(die_area_um2(flat, block), abs=1e-6)
 
 
 @pytest.mark.parametrize("block", ("cs_ld", "cr_lm"))
@@ -73,7 +96,7 @@ def test_one_ind_marker_per_spiral_and_apart(block, tmp_path):
 def test_fault_table_is_complete():
     """Every block has planted faults for our ring check and the kit LVS, each naming a
     check and a finding that check reports (so the generated tests below hold it to it)."""
-    findings = {"ring": set(ringcheck.KINDS), "lvs": {"xref", "pin", "size"}}
+    findings = {"ring": set(ringcheck.KINDS), "lvs": set(lvs.KINDS)}
     assert set(FAULTS) == set(BUILDERS)
     for block, table in FAULTS.items():
         assert {"ring", "lvs"} <= {c for c, _ in table.values()}, block
@@ -157,3 +180,29 @@ def test_spiral_turns_keep_their_spacing(w_um, d_um, nr):
                 region.insert(kdb.Polygon([kdb.Point(round(x / DBU_UM), round(y / DBU_UM)) for x, y in p.points]))
         close = region.merged().space_check(round(space / DBU_UM))
         assert region.count() and close.count() == 0, (metal, [str(e) for e in close.each()][:3])
+
+
+def _shapes_nm(cell: gdstk.Cell) -> tuple[list, list]:
+    """Polygons (layer, datatype, vertices in nm) and labels (layer, texttype, text, nm) of a
+    cell flattened, sorted."""
+    nm = lambda v: round(v / 1e-3)
+    polys = sorted((p.layer, p.datatype, tuple((nm(x), nm(y)) for x, y in p.points)) for p in cell.get_polygons())
+    flat = cell.copy(cell.name + "_flat").flatten()
+    labels = sorted((t.layer, t.texttype, t.text, nm(t.origin[0]), nm(t.origin[1])) for t in flat.labels)
+    return polys, labels
+
+
+@pytest.mark.parametrize("up", (False, True))
+def test_spiral_cell_flattens_to_the_spiral_drawn_flat(up):
+    """place_inductor (the spiral as a child cell instanced at its centre) gives, flattened,
+    every vertex and label where draw_inductor puts them drawn straight into the block (nm),
+    and the same ports."""
+    args = (123.455, -67.89, 9.998, SPIRAL_S_UM, 300.0, 4)
+    flat, kid = Canvas("flat"), Canvas("top")
+    p_flat = draw_inductor(flat, *args, up=up)
+    p_kid = place_inductor(kid, "top_L1", *args, up=up)
+    assert p_kid == p_flat
+    assert [c.name for c in kid.cells()] == ["top", "top_L1"] and not kid.cell.polygons
+    ref = kid.cell.references[0]
+    assert (round(ref.origin[0], 6), round(ref.origin[1], 6)) == (123.455, -67.89)
+    assert _shapes_nm(kid.cell) == _shapes_nm(flat.cell)
