@@ -14,6 +14,16 @@ brief: [`docs/milestone1.md`](docs/milestone1.md); one datasheet per block in `b
 
 ## Status (first release, in progress)
 
+- **Gates that bite (issue 13).** Every datasheet limit is pinned on each side by a case on it
+  (passes) and one resolution step past it (fails), generated from the datasheets; datasheets
+  and sizes are validated on load; every result carries the digest of what it was measured on
+  and a stale one is refused; a run that does not converge is "not measured"; every layout
+  check has its planted fault; the flow's decks, corners and bench parts are held against the
+  datasheets' conditions; and the one list of figures not yet met is enforced both ways (see
+  [Gates](#gates)). Found on the way: the kit's own LVS, in its strict port mode, failed both
+  LNAs while our verdict said "match" (the spirals' port labels named the block pins);
+  fixed by drawing each spiral as a cell of its own, its flattened geometry and extraction
+  unchanged.
 - **Every block meets every row in both views.** Schematic: the full 45-corner PVT set
   (`make corners`) and 200-run fixed-seed mismatch and process Monte Carlo (`make signoff-sch`);
   extracted (klayout-pex): the CI corners (tt, ss/85 C/1.08 V, ff/-40 C/1.32 V) and a 20-run
