@@ -37,9 +37,10 @@ def _size_one(topology: str, inp: str | None, as_json: bool, table=None):
         from . import char
         table = char.table(progress=not as_json)
     r = sizing.size(topology, d, table)
-    out = BUILD / "sizing" / f"{block}.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(r, indent=1, default=str))
+    if inp is None:         # the block's own design: what the milestone report reads
+        out = BUILD / "sizing" / f"{block}.json"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps(r | {"provenance": sizing.provenance(block)}, indent=1, default=str))
     if as_json:
         print(json.dumps(r, indent=1, default=str))
     else:

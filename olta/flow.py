@@ -119,16 +119,28 @@ _KIT_DIGEST: list[str] = []        # computed once per process
 def sources_digest(block: str) -> str:
     """sha256 of the sources a block's results come from: the simulation netlists (one source
     and sizes) of the block and of every block that uses it (the mirror is held where each LNA
-    uses it), the block's datasheet, the kit and the simulator."""
+    uses it), the block's datasheet (its facts, not its prose), the kit and the simulator."""
     from . import netlist, spec
     if not _KIT_DIGEST:
         _KIT_DIGEST.append(kit_digest())
     h = hashlib.sha256(_KIT_DIGEST[0].encode())
     for b in (block, *netlist.users(block)):
         h.update(netlist.render(b).encode())
-    spec.load(block)                                # a malformed datasheet is an error, not a digest
-    h.update((netlist.block_dir(block) / "spec.yaml").read_bytes())
+    h.update(json.dumps(datasheet_facts(spec.load(block)), sort_keys=True).encode())
     return h.hexdigest()
+
+
+PROSE = ("description", "brief", "note", "reason")     # datasheet text that moves no result
+
+
+def datasheet_facts(d: dict) -> dict:
+    """The datasheet as the results depend on it: its conditions, resolutions and every row's
+    measure, limits and view, without its prose (descriptions, notes, reasons), so a reworded
+    note leaves results current and a changed limit or condition does not."""
+    drop = lambda x: ({k: drop(v) for k, v in x.items() if k not in PROSE} if isinstance(x, dict)
+                      else [drop(v) for v in x] if isinstance(x, list) else x)
+    return {"conditions": drop({k: v for k, v in d["conditions"].items() if k != "notes"}),
+            "resolution": d["limits"]["resolution"], "rows": drop(d["parameters"])}
 
 
 @lru_cache

@@ -20,8 +20,16 @@ KEY_HAND = {"cs_ld": ("Rin_fet", "C_pad", "Cg_total", "Lg", "Cd_total"),
 
 
 def _hand(block: str) -> dict:
+    """The block's hand sizing (`olta size all`), {} if not run; one computed from another
+    design input, kit or simulator than the current ones is refused."""
+    from .sizing import provenance
     p = BUILD / "sizing" / f"{block}.json"
-    return json.loads(p.read_text()) if p.is_file() else {}
+    if not p.is_file():
+        return {}
+    h = json.loads(p.read_text())
+    if h.get("provenance") != provenance(block):
+        raise OltaError(f"{p}: stale hand sizing (another design.yaml, kit or simulator): run 'olta size all'")
+    return h
 
 
 def _lim(row) -> str:
@@ -266,7 +274,8 @@ def _conditions(sp: dict) -> list[str]:
     out = ["## Conditions", ""]
     out += [f"- {k}: {fmt(v)}" for k, v in c.items() if k != "notes"]
     out += [f"- {k}: {' '.join(v.split())}" for k, v in c.get("notes", {}).items()]
-    return out + ["", f"Limits: {' '.join(sp['limits']['convention'].split())}", ""]
+    res = ", ".join(f"{u or '(no unit)'} {v:g}" for u, v in sp["limits"]["resolution"].items())
+    return out + ["", f"Limits: {' '.join(sp['limits']['convention'].split())} Resolution: {res}.", ""]
 
 
 def _noise_table(tt: dict | None) -> list[str]:
@@ -400,6 +409,9 @@ REPORT_VIEWS = ("schematic", flow.mc_view(), *flow.SIGNOFF_VIEWS)   # what the c
 def _ready() -> None:
     """The committed docs are only rewritten from a whole, current run: every block with fresh
     results (flow.load_all refuses stale ones) in every view the report shows."""
+    for b in flow.LNAS:
+        if not _hand(b):
+            raise OltaError(f"report: no hand sizing of {b}: the docs are left as they are (run 'olta size all')")
     for b in ("bias_mirror", *flow.LNAS):
         missing = [v for v in REPORT_VIEWS if v not in {vw for vw, _ in flow.load_all(b)}]
         if missing:

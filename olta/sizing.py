@@ -111,6 +111,16 @@ def step1_device(table, I_d: float, dev: str, L_um: float, wf_um: float, vds: fl
 
 
 # --- whole-topology drivers ----------------------------------------------------------
+def provenance(block: str) -> dict:
+    """What a block's hand sizing was computed from: its design inputs (design.yaml) and the
+    kit and simulator behind the gm/ID table."""
+    import hashlib
+    from .flow import kit_digest
+    from .netlist import block_dir
+    return {"design": hashlib.sha256((block_dir(block) / "design.yaml").read_bytes()).hexdigest(),
+            "kit": kit_digest()}
+
+
 def load_input(path: Path) -> dict:
     try:
         data = yaml.safe_load(Path(path).read_text()) or {}

@@ -276,6 +276,7 @@ def test_report_never_overwrites_docs_with_an_empty_run(tmp_path, monkeypatch):
     from olta import report
     monkeypatch.setattr(flow, "RAW", tmp_path / "raw")
     monkeypatch.setattr(report, "ROOT", tmp_path)
+    monkeypatch.setattr(report, "BUILD", tmp_path / "build")
     with pytest.raises(OltaError, match="docs are left as they are"):
         report.write_all()
     assert not (tmp_path / "docs").exists()
@@ -320,3 +321,34 @@ def test_release_refuses_while_the_list_holds_a_row(tmp_path, monkeypatch):
     flow.save("bias_mirror", "schematic", flow.TT.name, _mirror_figs(5.0))
     cli.cmd_release(args)
     assert list((tmp_path / "build" / "release").glob("olta-*.tar.gz"))
+
+
+def test_hand_sizing_of_other_inputs_is_refused(tmp_path, monkeypatch):
+    """The milestone's hand figures come from `olta size all` on the block's own design.yaml:
+    a sizing of another input (the CLI contract's test cases) is never written where the
+    report reads it, and one of an older design.yaml is refused."""
+    import json
+    from olta import cli, report, sizing
+    monkeypatch.setattr(cli, "BUILD", tmp_path)
+    monkeypatch.setattr(report, "BUILD", tmp_path)
+    cli._size_one("cr-lm", str(ROOT / "tests" / "cases" / "hand_case1.yaml"), as_json=True)
+    assert not (tmp_path / "sizing").exists() and report._hand("cr_lm") == {}
+    (tmp_path / "sizing").mkdir()
+    fresh = {"Lg": 1e-8, "provenance": sizing.provenance("cr_lm")}
+    (tmp_path / "sizing" / "cr_lm.json").write_text(json.dumps(fresh))
+    assert report._hand("cr_lm")["Lg"] == 1e-8
+    old = fresh | {"provenance": fresh["provenance"] | {"design": "an older design.yaml"}}
+    (tmp_path / "sizing" / "cr_lm.json").write_text(json.dumps(old))
+    with pytest.raises(OltaError, match="stale hand sizing"):
+        report._hand("cr_lm")
+
+
+def test_datasheet_prose_leaves_results_current(tmp_path, monkeypatch):
+    """Rewording a description or a reason moves no result: the digest holds the datasheet's
+    facts (conditions, limits, measures), which the probes above show do stale it."""
+    blocks = _fresh_mirror(tmp_path, monkeypatch)
+    p = blocks / "bias_mirror" / "spec.yaml"
+    p.write_text(p.read_text().replace("description: I(iout)/IREF at Vout = 0.5 V",
+                                       "description: output over reference current at Vout = 0.5 V"))
+    assert "output over reference" in p.read_text()
+    assert set(flow.load_all("bias_mirror")) == {("schematic", flow.TT.name)}

@@ -71,7 +71,7 @@ def test_bad_input_one_line_error(args, needle):
 
 
 def test_no_kit_found():
-    rc, out, err = olta("char", env={"PDK_ROOT": "/nonexistent"})
+    rc, out, err = olta("char", env={"PDK_ROOT": "/tmp/nokit"})
     assert rc != 0
     assert "kit not found" in err and len(err.strip().splitlines()) == 1
 
