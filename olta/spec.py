@@ -89,7 +89,7 @@ def validate(data, path: Path) -> dict:
             s.limits(f"{where} revision", rev)
             if not str(rev["reason"]).strip():
                 s.fail(f"{where} revision", "a revised limit needs its engineering reason")
-            lo, hi = rev.get("min", row.get("min")), rev.get("max", row.get("max"))
+            lo, hi = limits(row)                      # a revised side against the other
             if lo is not None and hi is not None and not lo < hi:
                 s.fail(f"{where} revision", f"min {lo} must be below max {hi}")
         if row.get("view", None) is not None and row["view"] not in ROW_VIEWS:
