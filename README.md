@@ -245,26 +245,33 @@ verdict use the extracted figures when both LNAs have them (the report names the
 
 ## CI
 
-`.ci/run` = `make test` on a clean clone: hand sizing, gm/ID, passives, layout, DRC (full deck)
-and LVS per block, planted layout faults (LVS/DRC), extraction and its planted open-gate fault,
-short benches at tt + the two extreme CI corners and a 20-run mismatch MC on the schematic
-(`tests/test_benches.py`), the same corners and a 10-run mismatch MC on the extracted netlists
-with a planted routing-C fault (`tests/test_signoff.py`), and the checker. pytest ends with the
-wall time per test module ("CI stage wall time"); `make bench` times the whole flow (a cold
-extraction and the post-layout benches included) into `docs/bench.md`.
+`.ci/run` = `make test` on a clean clone, with `HOME` set to an empty folder; it first installs
+the Debian packages the project itself uses (`make`, `git`, `ca-certificates`: `apt-get
+update` and `apt-get install`, only where missing; ngspice, KLayout with the kit's decks and
+Python come with the machine). The tests: hand sizing, gm/ID, passives, layout, DRC (full deck)
+and LVS per block, every planted layout fault (generated from `layout.blocks.FAULTS`),
+extraction and its planted open-gate fault, short benches at tt + the two extreme CI corners
+and a 20-run mismatch MC on the schematic (`tests/test_benches.py`), the same corners and a
+10-run mismatch MC on the extracted netlists with a planted routing-C fault
+(`tests/test_signoff.py`), the gates (`tests/test_gates.py`: every datasheet limit on each
+side, the schema, stale and missing inputs, the one list), the spec-vs-flow decks
+(`tests/test_spec_flow.py`) and the runs that must be "not measured" (`tests/test_runs.py`).
+pytest ends with the wall time per test module ("CI stage wall time"); `.ci/run` ends with the
+set-up, test and total wall time and the list of figures not yet met
+([`unmet.yaml`](unmet.yaml)), pass or fail.
 
-Measured with `taskset -c 6,7 .ci/run` on a clean clone (2 cores, the other 6 busy with the
-extracted 45-corner CR-LM run and the flow): 107 tests in 34.7 min in all (set-up 39 s);
-test_signoff 924 s, test_drc_lvs 425 s, test_frontier 315 s, test_pex 274 s (the cr_lm
-extraction, shared by test_pex and test_signoff through the layout-digest cache), test_benches
-83 s, the rest under 10 s. (That run still held test_frontier's old bound, Rf moving Rin by
->15 %, which the degenerated input no longer does; the test was corrected after it.)
-`.ci/run` ends by printing [`unmet.yaml`](unmet.yaml), the one list of figures not yet met.
-`make bench` on 2 jobs (cold extraction, CI forms): 1249 s, per stage in
-[`docs/bench.md`](docs/bench.md) (measured before issue 12: CR-LM's extraction has grown with its
-second spiral and wider Mn, ~4 min cold on one core).
-`tests/test_signoff.py::test_extracted_view_meets_every_row[bias_mirror|cs_ld|cr_lm]` is the
-sign-off gate: it fails while an extracted block misses a datasheet row (no xfail: all three pass).
+The CI gates: `test_benches.py::test_every_block_meets_every_row_at_ci_corners` (schematic)
+and `test_signoff.py::test_extracted_view_meets_every_row[...]` (extracted) fail on a failing
+row that `unmet.yaml` does not hold and on a listed row that now passes; nothing is skipped or
+xfailed.
+
+Measured with `taskset -c 6,7 .ci/run` on a clean clone (2 cores; the other six running the
+45-corner schematic set, the 200-run MCs and the sign-off beside it): 350 tests, 32.0 min in
+all (set-up 32 s); test_signoff 875 s, test_drc_lvs 338 s, test_frontier 315 s, test_pex 275 s
+(the extractions, shared by test_pex and test_signoff through the layout-digest cache),
+test_benches 52 s, the rest under 10 s each. `make bench` on 2 jobs (cold extraction, CI
+forms): 1249 s, per stage in [`docs/bench.md`](docs/bench.md) (measured before issue 12, not
+re-measured).
 
 ## Where the tools come from
 
