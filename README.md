@@ -231,6 +231,10 @@ apply to every MC view. Raw figures per bench run are under `build/results/raw/<
 their slopes, the two tone levels, the -3 dB edges, where mu is lowest, the noise shares, K and |Delta|, both
 FOMs, and for the mirror each LNA's `V_use_<lna>`);
 `build/results/layout_checks.json` holds the last DRC / LVS / ring-check outcome per block.
+Each raw result carries its `provenance` (the digests it was measured on; `olta.flow.provenance`)
+and, where a bench did not converge, `not_measured: {bench: reason}`; an MC result also
+`runs_not_measured`. The hand sizing (`build/sizing/<block>.json`, from `olta size all` on the
+block's own `design.yaml`) carries its provenance too.
 
 ## Post-layout sign-off
 
