@@ -17,7 +17,7 @@ Layout checks: DRC (full deck) clean, LVS match, ring/centroid/dummy check pass.
 - output: 0.5 V nominal (the LNAs' MB diode); compliance edges interpolated between the sweep points
 - in use: the ratio and the compliance are also held at each LNA's own mirror output voltage (V_use_<lna>), read from that LNA's operating point (schematic, its own bench) at the same corner; cs_ld and cr_lm each drive their MB diode (ib, about 0.4-0.65 V over the 45 corners)
 
-Limits: Limits are inclusive: a figure on its limit passes (min <= value <= max) and one resolution step past it fails.
+Limits: Limits are inclusive: a figure on its limit passes (min <= value <= max) and one resolution step past it fails. Resolution: V 0.001, % 0.01, (no unit) 0.001.
 
 ## schematic vs extracted
 

@@ -21,7 +21,7 @@ Layout checks: DRC (full deck) clean, LVS match, ring/centroid/dummy check pass.
 - stability: over 0.61-9.8 GHz the lumped bench-part and spiral loss models (evaluated at 2.45 GHz) stay within a factor 2 of their sqrt(f) skin-effect loss
 - passives: slow MOS with worst-case (high) C and R, fast with best case, mixed corners typical
 
-Limits: Limits are inclusive: a figure on its limit passes (min <= value <= max) and one resolution step past it fails. The brief's strict '<' (S11 < -10 dB) is held as '<=' at the resolution below, finer than any bench resolves the figure.
+Limits: Limits are inclusive: a figure on its limit passes (min <= value <= max) and one resolution step past it fails. The brief's strict '<' (S11 < -10 dB) is held as '<=' at the datasheet's resolution (limits.resolution), finer than any bench resolves the figure. Resolution: GHz 0.0001, MHz 0.1, dB 0.01, dBm 0.01, dB/dB 0.001, mW 0.001, (no unit) 0.001.
 
 ## schematic vs extracted
 
