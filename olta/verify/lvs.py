@@ -131,16 +131,9 @@ def kit_status(log: str) -> str:
     return "PASS" if KIT_PASS in log else "UNKNOWN"
 
 
-def port_findings(lvsdb: Path) -> list[tuple[str, str]]:
-    """('port', message) of every error of the kit's strict-port log in the .lvsdb."""
-    return [("port", f"kit port log: {e}") for e in log_errors(lvsdb)]
-
-
-def read_verdict(lvsdb: Path) -> tuple[bool, list[str]]:
-    """(match, problems) from a KLayout LVS database: its cross-reference and its port log
-    (the kit's own verdict is in the run's log: run_with_cdl)."""
-    found = read_findings(lvsdb) + port_findings(lvsdb)
-    return not found, [m for _, m in found]
+def port_findings(errors: list[str]) -> list[tuple[str, str]]:
+    """('port', message) of each error of the kit's strict-port log (log_errors)."""
+    return [("port", f"kit port log: {e}") for e in errors]
 
 
 def mos_resolution(devices: list[Device]) -> list[str]:
@@ -190,7 +183,7 @@ def run_with_cdl(gds: Path, block: str, cdl: Path, run_dir: Path) -> LvsResult:
         res.problems = [f"LVS wrote no .lvsdb (exit {proc.returncode}); see {run_dir}/run_lvs.out"]
         return res
     res.port_errors = log_errors(dbs[0])
-    found = read_findings(dbs[0]) + port_findings(dbs[0])
+    found = read_findings(dbs[0]) + port_findings(res.port_errors)
     if res.kit_status != "PASS":
         found.append(("kit", f"the kit's LVS verdict is {res.kit_status} (see {run_dir}/run_lvs.out)"))
     res.match, res.problems, res.kinds = not found, [m for _, m in found], {k for k, _ in found}
