@@ -269,11 +269,11 @@ and `test_signoff.py::test_extracted_view_meets_every_row[...]` (extracted) fail
 row that `unmet.yaml` does not hold and on a listed row that now passes; nothing is skipped or
 xfailed.
 
-Measured with `taskset -c 6,7 .ci/run` on a clean clone (2 cores; the other six running the
-45-corner schematic set, the 200-run MCs and the sign-off beside it): 350 tests, 32.0 min in
-all (set-up 32 s); test_signoff 875 s, test_drc_lvs 338 s, test_frontier 315 s, test_pex 275 s
-(the extractions, shared by test_pex and test_signoff through the layout-digest cache),
-test_benches 52 s, the rest under 10 s each. `make bench` on 2 jobs (cold extraction, CI
+Measured with `taskset -c 6,7 .ci/run` on a clean clone of `717f869` (2 cores, the rest of the
+machine idle): 352 tests, 32.4 min in all (set-up 28 s); test_signoff 900 s, test_drc_lvs
+335 s, test_frontier 314 s, test_pex 281 s (the extractions, shared by test_pex and
+test_signoff through the layout-digest cache), test_benches 52 s, the rest under 10 s each.
+`make bench` on 2 jobs (cold extraction, CI
 forms): 1249 s, per stage in [`docs/bench.md`](docs/bench.md) (measured before issue 12, not
 re-measured).
 
