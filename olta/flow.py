@@ -99,10 +99,11 @@ def sim_tag(view: str, dut: str | None) -> str:
     return view + (f"_{hashlib.sha1(dut.encode()).hexdigest()[:8]}" if dut else "")
 
 
+@lru_cache
 def kit_digest() -> str:
     """sha256 of what the kit and the simulator bring to a result: every ngspice model library
-    and OSDI object of the kit, and the simulator's version line. A missing kit or ngspice is an
-    OltaError, so no result is accepted without them."""
+    and OSDI object of the kit, and the simulator's version line (once per process). A missing
+    kit or ngspice is an OltaError, so no result is accepted without them."""
     from .pdk import models_dir, ngspice, osdi_files
     import subprocess
     h = hashlib.sha256()
@@ -113,17 +114,12 @@ def kit_digest() -> str:
     return h.hexdigest()
 
 
-_KIT_DIGEST: list[str] = []        # computed once per process
-
-
 def sources_digest(block: str) -> str:
     """sha256 of the sources a block's results come from: the simulation netlists (one source
     and sizes) of the block and of every block that uses it (the mirror is held where each LNA
     uses it), the block's datasheet (its facts, not its prose), the kit and the simulator."""
     from . import netlist, spec
-    if not _KIT_DIGEST:
-        _KIT_DIGEST.append(kit_digest())
-    h = hashlib.sha256(_KIT_DIGEST[0].encode())
+    h = hashlib.sha256(kit_digest().encode())
     for b in (block, *netlist.users(block)):
         h.update(netlist.render(b).encode())
     h.update(json.dumps(datasheet_facts(spec.load(block)), sort_keys=True).encode())
@@ -174,10 +170,12 @@ def load_all(block: str) -> dict[tuple[str, str], dict]:
     sources (netlist, sizes, datasheet, kit, simulator; layout for an extracted view) than the
     current ones is refused: OltaError naming them, so nothing is checked, ranked or reported
     from a stale run."""
-    out, stale = {}, []
+    out, stale, want = {}, [], {}
     for p in sorted((RAW / block).glob("*/*.json")):
         view, fig = p.parent.name, json.loads(p.read_text())
-        if fig.get("provenance") != provenance(block, view):
+        if view not in want:                        # one digest per view, not per result file
+            want[view] = provenance(block, view)
+        if fig.get("provenance") != want[view]:
             stale.append(f"{view}/{p.stem}")
         out[(view, p.stem)] = fig
     if stale:

@@ -87,7 +87,7 @@ def control_header() -> str:
 def run(deck: str, bench: str, corner: str, workdir: Path | None = None) -> tuple[Path, str]:
     """Write `deck` (LIMITS_CARD added after its title line) to workdir/deck.sp in an emptied
     workdir, run ngspice, return (workdir, log). The deck's .control block may write `wrdata`
-    files into the workdir. Raises NotMeasured when ngspice did not converge (NOT_CONVERGED),
+    files into the workdir. Raises NotMeasured when ngspice did not converge (not_converged),
     OltaError on any other failure."""
     workdir = Path(workdir or BUILD / "sim" / bench / corner.replace("/", "_")).resolve()
     where = f"{bench} @ {corner}"
