@@ -32,3 +32,25 @@ def load_yaml(path: Path):
         where = f":{mark.line + 1}" if mark else ""
         why = " ".join(str(getattr(e, "problem", None) or e).split())
         raise OltaError(f"{path}{where}: YAML syntax error: {why}") from None
+
+
+_RUN: dict = {}
+
+
+def run_record() -> dict:
+    """What made a result (once per process): the command as typed (`olta corners --full ...`,
+    or the test runner's), the git commit of the sources, '+changes' when tracked files differ
+    from it, and the UTC date-time. Generated documents name these runs; a result from an
+    uncommitted tree says so."""
+    if not _RUN:
+        import subprocess
+        import sys
+        from datetime import datetime, timezone
+        git = lambda *a: subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True)
+        head = git("rev-parse", "--short=7", "HEAD")
+        dirty = git("diff", "--quiet", "HEAD").returncode != 0
+        commit = head.stdout.strip() if head.returncode == 0 else "unknown (no git)"
+        _RUN.update(command=" ".join([Path(sys.argv[0]).name, *sys.argv[1:]]),
+                    commit=commit + ("+changes" if dirty else ""),
+                    date=datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"))
+    return dict(_RUN)

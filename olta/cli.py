@@ -5,7 +5,7 @@ import os
 import sys
 import time
 
-from . import BUILD, OltaError
+from . import BUILD, OltaError, run_record
 
 STAGE_TIMES: dict[str, float] = {}
 
@@ -40,7 +40,8 @@ def _size_one(topology: str, inp: str | None, as_json: bool, table=None):
     if inp is None:         # the block's own design: what the milestone report reads
         out = BUILD / "sizing" / f"{block}.json"
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(json.dumps(r | {"provenance": sizing.provenance(block)}, indent=1, default=str))
+        out.write_text(json.dumps(r | {"provenance": sizing.provenance(block), "run": run_record()},
+                                  indent=1, default=str))
     if as_json:
         print(json.dumps(r, indent=1, default=str))
     else:
@@ -172,6 +173,7 @@ def _record(block: str, key: str, ok: bool, **extra) -> None:
     p = BUILD / "results" / "layout_checks.json"
     d = json.loads(p.read_text()) if p.is_file() else {}
     d.setdefault(block, {})[key] = bool(ok)
+    d[block][f"{key.split('_')[0]}_run"] = run_record()
     d[block].update({f"{key.split('_')[0]}_{k}": v for k, v in extra.items()})
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(json.dumps(d, indent=1, default=str))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import BUILD, NotMeasured, OltaError
+from . import BUILD, NotMeasured, OltaError, run_record
 from . import benches as B
 from .pdk import CI_CORNERS, TT, Corner, full_corners
 from .spice import parallel
@@ -20,7 +20,8 @@ RAW = Path(os.environ.get("OLTA_RESULTS", BUILD / "results" / "raw"))
 
 
 def fom(fig: dict, gain_key: str = "gain_tone_dB") -> float:
-    """FOM = OIP3[mW] f0[GHz] / ((F-1) P[mW]) (seed 001), OIP3 = IIP3 + G:
+    """FOM = OIP3[mW] f0[GHz] / ((F-1) P[mW]) (EE 513 Lecture 19, tuned LNA design: figure of
+    merit), OIP3 = IIP3 + G:
     - FOM (gain_key gain_tone_dB): G = the in-use voltage gain |Vout|/(|Vs|/2) into the
       100 fF next stage at the two tones (a voltage ratio used as if it were a power gain);
     - FOM_50 (gain_key S21_f0_dB): G = |S21|^2 into 50 ohm at the band centre, as published
@@ -162,7 +163,7 @@ def provenance(block: str, view: str) -> dict:
 def save(block: str, view: str, corner: str, fig: dict) -> None:
     p = RAW / block / view / f"{corner}.json"
     p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(json.dumps(fig | {"provenance": provenance(block, view)}))
+    p.write_text(json.dumps(fig | {"provenance": provenance(block, view), "run": run_record()}))
 
 
 def load_all(block: str) -> dict[tuple[str, str], dict]:

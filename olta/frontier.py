@@ -22,7 +22,7 @@ API
 """
 import json
 
-from . import BUILD, OltaError
+from . import BUILD, OltaError, run_record
 from . import benches as B
 from . import spec
 from .flow import extracted_netlist, provenance
@@ -75,7 +75,8 @@ def sweep(rf_l=RF_L_SWEEP, jobs: int = 4, write: bool = True) -> list[dict]:
         p["feasible"] = feasible(p)
     if write:
         OUT.parent.mkdir(parents=True, exist_ok=True)
-        OUT.write_text(json.dumps({"provenance": provenance(BLOCK, "extracted"), "points": pts}, indent=1))
+        OUT.write_text(json.dumps({"provenance": provenance(BLOCK, "extracted"), "run": run_record(),
+                                   "points": pts}, indent=1))
     return pts
 
 

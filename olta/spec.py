@@ -14,9 +14,9 @@ from . import BUILD, ROOT, OltaError, load_yaml
 from .netlist import BLOCK_NAMES, block_dir
 
 TOP_KEYS = {"block", "description", "limits", "conditions", "parameters"}
-ROW_KEYS = {"name", "description", "measure", "unit", "min", "max", "brief", "revision", "view", "note"}
+# no "revision": a limit of the brief's table is never eased, so a datasheet has no key to ease it
+ROW_KEYS = {"name", "description", "measure", "unit", "min", "max", "brief", "view", "note"}
 ROW_REQUIRED = {"name", "measure", "unit", "brief"}
-REVISION_KEYS = {"min", "max", "reason"}
 LIMITS_KEYS = {"convention", "resolution"}
 ROW_VIEWS = {"mc"}              # a row's `view`: absent (every corner view) or mc (every MC view)
 # bench conditions: key -> kind ('num', 'pair' of increasing numbers, 'map' of numbers or names,
@@ -83,15 +83,6 @@ def validate(data, path: Path) -> dict:
             s.fail(where, "duplicate row name")
         seen.add(row["name"])
         s.limits(where, row)
-        if "revision" in row:
-            rev = row["revision"]
-            s.keys(f"{where} revision", rev, REVISION_KEYS, {"reason"})
-            s.limits(f"{where} revision", rev)
-            if not str(rev["reason"]).strip():
-                s.fail(f"{where} revision", "a revised limit needs its engineering reason")
-            lo, hi = limits(row)                      # a revised side against the other
-            if lo is not None and hi is not None and not lo < hi:
-                s.fail(f"{where} revision", f"min {lo} must be below max {hi}")
         if row.get("view", None) is not None and row["view"] not in ROW_VIEWS:
             s.fail(where, f"view '{row['view']}' unknown (omit it, or one of {', '.join(ROW_VIEWS)})")
         if row["unit"] not in res:
@@ -133,9 +124,8 @@ def load(block: str) -> dict:
 
 
 def limits(row: dict) -> tuple[float | None, float | None]:
-    """Limit in use: a revision replaces the brief-derived limit, never silently."""
-    rev = row.get("revision") or {}
-    return rev.get("min", row.get("min")), rev.get("max", row.get("max"))
+    """The row's (min, max), None where it has no limit on that side."""
+    return row.get("min"), row.get("max")
 
 
 def resolution(block: str, row: dict) -> float:

@@ -2,12 +2,12 @@
 * input nmos source-degenerated.
 * Mn sets the current (mirrored from the bias block through MB); Mp is held at the same
 * current by Rf (diode-connected at DC, AC-driven through Cc), so both gm add at RF.
-* LS: on-chip spiral in Mn's source (inductive degeneration, as CS-LD's seed step 2): the
+* LS: on-chip spiral in Mn's source (inductive degeneration, as LNA Design, section IV step 2): the
 * input's real part gm*Ls/Cgs it makes is noiseless and has no path from the output, so the
 * L-match works onto ~700 ohm instead of the ~1.8 kohm a feedback-only input gives (Rf/(1+A)),
 * and the layout's input C detunes it far less (olta.benches.view_distance). Rf stays long:
 * it sets Mp's DC bias and adds little real part (less noise, less reverse path).
-* Cascodes Mnc/Mpc (equal to Mn/Mp, as seed step 4 does for CS-LD) take Cgd off the
+* Cascodes Mnc/Mpc (equal to Mn/Mp, as LNA Design, section IV step 4 does for CS-LD) take Cgd off the
 * input: without them S12 is about -14 dB and mu < 1 from 0.5 to 4 GHz.
 * Cascode gates track the devices instead of VDD: Vcn = V(ib) + I(MPT)*Rsn, MPT one unit of
 * the bias mirror's reference (IREF/2), so the 1:5 mirror itself drives the MB diode (~0.5 V,
@@ -16,7 +16,7 @@
 * every corner. Both gates bypassed by 4 pF MIMs (16 ohm at f0: through the cascodes' Cgd
 * the gate nodes would carry the output back to the input, S12).
 * Off-chip series Lg (bench) and on-chip shunt Csh form the L-match to 50 ohm.
-* Output LC tank (as CS-LD's step 5): spiral LO with MIM CO across it resonates the output
+* Output LC tank (as LNA Design, section IV step 5 for CS-LD): spiral LO with MIM CO across it resonates the output
 * node at f0; LO returns to xo, an RF ground through the big MIM CX, so out keeps the
 * self-biased DC level (no DC path but through the devices) while the gain below the band
 * falls with the tank's impedance (without it the cascoded output gave ~34 dB at 0.2 GHz,

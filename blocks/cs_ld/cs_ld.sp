@@ -1,5 +1,5 @@
 * cs_ld: cascoded common-source LNA, inductive degeneration, LC tank load
-* Method: ../shared/seeds/000_3d0ba0d7138d556a.txt, section IV steps 1-7.
+* Method: LNA Design, section IV steps 1-7 (step numbers below are that section's).
 * Pins: rfin (gate pad: off-chip Lg), src (M1 source pad: bond-wire Ls to ground),
 *       out (to next stage), vdd, vss, iref (bias reference, bench current sink)
 .subckt cs_ld rfin src out vdd vss iref
