@@ -1,4 +1,4 @@
-"""gm/ID characterisation of sg13_lv nmos/pmos (seed 000, section IV step 1 a-c).
+"""gm/ID characterisation of sg13_lv nmos/pmos (LNA Design, section IV step 1 a-c).
 
 One ngspice run per (device, corner, L, finger width) sweeps VGS at several VDS and
 saves the PSP operating-point values. Cgg includes overlap (cgg + cgsol + cgdol):

@@ -107,7 +107,8 @@ def cmd_check(a, required=()):
     that have no result fail as 'not measured'; stale results are refused (exit 2)."""
     from . import flow, spec
     required = tuple(required) or tuple(getattr(a, "require", None) or ())
-    rows, checks = spec.load_unmet(), []
+    unmet, checks = spec.load_unmet_file(), []
+    rows = unmet["not_met"]
     for b in a.blocks:
         res = flow.load_all(b)
         if not res:
@@ -119,7 +120,7 @@ def cmd_check(a, required=()):
         checks += mine
     fails = sum(not c.passed for c in checks)
     print(f"check: {'all rows pass' if not fails else f'{fails} row(s) FAIL or NOT MEASURED'}")
-    print(spec.unmet_text(rows))
+    print(spec.unmet_text(rows, unmet["not_built"]))
     problems = spec.gate(checks, rows)
     for line in problems:
         print("check:", line)
@@ -127,14 +128,17 @@ def cmd_check(a, required=()):
 
 
 def cmd_release(a):
-    """Refuses while unmet.yaml holds a row, or while any block misses a sign-off view or
-    fails a row; else writes build/release/olta-<version>.tar.gz from git HEAD."""
+    """Refuses while unmet.yaml holds an entry (a figure not met or an item of the brief not
+    built), or while any block misses a sign-off view or fails a row; else writes
+    build/release/olta-<version>.tar.gz from git HEAD."""
     import subprocess
     from importlib.metadata import version
     from . import ROOT, flow, spec
-    if rows := spec.load_unmet():
-        print(spec.unmet_text(rows))
-        raise OltaError(f"release refused: unmet.yaml holds {len(rows)} figure(s) not yet met")
+    unmet = spec.load_unmet_file()
+    if unmet["not_met"] or unmet["not_built"]:
+        print(spec.unmet_text(unmet["not_met"], unmet["not_built"]))
+        raise OltaError(f"release refused: unmet.yaml holds {len(unmet['not_met'])} figure(s) not yet met "
+                        f"and {len(unmet['not_built'])} item(s) of the brief not built")
     if cmd_check(a, ("schematic", flow.mc_view(), *flow.SIGNOFF_VIEWS)):
         raise OltaError("release refused: the check does not pass")
     tag = f"olta-{version('olta')}"
@@ -299,6 +303,7 @@ ALL = ["bias_mirror", "cs_ld", "cr_lm"]
 
 
 def parser():
+    from .flow import SEED0
     p = argparse.ArgumentParser(prog="olta", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
     jobs = len(os.sched_getaffinity(0)) or 2
@@ -330,12 +335,12 @@ def parser():
         s = add(name, fn)
         s.add_argument("--full", action="store_true", help="full corner set / full sweeps")
         s.add_argument("--runs", type=int, default=20)
-        s.add_argument("--seed", type=int, default=1)
+        s.add_argument("--seed", type=int, default=SEED0)
         s.add_argument("--stat", action="store_true")
         s.add_argument("--cold", action="store_true", help="extract again even if cached (timing)")
     s = add("mc", cmd_mc)
     s.add_argument("--runs", type=int, default=20)
-    s.add_argument("--seed", type=int, default=1)
+    s.add_argument("--seed", type=int, default=SEED0)
     s.add_argument("--stat", action="store_true", help="also process variation (mos_tt_stat)")
     s = add("check", cmd_check)
     s.add_argument("--require", nargs="*", default=[],

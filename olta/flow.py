@@ -263,7 +263,16 @@ def base_view(view: str) -> str:
     return view
 
 
-def run_mc(blocks, runs: int, jobs: int, seed0: int = 1, stat: bool = False,
+SEED0 = 1       # the flow's own MC seeds: samples use SEED0, SEED0+1, ...
+
+
+def mc_corner(runs: int, seed0: int = SEED0) -> str:
+    """An MC result's 'corner': tt_<runs>runs for the flow's own seeds, with _seed<seed0> for
+    any other set, so a run on other seeds is a result of its own (never the flow's)."""
+    return f"tt_{runs}runs" + ("" if seed0 == SEED0 else f"_seed{seed0}")
+
+
+def run_mc(blocks, runs: int, jobs: int, seed0: int = SEED0, stat: bool = False,
            view: str = "schematic", dut_for=None) -> dict:
     """Fixed-seed Monte Carlo: sample i uses setseed seed0+i then reset, so each sample is
     repeatable on its own and the set is identical run to run, whatever the parallelism."""
@@ -274,7 +283,7 @@ def run_mc(blocks, runs: int, jobs: int, seed0: int = 1, stat: bool = False,
         samples = parallel(lambda i: mc_figures(b, seed0 + i, stat, dut, view),
                            range(runs), jobs, f"MC {kind} {view} {b}")
         fig = mc_summary(b, samples)
-        save(b, mc_view(view, stat), f"tt_{runs}runs", fig)
+        save(b, mc_view(view, stat), mc_corner(runs, seed0), fig)
         out[b] = fig
     return out
 
@@ -289,7 +298,7 @@ def extracted_netlist(block: str, cold: bool = False) -> str:
     return pex.run(block, force=True).read_text() if cold else pex.netlist_for(block)
 
 
-def run_signoff(blocks, corners, runs: int, jobs: int, seed0: int = 1, short: bool = True,
+def run_signoff(blocks, corners, runs: int, jobs: int, seed0: int = SEED0, short: bool = True,
                 cold: bool = False) -> dict:
     """Post-layout: benches on the extracted netlists at `corners` plus a fixed-seed mismatch
     MC of `runs` samples on the same netlists (views 'extracted', 'extracted-mmmc').

@@ -104,6 +104,15 @@ def load() -> list[dict]:
     return d["points"]
 
 
+def load_run() -> dict | None:
+    """The run record (olta.run_record) of the last sweep, None if it has none; a stale or
+    missing sweep is refused as load() refuses it."""
+    load()
+    if not OUT.is_file():
+        raise OltaError(f"{OUT}: missing: run 'olta frontier'")
+    return json.loads(OUT.read_text()).get("run")
+
+
 def table(pts: list[dict]) -> list[str]:
     head = ["| Rf length (um) | Rin sch / ext (ohm) | A sch / ext | S11, die on the schematic's match (dB) "
             "| best S11 one match gives both (dB) | worst S12 (dB) | NF tt sch / ext (dB) | both rows |",

@@ -46,7 +46,7 @@ def _split(W: float, wf: float, ng_max: int) -> tuple[float, int, int]:
 
 
 def bias_common(hand: dict, bias: dict, wf: float) -> None:
-    """Seed step 7: bias diode MB (split like M1), Rb and Cb."""
+    """LNA Design, section IV step 7: bias diode MB (split like M1), Rb and Cb."""
     wb, ngb, mb = _split(bias["W_B"], wf, 10)
     hand |= {"MB_W": wb, "MB_NG": ngb, "MB_M": mb,
              "RB_W": RPPD_W, "RB_L": rppd_length(bias["Rb"]), "RB_B": 0}

@@ -20,7 +20,8 @@ def _save(fig, name: str) -> str:
 
 
 def gmid(t) -> list[str]:
-    """Seed step 1: gm/ID vs ID/W, fT vs gm/ID, gm vs ID at fixed W, gm vs W at fixed ID."""
+    """LNA Design, section IV step 1: gm/ID vs ID/W, fT vs gm/ID, gm vs ID at fixed W,
+    gm vs W at fixed ID."""
     out = []
     fig, ax = plt.subplots(1, 2, figsize=(10, 4))
     for dev in ("nmos", "pmos"):

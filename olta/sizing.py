@@ -1,7 +1,7 @@
 """Hand sizing as code, one named function per step (SI units throughout).
 
-CS-LD follows the design procedure of seeds/000_3d0ba0d7138d556a.txt, section IV,
-steps 1-7. CR-LM gets the same treatment from first principles (see cr_lm_*).
+CS-LD follows LNA Design, section IV (design procedure), steps 1-7. CR-LM gets the same
+treatment from first principles (see cr_lm_*).
 Device figures come from the gm/ID table, or directly from the input YAML
 (keys f0, Rs, gm, Cgs, Ls, Ld), in which case the table is not needed.
 """
@@ -22,9 +22,10 @@ DEFAULTS = {
     "Q_L": 6.0,               # on-chip tank inductor Q (geometry model gives it when drawn)
     "Q_Lg": 40.0,             # 0402 wire-wound off-chip Lg
     "gamma": 1.0,             # channel noise factor for short channels at moderate inversion
-    "Rb": 40e3, "Cb": 1e-12,  # step 7: seed uses 10 kOhm; 4x cuts its shunt noise current at the
-                              # high-impedance gate node by 4 (sim: 10k cost ~0.3 dB NF)
-    "bias_ratio": 5.0,        # MB and its current at 1/5 of M1 (paper step 7)
+    "Rb": 40e3, "Cb": 1e-12,  # LNA Design, section IV step 7 uses 10 kOhm; 4x cuts its shunt
+                              # noise current at the high-impedance gate node by 4 (sim: 10k
+                              # cost ~0.3 dB NF)
+    "bias_ratio": 5.0,        # MB and its current at 1/5 of M1 (LNA Design, section IV step 7)
 }
 CONTRACT_KEYS = ("f0", "Rs", "gm", "Cgs", "Ls", "Ld")
 
@@ -33,7 +34,7 @@ def w0(f0: float) -> float:
     return 2 * math.pi * f0
 
 
-# --- CS-LD: seed steps 2-7 ----------------------------------------------------------
+# --- CS-LD: LNA Design, section IV steps 2-7 ----------------------------------------
 def step2_rin_fet(gm: float, Cgs: float, Ls: float) -> dict:
     """Rin looking into the FET alone: Rin = wT*Ls, wT = gm/Cgs (rad/s)."""
     wT = gm / Cgs
@@ -93,9 +94,10 @@ def cs_ld_noise(f0, Rs, gm, wT, Lg, Q_Lg, R_Ls, gamma) -> dict:
 # --- step 1: device from the gm/ID table ---------------------------------------------
 def step1_device(table, I_d: float, dev: str, L_um: float, wf_um: float, vds: float,
                  W_max: float, corner: str = "tt") -> dict:
-    """Seed step 1 b-c at a fixed current: widen the device (lower ID/W) while gm still
-    grows; keep the narrowest W that reaches 90 % of the best gm up to W_max (more width
-    buys little gm and costs Cgs). Returns W, gm, Cgs (= Cgg incl. overlap), VGS, fT."""
+    """LNA Design, section IV step 1 b-c, at a fixed current: widen the device (lower ID/W)
+    while gm still grows; keep the narrowest W that reaches 90 % of the best gm up to W_max
+    (more width buys little gm and costs Cgs). Returns W, gm, Cgs (= Cgg incl. overlap),
+    VGS, fT."""
     c = table.curve(dev=dev, corner=corner, L_um=L_um, wf_um=wf_um, vds=vds)
     on = c["vgs"] > 0.15
     id_w, gmid = c["id_w"][on], c["gm_id"][on]
@@ -155,7 +157,8 @@ def tank_inductor(geom: dict, f0: float) -> dict:
 
 
 def size_cs_ld(d: dict, table=None) -> dict:
-    """Seed steps 1-7 for the cascoded CS-LD LNA; returns every step's figures."""
+    """LNA Design, section IV steps 1-7, for the cascoded CS-LD LNA; returns every step's
+    figures."""
     d = dict(d)
     if "LD" in d:
         d |= tank_inductor(d["LD"], d.get("f0", DEFAULTS["f0"]))
@@ -176,7 +179,8 @@ def size_cs_ld(d: dict, table=None) -> dict:
                            p.get("VDS", 0.6), p.get("W_max", 200e-6))
         dev["source"] = "gm/ID table (tt, 27 C)"
         if dev["I_d"] * (1 + 1 / p["bias_ratio"]) > 0.75 * p["P_max"] / p["VDD"]:
-            raise OltaError("M1 plus bias current exceeds 3/4 of the power budget (seed step 1b)")
+            raise OltaError("M1 plus bias current exceeds 3/4 of the power budget "
+                            "(LNA Design, section IV step 1b)")
     out["step1"] = {k: v for k, v in dev.items() if not k.endswith("_sweep")}
     gm, Cgs, Ls, Rs, f0 = dev["gm"], dev["Cgs"], p["Ls"], p["Rs"], p["f0"]
     s2 = step2_rin_fet(gm, Cgs, Ls) | step2_c_pad(gm, Cgs, Ls, Rs)
@@ -185,7 +189,8 @@ def size_cs_ld(d: dict, table=None) -> dict:
     s5 = step5_tank(f0, p["Ld"], c_fixed) | {"C_fixed": c_fixed}
     wT_eff = gm / s2["Cg_total"]
     s6 = step6_rd(f0, Rs, wT_eff, p["gain_dB"], p["Ld"], p["Q_L"], s5["Cd_total"])
-    out |= {"step2": s2, "step3": s3, "step4": {"cascode": "W2 = W1, L2 = L1 (seed step 4)"},
+    cascode = "W2 = W1, L2 = L1 (LNA Design, section IV step 4)"
+    out |= {"step2": s2, "step3": s3, "step4": {"cascode": cascode},
             "step5": s5, "step6": s6,
             "noise": cs_ld_noise(f0, Rs, gm, wT_eff, s3["Lg"], p["Q_Lg"], p.get("R_Ls", 0.0), p["gamma"])}
     if "W" in dev:
@@ -210,10 +215,11 @@ def cr_lm_stage(gmn, gmp, gds, C_out, Rf, f0, G_tank: float = 0.0, vgs_ratio: fl
 
 
 def cr_lm_tank(geom: dict, f0: float, C_out: float, series_ratio: float = 3.0) -> dict:
-    """Output tank, seed step 5 applied to CR-LM: spiral LO resonated at f0 by CO across it.
-    LO returns to an RF ground CX (the output keeps its self-biased DC level); the series
-    resonance LO-CX sits at f0/series_ratio, so CX = series_ratio^2 * (C_out + CO), and below
-    it CX's reactance keeps the gain under the in-band gain."""
+    """Output tank, LNA Design section IV step 5 applied to CR-LM: spiral LO resonated at f0
+    by CO across it. LO returns to an RF ground CX (the output keeps its self-biased DC
+    level); the series resonance LO-CX sits at f0/series_ratio, so
+    CX = series_ratio^2 * (C_out + CO), and below it CX's reactance keeps the gain under the
+    in-band gain."""
     ind = tank_inductor(geom, f0)
     t = step5_tank(f0, ind["Ld"], C_out + ind["C_par_L"])
     return {"Lo": ind["Ld"], "Q_L": ind["Q_L"], "Co_total": t["Cd_total"], "Co": t["Cd"],
@@ -221,11 +227,12 @@ def cr_lm_tank(geom: dict, f0: float, C_out: float, series_ratio: float = 3.0) -
 
 
 def cr_lm_degenerated_gate(gm: float, Cgs: float, Ls: float, R_Ls: float, f0: float) -> dict:
-    """The input nmos with inductive source degeneration, seen at its gate (seed step 2's
-    Rin = wT*Ls, here without a 50 ohm target): Z = 1/(jw Cgs) + jw Ls + R_Ls + gm Ls/Cgs.
-    Its real part gm*Ls/Cgs is made without noise and without a path from the output (unlike
-    the feedback term (1+A)/Rf). Returns the admittance's parallel form (G in S, C in F) and
-    |v_gs/v_in|, by which the degeneration lowers the nmos's effective gm."""
+    """The input nmos with inductive source degeneration, seen at its gate (LNA Design,
+    section IV step 2: Rin = wT*Ls, here without a 50 ohm target):
+    Z = 1/(jw Cgs) + jw Ls + R_Ls + gm Ls/Cgs. Its real part gm*Ls/Cgs is made without noise
+    and without a path from the output (unlike the feedback term (1+A)/Rf). Returns the
+    admittance's parallel form (G in S, C in F) and |v_gs/v_in|, by which the degeneration
+    lowers the nmos's effective gm."""
     w = w0(f0)
     z = 1 / (1j * w * Cgs) + 1j * w * Ls + R_Ls + gm * Ls / Cgs
     y = 1 / z

@@ -219,34 +219,68 @@ def write(block: str, checks: list[Check], out_dir=None) -> None:
     path.write_text(json.dumps([asdict(c) | {"pass": c.passed} for c in checks], indent=1))
 
 
-# --- the one list of figures not yet met (unmet.yaml) ----------------------------------
+# --- the one list (unmet.yaml): figures not met, and what the brief asks for, not built ----
 UNMET = ROOT / "unmet.yaml"
+UNMET_SECTIONS = ("not_met", "not_built")
 UNMET_KEYS = {"block", "view", "corner", "figure", "value", "limit", "reason"}
+NOT_BUILT_KEYS = {"item", "reason"}
 ANY_CORNER = "*"                # a listed row for every corner of its view
 RESULT_VIEWS = ("schematic", "mmmc", "statmc", "extracted", "extracted-mmmc")   # olta.flow's views
 
 
-def load_unmet(path: Path | None = None) -> list[dict]:
-    """The rows of the one list: block, view, corner (or '*'), figure (a datasheet row name),
-    value, limit, reason. A malformed row is one OltaError line."""
+def load_unmet_file(path: Path | None = None) -> dict[str, list[dict]]:
+    """Both sections of the one list, validated: not_met (figures: block, view, corner or '*',
+    figure = a datasheet row name, value, limit, reason) and not_built (item = an id of the
+    brief's list, brief.yaml, and reason). A malformed entry is one OltaError line."""
     path = path or UNMET
-    rows = load_yaml(path) or []
-    if not isinstance(rows, list):
-        raise OltaError(f"{path}: expected a list of rows")
-    for i, r in enumerate(rows, 1):
-        if not isinstance(r, dict) or set(r) != UNMET_KEYS:
-            raise OltaError(f"{path}: row {i}: expected exactly the keys {', '.join(sorted(UNMET_KEYS))}")
+    d = load_yaml(path)
+    if not isinstance(d, dict) or set(d) != set(UNMET_SECTIONS):
+        raise OltaError(f"{path}: expected exactly the sections {', '.join(UNMET_SECTIONS)}")
+    for sec in UNMET_SECTIONS:
+        d[sec] = d[sec] or []
+        if not isinstance(d[sec], list):
+            raise OltaError(f"{path}: {sec}: expected a list")
+    for i, r in enumerate(d["not_met"], 1):
+        _not_met_row(path, i, r)
+    from .brief import items
+    ids, seen = {it["id"] for it in items()}, set()
+    for i, r in enumerate(d["not_built"], 1):
+        where = f"{path}: not_built {i}"
+        if not isinstance(r, dict) or set(r) != NOT_BUILT_KEYS:
+            raise OltaError(f"{where}: expected exactly the keys {', '.join(sorted(NOT_BUILT_KEYS))}")
+        if r["item"] not in ids:
+            raise OltaError(f"{where}: '{r['item']}' is not an item of the brief's list (brief.yaml)")
+        if r["item"] in seen:
+            raise OltaError(f"{where}: '{r['item']}' listed twice")
+        seen.add(r["item"])
         if not str(r["reason"]).strip():
-            raise OltaError(f"{path}: row {i}: a figure not yet met needs its reason")
-        if r["block"] not in BLOCK_NAMES:
-            raise OltaError(f"{path}: row {i}: block '{r['block']}' unknown (one of {', '.join(BLOCK_NAMES)})")
-        if r["view"] not in RESULT_VIEWS:
-            raise OltaError(f"{path}: row {i}: view '{r['view']}' unknown (one of {', '.join(RESULT_VIEWS)})")
-        row = next((p for p in load(r["block"])["parameters"] if p["name"] == r["figure"]), None)
-        if row is None or not applies(row, r["view"]):
-            raise OltaError(f"{path}: row {i}: {r['block']} has no datasheet row '{r['figure']}' "
-                            f"in view {r['view']}")
-    return rows
+            raise OltaError(f"{where}: an item not built needs its reason")
+    return d
+
+
+def _not_met_row(path: Path, i: int, r) -> None:
+    where = f"{path}: not_met {i}"
+    if not isinstance(r, dict) or set(r) != UNMET_KEYS:
+        raise OltaError(f"{where}: expected exactly the keys {', '.join(sorted(UNMET_KEYS))}")
+    if not str(r["reason"]).strip():
+        raise OltaError(f"{where}: a figure not yet met needs its reason")
+    if r["block"] not in BLOCK_NAMES:
+        raise OltaError(f"{where}: block '{r['block']}' unknown (one of {', '.join(BLOCK_NAMES)})")
+    if r["view"] not in RESULT_VIEWS:
+        raise OltaError(f"{where}: view '{r['view']}' unknown (one of {', '.join(RESULT_VIEWS)})")
+    row = next((p for p in load(r["block"])["parameters"] if p["name"] == r["figure"]), None)
+    if row is None or not applies(row, r["view"]):
+        raise OltaError(f"{where}: {r['block']} has no datasheet row '{r['figure']}' in view {r['view']}")
+
+
+def load_unmet(path: Path | None = None) -> list[dict]:
+    """The figures not yet met (the not_met section)."""
+    return load_unmet_file(path)["not_met"]
+
+
+def load_not_built(path: Path | None = None) -> list[dict]:
+    """What the brief asks for and is not built or not shown yet (the not_built section)."""
+    return load_unmet_file(path)["not_built"]
 
 
 def _listed(row: dict, c: Check) -> bool:
@@ -276,9 +310,11 @@ def gate(checks: list[Check], rows: list[dict] | None = None) -> list[str]:
                "(stale row)" for r in stale])
 
 
-def unmet_text(rows: list[dict]) -> str:
-    if not rows:
-        return "Figures not yet met (unmet.yaml): none"
-    return "Figures not yet met (unmet.yaml):\n" + "\n".join(
-        f"  {r['block']} {r['view']} {r['corner']} {r['figure']}: {r['value']} (limit {r['limit']}): {r['reason']}"
-        for r in rows)
+def unmet_text(rows: list[dict], not_built: list[dict]) -> str:
+    """Both sections of the one list, as CI prints them."""
+    out = ["Figures not yet met (unmet.yaml, not_met):" + ("" if rows else " none")]
+    out += [f"  {r['block']} {r['view']} {r['corner']} {r['figure']}: {r['value']} (limit {r['limit']}): "
+            f"{' '.join(str(r['reason']).split())}" for r in rows]
+    out.append("Asked for by the brief, not built yet (unmet.yaml, not_built):" + ("" if not_built else " none"))
+    out += [f"  {r['item']}: {' '.join(str(r['reason']).split())}" for r in not_built]
+    return "\n".join(out)

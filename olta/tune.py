@@ -1,4 +1,4 @@
-"""Simulation tuning of the hand sizes (seed 000 section V: 'minor parametric optimisation').
+"""Simulation tuning of the hand sizes (LNA Design, section V: 'minor parametric optimization').
 
 Nelder-Mead in log space over a few named knobs per block, holding the worst of the
 CI corners to targets with margin beyond the spec. Tuned values are written to

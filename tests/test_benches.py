@@ -103,7 +103,7 @@ def test_planted_fault_cr_lm_missized_mp_is_caught():
 
 
 def test_mismatch_sample_35_converges_to_the_physical_point():
-    """cs_ld mismatch seed 35: a bare Newton operating point landed on a non-physical
+    """cs_ld mismatch sample 35 (setseed 35): a bare Newton operating point landed on a non-physical
     solution (0.3 A from 1.2 V, VDS ~ 70 V) and gave 8.6 dB gain in the 200-run MC; the
     benches start from gmin stepping, and a non-physical supply current is 'not measured'."""
     fig = flow.mc_figures("cs_ld", 35)

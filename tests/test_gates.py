@@ -161,12 +161,16 @@ def test_unlisted_failure_and_stale_listing_fail_the_gate():
     assert spec.gate([bad], [_listing(figure="headroom")])            # another row's listing
 
 
+def _unmet(not_met=(), not_built=()) -> str:
+    return yaml.safe_dump({"not_met": list(not_met), "not_built": list(not_built)})
+
+
 def test_unmet_list_rows_are_validated(tmp_path):
     path = tmp_path / "unmet.yaml"
-    path.write_text(yaml.safe_dump([_listing() | {"reason": " "}]))
+    path.write_text(_unmet([_listing() | {"reason": " "}]))
     with pytest.raises(OltaError, match="needs its reason"):
         spec.load_unmet(path)
-    path.write_text(yaml.safe_dump([{k: v for k, v in _listing().items() if k != "limit"}]))
+    path.write_text(_unmet([{k: v for k, v in _listing().items() if k != "limit"}]))
     with pytest.raises(OltaError, match="expected exactly the keys"):
         spec.load_unmet(path)
 
@@ -179,9 +183,9 @@ def test_check_exit_code_follows_the_list(tmp_path, monkeypatch, capsys):
     unmet = tmp_path / "unmet.yaml"
     monkeypatch.setattr(spec, "UNMET", unmet)
     args = cli.parser().parse_args(["check", "--blocks", "bias_mirror"])
-    unmet.write_text("[]\n")
+    unmet.write_text(_unmet())
     assert cli.cmd_check(args) == 1
-    unmet.write_text(yaml.safe_dump([_listing(flow.TT.name)]))
+    unmet.write_text(_unmet([_listing(flow.TT.name)]))
     assert cli.cmd_check(args) == 0
     assert "bias_mirror schematic tt_27C_1.2V ratio: 4.6" in capsys.readouterr().out
     flow.save("bias_mirror", "schematic", flow.TT.name, _mirror_figs(5.0))
@@ -310,10 +314,13 @@ def test_release_refuses_while_the_list_holds_a_row(tmp_path, monkeypatch):
     monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
     args = cli.parser().parse_args(["release"])
     args.blocks = list(netlist.BLOCK_NAMES)
-    unmet.write_text(yaml.safe_dump([_listing(flow.TT.name)]))
-    with pytest.raises(OltaError, match="release refused: unmet.yaml holds 1"):
+    unmet.write_text(_unmet([_listing(flow.TT.name)]))
+    with pytest.raises(OltaError, match="release refused: unmet.yaml holds 1 figure"):
         cli.cmd_release(args)
-    unmet.write_text("[]\n")
+    unmet.write_text(_unmet(not_built=[{"item": "block/bias_tile", "reason": "planted"}]))
+    with pytest.raises(OltaError, match="release refused: unmet.yaml holds 0 figure.* and 1 item"):
+        cli.cmd_release(args)
+    unmet.write_text(_unmet())
     flow.save("bias_mirror", "schematic", flow.TT.name, _mirror_figs(4.6))      # an unlisted failure
     with pytest.raises(OltaError, match="release refused: the check does not pass"):
         cli.cmd_release(args)

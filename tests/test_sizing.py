@@ -1,4 +1,5 @@
-"""Hand sizing: the paper's own numbers, a hand-checked case, the CLI contract, bad input."""
+"""Hand sizing (olta.sizing): the figures of the design in LNA Design, round-input cases against
+closed forms evaluated in Python, the CLI contract, bad input."""
 import json
 import math
 
@@ -7,7 +8,7 @@ import pytest
 from conftest import ROOT, olta
 from olta import OltaError, sizing
 
-PAPER = ROOT / "tests" / "fixtures" / "paper65.yaml"
+PAPER = ROOT / "tests" / "fixtures" / "lna_design_paper.yaml"
 CASE1 = ROOT / "tests" / "cases" / "hand_case1.yaml"
 CONTRACT = ("Rin_fet", "wT", "C_pad", "Cg_total", "Lg", "Cd_total")
 
@@ -18,15 +19,16 @@ def rel(a, b):
 
 def test_paper_numbers_within_half_percent():
     r = sizing.size("cs-ld", sizing.load_input(PAPER))
-    # seed 000 section IV: 486.14 ohm, 90.63 fF, 40.77 nH, 422 fF (wT: 77.37 GHz * 2 pi; the
-    # paper's "4.86e10 rad/s" is a typo for 4.86e11, its own Fi = 77.37 GHz says so)
+    # LNA Design, section IV steps 2, 3, 5: 486.14 ohm, 90.63 fF, 40.77 nH, 422 fF (wT: 77.37 GHz
+    # * 2 pi; its step 2 "4.86e10 rad/s" is a typo for 4.86e11, its own Fi = 77.37 GHz says so)
     for key, want in (("Rin_fet", 486.1), ("C_pad", 90.63e-15), ("Lg", 40.77e-9), ("Cd_total", 422e-15),
                       ("wT", 2 * math.pi * 77.37e9)):
         assert rel(r[key], want) < 0.005, (key, r[key], want)
     assert rel(r["Cg_total"], 101e-15) < 0.005
 
 
-def test_hand_checked_case():
+def test_round_input_case_closed_forms():
+    """Expected values: see the closed forms and the script note in hand_case1.yaml."""
     r = sizing.size("cs-ld", sizing.load_input(CASE1))
     w0 = 2 * math.pi * 2.45e9
     assert rel(r["wT"], 1e11) < 1e-9
@@ -35,12 +37,12 @@ def test_hand_checked_case():
     assert rel(r["Cg_total"], 200e-15) < 1e-9
     assert rel(r["Lg"], 1 / (w0 ** 2 * 200e-15) - 1e-9) < 1e-9
     assert rel(r["Lg"], 20.099e-9) < 1e-3
-    assert rel(r["Cd_total"], 843.96e-15) < 1e-3
+    assert rel(r["Cd_total"], 843.99e-15) < 1e-3
 
 
 def test_step6_reproduces_paper_rd_total():
-    """Seed step 6: Rd_total = 308 ohm for 20 dB with its Vout/Vs gain; ours is Vout/(Vs/2),
-    so the same tank gives 6 dB more and needs half the resistance for 20 dB."""
+    """LNA Design, section IV step 6: Rd_total = 308 ohm for 20 dB with its Vout/Vs gain; ours
+    is Vout/(Vs/2), so the same tank gives 6 dB more and needs half the resistance for 20 dB."""
     r = sizing.size("cs-ld", sizing.load_input(PAPER))
     assert rel(2 * r["step6"]["Rd_total_needed"], 308) < 0.005
 
@@ -60,7 +62,7 @@ def test_cli_contract_json():
 @pytest.mark.parametrize("args, needle", [
     (("size", "cs-ld", "--input", "tests/cases/missing_key.yaml", "--json"), "misses key"),
     (("size", "cs-ld", "--input", "tests/cases/negative_L.yaml", "--json"), "must be positive"),
-    (("size", "lna-x", "--input", "tests/fixtures/paper65.yaml"), "unknown topology"),
+    (("size", "lna-x", "--input", "tests/fixtures/lna_design_paper.yaml"), "unknown topology"),
     (("size", "cs-ld", "--input", "tests/cases/nonexistent.yaml"), "not found"),
 ])
 def test_bad_input_one_line_error(args, needle):
@@ -84,8 +86,9 @@ def test_negative_rin_is_refused():
 CR_DEG = ROOT / "tests" / "cases" / "cr_lm_degenerated.yaml"
 
 
-def test_degenerated_gate_by_hand():
-    """Z = 1/(jw Cgs) + jw Ls + wT Ls: 10 mS, 100 fF, 1 nH at 2.45 GHz -> 100 - j634.2 ohm."""
+def test_degenerated_gate_closed_form():
+    """Z = 1/(jw Cgs) + jw Ls + wT Ls: 10 mS, 100 fF, 1 nH at 2.45 GHz -> 100 - j634.2 ohm
+    (computed in Python from this closed form: see cr_lm_degenerated.yaml)."""
     g = sizing.cr_lm_degenerated_gate(10e-3, 100e-15, 1e-9, 0.0, 2.45e9)
     assert g["Z_gate"].real == pytest.approx(100.0, rel=1e-9)
     assert g["Z_gate"].imag == pytest.approx(-634.2, abs=0.1)

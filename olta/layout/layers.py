@@ -1,9 +1,10 @@
 """SG13G2 layer map and design rules for the project's own layout generators.
 
-Layer numbers were checked against the kit's `sg13g2.map`, `sg13g2.lyp` and the
-LVS deck's `rule_decks/layers_definitions.lvs` (drawing = datatype 0, pin = 2,
-LVS label text = 25). Rule values are read at run time from the DRC deck's
-technology JSON (`drc/rule_decks/sg13g2_tech_default.json`), in micrometres.
+tests/test_layers.py compares every layer number here with the kit's `sg13g2.lyp`, the
+LVS deck's `rule_decks/layers_definitions.lvs` and (metals and vias) `sg13g2.map`, read
+from $PDK_ROOT (drawing = datatype 0, pin = 2, LVS label text = 25). Rule values are read
+at run time from the DRC deck's technology JSON (`drc/rule_decks/sg13g2_tech_default.json`),
+in micrometres.
 """
 import json
 import math

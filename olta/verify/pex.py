@@ -43,12 +43,12 @@ from pathlib import Path
 from .. import BUILD, ROOT, OltaError
 from ..netlist import Device, parse
 from ..passives import SpiralGeometry, inductor_subckt
+from ..tools import find_python312
 from . import pexcut
 from .cdl import element_line
 from .pexnet import MOS, KpexNetlist, assign_fingers, components, convert, net_names, schematic_mos
 
 KPEX_VENV = ROOT / ".venv-kpex"
-PY312 = Path("/root/.pyenv/versions/3.12.1/bin/python")
 KPEX_PKG = "klayout-pex==0.6.12"       # the version whose limits this module is built around
 TICER_TAU = "0.1p"
 KPEX_ARGS = ["--pdk", "ihp-sg13g2", "--2.5D", "--mode", "RC", "--blackbox", "true",
@@ -60,14 +60,14 @@ def kpex_exe() -> Path:
 
 
 def setup() -> Path:
-    """Create the Python 3.12 venv with klayout-pex (idempotent)."""
+    """Create the Python 3.12 venv with klayout-pex (idempotent); the interpreter is found
+    by olta.tools.find_python312."""
     exe = kpex_exe()
     if exe.is_file():
         return exe
-    if not PY312.is_file():
-        raise OltaError(f"Python 3.12 for klayout-pex not found at {PY312}")
+    py312 = find_python312()
     py = KPEX_VENV / "bin" / "python"
-    for cmd in ([str(PY312), "-m", "venv", str(KPEX_VENV)],
+    for cmd in ([str(py312), "-m", "venv", str(KPEX_VENV)],
                 [str(py), "-m", "pip", "install", "-q", "uv"],
                 [str(KPEX_VENV / "bin" / "uv"), "pip", "install", "-q", "--python", str(py), KPEX_PKG]):
         r = subprocess.run(cmd, capture_output=True, text=True)

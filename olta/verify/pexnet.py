@@ -401,8 +401,11 @@ def resize(text: str, block: str, overrides: dict[str, float]) -> str:
     """The converted extracted netlist with passive sizes changed by `overrides` (params.yaml
     names) in place of the drawn ones: tuning against the layout's parasitics without a new
     layout per step. Only MIM and rppd sizes (w, l) may change, and only where the drawn
-    (w, l) of that kind identifies one schematic device; the wiring around a resized part
-    is the drawn one, so a tuned result is confirmed by layout and extraction afterwards."""
+    (w, l) of that kind identifies one schematic device. It rewrites w and l on the matching
+    lines of the extracted netlist text in place and nothing else: the layout is not redrawn
+    and not extracted again, so the wiring and parasitics around a resized part stay those
+    of the drawn size. A result tuned this way holds for a layout only after that layout is
+    drawn at the new sizes and extracted, which this function does not do."""
     drawn, new = parse(block).devices, parse(block, overrides=overrides).devices
     lines = text.splitlines()
     for d0, d1 in zip(drawn, new):

@@ -1,7 +1,10 @@
-# Hand-checked CR-LM case with source degeneration (numbers worked in tests/test_sizing.py):
-# pair gm 20 mS, Cgs 200 fF -> nmos gm 10 mS, Cgs 100 fF: wT = 1e11 rad/s; Ls_n = 1 nH gives the
-# gate Z = 100 ohm - j 634.2 ohm at 2.45 GHz, G = 100/(100^2 + 634.2^2) = 0.2426 mS; the feedback
-# makes up the rest of 1/R_in = 1/700 ohm.
+# CR-LM case with source degeneration and round inputs. olta.sizing splits the pair's gm 20 mS
+# and Cgs 200 fF equally: nmos gm 10 mS, Cgs 100 fF, wT = gm/Cgs = 1e11 rad/s. The gate figures
+# that tests/test_sizing.py asserts were computed with a short Python script (math and cmath
+# only, not olta.sizing) from the degenerated stage's input impedance (LNA Design, section III)
+# at w0 = 2 pi f0: Z = 1/(j w0 Cgs) + j w0 Ls_n + gm Ls_n/Cgs = 100 - j634.2 ohm,
+# G = Re(1/Z) = 100/(100^2 + 634.2^2) = 0.2426 mS. The feedback makes up the rest of
+# 1/R_in = 1/700 ohm.
 f0: 2.45e9
 Rs: 50.0
 gm: 20.0e-3

@@ -114,7 +114,7 @@ gain, maximum S12).
   parts' and spirals' loss, fixed at 2.45 GHz, stays within a factor 2 of its sqrt(f) skin-effect
   value (`olta.passives.validity_band`); the minimum of mu over 0.1-20 GHz stays in the raw
   results (`mu_min_0p1_20GHz`) for information.
-- **FOM** = OIP3 f0 / ((F-1) P) (seed `001_cf1599f7441f856d.txt`) with the measured f0 (gain
+- **FOM** = OIP3 f0 / ((F-1) P) (EE 513 Lecture 19, tuned LNA design: figure of merit) with the measured f0 (gain
   peak) and F at 2.45 GHz. `FOM` (ranked) takes OIP3 = IIP3 + the in-use voltage gain into the
   100 fF next stage (a voltage ratio used as a power gain: the LNA drives a capacitive input);
   `FOM_50` takes OIP3 = IIP3 + |S21|^2 into 50 ohm, for comparison with published LNAs.
@@ -195,7 +195,7 @@ Designer's verbs (each mirrors an `olta` sub-command, `.venv/bin/olta --help`):
 | make | olta | what |
 |---|---|---|
 | `make char` | `olta char` | gm/ID sweeps (nmos/pmos, L 0.13/0.2/0.5 um, 3 finger widths, 5 corners), cached in `build/char` |
-| `make size` | `olta size all` | seed 000 steps 1-7 as code; writes `blocks/*/params.yaml` (hand values; tuned values keep theirs and their reason) |
+| `make size` | `olta size all` | LNA Design, section IV steps 1-7 as code; writes `blocks/*/params.yaml` (hand values; tuned values keep theirs and their reason) |
 | | `olta size cs-ld --input F.yaml --json` | the sizing contract (keys `f0 Rs gm Cgs Ls Ld` suffice) |
 | | `olta tune --write [--view schematic extracted]` | Nelder-Mead trim of a few sizes at the CI corners (on the worst of the given views), recorded with its reason |
 | `make sim` / `make corners` | `olta sim` / `olta corners --full` | benches at tt / all 45 PVT corners, in parallel |
@@ -279,14 +279,30 @@ re-measured).
 
 ## Where the tools come from
 
-- ngspice 45 with the IHP OSDI models (`psp103.osdi`, `psp103_nqs.osdi`, `r3_cmc.osdi`,
-  `mosvar.osdi`): on the machine; models under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice`.
-- KLayout 0.30 and the kit's `run_drc.py` / `run_lvs.py` under
-  `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech`, run with `/opt/eda/bin/python`: on the machine.
-- `PDK_ROOT` defaults to `/opt/pdk`; `$PDK` (sky130A here) is never used.
-- Python 3.11 packages from PyPI, installed by `make`: numpy, scipy, matplotlib, pyyaml,
-  gdstk, klayout, scikit-rf, pytest. klayout-pex (extraction) goes into its own Python 3.12
-  venv `.venv-kpex`. Every package named in the brief is served; none was replaced.
+`.ci/check-tools` checks, before `.ci/run` sets anything up, each tool below that no package
+the project installs brings (`PATH`, `PDK_ROOT`, `PY` and `OLTA_PY312` as the code reads them)
+and stops at the first one missing or of the wrong version with one line
+`check-tools: MISSING <what> (<where looked>)`; on success it prints one line per tool.
+
+- Python 3.11: `python3.11` on `PATH` (the Makefile's `PY`) makes `.venv`; on the machine.
+  Packages from PyPI, installed by `make`: numpy, scipy, matplotlib, pyyaml, gdstk, klayout,
+  scikit-rf, pytest. Every package named in the brief is served; none was replaced.
+- The kit: `$PDK_ROOT/ihp-sg13g2`, `PDK_ROOT` defaulting to `/opt/pdk`; on the machine.
+  `$PDK` (sky130A here) is never read; klayout-pex is given `PDK=ihp-sg13g2`.
+- ngspice 45: `ngspice` on `PATH`; on the machine. Each deck loads the kit's OSDI objects
+  `psp103.osdi`, `psp103_nqs.osdi`, `r3_cmc.osdi`, `mosvar.osdi` (`pre_osdi`, from
+  `libs.tech/ngspice/osdi`) and its model libraries from `libs.tech/ngspice/models`.
+- KLayout 0.30: `klayout` on `PATH`; on the machine. The kit's `run_drc.py` / `run_lvs.py`
+  (`libs.tech/klayout/tech/drc`, `.../lvs`) run under the venv's Python (`sys.executable`,
+  with the PyPI `klayout` module) and start `klayout -b` for the decks; klayout-pex starts
+  `klayout` from `PATH` as well. Layouts, DRC reports and LVS databases are read in-process
+  with the PyPI `klayout` module.
+- Python 3.12 for klayout-pex (`klayout-pex==0.6.12` and `uv` from PyPI, in its own venv
+  `.venv-kpex`): found by `olta.tools.find_python312`, the interpreter `$OLTA_PY312` names
+  when set, else the first that runs and says 3.12 of `python3.12` on `PATH` and
+  `<pyenv root>/versions/3.12*/bin/python` for `$PYENV_ROOT`, `pyenv root`, `~/.pyenv` and
+  `/root/.pyenv` (here `/root/.pyenv/versions/3.12.1/bin/python`); on the machine.
+- Debian packages `make`, `git`, `ca-certificates`: installed by `.ci/run` where missing.
 
 ## Bench parts (the only ideal or off-chip elements)
 
