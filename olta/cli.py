@@ -291,7 +291,8 @@ def cmd_bench(a):
     cmd_frontier(a)
     total = time.time() - t0
     rows = "\n".join(f"| {k} | {v:.1f} |" for k, v in STAGE_TIMES.items())
-    text = (f"# Flow wall time\n\n`olta bench{' --full' if a.full else ''}` on {a.jobs} jobs, "
+    r = run_record()
+    text = (f"# Flow wall time\n\n`{r['command']}` at commit {r['commit']}, {r['date']}: {a.jobs} jobs, "
             f"{platform.machine()}, {len(os.sched_getaffinity(0))} cores available; "
             f"{a.runs}-run MC per view; extraction {'forced (--cold)' if a.cold else 'cached by layout digest (warm: ~0 s; --cold to time it)'}.\n\n"
             f"| stage | wall s |\n|---|---|\n{rows}\n| **total** | {total:.1f} |\n")

@@ -24,8 +24,8 @@ def _minor(py: str) -> tuple[str, str] | None:
     """(X.Y, real interpreter path) of a Python executable, None if it does not run."""
     try:
         r = subprocess.run([py, "-c", "import sys; print('%d.%d' % sys.version_info[:2]); print(sys.executable)"],
-                           capture_output=True, text=True, timeout=30)
-    except (OSError, subprocess.TimeoutExpired):
+                           capture_output=True, text=True)
+    except OSError:
         return None
     out = r.stdout.split("\n")
     return (out[0], out[1]) if r.returncode == 0 and len(out) > 1 else None

@@ -99,13 +99,16 @@ def test_no_ngspice_on_path(tmp_path):
     fails_naming({"PATH": str(bin_)}, "ngspice 45", str(bin_))
 
 
-def test_ngspice_44(tmp_path):
-    fails_naming({"PATH": fake(tmp_path, "ngspice", "** ngspice-44 : Circuit level simulation program")},
-                 "ngspice 45", "ngspice-44")
+@pytest.mark.parametrize("version", ["44", "46"])
+def test_ngspice_other_version(tmp_path, version):
+    """Just past on each side: the decks and OSDI objects are held for ngspice 45 only."""
+    fails_naming({"PATH": fake(tmp_path, "ngspice", f"** ngspice-{version} : Circuit level simulation program")},
+                 "ngspice 45", f"ngspice-{version}")
 
 
-def test_klayout_029(tmp_path):
-    fails_naming({"PATH": fake(tmp_path, "klayout", "KLayout 0.29.11")}, "KLayout 0.30", "0.29.11")
+@pytest.mark.parametrize("version", ["0.29.11", "0.31.0"])
+def test_klayout_other_version(tmp_path, version):
+    fails_naming({"PATH": fake(tmp_path, "klayout", f"KLayout {version}")}, "KLayout 0.30", version)
 
 
 def test_py_not_311():

@@ -22,10 +22,12 @@ A layout pin with no schematic pin is not a finding in itself (KLayout pairs it 
 nothing, and the kit's port check passes it).
 MOS sizes: the kit deck compares W and L with KLayout's default relative tolerance (no
 tolerance of its own for MOS; custom_devices.lvs sets 5 % for inductors, 1 % for diodes).
-Measured on bias_mirror (MO's W or L in the CDL scaled by 1 + r): r = 1e-6 still matches,
-r = 3e-6 does not. One grid step is thus caught while it is more than KIT_MOS_REL_TOL of
-the device's (combined) W and of its L, i.e. for W and L below GRID_UM / KIT_MOS_REL_TOL
-(1.7 mm), which mos_resolution checks for every device of the CDL.
+A probe in an earlier session (bias_mirror, MO's W or L in the CDL scaled by 1 + r; no test
+or recorded command repeats it) found r = 1e-6 still matching and r = 3e-6 not; no test yet
+sits just past this tolerance (unmet.yaml, fault/lvs/w_or_l_past_tolerance). If that holds,
+one grid step is caught while it is more than KIT_MOS_REL_TOL of the device's (combined) W
+and of its L, i.e. for W and L below GRID_UM / KIT_MOS_REL_TOL (1.7 mm), which
+mos_resolution checks for every device of the CDL.
 """
 import re
 import subprocess
@@ -41,7 +43,7 @@ from ..pdk import kit_runner
 from .cdl import MOS_MODELS, drawn_mos_width_m, flatten, is_null_device, write_cdl
 
 KINDS = ("xref", "pin", "port", "kit", "size")     # LvsResult.kinds, each a failing finding
-KIT_MOS_REL_TOL = 3e-6     # measured: a relative W or L error this large fails the kit LVS
+KIT_MOS_REL_TOL = 3e-6     # probed once (above): a relative W or L error this large failed the kit LVS
 LOG_ERROR = re.compile(r"M\(E B\('((?:[^'\\]|\\.)*)'\)\)")    # short-form .lvsdb error entry
 KIT_PASS = "Congratulations! Netlists match."     # the kit's run_lvs.py reads its verdict from these
 KIT_FAIL = "ERROR : Netlists don't match"
