@@ -14,74 +14,98 @@ brief: [`docs/milestone1.md`](docs/milestone1.md); one datasheet per block in `b
 
 ## Status (first release, in progress)
 
-- **Gates that bite (issue 13).** Every datasheet limit is pinned on each side by a case on it
-  (passes) and one resolution step past it (fails), generated from the datasheets; datasheets
-  and sizes are validated on load; every result carries the digest of what it was measured on
-  and a stale one is refused; a run that does not converge is "not measured"; every layout
-  check has its planted fault; the flow's decks, corners and bench parts are held against the
-  datasheets' conditions; and the one list of figures not yet met is enforced both ways (see
-  [Gates](#gates)). Found on the way: the kit's own LVS, in its strict port mode, failed both
-  LNAs while our verdict said "match" (the spirals' port labels named the block pins);
-  fixed by drawing each spiral as a cell of its own, its flattened geometry and extraction
-  unchanged.
-- **Every block meets every row in both views.** Schematic: the full 45-corner PVT set
-  (`make corners`) and 200-run fixed-seed mismatch and process Monte Carlo (`make signoff-sch`);
-  extracted (klayout-pex): the CI corners (tt, ss/85 C/1.08 V, ff/-40 C/1.32 V) and a 20-run
-  mismatch MC (`olta signoff`); CR-LM also at all 45 PVT corners extracted (below).
-  [`unmet.yaml`](unmet.yaml), the one list of figures not yet met, is empty.
-- **CR-LM is source-degenerated (issue 12).** Before, Rf was the only real part of its input:
-  the L-match worked onto Rin ~ Rf/(1+A) ~ 1.8 kohm (Q ~6), S11 and S12 traded on one line
-  (`olta frontier`), and the layout's ~57 fF on the input left -5 dB of S11 after extraction.
-  Now an on-chip spiral LS (4 turns, 300 um, 3.4 nH, Q 6, its geometry-tied model) sits in
-  Mn's source: the real part gm Ls/Cgs is noiseless and has no path from the output, so Rin
-  ~600 ohm (sch) / ~530 ohm (ext), the best S11 one match gives both views went from -9.5 to
-  about -16 dB, S12 from -30.6 to -33.1 dB worst, and Rf (now 51 um, ~27 kohm) only sets Mp's
-  DC bias. Mn 6 x 20 um (wider than the gm/ID pick: the degenerated gate's G is at most
-  w Cgs/2); hand analysis in `olta/sizing.py` (`cr_lm_degenerated_gate`, `cr_lm_ls_best`,
-  R_in target 700 ohm, Rf for the rest) and `docs/milestone1.md`; every size with its reason in
-  `blocks/cr_lm/params.yaml`; before/after table in `docs/report.md`.
-- **CR-LM's bias:** the 1:5 mirror now drives the MB diode (~0.5 V) as in CS-LD; the cascode
-  gate vcn = V(ib) + I(MPT)*Rsn with MPT one unit of the mirror's reference (IREF/2). The
-  mirror's ratio and compliance where CR-LM uses it pass at every corner (compliance margin
-  0.25 V at ss/-40 C/1.08 V, was -0.036 V).
-- **Layout:** all three blocks DRC clean (full deck) and LVS matched in the kit's strict port
-  mode (its port-log errors and its own FAIL are findings of the verdict, `olta.verify.lvs`);
-  each spiral is a cell of its own, as the kit's inductor is, so its LA/LB labels do not name
-  the block pins its leads land on (drawn flat, the kit logs "Port mismatch 'LA,vdd' vs. 'VDD'":
-  planted fault `flat_spiral`); planted faults caught (CR-LM's too). CR-LM's source spiral sits under the device row, its lead straight under Mn's
-  source bus (0.41 ohm lead end to the 30 Mn sources), >= 100 um from the tank spiral
+Every figure below names the run that made it; the generated documents
+([`docs/report.md`](docs/report.md), [`docs/milestone1.md`](docs/milestone1.md),
+`blocks/<b>/datasheet.md`) list their runs (command, commit, date) at their top.
+
+- **The specification as the brief wrote it (issue 23).** Each LNA datasheet holds the brief's
+  table ([`brief.yaml`](brief.yaml): f0 in 2.40-2.4835 GHz, bandwidth >= 100 MHz, S11 < -10 dB,
+  gain >= 15 dB, NF <= 4 dB, IIP3 >= -15 dBm, power <= 1 mW, VDD 1.2 V), each limit equal or
+  tighter (`tests/test_brief.py`; a copy with one limit eased by one resolution step fails, for
+  every row and side). The datasheets no longer carry the revision that had widened f0 to
+  2.33-2.57 GHz, and the schema has no key that could ease a limit.
+- **f0 fails at the slow and fast corners, in both LNAs and both views.** From `olta corners
+  --full` and `olta signoff` at commit `0c47fab` (2026-12-17): CS-LD's f0 spans 2.3969-2.5571 GHz
+  over the 45 schematic corners (16 fail: every ff corner and seven ss corners) and
+  2.3521-2.4972 GHz over the three extracted CI corners (ss/85 C/1.08 V and ff/-40 C/1.32 V
+  fail); CR-LM's 2.3940-2.5696 GHz (16 fail: likewise every ff and seven ss corners) and
+  2.3354-2.4883 GHz (the same two fail). Within
+  one process corner temperature and supply move f0 by at most 8.2 MHz; the rest is the MIM
+  corners (+/-10 %) and, extracted, the layout's C (-52.6 MHz at tt for CS-LD, -71.3 MHz for
+  CR-LM). Each failing row is in [`unmet.yaml`](unmet.yaml) with its value; the design that
+  brings them back (a switched tank bank, trimmed once per die) is issue 26. The extracted view
+  is run at the three CI corners only; the other 42 corners are not run extracted.
+- **Every other row passes** in the same run: the 45 schematic corners, 200-run fixed-seed
+  mismatch and process MC (`olta mc --runs 200 --stat`), the extracted CI corners and the
+  20-run extracted mismatch MC (`olta signoff`), all at `0c47fab`: 36 rows fail, all of them f0
+  (`olta check`, the same run). The mirror's `ratio_sigma` is not measured under other seeds
+  (mismatch MC seeds 7001-7200 and 9001-9200, process MC 9001-9200: `olta mc --blocks
+  bias_mirror --runs 200 --seed 7001` and `--seed 9001 --stat` at `0c47fab` with this issue's
+  uncommitted changes): one to three samples each log a singular matrix on the first Newton
+  solve, which `olta.spice.not_converged` classes as not measured. Listed too.
+- **The one list has two sections** ([`unmet.yaml`](unmet.yaml)): `not_met` (the figures above)
+  and `not_built`, what the brief asks for and is not built or not shown yet: the programmable
+  bias trim and the shared bias tile (next release), density and fill on a finished tile (every
+  DRC run passes `--no_density`), CR-LM's opened cascode gate against the gain row (caught by
+  LVS only; CS-LD's is extracted and fails the gain row in `tests/test_pex.py`), and LVS failing
+  alone on two ports swapped in the `.subckt` line and on one W or L just past its tolerance.
+  `.ci/run` prints both sections; `olta release` refuses while either holds an entry.
+- **Layout:** all three blocks DRC clean (the kit's deck, no density), LVS matched in the kit's
+  strict port mode, and the ring/centroid/dummy check passes (`olta signoff` at `0c47fab`;
+  `docs/report.md`). Each spiral is a cell of its own, as the kit's inductor is.
+- **Verdict:** `docs/report.md` (generated, from the extracted figures of the same run). With f0
+  out of the band at slow and fast corners in both LNAs, neither is signed off yet.
+
+### Gates: what is held and what is not yet
+
+Read from the tests on this commit (issue 23). "Just past": a case one resolution step (or one
+grid step) past the limit on each side; "garbled": a test that removes or garbles the input;
+"one of many": one item failing just past while the rest pass; "min/max": a test on unequal
+inputs, in both orders, where the gate judges a worst value.
+
+| gate | just past | garbled | one of many | min/max |
+|---|---|---|---|---|
+| datasheet row checker (`spec.check_one`) | yes, every row, side and view (`test_gates::test_limit_edge`) | yes | one row of many at one corner; no one corner of many | yes |
+| brief's table (`brief.eased`) | yes, every row and side | yes | yes | yes |
+| brief's items built or listed (`brief.audit`) | n.a. | yes | yes | n.a. |
+| the one list (`spec.gate`, `olta check`) | no: the planted failure is far past | yes | no | n.a. |
+| release refusal | far past only | no | far past only | n.a. |
+| stale results (`flow.load_all`) | yes | no case of an unreadable result file | one view of two | n.a. |
+| not converged (`spice.not_converged`) | yes | partial | yes | n.a. |
+| non-physical supply current | no | no | n.a. | n.a. |
+| MC worst sample (`flow.mc_summary`) | checker level only | mirror only | no | no |
+| band worst values (S11, NF, S12, gain, mu, K, Delta) | checker level only | partial | no | no |
+| bandwidth edges, `band_in_3dB` | partial | partial | no | partial |
+| IIP3 worse side, slope window | no case at the slope window | no | yes | yes |
+| ranking's worst-FOM corner and verdict | no | no | no | no |
+| report's worst columns | no | no | no | no |
+| datasheet and params schemas, netlist parser | partial | yes | yes | n.a. |
+| DRC marker count | yes (0 passes, 1 fails) | no | partial | n.a. |
+| LVS | W/L one grid step (far past the tolerance); no swapped ports | partial | yes | partial |
+| ring, centroid, dummy check | yes (rings, centroid), dummy partial | partial | yes | n.a. |
+| tools (`.ci/check-tools`) | yes (versions on each side) | yes | yes | n.a. |
+| each figure against an independent simulation | not built (issue 29) | | | |
+
+No gate has a time limit: runs are bounded by count (Newton iterations, steps, runs). Issue 28
+builds the missing cases.
+
+### Design notes
+
+- **CR-LM is source-degenerated:** an on-chip spiral LS in Mn's source gives the input a real
+  part gm Ls/Cgs that is noiseless and has no path from the output; Rf only sets Mp's DC bias.
+  Hand analysis in `olta/sizing.py` (`cr_lm_degenerated_gate`, `cr_lm_ls_best`, an R_in target
+  of 700 ohm, Rf for the rest) and `docs/milestone1.md`; every size with its reason in
+  `blocks/cr_lm/params.yaml`; the before/after table in `docs/report.md`.
+- **CR-LM's bias:** the 1:5 mirror drives the MB diode as in CS-LD; the cascode gate
+  vcn = V(ib) + I(MPT)*Rsn with MPT one unit of the mirror's reference (IREF/2).
+- **Layout:** CR-LM's source spiral sits under the device row, >= 100 um from the tank spiral
   (`IND_GAP_UM`: their coupling is not modelled); the extraction cuts both spirals and matches
-  each to its schematic inductor by the nets its leads land on. Die area (GDS bounding box):
-  CS-LD 0.151 mm^2, CR-LM 0.77 mm^2 (two spirals), beside the FOM in the ranking.
-- **Thinnest margins.** CR-LM's f0 is the binding figure: its MIM spread (+/-10 %, ~175 MHz over
-  the corners) plus the layout's shift (-70 MHz at tt: 50 fF on the tank node, ~75 fF on the
-  input) fill the 240 MHz window (2.33-2.57 GHz), so CO centres the union of both views with
-  0.4 MHz left at the schematic's ff/-40 C/1.32 V (2.5696 GHz) and 0.6 MHz at the extracted
-  ss/-40 C/1.08 V (2.3306 GHz). The layout was reworked for less C on out, rfin and gp (61.5 -> 52 fF on out);
-  what remains sits inside the cascode stacks (finger coupling) and the tank cap's edges. Other
-  CR-LM margins: NF 0.53 dB schematic (sf/85 C/1.08 V) and 0.31 dB extracted (ss/85 C/1.08 V),
-  S11 1.3 dB (extracted ff/-40 C/1.32 V), IIP3 2.1 dB (ss/-40 C/1.08 V, -12.89 dBm, was -15.02),
-  IM3 slope 0.005 (validity row, ss/-40 C/1.08 V), power 0.09 mW (ff/85 C/1.32 V), S12 3.0 dB,
-  mu 1.024. CS-LD: f0 13 MHz (ff/-40 C/1.08 V), power 0.08 mW (ff/85 C/1.32 V), NF 0.21 dB
-  extracted (ss/85 C/1.08 V), IIP3 1.8 dB; mu over 0.61-9.8 GHz 1.028 (schematic, at its upper
-  edge, where it falls towards 1 at every corner).
-- **CR-LM extracted at all 45 PVT corners** (short sweeps; 2878 s on 5 jobs, with the flow
-  and a CI run beside it): all 585 rows pass. Thinnest: f0 2.3306 GHz (ss/-40 C/1.08 V, 0.6 MHz),
-  NF 3.79 dB (ff/85 C/1.08 V, 0.21 dB), S11 -11.28 dB (ff/-40 C/1.08 V), power 0.921 mW
-  (ff/85 C/1.32 V), IIP3 -12.58 dBm (ss/-40 C/1.08 V), S12 -32.45 dB (ff/85 C/1.32 V), gain
-  17.26 dB (ss/85 C/1.08 V), mu 1.198 over 0.61-9.8 GHz.
-- CS-LD extracted at all 45 PVT corners (previous session, unchanged layout and sizes): all 585
-  rows pass; thinnest f0 2.349 GHz (ss/85 C/1.32 V), NF 3.79 dB (ss/85 C/1.08 V).
-- Both LNAs' match/tank knobs were tuned on the worst of both views (`olta tune --view
-  schematic extracted`: the extracted netlist is re-sized in place, `olta.verify.pexnet.resize`,
-  then the layout is redrawn and re-extracted to confirm).
-- Gate resistance: kpex's poly R and the kit's rfmode RG (ngcon=2) overlap in part; shorting
-  all extracted rfin resistors lowers CS-LD's NF by 0.2 dB, which bounds the double count
-  (kept: pessimistic).
-- Verdict, now from two signed-off LNAs (extracted figures, `docs/report.md`): start from CS-LD:
-  worst-corner FOM 21.4 vs 17.4 (typical 54.9 vs 30.0), 0.52 vs 0.67 mW at its worst-FOM corner
-  (ss/85 C/1.08 V), a fifth of the die (0.15 vs 0.77 mm^2) and 7-8 dB more reverse isolation;
-  CR-LM's FOM_50 (|S21|^2 into 50 ohm) is higher at tt (0.86 vs 0.71).
+  each to its schematic inductor by the nets its leads land on.
+- **Tuning on both views:** `olta tune --view schematic extracted` re-sizes the extracted
+  netlist in place (`olta.verify.pexnet.resize`); the layout is then redrawn at the new sizes
+  and extracted again by `olta signoff`, whose figures are the ones the docs show.
+- **Gate resistance:** kpex's poly R and the kit's rfmode RG (ngcon=2) overlap in part; the
+  double count is kept (pessimistic); its size has not been measured in a recorded run.
 
 ## How each figure is measured
 
@@ -92,22 +116,24 @@ gain, maximum S12).
 - **IIP3** (`iip3`): two tones at 2.44/2.46 GHz, 100 ns of settling, then a window of two
   periods of the 20 MHz beat. Tones and IM3 products are the exact Fourier integral of the
   piecewise-linear waveform through ngspice's own time points (printed to 16 digits; no
-  `linearize`, no resampling), so a linear circuit through the whole path shows IM3 at about
-  -143 dBc. IIP3 is taken from the **worse** IM3 product (2f1-f2 or 2f2-f1, which differ by up to
-  3 dB through the stage's memory at the 20 MHz beat) against the mean fundamental, from the
+  `linearize`, no resampling), so a linear stand-in through the whole path shows both IM3
+  products at least 120 dB below the tones
+  (`tests/test_measurements.py::test_linear_two_tone_shows_no_false_im3`). IIP3 is taken from
+  the **worse** IM3 product (2f1-f2 or 2f2-f1, which differ through the stage's memory at the
+  20 MHz beat) against the mean fundamental, from the
   first 5 dB level pair whose slope on that side is 3 +/- 0.3; both sides are kept in the raw
-  results (`IIP3_lo_dBm`, `IIP3_hi_dBm`, `IM3_slope_lo/hi`). Short (CI) and full time steps
-  agree within 0.1 dB. Tests: a linear stand-in (`tests/cases/linear_lna.sp`) and a memoryless
+  results (`IIP3_lo_dBm`, `IIP3_hi_dBm`, `IM3_slope_lo/hi`). Tests: a linear stand-in (`tests/cases/linear_lna.sp`) and a memoryless
   cubic with a closed-form IIP3 (`tests/cases/cubic_amp.sp`, within 0.1 dB).
 - **Bandwidth**: the -3 dB edges (`f_3dB_lo_GHz`, `f_3dB_hi_GHz`) interpolated linearly in dB
-  between the sweep points around the interpolated peak; within 1 % of a 1 MHz sweep (test).
+  between the sweep points around the interpolated peak; within 1 % of a 1 MHz sweep
+  (`tests/test_measurements.py::test_bandwidth_within_1pct_of_a_fine_sweep`).
 - **Noise shares** (datasheets): each device's share of the band-integrated output noise
   *power*: ngspice's per-device `onoise_total_*` are rms volts, so shares are their squares over
   the square of the total; all shares add to 1 (`sum_all`), and at 290 K the source's share is
-  1/F within 1 % (test).
+  1/F within 1 % (`tests/test_measurements.py::test_noise_shares_are_power_fractions`).
 - **The mirror in use**: besides its ratio at the nominal 0.5 V, the mirror's ratio and
   compliance are held at the output voltage each LNA gives it at the same corner (both LNAs:
-  their MB diode, about 0.4-0.65 V over the 45 corners), read from that LNA's
+  their MB diode; the mirror's datasheet gives the range over the corners), read from that LNA's
   operating point (rows `ratio_in_<lna>`, `compliance_in_<lna>`); the users and their nets come
   from the netlists.
 - **Stability**: mu, Rollett K and |Delta| over 0.61-9.8 GHz, the range over which the bench
@@ -121,11 +147,13 @@ gain, maximum S12).
 
 ## Gates
 
-Every gate fails just past its limit, on each side, and CI holds each one with a case that must
-fail (issue 13):
+What each gate does. Which gates have their case just past the limit on each side, their
+garbled-input case and their one-item-of-many case, and which do not yet, is the table under
+[Status](#gates-what-is-held-and-what-is-not-yet).
 
 - **Datasheets** (`blocks/<b>/spec.yaml`) are validated on every load (`olta.spec.validate`):
-  known keys only, numeric limits with min < max, a revision only with its reason, a resolution
+  known keys only (none that could ease a limit: a `revision` is refused), numeric limits
+  with min < max, a resolution
   for every row's unit, and the bench conditions as data (supply, IREF, PVT set, the MIM and
   resistor corner paired with each MOS corner, the CI corners, and for the LNAs band,
   stability band, source, load and every bench part's values). `params.yaml` entries hold a
@@ -140,7 +168,8 @@ fail (issue 13):
 - **Not measured** is told apart from failed: a missing or non-finite figure is `not measured`
   and fails. A run that does not converge is not measured, never read: ngspice's singular
   matrix, failed gmin or source stepping, its fall-back "transient op", a time step too small
-  or an iteration limit (`olta.spice.NOT_CONVERGED`; none occurs in 1785 logs of good runs);
+  or an iteration limit (`olta.spice.NOT_CONVERGED`; the logs of good bench runs hold none,
+  `tests/test_runs.py::test_real_bench_logs_hold_no_failure_line`);
   a non-physical operating point too. The bench's figures are left out with the reason under
   `not_measured`, the other benches' figures kept; an MC sample not measured is counted
   (`runs_not_measured`) and the figure it lacks gets no statistics and no row. Every deck
@@ -166,22 +195,29 @@ fail (issue 13):
   and inside each LNA), `olta lvs` the kit LVS (a circuit, net, device or pin pair not matched,
   a schematic pin with no layout pin, or the kit's own strict-port failure fails); both, and
   the extraction, read the layout drawn now from the one source (`layout.blocks.current`),
-  never a GDS left on disk. Planted faults are data (`layout.blocks.FAULTS[block][fault] =
-  (check, finding)`) and the tests are generated from it: the p+ guard ring or the n-well tie
+  never a GDS left on disk. Planted faults are listed as data (`layout.blocks.FAULTS[block][fault] =
+  (check, finding)`) and the tests are generated from it; the layout generators still draw
+  them through a `fault=` switch, not as patches on a copy (issue 25): the p+ guard ring or the n-well tie
   ring with one gap of the minimum Activ width, a reference unit swapped with an output unit
   (centroid), one dummy missing, an open drain, one unit one grid step (5 nm) off in W or in L,
   a missing pin label (mirror); an open cascode gate, a short, an open, a wrong width, a
   spacing violation and the mirror's ring, centroid and dummy faults inside each LNA. The
   centroid check passes at its tolerance minus one grid step and fails at plus one, along x
-  and y. The kit LVS compares MOS W and L with KLayout's default relative tolerance (1e-6
-  passes, 3e-6 fails, measured), so one grid step is caught on every device
-  (`verify.lvs.mos_resolution`).
-- **The one list of figures not yet met** ([`unmet.yaml`](unmet.yaml): block, view, corner or
-  `*`, figure, value, limit, reason). The CI gates (`test_benches`, schematic CI corners and MC;
-  `test_signoff`, extracted) fail on a failing row the list does not hold and on a listed row
-  that now passes (stale); no test is skipped or xfailed. `olta check` and `make` exit 0 only
-  when every failing row is listed (printing the list); `make release` refuses while the list
-  holds a row. `.ci/run` prints the list at the end of every run.
+  and y. The kit LVS compares MOS W and L with KLayout's default relative tolerance: a probe in
+  an earlier session (no test or recorded command repeats it) saw 1e-6 match and 3e-6 fail;
+  `verify.lvs.mos_resolution` holds every device to that figure. No case yet sits just past the
+  tolerance, and none swaps two ports (both in `unmet.yaml`, not_built).
+- **The one list** ([`unmet.yaml`](unmet.yaml)), two sections. `not_met`: block, view, corner
+  or `*`, figure, value, limit, reason; the CI gates (`test_benches`, schematic CI corners and
+  MC; `test_signoff`, extracted) fail on a failing row the list does not hold and on a listed
+  row that now passes (stale); `olta check` and `make` exit 0 only when every failing row is
+  listed (printing the list). An MC run on other seeds than the flow's is a result of its own
+  (`tt_<n>runs_seed<s>`), so a row listed for those seeds is never taken for the flow's run.
+  `not_built`: an item id of the brief's list ([`brief.yaml`](brief.yaml): its blocks, the
+  table's rows of each LNA, layout checks, planted faults) and its reason;
+  `tests/test_brief.py` fails on an item that is neither built nor listed and on one that is
+  built and still listed. No test is skipped or xfailed. `make release` refuses while either
+  section holds an entry; `.ci/run` prints both at the end of every run.
 
 ## Set up, run, test
 
