@@ -123,7 +123,8 @@ gain, maximum S12).
   20 MHz beat) against the mean fundamental, from the
   first 5 dB level pair whose slope on that side is 3 +/- 0.3; both sides are kept in the raw
   results (`IIP3_lo_dBm`, `IIP3_hi_dBm`, `IM3_slope_lo/hi`). Tests: a linear stand-in (`tests/cases/linear_lna.sp`) and a memoryless
-  cubic with a closed-form IIP3 (`tests/cases/cubic_amp.sp`, within 0.1 dB).
+  cubic with a closed-form IIP3 (`tests/cases/cubic_amp.sp`, within 0.1 dB:
+  `tests/test_measurements.py::test_iip3_of_a_known_cubic`).
 - **Bandwidth**: the -3 dB edges (`f_3dB_lo_GHz`, `f_3dB_hi_GHz`) interpolated linearly in dB
   between the sweep points around the interpolated peak; within 1 % of a 1 MHz sweep
   (`tests/test_measurements.py::test_bandwidth_within_1pct_of_a_fine_sweep`).
@@ -138,7 +139,8 @@ gain, maximum S12).
   from the netlists.
 - **Stability**: mu, Rollett K and |Delta| over 0.61-9.8 GHz, the range over which the bench
   parts' and spirals' loss, fixed at 2.45 GHz, stays within a factor 2 of its sqrt(f) skin-effect
-  value (`olta.passives.validity_band`); the minimum of mu over 0.1-20 GHz stays in the raw
+  value (`olta.passives.validity_band`, held by
+  `tests/test_measurements.py::test_stability_band_is_the_models_validity`); the minimum of mu over 0.1-20 GHz stays in the raw
   results (`mu_min_0p1_20GHz`) for information.
 - **FOM** = OIP3 f0 / ((F-1) P) (EE 513 Lecture 19, tuned LNA design: figure of merit) with the measured f0 (gain
   peak) and F at 2.45 GHz. `FOM` (ranked) takes OIP3 = IIP3 + the in-use voltage gain into the
@@ -246,10 +248,11 @@ Designer's verbs (each mirrors an `olta` sub-command, `.venv/bin/olta --help`):
 
 ## Layout of the code
 
-`olta/pdk.py` (kit paths, corners), `char.py` (gm/ID), `sizing.py` + `params.py` (hand sizing
+`olta/tools.py` (tools found, not assumed), `pdk.py` (kit paths, corners), `char.py` (gm/ID), `sizing.py` + `params.py` (hand sizing
 to sizes), `passives.py` (geometry-tied spiral model, bench-part models), `netlist.py` (one
 source per block), `spice.py` + `benches.py` (ngspice benches), `flow.py` (corners, MC),
-`spec.py` (datasheet checker), `frontier.py` (CR-LM's Rf trade in both views), `rank.py`, `report.py`, `plots.py`, `layout/` (generators),
+`spec.py` (datasheet checker, the one list), `brief.py` (the brief's table and list,
+`brief.yaml`), `frontier.py` (CR-LM's Rf trade in both views), `rank.py`, `report.py`, `plots.py`, `layout/` (generators),
 `verify/` (DRC, LVS, ring check, extraction), `cli.py`.
 
 Each block folder holds its topology (`<b>.sp`), design inputs (`design.yaml`), sizes
@@ -267,10 +270,11 @@ apply to every MC view. Raw figures per bench run are under `build/results/raw/<
 their slopes, the two tone levels, the -3 dB edges, where mu is lowest, the noise shares, K and |Delta|, both
 FOMs, and for the mirror each LNA's `V_use_<lna>`);
 `build/results/layout_checks.json` holds the last DRC / LVS / ring-check outcome per block.
-Each raw result carries its `provenance` (the digests it was measured on; `olta.flow.provenance`)
-and, where a bench did not converge, `not_measured: {bench: reason}`; an MC result also
+Each raw result carries its `provenance` (the digests it was measured on; `olta.flow.provenance`),
+its `run` (the command, the git commit, `+changes` when tracked files differed from it, and the
+UTC date: `olta.run_record`; the generated documents list these at their top) and, where a bench did not converge, `not_measured: {bench: reason}`; an MC result also
 `runs_not_measured`. The hand sizing (`build/sizing/<block>.json`, from `olta size all` on the
-block's own `design.yaml`) carries its provenance too.
+block's own `design.yaml`) carries its provenance and its run too.
 
 ## Post-layout sign-off
 
@@ -287,31 +291,34 @@ verdict use the extracted figures when both LNAs have them (the report names the
 
 `.ci/run` = `make test` on a clean clone, with `HOME` set to an empty folder; it first installs
 the Debian packages the project itself uses (`make`, `git`, `ca-certificates`: `apt-get
-update` and `apt-get install`, only where missing; ngspice, KLayout with the kit's decks and
-Python come with the machine). The tests: hand sizing, gm/ID, passives, layout, DRC (full deck)
-and LVS per block, every planted layout fault (generated from `layout.blocks.FAULTS`),
-extraction and its planted open-gate fault, short benches at tt + the two extreme CI corners
-and a 20-run mismatch MC on the schematic (`tests/test_benches.py`), the same corners and a
-10-run mismatch MC on the extracted netlists with a planted routing-C fault
-(`tests/test_signoff.py`), the gates (`tests/test_gates.py`: every datasheet limit on each
-side, the schema, stale and missing inputs, the one list), the spec-vs-flow decks
-(`tests/test_spec_flow.py`) and the runs that must be "not measured" (`tests/test_runs.py`).
-pytest ends with the wall time per test module ("CI stage wall time"); `.ci/run` ends with the
-set-up, test and total wall time and the list of figures not yet met
-([`unmet.yaml`](unmet.yaml)), pass or fail.
+update` and `apt-get install`, only where missing), then `.ci/check-tools` checks the tools
+the machine brings (below) and stops in one line at the first one missing. The tests: hand
+sizing, gm/ID, passives, layout, DRC (full deck) and LVS per block, every planted layout fault
+(generated from `layout.blocks.FAULTS`), extraction and its planted open-gate fault (CS-LD),
+short benches at tt + the two extreme CI corners and a 20-run mismatch MC on the schematic
+(`tests/test_benches.py`), the same corners and a 10-run mismatch MC on the extracted netlists
+with a planted routing-C fault (`tests/test_signoff.py`), the gates (`tests/test_gates.py`:
+every datasheet limit on each side, the schema, stale and missing inputs, the one list), the
+brief's table and list (`tests/test_brief.py`), the one list's file (`tests/test_unmet.py`),
+the spec-vs-flow decks (`tests/test_spec_flow.py`), the runs that must be "not measured"
+(`tests/test_runs.py`), the tools (`tests/test_tools.py`), the layer numbers against the kit's
+files (`tests/test_layers.py`) and the citations (`tests/test_citations.py`). pytest ends with
+the wall time per test module ("CI stage wall time"); `.ci/run` ends with the set-up, test and
+total wall time and both sections of [`unmet.yaml`](unmet.yaml), pass or fail.
 
 The CI gates: `test_benches.py::test_every_block_meets_every_row_at_ci_corners` (schematic)
 and `test_signoff.py::test_extracted_view_meets_every_row[...]` (extracted) fail on a failing
-row that `unmet.yaml` does not hold and on a listed row that now passes; nothing is skipped or
-xfailed.
+row that `unmet.yaml` does not hold and on a listed row that now passes;
+`test_brief.py::test_every_item_of_the_brief_is_built_or_listed` on an item of the brief
+neither built nor listed, or built and still listed; nothing is skipped or xfailed.
 
-Measured with `taskset -c 6,7 .ci/run` on a clean clone of `717f869` (2 cores, the rest of the
-machine idle): 352 tests, 32.4 min in all (set-up 28 s); test_signoff 900 s, test_drc_lvs
-335 s, test_frontier 314 s, test_pex 281 s (the extractions, shared by test_pex and
-test_signoff through the layout-digest cache), test_benches 52 s, the rest under 10 s each.
-`make bench` on 2 jobs (cold extraction, CI
-forms): 1249 s, per stage in [`docs/bench.md`](docs/bench.md) (measured before issue 12, not
-re-measured).
+Measured with `taskset -c 2,3 .ci/run` on a clean clone of `92f30de` (2 cores; `make bench
+JOBS=2` ran on two other cores beside it, the rest of the machine idle): 419 passed, 30.2 min
+in all (set-up 31 s); test_signoff 822 s, test_drc_lvs 356 s, test_frontier 273 s, test_pex
+224 s (the extractions, shared by test_pex and test_signoff through the layout-digest cache),
+test_benches 58 s, the rest under 14 s each. `make bench JOBS=2` (`olta bench --cold --jobs 2`,
+CI forms, cold extraction) on that commit beside the CI run: 1543 s, per stage in
+[`docs/bench.md`](docs/bench.md).
 
 ## Where the tools come from
 
@@ -344,7 +351,7 @@ and stops at the first one missing or of the wrong version with one line
 
 Ports and sources, the 1.2 V supply, IREF (16 uA), the 100 fF next-stage load, and lumped
 models with loss of: a 22 pF 0402 DC block (ESR 0.2 ohm, ESL 0.4 nH), the 0402 wire-wound
-off-chip Lg (Q = 40 at 2.4 GHz, 0.11 pF self-capacitance), the gold bond wire Ls (1 nH/mm,
+off-chip Lg (Q = 40 at 2.45 GHz, 0.11 pF self-capacitance), the gold bond wire Ls (1 nH/mm,
 skin-effect R), and the RF pad (80 um TopMetal2 over a Metal1 shield). The on-chip spiral is a
 pi model computed from its drawn geometry (`olta/passives.py` states formulas, sources and
 expected errors).
