@@ -107,9 +107,9 @@ def load() -> list[dict]:
 def load_run() -> dict | None:
     """The run record (olta.run_record) of the last sweep, None if it has none; a stale or
     missing sweep is refused as load() refuses it."""
-    load()
     if not OUT.is_file():
         raise OltaError(f"{OUT}: missing: run 'olta frontier'")
+    load()
     return json.loads(OUT.read_text()).get("run")
 
 

@@ -44,6 +44,11 @@ def _run_text(r: dict | None) -> str:
     return f"`{r['command']}` at commit {r['commit']}, {r['date']}"
 
 
+def _run_key(r: dict | None) -> tuple | None:
+    """A run record as a set member (None: a result with no record)."""
+    return tuple(sorted(r.items())) if r else None
+
+
 def made_by(sources: dict[str, set]) -> list[str]:
     """The lines that name what made a document: this `olta report` run, then each source
     (a view, the hand sizing, ...) with the distinct runs its results came from."""
@@ -53,13 +58,11 @@ def made_by(sources: dict[str, set]) -> list[str]:
     return out + [""]
 
 
-def _runs_of(results: dict, views=None) -> dict[str, set]:
-    """{view: set of run records} of a block's results (flow.load_all), in the views given."""
+def _runs_of(results: dict) -> dict[str, set]:
+    """{view: set of run records} of a block's results (flow.load_all)."""
     out: dict[str, set] = {}
     for (view, _), fig in sorted(results.items()):
-        if views is None or view in views:
-            r = fig.get("run")
-            out.setdefault(view, set()).add(tuple(sorted(r.items())) if r else None)
+        out.setdefault(view, set()).add(_run_key(fig.get("run")))
     return out
 
 
@@ -76,7 +79,7 @@ def _hand_status(row: dict, v: float | None) -> str:
 def milestone1() -> str:
     hands = {b: _hand(b) for b in flow.LNAS}
     out = ["# Milestone 1: hand analysis against the brief", "",
-           *made_by({f"hand sizing of {b}": {tuple(sorted(h["run"].items())) if h.get("run") else None}
+           *made_by({f"hand sizing of {b}": {_run_key(h.get("run"))}
                      for b, h in hands.items()}),
            "Hand figures from `build/sizing/*.json` (`olta size all`) against the datasheets "
            "`blocks/*/spec.yaml`. Method: LNA Design, section IV steps 1-7 for CS-LD; CR-LM from "
@@ -441,13 +444,12 @@ def _report_sources() -> dict[str, set]:
     out = {f"{b} {v}": runs for b in ("bias_mirror", *flow.LNAS) for v, runs in _runs_of(flow.load_all(b)).items()}
     checks = _layout_checks()
     for key, what in (("drc", "layout DRC and ring check"), ("lvs", "layout LVS")):
-        runs = {tuple(sorted(d[f"{key}_run"].items())) if d.get(f"{key}_run") else None
+        runs = {_run_key(d.get(f"{key}_run"))
                 for d in checks.values() if any(k.startswith(key) for k in d)}
         if runs:
             out[what] = runs
     if frontier.OUT.is_file():
-        r = frontier.load_run()
-        out["CR-LM frontier"] = {tuple(sorted(r.items())) if r else None}
+        out["CR-LM frontier"] = {_run_key(frontier.load_run())}
     return out
 
 
