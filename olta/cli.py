@@ -304,7 +304,7 @@ ALL = ["bias_mirror", "cs_ld", "cr_lm"]
 
 
 def parser():
-    from .flow import SEED0
+    from .pdk import SEED0
     p = argparse.ArgumentParser(prog="olta", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
     jobs = len(os.sched_getaffinity(0)) or 2

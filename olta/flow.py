@@ -11,7 +11,7 @@ import numpy as np
 
 from . import BUILD, NotMeasured, OltaError, run_record
 from . import benches as B
-from .pdk import CI_CORNERS, TT, Corner, full_corners
+from .pdk import CI_CORNERS, SEED0, TT, Corner, full_corners
 from .spice import parallel
 
 LNAS = ("cs_ld", "cr_lm")
@@ -261,9 +261,6 @@ def base_view(view: str) -> str:
     if view.endswith("mc"):
         return view.rsplit("-", 1)[0] if "-" in view else "schematic"
     return view
-
-
-SEED0 = 1       # the flow's own MC seeds: samples use SEED0, SEED0+1, ...
 
 
 def mc_corner(runs: int, seed0: int = SEED0) -> str:

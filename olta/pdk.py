@@ -92,6 +92,7 @@ class Corner:
 
 TT = Corner()
 CI_CORNERS = (TT, Corner("ss", 85.0, 1.08), Corner("ff", -40.0, 1.32))
+SEED0 = 1       # the flow's own MC seeds: samples use SEED0, SEED0+1, ...
 
 
 def full_corners() -> list[Corner]:
