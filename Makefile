@@ -1,4 +1,6 @@
-# Olta: the designer's verbs. `make` sets up, runs the flow and writes the report.
+# Olta: the designer's verbs. `make` sets up, runs the documented sign-off (45 corners on the
+# schematic and extracted, 200-run MC per view) and writes the report and datasheets;
+# `make ci-forms` runs the CI forms for a quick look into build/ci-forms and leaves the docs alone.
 PY      ?= python3.11
 VENV    := .venv
 OLTA    := $(VENV)/bin/olta
@@ -7,10 +9,12 @@ KPEX_STAMP := .venv-kpex/.installed
 JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: kpex all setup char size sim corners mc check rank signoff-sch layout drc lvs pex signoff frontier report release bench test clean
+.PHONY: kpex all ci-forms setup char size sim corners mc check rank signoff-sch layout drc lvs pex signoff frontier report release bench test clean
 
 all: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) all --jobs $(JOBS)
+ci-forms: $(STAMP) $(KPEX_STAMP)
+	$(OLTA) all --ci --jobs $(JOBS)
 
 setup: $(STAMP) $(KPEX_STAMP)
 # klayout-pex lives in its own Python 3.12 venv (it needs 3.12; the project runs on 3.11)
@@ -33,7 +37,7 @@ sim: $(STAMP)
 corners: $(STAMP)
 	$(OLTA) corners --full --jobs $(JOBS)
 mc: $(STAMP)
-	$(OLTA) mc --runs 200 --jobs $(JOBS)
+	$(OLTA) mc --runs 200 --stat --jobs $(JOBS)
 check: $(STAMP)
 	$(OLTA) check
 rank: $(STAMP)
@@ -49,7 +53,7 @@ lvs: $(STAMP)
 pex: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) pex
 signoff: $(STAMP) $(KPEX_STAMP)
-	$(OLTA) signoff --jobs $(JOBS)
+	$(OLTA) signoff --full --runs 200 --jobs $(JOBS)
 frontier: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) frontier --jobs $(JOBS)
 report: $(STAMP)

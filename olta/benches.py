@@ -386,7 +386,12 @@ def iip3(s: Setup, pairs=IIP3_PAIRS) -> dict:
     """IIP3 from the fundamental and the worse IM3 product at the output, per tone input
     level (available power), extrapolated from the first level pair whose IM3 slope is
     3 +/- 0.3; if none is, the first pair is reported and the IM3_slope row fails."""
-    levels, first = {}, None
+    from concurrent.futures import ThreadPoolExecutor
+    # the first pair's two transients side by side: a bench set's longest part, and the one
+    # that decides when a parallel stage ends (its runs are the last to finish)
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        levels = dict(zip(pairs[0], ex.map(lambda pin: _two_tone(s, pin), pairs[0])))
+    first = None
     for lo, hi in pairs:
         for pin in (lo, hi):
             if pin not in levels:

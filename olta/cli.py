@@ -173,8 +173,10 @@ def _gds(block: str):
 
 
 def _record(block: str, key: str, ok: bool, **extra) -> None:
-    """Layout verification outcome for the report: build/results/layout_checks.json."""
-    p = BUILD / "results" / "layout_checks.json"
+    """Layout verification outcome for the report: layout_checks.json beside the flow's raw
+    results (build/results; a CI-forms run or a test keeps its own)."""
+    from . import flow
+    p = flow.RAW.parent / "layout_checks.json"
     d = json.loads(p.read_text()) if p.is_file() else {}
     d.setdefault(block, {})[key] = bool(ok)
     d[block][f"{key.split('_')[0]}_run"] = run_record()
@@ -246,39 +248,84 @@ def cmd_frontier(a):
     from . import frontier as F
     pts = _timed("frontier", F.sweep, jobs=a.jobs)
     print("\n".join(F.table(pts)))
-    print("wrote", F.OUT, "(plot and table: olta report)")
+    print("wrote", F.out_path(), "(plot and table: olta report)")
 
 
 def _stage_line(t0: float) -> str:
-    return (f"flow wall time {time.time() - t0:.0f} s; stages: "
-            + ", ".join(f"{k} {v:.0f} s" for k, v in STAGE_TIMES.items()))
+    return (f"flow wall time {time.time() - t0:.0f} s; stages (wall s, the layout stages overlap the "
+            "schematic ones): " + ", ".join(f"{k} {v:.0f} s" for k, v in STAGE_TIMES.items()))
+
+
+def _layout_and_extraction(a) -> int:
+    """Layout, DRC, LVS and extraction (with its reduction) of every block: the part of the
+    sign-off that needs the layout only, so `olta all` runs it beside the schematic benches."""
+    from . import flow
+    rc = 0
+    for f in (cmd_layout, cmd_drc, cmd_lvs):
+        rc |= f(a) or 0
+    for b in a.blocks:
+        try:
+            _timed("pex", flow.extracted_netlist, b, a.cold)
+            print(f"pex {b}: extracted and reduced", flush=True)
+        except OltaError as e:
+            print(f"pex {b}: extraction FAILED: {e}", flush=True)
+            rc = 1
+    return rc
 
 
 def cmd_all(a):
-    """Schematic flow, then the post-layout sign-off, then ranking and the full report."""
+    """The documented sign-off (flow.coverage: 45 corners in the full form on the schematic and
+    on the extracted netlist, 200-run schematic mismatch and process MC, 200-run extracted
+    mismatch MC), then the frontier, the ranking and the committed documents. The layout,
+    DRC, LVS and extraction run beside the schematic benches. --ci: the CI forms instead (CI
+    corners, short sweeps, 20-run MC) for a quick look: the documents are left as they are."""
     import shutil
+    from concurrent.futures import ThreadPoolExecutor
     from . import flow
+    from .pdk import CI_CORNERS
     t0 = time.time()
+    STAGE_TIMES.clear()
+    if a.ci and "OLTA_RESULTS" not in os.environ:       # never over the documented run's results
+        flow.RAW = BUILD / "ci-forms" / "raw"
     for b in a.blocks:          # a whole run: no result of earlier sources is left to refuse
         shutil.rmtree(flow.RAW / b, ignore_errors=True)
+    runs = flow.CI_RUNS if a.ci else flow.SIGNOFF_RUNS
+    sch = list(CI_CORNERS) if a.ci else flow.signoff_corners("schematic")
+    ext = list(CI_CORNERS) if a.ci else flow.signoff_corners("extracted")
+    print(f"olta all: {'CI forms' if a.ci else 'documented sign-off'}: {len(sch)} schematic and {len(ext)} "
+          f"extracted corners ({'short' if a.ci else 'full'} form), {runs}-run MC per view", flush=True)
     cmd_char(a)
     a.topology, a.write = "all", True
     _timed("size", cmd_size, a)
-    cmd_corners(a)
-    cmd_mc(a)
-    rc = cmd_signoff(a, ("schematic", flow.mc_view(), *flow.SIGNOFF_VIEWS))
+    with ThreadPoolExecutor(max_workers=1) as side:
+        layout = side.submit(_timed, "layout, drc, lvs, pex (beside the schematic)", _layout_and_extraction, a)
+        r = _timed("schematic corners", flow.run_corners, a.blocks, sch, a.jobs, short=a.ci)
+        print(f"schematic corners: {r['items']} block-corners in {r['wall_s']:.0f} s", flush=True)
+        _timed("schematic mc", flow.run_mc, a.blocks, runs, a.jobs, a.seed)
+        _timed("schematic mc", flow.run_mc, a.blocks, runs, a.jobs, a.seed, stat=True)
+        rc = layout.result()
+    t = _timed("post-layout", flow.run_signoff, a.blocks, ext, runs, a.jobs, a.seed, short=a.ci)
+    for k in ("post-layout corners_s", "post-layout mc_s"):
+        STAGE_TIMES[k[:-2]] = t[k]
+    rc |= 1 if t["errors"] else 0
+    rc |= cmd_check(a, ("schematic", flow.mc_view(), *flow.SIGNOFF_VIEWS))
     cmd_frontier(a)
     cmd_rank(a)
-    cmd_report(a)
+    if a.ci:
+        print("olta all --ci: the CI forms are not the documented sign-off: docs/ and the datasheets "
+              "are left as they are")
+    else:
+        cmd_report(a)
     print(_stage_line(t0))
     return rc
 
 
 def cmd_bench(a):
     """Time the flow's stages (CI forms unless --full), extraction and post-layout benches
-    included, and write docs/bench.md."""
+    included, then every bench set of each block at tt on the schematic, the reduced extracted
+    and the full extracted netlist side by side (flow.reduction_check), and write docs/bench.md."""
     import platform
-    from . import ROOT
+    from . import ROOT, flow
     t0 = time.time()
     STAGE_TIMES.clear()
     _timed("char", cmd_char, a)
@@ -290,14 +337,40 @@ def cmd_bench(a):
     _post_layout(a)
     cmd_frontier(a)
     total = time.time() - t0
+    cost = _timed("cost side by side", flow.reduction_check, a.blocks, a.jobs, schematic=True)
     rows = "\n".join(f"| {k} | {v:.1f} |" for k, v in STAGE_TIMES.items())
     r = run_record()
     text = (f"# Flow wall time\n\n`{r['command']}` at commit {r['commit']}, {r['date']}: {a.jobs} jobs, "
             f"{platform.machine()}, {len(os.sched_getaffinity(0))} cores available; "
             f"{a.runs}-run MC per view; extraction {'forced (--cold)' if a.cold else 'cached by layout digest (warm: ~0 s; --cold to time it)'}.\n\n"
-            f"| stage | wall s |\n|---|---|\n{rows}\n| **total** | {total:.1f} |\n")
+            f"| stage | wall s |\n|---|---|\n{rows}\n| **total** (stages above the cost table) | {total:.1f} |\n\n"
+            + cost_table(cost))
     (ROOT / "docs" / "bench.md").write_text(text)
     print(text)
+    bad = [p for c in cost.values() for p in c["problems"]]
+    for p in bad:
+        print("bench: reduced against full:", p)
+    return 1 if bad else 0
+
+
+def cost_table(cost: dict) -> str:
+    """Markdown: each block's bench set at tt on the schematic, the reduced extracted netlist
+    (what the flow signs off with) and the full one, each on one thread, the same run."""
+    out = ["## One bench set at tt: schematic, reduced extracted, full extracted", "",
+           "Every bench of the block once at tt (`olta.flow.measure`: for an LNA ac/noise, sp, the "
+           "two-tone transients and op; for the mirror its DC sweep and its in-use op runs), each "
+           "set on one thread, all sets of this table in one run (`olta.flow.reduction_check`). The "
+           "agreement column is the gate of `tests/test_reduce.py` on these same figures.", "",
+           "| block | schematic s | reduced extracted s | ratio to schematic | full extracted s | "
+           "ratio to schematic | R / C / devices, full -> reduced | agreement |",
+           "|---|---|---|---|---|---|---|---|"]
+    for b, c in cost.items():
+        t, f, r = c["cost_s"], c["counts"]["full"], c["counts"]["reduced"]
+        ok = "every figure within its tolerance" if not c["problems"] else "; ".join(c["problems"])
+        out.append(f"| {b} | {t['schematic']:.1f} | {t['reduced']:.1f} | {t['reduced'] / t['schematic']:.2f} | "
+                   f"{t['full']:.1f} | {t['full'] / t['schematic']:.1f} | {f['R']} / {f['C']} / {f['devices']} -> "
+                   f"{r['R']} / {r['C']} / {r['devices']} | {ok} |")
+    return "\n".join(out) + "\n"
 
 
 ALL = ["bias_mirror", "cs_ld", "cr_lm"]
@@ -334,6 +407,9 @@ def parser():
     for name, fn in (("sim", cmd_sim), ("corners", cmd_corners), ("signoff", cmd_signoff),
                      ("all", cmd_all), ("bench", cmd_bench)):
         s = add(name, fn)
+        if name == "all":
+            s.add_argument("--ci", action="store_true",
+                           help="the CI forms (CI corners, short sweeps, 20-run MC); leaves the docs alone")
         s.add_argument("--full", action="store_true", help="full corner set / full sweeps")
         s.add_argument("--runs", type=int, default=20)
         s.add_argument("--seed", type=int, default=SEED0)

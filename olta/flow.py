@@ -152,11 +152,14 @@ def _layout_digest(block: str, sources: str) -> str:
 
 def provenance(block: str, view: str) -> dict:
     """What a result of this view was measured on: the sources' digest, and for an extracted
-    view also the digest of the layout it was extracted from."""
+    view also the digest of the layout it was extracted from and of the code that extracted
+    and reduced it (olta.verify.pex.code_digest)."""
     src = sources_digest(block)
     out = {"sources": src}
     if base_view(view) != "schematic":
+        from .verify.pex import code_digest
         out["layout"] = _layout_digest(block, src)
+        out["extraction"] = code_digest()
     return out
 
 
@@ -197,7 +200,7 @@ def run_corners(blocks, corners, jobs: int, short: bool = True, view: str = "sch
                                       tag=sim_tag(view, duts[bc[0]])),
                    items, jobs, f"{view} corners")
     for (b, c), fig in zip(items, res):
-        save(b, view, c.name, fig)
+        save(b, view, c.name, fig | {"form": "short" if short else "full"})
     return {"items": len(items), "wall_s": time.time() - t0}
 
 
@@ -287,6 +290,47 @@ def run_mc(blocks, runs: int, jobs: int, seed0: int = SEED0, stat: bool = False,
 
 SIGNOFF_VIEWS = ("extracted", mc_view("extracted"))     # what `olta signoff` must leave behind
 
+# The documented sign-off: what `make` (olta all) runs and the committed datasheets and report
+# show. `make ci-forms` (olta all --ci) runs the CI forms (CI corners, short sweeps, 20-run MC)
+# into results of its own and leaves the documents alone.
+SIGNOFF_RUNS = 200          # MC samples per view (schematic mismatch and process, extracted mismatch)
+CI_RUNS = 20                # the CI forms' MC
+
+
+def signoff_corners(view: str) -> list[Corner]:
+    """PVT corners of a corner view in the documented sign-off: all 45 on the schematic and
+    on the extracted netlist."""
+    return full_corners()
+
+
+def coverage() -> dict[str, set[str]]:
+    """{view: result names} the documented sign-off holds for each block."""
+    mc = {mc_corner(SIGNOFF_RUNS)}
+    return {"schematic": {c.name for c in signoff_corners("schematic")}, mc_view(): mc,
+            mc_view(stat=True): mc, "extracted": {c.name for c in signoff_corners("extracted")},
+            mc_view("extracted"): mc}
+
+
+def coverage_gaps(block: str, results: dict[tuple[str, str], dict]) -> list[str]:
+    """What the documented sign-off holds and `results` (load_all) lack: a view or result
+    missing, or a corner result measured in the short (CI) form. Empty: the results are the
+    documented sign-off's coverage."""
+    out = []
+    for view, names in coverage().items():
+        have = {c for v, c in results if v == view}
+        if missing := sorted(names - have):
+            out.append(f"{block} {view}: {len(missing)} of {len(names)} missing ({', '.join(missing[:3])}"
+                       f"{' ...' if len(missing) > 3 else ''})")
+        if not is_mc_view(view):
+            short = sorted(c for c in names & have if results[(view, c)].get("form") != "full")
+            if short:
+                out.append(f"{block} {view}: {len(short)} corner(s) not in the full form ({', '.join(short[:3])})")
+    return out
+
+
+def is_mc_view(view: str) -> bool:
+    return view.endswith("mc")
+
 
 def extracted_netlist(block: str, cold: bool = False) -> str:
     """The block's extracted netlist for the benches (klayout-pex, cached by layout digest;
@@ -319,3 +363,32 @@ def run_signoff(blocks, corners, runs: int, jobs: int, seed0: int = SEED0, short
     run_mc(ok, runs, jobs, seed0, view="extracted", dut_for=nets.get)
     return {"pex_s": t1 - t0, "post-layout corners_s": t2 - t1, "post-layout mc_s": time.time() - t2,
             "errors": errors}
+
+
+def reduction_check(blocks, jobs: int, schematic: bool = False) -> dict:
+    """Every bench of each block at tt on its full extracted netlist and on the reduced one the
+    flow signs off with (olta.verify.pexreduce), side by side (schematic: the schematic too,
+    for the cost ratio): {block: {full, reduced[, schematic]: figures, cost_s: wall seconds of
+    each set, counts: R/C/devices of the full and the reduced netlist, problems: the agreement
+    gate's findings}}. The full runs start first (the longest); each set runs on one thread."""
+    from .verify import pex, pexreduce
+    nets = {(b, v): (pex.full_netlist_for(b) if v == "full" else pex.netlist_for(b))
+            for v in ("full", "reduced") for b in blocks}
+    nets |= {(b, "schematic"): None for b in blocks if schematic}
+
+    def one(key):
+        b, v = key
+        t0 = time.time()
+        dut = nets[key]
+        fig = measure(b, TT, dut=dut, tag=f"{v}_{sim_tag('extracted', dut)}" if dut else "cost_schematic")
+        return fig, time.time() - t0
+    res = dict(zip(nets, parallel(one, list(nets), jobs, "reduced vs full extracted at tt")))
+    out = {}
+    for b in blocks:
+        st = pex.info(b)["stats"]["olta_reduce"]
+        views = [v for v in ("full", "reduced", "schematic") if (b, v) in res]
+        out[b] = {v: res[(b, v)][0] for v in views} | {
+            "cost_s": {v: res[(b, v)][1] for v in views},
+            "counts": {"full": st["full"], "reduced": st["after"]},
+            "problems": pexreduce.agreement(b, res[(b, "full")][0], res[(b, "reduced")][0])}
+    return out

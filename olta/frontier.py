@@ -21,8 +21,9 @@ API
   feasible(point) -> bool            S11 (shared match, tt) and S12 (worst) within the limits
 """
 import json
+from pathlib import Path
 
-from . import BUILD, OltaError, run_record
+from . import OltaError, run_record
 from . import benches as B
 from . import spec
 from .flow import extracted_netlist, provenance
@@ -35,7 +36,13 @@ S12_WORST = Corner("ff", 85.0, 1.32)     # where CR-LM's reverse isolation is wo
 RF_L_SWEEP = (10e-6, 15e-6, 20e-6, 27e-6, 36e-6, 50e-6, 70e-6)    # m, rppd w = 0.5 um
 KEYS = ("S11_max_dB", "S12_max_dB", "gain_min_dB", "NF_max_dB", "f_peak_GHz", "Rin_par_ohm",
         "Cin_par_fF", "A_stage")
-OUT = BUILD / "results" / "frontier_cr_lm.json"
+
+
+def out_path() -> Path:
+    """The sweep's results, beside the flow's raw results (flow.RAW: a CI-forms run or a test
+    keeps its own)."""
+    from . import flow
+    return flow.RAW.parent / "frontier_cr_lm.json"
 
 
 def _limit(measure: str) -> float:
@@ -74,8 +81,9 @@ def sweep(rf_l=RF_L_SWEEP, jobs: int = 4, write: bool = True) -> list[dict]:
     for p in pts:
         p["feasible"] = feasible(p)
     if write:
-        OUT.parent.mkdir(parents=True, exist_ok=True)
-        OUT.write_text(json.dumps({"provenance": provenance(BLOCK, "extracted"), "run": run_record(),
+        out = out_path()
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps({"provenance": provenance(BLOCK, "extracted"), "run": run_record(),
                                    "points": pts}, indent=1))
     return pts
 
@@ -95,11 +103,12 @@ def plot(pts: list[dict]) -> str:
 def load() -> list[dict]:
     """The last sweep's points ([] if none); a sweep of other sources than the current ones
     (netlist, sizes, datasheet, kit, layout) is refused, as every result is (flow.load_all)."""
-    if not OUT.is_file():
+    out = out_path()
+    if not out.is_file():
         return []
-    d = json.loads(OUT.read_text())
+    d = json.loads(out.read_text())
     if not isinstance(d, dict) or d.get("provenance") != provenance(BLOCK, "extracted"):
-        raise OltaError(f"{OUT}: stale frontier sweep (other sources than the current ones): "
+        raise OltaError(f"{out}: stale frontier sweep (other sources than the current ones): "
                         "run 'olta frontier' again")
     return d["points"]
 
@@ -107,10 +116,11 @@ def load() -> list[dict]:
 def load_run() -> dict | None:
     """The run record (olta.run_record) of the last sweep, None if it has none; a stale or
     missing sweep is refused as load() refuses it."""
-    if not OUT.is_file():
-        raise OltaError(f"{OUT}: missing: run 'olta frontier'")
+    out = out_path()
+    if not out.is_file():
+        raise OltaError(f"{out}: missing: run 'olta frontier'")
     load()
-    return json.loads(OUT.read_text()).get("run")
+    return json.loads(out.read_text()).get("run")
 
 
 def table(pts: list[dict]) -> list[str]:

@@ -167,7 +167,7 @@ def _pair_table(checks: list, sch: str, ext: str | None) -> list[str]:
 
 
 def _layout_checks() -> dict:
-    p = BUILD / "results" / "layout_checks.json"
+    p = flow.RAW.parent / "layout_checks.json"
     return json.loads(p.read_text()) if p.is_file() else {}
 
 
@@ -448,7 +448,7 @@ def _report_sources() -> dict[str, set]:
                 for d in checks.values() if any(k.startswith(key) for k in d)}
         if runs:
             out[what] = runs
-    if frontier.OUT.is_file():
+    if frontier.out_path().is_file():
         out["CR-LM frontier"] = {_run_key(frontier.load_run())}
     return out
 
@@ -460,20 +460,19 @@ def layout_views() -> list:
             for b in ("bias_mirror", *flow.LNAS) if (g := BUILD / "layout" / f"{b}.gds").is_file()]
 
 
-REPORT_VIEWS = ("schematic", flow.mc_view(), *flow.SIGNOFF_VIEWS)   # what the committed docs show
 
 
 def _ready() -> None:
-    """The committed docs are only rewritten from a whole, current run: every block with fresh
-    results (flow.load_all refuses stale ones) in every view the report shows."""
+    """The committed docs are only rewritten from a whole, current run of the documented
+    sign-off: every block with fresh results (flow.load_all refuses stale ones) covering what
+    the docs show (flow.coverage: every corner in the full form, 200-run MC in every MC view)."""
     for b in flow.LNAS:
         if not _hand(b):
             raise OltaError(f"report: no hand sizing of {b}: the docs are left as they are (run 'olta size all')")
-    for b in ("bias_mirror", *flow.LNAS):
-        missing = [v for v in REPORT_VIEWS if v not in {vw for vw, _ in flow.load_all(b)}]
-        if missing:
-            raise OltaError(f"report: {b} has no results in {', '.join(missing)}: the docs are left as "
-                            "they are (run 'make' or the missing stages first)")
+    gaps = [g for b in ("bias_mirror", *flow.LNAS) for g in flow.coverage_gaps(b, flow.load_all(b))]
+    if gaps:
+        raise OltaError(f"report: the results are not the documented sign-off ({'; '.join(gaps[:4])}"
+                        f"{' ...' if len(gaps) > 4 else ''}): the docs are left as they are (run 'make')")
 
 
 def write_all() -> list[str]:

@@ -13,6 +13,7 @@ import shutil
 import subprocess
 import sys
 import threading
+import time
 from contextlib import contextmanager
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -158,22 +159,30 @@ def read_table(path: Path, bench: str = "", corner: str = "") -> dict[str, np.nd
     return out
 
 
+PROGRESS_LINES = 10      # a log (not a terminal) gets a progress line at each tenth of the items
+
+
 def parallel(fn, items, jobs: int | None = None, label: str = "", progress: bool = True):
-    """Map fn over items on `jobs` threads (each call runs its own ngspice), in order."""
+    """Map fn over items on `jobs` threads (each call runs its own ngspice), in order. With a
+    label, progress goes to stdout: a bar on a terminal, and in a log one line per tenth of
+    the items done with the elapsed seconds, so a long stage is never silent."""
+    from concurrent.futures import as_completed
     items = list(items)
     jobs = jobs or len(os.sched_getaffinity(0)) or 2
     results = [None] * len(items)
-    tty = sys.stdout.isatty()
+    tty, t0, shown = sys.stdout.isatty(), time.time(), 0
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         futs = {ex.submit(fn, it): i for i, it in enumerate(items)}
-        done = 0
-        from concurrent.futures import as_completed
-        for f in as_completed(futs):
+        for done, f in enumerate(as_completed(futs), 1):
             results[futs[f]] = f.result()
-            done += 1
-            if progress and label and (tty or done == len(items)):
+            if not (progress and label):
+                continue
+            if tty:
                 bar = "#" * int(30 * done / len(items))
-                print(f"\r{label} [{bar:<30}] {done}/{len(items)}", end="", flush=True)
-    if progress and label:
+                print(f"\r{label} [{bar:<30}] {done}/{len(items)} {time.time() - t0:.0f} s", end="", flush=True)
+            elif done * PROGRESS_LINES // len(items) > shown or done == len(items):
+                shown = done * PROGRESS_LINES // len(items)
+                print(f"{label}: {done}/{len(items)} done, {time.time() - t0:.0f} s", flush=True)
+    if progress and label and tty:
         print()
     return results

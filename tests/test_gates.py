@@ -285,6 +285,58 @@ def test_report_never_overwrites_docs_with_an_empty_run(tmp_path, monkeypatch):
     assert not (tmp_path / "docs").exists()
 
 
+def _covered(form: str = "full") -> dict:
+    """Results (empty figures) at every corner and MC of the documented sign-off."""
+    return {(v, c): ({} if flow.is_mc_view(v) else {"form": form})
+            for v, names in flow.coverage().items() for c in names}
+
+
+def test_documented_signoff_coverage():
+    """What `make` runs and the docs show: 45 corners in the full form on the schematic and
+    the extracted netlist, 200-run MC in every MC view; the CI forms are not it."""
+    cov = flow.coverage()
+    assert len(cov["schematic"]) == len(cov["extracted"]) == 45
+    assert all(cov[v] == {"tt_200runs"} for v in cov if flow.is_mc_view(v))
+    assert set(cov) == {"schematic", flow.mc_view(), flow.mc_view(stat=True), *flow.SIGNOFF_VIEWS}
+    assert flow.coverage_gaps("cs_ld", _covered()) == []
+
+
+@pytest.mark.parametrize("view", sorted(flow.coverage()))
+def test_one_result_short_of_the_documented_signoff(view):
+    """One result of one view missing (the rest there), or one corner run in the short form or
+    with no form: one gap each, naming the view."""
+    res = _covered()
+    gone = sorted(c for v, c in res if v == view)[-1]
+    del res[(view, gone)]
+    gaps = flow.coverage_gaps("cs_ld", res)
+    assert len(gaps) == 1 and f"cs_ld {view}: 1 of" in gaps[0] and gone in gaps[0], gaps
+    if not flow.is_mc_view(view):
+        for form in ({"form": "short"}, {}):
+            res = _covered()
+            res[(view, gone)] = form
+            gaps = flow.coverage_gaps("cs_ld", res)
+            assert len(gaps) == 1 and "not in the full form" in gaps[0] and gone in gaps[0], gaps
+
+
+def test_ci_forms_are_not_the_documented_signoff():
+    """The CI forms' results (CI corners, short form, 20-run MC) leave a gap in every view."""
+    ci = {(v, c.name): {"form": "short"} for v in ("schematic", "extracted") for c in flow.CI_CORNERS}
+    ci |= {(v, flow.mc_corner(flow.CI_RUNS)): {} for v in flow.coverage() if flow.is_mc_view(v)}
+    gaps = flow.coverage_gaps("cs_ld", ci)
+    assert {g.split(":")[0] for g in gaps} == {f"cs_ld {v}" for v in flow.coverage()}, gaps
+
+
+def test_report_refuses_results_short_of_the_documented_signoff(monkeypatch):
+    from olta import report
+    monkeypatch.setattr(report, "_hand", lambda b: {"run": None})
+    res = _covered()
+    monkeypatch.setattr(flow, "load_all", lambda b: res)
+    report._ready()
+    del res[("extracted", flow.TT.name)]
+    with pytest.raises(OltaError, match="not the documented sign-off.*extracted: 1 of 45 missing"):
+        report._ready()
+
+
 def test_stale_extracted_result_is_refused_when_the_layout_changes(tmp_path, monkeypatch):
     """An extracted result is held to the layout too: the same sources but another layout
     digest (a generator edit) make it stale."""

@@ -3,6 +3,8 @@ list those runs, and an MC run on other seeds than the flow's is a result of its
 import json
 import re
 
+import pytest
+
 from olta import flow, report, run_record, spec
 
 
@@ -49,3 +51,54 @@ def test_row_listed_for_other_seeds_is_not_stale_on_the_flows_run():
     assert spec.gate([own], [listing]) == []
     assert spec.gate([own, other], [listing]) == []
     assert spec.gate([other], []) and "not in unmet.yaml" in spec.gate([other], [])[0]
+
+
+@pytest.mark.parametrize("ci", [False, True])
+def test_make_runs_the_documented_signoff(ci, tmp_path, monkeypatch):
+    """`make` (olta all) asks the flow for exactly what the documents show (flow.coverage: 45
+    corners in the full form on both netlists, 200-run MC in each MC view) and writes the
+    documents; `make ci-forms` (--ci) runs the CI forms into results of its own and never
+    writes them. The stages are recorders here: this holds the plan, not the figures."""
+    from olta import cli, flow
+    from olta.pdk import CI_CORNERS
+    calls = []
+    monkeypatch.delenv("OLTA_RESULTS", raising=False)
+    monkeypatch.setattr(flow, "RAW", tmp_path / "results" / "raw")
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(cli, "cmd_char", lambda a: calls.append(("char",)))
+    monkeypatch.setattr(cli, "cmd_size", lambda a: calls.append(("size",)))
+    monkeypatch.setattr(cli, "_layout_and_extraction", lambda a: calls.append(("layout",)) or 0)
+    monkeypatch.setattr(flow, "run_corners", lambda blocks, corners, jobs, short=True, **kw:
+                        calls.append(("corners", "schematic", len(corners), short, flow.RAW)) or {"items": 0, "wall_s": 0})
+    monkeypatch.setattr(flow, "run_mc", lambda blocks, runs, jobs, seed0, stat=False, **kw:
+                        calls.append(("mc", "stat" if stat else "mm", runs)))
+    monkeypatch.setattr(flow, "run_signoff", lambda blocks, corners, runs, jobs, seed0, short=True:
+                        calls.append(("signoff", len(corners), short, runs))
+                        or {"errors": {}, "post-layout corners_s": 0, "post-layout mc_s": 0})
+    monkeypatch.setattr(cli, "cmd_check", lambda a, req: calls.append(("check", tuple(req))) or 0)
+    for name in ("cmd_frontier", "cmd_rank", "cmd_report"):
+        monkeypatch.setattr(cli, name, lambda a, n=name: calls.append((n,)))
+    a = cli.parser().parse_args(["all"] + (["--ci"] if ci else []))
+    a.blocks = list(cli.ALL)
+    assert cli.cmd_all(a) == 0
+    cov = flow.coverage()
+    n_sch, n_ext = (len(CI_CORNERS), len(CI_CORNERS)) if ci else (len(cov["schematic"]), len(cov["extracted"]))
+    runs = flow.CI_RUNS if ci else flow.SIGNOFF_RUNS
+    where = tmp_path / "build" / "ci-forms" / "raw" if ci else tmp_path / "results" / "raw"
+    assert ("corners", "schematic", n_sch, ci, where) in calls
+    assert ("mc", "mm", runs) in calls and ("mc", "stat", runs) in calls
+    assert ("signoff", n_ext, ci, runs) in calls
+    assert ("check", ("schematic", flow.mc_view(), *flow.SIGNOFF_VIEWS)) in calls
+    assert (("cmd_report",) in calls) is (not ci)
+
+
+def test_long_stage_prints_progress_into_a_log(capsys):
+    """A stage run into a log (not a terminal) prints a line at each tenth of its items, with
+    the count and the elapsed time, and one at the end: never silent for its whole length."""
+    from olta.spice import PROGRESS_LINES, parallel
+    assert parallel(lambda x: x * x, range(25), 2, "stage") == [x * x for x in range(25)]
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == PROGRESS_LINES and lines[-1].startswith("stage: 25/25 done, "), lines
+    assert all(re.fullmatch(r"stage: \d+/25 done, \d+ s", ln) for ln in lines), lines
+    parallel(lambda x: x, range(3), 2, "")          # no label: no output
+    assert capsys.readouterr().out == ""

@@ -1,9 +1,10 @@
-"""Post-layout sign-off: every block's extracted netlist (klayout-pex, olta.verify.pex) at tt
-and the two CI extreme corners plus a short fixed-seed mismatch MC, held against the same
+"""Post-layout sign-off: every block's reduced extracted netlist (klayout-pex, olta.verify.pex,
+then olta.verify.pexreduce; tests/test_reduce.py holds it against the full one) at tt and the
+two CI extreme corners plus the CI form's fixed-seed mismatch MC, held against the same
 datasheet as the schematic; result rows, report and ranking carry the extracted view.
 
 The results go into a temporary results dir (flow.RAW), never over a flow's build/results.
-Extractions are cached by layout digest (shared with test_pex)."""
+Extractions are cached by layout digest (shared with test_pex and test_reduce)."""
 import json
 import math
 import shutil
@@ -16,7 +17,7 @@ from olta.layout.blocks import build
 from olta.pdk import CI_CORNERS
 
 BLOCKS = ("bias_mirror", "cs_ld", "cr_lm")
-MC_RUNS = 10        # short extracted MC: half the schematic CI's 20 runs (cost, see README CI)
+MC_RUNS = flow.CI_RUNS      # the CI form's MC, as on the schematic (the reduced netlist made it affordable)
 EXT, EXT_MC = flow.SIGNOFF_VIEWS
 
 

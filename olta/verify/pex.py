@@ -4,9 +4,16 @@ API
   setup() -> Path               the kpex executable in /work/main/.venv-kpex (Python 3.12)
   run(block) -> Path            extract the block's layout, drawn now into build/layout/<block>.gds
                                 (never a stale file), into build/pex/<block>/; returns the
-                                converted netlist build/pex/<block>/<block>_ext.sp
+                                reduced netlist build/pex/<block>/<block>_red.sp (what the benches get)
   netlist_for(block) -> str     that netlist, for olta.benches.Setup(dut_netlist=...)
+  full_netlist_for(block) -> str  the converted netlist before olta's reduction (<block>_ext.sp)
   extract(gds, block, run_dir) -> Extraction   the same for any GDS (planted faults)
+
+Stages: cut -> kpex -> kpex's own reduction (0.1 ps TICER) -> inductor match and kit LVS ->
+conversion (olta.verify.pexnet: fingers merged into drawn instances; the "full" netlist) ->
+olta.verify.pexreduce (instances merged into the schematic's m= devices, RC nodes eliminated;
+the "reduced" netlist every post-layout bench runs on). tests/test_reduce.py holds every
+figure of the reduced netlist against the full one at tt.
 
 The inductor: kpex 0.6.12 cannot extract it (olta.verify.pexcut), so the layout is
 cut at each IND marker; the rest is extracted with the lead ends as ports ind<k>_LA/LB,
@@ -44,7 +51,7 @@ from .. import BUILD, ROOT, OltaError
 from ..netlist import Device, parse
 from ..passives import SpiralGeometry, inductor_subckt
 from ..tools import find_python312
-from . import pexcut
+from . import pexcut, pexreduce
 from .cdl import element_line
 from .pexnet import MOS, KpexNetlist, assign_fingers, components, convert, net_names, schematic_mos
 
@@ -91,9 +98,10 @@ class Extraction:
     block: str
     gds: Path
     run_dir: Path
-    netlist: Path                          # converted, bench-ready
+    netlist: Path                          # bench-ready: the full netlist after olta.verify.pexreduce
+    full: Path                             # converted kpex netlist before olta's reduction
     raw: Path                              # kpex SPICE output (full RC network)
-    reduced: Path                          # the same after kpex's reduction (what the benches get)
+    reduced: Path                          # the same after kpex's own reduction (input of the conversion)
     inductors: list[Inductor] = field(default_factory=list)
     seconds: dict[str, float] = field(default_factory=dict)
     stats: dict = field(default_factory=dict)
@@ -238,29 +246,52 @@ def _reduce(raw: Path, keep: list[str]) -> Path:
     return out
 
 
-def extract(gds: Path, block: str, run_dir: Path) -> Extraction:
-    """Cut, extract, stitch: the bench-ready netlist of any layout of `block`."""
+def extract(gds: Path, block: str, run_dir: Path, log=print) -> Extraction:
+    """Cut, extract, stitch, reduce: the bench-ready netlist of any layout of `block`. Each
+    step prints one line with its wall time as it ends (`log`), so a long extraction shows
+    where it is."""
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    t = {}
-    t0 = time.time()
-    rest, cuts = pexcut.write_rest(gds, block, run_dir / f"{block}_rest.gds")
-    t["cut"] = time.time() - t0
-    t0 = time.time()
-    raw = _kpex(rest, block, run_dir / "kpex")
-    t["kpex"] = time.time() - t0
-    t0 = time.time()
-    reduced = _reduce(raw, [p.label for c in cuts for p in c.ports])
-    t["reduce"] = time.time() - t0
+    t: dict[str, float] = {}
+
+    def step(name: str, fn, *a):
+        t0 = time.time()
+        r = fn(*a)
+        t[name] = time.time() - t0
+        log(f"pex {block}: {name} {t[name]:.1f} s", flush=True)
+        return r
+    log(f"pex {block}: extracting {gds.name} (klayout-pex 2.5D RC, then olta's reduction)", flush=True)
+    rest, cuts = step("cut", pexcut.write_rest, gds, block, run_dir / f"{block}_rest.gds")
+    raw = step("kpex", _kpex, rest, block, run_dir / "kpex")
+    reduced = step("reduce", _reduce, raw, [p.label for c in cuts for p in c.ports])
     kn = KpexNetlist.read(reduced)
-    t0 = time.time()
-    inds = _inductors(gds, block, cuts, kn, run_dir)
-    t["inductor_match_and_lvs"] = time.time() - t0
-    text = convert(kn, block, [(f"X{i.device.name}", (*i.ports, i.device.nodes[2]), _model(block, i)) for i in inds])
-    out = run_dir / f"{block}_ext.sp"
-    out.write_text(text)
-    stats = {"full": KpexNetlist.read(raw).stats(), "reduced": kn.stats()}
-    return Extraction(block, gds, run_dir, out, raw, reduced, inds, t, stats)
+    inds = step("inductor_match_and_lvs", _inductors, gds, block, cuts, kn, run_dir)
+    text = step("convert", convert, kn, block,
+                [(f"X{i.device.name}", (*i.ports, i.device.nodes[2]), _model(block, i)) for i in inds])
+    full = run_dir / f"{block}_ext.sp"
+    full.write_text(text)
+    out, red_stats = step("olta_reduce", reduce_stage, full)
+    stats = {"full": KpexNetlist.read(raw).stats(), "reduced": kn.stats(), "olta_reduce": red_stats}
+    return Extraction(block, gds, run_dir, out, full, raw, reduced, inds, t, stats)
+
+
+def reduce_stage(full: Path) -> tuple[Path, dict]:
+    """olta.verify.pexreduce on a converted netlist <block>_ext.sp -> <block>_red.sp beside it,
+    with its stats in reduce.json; reused while the full netlist and pexreduce's code are
+    unchanged (a change to the reduction never forces a new extraction)."""
+    full = Path(full)
+    out, rec = full.with_name(full.name.replace("_ext.sp", "_red.sp")), full.parent / "reduce.json"
+    text = full.read_text()
+    h = hashlib.sha256(text.encode())
+    h.update((Path(__file__).parent / "pexreduce.py").read_bytes())
+    if out.is_file() and rec.is_file():
+        old = json.loads(rec.read_text())
+        if old.get("stamp") == h.hexdigest():
+            return out, old["stats"]
+    red, stats = pexreduce.reduce_text(text)
+    out.write_text(red)
+    rec.write_text(json.dumps({"stamp": h.hexdigest(), "stats": stats}, indent=1))
+    return out, stats
 
 
 def _model(block: str, ind: Inductor) -> tuple[str, str]:
@@ -282,29 +313,36 @@ def gds_digest(gds: Path) -> str:
     return h.hexdigest()
 
 
-def _stamp(gds: Path) -> str:
-    h = hashlib.sha256(gds_digest(gds).encode())
-    for f in ("pex.py", "pexcut.py", "pexnet.py"):
+EXTRACTION_CODE = ("pex.py", "pexcut.py", "pexnet.py")
+
+
+def code_digest(files=EXTRACTION_CODE + ("pexreduce.py",)) -> str:
+    """sha256 of the code that turns a layout into a bench netlist (and the kpex version)."""
+    h = hashlib.sha256(KPEX_PKG.encode())
+    for f in files:
         h.update((Path(__file__).parent / f).read_bytes())
-    h.update(KPEX_PKG.encode())
     return h.hexdigest()
+
+
+def _stamp(gds: Path) -> str:
+    return hashlib.sha256((gds_digest(gds) + code_digest(EXTRACTION_CODE)).encode()).hexdigest()
 
 
 def run(block: str, gds: Path | None = None, force: bool = False) -> Path:
     """Extract the block's layout drawn now (olta.layout.blocks.current: build/layout/<block>.gds,
     never a file left there by an earlier run), or `gds`, into build/pex/<gds stem>/;
-    reused while the GDS (by gds_digest) and this code are unchanged. Returns the converted
-    netlist."""
+    reused while the GDS (by gds_digest) and this code are unchanged. Returns the reduced
+    netlist (the full one lies beside it)."""
     from ..layout.blocks import current
     gds = Path(gds) if gds else current(block)
     run_dir = BUILD / "pex" / gds.stem
     stamp_file, stamp = run_dir / "stamp.json", _stamp(gds)
-    net = run_dir / f"{block}_ext.sp"
-    if not force and net.is_file() and stamp_file.is_file() \
+    full = run_dir / f"{block}_ext.sp"
+    if not force and full.is_file() and stamp_file.is_file() \
             and json.loads(stamp_file.read_text()).get("stamp") == stamp:
-        return net
+        return reduce_stage(full)[0]
     ex = extract(gds, block, run_dir)
-    stamp_file.write_text(json.dumps({"stamp": stamp, "gds": str(gds), "raw": str(ex.raw),
+    stamp_file.write_text(json.dumps({"stamp": stamp, "gds": str(gds), "raw": str(ex.raw), "full": str(ex.full),
                                       "reduced": str(ex.reduced), "seconds": ex.seconds, "stats": ex.stats,
                                       "inductors": [_ind_info(i) for i in ex.inductors]}, indent=1))
     return ex.netlist
@@ -317,8 +355,13 @@ def _ind_info(i: Inductor) -> dict:
 
 
 def info(name: str) -> dict:
-    """Timings, parasitic counts and inductor data of the last run() of build/layout/<name>.gds."""
-    return json.loads((BUILD / "pex" / name / "stamp.json").read_text())
+    """Timings, parasitic counts and inductor data of the last run() of build/layout/<name>.gds,
+    with the reduction's stats (stats["olta_reduce"]) of its last reduce_stage."""
+    d = json.loads((BUILD / "pex" / name / "stamp.json").read_text())
+    rec = BUILD / "pex" / name / "reduce.json"
+    if rec.is_file():
+        d["stats"]["olta_reduce"] = json.loads(rec.read_text())["stats"]
+    return d
 
 
 def netlist_for(block: str) -> str:
@@ -326,3 +369,9 @@ def netlist_for(block: str) -> str:
     The LNA layouts are flat but for their spirals (cells of their own, which the cut flattens),
     so their bias mirror is extracted inside them."""
     return run(block).read_text()
+
+
+def full_netlist_for(block: str) -> str:
+    """The same extraction before olta.verify.pexreduce: every drawn instance its own device and
+    kpex's RC network as converted (the reference the reduced netlist is held against)."""
+    return (run(block).parent / f"{block}_ext.sp").read_text()

@@ -1,0 +1,247 @@
+"""The reduction after extraction (olta.verify.pexreduce): its steps on a self-made netlist
+(tests/cases/reduce_small.sp) against their stated bounds, its refusals, the agreement gate
+with a case on each side of every tolerance, and, on the real extractions, every figure of
+every block on the reduced netlist against the full one at tt, plus a reduction made too
+coarse on purpose (applied to a copy) that the gate fails."""
+import copy
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from olta import OltaError
+from olta.verify import pexreduce as P
+
+CASES = Path(__file__).parent / "cases"
+SMALL = (CASES / "reduce_small.sp").read_text()
+F0_HZ = 2.45e9
+
+
+def _y(net: P.Network, f_hz: float) -> tuple[np.ndarray, list[str]]:
+    """Admittance matrix G + j w C of the network seen at its kept nodes (ground: vss), the
+    internal nodes eliminated exactly (Schur complement)."""
+    nodes = sorted((set(net.g) | set(net.c) | net.protected) - {P.GROUND})
+    idx = {n: i for i, n in enumerate(nodes)}
+    y = np.zeros((len(nodes), len(nodes)), complex)
+    w = 2 * math.pi * f_hz
+    for kind, scale in ((net.g, 1.0), (net.c, 1j * w)):
+        for a, d in kind.items():
+            for b, v in d.items():
+                for n, m in ((a, b),):
+                    if n in idx:
+                        y[idx[n], idx[n]] += scale * v
+                        if m in idx:
+                            y[idx[n], idx[m]] -= scale * v
+    keep = [idx[n] for n in nodes if n in net.protected]
+    drop = [idx[n] for n in nodes if n not in net.protected]
+    if drop:
+        ykd = y[np.ix_(keep, drop)]
+        y = y[np.ix_(keep, keep)] - ykd @ np.linalg.solve(y[np.ix_(drop, drop)], y[np.ix_(drop, keep)])
+    else:
+        y = y[np.ix_(keep, keep)]
+    return y, [nodes[i] for i in keep]
+
+
+def test_small_case_reduces_to_its_kept_nodes():
+    net = P.read(SMALL)
+    P.reduce(net)
+    assert net.counts()["internal_nodes"] == 0, net.counts()
+    text = P.write(net)
+    assert ".subckt blk a out vdd vss" in text
+    for node in ("a", "out", "vdd", "vss", "d1", "g1", "s1"):          # pins, device terminals
+        assert node in net.protected and any(node in ln.split() for ln in text.splitlines() if not ln.startswith("*"))
+
+
+def test_instances_of_one_device_become_one_m_device():
+    """xm1 and xm1_m1 (one schematic device drawn twice) -> xm1 with m=2; each terminal's two
+    nodes joined; the gate nodes were 10 ohm apart (5 + 5 through n1), the drains 2 ohm, the
+    sources 1 ohm (through vss)."""
+    net = P.read(SMALL)
+    mos = [ln for ln in net.kept if "sg13_lv_nmos" in ln]
+    assert mos == ["xm1 d1 g1 s1 vss sg13_lv_nmos w=2e-06 l=1.3e-07 ng=2 rfmode=1 m=2"], mos
+    spread = net.stats["joined_R_max_ohm"]["xm1"]
+    assert spread["g"] == pytest.approx(10.0) and spread["d"] == pytest.approx(2.0)
+    assert spread["s"] == pytest.approx(1.0) and "b" not in spread
+
+
+def test_instances_differing_in_size_or_already_multiplied_are_kept_apart():
+    text = SMALL.replace("xm1_m1 d2 g2 s2 vss sg13_lv_nmos w=2e-06", "xm1_m1 d2 g2 s2 vss sg13_lv_nmos w=2.5e-06")
+    assert len([ln for ln in P.read(text).kept if "nmos" in ln]) == 2
+    text = SMALL.replace("ng=2 rfmode=1\nxm1_m1", "ng=2 rfmode=1 m=3\nxm1_m1")
+    assert len([ln for ln in P.read(text).kept if "nmos" in ln]) == 2
+
+
+@pytest.mark.parametrize("f_hz", [1.0, F0_HZ, 10e9, 20e9])
+def test_node_elimination_within_its_bound(f_hz):
+    """The kept nodes' admittance matrix after the RC steps against the exact one (every
+    internal node eliminated by the Schur complement): exact at low frequency (1 Hz: the
+    C-only node has no DC level), and within w tau relative elsewhere (the first-order term
+    TICER leaves out), tau the largest time constant of a node when it was eliminated."""
+    net = P.read(SMALL)
+    y0, nodes0 = _y(net, f_hz)
+    P.reduce(net, P.Settings(c_fold_f=0.0))
+    y1, nodes1 = _y(net, f_hz)
+    assert nodes0 == nodes1
+    tau = net.stats["tau_eliminated_max_s"]
+    assert 0 < tau <= P.TAU_MAX_S
+    bound = 2 * math.pi * f_hz * tau
+    err = np.abs(y1 - y0).max() / np.abs(y0).max()
+    assert err <= max(bound, 1e-12), (err, bound)
+
+
+def test_capacitance_conserved():
+    """Total C is conserved by the steps, but for C that ends up across one node (between an
+    eliminated node and its own resistive neighbour), which is shorted by that resistor."""
+    net = P.read(SMALL)
+    total = lambda n: sum(v for a, d in n.c.items() for b, v in d.items() if a < b)
+    before = total(net)
+    P.reduce(net)
+    assert total(net) == pytest.approx(before, rel=0.05) and total(net) <= before * (1 + 1e-12)
+
+
+PAIR_F = 0.6e-15       # gate feed to drain net: Cext_3 0.4 fF + Cext_4 and Cext_5 0.1 fF each
+
+
+@pytest.mark.parametrize("c_fold_f,folded", [
+    (0.4e-15 * (1 + 1e-9), False),            # one element's value, below the pair's total
+    (PAIR_F * (1 - 1e-9), False),             # just below the total
+    (PAIR_F * (1 + 1e-9), True),              # just above it
+])
+def test_coupling_fold_by_the_total_between_two_nets(c_fold_f, folded):
+    """The gate feed (a, n1, g1, g2) and the drain net (out, n2, d1, d2) couple through 0.6 fF
+    in all: folded to ground only when that total is within the fold size, never element by
+    element."""
+    net = P.read(SMALL)
+    P.reduce(net, P.Settings(c_fold_f=c_fold_f))
+    assert (net.stats["folded"] > 0) == folded, net.stats
+    if folded:
+        assert net.stats["fold_max_pair_aF"] == pytest.approx(PAIR_F * 1e18, rel=1e-6)
+
+
+@pytest.mark.parametrize("bad,match", [
+    (SMALL.replace("Rext_4 out n2 2", "Rext_4 out n2 2x"), "not a SPICE number"),
+    (SMALL.replace("Rext_4 out n2 2", "Rext_4 out n2 0"), "zero resistor"),
+    (SMALL.replace("Cext_2 n2 vss 3f", "Cext_2 n2 vss -3f"), "non-negative"),
+    (SMALL.replace("Cext_2 n2 vss 3f", "Lx n2 vss 3n"), "unexpected line"),
+    (SMALL.replace("Cext_2 n2 vss 3f", "+ w=1"), "continuation"),
+    (SMALL.replace(".subckt", ".sub"), "no .subckt"),
+])
+def test_garbled_netlist_refused(bad, match):
+    with pytest.raises(OltaError, match=match):
+        P.reduce_text(bad)
+
+
+# ---------------------------------------------------------------- the agreement gate
+LNA_FIG = {"f_peak_GHz": 2.45, "BW_3dB_MHz": 400.0, "band_in_3dB": 1.0, "S11_max_dB": -15.0,
+           "gain_min_dB": 20.0, "NF_max_dB": 3.0, "IIP3_dBm": -9.0, "IM3_slope": 3.0, "P_mW": 0.7,
+           "mu_min": 1.1, "K_min": 10.0, "delta_max": 0.9, "S12_max_dB": -38.0, "FOM": 5.0, "FOM_50": 1.0}
+MIRROR_FIG = {"ratio": 5.0, "ratio_in_cs_ld": 5.0, "ratio_in_cr_lm": 5.0, "comp_margin_in_cs_ld_V": 0.45,
+              "comp_margin_in_cr_lm_V": 0.05, "V_comp_min": 0.0, "V_headroom": 0.25}
+# figure -> its tolerance against the figure above (AGREEMENT: the larger of absolute and relative)
+TOL = {"f_peak_GHz": 0.5e-3, "BW_3dB_MHz": 4.0, "band_in_3dB": 0.01, "S11_max_dB": 0.1, "gain_min_dB": 0.1,
+       "NF_max_dB": 0.1, "IIP3_dBm": 0.1, "IM3_slope": 0.02, "P_mW": 0.007, "mu_min": 0.011, "K_min": 0.1,
+       "delta_max": 0.009, "S12_max_dB": 0.1, "ratio": 0.05, "ratio_in_cs_ld": 0.05, "ratio_in_cr_lm": 0.05,
+       "comp_margin_in_cs_ld_V": 0.0045, "comp_margin_in_cr_lm_V": 1e-3, "V_comp_min": 1e-3, "V_headroom": 2.5e-3}
+
+
+def _cases():
+    for block, fig in (("cs_ld", LNA_FIG), ("cr_lm", LNA_FIG), ("bias_mirror", MIRROR_FIG)):
+        for key in fig:
+            if not key.startswith("FOM"):
+                yield block, fig, key
+
+
+@pytest.mark.parametrize("block,fig,key", list(_cases()))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_agreement_just_inside_passes_just_past_fails(block, fig, key, sign):
+    """Each figure on each side: 0.9 of its tolerance away passes, 1.1 of it fails, while every
+    other figure agrees exactly (one item failing among many)."""
+    assert P.agreement(block, fig, dict(fig)) == []
+    tol = TOL[key]
+    inside = dict(fig, **{key: fig[key] + sign * 0.9 * tol})
+    past = dict(fig, **{key: fig[key] + sign * 1.1 * tol})
+    if key == "band_in_3dB":                 # 0 or 1: any change is past
+        inside, past = dict(fig), dict(fig, **{key: 1.0 - fig[key]})
+    assert P.agreement(block, fig, inside) == []
+    bad = P.agreement(block, fig, past)
+    assert len(bad) == 1 and bad[0].startswith(f"{block} {key}:"), bad
+
+
+@pytest.mark.parametrize("key", ["FOM", "FOM_50"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_agreement_of_the_foms_in_db(key, sign):
+    k = lambda db: LNA_FIG[key] * 10 ** (sign * db / 10)
+    assert P.agreement("cs_ld", LNA_FIG, dict(LNA_FIG, **{key: k(0.09)})) == []
+    assert len(P.agreement("cs_ld", LNA_FIG, dict(LNA_FIG, **{key: k(0.11)}))) == 1
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "none", "text"])
+@pytest.mark.parametrize("side", ["full", "reduced"])
+def test_agreement_refuses_a_figure_not_measured(garble, side):
+    """A figure missing, non-finite or not a number on either side is a disagreement, never a pass."""
+    fig = dict(LNA_FIG)
+    if garble == "missing":
+        del fig["NF_max_dB"]
+    else:
+        fig["NF_max_dB"] = {"nan": float("nan"), "none": None, "text": "2.9"}[garble]
+    a, b = (fig, LNA_FIG) if side == "full" else (LNA_FIG, fig)
+    bad = P.agreement("cs_ld", a, b)
+    assert len(bad) == 1 and "NF_max_dB: not measured" in bad[0], bad
+
+
+def test_agreement_unit_without_a_tolerance_fails():
+    with pytest.raises(OltaError, match="no tolerance"):
+        P.tolerance("furlong", 1.0)
+
+
+# ---------------------------------------------------------------- on the real extractions
+@pytest.fixture(scope="module")
+def agreement_runs():
+    """Every block's benches at tt on its full and its reduced extracted netlist
+    (olta.flow.reduction_check; extractions shared with the other tests by layout digest)."""
+    from conftest import JOBS
+    from olta import flow
+    return flow.reduction_check(("bias_mirror", "cs_ld", "cr_lm"), JOBS)
+
+
+@pytest.mark.parametrize("block", ["bias_mirror", "cs_ld", "cr_lm"])
+def test_reduced_netlist_agrees_with_the_full_one(block, agreement_runs):
+    r = agreement_runs[block]
+    print(f"{block}: reduced {r['cost_s']['reduced']:.1f} s, full {r['cost_s']['full']:.1f} s, "
+          f"{r['counts']}")
+    assert r["problems"] == [], r["problems"]
+    assert len(P.compared(block, r["full"], r["reduced"])) >= 7
+
+
+def test_a_reduction_too_coarse_fails_the_gate(agreement_runs):
+    """Planted on a copy: CS-LD's full netlist reduced with every coupling between two nets
+    folded to ground (fold size 1 pF, against 10 aF) and, at the same time, its node
+    elimination opened to any fill-in. The gate, on the same benches at tt, fails it."""
+    from olta import flow
+    from olta.verify import pex
+    coarse, _ = P.reduce_text(pex.full_netlist_for("cs_ld"), P.Settings(c_fold_f=1e-12, fill_max=10**6))
+    fig = flow.measure("cs_ld", flow.TT, dut=coarse, tag="reduce_too_coarse")
+    bad = P.agreement("cs_ld", agreement_runs["cs_ld"]["full"], fig)
+    assert bad, "a reduction that folds every coupling passed the agreement gate"
+
+
+@pytest.mark.parametrize("block", ["bias_mirror", "cs_ld", "cr_lm"])
+def test_reduced_netlist_keeps_pins_devices_and_their_terminals(block):
+    """The reduced netlist: the full one's pins in order; every MIM, rppd and spiral line with
+    its own nodes; one MOS per group of drawn instances, with m = the group's size; every node
+    of a device line present; no internal RC node left that the bound did not keep."""
+    from olta.verify import pex
+    full, red = pex.full_netlist_for(block), pex.netlist_for(block)
+    fnet, rnet = P.read(full), P.read(red)
+    assert fnet.subckt == rnet.subckt
+    other = lambda n: sorted(ln for ln in n.kept if not any(m in ln for m in P.MOS))
+    assert other(fnet) == other(rnet)
+    mos_full = [ln for ln in full.splitlines() if ln[:1] in "xX" and any(m in ln for m in P.MOS)]
+    groups = P.instance_groups(mos_full)
+    merged = {P._device(ln)[0]: ln for ln in rnet.kept if any(m in ln for m in P.MOS)}
+    for dev, idxs in groups.items():
+        assert f"m={len(idxs)}" in merged[dev].split(), (dev, merged.get(dev))
+    assert len(merged) == len(mos_full) - sum(len(i) - 1 for i in groups.values())
+    nodes = set(rnet.g) | set(rnet.c)
+    assert all(n in nodes or n == "vss" for ln in rnet.kept for n in P.device_nodes(ln)), "a device node lost its RC"

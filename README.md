@@ -224,9 +224,22 @@ garbled-input case and their one-item-of-many case, and which do not yet, is the
 ## Set up, run, test
 
 ```sh
-make          # creates .venv, installs the project, runs the flow, writes the report
+make          # creates .venv, installs the project, runs the documented sign-off, writes the docs
+make ci-forms # the CI forms for a quick look (build/ci-forms); the docs are left as they are
 make test     # same set-up, then pytest (what CI runs: .ci/run)
 ```
+
+`make` (`olta all`) runs what the committed datasheets and report show (`olta.flow.coverage`):
+all 45 PVT corners in the full form on the schematic and on the reduced extracted netlist, the
+200-run fixed-seed mismatch and process MC on the schematic and the 200-run mismatch MC on
+the extracted netlist, the layout checks, the CR-LM frontier, the ranking, and then the
+documents. The layout, DRC, LVS and extraction run beside the schematic benches. Every
+stage prints its progress into the log (a line at each tenth of its items, with the elapsed
+time; each extraction step with its time) and the run ends with the wall time per stage.
+`olta report` refuses to rewrite the documents from anything short of that coverage (a
+corner missing or run in the short form, an MC of fewer runs), so `make ci-forms` (`olta all
+--ci`: the three CI corners, short sweeps, 20-run MC, into `build/ci-forms/`) never
+overwrites them.
 
 Designer's verbs (each mirrors an `olta` sub-command, `.venv/bin/olta --help`):
 
@@ -237,13 +250,14 @@ Designer's verbs (each mirrors an `olta` sub-command, `.venv/bin/olta --help`):
 | | `olta size cs-ld --input F.yaml --json` | the sizing contract (keys `f0 Rs gm Cgs Ls Ld` suffice) |
 | | `olta tune --write [--view schematic extracted]` | Nelder-Mead trim of a few sizes at the CI corners (on the worst of the given views), recorded with its reason |
 | `make sim` / `make corners` | `olta sim` / `olta corners --full` | benches at tt / all 45 PVT corners, in parallel |
-| `make mc` | `olta mc --runs 200` | fixed-seed mismatch Monte Carlo (`--stat`: process) |
+| `make mc` | `olta mc --runs 200 --stat` | fixed-seed mismatch Monte Carlo, and process MC (`--stat`) |
 | `make check` | `olta check` | every figure against the datasheet, table + `build/results/<block>.json`, then against [`unmet.yaml`](unmet.yaml): exit 0 when every failing row is listed, 1 on an unlisted failure or a stale listing, 2 on a stale result or a broken input |
 | `make rank` | `olta rank` | FOM table and the generated verdict |
 | `make frontier` | `olta frontier` | CR-LM: Rf swept on schematic and extraction, shared-match S11 vs worst S12 (`build/results/frontier_cr_lm.json`) |
 | `make layout drc lvs` | `olta layout/drc/lvs` | own gdstk layouts; kit KLayout DRC (full deck) and LVS |
-| `make pex` / `make signoff` | `olta pex` / `olta signoff` | extraction and post-layout benches |
-| `make report` | `olta report` | `docs/milestone1.md`, datasheets, `docs/report.md`, plots in `docs/img` (refused unless every block has current results in every view it shows) |
+| `make pex` / `make signoff` | `olta pex` / `olta signoff --full --runs 200` | extraction and its reduction / layout checks and post-layout benches at the 45 corners, 200-run extracted MC |
+| `make bench` | `olta bench --cold` | wall time per stage (CI forms) and one bench set at tt on the schematic, the reduced and the full extracted netlist side by side, into `docs/bench.md` |
+| `make report` | `olta report` | `docs/milestone1.md`, datasheets, `docs/report.md`, plots in `docs/img` (refused unless every block has current results covering the documented sign-off) |
 | `make release` | `olta release` | refused while `unmet.yaml` holds a row or any block fails a row in any sign-off view; else `build/release/olta-<version>.tar.gz` from git HEAD |
 
 ## Layout of the code
@@ -282,10 +296,48 @@ block's own `design.yaml`) carries its provenance and its run too.
 digest), every bench on the extracted netlist at tt, ss/85 C/1.08 V and ff/-40 C/1.32 V
 (`--full`: all 45 corners, full sweeps), a fixed-seed mismatch MC on the extracted netlist
 (`--runs`, default 20), then `olta check --require extracted extracted-mmmc`: a block whose
-extraction failed has no extracted rows and fails as "not measured". `make` (`olta all`) runs the
-schematic flow, then the sign-off, then the ranking and `docs/report.md`. The datasheets show
-schematic and extracted side by side with the shift the parasitics cause; the ranking and the
-verdict use the extracted figures when both LNAs have them (the report names the view used).
+extraction failed has no extracted rows and fails as "not measured". `make` (`olta all`) runs
+the documented sign-off (above). The datasheets show schematic and extracted side by side with
+the shift the parasitics cause; the ranking and the verdict use the extracted figures when
+both LNAs have them (the report names the view used).
+
+**Extraction, then reduction** (`olta/verify/pex.py`, `olta/verify/pexreduce.py`; each step's
+error bound is in the module docstring): klayout-pex 2.5D RC; kpex's own reduction (floating
+islands, C-only nodes, TICER at 0.1 ps); the conversion (MOS fingers merged into their drawn
+instances, the spirals' geometry-tied models stitched in): the **full** netlist,
+`build/pex/<b>/<b>_ext.sp`; then olta's reduction into `<b>_red.sp`, the netlist every
+post-layout bench runs on:
+
+0. the m drawn instances of one schematic MOS become one `m=` device, as in the schematic, each
+   terminal's instance nodes joined: the model is evaluated once per schematic device, not
+   once per drawn instance, and that is most of the cost (CS-LD has 32 drawn PSP instances
+   against 6 schematic devices). The resistance between the joined nodes is dropped (its largest
+   value per device and terminal is in `build/pex/<b>/reduce.json`, `joined_R_max_ohm`), and the
+   mismatch MC draws once per schematic device, scaled by the kit as 1/sqrt(m W L), as the
+   schematic MC does, not once per drawn instance;
+1. R and C in parallel merged (exact);
+2. internal nodes with a time constant up to 0.1 ps eliminated (TICER: exact at DC, so every
+   operating point and the mirror ratio are unchanged; a first-order relative error of at most
+   w tau in what the node passes on, 0.6 % at 10 GHz), with a fill-in bound that keeps the
+   matrix sparse;
+3. the coupling between two nets folded to ground where its total over every capacitor between
+   them is at most 10 aF (-96 dB of S12 at 2.45 GHz); never element by element (folding each
+   capacitor below 10 aF on its own moved CS-LD's S12 by 0.8 dB in a probe).
+
+Every pin and every device terminal stays a node. The reduction is cached by the full
+netlist's digest and its own code, so a change to it never re-extracts; a result of an
+extracted view carries the digest of the extraction and reduction code in its provenance, so
+a changed reduction makes it stale. `tests/test_reduce.py` holds every datasheet figure and
+both FOMs of every block on the reduced netlist against the full one at tt
+(`olta.flow.reduction_check`): 0.1 dB for dB and dBm figures, 0.5 MHz for f0 (everywhere,
+tighter than 1 %), 1 % for power, the mirror ratio, the bandwidth, mu, K and |Delta|, 0.02 dB/dB
+for the IM3 slope, 1 mV or 1 % for voltages, equality for band_in_3dB
+(`olta.verify.pexreduce.AGREEMENT`); each tolerance has a case 0.9 of it away (passes) and 1.1
+of it away (fails) on each side with every other figure equal, a figure missing or not finite
+on either side fails, and a reduction made too coarse on purpose (every net-to-net coupling
+folded to ground and any fill-in allowed, applied to a copy of CS-LD's full netlist) fails the
+gate on the real benches. On its self-made case (`tests/cases/reduce_small.sp`) each step is
+held to its bound against the exact elimination of the same network.
 
 ## CI
 
