@@ -190,9 +190,12 @@ def cmd_drc(a):
     every block."""
     from .verify import drc, ringcheck
     bad = 0
-    for b in a.blocks:
-        gds = _gds(b)
-        r = _timed("drc", drc.run, gds, b, a.jobs)
+    gdss = {b: _gds(b) for b in a.blocks}
+    # one run of the kit deck over every block side by side (drc.run_batch): the deck's fixed
+    # cost, about a minute, is paid once
+    res = _timed("drc", drc.run_batch, {b: (g, b) for b, g in gdss.items()}, a.jobs)
+    for b, gds in gdss.items():
+        r = res[b]
         print(f"DRC {b}: {'clean' if r.clean else 'VIOLATIONS'} {r.violations}")
         _record(b, "drc_clean", r.clean, violations=r.violations)
         bad += not r.clean
@@ -263,13 +266,11 @@ def _layout_and_extraction(a) -> int:
     rc = 0
     for f in (cmd_layout, cmd_drc, cmd_lvs):
         rc |= f(a) or 0
-    for b in a.blocks:
-        try:
-            _timed("pex", flow.extracted_netlist, b, a.cold)
-            print(f"pex {b}: extracted and reduced", flush=True)
-        except OltaError as e:
-            print(f"pex {b}: extraction FAILED: {e}", flush=True)
-            rc = 1
+    try:
+        _timed("pex", flow.extract_all, [(b, None) for b in a.blocks], a.jobs)
+    except OltaError as e:        # run_signoff then extracts each block again and lists each failure
+        print(f"pex: extraction FAILED: {e}", flush=True)
+        rc = 1
     return rc
 
 

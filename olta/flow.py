@@ -339,6 +339,16 @@ def extracted_netlist(block: str, cold: bool = False) -> str:
     return pex.run(block, force=True).read_text() if cold else pex.netlist_for(block)
 
 
+def extract_all(layouts, jobs: int) -> list:
+    """Extract (and reduce) several layouts side by side: [(block, gds or None for the layout
+    drawn now)] -> their reduced netlist paths (olta.verify.pex.run, cached by layout digest),
+    in order. klayout-pex keeps about one core busy whatever its thread count (a run of the
+    three blocks: 9 min 50 s wall, 9 min 49 s CPU), so extractions in parallel take about the
+    longest one's time instead of their sum. A failure is the OltaError of its extraction."""
+    from .verify import pex
+    return parallel(lambda bg: pex.run(bg[0], bg[1]), list(layouts), jobs, "extraction")
+
+
 def run_signoff(blocks, corners, runs: int, jobs: int, seed0: int = SEED0, short: bool = True,
                 cold: bool = False) -> dict:
     """Post-layout: benches on the extracted netlists at `corners` plus a fixed-seed mismatch

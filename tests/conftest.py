@@ -31,6 +31,25 @@ def ci_results():
     return {b: flow.load_all(b) for b in ("bias_mirror", "cs_ld", "cr_lm")} | {"mc": mc}
 
 
+PEX_FAULT = ("cs_ld", "open_cascode_gate")      # the planted layout fault extracted in CI
+
+
+@pytest.fixture(scope="session")
+def extractions(tmp_path_factory):
+    """Every block's layout drawn now and the planted open-cascode-gate layout, extracted and
+    reduced side by side once per session (olta.flow.extract_all; cached by layout digest in
+    build/pex, so the modules that need an extraction share these): {block or PEX_FAULT:
+    reduced netlist path}."""
+    from olta import flow
+    from olta.layout.blocks import build
+    from olta.verify import pex
+    pex.setup()
+    blocks = ("bias_mirror", "cs_ld", "cr_lm")
+    faulty = build(PEX_FAULT[0], tmp_path_factory.mktemp("pex_fault"), fault=PEX_FAULT[1])
+    nets = flow.extract_all([(b, build(b)) for b in blocks] + [(PEX_FAULT[0], faulty)], JOBS)
+    return dict(zip((*blocks, PEX_FAULT), nets))
+
+
 # --- CI stage wall times: per test module (setup + call + teardown, session fixtures
 # counted in the module that first needs them), printed at the end of the session.
 _MODULE_S: dict[str, float] = {}

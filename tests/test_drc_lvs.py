@@ -5,10 +5,11 @@ stale GDS on disk."""
 import argparse
 import os
 import shutil
+from pathlib import Path
 
 import pytest
 
-from olta import BUILD, cli
+from olta import BUILD, OltaError, cli
 from olta.layout.blocks import BUILDERS, build, current, faults
 from olta.layout.geom import Box, Canvas, write_gds
 from olta.layout.layers import GRID_UM, rule
@@ -24,13 +25,34 @@ BLOCKS = ("bias_mirror", "cs_ld", "cr_lm")
 LAYOUT = BUILD / "layout"
 
 
+def _one_space(out_dir) -> Path:
+    """Two Metal3 squares one grid step closer than M3.b: exactly one marker."""
+    cv = Canvas("one_space")
+    gap = round(rule("Mn_b") - GRID_UM, 4)
+    cv.rect("Metal3", Box(0.0, 0.0, 1.0, 1.0))
+    cv.rect("Metal3", Box(1.0 + gap, 0.0, 2.0 + gap, 1.0))
+    write_gds(cv, out_dir / "one_space.gds")
+    return out_dir / "one_space.gds"
+
+
+@pytest.fixture(scope="module")
+def drc_batch(tmp_path_factory):
+    """One kit DRC run (full deck, no density) over every block drawn now, every planted DRC
+    fault and the one-marker case, side by side (drc.run_batch: each layout's markers are the
+    ones inside its frame); each test below reads its own layout's result."""
+    d = tmp_path_factory.mktemp("drc_batch")
+    layouts = {b: (build(b, d), b) for b in BLOCKS}
+    layouts |= {f"{b}__{f}": (build(b, d, fault=f), b) for b, f, _ in faults("drc")}
+    layouts["one_space"] = (_one_space(d), "one_space")
+    return drc.run_batch(layouts, JOBS, d / "run")
+
+
 @pytest.mark.parametrize("block", BLOCKS)
-def test_block_drc_clean_and_lvs_match(block, tmp_path):
+def test_block_drc_clean_and_lvs_match(block, tmp_path, drc_batch):
     gds = build(block, tmp_path)
     r = lvs.run(gds, block, run_dir=tmp_path / "lvs")
     assert r.match and r.kit_status == "PASS" and not r.port_errors, r.summary
-    d = drc.run(gds, block, JOBS, run_dir=tmp_path / "drc")
-    assert d.clean, d.summary
+    assert drc_batch[block].clean, drc_batch[block].summary
 
 
 @pytest.mark.parametrize("block,fault,finding", faults("lvs"))
@@ -61,21 +83,55 @@ def test_kit_status_read_as_the_kit_reads_it():
 
 
 @pytest.mark.parametrize("block,fault,rule_prefix", faults("drc"))
-def test_drc_catches_planted_fault(block, fault, rule_prefix, tmp_path):
-    d = drc.run(build(block, tmp_path, fault=fault), block, JOBS, run_dir=tmp_path / "drc")
+def test_drc_catches_planted_fault(block, fault, rule_prefix, drc_batch):
+    d = drc_batch[f"{block}__{fault}"]
     assert not d.clean and any(k.startswith(rule_prefix) for k in d.violations), d.summary
 
 
-def test_drc_one_marker_is_not_clean(tmp_path):
+def test_drc_one_marker_is_not_clean(drc_batch):
     """Clean means zero markers: two Metal3 squares one grid step closer than M3.b give
-    exactly one marker, and that fails."""
-    cv = Canvas("one_space")
-    gap = round(rule("Mn_b") - GRID_UM, 4)
-    cv.rect("Metal3", Box(0.0, 0.0, 1.0, 1.0))
-    cv.rect("Metal3", Box(1.0 + gap, 0.0, 2.0 + gap, 1.0))
-    write_gds(cv, tmp_path / "one_space.gds")
-    d = drc.run(tmp_path / "one_space.gds", "one_space", JOBS, run_dir=tmp_path / "drc")
+    exactly one marker, and that fails, while the clean blocks in the same run pass."""
+    d = drc_batch["one_space"]
     assert d.violations == {"M3.b": 1} and not d.clean, d.summary
+    assert all(drc_batch[b].clean for b in BLOCKS)
+
+
+def test_drc_batch_frames_apart_and_markers_attributed(tmp_path):
+    """The batch places each layout in its own frame, BATCH_GAP_UM from the next; a marker is
+    counted for the frame that holds it, and one in a gap (or spanning two frames, or with no
+    geometry) makes the run undecided, never a pass."""
+    import klayout.db as kdb
+    import klayout.rdb as rdb
+    a, b = _one_space(tmp_path), build("bias_mirror", tmp_path)
+    frames = drc.write_batch({"a": (a, "one_space"), "b": (b, "bias_mirror")}, tmp_path / "batch.gds")
+    assert frames["b"][0] - frames["a"][2] == pytest.approx(drc.BATCH_GAP_UM)
+    ly = kdb.Layout()
+    ly.read(str(tmp_path / "batch.gds"))
+    assert {c.name for c in ly.top_cells()} == {drc.BATCH_TOP}
+    assert {"a~one_space", "b~bias_mirror"} <= {c.name for c in ly.each_cell()}
+
+    def db_with(*boxes, cell_name=drc.BATCH_TOP):
+        db = rdb.ReportDatabase("drc")
+        cat, cell = db.create_category("M3.b"), db.create_cell(cell_name)
+        for box in boxes:
+            item = db.create_item(cell.rdb_id(), cat.rdb_id())
+            if box is not None:
+                item.add_value(kdb.DBox(*box))
+        path = tmp_path / f"m{len(list(tmp_path.glob('m*.lyrdb')))}.lyrdb"
+        db.save(str(path))
+        return path
+    fa, fb = frames["a"], frames["b"]
+    inside_b = (fb[0] + 1, fb[1] + 1, fb[0] + 2, fb[1] + 2)
+    assert drc.markers_by_frame(db_with(inside_b), frames) == {"a": {}, "b": {"M3.b": 1}}
+    gap = (fa[2] + 1, 0.1, fa[2] + 2, 0.2)
+    across = (fa[2] - 0.5, 0.1, fb[0] + 0.5, 0.2)
+    for bad in (gap, across, None):
+        with pytest.raises(OltaError, match="no single layout's frame"):
+            drc.markers_by_frame(db_with(inside_b, bad), frames)
+    # a marker in a layout's own cell (local coordinates) names its layout; an unknown cell fails
+    assert drc.markers_by_frame(db_with(gap, cell_name="a~one_space"), frames) == {"a": {"M3.b": 1}, "b": {}}
+    with pytest.raises(OltaError, match="cell c~x"):
+        drc.markers_by_frame(db_with(inside_b, cell_name="c~x"), frames)
 
 
 def test_kit_tolerance_below_one_grid_step_for_every_device():
@@ -127,9 +183,11 @@ def test_olta_drc_and_pex_check_the_layout_drawn_now(redraw, monkeypatch):
     check runs on every block. The kit DRC and kpex are stood in for by recorders."""
     seen, recorded = {}, {}
 
-    def fake_drc(gds, block, jobs, run_dir=None):
-        seen[("drc", block)] = gds_digest(gds)
-        return drc.DrcResult(block, gds, gds.parent)
+    def fake_drc(layouts, jobs, run_dir=None):
+        for key, (gds, cell) in layouts.items():
+            assert key == cell
+            seen[("drc", key)] = gds_digest(gds)
+        return {key: drc.DrcResult(key, gds, gds.parent) for key, (gds, _) in layouts.items()}
 
     class Seen(Exception):
         pass
@@ -138,7 +196,7 @@ def test_olta_drc_and_pex_check_the_layout_drawn_now(redraw, monkeypatch):
         seen[("pex", block)] = gds_digest(gds)
         raise Seen
 
-    monkeypatch.setattr(drc, "run", fake_drc)
+    monkeypatch.setattr(drc, "run_batch", fake_drc)
     monkeypatch.setattr(pex, "extract", fake_extract)
     monkeypatch.setattr(cli, "_record", lambda b, key, ok, **kw: recorded.setdefault(b, {}).update({key: ok}))
     fresh = {b: _leave_stale(b, f) for b, f in STALE.items()}

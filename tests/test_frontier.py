@@ -52,7 +52,7 @@ def test_feasible_holds_both_rows_from_the_datasheet(monkeypatch):
 
 
 @pytest.fixture(scope="module")
-def short_sweep():
+def short_sweep(extractions):
     return F.sweep(RF_SHORT, jobs=JOBS, write=False)
 
 

@@ -10,10 +10,11 @@ import pytest
 
 from olta import benches as B
 from olta import pdk, spec
-from olta.layout.blocks import build
 from olta.netlist import Device, parse
 from olta.verify import pex
 from olta.verify.pexnet import MOS, KpexNetlist, components, net_parasitics, resistance
+
+from conftest import PEX_FAULT as FAULT
 
 BLOCKS = ("bias_mirror", "cs_ld", "cr_lm")
 
@@ -67,13 +68,11 @@ def test_inductor_cuts_ambiguous_or_unmatched_fail():
 
 
 @pytest.fixture(scope="module")
-def extracted() -> dict[str, tuple[str, dict]]:
-    """block -> (bench netlist, run info); layouts rebuilt from the one source."""
-    pex.setup()
-    out = {}
-    for b in BLOCKS:
-        pex.run(b, build(b))
-        out[b] = (pex.netlist_for(b), pex.info(b))
+def extracted(extractions) -> dict:
+    """block -> (bench netlist, run info); FAULT -> (its netlist, None): the session's
+    extractions (conftest.extractions)."""
+    out = {b: (pex.netlist_for(b), pex.info(b)) for b in BLOCKS}
+    out[FAULT] = (extractions[FAULT].read_text(), None)
     return out
 
 
@@ -167,9 +166,7 @@ def test_open_cascode_gate_fails_extracted_gain(tmp_path, extracted):
     layout's extracted gain (so the test tells the fault apart even while the good layout's
     extracted gain itself is short of the limit)."""
     good = B.gain_noise(B.Setup("cs_ld", pdk.TT, dut_netlist=extracted["cs_ld"][0], tag="extracted"))
-    gds = build("cs_ld", tmp_path, fault="open_cascode_gate")
-    ex = pex.extract(gds, "cs_ld", tmp_path / "pex")
-    s = B.Setup("cs_ld", pdk.TT, dut_netlist=ex.netlist.read_text(), tag="fault_open_cascode_gate")
+    s = B.Setup("cs_ld", pdk.TT, dut_netlist=extracted[FAULT][0], tag="fault_open_cascode_gate")
     fig = B.gain_noise(s) | B.sp(s)
     rows = {c.parameter: c for c in spec.check("cs_ld", {("extracted", "tt"): fig})}
     gain = rows["gain"]

@@ -3,7 +3,6 @@
 with a case on each side of every tolerance, and, on the real extractions, every figure of
 every block on the reduced netlist against the full one at tt, plus a reduction made too
 coarse on purpose (applied to a copy) that the gate fails."""
-import copy
 import math
 from pathlib import Path
 
@@ -197,7 +196,7 @@ def test_agreement_unit_without_a_tolerance_fails():
 
 # ---------------------------------------------------------------- on the real extractions
 @pytest.fixture(scope="module")
-def agreement_runs():
+def agreement_runs(extractions):
     """Every block's benches at tt on its full and its reduced extracted netlist
     (olta.flow.reduction_check; extractions shared with the other tests by layout digest)."""
     from conftest import JOBS
@@ -227,7 +226,7 @@ def test_a_reduction_too_coarse_fails_the_gate(agreement_runs):
 
 
 @pytest.mark.parametrize("block", ["bias_mirror", "cs_ld", "cr_lm"])
-def test_reduced_netlist_keeps_pins_devices_and_their_terminals(block):
+def test_reduced_netlist_keeps_pins_devices_and_their_terminals(block, extractions):
     """The reduced netlist: the full one's pins in order; every MIM, rppd and spiral line with
     its own nodes; one MOS per group of drawn instances, with m = the group's size; every node
     of a device line present; no internal RC node left that the bound did not keep."""

@@ -22,7 +22,7 @@ EXT, EXT_MC = flow.SIGNOFF_VIEWS
 
 
 @pytest.fixture(scope="module")
-def signoff(ci_results, tmp_path_factory):
+def signoff(ci_results, extractions, tmp_path_factory):
     """Extracted corners + MC of every block into a temporary results dir, next to a copy of
     the CI schematic results (for the side-by-side datasheet and the ranking)."""
     raw = tmp_path_factory.mktemp("signoff") / "raw"

@@ -1,6 +1,10 @@
 """DRC with the kit's KLayout deck: full deck (main + extra "maximal" rules),
 no density (a block is not a finished tile). Pass = zero markers in every
-.lyrdb the run writes; the runner's exit code is not used for the verdict."""
+.lyrdb the run writes; the runner's exit code is not used for the verdict.
+
+run() checks one layout; run_batch() checks several in one run of the deck, side by side,
+each marker counted for the layout it lies in (`olta drc` and CI use it: the deck costs
+about a minute per run before it looks at a shape)."""
 import subprocess
 import sys
 import time
@@ -77,3 +81,103 @@ def run(gds: Path, block: str, jobs: int = 2, run_dir: Path | None = None) -> Dr
         for k, v in count_markers(db).items():
             res.violations[k] = res.violations.get(k, 0) + v
     return res
+
+
+# ---------------------------------------------------------------- several layouts in one run
+BATCH_TOP = "drc_batch"
+BATCH_GAP_UM = 50.0      # between two layouts' frames: beyond every spacing rule of the deck
+                         # (the widest, TopMetal2's, is a few um), so no check spans two layouts
+BATCH_SEP = "~"          # cell `<key>~<name>`: no layout key holds it
+
+
+def write_batch(layouts: dict[str, tuple[Path, str]], out: Path) -> dict[str, tuple[float, float, float, float]]:
+    """One GDS whose top cell BATCH_TOP places each layout (key -> (gds, top cell)) side by
+    side, BATCH_GAP_UM apart, every cell renamed `<key>~<name>` so that layouts of one block
+    (a clean one and a planted fault) do not share cell names and a marker the deck reports in
+    a layout's own cell names its layout. Returns each layout's frame (x0, y0, x1, y1) in um in
+    the batch."""
+    import gdstk
+    lib = gdstk.Library(BATCH_TOP)
+    top, x, frames = gdstk.Cell(BATCH_TOP), 0.0, {}
+    for key, (gds, cell) in layouts.items():
+        if BATCH_SEP in key:
+            raise OltaError(f"DRC batch: layout key {key!r} holds {BATCH_SEP!r}")
+        src = gdstk.read_gds(str(gds))
+        if abs(src.unit - lib.unit) > 1e-12 or abs(src.precision - lib.precision) > 1e-15:
+            raise OltaError(f"DRC batch: {gds} has units {src.unit}/{src.precision}, not {lib.unit}/{lib.precision}")
+        cells = {c.name: c for c in src.cells}
+        if cell not in cells:
+            raise OltaError(f"DRC batch: no cell {cell} in {gds}")
+        for c in src.cells:
+            c.name = f"{key}{BATCH_SEP}{c.name}"
+            lib.add(c)
+        bb = cells[cell].bounding_box()
+        if bb is None:
+            raise OltaError(f"DRC batch: cell {cell} of {gds} is empty")
+        (bx0, by0), (bx1, by1) = bb
+        top.add(gdstk.Reference(cells[cell], (x - bx0, -by0)))
+        frames[key] = (x, 0.0, x + bx1 - bx0, by1 - by0)
+        x += bx1 - bx0 + BATCH_GAP_UM
+    lib.add(top)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(out))
+    return frames
+
+
+def _marker_box(item):
+    """Bounding box (x0, y0, x1, y1) in um of one report item's geometry, None if it has none."""
+    boxes = []
+    for v in item.each_value():
+        for is_kind, get in (("is_box", "box"), ("is_polygon", "polygon"), ("is_edge_pair", "edge_pair"),
+                             ("is_edge", "edge"), ("is_path", "path")):
+            if getattr(v, is_kind)():
+                b = getattr(v, get)().bbox()
+                boxes.append((b.left, b.bottom, b.right, b.top))
+                break
+    if not boxes:
+        return None
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def markers_by_frame(lyrdb: Path, frames: dict[str, tuple]) -> dict[str, dict[str, int]]:
+    """Markers per rule of each layout of a batch. The deck reports a marker in the cell it
+    found it in (deep mode): a layout's own cell (`<key>~...`, its coordinates local to that
+    cell) names the layout; a marker in the batch's top cell goes to the frame that holds its
+    whole geometry. A marker in an unknown cell, with no geometry, or outside every frame (in
+    a gap, or spanning two) makes the run undecided: OltaError."""
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("drc")
+    db.load(str(lyrdb))
+    out: dict[str, dict[str, int]] = {k: {} for k in frames}
+    for item in db.each_item():
+        rule = db.category_by_id(item.category_id()).name()
+        cell = db.cell_by_id(item.cell_id()).name()
+        box = _marker_box(item)
+        if cell != BATCH_TOP:
+            home = [k for k in frames if cell.startswith(k + BATCH_SEP)]
+        else:
+            home = [k for k, f in frames.items()
+                    if box and f[0] <= box[0] and box[2] <= f[2] and f[1] <= box[1] and box[3] <= f[3]]
+        if len(home) != 1:
+            raise OltaError(f"DRC batch: a {rule} marker in cell {cell} at {box} lies in no single "
+                            f"layout's frame ({lyrdb.name}): the batch cannot tell whose it is")
+        out[home[0]][rule] = out[home[0]].get(rule, 0) + 1
+    return out
+
+
+def run_batch(layouts: dict[str, tuple[Path, str]], jobs: int = 2, run_dir: Path | None = None) -> dict[str, DrcResult]:
+    """The kit DRC (the same deck and options as run()) once over several layouts placed side
+    by side (write_batch): each run of the deck costs about a minute before it looks at any
+    shape, so CI shares one run between the clean blocks, the planted DRC faults and the
+    one-marker case. Returns one DrcResult per layout, its markers those inside its frame."""
+    run_dir = Path(run_dir or BUILD / "drc" / BATCH_TOP).resolve()
+    frames = write_batch(layouts, run_dir / f"{BATCH_TOP}.gds")
+    whole = run(run_dir / f"{BATCH_TOP}.gds", BATCH_TOP, jobs, run_dir / "run")
+    per: dict[str, dict[str, int]] = {k: {} for k in layouts}
+    for db in sorted(whole.run_dir.glob("*.lyrdb")):
+        for k, counts in markers_by_frame(db, frames).items():
+            for rule, n in counts.items():
+                per[k][rule] = per[k].get(rule, 0) + n
+    if sum(sum(v.values()) for v in per.values()) != sum(whole.violations.values()):
+        raise OltaError("DRC batch: the markers attributed to the layouts do not add up to the run's")
+    return {k: DrcResult(k, Path(layouts[k][0]), whole.run_dir, per[k], whole.seconds) for k in layouts}

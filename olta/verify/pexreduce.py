@@ -209,7 +209,7 @@ def merge_instances(kept: list[str], rc: list[list[str]], pins: list[str]) -> tu
                 comp = by_net.find(nodes[0])
                 mine = [r for r in rs if by_net.find(r[0]) == comp]
                 spread.setdefault(dev, {})[ROLES[role]] = effective_resistance(mine, nodes)
-    out, done = [], set()
+    out = []
     first_of = {idxs[0]: (dev, len(idxs)) for dev, idxs in groups.items()}
     skip = {i for idxs in groups.values() for i in idxs[1:]}
     for i, ln in enumerate(kept):
@@ -390,20 +390,16 @@ def write(net: Network) -> str:
                f"R {st['before']['R']} -> {st['after']['R']}, C {st['before']['C']} -> {st['after']['C']}, "
                f"RC nodes {st['before']['rc_nodes']} -> {st['after']['rc_nodes']}")
     out += [net.subckt, *net.kept]
-    k = 0
-    for a in sorted(net.g):
-        for b in sorted(net.g[a]):
-            if a < b:
-                out.append(f"Rred_{k} {a} {b} {1.0 / net.g[a][b]:.6g}")
-                k += 1
-    k = 0
-    for a in sorted(net.c):
-        for b in sorted(net.c[a]):
-            if a < b:
-                out.append(f"Cred_{k} {a} {b} {net.c[a][b] * 1e15:.6g}f")
-                k += 1
+    out += _elements("Rred", net.g, lambda g: f"{1.0 / g:.6g}")           # ohm
+    out += _elements("Cred", net.c, lambda c: f"{c * 1e15:.6g}f")         # fF, as kpex writes them
     out.append(".ends " + net.subckt.split()[1])
     return "\n".join(out) + "\n"
+
+
+def _elements(prefix: str, kind: dict, fmt) -> list[str]:
+    """One line per node pair of a symmetric map, in sorted order, named <prefix>_<k>."""
+    pairs = [(a, b) for a in sorted(kind) for b in sorted(kind[a]) if a < b]
+    return [f"{prefix}_{k} {a} {b} {fmt(kind[a][b])}" for k, (a, b) in enumerate(pairs)]
 
 
 def reduce_text(text: str, s: Settings = Settings()) -> tuple[str, dict]:
