@@ -32,22 +32,26 @@ def fom(fig: dict, gain_key: str = "gain_tone_dB") -> float:
     return oip3_mw * fig["f_peak_GHz"] / ((F - 1) * fig["P_mW"])
 
 
-# ngspice 45 here defaults to SPARSE 1.3; on an extracted LNA (~3k nodes, 13k C) KLU runs the
-# 200 ns two-tone transient ~2.8x faster (250 s -> 88 s CPU, cs_ld tt -40 dBm) with the same
-# fundamental and IM3 to 1e-4 dB.
-# Transient only: ngspice 45 refuses .noise under KLU.
+# ngspice 45 here defaults to SPARSE 1.3; on the full extracted LNA (~3k nodes, 13k C) KLU runs
+# the 200 ns two-tone transient ~2.8x faster (250 s -> 88 s CPU, cs_ld tt -40 dBm) with the same
+# fundamental and IM3 to 1e-4 dB, so the full netlist's two-tone runs (reduction_check, the
+# reference the reduced netlist is held against) use it. The reduced netlists do not: under KLU
+# the operating point of CR-LM's reduced two-tone deck failed dynamic and true gmin stepping at
+# 3 of 45 corners (tt/-40 C/1.2 V, ss/-40 C/1.32 V, ss/27 C/1.32 V in the documented run at
+# 42e1edc: not measured), where SPARSE's gmin stepping completes (tt/-40 C/1.2 V, the same deck:
+# 43 s against KLU's 25 s). Transient only: ngspice 45 refuses .noise under KLU.
 KLU = ".option klu\n"
 
 
 def measure(block: str, corner: Corner, short: bool = True, dut: str | None = None,
-            overrides: dict | None = None, tag: str = "") -> dict:
+            overrides: dict | None = None, tag: str = "", klu: bool = False) -> dict:
     """Every bench of a block at one corner -> flat figures (+ curves, op table). A bench whose
     run did not converge leaves its figures out (the checker reports each as 'not measured')
     and its reason, one line, under fig["not_measured"][bench]; the other benches' figures
-    are kept."""
+    are kept. klu: the two-tone transients under KLU (the full extracted netlist only)."""
     s = B.Setup(block, corner, overrides=overrides, dut_netlist=dut, short=short, tag=tag)
     missing: dict[str, str] = {}
-    fig = _mirror_figures(s, missing) if block == "bias_mirror" else _lna_figures(s, dut, missing)
+    fig = _mirror_figures(s, missing) if block == "bias_mirror" else _lna_figures(s, missing, klu)
     if missing:
         fig["not_measured"] = missing
     return fig
@@ -65,8 +69,8 @@ def _bench(name: str, fn, missing: dict):
 FOM_KEYS = ("IIP3_dBm", "NF_f0_dB", "f_peak_GHz", "P_mW")     # besides the gain each FOM uses
 
 
-def _lna_figures(s: B.Setup, dut: str | None, missing: dict) -> dict:
-    s_tran = replace(s, dut_netlist=KLU + dut) if dut else s
+def _lna_figures(s: B.Setup, missing: dict, klu: bool = False) -> dict:
+    s_tran = replace(s, dut_netlist=KLU + s.dut_netlist) if klu and s.dut_netlist else s
     g = _bench("gain_noise", lambda: B.gain_noise(s), missing) or {}
     q = _bench("sp", lambda: B.sp(s), missing) or {}
     i = _bench("iip3", lambda: B.iip3(s_tran), missing) or {}
@@ -380,7 +384,9 @@ def reduction_check(blocks, jobs: int, schematic: bool = False) -> dict:
     flow signs off with (olta.verify.pexreduce), side by side (schematic: the schematic too,
     for the cost ratio): {block: {full, reduced[, schematic]: figures, cost_s: wall seconds of
     each set, counts: R/C/devices of the full and the reduced netlist, problems: the agreement
-    gate's findings}}. The full runs start first (the longest); each set runs on one thread."""
+    gate's findings}}. The full runs start first (the longest); each set runs as the flow runs
+    it (its two two-tone levels side by side, benches.iip3), the full netlist's transients under
+    KLU (see KLU above)."""
     from .verify import pex, pexreduce
     nets = {(b, v): (pex.full_netlist_for(b) if v == "full" else pex.netlist_for(b))
             for v in ("full", "reduced") for b in blocks}
@@ -390,7 +396,8 @@ def reduction_check(blocks, jobs: int, schematic: bool = False) -> dict:
         b, v = key
         t0 = time.time()
         dut = nets[key]
-        fig = measure(b, TT, dut=dut, tag=f"{v}_{sim_tag('extracted', dut)}" if dut else "cost_schematic")
+        fig = measure(b, TT, dut=dut, tag=f"{v}_{sim_tag('extracted', dut)}" if dut else "cost_schematic",
+                      klu=v == "full")
         return fig, time.time() - t0
     res = dict(zip(nets, parallel(one, list(nets), jobs, "reduced vs full extracted at tt")))
     out = {}
