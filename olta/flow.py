@@ -348,9 +348,14 @@ def extract_all(layouts, jobs: int) -> list:
     drawn now)] -> their reduced netlist paths (olta.verify.pex.run, cached by layout digest),
     in order. klayout-pex keeps about one core busy whatever its thread count (a run of the
     three blocks: 9 min 50 s wall, 9 min 49 s CPU), so extractions in parallel take about the
-    longest one's time instead of their sum. A failure is the OltaError of its extraction."""
+    longest one's time instead of their sum. A failure is the OltaError of its extraction.
+    The layouts are drawn here, one after the other, before the threads start: the LNA
+    generator keeps module-level state while it draws (olta.layout.lna), so two LNAs drawn at
+    once in two threads corrupt each other ("gp local route: unexpected terminals []")."""
+    from .layout.blocks import current
     from .verify import pex
-    return parallel(lambda bg: pex.run(bg[0], bg[1]), list(layouts), jobs, "extraction")
+    drawn = [(b, Path(g) if g else current(b)) for b, g in layouts]
+    return parallel(lambda bg: pex.run(bg[0], bg[1]), drawn, jobs, "extraction")
 
 
 def run_signoff(blocks, corners, runs: int, jobs: int, seed0: int = SEED0, short: bool = True,

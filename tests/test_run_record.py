@@ -102,3 +102,20 @@ def test_long_stage_prints_progress_into_a_log(capsys):
     assert all(re.fullmatch(r"stage: \d+/25 done, \d+ s", ln) for ln in lines), lines
     parallel(lambda x: x, range(3), 2, "")          # no label: no output
     assert capsys.readouterr().out == ""
+
+
+def test_extractions_side_by_side_draw_their_layouts_first(monkeypatch, tmp_path):
+    """flow.extract_all draws every layout it is not given in the calling thread, one after
+    the other, before the extractions run side by side (the LNA generator is not thread-safe),
+    and returns the netlists in the order asked."""
+    import threading
+    from olta.layout import blocks
+    from olta.verify import pex
+    drawn, ran = [], []
+    monkeypatch.setattr(blocks, "current", lambda b: drawn.append((b, threading.current_thread())) or tmp_path / f"{b}.gds")
+    monkeypatch.setattr(pex, "run", lambda b, gds: ran.append(b) or tmp_path / f"{b}_red.sp")
+    out = flow.extract_all([("cs_ld", None), ("cr_lm", None), ("bias_mirror", tmp_path / "given.gds")], 3)
+    assert [b for b, _ in drawn] == ["cs_ld", "cr_lm"]
+    assert all(t is threading.main_thread() for _, t in drawn)
+    assert out == [tmp_path / f"{b}_red.sp" for b in ("cs_ld", "cr_lm", "bias_mirror")] and sorted(ran) == sorted(
+        ["cs_ld", "cr_lm", "bias_mirror"])

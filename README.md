@@ -24,25 +24,34 @@ Every figure below names the run that made it; the generated documents
   tighter (`tests/test_brief.py`; a copy with one limit eased by one resolution step fails, for
   every row and side). The datasheets no longer carry the revision that had widened f0 to
   2.33-2.57 GHz, and the schema has no key that could ease a limit.
-- **f0 fails at the slow and fast corners, in both LNAs and both views.** From `olta corners
-  --full` and `olta signoff` at commit `0c47fab` (2026-12-17): CS-LD's f0 spans 2.3969-2.5571 GHz
-  over the 45 schematic corners (16 fail: every ff corner and seven ss corners) and
-  2.3521-2.4972 GHz over the three extracted CI corners (ss/85 C/1.08 V and ff/-40 C/1.32 V
-  fail); CR-LM's 2.3940-2.5696 GHz (16 fail: likewise every ff and seven ss corners) and
-  2.3354-2.4883 GHz (the same two fail). Within
-  one process corner temperature and supply move f0 by at most 8.2 MHz; the rest is the MIM
-  corners (+/-10 %) and, extracted, the layout's C (-52.6 MHz at tt for CS-LD, -71.3 MHz for
-  CR-LM). Each failing row is in [`unmet.yaml`](unmet.yaml) with its value; the design that
-  brings them back (a switched tank bank, trimmed once per die) is issue 26. The extracted view
-  is run at the three CI corners only; the other 42 corners are not run extracted.
-- **Every other row passes** in the same run: the 45 schematic corners, 200-run fixed-seed
-  mismatch and process MC (`olta mc --runs 200 --stat`), the extracted CI corners and the
-  20-run extracted mismatch MC (`olta signoff`), all at `0c47fab`: 36 rows fail, all of them f0
-  (`olta check`, the same run). The mirror's `ratio_sigma` is not measured under other seeds
-  (mismatch MC seeds 7001-7200 and 9001-9200, process MC 9001-9200: `olta mc --blocks
-  bias_mirror --runs 200 --seed 7001` and `--seed 9001 --stat` at `0c47fab` with this issue's
-  uncommitted changes): one to three samples each log a singular matrix on the first Newton
-  solve, which `olta.spice.not_converged` classes as not measured. Listed too.
+- **Post-layout runs at near-schematic cost (issue 24).** Every post-layout bench runs on a
+  reduced extracted netlist (`olta/verify/pexreduce.py`, [Post-layout sign-off](#post-layout-sign-off)):
+  the drawn instances of one schematic transistor merged into one `m=` device as in the
+  schematic, then R/C merged and internal RC nodes eliminated within stated bounds. Every
+  datasheet figure and both FOMs of every block on it agree with the full extracted netlist at
+  tt within 0.1 dB (0.5 MHz for f0, 1 % for power and the mirror ratio): `tests/test_reduce.py`,
+  in CI, with a case just inside and just past each tolerance and a reduction made too coarse on
+  purpose that fails. Cost, per LNA, in [`docs/bench.md`](docs/bench.md) (`make bench`): BENCH_LINE
+  `make` now runs what the documents show (45 corners on both netlists, 200-run MC in every MC
+  view) and `olta report` refuses anything less; MAKE_LINE
+- **f0 fails at the slow and fast corners, in both LNAs and both views.** From the documented
+  sign-off (`make` at MAKE_COMMIT, 2026-12-17; its run is named at the top of each datasheet):
+  CS-LD's f0 spans 2.3969-2.5571 GHz over the 45 schematic corners (16 fail: every ff corner and
+  seven ss corners) and 2.3493-2.4990 GHz over the 45 extracted corners (18 fail: every ss and
+  every ff corner); CR-LM's 2.3940-2.5696 GHz (16 fail: likewise every ff and seven ss corners)
+  and 2.3306-2.4888 GHz (18 fail: every ss and every ff corner). Within one process corner
+  temperature and supply move f0 by at most 8.2 MHz; the rest is the MIM corners (+/-10 %) and,
+  extracted, the layout's C (-52.6 MHz at tt for CS-LD, -71.2 MHz for CR-LM). Each failing row is
+  in [`unmet.yaml`](unmet.yaml) with its value; the design that brings them back (a switched
+  tank bank, trimmed once per die) is issue 26.
+- **Every other row passes** in the same run but one: the 45 schematic and 45 extracted
+  corners, the 200-run fixed-seed mismatch and process MC on the schematic and the 200-run
+  mismatch MC on the extracted netlist. The extracted mirror's `ratio_sigma` is not measured:
+  five of its 200 samples log a singular matrix on the first Newton solve of their DC sweep,
+  which `olta.spice.not_converged` classes as not measured (the same warning as on the
+  schematic mirror under other seeds: mismatch MC seeds 7001-7200 and 9001-9200, process MC
+  9001-9200, `olta mc --blocks bias_mirror --runs 200 --seed 7001` and `--seed 9001 --stat` at
+  `0c47fab`). All listed.
 - **The one list has two sections** ([`unmet.yaml`](unmet.yaml)): `not_met` (the figures above)
   and `not_built`, what the brief asks for and is not built or not shown yet: the programmable
   bias trim and the shared bias tile (next release), density and fill on a finished tile (every
@@ -51,7 +60,7 @@ Every figure below names the run that made it; the generated documents
   alone on two ports swapped in the `.subckt` line and on one W or L just past its tolerance.
   `.ci/run` prints both sections; `olta release` refuses while either holds an entry.
 - **Layout:** all three blocks DRC clean (the kit's deck, no density), LVS matched in the kit's
-  strict port mode, and the ring/centroid/dummy check passes (`olta signoff` at `0c47fab`;
+  strict port mode, and the ring/centroid/dummy check passes (`make` at MAKE_COMMIT;
   `docs/report.md`). Each spiral is a cell of its own, as the kit's inductor is.
 - **Verdict:** `docs/report.md` (generated, from the extracted figures of the same run). With f0
   out of the band at slow and fast corners in both LNAs, neither is signed off yet.
@@ -80,7 +89,9 @@ inputs, in both orders, where the gate judges a worst value.
 | ranking's worst-FOM corner and verdict | no | no | no | no |
 | report's worst columns | no | no | no | no |
 | datasheet and params schemas, netlist parser | partial | yes | yes | n.a. |
-| DRC marker count | yes (0 passes, 1 fails) | no | partial | n.a. |
+| DRC marker count | yes (0 passes, 1 fails) | a marker outside every layout of a batch run, or in an unknown cell, is undecided and fails (`test_drc_batch_frames_apart_and_markers_attributed`) | yes: one marker in one layout while the three blocks of the same run pass | n.a. |
+| reduced against full extracted netlist (`pexreduce.agreement`) | yes, every figure, both sides, 0.9 and 1.1 of its tolerance (`test_reduce.py`) | yes (figure missing, NaN, None, text; a unit with no tolerance) | yes (one figure past, the rest equal) | n.a. |
+| documented coverage (`flow.coverage_gaps`, `olta report`) | one result missing, one corner in the short form, per view | a corner with no form | yes (one of 45) | n.a. |
 | LVS | W/L one grid step (far past the tolerance); no swapped ports | partial | yes | partial |
 | ring, centroid, dummy check | yes (rings, centroid), dummy partial | partial | yes | n.a. |
 | tools (`.ci/check-tools`) | yes (versions on each side) | yes | yes | n.a. |
@@ -264,10 +275,12 @@ Designer's verbs (each mirrors an `olta` sub-command, `.venv/bin/olta --help`):
 
 `olta/tools.py` (tools found, not assumed), `pdk.py` (kit paths, corners), `char.py` (gm/ID), `sizing.py` + `params.py` (hand sizing
 to sizes), `passives.py` (geometry-tied spiral model, bench-part models), `netlist.py` (one
-source per block), `spice.py` + `benches.py` (ngspice benches), `flow.py` (corners, MC),
+source per block), `spice.py` + `benches.py` (ngspice benches), `flow.py` (corners, MC, the
+documented sign-off's coverage, extractions side by side, the reduced-against-full check),
 `spec.py` (datasheet checker, the one list), `brief.py` (the brief's table and list,
 `brief.yaml`), `frontier.py` (CR-LM's Rf trade in both views), `rank.py`, `report.py`, `plots.py`, `layout/` (generators),
-`verify/` (DRC, LVS, ring check, extraction), `cli.py`.
+`verify/` (DRC, LVS, ring check, extraction and its reduction: `pex.py`, `pexcut.py`,
+`pexnet.py`, `pexreduce.py`), `cli.py`.
 
 Each block folder holds its topology (`<b>.sp`), design inputs (`design.yaml`), sizes
 (`params.yaml`), datasheet spec (`spec.yaml`) and generated `datasheet.md`.
@@ -283,7 +296,11 @@ the extracted netlist). Every datasheet row is checked on both netlists; the `vi
 apply to every MC view. Raw figures per bench run are under `build/results/raw/<block>/<view>/` (besides the rows: both IM3 sides and
 their slopes, the two tone levels, the -3 dB edges, where mu is lowest, the noise shares, K and |Delta|, both
 FOMs, and for the mirror each LNA's `V_use_<lna>`);
-`build/results/layout_checks.json` holds the last DRC / LVS / ring-check outcome per block.
+`build/results/layout_checks.json` holds the last DRC / LVS / ring-check outcome per block, and
+`build/results/frontier_cr_lm.json` the last frontier sweep (both beside the raw results, so
+`make ci-forms`, which writes under `build/ci-forms/`, keeps its own). `build/pex/<b>/` holds
+each extraction: kpex's output, the full converted netlist `<b>_ext.sp`, the reduced one
+`<b>_red.sp` and the reduction's counts and bounds (`reduce.json`).
 Each raw result carries its `provenance` (the digests it was measured on; `olta.flow.provenance`),
 its `run` (the command, the git commit, `+changes` when tracked files differed from it, and the
 UTC date: `olta.run_record`; the generated documents list these at their top) and, where a bench did not converge, `not_measured: {bench: reason}`; an MC result also
@@ -348,8 +365,9 @@ the machine brings (below) and stops in one line at the first one missing. The t
 sizing, gm/ID, passives, layout, DRC (full deck) and LVS per block, every planted layout fault
 (generated from `layout.blocks.FAULTS`), extraction and its planted open-gate fault (CS-LD),
 short benches at tt + the two extreme CI corners and a 20-run mismatch MC on the schematic
-(`tests/test_benches.py`), the same corners and a 10-run mismatch MC on the extracted netlists
-with a planted routing-C fault (`tests/test_signoff.py`), the gates (`tests/test_gates.py`:
+(`tests/test_benches.py`), the same corners and a 20-run mismatch MC on the reduced extracted
+netlists with a planted routing-C fault (`tests/test_signoff.py`), the reduced netlist against
+the full one at tt (`tests/test_reduce.py`), the gates (`tests/test_gates.py`:
 every datasheet limit on each side, the schema, stale and missing inputs, the one list), the
 brief's table and list (`tests/test_brief.py`), the one list's file (`tests/test_unmet.py`),
 the spec-vs-flow decks (`tests/test_spec_flow.py`), the runs that must be "not measured"
@@ -365,13 +383,16 @@ row that `unmet.yaml` does not hold and on a listed row that now passes;
 `test_brief.py::test_every_item_of_the_brief_is_built_or_listed` on an item of the brief
 neither built nor listed, or built and still listed; nothing is skipped or xfailed.
 
-Measured with `taskset -c 2,3 .ci/run` on a clean clone of `92f30de` (2 cores; `make bench
-JOBS=2` ran on two other cores beside it, the rest of the machine idle): 419 passed, 30.2 min
-in all (set-up 31 s); test_signoff 822 s, test_drc_lvs 356 s, test_frontier 273 s, test_pex
-224 s (the extractions, shared by test_pex and test_signoff through the layout-digest cache),
-test_benches 58 s, the rest under 14 s each. `make bench JOBS=2` (`olta bench --cold --jobs 2`,
-CI forms, cold extraction) on that commit beside the CI run: 1543 s, per stage in
-[`docs/bench.md`](docs/bench.md).
+Measured with `taskset -c 0,1 .ci/run` on a clean clone of `15873ff` (2 cores; the first
+`make` run of this issue used the other six): 539 passed, 23.6 min in all (set-up 59 s, tests
+1354 s). Per module: test_reduce 434 s (the full and reduced extracted netlists of every block at
+tt, the full ones most of it), test_frontier 370 s (of which 360 s are the session's four
+extractions side by side, `conftest.extractions`, shared by test_pex, test_reduce, test_signoff
+and test_frontier), test_drc_lvs 234 s (one kit DRC run over every layout, `drc.run_batch`, 96 s;
+the LVS runs), test_signoff 123 s (the schematic CI corners and MC, then the extracted CI corners
+and a 20-run extracted MC), test_benches 102 s, the rest under 20 s each. Before this issue the
+suite took 30.2 to 46.6 min on three clean-clone runs (issue 23's note), of which test_signoff,
+on the unreduced extracted netlists, took 822 to 1451 s.
 
 ## Where the tools come from
 
