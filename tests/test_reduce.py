@@ -82,8 +82,8 @@ def test_node_elimination_within_its_bound(f_hz):
     P.reduce(net, P.Settings(c_fold_f=0.0))
     y1, nodes1 = _y(net, f_hz)
     assert nodes0 == nodes1
-    tau = net.stats["tau_eliminated_max_s"]
-    assert 0 < tau <= P.TAU_MAX_S
+    tau = max(net.stats["tau_eliminated_max_s"], net.stats["land_tau_max_s"])
+    assert 0 < tau <= P.TAU_MAX_S and net.stats["landed"] > 0
     bound = 2 * math.pi * f_hz * tau
     err = np.abs(y1 - y0).max() / np.abs(y0).max()
     assert err <= max(bound, 1e-12), (err, bound)
@@ -97,6 +97,20 @@ def test_capacitance_conserved():
     before = total(net)
     P.reduce(net)
     assert total(net) == pytest.approx(before, rel=0.05) and total(net) <= before * (1 + 1e-12)
+
+
+def test_capacitors_land_on_ground_within_the_bound():
+    """The source terminal s1 (0.25 ohm from vss once s1 and s2 are joined) carries 0.2 fF to
+    the drain net: that capacitor lands on vss (0.25 ohm x 0.2 fF, far below 0.1 ps). The MIM
+    plate gx, 1 kohm from vss with 1 fF (1 ps), keeps its capacitor and its node."""
+    net = P.read(SMALL)
+    assert P.ground_resistance(net)["s1"] == pytest.approx(0.25)
+    P.reduce(net)
+    assert "s1" not in net.c and "gx" in net.c, (net.c.get("s1"), net.c.get("gx"))
+    assert net.stats["landed"] >= 1 and net.stats["land_tau_max_s"] <= P.TAU_MAX_S
+    keep = P.read(SMALL)
+    P.reduce(keep, P.Settings(tau_max_s=0.0))                 # no bound left: nothing lands
+    assert keep.stats["landed"] == 0 and "s1" in keep.c
 
 
 PAIR_F = 0.6e-15       # gate feed to drain net: Cext_3 0.4 fF + Cext_4 and Cext_5 0.1 fF each

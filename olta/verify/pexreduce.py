@@ -44,8 +44,21 @@ only nodes that touch nothing but R and C are removed. Steps and their error bou
    an S12 of -37 dB. The largest folded total of one net pair is kept in `stats`
    (`fold_max_pair_aF`).
 4. Values are written with 6 significant digits (relative rounding 5e-7).
+5. **Ground landing**: a capacitor at a node g of the ground net (vss's metal, a device's bulk
+   or source terminal on it) lands on vss itself where R_eff(g, vss), through the ground net's
+   resistors, times the total C at g is at most TAU_MAX_S: the C's current no longer flows
+   through that R, a relative error of at most w R_eff C (0.15 % at 2.45 GHz), while the ground
+   net's own resistors stay (the return currents of the devices still see them). The bench ties
+   vss to the reference, so this is the assumption the substrate already makes (every
+   substrate capacitor lands on vss, olta.verify.pexnet) extended to the ground metal's nodes
+   where it holds within the bound. It removes most of the matrix's fill where the ground
+   metal is low-ohmic: CR-LM's netlist after steps 1-3 held 1052 capacitors between its other
+   nodes and the 37 other nodes of its ground net, 34 of which land (a probe at 94e6622: its
+   two-tone set at tt then ran in 55 s instead of 79 s, 27 s on the schematic); CS-LD's ground
+   nodes sit 11-50 ohm from its vss pin, so none of them lands.
+   `stats`: `landed`, `land_tau_max_s`.
 
-Steps 1-3 run twice (a fold can free a node for elimination). The full netlist stays next to
+Steps 1-3 run twice (a fold can free a node for elimination), then step 5. The full netlist stays next to
 the reduced one; olta.verify.pex writes both.
 """
 import heapq
@@ -368,17 +381,60 @@ def fold(net: Network, s: Settings) -> dict:
     return {"folded": count, "fold_max_pair_aF": max((pair_total[p] for p in small), default=0.0) * 1e18}
 
 
+def ground_resistance(net: Network) -> dict[str, float]:
+    """Effective resistance (ohm) from each node of the ground net to the GROUND node itself,
+    through the ground net's resistors."""
+    of = nets(net)
+    if GROUND not in of:
+        return {}
+    mine = sorted(n for n, k in of.items() if k == of[GROUND] and n != GROUND)
+    if not mine:
+        return {}
+    idx = {n: i for i, n in enumerate(mine)}
+    lap = np.zeros((len(mine), len(mine)))
+    for a in mine:
+        for b, g in net.g.get(a, {}).items():
+            lap[idx[a], idx[a]] += g
+            if b in idx:
+                lap[idx[a], idx[b]] -= g
+    inv = np.linalg.inv(lap)
+    return {n: float(inv[i, i]) for n, i in idx.items()}
+
+
+def land_on_ground(net: Network, s: Settings) -> dict:
+    """Step 5: every capacitor at a node g of the ground net (other than GROUND itself) moves
+    its end from g to GROUND, where R_eff(g, GROUND) times the C at g is at most s.tau_max_s.
+    Returns the count moved and the largest such time constant."""
+    r_gnd, moved, worst = ground_resistance(net), 0, 0.0
+    for g, r in r_gnd.items():
+        caps = dict(net.c.get(g, {}))
+        tau = r * sum(caps.values())
+        if not caps or tau > s.tau_max_s:
+            continue
+        for k, v in caps.items():
+            del net.c[g][k]
+            del net.c[k][g]
+            net.add(net.c, k, GROUND, v)
+            moved += 1
+        worst = max(worst, tau)
+    for a in [a for a, d in net.c.items() if not d]:
+        del net.c[a]
+    return {"landed": moved, "land_tau_max_s": worst}
+
+
 def reduce(net: Network, s: Settings = Settings()) -> Network:
-    """Steps 1-4 of the module docstring, in place; counts before and after in net.stats."""
+    """Steps 1-5 of the module docstring, in place; counts before and after in net.stats."""
     before, joined = net.counts(), dict(net.stats)
     f = fold(net, s)
     removed = ticer(net, s)
     f2 = fold(net, s)
     removed += ticer(net, s)
-    net.stats = joined | {"tau_eliminated_max_s": net.stats.get("tau_eliminated_max_s", 0.0), "before": before, "after": net.counts(), "eliminated": removed,
-                 "folded": f["folded"] + f2["folded"],
-                 "fold_max_pair_aF": max(f["fold_max_pair_aF"], f2["fold_max_pair_aF"]),
-                 "settings": {"tau_max_s": s.tau_max_s, "c_fold_f": s.c_fold_f, "fill_max": s.fill_max}}
+    landed = land_on_ground(net, s)
+    net.stats = joined | landed | {
+        "tau_eliminated_max_s": net.stats.get("tau_eliminated_max_s", 0.0), "before": before,
+        "after": net.counts(), "eliminated": removed, "folded": f["folded"] + f2["folded"],
+        "fold_max_pair_aF": max(f["fold_max_pair_aF"], f2["fold_max_pair_aF"]),
+        "settings": {"tau_max_s": s.tau_max_s, "c_fold_f": s.c_fold_f, "fill_max": s.fill_max}}
     return net
 
 

@@ -2,7 +2,9 @@
 * small enough to reduce by hand. A gate feed a -> n1 splits to the two drawn instances of one
 * schematic device (xm1, xm1_m1: gate nodes g1, g2, 5 ohm each from n1, so 10 ohm apart); a
 * drain net d1/d2 joined through n2; a spiral model between pins a and out; coupling between
-* the gate feed and the drain net; a C-only node n3 between out and vss.
+* the gate feed and the drain net; a C-only node n3 between out and vss; two ground-net
+* terminals: the sources s1/s2 (0.5 ohm each to vss) and a MIM plate gx (1 kohm to vss), each
+* with a capacitor to the drain net.
 .subckt ind_small_ext la lb sub
 L1 la lb 1n
 .ends ind_small_ext
@@ -11,6 +13,7 @@ XL a out vss ind_small_ext
 xm1 d1 g1 s1 vss sg13_lv_nmos w=2e-06 l=1.3e-07 ng=2 rfmode=1
 xm1_m1 d2 g2 s2 vss sg13_lv_nmos w=2e-06 l=1.3e-07 ng=2 rfmode=1
 Xd7 out vdd cap_cmim w=1e-05 l=1e-05 m=1
+Xd8 out gx cap_cmim w=1e-05 l=1e-05 m=1
 Rext_1 a n1 20
 Rext_2 n1 g1 5
 Rext_3 n1 g2 5
@@ -30,4 +33,7 @@ Cext_6 out n3 1f
 Cext_7 n3 vss 1f
 Cext_8 n4 vss 0.5f
 Cext_9 n1 vss 1f
+Rext_11 gx vss 1k
+Cext_10 gx n2 1f
+Cext_11 s1 n2 0.2f
 .ends blk

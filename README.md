@@ -339,7 +339,12 @@ post-layout bench runs on:
    matrix sparse;
 3. the coupling between two nets folded to ground where its total over every capacitor between
    them is at most 10 aF (-96 dB of S12 at 2.45 GHz); never element by element (folding each
-   capacitor below 10 aF on its own moved CS-LD's S12 by 0.8 dB in a probe).
+   capacitor below 10 aF on its own moved CS-LD's S12 by 0.8 dB in a probe);
+4. (values written to 6 significant digits;)
+5. a capacitor at a node of the ground net lands on vss itself where that node's effective
+   resistance to vss times its C is at most 0.1 ps (relative error at most w R C, 0.15 % at
+   2.45 GHz); the ground net's resistors stay. On CR-LM this takes 885 capacitors off the
+   ground net's nodes; on CS-LD, whose ground nodes sit 11-50 ohm from its vss pin, none.
 
 Every pin and every device terminal stays a node. The reduction is cached by the full
 netlist's digest and its own code, so a change to it never re-extracts; a result of an
