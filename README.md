@@ -31,11 +31,19 @@ Every figure below names the run that made it; the generated documents
   datasheet figure and both FOMs of every block on it agree with the full extracted netlist at
   tt within 0.1 dB (0.5 MHz for f0, 1 % for power and the mirror ratio): `tests/test_reduce.py`,
   in CI, with a case just inside and just past each tolerance and a reduction made too coarse on
-  purpose that fails. Cost, per LNA, in [`docs/bench.md`](docs/bench.md) (`make bench`): BENCH_LINE
+  purpose that fails. Cost, one bench set at tt in one run side by side (`make bench JOBS=2`, i.e.
+  `olta bench --cold --jobs 2`, at `9395d94`, 2 cores; [`docs/bench.md`](docs/bench.md)): CS-LD
+  24.2 s reduced against 15.3 s on the schematic (1.59 times; the full extracted netlist 305 s,
+  20 times), CR-LM 51.5 s against 30.2 s (1.71 times; full 507 s, 16.8 times), the mirror
+  0.5 s against 0.5 s.
   `make` now runs what the documents show (45 corners on both netlists, 200-run MC in every MC
-  view) and `olta report` refuses anything less; MAKE_LINE
+  view) and `olta report` refuses anything less; `make JOBS=6` on a clean worktree of
+  `9395d94` (`taskset -c 2-7`: 6 of the machine's 8 cores, `make bench` on the other two for
+  most of it) ended with exit 0 in 27.2 min (1630 s: schematic corners 530 s, the layout stages
+  beside them 716 s, extracted corners 835 s, MC 113 s), and wrote the committed datasheets and
+  report, which name that run. It was not timed on all 8 cores.
 - **f0 fails at the slow and fast corners, in both LNAs and both views.** From the documented
-  sign-off (`make` at MAKE_COMMIT, 2026-12-17; its run is named at the top of each datasheet):
+  sign-off (`make` at `9395d94`, 2026-12-17; its run is named at the top of each datasheet):
   CS-LD's f0 spans 2.3969-2.5571 GHz over the 45 schematic corners (16 fail: every ff corner and
   seven ss corners) and 2.3493-2.4990 GHz over the 45 extracted corners (18 fail: every ss and
   every ff corner); CR-LM's 2.3940-2.5696 GHz (16 fail: likewise every ff and seven ss corners)
@@ -60,7 +68,7 @@ Every figure below names the run that made it; the generated documents
   alone on two ports swapped in the `.subckt` line and on one W or L just past its tolerance.
   `.ci/run` prints both sections; `olta release` refuses while either holds an entry.
 - **Layout:** all three blocks DRC clean (the kit's deck, no density), LVS matched in the kit's
-  strict port mode, and the ring/centroid/dummy check passes (`make` at MAKE_COMMIT;
+  strict port mode, and the ring/centroid/dummy check passes (`make` at `9395d94`;
   `docs/report.md`). Each spiral is a cell of its own, as the kit's inductor is.
 - **Verdict:** `docs/report.md` (generated, from the extracted figures of the same run). With f0
   out of the band at slow and fast corners in both LNAs, neither is signed off yet.
