@@ -356,7 +356,7 @@ def cmd_bench(a):
 
 def cost_table(cost: dict) -> str:
     """Markdown: each block's bench set at tt on the schematic, the reduced extracted netlist
-    (what the flow signs off with) and the full one, each on one thread, the same run."""
+    (what the flow signs off with) and the full one, all in the same run (flow.reduction_check)."""
     out = ["## One bench set at tt: schematic, reduced extracted, full extracted", "",
            "Every bench of the block once at tt (`olta.flow.measure`, CI form: for an LNA ac/noise, "
            "sp, the two two-tone transients side by side and op; for the mirror its DC sweep and its "

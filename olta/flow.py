@@ -319,21 +319,18 @@ def coverage_gaps(block: str, results: dict[tuple[str, str], dict]) -> list[str]
     """What the documented sign-off holds and `results` (load_all) lack: a view or result
     missing, or a corner result measured in the short (CI) form. Empty: the results are the
     documented sign-off's coverage."""
+    from .spec import is_mc
     out = []
     for view, names in coverage().items():
         have = {c for v, c in results if v == view}
         if missing := sorted(names - have):
             out.append(f"{block} {view}: {len(missing)} of {len(names)} missing ({', '.join(missing[:3])}"
                        f"{' ...' if len(missing) > 3 else ''})")
-        if not is_mc_view(view):
+        if not is_mc(view):
             short = sorted(c for c in names & have if results[(view, c)].get("form") != "full")
             if short:
                 out.append(f"{block} {view}: {len(short)} corner(s) not in the full form ({', '.join(short[:3])})")
     return out
-
-
-def is_mc_view(view: str) -> bool:
-    return view.endswith("mc")
 
 
 def extracted_netlist(block: str, cold: bool = False) -> str:

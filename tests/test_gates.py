@@ -287,7 +287,7 @@ def test_report_never_overwrites_docs_with_an_empty_run(tmp_path, monkeypatch):
 
 def _covered(form: str = "full") -> dict:
     """Results (empty figures) at every corner and MC of the documented sign-off."""
-    return {(v, c): ({} if flow.is_mc_view(v) else {"form": form})
+    return {(v, c): ({} if spec.is_mc(v) else {"form": form})
             for v, names in flow.coverage().items() for c in names}
 
 
@@ -296,7 +296,7 @@ def test_documented_signoff_coverage():
     the extracted netlist, 200-run MC in every MC view; the CI forms are not it."""
     cov = flow.coverage()
     assert len(cov["schematic"]) == len(cov["extracted"]) == 45
-    assert all(cov[v] == {"tt_200runs"} for v in cov if flow.is_mc_view(v))
+    assert all(cov[v] == {"tt_200runs"} for v in cov if spec.is_mc(v))
     assert set(cov) == {"schematic", flow.mc_view(), flow.mc_view(stat=True), *flow.SIGNOFF_VIEWS}
     assert flow.coverage_gaps("cs_ld", _covered()) == []
 
@@ -310,7 +310,7 @@ def test_one_result_short_of_the_documented_signoff(view):
     del res[(view, gone)]
     gaps = flow.coverage_gaps("cs_ld", res)
     assert len(gaps) == 1 and f"cs_ld {view}: 1 of" in gaps[0] and gone in gaps[0], gaps
-    if not flow.is_mc_view(view):
+    if not spec.is_mc(view):
         for form in ({"form": "short"}, {}):
             res = _covered()
             res[(view, gone)] = form
@@ -321,7 +321,7 @@ def test_one_result_short_of_the_documented_signoff(view):
 def test_ci_forms_are_not_the_documented_signoff():
     """The CI forms' results (CI corners, short form, 20-run MC) leave a gap in every view."""
     ci = {(v, c.name): {"form": "short"} for v in ("schematic", "extracted") for c in flow.CI_CORNERS}
-    ci |= {(v, flow.mc_corner(flow.CI_RUNS)): {} for v in flow.coverage() if flow.is_mc_view(v)}
+    ci |= {(v, flow.mc_corner(flow.CI_RUNS)): {} for v in flow.coverage() if spec.is_mc(v)}
     gaps = flow.coverage_gaps("cs_ld", ci)
     assert {g.split(":")[0] for g in gaps} == {f"cs_ld {v}" for v in flow.coverage()}, gaps
 
