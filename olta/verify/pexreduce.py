@@ -175,20 +175,26 @@ class _Union:
             self.parent[drop] = keep
 
 
-def effective_resistance(rs: list[tuple[str, str, float]], nodes: list[str]) -> float:
-    """Largest effective resistance (ohm) between two of `nodes` through the resistors rs
-    (a, b, ohm); inf when two of them are not connected by resistors."""
+def _resistance_pinv(rs: list[tuple[str, str, float]]) -> tuple[dict[str, int], np.ndarray]:
+    """Node index and pseudo-inverse of the conductance Laplacian of the resistors rs (a, b, ohm):
+    R_eff(a, b) = P[a,a] + P[b,b] - 2 P[a,b] for two nodes of one connected network."""
     idx: dict[str, int] = {}
     for a, b, _ in rs:
         idx.setdefault(a, len(idx))
         idx.setdefault(b, len(idx))
-    if any(n not in idx for n in nodes):
-        return math.inf
     lap = np.zeros((len(idx), len(idx)))
     for a, b, r in rs:
         i, j, y = idx[a], idx[b], 1.0 / r
         lap[i, i] += y; lap[j, j] += y; lap[i, j] -= y; lap[j, i] -= y
-    pinv = np.linalg.pinv(lap)
+    return idx, np.linalg.pinv(lap)
+
+
+def effective_resistance(rs: list[tuple[str, str, float]], nodes: list[str]) -> float:
+    """Largest effective resistance (ohm) between two of `nodes` through the resistors rs
+    (a, b, ohm); inf when two of them are not connected by resistors."""
+    idx, pinv = _resistance_pinv(rs)
+    if any(n not in idx for n in nodes):
+        return math.inf
     k = [idx[n] for n in nodes]
     worst = 0.0
     for x, i in enumerate(k):
@@ -270,7 +276,6 @@ def read(text: str) -> Network:
     protected = set(pins) | {n for ln in kept for n in device_nodes(ln)} | {GROUND}
     net = Network(head, subckt, kept, protected)
     net.stats["joined_R_max_ohm"] = spread
-    net.stats["instances_merged"] = len(spread)
     net.stats["full"] = {"R": sum(e[0][0] in "Rr" for e in rc), "C": sum(e[0][0] in "Cc" for e in rc),
                          "devices": n_dev}
     for name, a, b, v in rc:
@@ -387,18 +392,12 @@ def ground_resistance(net: Network) -> dict[str, float]:
     of = nets(net)
     if GROUND not in of:
         return {}
-    mine = sorted(n for n, k in of.items() if k == of[GROUND] and n != GROUND)
-    if not mine:
+    rs = [(a, b, 1.0 / g) for a in net.g for b, g in net.g[a].items() if a < b and of[a] == of[GROUND]]
+    if not rs:
         return {}
-    idx = {n: i for i, n in enumerate(mine)}
-    lap = np.zeros((len(mine), len(mine)))
-    for a in mine:
-        for b, g in net.g.get(a, {}).items():
-            lap[idx[a], idx[a]] += g
-            if b in idx:
-                lap[idx[a], idx[b]] -= g
-    inv = np.linalg.inv(lap)
-    return {n: float(inv[i, i]) for n, i in idx.items()}
+    idx, pinv = _resistance_pinv(rs)
+    z = idx[GROUND]
+    return {n: float(pinv[i, i] + pinv[z, z] - 2 * pinv[i, z]) for n, i in idx.items() if n != GROUND}
 
 
 def land_on_ground(net: Network, s: Settings) -> dict:
