@@ -29,7 +29,7 @@ class Setup:
     """What a bench simulates: block, corner, netlist overrides, short (CI) or full form."""
     block: str
     corner: Corner = field(default_factory=Corner)
-    overrides: dict | None = None     # {block: {PARAM: value}} (tuning, planted faults)
+    overrides: dict | None = None     # {block: {PARAM: value}} (tuning)
     dut_netlist: str | None = None    # extracted netlist text instead of the schematic
     short: bool = True
     tag: str = ""

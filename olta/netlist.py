@@ -179,7 +179,7 @@ def sim_subckt(sub: Subckt, rfmode: int = 1) -> str:
 def render(block: str, rfmode: int = 1, params: dict[str, dict[str, float]] | None = None,
            overrides: dict[str, dict[str, float]] | None = None) -> str:
     """Simulation netlist of a block and its sub-blocks. `params`/`overrides` map
-    block name -> {NAME: value} (used by tuning and the planted faults)."""
+    block name -> {NAME: value} (used by tuning)."""
     out = []
     for b in SUBBLOCKS[block] + [block]:
         sub = parse(b, params=(params or {}).get(b), overrides=(overrides or {}).get(b))

@@ -13,7 +13,7 @@ from pathlib import Path
 from . import BUILD, ROOT, OltaError, load_yaml
 from .netlist import BLOCK_NAMES, block_dir
 
-TOP_KEYS = {"block", "description", "limits", "conditions", "parameters"}
+TOP_KEYS = {"block", "description", "pins", "limits", "conditions", "parameters"}
 # no "revision": a limit of the brief's table is never eased, so a datasheet has no key to ease it
 ROW_KEYS = {"name", "description", "measure", "unit", "min", "max", "brief", "view", "note"}
 ROW_REQUIRED = {"name", "measure", "unit", "brief"}
@@ -26,6 +26,11 @@ CONDITIONS = {"vdd_V": "num", "iref_uA": "num", "pvt": "pvt", "passive_corner": 
               "stability_GHz": "pair", "bench_parts": "parts", "output": "map", "notes": "text"}
 CONDITIONS_REQUIRED = {"vdd_V", "iref_uA", "pvt", "passive_corner", "ci_corners"}
 CORNER_KEYS = ("mos", "temp_C", "vdd_V")
+# pins (CACE style): the block's interface, in port order (the .subckt line's order, which every
+# user of the block connects by and olta.verify.lvs holds the netlist and the layout to)
+PIN_KEYS = {"name", "description", "type", "direction"}
+PIN_TYPES = {"signal", "power", "ground", "bias"}
+PIN_DIRECTIONS = {"input", "output", "inout"}
 STATUS = ("pass", "fail", "not measured")
 
 
@@ -67,6 +72,7 @@ def validate(data, path: Path) -> dict:
     s.keys("top level", data, TOP_KEYS, TOP_KEYS)
     if data["block"] != path.parent.name:
         s.fail("block", f"'{data['block']}' is not the folder's block '{path.parent.name}'")
+    _pins(s, data["pins"])
     s.keys("limits", data["limits"], LIMITS_KEYS, LIMITS_KEYS)
     res = data["limits"]["resolution"]
     if not isinstance(res, dict) or not all(_num(v) and v > 0 for v in res.values()):
@@ -88,6 +94,27 @@ def validate(data, path: Path) -> dict:
         if row["unit"] not in res:
             s.fail(where, f"unit '{row['unit']}' has no resolution in limits.resolution")
     return data
+
+
+def _pins(s: _Schema, pins) -> None:
+    if not isinstance(pins, list) or not pins:
+        s.fail("pins", "expected a non-empty list of pins in port order")
+    seen = set()
+    for i, pin in enumerate(pins):
+        where = f"pins[{i}]"
+        s.keys(where, pin, PIN_KEYS, PIN_KEYS)
+        if not isinstance(pin["name"], str) or not pin["name"] or pin["name"] in seen:
+            s.fail(where, f"name {pin['name']!r} empty, not text or used twice")
+        seen.add(pin["name"])
+        if pin["type"] not in PIN_TYPES:
+            s.fail(where, f"type '{pin['type']}' unknown (one of {', '.join(sorted(PIN_TYPES))})")
+        if pin["direction"] not in PIN_DIRECTIONS:
+            s.fail(where, f"direction '{pin['direction']}' unknown (one of {', '.join(sorted(PIN_DIRECTIONS))})")
+
+
+def port_order(block: str) -> list[str]:
+    """The block's ports in order, as its datasheet declares them (its interface)."""
+    return [p["name"] for p in load(block)["pins"]]
 
 
 def _conditions(s: _Schema, c) -> None:

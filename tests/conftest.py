@@ -31,23 +31,25 @@ def ci_results():
     return {b: flow.load_all(b) for b in ("bias_mirror", "cs_ld", "cr_lm")} | {"mc": mc}
 
 
-PEX_FAULT = ("cs_ld", "open_cascode_gate")      # the planted layout fault extracted in CI
+# the planted layout faults extracted in CI: the open cascode gate on both LNAs (tests/faults/)
+PEX_FAULTS = (("cs_ld", "lna_open_cascode_gate"), ("cr_lm", "lna_open_cascode_gate"))
 
 
 @pytest.fixture(scope="session")
 def extractions(tmp_path_factory):
-    """Every block's layout drawn now and the planted open-cascode-gate layout, extracted and
-    reduced side by side once per session (olta.flow.extract_all; cached by layout digest in
-    build/pex, so the modules that need an extraction share these): {block or PEX_FAULT:
-    reduced netlist path}."""
+    """Every block's layout drawn now and the planted PEX_FAULTS layouts, extracted and reduced
+    side by side once per session (olta.flow.extract_all; cached by layout digest in build/pex,
+    so the modules that need an extraction share these): {block or (block, fault): reduced
+    netlist path}."""
     from olta import flow
     from olta.layout.blocks import build
     from olta.verify import pex
+    import planted
     pex.setup()
     blocks = ("bias_mirror", "cs_ld", "cr_lm")
-    faulty = build(PEX_FAULT[0], tmp_path_factory.mktemp("pex_fault"), fault=PEX_FAULT[1])
-    nets = flow.extract_all([(b, build(b)) for b in blocks] + [(PEX_FAULT[0], faulty)], JOBS)
-    return dict(zip((*blocks, PEX_FAULT), nets))
+    faulty = [(b, planted.draw(b, f, tmp_path_factory.mktemp(f"pex_{b}_{f}"))) for b, f in PEX_FAULTS]
+    nets = flow.extract_all([(b, build(b)) for b in blocks] + faulty, JOBS)
+    return dict(zip((*blocks, *PEX_FAULTS), nets))
 
 
 # --- CI stage wall times: per test module (setup + call + teardown, session fixtures

@@ -8,6 +8,8 @@ from olta.benches import Setup, gain_noise, iip3, sp
 from olta.pdk import TT, Corner
 from olta.tune import figures
 
+import planted
+
 BRIEF_ROWS = ("gain", "NF", "S11", "IIP3", "power", "mu")
 
 
@@ -83,23 +85,22 @@ def test_broken_netlist_names_bench_and_corner():
         gain_noise(s)
 
 
-def test_planted_fault_cs_ld_m1_half_width_fails_s11():
-    from olta.netlist import load_params
-    w = load_params("cs_ld")["M1_W"]
-    fig = figures("cs_ld", {"M1_W": w / 2}, TT)
-    checks = spec.check("cs_ld", {("schematic", "tt"): fig})
-    s11 = next(c for c in checks if c.parameter == "S11")
-    assert not s11.passed, s11
-
-
-def test_planted_fault_cr_lm_missized_mp_is_caught():
-    """Mp at a quarter of its width: the current-reuse pair loses half its gm."""
-    from olta.netlist import load_params
-    w = load_params("cr_lm")["MP_W"]
-    fig = figures("cr_lm", {"MP_W": w / 4}, TT)
-    checks = spec.check("cr_lm", {("schematic", "tt"): fig})
-    failed = {c.parameter for c in checks if not c.passed}
-    assert failed & {"S11", "gain", "NF"}, failed
+@pytest.mark.parametrize("block,fault,finding,arg", planted.cases("schematic"))
+def test_planted_half_width_input_fails_s11(block, fault, finding, arg, tmp_path, monkeypatch):
+    """Each LNA's RF input transistor (CS-LD M1, CR-LM Mn) at half its width in a patched copy of
+    its netlist (tests/faults/netlist/): the schematic S11 row fails at tt. The patch writes the
+    width as a number, so the test first holds it to half the device's width in use (what its
+    header says)."""
+    from olta import netlist
+    def input_w(sub):
+        return [d.params["w"] for d in sub.devices if d.kind.startswith("sg13_lv") and d.nodes[1] == "rfin"]
+    good = input_w(netlist.parse(block))
+    planted.patched(planted.by_name(fault), tmp_path / "tree")
+    planted.read_netlists_from(tmp_path, monkeypatch)
+    assert input_w(netlist.parse(block)) == pytest.approx([w / 2 for w in good], rel=1e-9)
+    checks = spec.check(block, {("schematic", "tt"): figures(block, {}, TT, tag=f"fault_{fault}")})
+    row = next(c for c in checks if c.parameter == finding)
+    assert row.value is not None and not row.passed, row
 
 
 def test_mismatch_sample_35_converges_to_the_physical_point():

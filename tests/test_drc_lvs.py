@@ -1,7 +1,7 @@
-"""Kit DRC (full deck, no density) and LVS on every block, the planted layout faults (each
-must make the real check fail; generated from olta.layout.blocks.FAULTS), and the cases
-just past each limit: one DRC marker, one grid step of W or L, a missing pin label, a
-stale GDS on disk."""
+"""Kit DRC (full deck, no density) and LVS on every block, the planted faults (each a patch or
+script under tests/faults/ applied to a copy, tests/planted.py; each must make the real check
+fail), and the cases just past each limit: one DRC marker, one grid step of W or L, a missing
+pin label, two ports swapped, a stale GDS on disk."""
 import argparse
 import os
 import shutil
@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from olta import BUILD, OltaError, cli
-from olta.layout.blocks import BUILDERS, build, current, faults
+from olta.layout.blocks import BUILDERS, build, current
 from olta.layout.geom import Box, Canvas, write_gds
 from olta.layout.layers import GRID_UM, rule
 from olta.netlist import Device, parse
@@ -18,6 +18,7 @@ from olta.verify import drc, lvs, pex
 from olta.verify.cdl import MOS_MODELS, flatten
 from olta.verify.pex import gds_digest
 
+import planted
 from conftest import olta
 
 JOBS = len(os.sched_getaffinity(0)) or 2
@@ -42,7 +43,7 @@ def drc_batch(tmp_path_factory):
     ones inside its frame); each test below reads its own layout's result."""
     d = tmp_path_factory.mktemp("drc_batch")
     layouts = {b: (build(b, d), b) for b in BLOCKS}
-    layouts |= {f"{b}__{f}": (build(b, d, fault=f), b) for b, f, _ in faults("drc")}
+    layouts |= {f"{b}__{f}": (planted.draw(b, f, d / f"{b}__{f}"), b) for b, f, _, _ in planted.plain("drc")}
     layouts["one_space"] = (_one_space(d), "one_space")
     return drc.run_batch(layouts, JOBS, d / "run")
 
@@ -55,12 +56,25 @@ def test_block_drc_clean_and_lvs_match(block, tmp_path, drc_batch):
     assert drc_batch[block].clean, drc_batch[block].summary
 
 
-@pytest.mark.parametrize("block,fault,finding", faults("lvs"))
-def test_lvs_catches_planted_fault(block, fault, finding, tmp_path):
-    """Every LVS fault of every block (the mirror's open drain, W and L one grid step off and
-    missing pin label; both LNAs' open cascode gate, short, open net, wrong width)."""
-    r = lvs.run(build(block, tmp_path, fault=fault), block, run_dir=tmp_path / "lvs")
+@pytest.mark.parametrize("block,fault,finding,arg", planted.cases("lvs", skip=("order",)))
+def test_lvs_catches_planted_fault(block, fault, finding, arg, tmp_path):
+    """Every LVS fault on every block it is planted in: the mirror's open drain and W and L one
+    grid step off (alone and inside each LNA), each pin's label removed, both LNAs' open
+    cascode gate, short, open net, wrong width and flattened spirals."""
+    r = lvs.run(planted.draw(block, fault, tmp_path, arg), block, run_dir=tmp_path / "lvs")
     assert not r.match and finding in r.kinds, f"LVS missed fault {fault} in {block}: {r.summary}"
+
+
+@pytest.mark.parametrize("block,fault,finding,arg", planted.cases("lvs", finding="order"))
+def test_lvs_fails_two_ports_swapped(block, fault, finding, arg, tmp_path, monkeypatch):
+    """A copy of a block's netlist with two ports swapped in its .subckt line (the block's own,
+    or the bias mirror's inside each LNA), the layout drawn from that copy: the kit's own
+    comparison passes it (it pairs top-level pins by name, and the LNA layouts follow the
+    mirror's order), so only the port-order finding can fail it, and does."""
+    gds = planted.draw(block, fault, tmp_path, arg)
+    planted.read_netlists_from(tmp_path, monkeypatch)
+    r = lvs.run(gds, block, run_dir=tmp_path / "lvs")
+    assert not r.match and r.kinds == {"order"} and r.kit_status == "PASS", r.summary
 
 
 @pytest.mark.parametrize("block", ("cs_ld", "cr_lm"))
@@ -69,9 +83,49 @@ def test_kit_strict_port_fail_is_an_lvs_fail(block, tmp_path):
     they were before issue 13): every net, device and pin pair matches, but the kit's strict
     port mode logs a port mismatch for each block pin a spiral lead lands on and the kit says
     FAIL: so does olta, on the port and kit findings alone."""
-    r = lvs.run(build(block, tmp_path, fault="flat_spiral"), block, run_dir=tmp_path / "lvs")
+    r = lvs.run(planted.draw(block, "flatten_spirals", tmp_path), block, run_dir=tmp_path / "lvs")
     assert not r.match and r.kinds == {"port", "kit"} and r.kit_status == "FAIL", r.summary
     assert r.port_errors and all(e.startswith("Port mismatch 'L") for e in r.port_errors), r.port_errors
+
+
+FAKE_RUNNER = """import sys
+from pathlib import Path
+run_dir = Path([a for a in sys.argv if a.startswith("--run_dir=")][0].split("=", 1)[1])
+{body}
+"""
+RUNNER_FAULTS = {     # what a stand-in for the kit's run_lvs.py does -> words of the one-line error
+    "writes no lvsdb": ("pass", "0 .lvsdb written"),
+    "exits 1": ("sys.exit(1)", "runner exit 1"),
+    "writes an empty lvsdb": ("(run_dir / 'x.lvsdb').write_text('')", "empty LVS database"),
+    "writes a garbled lvsdb": ("(run_dir / 'x.lvsdb').write_text('#%LVSDB-klayout\\nJ(\\n  W(x\\n')",
+                               "garbled LVS database"),
+}
+
+
+@pytest.mark.parametrize("fault", RUNNER_FAULTS)
+def test_lvs_that_cannot_run_fails(fault, tmp_path, monkeypatch):
+    """An LVS whose runner exits non-zero, writes no database, or an empty or garbled one did not
+    run: one OltaError line naming what is missing, never a match or a traceback."""
+    body, words = RUNNER_FAULTS[fault]
+    runner = tmp_path / "run_lvs.py"
+    runner.write_text(FAKE_RUNNER.format(body=body))
+    monkeypatch.setattr(lvs, "run_lvs_script", lambda: runner)
+    gds = build("bias_mirror", tmp_path)
+    with pytest.raises(OltaError, match=words) as e:
+        lvs.run(gds, "bias_mirror", run_dir=tmp_path / "lvs")
+    assert "\n" not in str(e.value)
+
+
+def test_lvs_database_truncated_is_garbled(tmp_path):
+    """A real LVS database cut in half (the kit run killed while writing) is refused in one line."""
+    gds = build("bias_mirror", tmp_path)
+    good = lvs.run(gds, "bias_mirror", run_dir=tmp_path / "lvs")
+    assert good.match, good.summary
+    db = next((tmp_path / "lvs").glob("*.lvsdb"))
+    half = tmp_path / "half.lvsdb"
+    half.write_text(db.read_text()[: len(db.read_text()) // 2])
+    with pytest.raises(OltaError, match="garbled LVS database"):
+        lvs.read_findings(half)
 
 
 def test_kit_status_read_as_the_kit_reads_it():
@@ -82,8 +136,8 @@ def test_kit_status_read_as_the_kit_reads_it():
     assert lvs.kit_status("LVS Total Run time 1.3 seconds\n") == "UNKNOWN"
 
 
-@pytest.mark.parametrize("block,fault,rule_prefix", faults("drc"))
-def test_drc_catches_planted_fault(block, fault, rule_prefix, drc_batch):
+@pytest.mark.parametrize("block,fault,rule_prefix,arg", planted.cases("drc"))
+def test_drc_catches_planted_fault(block, fault, rule_prefix, arg, drc_batch):
     d = drc_batch[f"{block}__{fault}"]
     assert not d.clean and any(k.startswith(rule_prefix) for k in d.violations), d.summary
 
@@ -148,14 +202,14 @@ def test_kit_tolerance_below_one_grid_step_for_every_device():
     assert len(lvs.mos_resolution([mos(0.6 * limit_m), mos(0.6 * limit_m)])) == 1   # combined by the kit
 
 
-STALE = {"bias_mirror": "no_guard_ring", "cs_ld": "guard_ring_gap", "cr_lm": "guard_ring_gap"}
+STALE = {"bias_mirror": "mirror_no_guard_ring", "cs_ld": "mirror_guard_ring_gap", "cr_lm": "mirror_guard_ring_gap"}
 
 
 def _leave_stale(block: str, fault: str) -> str:
     """Put the block's layout with `fault` where an earlier run leaves build/layout/<block>.gds;
     returns the digest of what the generator draws now."""
     fresh = gds_digest(build(block, LAYOUT / "fresh"))
-    shutil.copyfile(build(block, LAYOUT / "stale", fault=fault), LAYOUT / f"{block}.gds")
+    shutil.copyfile(planted.draw(block, fault, LAYOUT / "stale" / fault), LAYOUT / f"{block}.gds")
     assert gds_digest(LAYOUT / f"{block}.gds") != fresh
     return fresh
 
@@ -171,7 +225,7 @@ def redraw():
 def test_olta_lvs_checks_the_layout_drawn_now(redraw):
     """`olta lvs` with a build/layout/bias_mirror.gds left with an open output drain: the
     LVS runs on the layout drawn now, which matches."""
-    fresh = _leave_stale("bias_mirror", "open_drain")
+    fresh = _leave_stale("bias_mirror", "mirror_open_drain")
     rc, out, err = olta("lvs", "--blocks", "bias_mirror", "--jobs", str(JOBS))
     assert rc == 0 and "LVS bias_mirror: match" in out, out + err
     assert gds_digest(LAYOUT / "bias_mirror.gds") == fresh

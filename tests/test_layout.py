@@ -5,8 +5,7 @@ import math
 import gdstk
 import pytest
 
-from olta.layout import mirror
-from olta.layout.blocks import BUILDERS, CHECKS, FAULTS, build, die_area_um2, faults
+from olta.layout.blocks import BUILDERS, build, die_area_um2
 from olta.layout.geom import Canvas
 from olta.layout.layers import DBU_UM, GRID_UM, LAYERS, rule
 from olta.layout.lna import IND_GAP_UM
@@ -16,6 +15,8 @@ from olta.netlist import parse
 from olta.verify import lvs, ringcheck
 from olta.verify.cdl import flatten, write_cdl
 from olta.verify.pex import gds_digest
+
+import planted
 
 BLOCKS = ("bias_mirror", "cs_ld", "cr_lm")
 
@@ -78,7 +79,7 @@ def test_spirals_are_cells_of_their_own(block, tmp_path):
             [LAYERS["IND"], (ind, 2), (ind, 2)], c.name
         assert sorted(t.text for t in c.labels) == ["LA", "LB", "inductor2"], c.name
         assert not c.references
-    flat = build(block, tmp_path / "flat", fault="flat_spiral")
+    flat = planted.draw(block, "flatten_spirals", tmp_path / "flat")
     assert die_area_um2(build(block, tmp_path), block) == pytest.approx(die_area_um2(flat, block), abs=1e-6)
 
 
@@ -93,31 +94,68 @@ def test_one_ind_marker_per_spiral_and_apart(block, tmp_path):
         assert gap >= IND_GAP_UM, (a, b, gap)
 
 
-def test_fault_table_is_complete():
-    """Every block has planted faults for our ring check and the kit LVS, each naming a
-    check and a finding that check reports (so the generated tests below hold it to it)."""
-    findings = {"ring": set(ringcheck.KINDS), "lvs": set(lvs.KINDS)}
-    assert set(FAULTS) == set(BUILDERS)
-    for block, table in FAULTS.items():
-        assert {"ring", "lvs"} <= {c for c, _ in table.values()}, block
-        assert {f for c, f in table.values() if c == "ring"} >= {"guard_ring", "nwell_ring", "centroid", "dummy"}
-        for fault, (check, finding) in table.items():
-            assert check in CHECKS and finding in findings.get(check, {finding}), (block, fault)
+CHECKS = {"ring": set(ringcheck.KINDS), "lvs": set(lvs.KINDS), "drc": None, "schematic": {"S11"}}
 
 
-@pytest.mark.parametrize("block,fault,finding", faults("ring"))
-def test_ringcheck_catches_planted_fault(block, fault, finding, tmp_path):
-    """Each planted ring/centroid/dummy fault fails our check on exactly its own finding."""
-    res = ringcheck.check(build(block, tmp_path, fault=fault), block)
+def test_planted_faults_are_files_with_their_header():
+    """Every planted fault is a file under tests/faults/ (a patch or a script applied to a copy)
+    whose header says it is a deliberate test bug, what it breaks, the check that must catch it
+    (a check of CHECKS and a finding that check reports) and the blocks it is planted in; every
+    block carries faults for the ring check (each of its findings) and for LVS."""
+    faults = planted.all_faults()
+    assert len({f.name for f in faults}) == len(faults)
+    for f in faults:
+        assert f.check in CHECKS and (CHECKS[f.check] is None or f.finding in CHECKS[f.check]), f
+        assert set(f.blocks) <= set(BUILDERS) and f.breaks, f
+    for b in BUILDERS:
+        mine = [f for f in faults if b in f.blocks]
+        assert {f.finding for f in mine if f.check == "ring"} == set(ringcheck.KINDS), b
+        assert {"xref", "pin", "order"} <= {f.finding for f in mine if f.check == "lvs"}, b
+        assert any(f.check == "drc" for f in mine), b
+
+
+def test_a_fault_file_without_its_header_is_refused(tmp_path):
+    """A fault file whose first line is not the deliberate-test-bug banner, or whose header lacks
+    the check that must catch it, is refused (the test that needs it fails, never skips)."""
+    src = planted.by_name("mirror_centroid").path.read_text()
+    for bad in (src.split("\n", 1)[1], src.replace("# caught by:", "# caught:")):
+        d = tmp_path / "layout"
+        d.mkdir(exist_ok=True)
+        (d / "x.diff").write_text(bad)
+        with pytest.raises(planted.PlantError):
+            planted.read(d / "x.diff")
+
+
+def test_a_patch_that_no_longer_applies_fails(tmp_path):
+    """A planted fault whose patch does not apply to the copy (its context changed) is an
+    error, not a clean copy that passes every check."""
+    f = planted.by_name("mirror_centroid")
+    root = planted.copy_tree(tmp_path / "tree")
+    (root / "olta/layout/mirror.py").write_text("# changed\n")
+    with pytest.raises(planted.PlantError, match="does not apply"):
+        planted.apply(f, root)
+
+
+def test_the_product_takes_no_fault():
+    """No name in olta/'s code (an argument, a variable, a table, a function) speaks of a fault
+    ('default' aside; comments and strings are not code): what is drawn and simulated is the
+    design alone."""
+    import io
+    import re
+    import tokenize
+    from olta import ROOT
+    hits = [f"{p.relative_to(ROOT)}:{tok.start[0]} {tok.string}" for p in sorted((ROOT / "olta").rglob("*.py"))
+            for tok in tokenize.generate_tokens(io.StringIO(p.read_text()).readline)
+            if tok.type == tokenize.NAME and re.search(r"(?<!de)fault", tok.string, re.I)]
+    assert not hits, hits
+
+
+@pytest.mark.parametrize("block,fault,finding,arg", planted.cases("ring"))
+def test_ringcheck_catches_planted_fault(block, fault, finding, arg, tmp_path):
+    """Each planted ring/centroid/dummy fault fails our check on exactly its own finding (the
+    one-grid-step ring gaps too: the narrowest gap there is, below what DRC allows)."""
+    res = ringcheck.check(planted.draw(block, fault, tmp_path, arg), block)
     assert not res.ok and res.failed == {finding}, res.summary
-
-
-@pytest.mark.parametrize("fault", ("guard_ring_gap", "nwell_ring_gap"))
-def test_ring_gap_of_one_grid_step_fails(fault, tmp_path, monkeypatch):
-    """The narrowest gap there is (one grid step, below what DRC allows) opens the ring too."""
-    monkeypatch.setattr(mirror, "ring_gap_um", lambda: GRID_UM)
-    res = ringcheck.check(build("bias_mirror", tmp_path, fault=fault), "bias_mirror")
-    assert res.failed == {FAULTS["bias_mirror"][fault][1]}, res.summary
 
 
 @pytest.fixture(scope="module")

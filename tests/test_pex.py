@@ -14,7 +14,7 @@ from olta.netlist import Device, parse
 from olta.verify import pex
 from olta.verify.pexnet import MOS, KpexNetlist, components, net_parasitics, resistance
 
-from conftest import PEX_FAULT as FAULT
+from conftest import PEX_FAULTS
 
 BLOCKS = ("bias_mirror", "cs_ld", "cr_lm")
 
@@ -69,10 +69,10 @@ def test_inductor_cuts_ambiguous_or_unmatched_fail():
 
 @pytest.fixture(scope="module")
 def extracted(extractions) -> dict:
-    """block -> (bench netlist, run info); FAULT -> (its netlist, None): the session's
+    """block -> (bench netlist, run info); (block, fault) -> (its netlist, None): the session's
     extractions (conftest.extractions)."""
     out = {b: (pex.netlist_for(b), pex.info(b)) for b in BLOCKS}
-    out[FAULT] = (extractions[FAULT].read_text(), None)
+    out |= {k: (extractions[k].read_text(), None) for k in PEX_FAULTS}
     return out
 
 
@@ -160,15 +160,17 @@ def test_extracted_mirror_simulates(extracted):
     assert abs(r["ratio"] / 5 - 1) < 0.05, r["ratio"]
 
 
-def test_open_cascode_gate_fails_extracted_gain(tmp_path, extracted):
-    """Planted fault end to end: layout with M2's gate stub missing -> extraction -> benches ->
+@pytest.mark.parametrize("block,fault", PEX_FAULTS, ids=[b for b, _ in PEX_FAULTS])
+def test_open_cascode_gate_fails_extracted_gain(block, fault, extracted):
+    """Planted fault end to end on both LNAs (tests/faults/layout/lna_open_cascode_gate.diff on a
+    copy: the gate pad of the cascode over the RF input left off) -> extraction -> benches ->
     checker: the gain row fails on a measured value, and the gain is well below the good
     layout's extracted gain (so the test tells the fault apart even while the good layout's
     extracted gain itself is short of the limit)."""
-    good = B.gain_noise(B.Setup("cs_ld", pdk.TT, dut_netlist=extracted["cs_ld"][0], tag="extracted"))
-    s = B.Setup("cs_ld", pdk.TT, dut_netlist=extracted[FAULT][0], tag="fault_open_cascode_gate")
+    good = B.gain_noise(B.Setup(block, pdk.TT, dut_netlist=extracted[block][0], tag="extracted"))
+    s = B.Setup(block, pdk.TT, dut_netlist=extracted[(block, fault)][0], tag=f"fault_{fault}")
     fig = B.gain_noise(s) | B.sp(s)
-    rows = {c.parameter: c for c in spec.check("cs_ld", {("extracted", "tt"): fig})}
+    rows = {c.parameter: c for c in spec.check(block, {("extracted", "tt"): fig})}
     gain = rows["gain"]
     assert gain.value is not None and not gain.passed, gain
     assert gain.value < good["gain_min_dB"] - 3.0, (gain.value, good["gain_min_dB"])

@@ -13,7 +13,7 @@ from dataclasses import dataclass
 import gdstk
 
 from .. import OltaError
-from .layers import LABEL_DT, METALS, PIN_DT, VIAS, layer, rule, snap, snap_up
+from .layers import LABEL_DT, METALS, PIN_DT, PORT_ORDER_ATTR, VIAS, layer, rule, snap, snap_up
 
 
 @dataclass(frozen=True)
@@ -133,11 +133,6 @@ class Canvas:
         """Every polygon of the cell and its children, flattened (copies, um)."""
         return self.cell.get_polygons() if self.children else list(self.cell.polygons)
 
-    def flatten(self) -> None:
-        """Bring every child's shapes and labels into this cell, dropping the children."""
-        self.cell.flatten()
-        self.children = []
-
     # -- raw shapes -----------------------------------------------------
     def rect(self, lay: str, b: Box, datatype: int | None = None) -> Box:
         ln, dt = layer(lay)
@@ -157,14 +152,22 @@ class Canvas:
         ln, _ = layer(lay)
         self.cell.add(gdstk.Label(s, (snap(x), snap(y)), layer=ln, texttype=datatype))
 
-    def pin(self, net: str, lay: str, b: Box, label: bool = True) -> None:
-        """Pin shape (metal/2) with the LVS label (metal/25) at its centre (label=False:
-        the label left out, a planted fault)."""
+    def pin(self, net: str, lay: str, b: Box) -> None:
+        """Pin shape (metal/2) with the LVS label (metal/25) at its centre."""
         self.rect(lay, b)
         self.rect(lay, b, datatype=PIN_DT)
-        if label:
-            self.text(lay, net, b.cx, b.cy, datatype=LABEL_DT)
+        self.text(lay, net, b.cx, b.cy, datatype=LABEL_DT)
         self.ports.setdefault(net, []).append((lay, b))
+
+    def record_port_order(self, order: list[str]) -> None:
+        """Write the port order the layout was drawn for onto every pin label of this cell (GDS
+        property PORT_ORDER_ATTR), so the LVS step can hold it to the block's declared order:
+        the kit's LVS pairs top-level pins by name and never sees the order."""
+        labels = [lab for lab in self.cell.labels if lab.texttype == LABEL_DT and lab.text in order]
+        if missing := set(order) - {lab.text for lab in labels}:
+            raise OltaError(f"{self.cell.name}: no pin label for port(s) {', '.join(sorted(missing))}")
+        for lab in labels:
+            lab.set_gds_property(PORT_ORDER_ATTR, " ".join(order))
 
     # -- vias -----------------------------------------------------------
     def via_array(self, via: str, b: Box, enc: float | None = None) -> int:

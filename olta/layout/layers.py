@@ -29,6 +29,7 @@ LAYERS = {
 }
 PIN_DT = 2     # metal/2: pin shape
 LABEL_DT = 25  # metal/25: net label read by LVS (the only labels LVS uses)
+PORT_ORDER_ATTR = 1   # GDS property of every pin label: the block's port order as drawn (space separated)
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 # via layer between METALS[i] and METALS[i+1]

@@ -43,7 +43,7 @@ from .. import OltaError
 from ..netlist import Device, parse
 from .geom import Box, Canvas
 from .layers import layer, rule, snap
-from .mirror import MIRROR_FAULTS, draw_bias_mirror
+from .mirror import draw_bias_mirror
 from .mos import draw_mos, draw_tap_ring
 from .passive import draw_cap_cmim, draw_inductor, draw_rppd, place_inductor
 from .stack import draw_stack
@@ -98,9 +98,8 @@ def _stack_to_m4(cv: Canvas, b: Box, lo: str) -> Box:
 
 
 # ---------------------------------------------------------------- devices
-def place_mos(cv: Canvas, row: Row, d: Device, kind: str, fault: str | None) -> None:
-    w = d.params["w"] * 1e6 * (0.8 if fault == "wrong_width" else 1.0)
-    p = draw_mos(cv, kind, row.x + 2.0, 2.0 + row.dy(), w, d.params["l"] * 1e6, int(d.params["ng"]))
+def place_mos(cv: Canvas, row: Row, d: Device, kind: str) -> None:
+    p = draw_mos(cv, kind, row.x + 2.0, 2.0 + row.dy(), d.params["w"] * 1e6, d.params["l"] * 1e6, int(d.params["ng"]))
     a = p.activ
     # terminal pads wide enough for via arrays (1.2 um: 2 x 2 cuts per level),
     # clear of the S/D strips (0.4 um from Activ, gate pad above, source pad below)
@@ -118,8 +117,6 @@ def place_mos(cv: Canvas, row: Row, d: Device, kind: str, fault: str | None) -> 
     terms = [(gn, _stack_to_m4(cv, gpad, "Metal1")),
              (sn, _stack_to_m4(cv, spad, "Metal1")),
              (dn, _stack_to_m4(cv, Box(a.cx - dh, dbar.y0, a.cx + dh, dbar.y1), "Metal3"))]
-    if fault == "open_gate":
-        terms = terms[1:]
     inner = Box(gext.x0, p.bbox.y0, sext.x1, p.bbox.y1).grow(1.5)
     ring = draw_tap_ring(cv, inner, "p" if kind == "n" else "n")
     if kind == "p":
@@ -134,9 +131,9 @@ def place_mos(cv: Canvas, row: Row, d: Device, kind: str, fault: str | None) -> 
     row.done(ring_box.y1)
 
 
-def place_stack(cv: Canvas, row: Row, a: Device, b: Device, kind: str, fault: str | None) -> None:
+def place_stack(cv: Canvas, row: Row, a: Device, b: Device, kind: str) -> None:
     """Cascode pair as one compact item (olta.layout.stack)."""
-    st = draw_stack(cv, kind, row.x + 6.5, 2.0 + row.dy(), a, b, int(a.params.get("m", 1)), fault,
+    st = draw_stack(cv, kind, row.x + 6.5, 2.0 + row.dy(), a, b, int(a.params.get("m", 1)),
                     lean=b.nodes[0] in _lean)
     gate = a.nodes[1]
     plate = row.bare.get(gate) if gate in _narrow else None
@@ -222,7 +219,7 @@ def _cap_mirror(row: Row, d: Device) -> bool:
     return d.nodes[0] in seen and d.nodes[1] not in seen
 
 
-def place_rppd(cv: Canvas, row: Row, d: Device, fault: str | None) -> None:
+def place_rppd(cv: Canvas, row: Row, d: Device) -> None:
     x = row.x + 2.0
     p = draw_rppd(cv, x, 3.0 + row.dy(), d.params["w"] * 1e6, d.params["l"] * 1e6, int(d.params.get("b", 0)))
     a_ext = cv.rect("Metal1", Box(p.a.x0 - 1.2, p.a.y0, p.a.x1, p.a.y1))
@@ -232,18 +229,15 @@ def place_rppd(cv: Canvas, row: Row, d: Device, fault: str | None) -> None:
     na, nb = d.nodes[0], d.nodes[1]
     if nb in _local:          # local net at the bottom head (next to the row's local route), other net on top
         na, nb = nb, na
-    row.terms.append(Term(na, pad_a))
-    if fault != "open_net":
-        row.terms.append(Term(nb, pad_b))
+    row.terms += [Term(na, pad_a), Term(nb, pad_b)]
     row.x = snap(max(p.bbox.x1, b_ext.x1) + DEV_GAP + 1.0)
     row.done(p.bbox.y1)
 
 
-def place_mirror(cv: Canvas, row: Row, bias: Device, fault: str | None = None) -> None:
-    """The bias mirror's own layout (olta.layout.mirror), with a mirror fault if one is planted."""
+def place_mirror(cv: Canvas, row: Row, bias: Device) -> None:
+    """The bias mirror's own layout (olta.layout.mirror)."""
     sub = parse("bias_mirror")
-    ports = draw_bias_mirror(cv, row.x + 4.0, 6.0 + row.dy(), sub.devices,
-                             fault=fault if fault in MIRROR_FAULTS else None)
+    ports = draw_bias_mirror(cv, row.x + 4.0, 6.0 + row.dy(), sub.devices)
     netmap = dict(zip(sub.pins, bias.nodes))
     for pin in ("vdd", "iref", "iout"):
         row.terms.append(Term(netmap[pin], ports.pins[pin]))
@@ -261,7 +255,7 @@ def _instances(d: Device) -> list[Device]:
             for i in range(m)]
 
 
-def draw_lna(block: str, fault: str | None = None) -> Canvas:
+def draw_lna(block: str) -> Canvas:
     sub = parse(block)
     _light.clear()
     _light.update(LIGHT_NETS | BLOCK_LIGHT.get(block, frozenset()))
@@ -274,13 +268,11 @@ def draw_lna(block: str, fault: str | None = None) -> Canvas:
     _lean.clear()
     _lean.update(BLOCK_LEAN.get(block, frozenset()))
     probe = Row()
-    _place_row(Canvas(block), probe, sub, block, fault)
+    _place_row(Canvas(block), probe, sub, block)
     cv = Canvas(block)
     row = Row(dys=[snap(probe.y_top - t) for t in probe.tops])
-    inductors = _place_row(cv, row, sub, block, fault)
-    _route(cv, sub, row, inductors, fault)
-    if fault == "flat_spiral":      # the spirals' cells drawn flat: their LA/LB labels in the top cell
-        cv.flatten()
+    inductors = _place_row(cv, row, sub, block)
+    _route(cv, sub, row, inductors)
     return cv
 
 
@@ -289,15 +281,14 @@ def _spiral_cell(cv: Canvas, d: Device) -> str:
     return f"{cv.cell.name}_{d.name}"
 
 
-def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list[Device]:
+def _place_row(cv: Canvas, row: Row, sub, block: str) -> list[Device]:
     """Bias mirror, then bias-only devices, then the RF devices (netlist order, so
     RB, CEX, the cascode stack and the tank cap sit side by side: short RF
     tracks), then the supply decoupling (its nets are AC grounds)."""
     inductors = []
     for d in sub.devices:
         if d.kind == "bias_mirror":
-            place_mirror(cv, row, d, fault)
-    targets = _fault_targets(sub)
+            place_mirror(cv, row, d)
     tops, bottoms = _stacks(sub)
     tanks = _tank_caps(sub)
     flow = _flow(sub)
@@ -308,21 +299,19 @@ def _place_row(cv: Canvas, row: Row, sub, block: str, fault: str | None) -> list
         if d.name in tops:
             b = tops[d.name]
             kind = "n" if d.kind.endswith("nmos") else "p"
-            f = _device_fault(targets, b, 0, fault) or _device_fault(targets, d, 0, fault)
-            place_stack(cv, row, d, b, kind, f)
+            place_stack(cv, row, d, b, kind)
             _slot(row, slot, d)
             continue
         mirror = _cap_mirror(row, d)
-        for k, inst in enumerate(_instances(d)):
-            f = _device_fault(targets, d, k, fault)
+        for inst in _instances(d):
             if d.kind in ("sg13_lv_nmos", "sg13_lv_pmos"):
-                place_mos(cv, row, inst, "n" if d.kind.endswith("nmos") else "p", f)
+                place_mos(cv, row, inst, "n" if d.kind.endswith("nmos") else "p")
             elif d.kind == "cap_cmim" and d.name in tanks:
                 continue                      # drawn with its inductor (_tank)
             elif d.kind == "cap_cmim":
                 place_cap(cv, row, inst, mirror)
             elif d.kind == "rppd":
-                place_rppd(cv, row, inst, f)
+                place_rppd(cv, row, inst)
             elif d.kind == "inductor":
                 inductors.append(inst)
             elif d.kind != "bias_mirror":
@@ -412,34 +401,6 @@ def _stacks(sub) -> tuple[dict[str, Device], set[str]]:
             if a is not b and same and n == b.nodes[2] and use[n] == 2 and n not in sub.pins:
                 tops[a.name] = b
     return tops, {b.name for b in tops.values()}
-
-
-INPUT = "rfin"          # the RF input pin of both LNAs
-DEVICE_FAULTS = {"open_cascode_gate": "open_gate", "wrong_width": "wrong_width", "open_net": "open_net"}
-
-
-def _fault_targets(sub) -> dict[str, str]:
-    """Device fault -> the device that carries it, found by role: wrong_width the input
-    transistor (gate on INPUT), open_cascode_gate that transistor's cascode, open_net the
-    resistor on INPUT (the bias feed)."""
-    mos = [d for d in sub.devices if d.kind in ("sg13_lv_nmos", "sg13_lv_pmos") and d.nodes[1] == INPUT]
-    res = [d for d in sub.devices if d.kind == "rppd" and INPUT in d.nodes[:2]]
-    tops, _ = _stacks(sub)
-    out = {}
-    if len(mos) == 1:
-        out["wrong_width"] = mos[0].name
-        if mos[0].name in tops:
-            out["open_cascode_gate"] = tops[mos[0].name].name
-    if len(res) == 1:
-        out["open_net"] = res[0].name
-    return out
-
-
-def _device_fault(targets: dict[str, str], d: Device, k: int, fault: str | None) -> str | None:
-    """The planted fault instance k of device d carries (the first instance of its target)."""
-    if fault in DEVICE_FAULTS and k == 0 and targets.get(fault) == d.name:
-        return DEVICE_FAULTS[fault]
-    return None
 
 
 # Nets that carry the signal/bias current or the RF signal are routed heavy:
@@ -593,7 +554,7 @@ def _ends(b: Box, h: float) -> list[Box]:
     return [Box(b.x0, b.y0, b.x1, b.y0 + h), Box(b.x0, b.y1 - h, b.x1, b.y1)]
 
 
-def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None) -> None:
+def _route(cv: Canvas, sub, row: Row, inductors: list[Device]) -> None:
     degen = _degenerations(sub)           # source net -> spiral drawn under the row (no track)
     under = {d.name for d in degen.values()}
     low = [d for d in inductors if d.name.rsplit("_", 1)[0] in under]
@@ -682,7 +643,6 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device], fault: str | None
     channel = min(track_y[n] - max(track_w[n], TRACK_W) / 2 for n in nets)     # lowest track's bottom
     for d in low:
         _degeneration(cv, d, row, set(degen), (track_y, track_w), channel, y_floor)
-    _route_faults(cv, fault, track_y, span)
 
 
 GP_M5_W = 1.0          # Metal5 width of the local gp route (um)
@@ -743,19 +703,6 @@ def _track_pins(cv: Canvas, pins: list[str], terms: list[Term], track_y: dict, t
         x = (at or {}).get(net, xs[0] if xs else snap(sum(span[net]) / 2))
         h = track_w[net] / 2
         cv.pin(net, "TopMetal2", Box(x - h, track_y[net] - h, x + h, track_y[net] + h))
-
-
-def _route_faults(cv: Canvas, fault: str | None, track_y: dict, span: dict) -> None:
-    if fault == "short_net":          # TopMetal2 bridge between the out and vdd tracks
-        a, b = track_y["out"], track_y["vdd"]
-        x = max(span["out"][0], span["vdd"][0])    # a point both tracks reach
-        cv.rect("TopMetal2", Box(x - 1.0, min(a, b), x + 1.0, max(a, b)))
-    if fault == "spacing":            # two floating Metal3 pieces closer than the M3 space rule
-        y = track_y["vss"] + HEAVY_W / 2 + 2.0
-        x = span["vss"][0]
-        gap = snap(rule("Mn_b") / 2)
-        cv.rect("Metal3", Box(x, y, x + 2.0, y + 0.5))
-        cv.rect("Metal3", Box(x + 2.0 + gap, y, x + 4.0 + gap, y + 0.5))
 
 
 LAND_HALF = 2.5        # TopMetal1 landing half width about a heavy stub on its track (um)

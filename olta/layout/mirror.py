@@ -9,35 +9,20 @@ iref); each drain M2 strip taps the track of its net with a Via2. Gate bars of
 R/O units join the iref track, source bars the vdd track; dummies tie gate,
 drain and source to vdd. M4 spines collect the tracks of all rows. The array
 sits in an n-well with an n+ tie ring (vdd) and a p+ substrate guard ring (vss).
-
-Planted faults (MIRROR_FAULTS; olta.layout.blocks.FAULTS names the check that must
-catch each): rings left out or cut by a gap of ring_gap_um(), the pattern's centroid
-broken or a row-end dummy left out (its slot kept empty, so nothing else moves), and
-one output unit (the first of row 0) with its drain open or drawn one grid step off
-in W or L.
 """
 from dataclasses import dataclass
 
 from .. import OltaError
 from ..netlist import Device
 from .geom import Box, Canvas
-from .layers import GRID_UM, rule, snap
-from .mos import MosPorts, draw_mos, draw_tap_ring, mos_size
+from .layers import rule, snap
+from .mos import MosPorts, draw_mos, draw_tap_ring
 
 UNIT_GAP = 0.6        # Activ gap between neighbouring units (um)
 ROW_GAP = 0.6         # gap between rows' M1 bars (um)
 TRACK_W = 0.30        # M3 track width (um)
 SPINE_W = 0.50        # M4 spine width (um)
 RING_MARGIN = 0.6     # devices/wiring -> n-tie ring (um)
-EMPTY = "."           # pattern slot left empty (planted fault missing_dummy)
-UNIT_FAULTS = ("open_drain", "w_grid", "l_grid")     # carried by one output unit
-MIRROR_FAULTS = ("no_guard_ring", "guard_ring_gap", "nwell_ring_gap", "centroid", "missing_dummy",
-                 *UNIT_FAULTS)
-
-
-def ring_gap_um() -> float:
-    """Width of a planted ring gap (um): Act.a, the narrowest Activ a drawing can leave out."""
-    return rule("Act_a")
 
 
 @dataclass
@@ -48,9 +33,8 @@ class MirrorPorts:
     rows: list[str]
 
 
-def mirror_rows(devs: list[Device], fault: str | None = None) -> list[str]:
-    """Unit pattern, one string per row, from the netlist's m of MR, MO, MD (with a
-    planted pattern fault, if any)."""
+def mirror_rows(devs: list[Device]) -> list[str]:
+    """Unit pattern, one string per row, from the netlist's m of MR, MO, MD."""
     m = {d.name: int(d.params.get("m", 1)) for d in devs}
     if set(m) != {"MR", "MO", "MD"}:
         raise OltaError(f"bias_mirror needs MR, MO, MD; found {sorted(m)}")
@@ -65,64 +49,33 @@ def mirror_rows(devs: list[Device], fault: str | None = None) -> list[str]:
     for i in range(nr):
         core[start + i] = "R"
     base = "".join(["D"] + core + ["D"])
-    return _planted_pattern([base if k % 2 == 0 else base[::-1] for k in range(rows)], fault)
+    return [base if k % 2 == 0 else base[::-1] for k in range(rows)]
 
 
-def _planted_pattern(rows: list[str], fault: str | None) -> list[str]:
-    """centroid: row 0's first reference unit trades places with the output unit on its
-    left; missing_dummy: row 0's left-end dummy slot stays empty."""
-    r = rows[0]
-    if fault == "centroid":
-        i = r.index("R")
-        if i < 1 or r[i - 1] != "O":
-            raise OltaError(f"bias_mirror: no output unit left of the reference in row {r}")
-        rows[0] = r[:i - 1] + "RO" + r[i + 1:]
-    elif fault == "missing_dummy":
-        rows[0] = EMPTY + r[1:]
-    return rows
-
-
-def draw_bias_mirror(cv: Canvas, x: float, y: float, devs: list[Device], fault: str | None = None) -> MirrorPorts:
+def draw_bias_mirror(cv: Canvas, x: float, y: float, devs: list[Device]) -> MirrorPorts:
     unit = {d.name: d for d in devs}["MR"].params
     for name in ("MO", "MD"):
         p = {d.name: d for d in devs}[name].params
         if any(abs(p[k] - unit[k]) > 1e-12 for k in ("w", "l", "ng")):
             raise OltaError("bias_mirror: MR, MO, MD must use the same unit size")
     w, l, ng = unit["w"] * 1e6, unit["l"] * 1e6, int(unit["ng"])
-    rows = mirror_rows(devs, fault)
-    odd = rows[0].index("O") if fault in UNIT_FAULTS else None    # row 0's unit carrying the fault
+    rows = mirror_rows(devs)
     row_ports, y_row = [], y
-    for r, pattern in enumerate(rows):
-        ports = _draw_row(cv, x, y_row, pattern, w, l, ng, odd if r == 0 else None, fault)
+    for pattern in rows:
+        ports = _draw_row(cv, x, y_row, pattern, w, l, ng)
         row_ports.append((pattern, ports))
-        drawn = [p for p in ports if p]
-        y_row = snap(max(p.bbox.y1 for p in drawn) + ROW_GAP + (drawn[0].activ.y0 - drawn[0].source.y0))
-    return _wire_mirror(cv, row_ports, fault, odd)
+        y_row = snap(max(p.bbox.y1 for p in ports) + ROW_GAP + (ports[0].activ.y0 - ports[0].source.y0))
+    return _wire_mirror(cv, row_ports)
 
 
-def _draw_row(cv: Canvas, x: float, y: float, pattern: str, w: float, l: float, ng: int,
-              at: int | None = None, fault: str | None = None) -> list[MosPorts | None]:
-    """Units of one row left to right (None for an EMPTY slot); unit `at` carries `fault`
-    (l_grid: L one grid step longer, w_grid: its first finger one grid step wider)."""
+def _draw_row(cv: Canvas, x: float, y: float, pattern: str, w: float, l: float, ng: int) -> list[MosPorts]:
+    """Units of one row left to right, UNIT_GAP apart."""
     ports, xu = [], x
-    for k, unit in enumerate(pattern):
-        if unit == EMPTY:
-            ports.append(None)
-            xu = snap(xu + mos_size(w, l, ng)[0] + UNIT_GAP)
-            continue
-        p = draw_mos(cv, "p", xu, y, w, l + (GRID_UM if k == at and fault == "l_grid" else 0.0), ng)
-        if k == at and fault == "w_grid":
-            _widen_first_finger(cv, p)
+    for _ in pattern:
+        p = draw_mos(cv, "p", xu, y, w, l, ng)
         ports.append(p)
         xu = snap(p.activ.x1 + UNIT_GAP)
     return ports
-
-
-def _widen_first_finger(cv: Canvas, p: MosPorts) -> None:
-    """Activ one grid step taller over the first finger, the S/D on its left and its drain
-    up to the drain strip's middle: that finger's W (so the unit's) grows by one grid step."""
-    a = p.activ
-    cv.rect("Activ", Box(a.x0, a.y1, snap(p.drains[0].cx), a.y1 + GRID_UM))
 
 
 def _tracks(p: MosPorts) -> dict[str, float]:
@@ -134,49 +87,38 @@ def _tracks(p: MosPorts) -> dict[str, float]:
     return {net: snap(d.y0 + (k + 0.5) * pitch) for k, net in enumerate(("vdd", "iout", "iref"))}
 
 
-def _wire_mirror(cv: Canvas, row_ports, fault: str | None = None, odd: int | None = None) -> MirrorPorts:
-    drawn = [p for _, ps in row_ports for p in ps if p]
+def _wire_mirror(cv: Canvas, row_ports) -> MirrorPorts:
+    drawn = [p for _, ps in row_ports for p in ps]
     x_first = min(p.activ.x0 for p in drawn)
     x_last = max(p.activ.x1 for p in drawn)
     strap_l, strap_r = snap(x_first - 0.6), snap(x_last + 0.6)
     spine_x = {"vdd": snap(strap_l - 2.0), "iref": snap(strap_l - 1.0), "iout": snap(strap_r + 1.0)}
     ys = []
-    for r, (pattern, ports) in enumerate(row_ports):
-        open_at = odd if fault == "open_drain" and r == 0 else None
-        ys += _wire_row(cv, pattern, ports, strap_l, strap_r, spine_x, open_at)
+    for pattern, ports in row_ports:
+        ys += _wire_row(cv, pattern, ports, strap_l, strap_r, spine_x)
     core = Box(spine_x["vdd"] - SPINE_W, min(p.source.y0 for p in drawn),
                spine_x["iout"] + SPINE_W, max(p.gate.y1 for p in drawn))
-
-    def gap(ring_fault: str) -> float | None:
-        return ring_gap_um() if fault == ring_fault else None
-
-    ntap_outer = draw_tap_ring(cv, core.grow(RING_MARGIN), "n", gap("nwell_ring_gap"))
+    ntap_outer = draw_tap_ring(cv, core.grow(RING_MARGIN), "n")
     nwell = cv.rect("NWell", ntap_outer.grow(max(rule("NW_e"), rule("NW_c"))))
-    guard_outer = nwell.grow(rule("NW_f") + RING_MARGIN).grow(0.3)
-    if fault != "no_guard_ring":
-        guard_outer = draw_tap_ring(cv, nwell.grow(rule("NW_f") + RING_MARGIN), "p", gap("guard_ring_gap"))
+    guard_outer = draw_tap_ring(cv, nwell.grow(rule("NW_f") + RING_MARGIN), "p")
     pins = _spines(cv, spine_x, ys, core, ntap_outer, guard_outer)
     pins["vss"] = Box(guard_outer.x0, snap(guard_outer.y1 - 0.3), guard_outer.x1, guard_outer.y1)
     return MirrorPorts(pins, nwell, guard_outer, [p for p, _ in row_ports])
 
 
-def _wire_row(cv, pattern, ports, strap_l, strap_r, spine_x, open_at: int | None = None) -> list[tuple[str, float]]:
-    """Source bar, gate bar, dummy ties, drain taps and the three M3 tracks of one row;
-    unit `open_at` gets no drain taps (planted fault open_drain)."""
-    drawn = [p for p in ports if p]
-    tr = _tracks(drawn[0])
-    src_y0, src_y1 = drawn[0].source.y0, drawn[0].source.y1
+def _wire_row(cv, pattern, ports, strap_l, strap_r, spine_x) -> list[tuple[str, float]]:
+    """Source bar, gate bar, dummy ties, drain taps and the three M3 tracks of one row."""
+    tr = _tracks(ports[0])
+    src_y0, src_y1 = ports[0].source.y0, ports[0].source.y1
     cv.rect("Metal1", Box(strap_l, src_y0, strap_r, src_y1))          # vdd source bar
-    active = [p for k, p in zip(pattern, ports) if k not in "D" + EMPTY]
+    active = [p for k, p in zip(pattern, ports) if k != "D"]
     cv.rect("Metal1", Box(active[0].gate.x0, active[0].gate.y0, active[-1].gate.x1, active[0].gate.y1))
     for side, k in (("l", 0), ("r", -1)):
         if pattern[k] == "D":
             _tie_dummy(cv, ports[k], strap_l if side == "l" else strap_r, side)
-    for i, (k, p) in enumerate(zip(pattern, ports)):
-        if k == EMPTY:
-            continue
+    for k, p in zip(pattern, ports):
         net = {"R": "iref", "O": "iout", "D": "vdd"}[k]
-        for d in p.drains if i != open_at else ():
+        for d in p.drains:
             cv.via_array("Via2", Box(d.x0, tr[net] - TRACK_W / 2, d.x1, tr[net] + TRACK_W / 2))
         if k != "D":
             _gate_and_source_taps(cv, p, tr)

@@ -163,20 +163,15 @@ def tap_width() -> float:
     return snap_up(rule("Cnt_a") + 2 * rule("Cnt_c"))
 
 
-def draw_tap_ring(cv: Canvas, inner: Box, kind: str, gap_um: float | None = None) -> Box:
+def draw_tap_ring(cv: Canvas, inner: Box, kind: str) -> Box:
     """Tap ring whose Activ inner edge is `inner`. kind 'p' = substrate tie
     (p+ in PWell, pSD), 'n' = n-well tie (n+ Activ; caller draws the NWell).
-    Returns the outer Activ box. M1 covers the ring; contacts on all four sides.
-    gap_um (planted fault only): the bottom side's Activ and contacts are cut by a gap of
-    this width at its middle (Metal1 and implant stay whole: a diffusion gap only)."""
+    Returns the outer Activ box. M1 covers the ring; contacts on all four sides."""
     t = tap_width()
     outer = inner.grow(t)
     sides = [Box(outer.x0, outer.y0, outer.x1, inner.y0), Box(outer.x0, inner.y1, outer.x1, outer.y1),
              Box(outer.x0, inner.y0, inner.x0, inner.y1), Box(inner.x1, inner.y0, outer.x1, inner.y1)]
     for i, s in enumerate(sides):
-        if i == 0 and gap_um:
-            _gapped_side(cv, s, gap_um)
-            continue
         cv.rect("Activ", s)
         cv.rect("Metal1", s)
         cb = s if i < 2 else Box(s.x0, s.y0 + rule("Cnt_b1"), s.x1, s.y1 - rule("Cnt_b1"))
@@ -186,13 +181,3 @@ def draw_tap_ring(cv: Canvas, inner: Box, kind: str, gap_um: float | None = None
         for s in sides:
             cv.rect("pSD", s.grow(e))
     return outer
-
-
-def _gapped_side(cv: Canvas, s: Box, gap_um: float) -> None:
-    """A horizontal ring side whose Activ is cut by `gap_um` at its middle (planted fault)."""
-    x0 = snap(s.cx - gap_um / 2)
-    x1 = snap(x0 + gap_um)
-    cv.rect("Metal1", s)
-    for piece in (Box(s.x0, s.y0, x0, s.y1), Box(x1, s.y0, s.x1, s.y1)):
-        cv.rect("Activ", piece)
-        cv.via_array("Cont", piece, enc=rule("Cnt_c"))

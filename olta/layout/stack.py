@@ -36,16 +36,11 @@ class StackTerms:
     src_bus: Box | None = None                  # A source bus (Metal1..Metal3 plate, um)
 
 
-def _row(cv: Canvas, kind: str, x: float, y: float, d: Device, m: int, wrong: bool) -> list[MosPorts]:
-    """m instances top-aligned at Activ top y + ah; instance 0 at 0.8 w if `wrong`."""
+def _row(cv: Canvas, kind: str, x: float, y: float, d: Device, m: int) -> list[MosPorts]:
+    """m instances side by side from (x, y), INST_GAP apart."""
     w, l, ng = d.params["w"] * 1e6, d.params["l"] * 1e6, int(d.params["ng"])
-    aw, ah = mos_size(w, l, ng)
-    out = []
-    for i in range(m):
-        wi = w * (0.8 if wrong and i == 0 else 1.0)
-        hi = mos_size(wi, l, ng)[1]
-        out.append(draw_mos(cv, kind, snap(x + i * (aw + INST_GAP)), snap(y + ah - hi), wi, l, ng, slim=True))
-    return out
+    aw = mos_size(w, l, ng)[0]
+    return [draw_mos(cv, kind, snap(x + i * (aw + INST_GAP)), snap(y), w, l, ng, slim=True) for i in range(m)]
 
 
 def _dbars(cv: Canvas, ps: list[MosPorts]) -> list[Box]:
@@ -92,13 +87,13 @@ def _src_offset(kind: str, d: Device) -> float:
 
 
 def draw_stack(cv: Canvas, kind: str, x: float, y: float, a: Device, b: Device, m: int,
-               fault: str | None, lean: bool = False) -> StackTerms:
+               lean: bool = False) -> StackTerms:
     """A (bottom) and B (top) with m instances each; (x, y) = lower-left of the
-    A source bus. fault: 'wrong_width' (A instance 0 at 0.8 w), 'open_gate' (no B gate pad).
+    A source bus.
     lean: B drain bus on Metal3 only (_drain_bus), B gate bus on Metal1 only."""
     src_off = _src_offset(kind, a)
     ya = snap(y + SRC_H + src_off)
-    pa = _row(cv, kind, x, ya, a, m, fault == "wrong_width")
+    pa = _row(cv, kind, x, ya, a, m)
     ax0, ax1 = pa[0].activ.x0, pa[-1].activ.x1
     # A source bus: plate below the joined source bars, pad on its left end
     sb = min(p.source.y0 for p in pa)
@@ -112,7 +107,7 @@ def draw_stack(cv: Canvas, kind: str, x: float, y: float, a: Device, b: Device, 
     g_pad = cv.stack(Box(ga.x0, ga.y0, ga.x0 + PAD, ga.y1), "Metal2", "Metal4")
     # B above: its source bar sits LAND_H + BUS_GAP above A's gate bus
     yb = snap(ga.y1 + BUS_GAP + LAND_H + src_off)
-    pb = _row(cv, kind, x, yb, b, m, False)
+    pb = _row(cv, kind, x, yb, b, m)
     land = cv.rect("Metal1", Box(ax0, snap(ga.y1 + BUS_GAP), ax1, min(p.source.y0 for p in pb)))
     for p, d in zip(pa, _dbars(cv, pa)):       # Metal2/3 only at the straps: little C to the gate bus
         sx0, sx1 = snap(p.activ.cx - STRAP_W / 2), snap(p.activ.cx + STRAP_W / 2)
@@ -125,9 +120,7 @@ def draw_stack(cv: Canvas, kind: str, x: float, y: float, a: Device, b: Device, 
     gb = _gate_bus(cv, pb, pb[0].activ.x0, snap(ax1 + PAD + 0.4), m2=not lean)
     gb_pad = cv.stack(Box(gb.x1 - PAD, gb.y0, gb.x1, gb.y1), "Metal2" if not lean else "Metal1", "Metal4")
     dn, gn, sn, bn = a.nodes
-    terms = [(sn, src_pad, None), (gn, g_pad, None), (b.nodes[0], d_pad, None)]
-    if fault != "open_gate":
-        terms.append((b.nodes[1], gb_pad, None))
+    terms = [(sn, src_pad, None), (gn, g_pad, None), (b.nodes[0], d_pad, None), (b.nodes[1], gb_pad, None)]
     inner = Box(bus.x0, bus.y0, gb.x1, gb.y1).grow(1.0)
     ring = draw_tap_ring(cv, inner, "p" if kind == "n" else "n")
     outer = cv.rect("NWell", ring.grow(max(rule("NW_e"), rule("NW_c")))) if kind == "p" \

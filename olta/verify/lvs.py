@@ -5,7 +5,10 @@ the .lvsdb (klayout.db.LayoutVsSchematic), the comparison's log in it and the ki
 verdict, each finding with its kind (LvsResult.kinds); any finding fails:
   xref  a circuit, net, device, pin or subcircuit pair that is not a match;
   pin   a schematic pin with no layout pin: a missing pin label leaves the pin pair
-        "Match" with its layout side empty, so the status alone misses it;
+        "Match" with its layout side empty, so the status alone misses it; and a declared port
+        with no label in the layout's top cell, read from the GDS itself: the kit passed the
+        mirror with its vss label removed (its vss, the guard ring, has no device in the
+        schematic, so the comparison has nothing to pair), issue 25;
   port  an error the deck's strict port mode (flag_missing_ports: success = compare &&
         flag_missing_ports) writes into the comparison's log, which the Python API does not
         expose: read from the .lvsdb text (LvsResult.port_errors). E.g. "Port mismatch
@@ -13,6 +16,12 @@ verdict, each finding with its kind (LvsResult.kinds); any finding fails:
         block net its lead lands on (so the spirals are cells of their own,
         olta.layout.passive.place_inductor); a missing pin label shows here too
         ("Port mismatch '$3' vs. 'IOUT'") besides its pin finding;
+  order the block's port order (its datasheet's pins, olta.spec.port_order) differs from the
+        .SUBCKT line of the CDL that LVS reads, from a sub-block's own .subckt line, or from the
+        order the layout records on its pin labels (PORT_ORDER_ATTR): the kit pairs top-level
+        pins by name, so two swapped ports pass it while every user of the block, connecting by
+        position, is miswired (a probe in issue 25: the mirror with iref and iout swapped
+        passed the kit LVS, alone and inside CS-LD);
   kit   the kit's own verdict (run_lvs.py's, from the same log signatures: "Congratulations!
         Netlists match." / "ERROR : Netlists don't match") is not a match, whatever else
         was read: the kit saying FAIL is never a pass here;
@@ -37,12 +46,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import BUILD, OltaError
-from ..layout.layers import GRID_UM
-from ..netlist import Device, parse
+from ..layout.layers import GRID_UM, LABEL_DT, PORT_ORDER_ATTR
+from ..netlist import SUBBLOCKS, Device, parse
 from ..pdk import kit_runner
 from .cdl import MOS_MODELS, drawn_mos_width_m, flatten, is_null_device, write_cdl
 
-KINDS = ("xref", "pin", "port", "kit", "size")     # LvsResult.kinds, each a failing finding
+KINDS = ("xref", "pin", "port", "order", "kit", "size")     # LvsResult.kinds, each a failing finding
 KIT_MOS_REL_TOL = 3e-6     # probed once (above): a relative W or L error this large failed the kit LVS
 LOG_ERROR = re.compile(r"M\(E B\('((?:[^'\\]|\\.)*)'\)\)")    # short-form .lvsdb error entry
 KIT_PASS = "Congratulations! Netlists match."     # the kit's run_lvs.py reads its verdict from these
@@ -56,7 +65,7 @@ class LvsResult:
     run_dir: Path
     match: bool = False
     problems: list[str] = field(default_factory=list)
-    kinds: set[str] = field(default_factory=set)      # xref, pin, port, kit, size
+    kinds: set[str] = field(default_factory=set)      # KINDS
     port_errors: list[str] = field(default_factory=list)   # the kit's strict-port log errors (port findings)
     kit_status: str = "UNKNOWN"                        # the kit's own verdict: PASS, FAIL or UNKNOWN
     seconds: float = 0.0
@@ -94,15 +103,18 @@ def _name(obj) -> str:
 def read_findings(lvsdb: Path) -> list[tuple[str, str]]:
     """(kind, message) of every finding in a KLayout LVS database; none = a match."""
     import klayout.db as kdb
+    if not Path(lvsdb).read_text().strip():
+        raise OltaError(f"{lvsdb}: empty LVS database (the comparison did not run)")
     lvs = kdb.LayoutVsSchematic()
-    lvs.read(str(lvsdb))
+    try:
+        lvs.read(str(lvsdb))
+    except RuntimeError as e:          # a truncated or garbled database: the check did not run
+        raise OltaError(f"{lvsdb}: garbled LVS database ({str(e).splitlines()[0]})") from None
     xref = lvs.xref()
-    if xref is None:
-        return [("xref", "no cross-reference in lvsdb (comparison did not run)")]
-    out: list[tuple[str, str]] = []
-    pairs = list(xref.each_circuit_pair())
+    pairs = list(xref.each_circuit_pair()) if xref is not None else []
     if not pairs:
-        out.append(("xref", "no circuit pairs"))
+        raise OltaError(f"{lvsdb}: no cross-reference in the LVS database (the comparison did not run)")
+    out: list[tuple[str, str]] = []
     for cp in pairs:
         cname = f"{_name(cp.first())}/{_name(cp.second())}"
         if not _status_ok(cp.status()):
@@ -164,11 +176,74 @@ def run(gds: Path, block: str, run_dir: Path | None = None, params: dict | None 
     cdl = write_cdl(block, run_dir / f"{block}.cdl", params)
     res = run_with_cdl(gds, block, cdl, run_dir)
     sub = parse(block, params=(params or {}).get(block))
-    for msg in mos_resolution(flatten(sub, params)):
+    found = [("size", m) for m in mos_resolution(flatten(sub, params))] + interface_findings(gds, block, cdl)
+    for kind, msg in found:
         res.match = False
-        res.kinds.add("size")
+        res.kinds.add(kind)
         res.problems.append(msg)
     return res
+
+
+def cdl_port_order(cdl: Path, block: str) -> list[str]:
+    """Ports of the CDL's `.SUBCKT <block>` line, in order."""
+    for ln in Path(cdl).read_text().splitlines():
+        tok = ln.split()
+        if len(tok) >= 2 and tok[0].upper() == ".SUBCKT" and tok[1] == block:
+            return tok[2:]
+    raise OltaError(f"{cdl}: no .SUBCKT {block} line")
+
+
+def top_labels(gds: Path, block: str) -> list[tuple[str, str | None]]:
+    """(text, recorded port order or None) of every label on a label datatype (LABEL_DT) in the
+    top cell: the net names LVS reads and the order the layout records on them (PORT_ORDER_ATTR)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise OltaError(f"{gds}: not a readable GDS ({str(e).splitlines()[0]})") from None
+    top = ly.cell(block)
+    if top is None:
+        raise OltaError(f"{gds}: no cell {block}")
+    out = []
+    for li in ly.layer_indexes():
+        if ly.get_info(li).datatype == LABEL_DT:
+            for s in top.shapes(li).each(kdb.Shapes.STexts):
+                v = s.property(PORT_ORDER_ATTR)
+                out.append((s.text_string, None if v is None else str(v)))
+    return out
+
+
+def layout_port_orders(labels: list[tuple[str, str | None]]) -> list[list[str]]:
+    """The distinct port orders the labels record, in the order first seen; [] if none does."""
+    seen: list[list[str]] = []
+    for _, v in labels:
+        if v is not None and v.split() not in seen:
+            seen.append(v.split())
+    return seen
+
+
+def interface_findings(gds: Path, block: str, cdl: Path) -> list[tuple[str, str]]:
+    """('order', message) for each place whose port order differs from the block's declared one
+    (the CDL's .SUBCKT line, each sub-block's .subckt line, the layout's pin labels), and ('pin',
+    message) for each declared port with no label in the layout's top cell."""
+    from ..spec import port_order
+    want = port_order(block)
+    labels = top_labels(gds, block)
+    named = {text for text, _ in labels}
+    pins = [("pin", f"{block}: port {p} has no label in the layout's top cell") for p in want if p not in named]
+    out = []
+    if (got := cdl_port_order(cdl, block)) != want:
+        out.append(f"{block}: the CDL's .SUBCKT line has ports {' '.join(got)}; its datasheet declares {' '.join(want)}")
+    for sb in SUBBLOCKS[block]:
+        if (got := parse(sb).pins) != (sb_want := port_order(sb)):
+            out.append(f"sub-block {sb}: its .subckt line has ports {' '.join(got)}; its datasheet declares "
+                       f"{' '.join(sb_want)}")
+    if (drawn := layout_port_orders(labels)) != [want]:
+        shown = " | ".join(" ".join(o) for o in drawn) or "none"
+        out.append(f"{block}: the layout's pin labels record the port order {shown}; its datasheet declares "
+                   f"{' '.join(want)}")
+    return [("order", m) for m in out] + pins
 
 
 def run_with_cdl(gds: Path, block: str, cdl: Path, run_dir: Path) -> LvsResult:
@@ -180,12 +255,12 @@ def run_with_cdl(gds: Path, block: str, cdl: Path, run_dir: Path) -> LvsResult:
     (run_dir / "run_lvs.out").write_text(log)
     res = LvsResult(block, Path(gds), run_dir, seconds=time.time() - t0, kit_status=kit_status(log))
     dbs = sorted(run_dir.glob("*.lvsdb"))
-    if not dbs:
-        res.kinds = {"kit"}
-        res.problems = [f"LVS wrote no .lvsdb (exit {proc.returncode}); see {run_dir}/run_lvs.out"]
-        return res
+    if proc.returncode or len(dbs) != 1:   # the runner exits 0 on a mismatch: anything else did not run
+        raise OltaError(f"LVS of {block} did not run: runner exit {proc.returncode}, {len(dbs)} .lvsdb "
+                        f"written (1 expected); see {run_dir}/run_lvs.out")
+    found = read_findings(dbs[0])           # first: a garbled database is named as such
     res.port_errors = log_errors(dbs[0])
-    found = read_findings(dbs[0]) + port_findings(res.port_errors)
+    found += port_findings(res.port_errors)
     if res.kit_status != "PASS":
         found.append(("kit", f"the kit's LVS verdict is {res.kit_status} (see {run_dir}/run_lvs.out)"))
     res.match, res.problems, res.kinds = not found, [m for _, m in found], {k for k, _ in found}

@@ -7,7 +7,7 @@ API
                                 reduced netlist build/pex/<block>/<block>_red.sp (what the benches get)
   netlist_for(block) -> str     that netlist, for olta.benches.Setup(dut_netlist=...)
   full_netlist_for(block) -> str  the converted netlist before olta's reduction (<block>_ext.sp)
-  extract(gds, block, run_dir) -> Extraction   the same for any GDS (planted faults)
+  extract(gds, block, run_dir) -> Extraction   the same for any GDS (a planted fault's copy)
 
 Stages: cut -> kpex -> kpex's own reduction (0.1 ps TICER) -> inductor match and kit LVS ->
 conversion (olta.verify.pexnet: fingers merged into drawn instances; the "full" netlist) ->
@@ -121,10 +121,8 @@ def _lvs_inductor_cell(gds: Path, cell: str, dev: Device, run_dir: Path) -> tupl
     cdl = run_dir / f"{cell}.cdl"
     cdl.write_text(f".SUBCKT {cell} LA LB\n"
                    f"{element_line(Device('1', 'inductor', ['LA', 'LB', 'sub'], dev.params))}\n.ENDS {cell}\n")
-    res = lvs.run_with_cdl(gds, cell, cdl, run_dir)
+    res = lvs.run_with_cdl(gds, cell, cdl, run_dir)      # one .lvsdb or OltaError
     dbs = sorted(run_dir.glob("*.lvsdb"))
-    if not dbs:
-        raise OltaError(f"inductor LVS wrote no lvsdb: {res.summary}")
     l2n = kdb.LayoutVsSchematic()
     l2n.read(str(dbs[0]))
     devs = [d for c in l2n.netlist().each_circuit() for d in c.each_device()
