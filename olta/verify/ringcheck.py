@@ -57,10 +57,24 @@ class RingResult:
                 f"centroids ref {self.centroid_ref} out {self.centroid_out} um)")
 
 
+def _read(gds: Path):
+    """The layout in `gds`; a missing, unreadable or truncated file is one OltaError line
+    (KLayout's reader raises RuntimeError for each)."""
+    import klayout.db as kdb
+    if not gds.is_file():
+        raise OltaError(f"ring check: GDS not found: {gds}")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        why = (str(e).splitlines() or ["unreadable"])[0]
+        raise OltaError(f"ring check: {gds} is not a readable GDS: {why}") from None
+    return ly
+
+
 def _extract(gds: Path, top: str):
     import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(gds))
+    ly = _read(gds)
     cell = ly.cell(top)
     if cell is None:
         raise OltaError(f"{gds}: no cell {top}")
