@@ -98,11 +98,12 @@ def block_pins(block: str) -> list[str]:
 
 
 def plain(check: str, finding: str | None = None) -> list[tuple[str, str, str, str | None]]:
-    """(block, fault name, finding, arg) of every fault the check must catch (with that finding,
-    if given), on every block it is planted in (and every pin, for a fault planted once per pin)."""
+    """(block, fault name, finding, arg) of every layout-drawing fault (layout, netlist and gds
+    kinds; a cdl script's cases are its test's own) the check must catch (with that finding, if
+    given), on every block it is planted in (and every pin, for a fault planted once per pin)."""
     out = []
     for f in all_faults():
-        if f.check != check or finding not in (None, f.finding):
+        if f.kind == "cdl" or f.check != check or finding not in (None, f.finding):
             continue
         for b in f.blocks:
             for a in (block_pins(b) if f.each == "pin" else [None]):

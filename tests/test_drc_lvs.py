@@ -188,10 +188,68 @@ def test_drc_batch_frames_apart_and_markers_attributed(tmp_path):
         drc.markers_by_frame(db_with(inside_b, cell_name="c~x"), frames)
 
 
+# (block, CDL element, device kind) whose sizes the tolerance cases change: each block's key MOS
+# (W and L), and on CS-LD one MIM, one rppd and the tank spiral (every kind LVS compares)
+TOL_DEVICES = (("bias_mirror", "MMO", "mos"), ("cs_ld", "MM1", "mos"), ("cr_lm", "MMN", "mos"),
+               ("cs_ld", "CCEX", "cap_cmim"), ("cs_ld", "RRB", "rppd"), ("cs_ld", "LLD", "inductor"))
+TOL_STEPS = ((1.5, False), (-1.5, False), (0.5, True), (-0.5, True))   # x tolerance -> must match?
+
+
+def _tolerance_cases() -> list[tuple]:
+    """(block, element, parameter, change, must match) for every parameter of each TOL_DEVICES
+    kind: its value times 1 +/- 1.5 and 1 +/- 0.5 tolerances, an integer moved by one either way."""
+    out = []
+    for block, dev, kind in TOL_DEVICES:
+        for (k, param), tol in lvs.LVS_REL_TOL.items():
+            out += [(block, dev, param, f"x{1 + n * tol:.12g}", ok) for n, ok in TOL_STEPS if k == kind]
+        out += [(block, dev, param, step, False) for k, param in sorted(lvs.LVS_EXACT) if k == kind
+                for step in ("+1", "-1")]
+    return out
+
+
+TOL_CASES = _tolerance_cases()
+
+
+@pytest.fixture(scope="module")
+def tolerance_runs(tmp_path_factory):
+    """The kit LVS of each block's layout against a copy of its CDL with one device's size changed
+    (tests/faults/cdl/scale_param.py), every case of TOL_CASES side by side: case -> LvsResult."""
+    from concurrent.futures import ThreadPoolExecutor
+    from olta.verify.cdl import write_cdl
+    d = tmp_path_factory.mktemp("tolerance")
+    blocks = sorted({c[0] for c in TOL_CASES})
+    gds = {b: build(b, d / b) for b in blocks}
+    cdl = {b: write_cdl(b, d / b / f"{b}.cdl") for b in blocks}
+    fault = planted.by_name("scale_param")
+
+    def one(i_case):
+        i, (block, dev, param, change, _) = i_case
+        run = d / f"run{i}"
+        bad = planted.run_script(fault, cdl[block], run / f"{block}.cdl", dev, param, change)
+        return TOL_CASES[i], lvs.run_with_cdl(gds[block], block, bad, run / "lvs")
+
+    for i in range(len(TOL_CASES)):
+        (d / f"run{i}").mkdir()
+    with ThreadPoolExecutor(max(1, JOBS)) as ex:
+        return dict(ex.map(one, enumerate(TOL_CASES)))
+
+
+@pytest.mark.parametrize("case", TOL_CASES, ids=[f"{b}-{e}-{p}{c}" for b, e, p, c, _ in TOL_CASES])
+def test_lvs_fails_w_or_l_just_past_tolerance(case, tolerance_runs):
+    """One device's W or L (each block's key MOS; and every size parameter of a MIM, an rppd and
+    the spiral on CS-LD) in a copy of the CDL at 1.5 times the LVS setup's stated tolerance
+    (lvs.LVS_REL_TOL), on either side: LVS fails it on a device mismatch. At half the tolerance
+    it matches (so the stated tolerance is the setup's, not a loose bound); an integer (rppd B,
+    spiral NR_R) moved by one fails."""
+    block, dev, param, change, ok = case
+    r = tolerance_runs[case]
+    assert r.match is ok and (ok or "xref" in r.kinds), f"{dev} {param} {change}: {r.summary}"
+
+
 def test_kit_tolerance_below_one_grid_step_for_every_device():
-    """The kit compares MOS W/L with a relative tolerance (measured < lvs.KIT_MOS_REL_TOL):
-    one grid step is caught on all drawn devices, and a device so big that it would not be
-    is flagged (size) rather than passed."""
+    """The kit compares MOS W/L with a relative tolerance (lvs.KIT_MOS_REL_TOL, held just past and
+    at half above): one grid step is caught on all drawn devices, and a device so big that it
+    would not be is flagged (size) rather than passed."""
     for block in BUILDERS:
         assert lvs.mos_resolution(flatten(parse(block))) == [], block
     limit_m = GRID_UM * 1e-6 / lvs.KIT_MOS_REL_TOL

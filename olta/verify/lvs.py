@@ -25,18 +25,24 @@ verdict, each finding with its kind (LvsResult.kinds); any finding fails:
   kit   the kit's own verdict (run_lvs.py's, from the same log signatures: "Congratulations!
         Netlists match." / "ERROR : Netlists don't match") is not a match, whatever else
         was read: the kit saying FAIL is never a pass here;
-  size  a MOS whose drawn W or L is so large that the kit's compare tolerance would let a
+  size  a MOS whose drawn W or L is so large that the setup's compare tolerance would let a
         one-grid-step error pass (never for the present sizes; see below).
 A layout pin with no schematic pin is not a finding in itself (KLayout pairs it with
 nothing, and the kit's port check passes it).
-MOS sizes: the kit deck compares W and L with KLayout's default relative tolerance (no
-tolerance of its own for MOS; custom_devices.lvs sets 5 % for inductors, 1 % for diodes).
-A probe in an earlier session (bias_mirror, MO's W or L in the CDL scaled by 1 + r; no test
-or recorded command repeats it) found r = 1e-6 still matching and r = 3e-6 not; no test yet
-sits just past this tolerance (unmet.yaml, fault/lvs/w_or_l_past_tolerance). If that holds,
-one grid step is caught while it is more than KIT_MOS_REL_TOL of the device's (combined) W
-and of its L, i.e. for W and L below GRID_UM / KIT_MOS_REL_TOL (1.7 mm), which
-mos_resolution checks for every device of the CDL.
+Compare tolerances of the LVS setup (the kit deck, as this step runs it), LVS_REL_TOL: every
+parameter the CDL writes is compared. The deck sets its own tolerance only for the spiral
+(custom_devices.lvs: 5 % on w, s, d); every other parameter keeps KLayout's default relative
+tolerance of 1e-6, the MIM through its area and perimeter (the kit compares A and P, not W and
+L, so a MIM drawn with W and L exchanged would match: the same capacitor), integers (rppd B, spiral
+NR_R) exactly. Measured in issue 25 by a bisection from a run folder (312 kit LVS runs of
+run_with_cdl on copies of each block's CDL with one number scaled by 1 + r; the script was not
+kept): r = +/-0.99e-6 matched and +/-1.01e-6 failed on MOS W and L (2 um to 140 um, L 0.13 and
+1 um), MIM W and L and rppd W and L; the spiral's edge sits at 5 % of the mean of the two values
+(W +5.06 % matched, +5.13 % failed). CI holds every kind at half and at 1.5 times its tolerance,
+on each side (tests/test_drc_lvs.py -k tolerance: a copy of the CDL, one device scaled by
+tests/faults/cdl/scale_param.py). One grid step is caught while it is more than the MOS
+tolerance of the device's (combined) W and of its L, i.e. for W and L below GRID_UM /
+KIT_MOS_REL_TOL (5 mm), which mos_resolution checks for every device of the CDL.
 """
 import re
 import subprocess
@@ -52,7 +58,12 @@ from ..pdk import kit_runner
 from .cdl import MOS_MODELS, drawn_mos_width_m, flatten, is_null_device, write_cdl
 
 KINDS = ("xref", "pin", "port", "order", "kit", "size")     # LvsResult.kinds, each a failing finding
-KIT_MOS_REL_TOL = 3e-6     # probed once (above): a relative W or L error this large failed the kit LVS
+# (device kind, CDL parameter) -> relative tolerance of the LVS setup's compare (docstring)
+LVS_REL_TOL = {("mos", "W"): 1e-6, ("mos", "L"): 1e-6, ("cap_cmim", "W"): 1e-6, ("cap_cmim", "L"): 1e-6,
+               ("rppd", "W"): 1e-6, ("rppd", "L"): 1e-6,
+               ("inductor", "W"): 0.05, ("inductor", "S"): 0.05, ("inductor", "D"): 0.05}
+LVS_EXACT = {("rppd", "B"), ("inductor", "NR_R")}      # integers: any step fails
+KIT_MOS_REL_TOL = LVS_REL_TOL[("mos", "W")]
 LOG_ERROR = re.compile(r"M\(E B\('((?:[^'\\]|\\.)*)'\)\)")    # short-form .lvsdb error entry
 KIT_PASS = "Congratulations! Netlists match."     # the kit's run_lvs.py reads its verdict from these
 KIT_FAIL = "ERROR : Netlists don't match"
