@@ -62,10 +62,8 @@ Every figure below names the run that made it; the generated documents
   `0c47fab`). All listed.
 - **The one list has two sections** ([`unmet.yaml`](unmet.yaml)): `not_met` (the figures above)
   and `not_built`, what the brief asks for and is not built or not shown yet: the programmable
-  bias trim and the shared bias tile (next release), density and fill on a finished tile (every
-  DRC run passes `--no_density`), CR-LM's opened cascode gate against the gain row (caught by
-  LVS only; CS-LD's is extracted and fails the gain row in `tests/test_pex.py`), and LVS failing
-  alone on two ports swapped in the `.subckt` line and on one W or L just past its tolerance.
+  bias trim and the shared bias tile (next release) and density and fill on a finished tile
+  (every DRC run passes `--no_density`).
   `.ci/run` prints both sections; `olta release` refuses while either holds an entry.
 - **Layout:** all three blocks DRC clean (the kit's deck, no density), LVS matched in the kit's
   strict port mode, and the ring/centroid/dummy check passes (`make` at `9395d94`;
@@ -75,7 +73,7 @@ Every figure below names the run that made it; the generated documents
 
 ### Gates: what is held and what is not yet
 
-Read from the tests on this commit (issue 23). "Just past": a case one resolution step (or one
+Read from the tests on this commit (issue 23; the DRC, LVS and ring rows issue 25). "Just past": a case one resolution step (or one
 grid step) past the limit on each side; "garbled": a test that removes or garbles the input;
 "one of many": one item failing just past while the rest pass; "min/max": a test on unequal
 inputs, in both orders, where the gate judges a worst value.
@@ -97,11 +95,12 @@ inputs, in both orders, where the gate judges a worst value.
 | ranking's worst-FOM corner and verdict | no | no | no | no |
 | report's worst columns | no | no | no | no |
 | datasheet and params schemas, netlist parser | partial | yes | yes | n.a. |
-| DRC marker count | yes (0 passes, 1 fails) | a marker outside every layout of a batch run, or in an unknown cell, is undecided and fails (`test_drc_batch_frames_apart_and_markers_attributed`) | yes: one marker in one layout while the three blocks of the same run pass | n.a. |
+| DRC marker count | yes (0 passes, 1 fails) | yes: a marker outside every layout of a batch run, or in an unknown cell, is undecided; a run that did not finish (a table file removed from a copy of the kit's deck, a report missing, empty, garbled or unmerged, a log not closed, an error line, an exit code other than the verdict's) fails in one line (`test_cannot_run.py`) | yes: one marker in one layout while the three blocks of the same run pass | n.a. |
 | reduced against full extracted netlist (`pexreduce.agreement`) | yes, every figure, both sides, 0.9 and 1.1 of its tolerance (`test_reduce.py`) | yes (figure missing, NaN, None, text; a unit with no tolerance) | yes (one figure past, the rest equal) | n.a. |
 | documented coverage (`flow.coverage_gaps`, `olta report`) | one result missing, one corner in the short form, per view | a corner with no form | yes (one of 45) | n.a. |
-| LVS | W/L one grid step (far past the tolerance); no swapped ports | partial | yes | partial |
-| ring, centroid, dummy check | yes (rings, centroid), dummy partial | partial | yes | n.a. |
+| LVS | yes: each block's key MOS W and L, a MIM, an rppd and the spiral at 1.5 and 0.5 times the stated tolerance, either way; one grid step drawn off; two ports swapped (order) | yes: runner exit, no, empty, garbled or truncated `.lvsdb` (`test_drc_lvs.py`) | yes: one pin's label of many, on every block | partial |
+| kpex's netlist read (`pex.check_extracted`) | n.a. | yes: no R, no C, an unparsable line, text after `.ENDS`, truncated, binary, missing (`test_cannot_run.py`) | n.a. | n.a. |
+| ring, centroid, dummy check | yes (rings cut by one grid step, centroid), dummy at each row end | yes: a missing, random, truncated or empty GDS (`test_cannot_run.py`) | yes | n.a. |
 | tools (`.ci/check-tools`) | yes (versions on each side) | yes | yes | n.a. |
 | each figure against an independent simulation | not built (issue 29) | | | |
 
@@ -216,18 +215,47 @@ garbled-input case and their one-item-of-many case, and which do not yet, is the
   and inside each LNA), `olta lvs` the kit LVS (a circuit, net, device or pin pair not matched,
   a schematic pin with no layout pin, or the kit's own strict-port failure fails); both, and
   the extraction, read the layout drawn now from the one source (`layout.blocks.current`),
-  never a GDS left on disk. Planted faults are listed as data (`layout.blocks.FAULTS[block][fault] =
-  (check, finding)`) and the tests are generated from it; the layout generators still draw
-  them through a `fault=` switch, not as patches on a copy (issue 25): the p+ guard ring or the n-well tie
-  ring with one gap of the minimum Activ width, a reference unit swapped with an output unit
-  (centroid), one dummy missing, an open drain, one unit one grid step (5 nm) off in W or in L,
-  a missing pin label (mirror); an open cascode gate, a short, an open, a wrong width, a
-  spacing violation and the mirror's ring, centroid and dummy faults inside each LNA. The
-  centroid check passes at its tolerance minus one grid step and fails at plus one, along x
-  and y. The kit LVS compares MOS W and L with KLayout's default relative tolerance: a probe in
-  an earlier session (no test or recorded command repeats it) saw 1e-6 match and 3e-6 fail;
-  `verify.lvs.mos_resolution` holds every device to that figure. No case yet sits just past the
-  tolerance, and none swaps two ports (both in `unmet.yaml`, not_built).
+  never a GDS left on disk. LVS also holds the block's **port order**: the datasheet's `pins`
+  (CACE style, in `.subckt` order) are the block's interface; the layout records the order it
+  was drawn for on every pin label (GDS property 1), and `verify.lvs` compares the CDL's
+  `.SUBCKT` line, each sub-block's `.subckt` line and the layout's record with it (finding
+  `order`), and finds every declared port's label in the top cell (finding `pin`): the kit
+  pairs top-level pins by name, so it passed two swapped ports and the mirror with its `vss`
+  label removed. A check that cannot run fails in one line: the kit DRC counts only a run that
+  finished (the runner's exit 0 or 1 as its verdict, every report of our options closed its
+  log, the merged report loads and holds categories, no error line), LVS only one `.lvsdb`
+  that parses after a clean exit, the ring check only a readable GDS, the extraction only a
+  whole kpex netlist that parses and holds R and C (`tests/test_cannot_run.py`, among them a
+  copy of the kit's DRC folder with one table file removed; `tests/test_drc_lvs.py`).
+- **Planted faults** are patches and scripts under [`tests/faults/`](tests/faults), applied by
+  the tests to a copy, never a switch in the product (`tests/planted.py`; the generators draw
+  the design alone). Each file's header says that it is a deliberate test bug, what it breaks,
+  the check and finding that must catch it and the blocks it is planted in; the tests read
+  that header, and a patch that no longer applies fails its test. `layout/*.diff` (a copy of
+  `olta/`, drawn by the copy): the mirror's guard ring and n-well tie ring each cut by Act.a and
+  by one grid step, the guard ring left out, the centroid broken, the dummy at each end of a
+  row left out, the gate taps left off (no mirror found), an open output drain and one unit
+  one grid step off in W or in L, in the mirror alone and inside each LNA; each LNA's open
+  cascode gate (LVS, and extracted against the gain row on both LNAs), out shorted to vdd, the
+  bias feed resistor open and the input transistor 20 % narrow. `gds/*.py` (KLayout Python on
+  a copy of the drawn GDS): each pin's label removed, on every block; a Metal3 spacing
+  violation, on every block; the spirals flattened (the kit's strict-port failure).
+  `netlist/*.diff` (a copy of `blocks/`): two ports swapped in each block's `.subckt` line
+  (the mirror's also inside each LNA: the kit passes all five, only the order finding fails
+  them), and each LNA's input transistor at half width against the schematic S11 row.
+  `cdl/scale_param.py` (a copy of the CDL): one device's size past the LVS tolerance (below).
+  The centroid check passes at its tolerance minus one grid step and fails at plus one, along
+  x and y.
+- **LVS tolerance** (`verify.lvs.LVS_REL_TOL`): every parameter the CDL writes is compared.
+  The kit deck sets 5 % on the spiral's W, S and D (of the mean of the two values) and leaves
+  every other parameter at KLayout's default relative 1e-6: MOS W and L, the MIM (through its
+  area and perimeter) and the rppd's W and L; integers (rppd B, spiral NR_R) exactly. A
+  bisection in issue 25 (312 kit LVS runs from a run folder, the script not kept) put the
+  default's edge between 0.99e-6 and 1.01e-6 on devices from 2 um to 140 um. CI holds it
+  (`pytest tests/test_drc_lvs.py -k tolerance`): each block's key MOS (mirror MO, CS-LD M1,
+  CR-LM Mn), and on CS-LD a MIM, an rppd and the tank spiral, each size in a copy of the CDL
+  at 1.5 times the tolerance either way fails, at half it matches; B and NR_R off by one
+  fail. One grid step (5 nm) is caught on every device below 5 mm (`verify.lvs.mos_resolution`).
 - **The one list** ([`unmet.yaml`](unmet.yaml)), two sections. `not_met`: block, view, corner
   or `*`, figure, value, limit, reason; the CI gates (`test_benches`, schematic CI corners and
   MC; `test_signoff`, extracted) fail on a failing row the list does not hold and on a listed
@@ -375,8 +403,9 @@ held to its bound against the exact elimination of the same network.
 the Debian packages the project itself uses (`make`, `git`, `ca-certificates`: `apt-get
 update` and `apt-get install`, only where missing), then `.ci/check-tools` checks the tools
 the machine brings (below) and stops in one line at the first one missing. The tests: hand
-sizing, gm/ID, passives, layout, DRC (full deck) and LVS per block, every planted layout fault
-(generated from `layout.blocks.FAULTS`), extraction and its planted open-gate fault (CS-LD),
+sizing, gm/ID, passives, layout, DRC (full deck) and LVS per block, every planted fault of
+`tests/faults/` on every block it is planted in, the LVS tolerance cases, the checks that cannot
+run (`tests/test_cannot_run.py`), extraction and its planted open-gate fault (both LNAs),
 short benches at tt + the two extreme CI corners and a 20-run mismatch MC on the schematic
 (`tests/test_benches.py`), the same corners and a 20-run mismatch MC on the reduced extracted
 netlists with a planted routing-C fault (`tests/test_signoff.py`), the reduced netlist against
