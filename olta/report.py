@@ -292,6 +292,7 @@ def datasheet(block: str) -> str:
            "Carlo) on the schematic and on the extracted layout (klayout-pex RC, `olta signoff`). "
            "Each limit beside the brief's figure; 'shift at tt' is extracted minus schematic, the "
            "cost of the layout parasitics.", "", _layout_line(block), ""]
+    out += _pins(sp)
     out += _conditions(sp)
     for sch, ext in PAIRS:
         out += _pair_table(checks, sch, ext)
@@ -307,6 +308,15 @@ def datasheet(block: str) -> str:
     imgs = sorted((ROOT / "docs" / "img").glob(f"{block}_*.png"))
     out += [f"![{p.stem}](../../docs/img/{p.name})" for p in imgs]
     return "\n".join(out) + "\n"
+
+
+def _pins(sp: dict) -> list[str]:
+    """The block's pins in port order (its .subckt order, which LVS holds the netlist and the
+    layout to)."""
+    out = ["## Pins (port order)", "", "| # | pin | type | direction | description |", "|---|---|---|---|---|"]
+    out += [f"| {k} | {p['name']} | {p['type']} | {p['direction']} | {p['description']} |"
+            for k, p in enumerate(sp["pins"], 1)]
+    return out + [""]
 
 
 def _conditions(sp: dict) -> list[str]:

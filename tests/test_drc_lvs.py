@@ -77,6 +77,26 @@ def test_lvs_fails_two_ports_swapped(block, fault, finding, arg, tmp_path, monke
     assert not r.match and r.kinds == {"order"} and r.kit_status == "PASS", r.summary
 
 
+def test_layout_drawn_for_another_port_order_fails_lvs(tmp_path):
+    """The mirror's layout drawn from a copy with iref and iout swapped, checked against the
+    repo's own netlist: the CDL and the datasheet agree, the kit matches (pins paired by name);
+    only the order the layout records differs, and that alone fails. A layout that records no
+    order (labels without the property) fails the same way."""
+    import klayout.db as kdb
+    gds = planted.draw("bias_mirror", "ports_swapped_bias_mirror", tmp_path)
+    r = lvs.run(gds, "bias_mirror", run_dir=tmp_path / "lvs")
+    assert not r.match and r.kinds == {"order"} and r.kit_status == "PASS", r.summary
+    assert len(r.problems) == 1 and "layout's pin labels record the port order vdd iout iref vss" in r.problems[0]
+    ly = kdb.Layout()
+    ly.read(str(build("bias_mirror", tmp_path / "good")))
+    for li in ly.layer_indexes():
+        for s in ly.top_cell().shapes(li).each(kdb.Shapes.STexts):
+            s.prop_id = 0
+    ly.write(str(tmp_path / "bare.gds"))
+    r = lvs.run(tmp_path / "bare.gds", "bias_mirror", run_dir=tmp_path / "lvs_bare")
+    assert not r.match and r.kinds == {"order"} and "record the port order none" in r.problems[0], r.summary
+
+
 @pytest.mark.parametrize("block", ("cs_ld", "cr_lm"))
 def test_kit_strict_port_fail_is_an_lvs_fail(block, tmp_path):
     """The spirals drawn flat (flat_spiral: their LA/LB labels in the top cell, the LNAs as

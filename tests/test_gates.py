@@ -93,6 +93,12 @@ SPEC_FAULTS = {   # mutation of cs_ld's datasheet -> words the one-line error mu
     "free-text condition": (lambda d: d["conditions"].update(corners="mos tt/ss/ff"), "conditions: unknown key 'corners'"),
     "corner without supply": (lambda d: d["conditions"]["ci_corners"][0].pop("vdd_V"), "conditions.ci_corners[0]: missing key 'vdd_V'"),
     "wrong block name": (lambda d: d.update(block="cr_lm"), "block: 'cr_lm' is not the folder's block"),
+    "no pins": (lambda d: d.pop("pins"), "top level: missing key 'pins'"),
+    "pins empty": (lambda d: d.update(pins=[]), "pins: expected a non-empty list"),
+    "pin used twice": (lambda d: d["pins"].append(dict(d["pins"][0])), "pins[6]: name 'rfin' empty, not text or used twice"),
+    "pin without direction": (lambda d: d["pins"][2].pop("direction"), "pins[2]: missing key 'direction'"),
+    "pin of unknown type": (lambda d: d["pins"][3].update(type="supply"), "pins[3]: type 'supply' unknown"),
+    "pin of unknown direction": (lambda d: d["pins"][0].update(direction="in"), "pins[0]: direction 'in' unknown"),
 }
 
 
