@@ -9,7 +9,9 @@ and nothing else).
   faults/gds/*.py        a KLayout Python script that edits a copy of the drawn GDS:
                          `<script> IN.gds OUT.gds TOPCELL [ARG]`
   faults/cdl/*.py        a script that edits a copy of the CDL the LVS reads:
-                         `<script> IN.cdl OUT.cdl DEVICE FACTOR`
+                         `<script> IN.cdl OUT.cdl DEVICE PARAM CHANGE`
+  faults/extracted/*.py  a script that edits a copy of a block's reduced extracted netlist:
+                         `<script> IN.sp OUT.sp`
 
 Each file opens with the header below (its first line says it is a deliberate test bug); the
 tests read what must catch it from the same header, so the header cannot claim what the test
@@ -30,8 +32,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
-KINDS = ("layout", "netlist", "gds", "cdl")
-SUFFIX = {"layout": ".diff", "netlist": ".diff", "gds": ".py", "cdl": ".py"}
+KINDS = ("layout", "netlist", "gds", "cdl", "extracted")
+SUFFIX = {"layout": ".diff", "netlist": ".diff", "gds": ".py", "cdl": ".py", "extracted": ".py"}
+SCRIPTED = ("cdl", "extracted")    # faults on a netlist copy: each test runs its own cases
 BANNER = "# DELIBERATE TEST BUG"
 KEYS = ("breaks", "caught by", "blocks", "each")
 TREE = ("olta", "blocks")          # what a patched copy holds: the flow and the block folders
@@ -99,11 +102,11 @@ def block_pins(block: str) -> list[str]:
 
 def plain(check: str, finding: str | None = None) -> list[tuple[str, str, str, str | None]]:
     """(block, fault name, finding, arg) of every layout-drawing fault (layout, netlist and gds
-    kinds; a cdl script's cases are its test's own) the check must catch (with that finding, if
-    given), on every block it is planted in (and every pin, for a fault planted once per pin)."""
+    kinds; a SCRIPTED fault's cases are its test's own) the check must catch (with that finding,
+    if given), on every block it is planted in (and every pin, for a fault planted once per pin)."""
     out = []
     for f in all_faults():
-        if f.kind == "cdl" or f.check != check or finding not in (None, f.finding):
+        if f.kind in SCRIPTED or f.check != check or finding not in (None, f.finding):
             continue
         for b in f.blocks:
             for a in (block_pins(b) if f.each == "pin" else [None]):
@@ -202,4 +205,4 @@ def draw(block: str, name: str, out_dir: Path, arg=None) -> Path:
         good = build(block, out_dir / "good")
         args = (block,) if arg is None else (block, arg)
         return run_script(fault, good, out, *args)
-    raise PlantError(f"{name}: a {fault.kind} fault edits a CDL, not a layout")
+    raise PlantError(f"{name}: a {fault.kind} fault edits a netlist copy, not a layout")

@@ -94,7 +94,8 @@ def test_one_ind_marker_per_spiral_and_apart(block, tmp_path):
         assert gap >= IND_GAP_UM, (a, b, gap)
 
 
-CHECKS = {"ring": set(ringcheck.KINDS), "lvs": set(lvs.KINDS), "drc": None, "schematic": {"S11"}}
+CHECKS = {"ring": set(ringcheck.KINDS), "lvs": set(lvs.KINDS), "drc": None, "schematic": {"S11"},
+          "extracted": {"f0"}}
 
 
 def test_planted_faults_are_files_with_their_header():

@@ -11,6 +11,7 @@ import shutil
 
 import pytest
 
+import planted
 from conftest import JOBS
 from olta import flow, rank, report, spec
 from olta.layout.blocks import build
@@ -99,29 +100,24 @@ def test_missing_extracted_view_fails():
     assert all(not c.passed and c.value is None for c in missing)
 
 
-def _scale_routing_c(text: str, k: float) -> str:
-    """Every extracted routing capacitance (Cred_*, value in fF) times k."""
-    def one(ln):
-        if not ln.startswith("Cred_"):
-            return ln
-        *head, v = ln.split()
-        return " ".join(head + [f"{float(v.rstrip('f')) * k:.6g}f"])
-    return "\n".join(one(ln) for ln in text.splitlines())
-
-
-def test_planted_routing_c_fault_fails_extracted_rows(signoff):
-    """Planted fault in the extracted view: every routing capacitance of cs_ld five times its
-    extracted value (a layout routed over a ground plane). The bench on that netlist, through
-    the checker, fails rows on measured values, and the centre frequency falls well below the
-    good extraction's (so the fault is told apart from the good layout's own shortfall)."""
+def test_planted_routing_c_fault_fails_extracted_rows(signoff, tmp_path):
+    """Planted fault in the extracted view (tests/faults/extracted/scale_routing_c.py on a copy of
+    cs_ld's reduced extracted netlist: every routing capacitance five times its extracted value).
+    The bench on that netlist, through the checker, fails the row its header names on a measured
+    value, and the centre frequency falls well below the good extraction's (so the fault is told
+    apart from the good layout's own shortfall)."""
     from olta import benches as B
     from olta.pdk import TT
+    fault = planted.by_name("scale_routing_c")
     good = signoff["cs_ld"][(EXT, "tt_27C_1.2V")]
-    s = B.Setup("cs_ld", TT, dut_netlist=_scale_routing_c(flow.extracted_netlist("cs_ld"), 5.0), tag="fault_c5")
+    src = tmp_path / "cs_ld_red.sp"
+    src.write_text(flow.extracted_netlist("cs_ld"))
+    bad = planted.run_script(fault, src, tmp_path / "cs_ld_c5.sp").read_text()
+    s = B.Setup("cs_ld", TT, dut_netlist=bad, tag="fault_c5")
     fig = B.gain_noise(s) | B.sp(s)
     rows = spec.check("cs_ld", {(EXT, "tt_27C_1.2V"): fig})
     failed = {c.parameter for c in rows if not c.passed and c.value is not None}
-    assert failed & {"f0", "gain", "S11", "band_in_3dB"}, failed
+    assert fault.finding in failed, failed
     assert fig["f_peak_GHz"] < 0.95 * good["f_peak_GHz"], (fig["f_peak_GHz"], good["f_peak_GHz"])
 
 
