@@ -56,12 +56,32 @@ def test_block_drc_clean_and_lvs_match(block, tmp_path, drc_batch):
     assert drc_batch[block].clean, drc_batch[block].summary
 
 
-@pytest.mark.parametrize("block,fault,finding,arg", planted.cases("lvs", skip=("order",)))
-def test_lvs_catches_planted_fault(block, fault, finding, arg, tmp_path):
+LVS_FAULTS = [c for c in planted.plain("lvs") if c[2] != "order"]   # order: its own test below
+
+
+@pytest.fixture(scope="module")
+def lvs_fault_runs(tmp_path_factory):
+    """Each LVS fault of LVS_FAULTS drawn on its block and run through the LVS step, side by side
+    (each case in its own folder; none of them changes this process's state): case -> LvsResult."""
+    from concurrent.futures import ThreadPoolExecutor
+    d = tmp_path_factory.mktemp("lvs_faults")
+
+    def one(i_case):
+        i, (block, fault, _, arg) = i_case
+        gds = planted.draw(block, fault, d / f"case{i}", arg)
+        return LVS_FAULTS[i], lvs.run(gds, block, run_dir=d / f"case{i}" / "lvs")
+
+    with ThreadPoolExecutor(max(1, JOBS)) as ex:
+        return dict(ex.map(one, enumerate(LVS_FAULTS)))
+
+
+@pytest.mark.parametrize("case", LVS_FAULTS, ids=[f"{b}-{f}" + (f"-{a}" if a else "") for b, f, _, a in LVS_FAULTS])
+def test_lvs_catches_planted_fault(case, lvs_fault_runs):
     """Every LVS fault on every block it is planted in: the mirror's open drain and W and L one
     grid step off (alone and inside each LNA), each pin's label removed, both LNAs' open
     cascode gate, short, open net, wrong width and flattened spirals."""
-    r = lvs.run(planted.draw(block, fault, tmp_path, arg), block, run_dir=tmp_path / "lvs")
+    block, fault, finding, _ = case
+    r = lvs_fault_runs[case]
     assert not r.match and finding in r.kinds, f"LVS missed fault {fault} in {block}: {r.summary}"
 
 

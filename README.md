@@ -425,16 +425,17 @@ row that `unmet.yaml` does not hold and on a listed row that now passes;
 `test_brief.py::test_every_item_of_the_brief_is_built_or_listed` on an item of the brief
 neither built nor listed, or built and still listed; nothing is skipped or xfailed.
 
-Measured with `taskset -c 0,1 .ci/run` on a clean clone of `15873ff` (2 cores; the first
-`make` run of this issue used the other six): 539 passed, 23.6 min in all (set-up 59 s, tests
-1354 s). Per module: test_reduce 434 s (the full and reduced extracted netlists of every block at
-tt, the full ones most of it), test_frontier 370 s (of which 360 s are the session's four
-extractions side by side, `conftest.extractions`, shared by test_pex, test_reduce, test_signoff
-and test_frontier), test_drc_lvs 234 s (one kit DRC run over every layout, `drc.run_batch`, 96 s;
-the LVS runs), test_signoff 123 s (the schematic CI corners and MC, then the extracted CI corners
-and a 20-run extracted MC), test_benches 102 s, the rest under 20 s each. Before this issue the
-suite took 30.2 to 46.6 min on three clean-clone runs (issue 23's note), of which test_signoff,
-on the unreduced extracted netlists, took 822 to 1451 s.
+Measured with `taskset -c 0,1 .ci/run` on a clean clone of `dd61b46` (2 cores, empty `HOME`,
+with other runs on the other six): 676 passed, 36.6 min in all (set-up 51 s, tests 2148 s). Per
+module: test_frontier 689 s (nearly all of it the session's five extractions side by side,
+`conftest.extractions`: the three blocks and both LNAs' planted open cascode gate, shared by
+test_pex, test_reduce, test_signoff and test_frontier), test_drc_lvs 550 s (one kit DRC run over
+every layout and planted DRC fault, the LVS of every planted fault and the 56 tolerance cases),
+test_reduce 510 s (the full and reduced extracted netlists of every block at tt), test_signoff
+130 s, test_cannot_run 80 s (three kit DRC runs), test_benches 79 s, the rest under 30 s each.
+The LVS of the planted faults has run side by side since (two at a time on 2 cores: 120 s for
+its 34 cases, against about 240 s one after the other). Before issue 25 the suite took 23.6 min
+(`15873ff`, 539 tests), before issue 24 30.2 to 46.6 min.
 
 ## Where the tools come from
 
