@@ -96,8 +96,9 @@ def by_name(name: str) -> Fault:
 
 
 def block_pins(block: str) -> list[str]:
-    from olta.netlist import parse
-    return parse(block).pins
+    """The block's declared ports (its datasheet's pins, in port order)."""
+    from olta.spec import port_order
+    return port_order(block)
 
 
 def plain(check: str, finding: str | None = None) -> list[tuple[str, str, str, str | None]]:

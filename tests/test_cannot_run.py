@@ -15,7 +15,8 @@ import pytest
 from olta import OltaError
 from olta.layout.layers import LAYERS
 from olta.pdk import klayout_tech
-from olta.verify import drc, pex, ringcheck
+from olta.verify import drc, ringcheck
+from olta.verify.pexnet import KpexNetlist
 
 TOP = "tiny"
 GOOD_M1_UM = (0.0, 0.0, 1.0, 1.0)     # a Metal1 square well above every Metal1 rule
@@ -243,7 +244,7 @@ def _netlist(tmp_path: Path, text: str) -> Path:
 
 def test_extracted_netlist_good_passes(tmp_path):
     """Good input: a whole netlist with R and C is read (2 R, 2 C, one device)."""
-    kn = pex.read_extracted(_netlist(tmp_path, GOOD_NETLIST))
+    kn = KpexNetlist.read(_netlist(tmp_path, GOOD_NETLIST))
     assert kn.stats()["Rext"] == 2 and kn.stats()["Cext"] == 2 and len(kn.elements) == 5
 
 
@@ -272,7 +273,7 @@ def test_extracted_netlist_broken_fails(tmp_path, text, words):
     missing (or the line)."""
     p = _netlist(tmp_path, text)
     with pytest.raises(OltaError) as e:
-        pex.read_extracted(p)
+        KpexNetlist.read(p)
     msg = _one_line(e)
     assert str(p) in msg and words in msg, msg
 
@@ -283,6 +284,6 @@ def test_extracted_netlist_not_text_or_missing_fails(tmp_path):
     p.write_bytes(b"\xff\xfe\x00garbage" + os.urandom(64))
     for path, words in ((p, "is not text"), (tmp_path / "none.spice", "missing")):
         with pytest.raises(OltaError) as e:
-            pex.read_extracted(path)
+            KpexNetlist.read(path)
         msg = _one_line(e)
         assert str(path) in msg and words in msg, msg

@@ -55,6 +55,7 @@ from .. import BUILD, OltaError
 from ..layout.layers import GRID_UM, LABEL_DT, PORT_ORDER_ATTR
 from ..netlist import SUBBLOCKS, Device, parse
 from ..pdk import kit_runner
+from . import read_layout
 from .cdl import MOS_MODELS, drawn_mos_width_m, flatten, is_null_device, write_cdl
 
 KINDS = ("xref", "pin", "port", "order", "kit", "size")     # LvsResult.kinds, each a failing finding
@@ -208,11 +209,7 @@ def top_labels(gds: Path, block: str) -> list[tuple[str, str | None]]:
     """(text, recorded port order or None) of every label on a label datatype (LABEL_DT) in the
     top cell: the net names LVS reads and the order the layout records on them (PORT_ORDER_ATTR)."""
     import klayout.db as kdb
-    ly = kdb.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise OltaError(f"{gds}: not a readable GDS ({str(e).splitlines()[0]})") from None
+    ly = read_layout(gds, "LVS")
     top = ly.cell(block)
     if top is None:
         raise OltaError(f"{gds}: no cell {block}")

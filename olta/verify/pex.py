@@ -14,8 +14,8 @@ conversion (olta.verify.pexnet: fingers merged into drawn instances; the "full" 
 olta.verify.pexreduce (instances merged into the schematic's m= devices, RC nodes eliminated;
 the "reduced" netlist every post-layout bench runs on). tests/test_reduce.py holds every
 figure of the reduced netlist against the full one at tt. kpex's netlist, before and after
-its reduction, is read only if whole, every line parses and it holds R and C (read_extracted):
-else one OltaError line naming the file.
+its reduction, is read only if whole, every line parses and it holds R and C
+(pexnet.KpexNetlist.read), else one OltaError line naming the file.
 
 The inductor: kpex 0.6.12 cannot extract it (olta.verify.pexcut), so the layout is
 cut at each IND marker; the rest is extracted with the lead ends as ports ind<k>_LA/LB,
@@ -55,7 +55,7 @@ from ..passives import SpiralGeometry, inductor_subckt
 from ..tools import find_python312
 from . import pexcut, pexreduce
 from .cdl import element_line
-from .pexnet import KIT, MOS, KpexNetlist, _num, assign_fingers, components, convert, net_names, schematic_mos
+from .pexnet import MOS, KpexNetlist, assign_fingers, components, convert, net_names, schematic_mos
 
 KPEX_VENV = ROOT / ".venv-kpex"
 KPEX_PKG = "klayout-pex==0.6.12"       # the version whose limits this module is built around
@@ -246,83 +246,6 @@ def _reduce(raw: Path, keep: list[str]) -> Path:
     return out
 
 
-# ---------------------------------------------------------------- reading kpex's output
-PARASITICS = {"R": "resistor", "C": "capacitor"}    # element letter -> what its absence means
-SHOW_CHARS = 120                                     # of a quoted netlist line
-
-
-def _statements(text: str) -> list[tuple[int, str]]:
-    """(first line number, statement) with '+' continuations joined, comments and blanks out."""
-    out: list[tuple[int, str]] = []
-    for n, ln in enumerate(text.splitlines(), 1):
-        s = ln.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and out:
-            out[-1] = (out[-1][0], out[-1][1] + " " + s[1:])
-        else:
-            out.append((n, s))
-    return out
-
-
-def _is_number(v: str) -> bool:
-    try:
-        _num(v)
-    except (OltaError, KeyError, ValueError):
-        return False
-    return True
-
-
-def _parses(tok: list[str]) -> bool:
-    """One element statement as kpex writes it: `C|R<name> n1 n2 value`, or
-    `X<name> nodes... <kit model> key=value...`, every value a SPICE number."""
-    if tok[0][0] in PARASITICS:
-        return len(tok) == 4 and _is_number(tok[3])
-    if tok[0][0] != "X":
-        return False
-    pos, kv = [t for t in tok[1:] if "=" not in t], [t.split("=", 1) for t in tok[1:] if "=" in t]
-    return len(pos) >= 2 and pos[-1] in KIT and all(k and _is_number(v) for k, v in kv)
-
-
-def check_extracted(path: Path) -> None:
-    """kpex's netlist is whole and holds its parasitics: one .SUBCKT ... .ENDS with nothing
-    after it (a truncated file has no .ENDS), every statement parses, and at least one R and
-    one C (an RC extraction without either lost its parasitics). Else one OltaError line
-    naming the file and what is missing or which line does not parse."""
-    path = Path(path)
-    if not path.is_file():
-        raise OltaError(f"extracted netlist missing: {path}")
-    try:
-        st = _statements(path.read_text())
-    except UnicodeDecodeError as e:
-        raise OltaError(f"extracted netlist {path} is not text (byte {e.start})") from None
-    if not st or st[0][1].split()[0].upper() != ".SUBCKT" or len(st[0][1].split()) < 2:
-        raise OltaError(f"extracted netlist {path}: no .SUBCKT line first")
-    if st[-1][1].upper() == ".END":          # a closing .end after the subcircuit is plain SPICE
-        st = st[:-1]
-    ends = [k for k, (_, s) in enumerate(st) if s.split()[0].upper() == ".ENDS"]
-    if not ends:
-        raise OltaError(f"extracted netlist {path}: no .ENDS (truncated)")
-    if ends[0] != len(st) - 1:
-        n, s = st[ends[0] + 1]
-        raise OltaError(f"extracted netlist {path}:{n}: text after .ENDS: {s[:SHOW_CHARS]}")
-    seen = set()
-    for n, s in st[1:-1]:
-        tok = s.split()
-        if not _parses(tok):
-            raise OltaError(f"extracted netlist {path}:{n}: cannot parse: {s[:SHOW_CHARS]}")
-        seen.add(tok[0][0])
-    lost = [f"no {what} (no {k} line)" for k, what in PARASITICS.items() if k not in seen]
-    if lost:
-        raise OltaError(f"extracted netlist {path}: parasitics missing: {', '.join(lost)}")
-
-
-def read_extracted(path: Path) -> KpexNetlist:
-    """kpex's netlist, read only once check_extracted passed."""
-    check_extracted(path)
-    return KpexNetlist.read(path)
-
-
 def extract(gds: Path, block: str, run_dir: Path, log=print) -> Extraction:
     """Cut, extract, stitch, reduce: the bench-ready netlist of any layout of `block`. Each
     step prints one line with its wall time as it ends (`log`), so a long extraction shows
@@ -340,9 +263,9 @@ def extract(gds: Path, block: str, run_dir: Path, log=print) -> Extraction:
     log(f"pex {block}: extracting {gds.name} (klayout-pex 2.5D RC, then olta's reduction)", flush=True)
     rest, cuts = step("cut", pexcut.write_rest, gds, block, run_dir / f"{block}_rest.gds")
     raw = step("kpex", _kpex, rest, block, run_dir / "kpex")
-    raw_kn = read_extracted(raw)
+    raw_kn = KpexNetlist.read(raw)
     reduced = step("reduce", _reduce, raw, [p.label for c in cuts for p in c.ports])
-    kn = read_extracted(reduced)
+    kn = KpexNetlist.read(reduced)
     inds = step("inductor_match_and_lvs", _inductors, gds, block, cuts, kn, run_dir)
     text = step("convert", convert, kn, block,
                 [(f"X{i.device.name}", (*i.ports, i.device.nodes[2]), _model(block, i)) for i in inds])

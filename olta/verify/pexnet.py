@@ -43,18 +43,33 @@ class KpexNetlist:
 
     @staticmethod
     def read(path: Path) -> "KpexNetlist":
-        lines, name, pins, els = _join(Path(path).read_text()), None, [], []
-        for ln in lines:
-            tok = ln.split()
-            if tok[0].upper() == ".SUBCKT":
-                name, pins = tok[1], [_unescape(t) for t in tok[2:]]
-            elif tok[0].upper() == ".ENDS":
-                break
-            elif name is not None:
-                els.append(_element(tok))
-        if name is None:
-            raise OltaError(f"{path}: no .SUBCKT")
-        return KpexNetlist(name, pins, els)
+        """kpex's netlist, read only if whole: one .SUBCKT ... .ENDS with nothing after it but
+        .end (a truncated file has no .ENDS), every statement parses, and at least one R and one
+        C (an RC extraction without either lost its parasitics). Else one OltaError line naming
+        the file (and the line that does not parse)."""
+        path = Path(path)
+        st = _statements(_text(path))
+        if not st or st[0][1].split()[0].upper() != ".SUBCKT" or len(st[0][1].split()) < 2:
+            raise OltaError(f"extracted netlist {path}: no .SUBCKT line first")
+        if st[-1][1].upper() == ".END":          # a closing .end after the subcircuit is plain SPICE
+            st = st[:-1]
+        ends = [k for k, (_, s) in enumerate(st) if s.split()[0].upper() == ".ENDS"]
+        if not ends:
+            raise OltaError(f"extracted netlist {path}: no .ENDS (truncated)")
+        if ends[0] != len(st) - 1:
+            n, s = st[ends[0] + 1]
+            raise OltaError(f"extracted netlist {path}:{n}: text after .ENDS: {s[:SHOW_CHARS]}")
+        els = []
+        for n, s in st[1:-1]:
+            try:
+                els.append(_element(s.split()))
+            except (OltaError, IndexError, KeyError, ValueError):
+                raise OltaError(f"extracted netlist {path}:{n}: cannot parse: {s[:SHOW_CHARS]}") from None
+        lost = [f"no {what} (no {k} line)" for k, what in PARASITICS.items() if not any(e.kind == k for e in els)]
+        if lost:
+            raise OltaError(f"extracted netlist {path}: parasitics missing: {', '.join(lost)}")
+        head = st[0][1].split()
+        return KpexNetlist(head[1], [_unescape(x) for x in head[2:]], els)
 
     def stats(self) -> dict:
         kinds = defaultdict(int)
@@ -65,16 +80,30 @@ class KpexNetlist:
                 "devices": dict(kinds)}
 
 
-def _join(text: str) -> list[str]:
-    out = []
-    for ln in text.splitlines():
+PARASITICS = {"R": "resistor", "C": "capacitor"}    # element letter -> what its absence means
+SHOW_CHARS = 120                                     # of a quoted netlist line
+
+
+def _text(path: Path) -> str:
+    if not path.is_file():
+        raise OltaError(f"extracted netlist missing: {path}")
+    try:
+        return path.read_text()
+    except UnicodeDecodeError as e:
+        raise OltaError(f"extracted netlist {path} is not text (byte {e.start})") from None
+
+
+def _statements(text: str) -> list[tuple[int, str]]:
+    """(first line number, statement) with '+' continuations joined, comments and blanks out."""
+    out: list[tuple[int, str]] = []
+    for n, ln in enumerate(text.splitlines(), 1):
         s = ln.strip()
         if not s or s.startswith("*"):
             continue
         if s.startswith("+") and out:
-            out[-1] += " " + s[1:]
+            out[-1] = (out[-1][0], out[-1][1] + " " + s[1:])
         else:
-            out.append(s)
+            out.append((n, s))
     return out
 
 
@@ -91,15 +120,22 @@ def _num(v: str) -> float:
 
 
 def _element(tok: list[str]) -> Element:
+    """One statement as kpex writes it: `C|R<name> n1 n2 value`, or `X<name> nodes... <kit model>
+    key=value...`, every value a SPICE number (else OltaError)."""
     name = tok[0]
     if name[0] in "CR":
+        if len(tok) != 4:
+            raise OltaError(f"kpex netlist: {name} has {len(tok)} fields, expected 4")
+        _num(tok[3])
         return Element(name, name[0], [_unescape(t) for t in tok[1:3]], value=tok[3])
     if name[0] != "X":
         raise OltaError(f"kpex netlist: unexpected element {' '.join(tok)}")
     pos = [t for t in tok[1:] if "=" not in t]
     kv = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
-    if pos[-1] not in KIT:
-        raise OltaError(f"kpex netlist: unknown device {pos[-1]} in {name}")
+    if len(pos) < 2 or pos[-1] not in KIT:
+        raise OltaError(f"kpex netlist: unknown device {pos[-1] if pos else '-'} in {name}")
+    for v in kv.values():
+        _num(v)
     return Element(name, pos[-1], [_unescape(t) for t in pos[:-1]], kv)
 
 

@@ -24,6 +24,7 @@ from pathlib import Path
 
 from .. import OltaError
 from ..layout.layers import LAYERS
+from . import read_layout
 
 CENTROID_TOL_UM = 0.01     # 2 grid steps
 KINDS = ("devices", "guard_ring", "nwell_ring", "centroid", "dummy")
@@ -57,24 +58,9 @@ class RingResult:
                 f"centroids ref {self.centroid_ref} out {self.centroid_out} um)")
 
 
-def _read(gds: Path):
-    """The layout in `gds`; a missing, unreadable or truncated file is one OltaError line
-    (KLayout's reader raises RuntimeError for each)."""
-    import klayout.db as kdb
-    if not gds.is_file():
-        raise OltaError(f"ring check: GDS not found: {gds}")
-    ly = kdb.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        why = (str(e).splitlines() or ["unreadable"])[0]
-        raise OltaError(f"ring check: {gds} is not a readable GDS: {why}") from None
-    return ly
-
-
 def _extract(gds: Path, top: str):
     import klayout.db as kdb
-    ly = _read(gds)
+    ly = read_layout(gds, "ring check")
     cell = ly.cell(top)
     if cell is None:
         raise OltaError(f"{gds}: no cell {top}")
