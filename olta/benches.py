@@ -561,3 +561,74 @@ def compliance_edges(v: np.ndarray, ratio: np.ndarray, r0: float) -> tuple[float
     that reaches the end of the sweep ends there."""
     i0 = int(np.argmin(np.abs(v - V_OUT_NOM)))
     return crossings(v, -np.abs(ratio / r0 - 1), i0, -RATIO_TOL, end_value=True)
+
+
+# --- tank bank: C and Q at f0 per code, the switch nodes' DC level -------------------------
+BANK_FREQ = F0           # Hz: the bank is characterised where the tank resonates
+CODE_PIN = re.compile(r"b(\d+)$")     # code pins b0 (LSB) .. b<n-1> (MSB)
+
+
+def bank_bits(block: str) -> list[str]:
+    """The code pins of a bank block in bit order (b0 first), from its .subckt line."""
+    pins = netlist.parse(block).pins
+    bits = sorted((p for p in pins if CODE_PIN.match(p)), key=lambda p: int(CODE_PIN.match(p).group(1)))
+    if [int(CODE_PIN.match(p).group(1)) for p in bits] != list(range(len(bits))) or not bits:
+        raise OltaError(f"{block}: code pins must be b0..b<n-1>, found {bits}")
+    return bits
+
+
+def bank_out_dc(s: Setup) -> float:
+    """DC level (V) of the bank's out pin: the tank node's level in its LNA, as a fraction of
+    the corner's VDD (datasheet conditions.output.V_dc_frac_vdd)."""
+    from .spec import load
+    return load(s.block)["conditions"]["output"]["V_dc_frac_vdd"] * s.corner.vdd
+
+
+def bank(s: Setup) -> dict:
+    """One bank, every code in turn (alter the code sources, ac at BANK_FREQ): the admittance
+    Y = -i(Vo)/v(out) it shows from out to vss, C = Im(Y)/w and Q = Im(Y)/Re(Y) per code.
+    One instance, so a Monte Carlo sample is one die at every code. At code 0 (every switch
+    off) the op gives each switch's VDS: the DC level of its switch node (source on vss)."""
+    bits = bank_bits(s.block)
+    pins = netlist.parse(s.block).pins
+    nodes = " ".join("o" if p == "out" else "0" if p == "vss" else f"c{p}" for p in pins)
+    dut = s.dut_netlist or netlist.render(s.block, overrides=s.overrides)
+    devs = _dut_mos(dut) if s.dut_netlist else _mos_instances(s.block)
+    vds = [f"@n.xdut.{d}.nsg13_lv_{k}[vds]" for d, k in devs]
+    ctl = [f"save all {' '.join(vds)}", "op"] + [f"print {v} > vds_{i}.txt" for i, v in enumerate(vds)]
+    for code in range(2 ** len(bits)):
+        ctl += [f"alter v{b} dc = {s.corner.vdd if code >> i & 1 else 0}" for i, b in enumerate(bits)]
+        ctl += [f"ac lin 1 {BANK_FREQ!r} {BANK_FREQ!r}", f"wrdata y_{code}.txt real(i(vo)) imag(i(vo))"]
+    lines = [f"* {s.name}", *s.corner.lib_lines(), f".temp {s.corner.temp_c}", ".option gmin=1e-15", dut,
+             f"Vo o 0 dc {bank_out_dc(s)!r} ac 1", f"Xdut {nodes} {s.block}",
+             *(f"v{b} c{b} 0 dc 0" for b in bits), *_control_head(s), *ctl, ".endc", ".end"]
+    wd, _ = run("\n".join(lines) + "\n", "bank", s.name)
+    w = 2 * math.pi * BANK_FREQ
+    y = []
+    for code in range(2 ** len(bits)):
+        t = read_table(wd / f"y_{code}.txt", "bank", s.name)
+        y.append(-(t["real(i(vo))"][0] + 1j * t["imag(i(vo))"][0]))
+    y = np.array(y)
+    v_off = [abs(float((wd / f"vds_{i}.txt").read_text().split("=")[-1].split()[0])) for i in range(len(vds))]
+    return bank_figures(y.imag / w * 1e15, y.imag / y.real) | {
+        "V_sw_off_max_mV": 1e3 * max(v_off), "V_sw_off_mV": {d: 1e3 * v for (d, _), v in zip(devs, v_off)}}
+
+
+def bank_figures(c_ff, q) -> dict:
+    """The bank's rows from C (fF) and Q per code (code order): the range ends, each step
+    C(k+1) - C(k), the average LSB (range / (codes - 1)), DNL per step in LSB (step / LSB - 1),
+    the largest |DNL|, the smallest and largest step and the smallest Q, with the code where
+    each worst sits."""
+    c, q = np.asarray(c_ff, float), np.asarray(q, float)
+    if c.ndim != 1 or len(c) < 2 or c.shape != q.shape:
+        raise OltaError(f"bank: expected one C and one Q per code, got {c.shape} and {q.shape}")
+    step = np.diff(c)
+    lsb = (c[-1] - c[0]) / (len(c) - 1)
+    dnl = step / lsb - 1
+    return {"C_code0_fF": float(c[0]), "C_codemax_fF": float(c[-1]), "C_centre_fF": float(c[len(c) // 2]),
+            "range_fF": float(c[-1] - c[0]),
+            "LSB_avg_fF": float(lsb), "step_max_fF": float(step.max()), "step_max_code": int(step.argmax()),
+            "step_min_fF": float(step.min()), "step_min_code": int(step.argmin()),
+            "DNL_max_LSB": float(np.abs(dnl).max()), "DNL_max_code": int(np.abs(dnl).argmax()),
+            "Q_min": float(q.min()), "Q_min_code": int(q.argmin()),
+            "curves": {"C_fF": c.tolist(), "Q": q.tolist(), "DNL_LSB": dnl.tolist()}}

@@ -51,10 +51,18 @@ def measure(block: str, corner: Corner, short: bool = True, dut: str | None = No
     are kept. klu: the two-tone transients under KLU (the full extracted netlist only)."""
     s = B.Setup(block, corner, overrides=overrides, dut_netlist=dut, short=short, tag=tag)
     missing: dict[str, str] = {}
-    fig = _mirror_figures(s, missing) if block == "bias_mirror" else _lna_figures(s, missing, klu)
+    kind = bench_kind(block)
+    fig = (_mirror_figures(s, missing) if kind == "mirror" else _bank_figures(s, missing) if kind == "bank"
+           else _lna_figures(s, missing, klu))
     if missing:
         fig["not_measured"] = missing
     return fig
+
+
+def bench_kind(block: str) -> str:
+    """What benches measure a block (its datasheet's conditions.bench): lna, mirror or bank."""
+    from .spec import load
+    return load(block)["conditions"]["bench"]
 
 
 def _bench(name: str, fn, missing: dict):
@@ -94,6 +102,11 @@ def _mirror_figures(s: B.Setup, missing: dict) -> dict:
     for user, net in B.mirror_users().items():
         fig |= _bench(f"mirror_use_{user}", lambda: B.mirror_in_use(s, fig, user, net), missing) or {}
     return fig
+
+
+def _bank_figures(s: B.Setup, missing: dict) -> dict:
+    """C and Q per code at f0, and the switch nodes' DC level (one run, olta.benches.bank)."""
+    return _bench("bank", lambda: B.bank(s), missing) or {}
 
 
 def sim_tag(view: str, dut: str | None) -> str:
@@ -216,13 +229,25 @@ def mc_figures(block: str, seed: int, stat: bool = False, dut: str | None = None
     tag = f"mc{seed}" if view == "schematic" else f"{sim_tag(view, dut)}_mc{seed}"
     s = B.Setup(block, c, dut_netlist=dut, tag=tag, seed=seed)
     missing: dict[str, str] = {}
-    if block == "bias_mirror":
+    kind = bench_kind(block)
+    if kind == "mirror":
         m = _bench("mirror", lambda: B.mirror(s, in_use=False), missing)
         return {"ratio": m["ratio"]} if m else {"not_measured": missing}
+    if kind == "bank":
+        k = _bench("bank", lambda: B.bank(s), missing)
+        return {q: k[q] for q in BANK_MC_KEYS} if k else {"not_measured": missing}
     g = _bench("gain_noise", lambda: B.gain_noise(s), missing)
     if g is None:
         return {"not_measured": missing}
     return {k: g[k] for k in ("gain_min_dB", "S11_max_dB", "NF_max_dB", "f_peak_GHz", "P_mW")}
+
+
+# a bank's figures kept per Monte Carlo die, and the worst die held against the rows (figure,
+# which end is the worse): the largest step and |DNL|, the smallest step (monotonic) and Q
+BANK_MC_KEYS = ("range_fF", "step_max_fF", "step_min_fF", "DNL_max_LSB", "Q_min")
+BANK_MC_WORST = {"range_fF": "min", "step_max_fF": "max", "step_min_fF": "min", "DNL_max_LSB": "max",
+                 "Q_min": "min"}
+LNA_MC_WORST = {"gain_min_dB": "min", "S11_max_dB": "max"}
 
 
 def mc_summary(block: str, samples: list[dict]) -> dict:
@@ -242,13 +267,14 @@ def mc_summary(block: str, samples: list[dict]) -> dict:
         x = np.array(col)
         fig |= {f"{k}_mean": float(x.mean()), f"{k}_sigma": float(x.std(ddof=1)),
                 f"{k}_min": float(x.min()), f"{k}_max": float(x.max())}
-    if block == "bias_mirror":
+    kind = bench_kind(block)
+    if kind == "mirror":
         if "ratio_mean" in fig:
             fig["ratio_sigma_pct"] = 100 * fig["ratio_sigma"] / fig["ratio_mean"]
     else:
         # mismatch rows: the worst sample held against the same limits
-        fig |= {k: fig[f"{k}_{q}"] for k, q in (("gain_min_dB", "min"), ("S11_max_dB", "max"))
-                if f"{k}_{q}" in fig}
+        worst = BANK_MC_WORST if kind == "bank" else LNA_MC_WORST
+        fig |= {k: fig[f"{k}_{q}"] for k, q in worst.items() if f"{k}_{q}" in fig}
     fig |= {"runs": runs, "runs_not_measured": len(failed), "samples": cols}
     if failed:
         benches = dict.fromkeys(b for f in failed for b in f)

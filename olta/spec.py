@@ -21,11 +21,13 @@ LIMITS_KEYS = {"convention", "resolution"}
 ROW_VIEWS = {"mc"}              # a row's `view`: absent (every corner view) or mc (every MC view)
 # bench conditions: key -> kind ('num', 'pair' of increasing numbers, 'map' of numbers or names,
 # 'corners' list, 'text' map); the first set is what every bench needs
-CONDITIONS = {"vdd_V": "num", "iref_uA": "num", "pvt": "pvt", "passive_corner": "map",
+CONDITIONS = {"bench": "bench", "vdd_V": "num", "iref_uA": "num", "pvt": "pvt", "passive_corner": "map",
               "ci_corners": "corners", "source_ohm": "num", "load_fF": "num", "band_GHz": "pair",
               "stability_GHz": "pair", "bench_parts": "parts", "output": "map", "notes": "text"}
-CONDITIONS_REQUIRED = {"vdd_V", "iref_uA", "pvt", "passive_corner", "ci_corners"}
+# IREF only where a bench sinks it (the LNAs, the mirror); a tank bank has no bias input
+CONDITIONS_REQUIRED = {"bench", "vdd_V", "pvt", "passive_corner", "ci_corners"}
 CORNER_KEYS = ("mos", "temp_C", "vdd_V")
+BENCHES = ("lna", "mirror", "bank")     # conditions.bench: which benches measure the block (olta.flow)
 # pins (CACE style): the block's interface, in port order (the .subckt line's order, which every
 # user of the block connects by and olta.verify.lvs holds the netlist and the layout to)
 PIN_KEYS = {"name", "description", "type", "direction"}
@@ -121,6 +123,8 @@ def _conditions(s: _Schema, c) -> None:
     s.keys("conditions", c, set(CONDITIONS), CONDITIONS_REQUIRED)
     for k, v in c.items():
         where, kind = f"conditions.{k}", CONDITIONS[k]
+        if kind == "bench" and v not in BENCHES:
+            s.fail(where, f"'{v}' unknown (one of {', '.join(BENCHES)})")
         if kind == "num" and not _num(v):
             s.fail(where, f"expected a number, got {v!r}")
         elif kind == "pair" and not (isinstance(v, list) and len(v) == 2 and all(map(_num, v)) and v[0] < v[1]):

@@ -1,0 +1,178 @@
+"""Hand sizing of a tank bank (SI units): what the LNA's tank needs of it, then its cells.
+
+A bank block (blocks/tank_bank_<lna>/) trims its LNA's f0 once per die. Its design inputs
+(design.yaml) are the LNA's tank spiral and the f0 spreads one code must cover; from them:
+  1. the tank: L of the spiral (olta.passives), and the tank C at the centre code, C_c, for
+     a centre-code f0 f_c placed so that the spreads below and above the target are covered
+     equally (f_c = f_t + (down - up)/2);
+  2. the range: a die whose centre-code f0 is f_n needs C_c (f_n/f_t)^2, so the bank must
+     span (r_hi - r_lo) C_c with r = ((f_c +- spread)/f_t)^2, plus `spare_lsb` steps at each
+     end, held at the MIM's fast corner (cornerCAP bcs: every MIM `mim_tol` smaller); the
+     cells are sized for `range_margin` more at tt, for the layout's C on the switch nodes;
+  3. the largest step: f0 lands within half a step of f_t at 27 C/1.2 V and then drifts by
+     up to drift_MHz over temperature and supply, so a step of at most
+     2 (band/2 - edge_margin - drift) keeps f0 edge_margin inside the band; in C, at the
+     smallest trimmed tank C, r_lo C_c;
+  4. the switch: Ron W and Coff/W of the kit's nmos at f0 (switch_char, ngspice), its width
+     from the unit cell's Q = 1/(w Cu Ron) (design input Q_unit);
+  5. the unit cell: a cell of C Cu in series with its switch node (Coff when off) steps by
+     Cu^2/(Cu + Coff); 2^N - 1 steps must give the range;
+  6. bits below the MSB: the switch node also carries a fixed C (its rppd, the same for every
+     bit), which shrinks a small bit's step per cell; each bit's cell is enlarged so that
+     Cu_i^2/(Cu_i + Coff + C_fix/2^i) equals the MSB cell's step.
+The values in use come from `equalise` (the same condition on the simulated bank at tt);
+each differs from its hand value with that reason in params.yaml.
+"""
+import math
+
+from . import OltaError, load_yaml
+from .netlist import block_dir, load_params, parse
+from .params import C_MIM_AREA, C_MIM_PERIM, mim_side, snap
+
+RPPD_CA = 90e-18 / 1e-12     # F/m^2 per end, resistors_mod.lib rppd cax (area C to bn)
+RPPD_CP = 25e-18 / 1e-6      # F/m per end, rppd cpx (perimeter C)
+RPPD_LHEAD = 0.86e-6         # m, rppd lhead
+EQUALISE_STEPS = 4           # simulated passes of `equalise` (by count)
+
+
+def design(block: str) -> dict:
+    return load_yaml(block_dir(block) / "design.yaml")
+
+
+def tank(d: dict) -> dict:
+    """Step 1: the LNA's tank L (H), the centre-code f0 f_c (Hz) and the tank C there (F)."""
+    from .passives import SpiralGeometry, spiral_model
+    p = load_params(d["lna"])
+    ind = next((x for x in parse(d["lna"]).devices if x.name == d["inductor"]), None)
+    if ind is None or ind.kind != "inductor":
+        raise OltaError(f"{d['lna']}: no inductor X{d['inductor']}")
+    g = SpiralGeometry(w=ind.params["w"], s=ind.params["s"], d=ind.params["d"], nr=int(ind.params["nr"]))
+    L = spiral_model(g).L
+    down, up = spreads(d)
+    f_c = d["f_target_GHz"] * 1e9 + (down - up) / 2
+    return {"L": L, "f_c": f_c, "C_c": 1 / ((2 * math.pi * f_c) ** 2 * L), "down": down, "up": up}
+
+
+def spreads(d: dict) -> tuple[float, float]:
+    """(down, up) in Hz: the sum of every spread one code must cover, below and above the
+    centre-code f0 at tt (corners, process MC at mc_sigmas, the layout's C, the spiral's L
+    error as f0 L_error / 2)."""
+    s = d["spreads_MHz"]
+    f_tt = s["tt_schematic_GHz"] * 1e3
+    l_err = f_tt * d["L_error"] / 2
+    mc = d["mc_sigmas"] * s["mc_sigma"]
+    return (1e6 * (s["corners_down"] + mc + s["layout_down"] + l_err),
+            1e6 * (s["corners_up"] + mc + l_err))
+
+
+def need(d: dict) -> dict:
+    """Steps 2-3: the range (F) and the largest step (F) the bank must give at every corner."""
+    t = tank(d)
+    f_t = d["f_target_GHz"] * 1e9
+    r_lo, r_hi = ((t["f_c"] - t["down"]) / f_t) ** 2, ((t["f_c"] + t["up"]) / f_t) ** 2
+    steps = 2 ** d["bits"] - 1
+    span = (r_hi - r_lo) * t["C_c"] / (1 - 2 * d["spare_lsb"] / steps)
+    f_step = 2 * ((d["band_GHz"][1] - d["band_GHz"][0]) * 1e9 / 2 - (d["edge_margin_MHz"] + d["drift_MHz"]) * 1e6)
+    return t | {"r_lo": r_lo, "r_hi": r_hi, "range": span,
+                "range_tt": span / (1 - d["mim_tol"]) * (1 + d["range_margin"]),
+                "f_step_max": f_step, "step_max": f_step / f_t * 2 * r_lo * t["C_c"]}
+
+
+def switch_char(w: float, l: float, ng: int, vdd: float = 1.2, f: float = 2.45e9) -> dict:
+    """Step 4: the kit's nmos as a switch at f (tt, 27 C), drain driven, source and bulk at 0:
+    Ron (ohm) with the gate at vdd, Coff (F) with it at 0 V, from Y = i/v at the drain."""
+    from .pdk import TT
+    from .spice import control_header, read_table, run
+    deck = [f"* switch W={w:g}", *TT.lib_lines(), ".temp 27",
+            f"Xs d g 0 0 sg13_lv_nmos w={w!r} l={l!r} ng={ng} rfmode=1", "Vd d 0 dc 0 ac 1", "Vg g 0 dc 0",
+            ".control", control_header(), "set wr_vecnames", "set wr_singlescale"]
+    for tag, vg in (("off", 0.0), ("on", vdd)):
+        deck += [f"alter vg dc = {vg!r}", f"ac lin 1 {f!r} {f!r}", f"wrdata y_{tag}.txt real(i(vd)) imag(i(vd))"]
+    wd, _ = run("\n".join(deck + [".endc", ".end"]) + "\n", "switch_char", f"w{w * 1e6:g}u")
+    y = {k: -complex(*(read_table(wd / f"y_{k}.txt")[c][0] for c in ("real(i(vd))", "imag(i(vd))")))
+         for k in ("off", "on")}
+    return {"Ron": 1 / y["on"].real, "Coff": y["off"].imag / (2 * math.pi * f)}
+
+
+def rppd_c(w: float, l: float) -> float:
+    """The rppd's C (F) at one end to its bulk (resistors_mod.lib: cax a + cpx p per end)."""
+    a, p = 0.5 * (l + RPPD_LHEAD) * w, l + RPPD_LHEAD + w
+    return RPPD_CA * a + RPPD_CP * p
+
+
+def mim_c(side: float) -> float:
+    """C (F) of a square cap_cmim of this side (m)."""
+    return C_MIM_AREA * side ** 2 + C_MIM_PERIM * 4 * side
+
+
+def hand(block: str) -> dict:
+    """Steps 4-6: the hand sizes {param: value} and the figures behind them."""
+    d = design(block)
+    n = need(d)
+    w0 = 2 * math.pi * d["f_target_GHz"] * 1e9
+    l, ng = d["switch"]["L"], d["switch"]["ng"]
+    sw = switch_char(1e-6, l, ng)                       # per um of width: Ron W, Coff / W
+    ron_w, coff_w = sw["Ron"] * 1e-6, sw["Coff"] / 1e-6
+    q, cells_on = d["Q_unit"], 2 ** (d["bits"] - 1)
+    cu = n["range_tt"] / (2 ** d["bits"] - 1)           # first guess, then the series C's loss
+    for _ in range(20):                                 # fixed point, by count
+        w = q * w0 * cu * ron_w
+        coff = coff_w * w
+        cu = n["range_tt"] / (2 ** d["bits"] - 1) * (cu + coff) / cu
+    c_fix = rppd_c(d["rppd"]["W"], d["rppd"]["L"])
+    step_u = cu ** 2 / (cu + coff + c_fix / cells_on)
+    sides = {}
+    for i in range(d["bits"] - 1):
+        p = coff + c_fix / 2 ** i                       # Cu_i^2 = step_u (Cu_i + p)
+        sides[f"CB{i}_W"] = side_for(0.5 * (step_u + math.sqrt(step_u ** 2 + 4 * step_u * p)))
+    h = {"CU_W": side_for(cu), **sides, "SW_W": snap(w), "SW_L": l, "SW_NG": ng,
+         "RB_W": d["rppd"]["W"], "RB_L": d["rppd"]["L"]}
+    return {"params": h, "need": n, "Ron_W_ohm_um": ron_w * 1e6, "Coff_fF_per_um": coff_w * 1e9,
+            "Cu": cu, "Coff": coff, "Q_unit": q, "C_fix": c_fix, "step_cell": step_u,
+            "Con_over_Coff": (cu + coff) / coff}
+
+
+def side_for(c: float) -> float:
+    """Square MIM side (m, on the sizing grid) of capacitance c (F), one device."""
+    s, m = mim_side(c)
+    if m != 1:
+        raise OltaError(f"a bank cell of {c * 1e15:.1f} fF needs more than one MIM")
+    return s
+
+
+def equalise(block: str, values: dict) -> dict:
+    """Step 6 on the simulated bank at tt: each lower bit's cell side scaled until its step per
+    cell (C(2^i) - C(0)) / 2^i equals the MSB's (EQUALISE_STEPS passes; step ~ side^(2..4)
+    between no and full series loss, so the cube root of the ratio converges from either side)."""
+    from . import benches as B
+    from .pdk import TT
+    v = dict(values)
+    bits = len(B.bank_bits(block))
+    for _ in range(EQUALISE_STEPS):
+        c = B.bank(B.Setup(block, TT, overrides={block: v}, tag="equalise"))["curves"]["C_fF"]
+        cell = [(c[2 ** i] - c[0]) / 2 ** i for i in range(bits)]
+        for i in range(bits - 1):
+            v[f"CB{i}_W"] = snap(v[f"CB{i}_W"] * (cell[-1] / cell[i]) ** (1 / 3), 5e-9)
+    return v
+
+
+EQUALISED = ("equalised on the simulated bank at tt (olta size bank): each bit's step per cell matched to "
+             "the MSB cell's, which the switch node's fixed C (its rppd, routing) otherwise shrinks")
+
+
+def size(block: str) -> dict:
+    """Hand sizes, then the lower bits' cells equalised on the simulated bank; written to the
+    block's params.yaml (hand value, value, and the reason where they differ)."""
+    import yaml
+    h = hand(block)["params"]
+    v = equalise(block, h)
+    out = {}
+    for k, hv in h.items():
+        e = {"hand": hv, "value": v[k]}
+        if v[k] != hv:
+            e["reason"] = EQUALISED
+        out[k] = e
+    path = block_dir(block) / "params.yaml"
+    path.write_text(f"# generated by `olta size bank` (olta.sizing_bank): hand values, values in use, reasons\n"
+                    + yaml.safe_dump(out, sort_keys=False, width=100))
+    return out
