@@ -631,4 +631,5 @@ def bank_figures(c_ff, q) -> dict:
             "step_min_fF": float(step.min()), "step_min_code": int(step.argmin()),
             "DNL_max_LSB": float(np.abs(dnl).max()), "DNL_max_code": int(np.abs(dnl).argmax()),
             "Q_min": float(q.min()), "Q_min_code": int(q.argmin()),
+            "G_centre_uS": float(2 * math.pi * BANK_FREQ * c[len(c) // 2] * 1e-15 / q[len(c) // 2] * 1e6),
             "curves": {"C_fF": c.tolist(), "Q": q.tolist(), "DNL_LSB": dnl.tolist()}}

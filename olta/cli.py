@@ -6,6 +6,7 @@ import sys
 import time
 
 from . import BUILD, OltaError, run_record
+from .netlist import BLOCK_NAMES
 
 STAGE_TIMES: dict[str, float] = {}
 
@@ -52,6 +53,10 @@ def _size_one(topology: str, inp: str | None, as_json: bool, table=None):
 
 def cmd_size(a):
     from . import params
+    if a.topology in ("all", "bank"):       # the banks' cells (olta.sizing_bank), a few seconds
+        _size_banks()
+        if a.topology == "bank":
+            return
     if a.topology == "all" or a.write:
         from . import char
         t = char.table()
@@ -63,6 +68,17 @@ def cmd_size(a):
             print("wrote", params.write(top.replace("-", "_"), h))
         return
     _size_one(a.topology, a.input, a.json)
+
+
+def _size_banks() -> None:
+    """Every bank block: hand sizes, the lower bits' cells equalised on the simulated bank."""
+    from . import sizing_bank
+    from .netlist import BLOCK_NAMES
+    from .spec import load
+    for b in BLOCK_NAMES:
+        if load(b)["conditions"]["bench"] == "bank":
+            sizing_bank.size(b)
+            print("wrote", f"blocks/{b}/params.yaml")
 
 
 def cmd_tune(a):
@@ -199,6 +215,8 @@ def cmd_drc(a):
         print(f"DRC {b}: {'clean' if r.clean else 'VIOLATIONS'} {r.violations}")
         _record(b, "drc_clean", r.clean, violations=r.violations)
         bad += not r.clean
+        if not ringcheck.applies(b):
+            continue
         rc = _timed("drc", ringcheck.check, gds, b)
         print(f"ring/centroid/dummy check {b}: {'pass' if rc.ok else 'FAIL'} {rc.summary}")
         _record(b, "ring_ok", rc.ok, problems=rc.problems)
@@ -376,7 +394,7 @@ def cost_table(cost: dict) -> str:
     return "\n".join(out) + "\n"
 
 
-ALL = ["bias_mirror", "cs_ld", "cr_lm"]
+ALL = list(BLOCK_NAMES)
 
 
 def parser():
@@ -395,7 +413,8 @@ def parser():
 
     add("char", cmd_char, False)
     s = add("size", cmd_size, False)
-    s.add_argument("topology", help="cs-ld, cr-lm or all (all writes params.yaml)")
+    s.add_argument("topology", help="cs-ld, cr-lm, bank (every tank bank, writes its params.yaml) or all "
+                                    "(all writes params.yaml)")
     s.add_argument("--input", help="design YAML (default blocks/<b>/design.yaml)")
     s.add_argument("--json", action="store_true", help="print the sizing as JSON on stdout")
     s.add_argument("--write", action="store_true", help="write both blocks' params.yaml")
@@ -437,8 +456,9 @@ def parser():
 def main(argv=None):
     a = parser().parse_args(argv)
     a.blocks = [b for b in getattr(a, "blocks", ALL)]
-    if a.cmd in ("tune",):
-        a.blocks = [b for b in a.blocks if b != "bias_mirror"]
+    if a.cmd in ("tune",):          # the LNAs' sizes only: the mirror and the banks have no tuning knobs
+        from .spec import load
+        a.blocks = [b for b in a.blocks if load(b)["conditions"]["bench"] == "lna"]
     try:
         rc = a.fn(a) or 0
     except OltaError as e:

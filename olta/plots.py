@@ -164,3 +164,22 @@ def frontier(pts: list[dict], s11_max: float, s12_max: float, name: str, title: 
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=8)
     return _save(fig, name)
+
+
+def bank_curves(sch: dict, ext: dict, name: str, title: str) -> str:
+    """A bank's C and DNL per code at every corner it was measured at: {corner: figures with
+    curves C_fF and DNL_LSB}, schematic solid, extracted dashed."""
+    fig, ax = plt.subplots(1, 2, figsize=(10, 4))
+    for res, ls in ((sch, "-"), (ext, "--")):
+        for c, v in sorted(res.items()):
+            cv = v.get("curves", {})
+            if "C_fF" not in cv:
+                continue
+            ax[0].plot(cv["C_fF"], ls=ls, lw=0.8)
+            ax[1].plot(np.arange(1, len(cv["DNL_LSB"]) + 1), cv["DNL_LSB"], ls=ls, lw=0.8)
+    ax[0].set(xlabel="code", ylabel="C at 2.45 GHz (fF)", title="C per code")
+    ax[1].set(xlabel="step (code k-1 to k)", ylabel="DNL (LSB)", title="DNL per step")
+    for a in ax:
+        a.grid(True, alpha=0.3)
+    fig.suptitle(title, fontsize=9)
+    return _save(fig, name)

@@ -4,7 +4,8 @@ import math
 
 from . import BUILD, ROOT, OltaError, flow, frontier, plots, rank, run_record, spec
 from . import benches as B
-from .netlist import block_dir
+from .netlist import BLOCK_NAMES, block_dir
+from .pdk import CI_CORNERS
 
 HAND_KEYS = {  # spec measure -> hand-analysis figure (sizing JSON path) where the hand analysis has one
     "cs_ld": {"gain_min_dB": ("step6", "gain_hand_dB"), "NF_max_dB": ("noise", "NF_hand_dB"),
@@ -103,7 +104,52 @@ def milestone1() -> str:
             flat = h | {f"{sec}.{k}": v for sec in ("degeneration", "stage") for k, v in h.get(sec, {}).items()}
             out += ["", "Key hand figures: " + ", ".join(f"{k} = {flat[k]:.4g}" for k in KEY_HAND[b] if k in flat), ""]
         out.append("")
+    for b in BLOCK_NAMES:
+        if spec.load(b)["conditions"]["bench"] == "bank":
+            out += bank_hand(b)
     return "\n".join(out)
+
+
+def bank_hand(block: str) -> list[str]:
+    """The bank's hand analysis (olta.sizing_bank, computed now: the switch from a one-device
+    ngspice run of the kit's nmos) and each row's limit it sets, per bit its cell and Con/Coff."""
+    from . import sizing_bank as S
+    from .netlist import load_params
+    h = S.hand(block)
+    n, d, p = h["need"], S.design(block), load_params(block)
+    fF, MHz = 1e15, 1e-6
+    w0 = 2 * math.pi * d["f_target_GHz"] * 1e9
+    out = [f"## {block}", "", f"Hand analysis of {d['lna']}'s tank bank (`olta/sizing_bank.py`, design inputs "
+           f"`blocks/{block}/design.yaml`; figures computed by this run):", "",
+           f"- Tank: L = {n['L'] * 1e9:.3f} nH ({d['inductor']}, olta.passives), centre-code f0 at tt "
+           f"f_c = {n['f_c'] / 1e9:.4f} GHz, tank C there C_c = {n['C_c'] * fF:.1f} fF.",
+           f"- Spreads one code covers: {n['down'] * MHz:.1f} MHz below and {n['up'] * MHz:.1f} MHz above f_c "
+           f"(corners, {d['mc_sigmas']} sigma of the process MC, the layout's C, the spiral's "
+           f"{100 * d['L_error']:.0f} % L error); the tank C then spans {n['r_lo']:.4f} to {n['r_hi']:.4f} C_c.",
+           f"- Range needed: {n['range'] * fF:.1f} fF with {d['spare_lsb']} steps spare at each end (row `range`); "
+           f"cells sized for {n['range_tt'] * fF:.1f} fF at tt (the fast MIM corner's {100 * d['mim_tol']:.0f} % and "
+           f"{100 * d['range_margin']:.0f} % for the layout).",
+           f"- Largest step: {n['f_step_max'] * MHz:.1f} MHz of f0, i.e. {n['step_max'] * fF:.2f} fF at the smallest "
+           f"trimmed tank C {n['r_lo'] * n['C_c'] * fF:.1f} fF (row `LSB_max`); one average step is "
+           f"{n['f_step_max'] * MHz * h['step_cell'] / n['step_max']:.1f} MHz there.",
+           f"- Switch (kit nmos, L {d['switch']['L'] * 1e6:g} um, tt, 2.45 GHz): Ron W = {h['Ron_W_ohm_um']:.0f} ohm um, "
+           f"Coff/W = {h['Coff_fF_per_um']:.3f} fF/um (Ron Coff = {h['Ron_W_ohm_um'] * h['Coff_fF_per_um'] * 1e-3:.2f} ps).",
+           f"- Unit cell: Cu = {h['Cu'] * fF:.2f} fF, switch W = {h['params']['SW_W'] * 1e6:.2f} um for Q = {h['Q_unit']:g} "
+           f"(1/(w Cu Ron)), Coff = {h['Coff'] * fF:.2f} fF, Con/Coff = {h['Con_over_Coff']:.2f}; step per cell "
+           f"Cu^2/(Cu + Coff + C_fix/32) = {h['step_cell'] * fF:.2f} fF; the rppd's C at the switch node "
+           f"C_fix = {h['C_fix'] * fF:.2f} fF.", "",
+           "| bit | cells | cell side hand / in use (um) | cell C in use (fF) | Con/Coff of the bit (hand) | "
+           "step of the bit, hand (fF) |", "|---|---|---|---|---|---|"]
+    for i in range(d["bits"]):
+        key = "CU_W" if i == d["bits"] - 1 else f"CB{i}_W"
+        cu = S.mim_c(p[key])
+        coff_bit = 2 ** i * h["Coff"] + h["C_fix"]
+        con = 2 ** i * cu
+        out.append(f"| {i} | {2 ** i} | {h['params'][key] * 1e6:.3f} / {p[key] * 1e6:.3f} | {cu * fF:.2f} | "
+                   f"{(con + coff_bit) / coff_bit:.2f} | {con ** 2 / (con + coff_bit) * fF:.2f} |")
+    g_c = 2 ** (d["bits"] - 1) * h["Cu"] * w0 / h["Q_unit"]
+    return out + ["", f"Conductance the bank adds to the tank at its centre code (hand, tt): {g_c * 1e6:.0f} uS "
+                  f"(at most {d['G_centre_max_uS']:g} uS, the probe's of issue 38).", ""]
 
 
 TT_NAME = "tt_27C_1.2V"
@@ -301,6 +347,7 @@ def datasheet(block: str) -> str:
     out += _noise_table(res.get(("schematic", TT_NAME)))
     out += _iip3_table(res)
     out += _use_table(res)
+    out += _bank_table(res)
     for view in ("schematic", "extracted"):
         fig = res.get((view, TT_NAME))
         if fig and "op" in fig:
@@ -382,6 +429,24 @@ def _use_table(res: dict) -> list[str]:
     return out + [""]
 
 
+def _bank_table(res: dict) -> list[str]:
+    """A bank's C and Q at 2.45 GHz per code at the CI corners, schematic and extracted (every
+    code; the rows above hold the range, steps, DNL and Q over all corners)."""
+    cols = [(v, c.name) for v in ("schematic", "extracted") for c in CI_CORNERS
+            if "C_fF" in res.get((v, c.name), {}).get("curves", {})]
+    if not cols:
+        return []
+    head = " | ".join(f"{'sch' if v == 'schematic' else 'ext'} {c}" for v, c in cols)
+    out = ["## C (fF) and Q at 2.45 GHz per code, CI corners", "",
+           "Code k switches in bit i where bit i of k is 1 (b0 the LSB); C = Im(Y)/w and Q = Im(Y)/Re(Y) of "
+           "the bank from out to vss (olta.benches.bank).", "",
+           f"| code | {head} |", "|---|" + "---|" * len(cols)]
+    curves = [res[k]["curves"] for k in cols]
+    for k in range(len(curves[0]["C_fF"])):
+        out.append(f"| {k} | " + " | ".join(f"{cv['C_fF'][k]:.2f} (Q {cv['Q'][k]:.0f})" for cv in curves) + " |")
+    return out + [""]
+
+
 def _by_corner(res: dict, view: str) -> dict:
     return {c: v for (vw, c), v in res.items() if vw == view}
 
@@ -399,12 +464,17 @@ def make_plots() -> None:
                              f"{b}: S11 / gain / NF, schematic (solid) vs extracted (dashed)")
     if pts := frontier.load():
         frontier.plot(pts)
+    for b in BLOCK_NAMES:
+        res = flow.load_all(b)
+        if any("C_fF" in v.get("curves", {}) for v in res.values()):
+            plots.bank_curves(_by_corner(res, "schematic"), _by_corner(res, "extracted"), f"{b}_codes.png",
+                              f"{b}: C and DNL per code, schematic (solid) and extracted (dashed) corners")
     res = flow.load_all("bias_mirror")
     sch, ext = _by_corner(res, "schematic"), _by_corner(res, "extracted")
     if ext:
         plots.mirror_sch_vs_ext({c: v for c, v in sch.items() if c in ext}, ext, "bias_mirror_ratio_sch_vs_ext.png",
                                 "bias_mirror: ratio vs Vout, schematic (solid) vs extracted (dashed)")
-    for b in ("bias_mirror", *flow.LNAS):
+    for b in BLOCK_NAMES:
         for (vw, c), v in flow.load_all(b).items():
             if vw.endswith("mc") and "samples" in v:
                 plots.histograms(v["samples"], f"{b}_{vw}_hist.png", f"{b}: {vw}, {v['runs']} runs, fixed seed")
@@ -413,7 +483,7 @@ def make_plots() -> None:
 def signoff_table() -> str:
     """Per block: layout checks and failing datasheet rows per view (corners + MC)."""
     lines = ["| block | layout checks | schematic (corners + MC) | extracted (corners + MC) |", "|---|---|---|---|"]
-    for b in ("bias_mirror", *flow.LNAS):
+    for b in BLOCK_NAMES:
         res = flow.load_all(b)
         cells = []
         for view in ("schematic", "extracted"):
@@ -451,7 +521,7 @@ def report() -> str:
 def _report_sources() -> dict[str, set]:
     """Every run the report's figures come from: each block's results per view, the layout
     checks and the frontier sweep."""
-    out = {f"{b} {v}": runs for b in ("bias_mirror", *flow.LNAS) for v, runs in _runs_of(flow.load_all(b)).items()}
+    out = {f"{b} {v}": runs for b in BLOCK_NAMES for v, runs in _runs_of(flow.load_all(b)).items()}
     checks = _layout_checks()
     for key, what in (("drc", "layout DRC and ring check"), ("lvs", "layout LVS")):
         runs = {_run_key(d.get(f"{key}_run"))
@@ -467,7 +537,7 @@ def layout_views() -> list:
     """docs/img/<b>_layout.png from each block's current build/layout GDS (skipped if not built)."""
     from .layout.render import render_png
     return [render_png(g, ROOT / "docs" / "img" / f"{b}_layout.png")
-            for b in ("bias_mirror", *flow.LNAS) if (g := BUILD / "layout" / f"{b}.gds").is_file()]
+            for b in BLOCK_NAMES if (g := BUILD / "layout" / f"{b}.gds").is_file()]
 
 
 
@@ -479,7 +549,7 @@ def _ready() -> None:
     for b in flow.LNAS:
         if not _hand(b):
             raise OltaError(f"report: no hand sizing of {b}: the docs are left as they are (run 'olta size all')")
-    gaps = [g for b in ("bias_mirror", *flow.LNAS) for g in flow.coverage_gaps(b, flow.load_all(b))]
+    gaps = [g for b in BLOCK_NAMES for g in flow.coverage_gaps(b, flow.load_all(b))]
     if gaps:
         raise OltaError(f"report: the results are not the documented sign-off ({'; '.join(gaps[:4])}"
                         f"{' ...' if len(gaps) > 4 else ''}): the docs are left as they are (run 'make')")
@@ -493,7 +563,7 @@ def write_all() -> list[str]:
     p = ROOT / "docs" / "milestone1.md"
     p.write_text(milestone1())
     paths.append(p)
-    for b in ("bias_mirror", *flow.LNAS):
+    for b in BLOCK_NAMES:
         p = block_dir(b) / "datasheet.md"
         p.write_text(datasheet(b))
         paths.append(p)

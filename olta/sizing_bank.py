@@ -14,7 +14,8 @@ A bank block (blocks/tank_bank_<lna>/) trims its LNA's f0 once per die. Its desi
      2 (band/2 - edge_margin - drift) keeps f0 edge_margin inside the band; in C, at the
      smallest trimmed tank C, r_lo C_c;
   4. the switch: Ron W and Coff/W of the kit's nmos at f0 (switch_char, ngspice), its width
-     from the unit cell's Q = 1/(w Cu Ron) (design input Q_unit);
+     from the unit cell's Q = 1/(w Cu Ron), which the bank's conductance at its centre code,
+     w 2^(bits-1) Cu / Q, sets: no more than G_centre_max (the probe of issue 38);
   5. the unit cell: a cell of C Cu in series with its switch node (Coff when off) steps by
      Cu^2/(Cu + Coff); 2^N - 1 steps must give the range;
   6. bits below the MSB: the switch node also carries a fixed C (its rppd, the same for every
@@ -33,6 +34,7 @@ RPPD_CA = 90e-18 / 1e-12     # F/m^2 per end, resistors_mod.lib rppd cax (area C
 RPPD_CP = 25e-18 / 1e-6      # F/m per end, rppd cpx (perimeter C)
 RPPD_LHEAD = 0.86e-6         # m, rppd lhead
 EQUALISE_STEPS = 4           # simulated passes of `equalise` (by count)
+FIXED_POINT_STEPS = 30       # of the unit cell's size against its own switch's Coff (by count)
 
 
 def design(block: str) -> dict:
@@ -113,9 +115,10 @@ def hand(block: str) -> dict:
     l, ng = d["switch"]["L"], d["switch"]["ng"]
     sw = switch_char(1e-6, l, ng)                       # per um of width: Ron W, Coff / W
     ron_w, coff_w = sw["Ron"] * 1e-6, sw["Coff"] / 1e-6
-    q, cells_on = d["Q_unit"], 2 ** (d["bits"] - 1)
+    cells_on = 2 ** (d["bits"] - 1)
     cu = n["range_tt"] / (2 ** d["bits"] - 1)           # first guess, then the series C's loss
-    for _ in range(20):                                 # fixed point, by count
+    for _ in range(FIXED_POINT_STEPS):
+        q = w0 * cells_on * cu / (d["G_centre_max_uS"] * 1e-6)
         w = q * w0 * cu * ron_w
         coff = coff_w * w
         cu = n["range_tt"] / (2 ** d["bits"] - 1) * (cu + coff) / cu

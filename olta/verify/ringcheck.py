@@ -28,6 +28,7 @@ from . import read_layout
 
 CENTROID_TOL_UM = 0.01     # 2 grid steps
 KINDS = ("devices", "guard_ring", "nwell_ring", "centroid", "dummy")
+MIRROR = "bias_mirror"
 DUMMY_REACH_UM = 6.0       # a row-end dummy lies within this distance of the row's active units
 
 
@@ -152,6 +153,12 @@ def _enclosed(ring_region, points_region) -> bool:
 def mirror_fingers(gds: Path, top: str) -> list[tuple[str, float, float, float]]:
     """The mirror's fingers in `top` as (kind, x, y, W), um, kind in ref/out/dummy."""
     return _fingers(_extract(Path(gds), top)[0], top)[0]
+
+
+def applies(block: str) -> bool:
+    """The check runs where the mirror is drawn: the mirror itself and every block that uses it."""
+    from ..netlist import SUBBLOCKS
+    return block == MIRROR or MIRROR in SUBBLOCKS[block]
 
 
 def check(gds: Path, top: str) -> RingResult:
