@@ -622,6 +622,8 @@ def bank_figures(c_ff, q) -> dict:
     c, q = np.asarray(c_ff, float), np.asarray(q, float)
     if c.ndim != 1 or len(c) < 2 or c.shape != q.shape:
         raise OltaError(f"bank: expected one C and one Q per code, got {c.shape} and {q.shape}")
+    if not (np.all(np.isfinite(c)) and np.all(np.isfinite(q))):
+        raise OltaError("bank: a code's C or Q is not finite")
     step = np.diff(c)
     lsb = (c[-1] - c[0]) / (len(c) - 1)
     dnl = step / lsb - 1

@@ -23,12 +23,13 @@ def ci_results():
     """The CI set: every block at tt and the two extreme corners (short benches), plus the
     short fixed-seed mismatch MC (20 runs). Run once per session, results under build/."""
     from olta import flow
+    from olta.netlist import BLOCK_NAMES
     from olta.pdk import CI_CORNERS
     import shutil
     shutil.rmtree(flow.RAW, ignore_errors=True)
-    flow.run_corners(["bias_mirror", "cs_ld", "cr_lm"], list(CI_CORNERS), JOBS)
-    mc = flow.run_mc(["bias_mirror", "cs_ld", "cr_lm"], 20, JOBS, seed0=1)
-    return {b: flow.load_all(b) for b in ("bias_mirror", "cs_ld", "cr_lm")} | {"mc": mc}
+    flow.run_corners(BLOCK_NAMES, list(CI_CORNERS), JOBS)
+    mc = flow.run_mc(BLOCK_NAMES, 20, JOBS, seed0=1)
+    return {b: flow.load_all(b) for b in BLOCK_NAMES} | {"mc": mc}
 
 
 # the planted layout faults extracted in CI: the open cascode gate on both LNAs (tests/faults/)
@@ -43,10 +44,10 @@ def extractions(tmp_path_factory):
     netlist path}."""
     from olta import flow
     from olta.layout.blocks import build
+    from olta.netlist import BLOCK_NAMES as blocks
     from olta.verify import pex
     import planted
     pex.setup()
-    blocks = ("bias_mirror", "cs_ld", "cr_lm")
     faulty = [(b, planted.draw(b, f, tmp_path_factory.mktemp(f"pex_{b}_{f}"))) for b, f in PEX_FAULTS]
     nets = flow.extract_all([(b, build(b)) for b in blocks] + faulty, JOBS)
     return dict(zip((*blocks, *PEX_FAULTS), nets))

@@ -19,7 +19,8 @@ def rows(block, results, view=None):
 
 
 def test_every_block_meets_every_row_at_ci_corners(ci_results):
-    for b in ("cs_ld", "cr_lm", "bias_mirror"):
+    from olta.netlist import BLOCK_NAMES
+    for b in BLOCK_NAMES:
         checks = rows(b, ci_results[b], "schematic") + rows(b, ci_results[b], "mmmc")
         assert checks, b
         assert not spec.gate(checks), (b, spec.gate(checks))     # failures only as listed in unmet.yaml

@@ -13,8 +13,8 @@ from olta import BUILD, OltaError, cli
 from olta.layout.blocks import BUILDERS, build, current
 from olta.layout.geom import Box, Canvas, write_gds
 from olta.layout.layers import GRID_UM, rule
-from olta.netlist import Device, parse
-from olta.verify import drc, lvs, pex
+from olta.netlist import BLOCK_NAMES, Device, parse
+from olta.verify import drc, lvs, pex, ringcheck
 from olta.verify.cdl import MOS_MODELS, flatten
 from olta.verify.pex import gds_digest
 
@@ -22,7 +22,7 @@ import planted
 from conftest import olta
 
 JOBS = len(os.sched_getaffinity(0)) or 2
-BLOCKS = ("bias_mirror", "cs_ld", "cr_lm")
+BLOCKS = BLOCK_NAMES
 LAYOUT = BUILD / "layout"
 
 
@@ -229,8 +229,10 @@ def test_drc_batch_frames_apart_and_markers_attributed(tmp_path):
 
 
 # (block, CDL element, device kind) whose sizes the tolerance cases change: each block's key MOS
-# (W and L), and on CS-LD one MIM, one rppd and the tank spiral (every kind LVS compares)
+# (W and L; a bank's MSB switch), and on CS-LD one MIM, one rppd and the tank spiral (every kind
+# LVS compares)
 TOL_DEVICES = (("bias_mirror", "MMO", "mos"), ("cs_ld", "MM1", "mos"), ("cr_lm", "MMN", "mos"),
+               ("tank_bank_cs_ld", "MS5", "mos"), ("tank_bank_cr_lm", "MS5", "mos"),
                ("cs_ld", "CCEX", "cap_cmim"), ("cs_ld", "RRB", "rppd"), ("cs_ld", "LLD", "inductor"))
 TOL_STEPS = ((1.5, False), (-1.5, False), (0.5, True), (-0.5, True))   # x tolerance -> must match?
 
@@ -312,6 +314,25 @@ def _leave_stale(block: str, fault: str) -> str:
     return fresh
 
 
+def test_ring_check_runs_where_the_mirror_is_drawn(monkeypatch):
+    """`olta drc` runs the ring check on the mirror and on every block that draws it, and not on
+    a bank (no mirror there: the check would find no mirror devices and fail on that alone); a
+    bank's kit DRC result is recorded all the same."""
+    assert [b for b in BLOCKS if ringcheck.applies(b)] == ["bias_mirror", "cs_ld", "cr_lm"]
+    from olta import netlist
+    monkeypatch.setitem(netlist.SUBBLOCKS, "tank_bank_cs_ld", ["bias_mirror"])
+    assert ringcheck.applies("tank_bank_cs_ld")
+    monkeypatch.setitem(netlist.SUBBLOCKS, "tank_bank_cs_ld", [])
+    recorded, rings = {}, []
+    monkeypatch.setattr(drc, "run_batch", lambda layouts, jobs, run_dir=None: {
+        k: drc.DrcResult(k, g, g.parent) for k, (g, _) in layouts.items()})
+    monkeypatch.setattr(ringcheck, "check", lambda gds, b: rings.append(b) or ringcheck.RingResult())
+    monkeypatch.setattr(cli, "_record", lambda b, key, ok, **kw: recorded.setdefault(b, {}).update({key: ok}))
+    assert cli.cmd_drc(argparse.Namespace(blocks=list(BLOCKS), jobs=JOBS)) == 0
+    assert rings == ["bias_mirror", "cs_ld", "cr_lm"]
+    assert all(recorded[b]["drc_clean"] for b in BLOCKS) and "ring_ok" not in recorded["tank_bank_cs_ld"]
+
+
 @pytest.fixture
 def redraw():
     """Leaves every block's build/layout/<block>.gds as the generator draws it."""
@@ -352,10 +373,10 @@ def test_olta_drc_and_pex_check_the_layout_drawn_now(redraw, monkeypatch):
     monkeypatch.setattr(pex, "extract", fake_extract)
     monkeypatch.setattr(cli, "_record", lambda b, key, ok, **kw: recorded.setdefault(b, {}).update({key: ok}))
     fresh = {b: _leave_stale(b, f) for b, f in STALE.items()}
-    assert cli.cmd_drc(argparse.Namespace(blocks=list(BLOCKS), jobs=JOBS)) == 0
-    assert {b: recorded[b]["ring_ok"] for b in BLOCKS} == {b: True for b in BLOCKS}
+    assert cli.cmd_drc(argparse.Namespace(blocks=list(STALE), jobs=JOBS)) == 0
+    assert {b: recorded[b]["ring_ok"] for b in STALE} == {b: True for b in STALE}
     for b, f in STALE.items():
         _leave_stale(b, f)
         with pytest.raises(Seen):
             pex.run(b, force=True)
-    assert seen == {(k, b): fresh[b] for k in ("drc", "pex") for b in BLOCKS}
+    assert seen == {(k, b): fresh[b] for k in ("drc", "pex") for b in STALE}

@@ -89,6 +89,8 @@ SPEC_FAULTS = {   # mutation of cs_ld's datasheet -> words the one-line error mu
     "unknown view": (lambda d: _row(d, "NF").update(view="corners"), "row NF: view 'corners' unknown"),
     "unknown top key": (lambda d: d.update(limit={}), "top level: unknown key 'limit'"),
     "no conditions pvt": (lambda d: d["conditions"].pop("pvt"), "conditions: missing key 'pvt'"),
+    "no bench": (lambda d: d["conditions"].pop("bench"), "conditions: missing key 'bench'"),
+    "unknown bench": (lambda d: d["conditions"].update(bench="filter"), "conditions.bench: 'filter' unknown"),
     "band reversed": (lambda d: d["conditions"].update(band_GHz=[2.4835, 2.40]), "conditions.band_GHz: expected [low, high]"),
     "free-text condition": (lambda d: d["conditions"].update(corners="mos tt/ss/ff"), "conditions: unknown key 'corners'"),
     "corner without supply": (lambda d: d["conditions"]["ci_corners"][0].pop("vdd_V"), "conditions.ci_corners[0]: missing key 'vdd_V'"),

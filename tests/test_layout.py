@@ -11,14 +11,15 @@ from olta.layout.layers import DBU_UM, GRID_UM, LAYERS, rule
 from olta.layout.lna import IND_GAP_UM
 from olta.layout.mirror import mirror_rows
 from olta.layout.passive import draw_inductor, place_inductor
-from olta.netlist import parse
+from olta.netlist import BLOCK_NAMES, parse
 from olta.verify import lvs, ringcheck
 from olta.verify.cdl import flatten, write_cdl
 from olta.verify.pex import gds_digest
 
 import planted
 
-BLOCKS = ("bias_mirror", "cs_ld", "cr_lm")
+BLOCKS = BLOCK_NAMES
+MIRRORED = [b for b in BLOCKS if ringcheck.applies(b)]     # where the mirror is drawn: the ring check runs
 
 
 def test_rules_read_from_kit():
@@ -45,7 +46,7 @@ def _taps(block: str) -> int:
                if d.kind == "sg13_lv_pmos" and d.nodes[1] in refs)
 
 
-@pytest.mark.parametrize("block", BLOCKS)
+@pytest.mark.parametrize("block", MIRRORED)
 def test_ring_centroid_dummies_pass(block, tmp_path):
     gds = build(block, tmp_path)
     res = ringcheck.check(gds, block)
@@ -95,7 +96,7 @@ def test_one_ind_marker_per_spiral_and_apart(block, tmp_path):
 
 
 CHECKS = {"ring": set(ringcheck.KINDS), "lvs": set(lvs.KINDS), "drc": None, "schematic": {"S11"},
-          "extracted": {"f0"}}
+          "extracted": {"f0"}, "bank": {"monotonic", "range", "DNL"}}
 
 
 def test_planted_faults_are_files_with_their_header():
@@ -110,7 +111,8 @@ def test_planted_faults_are_files_with_their_header():
         assert set(f.blocks) <= set(BUILDERS) and f.breaks, f
     for b in BUILDERS:
         mine = [f for f in faults if b in f.blocks]
-        assert {f.finding for f in mine if f.check == "ring"} == set(ringcheck.KINDS), b
+        ring = set(ringcheck.KINDS) if ringcheck.applies(b) else set()
+        assert {f.finding for f in mine if f.check == "ring"} == ring, b
         assert {"xref", "pin", "order"} <= {f.finding for f in mine if f.check == "lvs"}, b
         assert any(f.check == "drc" for f in mine), b
 

@@ -10,13 +10,13 @@ import pytest
 
 from olta import benches as B
 from olta import pdk, spec
-from olta.netlist import Device, parse
+from olta.netlist import BLOCK_NAMES, Device, parse
 from olta.verify import pex
 from olta.verify.pexnet import MOS, KpexNetlist, components, net_parasitics, resistance
 
 from conftest import PEX_FAULTS
 
-BLOCKS = ("bias_mirror", "cs_ld", "cr_lm")
+BLOCKS = BLOCK_NAMES
 
 
 def _cut(k: int):

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from olta import OltaError
+from olta.netlist import BLOCK_NAMES
 from olta.verify import pexreduce as P
 
 CASES = Path(__file__).parent / "cases"
@@ -149,17 +150,22 @@ def test_garbled_netlist_refused(bad, match):
 LNA_FIG = {"f_peak_GHz": 2.45, "BW_3dB_MHz": 400.0, "band_in_3dB": 1.0, "S11_max_dB": -15.0,
            "gain_min_dB": 20.0, "NF_max_dB": 3.0, "IIP3_dBm": -9.0, "IM3_slope": 3.0, "P_mW": 0.7,
            "mu_min": 1.1, "K_min": 10.0, "delta_max": 0.9, "S12_max_dB": -38.0, "FOM": 5.0, "FOM_50": 1.0}
+BANK_FIG = {"range_fF": 480.0, "step_max_fF": 8.5, "step_min_fF": 7.2, "DNL_max_LSB": 0.05, "Q_min": 55.0,
+            "V_sw_off_max_mV": 0.0}
 MIRROR_FIG = {"ratio": 5.0, "ratio_in_cs_ld": 5.0, "ratio_in_cr_lm": 5.0, "comp_margin_in_cs_ld_V": 0.45,
               "comp_margin_in_cr_lm_V": 0.05, "V_comp_min": 0.0, "V_headroom": 0.25}
 # figure -> its tolerance against the figure above (AGREEMENT: the larger of absolute and relative)
 TOL = {"f_peak_GHz": 0.5e-3, "BW_3dB_MHz": 4.0, "band_in_3dB": 0.01, "S11_max_dB": 0.1, "gain_min_dB": 0.1,
        "NF_max_dB": 0.1, "IIP3_dBm": 0.1, "IM3_slope": 0.02, "P_mW": 0.007, "mu_min": 0.011, "K_min": 0.1,
        "delta_max": 0.009, "S12_max_dB": 0.1, "ratio": 0.05, "ratio_in_cs_ld": 0.05, "ratio_in_cr_lm": 0.05,
-       "comp_margin_in_cs_ld_V": 0.0045, "comp_margin_in_cr_lm_V": 1e-3, "V_comp_min": 1e-3, "V_headroom": 2.5e-3}
+       "comp_margin_in_cs_ld_V": 0.0045, "comp_margin_in_cr_lm_V": 1e-3, "V_comp_min": 1e-3, "V_headroom": 2.5e-3,
+       "range_fF": 2.4, "step_max_fF": 0.0425, "step_min_fF": 0.036, "DNL_max_LSB": 0.02, "Q_min": 0.55,
+       "V_sw_off_max_mV": 0.1}
 
 
 def _cases():
-    for block, fig in (("cs_ld", LNA_FIG), ("cr_lm", LNA_FIG), ("bias_mirror", MIRROR_FIG)):
+    for block, fig in (("cs_ld", LNA_FIG), ("cr_lm", LNA_FIG), ("bias_mirror", MIRROR_FIG),
+                       ("tank_bank_cs_ld", BANK_FIG), ("tank_bank_cr_lm", BANK_FIG)):
         for key in fig:
             if not key.startswith("FOM"):
                 yield block, fig, key
@@ -215,10 +221,10 @@ def agreement_runs(extractions):
     (olta.flow.reduction_check; extractions shared with the other tests by layout digest)."""
     from conftest import JOBS
     from olta import flow
-    return flow.reduction_check(("bias_mirror", "cs_ld", "cr_lm"), JOBS)
+    return flow.reduction_check(BLOCK_NAMES, JOBS)
 
 
-@pytest.mark.parametrize("block", ["bias_mirror", "cs_ld", "cr_lm"])
+@pytest.mark.parametrize("block", BLOCK_NAMES)
 def test_reduced_netlist_agrees_with_the_full_one(block, agreement_runs):
     r = agreement_runs[block]
     print(f"{block}: reduced {r['cost_s']['reduced']:.1f} s, full {r['cost_s']['full']:.1f} s, "
@@ -239,7 +245,7 @@ def test_a_reduction_too_coarse_fails_the_gate(agreement_runs):
     assert bad, "a reduction that folds every coupling passed the agreement gate"
 
 
-@pytest.mark.parametrize("block", ["bias_mirror", "cs_ld", "cr_lm"])
+@pytest.mark.parametrize("block", BLOCK_NAMES)
 def test_reduced_netlist_keeps_pins_devices_and_their_terminals(block, extractions):
     """The reduced netlist: the full one's pins in order; every MIM, rppd and spiral line with
     its own nodes; one MOS per group of drawn instances, with m = the group's size; every node

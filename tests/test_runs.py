@@ -73,6 +73,17 @@ def test_real_bench_logs_hold_no_failure_line(block):
     assert fig["I_vdd_uA"] > 0
 
 
+@pytest.mark.parametrize("block", ["tank_bank_cs_ld", "tank_bank_cr_lm"])
+def test_real_bank_log_holds_no_failure_line(block):
+    """The bank bench's op and its 64 ac runs (each with its own operating point) at tt: gmin
+    stepping completes every time, no NOT_CONVERGED line, and every code measured."""
+    s = B.Setup(block, TT, tag="runs")
+    fig = B.bank(s)
+    log = (spice.BUILD / "sim" / "bank" / s.name.replace("/", "_") / "ngspice.log").read_text()
+    assert "Dynamic gmin stepping completed" in log and spice.not_converged(log) is None
+    assert len(fig["curves"]["C_fF"]) == 2 ** len(B.bank_bits(block))
+
+
 NOI = "Warning: singular matrix:  check node n.xdut.xmpt.nsg13_lv_pmos#NOI"
 STEPPING_LOGS = {   # log (as ngspice 45 writes it) -> the line that makes it 'not measured', or None
     "singular step, stepping completed": (

@@ -15,9 +15,10 @@ import planted
 from conftest import JOBS
 from olta import flow, rank, report, spec
 from olta.layout.blocks import build
+from olta.netlist import BLOCK_NAMES
 from olta.pdk import CI_CORNERS
 
-BLOCKS = ("bias_mirror", "cs_ld", "cr_lm")
+BLOCKS = BLOCK_NAMES
 MC_RUNS = flow.CI_RUNS      # the CI form's MC, as on the schematic (the reduced netlist made it affordable)
 EXT, EXT_MC = flow.SIGNOFF_VIEWS
 
@@ -77,7 +78,8 @@ def test_result_rows_carry_extracted_view(signoff, tmp_path):
 def test_extracted_mc_samples_the_extracted_netlist(signoff):
     """Fixed-seed mismatch really varies the extracted samples, and their mean sits at the
     extracted nominal (mismatch-only MC is centred on tt), not at the schematic one."""
-    for b, key in (("bias_mirror", "ratio"), ("cs_ld", "gain_min_dB"), ("cr_lm", "gain_min_dB")):
+    for b, key in (("bias_mirror", "ratio"), ("cs_ld", "gain_min_dB"), ("cr_lm", "gain_min_dB"),
+                   ("tank_bank_cs_ld", "DNL_max_LSB"), ("tank_bank_cr_lm", "DNL_max_LSB")):
         mc = signoff[b][(EXT_MC, f"tt_{MC_RUNS}runs")]
         s = mc["samples"][key]
         assert mc["runs"] == MC_RUNS and len(set(s)) > MC_RUNS // 2, (b, s)

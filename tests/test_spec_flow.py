@@ -55,6 +55,7 @@ def corner_of(c: dict) -> tuple:
 
 
 LNAS = [b for b in netlist.BLOCK_NAMES if "band_GHz" in spec.load(b)["conditions"]]
+FIRST_BENCH = {"lna": benches.gain_noise, "mirror": benches.mirror, "bank": benches.bank}
 BLOCKS = netlist.BLOCK_NAMES
 
 
@@ -75,7 +76,7 @@ def test_every_corner_deck_uses_the_datasheets_pvt_and_passive_pairing(block, mo
     """At each corner of the full set: the MOS section, the MIM and resistor sections paired
     with it, the temperature, the supply and IREF in the deck the block's first bench writes."""
     cond = spec.load(block)["conditions"]
-    bench = benches.mirror if block == benches.MIRROR else benches.gain_noise
+    bench = FIRST_BENCH[cond["bench"]]
     for c in cli._corners(True):
         deck = decks(bench, benches.Setup(block, c), monkeypatch)
         pair = cond["passive_corner"][c.mos]
@@ -83,6 +84,11 @@ def test_every_corner_deck_uses_the_datasheets_pvt_and_passive_pairing(block, mo
         assert one(r"^\.lib \S+/cornerCAP\.lib (\S+)$", deck) == [f"cap_{pair}"], c.name
         assert one(r"^\.lib \S+/cornerRES\.lib (\S+)$", deck) == [f"res_{pair}"], c.name
         assert num(one(r"^\.temp (\S+)$", deck)[0]) == c.temp_c
+        if cond["bench"] == "bank":     # code levels at the corner's VDD, out at its DC level
+            levels = {num(v) for v in re.findall(r"^alter vb\d dc = (\S+)$", deck, re.M)}
+            assert levels == {0.0, c.vdd}, (c.name, levels)
+            assert close(num(one(r"^Vo o 0 dc (\S+) ac 1$", deck)[0]), cond["output"]["V_dc_frac_vdd"] * c.vdd)
+            continue
         assert num(one(r"^Vdd vdd 0 (\S+)$", deck)[0]) == c.vdd
         assert close(num(one(r"^Iref iref 0 (\S+)$", deck)[0]), cond["iref_uA"] * 1e-6, 1e-9)
 
@@ -145,3 +151,16 @@ def test_mirror_deck_uses_the_datasheets_output_condition(monkeypatch):
     assert num(one(r"^Vout iout 0 (\S+)$", deck)[0]) == cond["output"]["V_nom_V"]
     stop, step = one(r"^dc vout 0 (\S+) (\S+)$", deck)
     assert (num(stop), num(step)) == (1.08, cond["output"]["sweep_step_V"])
+
+
+@pytest.mark.parametrize("block", [b for b in BLOCKS if spec.load(b)["conditions"]["bench"] == "bank"])
+def test_bank_deck_runs_every_code_at_the_datasheets_frequency(block, monkeypatch):
+    """Every code once, in order, each bit at the code's level, ac at 2.45 GHz only."""
+    deck = decks(benches.bank, benches.Setup(block, TT), monkeypatch)
+    bits = benches.bank_bits(block)
+    sweeps = re.findall(r"^ac lin 1 (\S+) (\S+)$", deck, re.M)
+    assert len(sweeps) == 2 ** len(bits) and {(num(a), num(b)) for a, b in sweeps} == {(2.45e9, 2.45e9)}
+    alters = re.findall(r"^alter v(b\d) dc = (\S+)$", deck, re.M)
+    for code in range(2 ** len(bits)):
+        got = {b: num(v) for b, v in alters[code * len(bits):(code + 1) * len(bits)]}
+        assert got == {b: (TT.vdd if code >> i & 1 else 0.0) for i, b in enumerate(bits)}, code

@@ -3,7 +3,7 @@
 # breaks: one pin's label (its net name on the metal's label datatype) removed from the top cell;
 #   the pin shape stays, so the net is drawn but has no name
 # caught by: lvs pin
-# blocks: bias_mirror cs_ld cr_lm
+# blocks: bias_mirror cs_ld cr_lm tank_bank_cs_ld tank_bank_cr_lm
 # each: pin
 """Usage: remove_pin_label.py IN.gds OUT.gds TOPCELL PIN"""
 import sys

@@ -3,7 +3,7 @@
 # breaks: two floating Metal3 pieces (2 x 0.5 um each) half the kit's Metal3 space rule (M3.b)
 #   apart, drawn 2 um above the top cell's bounding box
 # caught by: drc M3.
-# blocks: bias_mirror cs_ld cr_lm
+# blocks: bias_mirror cs_ld cr_lm tank_bank_cs_ld tank_bank_cr_lm
 """Usage: spacing.py IN.gds OUT.gds TOPCELL"""
 import sys
 
