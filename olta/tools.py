@@ -11,6 +11,16 @@ from pathlib import Path
 
 from . import OltaError
 
+# Python's string-hash seed in every Python child olta starts (kpex and its reduction, the kit's
+# DRC and LVS runners): fixed, so that no set or hash order in them can change a file run to run
+HASH_SEED = "0"
+
+
+def python_env(**extra: str) -> dict[str, str]:
+    """Environment for a Python child process (and whatever it runs in turn): this process's,
+    `extra` on top, and PYTHONHASHSEED=HASH_SEED whatever this process was started with."""
+    return {**os.environ, **extra, "PYTHONHASHSEED": HASH_SEED}
+
 
 class Missing(OltaError):
     """A tool that is not there or not the version needed: what, and where it was looked for."""
@@ -24,7 +34,7 @@ def _minor(py: str) -> tuple[str, str] | None:
     """(X.Y, real interpreter path) of a Python executable, None if it does not run."""
     try:
         r = subprocess.run([py, "-c", "import sys; print('%d.%d' % sys.version_info[:2]); print(sys.executable)"],
-                           capture_output=True, text=True)
+                           capture_output=True, text=True, env=python_env())
     except OSError:
         return None
     out = r.stdout.split("\n")

@@ -6,6 +6,7 @@ A canvas may hold child cells (Canvas.child: a device drawn as its own cell, as 
 kit's spiral inductor is, so that its port labels name only that cell's nets);
 write_gds writes them with it, in the order they were made.
 """
+import datetime
 import math
 import os
 from dataclasses import dataclass
@@ -14,6 +15,10 @@ import gdstk
 
 from .. import OltaError
 from .layers import LABEL_DT, METALS, PIN_DT, PORT_ORDER_ATTR, VIAS, layer, rule, snap, snap_up
+
+# written into every GDS olta writes (BGNLIB/BGNSTR) in place of the time of writing, so one
+# layout drawn twice is one file byte for byte
+GDS_TIMESTAMP = datetime.datetime(2000, 1, 1)
 
 
 @dataclass(frozen=True)
@@ -229,12 +234,12 @@ class Canvas:
 
 def write_gds(canvas: Canvas, path) -> None:
     """Write the cell and its children as a GDS library (um units, 1 nm precision; cells
-    in a fixed order, so the same layout gives the same file). Written beside `path`
-    and renamed onto it, so a check reading `path` while another run redraws it never
-    sees half a file."""
+    in a fixed order, dated GDS_TIMESTAMP, so the same layout gives the same file). Written
+    beside `path` and renamed onto it, so a check reading `path` while another run redraws it
+    never sees half a file."""
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(*canvas.cells())
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(f".{path.name}.{os.getpid()}")
-    lib.write_gds(str(tmp))
+    lib.write_gds(str(tmp), timestamp=GDS_TIMESTAMP)
     os.replace(tmp, path)

@@ -21,6 +21,7 @@ from pathlib import Path
 
 from .. import BUILD, OltaError
 from ..pdk import kit_runner
+from ..tools import python_env
 
 RUNNER_OUT = "run_drc.out"          # the runner's stdout and stderr, kept in the run dir
 EXTRA_DECK = "sg13g2_maximal"       # runs unless --disable_extra_rules (we do not pass it)
@@ -190,7 +191,7 @@ def run(gds: Path, block: str, jobs: int = 2, run_dir: Path | None = None) -> Dr
            f"--run_dir={run_dir}", "--run_mode=deep", "--no_density", f"--mp={jobs}"]
     t0 = time.time()
     # one stream: the runner's error lines stay in order with the deck output that caused them
-    proc = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    proc = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=python_env())
     (run_dir / RUNNER_OUT).write_text(proc.stdout)
     report, counts = read_run(run_dir, gds, block, jobs, proc.returncode)
     return DrcResult(block, gds, run_dir, counts, time.time() - t0, report)
@@ -210,6 +211,7 @@ def write_batch(layouts: dict[str, tuple[Path, str]], out: Path) -> dict[str, tu
     a layout's own cell names its layout. Returns each layout's frame (x0, y0, x1, y1) in um in
     the batch."""
     import gdstk
+    from ..layout.geom import GDS_TIMESTAMP
     lib = gdstk.Library(BATCH_TOP)
     top, x, frames = gdstk.Cell(BATCH_TOP), 0.0, {}
     for key, (gds, cell) in layouts.items():
@@ -233,7 +235,7 @@ def write_batch(layouts: dict[str, tuple[Path, str]], out: Path) -> dict[str, tu
         x += bx1 - bx0 + BATCH_GAP_UM
     lib.add(top)
     out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
+    lib.write_gds(str(out), timestamp=GDS_TIMESTAMP)
     return frames
 
 

@@ -55,6 +55,7 @@ from .. import BUILD, OltaError
 from ..layout.layers import GRID_UM, LABEL_DT, PORT_ORDER_ATTR
 from ..netlist import SUBBLOCKS, Device, parse
 from ..pdk import kit_runner
+from ..tools import python_env
 from . import read_layout
 from .cdl import MOS_MODELS, drawn_mos_width_m, flatten, is_null_device, write_cdl
 
@@ -258,7 +259,7 @@ def run_with_cdl(gds: Path, block: str, cdl: Path, run_dir: Path) -> LvsResult:
     cmd = [sys.executable, str(run_lvs_script()), f"--layout={gds}", f"--netlist={cdl}",
            f"--run_dir={run_dir}", f"--topcell={block}", "--run_mode=deep"]
     t0 = time.time()
-    proc = subprocess.run(cmd, capture_output=True, text=True)
+    proc = subprocess.run(cmd, capture_output=True, text=True, env=python_env())
     log = proc.stdout + proc.stderr
     (run_dir / "run_lvs.out").write_text(log)
     res = LvsResult(block, Path(gds), run_dir, seconds=time.time() - t0, kit_status=kit_status(log))

@@ -15,7 +15,11 @@ olta.verify.pexreduce (instances merged into the schematic's m= devices, RC node
 the "reduced" netlist every post-layout bench runs on). tests/test_reduce.py holds every
 figure of the reduced netlist against the full one at tt. kpex's netlist, before and after
 its reduction, is read only if whole, every line parses and it holds R and C
-(pexnet.KpexNetlist.read), else one OltaError line naming the file.
+(pexnet.KpexNetlist.read), else one OltaError line naming the file. kpex and its reduction
+run with Python's string-hash seed fixed (olta.tools.python_env). The mirror extracted twice
+gives the same full and reduced netlists byte for byte (tests/test_repeatable.py); not held:
+with eight extractions side by side, the LVS inside kpex (KLayout) numbered the mirror's
+devices the other way in 4 of 24, which renames device terminal nodes in both netlists.
 
 The inductor: kpex 0.6.12 cannot extract it (olta.verify.pexcut), so the layout is
 cut at each IND marker; the rest is extracted with the lead ends as ports ind<k>_LA/LB,
@@ -52,7 +56,7 @@ from pathlib import Path
 from .. import BUILD, ROOT, OltaError
 from ..netlist import Device, parse
 from ..passives import SpiralGeometry, inductor_subckt
-from ..tools import find_python312
+from ..tools import find_python312, python_env
 from . import pexcut, pexreduce
 from .cdl import element_line
 from .pexnet import MOS, KpexNetlist, assign_fingers, components, convert, net_names, schematic_mos
@@ -79,7 +83,7 @@ def setup() -> Path:
     for cmd in ([str(py312), "-m", "venv", str(KPEX_VENV)],
                 [str(py), "-m", "pip", "install", "-q", "uv"],
                 [str(KPEX_VENV / "bin" / "uv"), "pip", "install", "-q", "--python", str(py), KPEX_PKG]):
-        r = subprocess.run(cmd, capture_output=True, text=True)
+        r = subprocess.run(cmd, capture_output=True, text=True, env=python_env())
         if r.returncode:
             raise OltaError(f"kpex setup failed: {' '.join(cmd)}\n{r.stderr[-2000:]}")
     return exe
@@ -218,9 +222,13 @@ def _inductors(gds: Path, block: str, cuts: list, kn: KpexNetlist, run_dir: Path
 
 
 # ---------------------------------------------------------------- kpex
+KPEX_RUN = Path(__file__).with_name("kpex_run.py")   # kpex's command line, two of its costs taken out
+
+
 def _kpex(gds: Path, block: str, out_dir: Path) -> Path:
-    env = dict(os.environ, PDK="ihp-sg13g2")   # $PDK names sky130A on this machine
-    cmd = [str(setup()), "extract", *KPEX_ARGS, "--gds", str(gds), "--cell", block,
+    env = python_env(PDK="ihp-sg13g2")   # $PDK names sky130A on this machine
+    setup()
+    cmd = [str(KPEX_VENV / "bin" / "python"), str(KPEX_RUN), "extract", *KPEX_ARGS, "--gds", str(gds), "--cell", block,
            "--threads", str(len(os.sched_getaffinity(0))), "--out-dir", str(out_dir)]
     r = subprocess.run(cmd, capture_output=True, text=True, env=env)
     (out_dir / "kpex.out").write_text(r.stdout + r.stderr)
@@ -240,7 +248,7 @@ def _reduce(raw: Path, keep: list[str]) -> Path:
            "reduce", str(raw), "-o", str(out), "--ticer-tau", TICER_TAU]
     for k in keep:
         cmd += ["--keep", k]
-    r = subprocess.run(cmd, capture_output=True, text=True)
+    r = subprocess.run(cmd, capture_output=True, text=True, env=python_env())
     if r.returncode or not out.is_file():
         raise OltaError(f"kpex netlist reduce failed on {raw}:\n{(r.stdout + r.stderr)[-1500:]}")
     return out
@@ -314,7 +322,7 @@ def gds_digest(gds: Path) -> str:
     return h.hexdigest()
 
 
-EXTRACTION_CODE = ("pex.py", "pexcut.py", "pexnet.py")
+EXTRACTION_CODE = ("pex.py", "pexcut.py", "pexnet.py", "kpex_run.py")
 
 
 def code_digest(files=EXTRACTION_CODE + ("pexreduce.py",)) -> str:

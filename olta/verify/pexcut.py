@@ -13,7 +13,8 @@ device:
            for the kit LVS deck to extract the device's W/S/D/NR_R.
 Both start from the block's top cell flattened (the LNAs' spirals are cells of their own,
 olta.layout.passive.place_inductor), so the cut is the same as of a flat layout.
-All geometry is in database units of the source GDS (1 nm).
+All geometry is in database units of the source GDS (1 nm). Both are written with zero
+time fields (KLayout's option), so one layout cut twice gives the same files.
 """
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -112,6 +113,16 @@ def _clip(ly: kdb.Layout, top: kdb.Cell, area: kdb.Region, keep_inside: bool) ->
             sh.insert(t)
 
 
+def _write(ly: kdb.Layout, out: Path) -> None:
+    """GDS with zero BGNLIB/BGNSTR dates (GDSII's only dated records) in place of the time of
+    writing."""
+    opt = kdb.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.gds2_write_timestamps = False
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out), opt)
+
+
 def write_rest(gds: Path, cell: str, out: Path) -> tuple[Path, list[IndCut]]:
     """The layout without its inductors, lead ends as labelled ports."""
     ly, top = _flat_top(gds, cell)
@@ -123,8 +134,7 @@ def write_rest(gds: Path, cell: str, out: Path) -> tuple[Path, list[IndCut]]:
     for c in cuts:
         for p in c.ports:
             _add_port(ly, top, p, p.label)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out))
+    _write(ly, out)
     return out, cuts
 
 
@@ -138,6 +148,5 @@ def write_cell(gds: Path, cell: str, cut: IndCut, out: Path, name: str) -> Path:
     top.name = name
     for c in [c for c in ly.each_cell() if c.cell_index() != top.cell_index()]:
         c.delete()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out))
+    _write(ly, out)
     return out

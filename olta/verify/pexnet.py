@@ -325,9 +325,10 @@ def check_names(kn: KpexNetlist) -> None:
     by = defaultdict(set)
     for n in nodes:
         by[san(n)].add(n)
-    clash = {k: v for k, v in by.items() if len(v) > 1 and not v <= set(SUBSTRATE) | {"vss"}}
+    # sorted: the message names the same clashes whatever the string-hash seed (set order)
+    clash = sorted((k, sorted(v)) for k, v in by.items() if len(v) > 1 and not v <= set(SUBSTRATE) | {"vss"})
     if clash:
-        raise OltaError(f"kpex node names collide after rewriting: {list(clash.items())[:3]}")
+        raise OltaError(f"kpex node names collide after rewriting: {clash[:3]}")
 
 
 def convert(kn: KpexNetlist, block: str, inductors: list[tuple]) -> str:

@@ -477,7 +477,10 @@ def reduce_file(full: Path, out: Path, s: Settings = Settings()) -> dict:
 # slope: 0.02 dB/dB (0.1 dB over the 5 dB level step it is taken on); voltages: 1 mV or 1 %.
 # The '' unit also holds mu, K, |Delta| to 1 % and band_in_3dB (0 or 1) to equality.
 AGREEMENT = {"dB": (0.1, 0.0), "dBm": (0.1, 0.0), "GHz": (0.5e-3, 0.0), "mW": (0.0, 0.01),
-             "": (0.0, 0.01), "MHz": (0.0, 0.01), "dB/dB": (0.02, 0.0), "V": (1e-3, 0.01)}
+             "": (0.0, 0.01), "MHz": (0.0, 0.01), "dB/dB": (0.02, 0.0), "V": (1e-3, 0.01),
+             # a bank's C figures (range, steps) to 0.5 %, its DNL to 0.02 of a step, the switch
+             # nodes' DC level to 0.1 mV (the resolution of its row)
+             "fF": (0.0, 0.005), "LSB": (0.02, 0.0), "mV": (0.1, 0.0)}
 FOM_KEYS = ("FOM", "FOM_50")       # the ranking's figures, held in dB (10 log10) to 0.1 dB
 
 

@@ -1,0 +1,80 @@
+"""klayout-pex's command line with two costs taken out, its results unchanged: run by the kpex
+venv's Python (3.12) in place of its `kpex` script (olta.verify.pex._kpex), same arguments.
+
+1. Its summary of the extraction (every capacitance distributed onto the nodes of the resistor
+networks, the Voronoi clipping of klayout_pex.rcx25.capacitance_distributor) is computed anew
+by each of its three readers (the CSV netlist, the SPICE netlist, the report): on a tank bank
+about 8 minutes each. `summarize` below computes it once per extraction and hands each reader
+its own deep copy (a reader that changed its copy would change no other's).
+
+2. klayout-pex 0.6.12 merges each node-level capacitance below MIN_NODE_CAPACITANCE into the
+largest one between the same two nets that shares a node with it
+(klayout_pex.rcx25.extraction_results.merged_small_capacitances). For every small capacitance
+it scans every large one of the same net pair, so a net pair with n node-level capacitances
+costs n^2 set operations: on a tank bank (63 MIM cells, their top plates one net with a node at
+every via) that step alone took over 10 minutes of a 12-minute extraction.
+`merged_small_capacitances` below gives the same dictionary, key for key, value for value and
+in the same order (the same sums in the same order), in linear time: for each node it keeps the
+largest capacitance on it (the first in the original order among equals), and the largest
+neighbour of a key is the larger of its two nodes' (tests/test_pex.py holds both functions to
+the same result on a real extraction's capacitances and on made-up ties). Nothing else of
+klayout-pex is changed.
+"""
+import copy
+import sys
+from collections import defaultdict
+
+from klayout_pex.rcx25 import extraction_results as er
+
+
+def merged_small_capacitances(capacitances, net_by_node, min_capacitance):
+    keys_by_nets = defaultdict(list)
+    for key in sorted(capacitances):
+        nets = er.NetCoupleKey(net_by_node.get(key.net1, key.net1), net_by_node.get(key.net2, key.net2)).normed()
+        keys_by_nets[nets].append(key)
+    merged = {}
+    for keys in keys_by_nets.values():
+        large = [k for k in keys if capacitances[k] >= min_capacitance] or [max(keys, key=capacitances.get)]
+        for key in large:
+            merged[key] = capacitances[key]
+        rank = lambda i: (capacitances[large[i]], -i)      # the larger, then the first in `large`
+        best_by_node = {}
+        for i, k in enumerate(large):
+            for node in (k.net1, k.net2):
+                if node not in best_by_node or rank(i) > rank(best_by_node[node]):
+                    best_by_node[node] = i
+        first_max = max(range(len(large)), key=rank)
+        for key in keys:
+            if key in merged:
+                continue
+            near = [best_by_node[n] for n in (key.net1, key.net2) if n in best_by_node]
+            merged[large[max(near, key=rank) if near else first_max]] += capacitances[key]
+    return merged
+
+
+ORIGINAL = er.merged_small_capacitances
+ORIGINAL_SUMMARIZE = er.ExtractionResults.summarize
+SUMMARY_ATTR = "_olta_summary"
+
+
+def summarize(self):
+    """The extraction's summary, computed on the first call only; each call gets a deep copy."""
+    if not hasattr(self, SUMMARY_ATTR):
+        object.__setattr__(self, SUMMARY_ATTR, ORIGINAL_SUMMARIZE(self))
+    return copy.deepcopy(getattr(self, SUMMARY_ATTR))
+
+
+def patch() -> None:
+    er.merged_small_capacitances = merged_small_capacitances
+    er.ExtractionResults.summarize = summarize
+
+
+def main() -> None:
+    patch()
+    from klayout_pex.__main__ import main as kpex_main
+    sys.argv[0] = "kpex"
+    kpex_main()
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,76 @@
+"""olta.verify.kpex_run: klayout-pex with its summary computed once and its small-capacitance
+merge made linear. Both must leave kpex's results as they are: the merge against kpex's own
+function on made-up capacitances full of ties, and the whole run against kpex's own command on a
+real layout (the mirror: every netlist line but kpex's date the same)."""
+import subprocess
+import sys
+from pathlib import Path
+
+from olta.layout.blocks import build
+from olta.tools import python_env
+from olta.verify import pex, pexcut
+
+KPEX_PY = str(pex.KPEX_VENV / "bin" / "python")
+
+# run by the kpex venv's Python: kpex's merge against ours on random capacitances (fixed seed,
+# by count) with many equal values, so the first-among-equals choice is exercised
+MERGE_CHECK = r"""
+import random, sys
+sys.path.insert(0, sys.argv[1])
+import kpex_run as K
+er = K.er
+rng = random.Random(5)
+for trial in range(400):
+    nets = ["a", "b", "c", "vss"][:rng.randint(2, 4)]
+    nodes = {f"{n}_P{i}_M{j}": n for n in nets for i in range(rng.randint(1, 6)) for j in range(2)}
+    names = list(nodes) + nets
+    caps = {}
+    for _ in range(rng.randint(1, 80)):
+        a, b = rng.sample(names, 2)
+        caps[er.NetCoupleKey(a, b).normed()] = rng.choice([5e-4, 2e-3, 2e-3, 1e-4, rng.random() * 0.01, 3e-3])
+    want, got = K.ORIGINAL(caps, nodes, 1e-3), K.merged_small_capacitances(caps, nodes, 1e-3)
+    if list(want.items()) != list(got.items()):
+        sys.exit(f"trial {trial}: differs")
+print("merge agrees: 400 trials")
+"""
+
+
+def test_merge_is_kpex_own_on_made_up_ties():
+    pex.setup()
+    r = subprocess.run([KPEX_PY, "-c", MERGE_CHECK, str(pex.KPEX_RUN.parent)], capture_output=True, text=True,
+                       env=python_env())
+    assert r.returncode == 0 and "merge agrees: 400 trials" in r.stdout, r.stdout + r.stderr
+
+
+def test_a_broken_merge_is_seen(tmp_path):
+    """The check above fails a copy of kpex_run whose merge keeps the last of equal capacitances
+    instead of the first (one sign changed)."""
+    pex.setup()
+    src = pex.KPEX_RUN.read_text()
+    first = "rank = lambda i: (capacitances[large[i]], -i)"
+    assert src.count(first) == 1
+    (tmp_path / "kpex_run.py").write_text(src.replace(first, first.replace("-i)", "i)")))
+    r = subprocess.run([KPEX_PY, "-c", MERGE_CHECK, str(tmp_path)], capture_output=True, text=True, env=python_env())
+    assert r.returncode != 0 and "differs" in (r.stdout + r.stderr), r.stdout + r.stderr
+
+
+def _kpex_netlists(cmd_head: list[str], gds: Path, out: Path) -> dict[str, list[str]]:
+    env = python_env(PDK="ihp-sg13g2")
+    cmd = [*cmd_head, "extract", *pex.KPEX_ARGS, "--gds", str(gds), "--cell", "bias_mirror",
+           "--threads", "1", "--out-dir", str(out)]
+    r = subprocess.run(cmd, capture_output=True, text=True, env=env)
+    assert r.returncode == 0, (r.stdout + r.stderr)[-1500:]
+    files = {ext: sorted(out.glob(f"*/bias_mirror_k25d_pex_netlist.{ext}")) for ext in ("spice", "csv")}
+    assert all(len(f) == 1 for f in files.values()), files
+    # kpex writes the time of the run into one comment line
+    return {ext: [ln for ln in f[0].read_text().splitlines() if "Date:" not in ln] for ext, f in files.items()}
+
+
+def test_whole_run_is_kpex_own_on_the_mirror(tmp_path):
+    """The mirror's layout as olta extracts it, through kpex's own command and through
+    kpex_run, one after the other: the same SPICE and CSV netlists, line for line."""
+    pex.setup()
+    rest, _ = pexcut.write_rest(build("bias_mirror", tmp_path), "bias_mirror", tmp_path / "bias_mirror_rest.gds")
+    own = _kpex_netlists([str(pex.kpex_exe())], rest, tmp_path / "own")
+    ours = _kpex_netlists([KPEX_PY, str(pex.KPEX_RUN)], rest, tmp_path / "ours")
+    assert own["spice"] and own == ours

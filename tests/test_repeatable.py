@@ -1,0 +1,190 @@
+"""Same commit, same files: one layout drawn twice is one GDS byte for byte, and the mirror
+extracted twice is one full and one reduced netlist byte for byte, whatever Python's string-hash
+seed of the process that runs olta.
+
+Held here: every GDS olta writes carries a fixed date (olta.layout.geom.GDS_TIMESTAMP, or zero
+where KLayout writes it: olta.verify.pexcut), and every Python child olta starts runs with
+PYTHONHASHSEED fixed (olta.tools.python_env; each call site checked with subprocess.run stood
+in for). The drawing and the extraction run twice, in two child processes side by side started
+with two hash seeds. Not held: the LVS inside kpex (KLayout) sometimes numbers the mirror's
+devices the other way when many extractions run side by side (4 of 24 with eight at a time),
+which renames nodes in both netlists (olta.verify.pex).
+"""
+import datetime
+import os
+import struct
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from olta import ROOT, tools
+from olta.layout.blocks import build
+from olta.layout.geom import GDS_TIMESTAMP
+from olta.verify import drc, lvs, pex, pexcut
+
+BLOCKS = ("bias_mirror", "cs_ld", "cr_lm")
+SEEDS = ("1", "3")                       # the children's hash seeds: two, so olta's own must not matter
+OTHER_SEED = "7"                         # this process's seed in the call-site cases: not the fixed one
+DATED = (0x0102, 0x0502)                 # GDS record types BGNLIB, BGNSTR: 12 date fields each
+DRAW = ("import sys; from pathlib import Path; from olta.layout.blocks import build\n"
+        "for b in sys.argv[2:]: build(b, Path(sys.argv[1]))")
+EXTRACT = ("import sys; from pathlib import Path; from olta.verify.pex import extract\n"
+           "extract(Path(sys.argv[1]), sys.argv[2], Path(sys.argv[3]))")
+
+
+# ---------------------------------------------------------------- helpers
+def gds_dates(path: Path) -> list[tuple[int, ...]]:
+    """The date fields (modified, then accessed: year, month, day, hour, minute, second) of every
+    BGNLIB and BGNSTR record of a GDS file."""
+    data, i, out = Path(path).read_bytes(), 0, []
+    while i + 4 <= len(data):
+        n, rtype = struct.unpack(">HH", data[i:i + 4])
+        if n < 4:
+            break
+        if rtype in DATED:
+            out.append(struct.unpack(">12h", data[i + 4:i + n]))
+        i += n
+    return out
+
+
+def fields(t: datetime.datetime) -> tuple[int, ...]:
+    """The date fields gdstk writes for t (the year less 1900), modified and accessed alike."""
+    return (t.year - 1900, t.month, t.day, t.hour, t.minute, t.second) * 2
+
+
+def children(code: str, args_per_seed: list[list[str]]) -> list[str]:
+    """Run `python -c code args` once per SEEDS entry, side by side, each with its own
+    PYTHONHASHSEED; their output, after every one exited 0."""
+    procs = [subprocess.Popen([sys.executable, "-c", code, *args], cwd=ROOT, text=True,
+                              env=dict(os.environ, PYTHONHASHSEED=seed),
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+             for seed, args in zip(SEEDS, args_per_seed)]
+    outs = [p.communicate()[0] for p in procs]
+    for seed, p, out in zip(SEEDS, procs, outs):
+        assert p.returncode == 0, f"PYTHONHASHSEED={seed}: exit {p.returncode}\n{out[-2000:]}"
+    return outs
+
+
+def first_difference(a: str, b: str) -> str:
+    """The first line where two texts part, for a failure message."""
+    for n, (x, y) in enumerate(zip(a.splitlines(), b.splitlines()), 1):
+        if x != y:
+            return f"line {n}: {x!r} against {y!r}"
+    return f"{len(a.splitlines())} lines against {len(b.splitlines())}"
+
+
+# ---------------------------------------------------------------- the env of every Python child
+def test_python_env_fixes_seed(monkeypatch):
+    monkeypatch.setenv("PYTHONHASHSEED", OTHER_SEED)
+    monkeypatch.setenv("OLTA_REPEATABLE_PROBE", "kept")
+    env = tools.python_env(PDK="ihp-sg13g2")
+    assert tools.HASH_SEED == "0" and env["PYTHONHASHSEED"] == "0"
+    assert env["OLTA_REPEATABLE_PROBE"] == "kept" and env["PDK"] == "ihp-sg13g2"
+    assert tools.python_env(PYTHONHASHSEED=OTHER_SEED)["PYTHONHASHSEED"] == "0"
+
+
+class Called(Exception):
+    """Raised by the stand-in for subprocess.run once it holds the call's environment."""
+
+
+@pytest.fixture
+def child_env(monkeypatch):
+    """subprocess.run replaced by a stand-in that records each call's env and stops the caller;
+    this process runs with PYTHONHASHSEED=OTHER_SEED, which a child left to inherit would get."""
+    monkeypatch.setenv("PYTHONHASHSEED", OTHER_SEED)
+    seen = []
+
+    def run(cmd, *a, **kw):
+        seen.append(kw.get("env"))
+        raise Called(cmd[0])
+    monkeypatch.setattr(subprocess, "run", run)
+    return seen
+
+
+def _kpex(tmp_path, monkeypatch):
+    monkeypatch.setattr(pex, "setup", lambda: Path("kpex"))
+    pex._kpex(tmp_path / "x.gds", "bias_mirror", tmp_path)
+
+
+def _kpex_setup(tmp_path, monkeypatch):
+    monkeypatch.setattr(pex, "kpex_exe", lambda: tmp_path / "no_kpex")
+    monkeypatch.setattr(pex, "find_python312", lambda: Path(sys.executable))
+    pex.setup()
+
+
+def _gds(tmp_path) -> Path:
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"")        # no runner starts (subprocess.run is stood in for): drc.run checks only that it exists
+    return gds
+
+
+CALL_SITES = {
+    "kpex": _kpex,
+    "kpex_reduce": lambda tmp_path, mp: pex._reduce(tmp_path / "raw.spice", ["ind0_LA"]),
+    "kpex_setup": _kpex_setup,
+    "drc": lambda tmp_path, mp: drc.run(_gds(tmp_path), "x", 1, tmp_path / "run"),
+    "lvs": lambda tmp_path, mp: lvs.run_with_cdl(_gds(tmp_path), "x", tmp_path / "x.cdl", tmp_path),
+    "python312_probe": lambda tmp_path, mp: tools._minor(sys.executable),
+}
+
+
+@pytest.mark.parametrize("site", CALL_SITES)
+def test_call_site_fixes_seed(site, child_env, tmp_path, monkeypatch):
+    with pytest.raises(Called):
+        CALL_SITES[site](tmp_path, monkeypatch)
+    env = child_env[-1]
+    assert env is not None, f"{site}: the child inherits this process's PYTHONHASHSEED={OTHER_SEED}"
+    assert env["PYTHONHASHSEED"] == tools.HASH_SEED
+    if site == "kpex":
+        assert env["PDK"] == "ihp-sg13g2"      # the call's own setting kept beside the seed
+
+
+# ---------------------------------------------------------------- GDS
+def test_layout_drawn_twice_same_bytes(tmp_path):
+    """Every block drawn in two processes of different hash seeds: the same bytes, dated
+    GDS_TIMESTAMP (checked on its own: two drawings within one second match even when dated
+    by the clock)."""
+    dirs = [tmp_path / f"seed{s}" for s in SEEDS]
+    children(DRAW, [[str(d), *BLOCKS] for d in dirs])
+    for b in BLOCKS:
+        a, c = (d / f"{b}.gds" for d in dirs)
+        assert gds_dates(a) and set(gds_dates(a)) == {fields(GDS_TIMESTAMP)}, b
+        assert a.read_bytes() == c.read_bytes(), f"{b}: two drawings differ"
+
+
+def test_cut_layouts_zero_dates(tmp_path):
+    """The extraction's cut layouts (pexcut, KLayout's writer): zero dates, the same bytes twice."""
+    gds = build("cs_ld", tmp_path)
+    out = []
+    for k in (1, 2):
+        rest, cuts = pexcut.write_rest(gds, "cs_ld", tmp_path / f"rest{k}.gds")
+        cells = [pexcut.write_cell(gds, "cs_ld", c, tmp_path / f"ind{c.index}_{k}.gds", f"cs_ld_ind{c.index}")
+                 for c in cuts]
+        out.append([rest, *cells])
+    assert len(out[0]) == 2                              # the rest and cs_ld's one spiral
+    for a, c in zip(*out):
+        assert gds_dates(a) and set(gds_dates(a)) == {(0,) * 12}, a.name
+        assert a.read_bytes() == c.read_bytes(), a.name
+
+
+def test_drc_batch_dated(tmp_path):
+    gds = build("bias_mirror", tmp_path)
+    out = tmp_path / "batch.gds"
+    drc.write_batch({"m": (gds, "bias_mirror")}, out)
+    assert gds_dates(out) and set(gds_dates(out)) == {fields(GDS_TIMESTAMP)}
+
+
+# ---------------------------------------------------------------- extraction
+def test_extraction_twice_same_netlists(tmp_path):
+    """The mirror extracted twice side by side, in processes of hash seeds 1 and 3, each into its
+    own run folder, so nothing the first wrote answers the second: the full and the reduced
+    netlists agree byte for byte."""
+    pex.setup()
+    gds = build("bias_mirror", tmp_path)
+    runs = [tmp_path / f"run_seed{s}" for s in SEEDS]
+    children(EXTRACT, [[str(gds), "bias_mirror", str(r)] for r in runs])
+    for name in ("bias_mirror_ext.sp", "bias_mirror_red.sp"):
+        a, b = ((r / name).read_text() for r in runs)
+        assert a == b, f"{name}: {first_difference(a, b)}"
