@@ -3,22 +3,24 @@ venv's Python (3.12) in place of its `kpex` script (olta.verify.pex._kpex), same
 
 1. Its summary of the extraction (every capacitance distributed onto the nodes of the resistor
 networks, the Voronoi clipping of klayout_pex.rcx25.capacitance_distributor) is computed anew
-by each of its three readers (the CSV netlist, the SPICE netlist, the report): on a tank bank
-about 8 minutes each. `summarize` below computes it once per extraction and hands each reader
-its own deep copy (a reader that changed its copy would change no other's).
+by each of its three readers (the CSV netlist, the SPICE netlist, the report). `summarize` below
+computes it once per extraction and hands each reader its own deep copy (a reader that changed
+its copy would change no other's).
 
 2. klayout-pex 0.6.12 merges each node-level capacitance below MIN_NODE_CAPACITANCE into the
 largest one between the same two nets that shares a node with it
 (klayout_pex.rcx25.extraction_results.merged_small_capacitances). For every small capacitance
 it scans every large one of the same net pair, so a net pair with n node-level capacitances
-costs n^2 set operations: on a tank bank (63 MIM cells, their top plates one net with a node at
-every via) that step alone took over 10 minutes of a 12-minute extraction.
-`merged_small_capacitances` below gives the same dictionary, key for key, value for value and
+costs n^2 set operations. `merged_small_capacitances` below gives the same dictionary, key for key, value for value and
 in the same order (the same sums in the same order), in linear time: for each node it keeps the
 largest capacitance on it (the first in the original order among equals), and the largest
 neighbour of a key is the larger of its two nodes' (tests/test_pex.py holds both functions to
 the same result on a real extraction's capacitances and on made-up ties). Nothing else of
 klayout-pex is changed.
+
+Measured on CS-LD's tank bank in issue 38 (one extraction, other runs beside it on the machine):
+kpex's own command 18.5 min, this one 9.7 min, the same CSV and SPICE netlists but for kpex's
+date line; nearly all of the 9.7 min is the one distribution of the capacitances.
 """
 import copy
 import sys
