@@ -1,7 +1,8 @@
-"""olta.verify.kpex_run: klayout-pex with its summary computed once and its small-capacitance
-merge made linear. Both must leave kpex's results as they are: the merge against kpex's own
-function on made-up capacitances full of ties, and the whole run against kpex's own command on a
-real layout (the mirror: every netlist line but kpex's date the same)."""
+"""olta.verify.kpex_run: klayout-pex with its summary computed once, its small-capacitance merge
+made linear and its Voronoi clipping skipping the clips that change nothing. Each must leave
+kpex's results as they are: the merge and the clipping against kpex's own functions on made-up
+inputs full of ties (a copy with one of them broken is seen), and the whole run against kpex's
+own command on a real layout (the mirror: every netlist line but kpex's date the same)."""
 import subprocess
 import sys
 from pathlib import Path
@@ -74,3 +75,56 @@ def test_whole_run_is_kpex_own_on_the_mirror(tmp_path):
     own = _kpex_netlists([str(pex.kpex_exe())], rest, tmp_path / "own")
     ours = _kpex_netlists([KPEX_PY, str(pex.KPEX_RUN)], rest, tmp_path / "ours")
     assert own["spice"] and own == ours
+
+
+# run by the kpex venv's Python: kpex's Voronoi clipping of an area against ours, random areas
+# (rectangles and L shapes) and sites (random, and on a grid: bisectors through vertices)
+CLIP_CHECK = r"""
+import random, sys
+sys.path.insert(0, sys.argv[1])
+import kpex_run as K
+cd = K.cd
+class Origin:
+    def __init__(self, x, y):
+        self.x, self.y = x, y
+rng = random.Random(3)
+n = 0
+for trial in range(200):
+    polys = []
+    for _ in range(rng.randint(1, 4)):
+        x0, y0, w, h = rng.randint(-5000, 5000), rng.randint(-5000, 5000), rng.randint(10, 4000), rng.randint(10, 4000)
+        pts = [(x0, y0), (x0 + w, y0), (x0 + w, y0 + h), (x0, y0 + h)]
+        if rng.random() < 0.3:
+            pts = [(x0, y0), (x0 + w, y0), (x0 + w, y0 + h // 2), (x0 + w // 2, y0 + h // 2), (x0 + w // 2, y0 + h), (x0, y0 + h)]
+        polys.append((pts, 1.0))
+    area = cd.Area(polys)
+    sites = [cd.NodeSite(rng.uniform(-8000, 8000), rng.uniform(-8000, 8000), f"n{k}") for k in range(rng.randint(2, 40))]
+    if rng.random() < 0.3:
+        sites = [cd.NodeSite(float(500 * (k % 6)), float(500 * (k // 6)), f"g{k}") for k in range(rng.randint(2, 30))]
+    o = Origin(rng.randint(-10, 10), rng.randint(-10, 10))
+    for i in range(len(sites)):
+        if K.ORIGINAL_CLIPPED_TO_CELL(area, sites, i, o).contours != K.clipped_to_cell(area, sites, i, o).contours:
+            sys.exit(f"trial {trial} site {i}: differs")
+        n += 1
+print(f"clipping agrees: {n} cells")
+"""
+
+
+def test_clipping_is_kpex_own_on_made_up_areas():
+    pex.setup()
+    r = subprocess.run([KPEX_PY, "-c", CLIP_CHECK, str(pex.KPEX_RUN.parent)], capture_output=True, text=True,
+                       env=python_env())
+    assert r.returncode == 0 and "clipping agrees" in r.stdout, r.stdout + r.stderr
+
+
+def test_a_clipping_that_skips_too_much_is_seen(tmp_path):
+    """A copy of kpex_run whose skip test lets through a half-plane that cuts the box fails the
+    check above."""
+    pex.setup()
+    src = pex.KPEX_RUN.read_text()
+    test = "return worst < -CLIP_MARGIN * (scale + 1.0)"
+    assert src.count(test) == 1
+    (tmp_path / "kpex_run.py").write_text(src.replace(test, "return worst < 0.5 * abs(c)"))
+    r = subprocess.run([KPEX_PY, "-c", CLIP_CHECK, str(tmp_path)], capture_output=True, text=True, env=python_env())
+    assert r.returncode != 0 and "differs" in (r.stdout + r.stderr), r.stdout + r.stderr
+

@@ -1,4 +1,4 @@
-"""klayout-pex's command line with two costs taken out, its results unchanged: run by the kpex
+"""klayout-pex's command line with three costs taken out, its results unchanged: run by the kpex
 venv's Python (3.12) in place of its `kpex` script (olta.verify.pex._kpex), same arguments.
 
 1. Its summary of the extraction (every capacitance distributed onto the nodes of the resistor
@@ -18,14 +18,20 @@ neighbour of a key is the larger of its two nodes' (tests/test_pex.py holds both
 the same result on a real extraction's capacitances and on made-up ties). Nothing else of
 klayout-pex is changed.
 
-Measured on CS-LD's tank bank in issue 38 (one extraction, other runs beside it on the machine):
-kpex's own command 18.5 min, this one 9.7 min, the same CSV and SPICE netlists but for kpex's
-date line; nearly all of the 9.7 min is the one distribution of the capacitances.
+3. Its distribution clips each area into the Voronoi cell of every candidate node, by every
+other candidate's half-plane in turn (Area.clipped_to_cell). `clipped_to_cell` below applies the
+same half-planes in the same order but skips one that holds the contours' whole bounding box
+(that clip would return every contour as it is), and stops once nothing is left.
+
+Measured on CS-LD's tank bank in issue 38 (one extraction each, other runs beside them on the
+machine): kpex's own command 18.5 min, with 1 and 2 9.7 min, with all three 5.6 min, the same CSV
+and SPICE netlists but for kpex's date line.
 """
 import copy
 import sys
 from collections import defaultdict
 
+from klayout_pex.rcx25 import capacitance_distributor as cd
 from klayout_pex.rcx25 import extraction_results as er
 
 
@@ -54,7 +60,51 @@ def merged_small_capacitances(capacitances, net_by_node, min_capacitance):
     return merged
 
 
+def _box(contours):
+    """(x0, y0, x1, y1) of every point of the contours, None for none."""
+    pts = [p for contour, _ in contours for p in contour]
+    if not pts:
+        return None
+    xs, ys = [p[0] for p in pts], [p[1] for p in pts]
+    return min(xs), min(ys), max(xs), max(ys)
+
+
+def _keeps_all(box, nx, ny, c) -> bool:
+    """Every point of the box strictly inside nx x + ny y <= c, by a margin far above the
+    rounding of clip's own test: the clip would return each contour as it is."""
+    x0, y0, x1, y1 = box
+    worst = max(nx * x0, nx * x1) + max(ny * y0, ny * y1) - c
+    scale = abs(nx) * max(abs(x0), abs(x1)) + abs(ny) * max(abs(y0), abs(y1)) + abs(c)
+    return worst < -CLIP_MARGIN * (scale + 1.0)
+
+
+CLIP_MARGIN = 1e-9      # relative: rounding in clip's dot products is ~1e-16 of their scale
+
+
+def clipped_to_cell(self, sites, index, origin):
+    """Area.clipped_to_cell, the same contours: the half-planes are applied in the same order,
+    but one that holds the contours' whole bounding box (a clip that would return every contour
+    unchanged) is skipped, and so is every one after the area is gone."""
+    sx, sy = sites[index].x - origin.x, sites[index].y - origin.y
+    contours = self.contours
+    box = _box(contours)
+    for j, other in enumerate(sites):
+        if j == index:
+            continue
+        if not contours:
+            break
+        ox, oy = other.x - origin.x, other.y - origin.y
+        nx, ny, c = ox - sx, oy - sy, (ox * ox + oy * oy - sx * sx - sy * sy) / 2.0
+        if _keeps_all(box, nx, ny, c):
+            continue
+        contours = [(clipped, sign) for contour, sign in contours
+                    if len(clipped := cd.clip(contour, nx, ny, c)) >= 3]
+        box = _box(contours)
+    return cd.Area(contours)
+
+
 ORIGINAL = er.merged_small_capacitances
+ORIGINAL_CLIPPED_TO_CELL = cd.Area.clipped_to_cell
 ORIGINAL_SUMMARIZE = er.ExtractionResults.summarize
 SUMMARY_ATTR = "_olta_summary"
 
@@ -69,6 +119,7 @@ def summarize(self):
 def patch() -> None:
     er.merged_small_capacitances = merged_small_capacitances
     er.ExtractionResults.summarize = summarize
+    cd.Area.clipped_to_cell = clipped_to_cell
 
 
 def main() -> None:
