@@ -11,17 +11,18 @@ its copy would change no other's).
 largest one between the same two nets that shares a node with it
 (klayout_pex.rcx25.extraction_results.merged_small_capacitances). For every small capacitance
 it scans every large one of the same net pair, so a net pair with n node-level capacitances
-costs n^2 set operations. `merged_small_capacitances` below gives the same dictionary, key for key, value for value and
-in the same order (the same sums in the same order), in linear time: for each node it keeps the
-largest capacitance on it (the first in the original order among equals), and the largest
-neighbour of a key is the larger of its two nodes' (tests/test_pex.py holds both functions to
-the same result on a real extraction's capacitances and on made-up ties). Nothing else of
-klayout-pex is changed.
+costs n^2 set operations. `merged_small_capacitances` below gives the same dictionary, key for
+key, value for value and in the same order (the same sums in the same order), in linear time:
+for each node it keeps the largest capacitance on it (the first in the original order among
+equals), and the largest neighbour of a key is the larger of its two nodes'.
 
 3. Its distribution clips each area into the Voronoi cell of every candidate node, by every
 other candidate's half-plane in turn (Area.clipped_to_cell). `clipped_to_cell` below applies the
 same half-planes in the same order but skips one that holds the contours' whole bounding box
 (that clip would return every contour as it is), and stops once nothing is left.
+
+tests/test_kpex_run.py holds 2 and 3 to kpex's own functions on made-up inputs full of ties,
+and the whole run to kpex's own command on the mirror. Nothing else of klayout-pex is changed.
 
 Measured on CS-LD's tank bank in issue 38 (one extraction each, other runs beside them on the
 machine): kpex's own command 18.5 min, with 1 and 2 9.7 min, with all three 5.6 min, the same CSV
