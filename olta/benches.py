@@ -566,6 +566,10 @@ def compliance_edges(v: np.ndarray, ratio: np.ndarray, r0: float) -> tuple[float
 # --- tank bank: C and Q at f0 per code, the switch nodes' DC level -------------------------
 BANK_FREQ = F0           # Hz: the bank is characterised where the tank resonates
 CODE_PIN = re.compile(r"b(\d+)$")     # code pins b0 (LSB) .. b<n-1> (MSB)
+# KLU: every code's op and ac on CS-LD's full extracted bank (37k C) in 64 s against 11.5 min
+# under ngspice's default SPARSE, Y the same to 9 digits (issue 38); the all-codes-at-once
+# deck that tests/test_bank.py holds the bench to keeps SPARSE
+BANK_SOLVER = ".option klu"
 
 
 def bank_bits(block: str) -> list[str]:
@@ -599,8 +603,8 @@ def bank(s: Setup) -> dict:
     for code in range(2 ** len(bits)):
         ctl += [f"alter v{b} dc = {s.corner.vdd if code >> i & 1 else 0}" for i, b in enumerate(bits)]
         ctl += [f"ac lin 1 {BANK_FREQ!r} {BANK_FREQ!r}", f"wrdata y_{code}.txt real(i(vo)) imag(i(vo))"]
-    lines = [f"* {s.name}", *s.corner.lib_lines(), f".temp {s.corner.temp_c}", ".option gmin=1e-15", dut,
-             f"Vo o 0 dc {bank_out_dc(s)!r} ac 1", f"Xdut {nodes} {s.block}",
+    lines = [f"* {s.name}", *s.corner.lib_lines(), f".temp {s.corner.temp_c}", ".option gmin=1e-15", BANK_SOLVER,
+             dut, f"Vo o 0 dc {bank_out_dc(s)!r} ac 1", f"Xdut {nodes} {s.block}",
              *(f"v{b} c{b} 0 dc 0" for b in bits), *_control_head(s), *ctl, ".endc", ".end"]
     wd, _ = run("\n".join(lines) + "\n", "bank", s.name)
     w = 2 * math.pi * BANK_FREQ

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from .. import BUILD, OltaError
 from ..netlist import parse
+from .bank import draw_bank
 from .geom import Canvas, write_gds
 from .lna import draw_lna
 from .mirror import draw_bias_mirror
@@ -34,7 +35,16 @@ def layout_cr_lm() -> Canvas:
     return draw_lna("cr_lm")
 
 
-BUILDERS = {"bias_mirror": layout_bias_mirror, "cs_ld": layout_cs_ld, "cr_lm": layout_cr_lm}
+def layout_tank_bank_cs_ld() -> Canvas:
+    return draw_bank("tank_bank_cs_ld")
+
+
+def layout_tank_bank_cr_lm() -> Canvas:
+    return draw_bank("tank_bank_cr_lm")
+
+
+BUILDERS = {"bias_mirror": layout_bias_mirror, "cs_ld": layout_cs_ld, "cr_lm": layout_cr_lm,
+            "tank_bank_cs_ld": layout_tank_bank_cs_ld, "tank_bank_cr_lm": layout_tank_bank_cr_lm}
 
 
 def die_area_um2(gds: Path, cell: str) -> float:
