@@ -105,7 +105,8 @@ inputs, in both orders, where the gate judges a worst value.
 | kpex's netlist read (`pex.check_extracted`) | n.a. | yes: no R, no C, an unparsable line, text after `.ENDS`, truncated, binary, missing (`test_cannot_run.py`) | n.a. | n.a. |
 | ring, centroid, dummy check | yes (rings cut by one grid step, centroid), dummy at each row end | yes: a missing, random, truncated or empty GDS (`test_cannot_run.py`) | yes | n.a. |
 | tools (`.ci/check-tools`) | yes (versions on each side) | yes | yes | n.a. |
-| each figure against an independent simulation | not built (issue 29) | | | |
+| tank bank rows (`benches.bank_figures`, `tests/test_bank.py`) | yes: one code (one step, or one code's Q) one resolution step past monotonic, LSB_max, DNL or Q_min fails, on its limit passes; the range and LSB limits held to `sizing_bank.need` | yes: no C, one code, C and Q of different lengths, a table, a value not finite | yes: one code of 64 | yes: the worst step, DNL and Q forwards and backwards; the MC's worst die first, middle, last |
+| each figure against an independent simulation | the tank bank only: C per code, Q and the switch nodes' level against an all-codes-at-once deck at ss and ff (`tests/test_bank.py`); the rest not built (issue 29) | | | |
 
 No gate has a time limit: runs are bounded by count (Newton iterations, steps, runs). Issue 28
 builds the missing cases.
@@ -282,6 +283,12 @@ garbled-input case and their one-item-of-many case, and which do not yet, is the
   (the mirror's also inside each LNA: the kit passes all five, only the order finding fails
   them), and each LNA's input transistor at half width against the schematic S11 row.
   `cdl/scale_param.py` (a copy of the CDL): one device's size past the LVS tolerance (below).
+  On each tank bank: `netlist/bank_switch_open_*.diff` (bit 3's switch gate on vss: the
+  `monotonic` row fails at every CI corner), `netlist/bank_msb_cap_missing_*.diff` (the MSB's
+  32 cells left out: `range`), `netlist/bank_unit_mim_missing_*.diff` (one MSB cell of 32 gone:
+  `DNL`), `netlist/ports_swapped_tank_bank_*.diff` (b0 and b5 swapped: LVS order),
+  `gds/remove_one_mim.py` (one MIM cell removed from a copy of the drawn array: LVS xref), and
+  the pin-label and Metal3 spacing scripts on every pin and both banks.
   The centroid check passes at its tolerance minus one grid step and fails at plus one, along
   x and y.
 - **LVS tolerance** (`verify.lvs.LVS_REL_TOL`): every parameter the CDL writes is compared.
@@ -291,7 +298,7 @@ garbled-input case and their one-item-of-many case, and which do not yet, is the
   bisection in issue 25 (312 kit LVS runs from a run folder, the script not kept) put the
   default's edge between 0.99e-6 and 1.01e-6 on devices from 2 um to 140 um. CI holds it
   (`pytest tests/test_drc_lvs.py -k tolerance`): each block's key MOS (mirror MO, CS-LD M1,
-  CR-LM Mn), and on CS-LD a MIM, an rppd and the tank spiral, each size in a copy of the CDL
+  CR-LM Mn, each bank's MSB switch S5), and on CS-LD a MIM, an rppd and the tank spiral, each size in a copy of the CDL
   at 1.5 times the tolerance either way fails, at half it matches; B and NR_R off by one
   fail. One grid step (5 nm) is caught on every device below 5 mm (`verify.lvs.mos_resolution`).
 - **The one list** ([`unmet.yaml`](unmet.yaml)), two sections. `not_met`: block, view, corner
@@ -331,7 +338,8 @@ Designer's verbs (each mirrors an `olta` sub-command, `.venv/bin/olta --help`):
 | make | olta | what |
 |---|---|---|
 | `make char` | `olta char` | gm/ID sweeps (nmos/pmos, L 0.13/0.2/0.5 um, 3 finger widths, 5 corners), cached in `build/char` |
-| `make size` | `olta size all` | LNA Design, section IV steps 1-7 as code; writes `blocks/*/params.yaml` (hand values; tuned values keep theirs and their reason) |
+| `make size` | `olta size all` | LNA Design, section IV steps 1-7 as code; writes `blocks/*/params.yaml` (hand values; tuned values keep theirs and their reason); the banks too |
+| | `olta size bank` | the tank banks only: hand sizes from each bank's `design.yaml`, the lower bits' cells equalised on the simulated bank at tt |
 | | `olta size cs-ld --input F.yaml --json` | the sizing contract (keys `f0 Rs gm Cgs Ls Ld` suffice) |
 | | `olta tune --write [--view schematic extracted]` | Nelder-Mead trim of a few sizes at the CI corners (on the worst of the given views), recorded with its reason |
 | `make sim` / `make corners` | `olta sim` / `olta corners --full` | benches at tt / all 45 PVT corners, in parallel |
@@ -348,13 +356,15 @@ Designer's verbs (each mirrors an `olta` sub-command, `.venv/bin/olta --help`):
 ## Layout of the code
 
 `olta/tools.py` (tools found, not assumed), `pdk.py` (kit paths, corners), `char.py` (gm/ID), `sizing.py` + `params.py` (hand sizing
-to sizes), `passives.py` (geometry-tied spiral model, bench-part models), `netlist.py` (one
+to sizes), `sizing_bank.py` (the tank banks' needs and cells), `passives.py` (geometry-tied spiral model, bench-part models), `netlist.py` (one
 source per block), `spice.py` + `benches.py` (ngspice benches), `flow.py` (corners, MC, the
 documented sign-off's coverage, extractions side by side, the reduced-against-full check),
 `spec.py` (datasheet checker, the one list), `brief.py` (the brief's table and list,
 `brief.yaml`), `frontier.py` (CR-LM's Rf trade in both views), `rank.py`, `report.py`, `plots.py`, `layout/` (generators),
 `verify/` (DRC, LVS, ring check, extraction and its reduction: `pex.py`, `pexcut.py`,
-`pexnet.py`, `pexreduce.py`), `cli.py`.
+`pexnet.py`, `pexreduce.py`, and `kpex_run.py`, kpex's launcher), `cli.py`; `layout/bank.py`
+draws both banks. A block's datasheet says which benches measure it (`conditions.bench`: lna,
+mirror or bank).
 
 Each block folder holds its topology (`<b>.sp`), design inputs (`design.yaml`), sizes
 (`params.yaml`), datasheet spec (`spec.yaml`) and generated `datasheet.md`.
