@@ -9,7 +9,7 @@ KPEX_STAMP := .venv-kpex/.installed
 JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: kpex all ci-forms setup char size sim corners mc check rank signoff-sch layout drc lvs pex signoff frontier report release bench test clean
+.PHONY: kpex all ci-forms setup char size sim corners mc check rank signoff-sch layout drc lvs pex signoff frontier report milestone release bench test clean
 
 all: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) all --jobs $(JOBS)
@@ -58,6 +58,9 @@ frontier: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) frontier --jobs $(JOBS)
 report: $(STAMP)
 	$(OLTA) report
+# the hand analysis alone (needs `make size` first): no bench result
+milestone: $(STAMP)
+	$(OLTA) milestone
 # refuses while unmet.yaml holds a row or any block fails a row in any sign-off view
 release: $(STAMP)
 	$(OLTA) release

@@ -263,6 +263,15 @@ def cmd_signoff(a, required=None):
     return rc | cmd_check(a, required or flow.SIGNOFF_VIEWS)
 
 
+def cmd_milestone(a):
+    """docs/milestone1.md alone: the hand analysis against the datasheets (the LNAs' from
+    `olta size all`, the banks' computed now), which needs no bench result."""
+    from . import ROOT, report
+    p = ROOT / "docs" / "milestone1.md"
+    p.write_text(report.milestone1())
+    print("wrote", p.relative_to(ROOT))
+
+
 def cmd_frontier(a):
     """CR-LM: Rf swept on the schematic and the drawn layout's extraction; the best S11 one
     match gives both views against the worst S12 (olta.frontier), table and plot."""
@@ -448,6 +457,7 @@ def parser():
     add("frontier", cmd_frontier, False)
     add("rank", cmd_rank, False)
     add("report", cmd_report, False)
+    add("milestone", cmd_milestone, False)
     for name, fn in (("layout", cmd_layout), ("drc", cmd_drc), ("lvs", cmd_lvs), ("pex", cmd_pex)):
         add(name, fn)
     return p

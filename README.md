@@ -45,6 +45,16 @@ Every figure below names the run that made it; the generated documents
   most of it) ended with exit 0 in 27.2 min (1630 s: schematic corners 530 s, the layout stages
   beside them 716 s, extracted corners 835 s, MC 113 s), and wrote the committed datasheets and
   report, which name that run. It was not timed on all 8 cores.
+- **Tank banks (issue 38), one per LNA.** Schematic: every row of both banks' datasheets passes
+  at all 45 corners and under the 20-run mismatch and process MC (range, largest step, monotonic,
+  DNL <= 0.1 LSB at the corners, Q >= 47, switch nodes at 0 V when off; probe runs of `olta.flow.measure` at
+  6b15824 and later, and the CI gate). Layout: DRC clean (full deck), LVS matched with sizes,
+  pins and port order, both banks. Extracted (CI corners, 20-run mismatch MC, at 1b1a563): the
+  range holds at tt and ss but not at the fast corner, and DNL (1.2-1.6 LSB), the largest step
+  and Q fail at every CI corner: the layout's routing C on the switch nodes is a fixed C per bit
+  (the small bits' steps per cell 8 % short) and its routing R lowers Q. Every failing row is in
+  `unmet.yaml` with its value and reason. Not run: the documented sign-off (`make`) with the
+  banks, so their generated datasheets are not written yet and no two `make` runs were compared.
 - **f0 fails at the slow and fast corners, in both LNAs and both views.** From the documented
   sign-off (`make` at `9395d94`, 2026-12-17; its run is named at the top of each datasheet):
   CS-LD's f0 spans 2.3969-2.5571 GHz over the 45 schematic corners (16 fail: every ff corner and
@@ -351,6 +361,7 @@ Designer's verbs (each mirrors an `olta` sub-command, `.venv/bin/olta --help`):
 | `make pex` / `make signoff` | `olta pex` / `olta signoff --full --runs 200` | extraction and its reduction / layout checks and post-layout benches at the 45 corners, 200-run extracted MC |
 | `make bench` | `olta bench --cold` | wall time per stage (CI forms) and one bench set at tt on the schematic, the reduced and the full extracted netlist side by side, into `docs/bench.md` |
 | `make report` | `olta report` | `docs/milestone1.md`, datasheets, `docs/report.md`, plots in `docs/img` (refused unless every block has current results covering the documented sign-off) |
+| `make milestone` | `olta milestone` | `docs/milestone1.md` alone: the hand analysis against the datasheets (after `make size`), no bench result needed |
 | `make release` | `olta release` | refused while `unmet.yaml` holds a row or any block fails a row in any sign-off view; else `build/release/olta-<version>.tar.gz` from git HEAD |
 
 ## Layout of the code
