@@ -36,10 +36,14 @@ print("merge agrees: 400 trials")
 """
 
 
-def test_merge_is_kpex_own_on_made_up_ties():
+def _check(script: str, where: Path) -> subprocess.CompletedProcess:
+    """Run a check script in the kpex venv's Python with kpex_run imported from `where`."""
     pex.setup()
-    r = subprocess.run([KPEX_PY, "-c", MERGE_CHECK, str(pex.KPEX_RUN.parent)], capture_output=True, text=True,
-                       env=python_env())
+    return subprocess.run([KPEX_PY, "-c", script, str(where)], capture_output=True, text=True, env=python_env())
+
+
+def test_merge_is_kpex_own_on_made_up_ties():
+    r = _check(MERGE_CHECK, pex.KPEX_RUN.parent)
     assert r.returncode == 0 and "merge agrees: 400 trials" in r.stdout, r.stdout + r.stderr
 
 
@@ -51,7 +55,7 @@ def test_a_broken_merge_is_seen(tmp_path):
     first = "rank = lambda i: (capacitances[large[i]], -i)"
     assert src.count(first) == 1
     (tmp_path / "kpex_run.py").write_text(src.replace(first, first.replace("-i)", "i)")))
-    r = subprocess.run([KPEX_PY, "-c", MERGE_CHECK, str(tmp_path)], capture_output=True, text=True, env=python_env())
+    r = _check(MERGE_CHECK, tmp_path)
     assert r.returncode != 0 and "differs" in (r.stdout + r.stderr), r.stdout + r.stderr
 
 
@@ -111,9 +115,7 @@ print(f"clipping agrees: {n} cells")
 
 
 def test_clipping_is_kpex_own_on_made_up_areas():
-    pex.setup()
-    r = subprocess.run([KPEX_PY, "-c", CLIP_CHECK, str(pex.KPEX_RUN.parent)], capture_output=True, text=True,
-                       env=python_env())
+    r = _check(CLIP_CHECK, pex.KPEX_RUN.parent)
     assert r.returncode == 0 and "clipping agrees" in r.stdout, r.stdout + r.stderr
 
 
@@ -125,6 +127,6 @@ def test_a_clipping_that_skips_too_much_is_seen(tmp_path):
     test = "return worst < -CLIP_MARGIN * (scale + 1.0)"
     assert src.count(test) == 1
     (tmp_path / "kpex_run.py").write_text(src.replace(test, "return worst < 0.5 * abs(c)"))
-    r = subprocess.run([KPEX_PY, "-c", CLIP_CHECK, str(tmp_path)], capture_output=True, text=True, env=python_env())
+    r = _check(CLIP_CHECK, tmp_path)
     assert r.returncode != 0 and "differs" in (r.stdout + r.stderr), r.stdout + r.stderr
 
