@@ -159,8 +159,8 @@ def equalise(block: str, values: dict) -> dict:
     return v
 
 
-EQUALISED = ("equalised on the simulated bank at tt (olta size bank): each bit's step per cell matched to "
-             "the MSB cell's, which the switch node's fixed C (its rppd, routing) otherwise shrinks")
+EQUALISED = ("equalised on the simulated schematic bank at tt (olta size bank): each bit's step per cell "
+             "matched to the MSB cell's, which the switch node's fixed C (its rppd) otherwise shrinks")
 
 
 def size(block: str) -> dict:

@@ -3,8 +3,8 @@
 * nmos switch of 2^i unit devices from s<i> to vss (gate on code pin b<i>, CMOS levels, no
 * static current), and one rppd from s<i> to vss that gives s<i> its DC level while the switch
 * is off. The return is vss: an nmos switch at out (at ~0.6 V in CR-LM, at VDD in CS-LD) would have no gate drive.
-* Bits 0-4 use their own cell side (CB<i>_W): the switch node's fixed C (the rppd, the
-* routing), the same for every bit, would otherwise shrink the small bits' steps.
+* Bits 0-4 use their own cell side (CB<i>_W): the switch node's fixed C (its rppd, the same
+* for every bit) would otherwise shrink the small bits' steps (the layout's lines are not equalised: unmet.yaml).
 * Pins: out (tank node), vss, b0..b5 (code, b5 the MSB)
 .subckt tank_bank_cr_lm out vss b0 b1 b2 b3 b4 b5
 XC0 out s0 cap_cmim w={CB0_W} l={CB0_W} m=1
