@@ -499,8 +499,10 @@ every datasheet limit on each side, the schema, stale and missing inputs, the on
 brief's table and list (`tests/test_brief.py`), the one list's file (`tests/test_unmet.py`),
 the spec-vs-flow decks (`tests/test_spec_flow.py`), the runs that must be "not measured"
 (`tests/test_runs.py`), the tools (`tests/test_tools.py`), the layer numbers against the kit's
-files (`tests/test_layers.py`), the citations (`tests/test_citations.py`) and the run each
-result names (`tests/test_run_record.py`). pytest ends with
+files (`tests/test_layers.py`), the citations (`tests/test_citations.py`), the run each
+result names (`tests/test_run_record.py`), the tank banks' rows, bench and planted faults
+(`tests/test_bank.py`), kpex's launcher against kpex itself (`tests/test_kpex_run.py`) and the
+same files from the same commit (`tests/test_repeatable.py`). pytest ends with
 the wall time per test module ("CI stage wall time"); `.ci/run` ends with the set-up, test and
 total wall time and both sections of [`unmet.yaml`](unmet.yaml), pass or fail.
 
