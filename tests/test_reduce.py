@@ -230,7 +230,9 @@ def test_reduced_netlist_agrees_with_the_full_one(block, agreement_runs):
     print(f"{block}: reduced {r['cost_s']['reduced']:.1f} s, full {r['cost_s']['full']:.1f} s, "
           f"{r['counts']}")
     assert r["problems"] == [], r["problems"]
-    assert len(P.compared(block, r["full"], r["reduced"])) >= 7
+    from olta import spec
+    rows = {x["measure"] for x in spec.load(block)["parameters"] if spec.applies(x, "extracted")}
+    assert {k for k, _ in P.compared(block, r["full"], r["reduced"])} >= rows     # every corner row compared
 
 
 def test_a_reduction_too_coarse_fails_the_gate(agreement_runs):

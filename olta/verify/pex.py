@@ -333,8 +333,11 @@ def code_digest(files=EXTRACTION_CODE + ("pexreduce.py",)) -> str:
     return h.hexdigest()
 
 
-def _stamp(gds: Path) -> str:
-    return hashlib.sha256((gds_digest(gds) + code_digest(EXTRACTION_CODE)).encode()).hexdigest()
+def _stamp(gds: Path, block: str) -> str:
+    """What an extraction is reused for: the GDS, the extraction code, and the block's schematic
+    (the conversion assigns the extracted fingers to its devices)."""
+    from ..netlist import render
+    return hashlib.sha256((gds_digest(gds) + code_digest(EXTRACTION_CODE) + render(block)).encode()).hexdigest()
 
 
 def run(block: str, gds: Path | None = None, force: bool = False) -> Path:
@@ -345,7 +348,7 @@ def run(block: str, gds: Path | None = None, force: bool = False) -> Path:
     from ..layout.blocks import current
     gds = Path(gds) if gds else current(block)
     run_dir = BUILD / "pex" / gds.stem
-    stamp_file, stamp = run_dir / "stamp.json", _stamp(gds)
+    stamp_file, stamp = run_dir / "stamp.json", _stamp(gds, block)
     full = run_dir / f"{block}_ext.sp"
     if not force and full.is_file() and stamp_file.is_file() \
             and json.loads(stamp_file.read_text()).get("stamp") == stamp:

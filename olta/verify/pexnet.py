@@ -331,6 +331,13 @@ def check_names(kn: KpexNetlist) -> None:
         raise OltaError(f"kpex node names collide after rewriting: {clash[:3]}")
 
 
+def null_finger(f: Element) -> bool:
+    """A MOS finger whose every terminal is on one net (a tied-off dummy drawn in the layout
+    only, as olta.verify.cdl.is_null_device leaves such devices out of the schematic): it fits
+    no schematic device and is kept as a device of its own."""
+    return len({net_of(n) for n in f.nodes}) == 1
+
+
 def convert(kn: KpexNetlist, block: str, inductors: list[tuple]) -> str:
     """Bench subckt: schematic pins in schematic order; inductors as
     (instance, (la, lb, sub) nodes, (model name, model subckt))."""
@@ -344,7 +351,9 @@ def convert(kn: KpexNetlist, block: str, inductors: list[tuple]) -> str:
     node = lambda n: san(collapse.get(n, n))
     lines = [f"* {block}: extracted by klayout-pex (2.5D, RC), converted by olta.verify.pexnet",
              f"* MOS fingers merged into {len(merged)} drawn instances",
-             f"* unassigned MOS fingers: {len(left)}"]
+             f"* unassigned MOS fingers: {sum(not null_finger(f) for f in left)}",
+             f"* null MOS fingers (every terminal on one net, layout dummies LVS purges): "
+             f"{sum(null_finger(f) for f in left)}"]
     lines += [m[1] for _, _, m in inductors]
     lines.append(f".subckt {block} {' '.join(pins)}")
     for inst, nodes, (mname, _) in inductors:
