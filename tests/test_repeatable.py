@@ -5,10 +5,11 @@ seed of the process that runs olta.
 Held here: every GDS olta writes carries a fixed date (olta.layout.geom.GDS_TIMESTAMP, or zero
 where KLayout writes it: olta.verify.pexcut), and every Python child olta starts runs with
 PYTHONHASHSEED fixed (olta.tools.python_env; each call site checked with subprocess.run stood
-in for). The drawing and the extraction run twice, in two child processes side by side started
-with two hash seeds. Not held: the LVS inside kpex (KLayout) sometimes numbers the mirror's
-devices the other way when many extractions run side by side (4 of 24 with eight at a time),
-which renames nodes in both netlists (olta.verify.pex).
+in for). The drawing runs twice in two child processes side by side, the extraction twice one
+after the other, started with two hash seeds. Not held: the LVS inside kpex (KLayout) sometimes
+numbers the mirror's devices the other way when extractions run side by side (4 of 24 with
+eight at a time; one pair in the CI run at 1fbbcb2), which renames nodes in both netlists
+(olta.verify.pex).
 """
 import datetime
 import os
@@ -54,14 +55,17 @@ def fields(t: datetime.datetime) -> tuple[int, ...]:
     return (t.year - 1900, t.month, t.day, t.hour, t.minute, t.second) * 2
 
 
-def children(code: str, args_per_seed: list[list[str]]) -> list[str]:
-    """Run `python -c code args` once per SEEDS entry, side by side, each with its own
-    PYTHONHASHSEED; their output, after every one exited 0."""
-    procs = [subprocess.Popen([sys.executable, "-c", code, *args], cwd=ROOT, text=True,
-                              env=dict(os.environ, PYTHONHASHSEED=seed),
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-             for seed, args in zip(SEEDS, args_per_seed)]
-    outs = [p.communicate()[0] for p in procs]
+def children(code: str, args_per_seed: list[list[str]], side_by_side: bool = True) -> list[str]:
+    """Run `python -c code args` once per SEEDS entry, side by side (or one after the other),
+    each with its own PYTHONHASHSEED; their output, after every one exited 0."""
+    procs, outs = [], []
+    for seed, args in zip(SEEDS, args_per_seed):
+        procs.append(subprocess.Popen([sys.executable, "-c", code, *args], cwd=ROOT, text=True,
+                                      env=dict(os.environ, PYTHONHASHSEED=seed),
+                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT))
+        if not side_by_side:
+            outs.append(procs[-1].communicate()[0])
+    outs = outs or [p.communicate()[0] for p in procs]
     for seed, p, out in zip(SEEDS, procs, outs):
         assert p.returncode == 0, f"PYTHONHASHSEED={seed}: exit {p.returncode}\n{out[-2000:]}"
     return outs
@@ -178,13 +182,15 @@ def test_drc_batch_dated(tmp_path):
 
 # ---------------------------------------------------------------- extraction
 def test_extraction_twice_same_netlists(tmp_path):
-    """The mirror extracted twice side by side, in processes of hash seeds 1 and 3, each into its
-    own run folder, so nothing the first wrote answers the second: the full and the reduced
-    netlists agree byte for byte."""
+    """The mirror extracted twice, one after the other, in processes of hash seeds 1 and 3, each
+    into its own run folder, so nothing the first wrote answers the second: the full and the
+    reduced netlists agree byte for byte. One after the other, not side by side: side by side,
+    the LVS inside kpex (KLayout) numbered the mirror's devices the other way in the CI run at
+    1fbbcb2 (one pair), which renames device-terminal nodes (not held: olta.verify.pex)."""
     pex.setup()
     gds = build("bias_mirror", tmp_path)
     runs = [tmp_path / f"run_seed{s}" for s in SEEDS]
-    children(EXTRACT, [[str(gds), "bias_mirror", str(r)] for r in runs])
+    children(EXTRACT, [[str(gds), "bias_mirror", str(r)] for r in runs], side_by_side=False)
     for name in ("bias_mirror_ext.sp", "bias_mirror_red.sp"):
         a, b = ((r / name).read_text() for r in runs)
         assert a == b, f"{name}: {first_difference(a, b)}"
