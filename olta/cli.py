@@ -74,9 +74,9 @@ def _size_banks() -> None:
     """Every bank block: hand sizes, the lower bits' cells equalised on the simulated bank."""
     from . import sizing_bank
     from .netlist import BLOCK_NAMES
-    from .spec import load
+    from .spec import bench_kind
     for b in BLOCK_NAMES:
-        if load(b)["conditions"]["bench"] == "bank":
+        if bench_kind(b) == "bank":
             sizing_bank.size(b)
             print("wrote", f"blocks/{b}/params.yaml")
 
@@ -467,8 +467,8 @@ def main(argv=None):
     a = parser().parse_args(argv)
     a.blocks = [b for b in getattr(a, "blocks", ALL)]
     if a.cmd in ("tune",):          # the LNAs' sizes only: the mirror and the banks have no tuning knobs
-        from .spec import load
-        a.blocks = [b for b in a.blocks if load(b)["conditions"]["bench"] == "lna"]
+        from .spec import bench_kind
+        a.blocks = [b for b in a.blocks if bench_kind(b) == "lna"]
     try:
         rc = a.fn(a) or 0
     except OltaError as e:

@@ -12,6 +12,7 @@ import numpy as np
 from . import BUILD, NotMeasured, OltaError, run_record
 from . import benches as B
 from .pdk import CI_CORNERS, SEED0, TT, Corner, full_corners
+from .spec import bench_kind
 from .spice import parallel
 
 LNAS = ("cs_ld", "cr_lm")
@@ -57,12 +58,6 @@ def measure(block: str, corner: Corner, short: bool = True, dut: str | None = No
     if missing:
         fig["not_measured"] = missing
     return fig
-
-
-def bench_kind(block: str) -> str:
-    """What benches measure a block (its datasheet's conditions.bench): lna, mirror or bank."""
-    from .spec import load
-    return load(block)["conditions"]["bench"]
 
 
 def _bench(name: str, fn, missing: dict):

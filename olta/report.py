@@ -105,7 +105,7 @@ def milestone1() -> str:
             out += ["", "Key hand figures: " + ", ".join(f"{k} = {flat[k]:.4g}" for k in KEY_HAND[b] if k in flat), ""]
         out.append("")
     for b in BLOCK_NAMES:
-        if spec.load(b)["conditions"]["bench"] == "bank":
+        if spec.bench_kind(b) == "bank":
             out += bank_hand(b)
     return "\n".join(out)
 

@@ -154,6 +154,11 @@ def load(block: str) -> dict:
     return validate(load_yaml(path), path)
 
 
+def bench_kind(block: str) -> str:
+    """What benches measure a block (its datasheet's conditions.bench): lna, mirror or bank."""
+    return load(block)["conditions"]["bench"]
+
+
 def limits(row: dict) -> tuple[float | None, float | None]:
     """The row's (min, max), None where it has no limit on that side."""
     return row.get("min"), row.get("max")

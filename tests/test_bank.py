@@ -11,7 +11,7 @@ from olta import benches as B
 from olta import flow, netlist, sizing_bank, spec
 from olta.pdk import CI_CORNERS, TT, Corner
 
-BANKS = [b for b in netlist.BLOCK_NAMES if spec.load(b)["conditions"]["bench"] == "bank"]
+BANKS = [b for b in netlist.BLOCK_NAMES if spec.bench_kind(b) == "bank"]
 CODES = 64
 
 

@@ -153,7 +153,7 @@ def test_mirror_deck_uses_the_datasheets_output_condition(monkeypatch):
     assert (num(stop), num(step)) == (1.08, cond["output"]["sweep_step_V"])
 
 
-@pytest.mark.parametrize("block", [b for b in BLOCKS if spec.load(b)["conditions"]["bench"] == "bank"])
+@pytest.mark.parametrize("block", [b for b in BLOCKS if spec.bench_kind(b) == "bank"])
 def test_bank_deck_runs_every_code_at_the_datasheets_frequency(block, monkeypatch):
     """Every code once, in order, each bit at the code's level, ac at 2.45 GHz only."""
     deck = decks(benches.bank, benches.Setup(block, TT), monkeypatch)
