@@ -3,6 +3,7 @@ made linear and its Voronoi clipping skipping the clips that change nothing. Eac
 kpex's results as they are: the merge and the clipping against kpex's own functions on made-up
 inputs full of ties (a copy with one of them broken is seen), and the whole run against kpex's
 own command on a real layout (the mirror: every netlist line but kpex's date the same)."""
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -71,14 +72,99 @@ def _kpex_netlists(cmd_head: list[str], gds: Path, out: Path) -> dict[str, list[
     return {ext: [ln for ln in f[0].read_text().splitlines() if "Date:" not in ln] for ext, f in files.items()}
 
 
+# kpex's own command with kpex_run's item 4 alone (devices in the order of their place)
+OWN_ORDERED = ("import sys\nsys.path.insert(0, sys.argv.pop(1))\nimport kpex_run as K\n"
+               "K.patch_device_order()\nfrom klayout_pex.__main__ import main\nsys.argv[0] = 'kpex'\nmain()")
+
+
+def renamed(lines: list[str]) -> list[str]:
+    """A netlist with its element names and device-terminal node numbers taken out, its
+    statements sorted: what stays when only devices are reordered (kpex numbers its R and C
+    in the order of their nodes)."""
+    text = re.sub(r"\n\+", " ", "\n".join(lines))
+    return sorted(re.sub(r"\.P\d+\.", ".P.", re.sub(r"^([XRC])\S* ", r"\1 ", s)) for s in text.splitlines())
+
+
 def test_whole_run_is_kpex_own_on_the_mirror(tmp_path):
-    """The mirror's layout as olta extracts it, through kpex's own command and through
-    kpex_run, one after the other: the same SPICE and CSV netlists, line for line."""
+    """The mirror's layout as olta extracts it, through kpex's own command with kpex_run's item 4
+    alone and through kpex_run: the same SPICE and CSV netlists, line for line (items 1-3 change
+    no result). Against kpex's own command: the same netlist once device names and the numbers
+    of device-terminal nodes are taken out (item 4 only reorders)."""
     pex.setup()
     rest, _ = pexcut.write_rest(build("bias_mirror", tmp_path), "bias_mirror", tmp_path / "bias_mirror_rest.gds")
     own = _kpex_netlists([str(pex.kpex_exe())], rest, tmp_path / "own")
+    ordered = _kpex_netlists([KPEX_PY, "-c", OWN_ORDERED, str(pex.KPEX_RUN.parent)], rest, tmp_path / "ordered")
     ours = _kpex_netlists([KPEX_PY, str(pex.KPEX_RUN)], rest, tmp_path / "ours")
-    assert own["spice"] and own == ours
+    assert ordered["spice"] and ordered == ours
+    assert renamed(own["spice"]) == renamed(ours["spice"])
+
+
+# run by the kpex venv's Python: devices_by_name on made-up devices given in two orders (and
+# each device's terminals, regions and shapes reversed) gives one order
+ORDER_CHECK = r"""
+import sys
+sys.path.insert(0, sys.argv[1])
+import kpex_run as K
+from klayout_pex_protobuf.kpex.layout import device_pb2
+
+
+def device(name, x):
+    d = device_pb2.Device(device_name=name, device_class_name="sg13_lv_nmos")
+    for tid, tname in enumerate("SGDB"):
+        t = d.terminals.add(terminal_id=tid, name=tname, net_name=f"n{tid}")
+        for lname in ("Metal1", "GatPoly"):
+            r = t.region_by_layer.add()
+            r.layer.canonical_layer_name = lname
+            for k in range(2):
+                sh = r.region.shapes.add()
+                sh.box.lower_left.x, sh.box.lower_left.y = x + 10 * tid + k, k
+                sh.box.upper_right.x, sh.box.upper_right.y = x + 10 * tid + k + 5, k + 5
+    return d
+
+
+def reversed_inside(d):
+    for t in d.terminals:
+        for r in t.region_by_layer:
+            K._sort_repeated(r.region.shapes, lambda s: -s.box.lower_left.x)
+        K._sort_repeated(t.region_by_layer, lambda r: r.layer.canonical_layer_name[::-1])
+    K._sort_repeated(d.terminals, lambda t: -t.terminal_id)
+    return d
+
+
+class Ctx:
+    pass
+
+
+def run(devs):
+    K.ORIGINAL_DEVICES_BY_NAME = lambda self: {d.device_name: d for d in devs}
+    out = K.devices_by_name(Ctx())
+    return [(d.device_name, d.SerializeToString()) for d in out.values()]
+
+
+a = run([device("$1", 0), device("$2", 100), device("$3", 50)])
+b = run([reversed_inside(device("$3", 50)), reversed_inside(device("$2", 100)), reversed_inside(device("$1", 0))])
+if [n for n, _ in a] != ["$1", "$3", "$2"]:
+    sys.exit(f"not in the order of their place: {[n for n, _ in a]}")
+if a != b:
+    sys.exit("differs with the input order")
+print("device order agrees")
+"""
+
+
+def test_device_order_is_the_layout_order():
+    r = _check(ORDER_CHECK, pex.KPEX_RUN.parent)
+    assert r.returncode == 0 and "device order agrees" in r.stdout, r.stdout + r.stderr
+
+
+def test_a_device_order_left_to_the_lvs_is_seen(tmp_path):
+    """A copy of kpex_run whose devices_by_name keeps the LVS order fails the check above."""
+    pex.setup()
+    src = pex.KPEX_RUN.read_text()
+    keep = "return dict(sorted(dd.items(), key=lambda kv: key(kv[1])))"
+    assert src.count(keep) == 1
+    (tmp_path / "kpex_run.py").write_text(src.replace(keep, "return dd"))
+    r = _check(ORDER_CHECK, tmp_path)
+    assert r.returncode != 0 and "not in the order" in (r.stdout + r.stderr), r.stdout + r.stderr
 
 
 # run by the kpex venv's Python: kpex's Voronoi clipping of an area against ours, random areas

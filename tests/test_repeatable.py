@@ -5,11 +5,11 @@ seed of the process that runs olta.
 Held here: every GDS olta writes carries a fixed date (olta.layout.geom.GDS_TIMESTAMP, or zero
 where KLayout writes it: olta.verify.pexcut), and every Python child olta starts runs with
 PYTHONHASHSEED fixed (olta.tools.python_env; each call site checked with subprocess.run stood
-in for). The drawing runs twice in two child processes side by side, the extraction twice one
-after the other, started with two hash seeds. Not held: the LVS inside kpex (KLayout) sometimes
-numbers the mirror's devices the other way when extractions run side by side (4 of 24 with
-eight at a time; one pair in the CI run at 1fbbcb2), which renames nodes in both netlists
-(olta.verify.pex).
+in for). The drawing and the extraction run twice each, in two child processes side by side,
+started with two hash seeds. The LVS inside kpex (KLayout) extracts the devices in an order that
+can change under load; kpex is handed them in the order of their place in the layout
+(olta.verify.kpex_run, 4.) and olta.verify.pexnet orders every element by its nodes, so the
+netlists do not depend on it.
 """
 import datetime
 import os
@@ -182,15 +182,15 @@ def test_drc_batch_dated(tmp_path):
 
 # ---------------------------------------------------------------- extraction
 def test_extraction_twice_same_netlists(tmp_path):
-    """The mirror extracted twice, one after the other, in processes of hash seeds 1 and 3, each
-    into its own run folder, so nothing the first wrote answers the second: the full and the
-    reduced netlists agree byte for byte. One after the other, not side by side: side by side,
-    the LVS inside kpex (KLayout) numbered the mirror's devices the other way in the CI run at
-    1fbbcb2 (one pair), which renames device-terminal nodes (not held: olta.verify.pex)."""
+    """The mirror extracted twice, side by side, in processes of hash seeds 1 and 3, each into
+    its own run folder, so nothing one wrote answers the other: the full and the reduced
+    netlists agree byte for byte. Side by side is where the LVS inside kpex changed its device
+    order (one pair in the CI run at 1fbbcb2; before olta.verify.kpex_run's item 4: 1 of 24
+    with eight at a time on two cores, none of 24 after it in issue 38)."""
     pex.setup()
     gds = build("bias_mirror", tmp_path)
     runs = [tmp_path / f"run_seed{s}" for s in SEEDS]
-    children(EXTRACT, [[str(gds), "bias_mirror", str(r)] for r in runs], side_by_side=False)
+    children(EXTRACT, [[str(gds), "bias_mirror", str(r)] for r in runs])
     for name in ("bias_mirror_ext.sp", "bias_mirror_red.sp"):
         a, b = ((r / name).read_text() for r in runs)
         assert a == b, f"{name}: {first_difference(a, b)}"

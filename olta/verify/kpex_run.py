@@ -1,5 +1,6 @@
-"""klayout-pex's command line with three costs taken out, its results unchanged: run by the kpex
-venv's Python (3.12) in place of its `kpex` script (olta.verify.pex._kpex), same arguments.
+"""klayout-pex's command line with three costs taken out, its results unchanged, and its device
+order fixed: run by the kpex venv's Python (3.12) in place of its `kpex` script
+(olta.verify.pex._kpex), same arguments.
 
 1. Its summary of the extraction (every capacitance distributed onto the nodes of the resistor
 networks, the Voronoi clipping of klayout_pex.rcx25.capacitance_distributor) is computed anew
@@ -21,8 +22,19 @@ other candidate's half-plane in turn (Area.clipped_to_cell). `clipped_to_cell` b
 same half-planes in the same order but skips one that holds the contours' whole bounding box
 (that clip would return every contour as it is), and stops once nothing is left.
 
-tests/test_kpex_run.py holds 2 and 3 to kpex's own functions on made-up inputs full of ties,
-and the whole run to kpex's own command on the mirror. Nothing else of klayout-pex is changed.
+4. kpex numbers each net's device-terminal nodes (`iref.P3.GatPoly`) in the order of its devices,
+which is the order the LVS inside it (KLayout, deep mode) extracted them in; that order changed
+from run to run under load (issue 38: 1 of 24 mirror extractions, eight at a time on two cores;
+one pair in a CI run), and so did the node names and, through them, olta's netlists.
+`devices_by_name` below hands kpex its devices, each terminal's regions and shapes, in the order
+of their place in the layout (device class, then each terminal's shapes as coordinates). Device
+names (`X$5`) stay the LVS's; olta.verify.pexnet names devices by the schematic and orders every
+element by its nodes.
+
+tests/test_kpex_run.py holds 2 and 3 to kpex's own functions on made-up inputs full of ties, 4 on
+made-up devices given in two orders, the whole run to kpex's own command with 4 alone on the
+mirror (line for line), and to kpex's own command once device names and terminal node numbers
+are taken out. Nothing else of klayout-pex is changed.
 
 Measured on CS-LD's tank bank in issue 38 (one extraction each, other runs beside them on the
 machine): kpex's own command 18.5 min, with 1 and 2 9.7 min, with all three 5.6 min, the same CSV
@@ -31,7 +43,9 @@ and SPICE netlists but for kpex's date line.
 import copy
 import sys
 from collections import defaultdict
+from functools import cached_property
 
+from klayout_pex.klayout.lvsdb_extractor import KLayoutExtractionContext
 from klayout_pex.rcx25 import capacitance_distributor as cd
 from klayout_pex.rcx25 import extraction_results as er
 
@@ -117,7 +131,57 @@ def summarize(self):
     return copy.deepcopy(getattr(self, SUMMARY_ATTR))
 
 
+ORIGINAL_DEVICES_BY_NAME = KLayoutExtractionContext.devices_by_name.func
+
+
+def _shape_key(sh) -> tuple:
+    """A shape by its place: its box corners, then its hull points (database units)."""
+    b = sh.box
+    return (b.lower_left.x, b.lower_left.y, b.upper_right.x, b.upper_right.y,
+            tuple((p.x, p.y) for p in sh.polygon.hull_points), sh.kind)
+
+
+def _region_key(region) -> tuple:
+    return tuple(sorted(_shape_key(sh) for sh in region.shapes))
+
+
+def _sort_repeated(field, key) -> None:
+    """Reorder a protobuf repeated message field in place."""
+    items = []
+    for x in sorted(field, key=key):
+        c = type(x)()
+        c.CopyFrom(x)
+        items.append(c)
+    del field[:]
+    field.extend(items)
+
+
+def _terminal_key(t) -> tuple:
+    return t.terminal_id, tuple((r.layer.canonical_layer_name, _region_key(r.region)) for r in t.region_by_layer)
+
+
+def devices_by_name(self):
+    """kpex's devices, each terminal's shapes and the devices themselves in the order of their
+    place in the layout, not in the order the LVS extracted them."""
+    dd = ORIGINAL_DEVICES_BY_NAME(self)
+    for d in dd.values():
+        for t in d.terminals:
+            for r in t.region_by_layer:
+                _sort_repeated(r.region.shapes, _shape_key)
+            _sort_repeated(t.region_by_layer, lambda r: (r.layer.canonical_layer_name, _region_key(r.region)))
+        _sort_repeated(d.terminals, _terminal_key)
+    key = lambda d: (d.device_class_name, tuple(_terminal_key(t) for t in d.terminals))
+    return dict(sorted(dd.items(), key=lambda kv: key(kv[1])))
+
+
+def patch_device_order() -> None:
+    prop = cached_property(devices_by_name)
+    prop.__set_name__(KLayoutExtractionContext, "devices_by_name")
+    KLayoutExtractionContext.devices_by_name = prop
+
+
 def patch() -> None:
+    patch_device_order()
     er.merged_small_capacitances = merged_small_capacitances
     er.ExtractionResults.summarize = summarize
     cd.Area.clipped_to_cell = clipped_to_cell

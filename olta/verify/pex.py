@@ -16,11 +16,11 @@ the "reduced" netlist every post-layout bench runs on). tests/test_reduce.py hol
 figure of the reduced netlist against the full one at tt. kpex's netlist, before and after
 its reduction, is read only if whole, every line parses and it holds R and C
 (pexnet.KpexNetlist.read), else one OltaError line naming the file. kpex and its reduction
-run with Python's string-hash seed fixed (olta.tools.python_env). The mirror extracted twice
-gives the same full and reduced netlists byte for byte (tests/test_repeatable.py); not held:
-with extractions side by side, the LVS inside kpex (KLayout) numbered the mirror's devices
-the other way in 4 of 24 with eight at a time and in one pair of the CI run at 1fbbcb2, which
-renames device terminal nodes in both netlists.
+run with Python's string-hash seed fixed (olta.tools.python_env), with its devices in the
+order of their place in the layout, not the order the LVS inside it extracted them in, which
+can change under load (olta.verify.kpex_run, 4.); the conversion orders every element by its
+nodes. The mirror extracted twice side by side gives the same full and reduced netlists byte
+for byte (tests/test_repeatable.py).
 
 The inductor: kpex 0.6.12 cannot extract it (olta.verify.pexcut), so the layout is
 cut at each IND marker; the rest is extracted with the lead ends as ports ind<k>_LA/LB,

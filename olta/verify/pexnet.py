@@ -273,6 +273,13 @@ def _roles(f: Element, m: SchMos, bind: dict[str, str]) -> list[str]:
     return [s, g, d, b] if bind.get(net_of(d)) != m.nodes[0] and bind.get(net_of(s)) == m.nodes[0] else [d, g, s, b]
 
 
+def _place(e: Element) -> tuple:
+    """An element by its nodes, kind and values, not its name: kpex names devices in the order
+    the LVS inside it extracts them, which can differ run to run; their nodes are named by their
+    place in the layout (olta.verify.kpex_run, 4.)."""
+    return tuple(e.nodes), e.kind, tuple(sorted(e.params.items())), e.value
+
+
 def merge_fingers(fingers: list[Element], sch: list[SchMos],
                   pins: list[str]) -> tuple[list[Merged], dict[str, str], list[Element]]:
     """Merge each drawn instance's fingers into one device with ng fingers (the kit model is
@@ -296,7 +303,7 @@ def merge_fingers(fingers: list[Element], sch: list[SchMos],
         insts, ng = _instances(mine), m.ng
         if any(len(i) != ng for i in insts):
             insts = [mine[k:k + ng] for k in range(0, len(mine), ng)]
-        for k, inst in enumerate(sorted(insts, key=lambda i: min(f.name for f in i))):
+        for k, inst in enumerate(sorted(insts, key=lambda i: min(_place(f) for f in i))):
             roles = [_roles(f, m, bind) for f in inst]
             rep = [min(r[t] for r in roles) for t in range(4)]
             for r in roles:
@@ -346,8 +353,8 @@ def convert(kn: KpexNetlist, block: str, inductors: list[tuple]) -> str:
     if kn.name != block or missing:
         raise OltaError(f"kpex netlist {kn.name}: schematic pins {missing} not among its pins {kn.pins}")
     check_names(kn)
-    merged, collapse, left = merge_fingers([e for e in kn.elements if e.kind in MOS], schematic_mos(block), pins)
-    single = {f.name for f in left}
+    fingers = sorted((e for e in kn.elements if e.kind in MOS), key=_place)
+    merged, collapse, left = merge_fingers(fingers, schematic_mos(block), pins)
     node = lambda n: san(collapse.get(n, n))
     lines = [f"* {block}: extracted by klayout-pex (2.5D, RC), converted by olta.verify.pexnet",
              f"* MOS fingers merged into {len(merged)} drawn instances",
@@ -360,15 +367,16 @@ def convert(kn: KpexNetlist, block: str, inductors: list[tuple]) -> str:
         lines.append(f"{inst} {' '.join(node(n) for n in nodes)} {mname}")
     lines += [_mos_line(m, node) for m in merged]
     dropped = defaultdict(int)
-    for i, e in enumerate(kn.elements):
-        if e.kind in ("C", "R"):
-            a, b = node(e.nodes[0]), node(e.nodes[1])
-            if a != b:                      # an element inside a merged terminal is dropped
-                lines.append(f"{e.name} {a} {b} {e.value}")
-            else:
-                dropped[e.kind] += 1
-        elif e.kind not in MOS or e.name in single:
-            lines.append(_dev_line(e, f"Xd{i}", node))
+    # every element in the order of its place, not of kpex's element order (see _place)
+    rc = sorted((e for e in kn.elements if e.kind in ("C", "R")), key=_place)
+    for e in rc:
+        a, b = node(e.nodes[0]), node(e.nodes[1])
+        if a != b:                          # an element inside a merged terminal is dropped
+            lines.append(f"{e.name} {a} {b} {e.value}")
+        else:
+            dropped[e.kind] += 1
+    others = sorted([e for e in kn.elements if e.kind not in MOS + ("C", "R")] + left, key=_place)
+    lines += [_dev_line(e, f"Xd{i}", node) for i, e in enumerate(others)]
     lines.append(f".ends {block}")
     lines.insert(3, f"* dropped inside merged terminals: {dropped['R']} R, {dropped['C']} C")
     return "\n".join(lines) + "\n"

@@ -449,8 +449,10 @@ instead of quadratic in the capacitances of a net pair; and its Voronoi clipping
 skipping the clips that would return a contour unchanged (each contour still clipped by the
 same half-planes in the same order, and dropped where one leaves nothing). The same results:
 `tests/test_kpex_run.py` holds the merge and the clipping to kpex's own functions on made-up
-inputs full of ties (a copy with either broken fails), and the whole run to kpex's own command
-on the mirror, line for line but kpex's date line; on CS-LD's tank bank both wrote the same CSV
+inputs full of ties (a copy with either broken fails), the device order on made-up devices in
+two orders (a copy that keeps the LVS order fails), and the whole run on the mirror to kpex's own
+command with the device order alone, line for line but kpex's date line, and to kpex's own
+command once element names and terminal node numbers are taken out; on CS-LD's tank bank both wrote the same CSV
 and SPICE netlists (run by hand in issue 38: 18.5 min with kpex's own command, 9.7 min with the
 first two changes, 5.6 min with all three, with other runs on the machine).
 
@@ -458,15 +460,15 @@ first two changes, 5.6 min with all three, with other runs on the machine).
 and LVS runners) runs with `PYTHONHASHSEED` fixed (`olta.tools.python_env`), and every GDS olta
 writes is dated `olta.layout.geom.GDS_TIMESTAMP` (KLayout's cut layouts: zero dates), so a layout
 drawn twice is one file and the mirror extracted twice side by side (under two hash seeds) gives
-byte-identical full and reduced netlists (`tests/test_repeatable.py`). Not held: the hash seed
-was not what moved the netlists. Runs in issue 38 (mirror extractions in series, in pairs and
-eight at a time, several seeds) found kpex's output independent of the seed; what changes is the
-device numbering of the LVS that kpex runs inside (KLayout 0.30.8): with eight extractions side
-by side, 4 of 24 numbered the mirror's devices the other way, which renames device-terminal nodes
-in the full and the reduced netlist (the same values and line count). None did in series (28
-runs); in pairs none of 20 in issue 38's probes, but one pair did in the CI run at `1fbbcb2`
-(`tests/test_repeatable.py` failed on it), so that test now extracts one after the other. Naming those nodes by schematic device and terminal instead of by kpex's
-numbering would end it; not done.
+byte-identical full and reduced netlists (`tests/test_repeatable.py`). The hash seed was not
+what moved the netlists: the LVS that kpex runs inside (KLayout 0.30.8, deep mode) extracts the
+devices in an order that changed under load (issue 38: 4 of 24 mirror extractions eight at a
+time; one pair in the CI run at `1fbbcb2`), and kpex numbers device-terminal nodes in that order.
+`olta.verify.kpex_run` (item 4) hands kpex its devices in the order of their place in the layout,
+and `olta.verify.pexnet` orders every element of the converted netlist by its nodes, not its kpex
+name. After that, in issue 38: 24 mirror extractions eight at a time on two cores (`taskset -c
+0,1`), one of which the LVS still ordered the other way (its raw kpex netlist differs in device
+names and order only), gave 24 identical full and reduced netlists.
 
 Every pin and every device terminal stays a node. The reduction is cached by the full
 netlist's digest and its own code, so a change to it never re-extracts; a result of an
