@@ -194,3 +194,60 @@ def test_extraction_twice_same_netlists(tmp_path):
     for name in ("bias_mirror_ext.sp", "bias_mirror_red.sp"):
         a, b = ((r / name).read_text() for r in runs)
         assert a == b, f"{name}: {first_difference(a, b)}"
+
+
+# ---------------------------------------------------------------- LVS numbering
+BANK = "tank_bank_cs_ld"
+
+
+def bank_kpex(net_ids: list[int], order_seed: int) -> str:
+    """A made-up kpex netlist of the CS-LD bank's switches: bit i's 2^i units of two fingers on
+    an unlabelled switch node `$<net_ids[i]>`, with one R and one C on it; the device lines in
+    an order shuffled by `order_seed` and numbered in that order, as the LVS inside kpex may."""
+    import random
+    fingers = []
+    for i, nid in enumerate(net_ids):
+        for u in range(2 ** i):
+            for f in range(2):                       # two fingers sharing the unit's drain
+                fingers.append(f"\\${nid}.P{u}.nSD b{i}.P{2 * u + f}.GatPoly vss.P{100 * i + 2 * u + f}.nSD vss "
+                               "sg13_lv_nmos w=5.16e-06 l=1.3e-07")
+    random.Random(order_seed).shuffle(fingers)
+    lines = [".SUBCKT tank_bank_cs_ld out vss b0 b1 b2 b3 b4 b5"]
+    lines += [f"X${k} {f}" for k, f in enumerate(fingers, 1)]
+    for i, nid in enumerate(net_ids):
+        lines += [f"Rext_{i} \\${nid}.P0.nSD \\${nid}.$1.Metal1 {1.5 + i}",
+                  f"Cext_{i} \\${nid}.$1.Metal1 vss {0.5 + i}f"]
+    return "\n".join(lines + [".ENDS tank_bank_cs_ld", ""])
+
+
+def test_lvs_numbering_leaves_the_converted_netlist(tmp_path):
+    """Two kpex netlists of one layout that differ only where the LVS inside kpex numbers
+    (device order and names, unlabelled net numbers) convert to one netlist byte for byte, its
+    switch nodes named after the schematic's s0..s5; one whose bit-2 node carries another R
+    converts to another netlist."""
+    from olta.verify.pexnet import KpexNetlist, convert
+    texts = []
+    for k, (ids, seed) in enumerate((([8, 9, 10, 11, 12, 13], 1), ([40, 7, 22, 5, 31, 17], 2))):
+        p = tmp_path / f"k{k}.spice"
+        p.write_text(bank_kpex(ids, seed))
+        texts.append(convert(KpexNetlist.read(p), BANK, []))
+    assert texts[0] == texts[1], first_difference(*texts)
+    for i in range(6):
+        assert f"\nxs{i} s{i}_" in texts[0] and f"\nRext_{i} s{i}_P0_nSD s{i}__1_Metal1 " in texts[0]
+    assert "$" not in texts[0]
+    other = tmp_path / "other.spice"
+    other.write_text(bank_kpex([8, 9, 10, 11, 12, 13], 1).replace("Rext_2 \\$10.P0.nSD \\$10.$1.Metal1 3.5",
+                                                                  "Rext_2 \\$10.P0.nSD \\$10.$1.Metal1 9.5"))
+    assert "9.5" in other.read_text() and convert(KpexNetlist.read(other), BANK, []) != texts[0]
+
+
+def test_a_renamed_net_that_meets_a_label_fails(tmp_path):
+    """Bit 2's switch node labelled `s5` in the layout (a wrong label) and bit 5's left
+    unlabelled: renaming bit 5's net after the schematic would give two nets one name, which
+    the conversion refuses."""
+    from olta import OltaError
+    from olta.verify.pexnet import KpexNetlist, convert
+    p = tmp_path / "k.spice"
+    p.write_text(bank_kpex([8, 9, 10, 11, 12, 13], 1).replace("\\$10.", "s5."))
+    with pytest.raises(OltaError, match="both named s5"):
+        convert(KpexNetlist.read(p), BANK, [])

@@ -2,7 +2,9 @@
 
 kpex node names: `<net>` for a pin, `<net>.<node>.<layer>` inside a net's RC
 network (e.g. `ind0_LB|out.$1569.TopMetal2`, `\\$3.P71.nSD`); a net with several
-labels is named `a|b`. They are rewritten to plain SPICE names ([A-Za-z0-9_]).
+labels is named `a|b`. They are rewritten to plain SPICE names ([A-Za-z0-9_]); an unlabelled
+net (`$8`: KLayout's cluster number) takes the name of the schematic net the MOS finger
+assignment binds it to (`s5`), so the names do not depend on the LVS's numbering.
 MOS fingers are named after the schematic device they belong to (found by
 matching terminal nets, see assign_fingers): the first finger of schematic
 device M1 of sub-block `bias` is `Xbias.xm1`, so that ngspice's flattened name
@@ -275,19 +277,20 @@ def _roles(f: Element, m: SchMos, bind: dict[str, str]) -> list[str]:
 
 def _place(e: Element) -> tuple:
     """An element by its nodes, kind and values, not its name: kpex names devices in the order
-    the LVS inside it extracts them, which can differ run to run; their nodes are named by their
-    place in the layout (olta.verify.kpex_run, 4.)."""
+    the LVS inside it extracts them, which can differ run to run; their device-terminal nodes are
+    numbered by their place in the layout (olta.verify.kpex_run, 4.). The converted netlist's
+    order uses the converted node names (_namer), which hold for unlabelled nets too."""
     return tuple(e.nodes), e.kind, tuple(sorted(e.params.items())), e.value
 
 
 def merge_fingers(fingers: list[Element], sch: list[SchMos],
-                  pins: list[str]) -> tuple[list[Merged], dict[str, str], list[Element]]:
+                  pins: list[str]) -> tuple[list[Merged], dict[str, str], list[Element], dict[str, str]]:
     """Merge each drawn instance's fingers into one device with ng fingers (the kit model is
     not split-invariant in rfmode: 70 single-finger devices do not simulate as 7 x ng=10).
     Returns the devices, the node collapse map (finger node -> the instance's node per
     terminal; it drops only the resistance between fingers of one instance), and the
     fingers that fit no schematic device (a layout that differs from the schematic, e.g. a
-    planted fault), which stay single devices.
+    planted fault), which stay single devices, and the net binding (kpex net -> schematic net).
     A layout whose diffusion sharing does not group the fingers as the schematic's m x ng
     (e.g. dual-gate cascode fingers, paired by their shared source) is merged into the
     schematic's m instances of ng fingers, taken in extraction order: the model structure
@@ -311,7 +314,7 @@ def merge_fingers(fingers: list[Element], sch: list[SchMos],
                     if r[t] not in pins:
                         collapse[r[t]] = rep[t]
             out.append(Merged(m.token + (f"_m{k}" if k else ""), m, rep, ng))
-    return out, collapse, left
+    return out, collapse, left, bind
 
 
 # ---------------------------------------------------------------- conversion
@@ -345,6 +348,26 @@ def null_finger(f: Element) -> bool:
     return len({net_of(n) for n in f.nodes}) == 1
 
 
+def _namer(kn: KpexNetlist, collapse: dict[str, str], bind: dict[str, str]):
+    """Node -> its name in the converted netlist: collapsed into its merged terminal, an
+    unlabelled kpex net (`$8`, numbered by the LVS inside kpex, not by the layout) renamed after
+    the schematic net the finger assignment binds it to (`s5`, `bias_x` for `bias/x`), then
+    sanitised. Two kpex nodes that would get one name: OltaError."""
+    nets = {net_of(n) for e in kn.elements for n in e.nodes}
+    rename = {net: bind[net].replace("/", "_") for net in nets if net.startswith("$") and net in bind}
+
+    def name(n: str) -> str:
+        n = collapse.get(n, n)
+        net = net_of(n)
+        return san(rename[net] + n[len(net):] if net in rename else n)
+    seen: dict[str, str] = {}
+    for n in sorted({n for e in kn.elements for n in e.nodes}):
+        k = collapse.get(n, n)
+        if seen.setdefault(name(n), k) != k:
+            raise OltaError(f"extracted nodes {seen[name(n)]} and {k} both named {name(n)}")
+    return name
+
+
 def convert(kn: KpexNetlist, block: str, inductors: list[tuple]) -> str:
     """Bench subckt: schematic pins in schematic order; inductors as
     (instance, (la, lb, sub) nodes, (model name, model subckt))."""
@@ -354,8 +377,8 @@ def convert(kn: KpexNetlist, block: str, inductors: list[tuple]) -> str:
         raise OltaError(f"kpex netlist {kn.name}: schematic pins {missing} not among its pins {kn.pins}")
     check_names(kn)
     fingers = sorted((e for e in kn.elements if e.kind in MOS), key=_place)
-    merged, collapse, left = merge_fingers(fingers, schematic_mos(block), pins)
-    node = lambda n: san(collapse.get(n, n))
+    merged, collapse, left, bind = merge_fingers(fingers, schematic_mos(block), pins)
+    node = _namer(kn, collapse, bind)
     lines = [f"* {block}: extracted by klayout-pex (2.5D, RC), converted by olta.verify.pexnet",
              f"* MOS fingers merged into {len(merged)} drawn instances",
              f"* unassigned MOS fingers: {sum(not null_finger(f) for f in left)}",
@@ -368,14 +391,15 @@ def convert(kn: KpexNetlist, block: str, inductors: list[tuple]) -> str:
     lines += [_mos_line(m, node) for m in merged]
     dropped = defaultdict(int)
     # every element in the order of its place, not of kpex's element order (see _place)
-    rc = sorted((e for e in kn.elements if e.kind in ("C", "R")), key=_place)
+    named = lambda e: (tuple(node(n) for n in e.nodes), *_place(e)[1:])
+    rc = sorted((e for e in kn.elements if e.kind in ("C", "R")), key=named)
     for e in rc:
         a, b = node(e.nodes[0]), node(e.nodes[1])
         if a != b:                          # an element inside a merged terminal is dropped
             lines.append(f"{e.name} {a} {b} {e.value}")
         else:
             dropped[e.kind] += 1
-    others = sorted([e for e in kn.elements if e.kind not in MOS + ("C", "R")] + left, key=_place)
+    others = sorted([e for e in kn.elements if e.kind not in MOS + ("C", "R")] + left, key=named)
     lines += [_dev_line(e, f"Xd{i}", node) for i, e in enumerate(others)]
     lines.append(f".ends {block}")
     lines.insert(3, f"* dropped inside merged terminals: {dropped['R']} R, {dropped['C']} C")
