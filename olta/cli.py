@@ -54,7 +54,7 @@ def _size_one(topology: str, inp: str | None, as_json: bool, table=None):
 def cmd_size(a):
     from . import params
     if a.topology in ("all", "bank"):       # the banks' cells (olta.sizing_bank), a few seconds
-        _size_banks()
+        _size_banks(getattr(a, "extracted", False))
         if a.topology == "bank":
             return
     if a.topology == "all" or a.write:
@@ -70,14 +70,19 @@ def cmd_size(a):
     _size_one(a.topology, a.input, a.json)
 
 
-def _size_banks() -> None:
-    """Every bank block: hand sizes, the lower bits' cells equalised on the simulated bank."""
+def _size_banks(extracted: bool = False) -> None:
+    """Every bank block: hand sizes, the lower bits' cells equalised on the simulated bank, the
+    recorded extracted fit applied (extracted: fitted anew on the layout drawn now first)."""
     from . import sizing_bank
     from .netlist import BLOCK_NAMES
     from .spec import bench_kind
     for b in BLOCK_NAMES:
         if bench_kind(b) == "bank":
-            sizing_bank.size(b)
+            if extracted:
+                sizing_bank.fit_extracted(b)
+                print("wrote", f"blocks/{b}/{sizing_bank.FIT_FILE}")
+            else:
+                sizing_bank.size(b)
             print("wrote", f"blocks/{b}/params.yaml")
 
 
@@ -427,6 +432,9 @@ def parser():
     s.add_argument("--input", help="design YAML (default blocks/<b>/design.yaml)")
     s.add_argument("--json", action="store_true", help="print the sizing as JSON on stdout")
     s.add_argument("--write", action="store_true", help="write both blocks' params.yaml")
+    s.add_argument("--extracted", action="store_true",
+                   help="bank: fit the cells on the extracted bank of the layout drawn now (extracts it, "
+                        "minutes) and record the factors in extracted_fit.yaml")
     s = add("tune", cmd_tune)
     s.add_argument("--write", action="store_true")
     s.add_argument("--reason", default="tuned by `olta tune` at the CI corners")
