@@ -52,6 +52,60 @@ def test_need_follows_its_inputs():
     assert base["f_step_max"] == pytest.approx(25.5e6)
 
 
+# --- the fit on the extracted bank (olta.sizing_bank.minimax_weights, load_fit, size) ----------
+def _coupled(weights, e_top=-17.0):
+    """C per code of a 6-bit bank whose bits add with a made-up coupling: the more bits are on,
+    the less each adds (as the extracted banks: e(k) = e_top (bits on / 6)^2)."""
+    k = np.arange(CODES)
+    b = (k[:, None] >> np.arange(6)) & 1
+    return 300.0 + b @ np.asarray(weights, float) + e_top * (b.sum(1) / 6) ** 2
+
+
+def test_minimax_weights_of_an_additive_bank_are_its_bits():
+    c, _ = _linear(8.0)
+    w = sizing_bank.minimax_weights(c)
+    assert w == pytest.approx([8.0 * 2 ** i for i in range(6)], abs=1e-6)
+
+
+def test_minimax_weights_lower_the_dnl_of_a_coupled_bank():
+    """The weights found for a coupled bank, put back into it, give a smaller largest |DNL|
+    than the binary ones (and the same range); with the coupling's sign turned, the other way."""
+    binary = [8.0 * 2 ** i for i in range(6)]
+    for e_top in (-17.0, 17.0):
+        c0 = _coupled(binary, e_top)
+        w = sizing_bank.minimax_weights(c0)          # as measured: C(2^i) - C(0), one bit's coupling in it
+        c1 = _coupled([x - e_top / 36 for x in w], e_top)
+        d0, d1 = (B.bank_figures(c, np.full(CODES, 60.0))["DNL_max_LSB"] for c in (c0, c1))
+        assert d0 > 0.5 and d1 < 0.5 * d0, (e_top, d0, d1)
+        assert c1[-1] - c1[0] == pytest.approx(c0[-1] - c0[0])
+        assert (w[-1] < binary[-1]) == (e_top < 0)      # the MSB gives way to the coupling's sign
+
+
+def test_fit_factors_reach_params(tmp_path, monkeypatch):
+    """size() applies the recorded factors over the schematic-equalised sides, with the reason;
+    a garbled or out-of-range factor file fails with its path."""
+    from olta import OltaError
+    block = "tank_bank_cs_ld"
+    d = tmp_path / block
+    d.mkdir()
+    for f in ("design.yaml", "params.yaml", f"{block}.sp", "spec.yaml"):
+        (d / f).write_text((netlist.block_dir(block) / f).read_text())
+    real = sizing_bank.block_dir
+    monkeypatch.setattr(sizing_bank, "block_dir", lambda b: d if b == block else real(b))
+    (d / sizing_bank.FIT_FILE).write_text("run: made up\nfactors: {CB0_W: 1.1, CU_W: 0.95}\n")
+    monkeypatch.setattr(sizing_bank, "equalise", lambda b, h: dict(h))     # no simulation
+    out = sizing_bank.size(block)
+    h = sizing_bank.hand(block)["params"]
+    assert out["CB0_W"]["value"] == pytest.approx(h["CB0_W"] * 1.1, abs=5e-9)
+    assert out["CU_W"]["value"] == pytest.approx(h["CU_W"] * 0.95, abs=5e-9)
+    assert "x 1.1 from the extracted bank (made up" in out["CB0_W"]["reason"]
+    assert out["CB1_W"]["value"] == h["CB1_W"] and "reason" not in out["CB1_W"]
+    for bad in ("factors: {CB0_W: 3.0}\n", "factors: {SW_W: 1.1}\n", "factors: [1.1]\n", "run: x\n"):
+        (d / sizing_bank.FIT_FILE).write_text(bad)
+        with pytest.raises(OltaError, match=sizing_bank.FIT_FILE):
+            sizing_bank.size(block)
+
+
 # --- per-code figures ------------------------------------------------------------------------
 def _linear(lsb=8.0, c0=300.0, q=60.0):
     return c0 + lsb * np.arange(CODES), np.full(CODES, q)
