@@ -24,9 +24,11 @@ A bank block (blocks/tank_bank_<lna>/) trims its LNA's f0 once per die. Its desi
 The values in use come from `equalise` (the same condition on the simulated bank at tt);
 each differs from its hand value with that reason in params.yaml.
   7. the extracted bank: the layout adds C to every switch node, part of it per bit (each bit's
-     own lines), so the extracted steps per cell differ by bit and the range falls short of
-     the schematic's. `fit_extracted` (olta size bank --extracted) equalises the cells and
-     scales them for the range on the extracted netlist of the layout drawn now (cell sides
+     own lines) and part between switch nodes, so the extracted steps per cell differ by bit,
+     the bits do not add, and the range falls short of the schematic's. `fit_extracted` (olta
+     size bank --extracted) weights the cells for the least DNL of the schematic and the
+     extracted bank together and scales them for the range on the extracted netlist of the
+     layout drawn now (cell sides
      changed in that netlist in place, olta.verify.pexnet.resize: the wiring stays the drawn
      one) and records each side's factor over its schematic value in extracted_fit.yaml beside
      the block; `size` applies the recorded factors, so `make` keeps them. The layout drawn at
@@ -215,33 +217,34 @@ def size(block: str) -> dict:
     return out
 
 
-def minimax_weights(c_ff) -> list[float]:
-    """Bit weights (fF) with the least largest |step - LSB| over the codes, for a bank whose C
-    per code (code order) is not the sum of its bits: C(k) - C(0) = sum of the weights of k's
-    bits + e(k), e(k) (the coupling between switch nodes: a bit's step depends on the others'
-    state) taken as it is at the present sizes. The sum of the weights stays the present one,
-    so the range does too. A linear program (scipy linprog, HiGHS)."""
+def minimax_scales(curves) -> list[float]:
+    """One scale per bit weight, the same for every curve given (C per code in code order, fF:
+    e.g. the schematic and the extracted bank at the present sizes), with the least largest
+    |step - LSB| over every code of every curve, in each curve's present LSB. A curve's C need
+    not be the sum of its bits: C(k) - C(0) = sum over k's bits of w_i s_i + e(k), w_i = C(2^i)
+    - C(0), e(k) (the coupling between switch nodes: a bit's step depends on the others'
+    state) taken as it is at the present sizes. The first curve's range stays as it is. A
+    linear program (scipy linprog, HiGHS)."""
     import numpy as np
     from scipy.optimize import linprog
-    c = np.asarray(c_ff, float)
-    n = int(round(math.log2(len(c))))
-    codes = np.arange(len(c))
-    b = (codes[:, None] >> np.arange(n)) & 1                       # bit matrix, code x bit
-    w0 = c[2 ** np.arange(n)] - c[0]
-    e = (c - c[0]) - b @ w0                                        # the part no weight explains
-    d = np.diff(b, axis=0)                                         # each step's bit changes
-    lsb = np.ones(n) / (len(c) - 1)                                # LSB = (sum w + e(top)) / (codes - 1)
-    rows, rhs = [], []
-    for k in range(len(c) - 1):                                    # +-(step_k - LSB) <= t
-        g, h = d[k] - lsb, e[k + 1] - e[k] - e[-1] / (len(c) - 1)
-        rows += [np.append(g, -1.0), np.append(-g, -1.0)]
-        rhs += [-h, h]
-    res = linprog(np.append(np.zeros(n), 1.0), A_ub=np.array(rows), b_ub=np.array(rhs),
-                  A_eq=np.append(np.ones(n), 0.0)[None, :], b_eq=[w0.sum()],
-                  bounds=[(0.5 * x, 1.5 * x) for x in w0] + [(0, None)], method="highs")
+    rows, rhs, first = [], [], None
+    for c in (np.asarray(x, float) for x in curves):
+        n, top = int(round(math.log2(len(c)))), len(c) - 1
+        b = (np.arange(len(c))[:, None] >> np.arange(n)) & 1        # bit matrix, code x bit
+        w0 = c[2 ** np.arange(n)] - c[0]
+        e = (c - c[0]) - b @ w0                                    # the part no weight explains
+        lsb0 = (c[-1] - c[0]) / top
+        for k, dk in enumerate(np.diff(b, axis=0)):                # +-(step_k - LSB) <= t lsb0
+            g, h = (dk - 1.0 / top) * w0, e[k + 1] - e[k] - e[-1] / top
+            rows += [np.append(g, -lsb0), np.append(-g, -lsb0)]
+            rhs += [-h, h]
+        first = w0 if first is None else first
+    res = linprog(np.append(np.zeros(len(first)), 1.0), A_ub=np.array(rows), b_ub=np.array(rhs),
+                  A_eq=np.append(first, 0.0)[None, :], b_eq=[first.sum()],
+                  bounds=[(0.5, 1.5)] * len(first) + [(0, None)], method="highs")
     if not res.success:
         raise OltaError(f"bank weights: the linear program found no solution ({res.message})")
-    return list(res.x[:n])
+    return list(res.x[:-1])
 
 
 def _ext_bank(block: str, text: str, v: dict, corner) -> dict:
@@ -252,12 +255,15 @@ def _ext_bank(block: str, text: str, v: dict, corner) -> dict:
 
 
 def fit_extracted(block: str, log=print) -> dict:
-    """Step 7: on the extracted netlist of the layout drawn now (olta.verify.pex.run), each
-    lower bit's cell side scaled until its step per cell at tt equals the MSB's, and every side
-    scaled until the smallest range over the CI corners is the range row's limit x (1 +
-    FIT_MARGIN); FIT_STEPS passes (cube roots, as `equalise`). Writes the factors over the
-    schematic's equalised sides to extracted_fit.yaml, then `size` writes params.yaml."""
+    """Step 7: with the extracted netlist of the layout drawn now (olta.verify.pex.run), each
+    bit's cell side scaled for the least largest |DNL| over the schematic and the extracted
+    bank at tt together (minimax_scales: the sizes are one for both views, so neither view's
+    DNL is traded away alone), and every side scaled until the smallest extracted range over
+    the CI corners is the range row's limit x (1 + FIT_MARGIN); FIT_STEPS passes (cube roots,
+    as `equalise`). Writes the factors over the schematic's equalised sides to
+    extracted_fit.yaml, then `size` writes params.yaml."""
     import yaml
+    from . import benches as B
     from .pdk import CI_CORNERS, TT
     from .verify import pex
     text = pex.run(block).read_text()
@@ -266,16 +272,17 @@ def fit_extracted(block: str, log=print) -> dict:
     target = need(design(block))["range"] * (1 + FIT_MARGIN)
     for step in range(FIT_STEPS):
         r = _ext_bank(block, text, v, TT)
+        r_sch = B.bank(B.Setup(block, TT, overrides={block: dict(drawn, **v)}, tag="fit_sch"))
         c = r["curves"]["C_fF"]
         bit = [c[2 ** i] - c[0] for i in range(len(CELLS))]
-        for k, w, w_best in zip(CELLS, bit, minimax_weights(c)):
-            v[k] *= (w_best / w) ** (1 / 3)
+        for k, sc in zip(CELLS, minimax_scales([c, r_sch["curves"]["C_fF"]])):
+            v[k] *= sc ** (1 / 3)
         lo = min([r["range_fF"]] + [_ext_bank(block, text, v, cn)["range_fF"] for cn in CI_CORNERS if cn != TT])
         k_range = (target / (lo * 1e-15)) ** (1 / 3)
         v = {k: snap(x * k_range, 5e-9) for k, x in v.items()}
-        log(f"fit {block} pass {step + 1}: DNL {r['DNL_max_LSB']:.3f} LSB at tt, least range {lo:.1f} fF "
-            f"(target {target * 1e15:.1f}), steps per cell {' '.join(f'{x / 2 ** i:.2f}' for i, x in enumerate(bit))} fF",
-            flush=True)
+        log(f"fit {block} pass {step + 1}: DNL at tt {r['DNL_max_LSB']:.3f} LSB extracted, "
+            f"{r_sch['DNL_max_LSB']:.3f} schematic; least extracted range {lo:.1f} fF (target {target * 1e15:.1f}); "
+            f"extracted steps per cell {' '.join(f'{x / 2 ** i:.2f}' for i, x in enumerate(bit))} fF", flush=True)
     sch = equalise(block, hand(block)["params"])
     factors = {k: round(v[k] / sch[k], 4) for k in CELLS}
     from .verify.pex import gds_digest

@@ -61,24 +61,43 @@ def _coupled(weights, e_top=-17.0):
     return 300.0 + b @ np.asarray(weights, float) + e_top * (b.sum(1) / 6) ** 2
 
 
-def test_minimax_weights_of_an_additive_bank_are_its_bits():
+def test_minimax_scales_of_an_additive_bank_are_one():
     c, _ = _linear(8.0)
-    w = sizing_bank.minimax_weights(c)
-    assert w == pytest.approx([8.0 * 2 ** i for i in range(6)], abs=1e-6)
+    assert sizing_bank.minimax_scales([c]) == pytest.approx([1.0] * 6, abs=1e-6)
 
 
-def test_minimax_weights_lower_the_dnl_of_a_coupled_bank():
-    """The weights found for a coupled bank, put back into it, give a smaller largest |DNL|
-    than the binary ones (and the same range); with the coupling's sign turned, the other way."""
-    binary = [8.0 * 2 ** i for i in range(6)]
+def _rescaled(e_top, scales):
+    """The coupled bank with each bit's measured weight (C(2^i) - C(0), one bit's coupling in
+    it) scaled."""
+    binary = np.array([8.0 * 2 ** i for i in range(6)])
+    return _coupled((binary + e_top / 36) * np.asarray(scales) - e_top / 36, e_top)
+
+
+def _dnl(c):
+    return B.bank_figures(c, np.full(CODES, 60.0))["DNL_max_LSB"]
+
+
+def test_minimax_scales_lower_the_dnl_of_a_coupled_bank():
+    """The scales found for a coupled bank, put back into it, give a smaller largest |DNL|
+    than the binary weights (and the same range); with the coupling's sign turned, the other way."""
     for e_top in (-17.0, 17.0):
-        c0 = _coupled(binary, e_top)
-        w = sizing_bank.minimax_weights(c0)          # as measured: C(2^i) - C(0), one bit's coupling in it
-        c1 = _coupled([x - e_top / 36 for x in w], e_top)
-        d0, d1 = (B.bank_figures(c, np.full(CODES, 60.0))["DNL_max_LSB"] for c in (c0, c1))
-        assert d0 > 0.5 and d1 < 0.5 * d0, (e_top, d0, d1)
+        c0 = _rescaled(e_top, [1.0] * 6)
+        s = sizing_bank.minimax_scales([c0])
+        c1 = _rescaled(e_top, s)
+        assert _dnl(c0) > 0.5 and _dnl(c1) < 0.5 * _dnl(c0), (e_top, _dnl(c0), _dnl(c1))
         assert c1[-1] - c1[0] == pytest.approx(c0[-1] - c0[0])
-        assert (w[-1] < binary[-1]) == (e_top < 0)      # the MSB gives way to the coupling's sign
+        assert (s[-1] < 1) == (e_top < 0)              # the MSB gives way to the coupling's sign
+
+
+def test_minimax_scales_share_the_dnl_between_two_views():
+    """An additive view and a coupled one, one set of scales: the larger of their |DNL| falls
+    below the coupled view's alone, and neither is left at 0 (neither view is traded away),
+    whichever view comes first."""
+    add, cpl = _rescaled(0.0, [1.0] * 6), _rescaled(-17.0, [1.0] * 6)
+    for curves in ([cpl, add], [add, cpl]):
+        s = sizing_bank.minimax_scales(curves)
+        d_add, d_cpl = _dnl(_rescaled(0.0, s)), _dnl(_rescaled(-17.0, s))
+        assert max(d_add, d_cpl) < 0.75 * _dnl(cpl) and d_add > 0.05, (d_add, d_cpl, _dnl(cpl))
 
 
 def test_fit_factors_reach_params(tmp_path, monkeypatch):
