@@ -44,8 +44,9 @@ def _block_built(block: str) -> bool:
 @lru_cache
 def collected(test_file: str) -> frozenset[str]:
     """pytest node ids collected from one test file (a file that does not collect: none)."""
+    from .tools import python_env
     r = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
-                        test_file], cwd=ROOT, capture_output=True, text=True)
+                        test_file], cwd=ROOT, capture_output=True, text=True, env=python_env())
     return frozenset(ln.strip() for ln in r.stdout.splitlines() if "::" in ln)
 
 

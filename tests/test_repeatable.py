@@ -20,7 +20,7 @@ from pathlib import Path
 
 import pytest
 
-from olta import ROOT, tools
+from olta import ROOT, brief, tools
 from olta.layout.blocks import build
 from olta.layout.geom import GDS_TIMESTAMP
 from olta.verify import drc, lvs, pex, pexcut
@@ -131,6 +131,7 @@ CALL_SITES = {
     "drc": lambda tmp_path, mp: drc.run(_gds(tmp_path), "x", 1, tmp_path / "run"),
     "lvs": lambda tmp_path, mp: lvs.run_with_cdl(_gds(tmp_path), "x", tmp_path / "x.cdl", tmp_path),
     "python312_probe": lambda tmp_path, mp: tools._minor(sys.executable),
+    "brief_collect": lambda tmp_path, mp: brief.collected.__wrapped__("tests/test_brief.py"),
 }
 
 

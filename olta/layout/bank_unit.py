@@ -54,6 +54,7 @@ BUS_H = 0.80            # Metal1 row bus under each row: the source bars sit on 
 BAR_OVERLAP = 0.10      # a unit's source bar reaches this far into its row bus
 BUS_GAP = 0.30          # gate bar (and its extension) -> the row bus above (M1.e with margin)
 BOTTOM_H = 2.50         # bottom bus's Metal4..TopMetal1 part below row 0's bus (TM1.a, TopVia1 rows)
+CUT_CLR = 0.25          # a via array's box kept off a neighbouring array's box (cuts >= V1.b1 apart)
 VSS_PIN_W = 2.0         # vss pin: a piece of the ring's bottom side under a fully stacked stretch
 
 # ---- gate lines (um)
@@ -70,7 +71,8 @@ PIN_H = 1.0             # pin length along its line
 # ---- drain stack and s lines (um)
 RISER_W = 0.29          # Metal3/Metal4 drain strip: one Via cut column with the endcap enclosure
 STACK_INSET = 0.10      # Metal4 drain strip kept this far inside the plate (lines run outside it)
-S_W = 0.20              # Metal4 s line: DC only (Mn.a), little C
+S_W = 0.21              # Metal4 s line: DC only, little C; one Via4 cut with 0.01 um each side
+                        # (V4.c 0.005 holds after the cut's centre is put on the grid)
 S_S = 0.30              # between s lines
 LINE_CLR = 0.30         # plate edge -> nearest s line
 TAB_W = 0.30            # Metal5 tab: one Via4 cut with its enclosure
@@ -217,13 +219,12 @@ def _drain_stack(cv: Canvas, d: Box, plate: Box) -> None:
     """Drain strip (Metal2) up to the plate: Metal3 over the whole strip, Metal4 inside the
     plate; one column of cuts per level along each."""
     x0 = snap(d.cx - RISER_W / 2)
-    m3 = cv.rect("Metal3", Box(x0, d.y0, x0 + RISER_W, d.y1))
+    cv.rect("Metal3", Box(x0, d.y0, x0 + RISER_W, d.y1))
     via_column(cv, "Via2", d)
     m4 = cv.rect("Metal4", Box(x0, max(d.y0, plate.y0 + STACK_INSET), x0 + RISER_W,
                                min(d.y1, plate.y1 - STACK_INSET)))
     via_column(cv, "Via3", m4)
     via_column(cv, "Via4", m4)
-    del m3
 
 
 def _cut_box(via: str, cx: float, cy: float) -> Box:
@@ -248,28 +249,37 @@ def _vss_grid(cv: Canvas, geo: Geo) -> Box:
             cv.rect(metal, s)
         cv.via_array("Via1", s)
         cv.via_array("Via2", s)
+        if 0 < k < geo.cols:
+            _tap_strip(cv, s)
     _bottom_bus(cv, geo, x1)
     return Box(0.0, -BOTTOM_H, x1, y_top)
 
 
+def _tap_strip(cv: Canvas, strap: Box) -> None:
+    """A p+ substrate tie down the middle of an inner strap, contacts all along it: every
+    unit lies within LU.b of a tie (the ring alone leaves the array's centre too far)."""
+    t = tap_width()
+    x0 = snap(strap.cx - t / 2)
+    act = cv.rect("Activ", Box(x0, strap.y0, x0 + t, strap.y1))
+    # its ends merge into the ring: cuts kept Cnt.b clear of the ring's own
+    cv.via_array("Cont", act.grow(0, -rule("Cnt_b1")), enc=rule("Cnt_c"))
+    cv.rect("pSD", act.grow(rule("pSD_c1")))
+
+
 def _bottom_bus(cv: Canvas, geo: Geo, x1: float) -> None:
-    """Row 0's bus grown down by BOTTOM_H: Metal1 and Metal3 whole, Metal2 except the gate
-    zones (the gate lines pass), Metal4..TopMetal1 below row 0's bus only (clear of the row 0
-    plates), every via level full of cuts: the vss current of every strap meets here."""
+    """Row 0's bus grown down by BOTTOM_H: Metal1 and Metal3 whole, Metal2 under the unit
+    columns only (the gate lines pass in the gate zones; the straps hold their own Metal2),
+    Metal4..TopMetal1 below row 0's bus only (clear of the row 0 plates), every via level
+    full of cuts: the vss current of every strap meets here."""
     whole = Box(0.0, -BOTTOM_H, x1, BUS_H)
     low = Box(0.0, -BOTTOM_H, x1, 0.0)
     cv.rect("Metal1", whole)
     cv.rect("Metal3", whole)
     for k in range(geo.cols):
-        a = geo.strap(k)[1] if k else 0.0
-        piece = Box(snap(geo.unit_x(k) - 0.0), whole.y0, geo.strap(k + 1)[1], whole.y1)
-        piece = Box(piece.x0, piece.y0, piece.x1, piece.y1)
-        for p in (piece, Box(a, whole.y0, geo.strap(k)[1], whole.y1) if k == 0 else None):
-            if p is None:
-                continue
-            cv.rect("Metal2", p)
-            cv.via_array("Via1", p)
-            cv.via_array("Via2", p)
+        piece = cv.rect("Metal2", Box(geo.unit_x(k), whole.y0, geo.strap(k + 1)[0], whole.y1))
+        cuts = Box(piece.x0, piece.y0, snap(piece.x1 - CUT_CLR), piece.y1)   # clear of the strap's cuts
+        cv.via_array("Via1", cuts)
+        cv.via_array("Via2", cuts)
     for metal in ("Metal4", "Metal5", "TopMetal1"):
         cv.rect(metal, low)
     for via in ("Via3", "Via4", "TopVia1"):

@@ -349,7 +349,8 @@ Designer's verbs (each mirrors an `olta` sub-command, `.venv/bin/olta --help`):
 |---|---|---|
 | `make char` | `olta char` | gm/ID sweeps (nmos/pmos, L 0.13/0.2/0.5 um, 3 finger widths, 5 corners), cached in `build/char` |
 | `make size` | `olta size all` | LNA Design, section IV steps 1-7 as code; writes `blocks/*/params.yaml` (hand values; tuned values keep theirs and their reason); the banks too |
-| | `olta size bank` | the tank banks only: hand sizes from each bank's `design.yaml`, the lower bits' cells equalised on the simulated bank at tt |
+| | `olta size bank` | the tank banks only: hand sizes from each bank's `design.yaml`, the lower bits' cells equalised on the simulated bank at tt, the factors in `extracted_fit.yaml` applied |
+| | `olta size bank --extracted` | the tank banks: extract the layout drawn now, fit the cells on the schematic and the extracted bank together (least DNL of both, range on the extracted one at the CI corners), write the factors to `blocks/<b>/extracted_fit.yaml` and `params.yaml`; then draw and extract again (`olta signoff --blocks ...`) |
 | | `olta size cs-ld --input F.yaml --json` | the sizing contract (keys `f0 Rs gm Cgs Ls Ld` suffice) |
 | | `olta tune --write [--view schematic extracted]` | Nelder-Mead trim of a few sizes at the CI corners (on the worst of the given views), recorded with its reason |
 | `make sim` / `make corners` | `olta sim` / `olta corners --full` | benches at tt / all 45 PVT corners, in parallel |
