@@ -67,14 +67,14 @@ from .passive import draw_cap_cmim, draw_rppd
 # the checkerboard (row + column even); the other 32 slots in 16 pairs mirrored through the
 # centre: bit 4 eight pairs, bit 3 four, bit 2 two, bit 1 one, bit 0 with the spare one.
 ARRAY_MAP = (
-    "45452545",
-    "54545353",
-    "45351545",
-    "545.5253",
-    "35250545",
-    "54515354",
-    "35354545",
-    "54525454",
+    "55554444",
+    "55554444",
+    "55553333",
+    "55550221",
+    "122.5555",
+    "33335555",
+    "44445555",
+    "44445555",
 )
 SPARE = "."
 

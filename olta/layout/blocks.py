@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .. import BUILD, OltaError
 from ..netlist import parse
-from .bank import draw_bank
+from .bank_unit import draw_bank_unit as draw_bank
 from .geom import Canvas, write_gds
 from .lna import draw_lna
 from .mirror import draw_bias_mirror
