@@ -149,7 +149,7 @@ def bank_hand(block: str) -> list[str]:
                    f"{(con + coff_bit) / coff_bit:.2f} | {con ** 2 / (con + coff_bit) * fF:.2f} |")
     g_c = 2 ** (d["bits"] - 1) * h["Cu"] * w0 / h["Q_unit"]
     return out + ["", f"Conductance the bank adds to the tank at its centre code (hand, tt): {g_c * 1e6:.0f} uS "
-                  f"(at most {d['G_centre_max_uS']:g} uS, the probe's of issue 38).", ""]
+                  f"(at most {d['G_centre_max_uS']:g} uS, design.yaml's G_centre_max_uS; its comment says where it comes from).", ""]
 
 
 TT_NAME = "tt_27C_1.2V"

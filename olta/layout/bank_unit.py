@@ -42,7 +42,9 @@ strap and the gate lines (Metal2) under its overhang, and the out stripe above i
 no vss metal is drawn on Metal4 or Metal5 over the unit rows. Plates of neighbouring cells
 (other bits) face each other across the gate zone and strap (x) and across the gaps (y).
 The s lines run beside the plates bordering their gap and beside the other bits' lines in
-a shared gap, cross the other bits' tabs, the straps' Metal3 and the gate lines.
+a shared gap, cross the other bits' tabs, the straps' Metal3 and the gate lines. Such a
+coupling between two bits' switch nodes makes one bit's step depend on the other's state;
+ARRAY_MAP clusters the bits so that few cells of two bits are neighbours (olta.layout.bank).
 
 Matched for every cell whatever its bit: its unit, drain stack, TopVia2 cut and stripe, tab
 width, and the metal round it (the strap and gate zone of its column, the row bus below).
@@ -61,22 +63,23 @@ from .mos import MosPorts, draw_mos, draw_tap_ring, tap_width, via_column
 from .passive import draw_cap_cmim, draw_rppd
 
 # ---- vss grid (um)
-STRAP_W = 1.20          # vss strap (Metal1-Metal3) in each column gap: ~4 Via1/Via2 cuts across
+STRAP_W = 1.20          # vss strap (Metal1-Metal3) in each column gap: two Via1/Via2 cut columns
 BUS_H = 0.80            # Metal1 row bus under each row: the source bars sit on it
 BAR_OVERLAP = 0.10      # a unit's source bar reaches this far into its row bus
 BUS_GAP = 0.30          # gate bar (and its extension) -> the row bus above (M1.e with margin)
 BOTTOM_H = 2.50         # bottom bus's Metal4..TopMetal1 part below row 0's bus (TM1.a, TopVia1 rows)
 CUT_CLR = 0.25          # a via array's box kept off a neighbouring array's box (cuts >= V1.b1 apart)
-VSS_PIN_W = 2.0         # vss pin: a piece of the ring's bottom side under a fully stacked stretch
+VSS_PIN_W = 2.0         # vss pin: a piece of the ring's bottom side, at its centre, on the bottom bus
 
 # ---- gate lines (um)
 GATE_W = 0.40           # vertical Metal2 gate line: one Via1 cut with 0.1 um side enclosure
 GATE_S = 0.28           # between gate lines (Mn.e 0.24 with margin)
 ZONE_CLR = 0.30         # gate zone edge -> strap metal / unit (Mn.e with margin)
 UNIT_CLR = 0.40         # unit Activ -> the next column's strap
-M3_PLATE_CLR = 0.30     # widened Metal3 strap stops this far short of the plates' edge: under the
-                        # plates (and beside the drain risers) it added more s-node C than its R saved
-                        # (measured, CS-LD: widened to the unit's edge, 0.8-2 fF more per cell)
+M3_PLATE_CLR = 0.30     # widened Metal3 strap stops this far short of the plates' edge. Widened up to
+                        # the unit (under the plates, beside the risers) it raised the s nodes' C to
+                        # vss by 0.8-2.0 fF per cell, bit 5 to bit 0 (CS-LD, kpex; that run also moved
+                        # the gate lines and stacked the bottom bus) and the range fell below 0.9x
 COLL_W = 1.00           # Metal3 gate collector above the ring, one per bit
 COLL_S = 0.50           # between collectors
 COLL_GAP = 0.80         # ring -> first collector
@@ -87,9 +90,9 @@ EDGE_GAP = 1.00         # ring's bottom -> the block's bottom edge (the b pins)
 PIN_H = 1.0             # pin length along its line
 
 # ---- drain stack and s lines (um)
-RISER_W = 0.77          # Metal3/Metal4 drain strip: two Via3/Via4 cut columns with the endcap
-                        # enclosure (kpex: 9 ohm per cut, so a cut column halves per column added)
-STACK_INSET = 0.10      # Metal4 drain strip kept this far inside the plate (lines run outside it)
+RISER_W = 0.77          # Metal3/Metal4 drain riser: two Via3/Via4 cut columns with the endcap
+                        # enclosure (kpex: 9 ohm per cut; two columns halve the level's R)
+STACK_INSET = 0.10      # Metal4 drain riser kept this far inside the plate (s lines run outside it)
 S_W = 0.21              # Metal4 s line: DC only, little C; one Via4 cut with 0.01 um each side
                         # (V4.c 0.005 holds after the cut's centre is put on the grid)
 S_S_MIN = 0.30          # least space between s lines; they spread evenly over their gap
@@ -112,7 +115,7 @@ HEAD_TO_JOG = 0.60      # jog centre -> rppd body bottom (the head's Metal1 pad 
 VSS_W = 0.50            # Metal1 vss bar over the rppds' top heads and its return to the ring
 VSS_GAP = 0.60          # Metal1 vss bar -> the heads below it
 STRIPE_H = 2.0          # TopMetal2 out stripe (TM2.a): inside the smallest top plate
-OUT_GAP = 2.0           # ring -> out bar
+OUT_GAP = 2.0           # gate side lines -> out bar
 OUT_BAR_W = 4.0         # TopMetal2 bar joining the stripes
 
 
