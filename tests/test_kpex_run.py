@@ -48,16 +48,23 @@ def test_merge_is_kpex_own_on_made_up_ties():
     assert r.returncode == 0 and "merge agrees: 400 trials" in r.stdout, r.stdout + r.stderr
 
 
+def _broken_copy(tmp_path: Path, line: str, broken: str, script: str) -> str:
+    """Run a check script against a copy of kpex_run with one line broken; its output after it
+    failed (the line must occur once in kpex_run, so the break cannot miss)."""
+    pex.setup()
+    src = pex.KPEX_RUN.read_text()
+    assert src.count(line) == 1, line
+    (tmp_path / "kpex_run.py").write_text(src.replace(line, broken))
+    r = _check(script, tmp_path)
+    assert r.returncode != 0, r.stdout + r.stderr
+    return r.stdout + r.stderr
+
+
 def test_a_broken_merge_is_seen(tmp_path):
     """The check above fails a copy of kpex_run whose merge keeps the last of equal capacitances
     instead of the first (one sign changed)."""
-    pex.setup()
-    src = pex.KPEX_RUN.read_text()
     first = "rank = lambda i: (capacitances[large[i]], -i)"
-    assert src.count(first) == 1
-    (tmp_path / "kpex_run.py").write_text(src.replace(first, first.replace("-i)", "i)")))
-    r = _check(MERGE_CHECK, tmp_path)
-    assert r.returncode != 0 and "differs" in (r.stdout + r.stderr), r.stdout + r.stderr
+    assert "differs" in _broken_copy(tmp_path, first, first.replace("-i)", "i)"), MERGE_CHECK)
 
 
 def _kpex_netlists(cmd_head: list[str], gds: Path, out: Path) -> dict[str, list[str]]:
@@ -158,13 +165,8 @@ def test_device_order_is_the_layout_order():
 
 def test_a_device_order_left_to_the_lvs_is_seen(tmp_path):
     """A copy of kpex_run whose devices_by_name keeps the LVS order fails the check above."""
-    pex.setup()
-    src = pex.KPEX_RUN.read_text()
     keep = "return dict(sorted(dd.items(), key=lambda kv: key(kv[1])))"
-    assert src.count(keep) == 1
-    (tmp_path / "kpex_run.py").write_text(src.replace(keep, "return dd"))
-    r = _check(ORDER_CHECK, tmp_path)
-    assert r.returncode != 0 and "not in the order" in (r.stdout + r.stderr), r.stdout + r.stderr
+    assert "not in the order" in _broken_copy(tmp_path, keep, "return dd", ORDER_CHECK)
 
 
 # run by the kpex venv's Python: kpex's Voronoi clipping of an area against ours, random areas
@@ -208,11 +210,6 @@ def test_clipping_is_kpex_own_on_made_up_areas():
 def test_a_clipping_that_skips_too_much_is_seen(tmp_path):
     """A copy of kpex_run whose skip test lets through a half-plane that cuts the box fails the
     check above."""
-    pex.setup()
-    src = pex.KPEX_RUN.read_text()
     test = "return worst < -CLIP_MARGIN * (scale + 1.0)"
-    assert src.count(test) == 1
-    (tmp_path / "kpex_run.py").write_text(src.replace(test, "return worst < 0.5 * abs(c)"))
-    r = _check(CLIP_CHECK, tmp_path)
-    assert r.returncode != 0 and "differs" in (r.stdout + r.stderr), r.stdout + r.stderr
+    assert "differs" in _broken_copy(tmp_path, test, "return worst < 0.5 * abs(c)", CLIP_CHECK)
 
