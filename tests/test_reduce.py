@@ -266,3 +266,31 @@ def test_reduced_netlist_keeps_pins_devices_and_their_terminals(block, extractio
     assert len(merged) == len(mos_full) - sum(len(i) - 1 for i in groups.values())
     nodes = set(rnet.g) | set(rnet.c)
     assert all(n in nodes or n == "vss" for ln in rnet.kept for n in P.device_nodes(ln)), "a device node lost its RC"
+
+
+# ---------------------------------------------------------------- effective resistance
+def _pinv_worst(rs, nodes):
+    """The dense pseudo-inverse's largest pairwise effective resistance (the reference)."""
+    idx, pinv = P._resistance_pinv(rs)
+    k = [idx[n] for n in nodes]
+    return max(pinv[i, i] + pinv[j, j] - 2 * pinv[i, j] for x, i in enumerate(k) for j in k[x + 1:])
+
+
+def test_effective_resistance_is_the_pseudo_inverse_s():
+    """The sparse grounded solve against the dense pseudo-inverse on made-up networks (a ladder
+    with random cross links, fixed seed, by count), whichever node comes first; a node off the
+    network and two unjoined networks give inf; a series pair gives its sum (sense and scale)."""
+    import random
+    rng = random.Random(11)
+    for trial in range(30):
+        n = rng.randint(3, 60)
+        rs = [(f"n{k}", f"n{k + 1}", rng.uniform(0.1, 20)) for k in range(n - 1)]
+        rs += [(f"n{rng.randrange(n)}", f"n{rng.randrange(n)}", rng.uniform(0.1, 20)) for _ in range(n // 2)]
+        rs = [r for r in rs if r[0] != r[1]]
+        nodes = rng.sample([f"n{k}" for k in range(n)], min(n, rng.randint(2, 5)))
+        want = _pinv_worst(rs, nodes)
+        assert P.effective_resistance(rs, nodes) == pytest.approx(want, rel=1e-9), trial
+        assert P.effective_resistance(rs, nodes[::-1]) == pytest.approx(want, rel=1e-9), trial
+    assert P.effective_resistance([("a", "b", 2.0), ("b", "c", 3.0)], ["a", "c"]) == pytest.approx(5.0)
+    assert P.effective_resistance([("a", "b", 2.0)], ["a", "z"]) == math.inf
+    assert P.effective_resistance([("a", "b", 2.0), ("c", "d", 1.0)], ["a", "d"]) == math.inf

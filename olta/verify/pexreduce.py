@@ -191,16 +191,41 @@ def _resistance_pinv(rs: list[tuple[str, str, float]]) -> tuple[dict[str, int], 
 
 def effective_resistance(rs: list[tuple[str, str, float]], nodes: list[str]) -> float:
     """Largest effective resistance (ohm) between two of `nodes` through the resistors rs
-    (a, b, ohm); inf when two of them are not connected by resistors."""
-    idx, pinv = _resistance_pinv(rs)
+    (a, b, ohm); inf when two of them are not connected by resistors. With nodes[0] grounded,
+    the grounded conductance matrix of its connected network is solved (sparse LU) for a unit
+    current into each other node: G = its inverse at the nodes, R(0, a) = G_aa and R(a, b) =
+    G_aa + G_bb - 2 G_ab (the pseudo-inverse's formula, without inverting the whole network:
+    a supply net of a few thousand nodes took seconds per device as a dense pinv)."""
+    from scipy.sparse import coo_matrix
+    from scipy.sparse.csgraph import connected_components
+    from scipy.sparse.linalg import splu
+    idx: dict[str, int] = {}
+    for a, b, _ in rs:
+        idx.setdefault(a, len(idx))
+        idx.setdefault(b, len(idx))
     if any(n not in idx for n in nodes):
         return math.inf
-    k = [idx[n] for n in nodes]
-    worst = 0.0
-    for x, i in enumerate(k):
-        for j in k[x + 1:]:
-            r = pinv[i, i] + pinv[j, j] - 2 * pinv[i, j]
-            worst = max(worst, float(r))
+    if len(nodes) < 2:
+        return 0.0
+    n = len(idx)
+    i = np.array([idx[a] for a, _, _ in rs])
+    j = np.array([idx[b] for _, b, _ in rs])
+    y = 1.0 / np.array([r for _, _, r in rs], float)
+    _, comp = connected_components(coo_matrix((np.ones(len(rs)), (i, j)), shape=(n, n)), directed=False)
+    ref = idx[nodes[0]]
+    if any(comp[idx[m]] != comp[ref] for m in nodes):
+        return math.inf
+    keep = np.flatnonzero(comp == comp[ref])
+    keep = keep[keep != ref]
+    lap = coo_matrix((np.r_[y, y, -y, -y], (np.r_[i, j, i, j], np.r_[i, j, j, i])), shape=(n, n)).tocsc()
+    pos = {int(k): p for p, k in enumerate(keep)}
+    cols = [pos[idx[m]] for m in nodes[1:]]
+    rhs = np.zeros((len(keep), len(cols)))
+    rhs[cols, range(len(cols))] = 1.0
+    g = splu(lap[keep][:, keep].tocsc()).solve(rhs)[cols, :]
+    d = np.diag(g)
+    worst = max([float(x) for x in d] + [float(d[a] + d[b] - 2 * g[a, b])
+                                          for a in range(len(cols)) for b in range(a + 1, len(cols))])
     return worst if worst < 1e12 else math.inf
 
 
