@@ -46,15 +46,18 @@ Every figure below names the run that made it; the generated documents
   beside them 716 s, extracted corners 835 s, MC 113 s), and wrote the committed datasheets and
   report, which name that run. It was not timed on all 8 cores.
 - **Tank banks (issue 38), one per LNA.** Schematic: every row of both banks' datasheets passes
-  at all 45 corners and under the 20-run mismatch and process MC (range, largest step, monotonic,
-  DNL <= 0.1 LSB at the corners, Q >= 47, switch nodes at 0 V when off; probe runs of `olta.flow.measure` at
-  6b15824 and later, and the CI gate). Layout: DRC clean (full deck), LVS matched with sizes,
-  pins and port order, both banks. Extracted (CI corners, 20-run mismatch MC, at 1b1a563): the
-  range holds at tt and ss but not at the fast corner, and DNL (1.2-1.6 LSB), the largest step
-  and Q fail at every CI corner: the layout's routing C on the switch nodes is a fixed C per bit
-  (the small bits' steps per cell 8 % short) and its routing R lowers Q. Every failing row is in
-  `unmet.yaml` with its value and reason. Not run: the documented sign-off (`make`) with the
-  banks, so their generated datasheets are not written yet and no two `make` runs were compared.
+  at all 45 corners and under the 200-run mismatch and process MC (`olta corners --full`, `olta
+  mc --runs 200` with and without `--stat`, `olta check --blocks tank_bank_cs_ld tank_bank_cr_lm`,
+  on a worktree of `8fefd4f`). Layout (every cell over its own switch, bits clustered: design
+  notes): DRC clean (full deck), LVS matched with sizes, pins and port order, both banks; every
+  planted fault caught (`tests/test_drc_lvs.py`, `tests/test_bank.py`). Extracted, at the CI
+  corners and under the 20-run extracted mismatch MC (`olta signoff --blocks <bank>`, same
+  worktree), every row passes: CS-LD range 442.9 fF at ff (limit 404.69), DNL <= 0.31 LSB,
+  largest step <= 11.5 fF, least Q 43.6 at ss/85 C/1.08 V (limit 40), worst-die DNL 0.30 LSB;
+  CR-LM range 636.4 fF at ff (limit 575.58), DNL <= 0.26 LSB, largest step <= 15.4 fF,
+  least Q 43.2 at ss/85 C/1.08 V, worst-die DNL 0.25 LSB. Not run: the documented sign-off (`make`) with the banks (45 extracted
+  corners, 200-run MC), so their generated datasheets are not written yet and no two `make`
+  runs were compared.
 - **f0 fails at the slow and fast corners, in both LNAs and both views.** From the documented
   sign-off (`make` at `9395d94`, 2026-12-17; its run is named at the top of each datasheet):
   CS-LD's f0 spans 2.3969-2.5571 GHz over the 45 schematic corners (16 fail: every ff corner and
@@ -144,7 +147,31 @@ builds the missing cases.
   (its rppd, the same for every bit) shrinks a small bit's step per cell, so bits 0-4 have cells
   of their own size (hand: Cu_i^2/(Cu_i + Coff + C_fix/2^i) equal for every bit; values in use
   equalised on the simulated bank at tt, `olta size bank`): schematic DNL <= 0.1 LSB at the 45
-  corners.
+  corners. CR-LM's bank is sized for 140 uS at its centre code, not the probe's 149 uS: at 149
+  its extracted least Q at ss/85 C/1.08 V was 39.3 against the Q_min row's 40 (its switch is
+  now 15.3 um per unit, its cells 3.56 um).
+- **Tank bank layout (issue 38): every MIM cell over its own switch** (`olta/layout/bank_unit.py`).
+  The first layout (a MIM array with vss-shielded Metal4 channels and spines to a separate
+  switch field) lost a third of the range and half the Q to its lines: every switch node carried
+  ~7 fF to vss per cell from the shields, and a bit-0 cell reached its switch through ~76 ohm of
+  thin line (CS-LD tt, extracted: range 427 fF against 560 fF on the schematic, least Q 32.4
+  against 65.6). Now each cell's drain rises straight to its own plate (its RF current stays in
+  its slot), the sources sit on a vss grid tied to a p+ ring, and the switch nodes of one bit
+  are joined only by a thin DC line to their rppd. A cell whose neighbour is of another bit
+  couples the two switch nodes, which makes the bank's C at a code differ from the sum of its
+  bits' steps (DNL no cell size removes); with bit 5 on a checkerboard that part was 39 fF
+  (4.9 LSB) at code 63 and the DNL 1.06 LSB, so the bits are clustered (bit 5 in two opposite
+  quadrants, the rest as point mirrors in the other two, every bit but bit 0 centred:
+  `layout/bank.py` ARRAY_MAP): 12.6 fF and 0.28 LSB (CS-LD tt, extracted; runs of issue 38).
+- **Fitting the cells on the extracted bank:** `olta size bank --extracted` fits the cell sides
+  on the schematic and the extracted bank together (one set of bit weights for the least DNL
+  of both, the range on the extracted one at the CI corners) and records the factors in
+  `blocks/<b>/extracted_fit.yaml`, which `olta size` applies. Runs of issue 38 (CS-LD, tt): on
+  the first layout an extracted-only form took the extracted DNL from 1.49 to 0.21 LSB (after a
+  redraw and a second extraction), and a per-cell form of it left the schematic's at 1.32 LSB;
+  the two-view form on the unit-cell layout with bit 5 on a checkerboard stopped at 1.04 LSB
+  extracted and 0.92 schematic: where the bits do not add, no weights serve both views. The
+  present layout meets its rows without a fit, so no bank has a factor file now.
 
 - **CR-LM is source-degenerated:** an on-chip spiral LS in Mn's source gives the input a real
   part gm Ls/Cgs that is noiseless and has no path from the output; Rf only sets Mp's DC bias.
@@ -374,8 +401,8 @@ documented sign-off's coverage, extractions side by side, the reduced-against-fu
 `spec.py` (datasheet checker, the one list), `brief.py` (the brief's table and list,
 `brief.yaml`), `frontier.py` (CR-LM's Rf trade in both views), `rank.py`, `report.py`, `plots.py`, `layout/` (generators),
 `verify/` (DRC, LVS, ring check, extraction and its reduction: `pex.py`, `pexcut.py`,
-`pexnet.py`, `pexreduce.py`, and `kpex_run.py`, kpex's launcher), `cli.py`; `layout/bank.py`
-draws both banks. A block's datasheet says which benches measure it (`conditions.bench`: lna,
+`pexnet.py`, `pexreduce.py`, and `kpex_run.py`, kpex's launcher), `cli.py`; `layout/bank_unit.py`
+draws both banks (`layout/bank.py`: their netlist reading and slot table). A block's datasheet says which benches measure it (`conditions.bench`: lna,
 mirror or bank).
 
 Each block folder holds its topology (`<b>.sp`), design inputs (`design.yaml`), sizes
