@@ -92,17 +92,31 @@ def renamed(lines: list[str]) -> list[str]:
     return sorted(re.sub(r"\.P\d+\.", ".P.", re.sub(r"^([XRC])\S* ", r"\1 ", s)) for s in text.splitlines())
 
 
+def device_lines_apart(lines: list[str]) -> tuple[list[str], list[str]]:
+    """A kpex SPICE netlist as its statements but the devices, in order, and its device
+    statements without their names, sorted: kpex writes the devices in the order, and under the
+    names, the LVS inside it extracted them in, which can change under load (kpex_run, 4.); their
+    nodes do not."""
+    text = re.sub(r"\n\+", " ", "\n".join(lines))
+    st = text.splitlines()
+    return ([x for x in st if not x.startswith("X")],
+            sorted(re.sub(r"^X\S* ", "X ", x) for x in st if x.startswith("X")))
+
+
 def test_whole_run_is_kpex_own_on_the_mirror(tmp_path):
     """The mirror's layout as olta extracts it, through kpex's own command with kpex_run's item 4
-    alone and through kpex_run: the same SPICE and CSV netlists, line for line (items 1-3 change
-    no result). Against kpex's own command: the same netlist once device names and the numbers
-    of device-terminal nodes are taken out (item 4 only reorders)."""
+    alone and through kpex_run: the same CSV netlist line for line and the same SPICE netlist
+    but for the order and names of its device lines (items 1-3 change no result; the LVS's
+    device order is not held: the CI run at d642172 saw it change). Against kpex's own command:
+    the same netlist once device names and the numbers of device-terminal nodes are taken out
+    (item 4 only reorders)."""
     pex.setup()
     rest, _ = pexcut.write_rest(build("bias_mirror", tmp_path), "bias_mirror", tmp_path / "bias_mirror_rest.gds")
     own = _kpex_netlists([str(pex.kpex_exe())], rest, tmp_path / "own")
     ordered = _kpex_netlists([KPEX_PY, "-c", OWN_ORDERED, str(pex.KPEX_RUN.parent)], rest, tmp_path / "ordered")
     ours = _kpex_netlists([KPEX_PY, str(pex.KPEX_RUN)], rest, tmp_path / "ours")
-    assert ordered["spice"] and ordered == ours
+    assert ordered["spice"] and ordered["csv"] == ours["csv"]
+    assert device_lines_apart(ordered["spice"]) == device_lines_apart(ours["spice"])
     assert renamed(own["spice"]) == renamed(ours["spice"])
 
 

@@ -543,6 +543,19 @@ row that `unmet.yaml` does not hold and on a listed row that now passes;
 `test_brief.py::test_every_item_of_the_brief_is_built_or_listed` on an item of the brief
 neither built nor listed, or built and still listed; nothing is skipped or xfailed.
 
+Issue 38, second session: `taskset -c 0,1 .ci/run` on a clean clone of `d642172` (2 cores,
+empty `HOME`, two `make JOBS=3` runs on the other six cores): 869 passed, 1 failed, 57.1 min in
+all (set-up 42 s, tests 3381 s): over the 45 minutes the brief allows, under 60. Per module:
+test_frontier 1692 s (the session's seven extractions; the unit-cell banks' kpex runs took 15-28
+min each beside other runs in this session, against 5-8 min for the earlier bank layout),
+test_reduce 599 s, test_drc_lvs 488 s, test_signoff 215 s, test_benches 104 s, test_cannot_run
+66 s, test_kpex_run 54 s, test_bank 47 s. The failure: `test_kpex_run::test_whole_run_is_kpex_own_on_the_mirror`
+compared kpex's raw SPICE line for line, and the LVS inside kpex wrote the device lines in
+another order and under other names in one of its two runs (their nodes were the same); the
+test now compares the device lines by their nodes (passed alone after the change); the suite
+was not run again after it. Cutting the banks' extraction cost (fewer via cuts on the vss grid,
+or kpex's time on it profiled) is the next step; not done.
+
 Issue 38 (two tank banks): `taskset -c 0,1 .ci/run` on a clean clone of `1fbbcb2` (2 cores,
 empty `HOME`, little else on the machine): 859 passed, 1 failed (the extraction-twice test
 above, since changed to extract one after the other), 34.8 min in all (set-up 33 s, tests
