@@ -55,9 +55,12 @@ Every figure below names the run that made it; the generated documents
   worktree), every row passes: CS-LD range 442.9 fF at ff (limit 404.69), DNL <= 0.31 LSB,
   largest step <= 11.5 fF, least Q 43.6 at ss/85 C/1.08 V (limit 40), worst-die DNL 0.30 LSB;
   CR-LM range 636.4 fF at ff (limit 575.58), DNL <= 0.26 LSB, largest step <= 15.4 fF,
-  least Q 43.2 at ss/85 C/1.08 V, worst-die DNL 0.25 LSB. Not run: the documented sign-off (`make`) with the banks (45 extracted
-  corners, 200-run MC), so their generated datasheets are not written yet and no two `make`
-  runs were compared.
+  least Q 43.2 at ss/85 C/1.08 V, worst-die DNL 0.25 LSB. The documented sign-off with the
+  banks: two `make JOBS=3` runs on two clean clones of `d642172` side by side (`taskset` on
+  three cores each, 75.8 min each) both ended with exit 0; every bank row passes at all 45
+  extracted corners and in the 200-run extracted MC, and the two wrote the same 21 documents
+  (datasheets, report, milestone, plots) byte for byte but for the dates in their run names
+  (compared with the dates taken out). The committed documents are the first run's.
 - **f0 fails at the slow and fast corners, in both LNAs and both views.** From the documented
   sign-off (`make` at `9395d94`, 2026-12-17; its run is named at the top of each datasheet):
   CS-LD's f0 spans 2.3969-2.5571 GHz over the 45 schematic corners (16 fail: every ff corner and
