@@ -14,7 +14,7 @@ from pathlib import Path
 from . import BLOCKS, OltaError, load_yaml
 
 BLOCK_NAMES = ("bias_mirror", "cs_ld", "cr_lm", "tank_bank_cs_ld", "tank_bank_cr_lm")
-SUBBLOCKS = {"cs_ld": ["bias_mirror"], "cr_lm": ["bias_mirror"], "bias_mirror": [],
+SUBBLOCKS = {"cs_ld": ["bias_mirror", "tank_bank_cs_ld"], "cr_lm": ["bias_mirror", "tank_bank_cr_lm"], "bias_mirror": [],
              "tank_bank_cs_ld": [], "tank_bank_cr_lm": []}
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "inductor")
 

@@ -53,6 +53,13 @@ def bias_common(hand: dict, bias: dict, wf: float) -> None:
     hand["CB_W"], _ = mim_side(bias["Cb"])
 
 
+def _bank_centre(lna: str) -> float:
+    """C (F) the tank bank adds at its centre code (olta.sizing_bank.centre_c): the fixed tank C
+    is lowered by it, so the trim's code moves f0 both ways from the centre code."""
+    from . import sizing_bank
+    return sizing_bank.centre_c(sizing_bank.bank_of(lna))
+
+
 def cs_ld_params(r: dict, d: dict) -> dict:
     wf = d.get("wf_um", 2.0) * 1e-6
     w1, ng1, m1 = _split(r["step1"]["W"], wf, d.get("ng_max", 10))
@@ -60,7 +67,7 @@ def cs_ld_params(r: dict, d: dict) -> dict:
     bias_common(h, r["step7"], wf)
     h["CEX_W"], _ = mim_side(r["C_pad"])
     h |= {f"LD_{k}": float(v) for k, v in d["LD"].items()}
-    h["CD_W"], h["CD_M"] = mim_side(max(r["step5"]["Cd"], 10e-15))
+    h["CD_W"], h["CD_M"] = mim_side(max(r["step5"]["Cd"] - _bank_centre("cs_ld"), 10e-15))
     h["CDEC_W"], h["CDEC_M"] = mim_side(4e-12)
     return h
 
@@ -93,7 +100,7 @@ def cr_lm_params(r: dict, d: dict) -> dict:
     h["CG_W"], h["CG_M"] = mim_side(4e-12)
     if "tank" in r:
         h |= {f"LO_{k}": float(v) for k, v in d["LO"].items()}
-        h["CO_W"], h["CO_M"] = mim_side(max(r["tank"]["Co"], 10e-15))
+        h["CO_W"], h["CO_M"] = mim_side(max(r["tank"]["Co"] - _bank_centre("cr_lm"), 10e-15))
         h["CX_W"], h["CX_M"] = mim_side(r["tank"]["Cx"])
     h["CDEC_W"], h["CDEC_M"] = mim_side(4e-12)
     return h

@@ -150,6 +150,31 @@ def hand(block: str) -> dict:
             "Con_over_Coff": (cu + coff) / coff}
 
 
+def bank_of(lna: str) -> str:
+    """The bank block in `lna`'s tank: the one whose design inputs name it."""
+    from .netlist import BLOCK_NAMES
+    from .spec import bench_kind
+    found = [b for b in BLOCK_NAMES if bench_kind(b) == "bank" and design(b)["lna"] == lna]
+    if len(found) != 1:
+        raise OltaError(f"{lna}: expected one tank bank naming it in its design.yaml, found {found}")
+    return found[0]
+
+
+def centre_c(block: str) -> float:
+    """The bank's C (F) at its centre code (the MSB alone on) by hand, from its cell sides in
+    use: each on cell is its MIM (Ron's series loss ignored), each off cell its MIM in series
+    with the switch's Coff and its share of the switch node's fixed C (steps 4-6)."""
+    d, v = design(block), load_params(block)
+    sw = switch_char(v["SW_W"], v["SW_L"], int(v["SW_NG"]))
+    c_fix = rppd_c(v["RB_W"], v["RB_L"])
+    total = 0.0
+    for i, side in enumerate(CELLS[:d["bits"]]):
+        n, cu = 2 ** i, mim_c(v[side])
+        on = i == d["bits"] - 1
+        total += n * cu if on else n * cu * (sw["Coff"] + c_fix / n) / (cu + sw["Coff"] + c_fix / n)
+    return total
+
+
 def side_for(c: float) -> float:
     """Square MIM side (m, on the sizing grid) of capacitance c (F), one device."""
     s, m = mim_side(c)

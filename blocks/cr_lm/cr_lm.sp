@@ -21,8 +21,9 @@
 * self-biased DC level (no DC path but through the devices) while the gain below the band
 * falls with the tank's impedance (without it the cascoded output gave ~34 dB at 0.2 GHz,
 * more than in band). The series resonance LO-CX sits well below the band.
-* Pins: rfin (pad: off-chip Lg), out, vdd, vss, iref
-.subckt cr_lm rfin out vdd vss iref
+* Pins: rfin (pad: off-chip Lg), out, vdd, vss, iref, b0..b5 (the tank bank's code, b5 the MSB:
+* CMOS levels, set once per die by the trim)
+.subckt cr_lm rfin out vdd vss iref b0 b1 b2 b3 b4 b5
 Xbias vdd iref ib vss bias_mirror
 XRSN vcn ib vss rppd w={RSN_W} l={RSN_L} b=0
 XMPT vcn iref vdd vdd sg13_lv_pmos w={MPT_W} l={MPT_L} ng={MPT_NG} m=1
@@ -43,6 +44,9 @@ XCCP vcp vss cap_cmim w={CG_W} l={CG_W} m={CG_M}
 XLO out xo vss inductor w={LO_w} s={LO_s} d={LO_d} nr={LO_nr}
 XLS sn vss vss inductor w={LS_w} s={LS_s} d={LS_d} nr={LS_nr}
 XCO out xo cap_cmim w={CO_W} l={CO_W} m={CO_M}
+* the tank's trim: switched-MIM bank out to vss (its own block; vss and xo are both RF ground);
+* CO is the tank C less what the bank adds at its centre code, so the code moves f0 both ways
+Xbank out vss b0 b1 b2 b3 b4 b5 tank_bank_cr_lm
 XCX xo vss cap_cmim w={CX_W} l={CX_W} m={CX_M}
 XCDEC vdd vss cap_cmim w={CDEC_W} l={CDEC_W} m={CDEC_M}
 .ends cr_lm
