@@ -21,7 +21,6 @@ F0 = 2.45e9
 BAND = (2.40e9, 2.4835e9)
 IREF = 16e-6             # A, bench reference: mirror 1:5 -> 80 uA into MB -> ~450 uA in M1/Mn (0.65 mW at tt, < 0.8 mW at ff/1.32 V)
 C_NEXT = 100e-15         # F, next-stage input (spec load)
-PINS = {"cs_ld": "rfin src out vdd 0 iref", "cr_lm": "rfin out vdd 0 iref"}
 
 
 @dataclass
@@ -34,6 +33,7 @@ class Setup:
     short: bool = True
     tag: str = ""
     seed: int | None = None           # Monte Carlo sample: setseed, then reset before the run
+    code: int | None = None           # tank bank code; None: the die's own (olta.trim)
 
     @property
     def name(self) -> str:
@@ -48,19 +48,56 @@ def _bench_values(s: Setup) -> dict:
 
 def _deck(s: Setup, source: list[str], load: list[str], control: list[str]) -> str:
     p = _bench_values(s)
-    dut = s.dut_netlist or netlist.render(s.block, overrides=s.overrides)
-    ls = p.get("LS_BOND") if s.block == "cs_ld" else None
+    dut = _spiral_scaled(s, s.dut_netlist or netlist.render(s.block, overrides=s.overrides))
+    ls = p.get("LS_BOND")
     lines = [f"* {s.name}", *s.corner.lib_lines(), f".temp {s.corner.temp_c}",
              ".option gmin=1e-15", dut, passives.bench_subckts(p["LG_OFF"], ls),
              *source, "Xcb p1 a cblock", "Xlg a rfin lg_0402", "Xpad1 rfin pad",
              # 0 V probe: the current into the block's own input pin (input_network)
              "Vpin rfin rfin_dut 0",
-             f"Xdut {PINS[s.block].replace('rfin', 'rfin_dut', 1)} {s.block}", *load,
-             f"Vdd vdd 0 {s.corner.vdd}", f"Iref iref 0 {IREF}"]
+             f"Xdut {dut_nodes(s.block).replace('rfin', 'rfin_dut', 1)} {s.block}", *load,
+             f"Vdd vdd 0 {s.corner.vdd}", f"Iref iref 0 {IREF}", *code_sources(s)]
     if ls:
         lines += ["Xbw src 0 bondwire", "Xpad2 src pad"]
     lines += [*_control_head(s), *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def dut_nodes(block: str) -> str:
+    """The bench's nodes for the block's pins, in port order: vss on ground, each code pin b<i>
+    on its own source node cb<i>, every other pin on a node of its name."""
+    return " ".join("0" if p == "vss" else f"c{p}" if CODE_PIN.match(p) else p
+                    for p in netlist.parse(block).pins)
+
+
+def code_bits(block: str) -> list[str]:
+    """The block's code pins in bit order (b0 first); [] for a block without a code."""
+    pins = [p for p in netlist.parse(block).pins if CODE_PIN.match(p)]
+    return bank_bits(block) if pins else []
+
+
+def code_sources(s: Setup) -> list[str]:
+    """CMOS-level sources on the code pins: bit i at VDD when set. The code is the Setup's, or
+    the die's own trimmed code (olta.trim) when the Setup names none."""
+    bits = code_bits(s.block)
+    if not bits:
+        return []
+    from . import trim
+    code = trim.code_for(s) if s.code is None else s.code
+    if not 0 <= code < 2 ** len(bits):
+        raise OltaError(f"{s.block}: code {code} outside 0..{2 ** len(bits) - 1}")
+    return [f"v{b} c{b} 0 dc {s.corner.vdd if code >> i & 1 else 0}" for i, b in enumerate(bits)]
+
+
+def _spiral_scaled(s: Setup, dut: str) -> str:
+    """The netlist with the tank spiral's L scaled for a spiral-error die (olta.trim)."""
+    if s.corner.spiral_scale == 1:
+        return dut
+    from . import trim
+    cond = trim.condition(s.block)
+    if cond is None:
+        raise OltaError(f"{s.block}: a spiral-error die needs a trim condition naming the tank spiral")
+    return trim.scale_spiral(dut, s.block, cond["spiral"], s.corner.spiral_scale)
 
 
 def _control_head(s: Setup) -> list[str]:

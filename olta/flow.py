@@ -11,6 +11,7 @@ import numpy as np
 
 from . import BUILD, NotMeasured, OltaError, run_record
 from . import benches as B
+from . import trim
 from .pdk import CI_CORNERS, SEED0, TT, Corner, full_corners
 from .spec import bench_kind
 from .spice import parallel
@@ -72,13 +73,26 @@ def _bench(name: str, fn, missing: dict):
 FOM_KEYS = ("IIP3_dBm", "NF_f0_dB", "f_peak_GHz", "P_mW")     # besides the gain each FOM uses
 
 
+def _trim_first(s: B.Setup, missing: dict) -> tuple[B.Setup, dict]:
+    """The die's trim (olta.trim) before its benches, for a block with a trim condition: the
+    Setup at the die's code and the trim figures every result carries. A Setup naming its own
+    code keeps it (the trim's figures are then those of the die, for the record)."""
+    if trim.condition(s.block) is None:
+        return s, {}
+    t = _bench("trim", lambda: trim.figures(s), missing) or {}
+    if s.code is None and np.isfinite(t.get("trim_code", np.nan)):
+        s = replace(s, code=int(t["trim_code"]))
+    return s, t | {"code": s.code}
+
+
 def _lna_figures(s: B.Setup, missing: dict, klu: bool = False) -> dict:
+    s, t = _trim_first(s, missing)
     s_tran = replace(s, dut_netlist=KLU + s.dut_netlist) if klu and s.dut_netlist else s
     g = _bench("gain_noise", lambda: B.gain_noise(s), missing) or {}
     q = _bench("sp", lambda: B.sp(s), missing) or {}
     i = _bench("iip3", lambda: B.iip3(s_tran), missing) or {}
     o = _bench("op", lambda: B.op(s), missing)
-    fig = g | q | i
+    fig = t | g | q | i
     if o:
         fig |= {"sat_margin_min_V": o["sat_margin_min_V"], "op": o["devices"]}
     fig["curves"] = g.get("curves", {}) | ({"sp": q["curves"]} if q else {})
@@ -204,7 +218,7 @@ def load_all(block: str) -> dict[tuple[str, str], dict]:
 def run_corners(blocks, corners, jobs: int, short: bool = True, view: str = "schematic",
                 dut_for=None) -> dict:
     """All blocks x corners in parallel; results saved under build/results/raw."""
-    items = [(b, c) for b in blocks for c in corners]
+    items = [(b, c) for b in blocks for c in with_dies(b, corners)]
     t0 = time.time()
     # one netlist per block, resolved before the threads start (an uncached extraction runs once)
     duts = {b: dut_for(b) if dut_for else None for b in blocks}
@@ -231,10 +245,15 @@ def mc_figures(block: str, seed: int, stat: bool = False, dut: str | None = None
     if kind == "bank":
         k = _bench("bank", lambda: B.bank(s), missing)
         return {q: k[q] for q in BANK_MC_KEYS} if k else {"not_measured": missing}
+    s, t = _trim_first(s, missing)
     g = _bench("gain_noise", lambda: B.gain_noise(s), missing)
     if g is None:
         return {"not_measured": missing}
-    return {k: g[k] for k in ("gain_min_dB", "S11_max_dB", "NF_max_dB", "f_peak_GHz", "P_mW")}
+    keep = {k: t[k] for k in ("trim_code", "trim_f0_GHz", "trim_ok") if k in t}
+    return keep | {k: g[k] for k in LNA_MC_KEYS}
+
+
+LNA_MC_KEYS = ("gain_min_dB", "S11_max_dB", "NF_max_dB", "f_peak_GHz", "P_mW", "BW_3dB_MHz", "band_in_3dB")
 
 
 # a bank's figures kept per Monte Carlo die, and the worst die held against the rows (figure,
@@ -242,7 +261,43 @@ def mc_figures(block: str, seed: int, stat: bool = False, dut: str | None = None
 BANK_MC_KEYS = ("range_fF", "step_max_fF", "step_min_fF", "DNL_max_LSB", "Q_min")
 BANK_MC_WORST = {"range_fF": "min", "step_max_fF": "max", "step_min_fF": "min", "DNL_max_LSB": "max",
                  "Q_min": "min"}
-LNA_MC_WORST = {"gain_min_dB": "min", "S11_max_dB": "max"}
+LNA_MC_WORST = {"gain_min_dB": "min", "S11_max_dB": "max", "trim_ok": "min"}
+
+
+def f0_worst(f0_GHz: list, band_GHz: tuple[float, float]) -> tuple[float, int]:
+    """(f0, sample index) of the sample whose f0 lies nearest a band edge or furthest past one:
+    the least of (f0 - low, high - f0). A sample without f0 (None or nan) is the worst of all
+    (nan, its index): no statistic over the samples that happened to measure."""
+    lo, hi = band_GHz
+    worst, at = np.inf, -1
+    for i, f in enumerate(f0_GHz):
+        if f is None or not np.isfinite(f):
+            return float("nan"), i
+        if min(f - lo, hi - f) < worst:
+            worst, at = min(f - lo, hi - f), i
+    if at < 0:
+        raise OltaError("f0_worst: no samples")
+    return float(f0_GHz[at]), at
+
+
+def die_figures(block: str, samples: list[dict]) -> dict:
+    """Every Monte Carlo sample is a die trimmed on its own (olta.trim): the worst sample's f0
+    against the band (named), the yield (samples meeting every datasheet row their figures
+    measure, the trim among them, over all samples: one not measured is a die lost), the code
+    histogram and the codes left at each end over the samples."""
+    from . import spec
+    d = spec.load(block)
+    rows = [r for r in d["parameters"] if not spec.applies(r, "mmmc") and r["measure"] in LNA_MC_KEYS + ("trim_ok",)]
+    f0, at = f0_worst([sm.get("f_peak_GHz") for sm in samples], tuple(d["conditions"]["band_GHz"]))
+    good = sum("not_measured" not in sm and all(spec.check_one(block, "mc", "-", r, sm).passed for r in rows)
+               for sm in samples)
+    codes = [sm["trim_code"] for sm in samples if np.isfinite(sm.get("trim_code", np.nan))]
+    n_codes = 2 ** len(B.code_bits(block))
+    return {"f0_worst_GHz": f0, "f0_worst_sample": at, "yield": good / len(samples),
+            "yield_rows": [r["name"] for r in rows],
+            "trim_code_hist": {str(c): codes.count(c) for c in sorted(set(codes))},
+            "trim_spare_lo_min": min(codes) if codes else float("nan"),
+            "trim_spare_hi_min": n_codes - 1 - max(codes) if codes else float("nan")}
 
 
 def mc_summary(block: str, samples: list[dict]) -> dict:
@@ -270,6 +325,8 @@ def mc_summary(block: str, samples: list[dict]) -> dict:
         # mismatch rows: the worst sample held against the same limits
         worst = BANK_MC_WORST if kind == "bank" else LNA_MC_WORST
         fig |= {k: fig[f"{k}_{q}"] for k, q in worst.items() if f"{k}_{q}" in fig}
+        if kind == "lna" and trim.condition(block) is not None and runs:
+            fig |= die_figures(block, samples)
     fig |= {"runs": runs, "runs_not_measured": len(failed), "samples": cols}
     if failed:
         benches = dict.fromkeys(b for f in failed for b in f)
@@ -328,12 +385,22 @@ def signoff_corners(view: str) -> list[Corner]:
     return full_corners()
 
 
-def coverage() -> dict[str, set[str]]:
-    """{view: result names} the documented sign-off holds for each block."""
+def with_dies(block: str, corners) -> list[Corner]:
+    """The corners a block is measured at: the given ones, and for a trimmed block the
+    spiral-error dies too (olta.trim.spiral_dies: tt with the tank spiral's L at -/+ its model's
+    stated error), whatever the corner set: every corner run holds the spiral's error."""
+    cond = trim.condition(block)
+    extra = [c for c in trim.spiral_dies(cond) if c not in corners] if cond else []
+    return list(corners) + extra
+
+
+def coverage(block: str | None = None) -> dict[str, set[str]]:
+    """{view: result names} the documented sign-off holds for a block (for every block: the
+    PVT corners and MC alone)."""
     mc = {mc_corner(SIGNOFF_RUNS)}
-    return {"schematic": {c.name for c in signoff_corners("schematic")}, mc_view(): mc,
-            mc_view(stat=True): mc, "extracted": {c.name for c in signoff_corners("extracted")},
-            mc_view("extracted"): mc}
+    corners = lambda v: {c.name for c in (with_dies(block, signoff_corners(v)) if block else signoff_corners(v))}
+    return {"schematic": corners("schematic"), mc_view(): mc, mc_view(stat=True): mc,
+            "extracted": corners("extracted"), mc_view("extracted"): mc}
 
 
 def coverage_gaps(block: str, results: dict[tuple[str, str], dict]) -> list[str]:
@@ -342,7 +409,7 @@ def coverage_gaps(block: str, results: dict[tuple[str, str], dict]) -> list[str]
     documented sign-off's coverage."""
     from .spec import is_mc
     out = []
-    for view, names in coverage().items():
+    for view, names in coverage(block).items():
         have = {c for v, c in results if v == view}
         if missing := sorted(names - have):
             out.append(f"{block} {view}: {len(missing)} of {len(names)} missing ({', '.join(missing[:3])}"

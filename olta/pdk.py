@@ -66,11 +66,13 @@ class Corner:
     vdd: float = 1.2
     mismatch: bool = False   # add the *_mismatch sections (Monte Carlo)
     stat: bool = False       # use mos_tt_stat (process variation MC)
+    spiral_scale: float = 1.0    # the tank spiral's L over its model's (olta.trim: the model's L error)
 
     @property
     def name(self) -> str:
         base = f"{self.mos}_{self.temp_c:g}C_{self.vdd:g}V"
-        return base + ("_mm" if self.mismatch else "") + ("_stat" if self.stat else "")
+        spiral = f"_L{100 * (self.spiral_scale - 1):+g}pct" if self.spiral_scale != 1 else ""
+        return base + spiral + ("_mm" if self.mismatch else "") + ("_stat" if self.stat else "")
 
     @property
     def passive(self) -> str:

@@ -23,7 +23,7 @@ ROW_VIEWS = {"mc"}              # a row's `view`: absent (every corner view) or 
 # 'corners' list, 'text' map); the first set is what every bench needs
 CONDITIONS = {"bench": "bench", "vdd_V": "num", "iref_uA": "num", "pvt": "pvt", "passive_corner": "map",
               "ci_corners": "corners", "source_ohm": "num", "load_fF": "num", "band_GHz": "pair",
-              "stability_GHz": "pair", "bench_parts": "parts", "output": "map", "notes": "text"}
+              "stability_GHz": "pair", "bench_parts": "parts", "output": "map", "trim": "trim", "notes": "text"}
 # IREF only where a bench sinks it (the LNAs, the mirror); a tank bank has no bias input
 CONDITIONS_REQUIRED = {"bench", "vdd_V", "pvt", "passive_corner", "ci_corners"}
 CORNER_KEYS = ("mos", "temp_C", "vdd_V")
@@ -145,8 +145,35 @@ def _conditions(s: _Schema, c) -> None:
             for part, vals in v.items():
                 if not isinstance(vals, dict) or not all(map(_num, vals.values())):
                     s.fail(f"{where}.{part}", "expected {quantity_unit: number}")
+        elif kind == "trim":
+            _trim(s, where, v)
         elif kind == "text" and not (isinstance(v, dict) and all(isinstance(x, str) for x in v.values())):
             s.fail(where, "expected {topic: text}")
+
+
+TRIM_KEYS = {"code_pins", "spiral", "spiral_error", "target_GHz", "window_MHz", "temp_C", "vdd_V",
+             "sweep_GHz", "sweep_points", "rule"}
+
+
+def _trim(s: _Schema, where: str, v) -> None:
+    """conditions.trim (olta.trim): every key, numbers where numbers go, the code pins b0..b<n-1>,
+    a positive window and spiral error below 1, the target inside the sweep."""
+    s.keys(where, v, TRIM_KEYS, TRIM_KEYS)
+    pins = v["code_pins"]
+    if not isinstance(pins, list) or not pins or pins != [f"b{i}" for i in range(len(pins))]:
+        s.fail(f"{where}.code_pins", f"expected [b0, b1, ...] in bit order, got {pins!r}")
+    for k in ("spiral_error", "target_GHz", "window_MHz", "temp_C", "vdd_V", "sweep_points"):
+        if not _num(v[k]):
+            s.fail(f"{where}.{k}", f"expected a number, got {v[k]!r}")
+    if not (0 < v["window_MHz"] and 0 < v["spiral_error"] < 1 and v["vdd_V"] > 0):
+        s.fail(where, "window_MHz, vdd_V and spiral_error must be positive, spiral_error below 1")
+    if not (isinstance(v["sweep_points"], int) and v["sweep_points"] >= 3):
+        s.fail(f"{where}.sweep_points", f"expected a whole number >= 3, got {v['sweep_points']!r}")
+    sw = v["sweep_GHz"]
+    if not (isinstance(sw, list) and len(sw) == 2 and all(map(_num, sw)) and sw[0] < v["target_GHz"] < sw[1]):
+        s.fail(f"{where}.sweep_GHz", f"expected [low, high] around target_GHz {v['target_GHz']!r}, got {sw!r}")
+    if not isinstance(v["spiral"], str) or not isinstance(v["rule"], str) or not v["rule"].strip():
+        s.fail(where, "spiral (the tank spiral's instance name) and rule (text) must be text")
 
 
 def load(block: str) -> dict:
