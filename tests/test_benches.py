@@ -25,7 +25,8 @@ def test_every_block_meets_every_row_at_ci_corners(ci_results):
         assert checks, b
         assert not spec.gate(checks), (b, spec.gate(checks))     # failures only as listed in unmet.yaml
         corners = {c.corner for c in checks if c.view == "schematic"}
-        assert len(corners) == 3
+        assert corners == {c.name for c in flow.with_dies(b, flow.CI_CORNERS)}, (b, corners)
+        assert len(corners) == (5 if b in flow.LNAS else 3)     # the LNAs' two spiral-error dies
 
 
 def test_cr_lm_gain_peaks_in_band_not_below(ci_results):
@@ -81,7 +82,7 @@ def test_unmeasured_figure_fails():
 
 
 def test_broken_netlist_names_bench_and_corner():
-    s = Setup("cs_ld", Corner("ss", 85, 1.08), dut_netlist=".subckt cs_ld a b\nXbad a b nosuchmodel\n.ends\n")
+    s = Setup("cs_ld", Corner("ss", 85, 1.08), dut_netlist=".subckt cs_ld a b\nXbad a b nosuchmodel\n.ends\n", code=0)
     with pytest.raises(OltaError, match=r"ac_noise @ cs_ld/ss_85C_1.08V"):
         gain_noise(s)
 
@@ -170,9 +171,10 @@ def test_input_network_sees_a_planted_input_capacitor():
     """The 0 V probe reads the block's own input: 50 fF planted on CR-LM's rfin inside the block
     shows as +50 fF of Cin (parallel equivalent at f0) with Rin and A unchanged."""
     from olta import netlist
-    base = gain_noise(Setup("cr_lm", tag="pin_base"))
+    code = 32          # both at one code: the planted C moves f0, and so the die's own trim
+    base = gain_noise(Setup("cr_lm", tag="pin_base", code=code))
     txt = netlist.render("cr_lm").replace(".ends cr_lm", "Cplant rfin vss 50f\n.ends cr_lm")
-    planted = gain_noise(Setup("cr_lm", dut_netlist=txt, tag="pin_plant"))
+    planted = gain_noise(Setup("cr_lm", dut_netlist=txt, tag="pin_plant", code=code))
     assert planted["Cin_par_fF"] - base["Cin_par_fF"] == pytest.approx(50.0, abs=1.0)
     assert planted["Rin_par_ohm"] == pytest.approx(base["Rin_par_ohm"], rel=0.02)
     assert planted["A_stage"] == pytest.approx(base["A_stage"], rel=0.02)

@@ -97,7 +97,7 @@ SPEC_FAULTS = {   # mutation of cs_ld's datasheet -> words the one-line error mu
     "wrong block name": (lambda d: d.update(block="cr_lm"), "block: 'cr_lm' is not the folder's block"),
     "no pins": (lambda d: d.pop("pins"), "top level: missing key 'pins'"),
     "pins empty": (lambda d: d.update(pins=[]), "pins: expected a non-empty list"),
-    "pin used twice": (lambda d: d["pins"].append(dict(d["pins"][0])), "pins[6]: name 'rfin' empty, not text or used twice"),
+    "pin used twice": (lambda d: d["pins"].append(dict(d["pins"][0])), "pins[12]: name 'rfin' empty, not text or used twice"),
     "pin without direction": (lambda d: d["pins"][2].pop("direction"), "pins[2]: missing key 'direction'"),
     "pin of unknown type": (lambda d: d["pins"][3].update(type="supply"), "pins[3]: type 'supply' unknown"),
     "pin of unknown direction": (lambda d: d["pins"][0].update(direction="in"), "pins[0]: direction 'in' unknown"),
@@ -293,10 +293,10 @@ def test_report_never_overwrites_docs_with_an_empty_run(tmp_path, monkeypatch):
     assert not (tmp_path / "docs").exists()
 
 
-def _covered(form: str = "full") -> dict:
-    """Results (empty figures) at every corner and MC of the documented sign-off."""
+def _covered(form: str = "full", block: str = "cs_ld") -> dict:
+    """Results (empty figures) at every corner, die and MC of the documented sign-off of a block."""
     return {(v, c): ({} if spec.is_mc(v) else {"form": form})
-            for v, names in flow.coverage().items() for c in names}
+            for v, names in flow.coverage(block).items() for c in names}
 
 
 def test_documented_signoff_coverage():
@@ -307,6 +307,12 @@ def test_documented_signoff_coverage():
     assert all(cov[v] == {"tt_200runs"} for v in cov if spec.is_mc(v))
     assert set(cov) == {"schematic", flow.mc_view(), flow.mc_view(stat=True), *flow.SIGNOFF_VIEWS}
     assert flow.coverage_gaps("cs_ld", _covered()) == []
+    # a trimmed LNA also holds its two spiral-error dies in both corner views; a block without
+    # a trim condition only the 45 corners
+    dies = {"tt_27C_1.2V_L-5pct", "tt_27C_1.2V_L+5pct"}
+    for b in ("cs_ld", "cr_lm"):
+        assert all(flow.coverage(b)[v] == cov[v] | dies for v in ("schematic", "extracted"))
+    assert flow.coverage("bias_mirror") == cov and flow.coverage("tank_bank_cs_ld") == cov
 
 
 @pytest.mark.parametrize("view", sorted(flow.coverage()))
@@ -337,11 +343,12 @@ def test_ci_forms_are_not_the_documented_signoff():
 def test_report_refuses_results_short_of_the_documented_signoff(monkeypatch):
     from olta import report
     monkeypatch.setattr(report, "_hand", lambda b: {"run": None})
-    res = _covered()
-    monkeypatch.setattr(flow, "load_all", lambda b: res)
+    from olta.netlist import BLOCK_NAMES
+    res = {b: _covered(block=b) for b in BLOCK_NAMES}
+    monkeypatch.setattr(flow, "load_all", lambda b: res[b])
     report._ready()
-    del res[("extracted", flow.TT.name)]
-    with pytest.raises(OltaError, match="not the documented sign-off.*extracted: 1 of 45 missing"):
+    del res["cs_ld"][("extracted", flow.TT.name)]
+    with pytest.raises(OltaError, match="not the documented sign-off.*cs_ld extracted: 1 of 47 missing"):
         report._ready()
 
 

@@ -64,17 +64,19 @@ def _ind_markers(gds) -> list[tuple[float, float, float, float]]:
 
 @pytest.mark.parametrize("block", ("cs_ld", "cr_lm"))
 def test_spirals_are_cells_of_their_own(block, tmp_path):
-    """Each spiral is a cell of its own under the top cell, as the kit's inductor is: the
-    top cell holds no IND shape, pin or label, each spiral cell one IND marker, its two IND
-    pins, the labels LA and LB and the inductor2 text (so LA/LB name only the spiral's
-    nets, and the kit's strict-port LVS sees the block pins by their own names). The die
-    (top cell bounding box) takes them in: the same as drawn flat."""
+    """Each spiral is a cell of its own under the top cell (beside the tank bank's cell), as
+    the kit's inductor is: the top cell holds no IND shape, pin or label, each spiral cell
+    one IND marker, its two IND pins, the labels LA and LB and the inductor2 text (so LA/LB
+    name only the spiral's nets, and the kit's strict-port LVS sees the block pins by their
+    own names). The die (top cell bounding box) takes them in: the same as drawn flat."""
     lib = gdstk.read_gds(str(build(block, tmp_path)))
     top = next(c for c in lib.cells if c.name == block)
     ind = LAYERS["IND"][0]
     assert not [p for p in top.polygons if p.layer == ind] and not [t for t in top.labels if t.layer == ind]
-    spirals = [r.cell for r in top.references]
+    spirals = [r.cell for r in top.references if any(p.layer == ind for p in r.cell.polygons)]
     assert len(spirals) == sum(d.kind == "inductor" for d in parse(block).devices)
+    assert {r.cell.name for r in top.references} - {c.name for c in spirals} == \
+        {d.kind for d in parse(block).devices if d.kind.startswith("tank_bank")}     # and the bank
     for c in spirals:
         assert sorted((p.layer, p.datatype) for p in c.polygons if p.layer == ind) == \
             [LAYERS["IND"], (ind, 2), (ind, 2)], c.name

@@ -35,7 +35,7 @@ def test_linear_two_tone_shows_no_false_im3():
     processing): both IM3 products at least 120 dB below the tones."""
     dut = (CASES / "linear_lna.sp").read_text()
     for pin in (-40.0, -25.0):
-        lv = B._two_tone(B.Setup("cs_ld", TT, dut_netlist=dut, tag="linear"), pin)
+        lv = B._two_tone(B.Setup("cs_ld", TT, dut_netlist=dut, tag="linear", code=0), pin)
         fund = min(lv["fund_lo"], lv["fund_hi"])
         assert max(lv["im3_lo"], lv["im3_hi"]) - fund < -120, lv
 

@@ -164,7 +164,7 @@ def test_cut_layouts_zero_dates(tmp_path):
     gds = build("cs_ld", tmp_path)
     out = []
     for k in (1, 2):
-        rest, cuts = pexcut.write_rest(gds, "cs_ld", tmp_path / f"rest{k}.gds")
+        rest, cuts, _ = pexcut.write_rest(gds, "cs_ld", tmp_path / f"rest{k}.gds", ["tank_bank_cs_ld"])
         cells = [pexcut.write_cell(gds, "cs_ld", c, tmp_path / f"ind{c.index}_{k}.gds", f"cs_ld_ind{c.index}")
                  for c in cuts]
         out.append([rest, *cells])

@@ -78,7 +78,7 @@ def test_every_corner_deck_uses_the_datasheets_pvt_and_passive_pairing(block, mo
     cond = spec.load(block)["conditions"]
     bench = FIRST_BENCH[cond["bench"]]
     for c in cli._corners(True):
-        deck = decks(bench, benches.Setup(block, c), monkeypatch)
+        deck = decks(bench, benches.Setup(block, c, code=0), monkeypatch)
         pair = cond["passive_corner"][c.mos]
         assert one(r"^\.lib \S+/cornerMOSlv\.lib (\S+)$", deck) == [f"mos_{c.mos}"], c.name
         assert one(r"^\.lib \S+/cornerCAP\.lib (\S+)$", deck) == [f"cap_{pair}"], c.name
@@ -97,7 +97,7 @@ def test_every_corner_deck_uses_the_datasheets_pvt_and_passive_pairing(block, mo
 def test_lna_decks_use_the_datasheets_band_load_and_source(block, monkeypatch):
     cond = spec.load(block)["conditions"]
     band = [f * 1e9 for f in cond["band_GHz"]]
-    s = benches.Setup(block, TT)
+    s = benches.Setup(block, TT, code=0)
     ac = decks(benches.gain_noise, s, monkeypatch)
     lo, hi = one(r"^ac lin \d+ (\S+) (\S+)$", ac)                    # the first ac sweep: the band
     assert close([num(lo), num(hi)], band, 1e-9)

@@ -126,6 +126,21 @@ class Canvas:
         self.cell.add(gdstk.Reference(kid.cell, (x, y)))
         return out
 
+    def place(self, kid: "Canvas", x: float, y: float, mirror: bool = False):
+        """Instance a canvas drawn at its own origin (a block's own layout, e.g. a tank bank) at
+        (x, y) (a grid point), mirrored about its y axis (x -> -x) if `mirror`. Returns the map
+        of a box in the kid's coordinates to this canvas's (um)."""
+        if kid.cell.name in self.names():
+            raise OltaError(f"cell name '{kid.cell.name}' used twice in {self.cell.name}")
+        x, y = snap(x), snap(y)
+        self.children.append(kid)
+        # x_reflection flips y; turned by 180 degrees it is the mirror about the y axis
+        self.cell.add(gdstk.Reference(kid.cell, (x, y), rotation=math.pi if mirror else 0.0,
+                                      x_reflection=mirror))
+        if mirror:
+            return lambda b: Box(snap(x - b.x1), snap(y + b.y0), snap(x - b.x0), snap(y + b.y1))
+        return lambda b: Box(snap(b.x0 + x), snap(b.y0 + y), snap(b.x1 + x), snap(b.y1 + y))
+
     def names(self) -> list[str]:
         """This cell's name and every descendant's, children in the order they were made."""
         return [self.cell.name] + [n for k in self.children for n in k.names()]

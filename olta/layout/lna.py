@@ -30,19 +30,27 @@ Floorplan (um, y up):
     supply lead jogs to a free slot left in the row and rises on TopMetal2 + TopMetal1
     onto its own track, where that net's pin sits. Both spirals' leads thus meet their
     own transistor terminals, and the row and channel keep them >= IND_GAP_UM apart.
+  * the tank bank (a sub-block instance: Xbank out vss b0..b5) beside the tank cap on its
+    top-plate lead's side, its out bar joined to that lead by one TopMetal2 plate, its vss
+    strapped down onto the vss track (the vss pin there), its code pins on Metal2 lines under
+    it out to the die's nearer side edge; the tank lifted to make room (see _place_bank).
 Vertical stubs never share an x position, tracks never share a y, so the only
 contacts are the intended vias at stub/track crossings.
 Hierarchy: everything is drawn in the top cell but the spirals, each a cell of its own
 (<block>_<instance>, olta.layout.passive.place_inductor), as the kit's inductor is: its
-LA/LB labels must not name the block nets its leads land on (the kit's strict-port LVS).
+LA/LB labels must not name the block nets its leads land on (the kit's strict-port LVS);
+and the tank bank, one cell named as its block and drawn by the bank block's own generator
+(olta.layout.bank_unit.draw_bank_unit), mirrored when it sits right of the tank.
 """
 import math
 from dataclasses import dataclass, field
 
 from .. import OltaError
 from ..netlist import Device, parse
+from .bank import bank_of
+from .bank_unit import draw_bank_unit
 from .geom import Box, Canvas
-from .layers import layer, rule, snap
+from .layers import layer, rule, snap, snap_up
 from .mirror import draw_bias_mirror
 from .mos import draw_mos, draw_tap_ring
 from .passive import draw_cap_cmim, draw_inductor, draw_rppd, place_inductor
@@ -272,7 +280,13 @@ def draw_lna(block: str) -> Canvas:
     cv = Canvas(block)
     row = Row(dys=[snap(probe.y_top - t) for t in probe.tops])
     inductors = _place_row(cv, row, sub, block)
-    _route(cv, sub, row, inductors)
+    plan = _bank_plan(sub)
+    if plan is not None and not heavy(plan.vss):
+        raise OltaError(f"{block}: the bank returns its RF current through {plan.vss}, drawn light")
+    cv.bank = None                   # BankPlaced, set by _route: where the bank went, its out route
+    _route(cv, sub, row, inductors, plan)
+    if cv.bank is not None:
+        _code_lines(cv, cv.bank)
     return cv
 
 
@@ -296,6 +310,8 @@ def _place_row(cv: Canvas, row: Row, sub, block: str) -> list[Device]:
                  key=lambda d: (_rank(d, sub.pins), flow(d), _local_first(d)))
     slot = _slot_after(seq, sub)
     for d in seq:
+        if _is_bank(d):
+            continue                          # drawn beside its tank (_place_bank)
         if d.name in tops:
             b = tops[d.name]
             kind = "n" if d.kind.endswith("nmos") else "p"
@@ -408,13 +424,14 @@ def _stacks(sub) -> tuple[dict[str, Device], set[str]]:
 # Metal3 track, fed by wide Metal4+Metal5 stubs (Via4 at both ends) through a
 # TopMetal1 landing with TopVia1/TopVia2 arrays at each crossing.
 # Bias/reference nets and tap ties stay on the thin Metal3/Metal4 channel; so
-# does vss in cs_ld (bias current only: M1's current leaves through src), and
-# CR-LM's gp: heavy, its wider stubs and TopMetal2 track added ~6 fF to an input
+# does CR-LM's gp: heavy, its wider stubs and TopMetal2 track added ~6 fF to an input
 # node whose C the L-match cannot absorb (CSH already at its minimum; retuned at
-# tt: S11 -10 dB heavy vs -13 dB thin, for 0.36 dB more NF).
+# tt: S11 -10 dB heavy vs -13 dB thin, for 0.36 dB more NF). CS-LD's vss was light
+# (bias current only: M1's current leaves through src) until its tank bank: the bank
+# returns the tank's RF current through vss, so vss is heavy in both LNAs.
 BIAS_NETS = frozenset({"iref", "ib", "vcn", "vcp"})
 LIGHT_NETS = BIAS_NETS | {"gp"}
-BLOCK_LIGHT = {"cs_ld": frozenset({"vss"})}
+BLOCK_LIGHT: dict[str, frozenset] = {}      # per block, further light nets (none now)
 HEAVY_W = 4.8         # TopMetal2 track width (um): below the 5 um wide-TM2 space rule
 HIGH_Z_W = 2.0        # TopMetal2 track width of a high-impedance net (um): TM2.a, one TopVia2 row
 HEAVY_STUB_W = 2.4    # Metal4+Metal5 stub width of a heavy net (um): TopVia1 columns at the track
@@ -554,15 +571,16 @@ def _ends(b: Box, h: float) -> list[Box]:
     return [Box(b.x0, b.y0, b.x1, b.y0 + h), Box(b.x0, b.y1 - h, b.x1, b.y1)]
 
 
-def _route(cv: Canvas, sub, row: Row, inductors: list[Device]) -> None:
+def _route(cv: Canvas, sub, row: Row, inductors: list[Device], bank: "BankPlan | None") -> None:
     degen = _degenerations(sub)           # source net -> spiral drawn under the row (no track)
     under = {d.name for d in degen.values()}
     low = [d for d in inductors if d.name.rsplit("_", 1)[0] in under]
     inductors = [d for d in inductors if d not in low]
     returns = {n: row.slot_x for d in low for n in d.nodes[:2] if n not in degen}
     y_floor = snap(cv.cell.bounding_box()[0][1]) if low else 0.0    # the row's lowest shape
+    pins = [p for p in sub.pins if bank is None or p not in bank.codes]   # code pins: _code_lines
     nets = _order({t.net for t in row.terms if t.net not in _local and t.net not in degen}
-                  | {n for d in inductors for n in d.nodes[:2]} | set(sub.pins) | set(returns))
+                  | {n for d in inductors for n in d.nodes[:2]} | set(pins) | set(returns))
     # a narrow first track (CR-LM's rfin) right above the row: its straps and stubs shrink
     y0 = snap(row.y_top + (NARROW_FIRST_GAP if nets and nets[0] in _narrow else 4.0))
     track_y, track_w, y_top = _track_layout(nets, y0)
@@ -570,8 +588,9 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device]) -> None:
     below = [(t.net, t.pad.cx) for t in row.terms if t.net not in degen] + list(returns.items())
     by_name = {d.name: d for d in sub.devices}
     caps = {ind.name: by_name[c] for c, ind in _tank_caps(sub).items()}
-    upper, leads = _inductors(cv, inductors, y_above, below, caps, nets)
-    upper += _pads(cv, [p for p in sub.pins if not heavy(p)], y_above, below, upper, leads)
+    upper, leads, placed = _inductors(cv, inductors, y_above, below, caps, nets, bank)
+    cv.bank = placed
+    upper += _pads(cv, [p for p in pins if not heavy(p)], y_above, below, upper, leads)
     stubs = [(t.net, t.pad.cx, t.pad.y0, True, t.pad, heavy(t.net) if t.heavy is None else t.heavy)
              for t in row.terms if not t.strap and not t.joined and t.net not in _local and t.net not in degen]
     stubs += [(n, x, y, False, None, heavy(n)) for n, x, y, top in upper if not (top and heavy(n))]
@@ -620,6 +639,13 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device]) -> None:
         xs.setdefault(net, set()).add(x)
         lo, hi = span.get(net, (x, x))
         span[net] = (min(lo, x), max(hi, x))
+    if placed is not None:              # the bank's vss strap lands on its track like a riser
+        x, half = _vss_strap(cv, placed, track_y, track_w, xs, land)
+        xs.setdefault(placed.plan.vss, set()).add(x)
+        land[placed.plan.vss, x] = half
+        lo, hi = span.get(placed.plan.vss, (x, x))
+        span[placed.plan.vss] = (min(lo, x - half), max(hi, x + half))
+        returns = {placed.plan.vss: x} | returns      # its pin there, unless a degeneration return has it
     for net, (lo, hi) in span.items():
         if net in thin:
             cv.hwire("Metal3", lo - STUB_W / 2, hi + STUB_W / 2, track_y[net], TRACK_W)
@@ -637,7 +663,7 @@ def _route(cv: Canvas, sub, row: Row, inductors: list[Device]) -> None:
             for a, b in runs:
                 cv.via_array("TopVia2", cv.rect("TopMetal1", Box(a, t1.y0, b, t1.y1)))
     _check_low(span, nets[0])
-    _track_pins(cv, [p for p in sub.pins if heavy(p)], row.terms, track_y, track_w, span, returns)
+    _track_pins(cv, [p for p in pins if heavy(p)], row.terms, track_y, track_w, span, returns)
     for net in sorted(_local):
         _route_gp(cv, [t for t in row.terms if t.net == net], [t for t in row.terms if t.net != net])
     channel = min(track_y[n] - max(track_w[n], TRACK_W) / 2 for n in nets)     # lowest track's bottom
@@ -765,15 +791,21 @@ def _pads(cv: Canvas, pins: list[str], y: float, below: list, upper: list,
 
 
 def _inductors(cv: Canvas, inductors: list[Device], y: float, below: list[tuple[str, float]],
-               caps: dict[str, Device], order: list[str]) -> tuple[list[tuple[str, float, float]], list]:
+               caps: dict[str, Device], order: list[str], bank: "BankPlan | None" = None) \
+        -> tuple[list[tuple[str, float, float]], list, "BankPlaced | None"]:
     """Tank inductors above the channel, each with its tank cap (if any) right under
     its leads, placed so that the signal stub lands over that net's stubs (short
-    track) with every stub clear of the stubs from the device row. Returns the
-    stubs (net, x, y) and the blocked x spans (leads, caps) for the pin pads."""
-    out, blocked, x_min = [], [], -1e9
+    track) with every stub clear of the stubs from the device row; the bank beside the
+    tank whose cap's top plate is on the bank's out net (_place_bank), that tank lifted to
+    make room for it. Returns the stubs (net, x, y), the blocked x spans (leads, caps,
+    bank) for the pin pads and the placed bank."""
+    out, blocked, x_min, placed = [], [], -1e9, None
     for d in inductors:
         name = d.name.rsplit("_", 1)[0]            # instance name M_k -> device name
-        draw = lambda c, x: _tank(c, d, caps.get(name), x, y)
+        cap = caps.get(name)
+        mine = bank if bank is not None and cap is not None and cap.nodes[0] == bank.out else None
+        y_t = y if mine is None else _lifted(d, cap, mine, y)
+        draw = lambda c, x: _tank(c, d, cap, x, y_t)[:2]
         stubs0, box0 = draw(Canvas("probe"), 0.0)
         sig = [(n, x) for n, x, _, _ in stubs0 if n in HIGH_Z] or \
             [(n, x) for n, x, _, _ in stubs0 if n not in SUPPLIES] or [(n, x) for n, x, _, _ in stubs0]
@@ -782,11 +814,18 @@ def _inductors(cv: Canvas, inductors: list[Device], y: float, below: list[tuple[
         cx = _near(max(t, x_min + half), lambda c: c - half >= x_min
                    and all(_free(c + x, _taken(below, n, top, order), RISER_CLEAR if top else CLEAR)
                            for n, x, _, top in stubs0))
-        stubs, box = draw(cv, cx)
+        stubs, box, node = _tank(cv, d, cap, cx, y_t)
         out += stubs
         blocked.append(box)
+        if mine is not None:
+            placed = _place_bank(cv, mine, node, box, y)
+            b = placed.box
+            blocked.append((b.x0 - BANK_CLEAR, b.x1 + BANK_CLEAR))
+            box = (box[0], max(box[1], b.x1))
         x_min = snap(max(box[1], cx + d.params["d"] * 1e6 / 2 + d.params["s"] * 1e6) + DEV_GAP)
-    return out, blocked
+    if bank is not None and placed is None:
+        raise OltaError(f"{bank.dev.name}: no tank cap with its top plate on {bank.out} to draw the bank beside")
+    return out, blocked, placed
 
 
 def _taken(below: list[tuple[str, float]], net: str, riser: bool, order: list[str]) -> list[float]:
@@ -799,13 +838,24 @@ def _taken(below: list[tuple[str, float]], net: str, riser: bool, order: list[st
     return [x for n, x in below if n in order and order.index(n) > order.index(net)]
 
 
+@dataclass(frozen=True)
+class TankNode:
+    """Where a tank's cap-top-plate net (the tank node) is drawn (um)."""
+    tp: Box              # the spiral's port on that net (TopMetal2 lead down onto the top plate)
+    bp: Box              # its other port
+    ind: Box             # the spiral's IND marker
+    tab: Box             # the TopMetal2 tab under the top plate, where the net's exit leaves
+    riser: bool          # the exit is a TopMetal1 riser (else a Metal5 stub from Metal4 at the tab)
+
+
 def _tank(cv: Canvas, d: Device, cap: Device | None, cx: float, y: float):
     """Inductor centred at cx; without a cap its two ports drop to Metal4 stubs.
     With a cap (MIM top plate on one inductor net, bottom on the other): the
     MIM sits under the leads, the lead of the top-plate net runs on TopMetal2
     straight onto the top plate, the other lead's TopMetal1 underpass lands on a
     Metal5 extension of the bottom plate through a TopVia1 array; each net then
-    leaves by one Metal4 stub below the cap. Returns stubs and the x span (um)."""
+    leaves by one Metal4 stub below the cap. Returns stubs, the x span (um) and, with a cap,
+    the tank node (TankNode)."""
     w, s, dd, nr = d.params["w"] * 1e6, d.params["s"] * 1e6, d.params["d"] * 1e6, int(d.params["nr"])
     lead = 10.0
     if cap is None:
@@ -817,7 +867,7 @@ def _tank(cv: Canvas, d: Device, cap: Device | None, cx: float, y: float):
             cv.rect("TopMetal2", Box(b.x0, b.y0, b.x1, port.y0 + 0.5))
             cv.stack(b, "Metal4", "TopMetal2")
             stubs.append((net, b.cx, b.y0, False))
-        return stubs, (min(p.left.x0, p.right.x0) - 1.5, max(p.left.x1, p.right.x1) + 1.5)
+        return stubs, (min(p.left.x0, p.right.x0) - 1.5, max(p.left.x1, p.right.x1) + 1.5), None
     wc = snap(cap.params["w"] * 1e6)
     m5 = rule("Mim_c")
     tab_h = m5 + 6.0                          # top-plate tab below the Metal5 plate
@@ -859,7 +909,8 @@ def _tank(cv: Canvas, d: Device, cap: Device | None, cx: float, y: float):
         top_exit = (top_net, tx, tab.y0, True)
     stubs = [top_exit, (bot_net, snap(bp.cx), riser.y0, True)]
     low = [c.bbox, ext, riser, tab, tp, bp]          # what reaches down to the pad row
-    return stubs, (min(b.x0 for b in low), max(b.x1 for b in low))
+    node = TankNode(tp, bp, p.ind, tab, top_exit[3])
+    return stubs, (min(b.x0 for b in low), max(b.x1 for b in low)), node
 
 
 # ---------------------------------------------------------------- source degeneration
@@ -1054,3 +1105,198 @@ def _return_riser(cv: Canvas, port: Box, x: float, wr: float, tm2_top: float, tr
     for b in (Box(r.x0, port.y0, r.x1, port.y1), Box(r.x0, snap(tm2_top - JOIN_H), r.x1, tm2_top),
               Box(r.x0, track.y0, r.x1, track.y1)):
         cv.via_array("TopVia2", b)
+
+
+# ---------------------------------------------------------------- tank bank
+# The tank's switched-MIM bank (a sub-block instance, e.g. Xbank out vss b0..b5 tank_bank_cs_ld) is
+# its own layout (olta.layout.bank_unit.draw_bank_unit, the bank block's drawing) placed as one
+# child cell beside the tank cap, on the side of the cap's top-plate lead (the tank node), its out
+# bar facing that lead (mirrored if the lead is the right one) BANK_CLEAR from every tank shape.
+# One TopMetal2 plate joins the lead, the tab under the top plate and the bar over the bar's whole
+# length: the tank node reaches the bank across the BANK_CLEAR gap (an earlier try put the bank
+# 140-171 um away on a 2 um TopMetal2 run, ~3.2 ohm, and the bank was ~3x lossier inside the LNA
+# than alone). The tank is lifted until the bank fits between the pad row and the spiral's IND
+# marker (BANK_CLEAR below it): the tank's exits to the channel grow by the lift. The bank's vss:
+# its bottom bus (TopMetal1) straight down onto its net's TopMetal2 track by a TopMetal1 strap as
+# wide as the bus, that net's pin there (_vss_strap); its code pins on Metal2 lines under the bank
+# out to the die's nearer side edge, where the LNA's code pins sit (_code_lines).
+BANK_CLEAR = 5.0        # bank to anything but its own wires (um)
+CODE_W = 1.0            # Metal2 code line (um): as the bank's own gate side lines
+CODE_S = 0.5            # between code lines (um)
+CODE_CLR = 0.5          # bank's bottom edge (its code pins) to the first code line (um)
+CODE_PIN_UM = 1.0       # code pin length along its line, at the die edge (um)
+TM2_OHM_SQ = 0.011      # TopMetal2 sheet resistance (ohm/sq): RPSQ of the kit's sg13g2_typ.itf
+STRAP_FINGER_UM = 24.0  # widest finger of the vss strap (um): under Slt.c (30 um without a slit)
+
+
+@dataclass(frozen=True)
+class BankPlan:
+    """The bank instance and its own layout (bank coordinates, um)."""
+    dev: Device
+    canvas: Canvas          # top cell = the bank's block name
+    out: str                # LNA nets on the bank's out and vss pins
+    vss: str
+    codes: tuple[str, ...]  # LNA nets on its code pins, b0 first
+    bar: Box                # TopMetal2 out bar (its pin's bar)
+    bus: Box                # TopMetal1 of its bottom bus (vss)
+    pins: dict              # LNA code net -> the bank's Metal2 code pin
+
+
+@dataclass(frozen=True)
+class OutRoute:
+    """The TopMetal2 plate from the tank node's spiral port down to the bank's out bar: the
+    length from the port's bottom edge to the bar's centre (its pin), its width and the
+    estimated R (TM2_OHM_SQ x length / width, the crossing of the gap to the bar left out:
+    gap / bar length squares, < 0.1 here)."""
+    length_um: float
+    width_um: float
+    ohm: float
+
+
+@dataclass
+class BankPlaced:
+    """The bank as placed in the LNA (LNA coordinates, um)."""
+    plan: BankPlan
+    box: Box                # its cell's bounding box
+    bar: Box
+    bus: Box
+    pins: dict              # LNA code net -> its code pin
+    plate: Box              # the TopMetal2 plate tank node -> bar
+    route: OutRoute
+    strap: Box | None = None
+
+
+def _is_bank(d: Device) -> bool:
+    """A sub-block instance other than the bias mirror: a tank bank (bank_of checks it)."""
+    return d.kind not in KIT_DEVICES and d.kind != "bias_mirror"
+
+
+def _bank_plan(sub) -> BankPlan | None:
+    """The block's bank instance with its own layout drawn, or None."""
+    banks = [d for d in sub.devices if _is_bank(d)]
+    if not banks:
+        return None
+    if len(banks) > 1:
+        raise OltaError(f"{sub.name}: {len(banks)} banks; one is drawn beside its tank")
+    d = banks[0]
+    bank = bank_of(d.kind)
+    netmap = dict(zip(parse(d.kind).pins, d.nodes))
+    codes = tuple(netmap[b.b] for b in bank.bits)
+    shared = [n for n in codes if any(n in o.nodes for o in sub.devices if o is not d)]
+    if shared:
+        raise OltaError(f"{sub.name}: code net(s) {shared} reach more than the bank")
+    bcv = draw_bank_unit(d.kind)
+    pin = bcv.ports[bank.out][0][1]
+    bars = [b for b in _boxes(bcv, "TopMetal2") if _inside(pin, b)]
+    vss_x = bcv.ports[bank.vss][0][1].cx
+    buses = [b for b in _boxes(bcv, "TopMetal1") if b.x0 <= vss_x <= b.x1]
+    if not bars or not buses:
+        raise OltaError(f"{d.kind}: no out bar round its out pin or no TopMetal1 bottom bus over its vss pin")
+    return BankPlan(d, bcv, netmap[bank.out], netmap[bank.vss], codes, max(bars, key=lambda b: b.h),
+                    min(buses, key=lambda b: b.y0), {netmap[b.b]: bcv.ports[b.b][0][1] for b in bank.bits})
+
+
+def _boxes(cv: Canvas, lay: str) -> list[Box]:
+    """Bounding boxes of the canvas's own polygons on a drawing layer (um)."""
+    ln, dt = layer(lay)
+    return [Box(*p.bounding_box()[0], *p.bounding_box()[1]) for p in cv.cell.polygons
+            if p.layer == ln and p.datatype == dt]
+
+
+def _bank_bbox(plan: BankPlan) -> Box:
+    (x0, y0), (x1, y1) = plan.canvas.cell.bounding_box()
+    return Box(x0, y0, x1, y1)
+
+
+def _code_foot(plan: BankPlan) -> float:
+    """Room under the bank for its code lines (um)."""
+    return snap(CODE_CLR + len(plan.codes) * (CODE_W + CODE_S))
+
+
+def _lifted(d: Device, cap: Device, plan: BankPlan, y: float) -> float:
+    """Base height of the tank (um) that puts its IND marker BANK_CLEAR above the bank, whose
+    bottom sits its code lines' room above y (the pad row)."""
+    node = _tank(Canvas("probe"), d, cap, 0.0, y)[2]
+    top = y + _code_foot(plan) + _bank_bbox(plan).h
+    return snap(max(y, y + top + BANK_CLEAR - node.ind.y0))
+
+
+def _place_bank(cv: Canvas, plan: BankPlan, node: TankNode, span: tuple[float, float], y: float) -> BankPlaced:
+    """The bank's cell beside the tank (span: the tank's x extent below its marker), its bottom
+    the code lines' room above y, its out bar facing the tank node's lead; the TopMetal2 plate
+    from the lead over to the bar (and TopVia2 down onto a TopMetal1 exit riser beside it)."""
+    bb = _bank_bbox(plan)
+    right = node.tp.cx > node.bp.cx
+    y0 = snap(y + _code_foot(plan) - bb.y0)
+    x0 = snap(span[1] + BANK_CLEAR + bb.x1) if right else snap(span[0] - BANK_CLEAR - bb.x1)
+    to = cv.place(plan.canvas, x0, y0, mirror=right)
+    box, bar = to(bb), to(plan.bar)
+    if box.y1 > node.ind.y0 - BANK_CLEAR + 1e-6:
+        raise OltaError(f"{plan.dev.name}: bank top {box.y1} um within {BANK_CLEAR} um of the IND marker")
+    tp, tab = node.tp, node.tab
+    top = min(tp.y1, max(bar.y1, snap(tab.y0 + JOIN_H)))
+    plate = cv.rect("TopMetal2", Box(tp.x0, bar.y0, bar.x1, top) if right else Box(bar.x0, bar.y0, tp.x1, top))
+    if node.riser and plate.y0 < tab.y0 - JOIN_H:     # the exit riser (TopMetal1) joined along the plate
+        cv.via_array("TopVia2", Box(tab.x0, plate.y0, tab.x1, tab.y0))
+    length = max(0.0, tp.y0 - bar.cy)
+    route = OutRoute(round(length, 3), round(plate.w, 3), round(TM2_OHM_SQ * length / plate.w, 4))
+    return BankPlaced(plan, box, bar, to(plan.bus), {n: to(b) for n, b in plan.pins.items()}, plate, route)
+
+
+def _vss_strap(cv: Canvas, placed: BankPlaced, track_y: dict, track_w: dict, xs: dict, land: dict) \
+        -> tuple[float, float]:
+    """TopMetal1 strap from the bank's bottom bus straight down onto its vss net's TopMetal2
+    track, as wide as the bus less what keeps it TM1.b clear of the TopMetal1 landings on the
+    tracks it crosses, in fingers of at most STRAP_FINGER_UM TM1.b apart. Returns its centre
+    and half width (um) for the track's landing (one across the fingers)."""
+    vss = placed.plan.vss
+    if vss not in track_y or not heavy(vss):
+        raise OltaError(f"bank vss {vss}: no TopMetal2 track to land on")
+    ty, hw = track_y[vss], track_w[vss] / 2
+    gap = rule("TM1_b")
+    taken = [(x - land.get((n, x), LAND_HALF) - gap, x + land.get((n, x), LAND_HALF) + gap)
+             for n, pos in xs.items() if n != vss and track_y[n] > ty for x in pos]
+    x0, x1 = _widest_free(placed.bus.x0, placed.bus.x1, taken)
+    if x1 - x0 < RISER_W:
+        raise OltaError(f"bank vss strap: {x1 - x0:.2f} um free under the bus, less than {RISER_W} um")
+    strap = Box(x0, snap(ty - hw), x1, placed.bus.y1)
+    n = math.ceil((strap.w + gap) / (STRAP_FINGER_UM + gap))       # fingers, gap apart: no slit needed
+    fw = -snap_up(-((strap.w + gap) / n - gap))
+    for k in range(n):
+        a = snap(x0 + k * (fw + gap))
+        cv.rect("TopMetal1", Box(a, strap.y0, snap(a + fw), strap.y1))
+    placed.strap = strap
+    return snap(strap.cx), strap.w / 2
+
+
+def _widest_free(lo: float, hi: float, taken: list[tuple[float, float]]) -> tuple[float, float]:
+    """Widest sub-interval of [lo, hi] outside every taken interval (um, on the grid)."""
+    best, a = (lo, lo), lo
+    for t0, t1 in sorted(taken) + [(hi, hi)]:
+        b = min(t0, hi)
+        if b - a > best[1] - best[0]:
+            best = (a, b)
+        a = max(a, t1)
+        if a >= hi:
+            break
+    return snap_up(best[0]), -snap_up(-best[1])
+
+
+def _code_lines(cv: Canvas, placed: BankPlaced) -> None:
+    """The bank's code pins out to the die's nearer side edge on Metal2 lines under the bank,
+    the LNA's code pins at their ends. The pin nearest that edge takes the line nearest the
+    bank, so no line crosses another pin's drop."""
+    (dx0, _), (dx1, _) = cv.cell.bounding_box()
+    box = placed.box
+    right = dx1 - box.x1 <= box.x0 - dx0
+    edge = snap(dx1 if right else dx0)
+    order = sorted(placed.pins, key=lambda n: placed.pins[n].cx, reverse=right)
+    for k, net in enumerate(order):
+        p = placed.pins[net]
+        top = snap(box.y0 - CODE_CLR - k * (CODE_W + CODE_S))
+        cv.rect("Metal2", Box(p.x0, snap(top - CODE_W), p.x1, p.y1))
+        run = Box(p.x0, snap(top - CODE_W), edge, top) if right else Box(edge, snap(top - CODE_W), p.x1, top)
+        cv.rect("Metal2", run)
+        end = Box(snap(edge - CODE_PIN_UM), run.y0, edge, run.y1) if right else \
+            Box(edge, run.y0, snap(edge + CODE_PIN_UM), run.y1)
+        cv.pin(net, "Metal2", end)

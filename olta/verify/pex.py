@@ -9,8 +9,8 @@ API
   full_netlist_for(block) -> str  the converted netlist before olta's reduction (<block>_ext.sp)
   extract(gds, block, run_dir) -> Extraction   the same for any GDS (a planted fault's copy)
 
-Stages: cut -> kpex -> kpex's own reduction (0.1 ps TICER) -> inductor match and kit LVS ->
-conversion (olta.verify.pexnet: fingers merged into drawn instances; the "full" netlist) ->
+Stages: cut -> sub-blocks (their own extraction, compacted) -> kpex -> kpex's own reduction
+(0.1 ps TICER) -> sub-block port check -> inductor match and kit LVS -> conversion (olta.verify.pexnet: fingers merged into drawn instances; the "full" netlist) ->
 olta.verify.pexreduce (instances merged into the schematic's m= devices, RC nodes eliminated;
 the "reduced" netlist every post-layout bench runs on). tests/test_reduce.py holds every
 figure of the reduced netlist against the full one at tt. kpex's netlist, before and after
@@ -33,6 +33,22 @@ between the two lead-end nodes.
 The kit deck's D is the inner diameter; the model takes the outer one:
 d_out = D + 2 nr w + 2 (nr-1) s.
 
+Sub-blocks drawn as child cells of their own (each LNA's tank bank, tank_bank_<lna>): a flat
+kpex of an LNA with its bank's 63 MIM cells and their via grids took 951 s (CS-LD) and
+1225 s (CR-LM) in an earlier attempt, against 50-139 s without. So the bank's cell is cut out
+(olta.verify.pexcut), its pins becoming ports <pin>_sb<k> of the rest, which is extracted as
+above; the bank is extracted on its own (run(<bank>), cached by its own stamp) after a check
+that the LNA's cell is the bank block's own layout (pexcut.differences), its MIM cells merged
+into the schematic's m= devices and reduced (olta.verify.pexmim.compact), and inlined in the
+LNA's subcircuit as its schematic instance (pexnet.inline_subckt: devices Xbank.<name> as the
+schematic's xbank.<name>, nodes bank_<node>) on the port nodes. Each port must land on the
+net the schematic instance puts that pin on (by pin or finger assignment, as the inductor
+ports: port_nets), else the extraction fails. The schematic side of the rest's finger
+assignment leaves the bank's devices out (the bank holds its own LVS). Not extracted: the
+coupling between the bank's shapes and the LNA's wires over and beside it. The LNA's stamp
+holds each cut sub-block's stamp and the merge and reduction code, so a changed bank
+re-extracts the LNA.
+
 Kept from kpex: every MOS finger (sg13_lv_nmos/pmos, w/l/as/ad/ps/pd, rfmode=1 added),
 MIM caps and rppd as kit devices (--blackbox true), all Cext_*/Rext_*. Substrate:
 caps to the substrate land on vss (the p-substrate is tied to vss by the ptap rings;
@@ -44,21 +60,24 @@ terminal, and the kit's rfmode=1 PSP model adds its own RG (ngcon=2), so the two
 overlap. Bound, measured on cs_ld at tt: shorting every extracted resistor of the rfin net
 lowers the NF by 0.2 dB (the src net: 0.12 dB). The overlap is kept: it errs pessimistic.
 """
+import contextlib
+import fcntl
 import hashlib
 import itertools
 import json
 import os
 import subprocess
+import threading
 import time
 from collections.abc import Callable
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import BUILD, ROOT, OltaError
-from ..netlist import Device, parse
+from ..netlist import BLOCK_NAMES, Device, parse
 from ..passives import SpiralGeometry, inductor_subckt
 from ..tools import find_python312, python_env
-from . import pexcut, pexreduce
+from . import pexcut, pexmim, pexreduce
 from .cdl import element_line
 from .pexnet import MOS, KpexNetlist, assign_fingers, components, convert, net_names, schematic_mos
 
@@ -110,6 +129,7 @@ class Extraction:
     raw: Path                              # kpex SPICE output (full RC network)
     reduced: Path                          # the same after kpex's own reduction (input of the conversion)
     inductors: list[Inductor] = field(default_factory=list)
+    subblocks: dict[str, dict] = field(default_factory=dict)   # instance -> its block, ports, netlist
     seconds: dict[str, float] = field(default_factory=dict)
     stats: dict = field(default_factory=dict)
 
@@ -140,21 +160,22 @@ def _lvs_inductor_cell(gds: Path, cell: str, dev: Device, run_dir: Path) -> tupl
     return {p.name.lower(): d.parameter(p.name) for p in d.device_class().parameter_definitions()}, res.match
 
 
-def port_nets(kn: KpexNetlist, block: str, labels: list[str]) -> dict[str, str | None]:
-    """Schematic net each cut port (`ind<k>_LA`...) lands on in the extracted netlist: a block
-    pin that labels the same net, else the net the MOS finger assignment binds it to (a
-    transistor terminal, e.g. CR-LM's sn), else None (a net of passives only, e.g. xo)."""
+def port_nets(kn: KpexNetlist, block: str, labels: list[str], subs=()) -> dict[str, str | None]:
+    """Schematic net each cut port (`ind<k>_LA`, `out_sb<k>`...) lands on in the extracted
+    netlist: a block pin that labels the same net, else the net the MOS finger assignment binds
+    it to (a transistor terminal, e.g. CR-LM's sn), else None (a net of passives only, e.g. xo).
+    `subs`: the names of the sub-block instances cut out (their MOS are not in the rest)."""
     pins = parse(block).pins
     comp = components(kn)
-    _, bind = assign_fingers([e for e in kn.elements if e.kind in MOS], schematic_mos(block), pins)
+    _, bind = assign_fingers([e for e in kn.elements if e.kind in MOS], schematic_mos(block, cut=subs), pins)
     out = {}
     for lab in labels:
         if lab not in comp:
-            raise OltaError(f"{block}: inductor port {lab} is not a node of the extracted netlist")
+            raise OltaError(f"{block}: cut port {lab} is not a node of the extracted netlist")
         net = comp[lab]
         named = net_names(net) & set(pins)
         if len(named) > 1:
-            raise OltaError(f"{block}: inductor port {lab} lands on pins {sorted(named)} at once (short)")
+            raise OltaError(f"{block}: cut port {lab} lands on pins {sorted(named)} at once (short)")
         out[lab] = named.pop() if named else bind.get(net)
     return out
 
@@ -190,7 +211,7 @@ def match_inductors(cuts: list, sch: list[Device], nets: dict[str, str | None],
     return [(c, *cand[c.index][name]) for c, name in zip(cuts, ways[0])]
 
 
-def _inductors(gds: Path, block: str, cuts: list, kn: KpexNetlist, run_dir: Path) -> list[Inductor]:
+def _inductors(gds: Path, block: str, cuts: list, kn: KpexNetlist, run_dir: Path, subs=()) -> list[Inductor]:
     """Match each cut to its schematic inductor (match_inductors), then the kit LVS of the
     cut alone against it gives the geometry the model is built from."""
     sch = [d for d in parse(block).devices if d.kind == "inductor"]
@@ -211,11 +232,11 @@ def _inductors(gds: Path, block: str, cuts: list, kn: KpexNetlist, run_dir: Path
             lvs_runs[key] = _lvs_inductor_cell(cells[cut.index], f"{block}_ind{cut.index}", dev, sub)
         return lvs_runs[key]
 
-    nets = port_nets(kn, block, [p.label for c in cuts for p in c.ports])
+    nets = port_nets(kn, block, [p.label for c in cuts for p in c.ports], subs)
     out = []
-    for cut, dev, o in match_inductors(cuts, sch, nets, lambda c, d: cell_lvs(c, d)[1]):
-        params, match = cell_lvs(cut, dev)
-        by_pin = {p.pin: p.label for p in cut.ports}
+    for ind, dev, o in match_inductors(cuts, sch, nets, lambda c, d: cell_lvs(c, d)[1]):
+        params, match = cell_lvs(ind, dev)
+        by_pin = {p.pin: p.label for p in ind.ports}
         la_lb = (by_pin["LA"], by_pin["LB"])
         ports = (la_lb[o.index(0)], la_lb[o.index(1)])       # port on the device's first node, then second
         out.append(Inductor(dev, ports, params, _inductor_geometry(params), match))
@@ -270,19 +291,101 @@ def extract(gds: Path, block: str, run_dir: Path, log=print) -> Extraction:
         log(f"pex {block}: {name} {t[name]:.1f} s", flush=True)
         return r
     log(f"pex {block}: extracting {gds.name} (klayout-pex 2.5D RC, then olta's reduction)", flush=True)
-    rest, cuts = step("cut", pexcut.write_rest, gds, block, run_dir / f"{block}_rest.gds")
+    kinds = {d.kind for d in parse(block).devices if d.kind in BLOCK_NAMES}
+    rest, cuts, sub_cuts = step("cut", pexcut.write_rest, gds, block, run_dir / f"{block}_rest.gds", kinds)
+    subs = step("subblocks", _subblocks, gds, block, sub_cuts)
     raw = step("kpex", _kpex, rest, block, run_dir / "kpex")
     raw_kn = KpexNetlist.read(raw)
-    reduced = step("reduce", _reduce, raw, [p.label for c in cuts for p in c.ports])
+    reduced = step("reduce", _reduce, raw, [p.label for c in cuts for p in c.ports]
+                   + [p.label for c in sub_cuts for p in c.ports])
     kn = KpexNetlist.read(reduced)
-    inds = step("inductor_match_and_lvs", _inductors, gds, block, cuts, kn, run_dir)
+    step("subblock_ports", check_subblock_ports, kn, block, subs)
+    names = {d.name for d, _, _ in subs}
+    inds = step("inductor_match_and_lvs", _inductors, gds, block, cuts, kn, run_dir, names)
     text = step("convert", convert, kn, block,
-                [(f"X{i.device.name}", (*i.ports, i.device.nodes[2]), _model(block, i)) for i in inds])
+                [(f"X{i.device.name}", (*i.ports, i.device.nodes[2]), _model(block, i)) for i in inds],
+                [(d, ports, path.read_text()) for d, ports, path in subs])
     full = run_dir / f"{block}_ext.sp"
     full.write_text(text)
     out, red_stats = step("olta_reduce", reduce_stage, full)
     stats = {"full": raw_kn.stats(), "reduced": kn.stats(), "olta_reduce": red_stats}
-    return Extraction(block, gds, run_dir, out, full, raw, reduced, inds, t, stats)
+    info = {d.name: {"block": d.kind, "ports": ports, "netlist": str(path)} for d, ports, path in subs}
+    return Extraction(block, gds, run_dir, out, full, raw, reduced, inds, info, t, stats)
+
+
+# ---------------------------------------------------------------- sub-blocks
+_DRAW = threading.Lock()       # the layout generators keep module-level state while they draw
+
+
+def _drawn(block: str, out_dir: Path | None = None) -> Path:
+    """The block's layout drawn now (olta.layout.blocks), one drawing at a time."""
+    from ..layout.blocks import build, current
+    with _DRAW:
+        return build(block, out_dir) if out_dir else current(block)
+
+
+@contextlib.contextmanager
+def _lock(run_dir: Path):
+    """One holder of a run folder at a time, across threads and processes (flock on a file beside
+    it): an LNA's extraction needs its bank's while olta.flow.extract_all may be extracting the
+    bank side by side."""
+    run_dir.parent.mkdir(parents=True, exist_ok=True)
+    with open(run_dir.parent / f"{run_dir.name}.lock", "w") as f:
+        fcntl.flock(f, fcntl.LOCK_EX)
+        yield
+
+
+SUBBLOCK_CODE = ("pexmim.py", "pexreduce.py")   # what turns a sub-block's extraction into its stitched netlist
+
+
+def subblock(kind: str, parent_gds: Path | None = None, extract: bool = True) -> tuple[str, Path | None]:
+    """A cut sub-block's (stamp, stitched netlist): its layout drawn now into its run folder
+    (build/pex/<kind>/layout, under the folder's lock), its stamp (that of run(kind) with the
+    merge and reduction code), and, with `extract`, its own extraction (run(kind), cached) with
+    its MIM cells merged and reduced (pexmim.compact, cached). With `parent_gds`, the child cell
+    <kind> in it must be that layout, else OltaError (the extraction could not stand for it)."""
+    run_dir = BUILD / "pex" / kind
+    with _lock(run_dir):
+        gds = _drawn(kind, run_dir / "layout")
+        stamp = hashlib.sha256((_stamp(gds, kind) + code_digest(SUBBLOCK_CODE)).encode()).hexdigest()
+        if parent_gds is not None:
+            diff = pexcut.differences(Path(parent_gds), kind, gds, kind)
+            if diff:
+                raise OltaError(f"{Path(parent_gds).name}: its {kind} cell is not {kind}'s own layout "
+                                f"(olta.layout.blocks.build): {'; '.join(diff[:3])}")
+        if not extract:
+            return stamp, None
+        full = _run(kind, gds, False).parent / f"{kind}_ext.sp"
+        return stamp, pexmim.compact(full, kind)[0]
+
+
+def _subblocks(gds: Path, block: str, sub_cuts: list) -> list[tuple[Device, list[str], Path]]:
+    """Each sub-block cell cut out -> (its schematic instance, its port labels in the sub-block's
+    pin order, its stitched netlist). One schematic instance per cell of its kind, a port for
+    every pin (pexcut gives at most one), and the cell its block's own layout, else OltaError."""
+    devs = parse(block).devices
+    out = []
+    for sc in sub_cuts:
+        mine = [d for d in devs if d.kind == sc.block]
+        if len(mine) != 1 or sum(c.block == sc.block for c in sub_cuts) != 1:
+            raise OltaError(f"{block}: {sum(c.block == sc.block for c in sub_cuts)} {sc.block} cells in the "
+                            f"layout, {len(mine)} in the schematic: cannot tell them apart")
+        pins, labels = parse(sc.block).pins, {p.pin: p.label for p in sc.ports}
+        if sorted(labels) != sorted(pins):
+            raise OltaError(f"{block}: {sc.block} cell pins {sorted(labels)}, its schematic's {sorted(pins)}")
+        out.append((mine[0], [labels[p] for p in pins], subblock(sc.block, gds)[1]))
+    return out
+
+
+def check_subblock_ports(kn: KpexNetlist, block: str, subs: list) -> None:
+    """Every sub-block port lands on the net its schematic instance puts that pin on."""
+    labels = [lab for _, ports, _ in subs for lab in ports]
+    nets = port_nets(kn, block, labels, {d.name for d, _, _ in subs})
+    for dev, ports, _ in subs:
+        for lab, want in zip(ports, dev.nodes):
+            if nets[lab] != want:
+                raise OltaError(f"{block}: X{dev.name}'s port {lab} lands on net {nets[lab]}, "
+                                f"the schematic's is {want}")
 
 
 def reduce_stage(full: Path) -> tuple[Path, dict]:
@@ -326,7 +429,7 @@ def gds_digest(gds: Path) -> str:
 EXTRACTION_CODE = ("pex.py", "pexcut.py", "pexnet.py", "kpex_run.py")
 
 
-def code_digest(files=EXTRACTION_CODE + ("pexreduce.py",)) -> str:
+def code_digest(files=EXTRACTION_CODE + SUBBLOCK_CODE) -> str:
     """sha256 of the code that turns a layout into a bench netlist (and the kpex version)."""
     h = hashlib.sha256(KPEX_PKG.encode())
     for f in files:
@@ -334,20 +437,42 @@ def code_digest(files=EXTRACTION_CODE + ("pexreduce.py",)) -> str:
     return h.hexdigest()
 
 
+def cut_subblocks(gds: Path, block: str) -> list[str]:
+    """The block's sub-blocks (schematic instances of another block) drawn as child cells of
+    their own in `gds`, by cell name: what the extraction cuts out."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(block)
+    if top is None:
+        raise OltaError(f"{gds}: no cell '{block}'")
+    children = {ly.cell(i.cell_index).name for i in top.each_inst()}
+    return sorted({d.kind for d in parse(block).devices if d.kind in BLOCK_NAMES and d.kind in children})
+
+
 def _stamp(gds: Path, block: str) -> str:
-    """What an extraction is reused for: the GDS, the extraction code, and the block's schematic
-    (the conversion assigns the extracted fingers to its devices)."""
+    """What an extraction is reused for: the GDS, the extraction code, the block's schematic
+    (the conversion assigns the extracted fingers to its devices) and each cut sub-block's
+    stamp (subblock: its layout, its own stamp, the merge and reduction code)."""
     from ..netlist import render
-    return hashlib.sha256((gds_digest(gds) + code_digest(EXTRACTION_CODE) + render(block)).encode()).hexdigest()
+    parts = [gds_digest(gds), code_digest(EXTRACTION_CODE), render(block)]
+    parts += [f"{kind}:{subblock(kind, extract=False)[0]}" for kind in cut_subblocks(gds, block)]
+    return hashlib.sha256("".join(parts).encode()).hexdigest()
 
 
 def run(block: str, gds: Path | None = None, force: bool = False) -> Path:
     """Extract the block's layout drawn now (olta.layout.blocks.current: build/layout/<block>.gds,
     never a file left there by an earlier run), or `gds`, into build/pex/<gds stem>/;
-    reused while the GDS (by gds_digest) and this code are unchanged. Returns the reduced
-    netlist (the full one lies beside it)."""
-    from ..layout.blocks import current
-    gds = Path(gds) if gds else current(block)
+    reused while the GDS (by gds_digest), its cut sub-blocks (_stamp) and this code are
+    unchanged. One run per folder at a time (_lock). Returns the reduced netlist (the full one
+    lies beside it)."""
+    gds = Path(gds) if gds else _drawn(block)
+    with _lock(BUILD / "pex" / gds.stem):
+        return _run(block, gds, force)
+
+
+def _run(block: str, gds: Path, force: bool) -> Path:
+    """run() with its folder's lock held."""
     run_dir = BUILD / "pex" / gds.stem
     stamp_file, stamp = run_dir / "stamp.json", _stamp(gds, block)
     full = run_dir / f"{block}_ext.sp"
@@ -357,7 +482,8 @@ def run(block: str, gds: Path | None = None, force: bool = False) -> Path:
     ex = extract(gds, block, run_dir)
     stamp_file.write_text(json.dumps({"stamp": stamp, "gds": str(gds), "raw": str(ex.raw), "full": str(ex.full),
                                       "reduced": str(ex.reduced), "seconds": ex.seconds, "stats": ex.stats,
-                                      "inductors": [_ind_info(i) for i in ex.inductors]}, indent=1))
+                                      "inductors": [_ind_info(i) for i in ex.inductors],
+                                      "subblocks": ex.subblocks}, indent=1))
     return ex.netlist
 
 
@@ -379,8 +505,9 @@ def info(name: str) -> dict:
 
 def netlist_for(block: str) -> str:
     """Extracted netlist of a block for the benches: .subckt <block> <schematic pins>.
-    The LNA layouts are flat but for their spirals (cells of their own, which the cut flattens),
-    so their bias mirror is extracted inside them."""
+    The LNA layouts are flat but for their spirals (cells of their own, which the cut flattens)
+    and their bank (a cell of its own, cut out and stitched back: module docstring), so their
+    bias mirror is extracted inside them."""
     return run(block).read_text()
 
 

@@ -173,12 +173,16 @@ class SchMos:
         return ".".join("x" + p.lower() for p in self.path)
 
 
-def schematic_mos(block: str, path: tuple = (), netmap: dict | None = None) -> list[SchMos]:
+def schematic_mos(block: str, path: tuple = (), netmap: dict | None = None, cut=()) -> list[SchMos]:
+    """Every MOS of the block, sub-blocks included, but those of the sub-block instances named
+    in `cut` (cut out of the layout and extracted on their own: olta.verify.pexcut)."""
     sub = parse(block)
     netmap = netmap or {p: p for p in sub.pins}
     nm = lambda n: netmap.get(n, "/".join(path + (n,)))
     out = []
     for d in sub.devices:
+        if d.name in cut:
+            continue
         nodes = [nm(n) for n in d.nodes]
         if d.kind in MOS:
             ng, m = int(d.params.get("ng", 1)), int(d.params.get("m", 1))
@@ -368,16 +372,20 @@ def _namer(kn: KpexNetlist, collapse: dict[str, str], bind: dict[str, str]):
     return name
 
 
-def convert(kn: KpexNetlist, block: str, inductors: list[tuple]) -> str:
+def convert(kn: KpexNetlist, block: str, inductors: list[tuple], inlined: list[tuple] = ()) -> str:
     """Bench subckt: schematic pins in schematic order; inductors as
-    (instance, (la, lb, sub) nodes, (model name, model subckt))."""
+    (instance, (la, lb, sub) nodes, (model name, model subckt)); cut sub-blocks as
+    (schematic instance, port nodes in the sub-block's pin order, its own extracted netlist
+    text), inlined (inline_subckt). The finger assignment leaves the cut sub-blocks' MOS out
+    of the schematic side: the rest holds none of them."""
     pins = parse(block).pins
     missing = [p for p in pins if p not in kn.pins]
     if kn.name != block or missing:
         raise OltaError(f"kpex netlist {kn.name}: schematic pins {missing} not among its pins {kn.pins}")
     check_names(kn)
     fingers = sorted((e for e in kn.elements if e.kind in MOS), key=_place)
-    merged, collapse, left, bind = merge_fingers(fingers, schematic_mos(block), pins)
+    cut = {d.name for d, _, _ in inlined}
+    merged, collapse, left, bind = merge_fingers(fingers, schematic_mos(block, cut=cut), pins)
     node = _namer(kn, collapse, bind)
     lines = [f"* {block}: extracted by klayout-pex (2.5D, RC), converted by olta.verify.pexnet",
              f"* MOS fingers merged into {len(merged)} drawn instances",
@@ -401,9 +409,54 @@ def convert(kn: KpexNetlist, block: str, inductors: list[tuple]) -> str:
             dropped[e.kind] += 1
     others = sorted([e for e in kn.elements if e.kind not in MOS + ("C", "R")] + left, key=named)
     lines += [_dev_line(e, f"Xd{i}", node) for i, e in enumerate(others)]
+    taken = {t for ln in lines[lines.index(f".subckt {block} {' '.join(pins)}"):] for t in ln.split()}
+    for dev, ports, text in inlined:
+        lines += inline_subckt(text, dev, [node(p) for p in ports], taken)
     lines.append(f".ends {block}")
     lines.insert(3, f"* dropped inside merged terminals: {dropped['R']} R, {dropped['C']} C")
     return "\n".join(lines) + "\n"
+
+
+def inline_subckt(text: str, dev, ports: list[str], taken: set[str] = frozenset()) -> list[str]:
+    """A sub-block's own extracted netlist (its last .subckt) written into the block's subckt
+    as schematic instance `dev` (olta.netlist.Device) on `ports` (nodes, in the sub-block's pin
+    order): device X<k> becomes X<dev>.x<k> (ngspice's flattened name xdut.x<dev>.x<k> is the
+    schematic's, which olta.benches.op probes), R/C <k> becomes R<dev>_<k>, internal node n
+    becomes <dev>_n (lower case). A first comment line names the instance as a subckt line
+    would. An internal node name in `taken` (the block's own nodes) fails."""
+    lines = [ln.strip() for ln in text.splitlines()]
+    starts = [i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt")]
+    if not starts:
+        raise OltaError(f"{dev.name}: no .subckt in its extracted netlist")
+    head = lines[starts[-1]].split()
+    sub, pins = head[1], head[2:]
+    if len(pins) != len(ports):
+        raise OltaError(f"X{dev.name}: {len(ports)} ports for {sub}'s {len(pins)} pins")
+    pre = dev.name.lower()
+    nodes = dict(zip(pins, ports))
+    rename = lambda n: nodes.get(n) or f"{pre}_{n}"
+    out = [f"* X{dev.name} {' '.join(ports)} {sub}_ext: {sub}'s own extraction inlined "
+           f"(devices X{dev.name}.<name>, nodes {pre}_<node>)"]
+    for ln in lines[starts[-1] + 1:]:
+        if ln.lower().startswith(".ends"):
+            break
+        if not ln or ln.startswith("*"):
+            continue
+        tok = ln.split()
+        if tok[0][0] in "RrCc" and len(tok) == 4:
+            out.append(f"{tok[0][0].upper()}{pre}_{tok[0][1:]} {rename(tok[1])} {rename(tok[2])} {tok[3]}")
+        elif tok[0][0] in "Xx":
+            pos = [t for t in tok[1:] if "=" not in t]
+            kv = [t for t in tok[1:] if "=" in t]
+            out.append(" ".join([f"X{dev.name}.{tok[0].lower()}", *map(rename, pos[:-1]), pos[-1], *kv]))
+        else:
+            raise OltaError(f"{sub}: unexpected line in its extracted netlist: {ln}")
+    else:
+        raise OltaError(f"{sub}: its extracted netlist has no .ends (truncated)")
+    inner = {t for ln in out[1:] for t in ln.split()[1:] if t.startswith(pre + "_")}
+    if clash := sorted(inner & set(taken)):
+        raise OltaError(f"X{dev.name}: inlined node names {clash[:3]} are nodes of the block itself")
+    return out
 
 
 # ---------------------------------------------------------------- checks on the result

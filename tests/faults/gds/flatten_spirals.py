@@ -11,15 +11,25 @@ import sys
 import klayout.db as kdb
 
 
+IND = (27, 0)                      # the kit's inductor marker: what makes a child cell a spiral
+
+
 def main(src: str, out: str, top: str) -> None:
     ly = kdb.Layout()
     ly.read(src)
     cell = ly.cell(top)
     if cell is None:
         sys.exit(f"no cell {top} in {src}")
-    if not cell.child_cells():     # nothing to flatten: the test must not pass on an unchanged layout
-        sys.exit(f"{top} has no child cells")
-    cell.flatten(-1, True)          # all levels, child cells that are left unused are deleted
+    ind = ly.find_layer(*IND)
+    spirals = [i for i in cell.each_inst() if ind is not None and not ly.cell(i.cell_index).shapes(ind).is_empty()]
+    if not spirals:                # nothing to flatten: the test must not pass on an unchanged layout
+        sys.exit(f"{top} has no spiral cells")
+    cells = {i.cell_index for i in spirals}
+    for inst in spirals:           # the spirals only: other child cells (the tank bank) stay cells
+        inst.flatten()
+    for ci in cells:               # spiral cells left unused are deleted
+        if ly.cell(ci).parent_cells() == 0:
+            ly.delete_cell(ci)
     ly.write(out)
 
 
