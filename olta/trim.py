@@ -97,12 +97,15 @@ def choose(codes, f0_GHz, target_GHz: float, window_MHz: float) -> dict:
                 "trim_reason": f"no code's gain peak inside the sweep ({len(codes)} codes swept)"}
     i = int(np.argmin(np.where(ok, np.abs(f0 - target_GHz), np.inf)))
     off_MHz = (f0[i] - target_GHz) * 1e3
-    met = abs(off_MHz) <= window_MHz
+    met = abs(off_MHz) <= window_MHz + FLOAT_MHZ
     reason = "" if met else (f"no code within {window_MHz} MHz of {target_GHz} GHz: nearest is code {codes[i]} "
                              f"at {f0[i]:.5f} GHz ({off_MHz:+.1f} MHz)")
     return {"trim_code": int(codes[i]), "trim_f0_GHz": float(f0[i]), "trim_ok": float(met),
             "trim_offset_MHz": float(off_MHz), "trim_spare_lo": int(codes[i]),
             "trim_spare_hi": int(n_codes - 1 - codes[i]), "trim_reason": reason}
+
+
+FLOAT_MHZ = 1e-9     # GHz-to-MHz rounding: an f0 on the window's edge is inside it (limits are inclusive)
 
 
 def all_codes(block: str) -> list[int]:
