@@ -7,7 +7,7 @@ block and Lg, the bond wire Ls, the pad model, the 100 fF next-stage load.
 """
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -98,6 +98,37 @@ def _spiral_scaled(s: Setup, dut: str) -> str:
     if cond is None:
         raise OltaError(f"{s.block}: a spiral-error die needs a trim condition naming the tank spiral")
     return trim.scale_spiral(dut, s.block, cond["spiral"], s.corner.spiral_scale)
+
+
+def with_ideal_bank(dut: str, bank: str, c_F: float, r_ohm: float = 0.0) -> str:
+    """A copy of the LNA's netlist text with its bank instance (the X line calling `bank`)
+    swapped for a plain C from its out to its vss node (r_ohm > 0: in series with that R): the
+    comparison bench of bank_cost. Never in a block: a copy for one bench."""
+    pat = re.compile(rf"^X\S+ (\S+) (\S+) .*\b{bank}(_ext)?\s*$", re.M)
+    if len(pat.findall(dut)) != 1:
+        raise OltaError(f"expected one instance of {bank} in the netlist, found {len(pat.findall(dut))}")
+    def swap(m):
+        if r_ohm > 0:
+            return f"Cbank {m.group(1)} nbank {c_F!r}\nRbank nbank {m.group(2)} {r_ohm!r}"
+        return f"Cbank {m.group(1)} {m.group(2)} {c_F!r}"
+    return pat.sub(swap, dut)
+
+
+def bank_cost(s: Setup, code: int) -> dict:
+    """What the bank costs the LNA at its trimmed code (this corner): gain and NF with the bank
+    against a lossless C equal to the bank's own C at that code (its own bench, this corner).
+    dgain_dB < 0 and dNF_dB > 0 are the bank's losses (its switches' Ron)."""
+    from .sizing_bank import bank_of
+    bank = bank_of(s.block)
+    bank_s = Setup(bank, s.corner, tag=f"{s.tag}cost" if s.tag else "cost")
+    kb = globals()["bank"](bank_s)
+    c_F = kb["curves"]["C_fF"][code] * 1e-15
+    dut = s.dut_netlist or netlist.render(s.block, overrides=s.overrides)
+    real = gain_noise(replace(s, code=code))
+    ideal = gain_noise(replace(s, code=code, dut_netlist=with_ideal_bank(dut, bank, c_F), tag=f"{s.tag}ideal"))
+    return {"code": code, "C_fF": c_F * 1e15, "Q": kb["curves"]["Q"][code],
+            "dgain_dB": real["gain_min_dB"] - ideal["gain_min_dB"], "dNF_dB": real["NF_max_dB"] - ideal["NF_max_dB"],
+            "f0_shift_MHz": (real["f_peak_GHz"] - ideal["f_peak_GHz"]) * 1e3}
 
 
 def _control_head(s: Setup) -> list[str]:

@@ -121,6 +121,24 @@ def cmd_mc(a):
         _timed("mc", flow.run_mc, a.blocks, a.runs, a.jobs, a.seed, stat=True)
 
 
+def cmd_trim(a):
+    """Each trimmed block's code per die (olta.trim) on each view asked for: printed, and written
+    to build/results/trim/<block>_<view>.json. Exit 1 when a die finds no code in its window."""
+    import json
+    from . import flow, trim
+    rc = 0
+    for b in [b for b in a.blocks if trim.condition(b) is not None]:
+        for view in a.view:
+            dut = flow.extracted_netlist(b) if view == "extracted" else None
+            rows = _timed(f"trim {b} {view}", trim.table, b, view, a.jobs, dut)
+            print(trim.table_text(b, view, rows), flush=True)
+            out = BUILD / "results" / "trim" / f"{b}_{view}.json"
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(json.dumps(rows, indent=1))
+            rc |= int(not all(r["trim_ok"] for r in rows))
+    return rc
+
+
 def cmd_check(a, required=()):
     """Every result on disk against the datasheet, then against the one list of figures not
     yet met (unmet.yaml): exit 0 when every failing row is listed, 1 on a failing row the list
@@ -458,6 +476,9 @@ def parser():
     s.add_argument("--runs", type=int, default=20)
     s.add_argument("--seed", type=int, default=SEED0)
     s.add_argument("--stat", action="store_true", help="also process variation (mos_tt_stat)")
+    s = add("trim", cmd_trim)
+    s.add_argument("--view", nargs="+", default=["schematic"], choices=["schematic", "extracted"],
+                   help="extracted: the trim on the extracted netlist of the layout drawn now")
     s = add("check", cmd_check)
     s.add_argument("--require", nargs="*", default=[],
                    help="views that must have results (e.g. extracted extracted-mmmc)")

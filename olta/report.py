@@ -4,6 +4,7 @@ import math
 
 from . import BUILD, ROOT, OltaError, flow, frontier, plots, rank, run_record, spec
 from . import benches as B
+from . import trim
 from .netlist import BLOCK_NAMES, block_dir
 from .pdk import CI_CORNERS
 
@@ -348,6 +349,7 @@ def datasheet(block: str) -> str:
     out += _iip3_table(res)
     out += _use_table(res)
     out += _bank_table(res)
+    out += _trim_table(block, res)
     for view in ("schematic", "extracted"):
         fig = res.get((view, TT_NAME))
         if fig and "op" in fig:
@@ -444,6 +446,48 @@ def _bank_table(res: dict) -> list[str]:
     curves = [res[k]["curves"] for k in cols]
     for k in range(len(curves[0]["C_fF"])):
         out.append(f"| {k} | " + " | ".join(f"{cv['C_fF'][k]:.2f} (Q {cv['Q'][k]:.0f})" for cv in curves) + " |")
+    return out + [""]
+
+
+def trim_dies(res: dict, view: str) -> dict[str, dict]:
+    """{die: trim figures} of one corner view: a die is a process (its corners share the code
+    chosen at the trim corner), so each die appears once, named by its first corner's process."""
+    out = {}
+    for c, v in sorted(_by_corner(res, view).items()):
+        if "trim_code" in v:
+            die = c.split("_", 1)[0] + ("_" + c.split("V_", 1)[1] if "pct" in c else "")
+            out.setdefault(die, v)
+    return out
+
+
+def _trim_table(block: str, res: dict) -> list[str]:
+    """The code table: each die's code, its f0 at the trim corner and the codes to spare, per
+    view; the Monte Carlo code histogram, yield and worst f0 sample; the bank's cost at tt."""
+    cond = trim.condition(block)
+    if cond is None:
+        return []
+    out = ["## Tank trim: the code per die", "", f"Rule (conditions.trim): {' '.join(cond['rule'].split())}. "
+           "A process corner's nine temperature/supply corners share its die's code; the spiral dies are tt "
+           f"with the tank spiral's L at -/+{100 * cond['spiral_error']:g} % of its model.", "",
+           "| view | die | code | f0 at trim (GHz) | offset (MHz) | codes spare below / above | trim met |",
+           "|---|---|---|---|---|---|---|"]
+    for view in ("schematic", "extracted"):
+        for die, v in trim_dies(res, view).items():
+            out.append(f"| {view} | {die} | {v['trim_code']} | {v['trim_f0_GHz']:.4f} | {v['trim_offset_MHz']:+.1f} | "
+                       f"{v['trim_spare_lo']} / {v['trim_spare_hi']} | {'yes' if v['trim_ok'] else 'NO: ' + v['trim_reason']} |")
+    mcs = [(v, c, f) for (v, c), f in sorted(res.items()) if spec.is_mc(v) and "trim_code_hist" in f]
+    if mcs:
+        out += ["", "| Monte Carlo | runs | yield | worst f0 sample (GHz) | least codes spare below / above | code histogram |",
+                "|---|---|---|---|---|---|"]
+        for v, c, f in mcs:
+            hist = ", ".join(f"{k}: {n}" for k, n in f["trim_code_hist"].items())
+            out.append(f"| {v} {c} | {f['runs']} | {f['yield']:.3f} | {f['f0_worst_GHz']:.4f} (sample "
+                       f"{f['f0_worst_sample']}) | {f['trim_spare_lo_min']} / {f['trim_spare_hi_min']} | {hist} |")
+    cost = res.get(("schematic", TT_NAME), {}).get("bank_cost")
+    if cost:
+        out += ["", f"The bank's cost at tt (schematic, code {cost['code']}, olta.benches.bank_cost): against a "
+                f"lossless C of the bank's own {cost['C_fF']:.1f} fF (Q {cost['Q']:.0f}) at that code, gain "
+                f"{cost['dgain_dB']:+.2f} dB, NF {cost['dNF_dB']:+.3f} dB, f0 {cost['f0_shift_MHz']:+.1f} MHz."]
     return out + [""]
 
 

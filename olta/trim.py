@@ -154,3 +154,30 @@ def code_for(s: B.Setup) -> int:
 def figures(s: B.Setup) -> dict:
     """The trim figures a result of the die carries (the f0 per code left out)."""
     return {k: v for k, v in trim(s).items() if k != "trim_f0_by_code_GHz"}
+
+
+def dies(block: str) -> list[Corner]:
+    """The corner views' dies of a trimmed block: each MOS corner (with its passive corner) and
+    the spiral-error dies, at the trim's temperature and supply."""
+    from .pdk import MOS_CORNERS
+    cond = condition(block)
+    return [die_corner(Corner(m), cond) for m in MOS_CORNERS] + spiral_dies(cond)
+
+
+def table(block: str, view: str, jobs: int, dut: str | None = None) -> list[dict]:
+    """Every die's trim of one view (dut: the extracted netlist), side by side: [{die, figures}]."""
+    from .spice import parallel
+    from .flow import sim_tag
+    ds = dies(block)
+    res = parallel(lambda c: trim(B.Setup(block, c, dut_netlist=dut, tag=sim_tag(view, dut))), ds, jobs,
+                   f"trim {block} {view}")
+    return [{"die": c.name} | {k: v for k, v in r.items() if k != "trim_f0_by_code_GHz"} for c, r in zip(ds, res)]
+
+
+def table_text(block: str, view: str, rows: list[dict]) -> str:
+    lines = [f"{block} {view}: die, code, f0 at trim (GHz), offset (MHz), spare below/above, met"]
+    for r in rows:
+        met = "yes" if r["trim_ok"] else f"NO: {r['trim_reason']}"
+        lines.append(f"  {r['die']:<22} {r['trim_code']:>3}  {r['trim_f0_GHz']:.4f}  {r.get('trim_offset_MHz', float('nan')):+6.1f}"
+                     f"  {r.get('trim_spare_lo', '-')}/{r.get('trim_spare_hi', '-')}  {met}")
+    return "\n".join(lines)
