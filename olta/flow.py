@@ -46,12 +46,13 @@ KLU = ".option klu\n"
 
 
 def measure(block: str, corner: Corner, short: bool = True, dut: str | None = None,
-            overrides: dict | None = None, tag: str = "", klu: bool = False) -> dict:
+            overrides: dict | None = None, tag: str = "", klu: bool = False, code: int | None = None) -> dict:
     """Every bench of a block at one corner -> flat figures (+ curves, op table). A bench whose
     run did not converge leaves its figures out (the checker reports each as 'not measured')
     and its reason, one line, under fig["not_measured"][bench]; the other benches' figures
-    are kept. klu: the two-tone transients under KLU (the full extracted netlist only)."""
-    s = B.Setup(block, corner, overrides=overrides, dut_netlist=dut, short=short, tag=tag)
+    are kept. klu: the two-tone transients under KLU (the full extracted netlist only). code: the
+    bank code to measure at (None: the die's own, trimmed first, olta.trim)."""
+    s = B.Setup(block, corner, overrides=overrides, dut_netlist=dut, short=short, tag=tag, code=code)
     missing: dict[str, str] = {}
     kind = bench_kind(block)
     fig = (_mirror_figures(s, missing) if kind == "mirror" else _bank_figures(s, missing) if kind == "bank"
@@ -76,9 +77,11 @@ FOM_KEYS = ("IIP3_dBm", "NF_f0_dB", "f_peak_GHz", "P_mW")     # besides the gain
 def _trim_first(s: B.Setup, missing: dict) -> tuple[B.Setup, dict]:
     """The die's trim (olta.trim) before its benches, for a block with a trim condition: the
     Setup at the die's code and the trim figures every result carries. A Setup naming its own
-    code keeps it (the trim's figures are then those of the die, for the record)."""
+    code keeps it and runs no trim."""
     if trim.condition(s.block) is None:
         return s, {}
+    if s.code is not None:
+        return s, {"code": s.code}
     t = _bench("trim", lambda: trim.figures(s), missing) or {}
     if s.code is None and np.isfinite(t.get("trim_code", np.nan)):
         s = replace(s, code=int(t["trim_code"]))
@@ -484,12 +487,18 @@ def reduction_check(blocks, jobs: int, schematic: bool = False) -> dict:
             for v in ("full", "reduced") for b in blocks}
     nets |= {(b, "schematic"): None for b in blocks if schematic}
 
+    # one die, one code: the trim runs once, on the reduced netlist, and every set is measured
+    # at its code (the full netlist's own trim would be a sweep of every code on 10x the elements)
+    codes = {b: trim.code_for(B.Setup(b, TT, dut_netlist=nets[(b, "reduced")],
+                                      tag=f"reduced_{sim_tag('extracted', nets[(b, 'reduced')])}"))
+             if trim.condition(b) else None for b in blocks}
+
     def one(key):
         b, v = key
         t0 = time.time()
         dut = nets[key]
         fig = measure(b, TT, dut=dut, tag=f"{v}_{sim_tag('extracted', dut)}" if dut else "cost_schematic",
-                      klu=v == "full")
+                      klu=v == "full", code=codes[b])
         return fig, time.time() - t0
     res = dict(zip(nets, parallel(one, list(nets), jobs, "reduced vs full extracted at tt")))
     out = {}

@@ -517,10 +517,13 @@ def tolerance(unit: str, full: float) -> float:
 
 
 def compared(block: str, *figs: dict) -> list[tuple[str, str]]:
-    """(figure key, unit) of every datasheet row held at a corner, plus each FOM that either
+    """(figure key, unit) of every datasheet row held at a corner (the trim's aside), plus each FOM that either
     of `figs` holds (a FOM on one side only then fails as not measured on the other)."""
     from .. import spec
-    rows = [r for r in spec.load(block)["parameters"] if spec.applies(r, "extracted")]
+    # the trim's rows are the die's: reduction_check trims once, on the reduced netlist, and
+    # measures both netlists at that code (their benches are what is compared)
+    rows = [r for r in spec.load(block)["parameters"] if spec.applies(r, "extracted")
+            and not r["measure"].startswith("trim_")]
     out = list(dict.fromkeys((r["measure"], r.get("unit") or "") for r in rows))
     return out + [(k, "FOM") for k in FOM_KEYS if any(k in f for f in figs)]
 
