@@ -186,3 +186,29 @@ def test_planted_trim_target_outside_the_band_fails_f0(block, fault, finding, ar
         fig = B.gain_noise(B.Setup(block, c, tag=f"fault_{fault}", code=trim.code_for(B.Setup(block, c, tag=f"fault_{fault}"))))
         chk = spec.check_one(block, "schematic", c.name, row, fig)
         assert chk.value is not None and not chk.passed, (c.name, chk)
+
+
+@pytest.mark.parametrize("block", LNAS)
+def test_bank_cost_is_the_banks_own_loss(block):
+    """Independent check of bank_cost: the bank swapped for a series R-C of the same admittance at
+    2.45 GHz (its own bench's C and Q at the code) costs the same gain and NF against the lossless
+    C, within 0.05 dB and 0.01 dB: the cost is the bank's loss, with its sign (gain down, NF up)."""
+    import math as m
+    from olta import netlist
+    from olta.sizing_bank import bank_of
+    s = B.Setup(block, tag="costcheck")
+    code = trim.code_for(s)
+    cost = B.bank_cost(s, code)
+    assert cost["dgain_dB"] < 0 < cost["dNF_dB"]
+    w = 2 * m.pi * B.BANK_FREQ
+    y = w * cost["C_fF"] * 1e-15 * (1 / cost["Q"] + 1j)
+    z = 1 / y
+    c_s, r_s = -1 / (w * z.imag), z.real
+    text = netlist.render(block)
+    ideal = B.gain_noise(B.Setup(block, tag="costideal", code=code,
+                                 dut_netlist=B.with_ideal_bank(text, bank_of(block), cost["C_fF"] * 1e-15)))
+    rc = B.gain_noise(B.Setup(block, tag="costrc", code=code, dut_netlist=B.with_ideal_bank(text, bank_of(block), c_s, r_s)))
+    assert rc["gain_min_dB"] - ideal["gain_min_dB"] == pytest.approx(cost["dgain_dB"], abs=0.05)
+    assert rc["NF_max_dB"] - ideal["NF_max_dB"] == pytest.approx(cost["dNF_dB"], abs=0.01)
+    with pytest.raises(OltaError, match="one instance"):
+        B.with_ideal_bank(text.replace("tank_bank", "nobank"), bank_of(block), 1e-12)
