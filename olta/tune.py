@@ -16,19 +16,15 @@ from .pdk import CI_CORNERS, Corner
 from .spice import parallel
 from .verify.pexnet import resize
 
-KNOBS = {"cs_ld": ("LG_OFF", "CEX_W", "CD_W"),
-         "cr_lm": ("LG_OFF", "CSH_W", "RF_L", "CO_W")}
+# the tank C (CD, CO) is no knob: f0 is the trim's, every die at its own code (olta.trim), and the
+# fixed tank C is the hand value that centres the bank's codes (olta.params._bank_centre)
+KNOBS = {"cs_ld": ("LG_OFF", "CEX_W"),
+         "cr_lm": ("LG_OFF", "CSH_W", "RF_L")}
 TARGETS = {"S11_max_dB": -14.0, "gain_min_dB": 18.0, "NF_max_dB": 3.3, "S12_max_dB": -33.0}
 # CR-LM: Rf sets both the input match (R_high = Rf/(1+A), hence the L-match Q and its
 # bandwidth) and the reverse path out->Rf->gp->Cc->rfin, so S11 and S12 trade against each
 # other; the targets ask 3 dB (S11) and 2.5 dB (S12) beyond the limits instead of 4 and 3 dB
 BLOCK_TARGETS = {"cr_lm": TARGETS | {"S11_max_dB": -13.0, "S12_max_dB": -32.5, "NF_max_dB": 3.5}}
-F_CENTRE_GHZ = 2.442
-F_HALF_WINDOW_GHZ = 0.10
-# CR-LM (source-degenerated, issue 12): its f0 spreads ~170 MHz over the corners (MIM +/-10 %) and
-# its layout moves it ~-60 MHz, so the union of both views fills the datasheet's 2.33-2.57 GHz:
-# centred in that window with 10 MHz kept clear of each edge
-BLOCK_F_WINDOW = {"cr_lm": (2.45, 0.11)}
 # the 2-port sp run only where S12 is near its limit: CR-LM (Rf and the cascodes' Cgd);
 # CS-LD's S12 sits ~7 dB inside it at every corner and view (-37 dB vs -30 dB)
 SP_IN_TUNE = {"cr_lm"}
@@ -57,11 +53,6 @@ def cost_of(r: dict, block: str = "cs_ld") -> float:
     c += 4 * max(0, r["NF_max_dB"] - T["NF_max_dB"]) ** 2
     if "S12_max_dB" in r:
         c += max(0, r["S12_max_dB"] - T["S12_max_dB"]) ** 2
-    f_c, f_half = BLOCK_F_WINDOW.get(block, (F_CENTRE_GHZ, F_HALF_WINDOW_GHZ))
-    c += 100 * (r["f_peak_GHz"] - f_c) ** 2
-    # the datasheet's f0 window (2.33-2.57 GHz) with 20 MHz kept clear: the centring term
-    # alone lets one corner of one view sit on the edge while the others are centred
-    c += 1e4 * max(0, abs(r["f_peak_GHz"] - f_c) - f_half) ** 2
     c += 0.01 * max(0, r["gain_peak_dB"] - 24) ** 2     # no gain beyond need: linearity
     return c
 
