@@ -101,6 +101,12 @@ SPEC_FAULTS = {   # mutation of cs_ld's datasheet -> words the one-line error mu
     "pin without direction": (lambda d: d["pins"][2].pop("direction"), "pins[2]: missing key 'direction'"),
     "pin of unknown type": (lambda d: d["pins"][3].update(type="supply"), "pins[3]: type 'supply' unknown"),
     "pin of unknown direction": (lambda d: d["pins"][0].update(direction="in"), "pins[0]: direction 'in' unknown"),
+    "trim without its target": (lambda d: d["conditions"]["trim"].pop("target_GHz"), "conditions.trim: missing key 'target_GHz'"),
+    "trim code pins out of order": (lambda d: d["conditions"]["trim"].update(code_pins=["b1", "b0"]), "conditions.trim.code_pins"),
+    "trim window not positive": (lambda d: d["conditions"]["trim"].update(window_MHz=0), "window_MHz, vdd_V and spiral_error must be positive"),
+    "trim target outside its sweep": (lambda d: d["conditions"]["trim"].update(target_GHz=2.8), "conditions.trim.sweep_GHz"),
+    "trim window as text": (lambda d: d["conditions"]["trim"].update(window_MHz="12.75"), "conditions.trim.window_MHz: expected a number"),
+    "trim sweep of two points": (lambda d: d["conditions"]["trim"].update(sweep_points=2), "conditions.trim.sweep_points"),
 }
 
 

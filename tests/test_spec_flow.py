@@ -164,3 +164,20 @@ def test_bank_deck_runs_every_code_at_the_datasheets_frequency(block, monkeypatc
     for code in range(2 ** len(bits)):
         got = {b: num(v) for b, v in alters[code * len(bits):(code + 1) * len(bits)]}
         assert got == {b: (TT.vdd if code >> i & 1 else 0.0) for i, b in enumerate(bits)}, code
+
+
+@pytest.mark.parametrize("block", LNAS)
+def test_trim_condition_is_the_banks_design(block):
+    """The trim's target, window, spiral and its error in the LNA's datasheet are the bank's
+    design inputs (blocks/tank_bank_<lna>/design.yaml): the target the bank is sized around, half
+    the largest f0 step it is sized for, the tank spiral and the model's L error; the code pins
+    are the LNA's own, those its bank instance is driven by."""
+    from olta import sizing_bank
+    from olta import trim as T
+    cond = T.condition(block)
+    d = sizing_bank.design(sizing_bank.bank_of(block))
+    assert cond["target_GHz"] == d["f_target_GHz"]
+    assert cond["window_MHz"] == pytest.approx(sizing_bank.need(d)["f_step_max"] / 2 / 1e6, abs=1e-9)
+    assert cond["spiral"] == d["inductor"] and cond["spiral_error"] == d["L_error"]
+    assert cond["code_pins"] == benches.code_bits(block) == benches.bank_bits(sizing_bank.bank_of(block))
+    assert spec.load(block)["conditions"]["band_GHz"] == d["band_GHz"]

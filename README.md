@@ -122,7 +122,8 @@ inputs, in both orders, where the gate judges a worst value.
 | ring, centroid, dummy check | yes (rings cut by one grid step, centroid), dummy at each row end | yes: a missing, random, truncated or empty GDS (`test_cannot_run.py`) | yes | n.a. |
 | tools (`.ci/check-tools`) | yes (versions on each side) | yes | yes | n.a. |
 | tank bank rows (`benches.bank_figures`, `tests/test_bank.py`) | yes: one code (one step, or one code's Q) one resolution step past monotonic, LSB_max, DNL or Q_min fails, on its limit passes; the range and LSB limits held to `sizing_bank.need` | yes: no C, one code, C and Q of different lengths, a table, a value not finite | yes: one code of 64 | yes: the worst step, DNL and Q forwards and backwards; the MC's worst die first, middle, last |
-| each figure against an independent simulation | the tank bank only: C per code, Q and the switch nodes' level against an all-codes-at-once deck at ss and ff (`tests/test_bank.py`); the rest not built (issue 29) | | | |
+| tank trim (`trim.choose`, `flow.die_figures`, `tests/test_trim.py`) | yes: f0 on the window's edge passes, 0.01 MHz past it fails, either side | yes: a table a code short, a table of tables, an empty table, no code with f0; six malformed trim conditions refused by the datasheet schema (`test_gates.py`) | yes: a code without f0 (nan) among 64; one Monte Carlo die of four failing gain, NF, its trim or the band on either side, first or last | yes: the nearest code with f0 falling and rising with the code; the worst f0 sample first or middle, at either band edge |
+| each figure against an independent simulation | the tank bank: C per code, Q and the switch nodes' level against an all-codes-at-once deck at ss and ff (`tests/test_bank.py`); the trim's f0 against the gain bench's own deck and sweep at the chosen code, tt/ss/ff, within 1 MHz, and f0 falling with the code; the bank's cost against the bank swapped for a series R-C of its own admittance (`tests/test_trim.py`); the rest not built (issue 29) | | | |
 
 No gate has a time limit: runs are bounded by count (Newton iterations, steps, runs). Issue 28
 builds the missing cases.
