@@ -45,6 +45,21 @@ Every figure below names the run that made it; the generated documents
   most of it) ended with exit 0 in 27.2 min (1630 s: schematic corners 530 s, the layout stages
   beside them 716 s, extracted corners 835 s, MC 113 s), and wrote the committed datasheets and
   report, which name that run. It was not timed on all 8 cores.
+- **f0 in the band at every die: each LNA trims its own tank (issue 39).** Each LNA carries its
+  bank (`Xbank out vss b0..b5`, code pins after iref in the `.subckt` line and the datasheet
+  pins; the fixed tank C lowered by the bank's hand C at its centre code); the trim is data
+  (`conditions.trim`, [design notes](#design-notes)) and every result carries the code it was
+  measured at. Schematic, `olta corners --full --blocks cs_ld cr_lm` then `olta mc --runs 200
+  --stat` at `0e886de` (a worktree, `OLTA_RESULTS` apart, 3 cores; then `olta check`): every
+  row of both LNAs passes at all 45 corners and both spiral-error dies, and in both 200-run MCs
+  (yield 1.0 in each). f0 is at least 33.6 MHz (CS-LD, fs/85 C/1.32 V) and 34.8 MHz (CR-LM,
+  ss/85 C/1.32 V) inside the band edges; codes chosen 34-47 (CS-LD) and 38-56 (CR-LM) over the
+  process corners and spiral dies, 35-47 and 39-55 over the 200 process-MC dies (worst f0
+  sample 2.4473 GHz, sample 160, and 2.4368 GHz, sample 17); the fewest codes left at an end:
+  16 (CS-LD, process MC) and 7 (CR-LM, ff). Thinnest other margins: NF 0.56 dB (CS-LD,
+  ss/85 C/1.08 V), NF 0.43 dB and S11 1.31 dB (CR-LM). The bank's cost at tt against a lossless
+  C of its own value at the chosen code (`benches.bank_cost`, the same run): CS-LD -0.50 dB
+  gain, +0.035 dB NF (code 40); CR-LM -0.37 dB, +0.021 dB (code 46).
 - **Tank banks (issue 38), one per LNA.** Schematic: every row of both banks' datasheets passes
   at all 45 corners and under the 200-run mismatch and process MC (`olta corners --full`, `olta
   mc --runs 200` with and without `--stat`, `olta check --blocks tank_bank_cs_ld tank_bank_cr_lm`,
@@ -130,6 +145,20 @@ builds the missing cases.
 
 ### Design notes
 
+- **The tank trim (issue 39).** A die is one process: a process corner of a view (its nine
+  temperature/supply corners share it), a spiral-error die (tt with the tank spiral's L at
+  -/+5 % of its model: `trim.scale_spiral` scales a copy of the model values), or one Monte
+  Carlo sample (its seed). At 27 C/1.2 V on the die's own process one ngspice run sweeps the gain
+  bench (50 ohm source, 100 fF load) over 2.15-2.75 GHz at every code (`alter` of the code
+  sources between `ac` sweeps, 2-3 s on the schematic) and the code whose gain peak lies nearest
+  2.44175 GHz is the die's; within 12.75 MHz (half the largest f0 step the bank is sized for)
+  the trim is met, else the die keeps its nearest code and fails its `trim` row with the reason.
+  Every bench of the die then runs at that code. The Monte Carlo trims each sample on its own
+  draw (the trim deck is the gain bench's, so the draw is the same die: its f0 and the gain
+  bench's agree to 0.1 MHz). `olta trim` (`make trim`) prints and writes the code table per view.
+  Rows: `trim` at every corner, and over the MC samples `trim_mc`, `f0_mc` (the sample nearest a
+  band edge, named) and `yield_mc` (samples meeting every row their gain-and-noise run measures,
+  over all samples). `olta tune` no longer has the tank C as a knob nor f0 in its cost.
 - **Tank banks (issue 38): one per LNA.** One code per die must cover the sum of the f0
   spreads the issue names (the 45 corners, 3 sigma of the 200-run process MC, the layout's C,
   the spiral's 5 % L error) with 2 steps spare at each end, in steps fine enough to keep f0
