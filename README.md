@@ -154,8 +154,8 @@ builds the missing cases.
   2.44175 GHz is the die's; within 12.75 MHz (half the largest f0 step the bank is sized for)
   the trim is met, else the die keeps its nearest code and fails its `trim` row with the reason.
   Every bench of the die then runs at that code. The Monte Carlo trims each sample on its own
-  draw (the trim deck is the gain bench's, so the draw is the same die: its f0 and the gain
-  bench's agree to 0.1 MHz). `olta trim` (`make trim`) prints and writes the code table per view.
+  draw (the trim deck is the gain bench's, so the draw is the same die: on one probed process-MC
+  sample of each LNA the trim's f0 and the gain bench's were 0.03 and 0.09 MHz apart). `olta trim` (`make trim`) prints and writes the code table per view.
   Rows: `trim` at every corner, and over the MC samples `trim_mc`, `f0_mc` (the sample nearest a
   band edge, named) and `yield_mc` (samples meeting every row their gain-and-noise run measures,
   over all samples). `olta tune` no longer has the tank C as a knob nor f0 in its cost.
