@@ -111,7 +111,7 @@ def test_whole_run_is_kpex_own_on_the_mirror(tmp_path):
     the same netlist once device names and the numbers of device-terminal nodes are taken out
     (item 4 only reorders)."""
     pex.setup()
-    rest, _ = pexcut.write_rest(build("bias_mirror", tmp_path), "bias_mirror", tmp_path / "bias_mirror_rest.gds")
+    rest, _, _ = pexcut.write_rest(build("bias_mirror", tmp_path), "bias_mirror", tmp_path / "bias_mirror_rest.gds")
     own = _kpex_netlists([str(pex.kpex_exe())], rest, tmp_path / "own")
     ordered = _kpex_netlists([KPEX_PY, "-c", OWN_ORDERED, str(pex.KPEX_RUN.parent)], rest, tmp_path / "ordered")
     ours = _kpex_netlists([KPEX_PY, str(pex.KPEX_RUN)], rest, tmp_path / "ours")

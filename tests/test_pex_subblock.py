@@ -250,18 +250,33 @@ def test_stitched_bank_on_the_lna_nets_in_its_pin_order(lna, extractions):
 
 @pytest.mark.parametrize("lna", LNAS)
 def test_net_names_are_the_schematic_s(lna, extractions):
-    """The converted netlist's pins are the schematic's; kpex's raw netlist puts the substrate's
-    capacitances on vss, never on a cut port; no MOS finger is left unassigned (the bank's
+    """The converted netlist's pins are the schematic's; kpex's joint node of the ground net
+    (`vss|vss_sb0`, where it puts the substrate's capacitances) comes out as vss itself, so no
+    node is named after a pin and a port together; no MOS finger is left unassigned (the bank's
     devices are not asked of the rest)."""
     info = pex.info(lna)
     full = pex.full_netlist_for(lna)
     head = [ln for ln in full.splitlines() if ln.startswith(f".subckt {lna} ")]
     assert head == [f".subckt {lna} {' '.join(parse(lna).pins)}"]
     raw = KpexNetlist.read(Path(info["raw"]))
-    on = lambda n: sum(e.kind == "C" and n in e.nodes for e in raw.elements)
-    assert on("vss") > 0
-    assert [p for p in raw.pins if re.fullmatch(r"\w+_sb\d+", p) and on(p)] == []
+    joint = [n for e in raw.elements for n in e.nodes if "." not in n and "vss" in n.split("|") and "|" in n]
+    assert joint, "kpex wrote no joint node of the ground net (a cut port on vss names it with vss)"
+    body = full[full.rindex(f"\n.subckt {lna} "):].splitlines()
+    caps_on_vss = sum(ln[:1] == "C" and "vss" in ln.split()[1:3] for ln in body)
+    assert caps_on_vss > 0
+    nodes = {t for ln in body if ln[:1] in "RC" for t in ln.split()[1:3]}
+    assert not [n for n in nodes if re.fullmatch(r"(\w+_)?vss_vss_sb\d+", n)], "ground joint node not vss"
     assert "* unassigned MOS fingers: 0" in full
+
+
+def test_joint_pin_node_becomes_the_pin():
+    from olta.verify.pexnet import joint_pins
+    kn = KpexNetlist("x", ["vss", "vss_sb0", "out", "ind0_LB"], [
+        Element("C1", "C", ["vss|vss_sb0", "a.$1.Metal1"], value="1f"),
+        Element("C2", "C", ["ind0_LB|out", "vss|vss_sb0.$3.Metal1"], value="1f"),
+        Element("C3", "C", ["ind0_LB|vss|vss_sb0", "q"], value="1f"),
+        Element("C4", "C", ["out|p", "q"], value="1f")])
+    assert joint_pins(kn, ["vss", "out"]) == {"vss|vss_sb0": "vss", "ind0_LB|out": "out", "ind0_LB|vss|vss_sb0": "vss"}
 
 
 @pytest.mark.parametrize("lna", LNAS)

@@ -67,6 +67,7 @@ import itertools
 import json
 import os
 import subprocess
+import tempfile
 import threading
 import time
 from collections.abc import Callable
@@ -79,7 +80,7 @@ from ..passives import SpiralGeometry, inductor_subckt
 from ..tools import find_python312, python_env
 from . import pexcut, pexmim, pexreduce
 from .cdl import element_line
-from .pexnet import MOS, KpexNetlist, assign_fingers, components, convert, net_names, schematic_mos
+from .pexnet import MOS, KpexNetlist, assign_fingers, components, convert, net_names, net_of, schematic_mos
 
 KPEX_VENV = ROOT / ".venv-kpex"
 KPEX_PKG = "klayout-pex==0.6.12"       # the version whose limits this module is built around
@@ -168,12 +169,15 @@ def port_nets(kn: KpexNetlist, block: str, labels: list[str], subs=()) -> dict[s
     pins = parse(block).pins
     comp = components(kn)
     _, bind = assign_fingers([e for e in kn.elements if e.kind in MOS], schematic_mos(block, cut=subs), pins)
+    names: dict[str, set[str]] = {}        # every kpex net name on a net: after kpex's reduction a
+    for n, c in comp.items():              # pin (`b0`) and a port (`b0_sb0`) may be joined by R alone
+        names.setdefault(c, set()).update(net_names(net_of(n)))
     out = {}
     for lab in labels:
         if lab not in comp:
             raise OltaError(f"{block}: cut port {lab} is not a node of the extracted netlist")
         net = comp[lab]
-        named = net_names(net) & set(pins)
+        named = names[net] & set(pins)
         if len(named) > 1:
             raise OltaError(f"{block}: cut port {lab} lands on pins {sorted(named)} at once (short)")
         out[lab] = named.pop() if named else bind.get(net)
@@ -339,23 +343,24 @@ SUBBLOCK_CODE = ("pexmim.py", "pexreduce.py")   # what turns a sub-block's extra
 
 
 def subblock(kind: str, parent_gds: Path | None = None, extract: bool = True) -> tuple[str, Path | None]:
-    """A cut sub-block's (stamp, stitched netlist): its layout drawn now into its run folder
-    (build/pex/<kind>/layout, under the folder's lock), its stamp (that of run(kind) with the
-    merge and reduction code), and, with `extract`, its own extraction (run(kind), cached) with
+    """A cut sub-block's (stamp, stitched netlist): its layout drawn now (for the stamp into a
+    temporary folder, for the extraction into build/pex/<kind>/layout under its lock), its
+    stamp (that of run(kind) with the merge and reduction code), and, with `extract`, its own extraction (run(kind), cached) with
     its MIM cells merged and reduced (pexmim.compact, cached). With `parent_gds`, the child cell
     <kind> in it must be that layout, else OltaError (the extraction could not stand for it)."""
-    run_dir = BUILD / "pex" / kind
-    with _lock(run_dir):
-        gds = _drawn(kind, run_dir / "layout")
+    with tempfile.TemporaryDirectory() as tmp:        # a stamp waits for no extraction
+        gds = _drawn(kind, Path(tmp))
         stamp = hashlib.sha256((_stamp(gds, kind) + code_digest(SUBBLOCK_CODE)).encode()).hexdigest()
         if parent_gds is not None:
             diff = pexcut.differences(Path(parent_gds), kind, gds, kind)
             if diff:
                 raise OltaError(f"{Path(parent_gds).name}: its {kind} cell is not {kind}'s own layout "
                                 f"(olta.layout.blocks.build): {'; '.join(diff[:3])}")
-        if not extract:
-            return stamp, None
-        full = _run(kind, gds, False).parent / f"{kind}_ext.sp"
+    if not extract:
+        return stamp, None
+    run_dir = BUILD / "pex" / kind
+    with _lock(run_dir):
+        full = _run(kind, _drawn(kind, run_dir / "layout"), False).parent / f"{kind}_ext.sp"
         return stamp, pexmim.compact(full, kind)[0]
 
 

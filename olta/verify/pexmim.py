@@ -45,9 +45,12 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # a cell's w and l against its schematic MIM's: half the drawing grid (the layout draws the
 # schematic's size snapped to the grid); the bank's bit sizes lie 10-50 nm apart (CS-LD: 2.96-3.13 um)
 W_L_TOL_M = GRID_UM / 2 * 1e-6
-# tolerance of the compact bank against the bank's reduced netlist, per code at tt:
-# C (fF) relative, Q relative (the datasheet's C rows hold 0.5 % in pexreduce.AGREEMENT)
-COMPACT_TOL = {"C_rel": 0.005, "Q_rel": 0.02}
+# tolerance of the compact bank against the bank's reduced netlist, per code at tt. C: 0.5 %,
+# the bank's fF rows' tolerance in pexreduce.AGREEMENT. Q: 1 %, 0.4 at the bank's Q_min limit
+# of 40 (in the LNA the tank's loss is mostly the spiral's, so 1 % of the bank's Q moves the
+# tank's Q by less). Measured on CS-LD's bank (unit-cell layout, this issue): C within 6e-7,
+# Q within 0.1 % (the compact bank's higher: the joined plates drop resistance).
+COMPACT_TOL = {"C_rel": 0.005, "Q_rel": 0.01}
 
 
 def _split(text: str) -> tuple[list[str], str, list[str]]:

@@ -372,6 +372,21 @@ def _namer(kn: KpexNetlist, collapse: dict[str, str], bind: dict[str, str]):
     return name
 
 
+def joint_pins(kn: KpexNetlist, pins: list[str]) -> dict[str, str]:
+    """A net's own node (no `.`) named by a schematic pin and cut ports together (`vss|vss_sb0`)
+    -> the pin: kpex puts a net's substrate and well capacitances on the node of its joint name,
+    which is the pin's own node when the pin is its only label; a cut port's label would move them
+    off the pin (CS-LD: 3482 capacitances on `vss|vss_sb0`, none on `vss`), and the ground net
+    must stay `vss` for olta.verify.pexreduce."""
+    out = {}
+    for n in {n for e in kn.elements for n in e.nodes}:
+        names = n.split("|")
+        hit = [x for x in names if x in pins]
+        if "." not in n and len(names) > 1 and len(hit) == 1 and set(names) <= set(kn.pins):
+            out[n] = hit[0]
+    return out
+
+
 def convert(kn: KpexNetlist, block: str, inductors: list[tuple], inlined: list[tuple] = ()) -> str:
     """Bench subckt: schematic pins in schematic order; inductors as
     (instance, (la, lb, sub) nodes, (model name, model subckt)); cut sub-blocks as
@@ -386,6 +401,8 @@ def convert(kn: KpexNetlist, block: str, inductors: list[tuple], inlined: list[t
     fingers = sorted((e for e in kn.elements if e.kind in MOS), key=_place)
     cut = {d.name for d, _, _ in inlined}
     merged, collapse, left, bind = merge_fingers(fingers, schematic_mos(block, cut=cut), pins)
+    joint = joint_pins(kn, pins)          # after the finger collapse: a terminal may collapse onto one
+    collapse = {k: joint.get(v, v) for k, v in collapse.items()} | joint
     node = _namer(kn, collapse, bind)
     lines = [f"* {block}: extracted by klayout-pex (2.5D, RC), converted by olta.verify.pexnet",
              f"* MOS fingers merged into {len(merged)} drawn instances",
@@ -552,7 +569,8 @@ def resize(text: str, block: str, overrides: dict[str, float]) -> str:
         hit = 0
         for i, ln in enumerate(lines):
             tok = ln.split()
-            if len(tok) < 3 or tok[0][0] != "X" or d0.kind not in tok:
+            # a sub-block's device (Xbank.xc4, inlined by inline_subckt) is none of the block's own
+            if len(tok) < 3 or tok[0][0] != "X" or "." in tok[0] or d0.kind not in tok:
                 continue
             kv = dict(t.split("=", 1) for t in tok if "=" in t)
             if all(abs(_num(kv[k]) / v - 1) < 1e-4 for k, v in zip(("w", "l"), sig)):
