@@ -231,8 +231,11 @@ def test_reduced_netlist_agrees_with_the_full_one(block, agreement_runs):
           f"{r['counts']}")
     assert r["problems"] == [], r["problems"]
     from olta import spec
-    rows = {x["measure"] for x in spec.load(block)["parameters"] if spec.applies(x, "extracted")}
-    assert {k for k, _ in P.compared(block, r["full"], r["reduced"])} >= rows     # every corner row compared
+    # every corner row compared but the trim's: the trim runs once, on the reduced netlist, and
+    # both are measured at its code (flow.reduction_check)
+    rows = {x["measure"] for x in spec.load(block)["parameters"] if spec.applies(x, "extracted")
+            and not x["measure"].startswith("trim_")}
+    assert {k for k, _ in P.compared(block, r["full"], r["reduced"])} >= rows
 
 
 def test_a_reduction_too_coarse_fails_the_gate(agreement_runs):
