@@ -94,6 +94,14 @@ def _lna_figures(s: B.Setup, missing: dict, klu: bool = False) -> dict:
     g = _bench("gain_noise", lambda: B.gain_noise(s), missing) or {}
     q = _bench("sp", lambda: B.sp(s), missing) or {}
     i = _bench("iip3", lambda: B.iip3(s_tran), missing) or {}
+    if not i and s_tran is not s:
+        # under KLU the full extracted CR-LM with its stitched bank logged a failed dynamic gmin
+        # stepping on the two-tone's operating point (true gmin stepping then ran; the classifier
+        # counts the warning: not measured); SPARSE, slower, is the flow's default solver
+        i = _bench("iip3", lambda: B.iip3(s), missing) or {}
+        if i:
+            missing.pop("iip3", None)
+            i["iip3_solver"] = "sparse (klu not converged)"
     o = _bench("op", lambda: B.op(s), missing)
     fig = t | g | q | i
     if s.corner == TT and s.dut_netlist is None and "trim_code" in t and np.isfinite(t["trim_code"]):
