@@ -60,6 +60,10 @@ Every figure below names the run that made it; the generated documents
   ss/85 C/1.08 V), NF 0.43 dB and S11 1.31 dB (CR-LM). The bank's cost at tt against a lossless
   C of its own value at the chosen code (`benches.bank_cost`, the same run): CS-LD -0.50 dB
   gain, +0.035 dB NF (code 40); CR-LM -0.37 dB, +0.021 dB (code 46).
+  Not yet run with the trim: the extracted view's 45 corners and 200-run MC (the documented
+  sign-off, `make`); the committed datasheets and report are still those of the documented run
+  before the banks were in the LNAs, and CI on this commit has not passed (the banks' own
+  extractions alone take 17 and 26 min on 2 cores).
 - **Tank banks (issue 38), one per LNA.** Schematic: every row of both banks' datasheets passes
   at all 45 corners and under the 200-run mismatch and process MC (`olta corners --full`, `olta
   mc --runs 200` with and without `--stat`, `olta check --blocks tank_bank_cs_ld tank_bank_cr_lm`,
