@@ -56,7 +56,7 @@ def test_extracted_view_meets_every_row(block, signoff):
     res = {k: v for k, v in signoff[block].items() if flow.base_view(k[0]) == EXT}
     checks = spec.check(block, res, flow.SIGNOFF_VIEWS)
     corners = {c.corner for c in checks if c.view == EXT}
-    assert corners == {c.name for c in CI_CORNERS}, corners
+    assert corners == {c.name for c in flow.with_dies(block, CI_CORNERS)}, corners
     bad = spec.gate(checks)           # a failing row not in unmet.yaml, or a listed row that now passes
     assert not bad, f"{block} extracted view: {bad}"
 
@@ -68,7 +68,7 @@ def test_result_rows_carry_extracted_view(signoff, tmp_path):
         spec.write(b, spec.check(b, signoff[b], flow.SIGNOFF_VIEWS), tmp_path)
         rows = json.loads((tmp_path / f"{b}.json").read_text())
         params = spec.load(b)["parameters"]
-        for view, corners in ((EXT, {c.name for c in CI_CORNERS}), (EXT_MC, {f"tt_{MC_RUNS}runs"})):
+        for view, corners in ((EXT, {c.name for c in flow.with_dies(b, CI_CORNERS)}), (EXT_MC, {f"tt_{MC_RUNS}runs"})):
             want = {(c, r["name"]) for c in corners for r in params if spec.applies(r, view)}
             got = {(r["corner"], r["parameter"]) for r in rows if r["view"] == view}
             assert want and got == want, (b, view, want ^ got)
@@ -105,22 +105,22 @@ def test_missing_extracted_view_fails():
 def test_planted_routing_c_fault_fails_extracted_rows(signoff, tmp_path):
     """Planted fault in the extracted view (tests/faults/extracted/scale_routing_c.py on a copy of
     cs_ld's reduced extracted netlist: every routing capacitance five times its extracted value).
-    The bench on that netlist, through the checker, fails the row its header names on a measured
-    value, and the centre frequency falls well below the good extraction's (so the fault is told
-    apart from the good layout's own shortfall)."""
-    from olta import benches as B
+    The die on that netlist, through the checker, fails the row its header names on a measured
+    value: its tank is pulled so far down that no code puts the gain peak inside the trim's sweep,
+    so its trim fails with that reason (and every bench of the die, with no code, is not
+    measured), where the good extraction's die trims inside the window."""
     from olta.pdk import TT
     fault = planted.by_name("scale_routing_c")
     good = signoff["cs_ld"][(EXT, "tt_27C_1.2V")]
+    assert good["trim_ok"] == 1
     src = tmp_path / "cs_ld_red.sp"
     src.write_text(flow.extracted_netlist("cs_ld"))
     bad = planted.run_script(fault, src, tmp_path / "cs_ld_c5.sp").read_text()
-    s = B.Setup("cs_ld", TT, dut_netlist=bad, tag="fault_c5")
-    fig = B.gain_noise(s) | B.sp(s)
+    fig = flow.measure("cs_ld", TT, dut=bad, tag="fault_c5")
     rows = spec.check("cs_ld", {(EXT, "tt_27C_1.2V"): fig})
     failed = {c.parameter for c in rows if not c.passed and c.value is not None}
     assert fault.finding in failed, failed
-    assert fig["f_peak_GHz"] < 0.95 * good["f_peak_GHz"], (fig["f_peak_GHz"], good["f_peak_GHz"])
+    assert "no code" in fig["trim_reason"], fig["trim_reason"]
 
 
 def test_datasheet_side_by_side_shift(signoff, monkeypatch):

@@ -2,8 +2,9 @@
 # netlist; never applied to the product.
 # breaks: every extracted routing capacitance (the reduction's Cred_* elements) five times its
 #   extracted value, as a layout routed over a ground plane would have it: the tank and input
-#   nodes detune, f0 falls far below the band
-# caught by: extracted f0
+#   nodes detune, f0 falls so far below the band that no bank code brings the gain peak into
+#   the trim's sweep
+# caught by: extracted trim
 # blocks: cs_ld
 """Usage: scale_routing_c.py IN.sp OUT.sp"""
 import sys
