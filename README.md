@@ -60,6 +60,11 @@ Every figure below names the run that made it; the generated documents
   ss/85 C/1.08 V), NF 0.43 dB and S11 1.31 dB (CR-LM). The bank's cost at tt against a lossless
   C of its own value at the chosen code (`benches.bank_cost`, the same run): CS-LD -0.50 dB
   gain, +0.035 dB NF (code 40); CR-LM -0.37 dB, +0.021 dB (code 46).
+  Extracted, CI forms only (the `signoff` fixture of `tests/test_signoff.py`, i.e. `olta
+  signoff` at the CI corners, both spiral dies and a 20-run extracted MC, in a clone of `d2f9fa8`
+  on 6 cores): every row of both LNAs passes; codes 16-27 (CS-LD) and 21-35 (CR-LM); thinnest
+  margins NF 0.052 dB (CS-LD, 3.948 dB at ss/85 C/1.08 V), NF 0.086 dB (CR-LM) and CR-LM gain
+  0.88 dB (15.88 dB at L -5 %); f0 at least 39 MHz inside the band edges.
   Not yet run with the trim: the extracted view's 45 corners and 200-run MC (the documented
   sign-off, `make`); the committed datasheets and report are still those of the documented run
   before the banks were in the LNAs, and CI on this commit has not passed (the banks' own
