@@ -114,19 +114,19 @@ def with_ideal_bank(dut: str, bank: str, c_F: float, r_ohm: float = 0.0) -> str:
     return pat.sub(swap, dut)
 
 
-def bank_cost(s: Setup, code: int) -> dict:
+def bank_cost(s: Setup, code: int, real: dict | None = None) -> dict:
     """What the bank costs the LNA at its trimmed code (this corner): gain and NF with the bank
     against a lossless C equal to the bank's own C at that code (its own bench, this corner).
-    dgain_dB < 0 and dNF_dB > 0 are the bank's losses (its switches' Ron)."""
+    dgain_dB < 0 and dNF_dB > 0 are the bank's losses (its switches' Ron). real: the gain bench
+    of this Setup at that code, if it has already run."""
     from .sizing_bank import bank_of
-    bank = bank_of(s.block)
-    bank_s = Setup(bank, s.corner, tag=f"{s.tag}cost" if s.tag else "cost")
-    kb = globals()["bank"](bank_s)
-    c_F = kb["curves"]["C_fF"][code] * 1e-15
+    block = bank_of(s.block)
+    own = bank(Setup(block, s.corner, tag=f"{s.tag}cost" if s.tag else "cost"))["curves"]
+    c_F = own["C_fF"][code] * 1e-15
     dut = s.dut_netlist or netlist.render(s.block, overrides=s.overrides)
-    real = gain_noise(replace(s, code=code))
-    ideal = gain_noise(replace(s, code=code, dut_netlist=with_ideal_bank(dut, bank, c_F), tag=f"{s.tag}ideal"))
-    return {"code": code, "C_fF": c_F * 1e15, "Q": kb["curves"]["Q"][code],
+    real = real or gain_noise(replace(s, code=code))
+    ideal = gain_noise(replace(s, code=code, dut_netlist=with_ideal_bank(dut, block, c_F), tag=f"{s.tag}ideal"))
+    return {"code": code, "C_fF": c_F * 1e15, "Q": own["Q"][code],
             "dgain_dB": real["gain_min_dB"] - ideal["gain_min_dB"], "dNF_dB": real["NF_max_dB"] - ideal["NF_max_dB"],
             "f0_shift_MHz": (real["f_peak_GHz"] - ideal["f_peak_GHz"]) * 1e3}
 

@@ -105,7 +105,7 @@ def _lna_figures(s: B.Setup, missing: dict, klu: bool = False) -> dict:
     o = _bench("op", lambda: B.op(s), missing)
     fig = t | g | q | i
     if s.corner == TT and s.dut_netlist is None and "trim_code" in t and np.isfinite(t["trim_code"]):
-        fig["bank_cost"] = _bench("bank_cost", lambda: B.bank_cost(s, int(t["trim_code"])), missing)
+        fig["bank_cost"] = _bench("bank_cost", lambda: B.bank_cost(s, int(t["trim_code"]), g or None), missing)
     if o:
         fig |= {"sat_margin_min_V": o["sat_margin_min_V"], "op": o["devices"]}
     fig["curves"] = g.get("curves", {}) | ({"sp": q["curves"]} if q else {})
