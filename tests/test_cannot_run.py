@@ -7,6 +7,7 @@ Kit DRC runs here: the tiny clean layout and the one-marker layout (--mp=1, abou
 and the deck copy with a table file removed (--mp=2, the mode that used to print "clean";
 about a minute). The other DRC cases edit a copy of the clean run's directory."""
 import os
+import random
 import shutil
 from pathlib import Path
 
@@ -17,6 +18,8 @@ from olta.layout.layers import LAYERS
 from olta.pdk import klayout_tech
 from olta.verify import drc, ringcheck
 from olta.verify.pexnet import KpexNetlist
+
+RANDOM_SEED = 8665     # fixed bytes for the garbled-report cases: the same input on every run
 
 TOP = "tiny"
 GOOD_M1_UM = (0.0, 0.0, 1.0, 1.0)     # a Metal1 square well above every Metal1 rule
@@ -106,15 +109,16 @@ def _report(d: Path) -> Path:
 
 @pytest.mark.parametrize("damage,words", [
     (lambda d: _report(d).write_bytes(b""), "unreadable"),
-    (lambda d: _report(d).write_bytes(os.urandom(512)), "unreadable"),
+    (lambda d: _report(d).write_bytes(random.Random(RANDOM_SEED).randbytes(512)), "unreadable"),
     (lambda d: _report(d).write_text(_report(d).read_text()[:4000]), "unreadable"),
     (lambda d: _report(d).write_text('<?xml version="1.0"?><report-database><categories/>'
                                      '<cells/><items/></report-database>'), "no rule category"),
     (lambda d: _report(d).unlink(), "missing"),
-], ids=["empty", "random_bytes", "truncated", "no_category", "missing"])
+    (lambda d: _report(d).write_text('<?xml version="1.0"?><netlist><categories/></netlist>'), "unreadable"),
+], ids=["empty", "random_bytes", "truncated", "no_category", "missing", "other_xml"])
 def test_drc_bad_report_fails(run_copy, damage, words):
-    """Broken: the merged report empty, random bytes, cut short, without a rule category, or
-    gone; reading the run must fail naming the report."""
+    """Broken: the merged report empty, random bytes (seeded), cut short, without a rule
+    category, gone, or XML of another kind; reading the run must fail naming the report."""
     d, gds = run_copy
     damage(d)
     with pytest.raises(OltaError) as e:
@@ -195,7 +199,7 @@ def test_drc_runner_that_writes_nothing_fails(tmp_path, monkeypatch):
 # ---------------------------------------------------------------- ring check
 def _garble(path: Path, how: str) -> Path:
     if how == "random_bytes":
-        path.write_bytes(os.urandom(512))
+        path.write_bytes(random.Random(RANDOM_SEED).randbytes(512))
     elif how == "truncated":
         good = _gds(path.with_name("good.gds")).read_bytes()
         path.write_bytes(good[:len(good) // 2])
@@ -281,7 +285,7 @@ def test_extracted_netlist_broken_fails(tmp_path, text, words):
 def test_extracted_netlist_not_text_or_missing_fails(tmp_path):
     """Broken: the netlist is binary garbage, or absent; reading it must fail naming the file."""
     p = tmp_path / "bin.spice"
-    p.write_bytes(b"\xff\xfe\x00garbage" + os.urandom(64))
+    p.write_bytes(b"\xff\xfe\x00garbage" + random.Random(RANDOM_SEED).randbytes(64))
     for path, words in ((p, "is not text"), (tmp_path / "none.spice", "missing")):
         with pytest.raises(OltaError) as e:
             KpexNetlist.read(path)

@@ -63,6 +63,9 @@ def run_drc_script() -> Path:
     return kit_runner("drc")
 
 
+REPORT_HEAD_BYTES = 200     # the XML declaration and the root element's opening tag
+
+
 def count_markers(lyrdb: Path) -> dict[str, int]:
     """Markers per rule (category name) in one KLayout report database. A missing or
     unreadable report, or one with no category (the deck writes one per rule it ran, markers
@@ -71,6 +74,11 @@ def count_markers(lyrdb: Path) -> dict[str, int]:
     lyrdb = Path(lyrdb)
     if not lyrdb.is_file():
         raise OltaError(f"DRC report missing: {lyrdb}")
+    head = lyrdb.read_bytes()[:REPORT_HEAD_BYTES].lstrip()
+    if not head.startswith(b"<?xml") or b"<report-database" not in head:
+        # KLayout's loader also takes other vendors' marker formats, and took a random byte
+        # string as an empty one once (CI at 8665fd7): the kit's deck writes only this XML form.
+        raise OltaError(f"DRC report unreadable: {lyrdb}: not a KLayout XML report database")
     db = rdb.ReportDatabase("drc")
     try:
         db.load(str(lyrdb))
