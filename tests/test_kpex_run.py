@@ -1,8 +1,9 @@
 """olta.verify.kpex_run: klayout-pex with its summary computed once, its small-capacitance merge
-made linear and its Voronoi clipping skipping the clips that change nothing. Each must leave
-kpex's results as they are: the merge and the clipping against kpex's own functions on made-up
-inputs full of ties (a copy with one of them broken is seen), and the whole run against kpex's
-own command on a real layout (the mirror: every netlist line but kpex's date the same)."""
+made linear and its Voronoi clipping limited to the half-planes that can cut each cell. The
+merge must leave kpex's results as they are and the clipping each cell's area within rounding:
+both against kpex's own functions on made-up inputs full of ties (a copy with one of them
+broken is seen), and the whole run against kpex's own command on a real layout (the mirror:
+every netlist line but kpex's date the same)."""
 import re
 import subprocess
 import sys
@@ -184,18 +185,21 @@ def test_a_device_order_left_to_the_lvs_is_seen(tmp_path):
 
 
 # run by the kpex venv's Python: kpex's Voronoi clipping of an area against ours, random areas
-# (rectangles and L shapes) and sites (random, and on a grid: bisectors through vertices)
+# (rectangles and L shapes) and sites (random, on a grid: bisectors through vertices, and many:
+# up to 400, where ours applies a few of the n half-planes): the part of each site, by its area,
+# within AREA_TOL of the area's whole (ours may differ from kpex's in the last bits of a vertex)
 CLIP_CHECK = r"""
 import random, sys
 sys.path.insert(0, sys.argv[1])
 import kpex_run as K
 cd = K.cd
+AREA_TOL = 1e-9
 class Origin:
     def __init__(self, x, y):
         self.x, self.y = x, y
 rng = random.Random(3)
 n = 0
-for trial in range(200):
+for trial in range(240):
     polys = []
     for _ in range(rng.randint(1, 4)):
         x0, y0, w, h = rng.randint(-5000, 5000), rng.randint(-5000, 5000), rng.randint(10, 4000), rng.randint(10, 4000)
@@ -204,13 +208,19 @@ for trial in range(200):
             pts = [(x0, y0), (x0 + w, y0), (x0 + w, y0 + h // 2), (x0 + w // 2, y0 + h // 2), (x0 + w // 2, y0 + h), (x0, y0 + h)]
         polys.append((pts, 1.0))
     area = cd.Area(polys)
+    whole = sum(abs(cd.signed_area(p)) for p, _ in polys)
     sites = [cd.NodeSite(rng.uniform(-8000, 8000), rng.uniform(-8000, 8000), f"n{k}") for k in range(rng.randint(2, 40))]
     if rng.random() < 0.3:
         sites = [cd.NodeSite(float(500 * (k % 6)), float(500 * (k // 6)), f"g{k}") for k in range(rng.randint(2, 30))]
+    if trial >= 200:
+        sites = [cd.NodeSite(float(250 * (k % 20) - 2500), float(250 * (k // 20) - 2500), f"m{k}") for k in range(400)]
+        sites = sites[:rng.randint(100, 400)] + [cd.NodeSite(rng.uniform(-6000, 6000), rng.uniform(-6000, 6000), f"r{k}") for k in range(40)]
     o = Origin(rng.randint(-10, 10), rng.randint(-10, 10))
     for i in range(len(sites)):
-        if K.ORIGINAL_CLIPPED_TO_CELL(area, sites, i, o).contours != K.clipped_to_cell(area, sites, i, o).contours:
-            sys.exit(f"trial {trial} site {i}: differs")
+        want = K.ORIGINAL_CLIPPED_TO_CELL(area, sites, i, o).area()
+        got = K.clipped_to_cell(area, sites, i, o).area()
+        if abs(want - got) > AREA_TOL * whole:
+            sys.exit(f"trial {trial} site {i}: differs: {got} against {want} of {whole}")
         n += 1
 print(f"clipping agrees: {n} cells")
 """
@@ -226,4 +236,11 @@ def test_a_clipping_that_skips_too_much_is_seen(tmp_path):
     check above."""
     test = "return worst < -CLIP_MARGIN * (scale + 1.0)"
     assert "differs" in _broken_copy(tmp_path, test, "return worst < 0.5 * abs(c)", CLIP_CHECK)
+
+
+def test_a_clipping_that_stops_too_near_is_seen(tmp_path):
+    """A copy of kpex_run that stops taking sites at the polygon's reach instead of twice it
+    (it misses bisectors that cut the cell) fails the check above."""
+    stop = "if d2[j] > 4.0 * reach2 * (1.0 + CLIP_MARGIN) + CLIP_MARGIN:"
+    assert "differs" in _broken_copy(tmp_path, stop, stop.replace("4.0 * reach2", "1.0 * reach2"), CLIP_CHECK)
 

@@ -72,6 +72,59 @@ def test_instances_differing_in_size_or_already_multiplied_are_kept_apart():
     assert len([ln for ln in P.read(text).kept if "nmos" in ln]) == 2
 
 
+# the small case's gate feed made a chain: n1 -> g1 (1 ohm) -> g2 (y ohm); with 1 A shared
+# equally the gates sit y/2 apart (the half through g1 flows on to g2), the drains and sources
+# are equal stars (0 apart)
+def _chain(y_ohm: float) -> str:
+    return SMALL.replace("Rext_3 n1 g2 5", f"Rext_3 g1 g2 {y_ohm}").replace("Rext_2 n1 g1 5", "Rext_2 n1 g1 1")
+
+
+@pytest.mark.parametrize("y_ohm, parts", [(2 * P.SPREAD_MAX_OHM * 0.995, None),
+                                          (2 * P.SPREAD_MAX_OHM * 1.005, [1, 1])])
+def test_instances_spread_past_the_bound_stay_apart(y_ohm, parts):
+    """Just inside SPREAD_MAX_OHM (gates 0.995 of it apart under the device's own current): one
+    m=2 device; just past (1.005): both instances as drawn, the split and its spread in stats."""
+    net = P.read(_chain(y_ohm))
+    mos = [ln.split()[0] for ln in net.kept if "sg13_lv_nmos" in ln]
+    split = net.stats["split_instances"]
+    if parts is None:
+        assert mos == ["xm1"] and "m=2" in net.kept[[ln.split()[0] for ln in net.kept].index("xm1")] and split == {}
+    else:
+        assert sorted(mos) == ["xm1", "xm1_m1"] and split["xm1"]["parts"] == parts
+        assert split["xm1"]["spread_ohm"]["g"] == pytest.approx(y_ohm / 2, rel=1e-9)
+        assert split["xm1"]["spread_ohm"]["d"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_injection_potentials_star_chain_no_sink_and_off_network():
+    """Hand values: a star of equal legs from a held node gives equal potentials; a chain a-b-c
+    held at a, 1 A shared by b and c, gives b = R_ab, c = R_ab + R_bc/2 (in either order of
+    the nodes); no held node gives zeros; a node off the network gives None."""
+    star = [("h", "x", 3.0), ("h", "y", 3.0), ("h", "p", 1.0)]
+    assert P.injection_potentials(star, ["x", "y"], {"p"}) == pytest.approx([2.5, 2.5])
+    chain = [("a", "b", 2.0), ("b", "c", 4.0)]
+    assert P.injection_potentials(chain, ["b", "c"], {"a"}) == pytest.approx([2.0, 4.0])
+    assert P.injection_potentials(chain, ["c", "b"], {"a"}) == pytest.approx([4.0, 2.0])
+    assert P.injection_potentials(chain, ["b", "c"], set()) == [0.0, 0.0]
+    assert P.injection_potentials(chain, ["b", "z"], {"a"}) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_potential_runs_cut_just_past_the_bound_in_either_order(order):
+    """Runs span at most the bound: 0 and 0.999 of it one run, 0 and 1.001 two; the labels
+    follow the values, not the positions (the list reversed gives the same partition)."""
+    b = P.SPREAD_MAX_OHM
+    for v, n_runs in (([0.0, 0.999 * b], 1), ([0.0, 1.001 * b], 2), ([0.0, 0.6 * b, 1.2 * b, 1.3 * b], 2)):
+        v = v[::order]
+        lab = P.potential_runs(v, b)
+        assert len(set(lab)) == n_runs, (v, lab)
+        for run in set(lab):
+            xs = [x for x, l in zip(v, lab) if l == run]
+            assert max(xs) - min(xs) <= b
+    lab = P.potential_runs([0.0, 0.6 * b, 1.2 * b, 1.3 * b][::order], b)
+    low = [l for x, l in zip([0.0, 0.6 * b, 1.2 * b, 1.3 * b][::order], lab) if x < b]
+    assert len(set(low)) == 1
+
+
 @pytest.mark.parametrize("f_hz", [1.0, F0_HZ, 10e9, 20e9])
 def test_node_elimination_within_its_bound(f_hz):
     """The kept nodes' admittance matrix after the RC steps against the exact one (every
@@ -253,7 +306,8 @@ def test_a_reduction_too_coarse_fails_the_gate(agreement_runs):
 @pytest.mark.parametrize("block", BLOCK_NAMES)
 def test_reduced_netlist_keeps_pins_devices_and_their_terminals(block, extractions):
     """The reduced netlist: the full one's pins in order; every MIM, rppd and spiral line with
-    its own nodes; one MOS per group of drawn instances, with m = the group's size; every node
+    its own nodes; one MOS per part of a group of drawn instances (stats["split_instances"]),
+    with m = the part's size, the parts summing to the group; every node
     of a device line present; no internal RC node left that the bound did not keep."""
     from olta.verify import pex
     full, red = pex.full_netlist_for(block), pex.netlist_for(block)
@@ -264,9 +318,15 @@ def test_reduced_netlist_keeps_pins_devices_and_their_terminals(block, extractio
     mos_full = [ln for ln in full.splitlines() if ln[:1] in "xX" and any(m in ln for m in P.MOS)]
     groups = P.instance_groups(mos_full)
     merged = {P._device(ln)[0]: ln for ln in rnet.kept if any(m in ln for m in P.MOS)}
+    split = rnet.stats["split_instances"]
     for dev, idxs in groups.items():
-        assert f"m={len(idxs)}" in merged[dev].split(), (dev, merged.get(dev))
-    assert len(merged) == len(mos_full) - sum(len(i) - 1 for i in groups.values())
+        parts = split[dev]["parts"] if dev in split else [len(idxs)]
+        names = [P._device(mos_full[i])[0] for i in idxs]
+        ms = [int(t[2:]) for n in names if n in merged for t in merged[n].split() if t.startswith("m=")]
+        singles = sum(n in merged and "m=" not in merged[n] for n in names)
+        assert sorted(ms + [1] * singles) == sorted(parts) and sum(parts) == len(idxs), (dev, parts, ms, singles)
+    parts_total = sum(len(split[d]["parts"]) if d in split else 1 for d in groups)
+    assert len(merged) == len(mos_full) - sum(len(i) for i in groups.values()) + parts_total
     nodes = set(rnet.g) | set(rnet.c)
     assert all(n in nodes or n == "vss" for ln in rnet.kept for n in P.device_nodes(ln)), "a device node lost its RC"
 

@@ -1,5 +1,5 @@
-"""klayout-pex's command line with three costs taken out, its results unchanged, and its device
-order fixed: run by the kpex venv's Python (3.12) in place of its `kpex` script
+"""klayout-pex's command line with three costs taken out, its results unchanged but for
+rounding (3.), and its device order fixed: run by the kpex venv's Python (3.12) in place of its `kpex` script
 (olta.verify.pex._kpex), same arguments.
 
 1. Its summary of the extraction (every capacitance distributed onto the nodes of the resistor
@@ -18,9 +18,16 @@ for each node it keeps the largest capacitance on it (the first in the original 
 equals), and the largest neighbour of a key is the larger of its two nodes'.
 
 3. Its distribution clips each area into the Voronoi cell of every candidate node, by every
-other candidate's half-plane in turn (Area.clipped_to_cell). `clipped_to_cell` below applies the
-same half-planes in the same order but skips one that holds the contours' whole bounding box
-(that clip would return every contour as it is), and stops once nothing is left.
+other candidate's half-plane in turn (Area.clipped_to_cell): n^2 clips for an area with n
+candidates, where the large plates of a MIM bank have hundreds. `clipped_to_cell` below
+applies only the half-planes that can cut the cell inside the area's bounding box, found by
+cutting the box with the nearest sites first (_cutting_sites), in kpex's order, and skips one
+that holds the contours' whole bounding box. The part of the area is the same point set; its
+vertices can differ from kpex's in the last bits, and where two capacitances were exactly
+equal (mirror-image geometry) kpex's merge of small ones (2.) can then pick the other of
+the two: on CS-LD's tank bank (issue 39, one run each, the same GDS) 12 of the CSV
+netlist's 76,350 capacitor lines differ, each a pair of values exchanged between two
+neighbouring vss nodes; the run took 3.3 min instead of 15 min (kpex_run before this item).
 
 4. kpex numbers each net's device-terminal nodes (`iref.P3.GatPoly`) in the order of its devices,
 which is the order the LVS inside it (KLayout, deep mode) extracted them in; that order changed
@@ -31,20 +38,23 @@ of their place in the layout (device class, then each terminal's shapes as coord
 names (`X$5`) stay the LVS's; olta.verify.pexnet names devices by the schematic and orders every
 element by its nodes.
 
-tests/test_kpex_run.py holds 2 and 3 to kpex's own functions on made-up inputs full of ties, 4 on
+tests/test_kpex_run.py holds 2 to kpex's own function on made-up inputs full of ties, 3 to
+kpex's own clipping by the area of each cell (within 1e-9 of the area's whole), 4 on
 made-up devices given in two orders, the whole run to kpex's own command with 4 alone on the
 mirror (line for line), and to kpex's own command once device names and terminal node numbers
 are taken out. Nothing else of klayout-pex is changed.
 
 Measured on CS-LD's tank bank in issue 38 (one extraction each, other runs beside them on the
-machine): kpex's own command 18.5 min, with 1 and 2 9.7 min, with all three 5.6 min, the same CSV
-and SPICE netlists but for kpex's date line.
+machine): kpex's own command 18.5 min, with 1 and 2 9.7 min, with all three 5.6 min (3. then
+only skipped the clips that change nothing), the same CSV and SPICE netlists but for kpex's
+date line. Issue 39's bank layout, one core: 15 min with that item 3, 3.3 min with today's (3.).
 """
 import copy
 import sys
 from collections import defaultdict
 from functools import cached_property
 
+import numpy as np
 from klayout_pex.klayout.lvsdb_extractor import KLayoutExtractionContext
 from klayout_pex.rcx25 import capacitance_distributor as cd
 from klayout_pex.rcx25 import extraction_results as er
@@ -96,20 +106,82 @@ def _keeps_all(box, nx, ny, c) -> bool:
 CLIP_MARGIN = 1e-9      # relative: rounding in clip's dot products is ~1e-16 of their scale
 
 
-def clipped_to_cell(self, sites, index, origin):
-    """Area.clipped_to_cell, the same contours: the half-planes are applied in the same order,
-    but one that holds the contours' whole bounding box (a clip that would return every contour
-    unchanged) is skipped, and so is every one after the area is gone."""
-    sx, sy = sites[index].x - origin.x, sites[index].y - origin.y
-    contours = self.contours
-    box = _box(contours)
-    for j, other in enumerate(sites):
+def _clip_convex(poly, nx, ny, c):
+    """The convex polygon cut to nx x + ny y <= c (cd.clip, Sutherland-Hodgman)."""
+    return cd.clip(poly, nx, ny, c) if poly else poly
+
+
+def _bisector(sx, sy, ox, oy):
+    """kpex's half-plane of the points nearer to s than to o: nx x + ny y <= c."""
+    return ox - sx, oy - sy, (ox * ox + oy * oy - sx * sx - sy * sy) / 2.0
+
+
+def _cutting_sites(box, rel, xy, index) -> list[int]:
+    """Indices of the sites whose bisector with site `index` can cut the site's Voronoi cell
+    inside the box (x0, y0, x1, y1): the box, as a convex polygon, is cut by the sites in order
+    of their distance from the site (ties: the lower index first), until the next site lies at
+    least twice as far as the polygon's farthest vertex (its bisector then holds the whole
+    polygon). A site whose half-plane held the polygon when its turn came is left out: the
+    polygon only shrinks, so it holds the cell too. Rounding only ever adds a site
+    (CLIP_MARGIN), never drops one. rel: the sites relative to the origin, xy the same as an
+    (n, 2) array."""
+    sx, sy = rel[index]
+    x0, y0, x1, y1 = box
+    poly = [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
+    far2 = lambda: max((px - sx) ** 2 + (py - sy) ** 2 for px, py in poly)
+    reach2 = far2()
+    d2 = (xy[:, 0] - sx) ** 2 + (xy[:, 1] - sy) ** 2
+    cutting = []
+    for j in np.argsort(d2, kind="stable").tolist():
         if j == index:
             continue
+        if d2[j] > 4.0 * reach2 * (1.0 + CLIP_MARGIN) + CLIP_MARGIN:
+            break
+        nx, ny, c = _bisector(sx, sy, *rel[j])
+        if _keeps_all(_box([(poly, 1.0)]), nx, ny, c):
+            continue
+        cutting.append(j)
+        poly = _clip_convex(poly, nx, ny, c)
+        if len(poly) < 3:
+            break
+        reach2 = far2()
+    return sorted(cutting)
+
+
+_SITES = {}     # the candidates of the area being cut, relative to its origin: kpex asks for
+                # each of them in turn with the same list (Area.parts)
+
+
+def _relative(sites, origin):
+    """(list of (x, y), (n, 2) array) of the sites relative to the origin, kept for the list
+    kpex passes for every cell of one area (held by reference, so its id is not reused)."""
+    key = (id(sites), origin.x, origin.y)
+    hit = _SITES.get("last")
+    if hit is None or hit[0] != key or hit[1] is not sites:
+        rel = [(s.x - origin.x, s.y - origin.y) for s in sites]
+        hit = _SITES["last"] = (key, sites, rel, np.array(rel, dtype=float).reshape(-1, 2))
+    return hit[2], hit[3]
+
+
+def clipped_to_cell(self, sites, index, origin):
+    """Area.clipped_to_cell, the same cell up to rounding: kpex clips the area by the bisector
+    of the site with every other candidate, in their order (n^2 clips for an area with n
+    candidate sites: CS-LD's tank bank spent 1570 of its 1750 s there in issue 39). Here only
+    the half-planes that can cut the cell inside the area's bounding box (_cutting_sites) are
+    applied, in kpex's order, each skipped while it holds the contours' bounding box; the rest
+    hold the cell and the area inside it, so the part is the same point set. Its vertices can
+    differ from kpex's in the last bits (a cut kpex makes first and a later one takes away
+    moves where the later edge starts)."""
+    rel, xy = _relative(sites, origin)
+    sx, sy = rel[index]
+    contours = self.contours
+    box = _box(contours)
+    if box is None:
+        return cd.Area([])
+    for j in _cutting_sites(box, rel, xy, index):
         if not contours:
             break
-        ox, oy = other.x - origin.x, other.y - origin.y
-        nx, ny, c = ox - sx, oy - sy, (ox * ox + oy * oy - sx * sx - sy * sy) / 2.0
+        nx, ny, c = _bisector(sx, sy, *rel[j])
         if _keeps_all(box, nx, ny, c):
             continue
         contours = [(clipped, sign) for contour, sign in contours

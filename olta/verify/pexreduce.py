@@ -18,6 +18,24 @@ only nodes that touch nothing but R and C are removed. Steps and their error bou
    mismatch draw, scaled by the kit as 1/sqrt(m W L), as the schematic's m= device has. The
    largest effective resistance between two joined nodes of one terminal is kept in `stats`
    (`joined_R_max_ohm`, per device and terminal), measured on the network before the join.
+   The join is exact where the instances' nodes of a terminal sit at one potential when the
+   device's current enters them in equal parts (a star of equal legs: CS-LD's input gates,
+   16 ohm apart, are such a star); it is not where one instance sits nearer the rest of the
+   net than the others (CS-LD's cascode: one of its seven gates 0.5 ohm from the VDD metal,
+   the other six 3.1-3.3 ohm; joined, all seven gates hang at the near one's point). So each
+   group is cut into parts (`_parts`): on every terminal the instances' node voltages per
+   ampere of the device, its current split equally and every other device terminal and pin
+   of the net held at 0 V (`injection_potentials`), taken in order and cut where they span
+   more than SPREAD_MAX_OHM; each part of two or more becomes one m= device named by its
+   first instance (`stats["split_instances"]`: the parts' sizes and each terminal's spread).
+   Issue 39's probe on CS-LD's extraction with its bank (`code` 22, tt): the whole group
+   merged moved f_peak 0.87 MHz, S11 0.12 dB and K 0.15 from the full netlist, past the
+   agreement gate's tolerances, and shorting only the cascode's seven gate nodes on the
+   full netlist gave the same; with the cascode and the bias device as drawn, 0.007 MHz,
+   0.013 dB and 0.012, at 1.10x the merged netlist's run time. SPREAD_MAX_OHM = 2 ohm sits
+   below the cascode's 2.7 ohm and above the mirror output's 1.71 ohm (merged or not, no
+   figure moved by a tenth of its tolerance); the agreement gate (tests/test_reduce.py, every
+   figure at tt) stays the check of the whole reduction.
 
 1. **Parallel merge** (exact): R in parallel become one conductance, C in parallel one C.
 2. **Node elimination** (TICER: Sheehan, "TICER: Realizable reduction of extracted RC
@@ -75,6 +93,7 @@ from .. import OltaError
 TAU_MAX_S = 0.1e-12        # s: node elimination bound (see step 2)
 C_FOLD_F = 10e-18          # F: coupling capacitors folded to ground (see step 3)
 FILL_MAX = 20              # an elimination may add at most this many more elements than it removes
+SPREAD_MAX_OHM = 2.0       # ohm: instance merge only within this spread per terminal (see step 0)
 GROUND = "vss"             # the block's ground net: substrate caps land here (olta.verify.pexnet)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
@@ -229,30 +248,106 @@ def effective_resistance(rs: list[tuple[str, str, float]], nodes: list[str]) -> 
     return worst if worst < 1e12 else math.inf
 
 
-def merge_instances(kept: list[str], rc: list[list[str]], pins: list[str]) -> tuple[list[str], dict, dict]:
-    """Step 0: the kept lines with each instance group as one m= device, the node map
-    (instance node -> joined node) and, per device and terminal, the largest effective
-    resistance between the joined nodes before the join."""
-    groups = instance_groups(kept)
+def injection_potentials(rs: list[tuple[str, str, float]], nodes: list[str], sinks: set[str]) -> list[float] | None:
+    """Voltage (V per A: ohm) of each of `nodes` (one terminal's node of each instance) when one
+    ampere enters them in equal parts and every sink of their network (resistors rs: a, b, ohm)
+    other than them is held at 0 V: equal for a star of equal legs, rising along a chain. All 0
+    where the network holds no other sink (no other current can flow through a join); None
+    where the nodes are not all on one network."""
+    from scipy.sparse import coo_matrix
+    from scipy.sparse.csgraph import connected_components
+    from scipy.sparse.linalg import splu
+    idx: dict[str, int] = {}
+    for a, b, _ in rs:
+        idx.setdefault(a, len(idx))
+        idx.setdefault(b, len(idx))
+    if any(n not in idx for n in nodes):
+        return None
+    n = len(idx)
+    i = np.array([idx[a] for a, _, _ in rs])
+    j = np.array([idx[b] for _, b, _ in rs])
+    y = 1.0 / np.array([r for _, _, r in rs], float)
+    _, comp = connected_components(coo_matrix((np.ones(len(rs)), (i, j)), shape=(n, n)), directed=False)
+    mine = comp[idx[nodes[0]]]
+    if any(comp[idx[m]] != mine for m in nodes):
+        return None
+    held = {idx[s] for s in sinks if s in idx and comp[idx[s]] == mine} - {idx[m] for m in nodes}
+    if not held:
+        return [0.0] * len(nodes)
+    free = np.array([k for k in np.flatnonzero(comp == mine) if k not in held])
+    lap = coo_matrix((np.r_[y, y, -y, -y], (np.r_[i, j, i, j], np.r_[i, j, j, i])), shape=(n, n)).tocsc()
+    pos = {int(k): p for p, k in enumerate(free)}
+    rhs = np.zeros(len(free))
+    for m in nodes:
+        rhs[pos[idx[m]]] += 1.0 / len(nodes)
+    v = splu(lap[free][:, free].tocsc()).solve(rhs)
+    return [float(v[pos[idx[m]]]) for m in nodes]
+
+
+def potential_runs(v: list[float], bound: float) -> list[int]:
+    """A run label per entry: taken in order of (v, position), a new run starts where v lies more
+    than `bound` above the first of the current run, so every run spans at most `bound`."""
+    labels, run, start = [0] * len(v), -1, None
+    for pos in sorted(range(len(v)), key=lambda k: (v[k], k)):
+        if start is None or v[pos] - start > bound:
+            run, start = run + 1, v[pos]
+        labels[pos] = run
+    return labels
+
+
+def _parts(kept: list[str], idxs: list[int], rs_of, terminals: set[str]) -> tuple[list[list[int]], dict]:
+    """The instances of one group in parts whose terminals lie within SPREAD_MAX_OHM of each
+    other on every terminal (potential_runs of injection_potentials; an instance off its
+    network a part of its own), in order of their first line; and each terminal's spread."""
+    keys = [()] * len(idxs)
+    spread = {}
+    for role in range(4):
+        nodes = [_device(kept[i])[1][role] for i in idxs]
+        if len(set(nodes)) < 2:
+            continue
+        v = injection_potentials(rs_of(nodes[0]), nodes, terminals)
+        labels = list(range(len(idxs))) if v is None else potential_runs(v, SPREAD_MAX_OHM)
+        spread[ROLES[role]] = math.inf if v is None else max(v) - min(v)
+        keys = [k + (lab,) for k, lab in zip(keys, labels)]
+    parts = defaultdict(list)
+    for pos, k in enumerate(keys):
+        parts[k].append(idxs[pos])
+    return sorted(parts.values(), key=lambda p: p[0]), spread
+
+
+def merge_instances(kept: list[str], rc: list[list[str]], pins: list[str]) -> tuple[list[str], dict, dict, dict]:
+    """Step 0: the kept lines with each part of an instance group (_parts) as one m= device
+    named by its first instance, the node map (instance node -> joined node), per merged
+    device and terminal the largest effective resistance between the joined nodes before the
+    join, and, per group in more than one part, its parts' sizes and its terminals' spreads."""
     pinset = set(pins)
+    rs = [(a, b, value(v)) for name, a, b, v in rc if name[0] in "Rr"]
+    by_net = _Union(lambda n: n)
+    for a, b, _ in rs:
+        by_net.join(a, b)
+    on_net: dict[str, list] = defaultdict(list)
+    for r in rs:
+        on_net[by_net.find(r[0])].append(r)
+    rs_of = lambda node: on_net.get(by_net.find(node), [])
+    terminals = pinset | {n for ln in kept for n in _device(ln)[1]}
+    groups, split = {}, {}
+    for dev, idxs in instance_groups(kept).items():
+        parts, spread = _parts(kept, idxs, rs_of, terminals)
+        if len(parts) > 1:
+            split[dev] = {"parts": [len(p) for p in parts], "spread_ohm": spread}
+        groups |= {_device(kept[p[0]])[0]: p for p in parts if len(p) > 1}
     u = _Union(lambda n: (n not in pinset, n))
     for idxs in groups.values():
         for role in range(4):
             first = _device(kept[idxs[0]])[1][role]
             for i in idxs[1:]:
                 u.join(first, _device(kept[i])[1][role])
-    rs = [(a, b, value(v)) for name, a, b, v in rc if name[0] in "Rr"]
-    by_net = _Union(lambda n: n)
-    for a, b, _ in rs:
-        by_net.join(a, b)
-    spread = {}
+    joined = {}
     for dev, idxs in groups.items():
         for role in range(4):
             nodes = sorted({_device(kept[i])[1][role] for i in idxs})
             if len(nodes) > 1:
-                comp = by_net.find(nodes[0])
-                mine = [r for r in rs if by_net.find(r[0]) == comp]
-                spread.setdefault(dev, {})[ROLES[role]] = effective_resistance(mine, nodes)
+                joined.setdefault(dev, {})[ROLES[role]] = effective_resistance(rs_of(nodes[0]), nodes)
     out = []
     first_of = {idxs[0]: (dev, len(idxs)) for dev, idxs in groups.items()}
     skip = {i for idxs in groups.values() for i in idxs[1:]}
@@ -264,7 +359,7 @@ def merge_instances(kept: list[str], rc: list[list[str]], pins: list[str]) -> tu
             name, kv = first_of[i][0], kv + [f"m={first_of[i][1]}"]
         out.append(" ".join([name, *(u.find(n) for n in nodes), model, *kv]))
     nodemap = {n: u.find(n) for n in list(u.parent)}
-    return out, nodemap, spread
+    return out, nodemap, joined, split
 
 
 def read(text: str) -> Network:
@@ -297,10 +392,11 @@ def read(text: str) -> Network:
         if name[0] in "Rr" and x == 0:
             raise OltaError(f"pexreduce: {name} is a zero resistor")
     n_dev = len(kept)
-    kept, nodemap, spread = merge_instances(kept, rc, pins)
+    kept, nodemap, spread, split = merge_instances(kept, rc, pins)
     protected = set(pins) | {n for ln in kept for n in device_nodes(ln)} | {GROUND}
     net = Network(head, subckt, kept, protected)
     net.stats["joined_R_max_ohm"] = spread
+    net.stats["split_instances"] = split
     net.stats["full"] = {"R": sum(e[0][0] in "Rr" for e in rc), "C": sum(e[0][0] in "Cc" for e in rc),
                          "devices": n_dev}
     for name, a, b, v in rc:
