@@ -318,7 +318,7 @@ def test_reduced_netlist_keeps_pins_devices_and_their_terminals(block, extractio
     mos_full = [ln for ln in full.splitlines() if ln[:1] in "xX" and any(m in ln for m in P.MOS)]
     groups = P.instance_groups(mos_full)
     merged = {P._device(ln)[0]: ln for ln in rnet.kept if any(m in ln for m in P.MOS)}
-    split = rnet.stats["split_instances"]
+    split = fnet.stats["split_instances"]       # read() merges the full netlist as the reduction did
     for dev, idxs in groups.items():
         parts = split[dev]["parts"] if dev in split else [len(idxs)]
         names = [P._device(mos_full[i])[0] for i in idxs]
