@@ -42,7 +42,13 @@ def fom(fig: dict, gain_key: str = "gain_tone_dB") -> float:
 # 3 of 45 corners (tt/-40 C/1.2 V, ss/-40 C/1.32 V, ss/27 C/1.32 V in the documented run at
 # 42e1edc: not measured), where SPARSE's gmin stepping completes (tt/-40 C/1.2 V, the same deck:
 # 43 s against KLU's 25 s). Transient only: ngspice 45 refuses .noise under KLU.
-KLU = ".option klu\n"
+# gminsteps=10: the operating point by spice3's fixed gmin ladder. Under KLU the full extracted
+# CR-LM with its stitched bank failed both dynamic and true gmin stepping (singular at a node of
+# the bank's vss metal), and SPARSE then ran the two-tone again (issue 39, ~20 min of CI on 2
+# cores); with the ladder its operating point converged with no warning, v(out) within 1e-8 V
+# of SPARSE's, and its -40 dBm two-tone gave SPARSE's tone and IM3 levels within 1e-5 dB in
+# 4.4 min CPU (the tt deck of the CI run at d55b087, one run each).
+KLU = ".option klu gminsteps=10\n"
 
 
 def measure(block: str, corner: Corner, short: bool = True, dut: str | None = None,
