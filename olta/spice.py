@@ -7,6 +7,7 @@ A run that did not converge raises NotMeasured; any other failure OltaError, bot
 the bench and corner. No wall-clock limit decides anything: a run is bounded by ngspice's
 own iteration limits (LIMITS_CARD, in every deck) and, in a transient, its step limits.
 """
+import hashlib
 import os
 import re
 import shutil
@@ -85,36 +86,93 @@ def control_header() -> str:
     return "\n".join(f"pre_osdi {f}" for f in osdi_files())
 
 
+SPICEINIT = "set num_threads=1\n"
+# Runs by digest: a deck that ran once before (the same text but its title comment, the same
+# ngspice binary and OSDI models) is not run again; its result files and ngspice's output are
+# copied back from build/sim-cache/<digest>/ and judged as a fresh run's would be. Within one
+# checkout only (build/ is not committed): tests and flow stages that measure the same die at
+# the same code share one run. OLTA_SIM_CACHE=0 runs every deck (a test of repeatability must
+# run twice).
+SIM_CACHE = BUILD / "sim-cache"
+CACHE_KEEP = ("stdout", "stderr")
+
+
 def run(deck: str, bench: str, corner: str, workdir: Path | None = None) -> tuple[Path, str]:
     """Write `deck` (LIMITS_CARD added after its title line) to workdir/deck.sp in an emptied
-    workdir, run ngspice, return (workdir, log). The deck's .control block may write `wrdata`
-    files into the workdir. Raises NotMeasured when ngspice did not converge (not_converged),
-    OltaError on any other failure."""
+    workdir, run ngspice (or take its run of the same deck from SIM_CACHE), return (workdir,
+    log). The deck's .control block may write `wrdata` files into the workdir. Raises
+    NotMeasured when ngspice did not converge (not_converged), OltaError on any other failure."""
     workdir = Path(workdir or BUILD / "sim" / bench / corner.replace("/", "_")).resolve()
     where = f"{bench} @ {corner}"
+    exe = ngspice()
+    title, _, body = deck.partition("\n")
+    body = f"{LIMITS_CARD}\n{body}"
+    hit = SIM_CACHE / _digest(body, exe) if os.environ.get("OLTA_SIM_CACHE", "1") != "0" else None
     with _claim(workdir, where):
         _empty(workdir)
-        title, _, body = deck.partition("\n")
-        (workdir / "deck.sp").write_text(f"{title}\n{LIMITS_CARD}\n{body}")
+        (workdir / "deck.sp").write_text(f"{title}\n{body}")
         # ngspice's OpenMP device evaluation defaults to 2 threads that spin-wait: with several
         # runs in parallel on few cores they thrash (a 6 s transient took > 10 min on 2 cores).
         # One thread per run; parallelism comes from running corners side by side.
-        (workdir / ".spiceinit").write_text("set num_threads=1\n")
-        env = dict(os.environ, OMP_NUM_THREADS="1")
-        p = subprocess.run([ngspice(), "-b", "deck.sp"], cwd=workdir, capture_output=True,
-                           text=True, env=env)
-        out = p.stdout + p.stderr
+        (workdir / ".spiceinit").write_text(SPICEINIT)
+        if hit is not None and (hit / "stderr").is_file():
+            stdout, stderr, code = _from_cache(hit, workdir)
+        else:
+            env = dict(os.environ, OMP_NUM_THREADS="1")
+            p = subprocess.run([exe, "-b", "deck.sp"], cwd=workdir, capture_output=True, text=True, env=env)
+            stdout, stderr, code = p.stdout, p.stderr, p.returncode
+            if hit is not None and code == 0:
+                _to_cache(hit, workdir, stdout, stderr)
+        out = stdout + stderr
         (workdir / "ngspice.log").write_text(out)
     # ngspice writes its warnings and notes, in order, to stderr ("singular matrix: check node
     # ..." comes before the failures it causes); some failure lines to stdout
-    bad = not_converged(p.stderr) or not_converged(p.stdout)
+    bad = not_converged(stderr) or not_converged(stdout)
     if bad:
         raise NotMeasured(f"{where}: not converged: {bad} (log: {workdir / 'ngspice.log'})")
     fatal = FATAL.search(out)
-    if p.returncode != 0 or fatal:
-        why = fatal.group(0).strip() if fatal else f"exit code {p.returncode}"
+    if code != 0 or fatal:
+        why = fatal.group(0).strip() if fatal else f"exit code {code}"
         raise OltaError(f"{where}: ngspice failed: {why} (log: {workdir / 'ngspice.log'})")
     return workdir, out
+
+
+_STAMPS: dict[str, str] = {}
+
+
+def _digest(body: str, exe: str) -> str:
+    """sha256 of a deck's body with the binary and OSDI models it runs on (path, size, mtime)."""
+    if exe not in _STAMPS:
+        files = [Path(exe), *osdi_files()]
+        _STAMPS[exe] = "|".join(f"{f}:{f.stat().st_size}:{f.stat().st_mtime_ns}" for f in files) + SPICEINIT
+    return hashlib.sha256((_STAMPS[exe] + "\n" + body).encode()).hexdigest()
+
+
+def _from_cache(hit: Path, workdir: Path) -> tuple[str, str, int]:
+    for f in hit.iterdir():
+        if f.name not in CACHE_KEEP:
+            shutil.copy2(f, workdir / f.name)
+    return (hit / "stdout").read_text(), (hit / "stderr").read_text(), 0
+
+
+def _to_cache(hit: Path, workdir: Path, stdout: str, stderr: str) -> None:
+    """The run's result files and output under its digest, written whole or not at all (a
+    folder beside it renamed into place; a run of the same deck that got there first stays)."""
+    tmp = hit.with_name(f".{hit.name}.{os.getpid()}.{threading.get_ident()}")
+    if tmp.exists():
+        shutil.rmtree(tmp)
+    tmp.mkdir(parents=True)
+    for f in workdir.iterdir():
+        if f.is_file() and f.name not in ("deck.sp", ".spiceinit", "ngspice.log"):
+            shutil.copy2(f, tmp / f.name)
+    (tmp / "stdout").write_text(stdout)
+    (tmp / "stderr").write_text(stderr)       # written last: its presence marks a whole entry
+    if hit.exists() and not (hit / "stderr").is_file():
+        shutil.rmtree(hit, ignore_errors=True)    # a broken entry gives way to this run's
+    try:
+        tmp.rename(hit)
+    except OSError:
+        shutil.rmtree(tmp, ignore_errors=True)
 
 
 @contextmanager

@@ -51,7 +51,8 @@ def test_verdict_from_numbers(ci_results):
         assert f["FOM"] == pytest.approx(want)
 
 
-def test_mc_short_fixed_seed_repeatable(ci_results):
+def test_mc_short_fixed_seed_repeatable(ci_results, monkeypatch):
+    monkeypatch.setenv("OLTA_SIM_CACHE", "0")       # ngspice runs each sample again
     again = flow.run_mc(["bias_mirror", "cs_ld"], 20, 2, seed0=1, view="repeat")
     for b in ("bias_mirror", "cs_ld"):
         assert again[b]["samples"] == ci_results["mc"][b]["samples"]

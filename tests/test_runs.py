@@ -221,3 +221,60 @@ def test_real_blocks_parse_every_device_line(block):
     text = (netlist.block_dir(block) / f"{block}.sp").read_text().splitlines()
     names = [ln.split()[0][1:] for ln in text if ln[:1] in "Xx"]
     assert [d.name for d in netlist.parse(block).devices] == names and names
+
+
+# --- runs by digest (spice.SIM_CACHE) ---
+def _cache_entry(deck: str) -> Path:
+    title, _, body = deck.partition("\n")
+    return spice.SIM_CACHE / spice._digest(f"{spice.LIMITS_CARD}\n{body}", spice.ngspice())
+
+
+def test_a_deck_run_again_is_taken_from_its_digest(tmp_path):
+    """The same deck (another title) run again in another folder: its output comes from the
+    cache entry (a marker planted in the entry's output shows up), with the result file copied;
+    another body is a miss; OLTA_SIM_CACHE=0 runs ngspice (no marker)."""
+    deck = case_deck("root_lost_above_1mV", "op")
+    entry = _cache_entry(deck)
+    if entry.exists():
+        import shutil
+        shutil.rmtree(entry)
+    wd, log = spice.run(deck, "cache", "first", tmp_path / "a")
+    assert (entry / "stderr").is_file() and "MARKER" not in log
+    (entry / "stdout").write_text((entry / "stdout").read_text() + "\nMARKER\n")
+    wd2, log2 = spice.run("* another title" + deck[deck.index("\n"):], "cache", "second", tmp_path / "b")
+    assert "MARKER" in log2 and (wd2 / "r.txt").read_text() == (wd / "r.txt").read_text()
+    assert "MARKER" in (wd2 / "ngspice.log").read_text()
+    other = deck.replace("wrdata r.txt v(out)", "wrdata r.txt v(out) v(in)")
+    assert _cache_entry(other) != entry
+    import os
+    os.environ["OLTA_SIM_CACHE"] = "0"
+    try:
+        _, log3 = spice.run(deck, "cache", "fresh", tmp_path / "c")
+    finally:
+        del os.environ["OLTA_SIM_CACHE"]
+    assert "MARKER" not in log3
+
+
+def test_a_cached_run_that_did_not_converge_is_still_not_measured(tmp_path):
+    """A non-converged run is kept by digest too, and its second run raises the same
+    NotMeasured, naming the same line (the cache never turns a failure into a result)."""
+    deck = case_deck("floating_node", "op")
+    msgs = []
+    for k in range(2):
+        with pytest.raises(NotMeasured) as e:
+            spice.run(deck, "floating_node", "op", tmp_path / f"r{k}")
+        msgs.append(str(e.value).split(" (log:")[0])
+    assert msgs[0] == msgs[1] and (_cache_entry(deck) / "stderr").is_file()
+
+
+def test_a_cache_entry_without_its_output_is_run_again(tmp_path):
+    """An entry that lost its stderr (a whole entry ends with it) is not taken: ngspice runs,
+    and its run takes the entry's place."""
+    deck = case_deck("root_lost_above_1mV", "ac")
+    spice.run(deck, "cache", "first", tmp_path / "a")
+    entry = _cache_entry(deck)
+    (entry / "stdout").write_text("MARKER\n")
+    (entry / "stderr").unlink()
+    _, log = spice.run(deck, "cache", "again", tmp_path / "b")
+    assert "MARKER" not in log and "gmin stepping completed" in log.lower()
+    assert (entry / "stderr").is_file() and "MARKER" not in (entry / "stdout").read_text()
