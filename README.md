@@ -312,7 +312,14 @@ garbled-input case and their one-item-of-many case, and which do not yet, is the
   `not_measured`, the other benches' figures kept; an MC sample not measured is counted
   (`runs_not_measured`) and the figure it lacks gets no statistics and no row. Every deck
   states its Newton limits (`.option itl1=100 itl2=100 itl4=100`, what ngspice 45 puts in
-  effect); there is no wall-clock timeout. Each run folder is emptied before its run.
+  effect); there is no wall-clock timeout. Each run folder is emptied before its run. A deck
+  that ran before in the same checkout (the same text but its title comment, the same ngspice
+  binary and OSDI models, by sha256) is not run again: its result files and ngspice's output
+  come from `build/sim-cache/<digest>/` and are judged as a fresh run's (a run that did not
+  converge stays not measured); only runs that exited 0 are kept. Tests that measure the same
+  die at the same code share one run; the fixed-seed repeatability test runs every sample again
+  (`OLTA_SIM_CACHE=0`); `tests/test_runs.py` holds a hit, a miss, a failure kept as a failure and
+  a broken entry run again.
 - **One source, nothing dropped:** a line of a block's `.sp` the parser cannot use (any element
   but an X line of a kit device or sub-block, a dot card, a continuation) is an error naming
   file, line number and line.
@@ -495,8 +502,17 @@ post-layout bench runs on:
    once per drawn instance, and that is most of the cost (CS-LD has 32 drawn PSP instances
    against 6 schematic devices). The resistance between the joined nodes is dropped (its largest
    value per device and terminal is in `build/pex/<b>/reduce.json`, `joined_R_max_ohm`), and the
-   mismatch MC draws once per schematic device, scaled by the kit as 1/sqrt(m W L), as the
-   schematic MC does, not once per drawn instance;
+   mismatch MC draws once per merged device, scaled by the kit as 1/sqrt(m W L). A join is
+   exact only where the instances' nodes sit at one potential when the device's current enters
+   them in equal parts (a star of equal legs), so each group is merged in parts: on every
+   terminal, the instances whose nodes lie within 2 ohm of each other under that current (every
+   other terminal and pin of the net held at 0 V) form one part (`split_instances` in
+   `reduce.json`). Issue 39: CS-LD's cascode gates sit on the VDD metal, one 0.5 ohm from it and
+   six 3.1-3.3 ohm; merged whole they hung at the near one's point and the reduced netlist's
+   f_peak, S11 and K fell outside the agreement gate (0.87 MHz, 0.12 dB, 0.15 from the full
+   netlist at tt, code 22; shorting only those gate nodes on the full netlist gave the same);
+   in parts (6 + 1, the bias device 1 + 1, the banks' switches of bits 1, 3 and 4 in two parts
+   each), 0.007 MHz, 0.013 dB and 0.012, at 1.10 times the run time (a probe, one run each);
 1. R and C in parallel merged (exact);
 2. internal nodes with a time constant up to 0.1 ps eliminated (TICER: exact at DC, so every
    operating point and the mirror ratio are unchanged; a first-order relative error of at most
@@ -516,15 +532,22 @@ replaces three of its functions with ones that give the same results faster: its
 summary (every capacitance distributed onto the resistor networks' nodes) computed once instead
 of once for each of its three readers; its merge of small node-level capacitances linear
 instead of quadratic in the capacitances of a net pair; and its Voronoi clipping of each area
-skipping the clips that would return a contour unchanged (each contour still clipped by the
-same half-planes in the same order, and dropped where one leaves nothing). The same results:
-`tests/test_kpex_run.py` holds the merge and the clipping to kpex's own functions on made-up
-inputs full of ties (a copy with either broken fails), the device order on made-up devices in
-two orders (a copy that keeps the LVS order fails), and the whole run on the mirror to kpex's own
+limited to the half-planes that can cut each node's cell inside the area's bounding box (the
+box cut by the nearest nodes first until the next lies twice as far as the box's farthest
+point), applied in kpex's order: kpex clips every area by every other candidate node's
+half-plane, n^2 clips where a MIM bank's plates have hundreds of nodes. The first two give
+kpex's results; the third gives each node's part of an area as the same point set, its
+vertices within rounding. `tests/test_kpex_run.py` holds the merge to kpex's own function on
+made-up inputs full of ties, and the clipping to kpex's by each cell's area (within 1e-9 of the
+area's whole, random areas against random, grid and 400-node site sets; a copy that skips a
+cutting half-plane or stops one site early fails), the device order on made-up devices in two
+orders (a copy that keeps the LVS order fails), and the whole run on the mirror to kpex's own
 command with the device order alone, line for line but kpex's date line, and to kpex's own
-command once element names and terminal node numbers are taken out; on CS-LD's tank bank both wrote the same CSV
-and SPICE netlists (run by hand in issue 38: 18.5 min with kpex's own command, 9.7 min with the
-first two changes, 5.6 min with all three, with other runs on the machine).
+command once element names and terminal node numbers are taken out. On CS-LD's tank bank
+(issue 39, one run each on one core, the same GDS): 15 min with the earlier clipping, 3.3 min
+with this one, and 12 of the CSV netlist's 76,350 capacitor lines differ, each a pair of
+values exchanged between two neighbouring vss nodes of mirror-image geometry (a tie in kpex's
+merge of small capacitances that rounding now breaks the other way).
 
 **Same commit, same files:** every Python child olta starts (kpex, its reduction, the kit's DRC
 and LVS runners) runs with `PYTHONHASHSEED` fixed (`olta.tools.python_env`), and every GDS olta
