@@ -411,8 +411,8 @@ def cost_table(cost: dict) -> str:
            "Every bench of the block once at tt (`olta.flow.measure`, CI form: for an LNA ac/noise, "
            "sp, the two two-tone transients side by side and op; for the mirror its DC sweep and its "
            "in-use op runs), all sets of this table in one run (`olta.flow.reduction_check`), wall "
-           "seconds of each set; the full netlist's transients run under KLU (olta.flow.KLU), the "
-           "others under ngspice's default SPARSE. The agreement column is the gate of "
+           "seconds of each set; the extracted netlists' transients run under KLU (olta.flow.KLU), the "
+           "schematic's under ngspice's default SPARSE. The agreement column is the gate of "
            "`tests/test_reduce.py` on these same figures.", "",
            "| block | schematic s | reduced extracted s | ratio to schematic | full extracted s | "
            "ratio to schematic | R / C / devices, full -> reduced | agreement |",

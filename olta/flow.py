@@ -34,35 +34,35 @@ def fom(fig: dict, gain_key: str = "gain_tone_dB") -> float:
     return oip3_mw * fig["f_peak_GHz"] / ((F - 1) * fig["P_mW"])
 
 
-# ngspice 45 here defaults to SPARSE 1.3; on the full extracted LNA (~3k nodes, 13k C) KLU runs
-# the 200 ns two-tone transient ~2.8x faster (250 s -> 88 s CPU, cs_ld tt -40 dBm) with the same
-# fundamental and IM3 to 1e-4 dB, so the full netlist's two-tone runs (reduction_check, the
-# reference the reduced netlist is held against) use it. The reduced netlists do not: under KLU
-# the operating point of CR-LM's reduced two-tone deck failed dynamic and true gmin stepping at
-# 3 of 45 corners (tt/-40 C/1.2 V, ss/-40 C/1.32 V, ss/27 C/1.32 V in the documented run at
-# 42e1edc: not measured), where SPARSE's gmin stepping completes (tt/-40 C/1.2 V, the same deck:
-# 43 s against KLU's 25 s). Transient only: ngspice 45 refuses .noise under KLU.
-# gminsteps=10: the operating point by spice3's fixed gmin ladder. Under KLU the full extracted
-# CR-LM with its stitched bank failed both dynamic and true gmin stepping (singular at a node of
-# the bank's vss metal), and SPARSE then ran the two-tone again (issue 39, ~20 min of CI on 2
-# cores); with the ladder its operating point converged with no warning, v(out) within 1e-8 V
-# of SPARSE's, and its -40 dBm two-tone gave SPARSE's tone and IM3 levels within 1e-5 dB in
-# 4.4 min CPU (the tt deck of the CI run at d55b087, one run each).
+# ngspice 45 here defaults to SPARSE 1.3; on an extracted LNA KLU runs the two-tone transient
+# several times faster with the same tones and IM3, so every extracted netlist's two-tone runs
+# under KLU (full and reduced; the schematic keeps SPARSE). Transient only: ngspice 45 refuses
+# .noise under KLU. gminsteps=10: the operating point by spice3's fixed gmin ladder. KLU's
+# default dynamic then true gmin stepping failed on CR-LM's reduced deck at 3 of 45 corners
+# (tt/-40 C/1.2 V, ss/-40 C/1.32 V, ss/27 C/1.32 V, the documented run at 42e1edc) and on the
+# full CR-LM with its stitched bank (issue 39: singular at a node of the bank's vss metal, and
+# SPARSE then ran the two-tone again, ~20 min of CI on 2 cores). With the ladder (issue 39
+# probes, one run each, code 22): the full CR-LM at tt converged with no warning, v(out) within
+# 1e-8 V of SPARSE's and its -40 dBm tones and IM3 within 1e-5 dB; the reduced CR-LM at
+# tt/-40 C/1.2 V gave IIP3 within 2e-4 dB and the same tone gain in 78 s against SPARSE's 267 s,
+# the reduced CS-LD there and at ss/-40 C/1.32 V the same IIP3 to 1e-4 dB in 63 and 47 s against
+# 138 and 151 s. Where KLU still finds no operating point, SPARSE runs the two-tone again
+# (_lna_figures); tests/test_reduce.py holds KLU's IIP3 to SPARSE's on the reduced CS-LD at tt.
 KLU = ".option klu gminsteps=10\n"
 
 
 def measure(block: str, corner: Corner, short: bool = True, dut: str | None = None,
-            overrides: dict | None = None, tag: str = "", klu: bool = False, code: int | None = None) -> dict:
+            overrides: dict | None = None, tag: str = "", code: int | None = None) -> dict:
     """Every bench of a block at one corner -> flat figures (+ curves, op table). A bench whose
     run did not converge leaves its figures out (the checker reports each as 'not measured')
     and its reason, one line, under fig["not_measured"][bench]; the other benches' figures
-    are kept. klu: the two-tone transients under KLU (the full extracted netlist only). code: the
+    are kept; an extracted netlist's two-tone runs under KLU (see KLU above). code: the
     bank code to measure at (None: the die's own, trimmed first, olta.trim)."""
     s = B.Setup(block, corner, overrides=overrides, dut_netlist=dut, short=short, tag=tag, code=code)
     missing: dict[str, str] = {}
     kind = bench_kind(block)
     fig = (_mirror_figures(s, missing) if kind == "mirror" else _bank_figures(s, missing) if kind == "bank"
-           else _lna_figures(s, missing, klu))
+           else _lna_figures(s, missing))
     if missing:
         fig["not_measured"] = missing
     return fig
@@ -94,16 +94,14 @@ def _trim_first(s: B.Setup, missing: dict) -> tuple[B.Setup, dict]:
     return s, t | {"code": s.code}
 
 
-def _lna_figures(s: B.Setup, missing: dict, klu: bool = False) -> dict:
+def _lna_figures(s: B.Setup, missing: dict) -> dict:
     s, t = _trim_first(s, missing)
-    s_tran = replace(s, dut_netlist=KLU + s.dut_netlist) if klu and s.dut_netlist else s
+    s_tran = replace(s, dut_netlist=KLU + s.dut_netlist) if s.dut_netlist else s
     g = _bench("gain_noise", lambda: B.gain_noise(s), missing) or {}
     q = _bench("sp", lambda: B.sp(s), missing) or {}
     i = _bench("iip3", lambda: B.iip3(s_tran), missing) or {}
     if not i and s_tran is not s:
-        # under KLU the full extracted CR-LM with its stitched bank logged a failed dynamic gmin
-        # stepping on the two-tone's operating point (true gmin stepping then ran; the classifier
-        # counts the warning: not measured); SPARSE, slower, is the flow's default solver
+        # KLU found no operating point (see KLU above): SPARSE, slower, is ngspice's default
         i = _bench("iip3", lambda: B.iip3(s), missing) or {}
         if i:
             missing.pop("iip3", None)
@@ -494,8 +492,8 @@ def reduction_check(blocks, jobs: int, schematic: bool = False) -> dict:
     for the cost ratio): {block: {full, reduced[, schematic]: figures, cost_s: wall seconds of
     each set, counts: R/C/devices of the full and the reduced netlist, problems: the agreement
     gate's findings}}. The full runs start first (the longest); each set runs as the flow runs
-    it (its two two-tone levels side by side, benches.iip3), the full netlist's transients under
-    KLU (see KLU above)."""
+    it (its two two-tone levels side by side, benches.iip3; an extracted netlist's under KLU, see
+    KLU above)."""
     from .verify import pex, pexreduce
     nets = {(b, v): (pex.full_netlist_for(b) if v == "full" else pex.netlist_for(b))
             for v in ("full", "reduced") for b in blocks}
@@ -512,7 +510,7 @@ def reduction_check(blocks, jobs: int, schematic: bool = False) -> dict:
         t0 = time.time()
         dut = nets[key]
         fig = measure(b, TT, dut=dut, tag=f"{v}_{sim_tag('extracted', dut)}" if dut else "cost_schematic",
-                      klu=v == "full", code=codes[b])
+                      code=codes[b])
         return fig, time.time() - t0
     res = dict(zip(nets, parallel(one, list(nets), jobs, "reduced vs full extracted at tt")))
     out = {}

@@ -291,6 +291,22 @@ def test_reduced_netlist_agrees_with_the_full_one(block, agreement_runs):
     assert {k for k, _ in P.compared(block, r["full"], r["reduced"])} >= rows
 
 
+def test_klu_two_tone_agrees_with_sparse_on_the_reduced_netlist(agreement_runs):
+    """The flow runs an extracted netlist's two-tone under KLU (olta.flow.KLU, spice3's gmin
+    ladder for its operating point). The same reduced CS-LD deck at tt and at its code under
+    ngspice's default SPARSE: IIP3 and the tone gain within 0.01 dB, and SPARSE found its own
+    operating point (a second solver, not a second reading of the same run)."""
+    from olta import benches as B
+    from olta.pdk import TT
+    from olta.verify import pex
+    klu = agreement_runs["cs_ld"]["reduced"]
+    assert "iip3_solver" not in klu, klu.get("iip3_solver")          # KLU's own result
+    s = B.Setup("cs_ld", TT, dut_netlist=pex.netlist_for("cs_ld"), tag="sparse_check", code=int(klu["code"]))
+    sparse = B.iip3(s)
+    assert sparse["IIP3_dBm"] == pytest.approx(klu["IIP3_dBm"], abs=0.01)
+    assert sparse["gain_tone_dB"] == pytest.approx(klu["gain_tone_dB"], abs=0.01)
+
+
 def test_a_reduction_too_coarse_fails_the_gate(agreement_runs):
     """Planted on a copy: CS-LD's full netlist reduced with every coupling between two nets
     folded to ground (fold size 1 pF, against 10 aF) and, at the same time, its node
