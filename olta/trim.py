@@ -3,9 +3,11 @@
 A die is one process: a process corner of a view (its 9 temperature/supply corners share it),
 a spiral-error die (tt with the tank spiral's L scaled), or one Monte Carlo sample (its seed).
 The LNA's datasheet states the rule as data (conditions.trim): at trim.temp_C / trim.vdd_V on
-the die's own process, one ngspice run sweeps the gain around f0 at every code (the gain
-bench's own deck: 50 ohm source, 100 fF load, the code pins driven by CMOS-level sources) and
-the code whose gain peak lies nearest the target is the die's code. Within window_MHz of the
+the die's own process, the code whose gain peak lies nearest the target is the die's code. The
+gain around f0 is swept code by code, the code sources altered between ac sweeps (the gain
+bench's own deck: 50 ohm source, 100 fF load, the code pins driven by CMOS-level sources), in
+two or three ngspice runs that find the nearest code without sweeping them all (search: f0
+falls with the code; every code where it does not). Within window_MHz of the
 target the trim is met; a die with no code inside the window keeps its nearest code, fails its
 `trim` row and says why: never a silent nearest code. Every bench of the die then runs at that
 code (olta.benches.code_sources), and every result carries it.
@@ -83,6 +85,51 @@ def sweep(s: B.Setup, cond: dict, codes: list[int]) -> np.ndarray:
     return np.array(f0)
 
 
+COARSE_STEP = 8     # codes: the first run sweeps every eighth code and the last
+NEAR_CODES = 2      # codes each side of the code interpolated from the first run, swept next
+
+
+def search(codes: list[int], f0_of, target_GHz: float) -> tuple[np.ndarray, int]:
+    """f0 (GHz) per code, nan for a code not swept or whose peak sits on a sweep end, found with
+    a fraction of the runs of a full sweep, and the number of codes swept. f0_of(list of codes)
+    -> their f0 (sweep below, one ngspice run).
+
+    The bank's C rises with the code, so f0 falls with it, and |f0 - target| falls to its least
+    and rises after: where the nearest code swept has both neighbours swept, no code left out
+    can be nearer. So: every COARSE_STEP-th code, then NEAR_CODES each side of the code
+    interpolated to the target, then the missing neighbours of the nearest until it has both.
+    Wherever the finite f0 swept do not fall strictly with the code, or none is finite, every
+    code is swept (the full sweep's answer, whatever the bank does)."""
+    n = len(codes)
+    f0, swept = np.full(n, np.nan), np.zeros(n, bool)
+
+    def take(idx) -> None:
+        idx = sorted({i for i in idx if 0 <= i < n and not swept[i]})
+        if idx:
+            f0[idx] = f0_of([codes[i] for i in idx])
+            swept[idx] = True
+
+    def full() -> tuple[np.ndarray, int]:
+        return np.asarray(f0_of(list(codes)), float), n
+
+    take(list(range(0, n, COARSE_STEP)) + [n - 1])
+    fin = np.flatnonzero(swept & np.isfinite(f0))
+    if len(fin) == 0 or np.any(np.diff(f0[fin]) >= 0):
+        return full()
+    guess = int(round(float(np.interp(target_GHz, f0[fin][::-1], fin[::-1]))))
+    take(range(guess - NEAR_CODES, guess + NEAR_CODES + 1))
+    for _ in range(n):                      # each pass sweeps at least one more code
+        fin = np.flatnonzero(swept & np.isfinite(f0))
+        if np.any(np.diff(f0[fin]) >= 0):
+            return full()
+        i = int(fin[np.argmin(np.abs(f0[fin] - target_GHz))])
+        missing = [j for j in (i - 1, i + 1) if 0 <= j < n and not swept[j]]
+        if not missing:
+            return f0, int(swept.sum())
+        take(missing)
+    return full()
+
+
 def choose(codes, f0_GHz, target_GHz: float, window_MHz: float) -> dict:
     """The code whose f0 lies nearest the target, and whether it is within the window. Codes
     with no f0 (nan) are never chosen; none at all is a failed trim with its reason. spare_lo
@@ -126,8 +173,8 @@ def _key(s: B.Setup, cond: dict) -> str:
 
 
 def trim(s: B.Setup) -> dict:
-    """The die's trim (choose's figures plus the f0 of every code swept): every code at once,
-    in one run, once per die and process."""
+    """The die's trim (choose's figures plus the f0 of every code swept, None for a code not
+    swept): search's codes, once per die and process."""
     cond = condition(s.block)
     if cond is None:
         raise OltaError(f"{s.block}: no trim condition in its datasheet")
@@ -137,8 +184,9 @@ def trim(s: B.Setup) -> dict:
     with lock:
         if key not in _DONE:
             codes = all_codes(s.block)
-            f0 = sweep(s, cond, codes)
+            f0, n_swept = search(codes, lambda cs: sweep(s, cond, cs), cond["target_GHz"])
             _DONE[key] = choose(codes, f0, cond["target_GHz"], cond["window_MHz"]) | {
+                "trim_codes_swept": n_swept,
                 "trim_f0_by_code_GHz": [None if np.isnan(x) else float(x) for x in f0]}
     return _DONE[key]
 

@@ -55,7 +55,9 @@ def _broken_copy(tmp_path: Path, line: str, broken: str, script: str) -> str:
     pex.setup()
     src = pex.KPEX_RUN.read_text()
     assert src.count(line) == 1, line
-    (tmp_path / "kpex_run.py").write_text(src.replace(line, broken))
+    head = ("# DELIBERATE TEST BUG, written by tests/test_kpex_run.py: one line of olta's kpex_run\n"
+            f"# changed so the check run against this copy must fail: {line!r} -> {broken!r}\n")
+    (tmp_path / "kpex_run.py").write_text(head + src.replace(line, broken))
     r = _check(script, tmp_path)
     assert r.returncode != 0, r.stdout + r.stderr
     return r.stdout + r.stderr
@@ -243,4 +245,5 @@ def test_a_clipping_that_stops_too_near_is_seen(tmp_path):
     (it misses bisectors that cut the cell) fails the check above."""
     stop = "if d2[j] > 4.0 * reach2 * (1.0 + CLIP_MARGIN) + CLIP_MARGIN:"
     assert "differs" in _broken_copy(tmp_path, stop, stop.replace("4.0 * reach2", "1.0 * reach2"), CLIP_CHECK)
+
 

@@ -2,6 +2,7 @@
 the yield, the spiral-error dies, the trim against the gain bench's own deck, and the planted
 trim target outside the band."""
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -126,6 +127,107 @@ def test_a_sample_not_measured_is_a_die_lost():
     samples = [_sample(), {"not_measured": {"gain_noise": "not converged"}}, _sample()]
     fig = flow.mc_summary("cs_ld", samples)
     assert fig["yield"] == pytest.approx(2 / 3) and math.isnan(fig["f0_worst_GHz"])
+
+
+def _made_up_f0s():
+    """f0 per code, made up: falling (smooth, with a DNL ripple, nan at one or both ends where
+    the peak leaves the sweep), targets everywhere (on a code, between two, outside the range),
+    and banks whose f0 does not fall everywhere (a bump, a rising bank), where only the full
+    sweep knows the nearest code."""
+    rng = np.random.default_rng(17)
+    cases = []
+    for k in range(300):
+        f0 = 2.75 - np.cumsum(rng.uniform(0.3, 1.7, 64) * 0.0095)
+        if k % 5 == 1:
+            f0[:rng.integers(1, 12)] = np.nan
+        if k % 5 == 2:
+            f0[-rng.integers(1, 12):] = np.nan
+        if k % 7 == 3:
+            f0[rng.integers(1, 63)] += rng.uniform(0.01, 0.2)         # a bump: not falling there
+        if k % 11 == 4:
+            f0 = f0[::-1].copy()                                        # rising with the code
+        target = rng.choice([TARGET, float(rng.uniform(2.0, 2.9)), float(np.nanmedian(f0))])
+        cases.append((f0, target))
+    return cases
+
+
+def _falls(f0: np.ndarray) -> bool:
+    fin = f0[np.isfinite(f0)]
+    return bool(np.all(np.diff(fin) < 0))
+
+
+def _search_mismatches(search) -> list[str]:
+    """Where search does not give the full sweep's answer (through choose) on made-up banks.
+    A bank whose f0 falls with the code (the bank's own rows hold its steps positive): the
+    same code and verdict. Any other: never met where the full sweep is not, and where a
+    swept code shows that f0 does not fall, the full sweep itself. Always: every f0 returned
+    is the sweep's own for that code, and the count is of the codes swept."""
+    bad = []
+    codes = list(range(64))
+    for k, (f0, target) in enumerate(_made_up_f0s()):
+        calls = []
+
+        def f0_of(cs, f0=f0):
+            calls.append(list(cs))
+            return f0[cs]
+        got, n = search(codes, f0_of, target)
+        want = trim.choose(codes, f0, target, WINDOW)
+        have = trim.choose(codes, got, target, WINDOW)
+        swept = sorted({c for cs in calls for c in cs})
+        same = {x: want[x] for x in ("trim_code", "trim_ok")} == {x: have[x] for x in ("trim_code", "trim_ok")}
+        seen_rise = not _falls(f0[swept])
+        if (_falls(f0) or seen_rise) and not same:
+            bad.append(f"case {k}: code {have['trim_code']} against the full sweep's {want['trim_code']}")
+        elif have["trim_ok"] > want["trim_ok"]:
+            bad.append(f"case {k}: met where the full sweep is not")
+        elif n != len(swept) or not np.array_equal(got[swept], f0[swept], equal_nan=True) \
+                or np.any(np.isfinite(np.delete(got, swept))):
+            bad.append(f"case {k}: {n} codes counted, {len(swept)} swept, or an f0 not the sweep's")
+    return bad
+
+
+def test_search_finds_the_full_sweeps_code():
+    """The trim's search (every eighth code, then around the interpolated one) against the full
+    sweep on 300 made-up banks (_search_mismatches); on a falling bank it sweeps at most a
+    third of the codes, and a bank whose first run shows a rise gets every code swept."""
+    assert _search_mismatches(trim.search) == []
+    runs = [trim.search(list(range(64)), lambda cs, f=_falling(): f[cs], t)[1] for t in (2.2, TARGET, 2.5, 2.7)]
+    assert max(runs) <= 64 // 3, runs
+    bump = _falling()
+    bump[16] += 0.2
+    assert trim.search(list(range(64)), lambda cs: bump[cs], TARGET)[1] == 64
+
+
+def test_a_search_that_stops_before_the_neighbours_is_seen(tmp_path):
+    """A copy of olta/trim.py whose search takes the nearest code of the first two runs without
+    sweeping its missing neighbours (patched on a copy) fails the check above."""
+    import importlib.util
+    src = Path(trim.__file__).read_text()
+    line = "        if not missing:\n"
+    assert src.count(line) == 1
+    (tmp_path / "trim_bug.py").write_text(
+        "# DELIBERATE TEST BUG, written by tests/test_trim.py: the search stops before the\n"
+        "# nearest code's neighbours are swept, so it can miss the full sweep's code\n"
+        + src.replace(line, "        if True:\n").replace("from . import", "from olta import").replace("from .pdk", "from olta.pdk"))
+    spec_ = importlib.util.spec_from_file_location("trim_bug", tmp_path / "trim_bug.py")
+    bug = importlib.util.module_from_spec(spec_)
+    spec_.loader.exec_module(bug)
+    assert _search_mismatches(bug.search)
+
+
+@pytest.mark.parametrize("block", LNAS)
+def test_search_agrees_with_every_code_swept_on_the_schematic(block):
+    """On each LNA's schematic at tt, ss and ff and both spiral-error dies (27 C/1.2 V): the
+    search's code, and its f0 within 0.01 MHz, are the full sweep's (every code in one run)."""
+    cond = trim.condition(block)
+    for c in [Corner(m, 27.0, 1.2) for m in ("tt", "ss", "ff")] + trim.spiral_dies(cond):
+        s = B.Setup(block, c, tag="searchcheck")
+        codes = trim.all_codes(block)
+        full = trim.sweep(s, cond, codes)
+        want = trim.choose(codes, full, cond["target_GHz"], cond["window_MHz"])
+        got = trim.trim(s)
+        assert got["trim_code"] == want["trim_code"] and got["trim_codes_swept"] < len(codes), (c.name, got, want)
+        assert abs(got["trim_f0_GHz"] - want["trim_f0_GHz"]) * 1e3 < 0.01, (c.name, got, want)
 
 
 @pytest.mark.parametrize("block", LNAS)

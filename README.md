@@ -49,26 +49,36 @@ Every figure below names the run that made it; the generated documents
   bank (`Xbank out vss b0..b5`, code pins after iref in the `.subckt` line and the datasheet
   pins; the fixed tank C lowered by the bank's hand C at its centre code); the trim is data
   (`conditions.trim`, [design notes](#design-notes)) and every result carries the code it was
-  measured at. Schematic, `olta corners --full --blocks cs_ld cr_lm` then `olta mc --runs 200
-  --stat` at `0e886de` (a worktree, `OLTA_RESULTS` apart, 3 cores; then `olta check`): every
-  row of both LNAs passes at all 45 corners and both spiral-error dies, and in both 200-run MCs
-  (yield 1.0 in each). f0 is at least 33.6 MHz (CS-LD, fs/85 C/1.32 V) and 34.8 MHz (CR-LM,
-  ss/85 C/1.32 V) inside the band edges; codes chosen 34-47 (CS-LD) and 38-56 (CR-LM) over the
-  process corners and spiral dies, 35-47 and 39-55 over the 200 process-MC dies (worst f0
-  sample 2.4473 GHz, sample 160, and 2.4368 GHz, sample 17); the fewest codes left at an end:
-  16 (CS-LD, process MC) and 7 (CR-LM, ff). Thinnest other margins: NF 0.56 dB (CS-LD,
-  ss/85 C/1.08 V), NF 0.43 dB and S11 1.31 dB (CR-LM). The bank's cost at tt against a lossless
-  C of its own value at the chosen code (`benches.bank_cost`, the same run): CS-LD -0.50 dB
-  gain, +0.035 dB NF (code 40); CR-LM -0.37 dB, +0.021 dB (code 46).
-  Extracted, CI forms only (the `signoff` fixture of `tests/test_signoff.py`, i.e. `olta
-  signoff` at the CI corners, both spiral dies and a 20-run extracted MC, in a clone of `d2f9fa8`
-  on 6 cores): every row of both LNAs passes; codes 16-27 (CS-LD) and 21-35 (CR-LM); thinnest
-  margins NF 0.052 dB (CS-LD, 3.948 dB at ss/85 C/1.08 V), NF 0.086 dB (CR-LM) and CR-LM gain
-  0.88 dB (15.88 dB at L -5 %); f0 at least 39 MHz inside the band edges.
-  Not yet run with the trim: the extracted view's 45 corners and 200-run MC (the documented
-  sign-off, `make`); the committed datasheets and report are still those of the documented run
-  before the banks were in the LNAs, and CI on this commit has not passed (the banks' own
-  extractions alone take 17 and 26 min on 2 cores).
+  measured at. The documented sign-off with the trim: `make JOBS=6` (`olta all --jobs 6`) on a
+  clean clone of `613123f` (`taskset -c 2-7`, 6 of the machine's 8 cores, CI on the other two
+  for most of it) ended with exit 0 in 81.4 min (4883 s: schematic corners 877 s, the layout
+  stages beside them 968 s, schematic MC 664 s, extracted corners 1830 s, extracted MC 1397 s,
+  frontier 79 s) and wrote the committed datasheets and report, which name that run. In it,
+  every row of both LNAs passes at all 45 corners and both spiral-error dies (47 dies) on the
+  schematic and on the extracted netlist, and in the 200-run mismatch MC of both views and the
+  200-run process MC of the schematic (yield 1.000 in each: every sample trims, then meets every
+  row).
+  - **f0:** at least 33.6 MHz inside the band edges at every die of both views (CS-LD:
+    2.4336-2.4466 GHz schematic, fs/85 C/1.32 V lowest; 2.4350-2.4447 GHz extracted; CR-LM:
+    2.4369-2.4487 GHz and 2.4353-2.4448 GHz). Worst Monte Carlo die: CS-LD 2.4373 GHz
+    (extracted mismatch MC, sample 65), 2.4473 GHz (schematic process MC, sample 160); CR-LM
+    2.4379 GHz (extracted, sample 132), 2.4368 GHz (schematic process MC, sample 17).
+  - **Codes** (the tables in each datasheet, "Tank trim: the code per die"): CS-LD 34-47
+    schematic and 16-27 extracted over the process corners and spiral dies, 35-47 over the 200
+    process-MC dies; CR-LM 38-56 and 21-35, 39-55. The layout's C moves the code down by 17-20
+    (CS-LD) and 17-21 (CR-LM). Fewest codes left at an end: CS-LD 16 (schematic ff and process
+    MC, above; extracted L +5 %, below), CR-LM 7 (schematic ff, above).
+  - **Thinnest other margins** (extracted): NF 0.052 dB for CS-LD (3.948 dB at ss/85 C/1.08 V)
+    and 0.020 dB for CR-LM (3.980 dB at ff/85 C/1.08 V); CR-LM gain 0.88 dB (15.88 dB at
+    tt/85 C/1.08 V) and 0.56 dB in its extracted mismatch MC. The NF row is the next to break
+    (issue 27).
+  - **The bank's cost** at tt against a lossless C of its own value at the chosen code
+    (`benches.bank_cost`, schematic, the same run): CS-LD -0.50 dB gain, +0.035 dB NF, f0
+    -1.3 MHz (code 40); CR-LM -0.37 dB, +0.021 dB, -0.5 MHz (code 46).
+  - **Ranking** from the trimmed extracted figures (`docs/report.md`, the same run): FOM at tt
+    42.7 (CS-LD) vs 17.0 (CR-LM), at each one's worst corner 18.3 vs 7.9; the FOM with the 50 ohm
+    gain (FOM_50, printed beside it) orders them the other way, 0.647 vs 0.784 at tt and 0.267
+    vs 0.379 worst. What the verdict does and does not say about that is issue 37.
 - **Tank banks (issue 38), one per LNA.** Schematic: every row of both banks' datasheets passes
   at all 45 corners and under the 200-run mismatch and process MC (`olta corners --full`, `olta
   mc --runs 200` with and without `--stat`, `olta check --blocks tank_bank_cs_ld tank_bank_cr_lm`,
@@ -85,34 +95,34 @@ Every figure below names the run that made it; the generated documents
   extracted corners and in the 200-run extracted MC, and the two wrote the same 21 documents
   (datasheets, report, milestone, plots) byte for byte but for the dates in their run names
   (compared with the dates taken out). The committed documents are the first run's.
-- **f0 fails at the slow and fast corners, in both LNAs and both views.** From the documented
-  sign-off (`make` at `9395d94`, 2026-12-17; its run is named at the top of each datasheet):
-  CS-LD's f0 spans 2.3969-2.5571 GHz over the 45 schematic corners (16 fail: every ff corner and
-  seven ss corners) and 2.3493-2.4990 GHz over the 45 extracted corners (18 fail: every ss and
-  every ff corner); CR-LM's 2.3940-2.5696 GHz (16 fail: likewise every ff and seven ss corners)
-  and 2.3306-2.4888 GHz (18 fail: every ss and every ff corner). Within one process corner
-  temperature and supply move f0 by at most 8.2 MHz; the rest is the MIM corners (+/-10 %) and,
-  extracted, the layout's C (-52.6 MHz at tt for CS-LD, -71.2 MHz for CR-LM). Each failing row is
-  in [`unmet.yaml`](unmet.yaml) with its value; the design that brings them back (a switched
-  tank bank, trimmed once per die) is issue 26.
-- **Every other row passes** in the same run but one: the 45 schematic and 45 extracted
-  corners, the 200-run fixed-seed mismatch and process MC on the schematic and the 200-run
-  mismatch MC on the extracted netlist. The extracted mirror's `ratio_sigma` is not measured:
-  five of its 200 samples log a singular matrix on the first Newton solve of their DC sweep,
-  which `olta.spice.not_converged` classes as not measured (the same warning as on the
-  schematic mirror under other seeds: mismatch MC seeds 7001-7200 and 9001-9200, process MC
-  9001-9200, `olta mc --blocks bias_mirror --runs 200 --seed 7001` and `--seed 9001 --stat` at
-  `0c47fab`). All listed.
+- **f0 no longer fails.** Before the trim, the documented sign-off (`make` at `9395d94`,
+  2026-12-17) had CS-LD's f0 over 2.3969-2.5571 GHz on the 45 schematic corners and
+  2.3493-2.4990 GHz extracted, CR-LM's over 2.3940-2.5696 and 2.3306-2.4888 GHz (68 failing
+  rows, all in `unmet.yaml` then): the MIM corners (+/-10 %) and, extracted, the layout's C. The
+  banks (issue 38) and the trim (issue 39) took every f0 row out of `unmet.yaml`.
+- **Every other row passes** in the documented run at `613123f` but one: the extracted
+  mirror's `ratio_sigma` is not measured: five of its 200 mismatch-MC samples (seeds 84, 99,
+  109, 123, 133, the same five as at `9395d94`) log a singular matrix on the first Newton solve
+  of their DC sweep, which `olta.spice.not_converged` classes as not measured (the same warning
+  as on the schematic mirror under other seeds: mismatch MC seeds 7001-7200 and 9001-9200,
+  process MC 9001-9200, `olta mc --blocks bias_mirror --runs 200 --seed 7001` and `--seed 9001
+  --stat` at `0c47fab`). All listed; telling a recovered solve from a failure is issue 28.
 - **The one list has two sections** ([`unmet.yaml`](unmet.yaml)): `not_met` (the figures above)
   and `not_built`, what the brief asks for and is not built or not shown yet: the programmable
   bias trim and the shared bias tile (next release) and density and fill on a finished tile
   (every DRC run passes `--no_density`).
   `.ci/run` prints both sections; `olta release` refuses while either holds an entry.
-- **Layout:** all three blocks DRC clean (the kit's deck, no density), LVS matched in the kit's
-  strict port mode, and the ring/centroid/dummy check passes (`make` at `9395d94`;
+- **Layout:** all five blocks (the mirror, both LNAs with their banks, both banks alone) DRC
+  clean (the kit's deck, no density), LVS matched in the kit's strict port mode, and the
+  ring/centroid/dummy check passes on the mirror and both LNAs (`make` at `613123f`;
   `docs/report.md`). Each spiral is a cell of its own, as the kit's inductor is.
-- **Verdict:** `docs/report.md` (generated, from the extracted figures of the same run). With f0
-  out of the band at slow and fast corners in both LNAs, neither is signed off yet.
+- **Verdict:** `docs/report.md` (generated, from the trimmed extracted figures of the same
+  run): "Start from CS-LD", on the FOM with the in-use gain (18.33 vs 7.90 at each one's worst
+  corner). Both LNAs now meet every row of their datasheets at every die of both views and in
+  every MC sample of the documented run; the mirror's extracted `ratio_sigma` is still not
+  measured (listed), so no release is cut. The verdict still sets each LNA's own worst corner
+  beside the other's, names only the winner's advantages and does not say that FOM_50 orders
+  them the other way: issue 37.
 
 ### Gates: what is held and what is not yet
 
@@ -157,10 +167,21 @@ builds the missing cases.
 - **The tank trim (issue 39).** A die is one process: a process corner of a view (its nine
   temperature/supply corners share it), a spiral-error die (tt with the tank spiral's L at
   -/+5 % of its model: `trim.scale_spiral` scales a copy of the model values), or one Monte
-  Carlo sample (its seed). At 27 C/1.2 V on the die's own process one ngspice run sweeps the gain
-  bench (50 ohm source, 100 fF load) over 2.15-2.75 GHz at every code (`alter` of the code
-  sources between `ac` sweeps, 2-3 s on the schematic) and the code whose gain peak lies nearest
-  2.44175 GHz is the die's; within 12.75 MHz (half the largest f0 step the bank is sized for)
+  Carlo sample (its seed). At 27 C/1.2 V on the die's own process the gain bench (50 ohm
+  source, 100 fF load) is swept over 2.15-2.75 GHz code by code (`alter` of the code sources
+  between `ac` sweeps) and the code whose gain peak lies nearest 2.44175 GHz is the die's. Not
+  every code is swept (`trim.search`): every eighth code and the last in one run, then two each
+  side of the code interpolated to the target, then any missing neighbour of the nearest, until
+  the nearest has both neighbours swept. Since the bank's C rises with the code, f0 falls with
+  it and no code left out can be nearer; where the f0 swept do not fall, every code is swept.
+  On a bank whose f0 did not fall at a code the search never reached, its code could differ
+  from the full sweep's, but never met where the full sweep's is not (the bank's own rows hold
+  every step positive). `tests/test_trim.py` holds it against the full sweep on 300 made-up
+  banks, and on the schematic of both LNAs at tt, ss, ff and both spiral dies (the same code;
+  f0 within 0.01 MHz); a copy that stops before the neighbours fails. On the reduced extracted
+  netlists at tt, ss and ff (one core, a probe at `e387a72` plus this change): the same code
+  and f0 as the full sweep, 13-14 codes swept, CS-LD 2.0 s against 8.3 s, CR-LM 4.7-5.5 s
+  against 20-24 s. Within 12.75 MHz (half the largest f0 step the bank is sized for)
   the trim is met, else the die keeps its nearest code and fails its `trim` row with the reason.
   Every bench of the die then runs at that code. The Monte Carlo trims each sample on its own
   draw (the trim deck is the gain bench's, so the draw is the same die: on one probed process-MC
