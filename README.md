@@ -282,6 +282,14 @@ gain, maximum S12).
   results (`IIP3_lo_dBm`, `IIP3_hi_dBm`, `IM3_slope_lo/hi`). Tests: a linear stand-in (`tests/cases/linear_lna.sp`) and a memoryless
   cubic with a closed-form IIP3 (`tests/cases/cubic_amp.sp`, within 0.1 dB:
   `tests/test_measurements.py::test_iip3_of_a_known_cubic`).
+  Settling is not complete for CR-LM (a probe in issue 39 on `44f2af3`, `benches.iip3` with
+  `SETTLE_S`/`WINDOW_S` changed in the probe's process only, reduced extracted netlists and
+  schematics at tt, ss/85 C/1.08 V and ff/-40 C/1.32 V): with 200 ns of settling in place of
+  100 CR-LM's IIP3 moved by +0.077 (schematic tt), +0.063 (ss), -0.131 dB (ff) and +0.066 dB
+  (extracted tt); with 50 ns by up to 0.65 dB. CS-LD's moved by less than 0.005 dB with 50 ns
+  of settling and a one-period window. Its thinnest IIP3 margin is 2.3 dB and CR-LM's 2.5 dB,
+  so no verdict turns on it, but CR-LM's figures carry about 0.1 dB of settling error; not
+  changed here (a longer settling doubles CR-LM's two-tone cost).
 - **Bandwidth**: the -3 dB edges (`f_3dB_lo_GHz`, `f_3dB_hi_GHz`) interpolated linearly in dB
   between the sweep points around the interpolated peak; within 1 % of a 1 MHz sweep
   (`tests/test_measurements.py::test_bandwidth_within_1pct_of_a_fine_sweep`).
