@@ -637,6 +637,21 @@ row that `unmet.yaml` does not hold and on a listed row that now passes;
 `test_brief.py::test_every_item_of_the_brief_is_built_or_listed` on an item of the brief
 neither built nor listed, or built and still listed; nothing is skipped or xfailed.
 
+Issue 39 (the trim): `CI=true HOME=<empty> taskset -c 0,1 .ci/run` on a clean clone of
+`f8462c4` (2 cores; a `make JOBS=6` on the other six for all of it): 1019 passed, 34.8 min in
+all (set-up 31 s, tests 2055 s). Per module: test_reduce 583 s, test_drc_lvs 411 s,
+test_signoff 334 s (the session's extractions are made in its first test), test_bank_compact
+299 s, test_benches 130 s, test_pex 55 s, test_cannot_run 51 s, test_kpex_run 44 s, test_trim
+28 s, the rest under 26 s each. An earlier run at `613123f`, before the trim searched its codes,
+took 61.5 min beside a `make JOBS=6` (test_reduce 769 s, test_signoff 762 s, test_drc_lvs 589 s,
+test_bank_compact 513 s). What took the cost down in this issue: kpex's Voronoi clipping
+applied only where a half-plane can cut a cell (olta.verify.kpex_run), the reduction's instance
+merge in parts, every extracted two-tone under KLU, runs taken by digest from
+`build/sim-cache` where the same deck ran before (tests that share a die and code share its
+runs), and the trim's search of about 14 codes in place of all 64. The full-netlist agreement
+(`test_reduce.py`, the full extracted netlists of every block at tt) is still the largest
+single item.
+
 Issue 38, second session: `taskset -c 0,1 .ci/run` on a clean clone of `d642172` (2 cores,
 empty `HOME`, two `make JOBS=3` runs on the other six cores): 869 passed, 1 failed, 57.1 min in
 all (set-up 42 s, tests 3381 s): over the 45 minutes the brief allows, under 60. Per module:
