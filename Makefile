@@ -9,7 +9,7 @@ KPEX_STAMP := .venv-kpex/.installed
 JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: kpex all ci-forms setup char size sim corners mc trim check rank signoff-sch layout drc lvs pex signoff frontier report milestone release bench test clean
+.PHONY: kpex all ci-forms setup char size sim corners mc trim rcmax check rank signoff-sch layout drc lvs pex signoff frontier report milestone release bench test clean
 
 all: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) all --jobs $(JOBS)
@@ -52,6 +52,9 @@ lvs: $(STAMP)
 	$(OLTA) lvs --jobs $(JOBS)
 pex: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) pex
+# each LNA's extracted netlist at cmax_rmax beside the typical one (olta.verify.pexrc): printed
+rcmax: $(STAMP) $(KPEX_STAMP)
+	$(OLTA) rcmax --jobs $(JOBS)
 trim: $(STAMP)
 	$(OLTA) trim --view schematic --jobs $(JOBS)
 signoff: $(STAMP) $(KPEX_STAMP)

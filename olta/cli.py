@@ -139,6 +139,35 @@ def cmd_trim(a):
     return rc
 
 
+RCMAX_KEYS = ("trim_code", "f_peak_GHz", "NF_max_dB", "gain_min_dB", "S11_max_dB", "IIP3_dBm", "P_mW", "mu_min")
+
+
+def cmd_rcmax(a):
+    """Each LNA's extracted netlist at the typical interconnect and at cmax_rmax
+    (olta.verify.pexrc) at ss/85 C/1.08 V and tt, each die trimmed on its own netlist: one line
+    per block, view and corner. Printed only (the corner is no flow stage yet)."""
+    from concurrent.futures import ThreadPoolExecutor
+    from . import flow
+    from .pdk import TT, Corner
+    from .spec import bench_kind
+    from .verify import pexrc
+    cases = []
+    for b in [b for b in a.blocks if bench_kind(b) == "lna"]:
+        typ = flow.extracted_netlist(b)
+        for view, text in (("extracted", typ), ("extracted cmax_rmax", pexrc.scaled(typ))):
+            cases += [(b, view, text, c) for c in (Corner("ss", 85.0, 1.08), TT)]
+
+    def one(case):
+        b, view, text, c = case
+        f = flow.measure(b, c, dut=text, tag=flow.sim_tag(view.replace(" ", "_"), text))
+        return case, f
+    with ThreadPoolExecutor(max(1, a.jobs)) as ex:
+        for (b, view, _, c), f in ex.map(one, cases):
+            vals = " ".join(f"{k}={f[k]:.4g}" for k in RCMAX_KEYS if k in f)
+            miss = f" not measured: {sorted(f['not_measured'])}" if f.get("not_measured") else ""
+            print(f"{b} {view} {c.name}: {vals}{miss}", flush=True)
+
+
 def cmd_check(a, required=()):
     """Every result on disk against the datasheet, then against the one list of figures not
     yet met (unmet.yaml): exit 0 when every failing row is listed, 1 on a failing row the list
@@ -476,6 +505,7 @@ def parser():
     s.add_argument("--runs", type=int, default=20)
     s.add_argument("--seed", type=int, default=SEED0)
     s.add_argument("--stat", action="store_true", help="also process variation (mos_tt_stat)")
+    add("rcmax", cmd_rcmax)
     s = add("trim", cmd_trim)
     s.add_argument("--view", nargs="+", default=["schematic"], choices=["schematic", "extracted"],
                    help="extracted: the trim on the extracted netlist of the layout drawn now")

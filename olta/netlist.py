@@ -161,11 +161,11 @@ def _fmt(params: dict[str, float]) -> str:
 def sim_subckt(sub: Subckt, rfmode: int = 1) -> str:
     """Simulation subcircuit: kit devices as X calls, RF devices with rfmode, each
     inductor replaced by its geometry-tied lumped model (olta.passives)."""
-    from .passives import SpiralGeometry, inductor_subckt
+    from .passives import geometry_of, inductor_subckt
     lines, models = [f".subckt {sub.name} {' '.join(sub.pins)}"], []
     for d in sub.devices:
         if d.kind == "inductor":
-            g = SpiralGeometry(w=d.params["w"], s=d.params["s"], d=d.params["d"], nr=int(d.params["nr"]))
+            g = geometry_of(d.params)
             mname = f"ind_{sub.name}_{d.name}"
             models.append(inductor_subckt(mname, g))
             lines.append(f"X{d.name} {' '.join(d.nodes)} {mname}")

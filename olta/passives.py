@@ -10,10 +10,25 @@ On-chip spiral (octagonal, TopMetal2): the single-pi model of Yue & Wong
   Cox oxide capacitance of half the trace area to substrate, each side,
   Csi/Rsi substrate under half the trace, from an assumed substrate resistivity
       and an effective substrate depth (the least certain part: +/-50 %).
-Kit data read at run time (never retyped): TopMetal2 sheet resistance from Magic's
-extraction tech (`resist (allm7)/metal7`, mOhm/sq) and the metal stack thicknesses
-from KLayout's cross-section script `sg13g2_for_EM.xs`. Oxide eps_r = 4.1 (SiO2)
-and substrate rho = 20 Ohm.cm, h_eff = 100 um are stated assumptions.
+Two options a drawn spiral may carry (SpiralGeometry.stack, .shield):
+  stack   TopMetal1 under every TopMetal2 turn, joined by TopVia2 along the straight sides:
+          Rs is the two traces in parallel, each with its own skin-effect factor (the current
+          shares by resistance; the split at the crossings, where TopMetal1 gives way to the
+          jumpers and the underpass, is under 2 % of the length and left out); Cox then runs from
+          TopMetal1's bottom, 4.8 um nearer the substrate. Lateral C between turns is left out
+          with or without it (as Cs, it is a few fF against the tank's ~1 pF).
+  shield  a patterned Metal1 ground shield under the spiral (Yue & Wong, IEEE JSSC 1998,
+          section IV): its strips run across the turns and are joined at one open edge, so no
+          loop carries induced current; it ends the electric field on Metal1, so Cox runs to
+          the shield (oxide only, to Metal1's top) and the substrate branch Csi/Rsi is replaced
+          by the shield's series R to ground (SHIELD_R, an estimate as the pad's). Left out as
+          without it: eddy current in the substrate (the magnetic loss), which the shield does
+          not stop.
+Kit data read at run time (never retyped): TopMetal2 and TopMetal1 sheet resistances from
+Magic's extraction tech (`resist (allm7)/metal7`, `(allm6)/metal6`, mOhm/sq) and the metal
+stack thicknesses from KLayout's cross-section script `sg13g2_for_EM.xs`. Oxide eps_r = 4.1
+(SiO2) and substrate rho = 20 Ohm.cm, h_eff = 100 um are stated assumptions; eps_ox/h gives
+Magic's own TopMetal2 area caps to the substrate and to Metal1 (tests/test_passives.py).
 
 Bench parts (off-chip, not in a signed-off block): 22 pF 0402 DC block (ESR 0.2 ohm,
 ESL 0.4 nH); 0402 wire-wound Lg with Q=40 at
@@ -41,6 +56,8 @@ F_REF = 2.45e9               # Hz, frequency at which skin-effect R is evaluated
 # R_VALID_FACTOR of the true R, i.e. f in F_REF / R_VALID_FACTOR^2 ... F_REF * R_VALID_FACTOR^2,
 # the models are taken as valid; stability (mu, K, |Delta|) is judged over that range.
 R_VALID_FACTOR = 2.0
+SHIELD_R = 1.0               # ohm, a spiral's Metal1 shield in series to ground (estimate, as
+#                              PAD_SHIELD_R: ~300 strips in parallel, their tie to vss dominates)
 
 
 def validity_band() -> tuple[float, float]:
@@ -56,6 +73,7 @@ def tech() -> dict:
     ext = (root / "magic" / "ihp-sg13g2-extract.tech").read_text()
     xs = (root / "klayout" / "tech" / "xsect" / "sg13g2_for_EM.xs").read_text()
     m = re.search(r"resist\s+\(allm7\)/metal7\s+(\d+(?:\.\d+)?)", ext)
+    m6 = re.search(r"resist\s+\(allm6\)/metal6\s+(\d+(?:\.\d+)?)", ext)
     area = re.search(r"defaultareacap\s+allm7\s+metal7\s+([\d.]+)", ext)
     perim = re.search(r"defaultperimeter\s+allm7\s+metal7\s+([\d.]+)", ext)
     a_m1 = re.search(r"defaultoverlap\s+allm7\s+metal7\s+allm1\s+metal1\s+([\d.]+)", ext)
@@ -63,12 +81,16 @@ def tech() -> dict:
     t = {k: float(v) for k, v in re.findall(r"^(t_\w+)\s*=\s*([\d.]+)\s*$", xs, re.M)}
     need = ["t_activ", "t_cont", "t_metal1", "t_via1", "t_metal2", "t_via2", "t_metal3", "t_via3",
             "t_metal4", "t_via4", "t_metal5", "t_topvia1", "t_tm1", "t_topvia2", "t_tm2"]
-    if not (m and area and perim and a_m1 and p_m1) or any(k not in t for k in need):
+    if not (m and m6 and area and perim and a_m1 and p_m1) or any(k not in t for k in need):
         raise OltaError("kit technology data for TopMetal2 not found (magic extract tech / sg13g2_for_EM.xs)")
     h_tm2 = sum(t[k] for k in need[:-1]) * 1e-6
     return {"rsh_tm2": float(m.group(1)) * 1e-3,             # Ohm/sq
+            "rsh_tm1": float(m6.group(1)) * 1e-3,            # Ohm/sq
             "t_tm2": t["t_tm2"] * 1e-6,                      # m
+            "t_tm1": t["t_tm1"] * 1e-6,                      # m
             "h_tm2": h_tm2,                                  # m, TM2 bottom above substrate
+            "h_tm1": h_tm2 - (t["t_topvia2"] + t["t_tm1"]) * 1e-6,        # m, TM1 bottom
+            "h_m1_top": sum(t[k] for k in need[:3]) * 1e-6,  # m, Metal1 top (the shield's)
             "t_tm1_tm2": t["t_topvia2"] * 1e-6,              # m, dielectric TM1 top -> TM2
             "ca_tm2": float(area.group(1)) * 1e-18 / 1e-12,  # F/m^2 (aF/um^2 in the tech)
             "cp_tm2": float(perim.group(1)) * 1e-18 / 1e-6,  # F/m
@@ -78,11 +100,14 @@ def tech() -> dict:
 
 @dataclass(frozen=True)
 class SpiralGeometry:
-    """Octagonal spiral: trace width w, spacing s, outer diameter d (m), turns nr."""
+    """Octagonal spiral: trace width w, spacing s, outer diameter d (m), turns nr; `stack`:
+    TopMetal1 under every turn in parallel, `shield`: patterned Metal1 ground shield under it."""
     w: float
     s: float
     d: float
     nr: int
+    stack: bool = False
+    shield: bool = False
 
     def check(self):
         if min(self.w, self.s, self.d) <= 0 or self.nr < 1:
@@ -106,6 +131,17 @@ class SpiralGeometry:
     def length(self) -> float:
         """Trace length (m): octagon perimeter 8*D*tan(pi/8) at the mean diameter of each turn."""
         return self.nr * 8 * math.tan(math.pi / 8) * self.d_avg
+
+
+def geometry_of(params: dict) -> SpiralGeometry:
+    """A schematic inductor's parameters (w, s, d in m, nr; stack, shield 0/1, absent = 0)."""
+    flags = {}
+    for k in ("stack", "shield"):
+        v = params.get(k, 0)
+        if v not in (0, 1):
+            raise OltaError(f"inductor {k}={v}: 0 or 1")
+        flags[k] = bool(v)
+    return SpiralGeometry(w=params["w"], s=params["s"], d=params["d"], nr=int(params["nr"]), **flags)
 
 
 @dataclass(frozen=True)
@@ -132,28 +168,50 @@ def skin_factor(t: float, rho: float, f: float) -> float:
     return t / (delta * (1 - math.exp(-t / delta)))
 
 
-def spiral_model(g: SpiralGeometry, f: float = F_REF) -> PiModel:
+def trace_R(g: SpiralGeometry, metal: str, f: float = F_REF, rsh: float | None = None) -> float:
+    """Series R (ohm) of the whole trace on one top metal ('tm2' or 'tm1') at f; `rsh`: its
+    sheet R (ohm/sq) in place of the kit's typical (an interconnect corner)."""
+    tk = tech()
+    rsh, t = tk[f"rsh_{metal}"] if rsh is None else rsh, tk[f"t_{metal}"]
+    return rsh * g.length / g.w * skin_factor(t, rsh * t, f)
+
+
+def spiral_model(g: SpiralGeometry, f: float = F_REF, rsh: dict[str, float] | None = None) -> PiModel:
+    """The pi model at f; `rsh`: {'tm2': ..., 'tm1': ...} sheet R (ohm/sq) in place of the kit's
+    typical ones (an interconnect corner; the skin depth follows)."""
     g.check()
     tk = tech()
-    rho = tk["rsh_tm2"] * tk["t_tm2"]
-    rs = tk["rsh_tm2"] * g.length / g.w * skin_factor(tk["t_tm2"], rho, f)
+    rsh = rsh or {}
+    rs = trace_R(g, "tm2", f, rsh.get("tm2"))
+    if g.stack:                     # TopMetal1 in parallel: the lowest metal is now TM1
+        rs = 1 / (1 / rs + 1 / trace_R(g, "tm1", f, rsh.get("tm1")))
+    h = tk["h_tm1"] if g.stack else tk["h_tm2"]
     half = 0.5 * g.length * g.w
-    return PiModel(L=wheeler_L(g), Rs=rs,
-                   Cs=g.nr * g.w ** 2 * EPS_OX / tk["t_tm1_tm2"],
-                   Cox=half * EPS_OX / tk["h_tm2"],
+    cs = g.nr * g.w ** 2 * EPS_OX / tk["t_tm1_tm2"]
+    if g.shield:                    # field ends on the Metal1 shield: no substrate branch
+        return PiModel(L=wheeler_L(g), Rs=rs, Cs=cs, Cox=half * EPS_OX / (h - tk["h_m1_top"]),
+                       Csi=0.0, Rsi=SHIELD_R)
+    return PiModel(L=wheeler_L(g), Rs=rs, Cs=cs,
+                   Cox=half * EPS_OX / h,
                    Csi=half * EPS_SI / H_SUB_EFF,
                    Rsi=RHO_SUB * H_SUB_EFF / half)
 
 
-def inductor_subckt(name: str, g: SpiralGeometry, f: float = F_REF) -> str:
-    """SPICE pi model, pins la lb sub."""
-    m = spiral_model(g, f)
-    return (f"* {name}: octagonal TM2 spiral w={g.w:.3g} s={g.s:.3g} d={g.d:.3g} nr={g.nr}\n"
+def inductor_subckt(name: str, g: SpiralGeometry, f: float = F_REF, rsh: dict[str, float] | None = None,
+                    c_scale: float = 1.0) -> str:
+    """SPICE pi model, pins la lb sub (with a shield: Cox to the shield, its R to sub); `rsh`
+    and `c_scale` (every C of the model times it): an interconnect corner."""
+    m = spiral_model(g, f, rsh)
+    if c_scale != 1.0:
+        m = PiModel(L=m.L, Rs=m.Rs, Cs=m.Cs * c_scale, Cox=m.Cox * c_scale, Csi=m.Csi * c_scale, Rsi=m.Rsi)
+    opts = "".join(f" {k}" for k in ("stack", "shield") if getattr(g, k))
+    side = [f"COX{e} l{e.lower()} s{e.lower()} {m.Cox:.6g}\n"
+            + (f"CSI{e} s{e.lower()} sub {m.Csi:.6g}\n" if m.Csi else "")
+            + f"RSI{e} s{e.lower()} sub {m.Rsi:.6g}\n" for e in "AB"]
+    return (f"* {name}: octagonal TM2 spiral w={g.w:.3g} s={g.s:.3g} d={g.d:.3g} nr={g.nr}{opts}\n"
             f".subckt {name} la lb sub\n"
             f"L1 la n1 {m.L:.6g}\nR1 n1 lb {m.Rs:.6g}\nCS la lb {m.Cs:.6g}\n"
-            f"COXA la sa {m.Cox:.6g}\nCSIA sa sub {m.Csi:.6g}\nRSIA sa sub {m.Rsi:.6g}\n"
-            f"COXB lb sb {m.Cox:.6g}\nCSIB sb sub {m.Csi:.6g}\nRSIB sb sub {m.Rsi:.6g}\n"
-            f".ends {name}\n")
+            + "".join(side) + f".ends {name}\n")
 
 
 # --- bench parts --------------------------------------------------------------------

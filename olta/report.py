@@ -105,10 +105,57 @@ def milestone1() -> str:
             flat = h | {f"{sec}.{k}": v for sec in ("degeneration", "stage") for k, v in h.get(sec, {}).items()}
             out += ["", "Key hand figures: " + ", ".join(f"{k} = {flat[k]:.4g}" for k in KEY_HAND[b] if k in flat), ""]
         out.append("")
+    for b in flow.LNAS:
+        out += spiral_hand(b)
     for b in BLOCK_NAMES:
         if spec.bench_kind(b) == "bank":
             out += bank_hand(b)
     return "\n".join(out)
+
+
+SPIRAL_OPTIONS = (("TopMetal2", False, False), ("+ TopMetal1 stacked", True, False),
+                  ("+ Metal1 shield", False, True), ("+ both", True, True))
+
+
+def spiral_hand(block: str) -> list[str]:
+    """Each spiral of the LNA with the model's terms under each drawn option (olta.passives,
+    computed now from its geometry and the kit data), and what the options cost and buy."""
+    import dataclasses
+    from . import passives as P
+    from .netlist import parse
+    f = P.F_REF
+    w0 = 2 * math.pi * f
+    tk = P.tech()
+    out = [f"## {block}: spirals", "",
+           "The single-pi model (`olta/passives.py`) of each spiral under each option a drawn spiral "
+           f"may carry, at {f / 1e9:.2f} GHz (figures computed by this run; the drawn option in bold). "
+           f"Skin depth {_delta_um(tk, 'tm2', f):.2f} um in TopMetal2 ({tk['t_tm2'] * 1e6:.1f} um, "
+           f"{tk['rsh_tm2'] * 1e3:.0f} mOhm/sq), {_delta_um(tk, 'tm1', f):.2f} um in TopMetal1 "
+           f"({tk['t_tm1'] * 1e6:.1f} um, {tk['rsh_tm1'] * 1e3:.0f} mOhm/sq): R is the sheet R times the "
+           "skin factor t/(delta(1-exp(-t/delta))). Stated errors: L +/-5 % (modified Wheeler); the "
+           "substrate branch Csi/Rsi +/-50 % (assumed 20 Ohm.cm, 100 um deep); the shield's series R "
+           f"{P.SHIELD_R:.1f} ohm is an estimate; eddy-current loss in the substrate is in no option. "
+           "Rp = Q w L is the tank's loss as a parallel R.", ""]
+    for d in (x for x in parse(block).devices if x.kind == "inductor"):
+        g0 = P.geometry_of(d.params)
+        out += [f"{d.name}: w = {g0.w * 1e6:.3g} um, s = {g0.s * 1e6:.3g} um, d = {g0.d * 1e6:.4g} um, "
+                f"{g0.nr} turns, trace {g0.length * 1e3:.3f} mm.", "",
+                "| option | L nH | Rs ohm | Cox fF | Csi fF | Rsi ohm | Q | Rp ohm |", "|---|---|---|---|---|---|---|---|"]
+        for name, stack, shield in SPIRAL_OPTIONS:
+            g = dataclasses.replace(g0, stack=stack, shield=shield)
+            m = P.spiral_model(g, f)
+            q = m.q_at(f)
+            cell = f"**{name}**" if (stack, shield) == (g0.stack, g0.shield) else name
+            out.append(f"| {cell} | {m.L * 1e9:.3f} | {m.Rs:.2f} | {m.Cox * 1e15:.1f} | {m.Csi * 1e15:.1f} | "
+                       f"{m.Rsi:.4g} | {q:.2f} | {q * w0 * m.L:.0f} |")
+        out.append("")
+    return out
+
+
+def _delta_um(tk: dict, metal: str, f: float) -> float:
+    """Skin depth (um) in a top metal from its sheet R and thickness."""
+    from .passives import MU0
+    return math.sqrt(tk[f"rsh_{metal}"] * tk[f"t_{metal}"] / (math.pi * f * MU0)) * 1e6
 
 
 def bank_hand(block: str) -> list[str]:

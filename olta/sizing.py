@@ -150,8 +150,8 @@ def _with_defaults(d: dict) -> tuple[dict, list[str]]:
 
 def tank_inductor(geom: dict, f0: float) -> dict:
     """Ld, Q and node capacitance of the drawn spiral (olta.passives model)."""
-    from .passives import SpiralGeometry, spiral_model
-    g = SpiralGeometry(geom["w"], geom["s"], geom["d"], int(geom["nr"]))
+    from .passives import geometry_of, spiral_model
+    g = geometry_of(geom)
     m = spiral_model(g, f0)
     return {"Ld": m.L, "Q_L": m.q_at(f0), "C_par_L": m.Cox + m.Cs, "Rs_L": m.Rs}
 

@@ -58,12 +58,12 @@ def design(block: str) -> dict:
 
 def tank(d: dict) -> dict:
     """Step 1: the LNA's tank L (H), the centre-code f0 f_c (Hz) and the tank C there (F)."""
-    from .passives import SpiralGeometry, spiral_model
+    from .passives import geometry_of, spiral_model
     p = load_params(d["lna"])
     ind = next((x for x in parse(d["lna"]).devices if x.name == d["inductor"]), None)
     if ind is None or ind.kind != "inductor":
         raise OltaError(f"{d['lna']}: no inductor X{d['inductor']}")
-    g = SpiralGeometry(w=ind.params["w"], s=ind.params["s"], d=ind.params["d"], nr=int(ind.params["nr"]))
+    g = geometry_of(ind.params)
     L = spiral_model(g).L
     down, up = spreads(d)
     f_c = d["f_target_GHz"] * 1e9 + (down - up) / 2

@@ -13,9 +13,10 @@ from olta import BUILD, OltaError, cli
 from olta.layout.blocks import BUILDERS, build, current
 from olta.layout.geom import Box, Canvas, write_gds
 from olta.layout.layers import GRID_UM, rule
+from olta.layout.passive import draw_inductor
 from olta.netlist import BLOCK_NAMES, Device, parse
 from olta.verify import drc, lvs, pex, ringcheck
-from olta.verify.cdl import MOS_MODELS, flatten
+from olta.verify.cdl import MOS_MODELS, element_line, flatten
 from olta.verify.pex import gds_digest
 
 import planted
@@ -45,7 +46,30 @@ def drc_batch(tmp_path_factory):
     layouts = {b: (build(b, d), b) for b in BLOCKS}
     layouts |= {f"{b}__{f}": (planted.draw(b, f, d / f"{b}__{f}"), b) for b, f, _, _ in planted.plain("drc")}
     layouts["one_space"] = (_one_space(d), "one_space")
+    layouts["spiral_options"] = (_lone_spiral(d), "spiral")
     return drc.run_batch(layouts, JOBS, d / "run")
+
+
+def _lone_spiral(out: Path) -> Path:
+    """The LNAs' tank spiral (10/2/300 um, 5 turns) alone, stacked and shielded, pins LA/LB."""
+    cv = Canvas("spiral")
+    p = draw_inductor(cv, 0.0, 0.0, 10.0, 2.0, 300.0, 5, stack=True, shield=True)
+    for name, b in (("LA", p.left), ("LB", p.right)):
+        cv.pin(name, "TopMetal2", b)
+    write_gds(cv, out / "spiral.gds")
+    return out / "spiral.gds"
+
+
+def test_lone_spiral_with_options_drc_clean_and_lvs_match(drc_batch, tmp_path):
+    """The stacked, shielded spiral alone: kit DRC clean; the kit LVS extracts the device with
+    its W/S/D/NR_R (the options are not kit parameters: the extraction reads them back)."""
+    r = drc_batch["spiral_options"]
+    assert r.clean, r.summary
+    dev = Device("1", "inductor", ["LA", "LB", "sub"], {"w": 10e-6, "s": 2e-6, "d": 300e-6, "nr": 5})
+    cdl = tmp_path / "spiral.cdl"
+    cdl.write_text(f".SUBCKT spiral LA LB\n{element_line(dev)}\n.ENDS spiral\n")
+    res = lvs.run_with_cdl(r.gds, "spiral", cdl, tmp_path / "lvs")
+    assert res.match and res.kit_status == "PASS", res.summary
 
 
 @pytest.mark.parametrize("block", BLOCKS)

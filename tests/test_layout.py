@@ -206,16 +206,18 @@ def test_cdl_is_flat_elements(block, tmp_path):
 SPIRAL_S_UM = 2.0       # turn spacing of both LNAs' spirals (um)
 
 
+@pytest.mark.parametrize("stack", (False, True))
 @pytest.mark.parametrize("w_um,d_um,nr", [(8.0, 200.0, 5), (9.0, 250.0, 4), (10.0, 300.0, 5), (8.0, 300.0, 3),
                                          (10.0, 200.0, 5)])
-def test_spiral_turns_keep_their_spacing(w_um, d_um, nr):
+def test_spiral_turns_keep_their_spacing(w_um, d_um, nr, stack):
     """Over the spiral sizes the LNAs are sized in, the spiral is drawn (the jumpers narrow
     where the inner opening is small) and no two TopMetal2 turns come closer than the drawn
     s anywhere, also on the 45-degree edges after their vertices are put on the grid; no two
-    TopMetal1 jumpers closer than TM1.b."""
+    TopMetal1 jumpers closer than TM1.b, nor (stacked) two turns' TopMetal1 underlays, nor an
+    underlay and the inner end's underpass where it crosses the turns."""
     import klayout.db as kdb
     cv = Canvas("spiral")
-    draw_inductor(cv, 0.0, 0.0, w_um, SPIRAL_S_UM, d_um, nr)
+    draw_inductor(cv, 0.0, 0.0, w_um, SPIRAL_S_UM, d_um, nr, stack=stack)
     for metal, space in (("TopMetal2", SPIRAL_S_UM), ("TopMetal1", rule("TM1_b"))):
         region = kdb.Region()
         for p in cv.cell.polygons:

@@ -99,8 +99,28 @@ def test_inductor_geometry_from_the_kit_extraction(block, extracted):
     for i in ind:
         m, ref = i["model_m"], sch[i["device"]]
         assert m["nr"] == int(ref["nr"])
+        assert (m["stack"], m["shield"]) == (bool(ref.get("stack", 0)), bool(ref.get("shield", 0))), i
         for k, r in (("w", ref["w"]), ("s", ref["s"]), ("d_outer", ref["d"])):
             assert abs(m[k] / r - 1) < 2e-3, (i["device"], k, m[k], r)
+
+
+@pytest.mark.parametrize("block", ("cs_ld", "cr_lm", "bias_mirror"))
+def test_gate_resistance_counted_once(block, extracted):
+    """One gate's R, counted once: every MOS runs the kit's RF model (rfmode=1, which holds the
+    gate electrode's R), and no resistor of the full converted netlist joins a transistor's gate
+    node to another GatPoly node (kpex's poly of that electrode is shorted into the gate node by
+    olta.verify.pexnet.gate_poly); the gate node still reaches its net through the poly contacts
+    (resistors to Metal1 nodes)."""
+    info = extracted[block][1]
+    lines = [ln.split() for ln in Path(info["full"]).read_text().splitlines() if ln and ln[0] in "xXR"]
+    mos = [t for t in lines if any(m in t for m in MOS)]
+    assert mos and all("rfmode=1" in t for t in mos), [" ".join(t) for t in mos if "rfmode=1" not in t][:3]
+    gates = {t[2] for t in mos}
+    res = [t for t in lines if t[0].startswith("R")]
+    poly = [t for t in res if {t[1], t[2]} & gates and all(n.endswith("_GatPoly") for n in t[1:3])]
+    assert not poly, [" ".join(t) for t in poly][:5]
+    contacts = [t for t in res if {t[1], t[2]} & gates and any(n.endswith("_Metal1") for n in t[1:3])]
+    assert contacts, "no gate reaches Metal1 through a resistor: the gate poly was not extracted"
 
 
 NOT_SHORTED_OHM = 0.1     # a lead end joined to its net's far node by less than this is taken as shorted
@@ -193,3 +213,39 @@ def test_resize_changes_only_the_named_passive(extracted):
         resize(text, "cs_ld", {"M1_W": p["M1_W"] * 0.5})
     with pytest.raises(OltaError, match="ambiguous"):      # CG and CDEC are drawn the same size
         resize(extracted["cr_lm"][0], "cr_lm", {"CG_W": 20e-6})
+
+
+def _poly_case():
+    """Two instances' gate electrodes as kpex draws them: instance A's two finger gates and its
+    poly bar joined by GatPoly resistors, contacts to Metal1; instance B's gate on a poly strip
+    that also reaches C's gate (one poly island, two gates)."""
+    from olta.verify.pexnet import Element, Merged
+    R = lambda name, a, b: Element(name, "R", [a, b], value="10")
+    els = [R("R1", "g.P1.GatPoly", "g.$2.GatPoly"), R("R2", "g.P2.GatPoly", "g.$2.GatPoly"),
+           R("R3", "g.$2.GatPoly", "g.$3.Metal1"), R("R4", "g.$3.Metal1", "g"),
+           R("R5", "h.P1.GatPoly", "h.$4.GatPoly"), R("R6", "h.$4.GatPoly", "h.P2.GatPoly"),
+           R("R7", "h.$4.GatPoly", "h.$5.Metal1")]
+    kn = KpexNetlist("x", ["g", "h"], els)
+    merged = [Merged("a", None, ["d", "g.P1.GatPoly", "s", "b"], 2), Merged("b", None, ["d", "h.P1.GatPoly", "s", "b"], 1),
+              Merged("c", None, ["d", "h.P2.GatPoly", "s", "b"], 1)]
+    return kn, merged, {"g.P2.GatPoly": "g.P1.GatPoly"}     # A's second finger's gate: merged onto the first
+
+
+def test_gate_poly_shorted_into_its_gate_alone():
+    """A's poly bar collapses into A's gate (the finger-to-bar resistors drop out); its contact to
+    Metal1 and the metal stay; the island shared by B and C is kept whole (which gate would it
+    join?), and no Metal1 node is ever collapsed."""
+    from olta.verify.pexnet import gate_poly
+    kn, merged, collapse = _poly_case()
+    out = gate_poly(kn, merged, collapse)
+    assert out == {"g.$2.GatPoly": "g.P1.GatPoly"}
+
+
+def test_gate_poly_of_one_gate_or_none():
+    """An island with one merged gate is that gate's (B's strip, C not a transistor); poly
+    resistors on an island that holds no merged gate (an unassigned finger, a poly resistor's
+    head) are not touched."""
+    from olta.verify.pexnet import gate_poly
+    kn, merged, collapse = _poly_case()
+    assert gate_poly(kn, merged[1:2], {}) == {"h.$4.GatPoly": "h.P1.GatPoly", "h.P2.GatPoly": "h.P1.GatPoly"}
+    assert gate_poly(kn, [], collapse) == {}

@@ -47,6 +47,7 @@ from dataclasses import dataclass, field
 
 from .. import OltaError
 from ..netlist import Device, parse
+from ..passives import geometry_of
 from .bank import bank_of
 from .bank_unit import draw_bank_unit
 from .geom import Box, Canvas
@@ -288,6 +289,28 @@ def draw_lna(block: str) -> Canvas:
     if cv.bank is not None:
         _code_lines(cv, cv.bank)
     return cv
+
+
+def _stacked(d: Device) -> bool:
+    """The schematic inductor's TopMetal1 underlay (olta.passives.geometry_of)."""
+    return geometry_of(d.params).stack
+
+
+def _shielded(d: Device) -> bool:
+    """The schematic inductor's Metal1 ground shield (olta.passives.geometry_of)."""
+    return geometry_of(d.params).shield
+
+
+def _shield_tie(cv: Canvas, d: Device, p, low: list[Box]) -> list[tuple[str, float, float, bool]]:
+    """The shield's tie end (p.shield, Metal1) taken to Metal4: one stub down to the track of
+    the inductor's substrate net (its third node, the block's ground), clear of the tank's
+    lead and cap shapes `low` (um)."""
+    if p.shield is None:
+        return []
+    if any(_gap(p.shield, b) < CLEAR for b in low):
+        raise OltaError(f"{d.name}: the shield's tie comes within {CLEAR} um of the tank's leads or cap")
+    top = cv.stack(p.shield, "Metal1", "Metal4")
+    return [(d.nodes[2], snap(top.cx), top.y0, False)]
 
 
 def _spiral_cell(cv: Canvas, d: Device) -> str:
@@ -860,21 +883,25 @@ def _tank(cv: Canvas, d: Device, cap: Device | None, cx: float, y: float):
     lead = 10.0
     if cap is None:
         cy = snap(y + 2 * lead + w + dd / 2 + 10.0)
-        p = place_inductor(cv, _spiral_cell(cv, d), cx, cy, w, s, dd, nr, lead)
+        p = place_inductor(cv, _spiral_cell(cv, d), cx, cy, w, s, dd, nr, lead, stack=_stacked(d),
+                           shield=_shielded(d))
         stubs = []
         for net, port in ((d.nodes[0], p.left), (d.nodes[1], p.right)):
             b = Box(port.cx - 1.5, port.y0 - 5.5, port.cx + 1.5, port.y0 - 2.5)
             cv.rect("TopMetal2", Box(b.x0, b.y0, b.x1, port.y0 + 0.5))
             cv.stack(b, "Metal4", "TopMetal2")
             stubs.append((net, b.cx, b.y0, False))
-        return stubs, (min(p.left.x0, p.right.x0) - 1.5, max(p.left.x1, p.right.x1) + 1.5), None
+        stubs += _shield_tie(cv, d, p, [p.left, p.right])
+        x0 = min(p.left.x0, p.right.x0, p.shield.x0 if p.shield else p.left.x0)
+        return stubs, (x0 - 1.5, max(p.left.x1, p.right.x1) + 1.5), None
     wc = snap(cap.params["w"] * 1e6)
     m5 = rule("Mim_c")
     tab_h = m5 + 6.0                          # top-plate tab below the Metal5 plate
     y_mim = snap(y + tab_h + 3.0)
     y_port = snap(y_mim + wc + 3.0)           # port bottoms (um)
     cy = snap(y_port + w + 2 * lead + dd / 2)
-    p = place_inductor(cv, _spiral_cell(cv, d), cx, cy, w, s, dd, nr, lead)
+    p = place_inductor(cv, _spiral_cell(cv, d), cx, cy, w, s, dd, nr, lead, stack=_stacked(d),
+                       shield=_shielded(d))
     # the cap's top-plate net on the outer (TopMetal2) lead when possible
     top_net, bot_net = cap.nodes[0], cap.nodes[1]
     ports = {d.nodes[0]: p.left, d.nodes[1]: p.right}
@@ -909,6 +936,9 @@ def _tank(cv: Canvas, d: Device, cap: Device | None, cx: float, y: float):
         top_exit = (top_net, tx, tab.y0, True)
     stubs = [top_exit, (bot_net, snap(bp.cx), riser.y0, True)]
     low = [c.bbox, ext, riser, tab, tp, bp]          # what reaches down to the pad row
+    stubs += _shield_tie(cv, d, p, low)
+    if p.shield is not None:
+        low.append(p.shield)
     node = TankNode(tp, bp, p.ind, tab, top_exit[3])
     return stubs, (min(b.x0 for b in low), max(b.x1 for b in low)), node
 
@@ -1050,7 +1080,10 @@ def _source_spiral(cv: Canvas, ind: Device, src: str, land: Box, y_floor: float)
     for other in _ind_boxes(cv):
         if _gap(probe.ind.move(cx, cy), other) < IND_GAP_UM:
             cy = snap(min(cy, other.y0 - IND_GAP_UM - probe.ind.y1))
-    p = place_inductor(cv, _spiral_cell(cv, ind), cx, cy, w, s, dd, nr, SPIRAL_LEAD_UM, up=True)
+    if _shielded(ind):
+        raise OltaError(f"{ind.name}: a shield under the source spiral is not drawn by this generator")
+    p = place_inductor(cv, _spiral_cell(cv, ind), cx, cy, w, s, dd, nr, SPIRAL_LEAD_UM, up=True,
+                       stack=_stacked(ind))
     sp, rp = (p.left, p.right) if left else (p.right, p.left)
     return rp, _source_strap(cv, sp, land, min(snap(STRAP_W_MAX * w), land.w), p.ind.y1), p.ind
 

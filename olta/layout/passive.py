@@ -120,6 +120,7 @@ class IndPorts:
     right: Box      # TopMetal2 landing of the right port (outer end)
     ind: Box        # IND marker
     bbox: Box
+    shield: Box | None = None     # the shield's Metal1 tie end below the marker (to ground)
 
 
 def _octagon(a: float, c: float | None = None) -> list[tuple[float, float]]:
@@ -156,13 +157,16 @@ def inductor_layout_params(w_um: float, s_um: float, d_um: float, nr: int) -> tu
 
 
 def draw_inductor(cv: Canvas, cx: float, cy: float, w_um: float, s_um: float, d_um: float,
-                  nr: int, lead: float = 10.0, up: bool = False) -> IndPorts:
+                  nr: int, lead: float = 10.0, up: bool = False, stack: bool = False,
+                  shield: bool = False) -> IndPorts:
     """Spiral of outer diameter d centred at (cx, cy); ports below it, or above it if
     `up` (the same spiral mirrored about y = cy: leads, IND pins and their left/right
-    order as drawn, so LA stays the left port)."""
+    order as drawn, so LA stays the left port). `stack`: TopMetal1 under every turn
+    (_underlay); `shield`: a patterned Metal1 ground shield under it (_shield)."""
     if up:
         scratch = Canvas("flip")
-        return _mirrored(cv, cy, draw_inductor(scratch, cx, cy, w_um, s_um, d_um, nr, lead), scratch)
+        return _mirrored(cv, cy, draw_inductor(scratch, cx, cy, w_um, s_um, d_um, nr, lead, stack=stack,
+                                               shield=shield), scratch)
     w, s, d = inductor_layout_params(w_um, s_um, d_um, nr)
     nr = int(nr)
     if nr < 1:
@@ -192,6 +196,9 @@ def draw_inductor(cv: Canvas, cx: float, cy: float, w_um: float, s_um: float, d_
                              "not", precision=1e-3)
         for poly in ring:
             cv.poly("TopMetal2", [tuple(pt) for pt in poly.points])
+        if stack:
+            _underlay(cv, ring, cx, cy, r, w, diag[k], cross=None if k == nr - 1 else
+                      Box(xj[-1] - g, cy - r - w, xj[-1] + c + g, cy - r + w))
     for k in range(nr - 1):   # TopMetal1 jumpers ring k -> ring k+1
         band_k = Box(xj[k], cy - radii[k] - w / 2, xj[k] + c, cy - radii[k] + w / 2)
         band_n = Box(xj[k], cy - radii[k + 1] - w / 2, xj[k] + c, cy - radii[k + 1] + w / 2)
@@ -214,14 +221,82 @@ def draw_inductor(cv: Canvas, cx: float, cy: float, w_um: float, s_um: float, d_
         cv.rect("IND", b, datatype=PIN_DT)
         cv.text("IND", name, b.cx, y_ind + 0.5, datatype=LABEL_DT)
     cv.text("TEXT", "inductor2", cx, cy)
-    return IndPorts(left, right, ind, Box(ind.x0, y_end - w, ind.x1, ind.y1))
+    tie = _shield(cv, cx, cy, d, snap(ub.x0 - SHIELD_TIE_GAP - SHIELD_TIE), y_end - w) if shield else None
+    return IndPorts(left, right, ind, Box(ind.x0, y_end - w, ind.x1, ind.y1), tie)
+
+
+# Patterned ground shield (Yue & Wong, IEEE JSSC 1998, section IV) on Metal1, the lowest metal:
+# four quadrants split along the diagonals, each of strips across the turns above it (no
+# strip runs along the current) joined by a frame bar on the square's edge; the four bars meet
+# at three corners and leave the fourth open, so no loop encloses the spiral's flux.
+SHIELD_STRIP = 1.0      # strip width (um): no eddy current across it at 2.45 GHz
+SHIELD_SLOT = 0.5       # slot between strips (um), >= M1.e (wide-metal space)
+SHIELD_DIAG = 1.0       # each strip's end kept this far (um, along its axis) off the diagonal
+SHIELD_FRAME = 2.0      # frame bar width (um)
+SHIELD_TIE = 3.0        # the tie's width (um): from the bottom frame bar down past the marker
+SHIELD_TIE_GAP = 12.0   # the tie's right edge this far left of the inner lead (um): its via
+#                         stack and ground stub clear the leads' stubs and the tank cap under them
+
+
+def _shield(cv: Canvas, cx: float, cy: float, d: float, x_tie: float, y_tie: float) -> Box:
+    """Shield under the spiral's d x d square; returns the tie's end box (Metal1 from x_tie,
+    below the IND marker's bottom edge, at y_tie)."""
+    h, f = snap(d / 2), SHIELD_FRAME
+    pitch = SHIELD_STRIP + SHIELD_SLOT
+    n = int((2 * h - 2 * (f + SHIELD_SLOT) + SHIELD_SLOT) // pitch)
+    x_first = snap(-(n * pitch - SHIELD_SLOT) / 2)
+    bottom = []                            # bottom quadrant's strips about the origin
+    for i in range(n):
+        x0 = snap(x_first + i * pitch)
+        x1 = snap(x0 + SHIELD_STRIP)
+        top = snap(-max(abs(x0), abs(x1)) - SHIELD_DIAG)
+        if top - (-h) >= f + 1.0:         # shorter strips would only touch the frame
+            bottom.append((x0, -h, x1, top))
+    for quarter in range(4):               # rotate by 90 degrees: exact on the grid
+        for x0, y0, x1, y1 in bottom:
+            pts = [_turn(x, y, quarter) for x, y in ((x0, y0), (x1, y1))]
+            xs, ys = sorted(p[0] for p in pts), sorted(p[1] for p in pts)
+            cv.rect("Metal1", Box(cx + xs[0], cy + ys[0], cx + xs[1], cy + ys[1]))
+    gap = f + SHIELD_SLOT                  # the open corner (top right)
+    for b in (Box(-h, -h, h, -h + f), Box(-h, -h, -h + f, h), Box(-h, h - f, h - gap, h),
+              Box(h - f, -h, h, h - gap)):
+        cv.rect("Metal1", b.move(cx, cy))
+    tie = cv.rect("Metal1", Box(x_tie, y_tie, snap(x_tie + SHIELD_TIE), cy - h + f))
+    return Box(tie.x0, tie.y0, tie.x1, snap(tie.y0 + SHIELD_TIE))
+
+
+def _turn(x: float, y: float, quarter: int) -> tuple[float, float]:
+    """(x, y) turned by quarter x 90 degrees about the origin."""
+    for _ in range(quarter):
+        x, y = -y, x
+    return x, y
+
+
+def _underlay(cv: Canvas, ring, cx: float, cy: float, r: float, w: float, diag: list[float],
+              cross: Box | None) -> None:
+    """TopMetal1 under one TopMetal2 turn (the same polygons, the ring's gap kept), cut where
+    the inner end's TopMetal1 underpass crosses it (`cross`, grown by its spacing), joined to
+    the turn by TopVia2 along the left, right and top sides (the bottom side holds the gap,
+    the jumpers with their own cuts and the crossing)."""
+    tm1 = ring if cross is None else gdstk.boolean(
+        ring, gdstk.rectangle((cross.x0, cross.y0), (cross.x1, cross.y1)), "not", precision=1e-3)
+    for poly in tm1:
+        cv.poly("TopMetal1", [tuple(pt) for pt in poly.points])
+    half = snap(diag[1] - (r - w / 2))       # half length of the inner edge's straight sides
+    x_in, x_out = r - w / 2, r + w / 2
+    for side in (Box(cx + x_in, cy - half, cx + x_out, cy + half),
+                 Box(cx - x_out, cy - half, cx - x_in, cy + half),
+                 Box(cx - half, cy + x_in, cx + half, cy + x_out)):
+        cv.via_array("TopVia2", Box(snap(side.x0), snap(side.y0), snap(side.x1), snap(side.y1)))
 
 
 def place_inductor(cv: Canvas, name: str, cx: float, cy: float, w_um: float, s_um: float, d_um: float,
-                   nr: int, lead: float = 10.0, up: bool = False) -> IndPorts:
+                   nr: int, lead: float = 10.0, up: bool = False, stack: bool = False,
+                   shield: bool = False) -> IndPorts:
     """draw_inductor as child cell `name` of cv, instanced at the spiral's centre (cx, cy);
     ports in cv's coordinates (um)."""
-    return cv.child(name, lambda kid: draw_inductor(kid, cx, cy, w_um, s_um, d_um, nr, lead, up), cx, cy)
+    return cv.child(name, lambda kid: draw_inductor(kid, cx, cy, w_um, s_um, d_um, nr, lead, up, stack, shield),
+                    cx, cy)
 
 
 def _flip(b: Box, cy: float) -> Box:
@@ -238,4 +313,5 @@ def _mirrored(cv: Canvas, cy: float, p: IndPorts, scratch: Canvas) -> IndPorts:
         x, y = lab.origin
         lab.origin = (x, snap(2 * cy - y))
         cv.cell.add(lab)
-    return IndPorts(*(_flip(b, cy) for b in (p.left, p.right, p.ind, p.bbox)))
+    return IndPorts(*(_flip(b, cy) for b in (p.left, p.right, p.ind, p.bbox)),
+                    shield=None if p.shield is None else _flip(p.shield, cy))

@@ -15,7 +15,7 @@ from .. import OltaError
 from ..layout.layers import snap
 from ..layout.mos import finger_width
 from ..netlist import Device, Subckt, parse
-from ..passives import SpiralGeometry
+from ..passives import geometry_of
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -49,7 +49,7 @@ def drawn_mos_width_m(d: Device) -> float:
 
 
 def inner_diameter_m(d: Device) -> float:
-    g = SpiralGeometry(w=d.params["w"], s=d.params["s"], d=d.params["d"], nr=int(d.params["nr"]))
+    g = geometry_of(d.params)
     return g.d_in
 
 

@@ -55,10 +55,14 @@ caps to the substrate land on vss (the p-substrate is tied to vss by the ptap ri
 its own resistance is not modelled). The nwells are ideal (kpex has no sheet
 resistance for them).
 
-Gate resistance: kpex gives the GatPoly network from the contacts to each finger's gate
-terminal, and the kit's rfmode=1 PSP model adds its own RG (ngcon=2), so the two partly
-overlap. Bound, measured on cs_ld at tt: shorting every extracted resistor of the rfin net
-lowers the NF by 0.2 dB (the src net: 0.12 dB). The overlap is kept: it errs pessimistic.
+Gate resistance, counted once (issue 27): the kit's rfmode=1 PSP model holds the gate
+electrode's R (RSHG over the fingers and RGO, 40 ohm per instance whatever its size: an ngspice
+`show` of one 10-finger 20 um x 0.13 um instance at tt gives rg = 45.5 ohm), and kpex extracts
+the same poly again from the contacts to each finger. The model's is kept, being the kit's
+RF-measured figure, and the conversion shorts kpex's gate poly into each drawn instance's gate
+node (olta.verify.pexnet.gate_poly); the poly contacts and the metal beyond stay, the layout's
+own access. Before, both were counted: on CS-LD's layout at 613123f the change lowered the
+extracted NF at ss/85 C/1.08 V from 3.948 to 3.916 dB (a probe, one run each).
 """
 import contextlib
 import fcntl
@@ -76,7 +80,7 @@ from pathlib import Path
 
 from .. import BUILD, ROOT, OltaError
 from ..netlist import BLOCK_NAMES, Device, parse
-from ..passives import SpiralGeometry, inductor_subckt
+from ..passives import SpiralGeometry, geometry_of, inductor_subckt
 from ..tools import find_python312, python_env
 from . import pexcut, pexmim, pexreduce
 from .cdl import element_line
@@ -137,9 +141,17 @@ class Extraction:
 
 # ---------------------------------------------------------------- inductors
 def _inductor_geometry(p: dict[str, float]) -> SpiralGeometry:
-    """Kit-extracted W/S/D(inner)/NR_R (um) -> SpiralGeometry with the outer diameter (m)."""
+    """Kit-extracted W/S/D(inner)/NR_R (um) and the drawn options (pexcut.drawn_options) ->
+    SpiralGeometry with the outer diameter (m)."""
     w, s, nr = p["w"], p["s"], int(round(p["nr_r"]))
-    return SpiralGeometry(w=w * 1e-6, s=s * 1e-6, d=(p["d"] + 2 * nr * w + 2 * (nr - 1) * s) * 1e-6, nr=nr)
+    return SpiralGeometry(w=w * 1e-6, s=s * 1e-6, d=(p["d"] + 2 * nr * w + 2 * (nr - 1) * s) * 1e-6, nr=nr,
+                          stack=bool(p["stack"]), shield=bool(p["shield"]))
+
+
+def _options_match(drawn: dict[str, bool], dev: Device) -> bool:
+    """The drawn spiral's stack/shield are the schematic inductor's (geometry_of)."""
+    g = geometry_of(dev.params)
+    return drawn == {"stack": g.stack, "shield": g.shield}
 
 
 def _lvs_inductor_cell(gds: Path, cell: str, dev: Device, run_dir: Path) -> tuple[dict, bool]:
@@ -233,7 +245,9 @@ def _inductors(gds: Path, block: str, cuts: list, kn: KpexNetlist, run_dir: Path
         if key not in lvs_runs:
             sub = run_dir / f"ind{cut.index}" / dev.name
             sub.mkdir(parents=True, exist_ok=True)
-            lvs_runs[key] = _lvs_inductor_cell(cells[cut.index], f"{block}_ind{cut.index}", dev, sub)
+            params, match = _lvs_inductor_cell(cells[cut.index], f"{block}_ind{cut.index}", dev, sub)
+            drawn = pexcut.drawn_options(cells[cut.index], f"{block}_ind{cut.index}")
+            lvs_runs[key] = ({**params, **drawn}, match and _options_match(drawn, dev))
         return lvs_runs[key]
 
     nets = port_nets(kn, block, [p.label for c in cuts for p in c.ports], subs)
@@ -495,7 +509,8 @@ def _run(block: str, gds: Path, force: bool) -> Path:
 def _ind_info(i: Inductor) -> dict:
     g = i.geometry
     return {"device": i.device.name, "ports": i.ports, "kit_extracted_um": i.extracted,
-            "model_m": {"w": g.w, "s": g.s, "d_outer": g.d, "nr": g.nr}, "lvs_match": i.lvs_match}
+            "model_m": {"w": g.w, "s": g.s, "d_outer": g.d, "nr": g.nr, "stack": g.stack, "shield": g.shield},
+            "lvs_match": i.lvs_match}
 
 
 def info(name: str) -> dict:

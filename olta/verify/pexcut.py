@@ -333,3 +333,46 @@ def differences(gds: Path, cell: str, ref_gds: Path, ref_cell: str) -> list[str]
     out += [f"text {t[2]!r} on {t[0]}/{t[1]} at ({t[3]}, {t[4]}) only in {gds.name}" for t in sorted(ta - tb)]
     out += [f"text {t[2]!r} on {t[0]}/{t[1]} at ({t[3]}, {t[4]}) only in {ref_gds.name}" for t in sorted(tb - ta)]
     return out
+
+
+# A drawn spiral's options (olta.passives.SpiralGeometry.stack/.shield), which the kit deck does
+# not extract: read from the lone cell's layers inside its IND marker. Plain spirals hold
+# TopMetal1 under TopMetal2 only at the jumpers' landings (~3 % of the turns' area) and no
+# Metal1; a stacked one ~97 %, a shield covers most of the marker.
+STACK_MIN, PLAIN_MAX = 0.8, 0.2        # TopMetal1 under TopMetal2, share of TopMetal2's area
+SHIELD_MIN = 0.3                       # Metal1 inside the marker, share of the marker's area
+
+
+def drawn_options(gds: Path, cell: str) -> dict[str, bool]:
+    """{'stack': ..., 'shield': ...} of the spiral cell `cell` (write_cell's output); a share
+    between the thresholds is no answer: it fails."""
+    ly, top = _flat_top(gds, cell)
+    marker = kdb.Region(top.shapes(_li(ly, "IND"))).merged()
+    if marker.is_empty():
+        raise OltaError(f"{cell}: no IND marker")
+    # merged after the cut: KLayout's boolean output may draw a hole as a cut line (a keyhole)
+    region = lambda name: (kdb.Region(top.shapes(_li(ly, name))) & marker).merged()
+    tm2 = region("TopMetal2")
+    if tm2.is_empty():
+        raise OltaError(f"{cell}: no TopMetal2 inside the IND marker")
+    stacked = (tm2 & region("TopMetal1")).area() / tm2.area()
+    shielded = region("Metal1").area() / marker.area()
+    if PLAIN_MAX < stacked < STACK_MIN:
+        raise OltaError(f"{cell}: TopMetal1 under {stacked:.0%} of TopMetal2: neither stacked "
+                        f"(>= {STACK_MIN:.0%}) nor plain (<= {PLAIN_MAX:.0%})")
+    if 0 < shielded < SHIELD_MIN:
+        raise OltaError(f"{cell}: Metal1 over {shielded:.0%} of the IND marker: neither a shield "
+                        f"(>= {SHIELD_MIN:.0%}) nor none")
+    if shielded:
+        _shield_check(cell, region("Metal1"))
+    return {"stack": stacked >= STACK_MIN, "shield": shielded >= SHIELD_MIN}
+
+
+def _shield_check(cell: str, m1: kdb.Region) -> None:
+    """The model's shield (olta.passives) is one grounded piece that encloses no loop: a closed
+    ring of Metal1 would carry the spiral's induced current (loss the model does not hold), a
+    piece apart from the rest floats."""
+    if m1.count() != 1:
+        raise OltaError(f"{cell}: the shield is {m1.count()} pieces of Metal1, not one")
+    if next(m1.each()).holes():
+        raise OltaError(f"{cell}: the shield's Metal1 closes a loop (it encloses a hole)")

@@ -321,6 +321,48 @@ def merge_fingers(fingers: list[Element], sch: list[SchMos],
     return out, collapse, left, bind
 
 
+# ---------------------------------------------------------------- gate resistance
+GATE_LAYER = "GatPoly"
+
+
+def layer_of(node: str) -> str:
+    """A kpex node's layer ('rfin.P1.GatPoly' -> 'GatPoly'); a net's own node ('rfin', '$4') -> ''."""
+    parts = node.split(".")
+    return parts[-1] if len(parts) > 2 else ""
+
+
+def gate_poly(kn: KpexNetlist, merged: list["Merged"], collapse: dict[str, str]) -> dict[str, str]:
+    """The gate resistance counted once: the kit's RF model (rfmode=1) holds the gate electrode's
+    own R (RSHG over the fingers, RGO per instance: ~45 ohm for one 10-finger instance of
+    2 um x 0.13 um), and kpex extracts the same poly again. Every GatPoly node joined to one
+    merged instance's gate node by GatPoly-to-GatPoly resistors alone is collapsed into that gate
+    node (node -> gate node, on collapse's names): the poly between them is dropped, the poly
+    contacts to Metal1 and the metal beyond stay (the layout's access, which the model's test
+    structures do not share). A poly island reaching two instances' gates is kept whole."""
+    c = lambda n: collapse.get(n, n)
+    parent: dict[str, str] = {}
+
+    def find(x: str) -> str:
+        while parent.setdefault(x, x) != x:
+            x = parent[x]
+        return x
+    for e in kn.elements:
+        if e.kind == "R" and all(layer_of(n) == GATE_LAYER for n in e.nodes):
+            a, b = find(c(e.nodes[0])), find(c(e.nodes[1]))
+            if a != b:
+                parent[a] = b
+    groups: dict[str, list[str]] = defaultdict(list)
+    for n in list(parent):
+        groups[find(n)].append(n)
+    gates = {c(m.nodes[1]) for m in merged}
+    out = {}
+    for nodes in groups.values():
+        mine = [n for n in nodes if n in gates]
+        if len(mine) == 1:
+            out |= {n: mine[0] for n in nodes if n != mine[0]}
+    return out
+
+
 # ---------------------------------------------------------------- conversion
 def _dev_line(e: Element, name: str, node) -> str:
     kv = " ".join(f"{k}={e.params[k]}" for k in KEEP[e.kind] if k in e.params)
@@ -401,6 +443,8 @@ def convert(kn: KpexNetlist, block: str, inductors: list[tuple], inlined: list[t
     fingers = sorted((e for e in kn.elements if e.kind in MOS), key=_place)
     cut = {d.name for d, _, _ in inlined}
     merged, collapse, left, bind = merge_fingers(fingers, schematic_mos(block, cut=cut), pins)
+    poly = gate_poly(kn, merged, collapse)
+    collapse = {k: poly.get(v, v) for k, v in collapse.items()} | poly
     joint = joint_pins(kn, pins)          # after the finger collapse: a terminal may collapse onto one
     collapse = {k: joint.get(v, v) for k, v in collapse.items()} | joint
     node = _namer(kn, collapse, bind)
@@ -430,7 +474,8 @@ def convert(kn: KpexNetlist, block: str, inductors: list[tuple], inlined: list[t
     for dev, ports, text in inlined:
         lines += inline_subckt(text, dev, [node(p) for p in ports], taken)
     lines.append(f".ends {block}")
-    lines.insert(3, f"* dropped inside merged terminals: {dropped['R']} R, {dropped['C']} C")
+    lines.insert(3, f"* dropped inside merged terminals: {dropped['R']} R, {dropped['C']} C "
+                    f"(gate poly: {len(poly)} GatPoly nodes into their instance's gate, olta.verify.pexnet.gate_poly)")
     return "\n".join(lines) + "\n"
 
 

@@ -249,8 +249,19 @@ builds the missing cases.
 - **Tuning on both views:** `olta tune --view schematic extracted` re-sizes the extracted
   netlist in place (`olta.verify.pexnet.resize`); the layout is then redrawn at the new sizes
   and extracted again by `olta signoff`, whose figures are the ones the docs show.
-- **Gate resistance:** kpex's poly R and the kit's rfmode RG (ngcon=2) overlap in part; the
-  double count is kept (pessimistic); its size has not been measured in a recorded run.
+- **Gate resistance, counted once (issue 27):** the kit's RF model (rfmode=1) holds each
+  transistor's gate electrode R (RSHG over its fingers and RGO = 40 ohm per instance, whatever
+  its size: ngspice's `show` of one 10-finger 20 um x 0.13 um instance gives rg = 45.5 ohm at
+  tt); kpex extracted the same poly again. The extracted view keeps the model's (the kit's
+  RF-measured figure) and shorts kpex's gate poly into each instance's gate node
+  (`olta.verify.pexnet.gate_poly`; its contacts and the metal beyond stay, the layout's own
+  access): `tests/test_pex.py::test_gate_resistance_counted_once` holds it on every extracted
+  block, `test_gate_poly_*` on a made-up network. Measured on CS-LD's layout at `613123f` (a
+  probe, one run each): the extracted NF at ss/85 C/1.08 V went from 3.948 to 3.916 dB. Since
+  RGO is per instance, the split of a device into m instances sets the model's RG: CS-LD's M1
+  as 7 x 10 fingers sees 45.5/7 = 6.5 ohm, as 14 x 5 fingers 51.0/14 = 3.6 ohm (schematic NF at ss/85 C/1.08 V
+  3.441 against 3.349 dB, a probe); the split stays the sizing's (fingers of 2 um, m from the
+  width), not tuned on this.
 
 ## How each figure is measured
 
