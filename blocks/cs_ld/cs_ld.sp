@@ -15,8 +15,10 @@ XCEX rfin src cap_cmim w={CEX_W} l={CEX_W}
 XM1 d1 rfin src vss sg13_lv_nmos w={M1_W} l={M1_L} ng={M1_NG} m={M1_M}
 * step 4: cascode equal to M1, gate at vdd (RF ground through Cdec)
 XM2 out vdd d1 vss sg13_lv_nmos w={M1_W} l={M1_L} ng={M1_NG} m={M1_M}
-* step 5: LC tank, on-chip octagonal inductor (geometry-tied model) and MIM Cd
-XLD vdd out vss inductor w={LD_w} s={LD_s} d={LD_d} nr={LD_nr}
+* step 5: LC tank, on-chip octagonal inductor (geometry-tied model) and MIM Cd; the spiral with
+* TopMetal1 stacked under its turns and a patterned Metal1 ground shield under it (issue 27: the
+* tank spiral was the largest noise term at ss/85 C/1.08 V; model Q 6.2 -> 11.5, olta.passives)
+XLD vdd out vss inductor w={LD_w} s={LD_s} d={LD_d} nr={LD_nr} stack=1 shield=1
 XCD out vdd cap_cmim w={CD_W} l={CD_W} m={CD_M}
 * the tank's trim: switched-MIM bank out to vss (its own block); Cd is the tank C less what the
 * bank adds at its centre code, so the code moves f0 both ways (olta.trim)
