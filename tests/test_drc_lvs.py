@@ -5,6 +5,7 @@ pin label, two ports swapped, a stale GDS on disk."""
 import argparse
 import os
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -47,7 +48,22 @@ def drc_batch(tmp_path_factory):
     layouts |= {f"{b}__{f}": (planted.draw(b, f, d / f"{b}__{f}"), b) for b, f, _, _ in planted.plain("drc")}
     layouts["one_space"] = (_one_space(d), "one_space")
     layouts["spiral_options"] = (_lone_spiral(d), "spiral")
+    layouts["cr_lm__spiral_options"] = (_spiral_options(d / "spiral_options"), "cr_lm")
     return drc.run_batch(layouts, JOBS, d / "run")
+
+
+SPIRAL_OPTIONS = planted.ROOT / "tests" / "cases" / "spiral_options.diff"   # a design variant, not a fault
+
+
+def _spiral_options(out: Path) -> Path:
+    """CR-LM drawn with its tank spiral stacked and shielded and its source spiral stacked
+    (tests/cases/spiral_options.diff applied to a copy under out/tree, which
+    read_netlists_from(out) reads): the shield's tie through CR-LM's channel (CS-LD draws its
+    own tank spiral with both)."""
+    root = planted.copy_tree(out / "tree")
+    r = subprocess.run(["git", "apply", str(SPIRAL_OPTIONS)], cwd=root, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    return planted.build_in(root, "cr_lm", out)
 
 
 def _lone_spiral(out: Path) -> Path:
@@ -70,6 +86,34 @@ def test_lone_spiral_with_options_drc_clean_and_lvs_match(drc_batch, tmp_path):
     cdl.write_text(f".SUBCKT spiral LA LB\n{element_line(dev)}\n.ENDS spiral\n")
     res = lvs.run_with_cdl(r.gds, "spiral", cdl, tmp_path / "lvs")
     assert res.match and res.kit_status == "PASS", res.summary
+
+
+def test_lna_with_spiral_options_drc_clean_lvs_match_and_read_back(drc_batch, tmp_path, monkeypatch):
+    """CR-LM with the spiral options: kit DRC clean, LVS match against the variant's netlist, and
+    the extraction's cut of each spiral reads its options back (pexcut.drawn_options: the tank
+    spiral stacked and shielded, the source spiral stacked), the kit LVS of each cut matching
+    its schematic spiral."""
+    from olta.verify import pexcut
+    block = "cr_lm"
+    r = drc_batch[f"{block}__spiral_options"]
+    assert r.clean, r.summary
+    planted.read_netlists_from(r.gds.parent, monkeypatch)
+    res = lvs.run(r.gds, block, run_dir=tmp_path / "lvs")
+    assert res.match and res.kit_status == "PASS" and not res.port_errors, res.summary
+    _, cuts, _ = pexcut.write_rest(r.gds, block, tmp_path / "rest.gds",
+                                   [d.kind for d in parse(block).devices if d.kind in BLOCK_NAMES])
+    want = {"LO": {"stack": True, "shield": True}, "LS": {"stack": True, "shield": False}}
+    got = {}
+    for c in cuts:
+        name = f"{block}_ind{c.index}"
+        cell = pexcut.write_cell(r.gds, block, c, tmp_path / f"{name}.gds", name)
+        opts = pexcut.drawn_options(cell, name)
+        dev = next(d for d in parse(block).devices if d.kind == "inductor" and pex._options_match(opts, d))
+        (tmp_path / name).mkdir()
+        _, match = pex._lvs_inductor_cell(cell, name, dev, tmp_path / name)
+        assert match, (name, dev.name)
+        got[dev.name] = opts
+    assert got == want
 
 
 @pytest.mark.parametrize("block", BLOCKS)

@@ -41,11 +41,8 @@ XMBS vcp ib vss vss sg13_lv_nmos w={MBS_W} l={MN_L} ng={MBS_NG} m=1
 XRSP xo vcp vss rppd w={RSP_W} l={RSP_L} b=0
 XCCN vcn vss cap_cmim w={CG_W} l={CG_W} m={CG_M}
 XCCP vcp vss cap_cmim w={CG_W} l={CG_W} m={CG_M}
-* LO with TopMetal1 stacked under its turns and a patterned Metal1 ground shield (model Q 6.1 ->
-* 11.1), LS stacked (its series R is in the input's noise: 7.5 -> 4.2 ohm; no shield: its
-* generator draws none under the device row): issue 27, olta.passives
-XLO out xo vss inductor w={LO_w} s={LO_s} d={LO_d} nr={LO_nr} stack=1 shield=1
-XLS sn vss vss inductor w={LS_w} s={LS_s} d={LS_d} nr={LS_nr} stack=1
+XLO out xo vss inductor w={LO_w} s={LO_s} d={LO_d} nr={LO_nr}
+XLS sn vss vss inductor w={LS_w} s={LS_s} d={LS_d} nr={LS_nr}
 XCO out xo cap_cmim w={CO_W} l={CO_W} m={CO_M}
 * the tank's trim: switched-MIM bank out to vss (its own block; vss and xo are both RF ground);
 * CO is the tank C less what the bank adds at its centre code, so the code moves f0 both ways

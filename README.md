@@ -236,6 +236,37 @@ builds the missing cases.
   extracted and 0.92 schematic: where the bits do not add, no weights serve both views. The
   present layout meets its rows without a fit, so no bank has a factor file now.
 
+- **Spiral options (issue 27).** A drawn spiral may carry TopMetal1 stacked under its turns
+  (joined by TopVia2 along three sides of each turn, cut where the inner end's underpass
+  crosses) and a patterned Metal1 ground shield (strips across the turns in four quadrants,
+  joined by frame bars that leave one corner open so no loop encloses the flux, tied to the
+  inductor's ground net by its own stub down to the channel). The model (`olta/passives.py`):
+  stacked, the two traces in parallel, each with its own skin factor; shielded, Cox runs to the
+  shield (eps_ox/h, which is Magic's own area cap to Metal1) and the substrate branch gives way to
+  the shield's 1 ohm; eddy current in the substrate is in no option. `docs/milestone1.md` holds
+  each spiral's terms under each option. The kit LVS does not see the options (W, S, D, NR_R
+  only), so the extraction reads them back from the cut cell (`pexcut.drawn_options`:
+  TopMetal1 under >= 80 % of TopMetal2, Metal1 over >= 30 % of the marker, in between fails; a
+  shield in two pieces or with a hole fails) and holds them to the schematic's. CS-LD's tank
+  spiral carries both; CR-LM's spirals neither (below). On the schematic at ss/85 C/1.08 V
+  (probes at `f8462c4` plus the options, one run each): CS-LD's NF 3.441 dB plain, 3.242
+  stacked, 3.312 shielded, 3.025 both; CR-LM's 3.550, 3.383, 3.509 and 3.314 (its source spiral
+  stacked alone: 3.468). The shield's Cox lowers the trim codes: CS-LD's extracted view trimmed
+  to codes 7 and 9 of 0-63 at ss/85 C/1.08 V and tt, and to 0 at cmax_rmax (probes); a 285 um
+  spiral, with the bank re-sized to it, brought them lower still (`blocks/cs_ld/design.yaml`),
+  so it stays at 300 um. CR-LM stays plain: with its tank spiral stacked and shielded and its
+  source spiral stacked, its IIP3 at ss/-40 C/1.08 V fell to -17.4 dBm (the 45-corner schematic
+  run of a make at `9406a41`, stopped after it; -12.45 dBm plain), with the tank spiral stacked
+  only to -16.5 dBm (a probe), both under the -15 dBm row: the higher tank impedance swings its output past what its cascodes'
+  headroom holds at 1.08 V (issue 27 item 4 is that headroom). Its source spiral stacked
+  raised the worst-case power from 0.906 to 0.928 mW (less R under Mn's source: more current
+  from the same mirror); MB widened to hold the power, the stack bought 0.03 dB of NF (3.535
+  against 3.569 dB at sf/85 C/1.08 V, probes), not taken. Cascode (item 2 of the issue; schematic, plain spirals, ss/85 C/1.08 V, M2 of
+  M1's 10 x 2 um fingers at m instances, M1 at 7): NF 3.562 dB at m = 4, 3.498 at 5, 3.441 at 7,
+  3.438 at 10 (S12 -40.2, -40.1, -40.2, -40.5 dB; S11 -15.0, -14.3, -13.4, -12.7 dB; the trim
+  code 38, 37, 34, 30): a smaller cascode costs NF, a larger one buys 0.003 dB for 0.7 dB of
+  S11 and 4 codes; the cascode stays equal to M1. A shared M1/M2 diffusion and an inductor at
+  the intermediate node were not tried.
 - **CR-LM is source-degenerated:** an on-chip spiral LS in Mn's source gives the input a real
   part gm Ls/Cgs that is noiseless and has no path from the output; Rf only sets Mp's DC bias.
   Hand analysis in `olta/sizing.py` (`cr_lm_degenerated_gate`, `cr_lm_ls_best`, an R_in target
