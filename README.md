@@ -157,6 +157,8 @@ inputs, in both orders, where the gate judges a worst value.
 | tools (`.ci/check-tools`) | yes (versions on each side) | yes | yes | n.a. |
 | tank bank rows (`benches.bank_figures`, `tests/test_bank.py`) | yes: one code (one step, or one code's Q) one resolution step past monotonic, LSB_max, DNL or Q_min fails, on its limit passes; the range and LSB limits held to `sizing_bank.need` | yes: no C, one code, C and Q of different lengths, a table, a value not finite | yes: one code of 64 | yes: the worst step, DNL and Q forwards and backwards; the MC's worst die first, middle, last |
 | tank trim (`trim.choose`, `flow.die_figures`, `tests/test_trim.py`) | yes: f0 on the window's edge passes, 0.01 MHz past it fails, either side | yes: a table a code short, a table of tables, an empty table, no code with f0; six malformed trim conditions refused by the datasheet schema (`test_gates.py`) | yes: a code without f0 (nan) among 64; one Monte Carlo die of four failing gain, NF, its trim or the band on either side, first or last | yes: the nearest code with f0 falling and rising with the code; the worst f0 sample first or middle, at either band edge |
+| spiral options read back from the cut (`pexcut.drawn_options`, `tests/test_spiral_options.py`) | yes: TopMetal1 under 0.01 inside and past both thresholds (plain 20 %, stacked 80 %), Metal1 0.01 either side of 30 % | yes: no IND marker, no TopMetal2, a garbled file; a shield closed at its open corner (a loop) or in two pieces | partial: CR-LM's two spirals read apart in a variant (one stacked, one both), no planted single-spiral fault in a block | n.a. |
+| cmax_rmax scaling (`pexrc.scaled`, `tests/test_pexrc.py`) | n.a. (no limit) | yes: no spiral header, no C, an unreadable value, an empty netlist | n.a. | the largest factor on a path, either end named first |
 | each figure against an independent simulation | the tank bank: C per code, Q and the switch nodes' level against an all-codes-at-once deck at ss and ff (`tests/test_bank.py`); the trim's f0 against the gain bench's own deck and sweep at the chosen code, tt/ss/ff, within 1 MHz, and f0 falling with the code; the bank's cost against the bank swapped for a series R-C of its own admittance (`tests/test_trim.py`); the rest not built (issue 29) | | | |
 
 No gate has a time limit: runs are bounded by count (Newton iterations, steps, runs). Issue 28
@@ -507,6 +509,7 @@ Designer's verbs (each mirrors an `olta` sub-command, `.venv/bin/olta --help`):
 | `make frontier` | `olta frontier` | CR-LM: Rf swept on schematic and extraction, shared-match S11 vs worst S12 (`build/results/frontier_cr_lm.json`) |
 | `make layout drc lvs` | `olta layout/drc/lvs` | own gdstk layouts; kit KLayout DRC (full deck) and LVS |
 | `make pex` / `make signoff` | `olta pex` / `olta signoff --full --runs 200` | extraction and its reduction / layout checks and post-layout benches at the 45 corners, 200-run extracted MC |
+| `make rcmax` | `olta rcmax` | each LNA's extracted netlist at the typical interconnect and at cmax_rmax (`olta/verify/pexrc.py`: extracted C +20 %, R and the spirals' metal at the kit's high-R corner) at ss/85 C/1.08 V and tt, each die trimmed on its own netlist; printed (no flow stage yet) |
 | `make bench` | `olta bench --cold` | wall time per stage (CI forms) and one bench set at tt on the schematic, the reduced and the full extracted netlist side by side, into `docs/bench.md` |
 | `make report` | `olta report` | `docs/milestone1.md`, datasheets, `docs/report.md`, plots in `docs/img` (refused unless every block has current results covering the documented sign-off) |
 | `make milestone` | `olta milestone` | `docs/milestone1.md` alone: the hand analysis against the datasheets (after `make size`), no bench result needed |
