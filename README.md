@@ -276,6 +276,28 @@ builds the missing cases.
   `blocks/cr_lm/params.yaml`; the before/after table in `docs/report.md`.
 - **CR-LM's bias:** the 1:5 mirror drives the MB diode as in CS-LD; the cascode gate
   vcn = V(ib) + I(MPT)*Rsn with MPT one unit of the mirror's reference (IREF/2).
+- **CR-LM's pmos headroom (issue 27, item 4): 50 mV for Mp not reached; sizes unchanged.** Mp's
+  gate sits at out through Rf, so the pmos stack has VSG(Mp) to share: Mp's VSD is
+  I(MBS)*Rsp + VSG(Mp) - VSG(Mpc), Mpc's is VSG(Mp) - VSD(Mp), and the two saturation margins
+  add up to VSG(Mp) - VDSAT(Mp) - VDSAT(Mpc) whatever Rsp is: 37 mV at ff/85 C/1.08 V (VSG
+  0.469 V against VDSAT 0.216 V each) and 33 mV at ff/85 C/1.32 V. Today (op bench over the
+  45 schematic corners at `37391b2`, code 32, one run) Mp keeps 7.4 mV at ff/85 C/1.08 V and
+  Mpc -15.6 mV at ff/85 C/1.32 V, Mn 45.8 mV, Mnc 65.5 mV (ss/-40 C/1.08 V); the split moves by
+  41 mV between 1.08 and 1.32 V because MBS (L 0.13 um) carries 22 % more current as Vcp rises
+  with VDD. Three tries, each an op-bench run over the same 45 corners (probes):
+  (1) Mp and Mpc at m = 3, 6 or 8 instead of 4, or at L 0.18 or 0.25 um: the sum at ff/85 C
+  is 22-47 mV at 1.08 and 1.32 V (m = 8: 26 and 22 mV; L 0.18 um: 47 and 42 mV: wider lowers
+  VSG more than VDSAT); m = 6 with Rsp 55 um gives Mp 52.5 mV and Mpc -73.7 mV. (2) MBS long (L 1 um, W 1.5 um) so that its current holds against
+  VDD: the split then moves 13 mV, but this kit's nmos threshold falls with L (0.37 to 0.17 V at
+  ff/85 C), so its current follows process and temperature apart from MB's; it leaves
+  saturation itself at ss/-40 C/1.08 V (-133 mV) and Mpc's worst becomes -21 mV at sf/-40 C/1.32 V. (3) A level
+  shift: a small pmos (gate on iref, L 1 um, W 0.6 or 0.8 um: about 1.2 and 1.6 uA, scaled from
+  MPT's 8 uA) feeding gp through Rf (26 kohm) puts out about 30 and 40 mV below gp, which the pmos stack gains (Mp 29.6-35.8 mV, Mpc -6.7 to -4.1 mV) and the
+  nmos stack loses where it is tightest (Mnc 65.5 to 32.8-22.7 mV at ss/-40 C/1.08 V). Four
+  stacked devices and Mn's source spiral share 1.08 V, and the pmos threshold at ff/85 C is
+  0.325 V: no sizing tried here gives Mp 50 mV with Mpc and Mnc in saturation at every corner.
+  Still open: a level shift that grows with the pmos stack's need (hot, fast) rather than a
+  constant one, or a stack without the pmos cascode and another way to hold S12.
 - **Layout:** CR-LM's source spiral sits under the device row, >= 100 um from the tank spiral
   (`IND_GAP_UM`: their coupling is not modelled); the extraction cuts both spirals and matches
   each to its schematic inductor by the nets its leads land on.
