@@ -4,6 +4,7 @@ the extracted netlists simulated, and the open cascode gate caught by the extrac
 Extractions are cached in build/pex by layout digest (olta.verify.pex.run), so a flow
 that already extracted the same layouts makes these tests cheap; cold, they take about
 5 min on 2 cores (bias_mirror ~25 s, cr_lm ~60 s, cs_ld ~70 s, the faulted cs_ld ~70 s)."""
+from collections import defaultdict
 from pathlib import Path
 
 import pytest
@@ -108,19 +109,54 @@ def test_inductor_geometry_from_the_kit_extraction(block, extracted):
 def test_gate_resistance_counted_once(block, extracted):
     """One gate's R, counted once: every MOS runs the kit's RF model (rfmode=1, which holds the
     gate electrode's R), and no resistor of the full converted netlist joins a transistor's gate
-    node to another GatPoly node (kpex's poly of that electrode is shorted into the gate node by
-    olta.verify.pexnet.gate_poly); the gate node still reaches its net through the poly contacts
-    (resistors to Metal1 nodes)."""
+    node to a GatPoly island that reaches that gate alone (kpex's poly of that electrode is
+    shorted into the gate node by olta.verify.pexnet.gate_poly); an island reaching two or more
+    gates (the mirror's shared iref poly, the bank switches' code poly) is interconnect between
+    devices and stays. The LNAs' signal devices (gates on rfin, gp, vdd, vcn, vcp) keep no gate
+    poly. The gate node still reaches its net through the poly contacts (resistors to Metal1).
+    A stitched sub-block's resistors (the bank's, merged into m= devices for the stitch, where its
+    instances' shared code-line poly reaches one gate node) are left out: its switch gates are
+    DC code lines."""
     info = extracted[block][1]
+    kinds = pex.cut_subblocks(Path(info["gds"]), block)
+    stitched = tuple(d.name.lower() + "_" for d in parse(block).devices if d.kind in kinds)
     lines = [ln.split() for ln in Path(info["full"]).read_text().splitlines() if ln and ln[0] in "xXR"]
+    if stitched:
+        lines = [t for t in lines if not (t[0][0] == "R" and all(n.lower().startswith(stitched) for n in t[1:3]))]
     mos = [t for t in lines if any(m in t for m in MOS)]
     assert mos and all("rfmode=1" in t for t in mos), [" ".join(t) for t in mos if "rfmode=1" not in t][:3]
     gates = {t[2] for t in mos}
     res = [t for t in lines if t[0].startswith("R")]
-    poly = [t for t in res if {t[1], t[2]} & gates and all(n.endswith("_GatPoly") for n in t[1:3])]
-    assert not poly, [" ".join(t) for t in poly][:5]
+    poly_r = [t for t in res if all(n.endswith("_GatPoly") for n in t[1:3])]
+    island = _islands(poly_r)
+    reach = defaultdict(set)
+    for n, root in island.items():
+        if n in gates:
+            reach[root].add(n)
+    own = [t for t in poly_r if {t[1], t[2]} & gates and len(reach[island[t[1]]]) == 1]
+    assert not own, [" ".join(t) for t in own][:5]
+    signal = {g for g in gates if g.split("_P")[0].split("__")[0] in SIGNAL_GATES}
+    assert not [t for t in poly_r if {t[1], t[2]} & signal], sorted(signal)
     contacts = [t for t in res if {t[1], t[2]} & gates and any(n.endswith("_Metal1") for n in t[1:3])]
     assert contacts, "no gate reaches Metal1 through a resistor: the gate poly was not extracted"
+
+
+SIGNAL_GATES = {"rfin", "gp", "vdd", "vcn", "vcp"}    # the LNAs' signal devices' gate nets
+
+
+def _islands(res: list[list[str]]) -> dict[str, str]:
+    """node -> a root shared by every node the resistors join (union-find)."""
+    parent: dict[str, str] = {}
+
+    def find(x: str) -> str:
+        while parent.setdefault(x, x) != x:
+            x = parent[x]
+        return x
+    for t in res:
+        a, b = find(t[1]), find(t[2])
+        if a != b:
+            parent[a] = b
+    return {n: find(n) for n in list(parent)}
 
 
 NOT_SHORTED_OHM = 0.1     # a lead end joined to its net's far node by less than this is taken as shorted
