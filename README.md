@@ -267,8 +267,36 @@ builds the missing cases.
   M1's 10 x 2 um fingers at m instances, M1 at 7): NF 3.562 dB at m = 4, 3.498 at 5, 3.441 at 7,
   3.438 at 10 (S12 -40.2, -40.1, -40.2, -40.5 dB; S11 -15.0, -14.3, -13.4, -12.7 dB; the trim
   code 38, 37, 34, 30): a smaller cascode costs NF, a larger one buys 0.003 dB for 0.7 dB of
-  S11 and 4 codes; the cascode stays equal to M1. A shared M1/M2 diffusion and an inductor at
-  the intermediate node were not tried.
+  S11 and 4 codes; the cascode stays equal to M1 (with the options, next note).
+- **Where CS-LD's extracted NF goes (issue 27, items 2 and 5; probes at `37391b2`, one run
+  each, on the extraction of a `make` of that commit).** At ss/85 C/1.08 V the extracted NF is
+  3.448 dB (code 7) against 3.025 dB on the schematic (code 24). ngspice's per-device noise
+  over the band (share of the output noise; the source's own share 0.556 schematic, 0.507
+  extracted): M2 0.134 -> 0.161, M1 0.161 -> 0.141, LD 0.079 -> 0.089, Lg 0.049 -> 0.045, and
+  the extracted resistors about 0.04, the largest the tank's cold end (0.021: from the spiral's
+  vdd lead to the vdd pin, 1.25 ohm in the reduced netlist). Measured against the source, the
+  cascode's noise grows most: M1's drain node d1 carries 46 fF of extracted C (Metal3 16.8 fF:
+  M1's drain bars and the straps up to M2; Metal1 14.6 fF: strips and landing; diffusion
+  13.2 fF), CR-LM's dn 38.8 fF and dp 24.0 fF. Taking those C out of the extracted netlist takes
+  CS-LD's NF from 3.448 to 3.216 dB (cmax_rmax: 3.610 to 3.302) and CR-LM's from 3.882 to 3.697
+  (cmax_rmax: 4.179 to 3.890); on the schematic, 25 fF or 55 fF of MIM added at d1 cost 0.11
+  and 0.24 dB (gain -0.27 and -0.42 dB, S12 0.2 and 0.4 dB lower). Tried on the stack
+  generator (extractions of CS-LD): straps 0.6 um wide instead of 1.5, the landing 0.8 um from
+  M1's gate bus instead of 1.5, a gate bus 1 um high instead of 2: each took at most 1.6 fF off
+  d1, so most of it is the strips and the diffusion, which every contacted finger keeps. A
+  shared M1/M2 diffusion left uncontacted would not match the schematic in LVS (the kit's
+  KLayout deck combines MOS devices in parallel only, so each finger pair's intermediate
+  diffusion would be a net of its own against the schematic's one d1), and a contacted,
+  strapped one keeps the strips; neither was drawn. An inductor resonating d1 was not tried.
+  With the options (schematic, ss/85 C/1.08 V, trimmed): M2 at m = 4, 5, 7 (today), 10 gives
+  NF 3.117, 3.065, 3.025, 3.032 dB, gain 23.72, 23.96, 23.91, 24.03 dB, S12 -39.8, -39.7,
+  -39.8, -40.0 dB, S11 -15.95, -15.11, -14.61, -13.61 dB, IIP3 -11.2, -10.7, -9.6, -8.5 dBm:
+  the cascode stays equal to M1. The tank's cold end: in the raw extraction the spiral's vdd
+  lead reaches the vdd pin's pad through 1.63 ohm (TopMetal1 0.89, TopVia2 0.55, TopMetal2
+  0.14 ohm), in series with the spiral's own ~6 ohm; with it shorted in the extracted netlist
+  CS-LD's NF at cmax_rmax falls from 3.610 to 3.484 dB and its gain rises 1.4 dB. A 12 um
+  TopMetal1 riser above the pin pads (DRC clean) took only 0.2 ohm off and is not taken; the
+  landings' TopVia2 and the riser through the channel are the next places to look.
 - **CR-LM is source-degenerated:** an on-chip spiral LS in Mn's source gives the input a real
   part gm Ls/Cgs that is noiseless and has no path from the output; Rf only sets Mp's DC bias.
   Hand analysis in `olta/sizing.py` (`cr_lm_degenerated_gate`, `cr_lm_ls_best`, an R_in target
