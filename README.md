@@ -79,6 +79,32 @@ Every figure below names the run that made it; the generated documents
     42.7 (CS-LD) vs 17.0 (CR-LM), at each one's worst corner 18.3 vs 7.9; the FOM with the 50 ohm
     gain (FOM_50, printed beside it) orders them the other way, 0.647 vs 0.784 at tt and 0.267
     vs 0.379 worst. What the verdict does and does not say about that is issue 37.
+- **NF margin by design (issue 27): in progress, not done.** Built: a higher-Q tank spiral
+  (TopMetal1 stacked under its turns and a patterned Metal1 ground shield: model, generator,
+  extraction read-back; [design notes](#design-notes)), put on CS-LD's tank spiral (model Q 6.2
+  -> 11.5); the gate resistance counted once (the kit's rfmode=1 RG, kpex's gate poly shorted
+  into each instance's gate); `olta rcmax` (`make rcmax`): the extracted netlists at cmax_rmax.
+  CR-LM's spirals stay plain (its IIP3 at ss/-40 C/1.08 V), its pmos headroom (item 4) is not
+  reached and the cascode node (item 2) is measured, not redrawn (design notes). The documented
+  sign-off with it: `make JOBS=6` (`olta all --jobs 6`) on a clean clone of `37391b2`
+  (`taskset -c 2-7`; a CI run and probes on the machine beside it) ended with exit 0 in 181.4 min
+  and wrote the committed datasheets and report, which name that run. Every row of every block
+  passes at all 47 dies in both views and in every 200-run MC (yield 1.000); the extracted
+  mirror's `ratio_sigma` is still not measured (below).
+  - **Before (`613123f`) and after (`37391b2`), extracted:** CS-LD's worst NF 3.948 -> 3.448 dB
+    (ss/85 C/1.08 V; margin 0.05 -> 0.55 dB; schematic 3.441 -> 3.025 dB); CR-LM's 3.980 ->
+    3.947 dB (ff/85 C/1.08 V: the gate R counted once, nothing else changed). FOM at tt 42.7 ->
+    130 (CS-LD) and 17.0 -> 17.3 (CR-LM); at each one's worst corner 18.3 -> 67.0 and 7.9 -> 8.0.
+    Worst-case power unchanged: 0.918 mW (CS-LD) and 0.906 mW (CR-LM), schematic,
+    ff/85 C/1.32 V.
+  - **Codes:** the shield's Cox is on CS-LD's tank node and its tank C is at the sizing's 10 fF
+    floor, so its codes fell to 23-33 (schematic) and 4-15 (extracted; were 34-47 and 16-27):
+    4 codes spare below at the extracted L +5 % die, 9 in the extracted mismatch MC.
+  - **cmax_rmax** (`olta rcmax` on that run's extraction, 2026-12-20, a probe: no flow stage and
+    no datasheet row holds it yet, the RC-corner issue makes it one): CS-LD at ss/85 C/1.08 V NF
+    3.610 dB, gain 20.60 dB, code 0 (no code spare below); tt 2.786 dB. CR-LM at ss/85 C/1.08 V
+    NF 4.179 dB and gain 14.25 dB, at tt 3.645 dB and 14.64 dB: past the brief's NF <= 4 dB and
+    gain >= 15 dB at that interconnect corner. The issue's NF <= 3.5 dB there is met by neither.
 - **Tank banks (issue 38), one per LNA.** Schematic: every row of both banks' datasheets passes
   at all 45 corners and under the 200-run mismatch and process MC (`olta corners --full`, `olta
   mc --runs 200` with and without `--stat`, `olta check --blocks tank_bank_cs_ld tank_bank_cr_lm`,
@@ -100,7 +126,7 @@ Every figure below names the run that made it; the generated documents
   2.3493-2.4990 GHz extracted, CR-LM's over 2.3940-2.5696 and 2.3306-2.4888 GHz (68 failing
   rows, all in `unmet.yaml` then): the MIM corners (+/-10 %) and, extracted, the layout's C. The
   banks (issue 38) and the trim (issue 39) took every f0 row out of `unmet.yaml`.
-- **Every other row passes** in the documented run at `613123f` but one: the extracted
+- **Every other row passes** in the documented run at `37391b2` (as at `613123f`) but one: the extracted
   mirror's `ratio_sigma` is not measured: five of its 200 mismatch-MC samples (seeds 84, 99,
   109, 123, 133, the same five as at `9395d94`) log a singular matrix on the first Newton solve
   of their DC sweep, which `olta.spice.not_converged` classes as not measured (the same warning
@@ -114,11 +140,11 @@ Every figure below names the run that made it; the generated documents
   `.ci/run` prints both sections; `olta release` refuses while either holds an entry.
 - **Layout:** all five blocks (the mirror, both LNAs with their banks, both banks alone) DRC
   clean (the kit's deck, no density), LVS matched in the kit's strict port mode, and the
-  ring/centroid/dummy check passes on the mirror and both LNAs (`make` at `613123f`;
+  ring/centroid/dummy check passes on the mirror and both LNAs (`make` at `37391b2`;
   `docs/report.md`). Each spiral is a cell of its own, as the kit's inductor is.
 - **Verdict:** `docs/report.md` (generated, from the trimmed extracted figures of the same
-  run): "Start from CS-LD", on the FOM with the in-use gain (18.33 vs 7.90 at each one's worst
-  corner). Both LNAs now meet every row of their datasheets at every die of both views and in
+  run): "Start from CS-LD", on the FOM with the in-use gain (66.97 vs 8.00 at each one's worst
+  corner; FOM_50 0.369 vs 0.384). Both LNAs now meet every row of their datasheets at every die of both views and in
   every MC sample of the documented run; the mirror's extracted `ratio_sigma` is still not
   measured (listed), so no release is cut. The verdict still sets each LNA's own worst corner
   beside the other's, names only the winner's advantages and does not say that FOM_50 orders
