@@ -13,7 +13,7 @@ from olta import benches as B
 from olta import pdk, spec
 from olta.netlist import BLOCK_NAMES, Device, parse
 from olta.verify import pex
-from olta.verify.pexnet import MOS, KpexNetlist, components, net_parasitics, resistance
+from olta.verify.pexnet import MOS, KpexNetlist, components, islands, net_parasitics, resistance
 
 from conftest import PEX_FAULTS
 
@@ -128,7 +128,7 @@ def test_gate_resistance_counted_once(block, extracted):
     gates = {t[2] for t in mos}
     res = [t for t in lines if t[0].startswith("R")]
     poly_r = [t for t in res if all(n.endswith("_GatPoly") for n in t[1:3])]
-    island = _islands(poly_r)
+    island = islands((t[1], t[2]) for t in poly_r)
     reach = defaultdict(set)
     for n, root in island.items():
         if n in gates:
@@ -142,21 +142,6 @@ def test_gate_resistance_counted_once(block, extracted):
 
 
 SIGNAL_GATES = {"rfin", "gp", "vdd", "vcn", "vcp"}    # the LNAs' signal devices' gate nets
-
-
-def _islands(res: list[list[str]]) -> dict[str, str]:
-    """node -> a root shared by every node the resistors join (union-find)."""
-    parent: dict[str, str] = {}
-
-    def find(x: str) -> str:
-        while parent.setdefault(x, x) != x:
-            x = parent[x]
-        return x
-    for t in res:
-        a, b = find(t[1]), find(t[2])
-        if a != b:
-            parent[a] = b
-    return {n: find(n) for n in list(parent)}
 
 
 NOT_SHORTED_OHM = 0.1     # a lead end joined to its net's far node by less than this is taken as shorted

@@ -331,6 +331,21 @@ def layer_of(node: str) -> str:
     return parts[-1] if len(parts) > 2 else ""
 
 
+def islands(pairs) -> dict[str, str]:
+    """node -> a root node shared by every node the (a, b) pairs join (union-find)."""
+    parent: dict[str, str] = {}
+
+    def find(x: str) -> str:
+        while parent.setdefault(x, x) != x:
+            x = parent[x]
+        return x
+    for a, b in pairs:
+        ra, rb = find(a), find(b)
+        if ra != rb:
+            parent[ra] = rb
+    return {n: find(n) for n in list(parent)}
+
+
 def gate_poly(kn: KpexNetlist, merged: list["Merged"], collapse: dict[str, str]) -> dict[str, str]:
     """The gate resistance counted once: the kit's RF model (rfmode=1) holds the gate electrode's
     own R (RSHG over the fingers, RGO per instance: ~45 ohm for one 10-finger instance of
@@ -340,20 +355,11 @@ def gate_poly(kn: KpexNetlist, merged: list["Merged"], collapse: dict[str, str])
     contacts to Metal1 and the metal beyond stay (the layout's access, which the model's test
     structures do not share). A poly island reaching two instances' gates is kept whole."""
     c = lambda n: collapse.get(n, n)
-    parent: dict[str, str] = {}
-
-    def find(x: str) -> str:
-        while parent.setdefault(x, x) != x:
-            x = parent[x]
-        return x
-    for e in kn.elements:
-        if e.kind == "R" and all(layer_of(n) == GATE_LAYER for n in e.nodes):
-            a, b = find(c(e.nodes[0])), find(c(e.nodes[1]))
-            if a != b:
-                parent[a] = b
+    root = islands((c(e.nodes[0]), c(e.nodes[1])) for e in kn.elements
+                   if e.kind == "R" and all(layer_of(n) == GATE_LAYER for n in e.nodes))
     groups: dict[str, list[str]] = defaultdict(list)
-    for n in list(parent):
-        groups[find(n)].append(n)
+    for n, r in root.items():
+        groups[r].append(n)
     gates = {c(m.nodes[1]) for m in merged}
     out = {}
     for nodes in groups.values():
