@@ -117,7 +117,28 @@ def test_gate_resistance_counted_once(block, extracted):
     A stitched sub-block's resistors (the bank's, merged into m= devices for the stitch, where its
     instances' shared code-line poly reaches one gate node) are left out: its switch gates are
     DC code lines."""
-    info = extracted[block][1]
+    _gate_r_once(block, extracted[block][1])
+
+
+def test_gate_resistance_check_fails_planted_poly_and_garbled_netlist(extracted, tmp_path):
+    """The check above on copies of CS-LD's full extracted netlist: one 40 ohm GatPoly resistor
+    planted on M1's gate (a poly island of that gate alone) fails it; so does a copy with its
+    MOS lines gone."""
+    info = extracted["cs_ld"][1]
+    text = Path(info["full"]).read_text()
+    gate = next(ln.split()[2] for ln in text.splitlines() if ln.lower().startswith("xm1 "))
+    planted = tmp_path / "planted.sp"
+    planted.write_text(text.replace(".ends", f"Rplanted {gate} {gate}_x_GatPoly 40\n.ends", 1))
+    with pytest.raises(AssertionError, match="Rplanted"):
+        _gate_r_once("cs_ld", info | {"full": str(planted)})
+    garbled = tmp_path / "garbled.sp"
+    garbled.write_text("\n".join(ln for ln in text.splitlines() if not any(m in ln for m in MOS)))
+    with pytest.raises(AssertionError):
+        _gate_r_once("cs_ld", info | {"full": str(garbled)})
+
+
+def _gate_r_once(block: str, info: dict) -> None:
+    """test_gate_resistance_counted_once's check on one extraction record (its 'full' netlist)."""
     kinds = pex.cut_subblocks(Path(info["gds"]), block)
     stitched = tuple(d.name.lower() + "_" for d in parse(block).devices if d.kind in kinds)
     lines = [ln.split() for ln in Path(info["full"]).read_text().splitlines() if ln and ln[0] in "xXR"]
