@@ -195,6 +195,18 @@ def test_layout_is_deterministic(block, tmp_path):
     assert gds_digest(build(block, tmp_path / "a")) == gds_digest(build(block, tmp_path / "b"))
 
 
+def test_layouts_drawn_side_by_side_are_the_ones_drawn_alone(tmp_path):
+    """Both LNAs drawn by four threads at once (as the LVS faults and the extractions draw
+    them), each GDS the one drawn alone: the generator's per-block net classes do not leak
+    from one drawing into another."""
+    from concurrent.futures import ThreadPoolExecutor
+    alone = {b: gds_digest(build(b, tmp_path / "alone")) for b in ("cs_ld", "cr_lm")}
+    cases = [(b, tmp_path / f"t{i}") for i, b in enumerate(("cs_ld", "cr_lm") * 3)]
+    with ThreadPoolExecutor(4) as ex:
+        drawn = list(ex.map(lambda c: (c[0], gds_digest(build(*c))), cases))
+    assert all(d == alone[b] for b, d in drawn), [b for b, d in drawn if d != alone[b]]
+
+
 @pytest.mark.parametrize("block", ("cs_ld", "cr_lm"))
 def test_cdl_is_flat_elements(block, tmp_path):
     text = write_cdl(block, tmp_path / f"{block}.cdl").read_text()

@@ -7,6 +7,7 @@ tests/faults/ that the test applies to a copy.
 current(block) -> Path: the same into build/layout/<block>.gds, what every check reads
 (drawn again each time: a GDS left on disk is never checked stale).
 """
+import threading
 from pathlib import Path
 
 from .. import BUILD, OltaError
@@ -58,14 +59,21 @@ def die_area_um2(gds: Path, cell: str) -> float:
     return (x1 - x0) * (y1 - y0) * (lib.unit / 1e-6) ** 2
 
 
+# the LNA generator keeps its per-block net classes in module-level sets while it draws
+# (olta.layout.lna.draw_lna): two drawings side by side in one process would mix them
+_DRAW = threading.Lock()
+
+
 def build(block: str, out_dir: Path | None = None) -> Path:
-    """Generate the layout of `block`; returns the GDS path."""
+    """Generate the layout of `block`; returns the GDS path. One drawing at a time per
+    process (threads side by side: the LVS faults, the extractions)."""
     if block not in BUILDERS:
         raise OltaError(f"no layout generator for block '{block}'")
-    cv = BUILDERS[block]()
-    cv.record_port_order(parse(block).pins)
     path = Path(out_dir or BUILD / "layout") / f"{block}.gds"
-    write_gds(cv, path)
+    with _DRAW:
+        cv = BUILDERS[block]()
+        cv.record_port_order(parse(block).pins)
+        write_gds(cv, path)
     return path
 
 

@@ -332,14 +332,10 @@ def extract(gds: Path, block: str, run_dir: Path, log=print) -> Extraction:
 
 
 # ---------------------------------------------------------------- sub-blocks
-_DRAW = threading.Lock()       # the layout generators keep module-level state while they draw
-
-
 def _drawn(block: str, out_dir: Path | None = None) -> Path:
-    """The block's layout drawn now (olta.layout.blocks), one drawing at a time."""
+    """The block's layout drawn now (olta.layout.blocks.build: one drawing at a time)."""
     from ..layout.blocks import build, current
-    with _DRAW:
-        return build(block, out_dir) if out_dir else current(block)
+    return build(block, out_dir) if out_dir else current(block)
 
 
 @contextlib.contextmanager
