@@ -105,6 +105,17 @@ Every figure below names the run that made it; the generated documents
     3.610 dB, gain 20.60 dB, code 0 (no code spare below); tt 2.786 dB. CR-LM at ss/85 C/1.08 V
     NF 4.179 dB and gain 14.25 dB, at tt 3.645 dB and 14.64 dB: past the brief's NF <= 4 dB and
     gain >= 15 dB at that interconnect corner. The issue's NF <= 3.5 dB there is met by neither.
+  - **The tank's cold end, a probe at `5cd3c9a` (2026-12-20, not committed):** CS-LD's tank
+    spiral reaches the vdd track by a 3 um TopMetal1 riser 143 um long, landed by 4 TopVia2
+    (the kit's extraction tech: TopMetal1 18, TopMetal2 11 mohm/sq, TopVia2 1.1 ohm per cut).
+    TopMetal2 over that riser above the channel (5 um clear of the top track, TopVia2 along it)
+    and a 12 um landing on the track (about 10 TopVia2), in a worktree: DRC clean (full deck),
+    LVS match (`olta drc`, `olta lvs`); the R from the spiral's vdd port to the vdd pin in the
+    extracted netlist 1.35 -> 0.85 ohm; `olta rcmax --blocks cs_ld` on it: NF at ss/85 C/1.08 V
+    3.448 -> 3.408 dB (cmax_rmax 3.610 -> 3.564 dB), gain 21.78 -> 22.27 dB (cmax_rmax 20.60 ->
+    21.10 dB), codes and power as before. Not committed: a layout change needs the documented
+    sign-off run again (about 3 h) and this session's time went to CI's cost; next step, with
+    the pin at the riser and the same for CR-LM's tank.
 - **Tank banks (issue 38), one per LNA.** Schematic: every row of both banks' datasheets passes
   at all 45 corners and under the 200-run mismatch and process MC (`olta corners --full`, `olta
   mc --runs 200` with and without `--stat`, `olta check --blocks tank_bank_cs_ld tank_bank_cr_lm`,
@@ -757,6 +768,29 @@ and `test_signoff.py::test_extracted_view_meets_every_row[...]` (extracted) fail
 row that `unmet.yaml` does not hold and on a listed row that now passes;
 `test_brief.py::test_every_item_of_the_brief_is_built_or_listed` on an item of the brief
 neither built nor listed, or built and still listed; nothing is skipped or xfailed.
+
+Issue 27: the CI on record for `3c8285d` failed (exit 2 after 3894 s): the LVS faults' threads
+drew CS-LD and CR-LM at once and the LNA generator's per-block net classes (module-level sets)
+mixed ("gp local route: unexpected terminals []"). `olta.layout.blocks.build` now draws one
+layout at a time per process (`5cd3c9a`; `tests/test_layout.py` draws both LNAs in four
+threads and fails without the lock). `CI=true HOME=<empty> taskset -c 0,1 .ci/run` on a clean
+clone of `5cd3c9a` (2 cores, with probes on up to four other cores for about half of it): 1082
+passed, 105.0 min in all (set-up 80 s, tests 6222 s). Per module: test_reduce 1488 s,
+test_drc_lvs 1186 s, test_signoff 1146 s, test_bank_compact 1103 s (the session's seven
+extractions, 19:09-19:27), test_benches 503 s, the rest under 140 s each. A one-core Python loop
+ran in 5.4-6.2 s on an idle core and 9.0 s beside that run: other runs on the machine slow a CI
+run's cores, so that time is an upper bound. Where its simulation time went (the runs' own wall
+times summed, 2 cores shared): the two-tone transients 6940 s of about 9000 s (the full extracted
+netlists' four in `test_reduce` 3000 s, 650-920 s each; the extracted CI dies' 20 runs 2440 s;
+the schematic's 26 runs 1250 s), the banks' full extracted netlists 740 s. Cuts tried and not
+taken: the two-tone's short form at 30 steps per period instead of 40 moved CS-LD's schematic
+IIP3 at tt by 0.16 dB and at 26 CR-LM's reduced extracted one by 0.08 dB (20 did not start: time
+step too small); a 50 ns window (one period of F2 - F1) after 50 or 100 ns of settling moved
+CR-LM's by 0.13 and 0.05 dB, over the reduction gate's 0.1 dB or near it (probes on the reduced
+netlists of that run at tt, against 64 steps and the 100 + 100 ns transient: CS-LD -8.996 dBm,
+CR-LM -8.645 dBm). kpex's candidate sites found with numpy (the same CSV netlist byte for byte
+on CS-LD's tank bank) took its extraction from 438 to 445 s beside that run (cProfile: 645 ->
+492 s): no gain measured, not kept.
 
 Issue 39 (the trim): `CI=true HOME=<empty> taskset -c 0,1 .ci/run` on a clean clone of
 `f8462c4` (2 cores; a `make JOBS=6` on the other six for all of it): 1019 passed, 34.8 min in
