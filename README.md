@@ -784,7 +784,7 @@ times summed, 2 cores shared): the two-tone transients 6940 s of about 9000 s (t
 netlists' four in `test_reduce` 3000 s, 650-920 s each; the extracted CI dies' 20 runs 2440 s;
 the schematic's 26 runs 1250 s), the banks' full extracted netlists 740 s. Cuts tried and not
 taken: the two-tone's short form at 30 steps per period instead of 40 moved CS-LD's schematic
-IIP3 at tt by 0.16 dB and at 26 CR-LM's reduced extracted one by 0.08 dB (20 did not start: time
+IIP3 at tt by 0.16 dB (against that CI run's 40-step figure) and at 26 CR-LM's reduced extracted one by 0.08 dB (20 did not start: time
 step too small); a 50 ns window (one period of F2 - F1) after 50 or 100 ns of settling moved
 CR-LM's by 0.13 and 0.05 dB, over the reduction gate's 0.1 dB or near it (probes on the reduced
 netlists of that run at tt, against 64 steps and the 100 + 100 ns transient: CS-LD -8.996 dBm,
