@@ -105,15 +105,15 @@ Every figure below names the run that made it; the generated documents
     3.610 dB, gain 20.60 dB, code 0 (no code spare below); tt 2.786 dB. CR-LM at ss/85 C/1.08 V
     NF 4.179 dB and gain 14.25 dB, at tt 3.645 dB and 14.64 dB: past the brief's NF <= 4 dB and
     gain >= 15 dB at that interconnect corner. The issue's NF <= 3.5 dB there is met by neither.
-  - **The tank's cold end, a probe at `5cd3c9a` (2026-12-20, not committed):** CS-LD's tank
+  - **The tank's cold end, a probe at `5cd3c9a` (2026-12-20; branch `probe/tank-riser-strap`, not on main):** CS-LD's tank
     spiral reaches the vdd track by a 3 um TopMetal1 riser 143 um long, landed by 4 TopVia2
     (the kit's extraction tech: TopMetal1 18, TopMetal2 11 mohm/sq, TopVia2 1.1 ohm per cut).
     TopMetal2 over that riser above the channel (5 um clear of the top track, TopVia2 along it)
-    and a 12 um landing on the track (about 10 TopVia2), in a worktree: DRC clean (full deck),
+    and a 12 um landing on the track (12 TopVia2), in a worktree: DRC clean (full deck),
     LVS match (`olta drc`, `olta lvs`); the R from the spiral's vdd port to the vdd pin in the
     extracted netlist 1.35 -> 0.85 ohm; `olta rcmax --blocks cs_ld` on it: NF at ss/85 C/1.08 V
     3.448 -> 3.408 dB (cmax_rmax 3.610 -> 3.564 dB), gain 21.78 -> 22.27 dB (cmax_rmax 20.60 ->
-    21.10 dB), codes and power as before. Not committed: a layout change needs the documented
+    21.10 dB), codes and power as before; CR-LM's layout unchanged by it. Not on main: a layout change needs the documented
     sign-off run again (about 3 h) and this session's time went to CI's cost; next step, with
     the pin at the riser and the same for CR-LM's tank.
 - **Tank banks (issue 38), one per LNA.** Schematic: every row of both banks' datasheets passes
@@ -784,13 +784,18 @@ times summed, 2 cores shared): the two-tone transients 6940 s of about 9000 s (t
 netlists' four in `test_reduce` 3000 s, 650-920 s each; the extracted CI dies' 20 runs 2440 s;
 the schematic's 26 runs 1250 s), the banks' full extracted netlists 740 s. Cuts tried and not
 taken: the two-tone's short form at 30 steps per period instead of 40 moved CS-LD's schematic
-IIP3 at tt by 0.16 dB (against that CI run's 40-step figure) and at 26 CR-LM's reduced extracted one by 0.08 dB (20 did not start: time
-step too small); a 50 ns window (one period of F2 - F1) after 50 or 100 ns of settling moved
+IIP3 at tt by 0.16 dB (against that CI run's 40-step figure) and at 26 CR-LM's reduced
+extracted one by 0.08 dB (20 did not start: time step too small); a 50 ns window (one period of F2 - F1) after 50 or 100 ns of settling moved
 CR-LM's by 0.13 and 0.05 dB, over the reduction gate's 0.1 dB or near it (probes on the reduced
 netlists of that run at tt, against 64 steps and the 100 + 100 ns transient: CS-LD -8.996 dBm,
 CR-LM -8.645 dBm). kpex's candidate sites found with numpy (the same CSV netlist byte for byte
 on CS-LD's tank bank) took its extraction from 438 to 445 s beside that run (cProfile: 645 ->
-492 s): no gain measured, not kept.
+492 s): no gain measured, not kept. The same command on a clean clone of `b440501`, nothing
+else on the machine: 1082 passed, 85.5 min in all (set-up 69 s, tests 5062 s): over the 60
+minutes the brief allows. Per module: test_reduce 1264 s, test_signoff 998 s,
+test_bank_compact 936 s (the seven extractions, 15 min), test_drc_lvs 876 s, test_benches
+329 s, the rest under 120 s each; the two-tones 5711 of 7370 s of simulation. Cutting that cost
+is the next step, before issue 27 goes on.
 
 Issue 39 (the trim): `CI=true HOME=<empty> taskset -c 0,1 .ci/run` on a clean clone of
 `f8462c4` (2 cores; a `make JOBS=6` on the other six for all of it): 1019 passed, 34.8 min in
