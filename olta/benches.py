@@ -131,12 +131,13 @@ def bank_cost(s: Setup, code: int, real: dict | None = None) -> dict:
             "f0_shift_MHz": (real["f_peak_GHz"] - ideal["f_peak_GHz"]) * 1e3}
 
 
-def _control_head(s: Setup) -> list[str]:
+def _control_head(s: Setup, gmin_stepping: bool = True) -> list[str]:
     """Start of every bench's .control block. noopiter: the operating point starts from gmin
     stepping, not a bare Newton solve, which on some mismatch samples converged to a
-    non-physical point (VDS ~ 70 V, 0.3 A from 1.2 V)."""
-    return [".control", control_header(), *_mc_lines(s), "set noopiter", "set wr_vecnames",
-            "set wr_singlescale"]
+    non-physical point (VDS ~ 70 V, 0.3 A from 1.2 V). Only a circuit with one DC solution
+    may do without (gmin_stepping=False: the bank bench, see BANK_OP)."""
+    return [".control", control_header(), *_mc_lines(s), *(["set noopiter"] if gmin_stepping else []),
+            "set wr_vecnames", "set wr_singlescale"]
 
 
 def _mc_lines(s: Setup) -> list[str]:
@@ -638,6 +639,14 @@ CODE_PIN = re.compile(r"b(\d+)$")     # code pins b0 (LSB) .. b<n-1> (MSB)
 # under ngspice's default SPARSE, Y the same to 9 digits (issue 38); the all-codes-at-once
 # deck that tests/test_bank.py holds the bench to keeps SPARSE
 BANK_SOLVER = ".option klu"
+# The bank's op by a plain Newton solve, not the benches' gmin stepping: its only DC paths are
+# the switches and the rppd from each switch node to vss, so with the gates on their code
+# sources and out on Vo the network has one DC solution (every switch node at vss), the one a
+# bare solve lands on. Every code's ac starts with its own op; under gmin stepping the op was
+# most of the bench (CS-LD's full extracted bank, one core: op and 3 codes 20.4 s, 7.5 s
+# without, Y the same to 9 digits). tests/test_bank.py holds the bench to the same deck with
+# gmin stepping on every bank, schematic and extracted.
+BANK_OP_GMIN_STEPPING = False
 
 
 def bank_bits(block: str) -> list[str]:
@@ -661,11 +670,18 @@ def bank(s: Setup) -> dict:
     Y = -i(Vo)/v(out) it shows from out to vss, C = Im(Y)/w and Q = Im(Y)/Re(Y) per code.
     One instance, so a Monte Carlo sample is one die at every code. At code 0 (every switch
     off) the op gives each switch's VDS: the DC level of its switch node (source on vss)."""
+    dut = s.dut_netlist or netlist.render(s.block, overrides=s.overrides)
+    devs = _dut_mos(dut) if s.dut_netlist else _mos_instances(s.block)
+    wd, _ = run(bank_deck(s, dut, devs, BANK_OP_GMIN_STEPPING), "bank", s.name)
+    return bank_read(wd, s, devs)
+
+
+def bank_deck(s: Setup, dut: str, devs: list[tuple[str, str]], gmin_stepping: bool) -> str:
+    """The bank bench's deck: the op at code 0 (each switch's VDS), then per code the code
+    sources altered and one ac point at BANK_FREQ."""
     bits = bank_bits(s.block)
     pins = netlist.parse(s.block).pins
     nodes = " ".join("o" if p == "out" else "0" if p == "vss" else f"c{p}" for p in pins)
-    dut = s.dut_netlist or netlist.render(s.block, overrides=s.overrides)
-    devs = _dut_mos(dut) if s.dut_netlist else _mos_instances(s.block)
     vds = [f"@n.xdut.{d}.nsg13_lv_{k}[vds]" for d, k in devs]
     ctl = [f"save all {' '.join(vds)}", "op"] + [f"print {v} > vds_{i}.txt" for i, v in enumerate(vds)]
     for code in range(2 ** len(bits)):
@@ -673,15 +689,19 @@ def bank(s: Setup) -> dict:
         ctl += [f"ac lin 1 {BANK_FREQ!r} {BANK_FREQ!r}", f"wrdata y_{code}.txt real(i(vo)) imag(i(vo))"]
     lines = [f"* {s.name}", *s.corner.lib_lines(), f".temp {s.corner.temp_c}", ".option gmin=1e-15", BANK_SOLVER,
              dut, f"Vo o 0 dc {bank_out_dc(s)!r} ac 1", f"Xdut {nodes} {s.block}",
-             *(f"v{b} c{b} 0 dc 0" for b in bits), *_control_head(s), *ctl, ".endc", ".end"]
-    wd, _ = run("\n".join(lines) + "\n", "bank", s.name)
+             *(f"v{b} c{b} 0 dc 0" for b in bits), *_control_head(s, gmin_stepping), *ctl, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bank_read(wd, s: Setup, devs: list[tuple[str, str]]) -> dict:
+    """The bank's figures from a bank_deck run's folder."""
     w = 2 * math.pi * BANK_FREQ
     y = []
-    for code in range(2 ** len(bits)):
+    for code in range(2 ** len(bank_bits(s.block))):
         t = read_table(wd / f"y_{code}.txt", "bank", s.name)
         y.append(-(t["real(i(vo))"][0] + 1j * t["imag(i(vo))"][0]))
     y = np.array(y)
-    v_off = [abs(float((wd / f"vds_{i}.txt").read_text().split("=")[-1].split()[0])) for i in range(len(vds))]
+    v_off = [abs(float((wd / f"vds_{i}.txt").read_text().split("=")[-1].split()[0])) for i in range(len(devs))]
     return bank_figures(y.imag / w * 1e15, y.imag / y.real) | {
         "V_sw_off_max_mV": 1e3 * max(v_off), "V_sw_off_mV": {d: 1e3 * v for (d, _), v in zip(devs, v_off)}}
 

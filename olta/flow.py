@@ -491,11 +491,13 @@ def reduction_check(blocks, jobs: int, schematic: bool = False) -> dict:
     flow signs off with (olta.verify.pexreduce), side by side (schematic: the schematic too,
     for the cost ratio): {block: {full, reduced[, schematic]: figures, cost_s: wall seconds of
     each set, counts: R/C/devices of the full and the reduced netlist, problems: the agreement
-    gate's findings}}. The full runs start first (the longest); each set runs as the flow runs
+    gate's findings}}. The LNAs' full runs start first (the longest), on the full netlist with
+    its parallel elements merged (exact, pexreduce.merge_parallel); each set runs as the flow runs
     it (its two two-tone levels side by side, benches.iip3; an extracted netlist's under KLU, see
     KLU above)."""
     from .verify import pex, pexreduce
-    nets = {(b, v): (pex.full_netlist_for(b) if v == "full" else pex.netlist_for(b))
+    # the full view with its parallel R and C merged (pexreduce.merge_parallel: the same network)
+    nets = {(b, v): (pexreduce.merge_parallel(pex.full_netlist_for(b))[0] if v == "full" else pex.netlist_for(b))
             for v in ("full", "reduced") for b in blocks}
     nets |= {(b, "schematic"): None for b in blocks if schematic}
 
@@ -512,7 +514,10 @@ def reduction_check(blocks, jobs: int, schematic: bool = False) -> dict:
         fig = measure(b, TT, dut=dut, tag=f"{v}_{sim_tag('extracted', dut)}" if dut else "cost_schematic",
                       code=codes[b])
         return fig, time.time() - t0
-    res = dict(zip(nets, parallel(one, list(nets), jobs, "reduced vs full extracted at tt")))
+    # the LNAs' full sets first (their two-tones, two runs each, are most of the stage), then
+    # every other full set, then the reduced ones: the last to start are the shortest
+    order = sorted(nets, key=lambda k: (k[1] != "full", bench_kind(k[0]) != "lna"))
+    res = dict(zip(order, parallel(one, order, jobs, "reduced vs full extracted at tt")))
     out = {}
     for b in blocks:
         st = pex.info(b)["stats"]["olta_reduce"]

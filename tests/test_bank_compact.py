@@ -6,12 +6,13 @@ inside and just past its tolerance on each side, and with a curve missing or gar
 real bank's compact netlist against its own reduced netlist (olta.benches.bank, every code, tt)."""
 import math
 
+import numpy as np
 import pytest
 
 from olta import OltaError
 from olta import benches as B
 from olta import pdk
-from olta.netlist import parse
+from olta.netlist import parse, render
 from olta.verify import pex, pexmim
 from olta.verify.pexreduce import _device
 
@@ -173,3 +174,28 @@ def test_compact_bank_agrees_with_its_reduced_netlist(bank, extractions):
     assert pexmim.agreement(ref, got) == []
     assert sum(st["merge"]["cells"].values()) == sum(int(d.params.get("m", 1)) for d in parse(bank).devices
                                                      if d.kind == "cap_cmim")
+
+
+@pytest.mark.parametrize("bank", BANKS)
+@pytest.mark.parametrize("view", ("schematic", "extracted"))
+def test_bank_op_without_gmin_stepping_is_the_stepped_one(bank, view, extractions):
+    """The bank bench solves its op by a plain Newton solve (B.BANK_OP_GMIN_STEPPING): its deck
+    run again with the benches' gmin stepping gives the same C and Q at every code (within
+    1e-9, relative) and the same switch VDS (within 1 nV), on the schematic at the CI corners
+    and on the reduced extracted netlist at tt. The two decks differ in that one line only."""
+    from olta.pdk import CI_CORNERS
+    from olta.spice import run
+    red = pex.run(bank).read_text() if view == "extracted" else None
+    for corner in (CI_CORNERS if view == "schematic" else (pdk.TT,)):
+        s = B.Setup(bank, corner, dut_netlist=red, tag=f"opcheck_{view}")
+        dut = red or render(bank)
+        devs = B._dut_mos(dut) if red else B._mos_instances(bank)
+        decks = {g: B.bank_deck(s, dut, devs, g) for g in (False, True)}
+        assert [ln for ln in decks[True].splitlines() if ln not in decks[False].splitlines()] == ["set noopiter"]
+        assert B.BANK_OP_GMIN_STEPPING is False and "set noopiter" not in decks[False]
+        fig = {g: B.bank_read(run(decks[g], "bank", f"{s.name}_{'gmin' if g else 'plain'}")[0], s, devs)
+               for g in (False, True)}
+        for k in ("C_fF", "Q"):
+            np.testing.assert_allclose(fig[False]["curves"][k], fig[True]["curves"][k], rtol=1e-9, atol=0)
+        for d, v in fig[True]["V_sw_off_mV"].items():
+            assert abs(fig[False]["V_sw_off_mV"][d] - v) <= 1e-6, (d, v)

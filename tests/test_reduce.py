@@ -373,3 +373,66 @@ def test_effective_resistance_is_the_pseudo_inverse_s():
     assert P.effective_resistance([("a", "b", 2.0), ("b", "c", 3.0)], ["a", "c"]) == pytest.approx(5.0)
     assert P.effective_resistance([("a", "b", 2.0)], ["a", "z"]) == math.inf
     assert P.effective_resistance([("a", "b", 2.0), ("c", "d", 1.0)], ["a", "d"]) == math.inf
+
+
+# ---------------------------------------------------------------- the gate's reference: parallel merged
+def _stamps(text: str) -> tuple[dict, list[str]]:
+    """The block subcircuit's R and C as {(R or C, node, node): summed conductance (S) or
+    capacitance (F)}, nodes in sorted order, and every other line of the file in order."""
+    lines = text.splitlines()
+    start = max(i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt"))
+    sums, other = {}, lines[:start + 1]
+    for ln in lines[start + 1:]:
+        t = ln.split()
+        if t and t[0][0] in "RrCc" and len(t) == 4:
+            k = (t[0][0].upper(), *sorted(t[1:3]))
+            x = P.value(t[3])
+            sums[k] = sums.get(k, 0.0) + (1 / x if k[0] == "R" else x)
+        else:
+            other.append(ln)
+    return sums, other
+
+
+def _network_differences(a: str, b: str) -> list[str]:
+    """Where two netlists are not the same network: a node pair whose summed G or C differs
+    by more than 1e-12 (relative), present on one side only, or another line changed."""
+    (sa, oa), (sb, ob) = _stamps(a), _stamps(b)
+    bad = [f"{k}: {sa.get(k)} vs {sb.get(k)}" for k in sorted(set(sa) | set(sb))
+           if k not in sa or k not in sb or abs(sa[k] - sb[k]) > 1e-12 * abs(sa[k])]
+    return bad + (["a line other than R or C changed"] if oa != ob else [])
+
+
+def test_parallel_merge_on_the_small_case():
+    """Rext_9 and Rext_10 (vdd-n4 and n4-vdd, 3 ohm each) become one 1.5 ohm; Cext_1 and Cext_9
+    (n1-vss, 2 and 1 fF) one 3 fF at Cext_1's place; everything else as it was."""
+    merged, st = P.merge_parallel(SMALL)
+    assert st == {"before": {"R": 11, "C": 11}, "after": {"R": 10, "C": 10}}
+    assert "Rext_9 n4 vdd 1.5" in merged and "Rext_10" not in merged
+    assert "Cext_1 n1 vss 3.0000000000000002e-15" in merged and "Cext_9" not in merged     # 2f + 1f
+    assert {ln for ln in SMALL.splitlines() if not ln.startswith(("Rext_9", "Rext_10", "Cext_1 ", "Cext_9"))} \
+        == {ln for ln in merged.splitlines() if not ln.startswith(("Rext_9", "Cext_1 "))}
+    assert _network_differences(SMALL, merged) == []
+
+
+@pytest.mark.parametrize("garble", [
+    lambda t: t.replace("Rext_9 n4 vdd 1.5", "Rext_9 n4 vdd 6.0"),      # merged in series, not parallel
+    lambda t: t.replace("Rext_9 n4 vdd 1.5", "Rext_9 n4 vdd 3"),        # one of the two dropped
+    lambda t: t.replace("\nCext_11 s1 n2 0.2f", ""),                     # a capacitor lost
+    lambda t: t.replace("Cext_4 g1 d1", "Cext_4 g1 d2"),                 # moved to another node
+    lambda t: t.replace("xm1_m1 d2 g2", "xm1_m1 d2 g1")])                # a device line changed
+def test_network_check_sees_a_merge_that_is_not_exact(garble):
+    merged, _ = P.merge_parallel(SMALL)
+    bad = garble(merged)
+    assert bad != merged and _network_differences(SMALL, bad)
+
+
+@pytest.mark.parametrize("block", BLOCK_NAMES)
+def test_gate_reference_is_the_full_network(block, extractions):
+    """The full netlist the agreement gate runs (flow.reduction_check: its parallel R and C
+    merged) is the same network as the extracted one: every node pair's G and C the same
+    within 1e-12, every other line the same and in order, and fewer lines."""
+    from olta.verify import pex
+    full = pex.full_netlist_for(block)
+    merged, st = P.merge_parallel(full)
+    assert _network_differences(full, merged) == []
+    assert st["after"]["R"] + st["after"]["C"] < st["before"]["R"] + st["before"]["C"], st
