@@ -457,7 +457,34 @@ def extract_all(layouts, jobs: int) -> list:
     from .layout.blocks import current
     from .verify import pex
     drawn = [(b, Path(g) if g else current(b)) for b, g in layouts]
-    return parallel(lambda bg: pex.run(bg[0], bg[1]), drawn, jobs, "extraction")
+    order = extraction_order(drawn)
+    nets = parallel(lambda i: pex.run(*drawn[i]), order, jobs, "extraction")
+    return [nets[order.index(i)] for i in range(len(drawn))]
+
+
+def extraction_order(drawn: list[tuple[str, Path]], placed=None) -> list[int]:
+    """The order to start [(block, gds)] extractions in: the sub-blocks placed in other items'
+    layouts first, the largest GDS first (kpex's time grows with the layout); then the items
+    that place one, those whose sub-block's GDS is smallest first (it is done first); then the
+    rest, each group in the given order. An item taken before its sub-block is extracted
+    waits on that sub-block's lock (pex.run) with its core idle: CI's seven extractions in the
+    order given left a core idle for about 3.5 of their 16 min (CI on f26f589). placed(gds,
+    block): the sub-blocks placed in a layout (default pexcut.placed_blocks)."""
+    from .netlist import BLOCK_NAMES
+    from .verify import pexcut
+    placed = placed or (lambda gds, b: pexcut.placed_blocks(gds, b, BLOCK_NAMES))
+    subs = [placed(g, b) for b, g in drawn]
+    used = set().union(*subs)
+    size = {b: g.stat().st_size for b, g in drawn if b in used}
+
+    def key(i):
+        b, gds = drawn[i]
+        if b in used:
+            return (0, -gds.stat().st_size)
+        if subs[i]:
+            return (1, min(size.get(s, 0) for s in subs[i]))
+        return (2, 0)
+    return sorted(range(len(drawn)), key=key)
 
 
 def run_signoff(blocks, corners, runs: int, jobs: int, seed0: int = SEED0, short: bool = True,

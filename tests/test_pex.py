@@ -291,3 +291,28 @@ def test_gate_poly_of_one_gate_or_none():
     kn, merged, collapse = _poly_case()
     assert gate_poly(kn, merged[1:2], {}) == {"h.$4.GatPoly": "h.P1.GatPoly", "h.P2.GatPoly": "h.P1.GatPoly"}
     assert gate_poly(kn, [], collapse) == {}
+
+
+@pytest.mark.parametrize("bank_sizes", [(100, 200), (200, 100)])
+def test_extraction_order_starts_sub_blocks_first(bank_sizes, tmp_path):
+    """flow.extraction_order on CI's seven items (made-up GDS files, sizes in bytes; each LNA
+    places its bank, as drawn): the banks first, the larger first; then each LNA and its planted
+    copy, the LNA whose bank is smaller first; the mirror last. Both orders of the banks' sizes,
+    so a smallest-first or a largest-first slip shows. And on the layouts drawn now: each LNA
+    places its bank and nothing else of Olta's blocks, the mirror and the banks nothing."""
+    from olta import flow
+    sizes = {"bias_mirror": 10, "cs_ld": 50, "cr_lm": 60, "tank_bank_cs_ld": bank_sizes[0],
+             "tank_bank_cr_lm": bank_sizes[1], "cs_ld_fault": 50, "cr_lm_fault": 60}
+    files = {}
+    for name, n in sizes.items():
+        files[name] = tmp_path / f"{name}.gds"
+        files[name].write_bytes(b"x" * n)
+    drawn = [(b.removesuffix("_fault"), files[b]) for b in sizes]
+    order = flow.extraction_order(drawn, lambda gds, b: {f"tank_bank_{b}"} if b in ("cs_ld", "cr_lm") else set())
+    cs_first = [3, 4, 2, 6, 1, 5, 0]                       # CR-LM's bank smaller: CR-LM first
+    assert order == ([4, 3, 1, 5, 2, 6, 0] if bank_sizes == (100, 200) else cs_first), order
+    from olta.layout.blocks import current
+    from olta.verify import pexcut
+    for b in BLOCK_NAMES:
+        want = {f"tank_bank_{b}"} if b in ("cs_ld", "cr_lm") else set()
+        assert pexcut.placed_blocks(current(b), b, BLOCK_NAMES) == want, b

@@ -293,16 +293,25 @@ def test_reduced_netlist_agrees_with_the_full_one(block, agreement_runs):
 
 def test_klu_two_tone_agrees_with_sparse_on_the_reduced_netlist(agreement_runs):
     """The flow runs an extracted netlist's two-tone under KLU (olta.flow.KLU, spice3's gmin
-    ladder for its operating point). The same reduced CS-LD deck at tt and at its code under
-    ngspice's default SPARSE: IIP3 and the tone gain within 0.01 dB, and SPARSE found its own
-    operating point (a second solver, not a second reading of the same run)."""
+    ladder for its operating point). The same reduced CS-LD deck at tt and at its code, at the
+    lower tone level (the one IIP3 and the tone gain are taken at, benches.iip3_from), under
+    ngspice's default SPARSE: both tones and both IM3 products within 0.01 dB, and so IIP3 and
+    the tone gain (SPARSE's lower level with KLU's upper one, which neither figure reads); and
+    SPARSE found its own operating point (a second solver, not a second reading of the same
+    run). One level, not both: the upper one's run (110 s of CI for the pair) adds nothing that
+    is asserted here."""
     from olta import benches as B
     from olta.pdk import TT
     from olta.verify import pex
     klu = agreement_runs["cs_ld"]["reduced"]
     assert "iip3_solver" not in klu, klu.get("iip3_solver")          # KLU's own result
+    lo, hi = klu["levels"]
+    assert lo["pin_dBm"] < hi["pin_dBm"]
     s = B.Setup("cs_ld", TT, dut_netlist=pex.netlist_for("cs_ld"), tag="sparse_check", code=int(klu["code"]))
-    sparse = B.iip3(s)
+    sparse_lo = B._two_tone(s, lo["pin_dBm"])
+    for k in ("fund_lo", "fund_hi", "im3_lo", "im3_hi"):
+        assert sparse_lo[k] == pytest.approx(lo[k], abs=0.01), k
+    sparse = B.iip3_from(sparse_lo, hi)
     assert sparse["IIP3_dBm"] == pytest.approx(klu["IIP3_dBm"], abs=0.01)
     assert sparse["gain_tone_dB"] == pytest.approx(klu["gain_tone_dB"], abs=0.01)
 

@@ -75,12 +75,13 @@ def test_real_bench_logs_hold_no_failure_line(block):
 
 @pytest.mark.parametrize("block", ["tank_bank_cs_ld", "tank_bank_cr_lm"])
 def test_real_bank_log_holds_no_failure_line(block):
-    """The bank bench's op and its 64 ac runs (each with its own operating point) at tt: gmin
-    stepping completes every time, no NOT_CONVERGED line, and every code measured."""
+    """The bank bench's op and its 64 ac runs (each with its own operating point) at tt, each
+    op a plain Newton solve (B.BANK_OP_GMIN_STEPPING): no gmin stepping started, no
+    NOT_CONVERGED line, and every code measured."""
     s = B.Setup(block, TT, tag="runs")
     fig = B.bank(s)
     log = (spice.BUILD / "sim" / "bank" / s.name.replace("/", "_") / "ngspice.log").read_text()
-    assert "Dynamic gmin stepping completed" in log and spice.not_converged(log) is None
+    assert not spice.STEPPING_START.search(log) and spice.not_converged(log) is None
     assert len(fig["curves"]["C_fF"]) == 2 ** len(B.bank_bits(block))
 
 

@@ -191,6 +191,13 @@ def cell_nets(ly: kdb.Layout, cell: kdb.Cell) -> tuple[kdb.LayoutToNetlist, dict
     return l2n, regs
 
 
+def placed_blocks(gds: Path, cell: str, blocks) -> set[str]:
+    """The names among `blocks` of the child cells placed in `cell`: the sub-blocks that
+    cut_subblocks takes out (and olta.verify.pex extracts on their own first)."""
+    ly, top = _read(gds, cell)
+    return {ly.cell(i.cell_index).name for i in top.each_inst()} & set(blocks)
+
+
 def cut_subblocks(ly: kdb.Layout, top: kdb.Cell, blocks) -> list[_Placed]:
     """Delete every instance in `top` of a child cell named after one of `blocks` (by cell name,
     then place); returns each with its shapes in `top`'s coordinates and its own nets."""
