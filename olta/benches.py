@@ -394,7 +394,6 @@ def _is_sub_entry(name: str, names) -> bool:
 
 # --- iip3: two tones, exact Fourier integral over whole periods ----------------------
 F1, F2 = 2.44e9, 2.46e9
-SETTLE_S = 100e-9        # s: 200 ns of settling gives the same IIP3
 WINDOW_S = 100e-9        # s: two periods of |F2 - F1| = 20 MHz, so every tone and IM3 product sits on a bin
 EDGE_S = 1e-9            # s: saved beyond each end of the window, so the raw time points cover it
 STEPS_PER_PERIOD = {True: 40, False: 64}     # of F2, short (CI) / full form: IIP3 within 0.1 dB
@@ -422,17 +421,29 @@ def fourier_pwl(t: np.ndarray, x: np.ndarray, f: float, t0: float, t1: float) ->
     return 2 * integral / (t1 - t0)
 
 
-def two_tone_control(short: bool) -> list[str]:
+def settle_s(block: str) -> float:
+    """Seconds of two-tone transient before the window: the block's datasheet condition
+    (conditions.two_tone.settle_ns, with the probe that chose it); none stated is an error."""
+    from .spec import load
+    try:
+        return float(load(block)["conditions"]["two_tone"]["settle_ns"]) * 1e-9
+    except (KeyError, TypeError, ValueError) as e:
+        raise OltaError(f"{block}: no two-tone settling time (conditions.two_tone.settle_ns): {e!r}")
+
+
+def two_tone_control(short: bool, settle: float) -> list[str]:
     """The transient of every two-tone run: raw time points (no linearize) printed to 16
-    digits, step bounded to 1/STEPS_PER_PERIOD of F2, saved around the window only."""
+    digits, step bounded to 1/STEPS_PER_PERIOD of F2, `settle` seconds before the window,
+    saved around the window only."""
     tmax = 1 / (F2 * STEPS_PER_PERIOD[short])
-    t_save, t_stop = SETTLE_S - EDGE_S, SETTLE_S + WINDOW_S + EDGE_S
+    t_save, t_stop = settle - EDGE_S, settle + WINDOW_S + EDGE_S
     return ["set numdgt=16", f"tran {tmax!r} {t_stop!r} {t_save!r} {tmax!r}", "wrdata tran.txt v(out)"]
 
 
-def tone_levels(t: np.ndarray, v: np.ndarray) -> dict:
-    """Output amplitudes (dBV) of both tones and both IM3 products over the window."""
-    t0, t1 = SETTLE_S, SETTLE_S + WINDOW_S
+def tone_levels(t: np.ndarray, v: np.ndarray, settle: float) -> dict:
+    """Output amplitudes (dBV) of both tones and both IM3 products over the window that
+    starts `settle` seconds into the transient."""
+    t0, t1 = settle, settle + WINDOW_S
     amp = lambda f: 20 * math.log10(abs(fourier_pwl(t, v, f, t0, t1)))
     out = {"fund_lo": amp(F1), "fund_hi": amp(F2)}
     for side, (k1, k2) in IM3_SIDES.items():
@@ -474,10 +485,11 @@ def iip3(s: Setup, pairs=IIP3_PAIRS) -> dict:
 
 def _two_tone(s: Setup, pin: float) -> dict:
     """Tone and IM3 levels (dBV) at the output for two tones of pin (dBm available) each."""
-    wd, _ = run(_deck(s, two_tone_source(pin), [f"Cl out 0 {C_NEXT}"], two_tone_control(s.short)), "iip3",
+    settle = settle_s(s.block)
+    wd, _ = run(_deck(s, two_tone_source(pin), [f"Cl out 0 {C_NEXT}"], two_tone_control(s.short, settle)), "iip3",
                 s.name + f"_{pin:g}dBm")
     t = read_table(wd / "tran.txt", "iip3", s.name)
-    return {"pin_dBm": pin, **tone_levels(t["time"], t["v(out)"])}
+    return {"pin_dBm": pin, **tone_levels(t["time"], t["v(out)"], settle)}
 
 
 def iip3_from(a: dict, b: dict) -> dict:

@@ -23,7 +23,8 @@ ROW_VIEWS = {"mc"}              # a row's `view`: absent (every corner view) or 
 # 'corners' list, 'text' map); the first set is what every bench needs
 CONDITIONS = {"bench": "bench", "vdd_V": "num", "iref_uA": "num", "pvt": "pvt", "passive_corner": "map",
               "ci_corners": "corners", "source_ohm": "num", "load_fF": "num", "band_GHz": "pair",
-              "stability_GHz": "pair", "bench_parts": "parts", "output": "map", "trim": "trim", "notes": "text"}
+              "stability_GHz": "pair", "bench_parts": "parts", "output": "map", "trim": "trim", "notes": "text",
+              "two_tone": "two_tone"}
 # IREF only where a bench sinks it (the LNAs, the mirror); a tank bank has no bias input
 CONDITIONS_REQUIRED = {"bench", "vdd_V", "pvt", "passive_corner", "ci_corners"}
 CORNER_KEYS = ("mos", "temp_C", "vdd_V")
@@ -147,6 +148,10 @@ def _conditions(s: _Schema, c) -> None:
                     s.fail(f"{where}.{part}", "expected {quantity_unit: number}")
         elif kind == "trim":
             _trim(s, where, v)
+        elif kind == "two_tone":
+            s.keys(where, v, {"settle_ns", "reason"}, {"settle_ns", "reason"})
+            if not (_num(v["settle_ns"]) and v["settle_ns"] > 0):
+                s.fail(f"{where}.settle_ns", f"expected a positive number, got {v['settle_ns']!r}")
         elif kind == "text" and not (isinstance(v, dict) and all(isinstance(x, str) for x in v.values())):
             s.fail(where, "expected {topic: text}")
 

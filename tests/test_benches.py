@@ -5,6 +5,7 @@ import pytest
 
 from olta import OltaError, flow, rank, spec
 from olta.benches import Setup, gain_noise, iip3, sp
+from olta.netlist import BLOCK_NAMES
 from olta.pdk import TT, Corner
 from olta.tune import figures
 
@@ -179,3 +180,25 @@ def test_input_network_sees_a_planted_input_capacitor():
     assert planted["Cin_par_fF"] - base["Cin_par_fF"] == pytest.approx(50.0, abs=1.0)
     assert planted["Rin_par_ohm"] == pytest.approx(base["Rin_par_ohm"], rel=0.02)
     assert planted["A_stage"] == pytest.approx(base["A_stage"], rel=0.02)
+
+
+@pytest.mark.parametrize("block", [b for b in BLOCK_NAMES if spec.bench_kind(b) == "lna"])
+def test_two_tone_settles_in_its_stated_time(block, monkeypatch):
+    """Each LNA's two-tone at tt (schematic, at its trimmed code) after its datasheet's settling
+    (conditions.two_tone.settle_ns) and after twice it: IIP3 within 0.01 dB, or lower (the
+    safe side: the IM3 product still settling reads high) by at most 0.1 dB, the reduction
+    gate's tolerance; the IM3 slope within 0.01 or by the same rule's 0.02. A settling cut
+    too short for a block shows here."""
+    from dataclasses import replace
+    from olta import benches as B, trim
+    code = trim.code_for(Setup(block, TT))
+    s = Setup(block, TT, tag="settle", code=code)
+    base = iip3(s)
+    twice = B.settle_s(block) * 2
+    monkeypatch.setattr(B, "settle_s", lambda b: twice)
+    longer = iip3(replace(s, tag="settle2x"))
+    d_iip3 = base["IIP3_dBm"] - longer["IIP3_dBm"]
+    d_slope = abs(base["IM3_slope"] - longer["IM3_slope"])
+    print(f"{block}: IIP3 {base['IIP3_dBm']:.4f} dBm after its settle, {longer['IIP3_dBm']:.4f} after twice it")
+    assert abs(d_iip3) <= 0.01 or -0.1 <= d_iip3 < 0, (base["IIP3_dBm"], longer["IIP3_dBm"])
+    assert d_slope <= (0.01 if abs(d_iip3) <= 0.01 else 0.02), (base["IM3_slope"], longer["IM3_slope"])

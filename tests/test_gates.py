@@ -107,6 +107,12 @@ SPEC_FAULTS = {   # mutation of cs_ld's datasheet -> words the one-line error mu
     "trim target outside its sweep": (lambda d: d["conditions"]["trim"].update(target_GHz=2.8), "conditions.trim.sweep_GHz"),
     "trim window as text": (lambda d: d["conditions"]["trim"].update(window_MHz="12.75"), "conditions.trim.window_MHz: expected a number"),
     "trim sweep of two points": (lambda d: d["conditions"]["trim"].update(sweep_points=2), "conditions.trim.sweep_points"),
+    "two-tone settle missing": (lambda d: d["conditions"]["two_tone"].pop("settle_ns"), "conditions.two_tone: missing key 'settle_ns'"),
+    "two-tone settle without its reason": (lambda d: d["conditions"]["two_tone"].pop("reason"), "conditions.two_tone: missing key 'reason'"),
+    "two-tone settle as text": (lambda d: d["conditions"]["two_tone"].update(settle_ns="50"), "conditions.two_tone.settle_ns: expected a positive number"),
+    "two-tone settle zero": (lambda d: d["conditions"]["two_tone"].update(settle_ns=0), "conditions.two_tone.settle_ns: expected a positive number"),
+    "two-tone settle negative": (lambda d: d["conditions"]["two_tone"].update(settle_ns=-50), "conditions.two_tone.settle_ns: expected a positive number"),
+    "two-tone unknown key": (lambda d: d["conditions"]["two_tone"].update(window_ns=100), "conditions.two_tone: unknown key 'window_ns'"),
 }
 
 

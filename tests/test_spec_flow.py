@@ -114,6 +114,10 @@ def test_lna_decks_use_the_datasheets_band_load_and_source(block, monkeypatch):
     for deck in (ac, sp, tran):
         assert close(num(one(r"^Cl out 0 (\S+)$", deck)[0]), cond["load_fF"] * 1e-15, 1e-9)
     assert num(one(r"^Rs vs p1 (\S+)$", tran)[0]) == cond["source_ohm"]
+    # the transient's saved start and its end: the datasheet's settling, then the window
+    settle = cond["two_tone"]["settle_ns"] * 1e-9
+    _, stop, start, _ = one(r"^tran (\S+) (\S+) (\S+) (\S+)$", tran)
+    assert close([num(start), num(stop)], [settle - benches.EDGE_S, settle + benches.WINDOW_S + benches.EDGE_S], 1e-9)
     assert close(benches.BAND, tuple(band), 1e-9)          # the band the figures are read over
 
 
