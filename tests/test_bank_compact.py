@@ -184,7 +184,7 @@ def test_bank_op_without_gmin_stepping_is_the_stepped_one(bank, view, extraction
     1e-9, relative) and the same switch VDS (within 1 nV), on the schematic at the CI corners
     and on the reduced extracted netlist at tt. The two decks differ in that one line only."""
     from olta.pdk import CI_CORNERS
-    from olta.spice import run
+    from olta.spice import parallel, run
     red = pex.run(bank).read_text() if view == "extracted" else None
     for corner in (CI_CORNERS if view == "schematic" else (pdk.TT,)):
         s = B.Setup(bank, corner, dut_netlist=red, tag=f"opcheck_{view}")
@@ -193,8 +193,8 @@ def test_bank_op_without_gmin_stepping_is_the_stepped_one(bank, view, extraction
         decks = {g: B.bank_deck(s, dut, devs, g) for g in (False, True)}
         assert [ln for ln in decks[True].splitlines() if ln not in decks[False].splitlines()] == ["set noopiter"]
         assert B.BANK_OP_GMIN_STEPPING is False and "set noopiter" not in decks[False]
-        fig = {g: B.bank_read(run(decks[g], "bank", f"{s.name}_{'gmin' if g else 'plain'}")[0], s, devs)
-               for g in (False, True)}
+        runs = parallel(lambda g: run(decks[g], "bank", f"{s.name}_{'gmin' if g else 'plain'}")[0], (False, True))
+        fig = {g: B.bank_read(wd, s, devs) for g, wd in zip((False, True), runs)}
         for k in ("C_fF", "Q"):
             np.testing.assert_allclose(fig[False]["curves"][k], fig[True]["curves"][k], rtol=1e-9, atol=0)
         for d, v in fig[True]["V_sw_off_mV"].items():

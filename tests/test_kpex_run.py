@@ -115,9 +115,12 @@ def test_whole_run_is_kpex_own_on_the_mirror(tmp_path):
     (item 4 only reorders)."""
     pex.setup()
     rest, _, _ = pexcut.write_rest(build("bias_mirror", tmp_path), "bias_mirror", tmp_path / "bias_mirror_rest.gds")
-    own = _kpex_netlists([str(pex.kpex_exe())], rest, tmp_path / "own")
-    ordered = _kpex_netlists([KPEX_PY, "-c", OWN_ORDERED, str(pex.KPEX_RUN.parent)], rest, tmp_path / "ordered")
-    ours = _kpex_netlists([KPEX_PY, str(pex.KPEX_RUN)], rest, tmp_path / "ours")
+    heads = {"own": [str(pex.kpex_exe())], "ordered": [KPEX_PY, "-c", OWN_ORDERED, str(pex.KPEX_RUN.parent)],
+             "ours": [KPEX_PY, str(pex.KPEX_RUN)]}
+    # the three runs side by side (each its own folder and process; one thread each)
+    from conftest import JOBS
+    from olta.spice import parallel
+    own, ordered, ours = parallel(lambda k: _kpex_netlists(heads[k], rest, tmp_path / k), list(heads), JOBS)
     assert ordered["spice"] and ordered["csv"] == ours["csv"]
     assert device_lines_apart(ordered["spice"]) == device_lines_apart(ours["spice"])
     assert renamed(own["spice"]) == renamed(ours["spice"])

@@ -110,8 +110,12 @@ def test_extractions_side_by_side_draw_their_layouts_first(monkeypatch, tmp_path
     and returns the netlists in the order asked."""
     import threading
     from olta.layout import blocks
-    from olta.verify import pex
+    from olta.verify import pex, pexcut
     drawn, ran = [], []
+    for b in ("cs_ld", "cr_lm"):
+        (tmp_path / f"{b}.gds").write_bytes(b"")           # stand-ins: no sub-block placed in any
+    (tmp_path / "given.gds").write_bytes(b"")
+    monkeypatch.setattr(pexcut, "placed_blocks", lambda gds, b, blocks: set())
     monkeypatch.setattr(blocks, "current", lambda b: drawn.append((b, threading.current_thread())) or tmp_path / f"{b}.gds")
     monkeypatch.setattr(pex, "run", lambda b, gds: ran.append(b) or tmp_path / f"{b}_red.sp")
     out = flow.extract_all([("cs_ld", None), ("cr_lm", None), ("bias_mirror", tmp_path / "given.gds")], 3)

@@ -395,14 +395,22 @@ builds the missing cases.
   first code gives each switch's VDS at code 0 (every switch off): its node's DC level. Checked
   against a deck written apart from the bench (every code at once, one instance per code with
   its code pins wired, node voltages instead of VDS): C per code within 0.05 %, Q within 0.5 %
-  (`tests/test_bank.py`).
+  (`tests/test_bank.py`). Each op is a plain Newton solve, not the other benches' gmin
+  stepping (`benches.BANK_OP_GMIN_STEPPING`): the bank's only DC paths are its switches and
+  the rppd from each switch node to vss, so the network has one DC solution. Under gmin
+  stepping the 64 ops were most of the bench (CS-LD's full extracted bank, one core: the op and
+  three codes 20.4 s against 7.5 s, Y the same to 9 digits); the deck run again with gmin
+  stepping gives the same C and Q within 1e-9 and the same switch VDS within 1 nV on every
+  bank, on the schematic at the CI corners and on the reduced extracted netlist at tt
+  (`tests/test_bank_compact.py::test_bank_op_without_gmin_stepping_is_the_stepped_one`).
 
 Benches in `olta/benches.py`, one deck per analysis, the block's one-source netlist and the
 stated bench parts; every row's sense is the datasheet's (worst in-band S11 and NF, band-minimum
 gain, maximum S12).
 
-- **IIP3** (`iip3`): two tones at 2.44/2.46 GHz, 100 ns of settling, then a window of two
-  periods of the 20 MHz beat. Tones and IM3 products are the exact Fourier integral of the
+- **IIP3** (`iip3`): two tones at 2.44/2.46 GHz, the block's own settling (its datasheet's
+  `conditions.two_tone.settle_ns`, with the reason beside it: CS-LD 70 ns, CR-LM 100 ns), then a
+  window of two periods of the 20 MHz beat. Tones and IM3 products are the exact Fourier integral of the
   piecewise-linear waveform through ngspice's own time points (printed to 16 digits; no
   `linearize`, no resampling), so a linear stand-in through the whole path shows both IM3
   products at least 120 dB below the tones
@@ -421,6 +429,14 @@ gain, maximum S12).
   of settling and a one-period window. Its thinnest IIP3 margin is 2.3 dB and CR-LM's 2.5 dB,
   so no verdict turns on it, but CR-LM's figures carry about 0.1 dB of settling error; not
   changed here (a longer settling doubles CR-LM's two-tone cost).
+  Issue 27 cut CS-LD's settling to 70 ns to save CI time: its IIP3 moved at most 0.002 dB
+  between 50 and 100 ns (the CI corners on the schematic, tt and ss/85 C/1.08 V on the reduced
+  extracted netlist of the CI run of `f26f589`, each die at its code); the linear stand-in, run
+  with CS-LD's bench parts, bounds it from below: its false IM3 is -113.6, -119.6, -125.6 and
+  -143.5 dBc after 50, 60, 70 and 100 ns, and the test holds it under -120 dBc.
+  `tests/test_benches.py::test_two_tone_settles_in_its_stated_time` runs each LNA at tt
+  (schematic, its code) at its settling and at twice it: within 0.01 dB, or lower (the safe
+  side) by at most 0.1 dB (CR-LM: -9.814 against -9.737 dBm when the test was written).
 - **Bandwidth**: the -3 dB edges (`f_3dB_lo_GHz`, `f_3dB_hi_GHz`) interpolated linearly in dB
   between the sweep points around the interpolated peak; within 1 % of a 1 MHz sweep
   (`tests/test_measurements.py::test_bandwidth_within_1pct_of_a_fine_sweep`).
@@ -737,7 +753,12 @@ of it away (fails) on each side with every other figure equal, a figure missing 
 on either side fails, and a reduction made too coarse on purpose (every net-to-net coupling
 folded to ground and any fill-in allowed, applied to a copy of CS-LD's full netlist) fails the
 gate on the real benches. On its self-made case (`tests/cases/reduce_small.sp`) each step is
-held to its bound against the exact elimination of the same network.
+held to its bound against the exact elimination of the same network. The gate runs the full
+netlist with its parallel R and C merged (`pexreduce.merge_parallel`: the same network, each
+node pair's summed G and C unchanged, every other line as written; CS-LD 4203 R and 14189 C
+become 3668 and 8329); `tests/test_reduce.py` holds each block's merged netlist to its full
+one node pair by node pair and sees a merge that is not exact (in series, one dropped, a
+capacitor lost or moved, a device line changed) on the self-made case.
 
 ## CI
 
@@ -796,6 +817,30 @@ minutes the brief allows. Per module: test_reduce 1264 s, test_signoff 998 s,
 test_bank_compact 936 s (the seven extractions, 15 min), test_drc_lvs 876 s, test_benches
 329 s, the rest under 120 s each; the two-tones 5711 of 7370 s of simulation. Cutting that cost
 is the next step, before issue 27 goes on.
+
+Issue 27, second session: CI's cost. Cut, each with its test, no gate, corner or fault
+dropped: the bank bench's op by a plain Newton solve (the bank has one DC solution; "How each
+figure is measured"); the reduction gate's full netlist with its parallel R and C merged (the
+same network, held node pair by node pair); CS-LD's two-tone settling 70 ns instead of 100 (its
+datasheet's `conditions.two_tone`, with the reason); the extractions start the banks first, the
+largest first (`flow.extraction_order`: an LNA taken before its bank waited on the bank's lock,
+a core idle about 3.5 of 16 min); the reduction check starts the LNAs' full sets first; the
+KLU-against-SPARSE check runs the lower tone level only (IIP3 and the tone gain read no other);
+kpex's three runs on the mirror and the bank op check's two decks run side by side. Clean
+clones, `CI=true HOME=<empty> taskset -c 0,1 .ci/run`, nothing else on the machine but a 15 s
+sampler of `/proc/stat`: `f26f589` (the first two cuts and the ordering of the reduction
+check) 1095 passed, 2 failed (test_runs still looked for gmin stepping in the bank's log;
+mended in `9daf668`), 97.4 min; `2683e14` (all but the last item) 1106 passed, 1 failed
+(test_run_record's stand-in GDS paths were not files and the new ordering reads them; mended
+after it), 114.7 min. The machine slowed through the session: modules no cut touches took
+longer in each run (test_drc_lvs 876 s in `b440501`'s run, 1111 s in `f26f589`'s, 1487 s in
+`2683e14`'s; test_trim 78, 94 and 110 s; test_cannot_run 84, 99 and 128 s; test_kpex_run 117,
+111 and 167 s), so these wall times do not show the cuts. Scaled by those modules' ratios
+(1.4 to 1.7 for `2683e14` against `b440501`), `2683e14`'s run comes to 67-81 min on the host of
+`b440501`'s 85.5 min: an estimate, not a measurement. The landing CI of `c6fd6f3` took 3106 s
+(51.8 min) on its own machine. A clean-clone CI within 45 minutes is not yet shown; the commit
+after `2683e14` (the two mends above, the runs side by side, this text) had no full CI run, its
+changed tests (test_run_record, test_kpex_run, the bank op check) passed alone.
 
 Issue 39 (the trim): `CI=true HOME=<empty> taskset -c 0,1 .ci/run` on a clean clone of
 `f8462c4` (2 cores; a `make JOBS=6` on the other six for all of it): 1019 passed, 34.8 min in
