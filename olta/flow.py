@@ -475,14 +475,15 @@ def extraction_order(drawn: list[tuple[str, Path]], placed=None) -> list[int]:
     placed = placed or (lambda gds, b: pexcut.placed_blocks(gds, b, BLOCK_NAMES))
     subs = [placed(g, b) for b, g in drawn]
     used = set().union(*subs)
-    size = {b: g.stat().st_size for b, g in drawn if b in used}
+    size = [g.stat().st_size for _, g in drawn]
+    sub_size = {b: size[i] for i, (b, _) in enumerate(drawn) if b in used}
 
     def key(i):
-        b, gds = drawn[i]
+        b = drawn[i][0]
         if b in used:
-            return (0, -gds.stat().st_size)
+            return (0, -size[i])
         if subs[i]:
-            return (1, min(size.get(s, 0) for s in subs[i]))
+            return (1, min(sub_size.get(s, 0) for s in subs[i]))
         return (2, 0)
     return sorted(range(len(drawn)), key=key)
 
