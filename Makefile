@@ -9,7 +9,7 @@ KPEX_STAMP := .venv-kpex/.installed
 JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: kpex all ci-forms setup char size sim corners mc trim rcmax check rank signoff-sch layout drc lvs pex signoff frontier report milestone release bench test clean
+.PHONY: kpex all ci-forms setup char size sim corners mc trim rcmax check rank signoff-sch layout drc lvs pex signoff frontier validate report milestone release bench test clean
 
 all: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) all --jobs $(JOBS)
@@ -59,6 +59,10 @@ trim: $(STAMP)
 	$(OLTA) trim --view schematic --jobs $(JOBS)
 signoff: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) signoff --full --runs 200 --jobs $(JOBS)
+# the method's own validations (olta.validate: reduced against full, KLU against SPARSE, ...) into
+# docs/validation.md with each row's input digest; `make` runs them too, CI holds the digests
+validate: $(STAMP) $(KPEX_STAMP)
+	$(OLTA) validate --jobs $(JOBS)
 frontier: $(STAMP) $(KPEX_STAMP)
 	$(OLTA) frontier --jobs $(JOBS)
 report: $(STAMP)

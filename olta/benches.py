@@ -396,12 +396,18 @@ def _is_sub_entry(name: str, names) -> bool:
 F1, F2 = 2.44e9, 2.46e9
 WINDOW_S = 100e-9        # s: two periods of |F2 - F1| = 20 MHz, so every tone and IM3 product sits on a bin
 EDGE_S = 1e-9            # s: saved beyond each end of the window, so the raw time points cover it
-STEPS_PER_PERIOD = {True: 40, False: 64}     # of F2, short (CI) / full form: IIP3 within 0.1 dB
+# of F2, in every form: CI runs the documented sign-off's two-tone at its corners (issue 48: at 40
+# steps the CI form read CS-LD's IM3 slope at ff/-40 C/1.32 V as 2.971 where 64 read 2.749, a
+# margin to the 2.7 limit shown 0.27 where it is 0.05); CI's short form spares its cost instead by
+# running no two-tone at the spiral-error dies (olta.flow.two_tone_runs)
+STEPS_PER_PERIOD = 64
 # two-tone level pairs (dBm per tone, 5 dB apart), tried in order, 25-30 dB below IIP3: a
 # complementary pair's partly cancelled 3rd-order term lets 5th order show early, so one fixed
 # pair is not valid everywhere. (IM3 keeps its slope of 3 down to -60 dBm, -150 dBV, on CS-LD at
 # tt: the ~-120 dBV floor once seen here came from resampling, not from the transient.)
 IIP3_PAIRS = ((-40.0, -35.0), (-35.0, -30.0), (-45.0, -40.0), (-30.0, -25.0))
+# the figures the two-tone gives that a datasheet row or a FOM reads (olta.flow.NOT_RUN_TWO_TONE)
+TWO_TONE_FIGURES = ("IIP3_dBm", "IM3_slope", "gain_tone_dB")
 IM3_SIDES = {"lo": (2, -1), "hi": (-1, 2)}     # IM3 at 2*F1 - F2 (lower side) and 2*F2 - F1 (upper)
 
 
@@ -431,11 +437,11 @@ def settle_s(block: str) -> float:
         raise OltaError(f"{block}: no two-tone settling time (conditions.two_tone.settle_ns): {e!r}")
 
 
-def two_tone_control(short: bool, settle: float) -> list[str]:
-    """The transient of every two-tone run: raw time points (no linearize) printed to 16
-    digits, step bounded to 1/STEPS_PER_PERIOD of F2, `settle` seconds before the window,
-    saved around the window only."""
-    tmax = 1 / (F2 * STEPS_PER_PERIOD[short])
+def two_tone_control(settle: float) -> list[str]:
+    """The transient of every two-tone run (one form, CI and sign-off alike): raw time points
+    (no linearize) printed to 16 digits, step bounded to 1/STEPS_PER_PERIOD of F2, `settle`
+    seconds before the window, saved around the window only."""
+    tmax = 1 / (F2 * STEPS_PER_PERIOD)
     t_save, t_stop = settle - EDGE_S, settle + WINDOW_S + EDGE_S
     return ["set numdgt=16", f"tran {tmax!r} {t_stop!r} {t_save!r} {tmax!r}", "wrdata tran.txt v(out)"]
 
@@ -486,7 +492,7 @@ def iip3(s: Setup, pairs=IIP3_PAIRS) -> dict:
 def _two_tone(s: Setup, pin: float) -> dict:
     """Tone and IM3 levels (dBV) at the output for two tones of pin (dBm available) each."""
     settle = settle_s(s.block)
-    wd, _ = run(_deck(s, two_tone_source(pin), [f"Cl out 0 {C_NEXT}"], two_tone_control(s.short, settle)), "iip3",
+    wd, _ = run(_deck(s, two_tone_source(pin), [f"Cl out 0 {C_NEXT}"], two_tone_control(settle)), "iip3",
                 s.name + f"_{pin:g}dBm")
     t = read_table(wd / "tran.txt", "iip3", s.name)
     return {"pin_dBm": pin, **tone_levels(t["time"], t["v(out)"], settle)}

@@ -389,6 +389,9 @@ def cmd_all(a):
         STAGE_TIMES[k[:-2]] = t[k]
     rc |= 1 if t["errors"] else 0
     rc |= cmd_check(a, ("schematic", flow.mc_view(), *flow.SIGNOFF_VIEWS))
+    if not a.ci:            # the method's own validations, at the commit the documents name
+        a.suites = None
+        rc |= _timed("validations", cmd_validate, a)
     cmd_frontier(a)
     cmd_rank(a)
     if a.ci:
@@ -398,6 +401,22 @@ def cmd_all(a):
         cmd_report(a)
     print(_stage_line(t0))
     return rc
+
+
+def cmd_validate(a):
+    """The method's own validations (olta.validate), all suites or the named ones, into
+    docs/validation.md with each row's input digest; exit 1 when a row fails. Suites named
+    alone rewrite the report with their rows and keep the others' rows as they were."""
+    from . import validate
+    t0 = time.time()
+    new = validate.run(a.jobs, a.suites or None)
+    names = {r["name"] for r in new}
+    old = [r for r in validate.read_report() if r["name"] not in names] \
+        if a.suites and validate.REPORT.is_file() else []
+    print(f"validation report: {validate.write_report(new + old)} ({time.time() - t0:.0f} s)")
+    for r in new:
+        print(f"  {'pass' if r['passed'] else 'FAIL'}  {r['name']}: {r['figures']}")
+    return 0 if all(r["passed"] for r in new + old) else 1
 
 
 def cmd_bench(a):
@@ -506,6 +525,9 @@ def parser():
     s.add_argument("--seed", type=int, default=SEED0)
     s.add_argument("--stat", action="store_true", help="also process variation (mos_tt_stat)")
     add("rcmax", cmd_rcmax)
+    from .validate import SUITES
+    s = add("validate", cmd_validate, False)
+    s.add_argument("--suites", nargs="*", choices=list(SUITES), help="these suites only (default: all)")
     s = add("trim", cmd_trim)
     s.add_argument("--view", nargs="+", default=["schematic"], choices=["schematic", "extracted"],
                    help="extracted: the trim on the extracted netlist of the layout drawn now")

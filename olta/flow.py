@@ -52,17 +52,21 @@ KLU = ".option klu gminsteps=10\n"
 
 
 def measure(block: str, corner: Corner, short: bool = True, dut: str | None = None,
-            overrides: dict | None = None, tag: str = "", code: int | None = None) -> dict:
+            overrides: dict | None = None, tag: str = "", code: int | None = None,
+            two_tone: bool = True) -> dict:
     """Every bench of a block at one corner -> flat figures (+ curves, op table). A bench whose
     run did not converge leaves its figures out (the checker reports each as 'not measured')
     and its reason, one line, under fig["not_measured"][bench]; the other benches' figures
     are kept; an extracted netlist's two-tone runs under KLU (see KLU above). code: the
-    bank code to measure at (None: the die's own, trimmed first, olta.trim)."""
+    bank code to measure at (None: the die's own, trimmed first, olta.trim). two_tone=False:
+    an LNA's two-tone is not run, and the result says so under fig["not_run"] (the figures it
+    would give and why), which the checker reads (olta.spec.check): a CI form's choice
+    (two_tone_runs), never the documented sign-off's (coverage_gaps)."""
     s = B.Setup(block, corner, overrides=overrides, dut_netlist=dut, short=short, tag=tag, code=code)
     missing: dict[str, str] = {}
     kind = bench_kind(block)
     fig = (_mirror_figures(s, missing) if kind == "mirror" else _bank_figures(s, missing) if kind == "bank"
-           else _lna_figures(s, missing))
+           else _lna_figures(s, missing, two_tone))
     if missing:
         fig["not_measured"] = missing
     return fig
@@ -94,11 +98,19 @@ def _trim_first(s: B.Setup, missing: dict) -> tuple[B.Setup, dict]:
     return s, t | {"code": s.code}
 
 
-def _lna_figures(s: B.Setup, missing: dict) -> dict:
+NOT_RUN_TWO_TONE = ("not run in the CI form: a spiral-error die keeps its trim, ac, noise and S-parameter rows "
+                    "in CI; its two-tone runs in the documented sign-off (make)")
+
+
+def _lna_figures(s: B.Setup, missing: dict, two_tone: bool = True) -> dict:
     s, t = _trim_first(s, missing)
     s_tran = replace(s, dut_netlist=KLU + s.dut_netlist) if s.dut_netlist else s
     g = _bench("gain_noise", lambda: B.gain_noise(s), missing) or {}
     q = _bench("sp", lambda: B.sp(s), missing) or {}
+    if not two_tone:
+        fig = t | g | q | {"not_run": {"bench": "iip3", "figures": list(B.TWO_TONE_FIGURES),
+                                       "reason": NOT_RUN_TWO_TONE}}
+        return _lna_rest(s, t, g, q, fig, missing)
     i = _bench("iip3", lambda: B.iip3(s_tran), missing) or {}
     if not i and s_tran is not s:
         # KLU found no operating point (see KLU above): SPARSE, slower, is ngspice's default
@@ -106,8 +118,12 @@ def _lna_figures(s: B.Setup, missing: dict) -> dict:
         if i:
             missing.pop("iip3", None)
             i["iip3_solver"] = "sparse (klu not converged)"
+    return _lna_rest(s, t, g, q, t | g | q | i, missing)
+
+
+def _lna_rest(s: B.Setup, t: dict, g: dict, q: dict, fig: dict, missing: dict) -> dict:
+    """An LNA's op, bank cost, curves and FOMs onto its bench figures `fig`."""
     o = _bench("op", lambda: B.op(s), missing)
-    fig = t | g | q | i
     if s.corner == TT and s.dut_netlist is None and "trim_code" in t and np.isfinite(t["trim_code"]):
         fig["bank_cost"] = _bench("bank_cost", lambda: B.bank_cost(s, int(t["trim_code"]), g or None), missing)
     if o:
@@ -240,7 +256,8 @@ def run_corners(blocks, corners, jobs: int, short: bool = True, view: str = "sch
     # one netlist per block, resolved before the threads start (an uncached extraction runs once)
     duts = {b: dut_for(b) if dut_for else None for b in blocks}
     res = parallel(lambda bc: measure(bc[0], bc[1], short, dut=duts[bc[0]],
-                                      tag=sim_tag(view, duts[bc[0]])),
+                                      tag=sim_tag(view, duts[bc[0]]),
+                                      two_tone=two_tone_runs(bc[1], corners, short)),
                    items, jobs, f"{view} corners")
     for (b, c), fig in zip(items, res):
         save(b, view, c.name, fig | {"form": "short" if short else "full"})
@@ -411,6 +428,13 @@ def with_dies(block: str, corners) -> list[Corner]:
     return list(corners) + extra
 
 
+def two_tone_runs(corner: Corner, corners, short: bool) -> bool:
+    """Whether a corner run measures the two-tone: always in the full form (the documented
+    sign-off); in the short (CI) form at the given PVT corners only, not at the spiral-error dies
+    with_dies adds (their trim and small-signal rows stay in CI: issue 48)."""
+    return not short or corner in list(corners)
+
+
 def coverage(block: str | None = None) -> dict[str, set[str]]:
     """{view: result names} the documented sign-off holds for a block (for every block: the
     PVT corners and MC alone)."""
@@ -432,7 +456,8 @@ def coverage_gaps(block: str, results: dict[tuple[str, str], dict]) -> list[str]
             out.append(f"{block} {view}: {len(missing)} of {len(names)} missing ({', '.join(missing[:3])}"
                        f"{' ...' if len(missing) > 3 else ''})")
         if not is_mc(view):
-            short = sorted(c for c in names & have if results[(view, c)].get("form") != "full")
+            short = sorted(c for c in names & have if results[(view, c)].get("form") != "full"
+                           or "not_run" in results[(view, c)])
             if short:
                 out.append(f"{block} {view}: {len(short)} corner(s) not in the full form ({', '.join(short[:3])})")
     return out
@@ -514,7 +539,7 @@ def run_signoff(blocks, corners, runs: int, jobs: int, seed0: int = SEED0, short
             "errors": errors}
 
 
-def reduction_check(blocks, jobs: int, schematic: bool = False) -> dict:
+def reduction_check(blocks, jobs: int, schematic: bool = False, two_tone: bool = True) -> dict:
     """Every bench of each block at tt on its full extracted netlist and on the reduced one the
     flow signs off with (olta.verify.pexreduce), side by side (schematic: the schematic too,
     for the cost ratio): {block: {full, reduced[, schematic]: figures, cost_s: wall seconds of
@@ -522,7 +547,9 @@ def reduction_check(blocks, jobs: int, schematic: bool = False) -> dict:
     gate's findings}}. The LNAs' full runs start first (the longest), on the full netlist with
     its parallel elements merged (exact, pexreduce.merge_parallel); each set runs as the flow runs
     it (its two two-tone levels side by side, benches.iip3; an extracted netlist's under KLU, see
-    KLU above)."""
+    KLU above). two_tone=False: no two-tone on either netlist (CI's part of the check; the
+    documented sign-off runs it whole, olta.validate), the figures it gives left out of the
+    comparison on both sides (pexreduce.compared)."""
     from .verify import pex, pexreduce
     # the full view with its parallel R and C merged (pexreduce.merge_parallel: the same network)
     nets = {(b, v): (pexreduce.merge_parallel(pex.full_netlist_for(b))[0] if v == "full" else pex.netlist_for(b))
@@ -540,7 +567,7 @@ def reduction_check(blocks, jobs: int, schematic: bool = False) -> dict:
         t0 = time.time()
         dut = nets[key]
         fig = measure(b, TT, dut=dut, tag=f"{v}_{sim_tag('extracted', dut)}" if dut else "cost_schematic",
-                      code=codes[b])
+                      code=codes[b], two_tone=two_tone)
         return fig, time.time() - t0
     # the LNAs' full sets first (their two-tones, two runs each, are most of the stage), then
     # every other full set, then the reduced ones: the last to start are the shortest

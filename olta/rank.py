@@ -25,8 +25,10 @@ def summary(view: str | None = None) -> dict:
         if not res:
             continue
         tt = next((v for (vw, c), v in res.items() if c.startswith("tt_27C_1.2V")), None)
-        # a corner whose FOM was not measured is the worst: nothing ranks on a missing figure
-        worst_c, worst = min(((c, v) for (vw, c), v in res.items()), key=lambda cv: cv[1].get("FOM", -math.inf))
+        # a corner whose FOM was not measured is the worst: nothing ranks on a missing figure;
+        # a CI form's die whose two-tone was not run (flow.two_tone_runs) has no FOM to rank
+        ranked = [(c, v) for (vw, c), v in res.items() if "not_run" not in v]
+        worst_c, worst = min(ranked, key=lambda cv: cv[1].get("FOM", -math.inf))
         mine = {k: v for k, v in allres.items() if flow.base_view(k[0]) == view}
         fails = sorted({c.parameter for c in spec.check(b, mine) if not c.passed})
         out[b] = {"tt": tt, "worst_corner": worst_c, "worst": worst, "fails": fails,

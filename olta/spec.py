@@ -251,14 +251,18 @@ def applies(row: dict, view: str) -> bool:
 def check(block: str, results: dict[tuple[str, str], dict], required=()) -> list[Check]:
     """results: {(view, corner): figures}. A view in `required` with no result at all gets one
     failing 'not measured' row per applicable datasheet row (corner '-'), so a sign-off whose
-    extracted run is missing cannot pass."""
+    extracted run is missing cannot pass. A result that names a bench it did not run
+    (fig["not_run"]: a CI form's spiral-error die, olta.flow.two_tone_runs) gets no row for
+    the figures that bench gives; the documented sign-off refuses such a result
+    (flow.coverage_gaps), and the CI gates hold which rows each die keeps."""
     spec = load(block)
     out = []
     have = {v for v, _ in results}
     todo = sorted(results.items()) + [((v, "-"), {}) for v in required if v not in have]
     for (view, corner), fig in todo:
+        not_run = set(fig.get("not_run", {}).get("figures", ()))
         for row in spec["parameters"]:
-            if applies(row, view):
+            if applies(row, view) and row["measure"] not in not_run:
                 out.append(check_one(block, view, corner, row, fig))
     return out
 

@@ -28,6 +28,19 @@ def test_every_block_meets_every_row_at_ci_corners(ci_results):
         corners = {c.corner for c in checks if c.view == "schematic"}
         assert corners == {c.name for c in flow.with_dies(b, flow.CI_CORNERS)}, (b, corners)
         assert len(corners) == (5 if b in flow.LNAS else 3)     # the LNAs' two spiral-error dies
+        assert_rows_per_corner(b, checks, "schematic")
+
+
+def assert_rows_per_corner(block, checks, view):
+    """Every corner row at each PVT CI corner; at a spiral-error die every row but the two-tone's
+    (flow.two_tone_runs: IIP3 and the IM3 slope run there in the documented sign-off only)."""
+    from olta.benches import TWO_TONE_FIGURES
+    rows = [r for r in spec.load(block)["parameters"] if spec.applies(r, view)]
+    pvt = {c.name for c in flow.CI_CORNERS}
+    for corner in {c.corner for c in checks if c.view == view}:
+        got = sorted(c.parameter for c in checks if c.view == view and c.corner == corner)
+        want = sorted(r["name"] for r in rows if corner in pvt or r["measure"] not in TWO_TONE_FIGURES)
+        assert got == want, (block, view, corner, set(got) ^ set(want))
 
 
 def test_cr_lm_gain_peaks_in_band_not_below(ci_results):

@@ -46,7 +46,7 @@ CUBIC_SETTLE_S = 100e-9     # s: the cubic stand-in has no memory; any whole win
 def _cubic_levels(tmp_path, pin: float, a1: float, a3: float) -> dict:
     deck = [f"* cubic two-tone {pin} dBm", f".param A1={a1!r} A3={a3!r}", (CASES / "cubic_amp.sp").read_text(),
             *B.two_tone_source(pin), "Xa p1 out cubic_amp", ".control", "set wr_vecnames",
-            "set wr_singlescale", *B.two_tone_control(True, CUBIC_SETTLE_S), ".endc", ".end"]
+            "set wr_singlescale", *B.two_tone_control(CUBIC_SETTLE_S), ".endc", ".end"]
     wd, _ = run("\n".join(deck) + "\n", "cubic", f"{pin:g}", tmp_path / f"p{pin:g}")
     t = read_table(wd / "tran.txt", "cubic", f"{pin:g}")
     return {"pin_dBm": pin, **B.tone_levels(t["time"], t["v(out)"], CUBIC_SETTLE_S)}

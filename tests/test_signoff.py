@@ -13,14 +13,17 @@ import pytest
 
 import planted
 from conftest import JOBS
+from test_benches import assert_rows_per_corner
 from olta import flow, rank, report, spec
 from olta.layout.blocks import build
 from olta.netlist import BLOCK_NAMES
+from olta.benches import TWO_TONE_FIGURES
 from olta.pdk import CI_CORNERS
 
 BLOCKS = BLOCK_NAMES
 MC_RUNS = flow.CI_RUNS      # the CI form's MC, as on the schematic (the reduced netlist made it affordable)
 EXT, EXT_MC = flow.SIGNOFF_VIEWS
+PVT = {c.name for c in CI_CORNERS}
 
 
 @pytest.fixture(scope="module")
@@ -57,6 +60,7 @@ def test_extracted_view_meets_every_row(block, signoff):
     checks = spec.check(block, res, flow.SIGNOFF_VIEWS)
     corners = {c.corner for c in checks if c.view == EXT}
     assert corners == {c.name for c in flow.with_dies(block, CI_CORNERS)}, corners
+    assert_rows_per_corner(block, checks, EXT)
     bad = spec.gate(checks)           # a failing row not in unmet.yaml, or a listed row that now passes
     assert not bad, f"{block} extracted view: {bad}"
 
@@ -69,7 +73,8 @@ def test_result_rows_carry_extracted_view(signoff, tmp_path):
         rows = json.loads((tmp_path / f"{b}.json").read_text())
         params = spec.load(b)["parameters"]
         for view, corners in ((EXT, {c.name for c in flow.with_dies(b, CI_CORNERS)}), (EXT_MC, {f"tt_{MC_RUNS}runs"})):
-            want = {(c, r["name"]) for c in corners for r in params if spec.applies(r, view)}
+            want = {(c, r["name"]) for c in corners for r in params if spec.applies(r, view)
+                    and (c in PVT or r["measure"] not in TWO_TONE_FIGURES)}    # flow.two_tone_runs
             got = {(r["corner"], r["parameter"]) for r in rows if r["view"] == view}
             assert want and got == want, (b, view, want ^ got)
         assert {"schematic", "mmmc"} <= {r["view"] for r in rows}

@@ -185,3 +185,49 @@ def test_trim_condition_is_the_banks_design(block):
     assert cond["spiral"] == d["inductor"] and cond["spiral_error"] == d["L_error"]
     assert cond["code_pins"] == benches.code_bits(block) == benches.bank_bits(sizing_bank.bank_of(block))
     assert spec.load(block)["conditions"]["band_GHz"] == d["band_GHz"]
+
+
+@pytest.mark.parametrize("block", LNAS)
+def test_ci_form_runs_the_signoffs_two_tone(block, monkeypatch):
+    """The CI (short) form's two-tone deck is the documented sign-off's (full form) line for line,
+    its step bound 1/64 of F2's period: CI's IIP3 and IM3 slope at its corners are the sign-off's
+    (at 40 steps the CI form read CS-LD's IM3 slope at ff/-40 C/1.32 V 0.22 above the full form)."""
+    from dataclasses import replace
+    s = benches.Setup(block, TT, code=0)
+    run = lambda x: benches._two_tone(x, -40.0)       # one level: iip3 runs two in threads
+    short, full = decks(run, s, monkeypatch), decks(run, replace(s, short=False), monkeypatch)
+    assert short == full
+    tmax, *_ = one(r"^tran (\S+) (\S+) (\S+) (\S+)$", full)
+    assert close(num(tmax), 1 / (benches.F2 * 64), 1e-12)
+
+
+@pytest.mark.parametrize("short", [True, False])
+def test_two_tone_at_the_pvt_corners_and_at_the_dies_only_in_the_full_form(short):
+    """flow.two_tone_runs: every given PVT corner runs the two-tone in both forms; the spiral-error
+    dies that with_dies adds run it in the full form only (the documented sign-off)."""
+    from olta import flow, trim
+    corners = list(flow.CI_CORNERS)
+    for block in LNAS:
+        dies = trim.spiral_dies(trim.condition(block))
+        items = flow.with_dies(block, corners)
+        assert items == corners + dies
+        assert [flow.two_tone_runs(c, corners, short) for c in items] == [True] * 3 + [not short] * 2
+
+
+def test_checker_leaves_out_only_the_rows_of_a_bench_not_run():
+    """A result naming the two-tone as not run has no IIP3 or IM3-slope row and every other row;
+    the same result without that note has both rows 'not measured' (fails); the documented
+    sign-off's coverage refuses a full-form result that names a bench not run."""
+    from olta import flow
+    rows = [r for r in spec.load("cs_ld")["parameters"] if spec.applies(r, "schematic")]
+    two_tone = {r["name"] for r in rows if r["measure"] in benches.TWO_TONE_FIGURES}
+    assert two_tone == {"IIP3", "IM3_slope"}
+    note = {"not_run": {"bench": "iip3", "figures": list(benches.TWO_TONE_FIGURES), "reason": "x"}}
+    got = {c.parameter: c.status for c in spec.check("cs_ld", {("schematic", "tt_27C_1.2V"): note})}
+    assert set(got) == {r["name"] for r in rows} - two_tone
+    got = {c.parameter: c.status for c in spec.check("cs_ld", {("schematic", "tt_27C_1.2V"): {}})}
+    assert {got[n] for n in two_tone} == {"not measured"}
+    full = {(v, c): {"form": "full"} for v, cs in flow.coverage("cs_ld").items() for c in cs}
+    assert flow.coverage_gaps("cs_ld", full) == []
+    key = ("extracted", "tt_27C_1.2V")
+    assert len(flow.coverage_gaps("cs_ld", full | {key: {"form": "full"} | note})) == 1

@@ -654,14 +654,18 @@ def tolerance(unit: str, full: float) -> float:
 
 
 def compared(block: str, *figs: dict) -> list[tuple[str, str]]:
-    """(figure key, unit) of every datasheet row held at a corner (the trim's aside), plus each FOM that either
-    of `figs` holds (a FOM on one side only then fails as not measured on the other)."""
+    """(figure key, unit) of every datasheet row held at a corner (the trim's aside, and a bench's
+    that every one of `figs` names as not run), plus each FOM that either of `figs` holds (a FOM
+    on one side only then fails as not measured on the other)."""
     from .. import spec
     # the trim's rows are the die's: reduction_check trims once, on the reduced netlist, and
     # measures both netlists at that code (their benches are what is compared)
     rows = [r for r in spec.load(block)["parameters"] if spec.applies(r, "extracted")
             and not r["measure"].startswith("trim_")]
-    out = list(dict.fromkeys((r["measure"], r.get("unit") or "") for r in rows))
+    # a bench that both sides name as not run (flow.measure's two_tone=False) is left out; named
+    # on one side only, its figures are missing there and fail as not measured
+    not_run = set.intersection(*(set(f.get("not_run", {}).get("figures", ())) for f in figs)) if figs else set()
+    out = list(dict.fromkeys((r["measure"], r.get("unit") or "") for r in rows if r["measure"] not in not_run))
     return out + [(k, "FOM") for k in FOM_KEYS if any(k in f for f in figs)]
 
 
