@@ -49,17 +49,26 @@ def code_digest(files) -> dict[str, str]:
     return out
 
 
-def digest(row: Row) -> str:
-    """sha256 of what the row's result depends on (module docstring), recomputed from the
-    sources as they are now: the layouts are drawn afresh (olta.layout.blocks.current)."""
+def digest(row: Row, stamps: dict | None = None) -> str:
+    """sha256 of what the row's result depends on (module docstring) and of its name, recomputed
+    from the sources as they are now: the layouts are drawn afresh (olta.layout.blocks.current).
+    stamps: {block: extraction stamp} already computed in this pass (filled here), so rows on one
+    extraction draw its layout once."""
     from . import flow
-    parts = {"kit": flow.kit_digest(), "code": code_digest(row.code),
+    parts = {"row": row.name, "kit": flow.kit_digest(), "code": code_digest(row.code),
              "sources": {b: flow.sources_digest(b) for b in row.blocks}}
     if row.extracted:
-        from .layout.blocks import current
-        from .verify import pex
-        parts["extraction"] = {b: pex._stamp(current(b), b) for b in row.blocks}
+        stamps = {} if stamps is None else stamps
+        parts["extraction"] = {b: stamps[b] if b in stamps else stamps.setdefault(b, extraction_stamp(b))
+                               for b in row.blocks}
     return hashlib.sha256(json.dumps(parts, sort_keys=True).encode()).hexdigest()
+
+
+def extraction_stamp(block: str) -> str:
+    """olta.verify.pex's stamp of the block's layout drawn now: what its extraction is reused for."""
+    from .layout.blocks import current
+    from .verify import pex
+    return pex._stamp(current(block), block)
 
 
 # ---------------------------------------------------------------- the suites
@@ -145,7 +154,8 @@ def run(jobs: int, suites=None) -> list[dict]:
     for name in suites or SUITES:
         make_rows, runner = SUITES[name]
         want = make_rows()
-        digests = {r.name: digest(r) for r in want}
+        stamps: dict = {}
+        digests = {r.name: digest(r, stamps) for r in want}
         print(f"validate: {name} ({len(want)} rows)", flush=True)
         got = runner(jobs)
         for r in want:
@@ -214,7 +224,7 @@ def stale(report: list[dict], want: list[Row] | None = None) -> list[str]:
     differs (naming the row and `make validate`), a row that failed, a row of rows() missing
     from the report, a row the report holds twice or that rows() does not know."""
     want = {r.name: r for r in (want if want is not None else rows())}
-    seen, out = set(), []
+    seen, out, stamps = set(), [], {}
     for r in report:
         if r["name"] in seen:
             out.append(f"{r['name']}: listed twice in the report")
@@ -222,7 +232,7 @@ def stale(report: list[dict], want: list[Row] | None = None) -> list[str]:
         seen.add(r["name"])
         if r["name"] not in want:
             out.append(f"{r['name']}: no such validation (olta/validate.py)")
-        elif digest(want[r["name"]]) != r["digest"]:
+        elif digest(want[r["name"]], stamps) != r["digest"]:
             out.append(f"{r['name']}: its inputs changed since the report's run; renew with `{MAKE}`")
         elif not r["passed"]:
             out.append(f"{r['name']}: failed in the report's run")

@@ -12,6 +12,8 @@ and nothing else).
                          `<script> IN.cdl OUT.cdl DEVICE PARAM CHANGE`
   faults/extracted/*.py  a script that edits a copy of a block's reduced extracted netlist:
                          `<script> IN.sp OUT.sp`
+  faults/method/*.diff   a unified diff of the sources (olta/), applied like a layout fault; a step
+                         of the method (the reduction after extraction) is run by the patched copy
 
 Each file opens with the header below (its first line says it is a deliberate test bug); the
 tests read what must catch it from the same header, so the header cannot claim what the test
@@ -32,9 +34,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
-KINDS = ("layout", "netlist", "gds", "cdl", "extracted")
-SUFFIX = {"layout": ".diff", "netlist": ".diff", "gds": ".py", "cdl": ".py", "extracted": ".py"}
-SCRIPTED = ("cdl", "extracted")    # faults on a netlist copy: each test runs its own cases
+KINDS = ("layout", "netlist", "gds", "cdl", "extracted", "method")
+SUFFIX = {"layout": ".diff", "netlist": ".diff", "gds": ".py", "cdl": ".py", "extracted": ".py", "method": ".diff"}
+SCRIPTED = ("cdl", "extracted", "method")    # faults on a netlist copy or a method step: each test runs its own
 BANNER = "# DELIBERATE TEST BUG"
 KEYS = ("breaks", "caught by", "blocks", "each")
 TREE = ("olta", "blocks")          # what a patched copy holds: the flow and the block folders
@@ -136,7 +138,7 @@ def copy_tree(dst: Path) -> Path:
 def apply(fault: Fault, root: Path) -> Path:
     """`git apply` the fault's diff to the copy at root (outside a repository git apply works on
     plain files, as patch does); a patch that no longer applies is a PlantError."""
-    if fault.kind not in ("layout", "netlist"):
+    if fault.kind not in ("layout", "netlist", "method"):
         raise PlantError(f"{fault.name}: a {fault.kind} fault is a script, not a patch")
     r = subprocess.run(["git", "apply", "--whitespace=nowarn", str(fault.path)], cwd=root,
                        capture_output=True, text=True)
@@ -179,6 +181,20 @@ def build_in(root: Path, block: str, out_dir: Path) -> Path:
     if not Path(where).resolve().is_relative_to(root.resolve()):
         raise PlantError(f"the patched copy drew with {where}, not its own olta")
     return Path(gds)
+
+
+def reduce_in(root: Path, full: Path, out: Path) -> Path:
+    """The reduction (olta.verify.pexreduce.reduce_text) of the full extracted netlist `full` run
+    by the olta of the copy at root (a method fault), into `out`; checks that the copy's ran."""
+    code = ("import sys; from pathlib import Path; from olta.verify import pexreduce as P; "
+            "print(P.__file__); Path(sys.argv[2]).write_text(P.reduce_text(Path(sys.argv[1]).read_text())[0])")
+    r = subprocess.run([sys.executable, "-c", code, str(full), str(out)], cwd=root, env=_env(root),
+                       capture_output=True, text=True)
+    if r.returncode or not out.is_file():
+        raise PlantError(f"the patched copy's reduction failed: {r.stderr.strip().splitlines()[-1:]}")
+    if not Path(r.stdout.split()[-1]).resolve().is_relative_to(root.resolve()):
+        raise PlantError(f"the reduction ran with {r.stdout.split()[-1]}, not the patched copy's")
+    return out
 
 
 def run_script(fault: Fault, src: Path, out: Path, *args) -> Path:

@@ -65,12 +65,19 @@ def test_verdict_from_numbers(ci_results):
         assert f["FOM"] == pytest.approx(want)
 
 
+REPEAT_RUNS = 3     # samples run again: each sample is repeatable on its own (flow.run_mc), so the
+                    # first three stand for the twenty (issue 48: one fact, established once)
+
+
 def test_mc_short_fixed_seed_repeatable(ci_results, monkeypatch):
+    """The first REPEAT_RUNS samples of the CI MC of the mirror and CS-LD (seeds 1-3), run again
+    by ngspice (no run taken from the cache), give the same figures to the last digit."""
     monkeypatch.setenv("OLTA_SIM_CACHE", "0")       # ngspice runs each sample again
-    again = flow.run_mc(["bias_mirror", "cs_ld"], 20, 2, seed0=1, view="repeat")
+    again = flow.run_mc(["bias_mirror", "cs_ld"], REPEAT_RUNS, 2, seed0=1, view="repeat")
     for b in ("bias_mirror", "cs_ld"):
-        assert again[b]["samples"] == ci_results["mc"][b]["samples"]
-        assert again[b]["runs"] == 20
+        first = {k: v[:REPEAT_RUNS] for k, v in ci_results["mc"][b]["samples"].items()}
+        assert again[b]["samples"] == first and again[b]["runs"] == REPEAT_RUNS
+        assert ci_results["mc"][b]["runs"] == 20
     s = ci_results["mc"]["cs_ld"]["samples"]["gain_min_dB"]
     assert len(set(s)) > 10                      # mismatch really varies the samples
     assert ci_results["mc"]["bias_mirror"]["ratio_sigma_pct"] > 0.05

@@ -98,7 +98,8 @@ def test_one_ind_marker_per_spiral_and_apart(block, tmp_path):
 
 
 CHECKS = {"ring": set(ringcheck.KINDS), "lvs": set(lvs.KINDS), "drc": None, "schematic": {"S11"},
-          "extracted": {"f0", "S11", "trim"}, "bank": {"monotonic", "range", "DNL"}, "trim": {"f0"}}
+          "extracted": {"f0", "S11", "trim"}, "bank": {"monotonic", "range", "DNL"}, "trim": {"f0"},
+          "reduction": {"agreement"}}
 
 
 def test_planted_faults_are_files_with_their_header():

@@ -268,64 +268,66 @@ def test_agreement_unit_without_a_tolerance_fails():
 
 
 # ---------------------------------------------------------------- on the real extractions
+# CI's part of the agreement: every bench but the two-tone. The whole check, the two-tones on the
+# full netlists and KLU against SPARSE among it, is a validation of the method run by `make`
+# (olta.validate: reduction/<block>, klu_sparse/cs_ld); CI holds its digests (test_validation).
 @pytest.fixture(scope="module")
 def agreement_runs(extractions):
-    """Every block's benches at tt on its full and its reduced extracted netlist
-    (olta.flow.reduction_check; extractions shared with the other tests by layout digest)."""
+    """Every block's benches but the two-tone at tt on its full and its reduced extracted netlist
+    (olta.flow.reduction_check with two_tone=False; extractions shared with the other tests by
+    layout digest)."""
     from conftest import JOBS
     from olta import flow
-    return flow.reduction_check(BLOCK_NAMES, JOBS)
+    return flow.reduction_check(BLOCK_NAMES, JOBS, two_tone=False)
 
 
 @pytest.mark.parametrize("block", BLOCK_NAMES)
 def test_reduced_netlist_agrees_with_the_full_one(block, agreement_runs):
+    """Every corner row's figure but the trim's (the trim runs once, on the reduced netlist, and
+    both are measured at its code) and the two-tone's (not run here, on either side) within
+    pexreduce.agreement's tolerances; the LNAs' results say the two-tone was not run."""
+    from olta import spec
+    from olta.benches import TWO_TONE_FIGURES
     r = agreement_runs[block]
     print(f"{block}: reduced {r['cost_s']['reduced']:.1f} s, full {r['cost_s']['full']:.1f} s, "
           f"{r['counts']}")
     assert r["problems"] == [], r["problems"]
-    from olta import spec
-    # every corner row compared but the trim's: the trim runs once, on the reduced netlist, and
-    # both are measured at its code (flow.reduction_check)
+    lna = spec.bench_kind(block) == "lna"
+    assert all(("not_run" in r[v]) is lna for v in ("full", "reduced")), block
     rows = {x["measure"] for x in spec.load(block)["parameters"] if spec.applies(x, "extracted")
-            and not x["measure"].startswith("trim_")}
-    assert {k for k, _ in P.compared(block, r["full"], r["reduced"])} >= rows
+            and not x["measure"].startswith("trim_") and not (lna and x["measure"] in TWO_TONE_FIGURES)}
+    assert rows and {k for k, _ in P.compared(block, r["full"], r["reduced"])} >= rows
 
 
-def test_klu_two_tone_agrees_with_sparse_on_the_reduced_netlist(agreement_runs):
-    """The flow runs an extracted netlist's two-tone under KLU (olta.flow.KLU, spice3's gmin
-    ladder for its operating point). The same reduced CS-LD deck at tt and at its code, at the
-    lower tone level (the one IIP3 and the tone gain are taken at, benches.iip3_from), under
-    ngspice's default SPARSE: both tones and both IM3 products within 0.01 dB, and so IIP3 and
-    the tone gain (SPARSE's lower level with KLU's upper one, which neither figure reads); and
-    SPARSE found its own operating point (a second solver, not a second reading of the same
-    run). One level, not both: the upper one's run (110 s of CI for the pair) adds nothing that
-    is asserted here."""
-    from olta import benches as B
-    from olta.pdk import TT
-    from olta.verify import pex
-    klu = agreement_runs["cs_ld"]["reduced"]
-    assert "iip3_solver" not in klu, klu.get("iip3_solver")          # KLU's own result
-    lo, hi = klu["levels"]
-    assert lo["pin_dBm"] < hi["pin_dBm"]
-    s = B.Setup("cs_ld", TT, dut_netlist=pex.netlist_for("cs_ld"), tag="sparse_check", code=int(klu["code"]))
-    sparse_lo = B._two_tone(s, lo["pin_dBm"])
-    for k in ("fund_lo", "fund_hi", "im3_lo", "im3_hi"):
-        assert sparse_lo[k] == pytest.approx(lo[k], abs=0.01), k
-    sparse = B.iip3_from(sparse_lo, hi)
-    assert sparse["IIP3_dBm"] == pytest.approx(klu["IIP3_dBm"], abs=0.01)
-    assert sparse["gain_tone_dB"] == pytest.approx(klu["gain_tone_dB"], abs=0.01)
+def test_two_tone_named_on_one_side_only_fails_the_gate():
+    """The two-tone left out on both sides drops its figures from the comparison; left out on the
+    reduced side only, its IIP3 and IM3 slope are not measured there, and the gate fails."""
+    note = {"not_run": {"bench": "iip3", "figures": ["IIP3_dBm", "IM3_slope", "gain_tone_dB"], "reason": "x"}}
+    short = {k: v for k, v in LNA_FIG.items() if k not in ("IIP3_dBm", "IM3_slope", "FOM")}
+    assert P.agreement("cs_ld", short | note, short | note) == []
+    bad = P.agreement("cs_ld", LNA_FIG, short | note)
+    assert sorted(b.split(":")[0] for b in bad) == ["cs_ld FOM", "cs_ld IIP3_dBm", "cs_ld IM3_slope"], bad
 
 
-def test_a_reduction_too_coarse_fails_the_gate(agreement_runs):
-    """Planted on a copy: CS-LD's full netlist reduced with every coupling between two nets
-    folded to ground (fold size 1 pF, against 10 aF) and, at the same time, its node
-    elimination opened to any fill-in. The gate, on the same benches at tt, fails it."""
+def test_a_reduction_too_coarse_fails_the_gate(agreement_runs, tmp_path):
+    """Planted on a copy of the sources (tests/faults/method/reduce_too_coarse.diff: every
+    coupling folded to ground, node elimination at any fill-in): CS-LD's full netlist reduced by
+    the patched copy fails CI's part of the gate (no two-tone), on the same benches at tt."""
+    import planted
     from olta import flow
     from olta.verify import pex
-    coarse, _ = P.reduce_text(pex.full_netlist_for("cs_ld"), P.Settings(c_fold_f=1e-12, fill_max=10**6))
-    fig = flow.measure("cs_ld", flow.TT, dut=coarse, tag="reduce_too_coarse")
+    fault = planted.by_name("reduce_too_coarse")
+    assert (fault.check, fault.finding, fault.blocks) == ("reduction", "agreement", ("cs_ld",))
+    full = tmp_path / "cs_ld_ext.sp"
+    full.write_text(pex.full_netlist_for("cs_ld"))
+    root = planted.patched(fault, tmp_path / "tree")
+    coarse = planted.reduce_in(root, full, tmp_path / "cs_ld_coarse.sp").read_text()
+    assert coarse != pex.netlist_for("cs_ld")
+    fig = flow.measure("cs_ld", flow.TT, dut=coarse, tag="reduce_too_coarse",
+                       code=int(agreement_runs["cs_ld"]["reduced"]["code"]), two_tone=False)
     bad = P.agreement("cs_ld", agreement_runs["cs_ld"]["full"], fig)
-    assert bad, "a reduction that folds every coupling passed the agreement gate"
+    print("the coarse reduction against the full netlist:", bad)
+    assert bad, "a reduction that folds every coupling passed CI's part of the agreement gate"
 
 
 @pytest.mark.parametrize("block", BLOCK_NAMES)
