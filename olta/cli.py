@@ -4,6 +4,7 @@ import json
 import os
 import sys
 import time
+from pathlib import Path
 
 from . import BUILD, OltaError, run_record
 from .netlist import BLOCK_NAMES
@@ -455,6 +456,23 @@ def cost_table(cost: dict) -> str:
     return "\n".join(out) + "\n"
 
 
+def cmd_cost(a):
+    """The counts of a cost log (olta.cost) against the budget; --check: the problems too, exit 1
+    on any; --modules: the counts per test module as well (to write a budget's reasons from)."""
+    from . import cost
+    counts, budget = cost.read(a.counts), cost.load_budget(a.budget)
+    print(f"costly operations in {a.counts}:\n{cost.table(counts, budget)}")
+    if a.modules:
+        for mod, n in sorted(cost.by_module(a.counts).items()):
+            print(f"{mod}: " + ", ".join(f"{k} {v}" for k, v in sorted(n.items())))
+    problems = cost.check(counts, budget) if a.check else []
+    if problems:
+        print(f"against {a.budget}:\n" + "\n".join(f"  {p}" for p in problems))
+    elif a.check:
+        print(f"within {a.budget}")
+    return 1 if problems else 0
+
+
 ALL = list(BLOCK_NAMES)
 
 
@@ -519,6 +537,12 @@ def parser():
     add("milestone", cmd_milestone, False)
     for name, fn in (("layout", cmd_layout), ("drc", cmd_drc), ("lvs", cmd_lvs), ("pex", cmd_pex)):
         add(name, fn)
+    from . import cost
+    s = add("cost", cmd_cost, False)
+    s.add_argument("--counts", type=Path, default=cost.CI_LOG, help="a cost log (OLTA_COST_LOG's file)")
+    s.add_argument("--budget", type=Path, default=cost.BUDGET)
+    s.add_argument("--check", action="store_true", help="print the problems against the budget, exit 1 on any")
+    s.add_argument("--modules", action="store_true", help="the counts per test module as well")
     return p
 
 

@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import BUILD, NotMeasured, OltaError
+from . import BUILD, NotMeasured, OltaError, cost
 from .pdk import ngspice, osdi_files
 
 # Newton iteration limits, by count. ngspice 45 raises any limit below 100 to 100 inside
@@ -117,10 +117,12 @@ def run(deck: str, bench: str, corner: str, workdir: Path | None = None) -> tupl
         (workdir / ".spiceinit").write_text(SPICEINIT)
         if hit is not None and (hit / "stderr").is_file():
             stdout, stderr, code = _from_cache(hit, workdir)
+            cost.record("ngspice_cached")
         else:
             env = dict(os.environ, OMP_NUM_THREADS="1")
             p = subprocess.run([exe, "-b", "deck.sp"], cwd=workdir, capture_output=True, text=True, env=env)
             stdout, stderr, code = p.stdout, p.stderr, p.returncode
+            cost.record(cost.deck_kind(bench, body))
             if hit is not None and code == 0:
                 _to_cache(hit, workdir, stdout, stderr)
         out = stdout + stderr

@@ -7,6 +7,14 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 os.environ.setdefault("OLTA_RESULTS", str(ROOT / "build" / "test-results"))
+# the session's cost log (olta.cost): build/ci-cost.jsonl, emptied at the start, unless the
+# variable is set (a child pytest the tests start inherits it and must not empty it); the
+# `python -m olta.cli` children inherit it and write to it too
+if "OLTA_COST_LOG" not in os.environ:
+    from olta import cost
+    cost.CI_LOG.parent.mkdir(parents=True, exist_ok=True)
+    cost.CI_LOG.write_text("")
+    os.environ["OLTA_COST_LOG"] = str(cost.CI_LOG)
 JOBS = len(os.sched_getaffinity(0)) or 2
 
 
@@ -51,6 +59,15 @@ def extractions(tmp_path_factory):
     faulty = [(b, planted.draw(b, f, tmp_path_factory.mktemp(f"pex_{b}_{f}"))) for b, f in PEX_FAULTS]
     nets = flow.extract_all([(b, build(b)) for b in blocks] + faulty, JOBS)
     return dict(zip((*blocks, *PEX_FAULTS), nets))
+
+
+# the budget gate reads the whole session's cost log: it runs after every other test
+COST_GATE = "test_cost.py::test_session_within_budget"
+
+
+def pytest_collection_modifyitems(session, config, items):
+    gate = [it for it in items if it.nodeid.endswith(COST_GATE)]
+    items[:] = [it for it in items if it not in gate] + gate
 
 
 # --- CI stage wall times: per test module (setup + call + teardown, session fixtures

@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from olta import cost
 from olta.layout.blocks import build
 from olta.tools import python_env
 from olta.verify import pex, pexcut
@@ -75,6 +76,7 @@ def _kpex_netlists(cmd_head: list[str], gds: Path, out: Path) -> dict[str, list[
     cmd = [*cmd_head, "extract", *pex.KPEX_ARGS, "--gds", str(gds), "--cell", "bias_mirror",
            "--threads", "1", "--out-dir", str(out)]
     r = subprocess.run(cmd, capture_output=True, text=True, env=env)
+    cost.record("kpex")         # a kpex extraction this test starts itself, not through olta.verify.pex
     assert r.returncode == 0, (r.stdout + r.stderr)[-1500:]
     files = {ext: sorted(out.glob(f"*/bias_mirror_k25d_pex_netlist.{ext}")) for ext in ("spice", "csv")}
     assert all(len(f) == 1 for f in files.values()), files

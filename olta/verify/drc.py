@@ -19,7 +19,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import BUILD, OltaError
+from .. import BUILD, OltaError, cost
 from ..pdk import kit_runner
 from ..tools import python_env
 
@@ -200,6 +200,7 @@ def run(gds: Path, block: str, jobs: int = 2, run_dir: Path | None = None) -> Dr
     t0 = time.time()
     # one stream: the runner's error lines stay in order with the deck output that caused them
     proc = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=python_env())
+    cost.record("kit_drc")
     (run_dir / RUNNER_OUT).write_text(proc.stdout)
     report, counts = read_run(run_dir, gds, block, jobs, proc.returncode)
     return DrcResult(block, gds, run_dir, counts, time.time() - t0, report)

@@ -51,7 +51,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import BUILD, OltaError
+from .. import BUILD, OltaError, cost
 from ..layout.layers import GRID_UM, LABEL_DT, PORT_ORDER_ATTR
 from ..netlist import SUBBLOCKS, Device, parse
 from ..pdk import kit_runner
@@ -260,6 +260,7 @@ def run_with_cdl(gds: Path, block: str, cdl: Path, run_dir: Path) -> LvsResult:
            f"--run_dir={run_dir}", f"--topcell={block}", "--run_mode=deep"]
     t0 = time.time()
     proc = subprocess.run(cmd, capture_output=True, text=True, env=python_env())
+    cost.record("kit_lvs")
     log = proc.stdout + proc.stderr
     (run_dir / "run_lvs.out").write_text(log)
     res = LvsResult(block, Path(gds), run_dir, seconds=time.time() - t0, kit_status=kit_status(log))

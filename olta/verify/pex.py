@@ -78,7 +78,7 @@ from collections.abc import Callable
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import BUILD, ROOT, OltaError
+from .. import BUILD, ROOT, OltaError, cost
 from ..netlist import BLOCK_NAMES, Device, parse
 from ..passives import SpiralGeometry, geometry_of, inductor_subckt
 from ..tools import find_python312, python_env
@@ -271,6 +271,7 @@ def _kpex(gds: Path, block: str, out_dir: Path) -> Path:
     cmd = [str(KPEX_VENV / "bin" / "python"), str(KPEX_RUN), "extract", *KPEX_ARGS, "--gds", str(gds), "--cell", block,
            "--threads", str(len(os.sched_getaffinity(0))), "--out-dir", str(out_dir)]
     r = subprocess.run(cmd, capture_output=True, text=True, env=env)
+    cost.record("kpex")
     (out_dir / "kpex.out").write_text(r.stdout + r.stderr)
     raw = sorted(out_dir.glob(f"*/{block}_k25d_pex_netlist.spice"))
     if r.returncode or not raw:

@@ -784,6 +784,19 @@ same files from the same commit (`tests/test_repeatable.py`). pytest ends with
 the wall time per test module ("CI stage wall time"); `.ci/run` ends with the set-up, test and
 total wall time and both sections of [`unmet.yaml`](unmet.yaml), pass or fail.
 
+The run record's cost, by count (olta.cost): every kpex extraction, kit DRC run, kit LVS run,
+two-tone transient (full extracted, reduced extracted, schematic: told apart by the first comment
+lines pexnet and pexreduce write into the netlist) and other ngspice run of the test session is
+one line in `build/ci-cost.jsonl` (`OLTA_COST_LOG`, set by `tests/conftest.py` or `.ci/run`; the
+`olta` children the tests start write to it too), with the test that ran it; a deck taken from
+`build/sim-cache` is counted as `ngspice_cached`, shown and held to no budget.
+`tests/test_cost.py::test_session_within_budget`, moved after every other test, holds the counts
+to `ci_budget.yaml` (each kind's max with its reason) and fails one past any max, on a log line
+it cannot read and on a budget entry without an integer max or a reason; a run of part of the
+suite counts less and passes. `.ci/run` prints the counts by kind and per test module (`olta
+cost --modules --check`), pass or fail. A change that adds costly work raises its budget in the
+same commit and says why.
+
 The CI gates: `test_benches.py::test_every_block_meets_every_row_at_ci_corners` (schematic)
 and `test_signoff.py::test_extracted_view_meets_every_row[...]` (extracted) fail on a failing
 row that `unmet.yaml` does not hold and on a listed row that now passes;
