@@ -468,20 +468,21 @@ def two_tone_source(pin_dbm: float) -> list[str]:
     return [f"Vs1 vs vm dc 0 sin(0 {a!r} {F1!r})", f"Vs2 vm 0 dc 0 sin(0 {a!r} {F2!r})", "Rs vs p1 50"]
 
 
-def iip3(s: Setup, pairs=IIP3_PAIRS) -> dict:
+def iip3(s: Setup, pairs=IIP3_PAIRS, settle: float | None = None) -> dict:
     """IIP3 from the fundamental and the worse IM3 product at the output, per tone input
     level (available power), extrapolated from the first level pair whose IM3 slope is
-    3 +/- 0.3; if none is, the first pair is reported and the IM3_slope row fails."""
+    3 +/- 0.3; if none is, the first pair is reported and the IM3_slope row fails. settle:
+    seconds before the window, the block's settle_s unless given (olta.validate's settle row)."""
     from concurrent.futures import ThreadPoolExecutor
     # the first pair's two transients side by side: a bench set's longest part, and the one
     # that decides when a parallel stage ends (its runs are the last to finish)
     with ThreadPoolExecutor(max_workers=2) as ex:
-        levels = dict(zip(pairs[0], ex.map(lambda pin: _two_tone(s, pin), pairs[0])))
+        levels = dict(zip(pairs[0], ex.map(lambda pin: _two_tone(s, pin, settle), pairs[0])))
     first = None
     for lo, hi in pairs:
         for pin in (lo, hi):
             if pin not in levels:
-                levels[pin] = _two_tone(s, pin)
+                levels[pin] = _two_tone(s, pin, settle)
         r = iip3_from(levels[lo], levels[hi])
         first = first or r
         if r["slope_ok"]:
@@ -489,9 +490,10 @@ def iip3(s: Setup, pairs=IIP3_PAIRS) -> dict:
     return first
 
 
-def _two_tone(s: Setup, pin: float) -> dict:
-    """Tone and IM3 levels (dBV) at the output for two tones of pin (dBm available) each."""
-    settle = settle_s(s.block)
+def _two_tone(s: Setup, pin: float, settle: float | None = None) -> dict:
+    """Tone and IM3 levels (dBV) at the output for two tones of pin (dBm available) each,
+    `settle` seconds into the transient (the block's settle_s unless given)."""
+    settle = settle_s(s.block) if settle is None else settle
     wd, _ = run(_deck(s, two_tone_source(pin), [f"Cl out 0 {C_NEXT}"], two_tone_control(settle)), "iip3",
                 s.name + f"_{pin:g}dBm")
     t = read_table(wd / "tran.txt", "iip3", s.name)
@@ -662,8 +664,8 @@ BANK_SOLVER = ".option klu"
 # sources and out on Vo the network has one DC solution (every switch node at vss), the one a
 # bare solve lands on. Every code's ac starts with its own op; under gmin stepping the op was
 # most of the bench (CS-LD's full extracted bank, one core: op and 3 codes 20.4 s, 7.5 s
-# without, Y the same to 9 digits). tests/test_bank.py holds the bench to the same deck with
-# gmin stepping on every bank, schematic and extracted.
+# without, Y the same to 9 digits). olta.validate's bank_op rows hold the bench to the same deck
+# with gmin stepping on every bank, schematic and extracted.
 BANK_OP_GMIN_STEPPING = False
 
 

@@ -2,18 +2,19 @@
 MIM's drawn cells merged into one m= device, then reduced. On a made-up netlist of CS-LD's bank
 schematic: the merge itself, its refusals (a cell missing, a cell's size just past W_L_TOL_M on
 each side, a cell on the wrong nets, garbled text, a missing file); the agreement gate just
-inside and just past its tolerance on each side, and with a curve missing or garbled; then each
-real bank's compact netlist against its own reduced netlist (olta.benches.bank, every code, tt)."""
+inside and just past its tolerance on each side, and with a curve missing or garbled. Each real
+bank's compact netlist against its own reduced netlist (olta.benches.bank, every code, tt), and
+the bank bench's plain op against gmin stepping, run in olta.validate (bank_compact, bank_op);
+here the bank op check's decks (no simulation) and its agreement gate on made-up figures."""
 import math
 
-import numpy as np
 import pytest
 
 from olta import OltaError
 from olta import benches as B
-from olta import pdk
+from olta import validate as V
 from olta.netlist import parse, render
-from olta.verify import pex, pexmim
+from olta.verify import pexmim
 from olta.verify.pexreduce import _device
 
 BANK = "tank_bank_cs_ld"
@@ -160,42 +161,57 @@ def test_agreement_refuses_missing_or_garbled_curves(garble, side):
 
 
 # ---------------------------------------------------------------- the real banks
-@pytest.mark.parametrize("bank", BANKS)
-def test_compact_bank_agrees_with_its_reduced_netlist(bank, extractions):
-    """C and Q at every code, tt: the compact bank (its MIM cells merged, then reduced) against the
-    bank's own reduced netlist, each through olta.benches.bank."""
-    red = pex.run(bank)
-    compact, st = pexmim.compact(red.parent / f"{bank}_ext.sp", bank)
-    ref = B.bank(B.Setup(bank, pdk.TT, dut_netlist=red.read_text(), tag="extracted"))
-    got = B.bank(B.Setup(bank, pdk.TT, dut_netlist=compact.read_text(), tag="compact"))
-    worst = {k: max(abs(b / a - 1) for a, b in zip(ref["curves"][k], got["curves"][k])) for k in ("C_fF", "Q")}
-    print(f"{bank}: compact against reduced, largest relative difference per code {worst}; "
-          f"devices {st['reduce']['after']['devices']} against {pex.info(bank)['stats']['olta_reduce']['after']['devices']}")
-    assert pexmim.agreement(ref, got) == []
-    assert sum(st["merge"]["cells"].values()) == sum(int(d.params.get("m", 1)) for d in parse(bank).devices
-                                                     if d.kind == "cap_cmim")
+# test_compact_bank_agrees_with_its_reduced_netlist: moved to olta.validate (bank_compact/<bank>), run by make validate; CI holds its digest (tests/test_validation.py)
+# test_bank_op_without_gmin_stepping_is_the_stepped_one: moved to olta.validate (bank_op_schematic/<bank>, bank_op_extracted/<bank>), run by make validate; CI holds its digest (tests/test_validation.py)
 
 
 @pytest.mark.parametrize("bank", BANKS)
-@pytest.mark.parametrize("view", ("schematic", "extracted"))
-def test_bank_op_without_gmin_stepping_is_the_stepped_one(bank, view, extractions):
-    """The bank bench solves its op by a plain Newton solve (B.BANK_OP_GMIN_STEPPING): its deck
-    run again with the benches' gmin stepping gives the same C and Q at every code (within
-    1e-9, relative) and the same switch VDS (within 1 nV), on the schematic at the CI corners
-    and on the reduced extracted netlist at tt. The two decks differ in that one line only."""
+def test_bank_op_decks_differ_in_the_one_line(bank):
+    """The bank bench's deck and the same with the benches' gmin stepping (validate.bank_op_check
+    runs both) on the schematic at the CI corners: `set noopiter` is their one difference, and
+    the bench's own deck does not step gmin. A deck with another line changed, or one line
+    left out, is seen; so is `set noopiter` in both."""
     from olta.pdk import CI_CORNERS
-    from olta.spice import parallel, run
-    red = pex.run(bank).read_text() if view == "extracted" else None
-    for corner in (CI_CORNERS if view == "schematic" else (pdk.TT,)):
-        s = B.Setup(bank, corner, dut_netlist=red, tag=f"opcheck_{view}")
-        dut = red or render(bank)
-        devs = B._dut_mos(dut) if red else B._mos_instances(bank)
-        decks = {g: B.bank_deck(s, dut, devs, g) for g in (False, True)}
-        assert [ln for ln in decks[True].splitlines() if ln not in decks[False].splitlines()] == ["set noopiter"]
-        assert B.BANK_OP_GMIN_STEPPING is False and "set noopiter" not in decks[False]
-        runs = parallel(lambda g: run(decks[g], "bank", f"{s.name}_{'gmin' if g else 'plain'}")[0], (False, True))
-        fig = {g: B.bank_read(wd, s, devs) for g, wd in zip((False, True), runs)}
-        for k in ("C_fF", "Q"):
-            np.testing.assert_allclose(fig[False]["curves"][k], fig[True]["curves"][k], rtol=1e-9, atol=0)
-        for d, v in fig[True]["V_sw_off_mV"].items():
-            assert abs(fig[False]["V_sw_off_mV"][d] - v) <= 1e-6, (d, v)
+    for corner in CI_CORNERS:
+        s = B.Setup(bank, corner, tag="opcheck_schematic")
+        plain, stepped = (B.bank_deck(s, render(bank), B._mos_instances(bank), g) for g in (False, True))
+        assert V.bank_op_deck_difference(plain, stepped) == []
+        assert B.BANK_OP_GMIN_STEPPING is False and "set noopiter" not in plain
+        assert V.bank_op_deck_difference(plain, stepped.replace(".option gmin=1e-15", ".option gmin=1e-12"))
+        assert V.bank_op_deck_difference(plain, stepped.replace("\nop\n", "\n", 1))
+        assert V.bank_op_deck_difference(plain.replace(".endc", "set noopiter\n.endc"), stepped)
+
+
+def _op_figures(c_rel=0.0, q_rel=0.0, vds_mv=0.0, drop=None) -> dict:
+    """Made-up bank figures (4 codes, two switches), code 2's C and Q and switch S1's VDS moved."""
+    c, q = [100.0, 110.0, 120.0, 130.0], [40.0, 38.0, 36.0, 34.0]
+    c[2] *= 1 + c_rel
+    q[2] *= 1 + q_rel
+    fig = {"curves": {"C_fF": c, "Q": q}, "V_sw_off_mV": {"S0": 0.5, "S1": 0.25 + vds_mv}}
+    if drop == "Q":
+        fig["curves"].pop("Q")
+    elif drop == "S1":
+        fig["V_sw_off_mV"].pop("S1")
+    elif drop == "nan":
+        fig["curves"]["C_fF"][1] = float("nan")
+    return fig
+
+
+@pytest.mark.parametrize("sign", (+1, -1))
+@pytest.mark.parametrize("key", ("c_rel", "q_rel", "vds_mv"))
+def test_bank_op_agreement_just_inside_passes_just_past_fails(key, sign):
+    """validate.bank_op_agreement: code 2's C or Q moved by 0.99 and 1.01 of BANK_OP_REL, or a
+    switch's VDS by 0.99 and 1.01 of BANK_OP_VDS_MV, up and down."""
+    tol = V.BANK_OP_VDS_MV if key == "vds_mv" else V.BANK_OP_REL
+    ref = _op_figures()
+    for frac, ok in ((0.99, True), (1.01, False)):
+        got, _ = V.bank_op_agreement(_op_figures(**{key: sign * frac * tol}), ref)
+        assert (got == []) is ok, (frac, got)
+
+
+@pytest.mark.parametrize("drop", ("Q", "S1", "nan"))
+@pytest.mark.parametrize("side", (0, 1))
+def test_bank_op_agreement_refuses_missing_or_garbled_figures(drop, side):
+    pair = [_op_figures(), _op_figures()]
+    pair[side] = _op_figures(drop=drop)
+    assert V.bank_op_agreement(*pair)[0], "a missing or garbled figure passed"

@@ -195,23 +195,47 @@ def test_input_network_sees_a_planted_input_capacitor():
     assert planted["A_stage"] == pytest.approx(base["A_stage"], rel=0.02)
 
 
-@pytest.mark.parametrize("block", [b for b in BLOCK_NAMES if spec.bench_kind(b) == "lna"])
-def test_two_tone_settles_in_its_stated_time(block, monkeypatch):
-    """Each LNA's two-tone at tt (schematic, at its trimmed code) after its datasheet's settling
-    (conditions.two_tone.settle_ns) and after twice it: IIP3 within 0.01 dB, or lower (the
-    safe side: the IM3 product still settling reads high) by at most 0.1 dB, the reduction
-    gate's tolerance; the IM3 slope within 0.01 or by the same rule's 0.02. A settling cut
-    too short for a block shows here."""
-    from dataclasses import replace
-    from olta import benches as B, trim
-    code = trim.code_for(Setup(block, TT))
-    s = Setup(block, TT, tag="settle", code=code)
-    base = iip3(s)
-    twice = B.settle_s(block) * 2
-    monkeypatch.setattr(B, "settle_s", lambda b: twice)
-    longer = iip3(replace(s, tag="settle2x"))
-    d_iip3 = base["IIP3_dBm"] - longer["IIP3_dBm"]
-    d_slope = abs(base["IM3_slope"] - longer["IM3_slope"])
-    print(f"{block}: IIP3 {base['IIP3_dBm']:.4f} dBm after its settle, {longer['IIP3_dBm']:.4f} after twice it")
-    assert abs(d_iip3) <= 0.01 or -0.1 <= d_iip3 < 0, (base["IIP3_dBm"], longer["IIP3_dBm"])
-    assert d_slope <= (0.01 if abs(d_iip3) <= 0.01 else 0.02), (base["IM3_slope"], longer["IM3_slope"])
+# test_two_tone_settles_in_its_stated_time: moved to olta.validate (settle/<lna>), run by make validate; CI holds its digest (tests/test_validation.py)
+
+
+def _two_tone_figs(iip3_dbm: float, slope: float) -> dict:
+    return {"IIP3_dBm": iip3_dbm, "IM3_slope": slope}
+
+
+@pytest.mark.parametrize("d_iip3,d_slope,ok", [
+    (+0.0099, 0.0099, True), (-0.0099, -0.0099, True),     # IIP3 within 0.01 dB either way, slope within 0.01
+    (+0.0101, 0.0, False),                                   # IIP3 higher after the settling: never the safe side
+    (-0.0999, 0.0199, True), (-0.1001, 0.0, False),         # lower by at most 0.1 dB, its slope within 0.02
+    (0.0, 0.0101, False), (0.0, -0.0101, False), (-0.05, 0.0201, False), (-0.05, -0.0201, False)])
+def test_settle_rule_just_inside_passes_just_past_fails(d_iip3, d_slope, ok):
+    """validate.settle_rule (the settle row's rule): the two-tone after the stated settling
+    against after twice it, each figure just inside and just past its tolerance on each side."""
+    from olta import validate as V
+    longer = _two_tone_figs(-5.0, 2.95)
+    got = V.settle_rule(_two_tone_figs(-5.0 + d_iip3, 2.95 + d_slope), longer)
+    assert (got == []) is ok, got
+
+
+@pytest.mark.parametrize("garble", [lambda d: d.pop("IIP3_dBm"), lambda d: d.__setitem__("IM3_slope", math.nan),
+                                    lambda d: d.__setitem__("IIP3_dBm", None)])
+@pytest.mark.parametrize("side", (0, 1))
+def test_settle_rule_refuses_missing_or_garbled_figures(garble, side):
+    from olta import validate as V
+    pair = [_two_tone_figs(-5.0, 2.95), _two_tone_figs(-5.0, 2.95)]
+    garble(pair[side])
+    assert V.settle_rule(*pair), "a missing or garbled figure passed"
+
+
+def test_a_settle_row_that_cannot_run_fails_alone(monkeypatch):
+    """validate's settle runner (no simulation: each LNA's check replaced): an OltaError in one
+    LNA's check fails that row with its message; the other row keeps its result."""
+    from olta import validate as V
+
+    def check(block):
+        if block == "cr_lm":
+            raise OltaError("made up: no two-tone settling time")
+        return True, "made up"
+    monkeypatch.setattr(V, "settle_check", check)
+    got = V._settle(2)
+    assert got["settle/cs_ld"] == (True, "made up")
+    assert got["settle/cr_lm"] == (False, "OltaError: made up: no two-tone settling time")

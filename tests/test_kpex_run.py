@@ -2,16 +2,15 @@
 made linear and its Voronoi clipping limited to the half-planes that can cut each cell. The
 merge must leave kpex's results as they are and the clipping each cell's area within rounding:
 both against kpex's own functions on made-up inputs full of ties (a copy with one of them
-broken is seen), and the whole run against kpex's own command on a real layout (the mirror:
-every netlist line but kpex's date the same)."""
-import re
+broken is seen). The whole run against kpex's own command on a real layout (the mirror) is
+olta.validate's kpex_launcher row (olta.verify.kpex_check); its comparisons are held here on
+made-up netlists."""
 import subprocess
 import sys
 from pathlib import Path
 
-from olta.layout.blocks import build
 from olta.tools import python_env
-from olta.verify import pex, pexcut
+from olta.verify import pex
 
 KPEX_PY = str(pex.KPEX_VENV / "bin" / "python")
 
@@ -70,60 +69,50 @@ def test_a_broken_merge_is_seen(tmp_path):
     assert "differs" in _broken_copy(tmp_path, first, first.replace("-i)", "i)"), MERGE_CHECK)
 
 
-def _kpex_netlists(cmd_head: list[str], gds: Path, out: Path) -> dict[str, list[str]]:
-    env = python_env(PDK="ihp-sg13g2")
-    cmd = [*cmd_head, "extract", *pex.KPEX_ARGS, "--gds", str(gds), "--cell", "bias_mirror",
-           "--threads", "1", "--out-dir", str(out)]
-    r = subprocess.run(cmd, capture_output=True, text=True, env=env)
-    assert r.returncode == 0, (r.stdout + r.stderr)[-1500:]
-    files = {ext: sorted(out.glob(f"*/bias_mirror_k25d_pex_netlist.{ext}")) for ext in ("spice", "csv")}
-    assert all(len(f) == 1 for f in files.values()), files
-    # kpex writes the time of the run into one comment line
-    return {ext: [ln for ln in f[0].read_text().splitlines() if "Date:" not in ln] for ext, f in files.items()}
+# test_whole_run_is_kpex_own_on_the_mirror: moved to olta.validate (kpex_launcher/bias_mirror), run by make validate; CI holds its digest (tests/test_validation.py)
+
+# a made-up kpex SPICE netlist: two devices (one continued on a + line), R and C on
+# device-terminal nodes numbered by the device order
+MADE_UP = ["* Date: now", ".subckt m a b vss", "X$1 a.P1.GatPoly b vss vss sg13_lv_nmos", "+ w=1u l=0.13u",
+           "X$2 b.P2.GatPoly a vss vss sg13_lv_nmos w=2u l=0.13u", "R1 a a.P1.GatPoly 5.5",
+           "C1 b.P2.GatPoly vss 1e-16", ".ends m"]
+# the same netlist with its devices in the other order and numbered by it
+REORDERED = ["* Date: now", ".subckt m a b vss", "X$1 b.P1.GatPoly a vss vss sg13_lv_nmos w=2u l=0.13u",
+             "X$2 a.P2.GatPoly b vss vss sg13_lv_nmos", "+ w=1u l=0.13u", "R1 a a.P2.GatPoly 5.5",
+             "C1 b.P1.GatPoly vss 1e-16", ".ends m"]
 
 
-# kpex's own command with kpex_run's item 4 alone (devices in the order of their place)
-OWN_ORDERED = ("import sys\nsys.path.insert(0, sys.argv.pop(1))\nimport kpex_run as K\n"
-               "K.patch_device_order()\nfrom klayout_pex.__main__ import main\nsys.argv[0] = 'kpex'\nmain()")
+def test_renamed_leaves_only_what_a_device_order_does_not_move():
+    """kpex_check.renamed: the made-up netlist and its devices reordered (names and terminal
+    node numbers moved) agree; one value, one node or one device line changed, or a line
+    removed, is seen."""
+    from olta.verify.kpex_check import renamed
+    assert renamed(MADE_UP) == renamed(REORDERED)
+    for broken in ([ln.replace("5.5", "5.6") for ln in MADE_UP], [ln.replace("C1 b.", "C1 a.") for ln in MADE_UP],
+                   [ln.replace("w=2u", "w=3u") for ln in MADE_UP], MADE_UP[:-2] + MADE_UP[-1:]):
+        assert renamed(broken) != renamed(REORDERED)
 
 
-def renamed(lines: list[str]) -> list[str]:
-    """A netlist with its element names and device-terminal node numbers taken out, its
-    statements sorted: what stays when only devices are reordered (kpex numbers its R and C
-    in the order of their nodes)."""
-    text = re.sub(r"\n\+", " ", "\n".join(lines))
-    return sorted(re.sub(r"\.P\d+\.", ".P.", re.sub(r"^([XRC])\S* ", r"\1 ", s)) for s in text.splitlines())
-
-
-def device_lines_apart(lines: list[str]) -> tuple[list[str], list[str]]:
-    """A kpex SPICE netlist as its statements but the devices, in order, and its device
-    statements without their names, sorted: kpex writes the devices in the order, and under the
-    names, the LVS inside it extracted them in, which can change under load (kpex_run, 4.); their
-    nodes do not."""
-    text = re.sub(r"\n\+", " ", "\n".join(lines))
-    st = text.splitlines()
-    return ([x for x in st if not x.startswith("X")],
-            sorted(re.sub(r"^X\S* ", "X ", x) for x in st if x.startswith("X")))
-
-
-def test_whole_run_is_kpex_own_on_the_mirror(tmp_path):
-    """The mirror's layout as olta extracts it, through kpex's own command with kpex_run's item 4
-    alone and through kpex_run: the same CSV netlist line for line and the same SPICE netlist
-    but for the order and names of its device lines (items 1-3 change no result; the LVS's
-    device order is not held: the CI run at d642172 saw it change). Against kpex's own command:
-    the same netlist once device names and the numbers of device-terminal nodes are taken out
-    (item 4 only reorders)."""
-    pex.setup()
-    rest, _, _ = pexcut.write_rest(build("bias_mirror", tmp_path), "bias_mirror", tmp_path / "bias_mirror_rest.gds")
-    heads = {"own": [str(pex.kpex_exe())], "ordered": [KPEX_PY, "-c", OWN_ORDERED, str(pex.KPEX_RUN.parent)],
-             "ours": [KPEX_PY, str(pex.KPEX_RUN)]}
-    # the three runs side by side (each its own folder and process; one thread each)
-    from conftest import JOBS
-    from olta.spice import parallel
-    own, ordered, ours = parallel(lambda k: _kpex_netlists(heads[k], rest, tmp_path / k), list(heads), JOBS)
-    assert ordered["spice"] and ordered["csv"] == ours["csv"]
-    assert device_lines_apart(ordered["spice"]) == device_lines_apart(ours["spice"])
-    assert renamed(own["spice"]) == renamed(ours["spice"])
+def test_device_lines_apart_holds_all_but_the_device_order_and_names():
+    """kpex_check.device_lines_apart and compare: the made-up netlist with its device lines
+    swapped and renamed (their nodes kept) agrees; a device on another node, or an R or C
+    renumbered (what the LVS's device order moves), is seen; so is a CSV line changed or removed."""
+    from olta.verify.kpex_check import compare, device_lines_apart
+    swapped = MADE_UP[:2] + ["X$9 b.P2.GatPoly a vss vss sg13_lv_nmos w=2u l=0.13u",
+                             "X$8 a.P1.GatPoly b vss vss sg13_lv_nmos", "+ w=1u l=0.13u"] + MADE_UP[5:]
+    assert device_lines_apart(MADE_UP) == device_lines_apart(swapped)
+    assert device_lines_apart(MADE_UP) != device_lines_apart([ln.replace("X$2 b.P2.GatPoly a", "X$2 b.P2.GatPoly b")
+                                                              for ln in MADE_UP])
+    assert device_lines_apart(MADE_UP) != device_lines_apart(REORDERED)
+    csv = ["a,b,1e-16", "b,vss,2e-16"]
+    run = lambda spice, c=csv: {"spice": spice, "csv": c}
+    assert compare(run(REORDERED), run(MADE_UP), run(swapped)) == []
+    assert any("SPICE netlist's" in p for p in compare(run(MADE_UP), run(MADE_UP), run(REORDERED)))
+    assert any("without element names" in p for p in compare(run([ln.replace("5.5", "5.6") for ln in MADE_UP]),
+                                                             run(MADE_UP), run(MADE_UP)))
+    for other in (["a,b,1e-16", "b,vss,3e-16"], csv[:1]):
+        assert any("CSV netlist" in p for p in compare(run(MADE_UP), run(MADE_UP), run(MADE_UP, other)))
+    assert compare(run(MADE_UP), run([], []), run(MADE_UP)), "an empty netlist passed"
 
 
 # run by the kpex venv's Python: devices_by_name on made-up devices given in two orders (and

@@ -215,19 +215,42 @@ def test_a_search_that_stops_before_the_neighbours_is_seen(tmp_path):
     assert _search_mismatches(bug.search)
 
 
-@pytest.mark.parametrize("block", LNAS)
-def test_search_agrees_with_every_code_swept_on_the_schematic(block):
-    """On each LNA's schematic at tt, ss and ff and both spiral-error dies (27 C/1.2 V): the
-    search's code, and its f0 within 0.01 MHz, are the full sweep's (every code in one run)."""
-    cond = trim.condition(block)
-    for c in [Corner(m, 27.0, 1.2) for m in ("tt", "ss", "ff")] + trim.spiral_dies(cond):
-        s = B.Setup(block, c, tag="searchcheck")
-        codes = trim.all_codes(block)
-        full = trim.sweep(s, cond, codes)
-        want = trim.choose(codes, full, cond["target_GHz"], cond["window_MHz"])
-        got = trim.trim(s)
-        assert got["trim_code"] == want["trim_code"] and got["trim_codes_swept"] < len(codes), (c.name, got, want)
-        assert abs(got["trim_f0_GHz"] - want["trim_f0_GHz"]) * 1e3 < 0.01, (c.name, got, want)
+# test_search_agrees_with_every_code_swept_on_the_schematic: moved to olta.validate (trim_search/<lna>), run by make validate; CI holds its digest (tests/test_validation.py)
+
+
+@pytest.mark.parametrize("edit,ok", [
+    ({}, True), ({"trim_code": 31}, False), ({"trim_codes_swept": 64}, False), ({"trim_codes_swept": 63}, True),
+    ({"trim_f0_GHz": 2.44 + 0.0099e-3}, True), ({"trim_f0_GHz": 2.44 + 0.0101e-3}, False),
+    ({"trim_f0_GHz": 2.44 - 0.0099e-3}, True), ({"trim_f0_GHz": 2.44 - 0.0101e-3}, False),
+    ({"trim_f0_GHz": float("nan")}, False), ({"trim_f0_GHz": None}, False), ({"trim_code": None}, False)])
+def test_search_agreement_just_inside_passes_just_past_fails(edit, ok):
+    """validate.trim_search_agreement (the trim_search row's rule): the search's trim against
+    the full sweep's choice: another code, every code swept, f0 just past 0.01 MHz either way,
+    or a figure missing or not finite fails; just inside passes."""
+    from olta import validate as V
+    want = {"trim_code": 30, "trim_f0_GHz": 2.44, "trim_ok": 1}
+    got = {**want, "trim_codes_swept": 12}
+    for k, v in edit.items():
+        if v is None:
+            got.pop(k)
+        else:
+            got[k] = v
+    assert (V.trim_search_agreement(got, want, 64) == []) is ok
+
+
+def test_a_die_not_measured_fails_its_row_alone(monkeypatch):
+    """validate's trim_search runner (no simulation: each die's check replaced): a die whose
+    check raises NotMeasured fails its LNA's row with the message; the other LNA's row passes."""
+    from olta import NotMeasured, validate as V
+
+    def check(block, corner):
+        if block == "cs_ld" and corner.name.endswith("L+5pct"):
+            raise NotMeasured("made up: not converged")
+        return [], {"code": 30, "swept": 13, "f0_MHz": 0.0}
+    monkeypatch.setattr(V, "trim_search_check", check)
+    got = V._trim_search(2)
+    assert got["trim_search/cr_lm"][0] and not got["trim_search/cs_ld"][0]
+    assert "tt_27C_1.2V_L+5pct: NotMeasured: made up: not converged" in got["trim_search/cs_ld"][1]
 
 
 @pytest.mark.parametrize("block", LNAS)

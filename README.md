@@ -216,8 +216,9 @@ builds the missing cases.
   On a bank whose f0 did not fall at a code the search never reached, its code could differ
   from the full sweep's, but never met where the full sweep's is not (the bank's own rows hold
   every step positive). `tests/test_trim.py` holds it against the full sweep on 300 made-up
-  banks, and on the schematic of both LNAs at tt, ss, ff and both spiral dies (the same code;
-  f0 within 0.01 MHz); a copy that stops before the neighbours fails. On the reduced extracted
+  banks (a copy that stops before the neighbours fails), and `olta.validate`'s `trim_search`
+  rows (`make validate`, docs/validation.md) on the schematic of both LNAs at tt, ss, ff and
+  both spiral dies (the same code; f0 within 0.01 MHz). On the reduced extracted
   netlists at tt, ss and ff (one core, a probe at `e387a72` plus this change): the same code
   and f0 as the full sweep, 13-14 codes swept, CS-LD 2.0 s against 8.3 s, CR-LM 4.7-5.5 s
   against 20-24 s. Within 12.75 MHz (half the largest f0 step the bank is sized for)
@@ -402,7 +403,9 @@ builds the missing cases.
   three codes 20.4 s against 7.5 s, Y the same to 9 digits); the deck run again with gmin
   stepping gives the same C and Q within 1e-9 and the same switch VDS within 1 nV on every
   bank, on the schematic at the CI corners and on the reduced extracted netlist at tt
-  (`tests/test_bank_compact.py::test_bank_op_without_gmin_stepping_is_the_stepped_one`).
+  (`olta.validate`'s `bank_op_schematic` and `bank_op_extracted` rows, `make validate`; CI
+  holds the two decks to that one line and the gate just inside and past its tolerances,
+  `tests/test_bank_compact.py`).
 
 Benches in `olta/benches.py`, one deck per analysis, the block's one-source netlist and the
 stated bench parts; every row's sense is the datasheet's (worst in-band S11 and NF, band-minimum
@@ -434,7 +437,7 @@ gain, maximum S12).
   extracted netlist of the CI run of `f26f589`, each die at its code); the linear stand-in, run
   with CS-LD's bench parts, bounds it from below: its false IM3 is -113.6, -119.6, -125.6 and
   -143.5 dBc after 50, 60, 70 and 100 ns, and the test holds it under -120 dBc.
-  `tests/test_benches.py::test_two_tone_settles_in_its_stated_time` runs each LNA at tt
+  `olta.validate`'s `settle` rows (`make validate`) run each LNA at tt
   (schematic, its code) at its settling and at twice it: within 0.01 dB, or lower (the safe
   side) by at most 0.1 dB (CR-LM: -9.814 against -9.737 dBm when the test was written).
 - **Bandwidth**: the -3 dB edges (`f_3dB_lo_GHz`, `f_3dB_hi_GHz`) interpolated linearly in dB
@@ -718,9 +721,11 @@ vertices within rounding. `tests/test_kpex_run.py` holds the merge to kpex's own
 made-up inputs full of ties, and the clipping to kpex's by each cell's area (within 1e-9 of the
 area's whole, random areas against random, grid and 400-node site sets; a copy that skips a
 cutting half-plane or stops one site early fails), the device order on made-up devices in two
-orders (a copy that keeps the LVS order fails), and the whole run on the mirror to kpex's own
-command with the device order alone, line for line but kpex's date line, and to kpex's own
-command once element names and terminal node numbers are taken out. On CS-LD's tank bank
+orders (a copy that keeps the LVS order fails), and the comparisons of the whole run on
+made-up netlists; `olta.validate`'s `kpex_launcher` row (`make validate`,
+`olta.verify.kpex_check`) holds the whole run on the mirror to kpex's own command with the
+device order alone, line for line but kpex's date line, and to kpex's own command once element
+names and terminal node numbers are taken out. On CS-LD's tank bank
 (issue 39, one run each on one core, the same GDS): 15 min with the earlier clipping, 3.3 min
 with this one, and 12 of the CSV netlist's 76,350 capacitor lines differ, each a pair of
 values exchanged between two neighbouring vss nodes of mirror-image geometry (a tie in kpex's
