@@ -5,6 +5,7 @@ both against kpex's own functions on made-up inputs full of ties (a copy with on
 broken is seen). The whole run against kpex's own command on a real layout (the mirror) is
 olta.validate's kpex_launcher row (olta.verify.kpex_check); its comparisons are held here on
 made-up netlists."""
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -239,3 +240,58 @@ def test_a_clipping_that_stops_too_near_is_seen(tmp_path):
     assert "differs" in _broken_copy(tmp_path, stop, stop.replace("4.0 * reach2", "1.0 * reach2"), CLIP_CHECK)
 
 
+
+
+# run by the kpex venv's Python: kpex's NodeSites.candidates against ours (item 5) on made-up
+# sites (random, on a grid with mirror-image ties, duplicates on one x) and boxes (points, thin
+# edges, boxes wider than the sites), fixed seed, by count: the same sites in the same order
+CANDIDATES_CHECK = r"""
+import random, sys
+sys.path.insert(0, sys.argv[1])
+import kpex_run as K
+import klayout.db as kdb
+cd = K.cd
+rng = random.Random(7)
+n = vec = 0
+for trial in range(300):
+    k = rng.choice([2, 5, 40, 300, 1200])
+    if trial % 3 == 0:
+        pts = [(float(250 * (i % 30) - 3000), float(250 * (i // 30) - 3000)) for i in range(k)]
+    else:
+        pts = [(float(rng.randint(-8000, 8000)), float(rng.randint(-8000, 8000))) for _ in range(k)]
+    if trial % 5 == 0:
+        pts += [(pts[0][0], float(rng.randint(-8000, 8000))) for _ in range(20)]
+    sites = cd.NodeSites([cd.NodeSite(x, y, f"n{i}") for i, (x, y) in enumerate(pts)])
+    for _ in range(40):
+        x0, y0 = rng.randint(-9000, 9000), rng.randint(-9000, 9000)
+        w, h = rng.choice([(0, 0), (rng.randint(0, 3000), 0), (0, rng.randint(0, 3000)),
+                           (rng.randint(0, 20000), rng.randint(0, 20000))])
+        box = kdb.Box(x0, y0, x0 + w, y0 + h) if trial % 2 else kdb.DBox(x0, y0, x0 + w, y0 + h)
+        want, got = K.ORIGINAL_CANDIDATES(sites, box), K.candidates(sites, box)
+        if [id(s) for s in want] != [id(s) for s in got]:
+            sys.exit(f"trial {trial} box {box}: differs: {len(got)} sites against {len(want)}")
+        n += 1
+        vec += len(sites.sites) >= K.CANDIDATES_VECTOR_MIN
+print(f"candidates agree: {n} boxes, {vec} on sites the screen runs on")
+"""
+
+
+def test_candidates_are_kpex_own_on_made_up_sites():
+    r = _check(CANDIDATES_CHECK, pex.KPEX_RUN.parent)
+    assert r.returncode == 0 and "candidates agree: 12000 boxes" in r.stdout, r.stdout + r.stderr
+    screened = int(re.search(r"boxes, (\d+) on sites", r.stdout)[1])
+    assert screened > 6000, r.stdout        # most boxes go through the numpy screen
+
+
+def test_a_candidates_screen_too_tight_is_seen(tmp_path):
+    """A copy of kpex_run whose screen drops the sites on the radius (no margin, the squared
+    radius a little under) fails the check above."""
+    line = "radius * radius * (1.0 + CANDIDATES_MARGIN)"
+    assert "differs" in _broken_copy(tmp_path, line, "radius * radius * (1.0 - 1e-3)", CANDIDATES_CHECK)
+
+
+def test_a_cutting_sort_that_drops_a_reachable_site_is_seen(tmp_path):
+    """A copy of kpex_run whose restricted sort keeps only the sites within the first reach (not
+    twice it) fails the clipping check."""
+    line = "near = np.flatnonzero(d2 <= 4.0 * reach2"
+    assert "differs" in _broken_copy(tmp_path, line, "near = np.flatnonzero(d2 <= 0.25 * reach2", CLIP_CHECK)
