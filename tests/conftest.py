@@ -44,21 +44,51 @@ def ci_results():
 PEX_FAULTS = (("cs_ld", "lna_open_cascode_gate"), ("cr_lm", "lna_open_cascode_gate"))
 
 
-@pytest.fixture(scope="session")
-def extractions(tmp_path_factory):
+def _extract_all() -> dict:
     """Every block's layout drawn now and the planted PEX_FAULTS layouts, extracted and reduced
-    side by side once per session (olta.flow.extract_all; cached by layout digest in build/pex,
-    so the modules that need an extraction share these): {block or (block, fault): reduced
-    netlist path}."""
+    side by side (olta.flow.extract_all; cached by layout digest in build/pex): {block or
+    (block, fault): reduced netlist path}."""
+    import tempfile
     from olta import flow
     from olta.layout.blocks import build
     from olta.netlist import BLOCK_NAMES as blocks
     from olta.verify import pex
     import planted
     pex.setup()
-    faulty = [(b, planted.draw(b, f, tmp_path_factory.mktemp(f"pex_{b}_{f}"))) for b, f in PEX_FAULTS]
+    tmp = Path(tempfile.mkdtemp(prefix="olta_pex_faults_"))
+    faulty = [(b, planted.draw(b, f, tmp / f"pex_{b}_{f}")) for b, f in PEX_FAULTS]
     nets = flow.extract_all([(b, build(b)) for b in blocks] + faulty, JOBS)
     return dict(zip((*blocks, *PEX_FAULTS), nets))
+
+
+_BACKGROUND: dict = {}      # the session's extractions in a thread: thread, and result or error
+
+
+def _start_extractions() -> None:
+    """Start _extract_all in a thread of its own: the extractions (kpex keeps one core busy per
+    run, the tank banks about 10 min each on 2 cores) run beside the tests that need none, which
+    run first (pytest_collection_modifyitems), so no core waits while a serial test runs."""
+    import threading
+
+    def run():
+        try:
+            _BACKGROUND["result"] = _extract_all()
+        except BaseException as e:          # handed to the fixture, which raises it in the test
+            _BACKGROUND["error"] = e
+    _BACKGROUND["thread"] = threading.Thread(target=run, name="extractions", daemon=True)
+    _BACKGROUND["thread"].start()
+
+
+@pytest.fixture(scope="session")
+def extractions():
+    """The session's extractions (_extract_all), shared by every module that needs one: waits for
+    the thread started after collection, or extracts here when none was started."""
+    if "thread" not in _BACKGROUND:
+        _start_extractions()
+    _BACKGROUND["thread"].join()
+    if "error" in _BACKGROUND:
+        raise _BACKGROUND["error"]
+    return _BACKGROUND["result"]
 
 
 # the budget gate reads the whole session's cost log: it runs after every other test
@@ -66,8 +96,22 @@ COST_GATE = "test_cost.py::test_session_within_budget"
 
 
 def pytest_collection_modifyitems(session, config, items):
+    """The modules that need the session's extractions run after every other module (in their
+    own order: a module's fixtures are set up once), while the extractions run in the
+    background (pytest_collection_finish); the cost gate runs last."""
     gate = [it for it in items if it.nodeid.endswith(COST_GATE)]
-    items[:] = [it for it in items if it not in gate] + gate
+    rest = [it for it in items if it not in gate]
+    module = lambda it: it.nodeid.split("::")[0]
+    late = {module(it) for it in rest if "extractions" in getattr(it, "fixturenames", ())}
+    items[:] = [it for it in rest if module(it) not in late] + [it for it in rest if module(it) in late] + gate
+
+
+def pytest_collection_finish(session):
+    """The extractions start once the tests to run are known (after -k and the like), if any
+    of them needs them."""
+    if not session.config.option.collectonly and \
+            any("extractions" in getattr(it, "fixturenames", ()) for it in session.items):
+        _start_extractions()
 
 
 # --- CI stage wall times: per test module (setup + call + teardown, session fixtures
