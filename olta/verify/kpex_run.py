@@ -1,6 +1,6 @@
-"""klayout-pex's command line with four costs taken out (1., 2., 3., 5.), its results unchanged but
-for rounding (3.), and its device order fixed (4.): run by the kpex venv's Python (3.12) in place
-of its `kpex` script (olta.verify.pex._kpex), same arguments.
+"""klayout-pex's command line with three costs taken out, its results unchanged but for
+rounding (3.), and its device order fixed: run by the kpex venv's Python (3.12) in place of its `kpex` script
+(olta.verify.pex._kpex), same arguments.
 
 1. Its summary of the extraction (every capacitance distributed onto the nodes of the resistor
 networks, the Voronoi clipping of klayout_pex.rcx25.capacitance_distributor) is computed anew
@@ -38,20 +38,12 @@ of their place in the layout (device class, then each terminal's shapes as coord
 names (`X$5`) stay the LVS's; olta.verify.pexnet names devices by the schematic and orders every
 element by its nodes.
 
-5. kpex finds the sites that can be nearest to an edge (NodeSites.candidates) by testing every
-site of an x band in a Python loop; `candidates` below screens the band with numpy first (a
-margin that only ever keeps a site more) and tests what is left with kpex's own expression: the
-same list in the same order. `_cutting_sites` (3.) sorts only the sites its loop can reach.
-Measured on CS-LD's tank bank (issue 48, cProfile, one run beside other runs): the band loops
-245 of 1040 s, the sort of every site 105 s.
-
 tests/test_kpex_run.py holds 2 to kpex's own function on made-up inputs full of ties, 3 to
-kpex's own clipping by the area of each cell (within 1e-9 of the area's whole), 4 on
-made-up devices given in two orders and 5 to kpex's own candidates on made-up sites and boxes
-(the same list); olta.validate's kpex_launcher row (`make validate`, its digest held by CI)
-holds the whole run to kpex's own command with 4 alone on the mirror (line for line), and to
-kpex's own command once device names and terminal node numbers are taken out. Nothing else of
-klayout-pex is changed.
+kpex's own clipping by the area of each cell (within 1e-9 of the area's whole) and 4 on
+made-up devices given in two orders; olta.validate's kpex_launcher row (`make validate`, its
+digest held by CI) holds the whole run to kpex's own command with 4 alone on the mirror (line
+for line), and to kpex's own command once device names and terminal node numbers are taken
+out. Nothing else of klayout-pex is changed.
 
 Measured on CS-LD's tank bank in issue 38 (one extraction each, other runs beside them on the
 machine): kpex's own command 18.5 min, with 1 and 2 9.7 min, with all three 5.6 min (3. then
@@ -59,9 +51,7 @@ only skipped the clips that change nothing), the same CSV and SPICE netlists but
 date line. Issue 39's bank layout, one core: 15 min with that item 3, 3.3 min with today's (3.).
 """
 import copy
-import math
 import sys
-from bisect import bisect_left, bisect_right
 from collections import defaultdict
 from functools import cached_property
 
@@ -143,10 +133,7 @@ def _cutting_sites(box, rel, xy, index) -> list[int]:
     reach2 = far2()
     d2 = (xy[:, 0] - sx) ** 2 + (xy[:, 1] - sy) ** 2
     cutting = []
-    # only the sites the loop can reach are sorted: reach2 only shrinks, so a site past the
-    # first bound is never taken (item 5: the sort of every site was 40 % of this function)
-    near = np.flatnonzero(d2 <= 4.0 * reach2 * (1.0 + CLIP_MARGIN) + CLIP_MARGIN)
-    for j in near[np.argsort(d2[near], kind="stable")].tolist():
+    for j in np.argsort(d2, kind="stable").tolist():
         if j == index:
             continue
         if d2[j] > 4.0 * reach2 * (1.0 + CLIP_MARGIN) + CLIP_MARGIN:
@@ -204,52 +191,7 @@ def clipped_to_cell(self, sites, index, origin):
     return cd.Area(contours)
 
 
-CANDIDATES_MARGIN = 1e-9     # relative, on the squared radius: far above the rounding of hypot
-CANDIDATES_VECTOR_MIN = 32   # sites in the x band from which the screen by numpy pays
-
-
-def candidates(self, box):
-    """NodeSites.candidates, the same sites in the same order: kpex tests every site of the x band
-    |x - box| <= radius with math.hypot in a Python loop (the sidewall distribution of CS-LD's
-    tank bank called it 361,000 times, about a quarter of the extraction's time). Here the band
-    is first screened with numpy by the squared distance, with a margin (CANDIDATES_MARGIN) that
-    only ever keeps a site more, and each site kept is tested with kpex's own expression."""
-    sites = self.sites
-    if len(sites) == 1:
-        return sites
-    center = box.center()
-    site = self.nearest(center.x, center.y)
-    radius = math.hypot(max(abs(site.x - box.left), abs(site.x - box.right)),
-                        max(abs(site.y - box.bottom), abs(site.y - box.top)))
-    i0, i1 = bisect_left(self.xs, box.left - radius), bisect_right(self.xs, box.right + radius)
-    band = range(i0, i1)
-    if i1 - i0 >= CANDIDATES_VECTOR_MIN:
-        xs, ys = _site_arrays(self)
-        x, y = xs[i0:i1], ys[i0:i1]
-        dx = np.maximum(np.maximum(box.left - x, 0.0), x - box.right)
-        dy = np.maximum(np.maximum(box.bottom - y, 0.0), y - box.top)
-        band = (i0 + np.flatnonzero(dx * dx + dy * dy <= radius * radius * (1.0 + CANDIDATES_MARGIN))).tolist()
-    out = []
-    for i in band:
-        s = sites[i]
-        dx = max(box.left - s.x, 0.0, s.x - box.right)
-        dy = max(box.bottom - s.y, 0.0, s.y - box.top)
-        if math.hypot(dx, dy) <= radius:
-            out.append(s)
-    return out
-
-
-def _site_arrays(sites_obj):
-    """The sites' x and y as numpy arrays, made once per NodeSites (its sites never change)."""
-    arr = getattr(sites_obj, "_olta_xy", None)
-    if arr is None:
-        arr = (np.array([s.x for s in sites_obj.sites], dtype=float), np.array([s.y for s in sites_obj.sites], dtype=float))
-        sites_obj._olta_xy = arr
-    return arr
-
-
 ORIGINAL = er.merged_small_capacitances
-ORIGINAL_CANDIDATES = cd.NodeSites.candidates
 ORIGINAL_CLIPPED_TO_CELL = cd.Area.clipped_to_cell
 ORIGINAL_SUMMARIZE = er.ExtractionResults.summarize
 SUMMARY_ATTR = "_olta_summary"
@@ -316,7 +258,6 @@ def patch() -> None:
     er.merged_small_capacitances = merged_small_capacitances
     er.ExtractionResults.summarize = summarize
     cd.Area.clipped_to_cell = clipped_to_cell
-    cd.NodeSites.candidates = candidates
 
 
 def main() -> None:
