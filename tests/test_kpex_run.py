@@ -5,7 +5,6 @@ both against kpex's own functions on made-up inputs full of ties (a copy with on
 broken is seen). The whole run against kpex's own command on a real layout (the mirror) is
 olta.validate's kpex_launcher row (olta.verify.kpex_check); its comparisons are held here on
 made-up netlists."""
-import re
 import subprocess
 import sys
 from pathlib import Path
