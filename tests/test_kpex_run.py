@@ -235,8 +235,41 @@ def test_a_clipping_that_skips_too_much_is_seen(tmp_path):
 def test_a_clipping_that_stops_too_near_is_seen(tmp_path):
     """A copy of kpex_run that stops taking sites at the polygon's reach instead of twice it
     (it misses bisectors that cut the cell) fails the check above."""
-    stop = "if d2[j] > 4.0 * reach2 * (1.0 + CLIP_MARGIN) + CLIP_MARGIN:"
+    stop = "if d2j > 4.0 * reach2 * (1.0 + CLIP_MARGIN) + CLIP_MARGIN:"
     assert "differs" in _broken_copy(tmp_path, stop, stop.replace("4.0 * reach2", "1.0 * reach2"), CLIP_CHECK)
 
 
 
+# run by the kpex venv's Python: the chunked order of _cutting_sites (_nearest_first) against
+# the whole stable sort, on made-up squared distances full of ties (grid sites), fixed seed
+NEAREST_CHECK = r"""
+import random, sys
+sys.path.insert(0, sys.argv[1])
+import numpy as np
+import kpex_run as K
+rng = random.Random(9)
+for trial in range(400):
+    n = rng.choice([1, 2, 15, 16, 17, 18, 70, 300, 2000])
+    if trial % 2:
+        d2 = np.array([float(rng.randint(0, 12) ** 2 + rng.randint(0, 12) ** 2) for _ in range(n)])
+    else:
+        d2 = np.array([rng.uniform(0, 1e6) for _ in range(n)])
+    want = np.argsort(d2, kind="stable").tolist()
+    got = [j for j, _ in K._nearest_first(d2)]
+    vals = [v for _, v in K._nearest_first(d2)]
+    if got != want or vals != d2[want].tolist():
+        sys.exit(f"trial {trial} (n {n}): differs")
+print("nearest-first agrees: 400 trials")
+"""
+
+
+def test_nearest_first_is_the_stable_sort():
+    r = _check(NEAREST_CHECK, pex.KPEX_RUN.parent)
+    assert r.returncode == 0 and "nearest-first agrees: 400 trials" in r.stdout, r.stdout + r.stderr
+
+
+def test_a_chunk_that_drops_a_tie_is_seen(tmp_path):
+    """A copy of kpex_run whose chunks stop below their largest value (a tie at the edge of a
+    chunk lost) fails the check above."""
+    line = "part = np.flatnonzero((d2 > done) & (d2 <= top))"
+    assert "differs" in _broken_copy(tmp_path, line, "part = np.flatnonzero((d2 > done) & (d2 < top))", NEAREST_CHECK)

@@ -40,7 +40,8 @@ element by its nodes.
 
 tests/test_kpex_run.py holds 2 to kpex's own function on made-up inputs full of ties, 3 to
 kpex's own clipping by the area of each cell (within 1e-9 of the area's whole) and 4 on
-made-up devices given in two orders; olta.validate's kpex_launcher row (`make validate`, its
+made-up devices given in two orders, and 3's order of the sites taken a chunk at a time to the
+whole sort on made-up distances full of ties; olta.validate's kpex_launcher row (`make validate`, its
 digest held by CI) holds the whole run to kpex's own command with 4 alone on the mirror (line
 for line), and to kpex's own command once device names and terminal node numbers are taken
 out. Nothing else of klayout-pex is changed.
@@ -49,6 +50,9 @@ Measured on CS-LD's tank bank in issue 38 (one extraction each, other runs besid
 machine): kpex's own command 18.5 min, with 1 and 2 9.7 min, with all three 5.6 min (3. then
 only skipped the clips that change nothing), the same CSV and SPICE netlists but for kpex's
 date line. Issue 39's bank layout, one core: 15 min with that item 3, 3.3 min with today's (3.).
+Issue 48: 3.'s sites sorted a chunk at a time (_nearest_first) instead of all of them for each
+cell: CS-LD's tank bank 7 min 48 s against 8 min 16 s (one run each, side by side on two cores
+of a loaded machine), the same CSV and SPICE netlists but for kpex's date line.
 """
 import copy
 import sys
@@ -133,10 +137,10 @@ def _cutting_sites(box, rel, xy, index) -> list[int]:
     reach2 = far2()
     d2 = (xy[:, 0] - sx) ** 2 + (xy[:, 1] - sy) ** 2
     cutting = []
-    for j in np.argsort(d2, kind="stable").tolist():
+    for j, d2j in _nearest_first(d2):
         if j == index:
             continue
-        if d2[j] > 4.0 * reach2 * (1.0 + CLIP_MARGIN) + CLIP_MARGIN:
+        if d2j > 4.0 * reach2 * (1.0 + CLIP_MARGIN) + CLIP_MARGIN:
             break
         nx, ny, c = _bisector(sx, sy, *rel[j])
         if _keeps_all(_box([(poly, 1.0)]), nx, ny, c):
@@ -147,6 +151,29 @@ def _cutting_sites(box, rel, xy, index) -> list[int]:
             break
         reach2 = far2()
     return sorted(cutting)
+
+
+NEAREST_CHUNK = 16      # sites sorted at first: the loop above seldom takes more
+
+
+def _nearest_first(d2: np.ndarray):
+    """(index, d2) of every site in increasing d2, ties in index order: np.argsort(d2,
+    kind="stable") as the loop takes it, sorted a chunk at a time (the nearest NEAREST_CHUNK, then
+    four times as many, ...). Each chunk holds every site up to its largest value, ties included,
+    so the order is the whole sort's; a cell of a large area seldom needs more than the first."""
+    n, done, k = len(d2), -np.inf, NEAREST_CHUNK
+    while True:
+        if k >= n - 1:
+            part = np.flatnonzero(d2 > done)
+        else:
+            top = np.partition(d2, k)[k]
+            part = np.flatnonzero((d2 > done) & (d2 <= top))
+            done = top
+        part = part[np.argsort(d2[part], kind="stable")]
+        yield from zip(part.tolist(), d2[part].tolist())
+        if k >= n - 1:
+            return
+        k *= 4
 
 
 _SITES = {}     # the candidates of the area being cut, relative to its origin: kpex asks for
