@@ -21,6 +21,8 @@ does not hold:
   # caught by: <check> <finding>      the check that must fail and the finding it must report
   # blocks: <block> ...                every block it is planted in (a fixed list, run in CI)
   # each: pin                          optional: one case per pin of the block (the ARG)
+  # pins: <block>:<pin> ...            optional, with each: pin: the one pin of each block named
+                                     here instead (pin_args); a block not named: every pin
 """
 import os
 import re
@@ -36,7 +38,8 @@ KINDS = ("layout", "netlist", "gds", "cdl", "extracted")
 SUFFIX = {"layout": ".diff", "netlist": ".diff", "gds": ".py", "cdl": ".py", "extracted": ".py"}
 SCRIPTED = ("cdl", "extracted")    # faults on a netlist copy: each test runs its own cases
 BANNER = "# DELIBERATE TEST BUG"
-KEYS = ("breaks", "caught by", "blocks", "each")
+KEYS = ("breaks", "caught by", "blocks", "each", "pins")
+EACH = ("pin",)                    # what a fault may be planted once per (its `each`)
 TREE = ("olta", "blocks")          # what a patched copy holds: the flow and the block folders
 
 
@@ -55,6 +58,7 @@ class Fault:
     finding: str
     blocks: tuple[str, ...]
     each: str | None = None
+    pins: tuple[tuple[str, str], ...] = ()     # (block, pin) of its `pins` line
 
 
 def read(path: Path) -> Fault:
@@ -76,12 +80,26 @@ def read(path: Path) -> Fault:
     missing = [k for k in KEYS[:3] if not head.get(k)]
     if missing:
         raise PlantError(f"{path}: header lacks {', '.join(missing)}")
+    if head.get("each") not in (None, *EACH):
+        raise PlantError(f"{path}: each: {head['each']!r} is none of {', '.join(EACH)}")
     check, _, finding = head["caught by"].partition(" ")
     kind = Path(path).parent.name
     if kind not in KINDS or Path(path).suffix != SUFFIX[kind]:
         raise PlantError(f"{path}: not a {'/'.join(KINDS)} fault file")
-    return Fault(Path(path).stem, Path(path), kind, head["breaks"], check, finding.strip(),
-                 tuple(head["blocks"].split()), head.get("each"))
+    blocks = tuple(head["blocks"].split())
+    return Fault(Path(path).stem, Path(path), kind, head["breaks"], check, finding.strip(), blocks,
+                 head.get("each"), _pins(path, head, blocks))
+
+
+def _pins(path: Path, head: dict, blocks: tuple[str, ...]) -> tuple[tuple[str, str], ...]:
+    """The header's `pins` line as (block, pin) pairs, one per block at most, each block one
+    the fault is planted in; only with `each: pin`."""
+    pairs = [tuple(t.split(":")) for t in head.get("pins", "").split()]
+    if pairs and head.get("each") != "pin":
+        raise PlantError(f"{path}: a pins line without each: pin")
+    if any(len(p) != 2 or p[0] not in blocks for p in pairs) or len({p[0] for p in pairs}) != len(pairs):
+        raise PlantError(f"{path}: pins {head.get('pins')!r}: not one <block>:<pin> per block it is planted in")
+    return tuple(pairs)
 
 
 def all_faults() -> list[Fault]:
@@ -101,16 +119,32 @@ def block_pins(block: str) -> list[str]:
     return port_order(block)
 
 
+def pin_args(f: Fault, block: str) -> list[str | None]:
+    """The ARGs fault f is planted with on block, one case each: none for a fault without
+    `each`; for `each: pin` the pin its `pins` line names for the block (one of the block's
+    datasheet pins), else every pin of the block."""
+    if f.each is None:
+        return [None]
+    pins = block_pins(block)
+    named = dict(f.pins).get(block)
+    if named is None:
+        return pins
+    if named not in pins:
+        raise PlantError(f"{f.path.name}: pins names {named} on {block}, not one of its pins {' '.join(pins)}")
+    return [named]
+
+
 def plain(check: str, finding: str | None = None) -> list[tuple[str, str, str, str | None]]:
     """(block, fault name, finding, arg) of every layout-drawing fault (layout, netlist and gds
     kinds; a SCRIPTED fault's cases are its test's own) the check must catch (with that finding,
-    if given), on every block it is planted in (and every pin, for a fault planted once per pin)."""
+    if given), on every block it is planted in (and each of its pin_args, for a fault planted
+    once per pin)."""
     out = []
     for f in all_faults():
         if f.kind in SCRIPTED or f.check != check or finding not in (None, f.finding):
             continue
         for b in f.blocks:
-            for a in (block_pins(b) if f.each == "pin" else [None]):
+            for a in pin_args(f, b):
                 out.append((b, f.name, f.finding, a))
     return out
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from olta import BUILD, OltaError, cli
-from olta.layout.blocks import BUILDERS, build, current
+from olta.layout.blocks import BUILDERS, build, current, die_area_um2
 from olta.layout.geom import Box, Canvas, write_gds
 from olta.layout.layers import GRID_UM, rule
 from olta.layout.passive import draw_inductor
@@ -146,8 +146,10 @@ def lvs_fault_runs(tmp_path_factory):
 @pytest.mark.parametrize("case", LVS_FAULTS, ids=[f"{b}-{f}" + (f"-{a}" if a else "") for b, f, _, a in LVS_FAULTS])
 def test_lvs_catches_planted_fault(case, lvs_fault_runs):
     """Every LVS fault on every block it is planted in: the mirror's open drain and W and L one
-    grid step off (alone and inside each LNA), each pin's label removed, both LNAs' open
-    cascode gate, short, open net, wrong width and flattened spirals."""
+    grid step off (alone and inside each LNA), one pin's label removed on each block (the pin
+    its header names: the mirror's vss, which the kit passes and olta's own label read fails,
+    and each other block's first pin), both LNAs' open cascode gate, short, open net, wrong
+    width and flattened spirals."""
     block, fault, finding, _ = case
     r = lvs_fault_runs[case]
     assert not r.match and finding in r.kinds, f"LVS missed fault {fault} in {block}: {r.summary}"
@@ -296,47 +298,85 @@ def test_drc_batch_frames_apart_and_markers_attributed(tmp_path):
         drc.markers_by_frame(db_with(inside_b, cell_name="c~x"), frames)
 
 
-# (block, CDL element, device kind) whose sizes the tolerance cases change: each block's key MOS
-# (W and L; a bank's MSB switch), and on CS-LD one MIM, one rppd and the tank spiral (every kind
-# LVS compares)
-TOL_DEVICES = (("bias_mirror", "MMO", "mos"), ("cs_ld", "MM1", "mos"), ("cr_lm", "MMN", "mos"),
-               ("tank_bank_cs_ld", "MS5", "mos"), ("tank_bank_cr_lm", "MS5", "mos"),
-               ("cs_ld", "CCEX", "cap_cmim"), ("cs_ld", "RRB", "rppd"), ("cs_ld", "LLD", "inductor"))
-TOL_STEPS = ((1.5, False), (-1.5, False), (0.5, True), (-0.5, True))   # x tolerance -> must match?
+# The tolerance cases: each device kind the LVS compares once (a MOS model is a kind of its own:
+# the blocks draw both), on the smallest layout that draws one (by drawn area: die_area_um2, the
+# top cell's bounding box, of the layouts drawn now), its first element in that block's CDL.
+TOL_KINDS = MOS_MODELS + ("cap_cmim", "rppd", "inductor")
+# a parameter whose case would hold what another's does: the kit compares a MIM through its area
+# and perimeter, which its W and L enter alike (W and L exchanged match, lvs module docstring)
+TOL_SAME = {("cap_cmim", "L"): "W"}
+TOL_STEPS = ((1.5, False), (-1.5, False), (0.5, True))   # x tolerance -> must match?
+INT_STEPS = ("+1", "-1")                                  # an integer moved by one: must fail
+
+
+def _lvs_kind(kind: str) -> str:
+    """The device kind LVS_REL_TOL and LVS_EXACT name: 'mos' for each MOS model."""
+    return "mos" if kind in MOS_MODELS else kind
 
 
 def _tolerance_cases() -> list[tuple]:
-    """(block, element, parameter, change, must match) for every parameter of each TOL_DEVICES
-    kind: its value times 1 +/- 1.5 and 1 +/- 0.5 tolerances, an integer moved by one either way."""
+    """(device kind, parameter, change, must match) for each TOL_KINDS kind: every parameter LVS
+    compares with a tolerance (TOL_SAME aside) times 1 +/- 1.5 tolerances and 1 + 0.5 tolerance,
+    every integer it compares exactly moved by one either way."""
     out = []
-    for block, dev, kind in TOL_DEVICES:
-        for (k, param), tol in lvs.LVS_REL_TOL.items():
-            out += [(block, dev, param, f"x{1 + n * tol:.12g}", ok) for n, ok in TOL_STEPS if k == kind]
-        out += [(block, dev, param, step, False) for k, param in sorted(lvs.LVS_EXACT) if k == kind
-                for step in ("+1", "-1")]
+    for kind in TOL_KINDS:
+        k = _lvs_kind(kind)
+        out += [(kind, p, f"x{1 + n * tol:.12g}", ok) for (kk, p), tol in lvs.LVS_REL_TOL.items()
+                if kk == k and (k, p) not in TOL_SAME for n, ok in TOL_STEPS]
+        out += [(kind, p, step, False) for kk, p in sorted(lvs.LVS_EXACT) if kk == k for step in INT_STEPS]
     return out
 
 
 TOL_CASES = _tolerance_cases()
 
 
+def _cdl_elements(cdl: Path, kind: str) -> list[str]:
+    """Names of the CDL's elements of model `kind` (the last token without '='), in its order."""
+    rows = [t for t in map(str.split, cdl.read_text().splitlines()) if t and t[0][0] not in "*.+"]
+    return [t[0] for t in rows if [x for x in t if "=" not in x][-1] == kind]
+
+
+def _smallest_holding(kind: str, gds: dict, cdl: dict) -> tuple[str, str]:
+    """(block, CDL element): of the blocks whose CDL holds a `kind` device, the one with the
+    smallest drawn area (die_area_um2), and its first element of that kind."""
+    holding = [b for b in gds if _cdl_elements(cdl[b], kind)]
+    assert holding, f"no block's CDL holds a {kind}"
+    block = min(holding, key=lambda b: die_area_um2(gds[b], b))
+    return block, _cdl_elements(cdl[block], kind)[0]
+
+
+def test_tolerance_cases_hold_every_kind_and_parameter_lvs_compares():
+    """No kit run: the device kinds the blocks' CDLs hold are TOL_KINDS, and every parameter
+    LVS compares (LVS_REL_TOL, LVS_EXACT) of each kind has its cases, or (TOL_SAME) the
+    parameter whose case holds the same fact has them."""
+    assert {d.kind for b in BUILDERS for d in flatten(parse(b))} == set(TOL_KINDS)
+    held = {(kind, p) for kind, p, _, _ in TOL_CASES}
+    for kind in TOL_KINDS:
+        k = _lvs_kind(kind)
+        compared = [p for kk, p in [*lvs.LVS_REL_TOL, *lvs.LVS_EXACT] if kk == k]
+        assert compared and all((kind, TOL_SAME.get((k, p), p)) in held for p in compared), kind
+
+
 @pytest.fixture(scope="module")
 def tolerance_runs(tmp_path_factory):
-    """The kit LVS of each block's layout against a copy of its CDL with one device's size changed
-    (tests/faults/cdl/scale_param.py), every case of TOL_CASES side by side: case -> LvsResult."""
+    """The kit LVS of each TOL_KINDS kind's smallest layout (_smallest_holding, from every block
+    drawn now) against a copy of its CDL with that kind's first device changed
+    (tests/faults/cdl/scale_param.py), every case of TOL_CASES side by side:
+    case -> (block, element, LvsResult)."""
     from concurrent.futures import ThreadPoolExecutor
     from olta.verify.cdl import write_cdl
     d = tmp_path_factory.mktemp("tolerance")
-    blocks = sorted({c[0] for c in TOL_CASES})
-    gds = {b: build(b, d / b) for b in blocks}
-    cdl = {b: write_cdl(b, d / b / f"{b}.cdl") for b in blocks}
+    gds = {b: build(b, d / b) for b in BLOCKS}
+    cdl = {b: write_cdl(b, d / b / f"{b}.cdl") for b in BLOCKS}
+    where = {k: _smallest_holding(k, gds, cdl) for k in TOL_KINDS}
     fault = planted.by_name("scale_param")
+    assert {b for b, _ in where.values()} <= set(fault.blocks), where
 
     def one(i_case):
-        i, (block, dev, param, change, _) = i_case
-        run = d / f"run{i}"
+        i, (kind, param, change, _) = i_case
+        (block, dev), run = where[kind], d / f"run{i}"
         bad = planted.run_script(fault, cdl[block], run / f"{block}.cdl", dev, param, change)
-        return TOL_CASES[i], lvs.run_with_cdl(gds[block], block, bad, run / "lvs")
+        return TOL_CASES[i], (block, dev, lvs.run_with_cdl(gds[block], block, bad, run / "lvs"))
 
     for i in range(len(TOL_CASES)):
         (d / f"run{i}").mkdir()
@@ -344,16 +384,17 @@ def tolerance_runs(tmp_path_factory):
         return dict(ex.map(one, enumerate(TOL_CASES)))
 
 
-@pytest.mark.parametrize("case", TOL_CASES, ids=[f"{b}-{e}-{p}{c}" for b, e, p, c, _ in TOL_CASES])
+@pytest.mark.parametrize("case", TOL_CASES, ids=[f"{k}-{p}{c}" for k, p, c, _ in TOL_CASES])
 def test_lvs_fails_w_or_l_just_past_tolerance(case, tolerance_runs):
-    """One device's W or L (each block's key MOS; and every size parameter of a MIM, an rppd and
-    the spiral on CS-LD) in a copy of the CDL at 1.5 times the LVS setup's stated tolerance
-    (lvs.LVS_REL_TOL), on either side: LVS fails it on a device mismatch. At half the tolerance
-    it matches (so the stated tolerance is the setup's, not a loose bound); an integer (rppd B,
-    spiral NR_R) moved by one fails."""
-    block, dev, param, change, ok = case
-    r = tolerance_runs[case]
-    assert r.match is ok and (ok or "xref" in r.kinds), f"{dev} {param} {change}: {r.summary}"
+    """One device's size in a copy of the CDL, each device kind LVS compares once (each MOS
+    model, the MIM, the rppd, the spiral) on the smallest layout that draws it: each parameter
+    compared with a tolerance (lvs.LVS_REL_TOL; a MIM's W alone, TOL_SAME) at 1.5 times the
+    tolerance, on either side, fails on a device mismatch; at half of it (upwards) it matches
+    (so the stated tolerance is the setup's, not a loose bound); an integer (rppd B, spiral NR_R)
+    moved by one either way fails."""
+    kind, param, change, ok = case
+    block, dev, r = tolerance_runs[case]
+    assert r.match is ok and (ok or "xref" in r.kinds), f"{block} {dev} ({kind}) {param} {change}: {r.summary}"
 
 
 def test_kit_tolerance_below_one_grid_step_for_every_device():

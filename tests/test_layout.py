@@ -121,7 +121,9 @@ def test_planted_faults_are_files_with_their_header():
 
 def test_a_fault_file_without_its_header_is_refused(tmp_path):
     """A fault file whose first line is not the deliberate-test-bug banner, or whose header lacks
-    the check that must catch it, is refused (the test that needs it fails, never skips)."""
+    the check that must catch it, is refused (the test that needs it fails, never skips); so is
+    an `each` other than pin, a `pins` line without it or not one <block>:<pin> per block, and
+    a pin not of the block's datasheet."""
     src = planted.by_name("mirror_centroid").path.read_text()
     for bad in (src.split("\n", 1)[1], src.replace("# caught by:", "# caught:")):
         d = tmp_path / "layout"
@@ -129,6 +131,20 @@ def test_a_fault_file_without_its_header_is_refused(tmp_path):
         (d / "x.diff").write_text(bad)
         with pytest.raises(planted.PlantError):
             planted.read(d / "x.diff")
+    pin = planted.by_name("remove_pin_label").path.read_text()
+    line = next(ln for ln in pin.splitlines() if ln.startswith("# pins: "))
+    (tmp_path / "gds").mkdir()
+    x = tmp_path / "gds" / "x.py"
+    for bad, words in ((pin.replace("# each: pin\n", "# each: every pin\n"), "each: 'every pin'"),
+                       (pin.replace("# each: pin\n", ""), "without each"),
+                       (pin.replace(line, line + " nokit_amp:vss"), "per block it is planted in"),
+                       (pin.replace(line, line.replace(":vss", "")), "per block it is planted in")):
+        x.write_text(bad)
+        with pytest.raises(planted.PlantError, match=words):
+            planted.read(x)
+    x.write_text(pin.replace("bias_mirror:vss", "bias_mirror:vbias"))
+    with pytest.raises(planted.PlantError, match="not one of its pins"):
+        planted.pin_args(planted.read(x), "bias_mirror")
 
 
 def test_a_patch_that_no_longer_applies_fails(tmp_path):

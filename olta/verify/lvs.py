@@ -38,11 +38,14 @@ NR_R) exactly. Measured in issue 25 by a bisection from a run folder (312 kit LV
 run_with_cdl on copies of each block's CDL with one number scaled by 1 + r; the script was not
 kept): r = +/-0.99e-6 matched and +/-1.01e-6 failed on MOS W and L (2 um to 140 um, L 0.13 and
 1 um), MIM W and L and rppd W and L; the spiral's edge sits at 5 % of the mean of the two values
-(W +5.06 % matched, +5.13 % failed). CI holds every kind at half and at 1.5 times its tolerance,
-on each side (tests/test_drc_lvs.py -k tolerance: a copy of the CDL, one device scaled by
-tests/faults/cdl/scale_param.py). One grid step is caught while it is more than the MOS
-tolerance of the device's (combined) W and of its L, i.e. for W and L below GRID_UM /
-KIT_MOS_REL_TOL (5 mm), which mos_resolution checks for every device of the CDL.
+(W +5.06 % matched, +5.13 % failed). CI holds each device kind (each MOS model, the MIM, the
+rppd, the spiral) once, on the smallest block layout that draws it: each compared parameter at
+1.5 times its tolerance on each side and at half of it (the MIM's W alone: its A and P take W
+and L alike), each integer moved by one either way (tests/test_drc_lvs.py -k tolerance: a copy
+of the CDL, one device scaled by tests/faults/cdl/scale_param.py). One grid step is caught
+while it is more than the MOS tolerance of the device's (combined) W and of its L, i.e. for W
+and L below GRID_UM / KIT_MOS_REL_TOL (5 mm), which mos_resolution checks for every device of
+the CDL.
 """
 import re
 import subprocess

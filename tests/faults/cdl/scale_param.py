@@ -4,7 +4,7 @@
 #   the test gives: 1 +/- 1.5 times the LVS setup's tolerance (olta.verify.lvs.LVS_REL_TOL) must
 #   fail, 1 +/- 0.5 times it must match; an integer moved by one must fail
 # caught by: lvs xref
-# blocks: bias_mirror cs_ld cr_lm
+# blocks: bias_mirror cs_ld cr_lm tank_bank_cs_ld tank_bank_cr_lm
 """Usage: scale_param.py IN.cdl OUT.cdl DEVICE PARAM CHANGE
 
 DEVICE is the CDL element name (e.g. MM1, CCEX, LLD); PARAM one of its KEY=value parameters;

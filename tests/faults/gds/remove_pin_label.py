@@ -5,6 +5,12 @@
 # caught by: lvs pin
 # blocks: bias_mirror cs_ld cr_lm tank_bank_cs_ld tank_bank_cr_lm
 # each: pin
+# pins: bias_mirror:vss cs_ld:rfin cr_lm:rfin tank_bank_cs_ld:out tank_bank_cr_lm:out
+# one case per block, the pin named above (tests/planted.py pin_args). Each pin's label removed
+# on 921ad76 (all 43, issue 48): every one failed on the kit's verdict, its pin pairing and
+# strict-port log and on olta's own label read (lvs.interface_findings), all pins alike, but the
+# mirror's vss, which the kit passes (no device of its CDL is on vss) and olta's read alone
+# fails. So the mirror keeps vss; every other block its datasheet's first pin.
 """Usage: remove_pin_label.py IN.gds OUT.gds TOPCELL PIN"""
 import sys
 
