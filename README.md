@@ -32,9 +32,11 @@ Every figure below names the run that made it; the generated documents
   the drawn instances of one schematic transistor merged into one `m=` device as in the
   schematic, then R/C merged and internal RC nodes eliminated within stated bounds. Every
   datasheet figure and both FOMs of every block on it agree with the full extracted netlist at
-  tt within 0.1 dB (0.5 MHz for f0, 1 % for power and the mirror ratio): `tests/test_reduce.py`,
-  in CI, with a case just inside and just past each tolerance and a reduction made too coarse on
-  purpose that fails. Cost, one bench set at tt in one run side by side (`make bench JOBS=2`, i.e.
+  tt within 0.1 dB (0.5 MHz for f0, 1 % for power and the mirror ratio): the `reduction` rows
+  of [`docs/validation.md`](docs/validation.md) (`make validate`, every bench, the two-tone
+  included; CI holds their digests), and in CI every figure but the two-tone's
+  (`tests/test_reduce.py`), with a case just inside and just past each tolerance and a
+  reduction made too coarse on purpose (a patch on a copy of the reduction) that fails. Cost, one bench set at tt in one run side by side (`make bench JOBS=2`, i.e.
   `olta bench --cold --jobs 2`, at `9395d94`, 2 cores; [`docs/bench.md`](docs/bench.md)): CS-LD
   24.2 s reduced against 15.3 s on the schematic (1.59 times; the full extracted netlist 305 s,
   20 times), CR-LM 51.5 s against 30.2 s (1.71 times; full 507 s, 16.8 times), the mirror
@@ -188,7 +190,7 @@ inputs, in both orders, where the gate judges a worst value.
 | DRC marker count | yes (0 passes, 1 fails) | yes: a marker outside every layout of a batch run, or in an unknown cell, is undecided; a run that did not finish (a table file removed from a copy of the kit's deck, a report missing, empty, garbled or unmerged, a log not closed, an error line, an exit code other than the verdict's) fails in one line (`test_cannot_run.py`) | yes: one marker in one layout while the three blocks of the same run pass | n.a. |
 | reduced against full extracted netlist (`pexreduce.agreement`) | yes, every figure, both sides, 0.9 and 1.1 of its tolerance (`test_reduce.py`) | yes (figure missing, NaN, None, text; a unit with no tolerance) | yes (one figure past, the rest equal) | n.a. |
 | documented coverage (`flow.coverage_gaps`, `olta report`) | one result missing, one corner in the short form, per view | a corner with no form | yes (one of 45) | n.a. |
-| LVS | yes: each block's key MOS W and L, a MIM, an rppd and the spiral at 1.5 and 0.5 times the stated tolerance, either way; one grid step drawn off; two ports swapped (order) | yes: runner exit, no, empty, garbled or truncated `.lvsdb` (`test_drc_lvs.py`) | yes: one pin's label of many, on every block | partial |
+| LVS | yes: each device kind once (nmos, pmos, MIM, rppd, spiral) on the smallest layout that holds it, every parameter the kit compares at 1.5 times the stated tolerance either way (fails) and 0.5 times it (matches); one grid step drawn off; two ports swapped (order) | yes: runner exit, no, empty, garbled or truncated `.lvsdb` (`test_drc_lvs.py`) | yes: one pin's label of many, one per block | partial |
 | kpex's netlist read (`pex.check_extracted`) | n.a. | yes: no R, no C, an unparsable line, text after `.ENDS`, truncated, binary, missing (`test_cannot_run.py`) | n.a. | n.a. |
 | ring, centroid, dummy check | yes (rings cut by one grid step, centroid), dummy at each row end | yes: a missing, random, truncated or empty GDS (`test_cannot_run.py`) | yes | n.a. |
 | tools (`.ci/check-tools`) | yes (versions on each side) | yes | yes | n.a. |
@@ -413,7 +415,10 @@ gain, maximum S12).
 
 - **IIP3** (`iip3`): two tones at 2.44/2.46 GHz, the block's own settling (its datasheet's
   `conditions.two_tone.settle_ns`, with the reason beside it: CS-LD 70 ns, CR-LM 100 ns), then a
-  window of two periods of the 20 MHz beat. Tones and IM3 products are the exact Fourier integral of the
+  window of two periods of the 20 MHz beat, the step bounded to 1/64 of F2's period in every form
+  (CI runs the documented sign-off's two-tone at its corners: at 40 steps the CI form read CS-LD's
+  IM3 slope at ff/-40 C/1.32 V as 2.971 where the sign-off read 2.749; `olta corners` and `make`
+  at `921ad76`, issue 48). Tones and IM3 products are the exact Fourier integral of the
   piecewise-linear waveform through ngspice's own time points (printed to 16 digits; no
   `linearize`, no resampling), so a linear stand-in through the whole path shows both IM3
   products at least 120 dB below the tones
@@ -542,7 +547,9 @@ garbled-input case and their one-item-of-many case, and which do not yet, is the
   one grid step off in W or in L, in the mirror alone and inside each LNA; each LNA's open
   cascode gate (LVS, and extracted against the gain row on both LNAs), out shorted to vdd, the
   bias feed resistor open and the input transistor 20 % narrow. `gds/*.py` (KLayout Python on
-  a copy of the drawn GDS): each pin's label removed, on every block; a Metal3 spacing
+  a copy of the drawn GDS): one pin's label removed on every block (the pin its header names:
+  the mirror's `vss`, the one the kit passes and only olta's label check fails, else the first
+  pin); a Metal3 spacing
   violation, on every block; the spirals flattened (the kit's strict-port failure).
   `netlist/*.diff` (a copy of `blocks/`): two ports swapped in each block's `.subckt` line
   (the mirror's also inside each LNA: the kit passes all five, only the order finding fails
@@ -553,7 +560,7 @@ garbled-input case and their one-item-of-many case, and which do not yet, is the
   32 cells left out: `range`), `netlist/bank_unit_mim_missing_*.diff` (one MSB cell of 32 gone:
   `DNL`), `netlist/ports_swapped_tank_bank_*.diff` (b0 and b5 swapped: LVS order),
   `gds/remove_one_mim.py` (one MIM cell removed from a copy of the drawn array: LVS xref), and
-  the pin-label and Metal3 spacing scripts on every pin and both banks.
+  the pin-label and Metal3 spacing scripts on both banks.
   The centroid check passes at its tolerance minus one grid step and fails at plus one, along
   x and y.
 - **LVS tolerance** (`verify.lvs.LVS_REL_TOL`): every parameter the CDL writes is compared.
@@ -562,10 +569,13 @@ garbled-input case and their one-item-of-many case, and which do not yet, is the
   area and perimeter) and the rppd's W and L; integers (rppd B, spiral NR_R) exactly. A
   bisection in issue 25 (312 kit LVS runs from a run folder, the script not kept) put the
   default's edge between 0.99e-6 and 1.01e-6 on devices from 2 um to 140 um. CI holds it
-  (`pytest tests/test_drc_lvs.py -k tolerance`): each block's key MOS (mirror MO, CS-LD M1,
-  CR-LM Mn, each bank's MSB switch S5), and on CS-LD a MIM, an rppd and the tank spiral, each size in a copy of the CDL
-  at 1.5 times the tolerance either way fails, at half it matches; B and NR_R off by one
-  fail. One grid step (5 nm) is caught on every device below 5 mm (`verify.lvs.mos_resolution`).
+  (`pytest tests/test_drc_lvs.py -k tolerance`): each device kind the CDLs hold once (nmos,
+  pmos, MIM, rppd, spiral), its first device on the smallest layout that holds it (by drawn
+  area: today the bank of CS-LD for nmos, MIM and rppd, the mirror for pmos, CS-LD for the
+  spiral), every parameter the kit compares (a MIM's W alone: the kit compares its area and
+  perimeter, where W and L enter alike) in a copy of the CDL at 1.5 times the tolerance either
+  way fails, at half it matches; B and NR_R off by one fail (34 kit LVS runs, 72 before issue
+  48). One grid step (5 nm) is caught on every device below 5 mm (`verify.lvs.mos_resolution`).
 - **The one list** ([`unmet.yaml`](unmet.yaml)), two sections. `not_met`: block, view, corner
   or `*`, figure, value, limit, reason; the CI gates (`test_benches`, schematic CI corners and
   MC; `test_signoff`, extracted) fail on a failing row the list does not hold and on a listed
@@ -748,16 +758,18 @@ names and order only), gave 24 identical full and reduced netlists.
 Every pin and every device terminal stays a node. The reduction is cached by the full
 netlist's digest and its own code, so a change to it never re-extracts; a result of an
 extracted view carries the digest of the extraction and reduction code in its provenance, so
-a changed reduction makes it stale. `tests/test_reduce.py` holds every datasheet figure and
-both FOMs of every block on the reduced netlist against the full one at tt
-(`olta.flow.reduction_check`): 0.1 dB for dB and dBm figures, 0.5 MHz for f0 (everywhere,
+a changed reduction makes it stale. `olta validate`'s `reduction` rows hold every datasheet
+figure and both FOMs of every block on the reduced netlist against the full one at tt
+(`olta.flow.reduction_check`; `tests/test_reduce.py` in CI the same without the two-tone on
+either side, its IIP3, IM3 slope and FOMs): 0.1 dB for dB and dBm figures, 0.5 MHz for f0 (everywhere,
 tighter than 1 %), 1 % for power, the mirror ratio, the bandwidth, mu, K and |Delta|, 0.02 dB/dB
 for the IM3 slope, 1 mV or 1 % for voltages, equality for band_in_3dB
 (`olta.verify.pexreduce.AGREEMENT`); each tolerance has a case 0.9 of it away (passes) and 1.1
 of it away (fails) on each side with every other figure equal, a figure missing or not finite
-on either side fails, and a reduction made too coarse on purpose (every net-to-net coupling
-folded to ground and any fill-in allowed, applied to a copy of CS-LD's full netlist) fails the
-gate on the real benches. On its self-made case (`tests/cases/reduce_small.sp`) each step is
+on either side fails, and a reduction made too coarse on purpose
+(`tests/faults/method/reduce_too_coarse.diff` on a copy of the sources: every net-to-net
+coupling folded to ground and any fill-in allowed; the copy's reduction of CS-LD's full
+netlist) fails CI's part of the gate on the real benches. On its self-made case (`tests/cases/reduce_small.sp`) each step is
 held to its bound against the exact elimination of the same network. The gate runs the full
 netlist with its parallel R and C merged (`pexreduce.merge_parallel`: the same network, each
 node pair's summed G and C unchanged, every other line as written; CS-LD 4203 R and 14189 C
@@ -770,143 +782,83 @@ capacitor lost or moved, a device line changed) on the self-made case.
 `.ci/run` = `make test` on a clean clone, with `HOME` set to an empty folder; it first installs
 the Debian packages the project itself uses (`make`, `git`, `ca-certificates`: `apt-get
 update` and `apt-get install`, only where missing), then `.ci/check-tools` checks the tools
-the machine brings (below) and stops in one line at the first one missing. The tests: hand
-sizing, gm/ID, passives, layout, DRC (full deck) and LVS per block, every planted fault of
-`tests/faults/` on every block it is planted in, the LVS tolerance cases, the checks that cannot
-run (`tests/test_cannot_run.py`), extraction and its planted open-gate fault (both LNAs),
-short benches at tt + the two extreme CI corners and a 20-run mismatch MC on the schematic
-(`tests/test_benches.py`), the same corners and a 20-run mismatch MC on the reduced extracted
-netlists with a planted routing-C fault (`tests/test_signoff.py`), the reduced netlist against
-the full one at tt (`tests/test_reduce.py`), the gates (`tests/test_gates.py`:
-every datasheet limit on each side, the schema, stale and missing inputs, the one list), the
-brief's table and list (`tests/test_brief.py`), the one list's file (`tests/test_unmet.py`),
-the spec-vs-flow decks (`tests/test_spec_flow.py`), the runs that must be "not measured"
-(`tests/test_runs.py`), the tools (`tests/test_tools.py`), the layer numbers against the kit's
-files (`tests/test_layers.py`), the citations (`tests/test_citations.py`), the run each
-result names (`tests/test_run_record.py`), the tank banks' rows, bench and planted faults
-(`tests/test_bank.py`), kpex's launcher against kpex itself (`tests/test_kpex_run.py`) and the
-same files from the same commit (`tests/test_repeatable.py`). pytest ends with
+the machine brings (below) and stops in one line at the first one missing. pytest ends with
 the wall time per test module ("CI stage wall time"); `.ci/run` ends with the set-up, test and
-total wall time and both sections of [`unmet.yaml`](unmet.yaml), pass or fail.
+total wall time, the costly operations by count (below) and both sections of
+[`unmet.yaml`](unmet.yaml), pass or fail. The brief allows CI 60 minutes on 2 cores; the
+project's own target is 45 minutes on 2 idle cores (issue 48), then 30 (issue 45).
+
+### What CI holds, each gate once
+
+The brief's CI list and the rules, each with the test that holds it (read from `tests/` on this
+commit). Nothing is skipped or xfailed.
+
+| gate | held by |
+|---|---|
+| every bench's short form at tt and the two extreme CI corners, schematic; at the spiral-error dies the trim, ac, noise and S-parameter rows (their two-tone runs in `make`, `flow.two_tone_runs`) | `test_benches.py::test_every_block_meets_every_row_at_ci_corners` (the rows each corner holds: `assert_rows_per_corner`) |
+| the same on the reduced extracted netlist | `test_signoff.py::test_extracted_view_meets_every_row` |
+| the two-tone at the CI corners in the sign-off's own form (64 steps per period of F2) | `test_spec_flow.py::test_ci_form_runs_the_signoffs_two_tone`, `::test_two_tone_at_the_pvt_corners_and_at_the_dies_only_in_the_full_form`, `::test_checker_leaves_out_only_the_rows_of_a_bench_not_run` |
+| 20-run fixed-seed MC where matching matters (the mirror's ratio, the LNAs' gain, S11 and trim, the banks' DNL), schematic and extracted | the two gates above (views `mmmc`, `extracted-mmmc`); `test_benches.py::test_mc_short_fixed_seed_repeatable` (the first 3 samples run again, the same to the last digit) |
+| the kit's full DRC deck on every layout (0 markers; one marker fails) | `test_drc_lvs.py::test_block_drc_clean_and_lvs_match`, `::test_drc_one_marker_is_not_clean` |
+| the kit's LVS on every layout: sizes, pins, port order | `test_drc_lvs.py::test_block_drc_clean_and_lvs_match`, `::test_lvs_catches_planted_fault` |
+| the extraction of every layout | `test_pex.py::test_extraction_has_parasitics_and_schematic_pins` |
+| planted, a key device mis-sized | `test_drc_lvs.py::test_lvs_catches_planted_fault[*-lna_wrong_width]`, `[*-mirror_w_grid]`, `[*-mirror_l_grid]`; `test_benches.py::test_planted_half_width_input_fails_s11` |
+| planted, a net shorted / opened | `test_drc_lvs.py::test_lvs_catches_planted_fault[*-lna_short_net]`, `[*-lna_open_net]`, `[*-mirror_open_drain]`, `[*-lna_open_cascode_gate]`; extracted: `test_pex.py::test_open_cascode_gate_fails_extracted_gain` |
+| planted, a spacing cut (every block) | `test_drc_lvs.py::test_drc_catches_planted_fault[*-spacing]` |
+| a case just past each side of each gate | `test_gates.py` (every datasheet row, side and view), the gates' own modules (table under [Status](#gates-what-is-held-and-what-is-not-yet)) |
+| one device's W or L just past the LVS setup's tolerance: each device kind once (nmos, pmos, MIM, rppd, spiral), on the smallest layout that holds it, 1.5 times the tolerance either way fails, half of it matches; rppd B and spiral NR_R off by one fail | `test_drc_lvs.py::test_lvs_fails_w_or_l_just_past_tolerance`, `::test_tolerance_cases_hold_every_kind_and_parameter_lvs_compares` |
+| two ports swapped in the `.subckt` line, every block (and the mirror's inside each LNA) | `test_drc_lvs.py::test_lvs_fails_two_ports_swapped` |
+| a missing pin label, one per block (the pin in `remove_pin_label.py`'s header) | `test_drc_lvs.py::test_lvs_catches_planted_fault[*-remove_pin_label-*]` |
+| a check that cannot run fails, one case per tool | `test_cannot_run.py` (kit DRC, ring check, kpex's netlist), `test_drc_lvs.py::test_lvs_that_cannot_run_fails`, `::test_lvs_database_truncated_is_garbled`, `test_tools.py`, `.ci/check-tools` |
+| the extracted routing-C fault | `test_signoff.py::test_planted_routing_c_fault_fails_extracted_rows` |
+| one extraction run twice, byte-identical | `test_repeatable.py::test_extraction_twice_same_netlists` |
+| the reduction, CI's part: every block's full and reduced netlist at tt on ac, noise, S-parameters and op (no two-tone), today's tolerances; a copy of the reduction made too coarse fails it | `test_reduce.py::test_reduced_netlist_agrees_with_the_full_one`, `::test_a_reduction_too_coarse_fails_the_gate` (`tests/faults/method/reduce_too_coarse.diff`) |
+| the method's own validations current at the commit | `test_validation.py::test_the_committed_report_is_current` and its planted copies |
+| the costly work within its budget, by count | `test_cost.py::test_session_within_budget` (last) and its planted cases |
+
+The session's extractions (every block and both LNAs' open cascode gate: `conftest.extractions`)
+start in a thread once the tests are collected; the modules that need none run first, beside
+them, and the modules that need them run last, each whole (`tests/conftest.py`).
+
+### The method's own validations, held current by digest
+
+What checks the flow's own method rather than the designs runs in `make` (a stage of `olta
+all`) and alone in `make validate` (`olta validate [--suites ...]`): the reduced extracted
+netlist against the full one at tt with every bench, the two-tone included (`reduction/<block>`),
+KLU against SPARSE (`klu_sparse/cs_ld`), kpex's launcher against kpex's own command on the mirror
+(`kpex_launcher`), the compact bank against its reduced netlist (`bank_compact`), the bank
+bench's plain op against gmin stepping (`bank_op_schematic`, `bank_op_extracted`), the two-tone
+after its settling against after twice it (`settle`) and the trim's search against every code
+swept (`trim_search`). They write [`docs/validation.md`](docs/validation.md), one row each, naming
+the run that made it; each row ends with the sha256 of its inputs (`olta/validate.py`: the kit's
+models and OSDI objects and ngspice's version, each block's netlist, sizes and datasheet facts,
+for a row on an extraction the extraction's stamp: the layout drawn now without its dates, the
+extraction code and the cut sub-blocks' stamps, and the olta files the row runs).
+`tests/test_validation.py` recomputes every digest and fails on a row whose inputs changed, in
+one line naming the row and `make validate`; a row missing, failed, unknown or listed twice, and
+a digest cell missing or garbled, fail too; a copy with one digest digit changed fails, and one
+source byte changed in a file a row runs moves its digest. The full extracted netlists are not
+in the digest (whether kpex writes them byte for byte alike on another machine is not shown).
+
+### Cost by count
 
 The run record's cost, by count (olta.cost): every kpex extraction, kit DRC run, kit LVS run,
 two-tone transient (full extracted, reduced extracted, schematic: told apart by the first comment
 lines pexnet and pexreduce write into the netlist) and other ngspice run of the test session is
 one line in `build/ci-cost.jsonl` (`OLTA_COST_LOG`, set by `tests/conftest.py` or `.ci/run`; the
-`olta` children the tests start write to it too), with the test that ran it; a deck taken from
-`build/sim-cache` is counted as `ngspice_cached`, shown and held to no budget.
+`olta` children the tests start write to it too), with the test that ran it (the extractions'
+thread's runs name whichever test was running then); a deck taken from `build/sim-cache` is
+counted as `ngspice_cached`, shown and held to no budget.
 `tests/test_cost.py::test_session_within_budget`, moved after every other test, holds the counts
-to `ci_budget.yaml` (each kind's max with its reason) and fails one past any max, on a log line
-it cannot read and on a budget entry without an integer max or a reason; a run of part of the
-suite counts less and passes. `.ci/run` prints the counts by kind and per test module (`olta
-cost --modules --check`), pass or fail. A change that adds costly work raises its budget in the
-same commit and says why.
+to [`ci_budget.yaml`](ci_budget.yaml) (each kind's max with its reason) and fails one past any
+max, on a log line it cannot read and on a budget entry without an integer max or a reason; a run
+of part of the suite counts less and passes. `.ci/run` prints the counts by kind and per test
+module (`olta cost --modules --check`), pass or fail. A change that adds costly work raises its
+budget in the same commit and says why.
 
-The CI gates: `test_benches.py::test_every_block_meets_every_row_at_ci_corners` (schematic)
-and `test_signoff.py::test_extracted_view_meets_every_row[...]` (extracted) fail on a failing
-row that `unmet.yaml` does not hold and on a listed row that now passes;
-`test_brief.py::test_every_item_of_the_brief_is_built_or_listed` on an item of the brief
-neither built nor listed, or built and still listed; nothing is skipped or xfailed.
+### The last clean-clone run
 
-Issue 27: the CI on record for `3c8285d` failed (exit 2 after 3894 s): the LVS faults' threads
-drew CS-LD and CR-LM at once and the LNA generator's per-block net classes (module-level sets)
-mixed ("gp local route: unexpected terminals []"). `olta.layout.blocks.build` now draws one
-layout at a time per process (`5cd3c9a`; `tests/test_layout.py` draws both LNAs in four
-threads and fails without the lock). `CI=true HOME=<empty> taskset -c 0,1 .ci/run` on a clean
-clone of `5cd3c9a` (2 cores, with probes on up to four other cores for about half of it): 1082
-passed, 105.0 min in all (set-up 80 s, tests 6222 s). Per module: test_reduce 1488 s,
-test_drc_lvs 1186 s, test_signoff 1146 s, test_bank_compact 1103 s (the session's seven
-extractions, 19:09-19:27), test_benches 503 s, the rest under 140 s each. A one-core Python loop
-ran in 5.4-6.2 s on an idle core and 9.0 s beside that run: other runs on the machine slow a CI
-run's cores, so that time is an upper bound. Where its simulation time went (the runs' own wall
-times summed, 2 cores shared): the two-tone transients 6940 s of about 9000 s (the full extracted
-netlists' four in `test_reduce` 3000 s, 650-920 s each; the extracted CI dies' 20 runs 2440 s;
-the schematic's 26 runs 1250 s), the banks' full extracted netlists 740 s. Cuts tried and not
-taken: the two-tone's short form at 30 steps per period instead of 40 moved CS-LD's schematic
-IIP3 at tt by 0.16 dB (against that CI run's 40-step figure) and at 26 CR-LM's reduced
-extracted one by 0.08 dB (20 did not start: time step too small); a 50 ns window (one period of F2 - F1) after 50 or 100 ns of settling moved
-CR-LM's by 0.13 and 0.05 dB, over the reduction gate's 0.1 dB or near it (probes on the reduced
-netlists of that run at tt, against 64 steps and the 100 + 100 ns transient: CS-LD -8.996 dBm,
-CR-LM -8.645 dBm). kpex's candidate sites found with numpy (the same CSV netlist byte for byte
-on CS-LD's tank bank) took its extraction from 438 to 445 s beside that run (cProfile: 645 ->
-492 s): no gain measured, not kept. The same command on a clean clone of `b440501`, nothing
-else on the machine: 1082 passed, 85.5 min in all (set-up 69 s, tests 5062 s): over the 60
-minutes the brief allows. Per module: test_reduce 1264 s, test_signoff 998 s,
-test_bank_compact 936 s (the seven extractions, 15 min), test_drc_lvs 876 s, test_benches
-329 s, the rest under 120 s each; the two-tones 5711 of 7370 s of simulation. Cutting that cost
-is the next step, before issue 27 goes on.
-
-Issue 27, second session: CI's cost. Cut, each with its test, no gate, corner or fault
-dropped: the bank bench's op by a plain Newton solve (the bank has one DC solution; "How each
-figure is measured"); the reduction gate's full netlist with its parallel R and C merged (the
-same network, held node pair by node pair); CS-LD's two-tone settling 70 ns instead of 100 (its
-datasheet's `conditions.two_tone`, with the reason); the extractions start the banks first, the
-largest first (`flow.extraction_order`: an LNA taken before its bank waited on the bank's lock,
-a core idle about 3.5 of 16 min); the reduction check starts the LNAs' full sets first; the
-KLU-against-SPARSE check runs the lower tone level only (IIP3 and the tone gain read no other);
-kpex's three runs on the mirror and the bank op check's two decks run side by side. Clean
-clones, `CI=true HOME=<empty> taskset -c 0,1 .ci/run`, nothing else on the machine but a 15 s
-sampler of `/proc/stat`: `f26f589` (the first two cuts and the ordering of the reduction
-check) 1095 passed, 2 failed (test_runs still looked for gmin stepping in the bank's log;
-mended in `9daf668`), 97.4 min; `2683e14` (all but the last item) 1106 passed, 1 failed
-(test_run_record's stand-in GDS paths were not files and the new ordering reads them; mended
-after it), 114.7 min. The machine slowed through the session: modules no cut touches took
-longer in each run (test_drc_lvs 876 s in `b440501`'s run, 1111 s in `f26f589`'s, 1487 s in
-`2683e14`'s; test_trim 78, 94 and 110 s; test_cannot_run 84, 99 and 128 s; test_kpex_run 117,
-111 and 167 s), so these wall times do not show the cuts. Scaled by those modules' ratios
-(1.4 to 1.7 for `2683e14` against `b440501`), `2683e14`'s run comes to 67-81 min on the host of
-`b440501`'s 85.5 min: an estimate, not a measurement. The landing CI of `c6fd6f3` took 3106 s
-(51.8 min) on its own machine. A clean-clone CI within 45 minutes is not yet shown; the commit
-after `2683e14` (the two mends above, the runs side by side, this text) had no full CI run, its
-changed tests (test_run_record, test_kpex_run, the bank op check) passed alone.
-
-Issue 39 (the trim): `CI=true HOME=<empty> taskset -c 0,1 .ci/run` on a clean clone of
-`f8462c4` (2 cores; a `make JOBS=6` on the other six for all of it): 1019 passed, 34.8 min in
-all (set-up 31 s, tests 2055 s). Per module: test_reduce 583 s, test_drc_lvs 411 s,
-test_signoff 334 s (the session's extractions are made in its first test), test_bank_compact
-299 s, test_benches 130 s, test_pex 55 s, test_cannot_run 51 s, test_kpex_run 44 s, test_trim
-28 s, the rest under 26 s each. An earlier run at `613123f`, before the trim searched its codes,
-took 61.5 min beside a `make JOBS=6` (test_reduce 769 s, test_signoff 762 s, test_drc_lvs 589 s,
-test_bank_compact 513 s). What took the cost down in this issue: kpex's Voronoi clipping
-applied only where a half-plane can cut a cell (olta.verify.kpex_run), the reduction's instance
-merge in parts, every extracted two-tone under KLU, runs taken by digest from
-`build/sim-cache` where the same deck ran before (tests that share a die and code share its
-runs), and the trim's search of about 14 codes in place of all 64. The full-netlist agreement
-(`test_reduce.py`, the full extracted netlists of every block at tt) is still the largest
-single item.
-
-Issue 38, second session: `taskset -c 0,1 .ci/run` on a clean clone of `d642172` (2 cores,
-empty `HOME`, two `make JOBS=3` runs on the other six cores): 869 passed, 1 failed, 57.1 min in
-all (set-up 42 s, tests 3381 s): over the 45 minutes the brief allows, under 60. Per module:
-test_frontier 1692 s (the session's seven extractions; the unit-cell banks' kpex runs took 15-28
-min each beside other runs in this session, against 5-8 min for the earlier bank layout),
-test_reduce 599 s, test_drc_lvs 488 s, test_signoff 215 s, test_benches 104 s, test_cannot_run
-66 s, test_kpex_run 54 s, test_bank 47 s. The failure: `test_kpex_run::test_whole_run_is_kpex_own_on_the_mirror`
-compared kpex's raw SPICE line for line, and the LVS inside kpex wrote the device lines in
-another order and under other names in one of its two runs (their nodes were the same); the
-test now compares the device lines by their nodes (passed alone after the change); the suite
-was not run again after it. Cutting the banks' extraction cost (fewer via cuts on the vss grid,
-or kpex's time on it profiled) is the next step; not done.
-
-Issue 38 (two tank banks): `taskset -c 0,1 .ci/run` on a clean clone of `1fbbcb2` (2 cores,
-empty `HOME`, little else on the machine): 859 passed, 1 failed (the extraction-twice test
-above, since changed to extract one after the other), 34.8 min in all (set-up 33 s, tests
-2056 s). An earlier run at `c6a3ee7`, beside another CI run, took 40.6 min (4 failures, since
-mended): test_frontier 842 s (seven extractions, the banks' among them, in
-`conftest.extractions`), test_drc_lvs 589 s, test_reduce 410 s, test_signoff 196 s,
-test_benches 98 s, test_cannot_run 73 s, test_bank 48 s, test_kpex_run 32 s.
-
-Measured with `taskset -c 0,1 .ci/run` on a clean clone of `dd61b46` (2 cores, empty `HOME`,
-with other runs on the other six): 676 passed, 36.6 min in all (set-up 51 s, tests 2148 s). Per
-module: test_frontier 689 s (nearly all of it the session's five extractions side by side,
-`conftest.extractions`: the three blocks and both LNAs' planted open cascode gate, shared by
-test_pex, test_reduce, test_signoff and test_frontier), test_drc_lvs 550 s (one kit DRC run over
-every layout and planted DRC fault, the LVS of every planted fault and the 56 tolerance cases),
-test_reduce 510 s (the full and reduced extracted netlists of every block at tt), test_signoff
-130 s, test_cannot_run 80 s (three kit DRC runs), test_benches 79 s, the rest under 30 s each.
-The LVS of the planted faults has run side by side since (two at a time on 2 cores: 120 s for
-its 34 cases, against about 240 s one after the other). Before issue 25 the suite took 23.6 min
-(`15873ff`, 539 tests), before issue 24 30.2 to 46.6 min.
+RUN-FIGURES
 
 ## Where the tools come from
 
