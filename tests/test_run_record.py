@@ -76,6 +76,7 @@ def test_make_runs_the_documented_signoff(ci, tmp_path, monkeypatch):
                         calls.append(("signoff", len(corners), short, runs))
                         or {"errors": {}, "post-layout corners_s": 0, "post-layout mc_s": 0})
     monkeypatch.setattr(cli, "cmd_check", lambda a, req: calls.append(("check", tuple(req))) or 0)
+    monkeypatch.setattr(cli, "cmd_validate", lambda a: calls.append(("cmd_validate",)) or 0)
     for name in ("cmd_frontier", "cmd_rank", "cmd_report"):
         monkeypatch.setattr(cli, name, lambda a, n=name: calls.append((n,)))
     a = cli.parser().parse_args(["all"] + (["--ci"] if ci else []))
@@ -90,6 +91,7 @@ def test_make_runs_the_documented_signoff(ci, tmp_path, monkeypatch):
     assert ("signoff", n_ext, ci, runs) in calls
     assert ("check", ("schematic", flow.mc_view(), *flow.SIGNOFF_VIEWS)) in calls
     assert (("cmd_report",) in calls) is (not ci)
+    assert (("cmd_validate",) in calls) is (not ci)      # the method's validations: `make` alone
 
 
 def test_long_stage_prints_progress_into_a_log(capsys):
