@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from background import PEX_FAULTS    # the planted layouts the session extracts
+
 ROOT = Path(__file__).resolve().parent.parent
 os.environ.setdefault("OLTA_RESULTS", str(ROOT / "build" / "test-results"))
 # the session's cost log (olta.cost): build/ci-cost.jsonl, emptied at the start, unless the
@@ -40,55 +42,42 @@ def ci_results():
     return {b: flow.load_all(b) for b in BLOCK_NAMES} | {"mc": mc}
 
 
-# the planted layout faults extracted in CI: the open cascode gate on both LNAs (tests/faults/)
-PEX_FAULTS = (("cs_ld", "lna_open_cascode_gate"), ("cr_lm", "lna_open_cascode_gate"))
+_BACKGROUND: dict = {}      # the session's post-layout work: its process, folder and log
 
 
-def _extract_all() -> dict:
-    """Every block's layout drawn now and the planted PEX_FAULTS layouts, extracted and reduced
-    side by side (olta.flow.extract_all; cached by layout digest in build/pex): {block or
-    (block, fault): reduced netlist path}."""
+def _start_background() -> None:
+    """Start tests/background.py in a process of its own: the extractions (kpex keeps one core
+    busy per run, the tank banks about 8 min each) and then the post-layout runs, beside the
+    modules that need none, which run first (pytest_collection_modifyitems), so no core waits
+    while a serial test runs. Its kpex, LVS and ngspice runs go to the session's cost log under
+    the name below. Its output: build/ci-background.log."""
+    import subprocess
     import tempfile
-    from olta import flow
-    from olta.layout.blocks import build
-    from olta.netlist import BLOCK_NAMES as blocks
-    from olta.verify import pex
-    import planted
-    pex.setup()
-    tmp = Path(tempfile.mkdtemp(prefix="olta_pex_faults_"))
-    faulty = [(b, planted.draw(b, f, tmp / f"pex_{b}_{f}")) for b, f in PEX_FAULTS]
-    nets = flow.extract_all([(b, build(b)) for b in blocks] + faulty, JOBS)
-    return dict(zip((*blocks, *PEX_FAULTS), nets))
-
-
-_BACKGROUND: dict = {}      # the session's extractions in a thread: thread, and result or error
-
-
-def _start_extractions() -> None:
-    """Start _extract_all in a thread of its own: the extractions (kpex keeps one core busy per
-    run, the tank banks about 10 min each on 2 cores) run beside the tests that need none, which
-    run first (pytest_collection_modifyitems), so no core waits while a serial test runs."""
-    import threading
-
-    def run():
-        try:
-            _BACKGROUND["result"] = _extract_all()
-        except BaseException as e:          # handed to the fixture, which raises it in the test
-            _BACKGROUND["error"] = e
-    _BACKGROUND["thread"] = threading.Thread(target=run, name="extractions", daemon=True)
-    _BACKGROUND["thread"].start()
+    out = Path(tempfile.mkdtemp(prefix="olta_background_"))
+    log = ROOT / "build" / "ci-background.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, PYTEST_CURRENT_TEST="tests/background.py::extractions_and_post_layout_runs (call)")
+    fh = open(log, "w")
+    _BACKGROUND.update(out=out, log=log, proc=subprocess.Popen(
+        [sys.executable, str(ROOT / "tests" / "background.py"), str(out)], cwd=ROOT, env=env,
+        stdout=fh, stderr=subprocess.STDOUT))
 
 
 @pytest.fixture(scope="session")
 def extractions():
-    """The session's extractions (_extract_all), shared by every module that needs one: waits for
-    the thread started after collection, or extracts here when none was started."""
-    if "thread" not in _BACKGROUND:
-        _start_extractions()
-    _BACKGROUND["thread"].join()
-    if "error" in _BACKGROUND:
-        raise _BACKGROUND["error"]
-    return _BACKGROUND["result"]
+    """The session's extractions, shared by every module that needs one: waits for the
+    background process (its post-layout runs too, so no deck runs in two processes at once),
+    then extracts here, taking every layout from build/pex where the background made it (a
+    layout it did not extract, extracted here: its failure is this one's). {block or (block,
+    fault): reduced netlist path}."""
+    import background
+    if "proc" not in _BACKGROUND:
+        _start_background()
+    rc = _BACKGROUND["proc"].wait()
+    if rc:
+        print(f"conftest: the background process exited {rc}; its log: {_BACKGROUND['log']}")
+    drawn = rc == 0 and all(background.fault_gds(_BACKGROUND["out"], b, f).is_file() for b, f in PEX_FAULTS)
+    return background.extract_all(_BACKGROUND["out"], draw=not drawn)
 
 
 # the budget gate reads the whole session's cost log: it runs after every other test
@@ -97,8 +86,8 @@ COST_GATE = "test_cost.py::test_session_within_budget"
 
 def pytest_collection_modifyitems(session, config, items):
     """The modules that need the session's extractions run after every other module (in their
-    own order: a module's fixtures are set up once), while the extractions run in the
-    background (pytest_collection_finish); the cost gate runs last."""
+    own order: a module's fixtures are set up once), while the background process runs
+    (pytest_collection_finish); the cost gate runs last."""
     gate = [it for it in items if it.nodeid.endswith(COST_GATE)]
     rest = [it for it in items if it not in gate]
     module = lambda it: it.nodeid.split("::")[0]
@@ -107,11 +96,19 @@ def pytest_collection_modifyitems(session, config, items):
 
 
 def pytest_collection_finish(session):
-    """The extractions start once the tests to run are known (after -k and the like), if any
-    of them needs them."""
+    """The background process starts once the tests to run are known (after -k and the like),
+    if any of them needs the extractions."""
     if not session.config.option.collectonly and \
             any("extractions" in getattr(it, "fixturenames", ()) for it in session.items):
-        _start_extractions()
+        _start_background()
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """A background process still running when the session ends (a run cut short) is stopped."""
+    proc = _BACKGROUND.get("proc")
+    if proc is not None and proc.poll() is None:
+        proc.terminate()
+        proc.wait()
 
 
 # --- CI stage wall times: per test module (setup + call + teardown, session fixtures

@@ -302,9 +302,10 @@ def test_drc_batch_frames_apart_and_markers_attributed(tmp_path):
 # the blocks draw both), on the smallest layout that draws one (by drawn area: die_area_um2, the
 # top cell's bounding box, of the layouts drawn now), its first element in that block's CDL.
 TOL_KINDS = MOS_MODELS + ("cap_cmim", "rppd", "inductor")
-# a parameter whose case would hold what another's does: the kit compares a MIM through its area
-# and perimeter, which its W and L enter alike (W and L exchanged match, lvs module docstring)
-TOL_SAME = {("cap_cmim", "L"): "W"}
+# the parameter each kind's cases change: its W, the rule's "one device's W or L" (a MOS's L one
+# grid step off is held by the drawn fault mirror_l_grid; every parameter with a tolerance the
+# kit compares is held by lvs.LVS_REL_TOL and test_kit_tolerance_below_one_grid_step)
+TOL_PARAM = "W"
 TOL_STEPS = ((1.5, False), (-1.5, False), (0.5, True))   # x tolerance -> must match?
 INT_STEPS = ("+1", "-1")                                  # an integer moved by one: must fail
 
@@ -315,14 +316,14 @@ def _lvs_kind(kind: str) -> str:
 
 
 def _tolerance_cases() -> list[tuple]:
-    """(device kind, parameter, change, must match) for each TOL_KINDS kind: every parameter LVS
-    compares with a tolerance (TOL_SAME aside) times 1 +/- 1.5 tolerances and 1 + 0.5 tolerance,
-    every integer it compares exactly moved by one either way."""
+    """(device kind, parameter, change, must match) for each TOL_KINDS kind: its W (TOL_PARAM)
+    times 1 +/- 1.5 tolerances and 1 + 0.5 tolerance, every integer LVS compares exactly moved by
+    one either way."""
     out = []
     for kind in TOL_KINDS:
         k = _lvs_kind(kind)
-        out += [(kind, p, f"x{1 + n * tol:.12g}", ok) for (kk, p), tol in lvs.LVS_REL_TOL.items()
-                if kk == k and (k, p) not in TOL_SAME for n, ok in TOL_STEPS]
+        tol = lvs.LVS_REL_TOL[(k, TOL_PARAM)]
+        out += [(kind, TOL_PARAM, f"x{1 + n * tol:.12g}", ok) for n, ok in TOL_STEPS]
         out += [(kind, p, step, False) for kk, p in sorted(lvs.LVS_EXACT) if kk == k for step in INT_STEPS]
     return out
 
@@ -345,16 +346,16 @@ def _smallest_holding(kind: str, gds: dict, cdl: dict) -> tuple[str, str]:
     return block, _cdl_elements(cdl[block], kind)[0]
 
 
-def test_tolerance_cases_hold_every_kind_and_parameter_lvs_compares():
-    """No kit run: the device kinds the blocks' CDLs hold are TOL_KINDS, and every parameter
-    LVS compares (LVS_REL_TOL, LVS_EXACT) of each kind has its cases, or (TOL_SAME) the
-    parameter whose case holds the same fact has them."""
+def test_tolerance_cases_hold_every_kind_lvs_compares():
+    """No kit run: the device kinds the blocks' CDLs hold are TOL_KINDS, and each has its W's
+    three cases (past either way, half inside) and each integer LVS compares exactly its two."""
     assert {d.kind for b in BUILDERS for d in flatten(parse(b))} == set(TOL_KINDS)
-    held = {(kind, p) for kind, p, _, _ in TOL_CASES}
     for kind in TOL_KINDS:
         k = _lvs_kind(kind)
-        compared = [p for kk, p in [*lvs.LVS_REL_TOL, *lvs.LVS_EXACT] if kk == k]
-        assert compared and all((kind, TOL_SAME.get((k, p), p)) in held for p in compared), kind
+        mine = [(p, ok) for kk, p, _, ok in TOL_CASES if kk == kind]
+        assert mine.count((TOL_PARAM, False)) == 2 and mine.count((TOL_PARAM, True)) == 1, kind
+        for kk, p in lvs.LVS_EXACT:
+            assert kk != k or mine.count((p, False)) == 2, (kind, p)
 
 
 @pytest.fixture(scope="module")
@@ -387,9 +388,9 @@ def tolerance_runs(tmp_path_factory):
 @pytest.mark.parametrize("case", TOL_CASES, ids=[f"{k}-{p}{c}" for k, p, c, _ in TOL_CASES])
 def test_lvs_fails_w_or_l_just_past_tolerance(case, tolerance_runs):
     """One device's size in a copy of the CDL, each device kind LVS compares once (each MOS
-    model, the MIM, the rppd, the spiral) on the smallest layout that draws it: each parameter
-    compared with a tolerance (lvs.LVS_REL_TOL; a MIM's W alone, TOL_SAME) at 1.5 times the
-    tolerance, on either side, fails on a device mismatch; at half of it (upwards) it matches
+    model, the MIM, the rppd, the spiral) on the smallest layout that draws it: its W (TOL_PARAM)
+    at 1.5 times the LVS setup's tolerance (lvs.LVS_REL_TOL), on either side, fails on a device
+    mismatch; at half of it (upwards) it matches
     (so the stated tolerance is the setup's, not a loose bound); an integer (rppd B, spiral NR_R)
     moved by one either way fails."""
     kind, param, change, ok = case

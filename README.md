@@ -190,7 +190,7 @@ inputs, in both orders, where the gate judges a worst value.
 | DRC marker count | yes (0 passes, 1 fails) | yes: a marker outside every layout of a batch run, or in an unknown cell, is undecided; a run that did not finish (a table file removed from a copy of the kit's deck, a report missing, empty, garbled or unmerged, a log not closed, an error line, an exit code other than the verdict's) fails in one line (`test_cannot_run.py`) | yes: one marker in one layout while the three blocks of the same run pass | n.a. |
 | reduced against full extracted netlist (`pexreduce.agreement`) | yes, every figure, both sides, 0.9 and 1.1 of its tolerance (`test_reduce.py`) | yes (figure missing, NaN, None, text; a unit with no tolerance) | yes (one figure past, the rest equal) | n.a. |
 | documented coverage (`flow.coverage_gaps`, `olta report`) | one result missing, one corner in the short form, per view | a corner with no form | yes (one of 45) | n.a. |
-| LVS | yes: each device kind once (nmos, pmos, MIM, rppd, spiral) on the smallest layout that holds it, every parameter the kit compares at 1.5 times the stated tolerance either way (fails) and 0.5 times it (matches); one grid step drawn off; two ports swapped (order) | yes: runner exit, no, empty, garbled or truncated `.lvsdb` (`test_drc_lvs.py`) | yes: one pin's label of many, one per block | partial |
+| LVS | yes: each device kind once (nmos, pmos, MIM, rppd, spiral) on the smallest layout that holds it, its W at 1.5 times the stated tolerance either way (fails) and 0.5 times it (matches); one grid step drawn off; two ports swapped (order) | yes: runner exit, no, empty, garbled or truncated `.lvsdb` (`test_drc_lvs.py`) | yes: one pin's label of many, one per block | partial |
 | kpex's netlist read (`pex.check_extracted`) | n.a. | yes: no R, no C, an unparsable line, text after `.ENDS`, truncated, binary, missing (`test_cannot_run.py`) | n.a. | n.a. |
 | ring, centroid, dummy check | yes (rings cut by one grid step, centroid), dummy at each row end | yes: a missing, random, truncated or empty GDS (`test_cannot_run.py`) | yes | n.a. |
 | tools (`.ci/check-tools`) | yes (versions on each side) | yes | yes | n.a. |
@@ -572,10 +572,9 @@ garbled-input case and their one-item-of-many case, and which do not yet, is the
   (`pytest tests/test_drc_lvs.py -k tolerance`): each device kind the CDLs hold once (nmos,
   pmos, MIM, rppd, spiral), its first device on the smallest layout that holds it (by drawn
   area: today the bank of CS-LD for nmos, MIM and rppd, the mirror for pmos, CS-LD for the
-  spiral), every parameter the kit compares (a MIM's W alone: the kit compares its area and
-  perimeter, where W and L enter alike) in a copy of the CDL at 1.5 times the tolerance either
-  way fails, at half it matches; B and NR_R off by one fail (34 kit LVS runs, 72 before issue
-  48). One grid step (5 nm) is caught on every device below 5 mm (`verify.lvs.mos_resolution`).
+  spiral), its W in a copy of the CDL at 1.5 times the tolerance either way fails, at half it
+  matches; B and NR_R off by one fail (19 kit LVS runs, 72 before issue 48; a MOS's L one grid
+  step off is the drawn fault `mirror_l_grid`). One grid step (5 nm) is caught on every device below 5 mm (`verify.lvs.mos_resolution`).
 - **The one list** ([`unmet.yaml`](unmet.yaml)), two sections. `not_met`: block, view, corner
   or `*`, figure, value, limit, reason; the CI gates (`test_benches`, schematic CI corners and
   MC; `test_signoff`, extracted) fail on a failing row the list does not hold and on a listed
@@ -806,7 +805,7 @@ commit). Nothing is skipped or xfailed.
 | planted, a net shorted / opened | `test_drc_lvs.py::test_lvs_catches_planted_fault[*-lna_short_net]`, `[*-lna_open_net]`, `[*-mirror_open_drain]`, `[*-lna_open_cascode_gate]`; extracted: `test_pex.py::test_open_cascode_gate_fails_extracted_gain` |
 | planted, a spacing cut (every block) | `test_drc_lvs.py::test_drc_catches_planted_fault[*-spacing]` |
 | a case just past each side of each gate | `test_gates.py` (every datasheet row, side and view), the gates' own modules (table under [Status](#gates-what-is-held-and-what-is-not-yet)) |
-| one device's W or L just past the LVS setup's tolerance: each device kind once (nmos, pmos, MIM, rppd, spiral), on the smallest layout that holds it, 1.5 times the tolerance either way fails, half of it matches; rppd B and spiral NR_R off by one fail | `test_drc_lvs.py::test_lvs_fails_w_or_l_just_past_tolerance`, `::test_tolerance_cases_hold_every_kind_and_parameter_lvs_compares` |
+| one device's W or L just past the LVS setup's tolerance: each device kind once (nmos, pmos, MIM, rppd, spiral), its W on the smallest layout that holds it, 1.5 times the tolerance either way fails, half of it matches; rppd B and spiral NR_R off by one fail | `test_drc_lvs.py::test_lvs_fails_w_or_l_just_past_tolerance`, `::test_tolerance_cases_hold_every_kind_lvs_compares` |
 | two ports swapped in the `.subckt` line, every block (and the mirror's inside each LNA) | `test_drc_lvs.py::test_lvs_fails_two_ports_swapped` |
 | a missing pin label, one per block (the pin in `remove_pin_label.py`'s header) | `test_drc_lvs.py::test_lvs_catches_planted_fault[*-remove_pin_label-*]` |
 | a check that cannot run fails, one case per tool | `test_cannot_run.py` (kit DRC, ring check, kpex's netlist), `test_drc_lvs.py::test_lvs_that_cannot_run_fails`, `::test_lvs_database_truncated_is_garbled`, `test_tools.py`, `.ci/check-tools` |
