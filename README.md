@@ -857,7 +857,48 @@ budget in the same commit and says why.
 
 ### The last clean-clone run
 
-RUN-FIGURES
+`CI=true HOME=<empty> taskset -c 4,5 .ci/run` on a clean clone of `38ee613` (2 cores; a
+validation run on four other cores for its first 15 minutes): 1124 passed, 3 failed, 73.0 min in
+all (set-up 77 s, tests 4305 s): over the brief's 60 minutes. The failures: the validation report
+was not yet committed (`test_validation`), and CR-LM's spirals extracted while another test read
+the spiral-options variant's blocks (`test_pex`, two tests; the session's extractions then ran
+in a thread of the test process, which the tests' monkeypatches reached: since `cae5b7f` they run
+in a process of their own, `tests/background.py`). Per module: test_signoff 1299 s (its fixture
+1244 s: the extracted CI corners, 12 two-tones, and the 20-run extracted MC), test_drc_lvs
+1141 s (the DRC batch 459 s, the LVS faults 166 s, the tolerance cases 182 s, 34 then), test_benches
+651 s (the schematic CI set, beside the extractions), test_reduce 255 s, test_cannot_run 254 s,
+test_bank 132 s, the rest under 81 s each. Counts: kpex 9, kit DRC 6, kit LVS 94, two-tones
+12 reduced extracted and 14 schematic (none on the full netlists), other ngspice runs 559
+(164 more taken from the cache). The ngspice runs' own wall times summed (2 cores shared by up to
+four runs): the extracted two-tones 2801 s, the schematic ones 1397 s, the banks' extracted
+benches 606 s, everything else under 200 s a kind.
+
+`CI=true HOME=<empty> taskset -c 0,1 .ci/run` on a clean clone of `cae5b7f` (2 cores, nothing
+else on the machine but a 15 s `/proc/stat` sampler): **1112 passed, 65.6 min in all** (set-up
+81 s, tests 3856 s): green, but over the brief's 60 minutes and the 45 of issue 48. Both cores
+were busy 1.89 on average; fewer than 1.5 busy in 11 % of the samples (the last minutes, the
+post-layout modules' serial tests after the background process ended). Per module (the
+background process's work counted in the module that waited for it): test_drc_lvs 1571 s (the DRC
+batch fixture 396 s, the LVS faults 342 s, the tolerance cases 250 s, beside the extractions),
+test_benches 845 s (the schematic CI set 801 s, beside them), test_cannot_run 270 s, test_bank
+150 s, test_frontier 126 s, test_signoff 122 s (its fixture 68 s: the extracted corners and MC
+from the cache), test_gates 99 s, the rest under 80 s each. Counts (`olta cost`): kpex 9, kit DRC
+6, kit LVS 79, two-tones 12 reduced extracted, 14 schematic, none on the full netlists, other
+ngspice runs 758 (469 more taken from the cache); `ci_budget.yaml` holds these.
+`tests/background.py` (its own line in the counts): kpex 7, kit LVS 6, 12 two-tones, 248 other
+runs.
+
+Where CI's 2 cores go now, and what is left for issue 45's 30 minutes: the two-tones at the CI
+corners of both views (each LNA's two levels at three corners: on one idle core a reduced CS-LD
+two-tone takes 76 s and CR-LM's 153 s at 64 steps per period, the schematic's about 30-37 s), the
+two tank banks' extractions (about 8 min each on one core, most of it kpex's own fringe
+extraction and the Voronoi distribution of its capacitances: a sampling of one run put 38 % in
+the clipping and 34 % in the sidewall and fringe extraction), about 80 kit LVS runs (8-13 s each,
+mostly the kit's start-up), the DRC batch and the extracted Monte Carlo. Tried and not kept:
+kpex's nearest-site candidates screened with numpy (the same netlists, no gain: 9:18 against
+9:20 side by side), and KLU for the schematic's two-tone (14 % less time in one probe; a solver
+change is a validation row first). `.save v(out)` in the two-tone deck took 4 % off one run (the
+same waveform); not taken.
 
 ## Where the tools come from
 
