@@ -9,7 +9,9 @@ CR-LM's spirals were extracted while a test read the blocks from a copy with oth
 
 Usage: background.py OUT_DIR    (the planted layouts are drawn under OUT_DIR)
 """
+import os
 import sys
+import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -18,9 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 PEX_FAULTS = (("cs_ld", "lna_open_cascode_gate"), ("cr_lm", "lna_open_cascode_gate"))
 
 
-def jobs() -> int:
-    import os
-    return len(os.sched_getaffinity(0)) or 2
+JOBS = len(os.sched_getaffinity(0)) or 2      # the session's parallel runs (tests/conftest.py's too)
 
 
 def fault_gds(out_dir: Path, block: str, fault: str) -> Path:
@@ -40,30 +40,22 @@ def extract_all(out_dir: Path, draw: bool = True) -> dict:
     pex.setup()
     faulty = [(b, planted.draw(b, f, fault_gds(out_dir, b, f).parent) if draw else fault_gds(out_dir, b, f))
               for b, f in PEX_FAULTS]
-    nets = flow.extract_all([(b, build(b)) for b in blocks] + faulty, jobs())
+    nets = flow.extract_all([(b, build(b)) for b in blocks] + faulty, JOBS)
     return dict(zip((*blocks, *PEX_FAULTS), nets))
 
 
 def warm_extracted_runs() -> None:
     """The ngspice decks the post-layout modules will run, their figures thrown away: the
-    reduction's agreement at tt without the two-tone (tests/test_reduce.py), the extracted CI
-    corners and the 20-run extracted MC (tests/test_signoff.py), with the same calls as
-    flow.reduction_check and flow.run_signoff. A run that does not converge is not cached and
-    runs again there, with the same outcome."""
+    reduction's agreement at tt without the two-tone (tests/test_reduce.py) and the extracted CI
+    corners with the 20-run extracted MC (tests/test_signoff.py's own call of flow.run_signoff,
+    its results into a folder of this process's). A run that does not converge is not cached
+    and runs again there, with the same outcome."""
     from olta import flow
     from olta.netlist import BLOCK_NAMES as blocks
     from olta.pdk import CI_CORNERS
-    from olta.spice import parallel
-    n = jobs()
-    flow.reduction_check(blocks, n, two_tone=False)
-    duts = {b: flow.extracted_netlist(b) for b in blocks}
-    corners = [(b, c) for b in blocks for c in flow.with_dies(b, CI_CORNERS)]
-    parallel(lambda bc: flow.measure(bc[0], bc[1], True, dut=duts[bc[0]], tag=flow.sim_tag("extracted", duts[bc[0]]),
-                                     two_tone=flow.two_tone_runs(bc[1], CI_CORNERS, True)),
-             corners, n, "background: extracted CI corners")
-    samples = [(b, 1 + i) for b in blocks for i in range(flow.CI_RUNS)]
-    parallel(lambda bs: flow.mc_figures(bs[0], bs[1], False, duts[bs[0]], "extracted"), samples, n,
-             "background: extracted MC")
+    flow.reduction_check(blocks, JOBS, two_tone=False)
+    flow.RAW = Path(tempfile.mkdtemp(prefix="olta_background_raw_"))
+    flow.run_signoff(blocks, list(CI_CORNERS), flow.CI_RUNS, JOBS, seed0=1)
 
 
 def main(out_dir: str) -> int:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from background import PEX_FAULTS    # the planted layouts the session extracts
+from background import JOBS, PEX_FAULTS    # the session's parallel runs, the planted layouts it extracts
 
 ROOT = Path(__file__).resolve().parent.parent
 os.environ.setdefault("OLTA_RESULTS", str(ROOT / "build" / "test-results"))
@@ -17,7 +17,6 @@ if "OLTA_COST_LOG" not in os.environ:
     cost.CI_LOG.parent.mkdir(parents=True, exist_ok=True)
     cost.CI_LOG.write_text("")
     os.environ["OLTA_COST_LOG"] = str(cost.CI_LOG)
-JOBS = len(os.sched_getaffinity(0)) or 2
 
 
 def olta(*args, env=None):
@@ -51,7 +50,6 @@ def _start_background() -> None:
     modules that need none, which run first (pytest_collection_modifyitems), so no core waits
     while a serial test runs. Its kpex, LVS and ngspice runs go to the session's cost log under
     the name below. Its output: build/ci-background.log."""
-    import subprocess
     import tempfile
     out = Path(tempfile.mkdtemp(prefix="olta_background_"))
     log = ROOT / "build" / "ci-background.log"
